@@ -59,23 +59,28 @@ Nn y a vss vss nmos_rvt l=20n nfin=4
 Np y a vdd vdd pmos_rvt l=20n nfin=4
 .ends bench_inverter
 
-* ring node held low in the operating point so that the ring starts at once
-.ic v(xpll.vctrl)={vstart} v(xpll.xfilter.junction)={vstart} v(xpll.ring)=0
+* TSPC nodes have no DC path: a 1 GOhm shunt on every node lets the operating point converge
+* and leaks under 1 nA, far below the devices' own leakage on a dynamic node
+.options rshunt=1e9
+* filter preset to the lock voltage, ring nodes apart so that the ring starts at once
+.ic v(xpll.vctrl)={vstart} v(xpll.xfilter.zero)={vstart}
+.ic v(xpll.xring.ring1)=0 v(xpll.xring.ring2)={vdd} v(xpll.xring.ring3)=0
 .tran 1p {tstop} 0 {tmax}
+.csparam half={0.5*vdd} low={0.2*vdd} high={0.8*vdd} last={tstop-1n} window={tstop-80n} stop={tstop}
 
 .control
 run
 wrdata edges.txt v(ref_in) v(div_out) v(xpll.vctrl)
-meas tran idd avg i(vsupply) from={tstop-80n} to={tstop}
+meas tran idd avg i(vsupply) from=$&window to=$&stop
 echo "result idd = $&idd"
-meas tran rise1 when v(stub_end)={0.5*vdd} rise=1 td={tstop-1n}
-meas tran rise2 when v(stub_end)={0.5*vdd} rise=2 td={tstop-1n}
-meas tran fall1 when v(stub_end)={0.5*vdd} fall=1 td={tstop-1n}
-meas tran fall2 when v(stub_end)={0.5*vdd} fall=2 td={tstop-1n}
-meas tran low_rise when v(stub_end)={0.2*vdd} rise=1 td={tstop-1n}
-meas tran high_rise when v(stub_end)={0.8*vdd} rise=1 td={tstop-1n}
-meas tran high_fall when v(stub_end)={0.8*vdd} fall=1 td={tstop-1n}
-meas tran low_fall when v(stub_end)={0.2*vdd} fall=1 td={tstop-1n}
+meas tran rise1 when v(stub_end)=$&half rise=1 td=$&last
+meas tran rise2 when v(stub_end)=$&half rise=2 td=$&last
+meas tran fall1 when v(stub_end)=$&half fall=1 td=$&last
+meas tran fall2 when v(stub_end)=$&half fall=2 td=$&last
+meas tran low_rise when v(stub_end)=$&low rise=1 td=$&last
+meas tran high_rise when v(stub_end)=$&high rise=1 td=$&last
+meas tran high_fall when v(stub_end)=$&high fall=1 td=$&last
+meas tran low_fall when v(stub_end)=$&low fall=1 td=$&last
 echo "result rise1 = $&rise1"
 echo "result rise2 = $&rise2"
 echo "result fall1 = $&fall1"

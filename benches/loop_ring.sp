@@ -23,14 +23,19 @@ xbuffer vdd 0 ring clk_out pll_outbuf
 cring ring 0 {0.15f*wire_div}
 cbuffer clk_out 0 70f
 
-* ring node held low in the operating point so that the ring starts at once
-.ic v(ring)=0
-.tran 1p 5n 0 2p
+* TSPC nodes have no DC path: a 1 GOhm shunt on every node lets the operating point converge
+* and leaks under 1 nA, far below the devices' own leakage on a dynamic node
+.options rshunt=1e9
+* ring nodes apart in the operating point so that the ring starts at once
+.ic v(xring.ring1)=0 v(xring.ring2)={vdd} v(xring.ring3)=0
+* same step as the loop run
+.tran 1p 3.5n 0 4p
+.csparam half={0.5*vdd}
 .control
 run
-meas tran t1 when v(ring)={0.5*vdd} rise=8
-meas tran t2 when v(ring)={0.5*vdd} rise=20
-meas tran vmid avg v(vmid) from=4n to=5n
+meas tran t1 when v(ring)=$&half rise=3
+meas tran t2 when v(ring)=$&half rise=13
+meas tran vmid avg v(vmid) from=3n to=3.5n
 echo "result t1 = $&t1"
 echo "result t2 = $&t2"
 echo "result vmid = $&vmid"

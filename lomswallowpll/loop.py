@@ -20,6 +20,9 @@ WINDOW_CYCLES = 20
 FILTER_OHM = 8e3
 CROSSOVER_HZ = 8.5e6  # about 11.5 MHz closed-loop bandwidth at 60 degrees
 PUMP_LSB_A = 2.5e-6
+# 42 points a 6 GHz cycle: the ring runs 0.18% slower than with 1 ps steps, which the loop takes
+# up in vctrl, and the run costs two thirds of one at 2 ps
+TIME_STEP = "4p"
 
 
 def bits(code, width, prefix):
@@ -35,23 +38,24 @@ def ring_frequency(folder, corner, band, vcontrol):
     t1, t2, vmid = spice.need(result, "t1", "t2", "vmid")
     if not 0 < t1 < t2:
         raise BenchError(f"ring at band {band} did not oscillate")
-    return 12 / (t2 - t1), vmid
+    return 10 / (t2 - t1), vmid
 
 
 def choose_band(folder, corner, target):
-    """Binary search at vmid, as the controller does, then the nearest neighbour."""
-    _, vmid = ring_frequency(folder, corner, 32, corner["vdd"] / 2)
+    """Binary search at vmid, as the controller does, then the nearer of the last two codes."""
+    vmid = spice.need(spice.run("benches/loop_bias.sp", folder, {}, timeout=120), "vmid")[0]
     band = 0
+    measured = {}
     for bit in reversed(range(6)):
         trial = band | (1 << bit)
-        frequency, _ = ring_frequency(folder, corner, trial, vmid)
-        if frequency > target:
+        measured[trial], _ = ring_frequency(folder, corner, trial, vmid)
+        if measured[trial] > target:
             band = trial
-    candidates = {}
     for code in (band, min(band + 1, 63)):
-        candidates[code] = ring_frequency(folder, corner, code, vmid)[0]
-    band = min(candidates, key=lambda code: abs(candidates[code] - target))
-    return band, candidates[band], vmid
+        if code not in measured:
+            measured[code], _ = ring_frequency(folder, corner, code, vmid)
+    band = min((band, min(band + 1, 63)), key=lambda code: abs(measured[code] - target))
+    return band, measured[band], vmid
 
 
 def ring_gain(folder, corner, band, vmid, step=0.05):
@@ -128,7 +132,7 @@ def stub_figures(result, vdd):
 def loop_run(folder, corner, band, code, vstart, tref, tstop):
     m, a = PROGRAM
     params = {
-        "fref": REFERENCE_HZ, "tref": tref, "tstop": tstop, "tmax": "2p", "vstart": vstart,
+        "fref": REFERENCE_HZ, "tref": tref, "tstop": tstop, "tmax": TIME_STEP, "vstart": vstart,
         **bits(band, 6, "b"), **bits(code, 6, "i"), **bits(m, 3, "mbit"), **bits(a, 2, "abit"),
     }
     return spice.run("benches/loop.sp", folder, params, timeout=3600)

@@ -48,9 +48,12 @@ def prepare(folder, include_top=True):
     """A run folder with the corner's header, the cells and the project's upper levels."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(environment("SIGNOFF_HEADER"), folder / "header.spice")
+    header = Path(environment("SIGNOFF_HEADER"))
+    if header.resolve() != (folder / "header.spice").resolve():
+        shutil.copyfile(header, folder / "header.spice")
+    # signoff may write the cells into this very folder, so the top is appended at most once
     cells = Path(environment("SIGNOFF_NETLIST")).read_text()
-    if include_top:
+    if include_top and ".subckt pll_top " not in cells:
         cells += "\n" + (ROOT / "spice" / "pll_top.sp").read_text()
     (folder / "cells.spice").write_text(cells)
     (folder / ".spiceinit").write_text(osdi_line() + "set num_threads=1\n")
