@@ -1,8 +1,9 @@
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 PYTHON ?= python3
 WIRE_SCALED := pll_div
+RUNS := build/signoff/lomswallowpll.sim
 
-.PHONY: all cells test loop clean
+.PHONY: all cells schematics test loop tuning clean
 .SECONDARY:
 
 all: cells
@@ -20,6 +21,10 @@ build/cells/%.sp: build/xschem/%.spice lomswallowpll/netlist.py
 	@mkdir -p build/cells
 	$(PYTHON) -m lomswallowpll.netlist $< $@ $(if $(filter $*,$(WIRE_SCALED)),--wire-scaled $*)
 
+# the leaf schematics are written from device lists by their scripts; make cells does not rerun them
+schematics:
+	for script in cells/*_schematic.py; do PYTHONPATH=. $(PYTHON) $$script || exit 1; done
+
 clean:
 	rm -rf build
 
@@ -27,6 +32,13 @@ test: cells
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/lomswallowpll.toml
 
+# signoff also runs the doubled-wire variant of the loop beside the typical one
 loop: cells
 	signoff sim signoff/lomswallowpll.toml loop --corner tt
-	$(PYTHON) -m lomswallowpll.plot lock build/signoff/lomswallowpll.sim.loop/spec/loop/tt/lock.csv doc/lock_transient.png
+	$(PYTHON) -m lomswallowpll.figures lock $(RUNS).loop/spec/loop/tt/lock.csv doc/lock_transient.png \
+		--title "Lock at tt, N = 24 (schematic, loop bench)"
+
+tuning: cells
+	signoff sim signoff/lomswallowpll.toml ring --corner tt
+	$(PYTHON) -m lomswallowpll.figures tuning $(RUNS).ring/spec/ring/tt/bands.csv doc/tuning_tt.png \
+		--title "Ring tuning curves at tt (schematic, ring bench)"

@@ -1,0 +1,68 @@
+* pll_div driven by the ring at its fastest setting (band 0, vctrl at vdd)
+.include header.spice
+.include cells.spice
+.include params.spice
+.options method=trap
+.csparam tstep={tstep}
+.csparam tstop={tstop}
+.csparam tmax={tmax}
+
+* SUPPLIES
+* the divider has its own source so that its power can be read
+Vbench vdd 0 pwl(0 0 200p {vdd})
+Vdivider vdd_divider 0 pwl(0 0 200p {vdd})
+Vground vss 0 0
+
+* RING
+* band 0 and vctrl at vdd: the fastest frequency of the corner
+Vpreset preset 0 0
+Xbias vdd vss preset nbias pbias vmid pll_bias
+Xring vdd vss vdd vss vss vss vss vss vss nbias pbias clk pll_vco
+Cnbias nbias vss 0.15f
+Cpbias pbias vss 0.15f
+Cvmid vmid vss 0.15f
+
+* DIVIDER
+Xdivider vdd_divider vss clk m0 m1 m2 a0 a1 div_load div_out pll_div
+Cclk clk vss 0.15f
+Cdiv_out div_out vss 0.15f
+
+* DETECTOR INPUT STAND-IN
+N5 detector div_out vdd vdd pmos_rvt l=20n nfin=2
+N6 detector div_out vss vss nmos_rvt l=20n nfin=2
+
+* RELOAD INPUT
+Rload vss div_load {1k*rscale}
+Cload div_load vss 0.15f
+
+* PROGRAM SEQUENCER
+* the program steps once per divider period, just after div_out falls, which is two
+* counter cycles after the reload that reads it
+Aout_digital [div_out vss] [out_digital zero_digital] to_digital
+.model to_digital adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=1p fall_delay=1p)
+Afalling out_digital step_digital invert
+.model invert d_inverter(rise_delay=1p fall_delay=1p)
+Asequence [zero_digital] step_digital zero_digital [m0_digital m1_digital m2_digital a0_digital a1_digital] sequence
+.model sequence d_state(clk_delay=20p reset_delay=20p state_file="divider_sequence.txt" reset_state=0)
+Aprogram [m0_digital m1_digital m2_digital a0_digital a1_digital] [m0_source m1_source m2_source a0_source a1_source] to_analog
+.model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)
+Rm0 m0_source m0 {1k*rscale}
+Rm1 m1_source m1 {1k*rscale}
+Rm2 m2_source m2 {1k*rscale}
+Ra0 a0_source a0 {1k*rscale}
+Ra1 a1_source a1 {1k*rscale}
+Cm0 m0 vss 0.15f
+Cm1 m1 vss 0.15f
+Cm2 m2 vss 0.15f
+Ca0 a0 vss 0.15f
+Ca1 a1 vss 0.15f
+
+.control
+tran $&tstep $&tstop 0 $&tmax uic
+set wr_singlescale
+set wr_vecnames
+wrdata divider_waves.txt v(clk) v(div_out) v(m0) v(m1) v(m2) v(a0) v(a1) v(div_load) v(xdivider.count_clock) i(vdivider)
+let points = length(time)
+echo "result points = $&points"
+.endc
+.end

@@ -1,0 +1,94 @@
+pump bench: detector, pump and filter at lock, loaded by the ring
+.include header.spice
+.include cells.spice
+.include params.spice
+.options method=trap
+* a 1 GOhm shunt on every node lets the operating point converge at ff; it leaks 0.4 nA from vctrl
+.options rshunt=1e9
+
+* SUPPLIES
+* drivers on their own supply so that the blocks' power can be read
+Vdd vdd 0 {vdd}
+Vdrive vdrive 0 {vdd}
+Vss vss 0 0
+
+* DRIVERS
+.subckt driver in out vdd vss
+Np1 mid in vdd vdd pmos_rvt l=20n nfin=2
+Nn1 mid in vss vss nmos_rvt l=20n nfin=2
+Np2 out mid vdd vdd pmos_rvt l=20n nfin=4
+Nn2 out mid vss vss nmos_rvt l=20n nfin=4
+.ends
+
+* CLOCKS
+* reference and feedback at 250 MHz, rising together as at lock
+Vref ref_source 0 pulse(0 {vdd} 11n 25p 25p 1.975n 4n)
+Vfb fb_source 0 pulse(0 {vdd} {11n+skew} 25p 25p 1.975n 4n)
+Xref ref_source ref vdrive vss driver
+Xfb fb_source fb vdrive vss driver
+
+* STATIC INPUTS
+Vpreset preset_source 0 pwl(0 {vdd} 10n {vdd} 10.02n 0)
+Xpreset preset_source preset vdrive vss driver
+Vi0 i0 0 {i0*vdd}
+Vi1 i1 0 {i1*vdd}
+Vi2 i2 0 {i2*vdd}
+Vi3 i3 0 {i3*vdd}
+Vi4 i4 0 {i4*vdd}
+Vi5 i5 0 {i5*vdd}
+Xi0 i0 icp0 vdrive vss driver
+Xi1 i1 icp1 vdrive vss driver
+Xi2 i2 icp2 vdrive vss driver
+Xi3 i3 icp3 vdrive vss driver
+Xi4 i4 icp4 vdrive vss driver
+Xi5 i5 icp5 vdrive vss driver
+
+* DEVICES UNDER TEST
+Xbias vdd vss preset nbias pbias vmid pll_bias
+Xpfd vdd vss ref fb up up_b dn dn_b pll_pfd
+Xpump vdd vss up up_b dn dn_b icp0 icp1 icp2 icp3 icp4 icp5 preset nbias pbias vctrl pll_cp
+Xfilter vdd vss vctrl vmid preset pll_lf
+
+* LOADS
+* the ring's control input as a capacitance: a ring running at 6 GHz would cost minutes a run,
+* and its own kick lands on harmonics 16 to 24 of the reference, not on the reference spur
+Cring vctrl vss {cring}
+
+* WIRES BETWEEN BLOCKS
+Cwire_ref ref vss 0.15f
+Cwire_fb fb vss 0.15f
+Cwire_up up vss 0.15f
+Cwire_up_b up_b vss 0.15f
+Cwire_dn dn vss 0.15f
+Cwire_dn_b dn_b vss 0.15f
+Cwire_vctrl vctrl vss 0.15f
+Cwire_nbias nbias vss 0.15f
+Cwire_pbias pbias vss 0.15f
+Cwire_vmid vmid vss 0.15f
+Cwire_preset preset vss 0.15f
+Cwire_icp0 icp0 vss 0.15f
+Cwire_icp1 icp1 vss 0.15f
+Cwire_icp2 icp2 vss 0.15f
+Cwire_icp3 icp3 vss 0.15f
+Cwire_icp4 icp4 vss 0.15f
+Cwire_icp5 icp5 vss 0.15f
+
+
+* START
+* the bias has a second, zero-current state, and the detector's reset loop a metastable one
+.nodeset v(nbias)=0.36 v(pbias)={vdd-0.36} v(xpump.ngate)=0.36
+.ic v(xpfd.reset)=0 v(xpfd.early_pre)={vdd} v(xpfd.late_pre)={vdd} v(xpfd.early_eval)={vdd} v(xpfd.late_eval)={vdd}
+
+.control
+* preset until 10 ns, released 1 ns before the first reference edge;
+* steps above 5 ps fail to converge at the detector's edges
+tran 1p 51n 0 5p
+meas tran vmid_end find v(vmid) at=9n
+meas tran supply_current avg i(Vdd) from=19n to=51n
+let power = -supply_current * v(vdd)[0]
+echo "result power = $&power"
+echo "result vmid = $&vmid_end"
+wrdata vctrl.txt v(vctrl)
+wrdata pulses.txt v(up) v(dn) v(ref) v(fb)
+.endc
+.end

@@ -1,0 +1,80 @@
+pump bench, ring gain: frequency at one band and control voltage
+.include header.spice
+.include cells.spice
+.include params.spice
+.options method=trap
+* TSPC nodes of the divider have no DC path: a 1 GOhm shunt on every node lets the operating point converge
+.options rshunt=1e9
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+
+* CONTROL INPUT
+* vctrl is the input under test, so an ideal source sets it
+Vctrl vctrl 0 {vctrl}
+Cwire_vctrl vctrl vss 0.15f
+
+* STATIC INPUTS
+.subckt driver in out vdd vss
+Np1 mid in vdd vdd pmos_rvt l=20n nfin=2
+Nn1 mid in vss vss nmos_rvt l=20n nfin=2
+Np2 out mid vdd vdd pmos_rvt l=20n nfin=2
+Nn2 out mid vss vss nmos_rvt l=20n nfin=2
+.ends
+Vb0 b0 0 {b0*vdd}
+Vb1 b1 0 {b1*vdd}
+Vb2 b2 0 {b2*vdd}
+Vb3 b3 0 {b3*vdd}
+Vb4 b4 0 {b4*vdd}
+Vb5 b5 0 {b5*vdd}
+Xb0 b0 band0 vdd vss driver
+Xb1 b1 band1 vdd vss driver
+Xb2 b2 band2 vdd vss driver
+Xb3 b3 band3 vdd vss driver
+Xb4 b4 band4 vdd vss driver
+Xb5 b5 band5 vdd vss driver
+Vhigh high_source 0 {vdd}
+Vlow low_source 0 0
+Xhigh high_source high vdd vss driver
+Xlow low_source low vdd vss driver
+
+* DEVICES UNDER TEST
+* divider at N = 24 and the output buffer load the ring as in the loop
+Xbias vdd vss low nbias pbias vmid pll_bias
+Xring vdd vss vctrl band0 band1 band2 band3 band4 band5 nbias pbias out pll_vco
+Xdiv vdd vss out low high high low low low div_out pll_div
+Xbuffer vdd vss out clk_out pll_outbuf
+Cstub clk_out vss {30f*cscale}
+
+* WIRES BETWEEN BLOCKS
+Cwire_band0 band0 vss 0.15f
+Cwire_band1 band1 vss 0.15f
+Cwire_band2 band2 vss 0.15f
+Cwire_band3 band3 vss 0.15f
+Cwire_band4 band4 vss 0.15f
+Cwire_band5 band5 vss 0.15f
+Cwire_high high vss 0.15f
+Cwire_low low vss 0.15f
+Cwire_nbias nbias vss 0.15f
+Cwire_pbias pbias vss 0.15f
+Cwire_vmid vmid vss 0.15f
+Cwire_out out vss 0.15f
+Cwire_div_out div_out vss 0.15f
+Cwire_clk_out clk_out vss 0.15f
+
+* KICK THE RING
+.ic v(xring.ring1)=0 v(xring.ring2)={vdd} v(xring.ring3)=0
+
+.control
+tran 1p 2.2n
+meas tran supply find v(vdd) at=1n
+meas tran middle avg v(vmid) from=1n to=1.6n
+let half = supply / 2
+meas tran t_first when v(out)=$&half rise=2
+meas tran t_last when v(out)=$&half rise=5
+let frequency = 3 / (t_last - t_first)
+echo "result frequency = $&frequency"
+echo "result vmid = $&middle"
+.endc
+.end

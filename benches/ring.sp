@@ -1,0 +1,150 @@
+ring bench: a range of bands at three control voltages, loaded by the output buffer
+.include header.spice
+.include cells.spice
+.include params.spice
+.options method=trap
+.param vctrl=0.35 b0=0 b1=0 b2=0 b3=0 b4=0 b5=0
+.csparam first_code={first_code}
+.csparam last_code={last_code}
+
+* SUPPLIES
+* ring on its own supply so that its current can be read
+Vdd vdd 0 {vdd}
+Vring vdd_ring 0 {vdd}
+Vss vss 0 0
+
+* CONTROL INPUT
+* vctrl is the input under test, so an ideal source sweeps it
+Vctrl vctrl 0 {vctrl}
+Cwire_vctrl vctrl vss 0.15f
+
+* STATIC INPUTS
+* band bits through two kit inverters each, the bias preset from a tie cell
+.subckt driver in out vdd vss
+Np1 mid in vdd vdd pmos_rvt l=20n nfin=2
+Nn1 mid in vss vss nmos_rvt l=20n nfin=2
+Np2 out mid vdd vdd pmos_rvt l=20n nfin=2
+Nn2 out mid vss vss nmos_rvt l=20n nfin=2
+.ends
+Vb0 b0_source 0 {b0*vdd}
+Vb1 b1_source 0 {b1*vdd}
+Vb2 b2_source 0 {b2*vdd}
+Vb3 b3_source 0 {b3*vdd}
+Vb4 b4_source 0 {b4*vdd}
+Vb5 b5_source 0 {b5*vdd}
+Xb0 b0_source band0 vdd vss driver
+Xb1 b1_source band1 vdd vss driver
+Xb2 b2_source band2 vdd vss driver
+Xb3 b3_source band3 vdd vss driver
+Xb4 b4_source band4 vdd vss driver
+Xb5 b5_source band5 vdd vss driver
+Vlow low_source 0 0
+Xlow low_source low vdd vss driver
+
+* DEVICES UNDER TEST
+* no divider: with pll_div on out there is no operating point, and a ramped start leaves the
+* bias short of its current for tens of nanoseconds; out is buffered inside pll_vco, and pll_div
+* on it moved bands 0 and 63 by under 0.001% in a run with an ideal 10 uA bias
+Xbias vdd vss low nbias pbias vmid pll_bias
+Xvco vdd_ring vss vctrl band0 band1 band2 band3 band4 band5 nbias pbias out pll_vco
+Xoutbuf vdd vss out clk_out pll_outbuf
+Cstub clk_out vss {30f*cscale}
+
+* WIRES BETWEEN BLOCKS
+Cwire_band0 band0 vss 0.15f
+Cwire_band1 band1 vss 0.15f
+Cwire_band2 band2 vss 0.15f
+Cwire_band3 band3 vss 0.15f
+Cwire_band4 band4 vss 0.15f
+Cwire_band5 band5 vss 0.15f
+Cwire_low low vss 0.15f
+Cwire_nbias nbias vss 0.15f
+Cwire_pbias pbias vss 0.15f
+Cwire_vmid vmid vss 0.15f
+Cwire_out out vss 0.15f
+Cwire_clk_out clk_out vss 0.15f
+
+* KICK THE RING
+* hold one ring node low for the operating point; the ring's own DC point is metastable,
+* and holding all three nodes makes every operating point fall back on gmin stepping
+.ic v(xvco.ring1)=0
+
+.control
+op
+let vmid_dc = v(vmid)
+let supply = v(vdd)
+let nbias_dc = v(nbias)
+let pbias_dc = v(pbias)
+echo "result vmid = $&vmid_dc"
+echo "result nbias = $&nbias_dc"
+echo "result pbias = $&pbias_dc"
+let low_control = 0.2
+let high_control = supply - 0.2
+let half_supply = supply / 2
+set supply = "$&supply"
+set half = "$&half_supply"
+set controls = ( "$&low_control" "$&vmid_dc" "$&high_control" )
+set first = "$&first_code"
+set last = "$&last_code"
+set separator = _
+destroy all
+
+* SWEEP
+* plots are destroyed after each point, so loop values live in shell variables;
+* each point runs about three periods, sized from the previous code's period,
+* and one period after start-up reads within 0.2% of a two-period reading
+set index = 0
+foreach control $controls
+  alterparam vctrl=$control
+  set period = 0.4e-9
+  set code = $first
+  while $code <= $last
+    let bit0 = $code % 2
+    let bit1 = floor($code / 2) % 2
+    let bit2 = floor($code / 4) % 2
+    let bit3 = floor($code / 8) % 2
+    let bit4 = floor($code / 16) % 2
+    let bit5 = floor($code / 32) % 2
+    alterparam b0=$&bit0
+    alterparam b1=$&bit1
+    alterparam b2=$&bit2
+    alterparam b3=$&bit3
+    alterparam b4=$&bit4
+    alterparam b5=$&bit5
+    reset
+    let stop = 60e-12 + 3.4 * $period * 1.1
+    tran 1p $&stop
+    meas tran t_first when v(out)=$half rise=2
+    meas tran t_last when v(out)=$half rise=3
+    meas tran current avg i(Vring) from=t_first to=t_last
+    let period = t_last - t_first
+    let frequency = 1 / period
+    let power = -current * $supply
+    echo "result f_$index$separator$code = $&frequency"
+    echo "result p_$index$separator$code = $&power"
+    set period = "$&period"
+    let next = $code + 1
+    set code = "$&next"
+    destroy all
+  end
+  let next = $index + 1
+  set index = "$&next"
+end
+
+* CEILING
+* band 0 with vctrl at the supply, the fastest the divider sees
+alterparam vctrl=$supply
+alterparam b0=0
+alterparam b1=0
+alterparam b2=0
+alterparam b3=0
+alterparam b4=0
+alterparam b5=0
+reset
+tran 1p 0.8e-9
+meas tran t_first when v(out)=$half rise=2
+meas tran t_last when v(out)=$half rise=4
+let ceiling = 2 / (t_last - t_first)
+echo "result ceiling = $&ceiling"
+.endc
+.end

@@ -1,0 +1,112 @@
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy
+
+from lomswallowpll import spice
+from lomswallowpll.overlap import BandError, covered_span, make_band, worst_overlap, write_bands
+
+DECK = "benches/ring.sp"
+CODES = range(64)
+HALVES = ((0, 31), (32, 63))
+REFERENCE = 250e6
+DIVISORS = range(16, 25)
+COVER_TARGET = 5e9  # centre of the 4.0 to 6.0 GHz range
+
+
+def lock_point(controls, frequencies, target):
+    """Control voltage and Kv (Hz/V) where a band meets target, from a quadratic through its three points."""
+    curve = numpy.polyfit(controls, frequencies, 2)
+    grid = numpy.linspace(controls[0], controls[-1], 2001)
+    values = numpy.polyval(curve, grid) - target
+    crossings = numpy.nonzero(numpy.diff(numpy.sign(values)) > 0)[0]
+    if values[0] == 0:
+        crossings = numpy.array([0])
+    if len(crossings) == 0:
+        return None
+    index = crossings[0]
+    step = values[index + 1] - values[index]
+    control = grid[index] - values[index] * (grid[index + 1] - grid[index]) / step
+    return control, float(numpy.polyval(numpy.polyder(curve), control))
+
+
+def sweep(folder, first, last):
+    part = spice.prepare(Path(folder) / f"codes_{first}_{last}", include_top=False)
+    return spice.run(DECK, part, {"first_code": first, "last_code": last})
+
+
+def measure():
+    corner = spice.corner()
+    folder = Path(spice.environment("SIGNOFF_DIR"))
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # SWEEP
+    # two halves of the codes run side by side, each in its own folder
+    with ThreadPoolExecutor(max_workers=len(HALVES)) as pool:
+        parts = [pool.submit(sweep, folder, first, last) for first, last in HALVES]
+        results = {}
+        for part in parts:
+            results.update(part.result())
+
+    # BAND TABLE
+    (vmid,) = spice.need(results, "vmid")
+    controls = [0.2, vmid, corner["vdd"] - 0.2]
+    names = [f"f_{index}_{code}" for code in CODES for index in range(3)]
+    spice.need(results, *names)
+    table = {}
+    for code in CODES:
+        row = [results[f"f_{index}_{code}"] for index in range(3)]
+        if min(row) <= 0:
+            raise spice.BenchError(f"band {code}: frequency not positive: {row}")
+        table[code] = row
+    write_bands(folder / "bands.csv", [(code, *table[code]) for code in CODES])
+    try:
+        bands = [make_band(code, table[code][0], table[code][2]) for code in CODES]
+    except BandError as error:
+        raise spice.BenchError(f"ring gain not positive: {error}") from error
+
+    # COVERAGE
+    low, high = covered_span(bands, COVER_TARGET)
+    worst = worst_overlap(bands)
+    spice.figure("cover_low_ghz", low / 1e9)
+    spice.figure("cover_high_ghz", high / 1e9)
+    spice.figure("overlap_min_pct", worst.percent)
+    spice.figure("overlap_min_band", worst.faster)
+    spice.figure("room_low_min_pct", min(100 * (mid - slow) / mid for slow, mid, _ in table.values()))
+    spice.figure("room_high_min_pct", min(100 * (fast - mid) / mid for _, mid, fast in table.values()))
+    spice.figure("vmid_v", vmid)
+
+    # LOCK POINTS
+    # the band that meets N x 250 MHz nearest vmid, as the band search picks it
+    gains = []
+    missing = []
+    for divisor in DIVISORS:
+        target = divisor * REFERENCE
+        best = None
+        for code in CODES:
+            point = lock_point(controls, table[code], target)
+            if point and (best is None or abs(point[0] - vmid) < abs(best[1] - vmid)):
+                best = (code, *point)
+        if best is None:
+            missing.append(divisor)
+            continue
+        code, control, gain = best
+        gains.append(gain / target)
+        spice.figure(f"band_n{divisor}", code)
+        spice.figure(f"vctrl_n{divisor}", control)
+        spice.figure(f"kvf_n{divisor}", gain / target)
+        if divisor == max(DIVISORS):
+            spice.figure(f"kv_n{divisor}_ghz_per_v", gain / 1e9)
+            powers = [results.get(f"p_{index}_{code}") for index in range(3)]
+            if None not in powers:
+                spice.figure("ring_power_mw", 1e3 * float(numpy.interp(control, controls, powers)))
+    if gains:
+        spice.figure("kvf_spread", max(gains) / min(gains))
+    (ceiling,) = spice.need(results, "ceiling")
+    spice.figure("ceiling_ghz", ceiling / 1e9)
+    if missing:
+        raise spice.BenchError("no band reaches N = " + ", ".join(str(n) for n in missing))
+
+
+if __name__ == "__main__":
+    spice.main_guard(measure)
