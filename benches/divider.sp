@@ -2,15 +2,19 @@
 .include header.spice
 .include cells.spice
 .include params.spice
-.options method=trap
+* trap's error check is blind below chgtol, and a node here holds under 1e-15 C: at the default 1e-14
+* a whole edge falls in one step and Newton stalls, so chgtol is set under the node charge
+.options method=trap chgtol=1e-16
+* TSPC nodes have no DC path: a 1 GOhm shunt on every node lets the operating point converge
+.options rshunt=1e9
 .csparam tstep={tstep}
 .csparam tstop={tstop}
 .csparam tmax={tmax}
 
 * SUPPLIES
 * the divider has its own source so that its power can be read
-Vbench vdd 0 pwl(0 0 200p {vdd})
-Vdivider vdd_divider 0 pwl(0 0 200p {vdd})
+Vbench vdd 0 {vdd}
+Vdivider vdd_divider 0 {vdd}
 Vground vss 0 0
 
 * CLOCK DRIVER
@@ -60,7 +64,7 @@ Ca0 a0 vss 0.15f
 Ca1 a1 vss 0.15f
 
 .control
-tran $&tstep $&tstop 0 $&tmax uic
+tran $&tstep $&tstop 0 $&tmax
 set wr_singlescale
 set wr_vecnames
 wrdata divider_waves.txt v(clk) v(div_out) v(m0) v(m1) v(m2) v(a0) v(a1) v(div_load) v(xdivider.count_clock) i(vdivider)

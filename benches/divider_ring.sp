@@ -2,15 +2,19 @@
 .include header.spice
 .include cells.spice
 .include params.spice
-.options method=trap
+* trap's error check is blind below chgtol, and a node here holds under 1e-15 C: at the default 1e-14
+* a whole edge falls in one step and Newton stalls, so chgtol is set under the node charge
+.options method=trap chgtol=1e-16
+* TSPC nodes have no DC path: a 1 GOhm shunt on every node lets the operating point converge
+.options rshunt=1e9
 .csparam tstep={tstep}
 .csparam tstop={tstop}
 .csparam tmax={tmax}
 
 * SUPPLIES
 * the divider has its own source so that its power can be read
-Vbench vdd 0 pwl(0 0 200p {vdd})
-Vdivider vdd_divider 0 pwl(0 0 200p {vdd})
+Vbench vdd 0 {vdd}
+Vdivider vdd_divider 0 {vdd}
 Vground vss 0 0
 
 * RING
@@ -21,6 +25,8 @@ Xring vdd vss vdd vss vss vss vss vss vss nbias pbias clk pll_vco
 Cnbias nbias vss 0.15f
 Cpbias pbias vss 0.15f
 Cvmid vmid vss 0.15f
+* ring nodes apart so that the ring starts at once
+.ic v(xring.ring1)=0 v(xring.ring2)={vdd} v(xring.ring3)=0
 
 * DIVIDER
 Xdivider vdd_divider vss clk m0 m1 m2 a0 a1 div_load div_out pll_div
@@ -58,7 +64,7 @@ Ca0 a0 vss 0.15f
 Ca1 a1 vss 0.15f
 
 .control
-tran $&tstep $&tstop 0 $&tmax uic
+tran $&tstep $&tstop 0 $&tmax
 set wr_singlescale
 set wr_vecnames
 wrdata divider_waves.txt v(clk) v(div_out) v(m0) v(m1) v(m2) v(a0) v(a1) v(div_load) v(xdivider.count_clock) i(vdivider)

@@ -82,9 +82,9 @@ Cwire_icp5 icp5 vss 0.15f
 .control
 * preset until 10 ns, released 1 ns before the first reference edge;
 * steps above 5 ps fail to converge at the detector's edges
-tran 1p 51n 0 5p
+tran 1p 35n 0 5p
 meas tran vmid_end find v(vmid) at=9n
-meas tran supply_current avg i(Vdd) from=19n to=51n
+meas tran supply_current avg i(Vdd) from=19n to=27n
 let power = -supply_current * v(vdd)[0]
 echo "result power = $&power"
 echo "result vmid = $&vmid_end"

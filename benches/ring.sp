@@ -1,4 +1,4 @@
-ring bench: a range of bands at three control voltages, loaded by the output buffer
+ring bench: a range of bands at three control voltages, loaded by the divider and the output buffer
 .include header.spice
 .include cells.spice
 .include params.spice
@@ -40,14 +40,18 @@ Xb4 b4_source band4 vdd vss driver
 Xb5 b5_source band5 vdd vss driver
 Vlow low_source 0 0
 Xlow low_source low vdd vss driver
+Vhigh high_source 0 {vdd}
+Xhigh high_source high vdd vss driver
 
 * DEVICES UNDER TEST
-* no divider: with pll_div on out there is no operating point, and a ramped start leaves the
-* bias short of its current for tens of nanoseconds; out is buffered inside pll_vco, and pll_div
-* on it moved bands 0 and 63 by under 0.001% in a run with an ideal 10 uA bias
 Xbias vdd vss low nbias pbias vmid pll_bias
 Xvco vdd_ring vss vctrl band0 band1 band2 band3 band4 band5 nbias pbias out pll_vco
 Xoutbuf vdd vss out clk_out pll_outbuf
+* divider programmed for N = 24 (M = 6, A = 0); it makes each point five times slower,
+* so the bench sweeps without it and checks the end bands and the ceiling with it
+.if (divider == 1)
+Xdivider vdd vss out low high high low low low div_out pll_div
+.endif
 Cstub clk_out vss {30f*cscale}
 
 * WIRES BETWEEN BLOCKS
@@ -58,23 +62,30 @@ Cwire_band3 band3 vss 0.15f
 Cwire_band4 band4 vss 0.15f
 Cwire_band5 band5 vss 0.15f
 Cwire_low low vss 0.15f
+Cwire_high high vss 0.15f
+Cwire_div_out div_out vss 0.15f
 Cwire_nbias nbias vss 0.15f
 Cwire_pbias pbias vss 0.15f
 Cwire_vmid vmid vss 0.15f
 Cwire_out out vss 0.15f
 Cwire_clk_out clk_out vss 0.15f
 
-* KICK THE RING
-* hold one ring node low for the operating point; the ring's own DC point is metastable,
-* and holding all three nodes makes every operating point fall back on gmin stepping
-.ic v(xvco.ring1)=0
+* OPERATING POINT
+* TSPC nodes have no DC path: a 1 GOhm shunt on every node lets the operating point converge
+* and leaks under 1 nA, far below the devices' own leakage on a dynamic node
+.options rshunt=1e9
+* ring nodes apart, so that the ring starts at once; none on the divider
+.ic v(xvco.ring1)=0 v(xvco.ring2)={vdd} v(xvco.ring3)=0
 
 .control
-op
-let vmid_dc = v(vmid)
-let supply = v(vdd)
-let nbias_dc = v(nbias)
-let pbias_dc = v(pbias)
+* BIAS POINT
+* a plain op fails with the divider on out, so the bias is read at the start of a short
+* transient, whose operating point holds the ring nodes
+tran 1p 10p
+let vmid_dc = v(vmid)[0]
+let supply = v(vdd)[0]
+let nbias_dc = v(nbias)[0]
+let pbias_dc = v(pbias)[0]
 echo "result vmid = $&vmid_dc"
 echo "result nbias = $&nbias_dc"
 echo "result pbias = $&pbias_dc"
@@ -92,7 +103,9 @@ destroy all
 * SWEEP
 * plots are destroyed after each point, so loop values live in shell variables;
 * each point runs about three periods, sized from the previous code's period,
-* and one period after start-up reads within 0.2% of a two-period reading
+* and one period after start-up reads within 0.2% of a two-period reading;
+* the first period after start-up reads 3.5% slow, so it is skipped;
+* 4 ps steps read 0.2 to 0.6% slower than 1 ps steps (tt, bands 0 to 3)
 set index = 0
 foreach control $controls
   alterparam vctrl=$control
@@ -113,7 +126,7 @@ foreach control $controls
     alterparam b5=$&bit5
     reset
     let stop = 60e-12 + 3.4 * $period * 1.1
-    tran 1p $&stop
+    tran 1p $&stop 0 4p
     meas tran t_first when v(out)=$half rise=2
     meas tran t_last when v(out)=$half rise=3
     meas tran current avg i(Vring) from=t_first to=t_last

@@ -401,92 +401,49 @@ C {lab_pin.sym} 620 1970 0 0 {name=l301 lab=dump}
 C {lab_pin.sym} 620 2030 0 0 {name=l302 lab=sink}
 C {lab_pin.sym} 580 2000 0 0 {name=l303 lab=dn_b}
 C {lab_pin.sym} 620 2000 0 0 {name=l304 lab=vss}
-C {nfet.sym} 800 2000 0 0 {name=Nbuf1 model=nmos_slvt l=20n nfin=8}
-C {lab_pin.sym} 820 1970 0 0 {name=l305 lab=buffer_mirror}
-C {lab_pin.sym} 820 2030 0 0 {name=l306 lab=buffer_tail}
+C {nfet.sym} 800 2000 0 0 {name=Nloop1 model=nmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 820 1970 0 0 {name=l305 lab=vdd}
+C {lab_pin.sym} 820 2030 0 0 {name=l306 lab=loop_tail}
 C {lab_pin.sym} 780 2000 0 0 {name=l307 lab=vctrl}
 C {lab_pin.sym} 820 2000 0 0 {name=l308 lab=vss}
-C {nfet.sym} 1000 2000 0 0 {name=Nbuf2 model=nmos_slvt l=20n nfin=8}
-C {lab_pin.sym} 1020 1970 0 0 {name=l309 lab=dump}
-C {lab_pin.sym} 1020 2030 0 0 {name=l310 lab=buffer_tail}
+C {nfet.sym} 1000 2000 0 0 {name=Nloop2 model=nmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 1020 1970 0 0 {name=l309 lab=loop_mirror}
+C {lab_pin.sym} 1020 2030 0 0 {name=l310 lab=loop_tail}
 C {lab_pin.sym} 980 2000 0 0 {name=l311 lab=dump}
 C {lab_pin.sym} 1020 2000 0 0 {name=l312 lab=vss}
-C {pfet.sym} 1200 2000 0 0 {name=Nbuf3 model=pmos_rvt l=20n nfin=8}
-C {lab_pin.sym} 1220 1970 0 0 {name=l313 lab=vdd}
-C {lab_pin.sym} 1220 2030 0 0 {name=l314 lab=buffer_mirror}
-C {lab_pin.sym} 1180 2000 0 0 {name=l315 lab=buffer_mirror}
-C {lab_pin.sym} 1220 2000 0 0 {name=l316 lab=vdd}
-C {pfet.sym} 1400 2000 0 0 {name=Nbuf4 model=pmos_rvt l=20n nfin=8}
+C {nfet.sym} 1200 2000 0 0 {name=Nloop3 model=nmos_rvt l=20n nfin=8}
+C {lab_pin.sym} 1220 1970 0 0 {name=l313 lab=loop_tail}
+C {lab_pin.sym} 1220 2030 0 0 {name=l314 lab=vss}
+C {lab_pin.sym} 1180 2000 0 0 {name=l315 lab=nbias}
+C {lab_pin.sym} 1220 2000 0 0 {name=l316 lab=vss}
+C {pfet.sym} 1400 2000 0 0 {name=Nloop4 model=pmos_slvt l=20n nfin=4}
 C {lab_pin.sym} 1420 1970 0 0 {name=l317 lab=vdd}
-C {lab_pin.sym} 1420 2030 0 0 {name=l318 lab=dump}
-C {lab_pin.sym} 1380 2000 0 0 {name=l319 lab=buffer_mirror}
+C {lab_pin.sym} 1420 2030 0 0 {name=l318 lab=loop_mirror}
+C {lab_pin.sym} 1380 2000 0 0 {name=l319 lab=loop_mirror}
 C {lab_pin.sym} 1420 2000 0 0 {name=l320 lab=vdd}
-C {nfet.sym} 0 2200 0 0 {name=Nbuf5 model=nmos_rvt l=20n nfin=32}
-C {lab_pin.sym} 20 2170 0 0 {name=l321 lab=buffer_tail}
-C {lab_pin.sym} 20 2230 0 0 {name=l322 lab=vss}
-C {lab_pin.sym} -20 2200 0 0 {name=l323 lab=nbias}
-C {lab_pin.sym} 20 2200 0 0 {name=l324 lab=vss}
-C {capa.sym} 200 2200 0 0 {name=C1 value="\{1p*cscale\}" m=1}
-C {lab_pin.sym} 200 2170 0 0 {name=l325 lab=dump}
-C {lab_pin.sym} 200 2230 0 0 {name=l326 lab=vss}
-C {pfet.sym} 400 2200 0 0 {name=Nreplica1 model=pmos_rvt l=20n nfin=4}
-C {lab_pin.sym} 420 2170 0 0 {name=l327 lab=vdd}
-C {lab_pin.sym} 420 2230 0 0 {name=l328 lab=replica_source}
-C {lab_pin.sym} 380 2200 0 0 {name=l329 lab=pbias}
-C {lab_pin.sym} 420 2200 0 0 {name=l330 lab=vdd}
-C {pfet.sym} 600 2200 0 0 {name=Nreplica2 model=pmos_rvt l=20n nfin=8}
-C {lab_pin.sym} 620 2170 0 0 {name=l331 lab=replica_source}
-C {lab_pin.sym} 620 2230 0 0 {name=l332 lab=replica_code}
-C {lab_pin.sym} 580 2200 0 0 {name=l333 lab=vss}
-C {lab_pin.sym} 620 2200 0 0 {name=l334 lab=vdd}
-C {pfet.sym} 800 2200 0 0 {name=Nreplica3 model=pmos_rvt l=20n nfin=3}
-C {lab_pin.sym} 820 2170 0 0 {name=l335 lab=replica_code}
-C {lab_pin.sym} 820 2230 0 0 {name=l336 lab=replica}
-C {lab_pin.sym} 780 2200 0 0 {name=l337 lab=vss}
-C {lab_pin.sym} 820 2200 0 0 {name=l338 lab=vdd}
-C {nfet.sym} 1000 2200 0 0 {name=Nreplica4 model=nmos_rvt l=20n nfin=3}
-C {lab_pin.sym} 1020 2170 0 0 {name=l339 lab=replica}
-C {lab_pin.sym} 1020 2230 0 0 {name=l340 lab=replica_switch}
-C {lab_pin.sym} 980 2200 0 0 {name=l341 lab=vdd}
-C {lab_pin.sym} 1020 2200 0 0 {name=l342 lab=vss}
-C {nfet.sym} 1200 2200 0 0 {name=Nreplica5 model=nmos_rvt l=20n nfin=8}
-C {lab_pin.sym} 1220 2170 0 0 {name=l343 lab=replica_switch}
-C {lab_pin.sym} 1220 2230 0 0 {name=l344 lab=replica_sink}
-C {lab_pin.sym} 1180 2200 0 0 {name=l345 lab=vdd}
-C {lab_pin.sym} 1220 2200 0 0 {name=l346 lab=vss}
-C {nfet.sym} 1400 2200 0 0 {name=Nreplica6 model=nmos_rvt l=20n nfin=4}
-C {lab_pin.sym} 1420 2170 0 0 {name=l347 lab=replica_sink}
-C {lab_pin.sym} 1420 2230 0 0 {name=l348 lab=vss}
-C {lab_pin.sym} 1380 2200 0 0 {name=l349 lab=ngate}
-C {lab_pin.sym} 1420 2200 0 0 {name=l350 lab=vss}
-C {nfet.sym} 0 2400 0 0 {name=Namp1 model=nmos_slvt l=20n nfin=8}
-C {lab_pin.sym} 20 2370 0 0 {name=l351 lab=amp_mirror}
-C {lab_pin.sym} 20 2430 0 0 {name=l352 lab=amp_tail}
-C {lab_pin.sym} -20 2400 0 0 {name=l353 lab=replica}
-C {lab_pin.sym} 20 2400 0 0 {name=l354 lab=vss}
-C {nfet.sym} 200 2400 0 0 {name=Namp2 model=nmos_slvt l=20n nfin=8}
-C {lab_pin.sym} 220 2370 0 0 {name=l355 lab=ngate}
-C {lab_pin.sym} 220 2430 0 0 {name=l356 lab=amp_tail}
-C {lab_pin.sym} 180 2400 0 0 {name=l357 lab=vctrl}
-C {lab_pin.sym} 220 2400 0 0 {name=l358 lab=vss}
-C {pfet.sym} 400 2400 0 0 {name=Namp3 model=pmos_rvt l=20n nfin=4}
-C {lab_pin.sym} 420 2370 0 0 {name=l359 lab=vdd}
-C {lab_pin.sym} 420 2430 0 0 {name=l360 lab=amp_mirror}
-C {lab_pin.sym} 380 2400 0 0 {name=l361 lab=amp_mirror}
-C {lab_pin.sym} 420 2400 0 0 {name=l362 lab=vdd}
-C {pfet.sym} 600 2400 0 0 {name=Namp4 model=pmos_rvt l=20n nfin=4}
-C {lab_pin.sym} 620 2370 0 0 {name=l363 lab=vdd}
-C {lab_pin.sym} 620 2430 0 0 {name=l364 lab=ngate}
-C {lab_pin.sym} 580 2400 0 0 {name=l365 lab=amp_mirror}
-C {lab_pin.sym} 620 2400 0 0 {name=l366 lab=vdd}
-C {nfet.sym} 800 2400 0 0 {name=Namp5 model=nmos_rvt l=20n nfin=4}
-C {lab_pin.sym} 820 2370 0 0 {name=l367 lab=amp_tail}
-C {lab_pin.sym} 820 2430 0 0 {name=l368 lab=vss}
-C {lab_pin.sym} 780 2400 0 0 {name=l369 lab=nbias}
-C {lab_pin.sym} 820 2400 0 0 {name=l370 lab=vss}
-C {capa.sym} 1000 2400 0 0 {name=C2 value="\{1p*cscale\}" m=1}
-C {lab_pin.sym} 1000 2370 0 0 {name=l371 lab=ngate}
-C {lab_pin.sym} 1000 2430 0 0 {name=l372 lab=vss}
+C {pfet.sym} 0 2200 0 0 {name=Nloop5 model=pmos_slvt l=20n nfin=4}
+C {lab_pin.sym} 20 2170 0 0 {name=l321 lab=vdd}
+C {lab_pin.sym} 20 2230 0 0 {name=l322 lab=ngate}
+C {lab_pin.sym} -20 2200 0 0 {name=l323 lab=loop_mirror}
+C {lab_pin.sym} 20 2200 0 0 {name=l324 lab=vdd}
+C {pfet.sym} 200 2200 0 0 {name=Nloop6 model=pmos_rvt l=20n nfin=4}
+C {lab_pin.sym} 220 2170 0 0 {name=l325 lab=vdd}
+C {lab_pin.sym} 220 2230 0 0 {name=l326 lab=ngate}
+C {lab_pin.sym} 180 2200 0 0 {name=l327 lab=pbias}
+C {lab_pin.sym} 220 2200 0 0 {name=l328 lab=vdd}
+C {nfet.sym} 400 2200 0 0 {name=Nloop7 model=nmos_rvt l=20n nfin=8}
+C {lab_pin.sym} 420 2170 0 0 {name=l329 lab=ngate}
+C {lab_pin.sym} 420 2230 0 0 {name=l330 lab=vss}
+C {lab_pin.sym} 380 2200 0 0 {name=l331 lab=ngate}
+C {lab_pin.sym} 420 2200 0 0 {name=l332 lab=vss}
+C {capa.sym} 600 2200 0 0 {name=C1 value="\{1p*cscale\}" m=1}
+C {lab_pin.sym} 600 2170 0 0 {name=l333 lab=dump}
+C {lab_pin.sym} 600 2230 0 0 {name=l334 lab=vss}
+C {nfet.sym} 800 2200 0 0 {name=Ndumpset model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 820 2170 0 0 {name=l335 lab=dump}
+C {lab_pin.sym} 820 2230 0 0 {name=l336 lab=vctrl}
+C {lab_pin.sym} 780 2200 0 0 {name=l337 lab=preset}
+C {lab_pin.sym} 820 2200 0 0 {name=l338 lab=vss}
 T {bit 0: 1 fin mirror, 2.5 uA a fin} 40 250 0 0 0.15 0.15 {}
 T {bit 1: 2 fin mirror, 2.5 uA a fin} 840 450 0 0 0.15 0.15 {}
 T {bit 2: 4 fin mirror, 2.5 uA a fin} 40 850 0 0 0.15 0.15 {}
@@ -494,9 +451,10 @@ T {bit 3: 8 fin mirror, 2.5 uA a fin} 840 1050 0 0 0.15 0.15 {}
 T {bit 4: 16 fin mirror, 2.5 uA a fin} 40 1450 0 0 0.15 0.15 {}
 T {bit 5: 32 fin mirror, 2.5 uA a fin} 840 1650 0 0 0.15 0.15 {}
 T {steering pairs nfin 32: 50 mV at 160 uA} 40 2050 0 0 0.15 0.15 {}
-T {dump buffer: unity gain, slvt pair for inputs down to 0.2 V} 840 2050 0 0 0.15 0.15 {}
-T {tail 80 uA: absorbs the up/down mismatch of the mirrors} 40 2250 0 0 0.15 0.15 {}
-T {holds dump through the steering edges} 240 2250 0 0 0.15 0.15 {}
-T {replica: 4-fin bit, steering sized as at code 43} 440 2250 0 0 0.15 0.15 {}
-T {matching amplifier: sets the sink gate so the replica sits at vctrl} 40 2450 0 0 0.15 0.15 {}
-T {dominant pole of the matching loop} 1040 2450 0 0 0.15 0.15 {}
+T {dump balance loop: sets the sink gate so the real source and sink currents match at dump} 840 2050 0 0 0.15 0.15 {}
+T {tail 20 uA: trim range 50 to 150 percent of the sink} 1240 2050 0 0 0.15 0.15 {}
+T {slvt load: leaves the pair headroom at vdd - 0.2 V} 1440 2050 0 0 0.15 0.15 {}
+T {fixed half of the sink reference, 10 uA} 240 2250 0 0 0.15 0.15 {}
+T {sink reference diode: 20 uA, 2.5 uA a fin} 440 2250 0 0 0.15 0.15 {}
+T {dominant pole of the balance loop; holds dump through the steering edges} 640 2250 0 0 0.15 0.15 {}
+T {preset: holds dump at vctrl so the loop starts balanced} 840 2250 0 0 0.15 0.15 {}

@@ -1,6 +1,6 @@
-import os
 import resource
 import sys
+import warnings
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -20,9 +20,9 @@ LOAD_WIDTH = 4e-9
 POWER_GHZ = 6.0
 RING_FLOOR_GHZ = 6.0  # sizes the ring run; the ring's band 0 must exceed 6 GHz
 STEPS_PER_CYCLE = 50
-LONGEST_STEP = 4e-12
-STEP_RETRIES = (1.0, 0.6, 0.35)  # a stalled step is retried with shorter steps
-PARALLEL_RUNS = 2
+STEP_RETRIES = (1.0, 0.7)
+PARALLEL_RUNS = 1  # signoff runs the doubled-wire corner beside this one
+LEAD_CYCLES = 30  # the counters' power-up state can hold the first reload up to 28 cycles
 
 
 class MeasureError(spice.BenchError):
@@ -88,7 +88,10 @@ def read_waves(path):
     with open(path) as handle:
         names = handle.readline().split()
         try:
-            data = np.loadtxt(handle, ndmin=2)
+            with warnings.catch_warnings():
+                # an empty file is caught below as too short
+                warnings.simplefilter("ignore")
+                data = np.loadtxt(handle, ndmin=2)
         except ValueError as error:
             raise MeasureError(f"garbled waveform file {path}: {error}") from error
     if not names or data.ndim != 2 or data.shape[1] != len(names) or data.shape[0] < 10:
@@ -175,12 +178,7 @@ def average_power(waves, vdd, start):
 # RUNS
 
 def run_with_retries(deck, folder, params):
-    """Run a deck; a time step that collapses is retried with shorter steps.
-
-    The kit's models at times stall trap at a clock edge ('timestep too small') at a
-    step that passes elsewhere in the same run, so shorter steps are tried before the
-    bench gives up.
-    """
+    """Run a deck; a time step that collapses is retried once with shorter steps."""
     for attempt, scale in enumerate(STEP_RETRIES):
         shorter = dict(params, tstep=params["tstep"] * scale, tmax=params["tmax"] * scale)
         try:
@@ -198,14 +196,14 @@ def fixed_run(base, corner, ghz):
     period = 1e-9 / ghz
     extra = LOAD_PROGRAM if ghz == LOAD_GHZ else None
     ratios = schedule(PROGRAMS, extra)
-    cycles = 30 + sum(ratios) + ratios[-1] + 10
+    cycles = LEAD_CYCLES + sum(ratios) + ratios[-1] + 10
     load_at = 1.0  # beyond the run
     if extra is not None:
         before = sum(ratios[:ratios.index(LOAD_PROGRAM)])
-        load_at = (30 + before + 0.5 * LOAD_PROGRAM + 0.37) * period
+        load_at = (LEAD_CYCLES + before + 0.5 * LOAD_PROGRAM + 0.37) * period
     folder = spice.prepare(base / f"divider_{ghz:g}ghz", include_top=False)
     (folder / "divider_sequence.txt").write_text(state_file(ratios))
-    step = min(period / STEPS_PER_CYCLE, LONGEST_STEP)
+    step = period / STEPS_PER_CYCLE
     params = {"period": period, "tstep": step, "tmax": step,
               "tstop": cycles * period, "load_at": load_at, "load_width": LOAD_WIDTH}
     spice.need(run_with_retries(spice.ROOT / "benches" / "divider.sp", folder, params), "points")
@@ -222,7 +220,7 @@ def ceiling_run(base, corner):
         if f".subckt {cell} " not in netlist:
             raise spice.BenchError(f"cell {cell} is missing from the netlist; the ring ceiling run needs it")
     ratios = schedule(CEILING_PROGRAMS)
-    cycles = 30 + sum(ratios) + ratios[-1] + 10
+    cycles = LEAD_CYCLES + sum(ratios) + ratios[-1] + 10
     period = 1e-9 / RING_FLOOR_GHZ
     folder = spice.prepare(base / "divider_ring", include_top=False)
     (folder / "divider_sequence.txt").write_text(state_file(ratios))
@@ -265,7 +263,7 @@ def main():
     spice.figure("div_power_mw", results[POWER_GHZ]["power_w"] * 1e3)
     spice.figure("load_latency_cycles", load["load_input_edges"])
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"ngspice CPU {cpu.ru_utime + cpu.ru_stime:.0f} s", file=sys.stderr)
+    spice.figure("cpu_minutes", (cpu.ru_utime + cpu.ru_stime) / 60)
 
 
 if __name__ == "__main__":

@@ -101,6 +101,24 @@ def covered_span(bands, target=None):
     return max(found, key=lambda span: span[1] / span[0])
 
 
+def band_steps(middles):
+    """Step between neighbouring codes at vmid, in % of the slower one; middles in code order (Hz)."""
+    if len(middles) < 2:
+        raise BandError("one band has no neighbour")
+    steps = []
+    for first, second in zip(middles, middles[1:]):
+        for value in (first, second):
+            if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+                raise BandError(f"band frequency not positive: {value!r}")
+        steps.append(100.0 * (max(first, second) / min(first, second) - 1))
+    return steps
+
+
+def fine_range_percent(band):
+    """Fine range of one band: high end over low end, minus 1, in %."""
+    return 100.0 * (band.high / band.low - 1)
+
+
 # CSV
 
 REQUIRED = ("band", "f_low", "f_high")

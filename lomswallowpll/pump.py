@@ -13,13 +13,21 @@ LOCK_DECK = "benches/pump.sp"
 RING_DECK = "benches/pump_ring.sp"
 CURRENT_DECK = "benches/pump_current.sp"
 PRESET_DECK = "benches/pump_preset.sp"
+START_DECK = "benches/pump_start.sp"
 
 REFERENCE = 250e6
 DIVISORS = (16, 20, 24)
 SEEDS = range(1, 11)
 MISMATCH_CELLS = ("pll_pfd", "pll_cp", "pll_lf", "pll_bias")
 SIGMA_VT = 0.030  # V for one fin
-LOCK_PERIODS = 8
+LOCK_PERIODS = 4
+# the first pass reads only the net charge, from the two periods after the pump settles
+LOCK_STOP = "35n"
+OFFSET_STOP = "27n"
+OFFSET_PERIODS = 2
+OFFSET_TOLERANCE = 4e-12
+RAMP_END = 20e-9
+SETTLE = 0.01
 KV_STEP = 0.03  # V each side of vmid
 FILTER_C1 = 8e-12
 FILTER_C2 = 180e-15
@@ -116,25 +124,79 @@ def pump_currents(folder, code):
     return ups, downs, mismatch
 
 
+# BIAS START-UP
+
+def settle_time(time, value, final, tolerance):
+    """First time after which value stays within tolerance of final (relative)."""
+    outside = numpy.nonzero(numpy.abs(value - final) > tolerance * abs(final))[0]
+    if len(outside) == 0:
+        return time[0]
+    if outside[-1] == len(time) - 1:
+        raise spice.BenchError("not settled at the end of the run")
+    return time[outside[-1] + 1]
+
+
+def start_time(path, ramp_end=RAMP_END):
+    """Time from ramp_end until nbias, pbias and vmid hold within SETTLE of their final values.
+
+    path: wrdata file of v(nbias) v(pbias) v(vmid) v(vdd)."""
+    path = Path(path)
+    if not path.exists():
+        raise spice.BenchError(f"{path}: no start-up waveform")
+    try:
+        data = numpy.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise spice.BenchError(f"{path}: garbled start-up waveform: {error}") from error
+    if data.shape[1] != 8 or len(data) < 100 or not numpy.all(numpy.isfinite(data)):
+        raise spice.BenchError(f"{path}: garbled start-up waveform")
+    time = data[:, 0]
+    nbias, pbias, vmid, supply = data[:, 1], data[:, 3], data[:, 5], data[:, 7]
+    if time[-1] < ramp_end + 50e-9:
+        raise spice.BenchError(f"{path}: start-up run ends {1e9 * (time[-1] - ramp_end):.0f} ns after the ramp")
+    # a bias stuck in its zero-current state holds nbias near vss and pbias near vdd
+    if nbias[-1] < 0.1 or supply[-1] - pbias[-1] < 0.1:
+        raise spice.BenchError(f"bias did not start: nbias {nbias[-1]:.3f} V, pbias {pbias[-1]:.3f} V")
+    late = time >= time[-1] - 20e-9
+    times = []
+    for label, value in (("nbias", nbias), ("pbias", pbias), ("vmid", vmid)):
+        if numpy.ptp(value[late]) > SETTLE / 10 * abs(value[-1]):
+            raise spice.BenchError(f"{label} still moving at the end of the start-up run")
+        times.append(settle_time(time, value, value[-1], SETTLE))
+    return max(0.0, max(times) - ramp_end)
+
+
+def bias_start(folder):
+    target = subfolder(folder, "start")
+    spice.run(START_DECK, target, {"cring": "{" + f"{RING_INPUT:.4g}*cscale" + "}"})
+    return start_time(target / "start.txt")
+
+
 # LOCK
 
-def lock_run(folder, code, seed, skew=0.0):
+def lock_run(folder, code, seed, skew=0.0, first=False, suffix="_offset"):
     """One lock transient; the waveform depends on N only through the code."""
-    name = f"lock_code{code}_seed{seed}" + ("_offset" if skew else "")
+    name = f"lock_code{code}_seed{seed}" + ("" if first else suffix)
     cells = (Path(folder) / "cells.spice").read_text()
     target = subfolder(folder, name, with_mismatch(cells, seed) if seed else cells)
     params = {**bits(code, "i"), "skew": f"{skew:.4g}", "cring": f"{RING_INPUT:.4g}*cscale"}
     params["cring"] = "{" + params["cring"] + "}"
-    results = spice.run(LOCK_DECK, target, params, name=f"{name}.sp")
+    deck = Path(spice.ROOT) / LOCK_DECK
+    if first:
+        text = deck.read_text()
+        if f"tran 1p {LOCK_STOP}" not in text:
+            raise spice.BenchError(f"{LOCK_DECK}: no tran to {LOCK_STOP}")
+        deck = target / f"source_{name}.sp"
+        deck.write_text(text.replace(f"tran 1p {LOCK_STOP}", f"tran 1p {OFFSET_STOP}"))
+    results = spice.run(deck, target, params, name=f"{name}.sp")
     spice.need(results, "vmid", "power")
     (target / "power.txt").write_text(f"{results['power']}\n")
     return target
 
 
-def net_charge(target, capacitance):
-    """Charge a reference period left on the filter over the last LOCK_PERIODS."""
+def net_charge(target, capacitance, periods=LOCK_PERIODS):
+    """Charge a reference period left on the filter over the last periods."""
     time, value = read_waveform(target / "vctrl.txt")
-    span = LOCK_PERIODS / REFERENCE
+    span = periods / REFERENCE
     slope = (value[-1] - numpy.interp(time[-1] - span, time, value)) / span
     return capacitance * slope / REFERENCE
 
@@ -168,25 +230,44 @@ def measure():
             raise spice.BenchError(f"cell {cell} is missing from the netlist")
 
     with ThreadPoolExecutor(PARALLEL) as pool:
-        locks = {(code, seed): pool.submit(lock_run, folder, code, seed)
+        locks = {(code, seed): pool.submit(lock_run, folder, code, seed, 0.0, True)
                  for code in sorted(set(CODES.values())) for seed in (0, *SEEDS)}
         gains = ring_gains(folder, corner, pool)
         codes = sorted({12, 63, *CODES.values()})
         currents = dict(zip(codes, pool.map(lambda code: pump_currents(folder, code), codes)))
         preset = pool.submit(lambda: spice.run(PRESET_DECK, subfolder(folder, "preset"),
                                                {"cring": "{" + f"{RING_INPUT:.4g}*cscale" + "}"}))
+        start = pool.submit(bias_start, folder)
         locks = {key: future.result() for key, future in locks.items()}
 
         # STATIC OFFSET
         # feedback moved by the offset that nulls the net charge, as the loop would hold it
         capacitance = (FILTER_C1 + FILTER_C2 + RING_INPUT) * corner["cscale"]
         skews = {}
+        charges = {}
         for (code, seed), target in locks.items():
             ups, downs, _ = currents[code]
-            skews[(code, seed)] = -net_charge(target, capacitance) / ((ups[3] + downs[3]) / 2)
+            charges[(code, seed)] = net_charge(target, capacitance, OFFSET_PERIODS)
+            skews[(code, seed)] = -charges[(code, seed)] / ((ups[3] + downs[3]) / 2)
         locks = {key: pool.submit(lock_run, folder, key[0], key[1], skews[key]) for key in locks}
         locks = {key: future.result() for key, future in locks.items()}
+        # net charge is not linear in the offset near the reset overlap: a secant step where the
+        # first estimate leaves more than OFFSET_TOLERANCE
+        again = {}
+        for (code, seed), target in locks.items():
+            ups, downs, _ = currents[code]
+            charge = net_charge(target, capacitance)
+            if abs(charge) / ((ups[3] + downs[3]) / 2) > OFFSET_TOLERANCE:
+                first = charges[(code, seed)]
+                if charge == first:
+                    raise spice.BenchError(f"seed {seed}: net charge does not change with the offset")
+                again[(code, seed)] = skews[(code, seed)] - charge * skews[(code, seed)] / (charge - first)
+        for key, skew in again.items():
+            skews[key] = skew
+        retried = {key: pool.submit(lock_run, folder, key[0], key[1], skews[key], False, "_secant") for key in again}
+        locks.update({key: future.result() for key, future in retried.items()})
         preset = preset.result()
+        start = start.result()
 
     # RING GAIN
     for divisor, (band, gain, frequency) in gains.items():
@@ -213,6 +294,9 @@ def measure():
         raise spice.BenchError(f"preset time constant not positive: {tau}")
     spice.figure("preset_tau_ns", tau * 1e9)
     spice.figure("vmid_preset_v", vmid)
+
+    # BIAS START-UP
+    spice.figure("bias_start_ns", start * 1e9)
 
     # SPUR AND STATIC OFFSET
     worst = None
@@ -244,6 +328,7 @@ def measure():
     spice.figure("spur_worst_seed", seed)
     spice.figure("pfd_reset_ps", 1e12 * max(widths))
     spice.figure("pfd_reset_min_ps", 1e12 * min(widths))
+    spice.figure("offset_secant_runs", len(again))
     spice.figure("static_offset_ps", 1e12 * offsets[0])
     spice.figure("static_offset_worst_ps", 1e12 * max(offsets, key=abs))
 

@@ -4,11 +4,14 @@ from pathlib import Path
 import numpy
 
 from lomswallowpll import spice
-from lomswallowpll.overlap import BandError, covered_span, make_band, worst_overlap, write_bands
+from lomswallowpll.overlap import (BandError, band_steps, covered_span, fine_range_percent, make_band,
+                                  worst_overlap, write_bands)
 
 DECK = "benches/ring.sp"
 CODES = range(64)
 HALVES = ((0, 31), (32, 63))
+LOADED = ((0, 0), (63, 63))  # end bands rerun with pll_div on out
+PULL_LIMIT = 1.0  # % between the two runs; 4 ps steps alone give up to 0.2
 REFERENCE = 250e6
 DIVISORS = range(16, 25)
 COVER_TARGET = 5e9  # centre of the 4.0 to 6.0 GHz range
@@ -30,9 +33,10 @@ def lock_point(controls, frequencies, target):
     return control, float(numpy.polyval(numpy.polyder(curve), control))
 
 
-def sweep(folder, first, last):
-    part = spice.prepare(Path(folder) / f"codes_{first}_{last}", include_top=False)
-    return spice.run(DECK, part, {"first_code": first, "last_code": last})
+def sweep(folder, first, last, divider=0):
+    name = f"codes_{first}_{last}" + ("_divider" if divider else "")
+    part = spice.prepare(Path(folder) / name, include_top=False)
+    return spice.run(DECK, part, {"first_code": first, "last_code": last, "divider": divider})
 
 
 def measure():
@@ -41,12 +45,16 @@ def measure():
     folder.mkdir(parents=True, exist_ok=True)
 
     # SWEEP
-    # two halves of the codes run side by side, each in its own folder
+    # two halves of the codes run side by side, each in its own folder, then the loaded end bands
     with ThreadPoolExecutor(max_workers=len(HALVES)) as pool:
         parts = [pool.submit(sweep, folder, first, last) for first, last in HALVES]
+        checks = [pool.submit(sweep, folder, first, last, 1) for first, last in LOADED]
         results = {}
         for part in parts:
             results.update(part.result())
+        loaded = {}
+        for check in checks:
+            loaded.update(check.result())
 
     # BAND TABLE
     (vmid,) = spice.need(results, "vmid")
@@ -72,8 +80,19 @@ def measure():
     spice.figure("cover_high_ghz", high / 1e9)
     spice.figure("overlap_min_pct", worst.percent)
     spice.figure("overlap_min_band", worst.faster)
-    spice.figure("room_low_min_pct", min(100 * (mid - slow) / mid for slow, mid, _ in table.values()))
-    spice.figure("room_high_min_pct", min(100 * (fast - mid) / mid for _, mid, fast in table.values()))
+    room_low = min(100 * (mid - slow) / mid for slow, mid, _ in table.values())
+    room_high = min(100 * (fast - mid) / mid for _, mid, fast in table.values())
+    spice.figure("room_low_min_pct", room_low)
+    spice.figure("room_high_min_pct", room_high)
+
+    # FINE RANGE AGAINST THE BAND STEP
+    # fine range at least twice the largest step plus 3%, room at least the largest step plus 1.5%
+    step = max(band_steps([table[code][1] for code in CODES]))
+    fine = min(fine_range_percent(band) for band in bands)
+    spice.figure("band_step_max_pct", step)
+    spice.figure("fine_min_pct", fine)
+    spice.figure("fine_margin_pct", fine - (2 * step + 3))
+    spice.figure("room_margin_pct", min(room_low, room_high) - (step + 1.5))
     spice.figure("vmid_v", vmid)
 
     # LOCK POINTS
@@ -102,8 +121,15 @@ def measure():
                 spice.figure("ring_power_mw", 1e3 * float(numpy.interp(control, controls, powers)))
     if gains:
         spice.figure("kvf_spread", max(gains) / min(gains))
-    (ceiling,) = spice.need(results, "ceiling")
-    spice.figure("ceiling_ghz", ceiling / 1e9)
+    # DIVIDER LOAD
+    # the ceiling comes from the loaded run, the fastest clock the divider must count
+    keys = [f"f_{index}_{code}" for code in (first for first, _ in LOADED) for index in range(3)]
+    spice.need(loaded, *keys, "ceiling")
+    pull = max(100 * abs(loaded[key] / results[key] - 1) for key in keys)
+    spice.figure("divider_pull_pct", pull)
+    spice.figure("ceiling_ghz", loaded["ceiling"] / 1e9)
+    if pull > PULL_LIMIT:
+        raise spice.BenchError(f"pll_div on out moves the end bands by {pull:.2f}%")
     if missing:
         raise spice.BenchError("no band reaches N = " + ", ".join(str(n) for n in missing))
 

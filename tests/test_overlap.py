@@ -2,8 +2,9 @@ from pathlib import Path
 
 import pytest
 
-from lomswallowpll.overlap import (BandError, Band, covered_span, make_band, neighbour_overlaps,
-                                  overlap_percent, read_bands, spans, worst_overlap, write_bands)
+from lomswallowpll.overlap import (BandError, Band, band_steps, covered_span, fine_range_percent,
+                                  make_band, neighbour_overlaps, overlap_percent, read_bands, spans,
+                                  worst_overlap, write_bands)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -54,6 +55,27 @@ def test_gap_table():
 def test_bands_bridged_by_a_wide_band():
     table = bands((5.0, 6.0), (3.0, 5.5), (4.0, 4.5))
     assert covered_span(table, 5e9) == (3.0e9, 6.0e9)
+
+
+def test_band_steps():
+    assert band_steps([6.0e9, 5.8e9, 5.0e9]) == pytest.approx([100 * 0.2 / 5.8, 16.0], rel=1e-9)
+
+
+def test_band_steps_in_both_orders():
+    assert band_steps([5.0e9, 5.8e9, 6.0e9]) == pytest.approx([16.0, 100 * 0.2 / 5.8], rel=1e-9)
+
+
+def test_fine_range():
+    assert fine_range_percent(make_band(0, 4.0e9, 4.4e9)) == pytest.approx(10.0, rel=1e-9)
+
+
+def test_band_steps_need_positive_frequencies():
+    with pytest.raises(BandError):
+        band_steps([5.0e9, 0.0])
+    with pytest.raises(BandError):
+        band_steps([5.0e9, float("nan")])
+    with pytest.raises(BandError):
+        band_steps([5.0e9])
 
 
 # WORST IN BOTH ORDERS

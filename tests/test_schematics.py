@@ -14,9 +14,12 @@ def test_committed_schematic_is_what_its_script_writes(script, tmp_path):
     copy = tmp_path / script.name
     shutil.copyfile(script, copy)
     sys.path.insert(0, str(CELLS.parent))
+    arguments = sys.argv
+    sys.argv = [str(copy)]
     try:
-        runpy.run_path(str(copy))
+        runpy.run_path(str(copy), run_name="__main__")
     finally:
+        sys.argv = arguments
         sys.path.remove(str(CELLS.parent))
     name = script.name.removesuffix("_schematic.py") + ".sch"
     assert (tmp_path / name).read_text() == (CELLS / name).read_text()

@@ -1,0 +1,49 @@
+pump bench, bias start-up: supply ramped from zero in 20 ns through a source resistance
+.include header.spice
+.include cells.spice
+.include params.spice
+.options method=trap
+
+* SUPPLY
+* 10 Ohm of source resistance: pad, bond wire and the regulator's output
+Vsupply supply 0 pwl(0 0 20n {vdd})
+Rsupply supply vdd 10
+Vss vss 0 0
+
+* DRIVERS
+.subckt driver in out vdd vss
+Np1 mid in vdd vdd pmos_rvt l=20n nfin=2
+Nn1 mid in vss vss nmos_rvt l=20n nfin=2
+Np2 out mid vdd vdd pmos_rvt l=20n nfin=4
+Nn2 out mid vss vss nmos_rvt l=20n nfin=4
+.ends
+
+* STATIC INPUTS
+* preset high and the steering idle, as the controller holds them through power-up
+Xpreset vdd preset vdd vss driver
+Xhigh vdd high vdd vss driver
+Xlow vss low vdd vss driver
+
+* DEVICES UNDER TEST
+Xbias vdd vss preset nbias pbias vmid pll_bias
+Xpump vdd vss low high low high high high high high high high preset nbias pbias vctrl pll_cp
+Xfilter vdd vss vctrl vmid preset pll_lf
+
+* LOADS
+Cring vctrl vss {cring}
+
+* WIRES BETWEEN BLOCKS
+Cwire_preset preset vss 0.15f
+Cwire_high high vss 0.15f
+Cwire_low low vss 0.15f
+Cwire_nbias nbias vss 0.15f
+Cwire_pbias pbias vss 0.15f
+Cwire_vmid vmid vss 0.15f
+Cwire_vctrl vctrl vss 0.15f
+
+.control
+* every node from zero, as at power-up
+tran 20p 220n 0 50p uic
+wrdata start.txt v(nbias) v(pbias) v(vmid) v(vdd)
+.endc
+.end
