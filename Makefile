@@ -3,7 +3,7 @@ PYTHON ?= python3
 WIRE_SCALED := pll_div
 RUNS := build/signoff/lomswallowpll.sim
 
-.PHONY: all cells schematics test loop tuning clean
+.PHONY: all cells schematics test loop tuning divider-sweep clean
 .SECONDARY:
 
 all: cells
@@ -42,3 +42,9 @@ tuning: cells
 	signoff sim signoff/lomswallowpll.toml ring --corner tt
 	$(PYTHON) -m lomswallowpll.figures tuning $(RUNS).ring/spec/ring/tt/bands.csv doc/tuning_tt.png \
 		--title "Ring tuning curves at tt (schematic, ring bench)"
+
+# the divider's whole sweep costs about 90 CPU minutes a corner setting, more than CI holds
+CORNER ?= tt
+WIRE_DIV ?= 1
+divider-sweep: cells
+	$(PYTHON) -m lomswallowpll.sweep $(CORNER) --wire-div $(WIRE_DIV) --jobs 8

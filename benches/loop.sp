@@ -66,21 +66,29 @@ Np y a vdd vdd pmos_rvt l=20n nfin=4
 .ic v(xpll.vctrl)={vstart} v(xpll.xfilter.zero)={vstart}
 .ic v(xpll.xring.ring1)=0 v(xpll.xring.ring2)={vdd} v(xpll.xring.ring3)=0
 .tran 1p {tstop} 0 {tmax}
-.csparam half={0.5*vdd} low={0.2*vdd} high={0.8*vdd} last={tstop-1n} window={tstop-80n} stop={tstop}
+.csparam last={tstop-1n} window={tstop-80n} stop={tstop}
 
 .control
 run
 wrdata edges.txt v(ref_in) v(div_out) v(xpll.vctrl)
 meas tran idd avg i(vsupply) from=$&window to=$&stop
 echo "result idd = $&idd"
-meas tran rise1 when v(stub_end)=$&half rise=1 td=$&last
-meas tran rise2 when v(stub_end)=$&half rise=2 td=$&last
-meas tran fall1 when v(stub_end)=$&half fall=1 td=$&last
-meas tran fall2 when v(stub_end)=$&half fall=2 td=$&last
-meas tran low_rise when v(stub_end)=$&low rise=1 td=$&last
-meas tran high_rise when v(stub_end)=$&high rise=1 td=$&last
-meas tran high_fall when v(stub_end)=$&high fall=1 td=$&last
-meas tran low_fall when v(stub_end)=$&low fall=1 td=$&last
+* stub levels from its own swing, which falls short of the rails at ss
+meas tran top max v(stub_end) from=$&last to=$&stop
+meas tran bottom min v(stub_end) from=$&last to=$&stop
+let middle = (top + bottom) / 2
+let low_level = bottom + 0.2 * (top - bottom)
+let high_level = bottom + 0.8 * (top - bottom)
+meas tran rise1 when v(stub_end)=$&middle rise=1 td=$&last
+meas tran rise2 when v(stub_end)=$&middle rise=2 td=$&last
+meas tran fall1 when v(stub_end)=$&middle fall=1 td=$&last
+meas tran fall2 when v(stub_end)=$&middle fall=2 td=$&last
+meas tran low_rise when v(stub_end)=$&low_level rise=1 td=$&last
+meas tran high_rise when v(stub_end)=$&high_level rise=1 td=$&last
+meas tran high_fall when v(stub_end)=$&high_level fall=1 td=$&last
+meas tran low_fall when v(stub_end)=$&low_level fall=1 td=$&last
+echo "result stub_top = $&top"
+echo "result stub_bottom = $&bottom"
 echo "result rise1 = $&rise1"
 echo "result rise2 = $&rise2"
 echo "result fall1 = $&fall1"

@@ -29,13 +29,13 @@ cbuffer clk_out 0 70f
 * ring nodes apart in the operating point so that the ring starts at once
 .ic v(xring.ring1)=0 v(xring.ring2)={vdd} v(xring.ring3)=0
 * same step as the loop run
-.tran 1p 3.5n 0 4p
+.tran 1p 4.5n 0 4p
 .csparam half={0.5*vdd}
 .control
 run
-meas tran t1 when v(ring)=$&half rise=3
-meas tran t2 when v(ring)=$&half rise=13
-meas tran vmid avg v(vmid) from=3n to=3.5n
+meas tran t1 when v(ring)=$&half rise=2
+meas tran t2 when v(ring)=$&half rise=8
+meas tran vmid avg v(vmid) from=4n to=4.5n
 echo "result t1 = $&t1"
 echo "result t2 = $&t2"
 echo "result vmid = $&vmid"

@@ -2,7 +2,8 @@ pump bench, pump current: up and down charge of one code over the control range,
 .include header.spice
 .include cells.spice
 .include params.spice
-.options method=trap
+* the operating point fails at ff and -40 C without it: a 1 GOhm shunt on every node, under 1 nA
+.options method=trap rshunt=1e9
 
 * SUPPLY
 Vdd vdd 0 {vdd}

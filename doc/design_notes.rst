@@ -20,6 +20,18 @@ Ring
   0 to 1, because the 0.15 fF wire load on each floating switch node shunts the small bits. Fix:
   each capacitor is sized from C²/(C + P), with P the floating node's load (0.15 fF plus
   0.031 fF a fin). The largest step came to 2.2%.
+- **Ring gain five times the plan.** The first cut reached 6.5 GHz/V at 6 GHz (Kv/f 1.1 /V), which
+  left the pump at 21 uA, below its 30 to 160 uA range, and the loop's static offset at −8.2 ps
+  (loop bench, tt). Fix: the pair's degeneration resistors went from 12 kOhm to 29 kOhm and the
+  bank was rescaled. Kv is 2.9 GHz/V at N = 24 and tt, and the pump runs at 54 uA.
+- **Ring gain floor set by the slow corner.** With 45 kOhm (Kv/f near 0.3 /V) the fine range could
+  not span the bank step at ss band 0, and with 33 kOhm the room above vmid at ss was 3.9% against
+  the 4.2% needed (step 2.7% plus 1.5%). 29 kOhm leaves 0.25% of margin there. The bank's steps
+  alternate 2.3 and 2.6% because the LSB capacitor is large for its weight; trimming it would allow
+  a lower gain and is not done yet.
+- **Kv/f spread 1.44:1 over corners** against the 1.35:1 target (ss 0.38 /V, ff 0.55 /V). The
+  pair's current gain is flat within 2%, but the ring follows its starve current more weakly at ss.
+  Not mended yet.
 - **Slow operating point per sweep point.** Holding all three ring nodes apart with initial
   conditions forced gmin and source stepping at every point. Holding one node is enough and cut the
   iterations about eight times.
@@ -32,7 +44,13 @@ Divider
   spilled into the next output period, because ``div_out`` rose at the count from 2 to 1. Fix:
   ``div_out`` rises at the reload edge, from a terminal-count register and a hold register.
 - **Trap stalls at clock edges.** With steps over about 4 ps the run stopped with "timestep too
-  small" at a clock edge (5 ps at ff and 125 C). Fix in the bench: the step is capped.
+  small" at a clock edge (5 ps at ff and 125 C). Cause: ngspice's default ``chgtol`` is 1e-14 C,
+  while a node of this divider holds under 1e-15 C, so trap's error check never acts and a whole
+  edge falls in one step until Newton fails. Fix: ``chgtol=1e-16`` in the divider decks.
+- **Divider bench too costly for CI.** With the error check working, an input cycle takes about
+  145 time points, and the bench's 7 frequencies with 9 ratios and 2 periods each come to about
+  90 CPU minutes a corner setting, against an aim of 8. Not mended yet: the rows stay pending and
+  the sweep is run outside CI.
 
 Pump, detector, filter and bias
 -------------------------------
@@ -51,7 +69,27 @@ Pump, detector, filter and bias
   an 8-fin pair and an 80 uA tail.
 - **Mismatch spur.** With one fin per LSB in the mirrors, sigma Vt of 30 mV gives about 10% random
   up/down mismatch that the replica cannot see, and the worst of ten seeds read −20.7 dBc at N = 24
-  (pump bench, tt, first cut) against the specification's −35 dBc.
+  (pump bench, tt, first cut) against the specification's −35 dBc. Fix: the replica is replaced by
+  a loop on the real currents. At lock up and down overlap, so source and sink meet on the dump
+  node, and an amplifier comparing dump with vctrl trims the sink reference. The worst seed now
+  reads −43.7 dBc (pump bench run directly at tt).
+- **Offset estimate misses near the overlap.** The bench's second pass, set from the first pass's
+  net charge, left one seed 32 ps on the far side, because the net charge is not linear in the
+  offset near the reset overlap. Fix: a secant step where more than 4 ps remains.
+- **A faster trimming loop was worse.** A 40 uA tail, 16-fin pair and 0.5 pF dump capacitor cut
+  the mismatch at code 12 to 2.1% but left the spur at −25 dBc, probably unsettled at the end of
+  the run. The slower loop stays.
+- **Pump current deck without an operating point at ff.** At ff and −40 C the pulsed current deck
+  found no operating point and the pump bench stopped. Fix: ``rshunt=1e9`` in that deck, as in the
+  others; the bench then read −49.6 dBc at ff.
+- **vctrl kicked at the start of the loop run.** With the trimming loop in the pump, vctrl rises
+  from 0.34 V to 0.60 V in the first 3 ns of the loop run, before the first reference edge, and the
+  loop settles from a phase and frequency error together (loop bench, tt). With the replica pump the
+  same run started clean. Cause not found yet: the trimming loop is not at its lock state in the
+  operating point, where up and down are both off. Open.
+- **Still open in the pump.** Up/down mismatch at code 12 is 17.9% (the trimming loop's gain
+  scales with the code), code 63 gives 144 uA against 160 uA (the mirror drains sit below the
+  diode's), and the reset pulse is 92 ps at ss against 80 ps (it scales 1.9 times from ff to ss).
 
 Loop and benches
 ----------------
@@ -67,6 +105,19 @@ Loop and benches
   start-up path charges a 200 fF pole through 400 kOhm. Fix for the benches: start from the
   operating point (above). The start-up time itself is a finding of the second review (SR-5) and
   stays on the pending list until the model bench ramps the supply.
+- **Loop run over its CPU aim.** The whole transistor loop needs about 18 ms of CPU a time point
+  with its 490 devices; 300 ns at 3 ps steps took 37 CPU minutes at tt. Steps of 4 ps (42 points a
+  6 GHz cycle, 0.18% frequency error against 1 ps, which the loop absorbs) brought it to 33 CPU
+  minutes on a loaded machine, still over the 30-minute aim. Not mended yet: the split form comes
+  next.
+- **Pump current read with the pump held in up.** The loop bench first read the pump current with
+  up or down held on. Once the pump trimmed its sink from the real currents, that rails the
+  trimming loop: at tt it read 47 uA up against 71 uA down, and at ff ngspice stopped. Fix: the loop
+  bench reads the current with the pump bench's pulsed deck, in which up and down overlap as at
+  lock.
+- **Ring measure too short at ss.** The loop bench's band search starts at band 32, which runs near
+  3.7 GHz at ss, and 13 rising edges did not fit its 3.5 ns run. Fix: six periods from the second
+  rising edge in 4.5 ns, enough for the slowest band at ss.
 - **Behavioural detector fired at time zero.** In the behavioural loop deck the XSPICE bridge read
   a feedback clock that started high as a rising edge and held DN on for the first reference
   period, driving vctrl below ground. Fix: the feedback phase starts low.

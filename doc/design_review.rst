@@ -121,7 +121,8 @@ Second review
      - serious
      - ``pll_div`` retimes ``div_load`` to the prescaler clock and reloads once per rising
        edge; the fixed latency goes into the search's bias and the model.
-     - Divider bench load case (transistors); search bias and model (not built yet)
+     - Divider bench load case (transistors): the reload lands M + 3 counter edges after the
+       pulse at tt; search bias and model (not built yet)
    * - SR-3
      - The end-code decision needs vctrl preset at the fine-range limit, which ``preset``
        cannot produce.
@@ -141,4 +142,6 @@ Second review
      - serious
      - Ramp the bias supply from zero at each corner, use the measured settling time in the
        cold start, fail if it does not start, and set the controller's wait from the worst corner.
-     - Model bench (not built yet)
+     - Pump bench ``bias_start_ns`` (supply ramped from zero through a source resistance);
+       its use in the cold start and the controller's wait come with the model bench (not built
+       yet)

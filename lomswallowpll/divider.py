@@ -1,3 +1,4 @@
+import argparse
 import resource
 import sys
 import warnings
@@ -21,7 +22,6 @@ POWER_GHZ = 6.0
 RING_FLOOR_GHZ = 6.0  # sizes the ring run; the ring's band 0 must exceed 6 GHz
 STEPS_PER_CYCLE = 50
 STEP_RETRIES = (1.0, 0.7)
-PARALLEL_RUNS = 1  # signoff runs the doubled-wire corner beside this one
 LEAD_CYCLES = 30  # the counters' power-up state can hold the first reload up to 28 cycles
 
 
@@ -237,10 +237,14 @@ def ceiling_run(base, corner):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="Divider bench: every N at each frequency and at the ceiling.")
+    # one run at a time under signoff, which already runs eight benches at once
+    parser.add_argument("--jobs", type=int, default=1, help="frequencies simulated at once")
+    args = parser.parse_args()
     corner = spice.corner()
     base = Path(spice.environment("SIGNOFF_DIR"))
     jobs = [("fixed", ghz) for ghz in sorted(FREQUENCIES_GHZ)] + [("ring", None)]  # costliest first
-    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         futures = [pool.submit(ceiling_run, base, corner) if kind == "ring" else
                    pool.submit(fixed_run, base, corner, ghz) for kind, ghz in jobs]
         results = dict(future.result() for future in futures)

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from lomswallowpll import spice
+from lomswallowpll.pump import pump_currents
 from lomswallowpll.spice import BenchError
 
 REFERENCE_HZ = 250e6
@@ -38,7 +39,7 @@ def ring_frequency(folder, corner, band, vcontrol):
     t1, t2, vmid = spice.need(result, "t1", "t2", "vmid")
     if not 0 < t1 < t2:
         raise BenchError(f"ring at band {band} did not oscillate")
-    return 10 / (t2 - t1), vmid
+    return 6 / (t2 - t1), vmid
 
 
 def choose_band(folder, corner, target):
@@ -69,14 +70,15 @@ def ring_gain(folder, corner, band, vmid, step=0.05):
 
 # PUMP CURRENT
 
-def pump_current(folder, code, vcontrol):
-    currents = []
-    for up, down in ((1, 0), (0, 1)):
-        params = {"vcontrol": vcontrol, "upon": up, "dnon": down, **bits(code, 6, "i")}
-        result = spice.run("benches/loop_pump.sp", folder, params, timeout=300,
-                           name=f"pump_{code}_{'up' if up else 'down'}.sp")
-        currents.append(abs(spice.need(result, "ipump")[0]))
-    return currents
+def pump_current(folder, code, vcontrol, vdd):
+    """Up and down current of one code at vcontrol, pulsed as at lock (the pump bench's deck).
+
+    The pump trims its sink from the real up and down currents, so a pump held in up or down
+    alone rails that loop and reads wrong.
+    """
+    ups, downs, _ = pump_currents(folder, code)
+    controls = np.linspace(0.2, vdd - 0.2, len(ups))
+    return float(np.interp(vcontrol, controls, ups)), float(np.interp(vcontrol, controls, downs))
 
 
 # EDGES
@@ -170,7 +172,7 @@ def main():
     # pump code for the crossover; the controller's table will take its defaults from the model
     wanted = 2 * math.pi * CROSSOVER_HZ * RATIO / (FILTER_OHM * corner["rscale"] * gain)
     code = int(min(63, max(1, round(wanted / PUMP_LSB_A))))
-    up, down = pump_current(folder, code, vstart)
+    up, down = pump_current(folder, code, vstart, corner["vdd"])
     spice.figure("icp_code", code)
     spice.figure("icp_up_ua", up * 1e6)
     spice.figure("icp_down_ua", down * 1e6)
@@ -190,6 +192,8 @@ def main():
     idd = spice.need(result, "idd")[0]
     spice.figure("power_mw", -idd * corner["vdd"] * 1e3)
     duty, slew, clock = stub_figures(result, corner["vdd"])
+    top, bottom = spice.need(result, "stub_top", "stub_bottom")
+    spice.figure("stub_swing_pct", 100 * (top - bottom) / corner["vdd"])
     spice.figure("duty_error_pct", duty)
     spice.figure("stub_slew_ps", slew * 1e12)
     spice.figure("clock_ghz", clock / 1e9)
