@@ -16,8 +16,9 @@ ref_in ─▶ PFD ─UP/DN─▶ CP ─▶ filter ─vctrl─▶ ring + bank ─
 
 ## Results
 
-The first loop, on the schematic at tt, N = 24. "CI run" is `signoff run` in a clean clone of this
-project; "run directly" is the bench's own module with the environment that signoff gives it.
+The first loop, on the schematic, at N = 24 for the loop rows. "CI run" is `.ci/run` with
+`signoff run` in a clean clone of this project at commit 34206bf; "run directly" is the bench's own
+module with the environment that signoff gives it.
 
 | Row | Specification | Result | Run |
 |---|---|---|---|
@@ -89,7 +90,7 @@ Resistors and capacitors are ideal, scaled by the corner's `rscale` and `cscale`
 | `pll_cp` | Binary current steering, one fin a 2.5 µA step; an amplifier trims the sink so that the real up and down currents meet on the dump node | 26.3, 101.4 and 144.0 µA at codes 12, 44 and 63; up/down within 3.3% at code 44, 17.9% at code 12 | Pump bench, run directly |
 | `pll_lf` | R 8 kOhm, C1 8 pF, C2 180 fF; lvt transmission gates preset vctrl and the R–C1 junction | Preset time constant 3.44 ns (250 Ohm switches) | Pump bench, run directly |
 | `pll_vco` | Three fully starved inverters (l = 40 nm) with a 6-bit bank; starve current 60 µA from the bias plus a degenerated complementary pair on vctrl | 2.74 to 7.95 GHz over the bands; Kv 2.9 GHz/V at N = 24 (band 11); 0.24 mW | Ring bench |
-| `pll_div` | Merged-gate 4/5 TSPC prescaler, static program (M) and swallow (A) counters on the falling edge, retimed `div_load`, registered `div_out`; 301 devices | No miscount at 1, 2 and 6 GHz and at the ring's ceiling (8.45 GHz); reload 8 counter edges after `div_load` at M = 5; 0.018 mW at 6 GHz | Divider bench module, run directly per frequency |
+| `pll_div` | Merged-gate 4/5 TSPC prescaler, static program (M) and swallow (A) counters on the falling edge, retimed `div_load`, registered `div_out`; 301 devices | No miscount at 1 to 7.2 GHz and at the ring's ceiling (7.94 GHz); reload 30 input cycles (M + 3 counter edges) after `div_load` at M = 5; 0.018 mW at 6 GHz as the bench reads it, far under the 1.5 mW budget and not yet checked against a hand estimate | `make divider-sweep CORNER=tt` |
 | `pll_bias` | 10 µA from Vgs over a resistor of the filter's kind, start-up path, vmid from a divider with strong drivers during preset | icp × R within 1.063:1 over corners; bias settled 11.0 ns after a 20 ns supply ramp | Pump bench, run directly; corners from scratch decks |
 | `pll_outbuf` | Inverters of 2, 8 and 32 fins into the stub | Stub edge 43 ps (stretch 25 ps), duty error 3.9% | Loop bench |
 
@@ -108,7 +109,7 @@ Resistors and capacitors are ideal, scaled by the corner's `rscale` and `cscale`
 | `div_load` | in | Reloads both counters once, a fixed latency after its rising edge |
 
 The controller that drives `band`, `icp`, `m`, `a`, `preset` and `div_load` is not built yet. Its
-rules, including the fixes from the second review of the plan, are in `doc/controller.rst`. In the
+rules, including the fixes from the second review of the plan, are in the note *Controller*. In the
 loop bench these inputs are static levels.
 
 ## Running
