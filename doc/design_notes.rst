@@ -23,7 +23,8 @@ Ring
 - **Ring gain five times the plan.** The first cut reached 6.5 GHz/V at 6 GHz (Kv/f 1.1 /V), which
   left the pump at 21 uA, below its 30 to 160 uA range, and the loop's static offset at −8.2 ps
   (loop bench, tt). Fix: the pair's degeneration resistors went from 12 kOhm to 29 kOhm and the
-  bank was rescaled. Kv is 2.9 GHz/V at N = 24 and tt, and the pump runs at 54 uA.
+  bank was rescaled. Kv is 2.9 GHz/V at N = 24 and tt, and the pump runs near 50 uA (codes 20 to
+  23).
 - **Ring gain floor set by the slow corner.** With 45 kOhm (Kv/f near 0.3 /V) the fine range could
   not span the bank step at ss band 0, and with 33 kOhm the room above vmid at ss was 3.9% against
   the 4.2% needed (step 2.7% plus 1.5%). 29 kOhm leaves 0.25% of margin there. The bank's steps

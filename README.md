@@ -17,32 +17,32 @@ ref_in ─▶ PFD ─UP/DN─▶ CP ─▶ filter ─vctrl─▶ ring + bank ─
 ## Results
 
 The first loop, on the schematic, at N = 24 for the loop rows. "CI run" is `.ci/run` with
-`signoff run` in a clean clone of this project at commit 34206bf; "run directly" is the bench's own
+`signoff run` in a clean clone of this project at commit 460aac8; "run directly" is the bench's own
 module with the environment that signoff gives it.
 
 | Row | Specification | Result | Run |
 |---|---|---|---|
-| Lock at tt | ≤ 10 ps over the last 20 reference cycles | 2.79 ps (static offset 2.4 ps) | Loop bench, CI run |
-| Start error | ≥ 150 ps | 183.7 ps at tt | Loop bench, CI run |
-| Lock, doubled divider wires | ≤ 10 ps at tt | 2.05 ps | Loop bench, CI run |
-| Lock at ss and ff | ≤ 10 ps | LOCK_CORNERS | Loop bench, `signoff sim --corner ss` and `ff` |
+| Lock at tt | ≤ 10 ps over the last 20 reference cycles | 2.86 ps | Loop bench, CI run |
+| Start error | ≥ 150 ps | 184.6 ps (tt), 182.6 ps (ss), 185.5 ps (ff) | Loop bench, CI run |
+| Lock, doubled divider wires | ≤ 10 ps at tt | 2.11 ps | Loop bench, CI run |
+| Lock at ss and ff | ≤ 10 ps | 9.39 ps (ss, little margin), 3.32 ps (ff) | Loop bench, CI run |
 | Power at 6 GHz | ≤ 14 mW | 0.55 mW (the whole PLL; ring 0.24 mW) | Loop bench, CI run |
 | Coverage | 4.0 to 6.0 GHz at every corner | 2.74 to 7.95 GHz (tt), 2.15 to 6.70 (ss), 3.38 to 8.84 (ff) | Ring bench, CI run |
 | Band overlap | ≥ 3% | 11.8% (tt), 7.7% (ss), 15.1% (ff) | Ring bench, CI run |
-| Reference spur | ≤ −35 dBc, worst of N = 16, 20, 24 and 10 mismatch seeds | −44.1 dBc (tt), −37.3 dBc (ss), −49.6 dBc (ff) | Pump bench; tt and ss CI run, ff `signoff sim --corner ff` |
+| Reference spur | ≤ −35 dBc, worst of N = 16, 20, 24 and 10 mismatch seeds | −44.1 dBc (tt), −37.3 dBc (ss), −49.6 dBc (ff) | Pump bench, CI run |
 | Division | No miscount, every N, 1.0 to 7.2 GHz | No miscount at tt at 1, 2, 3, 4, 5, 6 and 7.2 GHz (two periods of every N) and at the ring's ceiling, 7.94 GHz; ss, ff and doubled wires not run whole yet | Divider bench, `make divider-sweep CORNER=tt` (100 CPU minutes) |
 | Bandwidth, phase margin, cold start, relock, jitter, model agreement | see the specification | not measured: the model is not built | |
-| Stub edge (stretch) | ≤ 25 ps | 43 ps | Loop bench, CI run |
-| Duty error (stretch) | ≤ 5% | 3.9% | Loop bench, CI run |
+| Stub edge (stretch) | ≤ 25 ps | 37 ps (tt), 41 ps (ss, swing 73% of the supply), 28 ps (ff) | Loop bench, CI run |
+| Duty error (stretch) | ≤ 5% | 2.1% (tt), 3.0% (ss), 0.9% (ff) | Loop bench, CI run |
 
-The loop run at tt takes 34 CPU minutes, over the 30-minute aim for one corner (loop bench, CI
+The loop run at tt takes 36 CPU minutes, over the 30-minute aim for one corner (loop bench, CI
 run, 4 ps steps). The corners are run whole on transistors all the same; the split form, which the
 specification allows where a corner's run exceeds 30 minutes, is the next step. The divider bench
 needs about 90 CPU minutes a corner setting, so in CI it stops at its 10-minute limit and its three
-rows stay pending; `make divider-sweep CORNER=tt` runs it whole outside CI. A whole CI run took
-47 minutes of `signoff run` on 8 cores, with the divider benches at their earlier 30-minute limit.
+rows stay pending; `make divider-sweep CORNER=tt` runs it whole outside CI. The CI run took
+49 minutes of `signoff run` on 8 cores.
 
-The loop starts from a preset band and vctrl with the reference 184 ps ahead of the divider, as
+The loop starts from a preset band and vctrl with the reference 185 ps ahead of the divider, as
 `doc/lock_transient.png` shows. In the first reference period vctrl rises from 0.33 V to 0.60 V
 before the first reference edge, so the settling is not yet a clean phase-step response. The pump's
 trimming loop is not at its lock state at the start of the run; this is open and bears on the model
@@ -92,7 +92,7 @@ Resistors and capacitors are ideal, scaled by the corner's `rscale` and `cscale`
 | `pll_vco` | Three fully starved inverters (l = 40 nm) with a 6-bit bank; starve current 60 µA from the bias plus a degenerated complementary pair on vctrl | 2.74 to 7.95 GHz over the bands; Kv 2.9 GHz/V at N = 24 (band 11); 0.24 mW | Ring bench |
 | `pll_div` | Merged-gate 4/5 TSPC prescaler, static program (M) and swallow (A) counters on the falling edge, retimed `div_load`, registered `div_out`; 301 devices | No miscount at 1 to 7.2 GHz and at the ring's ceiling (7.94 GHz); reload 30 input cycles (M + 3 counter edges) after `div_load` at M = 5; 0.018 mW at 6 GHz as the bench reads it, far under the 1.5 mW budget and not yet checked against a hand estimate | `make divider-sweep CORNER=tt` |
 | `pll_bias` | 10 µA from Vgs over a resistor of the filter's kind, start-up path, vmid from a divider with strong drivers during preset | icp × R within 1.063:1 over corners; bias settled 11.0 ns after a 20 ns supply ramp | Pump bench, run directly; corners from scratch decks |
-| `pll_outbuf` | Inverters of 2, 8 and 32 fins into the stub | Stub edge 43 ps (stretch 25 ps), duty error 3.9% | Loop bench |
+| `pll_outbuf` | Inverters of 2, 8 and 32 fins into the stub | Stub edge 37 ps (stretch 25 ps), duty error 2.1% | Loop bench, CI run |
 
 ## Ports of pll_top
 
