@@ -35,9 +35,7 @@ cbuffer clk_out 0 70f
 run
 meas tran t1 when v(ring)=$&half rise=2
 meas tran t2 when v(ring)=$&half rise=8
-meas tran vmid avg v(vmid) from=4n to=4.5n
 echo "result t1 = $&t1"
 echo "result t2 = $&t2"
-echo "result vmid = $&vmid"
 .endc
 .end

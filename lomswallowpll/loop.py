@@ -36,10 +36,10 @@ def ring_frequency(folder, corner, band, vcontrol):
     params = {"vcontrol": vcontrol, **bits(band, 6, "b")}
     result = spice.run("benches/loop_ring.sp", folder, params, timeout=300,
                        name=f"ring_{band}_{vcontrol:.3f}.sp")
-    t1, t2, vmid = spice.need(result, "t1", "t2", "vmid")
+    t1, t2 = spice.need(result, "t1", "t2")
     if not 0 < t1 < t2:
         raise BenchError(f"ring at band {band} did not oscillate")
-    return 6 / (t2 - t1), vmid
+    return 6 / (t2 - t1)
 
 
 def choose_band(folder, corner, target):
@@ -49,19 +49,19 @@ def choose_band(folder, corner, target):
     measured = {}
     for bit in reversed(range(6)):
         trial = band | (1 << bit)
-        measured[trial], _ = ring_frequency(folder, corner, trial, vmid)
+        measured[trial] = ring_frequency(folder, corner, trial, vmid)
         if measured[trial] > target:
             band = trial
     for code in (band, min(band + 1, 63)):
         if code not in measured:
-            measured[code], _ = ring_frequency(folder, corner, code, vmid)
+            measured[code] = ring_frequency(folder, corner, code, vmid)
     band = min((band, min(band + 1, 63)), key=lambda code: abs(measured[code] - target))
     return band, measured[band], vmid
 
 
 def ring_gain(folder, corner, band, vmid, step=0.05):
-    low, _ = ring_frequency(folder, corner, band, vmid - step)
-    high, _ = ring_frequency(folder, corner, band, vmid + step)
+    low = ring_frequency(folder, corner, band, vmid - step)
+    high = ring_frequency(folder, corner, band, vmid + step)
     gain = (high - low) / (2 * step)
     if gain <= 0:
         raise BenchError(f"ring gain at band {band} is not positive: {gain:.3g} Hz/V")
