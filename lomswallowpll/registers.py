@@ -1,0 +1,17 @@
+"""Register table and controller constants, shared by the RTL, the model and the benches."""
+
+REFERENCE_HZ = 250e6
+DIVISORS = tuple(range(16, 25))
+PUMP_LSB_A = 2.5e-6
+
+# PUMP TABLE
+# one code for every corner, as the chip has one table; icp x R x Kv / N is flat in N
+# because Kv/f is, so one code serves every N
+PUMP_CODES = {divisor: 21 for divisor in DIVISORS}
+
+
+def program(divisor):
+    """Divider program (M, A) for N = 4M + A."""
+    if divisor not in DIVISORS:
+        raise ValueError(f"N = {divisor} is outside 16 to 24")
+    return divisor // 4, divisor % 4
