@@ -15,3 +15,12 @@ def program(divisor):
     if divisor not in DIVISORS:
         raise ValueError(f"N = {divisor} is outside 16 to 24")
     return divisor // 4, divisor % 4
+
+
+# CONTROLLER
+# the RTL's constants; the model's copy of the controller reads the same ones
+SEARCH_EDGES = 32  # K, divider edges a search decision counts
+LOCK_WINDOW_CYCLES = 64
+LOSS_COUNT = 2  # accumulated edge difference that drops locked
+RETRIES = 2  # neighbour bands tried before cal_fail
+PRESET_CYCLES = 5  # 20 ns filter preset at an N change
