@@ -24,3 +24,16 @@ LOCK_WINDOW_CYCLES = 64
 LOSS_COUNT = 2  # accumulated edge difference that drops locked
 RETRIES = 2  # neighbour bands tried before cal_fail
 PRESET_CYCLES = 5  # 20 ns filter preset at an N change
+# 100 ns placeholder; to be set from the worst corner's measured start-up at the ring's starve node
+# plus margin, once the pump bench measures it there
+BIAS_WAIT_CYCLES = 25
+CAPTURE_CYCLES = 500  # 2 us from release to capture
+CAPTURE_WINDOWS = CAPTURE_CYCLES // LOCK_WINDOW_CYCLES  # judged at window ends, so 1.8 us
+CAPTURE_QUIET_WINDOWS = 2  # windows with no change that count as capture
+# a span this long with no change excludes any error over 1 / 512 (0.2%); a 0.3% error slips
+# an edge every 333 cycles
+QUIET_WINDOWS = 8
+REBASE_CYCLES = 2  # from release to the first window, past the synchroniser
+RETRY_CLEAR_WINDOWS = 64  # windows of lock that forgive earlier retries
+DEFAULT_DIVISOR = 16
+RESET_BAND = 32

@@ -1,0 +1,70 @@
+import argparse
+import json
+import os
+import resource
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCES = ("pll_controller_pkg.sv", "pll_divider_counter.sv", "pll_band_search.sv", "pll_lock_monitor.sv",
+           "pll_registers.sv", "pll_controller.sv")
+TOP = "pll_controller"
+
+
+class LogicError(Exception):
+    pass
+
+
+def simulate(folder):
+    """Build the controller in Icarus and run the cocotb cases; return the results record."""
+    from cocotb_tools.runner import get_runner
+
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    results = folder / "logic_results.json"
+    results.unlink(missing_ok=True)
+    runner = get_runner("icarus")
+    runner.build(sources=[ROOT / "rtl" / name for name in SOURCES], hdl_toplevel=TOP, build_dir=folder / "sim",
+                 timescale=("1ns", "1ps"), build_args=["-g2012"], always=True, log_file=folder / "build.log")
+    python_path = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))
+    runner.test(hdl_toplevel=TOP, test_module="lomswallowpll.logic_cases", build_dir=folder / "sim",
+                test_dir=folder, extra_env={"LOGIC_RESULTS": str(results), "PYTHONPATH": python_path},
+                seed=1, log_file=folder / "test.log")
+    if not results.exists():
+        raise LogicError(f"the simulation wrote no results; see {folder / 'test.log'}")
+    record = json.loads(results.read_text())
+    for key in ("failures", "figures", "checks"):
+        if key not in record:
+            raise LogicError(f"results lack {key}")
+    if "reset_unknowns" not in record["figures"]:
+        raise LogicError("the reset test did not finish")
+    return record
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="controller logic bench and reset test")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic")))
+    arguments = parser.parse_args(argv)
+    try:
+        record = simulate(arguments.folder)
+    except Exception as error:
+        print(f"logic bench could not run: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+
+    # CHECKS
+    for entry in record["checks"]:
+        if not entry["passed"]:
+            print(f"FAIL {entry['case']}: {entry['check']} {entry['detail']}")
+    for name, figures in record["cases"].items():
+        if isinstance(figures, dict):
+            print(f"case {name}: " + ", ".join(f"{key} {value}" for key, value in figures.items()))
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"checks = {len(record['checks'])}")
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"failures = {record['failures']}")
+    print(f"reset_unknowns = {record['figures']['reset_unknowns']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

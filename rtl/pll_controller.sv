@@ -1,0 +1,303 @@
+// PLL controller: start-up, band search, lock detection and registers.
+module pll_controller
+  import pll_controller_pkg::*;
+(
+  input  logic       clk,             // reference, 250 MHz
+  input  logic       rst_n,
+  input  logic       div_out,         // divider output, asynchronous to clk
+  input  logic       reg_write,
+  input  logic [5:0] reg_address,
+  input  logic [7:0] reg_write_data,
+  output logic [7:0] reg_read_data,
+  output logic [5:0] band,
+  output logic [5:0] icp,
+  output logic [2:0] m,
+  output logic [1:0] a,
+  output logic       preset,
+  output logic       div_load,
+  output logic       locked,
+  output logic       cal_fail
+);
+
+  localparam int COUNT_BITS = 8;
+  localparam int WAIT_BITS = $clog2(BIAS_WAIT_CYCLES + PRESET_CYCLES + 1);
+  localparam int RETRY_BITS = $clog2(RETRIES + 1);
+  localparam logic [3:0] LAST_INDEX = 4'(DIVISOR_COUNT - 1);
+
+  typedef enum logic [2:0] {
+    IDLE,
+    BIAS_WAIT,
+    SEARCH,
+    PRESET,
+    TRACK
+  } state_t;
+
+  state_t                     state;
+  logic [COUNT_BITS-1:0]      gray;
+  logic                       search_flag;
+  logic                       search_start;
+  logic                       search_abort;
+  logic [5:0]                 search_band;
+  logic                       search_load;
+  logic                       search_busy;
+  logic                       search_done;
+  logic                       search_active;  // band comes from the search
+  logic                       captured;
+  logic                       monitor_locked;
+  logic                       timeout;
+  logic                       loss;
+  logic                       slow;
+  logic                       proven;
+  logic                       enable;
+  logic [3:0]                 divisor_index;
+  logic                       divisor_request;
+  logic                       calibrate_request;
+  logic                       refused;
+  logic [DIVISOR_COUNT*7-1:0] band_table;
+  logic [DIVISOR_COUNT*6-1:0] pump_table;
+  logic [7:0]                 status;
+  logic                       store;
+
+  logic [3:0]                 active;         // N - 16 on m and a
+  logic [5:0]                 hold_band;
+  logic                       release_load;
+  logic [WAIT_BITS-1:0]       wait_count;
+  logic                       calibrating;
+  logic                       calibrate_pending;
+  logic                       divisor_pending;
+  logic                       from_stored;    // released from a stored band
+  logic [RETRY_BITS-1:0]      retries;
+  logic [6:0]                 stored_entry;
+  logic [5:0]                 neighbour;
+
+  // BLOCKS
+  pll_divider_counter #(.COUNT_BITS(COUNT_BITS)) divider_counter (
+    .div_out      (div_out),
+    .rst_n        (rst_n),
+    .search_clear (search_load),
+    .gray         (gray),
+    .search_flag  (search_flag)
+  );
+
+  pll_band_search band_search (
+    .clk         (clk),
+    .rst_n       (rst_n),
+    .start       (search_start),
+    .abort       (search_abort),
+    .search_flag (search_flag),
+    .band        (search_band),
+    .load        (search_load),
+    .busy        (search_busy),
+    .done        (search_done)
+  );
+
+  pll_lock_monitor #(.COUNT_BITS(COUNT_BITS)) lock_monitor (
+    .clk      (clk),
+    .rst_n    (rst_n),
+    .gray     (gray),
+    .track    (state == TRACK),
+    .captured (captured),
+    .locked   (monitor_locked),
+    .timeout  (timeout),
+    .loss     (loss),
+    .slow     (slow),
+    .proven   (proven)
+  );
+
+  pll_registers registers (
+    .clk               (clk),
+    .rst_n             (rst_n),
+    .reg_write         (reg_write),
+    .reg_address       (reg_address),
+    .reg_write_data    (reg_write_data),
+    .reg_read_data     (reg_read_data),
+    .status            (status),
+    .store             (store),
+    .store_index       (active),
+    .store_band        (search_band),
+    .enable            (enable),
+    .divisor_index     (divisor_index),
+    .divisor_request   (divisor_request),
+    .calibrate_request (calibrate_request),
+    .refused           (refused),
+    .band_table        (band_table),
+    .pump_table        (pump_table)
+  );
+
+  // OUTPUTS
+  // both loads are registered and never high together
+  assign band     = search_active ? search_band : hold_band;
+  assign div_load = search_load | release_load;
+  assign locked   = monitor_locked;
+  assign store    = search_done && search_active;
+  assign status   = {1'b0, captured, search_busy, calibrating | calibrate_pending, 1'b0,
+                     state != TRACK && state != IDLE, cal_fail, locked};
+
+  assign stored_entry = band_table[divisor_index*7 +: 7];
+  // the ring is slow when the count fell behind, so the neighbour is the faster band
+  assign neighbour = slow ? ((hold_band == 6'd0) ? hold_band : hold_band - 1'b1)
+                          : ((hold_band == 6'd63) ? hold_band : hold_band + 1'b1);
+
+  // SEQUENCER
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state             <= IDLE;
+      active            <= 4'(DEFAULT_DIVISOR - DIVISOR_LOW);
+      m                 <= 3'(DEFAULT_DIVISOR / 4);
+      a                 <= 2'(DEFAULT_DIVISOR % 4);
+      icp               <= pump_default(4'(DEFAULT_DIVISOR - DIVISOR_LOW));
+      hold_band         <= 6'(RESET_BAND);
+      preset            <= 1'b1;
+      release_load      <= 1'b0;
+      wait_count        <= '0;
+      search_start      <= 1'b0;
+      search_abort      <= 1'b0;
+      search_active     <= 1'b0;
+      calibrating       <= 1'b0;
+      calibrate_pending <= 1'b0;
+      divisor_pending   <= 1'b0;
+      from_stored       <= 1'b0;
+      retries           <= '0;
+      cal_fail          <= 1'b0;
+    end else begin
+      search_start <= 1'b0;
+      search_abort <= 1'b0;
+      release_load <= 1'b0;
+      if (calibrate_request)
+        calibrate_pending <= 1'b1;
+      if (divisor_request)
+        divisor_pending <= 1'b1;
+
+      if (!enable) begin
+        state         <= IDLE;
+        preset        <= 1'b1;
+        search_abort  <= 1'b1;
+        search_active <= 1'b0;
+        calibrating   <= 1'b0;
+      end else begin
+        case (state)
+          IDLE: begin
+            state      <= BIAS_WAIT;
+            wait_count <= '0;
+          end
+
+          // bias start-up; preset also bypasses the ring's bias filter
+          BIAS_WAIT: begin
+            if (wait_count != WAIT_BITS'(BIAS_WAIT_CYCLES - 1)) begin
+              wait_count <= wait_count + 1'b1;
+            end else if (calibrate_pending || calibrate_request) begin
+              calibrate_pending <= 1'b0;
+              calibrating       <= 1'b1;
+              begin_search(4'd0);
+            end else begin
+              divisor_pending <= 1'b0;
+              retries         <= '0;
+              cal_fail        <= 1'b0;
+              begin_search(divisor_index);
+            end
+          end
+
+          SEARCH: begin
+            if (search_done) begin
+              search_active <= 1'b0;
+              hold_band     <= search_band;
+              if (!calibrating) begin
+                release_loop();
+              end else if (active != LAST_INDEX) begin
+                begin_search(active + 1'b1);
+              end else begin
+                calibrating     <= 1'b0;
+                divisor_pending <= 1'b0;
+                // the last band is stored at this edge, so it comes from the search
+                change_divisor(divisor_index, (active == divisor_index) ? {1'b1, search_band} : stored_entry,
+                               1'b1);
+              end
+            end
+          end
+
+          // filter at vmid; M and A changed at least a period before the release
+          PRESET: begin
+            if (wait_count != WAIT_BITS'(PRESET_CYCLES - 1))
+              wait_count <= wait_count + 1'b1;
+            else
+              release_loop();
+          end
+
+          TRACK: begin
+            if (calibrate_pending || calibrate_request) begin
+              calibrate_pending <= 1'b0;
+              calibrating       <= 1'b1;
+              cal_fail          <= 1'b0;
+              begin_search(4'd0);
+            end else if (divisor_pending || divisor_request) begin
+              divisor_pending <= 1'b0;
+              change_divisor(divisor_index, stored_entry, 1'b0);
+            end else if (!cal_fail) begin
+              if (proven)
+                retries <= '0;
+              if (timeout || loss) begin
+                if (from_stored) begin
+                  // the stored band may be stale: search before anything counts
+                  from_stored <= 1'b0;
+                  begin_search(active);
+                end else if (retries == RETRY_BITS'(RETRIES)) begin
+                  cal_fail <= 1'b1;
+                end else if (timeout) begin
+                  retries    <= retries + 1'b1;
+                  hold_band  <= neighbour;
+                  preset     <= 1'b1;
+                  wait_count <= '0;
+                  state      <= PRESET;
+                end else begin
+                  retries <= retries + 1'b1;
+                  begin_search(active);
+                end
+              end
+            end
+          end
+
+          default: state <= IDLE;
+        endcase
+      end
+    end
+  end
+
+  // SEQUENCER STEPS
+  task automatic begin_search(input logic [3:0] index);
+    active        <= index;
+    m             <= 3'((index + 5'(DIVISOR_LOW)) >> 2);
+    a             <= 2'(index + 5'(DIVISOR_LOW));
+    icp           <= pump_table[index*6 +: 6];
+    preset        <= 1'b1;
+    search_start  <= 1'b1;
+    search_active <= 1'b1;
+    from_stored   <= 1'b0;
+    state         <= SEARCH;
+  endtask
+
+  // entry: valid bit and band; fresh: the band was searched just now
+  task automatic change_divisor(input logic [3:0] index, input logic [6:0] entry, input logic fresh);
+    retries  <= '0;
+    cal_fail <= 1'b0;
+    if (entry[6]) begin
+      active      <= index;
+      m           <= 3'((index + 5'(DIVISOR_LOW)) >> 2);
+      a           <= 2'(index + 5'(DIVISOR_LOW));
+      icp         <= pump_table[index*6 +: 6];
+      hold_band   <= entry[5:0];
+      preset      <= 1'b1;
+      wait_count  <= '0;
+      from_stored <= !fresh;
+      state       <= PRESET;
+    end else begin
+      begin_search(index);
+    end
+  endtask
+
+  task automatic release_loop();
+    preset       <= 1'b0;
+    release_load <= 1'b1;
+    state        <= TRACK;
+  endtask
+
+endmodule
