@@ -30,14 +30,33 @@ def simulate(folder):
     runner.test(hdl_toplevel=TOP, test_module="lomswallowpll.logic_cases", build_dir=folder / "sim",
                 test_dir=folder, extra_env={"LOGIC_RESULTS": str(results), "PYTHONPATH": python_path},
                 seed=1, log_file=folder / "test.log")
-    if not results.exists():
-        raise LogicError(f"the simulation wrote no results; see {folder / 'test.log'}")
-    record = json.loads(results.read_text())
-    for key in ("failures", "figures", "checks"):
+    return read_results(results, folder / "test.log")
+
+
+def read_results(path, log=None):
+    """The bench's record; a missing, garbled or partial one raises."""
+    path = Path(path)
+    if not path.exists():
+        raise LogicError(f"the simulation wrote no results; see {log or path.parent}")
+    try:
+        record = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise LogicError(f"results are garbled: {error}") from error
+    if not isinstance(record, dict):
+        raise LogicError("results are not a record")
+    for key in ("failures", "figures", "checks", "cases", "expected_cases"):
         if key not in record:
             raise LogicError(f"results lack {key}")
     if "reset_unknowns" not in record["figures"]:
         raise LogicError("the reset test did not finish")
+    if not record["expected_cases"]:
+        raise LogicError("no case was started")
+    missing = [name for name in record["expected_cases"] if name not in record["cases"]]
+    if missing:
+        raise LogicError(f"cases did not finish: {', '.join(missing)}")
+    failures = sum(1 for entry in record["checks"] if not entry["passed"])
+    if failures != record["failures"]:
+        raise LogicError(f"failure count {record['failures']} does not match the checks ({failures})")
     return record
 
 

@@ -8,7 +8,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import ReadOnly, RisingEdge, Timer
 
 from lomswallowpll import registers
-from lomswallowpll.logic_harness import (BAND_PAGE, CONTROL, DIVISOR, REACH, RESET_OUTPUTS, Harness, HarnessError,
+from lomswallowpll.logic_harness import (BAND_PAGE, CONTROL, DIVISOR, REACH, RESET_OUTPUTS, Harness,
                                          Results, band_frequency, results_path, tt_blocks)
 
 REFERENCE_HZ = registers.REFERENCE_HZ
@@ -361,6 +361,8 @@ async def run_case(dut, name, body):
 @cocotb.test()
 async def controller_cases(dut):
     cocotb.start_soon(Clock(dut.clk, 4, unit="ns").start())
+    results().expected_cases = [name for name, _ in CASES]
+    results().write()
     for name, body in CASES:
         await run_case(dut, name, body)
 

@@ -2,7 +2,7 @@
 
 import bisect
 import json
-import math
+import logging
 import os
 from collections import deque
 from pathlib import Path
@@ -18,6 +18,7 @@ from lomswallowpll.model import Blocks, Plant, RingTable
 PERIOD_PS = 4000
 EDGE_MARGIN_PS = 2  # a divider edge this close to a sampling edge makes no verdict
 KEPT_EDGES = 2000
+LOG = logging.getLogger("lomswallowpll.logic")
 
 CONTROL = 0x00
 DIVISOR = 0x01
@@ -119,15 +120,17 @@ class Results:
         self.checks = []
         self.figures = {}
         self.cases = {}
+        self.expected_cases = []
 
     def check(self, case, name, passed, detail=""):
         self.checks.append({"case": case, "check": name, "passed": bool(passed), "detail": str(detail)})
-        cocotb.log.info("%s %s: %s %s", "PASS" if passed else "FAIL", case, name, detail)
+        LOG.info("%s %s: %s %s", "PASS" if passed else "FAIL", case, name, detail)
         return passed
 
     def write(self):
         failures = sum(1 for entry in self.checks if not entry["passed"])
-        record = {"checks": self.checks, "failures": failures, "figures": self.figures, "cases": self.cases}
+        record = {"checks": self.checks, "failures": failures, "figures": self.figures, "cases": self.cases,
+                  "expected_cases": self.expected_cases}
         self.path.write_text(json.dumps(record, indent=1))
 
 
