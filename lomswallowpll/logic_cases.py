@@ -1,5 +1,3 @@
-"""Cases of the controller's logic bench, run by cocotb in Icarus."""
-
 import time
 import traceback
 

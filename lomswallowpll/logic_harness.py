@@ -1,5 +1,3 @@
-"""Closes the controller's loops in Icarus around the phase-domain plant."""
-
 import bisect
 import json
 import logging
