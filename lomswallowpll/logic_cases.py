@@ -41,6 +41,11 @@ def top_reach_scale(blocks, band, divisor, share):
     return share * divisor * REFERENCE_HZ / (band_frequency(blocks, band) * REACH[1])
 
 
+def retry_count(harness):
+    # internal: the retry count has no port or register
+    return int(harness.dut.retries.value)
+
+
 # RESET TEST
 
 @cocotb.test()
@@ -315,10 +320,14 @@ async def calibrated_changes(harness):
     harness.case = "held_lock"
     harness.plant.edge_jitter_s = 3e-12
     falls, releases = len(harness.locked_falls), len(harness.releases)
-    await harness.run(6 * QUIET_CYCLES)
+    retries = retry_count(harness)
+    await harness.run((registers.RETRY_CLEAR_WINDOWS + 2) * registers.LOCK_WINDOW_CYCLES)
     harness.check("locked holds", len(harness.locked_falls) == falls and harness.outputs["locked"],
                   harness.locked_falls[falls:])
     harness.check("no release", len(harness.releases) == releases)
+    # the pinned ring's search counted once, and a long lock forgives it
+    harness.check("retry counted, then cleared by the lock", retries == 1 and retry_count(harness) == 0,
+                  f"{retries} before, {retry_count(harness)} after")
 
     # REFUSED WRITES
     harness.case = "refused_write"
@@ -336,7 +345,48 @@ async def calibrated_changes(harness):
     await harness.write(DIVISOR, 20)
     status = await harness.status()
     harness.check("an accepted N clears refused", not status["refused"], status)
+    locked = await harness.run(2 * LOCK_LIMIT, lambda: harness.outputs["locked"])
+    harness.check("locked at N = 20", locked)
+
+    # DISABLE
+    harness.case = "disable"
+    searches, releases = len(harness.searches), len(harness.releases)
+    await harness.write(CONTROL, 0)
+    idle = await harness.run(4, lambda: harness.outputs["preset"] and not harness.outputs["locked"])
+    harness.check("preset high and locked low", idle)
+    await harness.run(2 * registers.BIAS_WAIT_CYCLES)
+    harness.check("nothing runs while disabled", harness.outputs["preset"] and not harness.outputs["div_load"]
+                  and len(harness.searches) == searches and harness.open_search is None
+                  and len(harness.releases) == releases)
+    await harness.write(CONTROL, ENABLE)
+    locked = await harness.run(registers.BIAS_WAIT_CYCLES + SEARCH_CYCLES + 2 * LOCK_LIMIT,
+                               lambda: harness.outputs["locked"])
+    harness.finish_searches()
+    harness.check("enabled again: one search, locked", locked and len(harness.searches) == searches + 1,
+                  f"{len(harness.searches) - searches} searches")
+    common_checks(harness)
     return figures
+
+
+async def neighbour_retry(harness):
+    """The ring turns 1% faster than its band's lowest reach at release: the next slower band captures."""
+    await harness.reset()
+    blocks = tt_blocks()
+    await harness.begin(blocks)
+    await harness.write(DIVISOR, 20)
+    released = await harness.run(registers.BIAS_WAIT_CYCLES + SEARCH_CYCLES + 4, lambda: harness.releases)
+    harness.check("released", released)
+    band = harness.releases[0][1] if released else 0
+    harness.plant.frequency_scale = 1.01 * 20 * REFERENCE_HZ / (band_frequency(blocks, band) * REACH[0])
+    reach = band_frequency(blocks, band + 1, scale=harness.plant.frequency_scale) * REACH[0] / (20 * REFERENCE_HZ)
+    harness.check("next band within reach", reach < 1, f"lowest reach {100 * (reach - 1):+.2f}%")
+    locked = await harness.run(registers.CAPTURE_CYCLES + 2 * LOCK_LIMIT, lambda: harness.outputs["locked"])
+    harness.finish_searches()
+    harness.check("locked", locked, f"at cycle {harness.cycle_count}")
+    harness.check("retried on the slower band", [release[1] for release in harness.releases] == [band, band + 1],
+                  harness.releases)
+    common_checks(harness, searches=1, releases=2)
+    return {"band": band}
 
 
 async def run_case(dut, name, body):
@@ -371,6 +421,7 @@ CASES = (
     ("search_errors", search_errors),
     ("end_code_low", end_code_low),
     ("end_code_high", end_code_high),
+    ("neighbour_retry", neighbour_retry),
     ("unreachable", unreachable),
     ("past_band_zero", past_band_zero),
     ("calibrated_changes", calibrated_changes),
