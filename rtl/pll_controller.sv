@@ -125,7 +125,7 @@ module pll_controller
   );
 
   // OUTPUTS
-  // both loads are registered and never high together
+  // both loads are registered, never high together and never change at the same edge
   assign band     = search_active ? search_band : hold_band;
   assign div_load = search_load | release_load;
   assign locked   = monitor_locked;
@@ -167,6 +167,10 @@ module pll_controller
         calibrate_pending <= 1'b1;
       if (divisor_request)
         divisor_pending <= 1'b1;
+      // hand band over from the search a cycle after hold_band takes its result, so that the
+      // output mux switches between equal values
+      if (search_active && !search_busy && !search_start && !search_done)
+        search_active <= 1'b0;
 
       if (!enable) begin
         state         <= IDLE;
@@ -199,8 +203,7 @@ module pll_controller
 
           SEARCH: begin
             if (search_done) begin
-              search_active <= 1'b0;
-              hold_band     <= search_band;
+              hold_band <= search_band;
               if (!calibrating) begin
                 release_loop();
               end else if (active != LAST_INDEX) begin
