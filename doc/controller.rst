@@ -270,6 +270,9 @@ load, and checks that the result lies at the band boundary of the settled ring.
    * - ``end_code_low``, ``end_code_high``
      - Targets reachable only at band 0 (vctrl near 0.47 V) and band 63 (near 0.24 V): released
        there, ``locked``, no ``cal_fail``; no seventh decision at band 63
+   * - ``neighbour_retry``
+     - The ring turns 1% faster than its band's lowest reach at release (N = 20): timeout, one
+       retry on the next slower band, ``locked``, no ``cal_fail``
    * - ``unreachable``
      - Target 20% past band 0 at full tuning: two neighbour retries, then ``cal_fail``, never
        ``locked`` (the case where calibration cannot succeed)
@@ -289,10 +292,14 @@ load, and checks that the result lies at the band boundary of the settled ring.
    * - ``pinned_slow``
      - The ring pinned 1% slow after lock: ``locked`` drops and a search starts
    * - ``held_lock``
-     - 3 ps of static offset and 3 ps rms of edge jitter for 3072 cycles: ``locked`` holds
+     - 3 ps of static offset and 3 ps rms of edge jitter for 66 windows: ``locked`` holds, and the
+       retry counted for the pinned ring is cleared
    * - ``refused_write``
      - N = 25, 15, 0 and 48 refused and flagged, nothing else changes; an accepted N clears the
        flag
+   * - ``disable``
+     - Enable cleared: ``preset`` high, ``locked`` low, nothing runs; set again: one search and
+       ``locked``
 
 Every case also checks that M and A never change in the period before a load. The reset test
 holds ``rst_n`` low from time 0, samples every output bit at 1 ns and at two rising edges in
@@ -306,11 +313,11 @@ reset and three after it, and counts the bits ever unknown.
      - Result
      - CPU
    * - ``signoff sim signoff/lomswallowpll.toml logic --corner tt``
-     - ``failures = 0`` of 325 checks, ``reset_unknowns = 0`` of 29 bits
-     - 48 s
+     - ``failures = 0`` of 358 checks, ``reset_unknowns = 0`` of 29 bits
+     - 52 s
    * - ``signoff run signoff/lomswallowpll.toml --only faults`` (``fault_logic``)
-     - caught: 12 failures on row logic_bench
-     - 124 s (clean and faulted runs)
+     - caught: 13 failures on row logic_bench
+     - 135 s (clean and faulted runs)
    * - ``yosys -p "read_slang rtl/*.sv; synth -top pll_controller"``
      - 2079 generic cells, 301 of them flip-flops, no latch
      - 3 s
