@@ -4,8 +4,8 @@ Controller
 The controller is synthesisable SystemVerilog in ``rtl/``. It runs on the reference clock (250 MHz)
 and sets the band, the pump code and the divider program for each N, searches the bands, and
 reports lock. A small block runs on ``div_out``, which is a second clock, asynchronous to the
-reference. Reset is asynchronous and active low, and every output is a defined level from the
-moment ``rst_n`` falls.
+reference. Reset is active low. It acts at once, asynchronously, and is released through two flops
+on ``clk``. Every output is a defined level from the moment ``rst_n`` falls.
 
 .. list-table::
    :header-rows: 1
@@ -42,13 +42,14 @@ Ports
      - Reference clock, 250 MHz
    * - ``rst_n``
      - in
-     - Asynchronous reset, active low
+     - Reset, active low, asynchronous; released inside on ``clk``
    * - ``div_out``
      - in
      - Divider output, asynchronous to ``clk``
    * - ``reg_write``, ``reg_address[5:0]``, ``reg_write_data[7:0]``
      - in
-     - Register bus, taken at the rising edge of ``clk``
+     - Register bus, taken at the rising edge of ``clk`` from the third edge after ``rst_n``
+       rises
    * - ``reg_read_data[7:0]``
      - out
      - Register at ``reg_address``, registered at the rising edge
@@ -319,7 +320,7 @@ reset and three after it, and counts the bits ever unknown.
      - caught: 13 failures on row logic_bench
      - 135 s (clean and faulted runs)
    * - ``yosys -p "read_slang rtl/*.sv; synth -top pll_controller"``
-     - 2079 generic cells, 301 of them flip-flops, no latch
+     - 2049 generic cells, 303 of them flip-flops, no latch
      - 3 s
 
 The fault ``fault_logic`` judges each lock window alone instead of the count accumulated since

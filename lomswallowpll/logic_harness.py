@@ -16,6 +16,7 @@ from lomswallowpll.model import Blocks, Plant, RingTable
 PERIOD_PS = 4000
 EDGE_MARGIN_PS = 2  # a divider edge this close to a sampling edge makes no verdict
 KEPT_EDGES = 2000
+RESET_RELEASE_CYCLES = 2
 LOG = logging.getLogger("lomswallowpll.logic")
 
 CONTROL = 0x00
@@ -197,6 +198,10 @@ class Harness:
         await FallingEdge(dut.clk)
         dut.div_out.value = 0
         dut.rst_n.value = 1
+        # the controller's reset synchroniser ignores the bus for two edges
+        for _ in range(RESET_RELEASE_CYCLES):
+            await RisingEdge(dut.clk)
+        await FallingEdge(dut.clk)
         self.at_falling = True
 
     async def _falling(self):

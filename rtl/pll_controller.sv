@@ -33,6 +33,8 @@ module pll_controller
   } state_t;
 
   state_t                     state;
+  logic [1:0]                 reset_sync;
+  logic                       reset_n;        // asserted with rst_n, released on clk
   logic [COUNT_BITS-1:0]      gray;
   logic                       search_flag;
   logic                       search_start;
@@ -70,10 +72,20 @@ module pll_controller
   logic [6:0]                 stored_entry;
   logic [5:0]                 neighbour;
 
+  // RESET SYNCHRONISER
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      reset_sync <= 2'b00;
+    else
+      reset_sync <= {reset_sync[0], 1'b1};
+  end
+
+  assign reset_n = reset_sync[1];
+
   // BLOCKS
   pll_divider_counter #(.COUNT_BITS(COUNT_BITS)) divider_counter (
     .div_out      (div_out),
-    .rst_n        (rst_n),
+    .rst_n        (reset_n),
     .search_clear (search_load),
     .gray         (gray),
     .search_flag  (search_flag)
@@ -81,7 +93,7 @@ module pll_controller
 
   pll_band_search band_search (
     .clk         (clk),
-    .rst_n       (rst_n),
+    .rst_n       (reset_n),
     .start       (search_start),
     .abort       (search_abort),
     .search_flag (search_flag),
@@ -93,7 +105,7 @@ module pll_controller
 
   pll_lock_monitor #(.COUNT_BITS(COUNT_BITS)) lock_monitor (
     .clk      (clk),
-    .rst_n    (rst_n),
+    .rst_n    (reset_n),
     .gray     (gray),
     .track    (state == TRACK),
     .captured (captured),
@@ -106,7 +118,7 @@ module pll_controller
 
   pll_registers registers (
     .clk               (clk),
-    .rst_n             (rst_n),
+    .rst_n             (reset_n),
     .reg_write         (reg_write),
     .reg_address       (reg_address),
     .reg_write_data    (reg_write_data),
@@ -139,8 +151,8 @@ module pll_controller
                           : ((hold_band == 6'd63) ? hold_band : hold_band + 1'b1);
 
   // SEQUENCER
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
       state             <= IDLE;
       active            <= 4'(DEFAULT_DIVISOR - DIVISOR_LOW);
       m                 <= 3'(DEFAULT_DIVISOR / 4);
