@@ -320,7 +320,7 @@ reset and three after it, and counts the bits ever unknown.
      - caught: 13 failures on row logic_bench
      - 135 s (clean and faulted runs)
    * - ``yosys -p "read_slang rtl/*.sv; synth -top pll_controller"``
-     - 2049 generic cells, 303 of them flip-flops, no latch
+     - 2105 generic cells, 303 of them flip-flops, no latch
      - 3 s
 
 The fault ``fault_logic`` judges each lock window alone instead of the count accumulated since

@@ -201,15 +201,17 @@ module pll_controller
           BIAS_WAIT: begin
             if (wait_count != WAIT_BITS'(BIAS_WAIT_CYCLES - 1)) begin
               wait_count <= wait_count + 1'b1;
-            end else if (calibrate_pending || calibrate_request) begin
-              calibrate_pending <= 1'b0;
-              calibrating       <= 1'b1;
-              begin_search(4'd0);
             end else begin
-              divisor_pending <= 1'b0;
-              retries         <= '0;
-              cal_fail        <= 1'b0;
-              begin_search(divisor_index);
+              retries  <= '0;
+              cal_fail <= 1'b0;
+              if (calibrate_pending || calibrate_request) begin
+                calibrate_pending <= 1'b0;
+                calibrating       <= 1'b1;
+                begin_search(4'd0);
+              end else begin
+                divisor_pending <= 1'b0;
+                begin_search(divisor_index);
+              end
             end
           end
 
