@@ -97,6 +97,8 @@ def common_checks(harness, searches=None, releases=None, cal_fail=False):
                   f"rises at {harness.cal_fail_rises}")
     harness.check("M and A settled a period before each load", not harness.mixed_loads,
                   f"loads at {harness.mixed_loads}")
+    wrong = [(divisor, code) for divisor, code in harness.release_pumps if code != registers.PUMP_CODES[divisor]]
+    harness.check("pump code of the N at each release", harness.release_pumps and not wrong, wrong)
 
 
 async def cold_start(harness):

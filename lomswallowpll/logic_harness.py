@@ -23,7 +23,6 @@ CONTROL = 0x00
 DIVISOR = 0x01
 STATUS = 0x02
 BAND_PAGE = 0x10
-PUMP_PAGE = 0x20
 STATUS_BITS = {"locked": 0, "cal_fail": 1, "busy": 2, "refused": 3, "calibrating": 4, "searching": 5,
                "captured": 6}
 OUTPUTS = ("band", "icp", "m", "a", "preset", "div_load", "locked", "cal_fail")
@@ -171,6 +170,7 @@ class Harness:
         self.searches = []
         self.open_search = None
         self.releases = []  # (cycle, band, divisor)
+        self.release_pumps = []  # (divisor, icp)
         self.locked_rises = []
         self.locked_falls = []
         self.cal_fail_rises = []
@@ -319,6 +319,7 @@ class Harness:
                 # calibrate-all ends on a release at another N
                 self._close_search(outputs["band"] if self.open_search.divisor == divisor else None)
             self.releases.append((self.cycle_count, outputs["band"], divisor))
+            self.release_pumps.append((divisor, outputs["icp"]))
         if previous:
             if outputs["locked"] and not previous["locked"]:
                 self.locked_rises.append(self.cycle_count)
