@@ -302,7 +302,8 @@ load, and checks that the result lies at the band boundary of the settled ring.
      - Enable cleared: ``preset`` high, ``locked`` low, nothing runs; set again: one search and
        ``locked``
 
-Every case also checks that M and A never change in the period before a load. The reset test
+Every case also checks that M and A never change in the period before a load, and that each
+release carries the pump code of its N. The reset test
 holds ``rst_n`` low from time 0, samples every output bit at 1 ns and at two rising edges in
 reset and three after it, and counts the bits ever unknown.
 
@@ -314,11 +315,11 @@ reset and three after it, and counts the bits ever unknown.
      - Result
      - CPU
    * - ``signoff sim signoff/lomswallowpll.toml logic --corner tt``
-     - ``failures = 0`` of 358 checks, ``reset_unknowns = 0`` of 29 bits
-     - 52 s
+     - ``failures = 0`` of 369 checks, ``reset_unknowns = 0`` of 29 bits
+     - 57 s
    * - ``signoff run signoff/lomswallowpll.toml --only faults`` (``fault_logic``)
      - caught: 13 failures on row logic_bench
-     - 135 s (clean and faulted runs)
+     - 126 s (clean and faulted runs)
    * - ``yosys -p "read_slang rtl/*.sv; synth -top pll_controller"``
      - 2105 generic cells, 303 of them flip-flops, no latch
      - 3 s
