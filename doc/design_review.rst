@@ -145,3 +145,142 @@ Second review
      - Pump bench ``bias_start_ns`` (supply ramped from zero through a source resistance);
        its use in the cold start and the controller's wait come with the model bench (not built
        yet)
+
+Review of the first loop
+------------------------
+
+The first transistor loop was reviewed once it locked at tt, ss and ff, by reading its netlists,
+benches and plots and by short decks at one corner at a time. RV-15 to RV-19 came from a second
+reading of the changed plan, and RV-20 from running the project as a new user would. Divider
+findings (RV-6, RV-7, RV-10 to RV-12, RV-17) are handled with the divider's doubled wire loads,
+and their fix is still to come.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 26 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-1
+     - With ``preset`` low the detector's reset loop settles with up and down both high, the trim
+       loop rails and vctrl jumps from 0.34 to 0.60 V before the first reference edge; the lock
+       transient is a re-acquisition, not a phase step.
+     - serious
+     - ``preset`` holds both detector flip-flops in reset; the pump's trimming loop keeps running
+       through ``preset``; the loop run holds ``preset`` through the operating point and releases
+       it before the first reference edge.
+     - RV1_COVER
+   * - RV-2
+     - Bias noise reaches the ring unfiltered, about 12 ps rms at 6 GHz from that path alone.
+     - serious
+     - Low-pass on the ring's copy of the bias, longer and wider reference devices, lighter starve.
+     - RV2_COVER
+   * - RV-3
+     - The pump bench measured code 44 while the loop runs codes 20 to 23, and accepted 4 ps of
+       residual offset.
+     - serious
+     - Each N's code from the register table, offset found to 0.5 ps, match read with a lock-like
+       pattern.
+     - RV3_COVER
+   * - RV-4
+     - At ss 8.3 ps of the 9.39 ps lock error is static offset from steering switches driven
+       through unequal paths and sized for 160 uA.
+     - serious
+     - Matched drive paths, switches sized for the codes in use, half-size dummies.
+     - RV4_COVER
+   * - RV-5
+     - The loop bench recomputed the pump code at each corner from that corner's ring gain, which
+       the chip cannot do.
+     - serious
+     - One register table of pump codes for every corner; the crossover aimed inside 8 to 16 MHz
+       at every corner and N.
+     - RV5_COVER
+   * - RV-6
+     - Counter clock skew dips ``div_out`` to 46% of the supply and doubles its count.
+     - serious
+     - ``div_out`` from one register, both counter phases from one stage, fanout route estimate.
+     - Still to come, with the divider's doubled wire loads
+   * - RV-7
+     - The division rows have no evidence away from tt: the bench needs 90 CPU-minutes a corner.
+     - serious
+     - The divider bench of the architecture's table, about 5 CPU-minutes a setting.
+     - Still to come; rows division, division_doubled_wires and divider_over_ring stay pending
+   * - RV-8
+     - CI took 176 CPU-minutes before the model, logic and faults, past what a 2-core machine
+       holds in 120 minutes.
+     - serious
+     - RV-1 shortens the loop run; each bench within its ceiling; about 200 CPU-minutes in all.
+     - RV8_COVER
+   * - RV-9
+     - Nothing showed the lock window had stopped drifting; the stub measure dropped edges and the
+       stub ignored ``cscale``.
+     - minor
+     - ``lock_drift_ps`` printed and held as a row of our own; edge pick mended; stub scaled.
+     - RV9_COVER
+   * - RV-10
+     - The output buffer's last stage drives 70 fF at a fan-out of about 29.
+     - minor
+     - Taper the chain.
+     - Still to come
+   * - RV-11
+     - ``q2_b`` dips to 54 to 58% of the supply where it should stay high.
+     - minor
+     - Check with mismatch seeds; mend if an extra counter edge is possible.
+     - Still to come
+   * - RV-12
+     - ``div_out`` is not retimed, its load latency varies and M and A are read unregistered.
+     - minor
+     - Retime ``div_out``; register M and A; the controller changes M and A a reference period
+       before ``div_load``.
+     - RV12_COVER
+   * - RV-13
+     - vmid is 12.6 mV higher during ``preset`` at tt, and the loop bench picked its band at the
+       released level.
+     - minor
+     - vmid centred in and out of ``preset``; the band taken at the preset level.
+     - RV13_COVER
+   * - RV-14
+     - No test swapped an edge, swapped the reference and feedback, or gave the lock window
+       unequal errors in both orders; the stub measure and band choice had no tests.
+     - minor
+     - Tests added.
+     - RV14_COVER
+   * - RV-15
+     - The ring's bias filter is still settling when the search starts, so the search ends
+       several codes fast and sets a false ``cal_fail``.
+     - serious
+     - A switch across the filter's resistor, closed through the bias wait and the search, opened
+       at release; start-up measured at the ring's starve node with the ring present.
+     - RV15_COVER
+   * - RV-16
+     - An ordinary N change moves the accumulated count by about 3 and starts a full search.
+     - serious
+     - ``locked`` drops and the count re-bases at every N change and release.
+     - RV16_COVER
+   * - RV-17
+     - The reload latency biases the search about 5% fast and misaligns the release.
+     - serious
+     - Retime ``div_load`` on the ring clock and load the counters so the first edge lands near
+       a reference edge.
+     - Still to come; the model carries today's measured latency
+   * - RV-18
+     - Two quiet windows pass a 0.3% error, and a target 0.3% past an end band never sets
+       ``cal_fail``.
+     - serious
+     - A quiet span that a 0.3% error cannot pass; searches started by loss of lock count toward
+       ``cal_fail``.
+     - RV18_COVER
+   * - RV-19
+     - The plan's CPU ceilings add up to about 258 CPU-minutes against about 200.
+     - serious
+     - A ceiling for each bench from measured times; faults aimed at short benches.
+     - RV19_COVER
+   * - RV-20
+     - ``make loop`` stopped with an error before drawing its plot on a fresh clone.
+     - minor
+     - The main command draws its plot and prints the rows whatever they read, then exits with
+       the simulation's status.
+     - RV20_COVER
