@@ -3,7 +3,7 @@ ring bench: a range of bands at three control voltages, loaded by the divider an
 .include cells.spice
 .include params.spice
 .options method=trap
-.param vctrl=0.35 b0=0 b1=0 b2=0 b3=0 b4=0 b5=0
+.param vctrl=0.35 b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 preset=1
 .csparam first_code={first_code}
 .csparam last_code={last_code}
 
@@ -19,7 +19,8 @@ Vctrl vctrl 0 {vctrl}
 Cwire_vctrl vctrl vss 0.15f
 
 * STATIC INPUTS
-* band bits through two kit inverters each, the bias preset from a tie cell
+* band bits and preset through two kit inverters each
+* bands are taken in preset, as the band search takes them: vmid at its preset level, filter bypassed
 .subckt driver in out vdd vss
 Np1 mid in vdd vdd pmos_rvt l=20n nfin=2
 Nn1 mid in vss vss nmos_rvt l=20n nfin=2
@@ -40,12 +41,14 @@ Xb4 b4_source band4 vdd vss driver
 Xb5 b5_source band5 vdd vss driver
 Vlow low_source 0 0
 Xlow low_source low vdd vss driver
+Vpreset preset_source 0 {preset*vdd}
+Xpreset preset_source preset vdd vss driver
 Vhigh high_source 0 {vdd}
 Xhigh high_source high vdd vss driver
 
 * DEVICES UNDER TEST
-Xbias vdd vss low nbias pbias vmid pll_bias
-Xvco vdd_ring vss vctrl band0 band1 band2 band3 band4 band5 nbias pbias out pll_vco
+Xbias vdd vss preset nbias pbias vmid pll_bias
+Xvco vdd_ring vss vctrl band0 band1 band2 band3 band4 band5 nbias pbias preset out pll_vco
 Xoutbuf vdd vss out clk_out pll_outbuf
 * divider programmed for N = 24 (M = 6, A = 0); it makes each point five times slower,
 * so the bench sweeps without it and checks the end bands and the ceiling with it
@@ -62,6 +65,7 @@ Cwire_band3 band3 vss 0.15f
 Cwire_band4 band4 vss 0.15f
 Cwire_band5 band5 vss 0.15f
 Cwire_low low vss 0.15f
+Cwire_preset preset vss 0.15f
 Cwire_high high vss 0.15f
 Cwire_div_out div_out vss 0.15f
 Cwire_nbias nbias vss 0.15f
@@ -81,6 +85,15 @@ Cwire_clk_out clk_out vss 0.15f
 * BIAS POINT
 * a plain op fails with the divider on out, so the bias is read at the start of a short
 * transient, whose operating point holds the ring nodes
+* vmid is read out of preset first, then in preset, where the sweep runs
+alterparam preset=0
+reset
+tran 1p 10p
+let vmid_released = v(vmid)[0]
+echo "result vmid_released = $&vmid_released"
+destroy all
+alterparam preset=1
+reset
 tran 1p 10p
 let vmid_dc = v(vmid)[0]
 let supply = v(vdd)[0]

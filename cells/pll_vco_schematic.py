@@ -32,28 +32,43 @@ def res(x, y, name, value, a, b, note=None):
 
 # PORTS
 ports = [('iopin', 'vdd'), ('iopin', 'vss'), ('ipin', 'vctrl')] + [('ipin', f'band{k}') for k in range(6)] + \
-        [('ipin', 'nbias'), ('ipin', 'pbias'), ('opin', 'out')]
+        [('ipin', 'nbias'), ('ipin', 'pbias'), ('ipin', 'preset'), ('opin', 'out')]
 for index, (kind, net) in enumerate(ports):
     lines.append(f'C {{{kind}.sym}} -400 {-400 + 20 * index} 0 0 {{name=p{index + 1} lab={net}}}')
 
+# BIAS COPY
+text(-400, -1080, 'fixed starve current: a degenerated copy of pbias, low-passed at 4 kHz; nbias unused')
+fet('p', 0, -900, 'N1', 'pmos_rvt', '20n', 16, 'replica', 'pbias', 'vdd', 'vdd', 'nfin 16: 40 uA, 2.5 uA a fin as in the pbias diode')
+fet('n', 300, -900, 'N2', 'nmos_rvt', '20n', 8, 'replica', 'replica', 'replica_source', 'vss', 'diode, 8 fins of the 36-fin copy')
+res(300, -800, 'R1', '5.6k', 'replica_source', 'vss', '0.22 V of degeneration at 40 uA')
+res(600, -900, 'R2', '10meg', 'replica', 'bias_ring', 'filter corner 4 kHz; noise of R2 falls as 1/f above it')
+cap(900, -900, 'C1', '4p', 'bias_ring', 'vss', '4 pF charges in about 60 ns from the replica')
+text(-400, -1040, 'bypass closed while preset is high, so the filter follows the bias through start-up and band search')
+fet('n', 1200, -900, 'N3', 'nmos_rvt', '20n', 4, 'replica', 'preset', 'bias_ring', 'vss', 'bypass, rvt so it leaks little across R2 when hot')
+fet('p', 1500, -900, 'N4', 'pmos_rvt', '20n', 8, 'replica', 'preset_b', 'bias_ring', 'vdd', 'nfin 8: carries the bypass near 0.56 V')
+fet('n', 1800, -900, 'N5', 'nmos_rvt', '20n', 2, 'preset_b', 'preset', 'vss', 'vss', 'preset complement')
+fet('p', 2100, -900, 'N6', 'pmos_rvt', '20n', 2, 'preset_b', 'preset', 'vdd', 'vdd')
+fet('n', 0, -600, 'N7', 'nmos_rvt', '20n', 36, 'starve_p', 'bias_ring', 'fixed_source', 'vss',
+    'nfin 36: 180 uA, 4.5 times the replica')
+res(300, -600, 'R3', '1.244k', 'fixed_source', 'vss', '5.6k x 8 / 36; degeneration sets the noise near 4kT/R')
+
 # CONTROL CURRENT
-text(-400, -480, 'starve current: 60 uA from nbias plus a resistor-degenerated complementary pair on vctrl, Kv/f near 0.45 /V')
-fet('n', 0, -300, 'N1', 'nmos_rvt', '20n', 24, 'starve_p', 'nbias', 'vss', 'vss', 'nfin 24: 60 uA fixed part of the starve')
-fet('n', 300, -300, 'N2', 'nmos_rvt', '20n', 32, 'starve_p', 'vctrl', 'source_n', 'vss', 'nfin 32: low Vgs leaves headroom for R1, 1/gm small beside R1')
-res(300, -200, 'R1', '29k', 'source_n', 'vss', '29k with R2 sets Kv/f; more leaves ss bands short of room')
-fet('p', 600, -300, 'N3', 'pmos_rvt', '20n', 32, 'starve_p', 'vctrl', 'source_p', 'vdd', 'nfin 32: takes current away as vctrl falls')
-res(600, -400, 'R2', '29k', 'vdd', 'source_p')
-fet('p', 900, -300, 'N4', 'pmos_rvt', '20n', 8, 'starve_p', 'starve_p', 'vdd', 'vdd', 'diode, headers mirror 6:1')
-fet('p', 1200, -300, 'N5', 'pmos_rvt', '20n', 8, 'starve_n', 'starve_p', 'vdd', 'vdd', 'copy to the footer diode')
-fet('n', 1500, -300, 'N6', 'nmos_rvt', '20n', 8, 'starve_n', 'starve_n', 'vss', 'vss', 'diode, footers mirror 6:1')
+text(-400, -480, 'tuning: resistor-degenerated complementary pair on vctrl, Kv/f near 0.5 /V with the light starve')
+fet('n', 600, -300, 'N8', 'nmos_rvt', '20n', 128, 'starve_p', 'vctrl', 'source_n', 'vss', 'nfin 128: 1/gm small beside R4')
+res(600, -200, 'R4', '9k', 'source_n', 'vss', '9k with R5 sets Kv/f')
+fet('p', 900, -300, 'N9', 'pmos_rvt', '20n', 128, 'starve_p', 'vctrl', 'source_p', 'vdd', 'nfin 128: takes current away as vctrl falls')
+res(900, -400, 'R5', '9k', 'vdd', 'source_p')
+fet('p', 1200, -300, 'N10', 'pmos_rvt', '20n', 30, 'starve_p', 'starve_p', 'vdd', 'vdd', 'diode, headers mirror 1.6:1')
+fet('p', 1500, -300, 'N11', 'pmos_rvt', '20n', 30, 'starve_n', 'starve_p', 'vdd', 'vdd', 'copy to the footer diode')
+fet('n', 1800, -300, 'N12', 'nmos_rvt', '20n', 30, 'starve_n', 'starve_n', 'vss', 'vss', 'diode, footers mirror 1.6:1')
 
 # RING
-name = [7]
+name = [13]
 def next_name():
     name[0] += 1
     return f'N{name[0] - 1}'
 weights = [0.457, 0.816, 1.521, 2.921, 5.711, 11.289]
-cap_index = [1]
+cap_index = [2]
 for stage in range(3):
     node_in = f'ring{(stage + 2) % 3 + 1}'
     node = f'ring{stage + 1}'
@@ -66,6 +81,9 @@ for stage in range(3):
     fet('n', 0, y + 240, next_name(), 'nmos_rvt', '40n', 64, node, node_in, f'footer{stage + 1}', 'vss')
     fet('n', 0, y + 360, next_name(), 'nmos_rvt', '20n', 48, f'footer{stage + 1}', 'starve_n', 'vss', 'vss',
         'nfin 48: starve footer' if stage == 0 else None)
+    fet('p', -300, y, next_name(), 'pmos_rvt', '20n', 5, f'header{stage + 1}', 'vss', 'vdd', 'vdd',
+        'nfin 5: always on beside the header, so the starve is light' if stage == 0 else None)
+    fet('n', -300, y + 360, next_name(), 'nmos_rvt', '20n', 5, f'footer{stage + 1}', 'vdd', 'vss', 'vss')
     cap_index[0] += 1
     cap(400, y, f'C{cap_index[0] - 1}', '1.5f', node, 'vss', 'fixed load, sets band 0 just above 6.24 GHz at ss' if stage == 0 else None)
     for bit in range(6):
@@ -83,6 +101,5 @@ fet('p', 0, y, next_name(), 'pmos_rvt', '20n', 2, 'buffer', 'ring1', 'vdd', 'vdd
 fet('n', 0, y + 120, next_name(), 'nmos_rvt', '20n', 2, 'buffer', 'ring1', 'vss', 'vss')
 fet('p', 300, y, next_name(), 'pmos_rvt', '20n', 6, 'out', 'buffer', 'vdd', 'vdd', 'nfin 6: drives divider clock and output buffer')
 fet('n', 300, y + 120, next_name(), 'nmos_rvt', '20n', 6, 'out', 'buffer', 'vss', 'vss')
-text(-400, -520, 'pbias unused: the starve mirrors from nbias only')
 
 Path(__file__).with_name('pll_vco.sch').write_text('\n'.join(lines) + '\n')

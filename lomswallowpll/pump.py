@@ -8,12 +8,12 @@ import numpy
 
 from lomswallowpll import spice
 from lomswallowpll.spur import SpurError, read_waveform, spur
+from lomswallowpll.startup import bias_start
 
 LOCK_DECK = "benches/pump.sp"
 RING_DECK = "benches/pump_ring.sp"
 CURRENT_DECK = "benches/pump_current.sp"
 PRESET_DECK = "benches/pump_preset.sp"
-START_DECK = "benches/pump_start.sp"
 
 REFERENCE = 250e6
 DIVISORS = (16, 20, 24)
@@ -26,8 +26,6 @@ LOCK_STOP = "35n"
 OFFSET_STOP = "27n"
 OFFSET_PERIODS = 2
 OFFSET_TOLERANCE = 4e-12
-RAMP_END = 20e-9
-SETTLE = 0.01
 KV_STEP = 0.03  # V each side of vmid
 FILTER_C1 = 8e-12
 FILTER_C2 = 180e-15
@@ -122,53 +120,6 @@ def pump_currents(folder, code):
         raise spice.BenchError(f"code {code}: pump current not positive: up {ups}, down {downs}")
     mismatch = 200 * (ups - downs) / (ups + downs)
     return ups, downs, mismatch
-
-
-# BIAS START-UP
-
-def settle_time(time, value, final, tolerance):
-    """First time after which value stays within tolerance of final (relative)."""
-    outside = numpy.nonzero(numpy.abs(value - final) > tolerance * abs(final))[0]
-    if len(outside) == 0:
-        return time[0]
-    if outside[-1] == len(time) - 1:
-        raise spice.BenchError("not settled at the end of the run")
-    return time[outside[-1] + 1]
-
-
-def start_time(path, ramp_end=RAMP_END):
-    """Time from ramp_end until nbias, pbias and vmid hold within SETTLE of their final values.
-
-    path: wrdata file of v(nbias) v(pbias) v(vmid) v(vdd)."""
-    path = Path(path)
-    if not path.exists():
-        raise spice.BenchError(f"{path}: no start-up waveform")
-    try:
-        data = numpy.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise spice.BenchError(f"{path}: garbled start-up waveform: {error}") from error
-    if data.shape[1] != 8 or len(data) < 100 or not numpy.all(numpy.isfinite(data)):
-        raise spice.BenchError(f"{path}: garbled start-up waveform")
-    time = data[:, 0]
-    nbias, pbias, vmid, supply = data[:, 1], data[:, 3], data[:, 5], data[:, 7]
-    if time[-1] < ramp_end + 50e-9:
-        raise spice.BenchError(f"{path}: start-up run ends {1e9 * (time[-1] - ramp_end):.0f} ns after the ramp")
-    # a bias stuck in its zero-current state holds nbias near vss and pbias near vdd
-    if nbias[-1] < 0.1 or supply[-1] - pbias[-1] < 0.1:
-        raise spice.BenchError(f"bias did not start: nbias {nbias[-1]:.3f} V, pbias {pbias[-1]:.3f} V")
-    late = time >= time[-1] - 20e-9
-    times = []
-    for label, value in (("nbias", nbias), ("pbias", pbias), ("vmid", vmid)):
-        if numpy.ptp(value[late]) > SETTLE / 10 * abs(value[-1]):
-            raise spice.BenchError(f"{label} still moving at the end of the start-up run")
-        times.append(settle_time(time, value, value[-1], SETTLE))
-    return max(0.0, max(times) - ramp_end)
-
-
-def bias_start(folder):
-    target = subfolder(folder, "start")
-    spice.run(START_DECK, target, {"cring": "{" + f"{RING_INPUT:.4g}*cscale" + "}"})
-    return start_time(target / "start.txt")
 
 
 # LOCK

@@ -8,6 +8,7 @@ from lomswallowpll.overlap import (BandError, band_steps, covered_span, fine_ran
                                   worst_overlap, write_bands)
 
 DECK = "benches/ring.sp"
+NOISE_DECK = "benches/ring_noise.sp"
 CODES = range(64)
 HALVES = ((0, 31), (32, 63))
 LOADED = ((0, 0), (63, 63))  # end bands rerun with pll_div on out
@@ -15,6 +16,14 @@ PULL_LIMIT = 1.0  # % between the two runs; 4 ps steps alone give up to 0.2
 REFERENCE = 250e6
 DIVISORS = range(16, 25)
 COVER_TARGET = 5e9  # centre of the 4.0 to 6.0 GHz range
+NOISE_BAND = 12  # the band of N = 24 at tt
+NOISE_POINTS = (1e6, 10e6, 100e6)
+FILTER_RESISTOR = 8e3
+BOLTZMANN = 1.380649e-23
+# pll_vco devices of the bias copy (replica, filter, bypass and the degenerated copy); the
+# tuning pair and the starve mirrors are the ring's own
+BIAS_COPY = ("n1", "n2", "n3", "n4", "n5", "n6", "n7", "r1", "r2", "r3")
+STARVE = ("n8", "n9", "n10", "n11", "n12", "r4", "r5")
 
 
 def lock_point(controls, frequencies, target):
@@ -33,6 +42,71 @@ def lock_point(controls, frequencies, target):
     return control, float(numpy.polyval(numpy.polyder(curve), control))
 
 
+def read_raw(path):
+    """Vectors of an ngspice ASCII raw file with one real plot, by name."""
+    path = Path(path)
+    if not path.exists():
+        raise spice.BenchError(f"{path}: no raw file")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + index].split()[1] for index in range(count)]
+        values = [float(line.split()[-1]) for line in lines[lines.index("Values:") + 1:] if line.strip()]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise spice.BenchError(f"{path}: garbled raw file: {error}") from error
+    if points < 2 or len(values) != count * points:
+        raise spice.BenchError(f"{path}: {len(values)} values for {count} vectors of {points} points")
+    data = numpy.array(values).reshape(points, count)
+    if not numpy.all(numpy.isfinite(data)):
+        raise spice.BenchError(f"{path}: values not finite")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def noise_split(vectors):
+    """Noise at the starve node referred to vctrl (V/rtHz) by path: bias, starve and total."""
+    for name in ("frequency", "onoise_spectrum", "inoise_spectrum"):
+        if name not in vectors:
+            raise spice.BenchError(f"noise result has no {name}")
+    gain = vectors["onoise_spectrum"] / vectors["inoise_spectrum"]
+    if numpy.any(gain <= 0):
+        raise spice.BenchError("gain from vctrl to the starve node not positive")
+    power = {"bias": 0.0, "starve": 0.0}
+    found = {"bias": 0, "starve": 0}
+    for name, value in vectors.items():
+        parts = name.split(".")
+        # one total a device: onoise_n.xvco.n7, without the _id, _1overf ... parts
+        if not name.startswith("onoise_") or len(parts) != 3 or "_" in parts[2]:
+            continue
+        if parts[1] == "xbias" or (parts[1] == "xvco" and parts[2] in BIAS_COPY):
+            path = "bias"
+        elif parts[1] == "xvco" and parts[2] in STARVE:
+            path = "starve"
+        else:
+            continue
+        power[path] = power[path] + value ** 2
+        found[path] += 1
+    if found["bias"] == 0 or found["starve"] == 0:
+        raise spice.BenchError(f"noise result lacks device totals: {found}")
+    return {
+        "frequency": vectors["frequency"],
+        "bias": numpy.sqrt(power["bias"]) / gain,
+        "starve": numpy.sqrt(power["starve"]) / gain,
+        "total": vectors["inoise_spectrum"],
+    }
+
+
+def bias_noise(folder, corner, vmid):
+    target = spice.prepare(Path(folder) / "noise", include_top=False)
+    spice.run(NOISE_DECK, target, {"vctrl": f"{vmid:.6g}",
+                                   **{f"b{bit}": (NOISE_BAND >> bit) & 1 for bit in range(6)}})
+    split = noise_split(read_raw(target / "ring_noise.raw"))
+    kelvin = corner["temp"] + 273.15
+    split["filter"] = numpy.sqrt(4 * BOLTZMANN * kelvin * FILTER_RESISTOR * corner["rscale"])
+    return split
+
+
 def sweep(folder, first, last, divider=0):
     name = f"codes_{first}_{last}" + ("_divider" if divider else "")
     part = spice.prepare(Path(folder) / name, include_top=False)
@@ -46,15 +120,18 @@ def measure():
 
     # SWEEP
     # two halves of the codes run side by side, each in its own folder, then the loaded end bands
+    # and the noise run
     with ThreadPoolExecutor(max_workers=len(HALVES)) as pool:
         parts = [pool.submit(sweep, folder, first, last) for first, last in HALVES]
         checks = [pool.submit(sweep, folder, first, last, 1) for first, last in LOADED]
+        noise = pool.submit(bias_noise, folder, corner, corner["vdd"] / 2)
         results = {}
         for part in parts:
             results.update(part.result())
         loaded = {}
         for check in checks:
             loaded.update(check.result())
+        noise = noise.result()
 
     # BAND TABLE
     (vmid,) = spice.need(results, "vmid")
@@ -94,6 +171,9 @@ def measure():
     spice.figure("fine_margin_pct", fine - (2 * step + 3))
     spice.figure("room_margin_pct", min(room_low, room_high) - (step + 1.5))
     spice.figure("vmid_v", vmid)
+    (released,) = spice.need(results, "vmid_released")
+    spice.figure("vmid_released_v", released)
+    spice.figure("vmid_preset_shift_mv", 1e3 * (vmid - released))
 
     # LOCK POINTS
     # the band that meets N x 250 MHz nearest vmid, as the band search picks it
@@ -121,6 +201,16 @@ def measure():
                 spice.figure("ring_power_mw", 1e3 * float(numpy.interp(control, controls, powers)))
     if gains:
         spice.figure("kvf_spread", max(gains) / min(gains))
+    # BIAS NOISE
+    # referred to vctrl, against the loop filter resistor's own noise
+    for point in NOISE_POINTS:
+        label = f"{point / 1e6:.0f}mhz"
+        spice.figure(f"bias_noise_{label}_nv", 1e9 * float(numpy.interp(point, noise["frequency"], noise["bias"])))
+        spice.figure(f"starve_noise_{label}_nv", 1e9 * float(numpy.interp(point, noise["frequency"], noise["starve"])))
+    above = noise["frequency"] >= NOISE_POINTS[0]
+    spice.figure("bias_noise_max_nv", 1e9 * float(noise["bias"][above].max()))
+    spice.figure("filter_resistor_noise_nv", 1e9 * float(noise["filter"]))
+
     # DIVIDER LOAD
     # the ceiling comes from the loaded run, the fastest clock the divider must count
     keys = [f"f_{index}_{code}" for code in (first for first, _ in LOADED) for index in range(3)]

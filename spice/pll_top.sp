@@ -10,7 +10,7 @@ xpfd vdd vss ref_in div_out up up_b dn dn_b pll_pfd
 xpump vdd vss up up_b dn dn_b icp0 icp1 icp2 icp3 icp4 icp5 preset nbias pbias vctrl pll_cp
 
 * RING, DIVIDER AND OUTPUT
-xring vdd vss vctrl band0 band1 band2 band3 band4 band5 nbias pbias ring pll_vco
+xring vdd vss vctrl band0 band1 band2 band3 band4 band5 nbias pbias preset ring pll_vco
 xdivider vdd vss ring m0 m1 m2 a0 a1 div_load div_out pll_div
 xbuffer vdd vss ring clk_out pll_outbuf
 

@@ -3,7 +3,6 @@ from pathlib import Path
 
 import pytest
 
-from lomswallowpll.pump import start_time
 from lomswallowpll.spice import BenchError
 from lomswallowpll.spur import SpurError, spur_file, worst
 
@@ -73,21 +72,3 @@ def test_bad_file_fails(name, message):
 def test_gain_must_be_positive():
     with pytest.raises(SpurError):
         spur_file(CASES / "spur_sine.txt", REFERENCE, 0)
-
-
-# BIAS START-UP
-
-def test_start_time_latest_node_in_either_column():
-    assert start_time(CASES / "spur_start_pbias_last.txt") == pytest.approx(15e-9, abs=0.1e-9)
-    assert start_time(CASES / "spur_start_nbias_last.txt") == pytest.approx(15e-9, abs=0.1e-9)
-
-
-def test_start_time_stuck_bias_fails():
-    with pytest.raises(BenchError, match="did not start"):
-        start_time(CASES / "spur_start_stuck.txt")
-
-
-@pytest.mark.parametrize("name", ["spur_start_truncated.txt", "spur_start_garbled.txt", "spur_start_missing.txt"])
-def test_start_time_bad_file_fails(name):
-    with pytest.raises(BenchError):
-        start_time(CASES / name)
