@@ -17,7 +17,7 @@ vlow low 0 0
 vhigh high 0 {vdd}
 
 xbias vdd 0 low nbias pbias vmid pll_bias
-xring vdd 0 vctrl band0 band1 band2 band3 band4 band5 nbias pbias low ring pll_vco
+xring vdd 0 vctrl band0 band1 band2 band3 band4 band5 nbias pbias high ring pll_vco
 xdivider vdd 0 ring low high high low low low div_out pll_div
 xbuffer vdd 0 ring clk_out pll_outbuf
 cring ring 0 {0.15f*wire_div}

@@ -20,17 +20,16 @@ Nn2 out mid vss vss nmos_rvt l=20n nfin=4
 
 * STATIC INPUTS
 * preset high and the steering idle, as the controller holds them through power-up;
-* band 32, where the search starts
+* band 63, the slowest, so that 10 ps steps resolve the ring; at 20 ps trap stalls on vdd near 17 ns at tt
 Xpreset vdd preset vdd vss driver
 Xhigh vdd high vdd vss driver
 Xlow vss low vdd vss driver
-Xband5 vdd band5 vdd vss driver
 
 * DEVICES UNDER TEST
 Xbias vdd vss preset nbias pbias vmid pll_bias
 Xpump vdd vss low high low high high high high high high high preset nbias pbias vctrl pll_cp
 Xfilter vdd vss vctrl vmid preset pll_lf
-Xring vdd vss vctrl low low low low low band5 nbias pbias preset ring pll_vco
+Xring vdd vss vctrl high high high high high high nbias pbias preset ring pll_vco
 Xbuffer vdd vss ring clk_out pll_outbuf
 Cstub clk_out vss {30f*cscale}
 
@@ -38,7 +37,6 @@ Cstub clk_out vss {30f*cscale}
 Cwire_preset preset vss 0.15f
 Cwire_high high vss 0.15f
 Cwire_low low vss 0.15f
-Cwire_band5 band5 vss 0.15f
 Cwire_nbias nbias vss 0.15f
 Cwire_pbias pbias vss 0.15f
 Cwire_vmid vmid vss 0.15f
@@ -47,8 +45,8 @@ Cwire_ring ring vss 0.15f
 Cwire_clk_out clk_out vss 0.15f
 
 .control
-* every node from zero, as at power-up; 10 ps steps give about 25 points a ring period at band 32
-tran 20p 320n 0 10p uic
+* every node from zero, as at power-up
+tran 20p 160n 0 10p uic
 set wr_singlescale
 wrdata start.txt v(nbias) v(pbias) v(vmid) v(vdd) v(xring.starve_p) v(xring.bias_ring) v(ring)
 .endc

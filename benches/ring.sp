@@ -19,32 +19,27 @@ Vctrl vctrl 0 {vctrl}
 Cwire_vctrl vctrl vss 0.15f
 
 * STATIC INPUTS
-* band bits and preset through two kit inverters each
+* static levels through 1 kOhm, the output of a small tie cell; kit inverters here cost a quarter
+* of the sweep's CPU time and change nothing on a static line
 * bands are taken in preset, as the band search takes them: vmid at its preset level, filter bypassed
-.subckt driver in out vdd vss
-Np1 mid in vdd vdd pmos_rvt l=20n nfin=2
-Nn1 mid in vss vss nmos_rvt l=20n nfin=2
-Np2 out mid vdd vdd pmos_rvt l=20n nfin=2
-Nn2 out mid vss vss nmos_rvt l=20n nfin=2
-.ends
 Vb0 b0_source 0 {b0*vdd}
 Vb1 b1_source 0 {b1*vdd}
 Vb2 b2_source 0 {b2*vdd}
 Vb3 b3_source 0 {b3*vdd}
 Vb4 b4_source 0 {b4*vdd}
 Vb5 b5_source 0 {b5*vdd}
-Xb0 b0_source band0 vdd vss driver
-Xb1 b1_source band1 vdd vss driver
-Xb2 b2_source band2 vdd vss driver
-Xb3 b3_source band3 vdd vss driver
-Xb4 b4_source band4 vdd vss driver
-Xb5 b5_source band5 vdd vss driver
-Vlow low_source 0 0
-Xlow low_source low vdd vss driver
+Rb0 b0_source band0 {1k*rscale}
+Rb1 b1_source band1 {1k*rscale}
+Rb2 b2_source band2 {1k*rscale}
+Rb3 b3_source band3 {1k*rscale}
+Rb4 b4_source band4 {1k*rscale}
+Rb5 b5_source band5 {1k*rscale}
 Vpreset preset_source 0 {preset*vdd}
-Xpreset preset_source preset vdd vss driver
+Rpreset preset_source preset {1k*rscale}
+Vlow low_source 0 0
+Rlow low_source low {1k*rscale}
 Vhigh high_source 0 {vdd}
-Xhigh high_source high vdd vss driver
+Rhigh high_source high {1k*rscale}
 
 * DEVICES UNDER TEST
 Xbias vdd vss preset nbias pbias vmid pll_bias

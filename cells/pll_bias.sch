@@ -80,10 +80,10 @@ C {lab_pin.sym} 1220 370 0 0 {name=l51 lab=drive}
 C {lab_pin.sym} 1220 430 0 0 {name=l52 lab=vss}
 C {lab_pin.sym} 1180 400 0 0 {name=l53 lab=kick}
 C {lab_pin.sym} 1220 400 0 0 {name=l54 lab=vss}
-C {res.sym} 1400 400 0 0 {name=R3 value="\{100k*rscale\}" m=1}
+C {res.sym} 1400 400 0 0 {name=R3 value="\{20k*rscale\}" m=1}
 C {lab_pin.sym} 1400 370 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 1400 430 0 0 {name=l56 lab=vmid}
-C {res.sym} 0 600 0 0 {name=R4 value="\{100k*rscale\}" m=1}
+C {res.sym} 0 600 0 0 {name=R4 value="\{20k*rscale\}" m=1}
 C {lab_pin.sym} 0 570 0 0 {name=l57 lab=vmid}
 C {lab_pin.sym} 0 630 0 0 {name=l58 lab=vss}
 C {nfet.sym} 200 600 0 0 {name=N13 model=nmos_rvt l=20n nfin=2}
@@ -96,18 +96,18 @@ C {lab_pin.sym} 420 570 0 0 {name=l63 lab=vdd}
 C {lab_pin.sym} 420 630 0 0 {name=l64 lab=preset_b}
 C {lab_pin.sym} 380 600 0 0 {name=l65 lab=preset}
 C {lab_pin.sym} 420 600 0 0 {name=l66 lab=vdd}
-C {pfet.sym} 600 600 0 0 {name=N15 model=pmos_rvt l=20n nfin=88}
+C {pfet.sym} 600 600 0 0 {name=N15 model=pmos_rvt l=20n nfin=300}
 C {lab_pin.sym} 620 570 0 0 {name=l67 lab=vdd}
 C {lab_pin.sym} 620 630 0 0 {name=l68 lab=top}
 C {lab_pin.sym} 580 600 0 0 {name=l69 lab=preset_b}
 C {lab_pin.sym} 620 600 0 0 {name=l70 lab=vdd}
-C {res.sym} 800 600 0 0 {name=R5 value="\{50*rscale\}" m=1}
+C {res.sym} 800 600 0 0 {name=R5 value="\{330*rscale\}" m=1}
 C {lab_pin.sym} 800 570 0 0 {name=l71 lab=top}
 C {lab_pin.sym} 800 630 0 0 {name=l72 lab=vmid}
-C {res.sym} 1000 600 0 0 {name=R6 value="\{50*rscale\}" m=1}
+C {res.sym} 1000 600 0 0 {name=R6 value="\{330*rscale\}" m=1}
 C {lab_pin.sym} 1000 570 0 0 {name=l73 lab=vmid}
 C {lab_pin.sym} 1000 630 0 0 {name=l74 lab=bottom}
-C {nfet.sym} 1200 600 0 0 {name=N16 model=nmos_rvt l=20n nfin=64}
+C {nfet.sym} 1200 600 0 0 {name=N16 model=nmos_rvt l=20n nfin=215}
 C {lab_pin.sym} 1220 570 0 0 {name=l75 lab=bottom}
 C {lab_pin.sym} 1220 630 0 0 {name=l76 lab=vss}
 C {lab_pin.sym} 1180 600 0 0 {name=l77 lab=preset}
@@ -123,6 +123,6 @@ T {amplifier load} 1440 250 0 0 0.15 0.15 {}
 T {tail 5 uA} 440 450 0 0 0.15 0.15 {}
 T {dominant pole of the reference loop} 640 450 0 0 0.15 0.15 {}
 T {start-up: pulls drive low while nbias is off} 1240 450 0 0 0.15 0.15 {}
-T {keeps vmid near vdd/2 outside preset} 1440 450 0 0 0.15 0.15 {}
+T {20k: the off preset switches leak into vmid when hot} 1440 450 0 0 0.15 0.15 {}
 T {preset complement} 40 650 0 0 0.15 0.15 {}
-T {nfin 88 and 64: vmid source near 0.2 kOhm in preset, p wider to centre vmid} 440 650 0 0 0.15 0.15 {}
+T {nfin 300 and 215: about 40 Ohm each, so R5 and R6 set vmid and its 0.19 kOhm source in preset; preset time constant 5.2 ns at ss} 440 650 0 0 0.15 0.15 {}

@@ -20,14 +20,14 @@ devs = [
     ("r", "R2", "{400k*rscale}", "vdd", "kick"),
     ("n", "N11", "nmos_rvt", 2, "kick", "nbias", "vss", "vss"),
     ("n", "N12", "nmos_rvt", 1, "drive", "kick", "vss", "vss"),
-    ("r", "R3", "{100k*rscale}", "vdd", "vmid"),
-    ("r", "R4", "{100k*rscale}", "vmid", "vss"),
+    ("r", "R3", "{20k*rscale}", "vdd", "vmid"),
+    ("r", "R4", "{20k*rscale}", "vmid", "vss"),
     ("n", "N13", "nmos_rvt", 2, "preset_b", "preset", "vss", "vss"),
     ("p", "N14", "pmos_rvt", 2, "preset_b", "preset", "vdd", "vdd"),
-    ("p", "N15", "pmos_rvt", 88, "top", "preset_b", "vdd", "vdd"),
-    ("r", "R5", "{50*rscale}", "top", "vmid"),
-    ("r", "R6", "{50*rscale}", "vmid", "bottom"),
-    ("n", "N16", "nmos_rvt", 64, "bottom", "preset", "vss", "vss"),
+    ("p", "N15", "pmos_rvt", 300, "top", "preset_b", "vdd", "vdd"),
+    ("r", "R5", "{330*rscale}", "top", "vmid"),
+    ("r", "R6", "{330*rscale}", "vmid", "bottom"),
+    ("n", "N16", "nmos_rvt", 215, "bottom", "preset", "vss", "vss"),
 ]
 notes = [
     ("nfin 4 diode: 10 uA, 2.5 uA per mirror fin", 0),
@@ -41,8 +41,8 @@ notes = [
     ("tail 5 uA", 10),
     ("dominant pole of the reference loop", 11),
     ("start-up: pulls drive low while nbias is off", 14),
-    ("keeps vmid near vdd/2 outside preset", 15),
+    ("20k: the off preset switches leak into vmid when hot", 15),
     ("preset complement", 16),
-    ("nfin 88 and 64: vmid source near 0.2 kOhm in preset, p wider to centre vmid", 18),
+    ("nfin 300 and 215: about 40 Ohm each, so R5 and R6 set vmid and its 0.19 kOhm source in preset; preset time constant 5.2 ns at ss", 18),
 ]
 write(Path(__file__).with_name("pll_bias.sch"), ports, devs, notes, source="cells/pll_bias_schematic.py")

@@ -19,22 +19,22 @@ C {ipin.sym} -400 -200 0 0 {name=p11 lab=pbias}
 C {ipin.sym} -400 -180 0 0 {name=p12 lab=preset}
 C {opin.sym} -400 -160 0 0 {name=p13 lab=out}
 T {fixed starve current: a degenerated copy of pbias, low-passed at 4 kHz; nbias unused} -400 -1080 0 0 0.2 0.2 {}
-C {pfet.sym} 0 -900 0 0 {name=N1 model=pmos_rvt l=20n nfin=16}
+C {pfet.sym} 0 -900 0 0 {name=N1 model=pmos_rvt l=20n nfin=48}
 C {lab_pin.sym} 20 -930 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 20 -870 0 0 {name=l2 lab=replica}
 C {lab_pin.sym} -20 -900 0 0 {name=l3 lab=pbias}
 C {lab_pin.sym} 20 -900 0 0 {name=l4 lab=vdd}
-T {nfin 16: 40 uA, 2.5 uA a fin as in the pbias diode} 60 -910 0 0 0.2 0.2 {}
-C {nfet.sym} 300 -900 0 0 {name=N2 model=nmos_rvt l=20n nfin=8}
+T {nfin 48: 120 uA, 2.5 uA a fin as in the pbias diode, charges C1 in about 30 ns} 60 -910 0 0 0.2 0.2 {}
+C {nfet.sym} 300 -900 0 0 {name=N2 model=nmos_rvt l=20n nfin=24}
 C {lab_pin.sym} 320 -930 0 0 {name=l5 lab=replica}
 C {lab_pin.sym} 320 -870 0 0 {name=l6 lab=replica_source}
 C {lab_pin.sym} 280 -900 0 0 {name=l7 lab=replica}
 C {lab_pin.sym} 320 -900 0 0 {name=l8 lab=vss}
-T {diode, 8 fins of the 36-fin copy} 360 -910 0 0 0.2 0.2 {}
-C {res.sym} 300 -800 0 0 {name=R1 value="\{5.6k*rscale\}" m=1}
+T {diode, 24 fins of the 36-fin copy} 360 -910 0 0 0.2 0.2 {}
+C {res.sym} 300 -800 0 0 {name=R1 value="\{1.867k*rscale\}" m=1}
 C {lab_pin.sym} 300 -830 0 0 {name=l9 lab=replica_source}
 C {lab_pin.sym} 300 -770 0 0 {name=l10 lab=vss}
-T {0.22 V of degeneration at 40 uA} 330 -810 0 0 0.2 0.2 {}
+T {0.22 V of degeneration at 120 uA} 330 -810 0 0 0.2 0.2 {}
 C {res.sym} 600 -900 0 0 {name=R2 value="\{10meg*rscale\}" m=1}
 C {lab_pin.sym} 600 -930 0 0 {name=l11 lab=replica}
 C {lab_pin.sym} 600 -870 0 0 {name=l12 lab=bias_ring}
@@ -42,7 +42,7 @@ T {filter corner 4 kHz; noise of R2 falls as 1/f above it} 630 -910 0 0 0.2 0.2 
 C {capa.sym} 900 -900 0 0 {name=C1 value="\{4p*cscale\}" m=1}
 C {lab_pin.sym} 900 -930 0 0 {name=l13 lab=bias_ring}
 C {lab_pin.sym} 900 -870 0 0 {name=l14 lab=vss}
-T {4 pF charges in about 60 ns from the replica} 930 -910 0 0 0.2 0.2 {}
+T {C1 and R2: the kT/C floor and the leakage across R2 meet here} 930 -910 0 0 0.2 0.2 {}
 T {bypass closed while preset is high, so the filter follows the bias through start-up and band search} -400 -1040 0 0 0.2 0.2 {}
 C {nfet.sym} 1200 -900 0 0 {name=N3 model=nmos_rvt l=20n nfin=4}
 C {lab_pin.sym} 1220 -930 0 0 {name=l15 lab=replica}
@@ -72,11 +72,11 @@ C {lab_pin.sym} 20 -630 0 0 {name=l31 lab=starve_p}
 C {lab_pin.sym} 20 -570 0 0 {name=l32 lab=fixed_source}
 C {lab_pin.sym} -20 -600 0 0 {name=l33 lab=bias_ring}
 C {lab_pin.sym} 20 -600 0 0 {name=l34 lab=vss}
-T {nfin 36: 180 uA, 4.5 times the replica} 60 -610 0 0 0.2 0.2 {}
+T {nfin 36: 180 uA, 1.5 times the replica} 60 -610 0 0 0.2 0.2 {}
 C {res.sym} 300 -600 0 0 {name=R3 value="\{1.244k*rscale\}" m=1}
 C {lab_pin.sym} 300 -630 0 0 {name=l35 lab=fixed_source}
 C {lab_pin.sym} 300 -570 0 0 {name=l36 lab=vss}
-T {5.6k x 8 / 36; degeneration sets the noise near 4kT/R} 330 -610 0 0 0.2 0.2 {}
+T {1.867k x 24 / 36; degeneration sets the noise near 4kT/R} 330 -610 0 0 0.2 0.2 {}
 T {tuning: resistor-degenerated complementary pair on vctrl, Kv/f near 0.5 /V with the light starve} -400 -480 0 0 0.2 0.2 {}
 C {nfet.sym} 600 -300 0 0 {name=N8 model=nmos_rvt l=20n nfin=128}
 C {lab_pin.sym} 620 -330 0 0 {name=l37 lab=starve_p}

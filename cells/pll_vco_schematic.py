@@ -38,19 +38,19 @@ for index, (kind, net) in enumerate(ports):
 
 # BIAS COPY
 text(-400, -1080, 'fixed starve current: a degenerated copy of pbias, low-passed at 4 kHz; nbias unused')
-fet('p', 0, -900, 'N1', 'pmos_rvt', '20n', 16, 'replica', 'pbias', 'vdd', 'vdd', 'nfin 16: 40 uA, 2.5 uA a fin as in the pbias diode')
-fet('n', 300, -900, 'N2', 'nmos_rvt', '20n', 8, 'replica', 'replica', 'replica_source', 'vss', 'diode, 8 fins of the 36-fin copy')
-res(300, -800, 'R1', '5.6k', 'replica_source', 'vss', '0.22 V of degeneration at 40 uA')
+fet('p', 0, -900, 'N1', 'pmos_rvt', '20n', 48, 'replica', 'pbias', 'vdd', 'vdd', 'nfin 48: 120 uA, 2.5 uA a fin as in the pbias diode, charges C1 in about 30 ns')
+fet('n', 300, -900, 'N2', 'nmos_rvt', '20n', 24, 'replica', 'replica', 'replica_source', 'vss', 'diode, 24 fins of the 36-fin copy')
+res(300, -800, 'R1', '1.867k', 'replica_source', 'vss', '0.22 V of degeneration at 120 uA')
 res(600, -900, 'R2', '10meg', 'replica', 'bias_ring', 'filter corner 4 kHz; noise of R2 falls as 1/f above it')
-cap(900, -900, 'C1', '4p', 'bias_ring', 'vss', '4 pF charges in about 60 ns from the replica')
+cap(900, -900, 'C1', '4p', 'bias_ring', 'vss', 'C1 and R2: the kT/C floor and the leakage across R2 meet here')
 text(-400, -1040, 'bypass closed while preset is high, so the filter follows the bias through start-up and band search')
 fet('n', 1200, -900, 'N3', 'nmos_rvt', '20n', 4, 'replica', 'preset', 'bias_ring', 'vss', 'bypass, rvt so it leaks little across R2 when hot')
 fet('p', 1500, -900, 'N4', 'pmos_rvt', '20n', 8, 'replica', 'preset_b', 'bias_ring', 'vdd', 'nfin 8: carries the bypass near 0.56 V')
 fet('n', 1800, -900, 'N5', 'nmos_rvt', '20n', 2, 'preset_b', 'preset', 'vss', 'vss', 'preset complement')
 fet('p', 2100, -900, 'N6', 'pmos_rvt', '20n', 2, 'preset_b', 'preset', 'vdd', 'vdd')
 fet('n', 0, -600, 'N7', 'nmos_rvt', '20n', 36, 'starve_p', 'bias_ring', 'fixed_source', 'vss',
-    'nfin 36: 180 uA, 4.5 times the replica')
-res(300, -600, 'R3', '1.244k', 'fixed_source', 'vss', '5.6k x 8 / 36; degeneration sets the noise near 4kT/R')
+    'nfin 36: 180 uA, 1.5 times the replica')
+res(300, -600, 'R3', '1.244k', 'fixed_source', 'vss', '1.867k x 24 / 36; degeneration sets the noise near 4kT/R')
 
 # CONTROL CURRENT
 text(-400, -480, 'tuning: resistor-degenerated complementary pair on vctrl, Kv/f near 0.5 /V with the light starve')

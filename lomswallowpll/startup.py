@@ -95,9 +95,11 @@ def start_times(path, ramp_end=RAMP_END):
         raise spice.BenchError(f"bias did not start: nbias {nbias[-1]:.3f} V, pbias {pbias[-1]:.3f} V")
     late = time >= time[-1] - QUIET
     frequency(time, columns["ring"], time[-1] - QUIET, time[-1])
+    # the ring's current ripples the supply through its source resistance, so every node is
+    # averaged over a few ring periods first
     times = {}
     for label in ("nbias", "pbias", "vmid"):
-        value = columns[label]
+        value = window_average(time, columns[label], AVERAGE)
         if numpy.ptp(value[late]) > SETTLE / 10 * abs(value[-1]):
             raise spice.BenchError(f"{label} still moving at the end of the start-up run")
         times[label] = settle_time(time, value, value[-1], SETTLE * abs(value[-1]))

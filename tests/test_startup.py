@@ -12,11 +12,11 @@ CORNER = 4e3  # Hz, about 40 us
 # START-UP
 
 def test_start_time_starve_node_last():
+    # every node is averaged over 2 ns, so each step reads settled 2 ns after it
     times = start_times(CASES / "startup_starve_last.txt")
-    assert times["nbias"] == pytest.approx(30e-9, abs=0.1e-9)
-    assert times["pbias"] == pytest.approx(10e-9, abs=0.1e-9)
-    assert times["vmid"] == pytest.approx(5e-9, abs=0.1e-9)
-    # the 2 ns average leaves the 30 mV step within 1 mV at 82 ns
+    assert times["nbias"] == pytest.approx(32e-9, abs=0.15e-9)
+    assert times["pbias"] == pytest.approx(12e-9, abs=0.15e-9)
+    assert times["vmid"] == pytest.approx(7e-9, abs=0.15e-9)
     assert times["starve"] == pytest.approx(62e-9, abs=0.15e-9)
     assert start_time(CASES / "startup_starve_last.txt") == pytest.approx(62e-9, abs=0.15e-9)
 
@@ -24,7 +24,7 @@ def test_start_time_starve_node_last():
 def test_start_time_bias_last():
     times = start_times(CASES / "startup_nbias_last.txt")
     assert times["starve"] == pytest.approx(22e-9, abs=0.15e-9)
-    assert start_time(CASES / "startup_nbias_last.txt") == pytest.approx(70e-9, abs=0.1e-9)
+    assert start_time(CASES / "startup_nbias_last.txt") == pytest.approx(72e-9, abs=0.15e-9)
 
 
 def test_start_time_stuck_bias_fails():
