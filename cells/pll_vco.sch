@@ -84,17 +84,17 @@ C {lab_pin.sym} 620 -270 0 0 {name=l38 lab=source_n}
 C {lab_pin.sym} 580 -300 0 0 {name=l39 lab=vctrl}
 C {lab_pin.sym} 620 -300 0 0 {name=l40 lab=vss}
 T {nfin 128: 1/gm small beside R4} 660 -310 0 0 0.2 0.2 {}
-C {res.sym} 600 -200 0 0 {name=R4 value="\{9k*rscale\}" m=1}
+C {res.sym} 600 -200 0 0 {name=R4 value="\{10k*rscale\}" m=1}
 C {lab_pin.sym} 600 -230 0 0 {name=l41 lab=source_n}
 C {lab_pin.sym} 600 -170 0 0 {name=l42 lab=vss}
-T {9k with R5 sets Kv/f} 630 -210 0 0 0.2 0.2 {}
+T {10k with R5 sets Kv/f} 630 -210 0 0 0.2 0.2 {}
 C {pfet.sym} 900 -300 0 0 {name=N9 model=pmos_rvt l=20n nfin=128}
 C {lab_pin.sym} 920 -330 0 0 {name=l43 lab=source_p}
 C {lab_pin.sym} 920 -270 0 0 {name=l44 lab=starve_p}
 C {lab_pin.sym} 880 -300 0 0 {name=l45 lab=vctrl}
 C {lab_pin.sym} 920 -300 0 0 {name=l46 lab=vdd}
 T {nfin 128: takes current away as vctrl falls} 960 -310 0 0 0.2 0.2 {}
-C {res.sym} 900 -400 0 0 {name=R5 value="\{9k*rscale\}" m=1}
+C {res.sym} 900 -400 0 0 {name=R5 value="\{10k*rscale\}" m=1}
 C {lab_pin.sym} 900 -430 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} 900 -370 0 0 {name=l48 lab=source_p}
 C {pfet.sym} 1200 -300 0 0 {name=N10 model=pmos_rvt l=20n nfin=30}
@@ -139,21 +139,21 @@ C {lab_pin.sym} 20 590 0 0 {name=l74 lab=vss}
 C {lab_pin.sym} -20 560 0 0 {name=l75 lab=starve_n}
 C {lab_pin.sym} 20 560 0 0 {name=l76 lab=vss}
 T {nfin 48: starve footer} 60 550 0 0 0.2 0.2 {}
-C {pfet.sym} -300 200 0 0 {name=N17 model=pmos_rvt l=20n nfin=5}
+C {pfet.sym} -300 200 0 0 {name=N17 model=pmos_rvt l=20n nfin=3}
 C {lab_pin.sym} -280 170 0 0 {name=l77 lab=vdd}
 C {lab_pin.sym} -280 230 0 0 {name=l78 lab=header1}
 C {lab_pin.sym} -320 200 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} -280 200 0 0 {name=l80 lab=vdd}
-T {nfin 5: always on beside the header, so the starve is light} -240 190 0 0 0.2 0.2 {}
-C {nfet.sym} -300 560 0 0 {name=N18 model=nmos_rvt l=20n nfin=5}
+T {nfin 3: always on beside the header, so the starve is light; 5 fins spread ff from ss too far} -240 190 0 0 0.2 0.2 {}
+C {nfet.sym} -300 560 0 0 {name=N18 model=nmos_rvt l=20n nfin=3}
 C {lab_pin.sym} -280 530 0 0 {name=l81 lab=footer1}
 C {lab_pin.sym} -280 590 0 0 {name=l82 lab=vss}
 C {lab_pin.sym} -320 560 0 0 {name=l83 lab=vdd}
 C {lab_pin.sym} -280 560 0 0 {name=l84 lab=vss}
-C {capa.sym} 400 200 0 0 {name=C2 value="\{1.5f*cscale\}" m=1}
+C {capa.sym} 400 200 0 0 {name=C2 value="\{0.5f*cscale\}" m=1}
 C {lab_pin.sym} 400 170 0 0 {name=l85 lab=ring1}
 C {lab_pin.sym} 400 230 0 0 {name=l86 lab=vss}
-T {fixed load, sets band 0 just above 6.24 GHz at ss} 430 190 0 0 0.2 0.2 {}
+T {fixed load, sets band 0 near 6.6 GHz at ss and 8.7 GHz at ff} 430 190 0 0 0.2 0.2 {}
 C {capa.sym} 700 200 0 0 {name=C3 value="\{0.457f*cscale\}" m=1}
 C {lab_pin.sym} 700 170 0 0 {name=l87 lab=ring1}
 C {lab_pin.sym} 700 230 0 0 {name=l88 lab=bank1_0}
@@ -224,17 +224,17 @@ C {lab_pin.sym} 20 1230 0 0 {name=l135 lab=footer2}
 C {lab_pin.sym} 20 1290 0 0 {name=l136 lab=vss}
 C {lab_pin.sym} -20 1260 0 0 {name=l137 lab=starve_n}
 C {lab_pin.sym} 20 1260 0 0 {name=l138 lab=vss}
-C {pfet.sym} -300 900 0 0 {name=N29 model=pmos_rvt l=20n nfin=5}
+C {pfet.sym} -300 900 0 0 {name=N29 model=pmos_rvt l=20n nfin=3}
 C {lab_pin.sym} -280 870 0 0 {name=l139 lab=vdd}
 C {lab_pin.sym} -280 930 0 0 {name=l140 lab=header2}
 C {lab_pin.sym} -320 900 0 0 {name=l141 lab=vss}
 C {lab_pin.sym} -280 900 0 0 {name=l142 lab=vdd}
-C {nfet.sym} -300 1260 0 0 {name=N30 model=nmos_rvt l=20n nfin=5}
+C {nfet.sym} -300 1260 0 0 {name=N30 model=nmos_rvt l=20n nfin=3}
 C {lab_pin.sym} -280 1230 0 0 {name=l143 lab=footer2}
 C {lab_pin.sym} -280 1290 0 0 {name=l144 lab=vss}
 C {lab_pin.sym} -320 1260 0 0 {name=l145 lab=vdd}
 C {lab_pin.sym} -280 1260 0 0 {name=l146 lab=vss}
-C {capa.sym} 400 900 0 0 {name=C9 value="\{1.5f*cscale\}" m=1}
+C {capa.sym} 400 900 0 0 {name=C9 value="\{0.5f*cscale\}" m=1}
 C {lab_pin.sym} 400 870 0 0 {name=l147 lab=ring2}
 C {lab_pin.sym} 400 930 0 0 {name=l148 lab=vss}
 C {capa.sym} 700 900 0 0 {name=C10 value="\{0.457f*cscale\}" m=1}
@@ -306,17 +306,17 @@ C {lab_pin.sym} 20 1930 0 0 {name=l197 lab=footer3}
 C {lab_pin.sym} 20 1990 0 0 {name=l198 lab=vss}
 C {lab_pin.sym} -20 1960 0 0 {name=l199 lab=starve_n}
 C {lab_pin.sym} 20 1960 0 0 {name=l200 lab=vss}
-C {pfet.sym} -300 1600 0 0 {name=N41 model=pmos_rvt l=20n nfin=5}
+C {pfet.sym} -300 1600 0 0 {name=N41 model=pmos_rvt l=20n nfin=3}
 C {lab_pin.sym} -280 1570 0 0 {name=l201 lab=vdd}
 C {lab_pin.sym} -280 1630 0 0 {name=l202 lab=header3}
 C {lab_pin.sym} -320 1600 0 0 {name=l203 lab=vss}
 C {lab_pin.sym} -280 1600 0 0 {name=l204 lab=vdd}
-C {nfet.sym} -300 1960 0 0 {name=N42 model=nmos_rvt l=20n nfin=5}
+C {nfet.sym} -300 1960 0 0 {name=N42 model=nmos_rvt l=20n nfin=3}
 C {lab_pin.sym} -280 1930 0 0 {name=l205 lab=footer3}
 C {lab_pin.sym} -280 1990 0 0 {name=l206 lab=vss}
 C {lab_pin.sym} -320 1960 0 0 {name=l207 lab=vdd}
 C {lab_pin.sym} -280 1960 0 0 {name=l208 lab=vss}
-C {capa.sym} 400 1600 0 0 {name=C16 value="\{1.5f*cscale\}" m=1}
+C {capa.sym} 400 1600 0 0 {name=C16 value="\{0.5f*cscale\}" m=1}
 C {lab_pin.sym} 400 1570 0 0 {name=l209 lab=ring3}
 C {lab_pin.sym} 400 1630 0 0 {name=l210 lab=vss}
 C {capa.sym} 700 1600 0 0 {name=C17 value="\{0.457f*cscale\}" m=1}

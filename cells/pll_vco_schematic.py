@@ -55,9 +55,9 @@ res(300, -600, 'R3', '1.244k', 'fixed_source', 'vss', '1.867k x 24 / 36; degener
 # CONTROL CURRENT
 text(-400, -480, 'tuning: resistor-degenerated complementary pair on vctrl, Kv/f near 0.5 /V with the light starve')
 fet('n', 600, -300, 'N8', 'nmos_rvt', '20n', 128, 'starve_p', 'vctrl', 'source_n', 'vss', 'nfin 128: 1/gm small beside R4')
-res(600, -200, 'R4', '9k', 'source_n', 'vss', '9k with R5 sets Kv/f')
+res(600, -200, 'R4', '10k', 'source_n', 'vss', '10k with R5 sets Kv/f')
 fet('p', 900, -300, 'N9', 'pmos_rvt', '20n', 128, 'starve_p', 'vctrl', 'source_p', 'vdd', 'nfin 128: takes current away as vctrl falls')
-res(900, -400, 'R5', '9k', 'vdd', 'source_p')
+res(900, -400, 'R5', '10k', 'vdd', 'source_p')
 fet('p', 1200, -300, 'N10', 'pmos_rvt', '20n', 30, 'starve_p', 'starve_p', 'vdd', 'vdd', 'diode, headers mirror 1.6:1')
 fet('p', 1500, -300, 'N11', 'pmos_rvt', '20n', 30, 'starve_n', 'starve_p', 'vdd', 'vdd', 'copy to the footer diode')
 fet('n', 1800, -300, 'N12', 'nmos_rvt', '20n', 30, 'starve_n', 'starve_n', 'vss', 'vss', 'diode, footers mirror 1.6:1')
@@ -81,11 +81,11 @@ for stage in range(3):
     fet('n', 0, y + 240, next_name(), 'nmos_rvt', '40n', 64, node, node_in, f'footer{stage + 1}', 'vss')
     fet('n', 0, y + 360, next_name(), 'nmos_rvt', '20n', 48, f'footer{stage + 1}', 'starve_n', 'vss', 'vss',
         'nfin 48: starve footer' if stage == 0 else None)
-    fet('p', -300, y, next_name(), 'pmos_rvt', '20n', 5, f'header{stage + 1}', 'vss', 'vdd', 'vdd',
-        'nfin 5: always on beside the header, so the starve is light' if stage == 0 else None)
-    fet('n', -300, y + 360, next_name(), 'nmos_rvt', '20n', 5, f'footer{stage + 1}', 'vdd', 'vss', 'vss')
+    fet('p', -300, y, next_name(), 'pmos_rvt', '20n', 3, f'header{stage + 1}', 'vss', 'vdd', 'vdd',
+        'nfin 3: always on beside the header, so the starve is light; 5 fins spread ff from ss too far' if stage == 0 else None)
+    fet('n', -300, y + 360, next_name(), 'nmos_rvt', '20n', 3, f'footer{stage + 1}', 'vdd', 'vss', 'vss')
     cap_index[0] += 1
-    cap(400, y, f'C{cap_index[0] - 1}', '1.5f', node, 'vss', 'fixed load, sets band 0 just above 6.24 GHz at ss' if stage == 0 else None)
+    cap(400, y, f'C{cap_index[0] - 1}', '0.5f', node, 'vss', 'fixed load, sets band 0 near 6.6 GHz at ss and 8.7 GHz at ff' if stage == 0 else None)
     for bit in range(6):
         x = 700 + 300 * bit
         cap_index[0] += 1
