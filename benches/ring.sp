@@ -1,4 +1,4 @@
-ring bench: a range of bands at three control voltages, loaded by the divider and the output buffer
+ring bench: single bands at three control voltages, loaded by the output buffer
 .include header.spice
 .include cells.spice
 .include params.spice
@@ -36,20 +36,11 @@ Rb4 b4_source band4 {1k*rscale}
 Rb5 b5_source band5 {1k*rscale}
 Vpreset preset_source 0 {preset*vdd}
 Rpreset preset_source preset {1k*rscale}
-Vlow low_source 0 0
-Rlow low_source low {1k*rscale}
-Vhigh high_source 0 {vdd}
-Rhigh high_source high {1k*rscale}
 
 * DEVICES UNDER TEST
 Xbias vdd vss preset nbias pbias vmid pll_bias
 Xvco vdd_ring vss vctrl band0 band1 band2 band3 band4 band5 nbias pbias preset out pll_vco
 Xoutbuf vdd vss out clk_out pll_outbuf
-* divider programmed for N = 24 (M = 6, A = 0); it makes each point five times slower,
-* so the bench sweeps without it and checks the end bands and the ceiling with it
-.if (divider == 1)
-Xdivider vdd vss out low high high low low low div_out pll_div
-.endif
 Cstub clk_out vss {30f*cscale}
 
 * WIRES BETWEEN BLOCKS
@@ -59,10 +50,7 @@ Cwire_band2 band2 vss 0.15f
 Cwire_band3 band3 vss 0.15f
 Cwire_band4 band4 vss 0.15f
 Cwire_band5 band5 vss 0.15f
-Cwire_low low vss 0.15f
 Cwire_preset preset vss 0.15f
-Cwire_high high vss 0.15f
-Cwire_div_out div_out vss 0.15f
 Cwire_nbias nbias vss 0.15f
 Cwire_pbias pbias vss 0.15f
 Cwire_vmid vmid vss 0.15f
@@ -70,16 +58,14 @@ Cwire_out out vss 0.15f
 Cwire_clk_out clk_out vss 0.15f
 
 * OPERATING POINT
-* TSPC nodes have no DC path: a 1 GOhm shunt on every node lets the operating point converge
-* and leaks under 1 nA, far below the devices' own leakage on a dynamic node
+* the same 1 GOhm shunt as the loaded sweep, which needs it for the divider's TSPC nodes
 .options rshunt=1e9
-* ring nodes apart, so that the ring starts at once; none on the divider
+* ring nodes apart, so that the ring starts at once
 .ic v(xvco.ring1)=0 v(xvco.ring2)={vdd} v(xvco.ring3)=0
 
 .control
 * BIAS POINT
-* a plain op fails with the divider on out, so the bias is read at the start of a short
-* transient, whose operating point holds the ring nodes
+* the bias is read at the start of a short transient, whose operating point holds the ring nodes
 * vmid is read out of preset first, then in preset, where the sweep runs
 alterparam preset=0
 reset
@@ -110,14 +96,13 @@ destroy all
 
 * SWEEP
 * plots are destroyed after each point, so loop values live in shell variables;
-* each point runs about three periods, sized from the previous code's period,
-* and one period after start-up reads within 0.2% of a two-period reading;
-* the first period after start-up reads 3.5% slow, so it is skipped;
+* the starve mirror settles about 0.6 ns after the kick (the second period reads 1.5% fast at
+* tt, band 0), so two periods are read after 0.7 ns, the run sized from the previous code's period;
 * 4 ps steps read 0.2 to 0.6% slower than 1 ps steps (tt, bands 0 to 3)
 set index = 0
 foreach control $controls
   alterparam vctrl=$control
-  set period = 0.4e-9
+  set period = 0.6e-9
   set code = $first
   while $code <= $last
     let bit0 = $code % 2
@@ -133,12 +118,12 @@ foreach control $controls
     alterparam b4=$&bit4
     alterparam b5=$&bit5
     reset
-    let stop = 60e-12 + 3.4 * $period * 1.1
+    let stop = 0.7e-9 + 3.3 * $period * 1.1
     tran 1p $&stop 0 4p
-    meas tran t_first when v(out)=$half rise=2
-    meas tran t_last when v(out)=$half rise=3
+    meas tran t_first when v(out)=$half rise=1 td=0.7n
+    meas tran t_last when v(out)=$half rise=3 td=0.7n
     meas tran current avg i(Vring) from=t_first to=t_last
-    let period = t_last - t_first
+    let period = (t_last - t_first) / 2
     let frequency = 1 / period
     let power = -current * $supply
     echo "result f_$index$separator$code = $&frequency"
@@ -152,20 +137,5 @@ foreach control $controls
   set index = "$&next"
 end
 
-* CEILING
-* band 0 with vctrl at the supply, the fastest the divider sees
-alterparam vctrl=$supply
-alterparam b0=0
-alterparam b1=0
-alterparam b2=0
-alterparam b3=0
-alterparam b4=0
-alterparam b5=0
-reset
-tran 1p 0.8e-9
-meas tran t_first when v(out)=$half rise=2
-meas tran t_last when v(out)=$half rise=4
-let ceiling = 2 / (t_last - t_first)
-echo "result ceiling = $&ceiling"
 .endc
 .end

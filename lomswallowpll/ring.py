@@ -8,11 +8,20 @@ from lomswallowpll.overlap import (BandError, band_steps, covered_span, fine_ran
                                   worst_overlap, write_bands)
 
 DECK = "benches/ring.sp"
+SWEEP_DECK = "benches/ring_sweep.sp"
 NOISE_DECK = "benches/ring_noise.sp"
 CODES = range(64)
 HALVES = ((0, 31), (32, 63))
-LOADED = ((0, 0), (63, 63))  # end bands rerun with pll_div on out
-PULL_LIMIT = 1.0  # % between the two runs; 4 ps steps alone give up to 0.2
+ANCHORS = ((0, 0), (63, 63))  # end bands alone, which predict every band's period
+# each band of the one-transient sweep: a 20 ps band edge, SKIP predicted periods, then WINDOW
+# predicted periods measured; 1/f is linear in the code within 2%, so WINDOW holds two edges
+EDGE = 20e-12
+SKIP = 0.8
+WINDOW = 2.4
+START = 0.8e-9  # the starve mirror settles about 0.6 ns after the ring's kick
+CONTROL_STEP = 0.8e-9  # and after a vctrl step
+ANCHOR_LIMIT = 0.5  # % between the sweep and the single-band runs at the end bands
+PULL_LIMIT = 1.0  # % between the runs with and without pll_div; 4 ps steps alone give up to 0.2
 REFERENCE = 250e6
 DIVISORS = range(16, 25)
 COVER_TARGET = 5e9  # centre of the 4.0 to 6.0 GHz range
@@ -107,10 +116,109 @@ def bias_noise(folder, corner, vmid):
     return split
 
 
-def sweep(folder, first, last, divider=0):
-    name = f"codes_{first}_{last}" + ("_divider" if divider else "")
+def schedule(points, periods):
+    """Segments (code, control index, start, measure from, end) of a one-transient sweep.
+
+    points: (code, control index) in the order run; periods: for each control index, a function
+    of the code giving the predicted period."""
+    segments = []
+    time = 0.0
+    for position, (code, index) in enumerate(points):
+        period = periods[index](code)
+        lead = START if position == 0 else CONTROL_STEP if index != points[position - 1][1] else 0.0
+        measure_from = time + EDGE + SKIP * period + lead
+        end = measure_from + WINDOW * period
+        segments.append((code, index, time, measure_from, end))
+        time = end
+    return segments
+
+
+def pwl(name, plus, points):
+    pairs = [f"{time:.6g} {value:.6g}" for time, value in points]
+    lines = [f"{name} {plus} 0 pwl("]
+    for start in range(0, len(pairs), 6):
+        lines.append("+ " + " ".join(pairs[start:start + 6]))
+    lines.append("+ )")
+    return "\n".join(lines)
+
+
+def schedule_text(segments, controls, supply):
+    """PWL sources for the band bits and vctrl, each level held through its segment."""
+    sources = []
+    for bit in range(6):
+        points = []
+        for code, _, start, _, _ in segments:
+            level = supply * ((code >> bit) & 1)
+            if points:
+                points.append((start, points[-1][1]))
+            points.append((start + EDGE if points else 0.0, level))
+        sources.append(pwl(f"Vb{bit}", f"b{bit}_source", points))
+    points = []
+    for _, index, start, _, _ in segments:
+        if not points or points[-1][1] != controls[index]:
+            if points:
+                points.append((start, points[-1][1]))
+            points.append((start + EDGE if points else 0.0, controls[index]))
+    sources.append(pwl("Vctrl", "vctrl", points))
+    return "\n".join(sources) + "\n"
+
+
+def rising_edges(time, value, level):
+    above = value >= level
+    index = numpy.nonzero(~above[:-1] & above[1:])[0]
+    return time[index] + (level - value[index]) * (time[index + 1] - time[index]) / (value[index + 1] - value[index])
+
+
+def read_sweep(path, segments, supply):
+    """Frequency and ring power of each segment from the sweep's v(out) and i(Vring)."""
+    path = Path(path)
+    if not path.exists():
+        raise spice.BenchError(f"{path}: no sweep waveform")
+    try:
+        data = numpy.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise spice.BenchError(f"{path}: garbled sweep waveform: {error}") from error
+    if data.shape[1] != 3 or len(data) < 100 or not numpy.all(numpy.isfinite(data)):
+        raise spice.BenchError(f"{path}: garbled sweep waveform")
+    time, out, current = data[:, 0], data[:, 1], data[:, 2]
+    if time[-1] < segments[-1][4] * 0.999:
+        raise spice.BenchError(f"{path}: sweep ends at {time[-1] * 1e9:.2f} ns, before its last band")
+    edges = rising_edges(time, out, supply / 2)
+    charge = numpy.concatenate(([0.0], numpy.cumsum(numpy.diff(time) * (current[1:] + current[:-1]) / 2)))
+    results = {}
+    for code, index, _, measure_from, end in segments:
+        inside = edges[(edges >= measure_from) & (edges <= end)]
+        if len(inside) < 2:
+            raise spice.BenchError(f"band {code}, control {index}: {len(inside)} edges in its window")
+        span = inside[-1] - inside[0]
+        average = (numpy.interp(inside[-1], time, charge) - numpy.interp(inside[0], time, charge)) / span
+        results[f"f_{index}_{code}"] = (len(inside) - 1) / span
+        results[f"p_{index}_{code}"] = -average * supply
+    return results
+
+
+def sweep_run(folder, points, controls, periods, supply, divider=0):
+    """Bands and controls in one transient, on the periods predicted for them."""
+    segments = schedule(points, periods)
+    name = f"sweep_{points[0][0]}_{points[-1][0]}" + ("_divider" if divider else "")
     part = spice.prepare(Path(folder) / name, include_top=False)
-    return spice.run(DECK, part, {"first_code": first, "last_code": last, "divider": divider})
+    (part / "schedule.spice").write_text(schedule_text(segments, controls, supply))
+    spice.run(SWEEP_DECK, part, {"stop": f"{segments[-1][4] + 20e-12:.6g}", "divider": divider})
+    return read_sweep(part / "sweep.txt", segments, supply)
+
+
+def predicted_periods(anchors, count):
+    """1/f linear in the code between the end bands, for each control."""
+    periods = []
+    for index in range(count):
+        first, last = 1 / anchors[f"f_{index}_0"], 1 / anchors[f"f_{index}_63"]
+        periods.append(lambda code, first=first, last=last: first + (last - first) * code / 63)
+    return periods
+
+
+def sweep(folder, first, last):
+    part = spice.prepare(Path(folder) / f"codes_{first}_{last}", include_top=False)
+    return spice.run(DECK, part, {"first_code": first, "last_code": last})
 
 
 def measure():
@@ -119,19 +227,36 @@ def measure():
     folder.mkdir(parents=True, exist_ok=True)
 
     # SWEEP
-    # two halves of the codes run side by side, each in its own folder, then the loaded end bands
-    # and the noise run
+    # the end bands alone first, which give vmid and predict every band's period; then the two
+    # halves of the codes side by side, each in one transient, the loaded end bands and the noise run
     with ThreadPoolExecutor(max_workers=len(HALVES)) as pool:
-        parts = [pool.submit(sweep, folder, first, last) for first, last in HALVES]
-        checks = [pool.submit(sweep, folder, first, last, 1) for first, last in LOADED]
+        anchors = {}
+        for part in [pool.submit(sweep, folder, first, last) for first, last in ANCHORS]:
+            anchors.update(part.result())
+        (vmid,) = spice.need(anchors, "vmid")
+        controls = [0.2, vmid, corner["vdd"] - 0.2]
+        keys = [f"f_{index}_{code}" for code in (0, 63) for index in range(3)]
+        spice.need(anchors, *keys)
+        periods = predicted_periods(anchors, len(controls))
+        parts = [pool.submit(sweep_run, folder, [(code, index) for index in range(len(controls))
+                                                 for code in range(first, last + 1)],
+                             controls, periods, corner["vdd"]) for first, last in HALVES]
+        # loaded: both end bands at vmid, then band 0 at the supply, the fastest the divider sees,
+        # predicted no slower than band 0 at the top control
+        check = pool.submit(sweep_run, folder, [(0, 0), (63, 0), (0, 1)], [vmid, corner["vdd"]],
+                            [periods[1], periods[2]], corner["vdd"], 1)
         noise = pool.submit(bias_noise, folder, corner, corner["vdd"] / 2)
-        results = {}
+        results = {key: anchors[key] for key in ("vmid", "vmid_released") if key in anchors}
         for part in parts:
             results.update(part.result())
-        loaded = {}
-        for check in checks:
-            loaded.update(check.result())
+        loaded = check.result()
         noise = noise.result()
+
+    # SWEEP AGAINST SINGLE BANDS
+    anchor_error = max(100 * abs(results[key] / anchors[key] - 1) for key in keys)
+    spice.figure("sweep_anchor_pct", anchor_error)
+    if anchor_error > ANCHOR_LIMIT:
+        raise spice.BenchError(f"the one-transient sweep reads the end bands {anchor_error:.2f}% off their own runs")
 
     # BAND TABLE
     (vmid,) = spice.need(results, "vmid")
@@ -213,11 +338,9 @@ def measure():
 
     # DIVIDER LOAD
     # the ceiling comes from the loaded run, the fastest clock the divider must count
-    keys = [f"f_{index}_{code}" for code in (first for first, _ in LOADED) for index in range(3)]
-    spice.need(loaded, *keys, "ceiling")
-    pull = max(100 * abs(loaded[key] / results[key] - 1) for key in keys)
+    pull = max(100 * abs(loaded[f"f_0_{code}"] / results[f"f_1_{code}"] - 1) for code in (0, 63))
     spice.figure("divider_pull_pct", pull)
-    spice.figure("ceiling_ghz", loaded["ceiling"] / 1e9)
+    spice.figure("ceiling_ghz", loaded["f_1_0"] / 1e9)
     if pull > PULL_LIMIT:
         raise spice.BenchError(f"pll_div on out moves the end bands by {pull:.2f}%")
     if missing:

@@ -1,0 +1,79 @@
+ring bench, band sweep: a run of bands at three control voltages in one transient
+.include header.spice
+.include cells.spice
+.include params.spice
+* band bits and vctrl as PWL sources on the bench's schedule
+.include schedule.spice
+.options method=trap
+.csparam stop={stop}
+
+* SUPPLIES
+* ring on its own supply so that its current can be read
+Vdd vdd 0 {vdd}
+Vring vdd_ring 0 {vdd}
+Vss vss 0 0
+
+* CONTROL INPUT
+* vctrl is the input under test, so an ideal source steps it
+Cwire_vctrl vctrl vss 0.15f
+
+* STATIC INPUTS
+* band bits step every segment through 1 kOhm, the output of a small tie cell, with 20 ps edges;
+* bands are taken in preset, as the band search takes them
+Rb0 b0_source band0 {1k*rscale}
+Rb1 b1_source band1 {1k*rscale}
+Rb2 b2_source band2 {1k*rscale}
+Rb3 b3_source band3 {1k*rscale}
+Rb4 b4_source band4 {1k*rscale}
+Rb5 b5_source band5 {1k*rscale}
+Vpreset preset_source 0 {vdd}
+Rpreset preset_source preset {1k*rscale}
+Vlow low_source 0 0
+Rlow low_source low {1k*rscale}
+Vhigh high_source 0 {vdd}
+Rhigh high_source high {1k*rscale}
+
+* DEVICES UNDER TEST
+Xbias vdd vss preset nbias pbias vmid pll_bias
+Xvco vdd_ring vss vctrl band0 band1 band2 band3 band4 band5 nbias pbias preset out pll_vco
+Xoutbuf vdd vss out clk_out pll_outbuf
+* divider programmed for N = 24 (M = 6, A = 0); it makes each point five times slower,
+* so the bench sweeps without it and checks the end bands and the ceiling with it
+.if (divider == 1)
+Xdivider vdd vss out low high high low low low div_out pll_div
+.endif
+Cstub clk_out vss {30f*cscale}
+
+* WIRES BETWEEN BLOCKS
+Cwire_band0 band0 vss 0.15f
+Cwire_band1 band1 vss 0.15f
+Cwire_band2 band2 vss 0.15f
+Cwire_band3 band3 vss 0.15f
+Cwire_band4 band4 vss 0.15f
+Cwire_band5 band5 vss 0.15f
+Cwire_preset preset vss 0.15f
+Cwire_low low vss 0.15f
+Cwire_high high vss 0.15f
+Cwire_div_out div_out vss 0.15f
+Cwire_nbias nbias vss 0.15f
+Cwire_pbias pbias vss 0.15f
+Cwire_vmid vmid vss 0.15f
+Cwire_out out vss 0.15f
+Cwire_clk_out clk_out vss 0.15f
+
+* OPERATING POINT
+* TSPC nodes have no DC path: a 1 GOhm shunt on every node lets the operating point converge
+* and leaks under 1 nA, far below the devices' own leakage on a dynamic node
+.options rshunt=1e9
+* ring nodes apart, so that the ring starts at once; none on the divider
+.ic v(xvco.ring1)=0 v(xvco.ring2)={vdd} v(xvco.ring3)=0
+
+.control
+* one operating point for the whole run; 4 ps steps as in the single-band runs
+tran 1p $&stop 0 4p
+set wr_singlescale
+wrdata sweep.txt v(out) i(Vring)
+let points = length(time)
+echo "result points = $&points"
+.endc
+.end
