@@ -2,12 +2,16 @@ bias and ring start-up: supply ramped from zero in 20 ns through a source resist
 .include header.spice
 .include cells.spice
 .include params.spice
-.options method=trap
+* trap's error check is blind below chgtol, and the ring's nodes hold under 1e-15 C; at the
+* default it stalls on vdd near the end of the ramp
+.options method=trap chgtol=1e-16
 
 * SUPPLY
 * 10 Ohm of source resistance: pad, bond wire and the regulator's output
 Vsupply supply 0 pwl(0 0 20n {vdd})
 Rsupply supply vdd 10
+* on-die decoupling of the PLL supply
+Cdecap vdd vss {20p*cscale}
 Vss vss 0 0
 
 * DRIVERS

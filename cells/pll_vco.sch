@@ -50,12 +50,12 @@ C {lab_pin.sym} 1220 -870 0 0 {name=l16 lab=bias_ring}
 C {lab_pin.sym} 1180 -900 0 0 {name=l17 lab=preset}
 C {lab_pin.sym} 1220 -900 0 0 {name=l18 lab=vss}
 T {bypass, rvt so it leaks little across R2 when hot} 1260 -910 0 0 0.2 0.2 {}
-C {pfet.sym} 1500 -900 0 0 {name=N4 model=pmos_rvt l=20n nfin=8}
+C {pfet.sym} 1500 -900 0 0 {name=N4 model=pmos_rvt l=20n nfin=24}
 C {lab_pin.sym} 1520 -930 0 0 {name=l19 lab=bias_ring}
 C {lab_pin.sym} 1520 -870 0 0 {name=l20 lab=replica}
 C {lab_pin.sym} 1480 -900 0 0 {name=l21 lab=preset_b}
 C {lab_pin.sym} 1520 -900 0 0 {name=l22 lab=vdd}
-T {nfin 8: carries the bypass near 0.56 V} 1560 -910 0 0 0.2 0.2 {}
+T {nfin 24: about 1.5 kOhm near 0.55 V, so C1 settles in 100 ns at ss; 8 fins took 140 ns} 1560 -910 0 0 0.2 0.2 {}
 C {nfet.sym} 1800 -900 0 0 {name=N5 model=nmos_rvt l=20n nfin=2}
 C {lab_pin.sym} 1820 -930 0 0 {name=l23 lab=preset_b}
 C {lab_pin.sym} 1820 -870 0 0 {name=l24 lab=vss}

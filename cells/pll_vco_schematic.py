@@ -45,7 +45,7 @@ res(600, -900, 'R2', '10meg', 'replica', 'bias_ring', 'filter corner 4 kHz; nois
 cap(900, -900, 'C1', '4p', 'bias_ring', 'vss', 'C1 and R2: the kT/C floor and the leakage across R2 meet here')
 text(-400, -1040, 'bypass closed while preset is high, so the filter follows the bias through start-up and band search')
 fet('n', 1200, -900, 'N3', 'nmos_rvt', '20n', 4, 'replica', 'preset', 'bias_ring', 'vss', 'bypass, rvt so it leaks little across R2 when hot')
-fet('p', 1500, -900, 'N4', 'pmos_rvt', '20n', 8, 'replica', 'preset_b', 'bias_ring', 'vdd', 'nfin 8: carries the bypass near 0.56 V')
+fet('p', 1500, -900, 'N4', 'pmos_rvt', '20n', 24, 'replica', 'preset_b', 'bias_ring', 'vdd', 'nfin 24: about 1.5 kOhm near 0.55 V, so C1 settles in 100 ns at ss; 8 fins took 140 ns')
 fet('n', 1800, -900, 'N5', 'nmos_rvt', '20n', 2, 'preset_b', 'preset', 'vss', 'vss', 'preset complement')
 fet('p', 2100, -900, 'N6', 'pmos_rvt', '20n', 2, 'preset_b', 'preset', 'vdd', 'vdd')
 fet('n', 0, -600, 'N7', 'nmos_rvt', '20n', 36, 'starve_p', 'bias_ring', 'fixed_source', 'vss',
