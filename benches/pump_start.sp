@@ -2,16 +2,15 @@ bias and ring start-up: supply ramped from zero in 20 ns through a source resist
 .include header.spice
 .include cells.spice
 .include params.spice
-* trap's error check is blind below chgtol, and the ring's nodes hold under 1e-15 C; at the
-* default it stalls on vdd near the end of the ramp
-.options method=trap chgtol=1e-16
+* trap stalls on vdd near the end of the ramp at ff unless both its charge floor and its
+* truncation tolerance are tightened; a 1 GOhm shunt, 20 pF of decoupling or gear did not
+* hold at every corner, and this costs up to 9 CPU-minutes at ff
+.options method=trap chgtol=1e-16 trtol=1
 
 * SUPPLY
 * 10 Ohm of source resistance: pad, bond wire and the regulator's output
 Vsupply supply 0 pwl(0 0 20n {vdd})
 Rsupply supply vdd 10
-* on-die decoupling of the PLL supply
-Cdecap vdd vss {20p*cscale}
 Vss vss 0 0
 
 * DRIVERS
