@@ -25,7 +25,7 @@ PULL_LIMIT = 1.0  # % between the runs with and without pll_div; 4 ps steps alon
 REFERENCE = 250e6
 DIVISORS = range(16, 25)
 COVER_TARGET = 5e9  # centre of the 4.0 to 6.0 GHz range
-NOISE_BAND = 12  # the band of N = 24 at tt
+NOISE_BAND = 12  # near the lock bands of N = 20 to 24 at tt
 NOISE_POINTS = (1e6, 10e6, 100e6)
 FILTER_RESISTOR = 8e3
 BOLTZMANN = 1.380649e-23
