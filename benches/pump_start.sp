@@ -1,8 +1,11 @@
-pump bench, bias start-up: supply ramped from zero in 20 ns through a source resistance
+bias and ring start-up: supply ramped from zero in 20 ns through a source resistance
 .include header.spice
 .include cells.spice
 .include params.spice
-.options method=trap
+* trap stalls on vdd near the end of the ramp at ff unless both its charge floor and its
+* truncation tolerance are tightened; a 1 GOhm shunt, 20 pF of decoupling or gear did not
+* hold at every corner, and this costs up to 9 CPU-minutes at ff
+.options method=trap chgtol=1e-16 trtol=1
 
 * SUPPLY
 * 10 Ohm of source resistance: pad, bond wire and the regulator's output
@@ -19,7 +22,8 @@ Nn2 out mid vss vss nmos_rvt l=20n nfin=4
 .ends
 
 * STATIC INPUTS
-* preset high and the steering idle, as the controller holds them through power-up
+* preset high and the steering idle, as the controller holds them through power-up;
+* band 63, the slowest, so that 10 ps steps resolve the ring; at 20 ps trap stalls on vdd near 17 ns at tt
 Xpreset vdd preset vdd vss driver
 Xhigh vdd high vdd vss driver
 Xlow vss low vdd vss driver
@@ -28,9 +32,9 @@ Xlow vss low vdd vss driver
 Xbias vdd vss preset nbias pbias vmid pll_bias
 Xpump vdd vss low high low high high high high high high high preset nbias pbias vctrl pll_cp
 Xfilter vdd vss vctrl vmid preset pll_lf
-
-* LOADS
-Cring vctrl vss {cring}
+Xring vdd vss vctrl high high high high high high nbias pbias preset ring pll_vco
+Xbuffer vdd vss ring clk_out pll_outbuf
+Cstub clk_out vss {30f*cscale}
 
 * WIRES BETWEEN BLOCKS
 Cwire_preset preset vss 0.15f
@@ -40,10 +44,13 @@ Cwire_nbias nbias vss 0.15f
 Cwire_pbias pbias vss 0.15f
 Cwire_vmid vmid vss 0.15f
 Cwire_vctrl vctrl vss 0.15f
+Cwire_ring ring vss 0.15f
+Cwire_clk_out clk_out vss 0.15f
 
 .control
 * every node from zero, as at power-up
-tran 20p 220n 0 50p uic
-wrdata start.txt v(nbias) v(pbias) v(vmid) v(vdd)
+tran 20p 160n 0 10p uic
+set wr_singlescale
+wrdata start.txt v(nbias) v(pbias) v(vmid) v(vdd) v(xring.starve_p) v(xring.bias_ring) v(ring)
 .endc
 .end

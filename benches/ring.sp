@@ -1,9 +1,9 @@
-ring bench: a range of bands at three control voltages, loaded by the divider and the output buffer
+ring bench: single bands at three control voltages, loaded by the output buffer
 .include header.spice
 .include cells.spice
 .include params.spice
 .options method=trap
-.param vctrl=0.35 b0=0 b1=0 b2=0 b3=0 b4=0 b5=0
+.param vctrl=0.35 b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 preset=1
 .csparam first_code={first_code}
 .csparam last_code={last_code}
 
@@ -19,39 +19,28 @@ Vctrl vctrl 0 {vctrl}
 Cwire_vctrl vctrl vss 0.15f
 
 * STATIC INPUTS
-* band bits through two kit inverters each, the bias preset from a tie cell
-.subckt driver in out vdd vss
-Np1 mid in vdd vdd pmos_rvt l=20n nfin=2
-Nn1 mid in vss vss nmos_rvt l=20n nfin=2
-Np2 out mid vdd vdd pmos_rvt l=20n nfin=2
-Nn2 out mid vss vss nmos_rvt l=20n nfin=2
-.ends
+* static levels through 1 kOhm, the output of a small tie cell; kit inverters here cost a quarter
+* of the sweep's CPU time and change nothing on a static line
+* bands are taken in preset, as the band search takes them: vmid at its preset level, filter bypassed
 Vb0 b0_source 0 {b0*vdd}
 Vb1 b1_source 0 {b1*vdd}
 Vb2 b2_source 0 {b2*vdd}
 Vb3 b3_source 0 {b3*vdd}
 Vb4 b4_source 0 {b4*vdd}
 Vb5 b5_source 0 {b5*vdd}
-Xb0 b0_source band0 vdd vss driver
-Xb1 b1_source band1 vdd vss driver
-Xb2 b2_source band2 vdd vss driver
-Xb3 b3_source band3 vdd vss driver
-Xb4 b4_source band4 vdd vss driver
-Xb5 b5_source band5 vdd vss driver
-Vlow low_source 0 0
-Xlow low_source low vdd vss driver
-Vhigh high_source 0 {vdd}
-Xhigh high_source high vdd vss driver
+Rb0 b0_source band0 {1k*rscale}
+Rb1 b1_source band1 {1k*rscale}
+Rb2 b2_source band2 {1k*rscale}
+Rb3 b3_source band3 {1k*rscale}
+Rb4 b4_source band4 {1k*rscale}
+Rb5 b5_source band5 {1k*rscale}
+Vpreset preset_source 0 {preset*vdd}
+Rpreset preset_source preset {1k*rscale}
 
 * DEVICES UNDER TEST
-Xbias vdd vss low nbias pbias vmid pll_bias
-Xvco vdd_ring vss vctrl band0 band1 band2 band3 band4 band5 nbias pbias out pll_vco
+Xbias vdd vss preset nbias pbias vmid pll_bias
+Xvco vdd_ring vss vctrl band0 band1 band2 band3 band4 band5 nbias pbias preset out pll_vco
 Xoutbuf vdd vss out clk_out pll_outbuf
-* divider programmed for N = 24 (M = 6, A = 0); it makes each point five times slower,
-* so the bench sweeps without it and checks the end bands and the ceiling with it
-.if (divider == 1)
-Xdivider vdd vss out low high high low low low div_out pll_div
-.endif
 Cstub clk_out vss {30f*cscale}
 
 * WIRES BETWEEN BLOCKS
@@ -61,9 +50,7 @@ Cwire_band2 band2 vss 0.15f
 Cwire_band3 band3 vss 0.15f
 Cwire_band4 band4 vss 0.15f
 Cwire_band5 band5 vss 0.15f
-Cwire_low low vss 0.15f
-Cwire_high high vss 0.15f
-Cwire_div_out div_out vss 0.15f
+Cwire_preset preset vss 0.15f
 Cwire_nbias nbias vss 0.15f
 Cwire_pbias pbias vss 0.15f
 Cwire_vmid vmid vss 0.15f
@@ -71,16 +58,23 @@ Cwire_out out vss 0.15f
 Cwire_clk_out clk_out vss 0.15f
 
 * OPERATING POINT
-* TSPC nodes have no DC path: a 1 GOhm shunt on every node lets the operating point converge
-* and leaks under 1 nA, far below the devices' own leakage on a dynamic node
+* the same 1 GOhm shunt as the loaded sweep, which needs it for the divider's TSPC nodes
 .options rshunt=1e9
-* ring nodes apart, so that the ring starts at once; none on the divider
+* ring nodes apart, so that the ring starts at once
 .ic v(xvco.ring1)=0 v(xvco.ring2)={vdd} v(xvco.ring3)=0
 
 .control
 * BIAS POINT
-* a plain op fails with the divider on out, so the bias is read at the start of a short
-* transient, whose operating point holds the ring nodes
+* the bias is read at the start of a short transient, whose operating point holds the ring nodes
+* vmid is read out of preset first, then in preset, where the sweep runs
+alterparam preset=0
+reset
+tran 1p 10p
+let vmid_released = v(vmid)[0]
+echo "result vmid_released = $&vmid_released"
+destroy all
+alterparam preset=1
+reset
 tran 1p 10p
 let vmid_dc = v(vmid)[0]
 let supply = v(vdd)[0]
@@ -102,14 +96,13 @@ destroy all
 
 * SWEEP
 * plots are destroyed after each point, so loop values live in shell variables;
-* each point runs about three periods, sized from the previous code's period,
-* and one period after start-up reads within 0.2% of a two-period reading;
-* the first period after start-up reads 3.5% slow, so it is skipped;
+* the starve mirror settles about 0.6 ns after the kick (the second period reads 1.5% fast at
+* tt, band 0), so two periods are read after 0.7 ns, the run sized from the previous code's period;
 * 4 ps steps read 0.2 to 0.6% slower than 1 ps steps (tt, bands 0 to 3)
 set index = 0
 foreach control $controls
   alterparam vctrl=$control
-  set period = 0.4e-9
+  set period = 0.6e-9
   set code = $first
   while $code <= $last
     let bit0 = $code % 2
@@ -125,12 +118,12 @@ foreach control $controls
     alterparam b4=$&bit4
     alterparam b5=$&bit5
     reset
-    let stop = 60e-12 + 3.4 * $period * 1.1
+    let stop = 0.7e-9 + 3.3 * $period * 1.1
     tran 1p $&stop 0 4p
-    meas tran t_first when v(out)=$half rise=2
-    meas tran t_last when v(out)=$half rise=3
+    meas tran t_first when v(out)=$half rise=1 td=0.7n
+    meas tran t_last when v(out)=$half rise=3 td=0.7n
     meas tran current avg i(Vring) from=t_first to=t_last
-    let period = t_last - t_first
+    let period = (t_last - t_first) / 2
     let frequency = 1 / period
     let power = -current * $supply
     echo "result f_$index$separator$code = $&frequency"
@@ -144,20 +137,5 @@ foreach control $controls
   set index = "$&next"
 end
 
-* CEILING
-* band 0 with vctrl at the supply, the fastest the divider sees
-alterparam vctrl=$supply
-alterparam b0=0
-alterparam b1=0
-alterparam b2=0
-alterparam b3=0
-alterparam b4=0
-alterparam b5=0
-reset
-tran 1p 0.8e-9
-meas tran t_first when v(out)=$half rise=2
-meas tran t_last when v(out)=$half rise=4
-let ceiling = 2 / (t_last - t_first)
-echo "result ceiling = $&ceiling"
 .endc
 .end
