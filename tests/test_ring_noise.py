@@ -1,0 +1,210 @@
+import math
+from pathlib import Path
+
+import numpy
+import pytest
+
+from lomswallowpll import ring_noise
+from lomswallowpll.spice import BenchError
+
+CASES = Path(__file__).parent / "cases"
+PERIOD = 165e-12
+SUPPLY = 0.7
+
+
+def known_isf(phase):
+    return 0.8 * numpy.sin(phase + 2.0) + 0.3 * numpy.cos(2 * phase) + 0.05
+
+
+def synthetic_ring(schedule, stop, charge, charge_max, step=1.3e-12):
+    """Three ring nodes whose phase jumps at each kick by known_isf(phase) x charge / charge_max.
+
+    Node n runs a third of a cycle behind node n - 1; the time step is uneven so that the crossing
+    interpolation is tested as well.
+    """
+    generator = numpy.random.default_rng(7)
+    time_s = numpy.cumsum(step * (0.6 + 0.8 * generator.random(int(1.2 * stop / step))))
+    time_s = time_s[time_s < stop]
+    omega = 2 * math.pi / PERIOD
+    offset = numpy.zeros_like(time_s)
+    expected = []
+    phases = []
+    for moment, node, scale in schedule:
+        own = (omega * moment + offset[numpy.searchsorted(time_s, moment)] - node * 2 * math.pi / 3) % (2 * math.pi)
+        jump = known_isf(own) * charge * scale / charge_max
+        offset[time_s >= moment] += jump
+        expected.append(jump)
+        phases.append(own)
+    nodes = []
+    for node in range(3):
+        angle = omega * time_s + offset - node * 2 * math.pi / 3
+        nodes.append(SUPPLY / 2 * (1 + numpy.tanh(3 * numpy.sin(angle))))
+    return time_s, nodes, numpy.array(expected), numpy.array(phases)
+
+
+def extract(time_s, nodes, schedule):
+    rising = [ring_noise.crossings(time_s, node, SUPPLY / 2, True) for node in nodes]
+    falling = [ring_noise.crossings(time_s, node, SUPPLY / 2, False) for node in nodes]
+    steps = ring_noise.phase_steps(rising + falling, schedule, PERIOD)
+    phases = ring_noise.kick_phases(rising, schedule, PERIOD)
+    return steps, phases
+
+
+# IMPULSE SENSITIVITY
+
+def test_phase_steps_recover_a_known_isf():
+    schedule, stop = ring_noise.kick_schedule(PERIOD, first=20, other=3)
+    charge, charge_max = 0.2e-15, 10e-15
+    time_s, nodes, expected, phases = synthetic_ring(schedule, stop, charge, charge_max)
+    steps, measured = extract(time_s, nodes, schedule)
+    assert numpy.max(numpy.abs(steps - expected)) < 0.01 * numpy.max(numpy.abs(expected))
+    wrapped = numpy.angle(numpy.exp(1j * (measured - phases)))
+    assert numpy.max(numpy.abs(wrapped)) < 2e-3
+
+
+def test_phase_advance_is_positive():
+    schedule = [(20 * PERIOD, 0, 1)]
+    time_s = numpy.linspace(0, 30 * PERIOD, 30 * 120)
+    omega = 2 * math.pi / PERIOD
+    advance = 0.02
+    angle = omega * time_s + numpy.where(time_s >= schedule[0][0], advance, 0)
+    nodes = [SUPPLY / 2 * (1 + numpy.tanh(3 * numpy.sin(angle - k * 2 * math.pi / 3))) for k in range(3)]
+    steps, _ = extract(time_s, nodes, schedule)
+    assert steps[0] == pytest.approx(advance, rel=5e-3)
+
+
+def test_isf_figures_of_a_known_curve():
+    phases = numpy.arange(64) * 2 * math.pi / 64
+    charge_max = 10e-15
+    sensitivity = known_isf(phases) / charge_max
+    rms, dc = ring_noise.isf_figures(phases, sensitivity, charge_max)
+    # rms over the cycle: 0.8^2 / 2 + 0.3^2 / 2 + 0.05^2
+    assert rms == pytest.approx(math.sqrt(0.32 + 0.045 + 0.0025), rel=2e-3)
+    assert dc == pytest.approx(0.05, abs=1e-3)
+
+
+def test_kick_schedule_spreads_the_phases():
+    schedule, stop = ring_noise.kick_schedule(PERIOD)
+    first = sorted((moment / PERIOD) % 1 for moment, node, scale in schedule if node == 0 and scale == 1)
+    gaps = numpy.diff(first + [first[0] + 1])
+    assert max(gaps) < 2.5 / len(first)
+    assert stop > schedule[-1][0] + PERIOD
+
+
+def test_linearity_pair_lands_at_one_phase():
+    reference = 3.1 * PERIOD
+    phase = 2.5
+    advance = 0.03
+    schedule, stop = ring_noise.linearity_schedule(PERIOD, reference, phase, advance)
+    (first, _, one), (second, _, two) = schedule
+    assert (one, two) == (1, 2)
+    assert ((first - reference) / PERIOD) % 1 == pytest.approx(phase / (2 * math.pi), abs=1e-9)
+    # the second kick, on the advanced phase, comes advance / omega earlier than whole periods
+    shifted = (second - reference) / PERIOD + advance / (2 * math.pi)
+    assert shifted % 1 == pytest.approx(phase / (2 * math.pi), abs=1e-9)
+    assert stop > second
+
+def test_crossings_of_a_ramp():
+    time_s = numpy.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    values = numpy.array([0.0, 0.1, 0.3, 0.5, 0.7])
+    assert ring_noise.crossings(time_s, values, 0.35, True)[0] == pytest.approx(2.25, abs=0.02)
+    assert len(ring_noise.crossings(time_s, values, 0.35, False)) == 0
+
+
+# PHASE NOISE RELATIONS
+
+def test_white_noise_known_answer():
+    # 0.5^2 x 1e-22 / (2 x (10 fC)^2 x (2 pi 1 MHz)^2) = 3.166e-9, -85.0 dBc/Hz
+    value = ring_noise.white_phase_noise(0.5, 1e-22, 10e-15, 1e6)
+    assert 10 * math.log10(value) == pytest.approx(-84.995, abs=0.01)
+
+
+def test_flicker_uses_the_dc_value():
+    value = ring_noise.flicker_phase_noise(0.1, 1e-22, 10e-15, 1e6)
+    assert value == pytest.approx(ring_noise.white_phase_noise(0.1, 1e-22, 10e-15, 1e6))
+    assert ring_noise.flicker_phase_noise(0.0, 1e-22, 10e-15, 1e6) == 0
+
+
+def test_frequency_noise_is_single_sideband():
+    # S_f = 1e6 Hz^2/Hz at 1 MHz: S_phi = 1e-6 rad^2/Hz, L = S_phi / 2 = -63.01 dBc/Hz
+    value = ring_noise.frequency_noise_to_phase_noise(1e6, 1e6)
+    assert 10 * math.log10(value) == pytest.approx(-63.0103, abs=1e-3)
+
+
+def test_rms_jitter_of_a_flat_curve():
+    offsets = numpy.array([1e4, 1e8])
+    jitter = ring_noise.rms_jitter(numpy.array([-100.0, -100.0]), offsets, 6e9)
+    assert jitter == pytest.approx(math.sqrt(2 * 1e-10 * (1e8 - 1e4)) / (2 * math.pi * 6e9), rel=1e-9)
+
+
+def test_node_sum_matches_hajimiri_for_a_white_source():
+    frequency = numpy.logspace(3, 11, 25)
+    sensitivity = numpy.full(8, 0.5 / 10e-15)
+    white = numpy.full_like(frequency, 1e-22)
+    spectra = [(frequency, {"n.one": (white, numpy.zeros_like(frequency))})] * 8
+    phase, _ = ring_noise.ring_noise_sum(sensitivity, spectra, 6e9, [1e6])
+    assert phase[0] / 2 == pytest.approx(ring_noise.white_phase_noise(0.5, 1e-22, 10e-15, 1e6), rel=1e-9)
+
+
+def test_flicker_of_separate_devices_does_not_cancel():
+    frequency = numpy.logspace(3, 11, 25)
+    flicker = 1e-22 * 1e6 / frequency
+    nothing = numpy.zeros_like(frequency)
+    sensitivity = numpy.array([1.0, -1.0])
+    # one device at each half of the cycle, against one device at both
+    apart = [(frequency, {"a": (flicker, flicker), "b": (nothing, nothing)}),
+             (frequency, {"a": (nothing, nothing), "b": (flicker, flicker)})]
+    together = [(frequency, {"a": (flicker, flicker)}), (frequency, {"a": (flicker, flicker)})]
+    separate, _ = ring_noise.ring_noise_sum(sensitivity, apart, 6e9, [1e6])
+    shared, _ = ring_noise.ring_noise_sum(sensitivity, together, 6e9, [1e6])
+    assert separate[0] == pytest.approx(2 * 0.25 * 1e-22 / (2 * math.pi * 1e6) ** 2, rel=1e-6)
+    assert shared[0] == pytest.approx(0, abs=1e-30)
+
+
+# FILES THAT MUST FAIL
+
+def test_waveform_missing():
+    with pytest.raises(BenchError):
+        ring_noise.read_columns(CASES / "ring_noise_absent.txt", 10)
+
+
+@pytest.mark.parametrize("name", ["ring_waves_garbled.txt", "ring_waves_short_row.txt",
+                                  "ring_waves_time_back.txt", "ring_waves_empty.txt"])
+def test_waveform_garbled(name):
+    with pytest.raises(BenchError):
+        ring_noise.read_columns(CASES / name, 10)
+
+
+def test_raw_reads_a_good_file():
+    plots = ring_noise.read_raw(CASES / "ring_noise_good.raw")
+    frequency, found = ring_noise.device_spectra(plots[-1][1], {"xvco.n8": "n.xvco.n8"}, ["xvco.n8"])
+    assert list(frequency) == [1e3, 1e6]
+    total, flicker = found["xvco.n8"]
+    assert total[0] == pytest.approx(4e-28)
+    assert flicker[1] == pytest.approx(1e-32)
+
+
+@pytest.mark.parametrize("name", ["ring_noise_truncated.raw", "ring_noise_garbled.raw",
+                                  "ring_noise_no_header.raw", "ring_noise_absent.raw"])
+def test_raw_garbled(name):
+    with pytest.raises(BenchError):
+        ring_noise.read_raw(CASES / name)
+
+
+def test_device_without_noise_vector_fails():
+    plots = ring_noise.read_raw(CASES / "ring_noise_good.raw")
+    with pytest.raises(BenchError):
+        ring_noise.device_spectra(plots[-1][1], {"xvco.n9": "n.xvco.n9"}, ["xvco.n9"])
+
+
+def test_kick_without_crossings_fails():
+    schedule = [(20 * PERIOD, 0, 1)]
+    time_s = numpy.linspace(0, 30 * PERIOD, 3000)
+    flat = [numpy.zeros_like(time_s)] * 3
+    with pytest.raises(BenchError):
+        extract(time_s, flat, schedule)
+
+
+def test_negative_phase_noise_fails():
+    with pytest.raises(BenchError):
+        ring_noise.decibels(numpy.array([1e-9, 0.0]))
