@@ -8,7 +8,7 @@ import numpy
 from lomswallowpll import spice
 
 ISF_DECK = "benches/ring_isf.sp"
-NOISE_DECK = "benches/ring_noise.sp"
+NOISE_DECK = "benches/ring_cycle_noise.sp"
 
 RING_NODES = ("ring1", "ring2", "ring3")
 SUPPLY_NETS = {"vdd", "vss", "0"}
