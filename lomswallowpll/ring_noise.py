@@ -88,7 +88,7 @@ def classify(cells, vco="pll_vco", bias="pll_bias"):
     if missing:
         raise spice.BenchError(f"{vco} has no ring node {', '.join(missing)}")
 
-    def closure(start, through_capacitors):
+    def closure(start, through_capacitors, through_gates, exclude=()):
         nodes = set(start)
         members = set()
         grown = True
@@ -96,7 +96,7 @@ def classify(cells, vco="pll_vco", bias="pll_bias"):
             grown = False
             for words in devices:
                 kind = words[0][0].upper()
-                if kind == "X" or (kind == "C" and not through_capacitors):
+                if kind == "X" or (kind == "C" and not through_capacitors) or words[0] in exclude:
                     continue
                 nets = device_nets(words)
                 channel = {nets["d"], nets["s"]}
@@ -104,9 +104,12 @@ def classify(cells, vco="pll_vco", bias="pll_bias"):
                     members.add(words[0])
                     grown = True
                     nodes |= channel - SUPPLY_NETS
+                    gate = nets.get("g")
+                    if through_gates and gate and gate not in SUPPLY_NETS and not DIGITAL_PORTS.match(gate):
+                        nodes.add(gate)
         return {name for name in members if name[0].upper() != "C"}, nodes
 
-    ring, ring_nodes = closure(RING_NODES, True)
+    ring, ring_nodes = closure(RING_NODES, True, False)
     gates = set()
     for words in devices:
         if words[0] in ring and words[0][0].upper() == "N":
@@ -115,8 +118,8 @@ def classify(cells, vco="pll_vco", bias="pll_bias"):
                 gates.add(gate)
     if not gates:
         raise spice.BenchError(f"{vco}: no starve gate found on the ring's headers and footers")
-    starve, _ = closure(gates, False)
-    starve -= ring
+    # through gates as well, so that a filtered copy of the bias and its source are reached
+    starve, _ = closure(gates, False, True, exclude=ring)
     return {
         "ring": {f"xvco.{name}".lower() for name in ring},
         "bias": {f"xvco.{name}".lower() for name in starve}
