@@ -697,10 +697,20 @@ def starve_gains(folder, corner, band, control, period, gates, levels):
 def ring_phase_noise(folder, corner, band, control, frequencies_hz):
     """Free-running SSB phase noise of the ring by source, from its ISF and .noise at its cycle.
 
-    folder: a run folder from spice.prepare; corner: spice.corner(); band and control: the ring's
-    lock band and control voltage. Returns L(f) in dBc/Hz ("ring", "bias", "total") at
-    frequencies_hz with the oscillation frequency, the ISF figures and the noise currents used.
-    These are estimates from simulated sensitivities and device noise; the transient is noiseless.
+    folder: a run folder from spice.prepare with pll_vco, pll_bias and pll_outbuf, used by this
+    function alone (it writes params.spice and its own includes there); corner: spice.corner();
+    band and control: the ring's lock band and control voltage, held by an ideal source, so the
+    filter and pump are not in these figures. Returns L(f) in dBc/Hz for "ring" (its own devices,
+    all three nodes), "bias" (pll_bias, the starve mirror and its filter, as frequency modulation)
+    and "total" at frequencies_hz, with the oscillation frequency, the ISF figures, the noise used
+    and the CPU time of each run. L(f) = S_phi / 2 throughout, S_phi one-sided.
+
+    These are estimates from simulated sensitivities and device noise: the transient is noiseless,
+    and flicker comes from BSIM-CMG's defaults since the kit's cards carry no noise parameters.
+    Left out: the noise's own dynamics within a cycle (each frozen point is a DC bias point, with
+    the header and footer nodes at DC), the buffer on ring1 and the output buffer, noise near the
+    harmonics other than white, amplitude noise, mismatch (which raises Gamma_dc and so the
+    flicker up-conversion), and ring2 and ring3's noise other than by symmetry with ring1.
     """
     folder = Path(folder)
     offsets = numpy.asarray(frequencies_hz, dtype=float)
@@ -782,11 +792,15 @@ def combine(free, isf, capacitance, current_spectra, frequency_spectra, gains, g
     gamma = isf["sensitivity"][first] * charge_max
     gamma_rms, gamma_dc = isf_figures(isf["phases"][first], isf["sensitivity"][first], charge_max)
     peak = float(numpy.max(numpy.abs(isf["sensitivity"][first])))
-    symmetry = 0.0
+    differences = []
     for node in (1, 2):
         chosen = single & (isf["nodes"] == node)
-        difference = isf["sensitivity"][chosen] - curve(isf["phases"][chosen])
-        symmetry = max(symmetry, float(numpy.max(numpy.abs(difference))) / peak)
+        if numpy.count_nonzero(chosen) < 2:
+            raise spice.BenchError(f"too few kicks on {RING_NODES[node]} for the symmetry check")
+        differences.append(isf["sensitivity"][chosen] - curve(isf["phases"][chosen]))
+    differences = numpy.concatenate(differences)
+    symmetry = float(numpy.max(numpy.abs(differences))) / peak
+    symmetry_rms = float(numpy.sqrt(numpy.mean(differences ** 2))) / peak
     linearity = isf["linearity"]
 
     # RING DEVICES
@@ -814,7 +828,8 @@ def combine(free, isf, capacitance, current_spectra, frequency_spectra, gains, g
         "isf_rms": gamma_rms,
         "isf_dc": gamma_dc,
         "isf_peak_rad_per_fc": peak * 1e-15,
-        "isf_symmetry_error": symmetry,
+        "isf_symmetry_error": symmetry,  # largest ring2 or ring3 kick off ring1's curve, over the peak
+        "isf_symmetry_rms": symmetry_rms,
         "kick_linearity": linearity,
         "kick_linearity_phase_rad": isf["linearity_phase"],
         "kicks": int(len(isf["steps"])),
@@ -850,7 +865,7 @@ def ring_frequency(folder, corner, band, control):
 
 
 def lock_point(folder, corner, control, target=TARGET):
-    """Band nearest the target at control, then the control voltage that meets it, by secant."""
+    """Slowest band that reaches the target at control, then the control voltage that meets it."""
     low, high = 0, 63
     while high - low > 1:
         middle = (low + high) // 2
@@ -865,7 +880,10 @@ def lock_point(folder, corner, control, target=TARGET):
     gain = (first - second) / (control - second_control)
     if gain <= 0:
         raise spice.BenchError(f"band {band}: ring gain not positive")
-    return band, control - (first - target) / gain
+    locked = control - (first - target) / gain
+    if not 0.1 < locked < corner["vdd"] - 0.1:
+        raise spice.BenchError(f"band {band} meets {target / 1e9:.2f} GHz only at {locked:.3f} V")
+    return band, locked
 
 
 def measure():
@@ -885,7 +903,7 @@ def measure():
         for source in ("ring", "bias", "total"):
             spice.figure(f"{source}_estimate_{label}_dbc", result[source][index])
     spice.figure("oscillation_ghz", result["oscillation_hz"] / 1e9)
-    for key in ("isf_rms", "isf_dc", "isf_peak_rad_per_fc", "isf_symmetry_error", "kick_linearity",
+    for key in ("isf_rms", "isf_dc", "isf_peak_rad_per_fc", "isf_symmetry_error", "isf_symmetry_rms", "kick_linearity",
                 "node_capacitance_f", "swing_v", "white_current_a2_per_hz", "flicker_current_1mhz_a2_per_hz"):
         spice.figure(key, result[key])
     for gate, gain in zip(result["starve_gates"], result["starve_gains_hz_per_v"]):
