@@ -591,6 +591,7 @@ def ring_noise_sum(sensitivity, spectra, oscillation_hz, offsets):
 # RUNS
 
 def _cpu():
+    # CPU of every finished child process, so runs that a caller makes at the same time count too
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_stime
 
 
@@ -747,6 +748,10 @@ def ring_phase_noise(folder, corner, band, control, frequencies_hz):
         points_control(free["voltages"], [names[member] for member in classes["ring"]],
                        [names[member] for member in classes["bias"]]))
     results = spice.run(NOISE_DECK, folder, {"control": control})
+    # KLU gives wrong .noise results, so a run that used it is refused
+    log = (folder / Path(NOISE_DECK).name).with_suffix(".log").read_text()
+    if "KLU" in log or "SPARSE" not in log:
+        raise spice.BenchError("the noise deck did not run on the sparse solver")
     capacitance = numpy.array(spice.need(results, *[f"capacitance_{index}" for index in sampled]))
     if numpy.any(capacitance <= 0):
         raise spice.BenchError(f"ring1 capacitance not positive: {capacitance}")
