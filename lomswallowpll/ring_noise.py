@@ -907,6 +907,10 @@ def measure():
         index = int(numpy.argmin(numpy.abs(OFFSETS - offset)))
         for source in ("ring", "bias", "total"):
             spice.figure(f"{source}_estimate_{label}_dbc", result[source][index])
+    # the plan wants the bias path below the ring's own at every offset from 10 kHz to 100 MHz
+    excess = result["bias"] - result["ring"]
+    spice.figure("bias_over_ring_max_db", float(excess.max()))
+    spice.figure("bias_over_ring_max_offset_hz", float(OFFSETS[int(numpy.argmax(excess))]))
     spice.figure("oscillation_ghz", result["oscillation_hz"] / 1e9)
     for key in ("isf_rms", "isf_dc", "isf_peak_rad_per_fc", "isf_symmetry_error", "isf_symmetry_rms", "kick_linearity",
                 "node_capacitance_f", "swing_v", "white_current_a2_per_hz", "flicker_current_1mhz_a2_per_hz"):
