@@ -208,3 +208,40 @@ def test_kick_without_crossings_fails():
 def test_negative_phase_noise_fails():
     with pytest.raises(BenchError):
         ring_noise.decibels(numpy.array([1e-9, 0.0]))
+
+
+# NETLIST
+
+def test_classes_of_a_ring_behind_a_filtered_bias():
+    cells = ring_noise.subcircuits((CASES / "ring_classify.sp").read_text())
+    classes = ring_noise.classify(cells)
+    assert classes["gates"] == ["starve_n", "starve_p"]
+    stages = {f"xvco.n{number}" for number in (9, 10, 11, 12, 13, 14, 15, 16, 17, 18, 19, 20, 21)}
+    assert classes["ring"] == stages
+    # the filter, its source and its bypass are reached through the fixed starve device's gate
+    mirror = {f"xvco.n{number}" for number in range(1, 9)} | {"xvco.r1", "xvco.r2"}
+    assert classes["bias"] == mirror | {"xbias.n1", "xbias.n2", "xbias.r1"}
+    # the buffer on ring1 is in neither
+    assert not {"xvco.n22", "xvco.n23", "xvco.n24", "xvco.n25"} & (classes["ring"] | classes["bias"])
+
+
+def test_instances_tie_the_band_and_preset():
+    cells = ring_noise.subcircuits((CASES / "ring_classify.sp").read_text())
+    text = ring_noise.instances(cells, 1, ["starve_n", "starve_p"])
+    assert "xvco vdd vss vctrl high nbias pbias low out pll_vco" in text
+    assert "Eprobe2 gate_probe2 0 xvco.starve_p 0 1" in text
+    with pytest.raises(BenchError):
+        ring_noise.instances(cells, 64, ["starve_n"])
+
+
+def test_ring_without_its_nodes_fails():
+    text = (CASES / "ring_classify.sp").read_text().replace("ring3", "node3")
+    with pytest.raises(BenchError):
+        ring_noise.classify(ring_noise.subcircuits(text))
+
+
+def test_settled_period_extrapolates_a_geometric_approach():
+    final = 165e-12
+    periods = final - 2e-12 * 0.6 ** numpy.arange(8)
+    assert ring_noise.settled_period(periods) == pytest.approx(final, rel=1e-9)
+    assert ring_noise.settled_period(numpy.full(4, final)) == final
