@@ -50,7 +50,8 @@ Hsense sense 0 Vhold1 1
 .include ring_frequency.spice
 
 * each analysis's operating point needs gmin stepping, about 0.5 CPU-s, which sets this deck's time
-.options rshunt=1e9 itl1=500
+* no rshunt, which would pull the ring's bias filter node
+.options itl1=500
 
 * POINTS
 * alter, operating point, .ac for the node capacitance and two .noise runs at each point

@@ -47,7 +47,7 @@ Cwire_clk_out clk_out vss 0.15f
 * charge kicks into the ring nodes, or the starve gates held and stepped; both are bench stimulus
 .include ring_stimulus.spice
 
-.options rshunt=1e9
+* no rshunt: a 1 GOhm shunt would pull the ring's 10 MOhm bias filter node about 1% low
 .ic v(xvco.ring1)=0 v(xvco.ring2)={vdd} v(xvco.ring3)=0
 
 .control
