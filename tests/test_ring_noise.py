@@ -176,7 +176,7 @@ def test_waveform_garbled(name):
 
 
 def test_raw_reads_a_good_file():
-    plots = ring_noise.read_raw(CASES / "ring_noise_good.raw")
+    plots = ring_noise.read_raw(CASES / "ring_cycle_noise_good.raw")
     frequency, found = ring_noise.device_spectra(plots[-1][1], {"xvco.n8": "n.xvco.n8"}, ["xvco.n8"])
     assert list(frequency) == [1e3, 1e6]
     total, flicker = found["xvco.n8"]
@@ -184,15 +184,15 @@ def test_raw_reads_a_good_file():
     assert flicker[1] == pytest.approx(1e-32)
 
 
-@pytest.mark.parametrize("name", ["ring_noise_truncated.raw", "ring_noise_garbled.raw",
-                                  "ring_noise_no_header.raw", "ring_noise_absent.raw"])
+@pytest.mark.parametrize("name", ["ring_cycle_noise_truncated.raw", "ring_cycle_noise_garbled.raw",
+                                  "ring_cycle_noise_no_header.raw", "ring_cycle_noise_absent.raw"])
 def test_raw_garbled(name):
     with pytest.raises(BenchError):
         ring_noise.read_raw(CASES / name)
 
 
 def test_device_without_noise_vector_fails():
-    plots = ring_noise.read_raw(CASES / "ring_noise_good.raw")
+    plots = ring_noise.read_raw(CASES / "ring_cycle_noise_good.raw")
     with pytest.raises(BenchError):
         ring_noise.device_spectra(plots[-1][1], {"xvco.n9": "n.xvco.n9"}, ["xvco.n9"])
 
