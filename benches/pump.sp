@@ -45,8 +45,8 @@ Xi5 i5 icp5 vdrive vss driver
 
 * DEVICES UNDER TEST
 Xbias vdd vss preset nbias pbias vmid pll_bias
-Xpfd vdd vss ref fb up up_b dn dn_b pll_pfd
-Xpump vdd vss up up_b dn dn_b icp0 icp1 icp2 icp3 icp4 icp5 preset nbias pbias vctrl pll_cp
+Xpfd vdd vss ref fb preset up up_b dn dn_b pll_pfd
+Xpump vdd vss up up_b dn dn_b icp0 icp1 icp2 icp3 icp4 icp5 nbias pbias vctrl pll_cp
 Xfilter vdd vss vctrl vmid preset pll_lf
 
 * LOADS
@@ -75,15 +75,22 @@ Cwire_icp5 icp5 vss 0.15f
 
 
 * START
-* the bias has a second, zero-current state, and the detector's reset loop a metastable one
+* the bias has a second, zero-current state; preset holds the detector in reset through the
+* operating point, as the controller does
 .nodeset v(nbias)=0.36 v(pbias)={vdd-0.36} v(xpump.ngate)=0.36
-.ic v(xpfd.reset)=0 v(xpfd.early_pre)={vdd} v(xpfd.late_pre)={vdd} v(xpfd.early_eval)={vdd} v(xpfd.late_eval)={vdd}
 
 .control
 * preset until 10 ns, released 1 ns before the first reference edge;
 * steps above 5 ps fail to converge at the detector's edges
 tran 1p 35n 0 5p
 meas tran vmid_end find v(vmid) at=9n
+* vctrl through the release: the operating point, then 10 ns from the release
+meas tran release_start find v(vctrl) at=0
+meas tran release_high max v(vctrl) from=0 to=20n
+meas tran release_low min v(vctrl) from=0 to=20n
+echo "result release_start = $&release_start"
+echo "result release_high = $&release_high"
+echo "result release_low = $&release_low"
 meas tran supply_current avg i(Vdd) from=19n to=27n
 let power = -supply_current * v(vdd)[0]
 echo "result power = $&power"

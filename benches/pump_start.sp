@@ -26,7 +26,7 @@ Xlow vss low vdd vss driver
 
 * DEVICES UNDER TEST
 Xbias vdd vss preset nbias pbias vmid pll_bias
-Xpump vdd vss low high low high high high high high high high preset nbias pbias vctrl pll_cp
+Xpump vdd vss low high low high high high high high high high nbias pbias vctrl pll_cp
 Xfilter vdd vss vctrl vmid preset pll_lf
 
 * LOADS

@@ -4,7 +4,7 @@ from lomswallowpll.schematic import write
 
 ports = [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "up"), ("ipin", "up_b"), ("ipin", "dn"), ("ipin", "dn_b")]
 ports += [("ipin", f"icp{k}") for k in range(6)]
-ports += [("ipin", "preset"), ("ipin", "nbias"), ("ipin", "pbias"), ("iopin", "vctrl")]
+ports += [("ipin", "nbias"), ("ipin", "pbias"), ("iopin", "vctrl")]
 devs, notes = [], []
 STEERING_FINS = 32
 STEERING_THRESHOLD = "rvt"
@@ -13,14 +13,10 @@ DUMP_C = "{1p*cscale}"
 for k in range(6):
     f = 2 ** k
     notes.append((f"bit {k}: {f} fin mirror, 2.5 uA a fin", len(devs)))
-    devs.append(("n", f"Ncode{k}a", "nmos_rvt", 2, f"code{k}_b", f"icp{k}", "vss", "vss"))
-    devs.append(("p", f"Ncode{k}b", "pmos_rvt", 2, f"code{k}_b", f"icp{k}", "vdd", "vdd"))
-    devs.append(("p", f"Ncode{k}c", "pmos_rvt", 2, f"enable{k}_stack", f"code{k}_b", "vdd", "vdd"))
-    devs.append(("p", f"Ncode{k}d", "pmos_rvt", 2, f"enable{k}", "preset", f"enable{k}_stack", "vdd"))
-    devs.append(("n", f"Ncode{k}e", "nmos_rvt", 2, f"enable{k}", f"code{k}_b", "vss", "vss"))
-    devs.append(("n", f"Ncode{k}f", "nmos_rvt", 2, f"enable{k}", "preset", "vss", "vss"))
-    devs.append(("n", f"Ncode{k}g", "nmos_rvt", 2, f"enable{k}_b", f"enable{k}", "vss", "vss"))
-    devs.append(("p", f"Ncode{k}h", "pmos_rvt", 2, f"enable{k}_b", f"enable{k}", "vdd", "vdd"))
+    devs.append(("n", f"Ncode{k}a", "nmos_rvt", 2, f"enable{k}_b", f"icp{k}", "vss", "vss"))
+    devs.append(("p", f"Ncode{k}b", "pmos_rvt", 2, f"enable{k}_b", f"icp{k}", "vdd", "vdd"))
+    devs.append(("n", f"Ncode{k}c", "nmos_rvt", 2, f"enable{k}", f"enable{k}_b", "vss", "vss"))
+    devs.append(("p", f"Ncode{k}d", "pmos_rvt", 2, f"enable{k}", f"enable{k}_b", "vdd", "vdd"))
     devs.append(("n", f"Nsink{k}", "nmos_rvt", f, f"sink{k}", "ngate", "vss", "vss"))
     devs.append(("n", f"Nsink{k}s", "nmos_rvt", 2 * f, "sink", f"enable{k}", f"sink{k}", "vss"))
     devs.append(("p", f"Nsource{k}", "pmos_rvt", f, f"source{k}", "pbias", "vdd", "vdd"))
@@ -44,6 +40,4 @@ notes.append(("sink reference diode: 20 uA, 2.5 uA a fin", len(devs)))
 devs.append(("n", "Nloop7", "nmos_rvt", 8, "ngate", "ngate", "vss", "vss"))
 notes.append(("dominant pole of the balance loop; holds dump through the steering edges", len(devs)))
 devs.append(("c", "C1", DUMP_C, "dump", "vss"))
-notes.append(("preset: holds dump at vctrl so the loop starts balanced", len(devs)))
-devs.append(("n", "Ndumpset", "nmos_rvt", 2, "dump", "preset", "vctrl", "vss"))
 write(Path(__file__).with_name("pll_cp.sch"), ports, devs, notes, source="cells/pll_cp_schematic.py")

@@ -9,10 +9,11 @@ C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 20 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 40 0 0 {name=p3 lab=ref}
 C {ipin.sym} -400 60 0 0 {name=p4 lab=fb}
-C {opin.sym} -400 80 0 0 {name=p5 lab=up}
-C {opin.sym} -400 100 0 0 {name=p6 lab=up_b}
-C {opin.sym} -400 120 0 0 {name=p7 lab=dn}
-C {opin.sym} -400 140 0 0 {name=p8 lab=dn_b}
+C {ipin.sym} -400 80 0 0 {name=p5 lab=preset}
+C {opin.sym} -400 100 0 0 {name=p6 lab=up}
+C {opin.sym} -400 120 0 0 {name=p7 lab=up_b}
+C {opin.sym} -400 140 0 0 {name=p8 lab=dn}
+C {opin.sym} -400 160 0 0 {name=p9 lab=dn_b}
 C {pfet.sym} 0 200 0 0 {name=Nearly1 model=pmos_rvt l=20n nfin=3}
 C {lab_pin.sym} 20 170 0 0 {name=l1 lab=vdd_early}
 C {lab_pin.sym} 20 230 0 0 {name=l2 lab=early_pre}
@@ -273,16 +274,36 @@ C {lab_pin.sym} 620 1370 0 0 {name=l205 lab=vdd}
 C {lab_pin.sym} 620 1430 0 0 {name=l206 lab=delay2}
 C {lab_pin.sym} 580 1400 0 0 {name=l207 lab=delay1}
 C {lab_pin.sym} 620 1400 0 0 {name=l208 lab=vdd}
-C {nfet.sym} 800 1400 0 0 {name=Ndelay2n model=nmos_rvt l=20n nfin=2}
-C {lab_pin.sym} 820 1370 0 0 {name=l209 lab=reset}
-C {lab_pin.sym} 820 1430 0 0 {name=l210 lab=vss}
+C {pfet.sym} 800 1400 0 0 {name=Nreset1 model=pmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 820 1370 0 0 {name=l209 lab=vdd}
+C {lab_pin.sym} 820 1430 0 0 {name=l210 lab=reset}
 C {lab_pin.sym} 780 1400 0 0 {name=l211 lab=delay2}
-C {lab_pin.sym} 820 1400 0 0 {name=l212 lab=vss}
-C {pfet.sym} 1000 1400 0 0 {name=Ndelay2p model=pmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 820 1400 0 0 {name=l212 lab=vdd}
+C {pfet.sym} 1000 1400 0 0 {name=Nreset2 model=pmos_rvt l=20n nfin=2}
 C {lab_pin.sym} 1020 1370 0 0 {name=l213 lab=vdd}
 C {lab_pin.sym} 1020 1430 0 0 {name=l214 lab=reset}
-C {lab_pin.sym} 980 1400 0 0 {name=l215 lab=delay2}
+C {lab_pin.sym} 980 1400 0 0 {name=l215 lab=preset_b}
 C {lab_pin.sym} 1020 1400 0 0 {name=l216 lab=vdd}
+C {nfet.sym} 1200 1400 0 0 {name=Nreset3 model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 1220 1370 0 0 {name=l217 lab=reset}
+C {lab_pin.sym} 1220 1430 0 0 {name=l218 lab=reset_stack}
+C {lab_pin.sym} 1180 1400 0 0 {name=l219 lab=delay2}
+C {lab_pin.sym} 1220 1400 0 0 {name=l220 lab=vss}
+C {nfet.sym} 1400 1400 0 0 {name=Nreset4 model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 1420 1370 0 0 {name=l221 lab=reset_stack}
+C {lab_pin.sym} 1420 1430 0 0 {name=l222 lab=vss}
+C {lab_pin.sym} 1380 1400 0 0 {name=l223 lab=preset_b}
+C {lab_pin.sym} 1420 1400 0 0 {name=l224 lab=vss}
+C {nfet.sym} 0 1600 0 0 {name=Npresetn model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 20 1570 0 0 {name=l225 lab=preset_b}
+C {lab_pin.sym} 20 1630 0 0 {name=l226 lab=vss}
+C {lab_pin.sym} -20 1600 0 0 {name=l227 lab=preset}
+C {lab_pin.sym} 20 1600 0 0 {name=l228 lab=vss}
+C {pfet.sym} 200 1600 0 0 {name=Npresetp model=pmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 220 1570 0 0 {name=l229 lab=vdd}
+C {lab_pin.sym} 220 1630 0 0 {name=l230 lab=preset_b}
+C {lab_pin.sym} 180 1600 0 0 {name=l231 lab=preset}
+C {lab_pin.sym} 220 1600 0 0 {name=l232 lab=vdd}
 T {early flip-flop: TSPC, reset clears the precharge node} 40 250 0 0 0.15 0.15 {}
 T {weak keepers: hold the dynamic nodes at DC and leakage} 40 450 0 0 0.15 0.15 {}
 T {TG always on: matches one inverter delay} 1240 450 0 0 0.15 0.15 {}
@@ -293,3 +314,4 @@ T {TG always on: matches one inverter delay} 840 1050 0 0 0.15 0.15 {}
 T {nfin 8: drives the pump steering gates} 1240 1050 0 0 0.15 0.15 {}
 T {reset AND} 840 1250 0 0 0.15 0.15 {}
 T {reset delay: pulse 40 to 80 ps, no dead zone} 40 1450 0 0 0.15 0.15 {}
+T {last delay stage a NAND: preset holds both flip-flops in reset} 840 1450 0 0 0.15 0.15 {}

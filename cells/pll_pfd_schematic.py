@@ -3,7 +3,7 @@ from pathlib import Path
 from lomswallowpll.schematic import write
 
 DELAY_INVERTERS = 3
-ports = [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "ref"), ("ipin", "fb"), ("opin", "up"), ("opin", "up_b"), ("opin", "dn"), ("opin", "dn_b")]
+ports = [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "ref"), ("ipin", "fb"), ("ipin", "preset"), ("opin", "up"), ("opin", "up_b"), ("opin", "dn"), ("opin", "dn_b")]
 devs, notes = [], []
 def inv(name, a, y, n=2, p=2):
     devs.append(("n", name + "n", "nmos_rvt", n, y, a, "vss", "vss"))
@@ -38,8 +38,14 @@ devs.append(("p", "Nand2", "pmos_rvt", 2, "both_b", "late", "vdd", "vdd"))
 devs.append(("n", "Nand3", "nmos_rvt", 2, "both_b", "early", "and_stack", "vss"))
 devs.append(("n", "Nand4", "nmos_rvt", 2, "and_stack", "late", "vss", "vss"))
 notes.append(("reset delay: pulse 40 to 80 ps, no dead zone", len(devs)))
-# three inverters: 64 to 72 ps of reset pulse at tt in the pump's load
-chain = ["both_b"] + [f"delay{i}" for i in range(1, DELAY_INVERTERS)] + ["reset"]
+# two inverters and a NAND
+chain = ["both_b"] + [f"delay{i}" for i in range(1, DELAY_INVERTERS)]
 for i in range(len(chain) - 1):
     inv(f"Ndelay{i}", chain[i], chain[i + 1])
+notes.append(("last delay stage a NAND: preset holds both flip-flops in reset", len(devs)))
+devs.append(("p", "Nreset1", "pmos_rvt", 2, "reset", chain[-1], "vdd", "vdd"))
+devs.append(("p", "Nreset2", "pmos_rvt", 2, "reset", "preset_b", "vdd", "vdd"))
+devs.append(("n", "Nreset3", "nmos_rvt", 2, "reset", chain[-1], "reset_stack", "vss"))
+devs.append(("n", "Nreset4", "nmos_rvt", 2, "reset_stack", "preset_b", "vss", "vss"))
+inv("Npreset", "preset", "preset_b")
 write(Path(__file__).with_name("pll_pfd.sch"), ports, devs, notes, source="cells/pll_pfd_schematic.py")

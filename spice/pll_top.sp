@@ -6,8 +6,8 @@ xbias vdd vss preset nbias pbias vmid pll_bias
 xfilter vdd vss vctrl vmid preset pll_lf
 
 * DETECTOR AND PUMP
-xpfd vdd vss ref_in div_out up up_b dn dn_b pll_pfd
-xpump vdd vss up up_b dn dn_b icp0 icp1 icp2 icp3 icp4 icp5 preset nbias pbias vctrl pll_cp
+xpfd vdd vss ref_in div_out preset up up_b dn dn_b pll_pfd
+xpump vdd vss up up_b dn dn_b icp0 icp1 icp2 icp3 icp4 icp5 nbias pbias vctrl pll_cp
 
 * RING, DIVIDER AND OUTPUT
 xring vdd vss vctrl band0 band1 band2 band3 band4 band5 nbias pbias ring pll_vco
