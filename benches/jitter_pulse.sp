@@ -43,8 +43,8 @@ Xi5 i5 icp5 vdd vss driver
 
 * DEVICES UNDER TEST
 Xbias vdd vss preset nbias pbias vmid pll_bias
-Xpfd vdd vss ref fb up up_b dn dn_b pll_pfd
-Xpump vdd vss up up_b dn dn_b icp0 icp1 icp2 icp3 icp4 icp5 preset nbias pbias vctrl pll_cp
+Xpfd vdd vss ref fb preset up up_b dn dn_b pll_pfd
+Xpump vdd vss up up_b dn dn_b icp0 icp1 icp2 icp3 icp4 icp5 nbias pbias vctrl pll_cp
 Xfilter vdd vss vctrl vmid preset pll_lf
 
 * LOADS
@@ -70,9 +70,9 @@ Cwire_icp4 icp4 vss 0.15f
 Cwire_icp5 icp5 vss 0.15f
 
 * START
-* the bias has a second, zero-current state, and the detector's reset loop a metastable one
+* the bias has a second, zero-current state; preset holds the detector in reset through the
+* operating point
 .nodeset v(nbias)=0.36 v(pbias)={vdd-0.36} v(xpump.ngate)=0.36
-.ic v(xpfd.reset)=0 v(xpfd.early_pre)={vdd} v(xpfd.late_pre)={vdd} v(xpfd.early_eval)={vdd} v(xpfd.late_eval)={vdd}
 
 .control
 * steps above 5 ps fail to converge at the detector's edges

@@ -2,6 +2,7 @@ import argparse
 import csv
 import math
 import shutil
+import textwrap
 import sys
 from pathlib import Path
 
@@ -469,14 +470,14 @@ def plot(table, image, title):
     for name, level in columns.items():
         if name == "total":
             continue
-        jitter = 1e15 * rms_jitter_s(offsets, level)
-        axes.semilogx(offsets, level, linewidth=1, label=f"{name} ({jitter:.0f} fs)")
+        jitter = 1e12 * rms_jitter_s(offsets, level)
+        axes.semilogx(offsets, level, linewidth=1, label=f"{name} ({jitter:.2f} ps)")
     jitter = 1e12 * rms_jitter_s(offsets, columns["total"])
     axes.semilogx(offsets, columns["total"], color="black", linewidth=2, label=f"total ({jitter:.2f} ps)")
     axes.axvspan(BAND_HZ[0], BAND_HZ[1], color="0.93", zorder=0)
     axes.set_xlabel("offset from 6 GHz (Hz)")
     axes.set_ylabel("L(f), estimated (dBc/Hz)")
-    axes.set_title(title, fontsize=9)
+    axes.set_title("\n".join(textwrap.wrap(title, 70)), fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, loc="lower left")
     figure.text(0.99, 0.01, "estimate from simulated sensitivities and device noise; rms over 10 kHz to 100 MHz",
