@@ -221,3 +221,19 @@ def test_divider_edge_known_answer():
     assert capacitance == pytest.approx(1e-15)
     stage = math.sqrt(1e-24 * 3.5e-12 / 2) / 100e-6
     assert edge == pytest.approx(stage * math.sqrt(jitter.DIVIDER_PATH_GATES), rel=1e-9)
+
+
+def test_pump_density_weighted_by_state():
+    fractions = {"off": 0.97, "up": 0.005, "down": 0.005, "both": 0.02}
+    offsets = np.array([1e4, 1e6, 1e8])
+    density = jitter.pump_current_density(CASES / "jitter_pump_noise", fractions, offsets)
+    expected = 0.97 * 1e-30 + 0.005 * 4e-22 + 0.005 * 1e-22 + 0.02 * 9e-22
+    assert density == pytest.approx(np.full(3, expected), rel=1e-9)
+
+
+def test_pump_density_missing_and_garbled():
+    fractions = {"off": 1.0, "up": 0.0, "down": 0.0, "both": 0.0}
+    with pytest.raises(jitter.spice.BenchError, match="no noise spectrum"):
+        jitter.pump_current_density(CASES / "jitter_no_such_folder", fractions, np.array([1e4]))
+    with pytest.raises(jitter.spice.BenchError, match="garbled"):
+        jitter.pump_current_density(CASES / "jitter_pump_noise_garbled", fractions, np.array([1e4]))
