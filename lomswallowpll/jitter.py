@@ -350,7 +350,8 @@ def ring_spectra(folder, corner, band, control, offsets_hz):
         from lomswallowpll import ring_noise
     except ImportError as error:
         raise spice.BenchError("the ring's phase noise (lomswallowpll.ring_noise) is not in this tree") from error
-    spectra = ring_noise.ring_phase_noise(folder, corner, band, control, offsets_hz)
+    # the ring's decks write into their folder, so they get one of their own
+    spectra = ring_noise.ring_phase_noise(subfolder(folder, "jitter_ring"), corner, band, control, offsets_hz)
     for name in RING_SOURCES:
         if name not in spectra:
             raise spice.BenchError(f"ring phase noise has no {name} source")
