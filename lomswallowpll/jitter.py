@@ -1,6 +1,7 @@
 import argparse
 import csv
 import math
+import resource
 import shutil
 import textwrap
 import sys
@@ -358,7 +359,13 @@ def ring_spectra(folder, corner, band, control, offsets_hz):
         level = np.asarray(spectra[name], dtype=float)
         if level.shape != np.shape(offsets_hz) or not np.all(np.isfinite(level)):
             raise spice.BenchError(f"ring phase noise, {name}: not finite on every offset")
-    return {name: np.asarray(spectra[name], dtype=float) for name in RING_SOURCES}
+    ring = {name: np.asarray(spectra[name], dtype=float) for name in RING_SOURCES}
+    return ring, float(spectra.get("oscillation_hz", float("nan")))
+
+
+def _children_cpu_s():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def estimate(folder, corner, blocks, band, code, control):
@@ -366,7 +373,9 @@ def estimate(folder, corner, blocks, band, code, control):
     folder = Path(folder)
     offsets = GRID_HZ
     loop = blocks.loop(DIVISOR, band, code, control)
+    started = _children_cpu_s()
     sources = loop_sources(folder, corner, code, control, offsets)
+    loop_cpu = _children_cpu_s() - started
     temperature = corner["temp"] + 273.15
     inputs = {
         "pump": pump_input_density(loop, sources["current_density"]),
@@ -374,12 +383,17 @@ def estimate(folder, corner, blocks, band, code, control):
         "divider": edge_input_density(offsets, sources["divider_edge_s"], blocks.reference_hz),
         "reference": reference_input_density(offsets),
     }
-    ring = ring_spectra(folder, corner, band, control, offsets)
+    started = _children_cpu_s()
+    ring, oscillation = ring_spectra(folder, corner, band, control, offsets)
+    ring_cpu = _children_cpu_s() - started
     spectra = combine(loop, offsets, inputs, ring)
     spectra = {name: spectra[name] for name in (*SOURCES, "total")}
     figures = jitter_figures(offsets, spectra, DIVISOR * blocks.reference_hz)
     figures["detector_overlap_ps"] = 1e12 * sources["fractions"]["both"] / blocks.reference_hz
     figures["divider_edge_fs"] = 1e15 * sources["divider_edge_s"]
+    figures["ring_free_ghz"] = oscillation / 1e9
+    figures["jitter_loop_cpu_s"] = loop_cpu
+    figures["jitter_ring_cpu_s"] = ring_cpu
     write_spectra(folder / SPECTRA_FILE, offsets, spectra)
     return figures, {"offset_hz": offsets, **spectra}
 
