@@ -260,74 +260,95 @@ C {lab_pin.sym} 1420 1170 0 0 {name=l189 lab=source5}
 C {lab_pin.sym} 1420 1230 0 0 {name=l190 lab=source}
 C {lab_pin.sym} 1380 1200 0 0 {name=l191 lab=enable5_b}
 C {lab_pin.sym} 1420 1200 0 0 {name=l192 lab=vdd}
-C {pfet.sym} 0 1400 0 0 {name=Nup model=pmos_rvt l=20n nfin=32}
+C {pfet.sym} 0 1400 0 0 {name=Nup model=pmos_rvt l=20n nfin=12}
 C {lab_pin.sym} 20 1370 0 0 {name=l193 lab=source}
 C {lab_pin.sym} 20 1430 0 0 {name=l194 lab=vctrl}
 C {lab_pin.sym} -20 1400 0 0 {name=l195 lab=up_b}
 C {lab_pin.sym} 20 1400 0 0 {name=l196 lab=vdd}
-C {pfet.sym} 200 1400 0 0 {name=Nupdump model=pmos_rvt l=20n nfin=32}
+C {pfet.sym} 200 1400 0 0 {name=Nupdump model=pmos_rvt l=20n nfin=12}
 C {lab_pin.sym} 220 1370 0 0 {name=l197 lab=source}
 C {lab_pin.sym} 220 1430 0 0 {name=l198 lab=dump}
 C {lab_pin.sym} 180 1400 0 0 {name=l199 lab=up}
 C {lab_pin.sym} 220 1400 0 0 {name=l200 lab=vdd}
-C {nfet.sym} 400 1400 0 0 {name=Ndn model=nmos_rvt l=20n nfin=32}
+C {nfet.sym} 400 1400 0 0 {name=Ndn model=nmos_rvt l=20n nfin=12}
 C {lab_pin.sym} 420 1370 0 0 {name=l201 lab=vctrl}
 C {lab_pin.sym} 420 1430 0 0 {name=l202 lab=sink}
 C {lab_pin.sym} 380 1400 0 0 {name=l203 lab=dn}
 C {lab_pin.sym} 420 1400 0 0 {name=l204 lab=vss}
-C {nfet.sym} 600 1400 0 0 {name=Ndndump model=nmos_rvt l=20n nfin=32}
+C {nfet.sym} 600 1400 0 0 {name=Ndndump model=nmos_rvt l=20n nfin=12}
 C {lab_pin.sym} 620 1370 0 0 {name=l205 lab=dump}
 C {lab_pin.sym} 620 1430 0 0 {name=l206 lab=sink}
 C {lab_pin.sym} 580 1400 0 0 {name=l207 lab=dn_b}
 C {lab_pin.sym} 620 1400 0 0 {name=l208 lab=vss}
-C {nfet.sym} 800 1400 0 0 {name=Nloop1 model=nmos_slvt l=20n nfin=8}
-C {lab_pin.sym} 820 1370 0 0 {name=l209 lab=vdd}
-C {lab_pin.sym} 820 1430 0 0 {name=l210 lab=loop_tail}
-C {lab_pin.sym} 780 1400 0 0 {name=l211 lab=vctrl}
-C {lab_pin.sym} 820 1400 0 0 {name=l212 lab=vss}
-C {nfet.sym} 1000 1400 0 0 {name=Nloop2 model=nmos_slvt l=20n nfin=8}
-C {lab_pin.sym} 1020 1370 0 0 {name=l213 lab=loop_mirror}
-C {lab_pin.sym} 1020 1430 0 0 {name=l214 lab=loop_tail}
-C {lab_pin.sym} 980 1400 0 0 {name=l215 lab=dump}
-C {lab_pin.sym} 1020 1400 0 0 {name=l216 lab=vss}
-C {nfet.sym} 1200 1400 0 0 {name=Nloop3 model=nmos_rvt l=20n nfin=8}
-C {lab_pin.sym} 1220 1370 0 0 {name=l217 lab=loop_tail}
-C {lab_pin.sym} 1220 1430 0 0 {name=l218 lab=vss}
-C {lab_pin.sym} 1180 1400 0 0 {name=l219 lab=nbias}
+C {pfet.sym} 800 1400 0 0 {name=Nupdummy model=pmos_rvt l=20n nfin=6}
+C {lab_pin.sym} 820 1370 0 0 {name=l209 lab=vctrl}
+C {lab_pin.sym} 820 1430 0 0 {name=l210 lab=vctrl}
+C {lab_pin.sym} 780 1400 0 0 {name=l211 lab=up}
+C {lab_pin.sym} 820 1400 0 0 {name=l212 lab=vdd}
+C {pfet.sym} 1000 1400 0 0 {name=Nupdumpdummy model=pmos_rvt l=20n nfin=6}
+C {lab_pin.sym} 1020 1370 0 0 {name=l213 lab=dump}
+C {lab_pin.sym} 1020 1430 0 0 {name=l214 lab=dump}
+C {lab_pin.sym} 980 1400 0 0 {name=l215 lab=up_b}
+C {lab_pin.sym} 1020 1400 0 0 {name=l216 lab=vdd}
+C {nfet.sym} 1200 1400 0 0 {name=Ndndummy model=nmos_rvt l=20n nfin=6}
+C {lab_pin.sym} 1220 1370 0 0 {name=l217 lab=vctrl}
+C {lab_pin.sym} 1220 1430 0 0 {name=l218 lab=vctrl}
+C {lab_pin.sym} 1180 1400 0 0 {name=l219 lab=dn_b}
 C {lab_pin.sym} 1220 1400 0 0 {name=l220 lab=vss}
-C {pfet.sym} 1400 1400 0 0 {name=Nloop4 model=pmos_slvt l=20n nfin=4}
-C {lab_pin.sym} 1420 1370 0 0 {name=l221 lab=vdd}
-C {lab_pin.sym} 1420 1430 0 0 {name=l222 lab=loop_mirror}
-C {lab_pin.sym} 1380 1400 0 0 {name=l223 lab=loop_mirror}
-C {lab_pin.sym} 1420 1400 0 0 {name=l224 lab=vdd}
-C {pfet.sym} 0 1600 0 0 {name=Nloop5 model=pmos_slvt l=20n nfin=4}
+C {nfet.sym} 1400 1400 0 0 {name=Ndndumpdummy model=nmos_rvt l=20n nfin=6}
+C {lab_pin.sym} 1420 1370 0 0 {name=l221 lab=dump}
+C {lab_pin.sym} 1420 1430 0 0 {name=l222 lab=dump}
+C {lab_pin.sym} 1380 1400 0 0 {name=l223 lab=dn}
+C {lab_pin.sym} 1420 1400 0 0 {name=l224 lab=vss}
+C {nfet.sym} 0 1600 0 0 {name=Nloop1 model=nmos_slvt l=20n nfin=8}
 C {lab_pin.sym} 20 1570 0 0 {name=l225 lab=vdd}
-C {lab_pin.sym} 20 1630 0 0 {name=l226 lab=ngate}
-C {lab_pin.sym} -20 1600 0 0 {name=l227 lab=loop_mirror}
-C {lab_pin.sym} 20 1600 0 0 {name=l228 lab=vdd}
-C {pfet.sym} 200 1600 0 0 {name=Nloop6 model=pmos_rvt l=20n nfin=4}
-C {lab_pin.sym} 220 1570 0 0 {name=l229 lab=vdd}
-C {lab_pin.sym} 220 1630 0 0 {name=l230 lab=ngate}
-C {lab_pin.sym} 180 1600 0 0 {name=l231 lab=pbias}
-C {lab_pin.sym} 220 1600 0 0 {name=l232 lab=vdd}
-C {nfet.sym} 400 1600 0 0 {name=Nloop7 model=nmos_rvt l=20n nfin=8}
-C {lab_pin.sym} 420 1570 0 0 {name=l233 lab=ngate}
+C {lab_pin.sym} 20 1630 0 0 {name=l226 lab=loop_tail}
+C {lab_pin.sym} -20 1600 0 0 {name=l227 lab=vctrl}
+C {lab_pin.sym} 20 1600 0 0 {name=l228 lab=vss}
+C {nfet.sym} 200 1600 0 0 {name=Nloop2 model=nmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 220 1570 0 0 {name=l229 lab=loop_mirror}
+C {lab_pin.sym} 220 1630 0 0 {name=l230 lab=loop_tail}
+C {lab_pin.sym} 180 1600 0 0 {name=l231 lab=dump}
+C {lab_pin.sym} 220 1600 0 0 {name=l232 lab=vss}
+C {nfet.sym} 400 1600 0 0 {name=Nloop3 model=nmos_rvt l=20n nfin=8}
+C {lab_pin.sym} 420 1570 0 0 {name=l233 lab=loop_tail}
 C {lab_pin.sym} 420 1630 0 0 {name=l234 lab=vss}
-C {lab_pin.sym} 380 1600 0 0 {name=l235 lab=ngate}
+C {lab_pin.sym} 380 1600 0 0 {name=l235 lab=nbias}
 C {lab_pin.sym} 420 1600 0 0 {name=l236 lab=vss}
-C {capa.sym} 600 1600 0 0 {name=C1 value="\{1p*cscale\}" m=1}
-C {lab_pin.sym} 600 1570 0 0 {name=l237 lab=dump}
-C {lab_pin.sym} 600 1630 0 0 {name=l238 lab=vss}
+C {pfet.sym} 600 1600 0 0 {name=Nloop4 model=pmos_slvt l=20n nfin=4}
+C {lab_pin.sym} 620 1570 0 0 {name=l237 lab=vdd}
+C {lab_pin.sym} 620 1630 0 0 {name=l238 lab=loop_mirror}
+C {lab_pin.sym} 580 1600 0 0 {name=l239 lab=loop_mirror}
+C {lab_pin.sym} 620 1600 0 0 {name=l240 lab=vdd}
+C {pfet.sym} 800 1600 0 0 {name=Nloop5 model=pmos_slvt l=20n nfin=4}
+C {lab_pin.sym} 820 1570 0 0 {name=l241 lab=vdd}
+C {lab_pin.sym} 820 1630 0 0 {name=l242 lab=ngate}
+C {lab_pin.sym} 780 1600 0 0 {name=l243 lab=loop_mirror}
+C {lab_pin.sym} 820 1600 0 0 {name=l244 lab=vdd}
+C {pfet.sym} 1000 1600 0 0 {name=Nloop6 model=pmos_rvt l=20n nfin=4}
+C {lab_pin.sym} 1020 1570 0 0 {name=l245 lab=vdd}
+C {lab_pin.sym} 1020 1630 0 0 {name=l246 lab=ngate}
+C {lab_pin.sym} 980 1600 0 0 {name=l247 lab=pbias}
+C {lab_pin.sym} 1020 1600 0 0 {name=l248 lab=vdd}
+C {nfet.sym} 1200 1600 0 0 {name=Nloop7 model=nmos_rvt l=20n nfin=8}
+C {lab_pin.sym} 1220 1570 0 0 {name=l249 lab=ngate}
+C {lab_pin.sym} 1220 1630 0 0 {name=l250 lab=vss}
+C {lab_pin.sym} 1180 1600 0 0 {name=l251 lab=ngate}
+C {lab_pin.sym} 1220 1600 0 0 {name=l252 lab=vss}
+C {capa.sym} 1400 1600 0 0 {name=C1 value="\{1p*cscale\}" m=1}
+C {lab_pin.sym} 1400 1570 0 0 {name=l253 lab=dump}
+C {lab_pin.sym} 1400 1630 0 0 {name=l254 lab=vss}
 T {bit 0: 1 fin mirror, 2.5 uA a fin} 40 250 0 0 0.15 0.15 {}
 T {bit 1: 2 fin mirror, 2.5 uA a fin} 40 450 0 0 0.15 0.15 {}
 T {bit 2: 4 fin mirror, 2.5 uA a fin} 40 650 0 0 0.15 0.15 {}
 T {bit 3: 8 fin mirror, 2.5 uA a fin} 40 850 0 0 0.15 0.15 {}
 T {bit 4: 16 fin mirror, 2.5 uA a fin} 40 1050 0 0 0.15 0.15 {}
 T {bit 5: 32 fin mirror, 2.5 uA a fin} 40 1250 0 0 0.15 0.15 {}
-T {steering pairs nfin 32: 50 mV at 160 uA} 40 1450 0 0 0.15 0.15 {}
-T {dump balance loop: sets the sink gate so the real source and sink currents match at dump} 840 1450 0 0 0.15 0.15 {}
-T {tail 20 uA: trim range 50 to 150 percent of the sink} 1240 1450 0 0 0.15 0.15 {}
-T {slvt load: leaves the pair headroom at vdd - 0.2 V} 1440 1450 0 0 0.15 0.15 {}
-T {fixed half of the sink reference, 10 uA} 240 1650 0 0 0.15 0.15 {}
-T {sink reference diode: 20 uA, 2.5 uA a fin} 440 1650 0 0 0.15 0.15 {}
-T {dominant pole of the balance loop; holds dump through the steering edges} 640 1650 0 0 0.15 0.15 {}
+T {steering pairs nfin 12: sized for codes near 20 (50 uA), little stored charge} 40 1450 0 0 0.15 0.15 {}
+T {half-size dummies: cancel the switches' channel charge, equal load on each gate pair} 840 1450 0 0 0.15 0.15 {}
+T {dump balance loop: sets the sink gate so the real source and sink currents match at dump} 40 1650 0 0 0.15 0.15 {}
+T {tail 20 uA: trim range 50 to 150 percent of the sink} 440 1650 0 0 0.15 0.15 {}
+T {slvt load: leaves the pair headroom at vdd - 0.2 V} 640 1650 0 0 0.15 0.15 {}
+T {fixed half of the sink reference, 10 uA} 1040 1650 0 0 0.15 0.15 {}
+T {sink reference diode: 20 uA, 2.5 uA a fin} 1240 1650 0 0 0.15 0.15 {}
+T {dominant pole of the balance loop; holds dump through the steering edges} 1440 1650 0 0 0.15 0.15 {}

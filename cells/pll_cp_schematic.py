@@ -6,7 +6,8 @@ ports = [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "up"), ("ipin", "up_b"), (
 ports += [("ipin", f"icp{k}") for k in range(6)]
 ports += [("ipin", "nbias"), ("ipin", "pbias"), ("iopin", "vctrl")]
 devs, notes = [], []
-STEERING_FINS = 32
+STEERING_FINS = 12
+DUMMY_FINS = STEERING_FINS // 2
 STEERING_THRESHOLD = "rvt"
 LOOP_PAIR_FINS = 8
 DUMP_C = "{1p*cscale}"
@@ -21,11 +22,16 @@ for k in range(6):
     devs.append(("n", f"Nsink{k}s", "nmos_rvt", 2 * f, "sink", f"enable{k}", f"sink{k}", "vss"))
     devs.append(("p", f"Nsource{k}", "pmos_rvt", f, f"source{k}", "pbias", "vdd", "vdd"))
     devs.append(("p", f"Nsource{k}s", "pmos_rvt", 2 * f, "source", f"enable{k}_b", f"source{k}", "vdd"))
-notes.append((f"steering pairs nfin {STEERING_FINS}: 50 mV at 160 uA", len(devs)))
+notes.append((f"steering pairs nfin {STEERING_FINS}: sized for codes near 20 (50 uA), little stored charge", len(devs)))
 devs.append(("p", "Nup", "pmos_" + STEERING_THRESHOLD, STEERING_FINS, "vctrl", "up_b", "source", "vdd"))
 devs.append(("p", "Nupdump", "pmos_" + STEERING_THRESHOLD, STEERING_FINS, "dump", "up", "source", "vdd"))
 devs.append(("n", "Ndn", "nmos_" + STEERING_THRESHOLD, STEERING_FINS, "vctrl", "dn", "sink", "vss"))
 devs.append(("n", "Ndndump", "nmos_" + STEERING_THRESHOLD, STEERING_FINS, "dump", "dn_b", "sink", "vss"))
+notes.append(("half-size dummies: cancel the switches' channel charge, equal load on each gate pair", len(devs)))
+devs.append(("p", "Nupdummy", "pmos_" + STEERING_THRESHOLD, DUMMY_FINS, "vctrl", "up", "vctrl", "vdd"))
+devs.append(("p", "Nupdumpdummy", "pmos_" + STEERING_THRESHOLD, DUMMY_FINS, "dump", "up_b", "dump", "vdd"))
+devs.append(("n", "Ndndummy", "nmos_" + STEERING_THRESHOLD, DUMMY_FINS, "vctrl", "dn_b", "vctrl", "vss"))
+devs.append(("n", "Ndndumpdummy", "nmos_" + STEERING_THRESHOLD, DUMMY_FINS, "dump", "dn", "dump", "vss"))
 notes.append(("dump balance loop: sets the sink gate so the real source and sink currents match at dump", len(devs)))
 devs.append(("n", "Nloop1", "nmos_slvt", LOOP_PAIR_FINS, "vdd", "vctrl", "loop_tail", "vss"))
 devs.append(("n", "Nloop2", "nmos_slvt", LOOP_PAIR_FINS, "loop_mirror", "dump", "loop_tail", "vss"))

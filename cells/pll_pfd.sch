@@ -84,12 +84,12 @@ C {lab_pin.sym} 1020 370 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} 1020 430 0 0 {name=l54 lab=early_pre}
 C {lab_pin.sym} 980 400 0 0 {name=l55 lab=early_pre_b}
 C {lab_pin.sym} 1020 400 0 0 {name=l56 lab=vdd}
-C {nfet.sym} 1200 400 0 0 {name=Nearly8 model=nmos_rvt l=20n nfin=2}
+C {nfet.sym} 1200 400 0 0 {name=Nearly8 model=nmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 1220 370 0 0 {name=l57 lab=early}
 C {lab_pin.sym} 1220 430 0 0 {name=l58 lab=early_pass}
 C {lab_pin.sym} 1180 400 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} 1220 400 0 0 {name=l60 lab=vss}
-C {pfet.sym} 1400 400 0 0 {name=Nearly9 model=pmos_rvt l=20n nfin=2}
+C {pfet.sym} 1400 400 0 0 {name=Nearly9 model=pmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 1420 370 0 0 {name=l61 lab=early}
 C {lab_pin.sym} 1420 430 0 0 {name=l62 lab=early_pass}
 C {lab_pin.sym} 1380 400 0 0 {name=l63 lab=vss}
@@ -99,7 +99,7 @@ C {lab_pin.sym} 20 570 0 0 {name=l65 lab=up_b}
 C {lab_pin.sym} 20 630 0 0 {name=l66 lab=vss}
 C {lab_pin.sym} -20 600 0 0 {name=l67 lab=early_pass}
 C {lab_pin.sym} 20 600 0 0 {name=l68 lab=vss}
-C {pfet.sym} 200 600 0 0 {name=Nearly10p model=pmos_rvt l=20n nfin=8}
+C {pfet.sym} 200 600 0 0 {name=Nearly10p model=pmos_rvt l=20n nfin=4}
 C {lab_pin.sym} 220 570 0 0 {name=l69 lab=vdd}
 C {lab_pin.sym} 220 630 0 0 {name=l70 lab=up_b}
 C {lab_pin.sym} 180 600 0 0 {name=l71 lab=early_pass}
@@ -119,7 +119,7 @@ C {lab_pin.sym} 820 570 0 0 {name=l81 lab=up}
 C {lab_pin.sym} 820 630 0 0 {name=l82 lab=vss}
 C {lab_pin.sym} 780 600 0 0 {name=l83 lab=early_inverse}
 C {lab_pin.sym} 820 600 0 0 {name=l84 lab=vss}
-C {pfet.sym} 1000 600 0 0 {name=Nearly12p model=pmos_rvt l=20n nfin=8}
+C {pfet.sym} 1000 600 0 0 {name=Nearly12p model=pmos_rvt l=20n nfin=4}
 C {lab_pin.sym} 1020 570 0 0 {name=l85 lab=vdd}
 C {lab_pin.sym} 1020 630 0 0 {name=l86 lab=up}
 C {lab_pin.sym} 980 600 0 0 {name=l87 lab=early_inverse}
@@ -194,17 +194,17 @@ C {lab_pin.sym} 620 970 0 0 {name=l141 lab=vdd}
 C {lab_pin.sym} 620 1030 0 0 {name=l142 lab=late_pre}
 C {lab_pin.sym} 580 1000 0 0 {name=l143 lab=late_pre_b}
 C {lab_pin.sym} 620 1000 0 0 {name=l144 lab=vdd}
-C {nfet.sym} 800 1000 0 0 {name=Nlate8 model=nmos_rvt l=20n nfin=2}
+C {nfet.sym} 800 1000 0 0 {name=Nlate8 model=nmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 820 970 0 0 {name=l145 lab=late}
 C {lab_pin.sym} 820 1030 0 0 {name=l146 lab=late_pass}
 C {lab_pin.sym} 780 1000 0 0 {name=l147 lab=vdd}
 C {lab_pin.sym} 820 1000 0 0 {name=l148 lab=vss}
-C {pfet.sym} 1000 1000 0 0 {name=Nlate9 model=pmos_rvt l=20n nfin=2}
+C {pfet.sym} 1000 1000 0 0 {name=Nlate9 model=pmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 1020 970 0 0 {name=l149 lab=late}
 C {lab_pin.sym} 1020 1030 0 0 {name=l150 lab=late_pass}
 C {lab_pin.sym} 980 1000 0 0 {name=l151 lab=vss}
 C {lab_pin.sym} 1020 1000 0 0 {name=l152 lab=vdd}
-C {nfet.sym} 1200 1000 0 0 {name=Nlate10n model=nmos_rvt l=20n nfin=8}
+C {nfet.sym} 1200 1000 0 0 {name=Nlate10n model=nmos_rvt l=20n nfin=4}
 C {lab_pin.sym} 1220 970 0 0 {name=l153 lab=dn_b}
 C {lab_pin.sym} 1220 1030 0 0 {name=l154 lab=vss}
 C {lab_pin.sym} 1180 1000 0 0 {name=l155 lab=late_pass}
@@ -224,7 +224,7 @@ C {lab_pin.sym} 220 1170 0 0 {name=l165 lab=vdd}
 C {lab_pin.sym} 220 1230 0 0 {name=l166 lab=late_inverse}
 C {lab_pin.sym} 180 1200 0 0 {name=l167 lab=late}
 C {lab_pin.sym} 220 1200 0 0 {name=l168 lab=vdd}
-C {nfet.sym} 400 1200 0 0 {name=Nlate12n model=nmos_rvt l=20n nfin=8}
+C {nfet.sym} 400 1200 0 0 {name=Nlate12n model=nmos_rvt l=20n nfin=4}
 C {lab_pin.sym} 420 1170 0 0 {name=l169 lab=dn}
 C {lab_pin.sym} 420 1230 0 0 {name=l170 lab=vss}
 C {lab_pin.sym} 380 1200 0 0 {name=l171 lab=late_inverse}
@@ -306,12 +306,12 @@ C {lab_pin.sym} 180 1600 0 0 {name=l231 lab=preset}
 C {lab_pin.sym} 220 1600 0 0 {name=l232 lab=vdd}
 T {early flip-flop: TSPC, reset clears the precharge node} 40 250 0 0 0.15 0.15 {}
 T {weak keepers: hold the dynamic nodes at DC and leakage} 40 450 0 0 0.15 0.15 {}
-T {TG always on: matches one inverter delay} 1240 450 0 0 0.15 0.15 {}
-T {nfin 8: drives the pump steering gates} 40 650 0 0 0.15 0.15 {}
+T {TG always on, 1 fin: keeps up_b and dn_b from leading} 1240 450 0 0 0.15 0.15 {}
+T {drivers n-strong on up, p-strong on down: each steering pair crosses with both switches on} 40 650 0 0 0.15 0.15 {}
 T {late flip-flop: TSPC, reset clears the precharge node} 1240 650 0 0 0.15 0.15 {}
 T {weak keepers: hold the dynamic nodes at DC and leakage} 1240 850 0 0 0.15 0.15 {}
-T {TG always on: matches one inverter delay} 840 1050 0 0 0.15 0.15 {}
-T {nfin 8: drives the pump steering gates} 1240 1050 0 0 0.15 0.15 {}
+T {TG always on, 1 fin: keeps up_b and dn_b from leading} 840 1050 0 0 0.15 0.15 {}
+T {drivers n-strong on up, p-strong on down: each steering pair crosses with both switches on} 1240 1050 0 0 0.15 0.15 {}
 T {reset AND} 840 1250 0 0 0.15 0.15 {}
 T {reset delay: pulse 40 to 80 ps, no dead zone} 40 1450 0 0 0.15 0.15 {}
 T {last delay stage a NAND: preset holds both flip-flops in reset} 840 1450 0 0 0.15 0.15 {}

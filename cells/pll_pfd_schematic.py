@@ -3,12 +3,15 @@ from pathlib import Path
 from lomswallowpll.schematic import write
 
 DELAY_INVERTERS = 3
+EARLY_DRIVER = (8, 4)
+LATE_DRIVER = (4, 8)
+PASS_FINS = 1
 ports = [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "ref"), ("ipin", "fb"), ("ipin", "preset"), ("opin", "up"), ("opin", "up_b"), ("opin", "dn"), ("opin", "dn_b")]
 devs, notes = [], []
 def inv(name, a, y, n=2, p=2):
     devs.append(("n", name + "n", "nmos_rvt", n, y, a, "vss", "vss"))
     devs.append(("p", name + "p", "pmos_rvt", p, y, a, "vdd", "vdd"))
-def side(tag, clk, out, out_b):
+def side(tag, clk, out, out_b, driver):
     a, b, s, n, o = tag + "_pre", tag + "_eval", tag + "_stack", tag + "_source", tag
     notes.append((f"{tag} flip-flop: TSPC, reset clears the precharge node", len(devs)))
     devs.append(("p", f"N{tag}1", "pmos_rvt", 2, a, "reset", s, "vdd"))
@@ -23,15 +26,15 @@ def side(tag, clk, out, out_b):
     inv(f"N{tag}13", o, b, 1, 1)
     inv(f"N{tag}14", a, a + "_b", 1, 1)
     inv(f"N{tag}15", a + "_b", a, 1, 1)
-    notes.append(("TG always on: matches one inverter delay", len(devs)))
-    devs.append(("n", f"N{tag}8", "nmos_rvt", 2, o, "vdd", o + "_pass", "vss"))
-    devs.append(("p", f"N{tag}9", "pmos_rvt", 2, o + "_pass", "vss", o, "vdd"))
-    notes.append(("nfin 8: drives the pump steering gates", len(devs)))
-    inv(f"N{tag}10", o + "_pass", out_b, 8, 8)
+    notes.append(("TG always on, 1 fin: keeps up_b and dn_b from leading", len(devs)))
+    devs.append(("n", f"N{tag}8", "nmos_rvt", PASS_FINS, o, "vdd", o + "_pass", "vss"))
+    devs.append(("p", f"N{tag}9", "pmos_rvt", PASS_FINS, o + "_pass", "vss", o, "vdd"))
+    notes.append(("drivers n-strong on up, p-strong on down: each steering pair crosses with both switches on", len(devs)))
+    inv(f"N{tag}10", o + "_pass", out_b, *driver)
     inv(f"N{tag}11", o, o + "_inverse")
-    inv(f"N{tag}12", o + "_inverse", out, 8, 8)
-side("early", "ref", "up", "up_b")
-side("late", "fb", "dn", "dn_b")
+    inv(f"N{tag}12", o + "_inverse", out, *driver)
+side("early", "ref", "up", "up_b", EARLY_DRIVER)
+side("late", "fb", "dn", "dn_b", LATE_DRIVER)
 notes.append(("reset AND", len(devs)))
 devs.append(("p", "Nand1", "pmos_rvt", 2, "both_b", "early", "vdd", "vdd"))
 devs.append(("p", "Nand2", "pmos_rvt", 2, "both_b", "late", "vdd", "vdd"))
