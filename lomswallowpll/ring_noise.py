@@ -88,7 +88,7 @@ def classify(cells, vco="pll_vco", bias="pll_bias"):
     if missing:
         raise spice.BenchError(f"{vco} has no ring node {', '.join(missing)}")
 
-    def closure(start, through_capacitors):
+    def closure(start, through_capacitors, through_gates, exclude=()):
         nodes = set(start)
         members = set()
         grown = True
@@ -96,7 +96,7 @@ def classify(cells, vco="pll_vco", bias="pll_bias"):
             grown = False
             for words in devices:
                 kind = words[0][0].upper()
-                if kind == "X" or (kind == "C" and not through_capacitors):
+                if kind == "X" or (kind == "C" and not through_capacitors) or words[0] in exclude:
                     continue
                 nets = device_nets(words)
                 channel = {nets["d"], nets["s"]}
@@ -104,9 +104,12 @@ def classify(cells, vco="pll_vco", bias="pll_bias"):
                     members.add(words[0])
                     grown = True
                     nodes |= channel - SUPPLY_NETS
+                    gate = nets.get("g")
+                    if through_gates and gate and gate not in SUPPLY_NETS and not DIGITAL_PORTS.match(gate):
+                        nodes.add(gate)
         return {name for name in members if name[0].upper() != "C"}, nodes
 
-    ring, ring_nodes = closure(RING_NODES, True)
+    ring, ring_nodes = closure(RING_NODES, True, False)
     gates = set()
     for words in devices:
         if words[0] in ring and words[0][0].upper() == "N":
@@ -115,8 +118,8 @@ def classify(cells, vco="pll_vco", bias="pll_bias"):
                 gates.add(gate)
     if not gates:
         raise spice.BenchError(f"{vco}: no starve gate found on the ring's headers and footers")
-    starve, _ = closure(gates, False)
-    starve -= ring
+    # through gates as well, so that a filtered copy of the bias and its source are reached
+    starve, _ = closure(gates, False, True, exclude=ring)
     return {
         "ring": {f"xvco.{name}".lower() for name in ring},
         "bias": {f"xvco.{name}".lower() for name in starve}
@@ -588,6 +591,7 @@ def ring_noise_sum(sensitivity, spectra, oscillation_hz, offsets):
 # RUNS
 
 def _cpu():
+    # CPU of every finished child process, so runs that a caller makes at the same time count too
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_stime
 
 
@@ -694,10 +698,20 @@ def starve_gains(folder, corner, band, control, period, gates, levels):
 def ring_phase_noise(folder, corner, band, control, frequencies_hz):
     """Free-running SSB phase noise of the ring by source, from its ISF and .noise at its cycle.
 
-    folder: a run folder from spice.prepare; corner: spice.corner(); band and control: the ring's
-    lock band and control voltage. Returns L(f) in dBc/Hz ("ring", "bias", "total") at
-    frequencies_hz with the oscillation frequency, the ISF figures and the noise currents used.
-    These are estimates from simulated sensitivities and device noise; the transient is noiseless.
+    folder: a run folder from spice.prepare with pll_vco, pll_bias and pll_outbuf, used by this
+    function alone (it writes params.spice and its own includes there); corner: spice.corner();
+    band and control: the ring's lock band and control voltage, held by an ideal source, so the
+    filter and pump are not in these figures. Returns L(f) in dBc/Hz for "ring" (its own devices,
+    all three nodes), "bias" (pll_bias, the starve mirror and its filter, as frequency modulation)
+    and "total" at frequencies_hz, with the oscillation frequency, the ISF figures, the noise used
+    and the CPU time of each run. L(f) = S_phi / 2 throughout, S_phi one-sided.
+
+    These are estimates from simulated sensitivities and device noise: the transient is noiseless,
+    and flicker comes from BSIM-CMG's defaults since the kit's cards carry no noise parameters.
+    Left out: the noise's own dynamics within a cycle (each frozen point is a DC bias point, with
+    the header and footer nodes at DC), the buffer on ring1 and the output buffer, noise near the
+    harmonics other than white, amplitude noise, mismatch (which raises Gamma_dc and so the
+    flicker up-conversion), and ring2 and ring3's noise other than by symmetry with ring1.
     """
     folder = Path(folder)
     offsets = numpy.asarray(frequencies_hz, dtype=float)
@@ -734,6 +748,10 @@ def ring_phase_noise(folder, corner, band, control, frequencies_hz):
         points_control(free["voltages"], [names[member] for member in classes["ring"]],
                        [names[member] for member in classes["bias"]]))
     results = spice.run(NOISE_DECK, folder, {"control": control})
+    # KLU gives wrong .noise results, so a run that used it is refused
+    log = (folder / Path(NOISE_DECK).name).with_suffix(".log").read_text()
+    if "KLU" in log or "SPARSE" not in log:
+        raise spice.BenchError("the noise deck did not run on the sparse solver")
     capacitance = numpy.array(spice.need(results, *[f"capacitance_{index}" for index in sampled]))
     if numpy.any(capacitance <= 0):
         raise spice.BenchError(f"ring1 capacitance not positive: {capacitance}")
@@ -779,11 +797,15 @@ def combine(free, isf, capacitance, current_spectra, frequency_spectra, gains, g
     gamma = isf["sensitivity"][first] * charge_max
     gamma_rms, gamma_dc = isf_figures(isf["phases"][first], isf["sensitivity"][first], charge_max)
     peak = float(numpy.max(numpy.abs(isf["sensitivity"][first])))
-    symmetry = 0.0
+    differences = []
     for node in (1, 2):
         chosen = single & (isf["nodes"] == node)
-        difference = isf["sensitivity"][chosen] - curve(isf["phases"][chosen])
-        symmetry = max(symmetry, float(numpy.max(numpy.abs(difference))) / peak)
+        if numpy.count_nonzero(chosen) < 2:
+            raise spice.BenchError(f"too few kicks on {RING_NODES[node]} for the symmetry check")
+        differences.append(isf["sensitivity"][chosen] - curve(isf["phases"][chosen]))
+    differences = numpy.concatenate(differences)
+    symmetry = float(numpy.max(numpy.abs(differences))) / peak
+    symmetry_rms = float(numpy.sqrt(numpy.mean(differences ** 2))) / peak
     linearity = isf["linearity"]
 
     # RING DEVICES
@@ -811,7 +833,8 @@ def combine(free, isf, capacitance, current_spectra, frequency_spectra, gains, g
         "isf_rms": gamma_rms,
         "isf_dc": gamma_dc,
         "isf_peak_rad_per_fc": peak * 1e-15,
-        "isf_symmetry_error": symmetry,
+        "isf_symmetry_error": symmetry,  # largest ring2 or ring3 kick off ring1's curve, over the peak
+        "isf_symmetry_rms": symmetry_rms,
         "kick_linearity": linearity,
         "kick_linearity_phase_rad": isf["linearity_phase"],
         "kicks": int(len(isf["steps"])),
@@ -847,7 +870,7 @@ def ring_frequency(folder, corner, band, control):
 
 
 def lock_point(folder, corner, control, target=TARGET):
-    """Band nearest the target at control, then the control voltage that meets it, by secant."""
+    """Slowest band that reaches the target at control, then the control voltage that meets it."""
     low, high = 0, 63
     while high - low > 1:
         middle = (low + high) // 2
@@ -862,7 +885,10 @@ def lock_point(folder, corner, control, target=TARGET):
     gain = (first - second) / (control - second_control)
     if gain <= 0:
         raise spice.BenchError(f"band {band}: ring gain not positive")
-    return band, control - (first - target) / gain
+    locked = control - (first - target) / gain
+    if not 0.1 < locked < corner["vdd"] - 0.1:
+        raise spice.BenchError(f"band {band} meets {target / 1e9:.2f} GHz only at {locked:.3f} V")
+    return band, locked
 
 
 def measure():
@@ -881,8 +907,12 @@ def measure():
         index = int(numpy.argmin(numpy.abs(OFFSETS - offset)))
         for source in ("ring", "bias", "total"):
             spice.figure(f"{source}_estimate_{label}_dbc", result[source][index])
+    # the plan wants the bias path below the ring's own at every offset from 10 kHz to 100 MHz
+    excess = result["bias"] - result["ring"]
+    spice.figure("bias_over_ring_max_db", float(excess.max()))
+    spice.figure("bias_over_ring_max_offset_hz", float(OFFSETS[int(numpy.argmax(excess))]))
     spice.figure("oscillation_ghz", result["oscillation_hz"] / 1e9)
-    for key in ("isf_rms", "isf_dc", "isf_peak_rad_per_fc", "isf_symmetry_error", "kick_linearity",
+    for key in ("isf_rms", "isf_dc", "isf_peak_rad_per_fc", "isf_symmetry_error", "isf_symmetry_rms", "kick_linearity",
                 "node_capacitance_f", "swing_v", "white_current_a2_per_hz", "flicker_current_1mhz_a2_per_hz"):
         spice.figure(key, result[key])
     for gate, gain in zip(result["starve_gates"], result["starve_gains_hz_per_v"]):
