@@ -18,10 +18,15 @@ Nn1 mid in vss vss nmos_rvt l=20n nfin=2
 Np2 out mid vdd vdd pmos_rvt l=20n nfin=4
 Nn2 out mid vss vss nmos_rvt l=20n nfin=4
 .ends
-* steering inverters of the detector's output size, so that their noise reaches the switch gates
-.subckt steering in out vdd vss
-Np out in vdd vdd pmos_rvt l=20n nfin=8
+* steering inverters of the detector's output sizes, n-strong on up and p-strong on down,
+* so that their noise reaches the switch gates
+.subckt steering_up in out vdd vss
+Np out in vdd vdd pmos_rvt l=20n nfin=4
 Nn out in vss vss nmos_rvt l=20n nfin=8
+.ends
+.subckt steering_down in out vdd vss
+Np out in vdd vdd pmos_rvt l=20n nfin=8
+Nn out in vss vss nmos_rvt l=20n nfin=4
 .ends
 
 * STEERING
@@ -30,10 +35,10 @@ Vup up_in 0 {vdd}
 Vup_b up_b_in 0 0
 Vdn dn_in 0 {vdd}
 Vdn_b dn_b_in 0 0
-Xup up_in up vdd vss steering
-Xup_b up_b_in up_b vdd vss steering
-Xdn dn_in dn vdd vss steering
-Xdn_b dn_b_in dn_b vdd vss steering
+Xup up_in up vdd vss steering_up
+Xup_b up_b_in up_b vdd vss steering_up
+Xdn dn_in dn vdd vss steering_down
+Xdn_b dn_b_in dn_b vdd vss steering_down
 
 * STATIC INPUTS
 Vlow low_source 0 0
