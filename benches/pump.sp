@@ -3,7 +3,7 @@ pump bench: detector, pump and filter at lock, loaded by the ring
 .include cells.spice
 .include params.spice
 .options method=trap
-* a 1 GOhm shunt on every node lets the operating point converge at ff; it leaks 0.4 nA from vctrl
+* a 1 GOhm shunt on every node lets the operating point converge at ff
 .options rshunt=1e9
 
 * SUPPLIES
@@ -21,15 +21,26 @@ Nn2 out mid vss vss nmos_rvt l=20n nfin=4
 .ends
 
 * CLOCKS
-* reference and feedback at 250 MHz, rising together as at lock
-Vref ref_source 0 pulse(0 {vdd} 11n 25p 25p 1.975n 4n)
-Vfb fb_source 0 pulse(0 {vdd} {11n+skew} 25p 25p 1.975n 4n)
+* reference and feedback at 250 MHz, the feedback late by skew, and by step more from the
+* second period on, so that one run gives the net charge and its slope
+Vref ref_source 0 pulse(0 {vdd} 1n 25p 25p 1.975n 4n)
+Vfb fb_source 0 pwl(0 0
++ {1n+skew} 0 {1n+skew+25p} {vdd} {1n+skew+2n} {vdd} {1n+skew+2n+25p} 0
++ {5n+skew+step} 0 {5n+skew+step+25p} {vdd} {5n+skew+step+2n} {vdd} {5n+skew+step+2n+25p} 0
++ {9n+skew+step} 0 {9n+skew+step+25p} {vdd} {9n+skew+step+2n} {vdd} {9n+skew+step+2n+25p} 0)
 Xref ref_source ref vdrive vss driver
 Xfb fb_source fb vdrive vss driver
 
-* STATIC INPUTS
-Vpreset preset_source 0 pwl(0 {vdd} 10n {vdd} 10.02n 0)
+* PRESET
+* full: one preset for detector, filter and bias, as in the loop; otherwise the filter and
+* bias run released from their lock voltages and only the detector is held through the
+* operating point, so that the release of vmid's preset drivers does not disturb the pump
+Vpreset preset_source 0 pwl(0 {vdd} 0.5n {vdd} 0.52n 0)
 Xpreset preset_source preset vdrive vss driver
+Vfilter_preset filter_preset_source 0 pwl(0 {full*vdd} 0.5n {full*vdd} 0.52n 0)
+Xfilter_preset filter_preset_source filter_preset vdrive vss driver
+
+* STATIC INPUTS
 Vi0 i0 0 {i0*vdd}
 Vi1 i1 0 {i1*vdd}
 Vi2 i2 0 {i2*vdd}
@@ -44,10 +55,10 @@ Xi4 i4 icp4 vdrive vss driver
 Xi5 i5 icp5 vdrive vss driver
 
 * DEVICES UNDER TEST
-Xbias vdd vss preset nbias pbias vmid pll_bias
+Xbias vdd vss filter_preset nbias pbias vmid pll_bias
 Xpfd vdd vss ref fb preset up up_b dn dn_b pll_pfd
 Xpump vdd vss up up_b dn dn_b icp0 icp1 icp2 icp3 icp4 icp5 nbias pbias vctrl pll_cp
-Xfilter vdd vss vctrl vmid preset pll_lf
+Xfilter vdd vss vctrl vmid filter_preset pll_lf
 
 * LOADS
 * the ring's control input as a capacitance: a ring running at 6 GHz would cost minutes a run,
@@ -66,6 +77,7 @@ Cwire_nbias nbias vss 0.15f
 Cwire_pbias pbias vss 0.15f
 Cwire_vmid vmid vss 0.15f
 Cwire_preset preset vss 0.15f
+Cwire_filter_preset filter_preset vss 0.15f
 Cwire_icp0 icp0 vss 0.15f
 Cwire_icp1 icp1 vss 0.15f
 Cwire_icp2 icp2 vss 0.15f
@@ -73,28 +85,53 @@ Cwire_icp3 icp3 vss 0.15f
 Cwire_icp4 icp4 vss 0.15f
 Cwire_icp5 icp5 vss 0.15f
 
-
 * START
-* the bias has a second, zero-current state; preset holds the detector in reset through the
-* operating point, as the controller does
+* the bias has a second, zero-current state; released filter nodes start at the lock voltage
 .nodeset v(nbias)=0.36 v(pbias)={vdd-0.36} v(xpump.ngate)=0.36
+* preset holds the detector in reset; without these a mismatch seed can fail the operating point
+.nodeset v(xpfd.reset)={vdd} v(xpfd.early_pre)=0 v(xpfd.late_pre)=0 v(xpfd.early_eval)={vdd} v(xpfd.late_eval)={vdd}
+.ic v(vctrl)={lock} v(xfilter.zero)={lock}
+
+.csparam periods={periods}
+.csparam full={full}
 
 .control
-* preset until 10 ns, released 1 ns before the first reference edge;
 * steps above 5 ps fail to converge at the detector's edges
-tran 1p 35n 0 5p
-meas tran vmid_end find v(vmid) at=9n
-* vctrl through the release: the operating point, then 10 ns from the release
-meas tran release_start find v(vctrl) at=0
-meas tran release_high max v(vctrl) from=0 to=20n
-meas tran release_low min v(vctrl) from=0 to=20n
-echo "result release_start = $&release_start"
-echo "result release_high = $&release_high"
-echo "result release_low = $&release_low"
-meas tran supply_current avg i(Vdd) from=19n to=27n
+let stop = 0.95e-9 + periods * 4e-9
+tran 1p $&stop 0 5p
+* filter charge read before each reference edge, when the pulses have ended; echo keeps six
+* digits, so each level is printed in microvolts from the first, read just before the first edge
+meas tran control_first find v(vctrl) at=0.9n
+meas tran zero_first find v(xfilter.zero) at=0.9n
+let index = 1
+while index < periods + 1
+  let at = 0.9e-9 + index * 4e-9
+  meas tran control_level find v(vctrl) at=$&at
+  meas tran zero_level find v(xfilter.zero) at=$&at
+  let control_step = 1e6 * (control_level - control_first)
+  let zero_step = 1e6 * (zero_level - zero_first)
+  echo "result control_uv_$&index = $&control_step"
+  echo "result zero_uv_$&index = $&zero_step"
+  let index = index + 1
+end
+let start = 0.9e-9 + (periods - 2) * 4e-9
+let stop = start + 8e-9
+meas tran supply_current avg i(Vdd) from=$&start to=$&stop
 let power = -supply_current * v(vdd)[0]
 echo "result power = $&power"
-echo "result vmid = $&vmid_end"
+meas tran middle find v(vmid) at=0.4n
+echo "result vmid = $&middle"
+* vctrl through the release of preset, until the first reference edge and over 10 ns
+meas tran release_start find v(vctrl) at=0
+meas tran release_edge find v(vctrl) at=0.95n
+echo "result release_start = $&release_start"
+echo "result release_edge = $&release_edge"
+if full > 0
+  meas tran release_high max v(vctrl) from=0 to=10.5n
+  meas tran release_low min v(vctrl) from=0 to=10.5n
+  echo "result release_high = $&release_high"
+  echo "result release_low = $&release_low"
+end
 wrdata vctrl.txt v(vctrl)
 wrdata pulses.txt v(up) v(dn) v(ref) v(fb)
 .endc

@@ -1,4 +1,4 @@
-pump bench, pump current: up and down charge of one code over the control range, pulsed as at lock
+pump bench, pump current: up and down current of one code at the lock voltage, pulsed as at lock
 .include header.spice
 .include cells.spice
 .include params.spice
@@ -18,19 +18,38 @@ Nn2 out mid vss vss nmos_rvt l=20n nfin=4
 .ends
 
 * STEERING INPUTS
-* each 4 ns: up and down together from 0.5 to 2 ns (the net current, as at lock), up alone
-* from 2.5 ns, down alone from 3 ns, 0.5 ns each, so the balance loop sees equal up and down time
-.param edge=20p
-Vup up_source 0 pwl(0 0 0.5n 0 {0.5n+edge} {vdd} 2n {vdd} {2n+edge} 0 2.5n 0 {2.5n+edge} {vdd} 3n {vdd} {3n+edge} 0 4n 0) r=0
-Vup_b up_b_source 0 pwl(0 {vdd} 0.5n {vdd} {0.5n+edge} 0 2n 0 {2n+edge} {vdd} 2.5n {vdd} {2.5n+edge} 0 3n 0 {3n+edge} {vdd} 4n {vdd}) r=0
-Vdn dn_source 0 pwl(0 0 0.5n 0 {0.5n+edge} {vdd} 2n {vdd} {2n+edge} 0 3n 0 {3n+edge} {vdd} 3.5n {vdd} {3.5n+edge} 0 4n 0) r=0
-Vdn_b dn_b_source 0 pwl(0 {vdd} 0.5n {vdd} {0.5n+edge} 0 2n 0 {2n+edge} {vdd} 3n {vdd} {3n+edge} 0 3.5n 0 {3.5n+edge} {vdd} 4n {vdd}) r=0
+* one pulse pair a reference period, up and down starting together as at lock: both w1, both
+* w2, then up w2 with down w1 and the reverse; the differences cancel each edge's own charge
+* and leave the balance loop no net imbalance over the last two periods
+.param edge=20p w1=100p w2=250p
+Vup up_source 0 pwl(0 0 1n 0 {1n+edge} {vdd} {1n+w1} {vdd}
++ {1n+w1+edge} 0 5n 0 {5n+edge} {vdd} {5n+w1} {vdd}
++ {5n+w1+edge} 0 9n 0 {9n+edge} {vdd} {9n+w2} {vdd}
++ {9n+w2+edge} 0 13n 0 {13n+edge} {vdd} {13n+w2} {vdd}
++ {13n+w2+edge} 0 17n 0 {17n+edge} {vdd} {17n+w1} {vdd}
++ {17n+w1+edge} 0) r=0
+Vup_b up_b_source 0 pwl(0 {vdd} 1n {vdd} {1n+edge} 0 {1n+w1} 0
++ {1n+w1+edge} {vdd} 5n {vdd} {5n+edge} 0 {5n+w1} 0
++ {5n+w1+edge} {vdd} 9n {vdd} {9n+edge} 0 {9n+w2} 0
++ {9n+w2+edge} {vdd} 13n {vdd} {13n+edge} 0 {13n+w2} 0
++ {13n+w2+edge} {vdd} 17n {vdd} {17n+edge} 0 {17n+w1} 0
++ {17n+w1+edge} {vdd}) r=0
+Vdn dn_source 0 pwl(0 0 1n 0 {1n+edge} {vdd} {1n+w1} {vdd}
++ {1n+w1+edge} 0 5n 0 {5n+edge} {vdd} {5n+w1} {vdd}
++ {5n+w1+edge} 0 9n 0 {9n+edge} {vdd} {9n+w2} {vdd}
++ {9n+w2+edge} 0 13n 0 {13n+edge} {vdd} {13n+w1} {vdd}
++ {13n+w1+edge} 0 17n 0 {17n+edge} {vdd} {17n+w2} {vdd}
++ {17n+w2+edge} 0) r=0
+Vdn_b dn_b_source 0 pwl(0 {vdd} 1n {vdd} {1n+edge} 0 {1n+w1} 0
++ {1n+w1+edge} {vdd} 5n {vdd} {5n+edge} 0 {5n+w1} 0
++ {5n+w1+edge} {vdd} 9n {vdd} {9n+edge} 0 {9n+w2} 0
++ {9n+w2+edge} {vdd} 13n {vdd} {13n+edge} 0 {13n+w1} 0
++ {13n+w1+edge} {vdd} 17n {vdd} {17n+edge} 0 {17n+w2} 0
++ {17n+w2+edge} {vdd}) r=0
 Xup up_source up vdd vss driver
 Xup_b up_b_source up_b vdd vss driver
 Xdn dn_source dn vdd vss driver
 Xdn_b dn_b_source dn_b vdd vss driver
-Vlow low_source 0 0
-Xlow low_source low vdd vss driver
 Vi0 i0 0 {i0*vdd}
 Vi1 i1 0 {i1*vdd}
 Vi2 i2 0 {i2*vdd}
@@ -43,17 +62,12 @@ Xi2 i2 icp2 vdd vss driver
 Xi3 i3 icp3 vdd vss driver
 Xi4 i4 icp4 vdd vss driver
 Xi5 i5 icp5 vdd vss driver
+Vlow low_source 0 0
+Xlow low_source low vdd vss driver
 
 * CONTROL INPUT
-* 0.2 V to vdd - 0.2 V in sixths, 12 ns each
-.param low_control=0.2 step_control={(vdd-0.4)/6}
-Vctrl control 0 pwl(0 {low_control} 12n {low_control}
-+ 12.2n {low_control+step_control} 24n {low_control+step_control}
-+ 24.2n {low_control+2*step_control} 36n {low_control+2*step_control}
-+ 36.2n {low_control+3*step_control} 48n {low_control+3*step_control}
-+ 48.2n {low_control+4*step_control} 60n {low_control+4*step_control}
-+ 60.2n {low_control+5*step_control} 72n {low_control+5*step_control}
-+ 72.2n {low_control+6*step_control})
+* vctrl is held at the lock voltage, and the charge a period is read through Vsense
+Vctrl control 0 {lock}
 Vsense control vctrl 0
 
 * DEVICES UNDER TEST
@@ -80,25 +94,18 @@ Cwire_icp5 icp5 vss 0.15f
 .nodeset v(nbias)=0.36 v(pbias)={vdd-0.36}
 
 .control
-tran 2p 84n 0 10p
-* up current and the net current mid-pulse, positive out of the up pump and into the down pump
-let index = 0
-while index < 7
-  let start = index * 12e-9 + 8e-9
-  let begin = start + 1e-9
-  let stop = start + 1.8e-9
-  meas tran net_current avg i(Vsense) from=$&begin to=$&stop
-  let begin = start + 2.7e-9
-  let stop = start + 2.95e-9
-  meas tran up_current avg i(Vsense) from=$&begin to=$&stop
-  meas tran control_level avg v(control) from=$&begin to=$&stop
-  let up_value = -up_current
-  let down_value = up_value + net_current
-  echo "result up_$&index = $&up_value"
-  echo "result down_$&index = $&down_value"
-  echo "result control_$&index = $&control_level"
+tran 1p 20.5n 0 5p
+* charge out of the pump in each period, from 0.5 ns before its pulses
+let index = 1
+while index < 5
+  let begin = index * 4e-9 + 0.5e-9
+  let stop = begin + 4e-9
+  meas tran sense_charge integ i(Vsense) from=$&begin to=$&stop
+  let charge = -1e15 * sense_charge
+  echo "result charge_fc_$&index = $&charge"
   let index = index + 1
 end
-wrdata dump.txt v(xpump.dump) v(xpump.ngate) v(vctrl)
+meas tran middle avg v(vmid) from=4.5n to=20.5n
+echo "result vmid = $&middle"
 .endc
 .end

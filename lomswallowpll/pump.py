@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy
 
 from lomswallowpll import spice
+from lomswallowpll.registers import PUMP_CODES
 from lomswallowpll.spur import SpurError, read_waveform, spur
 from lomswallowpll.startup import bias_start
 
@@ -20,24 +21,28 @@ DIVISORS = (16, 20, 24)
 SEEDS = range(1, 11)
 MISMATCH_CELLS = ("pll_pfd", "pll_cp", "pll_lf", "pll_bias")
 SIGMA_VT = 0.030  # V for one fin
-LOCK_PERIODS = 4
-# the first pass reads only the net charge, from the two periods after the pump settles
-LOCK_STOP = "35n"
-OFFSET_STOP = "27n"
-OFFSET_PERIODS = 2
-OFFSET_TOLERANCE = 4e-12
+# lock runs of two periods; the first period after the detector's release reads within
+# 0.1 ps of the later ones at tt
+LOCK_PERIODS = 2
+RELEASE_PERIODS = 3
+OFFSET_TOLERANCE = 0.5e-12
+OFFSET_RUNS = 5
+PROBE_STEP = 2e-12  # feedback skew added in the second period of a search's first run
 KV_STEP = 0.03  # V each side of vmid
-FILTER_C1 = 8e-12
-FILTER_C2 = 180e-15
-LSB = 2.5e-6
+# ring runs end after the fourth rising edge: the kick, then four periods with room for a band's error
+RING_START = 0.4e-9
+RING_PERIODS = 4
+ANCHOR_STOPS = (1.2e-9, 2.4e-9)  # bands 0 and 63, down to 2 GHz
+# pulse widths of the current deck, as in benches/pump_current.sp
+CURRENT_WIDTHS = (100e-12, 250e-12)
 PARALLEL = 2
-
-# pump code for each N: icp = 2 pi x 8.2 MHz x N / (8 kOhm x Kv) with Kv/f near 0.23 /V,
-# so one code serves every N; 8.2 MHz crossover gives about 11.5 MHz closed-loop bandwidth
-CODES = {16: 44, 20: 44, 24: 44}
 
 # ring control input: 1.2 fF by AC analysis of its starve pair at tt, ss and ff
 RING_INPUT = 1.2e-15
+CRING = "{" + f"{RING_INPUT:.4g}*cscale" + "}"
+# vctrl at lock sits near vdd/2, where the band search leaves it
+LOCK_VOLTAGE = "{vdd/2}"
+START_LINE = ".ic v(vctrl)={lock} v(xfilter.zero)={lock}\n"
 
 
 def bits(code, prefix):
@@ -74,11 +79,51 @@ def subfolder(folder, name, cells=None):
     return target
 
 
+# FILTER
+
+def filter_capacitors(cells, cscale):
+    """C1 and C2 of pll_lf (farads) at the corner's cscale, read from the cells netlist."""
+    values = {}
+    cell = None
+    for line in cells.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            cell = words[1]
+        elif words[0].lower() == ".ends":
+            cell = None
+        elif cell == "pll_lf" and words[0].upper() in ("C1", "C2"):
+            match = re.fullmatch(r"\{([0-9.]+(?:e-?\d+)?)([fpn]?)\*cscale\}", words[3]) if len(words) > 3 else None
+            if not match or words[4:] not in ([], ["m=1"]):
+                raise spice.BenchError(f"pll_lf: cannot read capacitor {line.strip()!r}")
+            scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "": 1.0}[match.group(2)]
+            values[words[0].upper()] = float(match.group(1)) * scale * cscale
+    if set(values) != {"C1", "C2"}:
+        raise spice.BenchError("pll_lf: C1 or C2 missing from the netlist")
+    return values["C1"], values["C2"]
+
+
+def period_charges(results, series, shunt, periods):
+    """Net charge (coulombs) the pump left on the filter in each reference period.
+
+    results: the lock deck's control_uv_K and zero_uv_K, microvolts from the first reading;
+    series: C1 behind the resistor; shunt: every capacitance on vctrl itself."""
+    charges = []
+    before = 0.0
+    for index in range(1, periods + 1):
+        control, zero = spice.need(results, f"control_uv_{index}", f"zero_uv_{index}")
+        total = 1e-6 * (series * zero + shunt * control)
+        charges.append(total - before)
+        before = total
+    return charges
+
+
 # RING GAIN
 
-def ring_frequency(folder, name, band, control):
+def ring_frequency(folder, name, band, control, stop):
     target = subfolder(folder, name)
-    results = spice.run(RING_DECK, target, {"vctrl": f"{control:.6g}", **bits(band, "b")})
+    results = spice.run(RING_DECK, target, {"vctrl": f"{control:.6g}", "stop": f"{stop:.4g}", **bits(band, "b")})
     (frequency,) = spice.need(results, "frequency")
     if frequency <= 0:
         raise spice.BenchError(f"ring at band {band}, {control:.3f} V: no oscillation")
@@ -88,72 +133,130 @@ def ring_frequency(folder, name, band, control):
 def ring_gains(folder, corner, pool):
     """Lock band and Kv (Hz/V) around vdd/2 for each N; the band from 1/f linear in the code."""
     middle = corner["vdd"] / 2
-    fast, slow = pool.map(lambda band: ring_frequency(folder, f"ring_band{band}", band, middle), (0, 63))
-    gains = {}
+    fast, slow = pool.map(lambda job: ring_frequency(folder, f"ring_band{job[0]}", job[0], middle, job[1]),
+                          ((0, ANCHOR_STOPS[0]), (63, ANCHOR_STOPS[1])))
     jobs = []
     for divisor in DIVISORS:
         target = divisor * REFERENCE
         share = (1 / target - 1 / fast) / (1 / slow - 1 / fast)
         band = int(min(63, max(0, round(63 * share))))
         for sign in (-1, 1):
-            jobs.append((divisor, band, sign))
+            jobs.append((divisor, band, sign, RING_START + RING_PERIODS / target))
     frequencies = list(pool.map(
         lambda job: ring_frequency(folder, f"ring_n{job[0]}_{'low' if job[2] < 0 else 'high'}", job[1],
-                                   middle + job[2] * KV_STEP), jobs))
+                                   middle + job[2] * KV_STEP, job[3]), jobs))
+    gains = {}
     for index, divisor in enumerate(DIVISORS):
         low, high = frequencies[2 * index], frequencies[2 * index + 1]
-        band = jobs[2 * index][1]
-        gains[divisor] = (band, (high - low) / (2 * KV_STEP), (high + low) / 2)
+        gains[divisor] = (jobs[2 * index][1], (high - low) / (2 * KV_STEP), (high + low) / 2)
     return gains
 
 
 # PUMP CURRENT
 
+def currents_from_charges(charges, widths=CURRENT_WIDTHS):
+    """Up and down current (A) from the current deck's four period charges.
+
+    charges: both w1, both w2, up w2 with down w1, up w1 with down w2 (coulombs out of the
+    pump). Each edge's own charge is common to both members of a difference and cancels."""
+    if len(charges) != 4:
+        raise spice.BenchError(f"expected four period charges, got {len(charges)}")
+    both_short, both_long, up_long, down_long = charges
+    span = widths[1] - widths[0]
+    if span <= 0:
+        raise spice.BenchError("current deck widths not increasing")
+    total = (up_long - down_long) / span
+    difference = (both_long - both_short) / span
+    up, down = (total + difference) / 2, (total - difference) / 2
+    if up <= 0 or down <= 0:
+        raise spice.BenchError(f"pump current not positive: up {up:.3g} A, down {down:.3g} A")
+    return up, down
+
+
+def lock_currents(folder, code, control=LOCK_VOLTAGE, name=None):
+    """Up and down current (A) of one code with vctrl held at control, short pulses at the lock rate."""
+    name = name or f"current_{code}"
+    target = subfolder(folder, name)
+    results = spice.run(CURRENT_DECK, target, {**bits(code, "i"), "lock": control}, name=f"{name}.sp")
+    charges = [1e-15 * value for value in spice.need(results, *(f"charge_fc_{index}" for index in range(1, 5)))]
+    return currents_from_charges(charges)
+
+
 def pump_currents(folder, code):
-    target = subfolder(folder, f"current_{code}")
-    results = spice.run(CURRENT_DECK, target, bits(code, "i"), name=f"current_{code}.sp")
-    names = [f"{kind}_{index}" for index in range(7) for kind in ("up", "down", "control")]
-    spice.need(results, *names)
-    ups = numpy.array([results[f"up_{index}"] for index in range(7)])
-    downs = numpy.array([results[f"down_{index}"] for index in range(7)])
-    if min(ups.min(), downs.min()) <= 0:
-        raise spice.BenchError(f"code {code}: pump current not positive: up {ups}, down {downs}")
-    mismatch = 200 * (ups - downs) / (ups + downs)
-    return ups, downs, mismatch
+    """Up and down currents at vctrl 0.2 V, vdd/2 and vdd - 0.2 V, with their mismatch in percent."""
+    vdd = spice.corner()["vdd"]
+    levels = (0.2, vdd / 2, vdd - 0.2)
+    pairs = [lock_currents(folder, code, f"{level:.6g}", f"current_{code}_{index}") for index, level in enumerate(levels)]
+    ups = numpy.array([pair[0] for pair in pairs])
+    downs = numpy.array([pair[1] for pair in pairs])
+    return ups, downs, 200 * (ups - downs) / (ups + downs)
 
 
 # LOCK
 
-def lock_run(folder, code, seed, skew=0.0, first=False, suffix="_offset"):
-    """One lock transient; the waveform depends on N only through the code."""
-    name = f"lock_code{code}_seed{seed}" + ("" if first else suffix)
-    cells = (Path(folder) / "cells.spice").read_text()
+def lock_run(folder, cells, code, seed, skew, name, periods=LOCK_PERIODS, full=False, step=0.0):
+    """One lock transient from the operating point with preset held; results and its folder."""
     target = subfolder(folder, name, with_mismatch(cells, seed) if seed else cells)
-    params = {**bits(code, "i"), "skew": f"{skew:.4g}", "cring": f"{RING_INPUT:.4g}*cscale"}
-    params["cring"] = "{" + params["cring"] + "}"
+    params = {**bits(code, "i"), "skew": f"{skew:.6g}", "step": f"{step:.6g}", "cring": CRING,
+              "lock": LOCK_VOLTAGE, "periods": periods, "full": int(full)}
     deck = Path(spice.ROOT) / LOCK_DECK
-    if first:
+    if full:
+        # preset holds the filter at vmid through the operating point, so no initial condition
         text = deck.read_text()
-        if f"tran 1p {LOCK_STOP}" not in text:
-            raise spice.BenchError(f"{LOCK_DECK}: no tran to {LOCK_STOP}")
+        if START_LINE not in text:
+            raise spice.BenchError(f"{LOCK_DECK}: no line {START_LINE!r}")
         deck = target / f"source_{name}.sp"
-        deck.write_text(text.replace(f"tran 1p {LOCK_STOP}", f"tran 1p {OFFSET_STOP}"))
+        deck.write_text(text.replace(START_LINE, ""))
     results = spice.run(deck, target, params, name=f"{name}.sp")
-    spice.need(results, "vmid", "power")
-    (target / "power.txt").write_text(f"{results['power']}\n")
-    return target
+    spice.need(results, "vmid", "power", "release_start", "release_edge")
+    return results, target
 
 
-def net_charge(target, capacitance, periods=LOCK_PERIODS):
-    """Charge a reference period left on the filter over the last periods."""
-    time, value = read_waveform(target / "vctrl.txt")
-    span = periods / REFERENCE
-    slope = (value[-1] - numpy.interp(time[-1] - span, time, value)) / span
-    return capacitance * slope / REFERENCE
+def find_offset(net_charge, start=0.0, tolerance=OFFSET_TOLERANCE, runs=OFFSET_RUNS):
+    """Feedback skew (s) at which the net charge a period is nulled to within tolerance.
+
+    net_charge(skew, probe) -> (charge in coulombs, slope, kept). The first run probes: it
+    also returns the charge's slope in skew (C/s), measured by stepping the skew within the run.
+    The rest return slope None, and only they can end the search, so that the kept value always
+    comes from a run held at one skew. Returns skew, residual (s), runs and the kept value."""
+    charge, slope, _ = net_charge(start, True)
+    if slope is None or slope <= 0:
+        raise spice.BenchError(f"net charge does not grow with the feedback skew: slope {slope}")
+    last = (start, charge)
+    skew = start - charge / slope
+    for count in range(2, runs + 1):
+        charge, _, kept = net_charge(skew, False)
+        residual = charge / slope
+        if abs(residual) < tolerance:
+            return skew, residual, count, kept
+        if skew != last[0] and (charge - last[1]) / (skew - last[0]) > 0:
+            slope = (charge - last[1]) / (skew - last[0])
+        last = (skew, charge)
+        skew = skew - charge / slope
+    raise spice.BenchError(f"static offset not found to {tolerance * 1e12:.2f} ps in {runs} runs; "
+                           f"last residual {residual * 1e12:.2f} ps")
+
+
+def offset_search(folder, cells, code, seed, capacitors, start=0.0):
+    """find_offset on lock runs of one code and seed; returns skew, residual, runs, last run."""
+    series, shunt = capacitors
+    count = [0]
+
+    def net_charge(skew, probe):
+        count[0] += 1
+        step = PROBE_STEP if probe else 0.0
+        results, target = lock_run(folder, cells, code, seed, skew, f"lock_code{code}_seed{seed}_run{count[0]}",
+                                   step=step)
+        first, second = period_charges(results, series, shunt, LOCK_PERIODS)
+        if probe:
+            return first, (second - first) / step, (results, target)
+        return second, None, (results, target)
+
+    return find_offset(net_charge, start)
 
 
 def pulse_width(target):
-    """Mean width (s) of the last up and down pulses, at half supply."""
+    """Width (s) of the last up and down pulses, at half supply."""
     data = numpy.loadtxt(target / "pulses.txt")
     time = data[:, 0]
     widths = []
@@ -163,14 +266,26 @@ def pulse_width(target):
         above = value > half
         rises = numpy.nonzero(~above[:-1] & above[1:])[0]
         falls = numpy.nonzero(above[:-1] & ~above[1:])[0]
-        if len(rises) < 3 or len(falls) < 3:
-            raise spice.BenchError(f"{target.name}: fewer than three pump pulses")
+        if len(rises) < 2 or len(falls) < 2:
+            raise spice.BenchError(f"{target.name}: fewer than two pump pulses")
         edge = lambda index: time[index] + (half - value[index]) * (time[index + 1] - time[index]) / (value[index + 1] - value[index])
-        rise = edge(rises[-2])
-        fall = edge(falls[falls > rises[-2]][0])
-        widths.append(fall - rise)
+        rise = edge(rises[-1])
+        later = falls[falls > rises[-1]]
+        if len(later) == 0:
+            raise spice.BenchError(f"{target.name}: last pump pulse does not end")
+        widths.append(edge(later[0]) - rise)
     return widths
 
+
+def lock_spur(target, gain):
+    time, value = read_waveform(target / "vctrl.txt")
+    try:
+        return spur(time, value, REFERENCE, gain, LOCK_PERIODS)
+    except SpurError as error:
+        raise spice.BenchError(f"{target.name}: {error}") from error
+
+
+# BENCH
 
 def measure():
     corner = spice.corner()
@@ -179,109 +294,95 @@ def measure():
     for cell in ("pll_pfd", "pll_cp", "pll_lf", "pll_bias", "pll_vco"):
         if f".subckt {cell} " not in cells:
             raise spice.BenchError(f"cell {cell} is missing from the netlist")
+    series, c2 = filter_capacitors(cells, corner["cscale"])
+    # C2, the ring's input and vctrl's wire load; the switches' own capacitance is left out
+    capacitors = (series, c2 + RING_INPUT * corner["cscale"] + 0.15e-15)
+    codes = {divisor: PUMP_CODES[divisor] for divisor in DIVISORS}
+    used = sorted(set(PUMP_CODES.values()))
 
     with ThreadPoolExecutor(PARALLEL) as pool:
-        locks = {(code, seed): pool.submit(lock_run, folder, code, seed, 0.0, True)
-                 for code in sorted(set(CODES.values())) for seed in (0, *SEEDS)}
+        nominal = {code: pool.submit(offset_search, folder, cells, code, 0, capacitors) for code in used}
+        currents = {code: pool.submit(lock_currents, folder, code) for code in used}
+        preset = pool.submit(lambda: spice.run(PRESET_DECK, subfolder(folder, "preset"), {"cring": CRING}))
+        release = pool.submit(lock_run, folder, cells, codes[DIVISORS[-1]], 0, 0.0, "release",
+                              RELEASE_PERIODS, True)
         gains = ring_gains(folder, corner, pool)
-        codes = sorted({12, 63, *CODES.values()})
-        currents = dict(zip(codes, pool.map(lambda code: pump_currents(folder, code), codes)))
-        preset = pool.submit(lambda: spice.run(PRESET_DECK, subfolder(folder, "preset"),
-                                               {"cring": "{" + f"{RING_INPUT:.4g}*cscale" + "}"}))
-        start = pool.submit(bias_start, folder)
-        locks = {key: future.result() for key, future in locks.items()}
+        nominal = {code: future.result() for code, future in nominal.items()}
 
-        # STATIC OFFSET
-        # feedback moved by the offset that nulls the net charge, as the loop would hold it
-        capacitance = (FILTER_C1 + FILTER_C2 + RING_INPUT) * corner["cscale"]
-        skews = {}
-        charges = {}
-        for (code, seed), target in locks.items():
-            ups, downs, _ = currents[code]
-            charges[(code, seed)] = net_charge(target, capacitance, OFFSET_PERIODS)
-            skews[(code, seed)] = -charges[(code, seed)] / ((ups[3] + downs[3]) / 2)
-        locks = {key: pool.submit(lock_run, folder, key[0], key[1], skews[key]) for key in locks}
-        locks = {key: future.result() for key, future in locks.items()}
-        # net charge is not linear in the offset near the reset overlap: a secant step where the
-        # first estimate leaves more than OFFSET_TOLERANCE
-        again = {}
-        for (code, seed), target in locks.items():
-            ups, downs, _ = currents[code]
-            charge = net_charge(target, capacitance)
-            if abs(charge) / ((ups[3] + downs[3]) / 2) > OFFSET_TOLERANCE:
-                first = charges[(code, seed)]
-                if charge == first:
-                    raise spice.BenchError(f"seed {seed}: net charge does not change with the offset")
-                again[(code, seed)] = skews[(code, seed)] - charge * skews[(code, seed)] / (charge - first)
-        for key, skew in again.items():
-            skews[key] = skew
-        retried = {key: pool.submit(lock_run, folder, key[0], key[1], skews[key], False, "_secant") for key in again}
-        locks.update({key: future.result() for key, future in retried.items()})
+        # worst N from the nominal spur, then the mismatch seeds there
+        spurs = {divisor: lock_spur(nominal[codes[divisor]][3][1], gains[divisor][1]) for divisor in DIVISORS}
+        worst_divisor = max(DIVISORS, key=lambda divisor: spurs[divisor]["sum_dbc"])
+        worst_code = codes[worst_divisor]
+        seeds = {seed: pool.submit(offset_search, folder, cells, worst_code, seed, capacitors,
+                                   nominal[worst_code][0]) for seed in SEEDS}
+        start = pool.submit(bias_start, folder)
+        seeds = {seed: future.result() for seed, future in seeds.items()}
+        currents = {code: future.result() for code, future in currents.items()}
         preset = preset.result()
         start = start.result()
+        release = release.result()
 
     # RING GAIN
     for divisor, (band, gain, frequency) in gains.items():
+        if gain <= 0:
+            raise spice.BenchError(f"ring gain not positive at N = {divisor}")
         spice.figure(f"band_n{divisor}", band)
         spice.figure(f"kv_n{divisor}_ghz_per_v", gain / 1e9)
         spice.figure(f"f_n{divisor}_ghz", frequency / 1e9)
-        if gain <= 0:
-            raise spice.BenchError(f"ring gain not positive at N = {divisor}")
 
     # PUMP CURRENT
-    worst_mismatch = 0.0
-    for code, (ups, downs, mismatch) in currents.items():
-        spice.figure(f"icp_{code}_ua", 1e6 * (ups[3] + downs[3]) / 2)
-        if code in CODES.values():
-            worst_mismatch = max(worst_mismatch, float(numpy.abs(mismatch).max()))
-        spice.figure(f"cp_mismatch_{code}_pct", float(numpy.abs(mismatch).max()))
-    spice.figure("icp_min_ua", 1e6 * min(currents[12][0][3], currents[12][1][3]))
-    spice.figure("icp_max_ua", 1e6 * max(currents[63][0][3], currents[63][1][3]))
-    spice.figure("cp_mismatch_pct", worst_mismatch)
+    mismatches = []
+    for code, (up, down) in currents.items():
+        mismatch = 200 * (up - down) / (up + down)
+        mismatches.append(mismatch)
+        spice.figure(f"icp_up_code{code}_ua", up * 1e6)
+        spice.figure(f"icp_down_code{code}_ua", down * 1e6)
+        spice.figure(f"cp_mismatch_code{code}_pct", mismatch)
+    spice.figure("cp_mismatch_pct", max(mismatches, key=abs))
 
-    # PRESET
-    (tau, final, vmid) = spice.need(preset, "preset_tau", "preset_final", "preset_vmid")
+    # PRESET AND RELEASE
+    (tau, vmid) = spice.need(preset, "preset_tau", "preset_vmid")
     if tau <= 0:
         raise spice.BenchError(f"preset time constant not positive: {tau}")
     spice.figure("preset_tau_ns", tau * 1e9)
     spice.figure("vmid_preset_v", vmid)
+    results, _ = release
+    first, high, low = spice.need(results, "release_start", "release_high", "release_low")
+    spice.figure("release_kick_mv", 1e3 * max(high - first, first - low))
+    steps = [abs(run[3][0]["release_edge"] - run[3][0]["release_start"]) for run in (*nominal.values(), *seeds.values())]
+    spice.figure("release_step_mv", 1e3 * max(steps))
 
     # BIAS START-UP
     spice.figure("bias_start_ns", start * 1e9)
 
-    # SPUR AND STATIC OFFSET
-    worst = None
-    offsets = []
-    widths = []
-    runs = [(divisor, seed, locks[(CODES[divisor], seed)]) for divisor in DIVISORS for seed in (0, *SEEDS)]
-    for divisor, seed, target in runs:
-        band, gain, _ = gains[divisor]
-        time, value = read_waveform(target / "vctrl.txt")
-        keep = time >= time[-1] - LOCK_PERIODS / REFERENCE - 1e-12
-        try:
-            result = spur(time[keep], value[keep], REFERENCE, gain, LOCK_PERIODS)
-        except SpurError as error:
-            raise spice.BenchError(f"{target.name}: {error}") from error
-        if worst is None or result["sum_dbc"] > worst[0]["sum_dbc"]:
-            worst = (result, divisor, seed)
-        ups, downs, _ = currents[CODES[divisor]]
-        current = (ups[3] + downs[3]) / 2
-        offsets.append(skews[(CODES[divisor], seed)] - net_charge(target, capacitance) / current)
-        if seed == 0 and divisor == DIVISORS[0]:
-            widths.extend(pulse_width(target))
-            spice.figure("power_mw", 1e3 * float((target / "power.txt").read_text()))
-        if seed == 0:
-            spice.figure(f"spur_n{divisor}_nominal_dbc", result["sum_dbc"])
-    result, divisor, seed = worst
-    spice.figure("spur_dbc", result["sum_dbc"])
-    spice.figure("spur_fundamental_dbc", result["fundamental_dbc"])
-    spice.figure("spur_worst_n", divisor)
-    spice.figure("spur_worst_seed", seed)
+    # STATIC OFFSET
+    for code, (skew, residual, runs, _) in nominal.items():
+        spice.figure(f"static_offset_code{code}_ps", skew * 1e12)
+    for divisor in DIVISORS:
+        spice.figure(f"static_offset_n{divisor}_ps", nominal[codes[divisor]][0] * 1e12)
+    spice.figure("static_offset_ps", max((value[0] for value in nominal.values()), key=abs) * 1e12)
+    every = [*nominal.values(), *seeds.values()]
+    spice.figure("static_offset_worst_ps", max((value[0] for value in every), key=abs) * 1e12)
+    spice.figure("offset_residual_ps", max((value[1] for value in every), key=abs) * 1e12)
+    spice.figure("offset_runs", sum(value[2] for value in every))
+
+    # SPUR
+    for divisor in DIVISORS:
+        spice.figure(f"spur_n{divisor}_nominal_dbc", spurs[divisor]["sum_dbc"])
+    seed_spurs = {seed: lock_spur(value[3][1], gains[worst_divisor][1]) for seed, value in seeds.items()}
+    worst = max([(spurs[worst_divisor], 0), *((result, seed) for seed, result in seed_spurs.items())],
+                key=lambda item: item[0]["sum_dbc"])
+    spice.figure("spur_dbc", worst[0]["sum_dbc"])
+    spice.figure("spur_fundamental_dbc", worst[0]["fundamental_dbc"])
+    spice.figure("spur_worst_n", worst_divisor)
+    spice.figure("spur_worst_seed", worst[1])
+
+    # DETECTOR AND POWER
+    results, target = nominal[codes[DIVISORS[-1]]][3]
+    widths = pulse_width(target)
     spice.figure("pfd_reset_ps", 1e12 * max(widths))
     spice.figure("pfd_reset_min_ps", 1e12 * min(widths))
-    spice.figure("offset_secant_runs", len(again))
-    spice.figure("static_offset_ps", 1e12 * offsets[0])
-    spice.figure("static_offset_worst_ps", 1e12 * max(offsets, key=abs))
+    spice.figure("power_mw", 1e3 * results["power"])
 
 
 if __name__ == "__main__":

@@ -1,0 +1,111 @@
+from pathlib import Path
+
+import pytest
+
+from lomswallowpll.pump import currents_from_charges, filter_capacitors, find_offset, period_charges
+from lomswallowpll.spice import BenchError
+
+CASES = Path(__file__).parent / "cases"
+WIDTHS = (100e-12, 250e-12)
+
+
+# FILTER CAPACITORS
+
+def test_filter_capacitors_scaled_and_from_the_filter_only():
+    series, shunt = filter_capacitors((CASES / "pump_filter_good.sp").read_text(), 1.1)
+    assert series == pytest.approx(8.8e-12, rel=1e-9)
+    assert shunt == pytest.approx(198e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("pump_filter_missing.sp", "missing"),
+    ("pump_filter_garbled.sp", "cannot read"),
+])
+def test_filter_capacitors_bad_netlist_fails(name, message):
+    with pytest.raises(BenchError, match=message):
+        filter_capacitors((CASES / name).read_text(), 1.0)
+
+
+# PERIOD CHARGES
+
+def test_period_charges_from_both_nodes():
+    results = {"control_uv_1": 5.0, "zero_uv_1": 1.0, "control_uv_2": 2.0, "zero_uv_2": 2.0}
+    charges = period_charges(results, 8e-12, 0.2e-12, 2)
+    assert charges == pytest.approx([9e-18, 7.4e-18], rel=1e-9)
+
+
+def test_period_charges_missing_reading_fails():
+    with pytest.raises(BenchError, match="zero_uv_2"):
+        period_charges({"control_uv_1": 5.0, "zero_uv_1": 1.0, "control_uv_2": 2.0}, 8e-12, 0.2e-12, 2)
+
+
+# CURRENTS
+
+def charges_for(up, down, edge=0.02e-15):
+    short, long = WIDTHS
+    return [(up - down) * short + edge, (up - down) * long + edge, up * long - down * short + edge,
+            up * short - down * long + edge]
+
+
+@pytest.mark.parametrize("up, down", [(50e-6, 45e-6), (45e-6, 50e-6)])
+def test_currents_known_answer_in_both_orders(up, down):
+    assert currents_from_charges(charges_for(up, down), WIDTHS) == pytest.approx((up, down), rel=1e-9)
+
+
+@pytest.mark.parametrize("charges", [[1e-15, 2e-15, 3e-15], charges_for(-5e-6, 50e-6)])
+def test_currents_bad_input_fails(charges):
+    with pytest.raises(BenchError):
+        currents_from_charges(charges, WIDTHS)
+
+
+# STATIC OFFSET
+
+def linear(current, offset, calls, probe_current=None):
+    """Net charge of a pump with this up current whose static offset is offset."""
+    def net_charge(skew, probe):
+        calls.append((skew, probe))
+        return current * (skew - offset), (probe_current or current) if probe else None, skew
+    return net_charge
+
+
+@pytest.mark.parametrize("offset", [3.2e-12, -3.2e-12])
+def test_offset_known_answer_and_sign(offset):
+    calls = []
+    skew, residual, runs, kept = find_offset(linear(45e-6, offset, calls))
+    assert skew == pytest.approx(offset, abs=0.05e-12)
+    assert abs(residual) < 0.5e-12
+    assert runs == len(calls) == 2
+    assert kept == skew
+
+
+def test_offset_ends_on_a_run_held_at_one_skew():
+    calls = []
+    skew, _, runs, _ = find_offset(linear(45e-6, 0.1e-12, calls))
+    assert [probe for _, probe in calls] == [True, False]
+    assert skew == pytest.approx(0.1e-12, abs=0.05e-12)
+    assert runs == 2
+
+
+def test_offset_secant_when_the_probe_slope_is_wrong():
+    calls = []
+    skew, residual, runs, _ = find_offset(linear(30e-6, 8e-12, calls, probe_current=60e-6))
+    assert skew == pytest.approx(8e-12, abs=1e-12)
+    assert abs(residual) < 0.5e-12
+    assert 2 < runs <= 5
+
+
+def test_offset_flat_charge_fails():
+    with pytest.raises(BenchError, match="does not grow"):
+        find_offset(lambda skew, probe: (1e-15, 0.0 if probe else None, None))
+
+
+def test_offset_run_count_is_bounded():
+    calls = []
+
+    def noisy(skew, probe):
+        calls.append(skew)
+        return 45e-6 * (skew - 2e-12) + (1e-15 if len(calls) % 2 else -1e-15), 45e-6 if probe else None, None
+
+    with pytest.raises(BenchError, match="not found"):
+        find_offset(noisy, runs=4)
+    assert len(calls) == 4
