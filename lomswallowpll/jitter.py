@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lomswallowpll import model, spice
+from lomswallowpll import model, pump, spice
 from lomswallowpll.registers import PUMP_CODES, REFERENCE_HZ
 
 BAND_HZ = (1e4, 1e8)  # integration band of the specification's jitter row
@@ -26,7 +26,6 @@ SPECTRA_FILE = "phase_noise.csv"
 PULSE_DECK = "benches/jitter_pulse.sp"
 PUMP_DECK = "benches/jitter_pump.sp"
 DIVIDER_DECK = "benches/jitter_divider.sp"
-RING_DECK = "benches/pump_ring.sp"
 PUMP_STATES = ("off", "up", "down", "both")
 
 # FILTER AND RING INPUT
@@ -405,20 +404,13 @@ def estimate(folder, corner, blocks, band, code, control):
 KV_STEP = 0.03  # V each side of the lock point
 
 
-def ring_frequency(folder, name, band, control):
-    results = spice.run(RING_DECK, subfolder(folder, name), {"vctrl": f"{control:.6g}", **bits(band, "b")})
-    (frequency,) = spice.need(results, "frequency")
-    if frequency <= 0:
-        raise spice.BenchError(f"ring at band {band}, {control:.3f} V: no oscillation")
-    return frequency
-
-
 def lock_ring(folder, corner):
     """Band, control voltage and a two-point ring table at N = 24."""
     middle = corner["vdd"] / 2
     target = CARRIER_HZ
-    fast = ring_frequency(folder, "ring_band0", 0, middle)
-    slow = ring_frequency(folder, "ring_band63", 63, middle)
+    # the pump bench's ring deck, with its run lengths
+    fast = pump.ring_frequency(folder, "ring_band0", 0, middle, pump.ANCHOR_STOPS[0])
+    slow = pump.ring_frequency(folder, "ring_band63", 63, middle, pump.ANCHOR_STOPS[1])
     if not slow < target < fast:
         raise spice.BenchError(f"{target / 1e9:.2f} GHz is outside bands 0 to 63 at vmid "
                                f"({slow / 1e9:.2f} to {fast / 1e9:.2f} GHz)")
@@ -426,8 +418,9 @@ def lock_ring(folder, corner):
     share = (1 / target - 1 / fast) / (1 / slow - 1 / fast)
     band = int(min(63, max(0, round(63 * share))))
     controls = np.array([middle - KV_STEP, middle + KV_STEP])
-    low = ring_frequency(folder, f"ring_band{band}_low", band, controls[0])
-    high = ring_frequency(folder, f"ring_band{band}_high", band, controls[1])
+    stop = pump.RING_START + pump.RING_PERIODS / target
+    low = pump.ring_frequency(folder, f"ring_band{band}_low", band, controls[0], stop)
+    high = pump.ring_frequency(folder, f"ring_band{band}_high", band, controls[1], stop)
     gain = (high - low) / (2 * KV_STEP)
     if gain <= 0:
         raise spice.BenchError(f"ring gain not positive at band {band}")
