@@ -3,8 +3,9 @@ pump bench: detector, pump and filter at lock, loaded by the ring
 .include cells.spice
 .include params.spice
 .options method=trap
-* a 1 GOhm shunt on every node lets the operating point converge at ff
-.options rshunt=1e9
+* a 1 GOhm shunt on every node lets the operating point converge at ff; at the default reltol
+* the net charge a period wanders by about 25 aC (0.5 ps) between nearby skews, at 1e-5 by 10 aC
+.options rshunt=1e9 reltol=1e-5
 
 * SUPPLIES
 * drivers on their own supply so that the blocks' power can be read
@@ -89,7 +90,9 @@ Cwire_icp5 icp5 vss 0.15f
 * the bias has a second, zero-current state; released filter nodes start at the lock voltage
 .nodeset v(nbias)=0.36 v(pbias)={vdd-0.36} v(xpump.ngate)=0.36
 * preset holds the detector in reset; without these a mismatch seed can fail the operating point
+* at the tight reltol
 .nodeset v(xpfd.reset)={vdd} v(xpfd.early_pre)=0 v(xpfd.late_pre)=0 v(xpfd.early_eval)={vdd} v(xpfd.late_eval)={vdd}
+.nodeset v(xpump.dump)={lock} v(xpump.source)={lock+0.1} v(xpump.sink)={lock-0.07} v(xpump.loop_tail)=0.13 v(xpump.loop_mirror)=0.45
 .ic v(vctrl)={lock} v(xfilter.zero)={lock}
 
 .csparam periods={periods}

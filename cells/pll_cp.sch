@@ -310,34 +310,29 @@ C {lab_pin.sym} 220 1570 0 0 {name=l229 lab=loop_mirror}
 C {lab_pin.sym} 220 1630 0 0 {name=l230 lab=loop_tail}
 C {lab_pin.sym} 180 1600 0 0 {name=l231 lab=dump}
 C {lab_pin.sym} 220 1600 0 0 {name=l232 lab=vss}
-C {nfet.sym} 400 1600 0 0 {name=Nloop3 model=nmos_rvt l=20n nfin=8}
+C {nfet.sym} 400 1600 0 0 {name=Nloop3 model=nmos_rvt l=20n nfin=16}
 C {lab_pin.sym} 420 1570 0 0 {name=l233 lab=loop_tail}
 C {lab_pin.sym} 420 1630 0 0 {name=l234 lab=vss}
 C {lab_pin.sym} 380 1600 0 0 {name=l235 lab=nbias}
 C {lab_pin.sym} 420 1600 0 0 {name=l236 lab=vss}
-C {pfet.sym} 600 1600 0 0 {name=Nloop4 model=pmos_slvt l=20n nfin=4}
+C {pfet.sym} 600 1600 0 0 {name=Nloop4 model=pmos_slvt l=20n nfin=8}
 C {lab_pin.sym} 620 1570 0 0 {name=l237 lab=vdd}
 C {lab_pin.sym} 620 1630 0 0 {name=l238 lab=loop_mirror}
 C {lab_pin.sym} 580 1600 0 0 {name=l239 lab=loop_mirror}
 C {lab_pin.sym} 620 1600 0 0 {name=l240 lab=vdd}
-C {pfet.sym} 800 1600 0 0 {name=Nloop5 model=pmos_slvt l=20n nfin=4}
+C {pfet.sym} 800 1600 0 0 {name=Nloop5 model=pmos_slvt l=20n nfin=8}
 C {lab_pin.sym} 820 1570 0 0 {name=l241 lab=vdd}
 C {lab_pin.sym} 820 1630 0 0 {name=l242 lab=ngate}
 C {lab_pin.sym} 780 1600 0 0 {name=l243 lab=loop_mirror}
 C {lab_pin.sym} 820 1600 0 0 {name=l244 lab=vdd}
-C {pfet.sym} 1000 1600 0 0 {name=Nloop6 model=pmos_rvt l=20n nfin=4}
-C {lab_pin.sym} 1020 1570 0 0 {name=l245 lab=vdd}
-C {lab_pin.sym} 1020 1630 0 0 {name=l246 lab=ngate}
-C {lab_pin.sym} 980 1600 0 0 {name=l247 lab=pbias}
-C {lab_pin.sym} 1020 1600 0 0 {name=l248 lab=vdd}
-C {nfet.sym} 1200 1600 0 0 {name=Nloop7 model=nmos_rvt l=20n nfin=8}
-C {lab_pin.sym} 1220 1570 0 0 {name=l249 lab=ngate}
-C {lab_pin.sym} 1220 1630 0 0 {name=l250 lab=vss}
-C {lab_pin.sym} 1180 1600 0 0 {name=l251 lab=ngate}
-C {lab_pin.sym} 1220 1600 0 0 {name=l252 lab=vss}
-C {capa.sym} 1400 1600 0 0 {name=C1 value="\{1p*cscale\}" m=1}
-C {lab_pin.sym} 1400 1570 0 0 {name=l253 lab=dump}
-C {lab_pin.sym} 1400 1630 0 0 {name=l254 lab=vss}
+C {nfet.sym} 1000 1600 0 0 {name=Nloop7 model=nmos_rvt l=20n nfin=8}
+C {lab_pin.sym} 1020 1570 0 0 {name=l245 lab=ngate}
+C {lab_pin.sym} 1020 1630 0 0 {name=l246 lab=vss}
+C {lab_pin.sym} 980 1600 0 0 {name=l247 lab=ngate}
+C {lab_pin.sym} 1020 1600 0 0 {name=l248 lab=vss}
+C {capa.sym} 1200 1600 0 0 {name=C1 value="\{1p*cscale\}" m=1}
+C {lab_pin.sym} 1200 1570 0 0 {name=l249 lab=dump}
+C {lab_pin.sym} 1200 1630 0 0 {name=l250 lab=vss}
 T {bit 0: 1 fin mirror, 2.5 uA a fin} 40 250 0 0 0.15 0.15 {}
 T {bit 1: 2 fin mirror, 2.5 uA a fin} 40 450 0 0 0.15 0.15 {}
 T {bit 2: 4 fin mirror, 2.5 uA a fin} 40 650 0 0 0.15 0.15 {}
@@ -347,8 +342,7 @@ T {bit 5: 32 fin mirror, 2.5 uA a fin} 40 1250 0 0 0.15 0.15 {}
 T {steering pairs nfin 12: sized for codes near 20 (50 uA), little stored charge} 40 1450 0 0 0.15 0.15 {}
 T {half-size dummies: cancel the switches' channel charge, equal load on each gate pair} 840 1450 0 0 0.15 0.15 {}
 T {dump balance loop: sets the sink gate so the real source and sink currents match at dump} 40 1650 0 0 0.15 0.15 {}
-T {tail 20 uA: trim range 50 to 150 percent of the sink} 440 1650 0 0 0.15 0.15 {}
+T {tail 40 uA: trim range 0 to 200 percent of the sink, for bias mismatch} 440 1650 0 0 0.15 0.15 {}
 T {slvt load: leaves the pair headroom at vdd - 0.2 V} 640 1650 0 0 0.15 0.15 {}
-T {fixed half of the sink reference, 10 uA} 1040 1650 0 0 0.15 0.15 {}
-T {sink reference diode: 20 uA, 2.5 uA a fin} 1240 1650 0 0 0.15 0.15 {}
-T {dominant pole of the balance loop; holds dump through the steering edges} 1440 1650 0 0 0.15 0.15 {}
+T {sink reference diode: 20 uA, 2.5 uA a fin} 1040 1650 0 0 0.15 0.15 {}
+T {dominant pole of the balance loop; holds dump through the steering edges} 1240 1650 0 0 0.15 0.15 {}

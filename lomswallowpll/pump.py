@@ -26,8 +26,8 @@ SIGMA_VT = 0.030  # V for one fin
 LOCK_PERIODS = 2
 RELEASE_PERIODS = 3
 OFFSET_TOLERANCE = 0.5e-12
-OFFSET_RUNS = 5
-PROBE_STEP = 2e-12  # feedback skew added in the second period of a search's first run
+OFFSET_RUNS = 6
+PROBE_STEP = 4e-12  # feedback skew added in the second period of a search's first run
 KV_STEP = 0.03  # V each side of vmid
 # ring runs end after the fourth rising edge: the kick, then four periods with room for a band's error
 RING_START = 0.4e-9
@@ -218,10 +218,13 @@ def find_offset(net_charge, start=0.0, tolerance=OFFSET_TOLERANCE, runs=OFFSET_R
     net_charge(skew, probe) -> (charge in coulombs, slope, kept). The first run probes: it
     also returns the charge's slope in skew (C/s), measured by stepping the skew within the run.
     The rest return slope None, and only they can end the search, so that the kept value always
-    comes from a run held at one skew. Returns skew, residual (s), runs and the kept value."""
+    comes from a run held at one skew. Once readings of both signs are in hand, a step that
+    leaves their bracket is replaced by its midpoint, since the simulated charge carries a few
+    tens of attocoulombs of numerical noise. Returns skew, residual (s), runs and the kept value."""
     charge, slope, _ = net_charge(start, True)
     if slope is None or slope <= 0:
         raise spice.BenchError(f"net charge does not grow with the feedback skew: slope {slope}")
+    low, high = (start, None) if charge < 0 else (None, start)
     last = (start, charge)
     skew = start - charge / slope
     for count in range(2, runs + 1):
@@ -229,10 +232,16 @@ def find_offset(net_charge, start=0.0, tolerance=OFFSET_TOLERANCE, runs=OFFSET_R
         residual = charge / slope
         if abs(residual) < tolerance:
             return skew, residual, count, kept
+        if charge < 0:
+            low = skew if low is None else max(low, skew)
+        else:
+            high = skew if high is None else min(high, skew)
         if skew != last[0] and (charge - last[1]) / (skew - last[0]) > 0:
             slope = (charge - last[1]) / (skew - last[0])
         last = (skew, charge)
         skew = skew - charge / slope
+        if low is not None and high is not None and not min(low, high) < skew < max(low, high):
+            skew = (low + high) / 2
     raise spice.BenchError(f"static offset not found to {tolerance * 1e12:.2f} ps in {runs} runs; "
                            f"last residual {residual * 1e12:.2f} ps")
 

@@ -109,3 +109,17 @@ def test_offset_run_count_is_bounded():
     with pytest.raises(BenchError, match="not found"):
         find_offset(noisy, runs=4)
     assert len(calls) == 4
+
+
+def test_offset_noisy_charge_is_bracketed():
+    calls = []
+
+    def wobbly(skew, probe):
+        calls.append(skew)
+        # 20 aC of deterministic wobble on 45 uA, the offset at 5 ps
+        charge = 45e-6 * (skew - 5e-12) + 20e-18 * ((-1) ** len(calls))
+        return charge, 20e-6 if probe else None, skew
+
+    skew, residual, runs, _ = find_offset(wobbly)
+    assert skew == pytest.approx(5e-12, abs=1e-12)
+    assert abs(residual) < 0.5e-12
