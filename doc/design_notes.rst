@@ -86,8 +86,10 @@ Pump, detector, filter and bias
 - **vctrl kicked at the start of the loop run.** With the trimming loop in the pump, vctrl rises
   from 0.34 V to 0.60 V in the first 3 ns of the loop run, before the first reference edge, and the
   loop settles from a phase and frequency error together (loop bench, tt). With the replica pump the
-  same run started clean. Cause not found yet: the trimming loop is not at its lock state in the
-  operating point, where up and down are both off. Open.
+  same run started clean. Cause: the detector's reset loop settles at an operating point with up
+  and down both high, both steering switches conduct and the dump node loses its DC path. Fix:
+  ``preset`` now holds the detector in reset and the loop run holds ``preset`` through the
+  operating point (see *Second loop*).
 - **Still open in the pump.** Up/down mismatch at code 12 is 17.9% (the trimming loop's gain
   scales with the code), code 63 gives 144 uA against 160 uA (the mirror drains sit below the
   diode's), and the reset pulse is 92 ps at ss against 80 ps (it scales 1.9 times from ff to ss).
@@ -122,3 +124,65 @@ Loop and benches
 - **Behavioural detector fired at time zero.** In the behavioural loop deck the XSPICE bridge read
   a feedback clock that started high as a rising edge and held DN on for the first reference
   period, driving vctrl below ground. Fix: the feedback phase starts low.
+
+Second loop: ring and bias
+--------------------------
+
+- **Bias noise straight into the ring.** The undegenerated 20 nm copy of ``nbias`` put about
+  380 nV/√Hz, referred to vctrl, on the starve node at 1 MHz (scratch ``.noise`` deck, tt). Fix:
+  the ring's fixed starve current comes from a degenerated replica of ``pbias`` through a
+  10 MOhm and 4 pF low-pass (4 kHz), with a lighter starve and a stronger tuning pair. The bias
+  path now reads 21.6 nV/√Hz at 1 MHz (ring bench's ``.noise``, tt).
+- **Slow filter node at start-up.** With a 40 uA replica and an 8-fin bypass the filter node took
+  about 150 ns to settle. Fix: a 120 uA replica and a 24-fin bypass, 79 ns at ss.
+- **Spread between ss and ff.** Five always-on fins beside the starve devices put ff's top band at
+  9.39 GHz and N = 16 on band 63. Fix: three fins, 0.5 fF fixed load and a 10 kOhm pair.
+- **Ring read fast.** Single-band runs read the second period after the kick, 1.5% fast on this
+  ring, because the starve mirror had not settled. Fix: periods are read after 0.7 ns.
+- **Ring bench over its ceiling.** It took 4.4 to 7.9 CPU-minutes a corner. Fix: each half of the
+  codes runs in one transient, 2.5 to 3.0 CPU-minutes.
+- **Start-up deck stalls.** The supply-ramp deck stopped with "timestep too small" near the end of
+  the ramp. Only ``chgtol=1e-16`` with ``trtol=1`` ran at ss and ff, and it is costly.
+- **Supply ripple in the settle check.** The ring's current through the 10 Ohm source ripples the
+  bias nodes and failed the settle check. Fix: a 2 ns window average.
+- **Shunt on the filter node.** The 1 GOhm ``rshunt`` pulls the 10 MOhm filter node about 6 mV low
+  in decks that start released. Fix: ring decks hold the bypass closed, and the noise decks run
+  without the shunt.
+- **vmid set by the switches.** In preset the switches, not the resistors, set vmid, and larger
+  resistors let the off-switch leakage move the released vmid by 10.9 mV at ss. Fix: 330 Ohm a side
+  behind wider switches in preset, 20 kOhm a side released.
+
+Controller
+----------
+
+- **Band output glitch at release.** The search-to-sequencer multiplexer switched its select and
+  data on the same edge. Fix: the hand-over happens a cycle later, between equal values.
+- **Writes lost after reset.** With the reset released through a synchroniser, the first N writes
+  of four bench cases were lost. Fix: the bench waits two edges after reset.
+- **Lost plant step.** A bus write followed by a read waited for a second falling edge, so one
+  reference period passed without a plant step. The bench's own check of plant time against
+  simulation time raised it. Fix: bus calls remember where they ended.
+- **Stale-band case never searched.** The bench's first tt tuning curve reached 9.5% past its last
+  point, so a band stored for a ring 10% slower still captured. Fix: the curve flattens toward the
+  rails and the case runs at N = 24.
+- **Slow plant.** ``RingTable.frequency`` cost 3.2 ms a reference period. The bench uses a scalar
+  table with the same values, 1.15 ms.
+
+Model and jitter
+----------------
+
+- **Phase margin wrapped.** The first phase margin took the principal angle, which wraps past
+  −180° with the sampling delay. Fix: unwrapped phase.
+- **Load latency read the same value three times.** ``td=`` took a vector name and the failed
+  measures kept their old value. Fix: values passed explicitly, and the load edge checked against
+  where it must fall.
+- **One low ring point set a whole segment's gain.** Band 23 at tt gave 7.8 MHz. Fix: lock gain
+  from a parabola through three points, as the ring bench reads it.
+- **Kicks bunched at a few phases.** A guessed period sent the impulse-sensitivity kicks to about
+  11 distinct phases. Fix: a short free run first, and a golden-ratio walk between kicks.
+- **Linearity check on a steep slope.** The doubled kick read 1.15, then 2.04 times the single,
+  because the pair landed on steep parts of the sensitivity. Fix: a separate run kicks at its peak.
+- **Costly ``.noise``.** Every analysis redoes its operating point with gmin stepping. Fix: 16
+  frozen points of the cycle, with the bias path read at four.
+- **Flicker weighting of the pump.** Weighting the pump's states by their share of the period is
+  exact for white noise and an upper bound for flicker (about 8% on the pump term at tt).
