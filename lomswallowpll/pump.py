@@ -43,6 +43,7 @@ CRING = "{" + f"{RING_INPUT:.4g}*cscale" + "}"
 # vctrl at lock sits near vdd/2, where the band search leaves it
 LOCK_VOLTAGE = "{vdd/2}"
 START_LINE = ".ic v(vctrl)={lock} v(xfilter.zero)={lock}\n"
+TOLERANCE_LINE = ".options rshunt=1e9 reltol=1e-5\n"
 
 
 def bits(code, prefix):
@@ -199,15 +200,27 @@ def lock_run(folder, cells, code, seed, skew, name, periods=LOCK_PERIODS, full=F
     target = subfolder(folder, name, with_mismatch(cells, seed) if seed else cells)
     params = {**bits(code, "i"), "skew": f"{skew:.6g}", "step": f"{step:.6g}", "cring": CRING,
               "lock": LOCK_VOLTAGE, "periods": periods, "full": int(full)}
-    deck = Path(spice.ROOT) / LOCK_DECK
+    text = (Path(spice.ROOT) / LOCK_DECK).read_text()
+    for line in (START_LINE, TOLERANCE_LINE):
+        if line not in text:
+            raise spice.BenchError(f"{LOCK_DECK}: no line {line!r}")
     if full:
         # preset holds the filter at vmid through the operating point, so no initial condition
-        text = deck.read_text()
-        if START_LINE not in text:
-            raise spice.BenchError(f"{LOCK_DECK}: no line {START_LINE!r}")
-        deck = target / f"source_{name}.sp"
-        deck.write_text(text.replace(START_LINE, ""))
-    results = spice.run(deck, target, params, name=f"{name}.sp")
+        text = text.replace(START_LINE, "")
+    deck = target / f"source_{name}.sp"
+    deck.write_text(text)
+    try:
+        results = spice.run(deck, target, params, name=f"{name}.sp")
+        results["fallback"] = 0
+    except spice.BenchError:
+        log = target / f"{name}.log"
+        if not log.exists() or "operating point could not be simulated" not in log.read_text():
+            raise
+        # some seeds' operating points converge only at the default reltol; the run is
+        # repeated there and counted, since its charge reads about 25 aC less precisely
+        deck.write_text(text.replace(TOLERANCE_LINE, TOLERANCE_LINE.replace(" reltol=1e-5", "")))
+        results = spice.run(deck, target, params, name=f"{name}.sp")
+        results["fallback"] = 1
     spice.need(results, "vmid", "power", "release_start", "release_edge")
     return results, target
 
@@ -246,16 +259,20 @@ def find_offset(net_charge, start=0.0, tolerance=OFFSET_TOLERANCE, runs=OFFSET_R
                            f"last residual {residual * 1e12:.2f} ps")
 
 
-def offset_search(folder, cells, code, seed, capacitors, start=0.0):
-    """find_offset on lock runs of one code and seed; returns skew, residual, runs, last run."""
+def offset_search(folder, cells, code, seed, capacitors, start=0.0, fallbacks=None):
+    """find_offset on lock runs of one code and seed; returns skew, residual, runs, last run.
+
+    fallbacks: a list that gets one entry a run, 1 where the run fell back to the default reltol."""
     series, shunt = capacitors
     count = [0]
+    fallbacks = [] if fallbacks is None else fallbacks
 
     def net_charge(skew, probe):
         count[0] += 1
         step = PROBE_STEP if probe else 0.0
         results, target = lock_run(folder, cells, code, seed, skew, f"lock_code{code}_seed{seed}_run{count[0]}",
                                    step=step)
+        fallbacks.append(results["fallback"])
         first, second = period_charges(results, series, shunt, LOCK_PERIODS)
         if probe:
             return first, (second - first) / step, (results, target)
@@ -310,7 +327,9 @@ def measure():
     used = sorted(set(PUMP_CODES.values()))
 
     with ThreadPoolExecutor(PARALLEL) as pool:
-        nominal = {code: pool.submit(offset_search, folder, cells, code, 0, capacitors) for code in used}
+        fallbacks = []
+        nominal = {code: pool.submit(offset_search, folder, cells, code, 0, capacitors, 0.0, fallbacks)
+                   for code in used}
         currents = {code: pool.submit(lock_currents, folder, code) for code in used}
         preset = pool.submit(lambda: spice.run(PRESET_DECK, subfolder(folder, "preset"), {"cring": CRING}))
         release = pool.submit(lock_run, folder, cells, codes[DIVISORS[-1]], 0, 0.0, "release",
@@ -323,7 +342,7 @@ def measure():
         worst_divisor = max(DIVISORS, key=lambda divisor: spurs[divisor]["sum_dbc"])
         worst_code = codes[worst_divisor]
         seeds = {seed: pool.submit(offset_search, folder, cells, worst_code, seed, capacitors,
-                                   nominal[worst_code][0]) for seed in SEEDS}
+                                   nominal[worst_code][0], fallbacks) for seed in SEEDS}
         start = pool.submit(bias_start, folder)
         seeds = {seed: future.result() for seed, future in seeds.items()}
         currents = {code: future.result() for code, future in currents.items()}
@@ -374,6 +393,7 @@ def measure():
     spice.figure("static_offset_worst_ps", max((value[0] for value in every), key=abs) * 1e12)
     spice.figure("offset_residual_ps", max((value[1] for value in every), key=abs) * 1e12)
     spice.figure("offset_runs", sum(value[2] for value in every))
+    spice.figure("offset_fallback_runs", sum(fallbacks))
 
     # SPUR
     for divisor in DIVISORS:
