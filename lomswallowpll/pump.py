@@ -9,7 +9,6 @@ import numpy
 from lomswallowpll import spice
 from lomswallowpll.registers import PUMP_CODES
 from lomswallowpll.spur import SpurError, read_waveform, spur
-from lomswallowpll.startup import bias_start
 
 LOCK_DECK = "benches/pump.sp"
 RING_DECK = "benches/pump_ring.sp"
@@ -343,11 +342,9 @@ def measure():
         worst_code = codes[worst_divisor]
         seeds = {seed: pool.submit(offset_search, folder, cells, worst_code, seed, capacitors,
                                    nominal[worst_code][0], fallbacks) for seed in SEEDS}
-        start = pool.submit(bias_start, folder)
         seeds = {seed: future.result() for seed, future in seeds.items()}
         currents = {code: future.result() for code, future in currents.items()}
         preset = preset.result()
-        start = start.result()
         release = release.result()
 
     # RING GAIN
@@ -379,9 +376,6 @@ def measure():
     spice.figure("release_kick_mv", 1e3 * max(high - first, first - low))
     steps = [abs(run[3][0]["release_edge"] - run[3][0]["release_start"]) for run in (*nominal.values(), *seeds.values())]
     spice.figure("release_step_mv", 1e3 * max(steps))
-
-    # BIAS START-UP
-    spice.figure("bias_start_ns", start * 1e9)
 
     # STATIC OFFSET
     for code, (skew, residual, runs, _) in nominal.items():
