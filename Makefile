@@ -32,11 +32,16 @@ test: cells
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/lomswallowpll.toml
 
-# signoff also runs the doubled-wire variant of the loop beside the typical one
+# signoff also runs the doubled-wire variant of the loop beside the typical one. The plot and the
+# rows are printed whatever the run read, so a row that fails still shows; the exit status is the
+# simulation's, or the plot's when the simulation passed
 loop: cells
-	signoff sim signoff/lomswallowpll.toml loop --corner tt
-	$(PYTHON) -m lomswallowpll.figures lock $(RUNS).loop/spec/loop/tt/lock.csv doc/lock_transient.png \
-		--title "Lock at tt, N = 24 (schematic, loop bench)"
+	@status=0; signoff sim signoff/lomswallowpll.toml loop --corner tt || status=$$?; \
+	$(PYTHON) -m lomswallowpll.figures lock $(RUNS).loop/spec/loop/tt doc/lock_transient.png \
+		--title "Lock at tt, N = 24: schematic and model (loop bench)" \
+		|| { [ $$status -ne 0 ] || status=1; }; \
+	cat $(RUNS).loop/spec/table.md 2>/dev/null || echo "no table of rows from the run"; \
+	exit $$status
 
 tuning: cells
 	signoff sim signoff/lomswallowpll.toml ring --corner tt

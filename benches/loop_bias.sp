@@ -1,11 +1,11 @@
-bias operating point
+bias operating point with preset held, as during the band search
 .include header.spice
 .include cells.spice
 .include params.spice
 
 vsupply vdd 0 {vdd}
-vlow low 0 0
-xbias vdd 0 low nbias pbias vmid pll_bias
+vpreset preset 0 {vdd}
+xbias vdd 0 preset nbias pbias vmid pll_bias
 
 .control
 op

@@ -15,8 +15,10 @@ vband4 band4 0 {b4*vdd}
 vband5 band5 0 {b5*vdd}
 vlow low 0 0
 vhigh high 0 {vdd}
+* preset as the band search holds it, or released as at lock
+vpreset preset 0 {hold*vdd}
 
-xbias vdd 0 low nbias pbias vmid pll_bias
+xbias vdd 0 preset nbias pbias vmid pll_bias
 xring vdd 0 vctrl band0 band1 band2 band3 band4 band5 nbias pbias ring pll_vco
 xdivider vdd 0 ring low high high low low low div_out pll_div
 xbuffer vdd 0 ring clk_out pll_outbuf
@@ -28,13 +30,13 @@ cbuffer clk_out 0 70f
 .options rshunt=1e9
 * ring nodes apart in the operating point so that the ring starts at once
 .ic v(xring.ring1)=0 v(xring.ring2)={vdd} v(xring.ring3)=0
-* same step as the loop run
-.tran 1p 4.5n 0 4p
+* same step as the loop run; four cycles from the second rise reach down to 3 GHz
+.tran 1p 2.6n 0 4p
 .csparam half={0.5*vdd}
 .control
 run
 meas tran t1 when v(ring)=$&half rise=2
-meas tran t2 when v(ring)=$&half rise=8
+meas tran t2 when v(ring)=$&half rise=6
 echo "result t1 = $&t1"
 echo "result t2 = $&t2"
 .endc

@@ -10,29 +10,45 @@ from lomswallowpll.overlap import BandError
 from lomswallowpll.plot import tuning_curves
 
 
-def lock_transient(table, image, title):
-    """Phase error and vctrl at each reference edge, from lock.csv, to a PNG."""
+def read_table(path, columns):
+    try:
+        data = np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ValueError(f"cannot read {path}: {error}") from error
+    if data.shape[1] != columns or len(data) < 2 or not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: expected {columns} numeric columns and at least two rows")
+    return data
+
+
+def lock_transient(folder, image, title):
+    """Phase error of transistors and model at each reference edge, and vctrl, from a loop run folder."""
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    try:
-        data = np.loadtxt(table, delimiter=",", skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise ValueError(f"cannot read {table}: {error}") from error
-    if data.shape[1] != 3 or len(data) < 2:
-        raise ValueError(f"{table}: expected reference edge, phase error and vctrl columns")
-    times = data[:, 0] * 1e9
-    figure, (error_axes, control_axes) = pyplot.subplots(2, 1, figsize=(6, 4.5), dpi=100, sharex=True)
-    error_axes.plot(times, data[:, 1] * 1e12, marker=".", markersize=3, linewidth=0.8)
+    lock = read_table(Path(folder) / "lock.csv", 4)
+    start = read_table(Path(folder) / "start.csv", 3)
+    times = lock[:, 0] * 1e9
+    figure, (error_axes, control_axes) = pyplot.subplots(2, 1, figsize=(7, 5.5), dpi=100, sharex=True)
+    error_axes.plot(times, lock[:, 1] * 1e12, marker=".", markersize=4, linewidth=0.8, label="transistors")
+    error_axes.plot(times, lock[:, 2] * 1e12, marker="x", markersize=3, linewidth=0.8, label="model")
     error_axes.axhspan(-10, 10, color="0.9", zorder=0)
     error_axes.set_ylabel("phase error (ps)")
-    error_axes.set_title(title)
+    error_axes.set_title(title, fontsize=10)
     error_axes.grid(True, linewidth=0.3)
-    control_axes.plot(times, data[:, 2] * 1e3, linewidth=0.8)
-    control_axes.set_ylabel("vctrl (mV)")
-    control_axes.set_xlabel("time (ns)")
+    error_axes.legend(fontsize=8)
+    control_axes.plot(times, lock[:, 3] * 1e3, linewidth=0.8)
+    control_axes.set_ylabel("vctrl at reference edges (mV)")
+    control_axes.set_xlabel("time from the first reference edge (ns)")
     control_axes.grid(True, linewidth=0.3)
+
+    # first 10 ns of vctrl, preset release included
+    inset = control_axes.inset_axes([0.55, 0.12, 0.42, 0.5])
+    inset.plot(start[:, 0] * 1e9, start[:, 1] * 1e3, linewidth=0.8)
+    inset.axvline(0, color="0.5", linewidth=0.6, linestyle="--")
+    inset.set_title("vctrl, first 10 ns (mV)", fontsize=7)
+    inset.tick_params(labelsize=6)
+    inset.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(image)
     pyplot.close(figure)
@@ -42,7 +58,7 @@ def lock_transient(table, image, title):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("kind", choices=["tuning", "lock"])
-    parser.add_argument("table")
+    parser.add_argument("table", help="bands.csv for tuning, the run folder for lock")
     parser.add_argument("image")
     parser.add_argument("--title", required=True)
     args = parser.parse_args(argv)
