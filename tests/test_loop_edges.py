@@ -239,3 +239,23 @@ def test_filter_missing_or_garbled_fails(tmp_path):
     path.write_text(NETLIST.replace("pll_lf", "pll_other"))
     with pytest.raises(BenchError):
         filter_values(path, {"rscale": 1, "cscale": 1, "wire_div": 1})
+
+
+# MODEL FROM THE SAME START
+
+def test_model_starts_from_the_measured_error_and_settles_to_the_offset():
+    from lomswallowpll.loop import model_errors
+    from lomswallowpll.model import Blocks, RingTable
+
+    controls = np.array([0.30, 0.35, 0.40])
+    table = RingTable(controls=controls, frequencies={11: 6.0e9 + 3.2e9 * (controls - 0.35)})
+    blocks = Blocks(ring=table, pump_up_a={21: 50e-6}, pump_down_a={21: 50e-6}, resistor_ohm=8e3,
+                    c1_farad=8e-12, c2_farad=181e-15, vmid=0.35, vdd=0.7, static_offset_s=2e-12)
+    for start in (200e-12, 160e-12):
+        errors = model_errors(blocks, 11, 21, 0.35, 0.35, start, 100)
+        assert len(errors) == 100
+        assert errors[0] == pytest.approx(start, abs=0.5e-12)
+        assert abs(errors[1]) < abs(start)
+        assert np.mean(errors[-10:]) == pytest.approx(2e-12, abs=1e-12)
+    with pytest.raises(BenchError):
+        model_errors(blocks, 11, 21, 0.35, 0.35, -180e-12, 60)
