@@ -29,7 +29,8 @@ def lock_transient(folder, image, title):
     lock = read_table(Path(folder) / "lock.csv", 4)
     start = read_table(Path(folder) / "start.csv", 3)
     times = lock[:, 0] * 1e9
-    figure, (error_axes, control_axes) = pyplot.subplots(2, 1, figsize=(7, 5.5), dpi=100, sharex=True)
+    figure, (error_axes, control_axes, start_axes) = pyplot.subplots(
+        3, 1, figsize=(7, 7.5), dpi=100, gridspec_kw={"height_ratios": [3, 2, 2]})
     error_axes.plot(times, lock[:, 1] * 1e12, marker=".", markersize=4, linewidth=0.8, label="transistors")
     error_axes.plot(times, lock[:, 2] * 1e12, marker="x", markersize=3, linewidth=0.8, label="model")
     error_axes.axhspan(-10, 10, color="0.9", zorder=0)
@@ -37,18 +38,22 @@ def lock_transient(folder, image, title):
     error_axes.set_title(title, fontsize=10)
     error_axes.grid(True, linewidth=0.3)
     error_axes.legend(fontsize=8)
-    control_axes.plot(times, lock[:, 3] * 1e3, linewidth=0.8)
-    control_axes.set_ylabel("vctrl at reference edges (mV)")
+    control_axes.plot(times, lock[:, 3] * 1e3, marker=".", markersize=3, linewidth=0.8)
+    control_axes.set_ylabel("vctrl at ref. edges (mV)")
     control_axes.set_xlabel("time from the first reference edge (ns)")
     control_axes.grid(True, linewidth=0.3)
 
     # first 10 ns of vctrl, preset release included
-    inset = control_axes.inset_axes([0.55, 0.12, 0.42, 0.5])
-    inset.plot(start[:, 0] * 1e9, start[:, 1] * 1e3, linewidth=0.8)
-    inset.axvline(0, color="0.5", linewidth=0.6, linestyle="--")
-    inset.set_title("vctrl, first 10 ns (mV)", fontsize=7)
-    inset.tick_params(labelsize=6)
-    inset.grid(True, linewidth=0.3)
+    start_axes.plot(start[:, 0] * 1e9, start[:, 1] * 1e3, linewidth=0.8, label="vctrl")
+    released = start[:, 2] < start[:, 2].max() / 2
+    if released.any():
+        start_axes.axvline(start[np.argmax(released), 0] * 1e9, color="0.5", linewidth=0.6, linestyle=":",
+                           label="preset released")
+    start_axes.axvline(0, color="0.5", linewidth=0.6, linestyle="--", label="first reference edge")
+    start_axes.set_ylabel("vctrl (mV)")
+    start_axes.set_xlabel("time from the first reference edge (ns), first 10 ns of the run")
+    start_axes.grid(True, linewidth=0.3)
+    start_axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(image)
     pyplot.close(figure)

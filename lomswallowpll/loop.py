@@ -296,16 +296,33 @@ def first_feedback_edge(folder, corner, band, code):
 # MODEL
 
 def model_errors(blocks, band, code, control, zero, first_error, count):
-    """Phase error at each of count reference edges, from the same start as the transistor run."""
-    plant = Plant(blocks, band, code, RATIO, control=control, zero=zero, first_edge_s=first_error)
-    if blocks.static_offset_s < 0 and first_error > 0:
-        # the detector sees the reference early by the offset, so its first up pulse began before
-        # time 0, where the plant cannot start it
-        plant.detector = 1
-    for _ in range(count + 1):
-        plant.step()
-    references = np.asarray(plant.reference_edges[:count])
-    return phase_errors(references, plant.divider_edges)
+    """Phase error at each of count reference edges, from the same start as the transistor run.
+
+    The first divider edge is placed so that the model's first error equals the transistors',
+    since the first up pulse already speeds the ring before that edge.
+    """
+    if first_error <= 0:
+        raise BenchError("the model is started with the divider edge after the reference edge")
+
+    def run(first_edge, periods):
+        plant = Plant(blocks, band, code, RATIO, control=control, zero=zero, first_edge_s=first_edge)
+        if blocks.static_offset_s < 0:
+            # the detector sees the reference early by the offset, so its first up pulse began
+            # before time 0, where the plant cannot start it
+            plant.detector = 1
+        for _ in range(periods + 1):
+            plant.step()
+        return phase_errors(np.asarray(plant.reference_edges[:periods]), plant.divider_edges)
+
+    first_edge = first_error
+    for _ in range(6):
+        miss = run(first_edge, 1)[0] - first_error
+        if abs(miss) < 1e-15:
+            break
+        first_edge -= miss
+    else:
+        raise BenchError(f"the model's first edge misses the transistors' by {miss * 1e12:.3f} ps")
+    return run(first_edge, count)
 
 
 def write_table(path, header, columns):

@@ -1,0 +1,28 @@
+import numpy as np
+
+from lomswallowpll.figures import main
+
+
+def write_run(folder, lock_columns=4):
+    times = np.arange(30) * 4e-9
+    errors = 160e-12 * np.exp(-times / 30e-9)
+    columns = [times, errors, errors * 1.02, 0.36 + 0 * times][:lock_columns]
+    np.savetxt(folder / "lock.csv", np.column_stack(columns), delimiter=",", header="a,b,c,d", comments="")
+    start = np.linspace(-3e-9, 7e-9, 200)
+    np.savetxt(folder / "start.csv", np.column_stack([start, 0.363 + 0 * start, 0.7 * (start < -1e-9)]),
+               delimiter=",", header="a,b,c", comments="")
+
+
+def test_lock_plot_is_drawn(tmp_path):
+    write_run(tmp_path)
+    image = tmp_path / "lock.png"
+    assert main(["lock", str(tmp_path), str(image), "--title", "test"]) == 0
+    assert image.stat().st_size > 1000
+
+
+def test_lock_plot_missing_or_garbled_run_fails(tmp_path):
+    assert main(["lock", str(tmp_path / "absent"), str(tmp_path / "a.png"), "--title", "test"]) == 1
+    write_run(tmp_path, lock_columns=3)
+    assert main(["lock", str(tmp_path), str(tmp_path / "b.png"), "--title", "test"]) == 1
+    (tmp_path / "lock.csv").write_text("reference_edge_s,phase_error_s,model_error_s,vctrl_v\n1,2,x,4\n1,2,3,4\n")
+    assert main(["lock", str(tmp_path), str(tmp_path / "c.png"), "--title", "test"]) == 1
