@@ -30,13 +30,14 @@ cbuffer clk_out 0 70f
 .options rshunt=1e9
 * ring nodes apart in the operating point so that the ring starts at once
 .ic v(xring.ring1)=0 v(xring.ring2)={vdd} v(xring.ring3)=0
-* same step as the loop run; four cycles from the second rise reach down to 3 GHz
-.tran 1p 2.6n 0 4p
+* same step as the loop run; the first cycles from the operating point run about 0.35% fast
+* (tt, band 11), so twelve cycles are timed from the eighth rise on
+.tran 1p {tstop} 0 4p
 .csparam half={0.5*vdd}
 .control
 run
-meas tran t1 when v(ring)=$&half rise=2
-meas tran t2 when v(ring)=$&half rise=6
+meas tran t1 when v(ring)=$&half rise=8
+meas tran t2 when v(ring)=$&half rise=20
 echo "result t1 = $&t1"
 echo "result t2 = $&t2"
 .endc

@@ -24,6 +24,9 @@ DRIFT_CYCLES = 10
 STUB_WINDOW_S = 1e-9
 START_VIEW_S = 10e-9
 TABLE_STEP_V = 0.04  # ring table points each side of vmid
+# ring runs: 20 rises down to 4.2 GHz in the search, and near 6 GHz for the table
+SEARCH_STOP = "5.2n"
+TABLE_STOP = "4.2n"
 # 42 points a 6 GHz cycle: the ring runs 0.18% slower than with 1 ps steps, which the loop takes
 # up in vctrl, and the run costs two thirds of one at 2 ps
 TIME_STEP = "4p"
@@ -36,14 +39,14 @@ def bits(code, width, prefix):
 
 # RING
 
-def ring_frequency(folder, band, vcontrol, hold):
-    params = {"vcontrol": f"{vcontrol:.6g}", "hold": int(hold), **bits(band, 6, "b")}
+def ring_frequency(folder, band, vcontrol, hold, tstop=SEARCH_STOP):
+    params = {"vcontrol": f"{vcontrol:.6g}", "hold": int(hold), "tstop": tstop, **bits(band, 6, "b")}
     result = spice.run("benches/loop_ring.sp", folder, params, timeout=300,
                        name=f"ring_{band}_{vcontrol:.3f}_{int(hold)}.sp")
     t1, t2 = spice.need(result, "t1", "t2")
     if not 0 < t1 < t2:
         raise BenchError(f"ring at band {band} did not oscillate")
-    return 4 / (t2 - t1)
+    return 12 / (t2 - t1)
 
 
 def nearest_band(measured, candidates, target):
@@ -75,7 +78,7 @@ def choose_band(folder, target):
 def ring_table(folder, band, vmid):
     """Frequency of the lock band at three control voltages around vmid, preset released."""
     controls = vmid + TABLE_STEP_V * np.array([-1.0, 0.0, 1.0])
-    frequencies = [ring_frequency(folder, band, control, hold=False) for control in controls]
+    frequencies = [ring_frequency(folder, band, control, hold=False, tstop=TABLE_STOP) for control in controls]
     if not np.all(np.diff(frequencies) > 0):
         raise BenchError(f"ring at band {band} does not rise with vctrl: {frequencies}")
     return RingTable(controls=controls, frequencies={band: np.array(frequencies)})
