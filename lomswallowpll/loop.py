@@ -75,10 +75,18 @@ def choose_band(folder, target):
     return band, measured[band], vmid
 
 
-def ring_table(folder, band, vmid):
-    """Frequency of the lock band at three control voltages around vmid, preset released."""
+def ring_table(folder, band, vmid, at_vmid):
+    """Frequency of the lock band at three control voltages around vmid, with the ring's bias filter
+    bypassed.
+
+    The filter (tens of microseconds) keeps the level that the bypass gave it through the whole
+    loop run after release, while an operating point with the bypass open gives its DC level,
+    2.7% slower at tt, band 11.
+    """
     controls = vmid + TABLE_STEP_V * np.array([-1.0, 0.0, 1.0])
-    frequencies = [ring_frequency(folder, band, control, hold=False, tstop=TABLE_STOP) for control in controls]
+    # the search has run the middle point already, with the same deck and timing
+    frequencies = [ring_frequency(folder, band, controls[0], hold=True, tstop=TABLE_STOP), at_vmid,
+                   ring_frequency(folder, band, controls[2], hold=True, tstop=TABLE_STOP)]
     if not np.all(np.diff(frequencies) > 0):
         raise BenchError(f"ring at band {band} does not rise with vctrl: {frequencies}")
     return RingTable(controls=controls, frequencies={band: np.array(frequencies)})
@@ -342,7 +350,7 @@ def main():
 
     # BAND, RING TABLE AND PUMP
     band, frequency, vmid = choose_band(folder, target)
-    table = ring_table(folder, band, vmid)
+    table = ring_table(folder, band, vmid, frequency)
     vlock = lock_voltage(table, band, target)
     code = PUMP_CODES[RATIO]
     up, down = pump_current(folder, code, vlock, corner["vdd"])
@@ -381,7 +389,7 @@ def main():
     spice.figure("lock_error_ps", lock["lock_error"] * 1e12)
     spice.figure("lock_drift_ps", lock["drift"] * 1e12)
     spice.figure("static_offset_ps", lock["static_offset"] * 1e12)
-    spice.figure("undershoot_pct", -100 * np.min(errors) / errors[0])
+    spice.figure("undershoot_pct", max(0.0, -100 * np.min(errors) / errors[0]))
     spice.figure("vctrl_kick_mv", vctrl_kick(times, waves["vctrl"], reference[0]) * 1e3)
     spice.figure("vctrl_start_v", control[0])
     idd = spice.need(result, "idd")[0]
