@@ -284,18 +284,18 @@ def vctrl_kick(times, vctrl, first_reference):
 
 # WHOLE LOOP
 
-def loop_run(folder, band, code, tref, trelease, tstop, name):
+def loop_run(folder, band, code, reference_hz, tref, trelease, tstop, name):
     m, a = program(RATIO)
     params = {
-        "fref": REFERENCE_HZ, "tref": tref, "trelease": trelease, "tstop": tstop, "tmax": TIME_STEP,
+        "fref": reference_hz, "tref": tref, "trelease": trelease, "tstop": tstop, "tmax": TIME_STEP,
         **bits(band, 6, "b"), **bits(code, 6, "i"), **bits(m, 3, "mbit"), **bits(a, 2, "abit"),
     }
     return spice.run("benches/loop.sp", folder, params, timeout=3600, name=name)
 
 
-def first_feedback_edge(folder, corner, band, code):
+def first_feedback_edge(folder, corner, band, code, reference_hz):
     """A short run with preset held and the reference low gives the divider's first edge."""
-    loop_run(folder, band, code, tref=1.0, trelease=1.0, tstop=7e-9, name="loop_first_edge.sp")
+    loop_run(folder, band, code, reference_hz, tref=1.0, trelease=1.0, tstop=7e-9, name="loop_first_edge.sp")
     waves = read_waveforms(Path(folder) / "edges.txt")
     edges = crossings(waves["time"], waves["div_out"], corner["vdd"] / 2)
     edges = edges[edges > 2e-9 + RELEASE_LEAD_S]
@@ -349,15 +349,20 @@ def main():
     target = REFERENCE_HZ * RATIO
 
     # BAND, RING TABLE AND PUMP
+    # the band is the search's, nearest 6 GHz; the run's reference is then the ring's frequency at
+    # vmid over N, so that vmid, where preset leaves the filter, is the lock voltage and the run is
+    # a phase step alone, not the band's frequency error as well
     band, frequency, vmid = choose_band(folder, target)
+    reference_hz = frequency / RATIO
     table = ring_table(folder, band, vmid, frequency)
-    vlock = lock_voltage(table, band, target)
+    vlock = lock_voltage(table, band, frequency)
     code = PUMP_CODES[RATIO]
     up, down = pump_current(folder, code, vlock, corner["vdd"])
     resistor, c1, c2 = filter_values(Path(folder) / "cells.spice", corner)
     spice.figure("ring_band", band)
     spice.figure("vmid_preset_v", vmid)
-    spice.figure("start_frequency_error_pct", 100 * (frequency - target) / target)
+    spice.figure("band_error_pct", 100 * (frequency - target) / target)
+    spice.figure("reference_mhz", reference_hz / 1e6)
     spice.figure("ring_gain_ghz_per_v", (table.frequencies[band][2] - table.frequencies[band][0])
                  / (2 * TABLE_STEP_V) / 1e9)
     spice.figure("vctrl_lock_v", vlock)
@@ -366,11 +371,11 @@ def main():
     spice.figure("icp_down_ua", down * 1e6)
 
     # TRANSISTOR LOOP
-    edge = first_feedback_edge(folder, corner, band, code)
+    edge = first_feedback_edge(folder, corner, band, code, reference_hz)
     tref = edge - START_ERROR_S
     trelease = tref - RELEASE_LEAD_S
-    tstop = tref + args.settle + WINDOW_CYCLES / REFERENCE_HZ + 0.5e-9
-    result = loop_run(folder, band, code, tref, trelease, tstop, name="loop.sp")
+    tstop = tref + args.settle + WINDOW_CYCLES / reference_hz + 0.5e-9
+    result = loop_run(folder, band, code, reference_hz, tref, trelease, tstop, name="loop.sp")
     waves = read_waveforms(Path(folder) / "edges.txt")
     times = waves["time"]
     level = corner["vdd"] / 2
@@ -405,7 +410,7 @@ def main():
     zero = float(np.interp(reference[0], times, waves["zero"]))
     blocks = Blocks(ring=table, pump_up_a={code: up}, pump_down_a={code: down}, resistor_ohm=resistor,
                     c1_farad=c1, c2_farad=c2, vmid=vmid, vdd=corner["vdd"],
-                    static_offset_s=lock["static_offset"])
+                    static_offset_s=lock["static_offset"], reference_hz=reference_hz)
     model = model_errors(blocks, band, code, control[0], zero, errors[0], len(reference))
     spice.figure("model_lock_error_ps", np.max(np.abs(model[-WINDOW_CYCLES:])) * 1e12)
     spice.figure("step_error_pct", 100 * np.max(np.abs(model - errors)) / abs(errors[0]))
