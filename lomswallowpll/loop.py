@@ -24,8 +24,8 @@ DRIFT_CYCLES = 10
 STUB_WINDOW_S = 1e-9
 START_VIEW_S = 10e-9
 TABLE_STEP_V = 0.04  # ring table points each side of vmid
-# ring runs: 20 rises down to 4.2 GHz in the search, and near 6 GHz for the table
-SEARCH_STOP = "5.2n"
+# ring runs: 20 rises down to 3.1 GHz in the search (ss reaches band 32), and near 6 GHz for the table
+SEARCH_STOP = "7n"
 TABLE_STOP = "4.2n"
 # 42 points a 6 GHz cycle: the ring runs 0.18% slower than with 1 ps steps, which the loop takes
 # up in vctrl, and the run costs two thirds of one at 2 ps
