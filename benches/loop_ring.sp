@@ -15,9 +15,11 @@ vband4 band4 0 {b4*vdd}
 vband5 band5 0 {b5*vdd}
 vlow low 0 0
 vhigh high 0 {vdd}
+* preset as the band search holds it, or released as at lock
+vpreset preset 0 {hold*vdd}
 
-xbias vdd 0 low nbias pbias vmid pll_bias
-xring vdd 0 vctrl band0 band1 band2 band3 band4 band5 nbias pbias high ring pll_vco
+xbias vdd 0 preset nbias pbias vmid pll_bias
+xring vdd 0 vctrl band0 band1 band2 band3 band4 band5 nbias pbias preset ring pll_vco
 xdivider vdd 0 ring low high high low low low div_out pll_div
 xbuffer vdd 0 ring clk_out pll_outbuf
 cring ring 0 {0.15f*wire_div}
@@ -28,13 +30,14 @@ cbuffer clk_out 0 70f
 .options rshunt=1e9
 * ring nodes apart in the operating point so that the ring starts at once
 .ic v(xring.ring1)=0 v(xring.ring2)={vdd} v(xring.ring3)=0
-* same step as the loop run
-.tran 1p 4.5n 0 4p
+* same step as the loop run; the first cycles from the operating point run about 0.35% fast
+* (tt, band 11), so twelve cycles are timed from the eighth rise on
+.tran 1p {tstop} 0 4p
 .csparam half={0.5*vdd}
 .control
 run
-meas tran t1 when v(ring)=$&half rise=2
-meas tran t2 when v(ring)=$&half rise=8
+meas tran t1 when v(ring)=$&half rise=8
+meas tran t2 when v(ring)=$&half rise=20
 echo "result t1 = $&t1"
 echo "result t2 = $&t2"
 .endc
