@@ -96,22 +96,42 @@ C {lab_pin.sym} 420 570 0 0 {name=l63 lab=vdd}
 C {lab_pin.sym} 420 630 0 0 {name=l64 lab=preset_b}
 C {lab_pin.sym} 380 600 0 0 {name=l65 lab=preset}
 C {lab_pin.sym} 420 600 0 0 {name=l66 lab=vdd}
-C {pfet.sym} 600 600 0 0 {name=N15 model=pmos_rvt l=20n nfin=300}
-C {lab_pin.sym} 620 570 0 0 {name=l67 lab=vdd}
-C {lab_pin.sym} 620 630 0 0 {name=l68 lab=top}
+C {nfet.sym} 600 600 0 0 {name=N17 model=nmos_rvt l=20n nfin=6}
+C {lab_pin.sym} 620 570 0 0 {name=l67 lab=preset_late}
+C {lab_pin.sym} 620 630 0 0 {name=l68 lab=vss}
 C {lab_pin.sym} 580 600 0 0 {name=l69 lab=preset_b}
-C {lab_pin.sym} 620 600 0 0 {name=l70 lab=vdd}
-C {res.sym} 800 600 0 0 {name=R5 value="\{330*rscale\}" m=1}
-C {lab_pin.sym} 800 570 0 0 {name=l71 lab=top}
-C {lab_pin.sym} 800 630 0 0 {name=l72 lab=vmid}
-C {res.sym} 1000 600 0 0 {name=R6 value="\{330*rscale\}" m=1}
-C {lab_pin.sym} 1000 570 0 0 {name=l73 lab=vmid}
-C {lab_pin.sym} 1000 630 0 0 {name=l74 lab=bottom}
-C {nfet.sym} 1200 600 0 0 {name=N16 model=nmos_rvt l=20n nfin=215}
-C {lab_pin.sym} 1220 570 0 0 {name=l75 lab=bottom}
-C {lab_pin.sym} 1220 630 0 0 {name=l76 lab=vss}
-C {lab_pin.sym} 1180 600 0 0 {name=l77 lab=preset}
-C {lab_pin.sym} 1220 600 0 0 {name=l78 lab=vss}
+C {lab_pin.sym} 620 600 0 0 {name=l70 lab=vss}
+C {pfet.sym} 800 600 0 0 {name=N18 model=pmos_rvt l=20n nfin=6}
+C {lab_pin.sym} 820 570 0 0 {name=l71 lab=vdd}
+C {lab_pin.sym} 820 630 0 0 {name=l72 lab=preset_late}
+C {lab_pin.sym} 780 600 0 0 {name=l73 lab=preset_b}
+C {lab_pin.sym} 820 600 0 0 {name=l74 lab=vdd}
+C {nfet.sym} 1000 600 0 0 {name=N19 model=nmos_rvt l=20n nfin=16}
+C {lab_pin.sym} 1020 570 0 0 {name=l75 lab=preset_late_b}
+C {lab_pin.sym} 1020 630 0 0 {name=l76 lab=vss}
+C {lab_pin.sym} 980 600 0 0 {name=l77 lab=preset_late}
+C {lab_pin.sym} 1020 600 0 0 {name=l78 lab=vss}
+C {pfet.sym} 1200 600 0 0 {name=N20 model=pmos_rvt l=20n nfin=16}
+C {lab_pin.sym} 1220 570 0 0 {name=l79 lab=vdd}
+C {lab_pin.sym} 1220 630 0 0 {name=l80 lab=preset_late_b}
+C {lab_pin.sym} 1180 600 0 0 {name=l81 lab=preset_late}
+C {lab_pin.sym} 1220 600 0 0 {name=l82 lab=vdd}
+C {pfet.sym} 1400 600 0 0 {name=N15 model=pmos_rvt l=20n nfin=300}
+C {lab_pin.sym} 1420 570 0 0 {name=l83 lab=vdd}
+C {lab_pin.sym} 1420 630 0 0 {name=l84 lab=top}
+C {lab_pin.sym} 1380 600 0 0 {name=l85 lab=preset_late_b}
+C {lab_pin.sym} 1420 600 0 0 {name=l86 lab=vdd}
+C {res.sym} 0 800 0 0 {name=R5 value="\{330*rscale\}" m=1}
+C {lab_pin.sym} 0 770 0 0 {name=l87 lab=top}
+C {lab_pin.sym} 0 830 0 0 {name=l88 lab=vmid}
+C {res.sym} 200 800 0 0 {name=R6 value="\{330*rscale\}" m=1}
+C {lab_pin.sym} 200 770 0 0 {name=l89 lab=vmid}
+C {lab_pin.sym} 200 830 0 0 {name=l90 lab=bottom}
+C {nfet.sym} 400 800 0 0 {name=N16 model=nmos_rvt l=20n nfin=215}
+C {lab_pin.sym} 420 770 0 0 {name=l91 lab=bottom}
+C {lab_pin.sym} 420 830 0 0 {name=l92 lab=vss}
+C {lab_pin.sym} 380 800 0 0 {name=l93 lab=preset_late}
+C {lab_pin.sym} 420 800 0 0 {name=l94 lab=vss}
 T {nfin 4 diode: 10 uA, 2.5 uA per mirror fin} 40 250 0 0 0.15 0.15 {}
 T {nfin 4 diode: 10 uA, 2.5 uA per mirror fin} 240 250 0 0 0.15 0.15 {}
 T {copies nbias into the pbias diode} 440 250 0 0 0.15 0.15 {}
@@ -125,4 +145,6 @@ T {dominant pole of the reference loop} 640 450 0 0 0.15 0.15 {}
 T {start-up: pulls drive low while nbias is off} 1240 450 0 0 0.15 0.15 {}
 T {20k: the off preset switches leak into vmid when hot} 1440 450 0 0 0.15 0.15 {}
 T {preset complement} 40 650 0 0 0.15 0.15 {}
-T {nfin 300 and 215: about 40 Ohm each, so R5 and R6 set vmid and its 0.19 kOhm source in preset; preset time constant 5.2 ns at ss} 440 650 0 0 0.15 0.15 {}
+T {release vmid's drivers two and three stages after preset falls, once the filter's switches are open; released together they kicked vctrl 22 mV} 640 650 0 0 0.15 0.15 {}
+T {nfin 6 and 16: taper into the 215 and 300 fin gates} 1040 650 0 0 0.15 0.15 {}
+T {nfin 300 and 215: about 40 Ohm each, so R5 and R6 set vmid and its 0.19 kOhm source in preset; preset time constant 5.2 ns at ss} 1440 650 0 0 0.15 0.15 {}

@@ -24,10 +24,14 @@ devs = [
     ("r", "R4", "{20k*rscale}", "vmid", "vss"),
     ("n", "N13", "nmos_rvt", 2, "preset_b", "preset", "vss", "vss"),
     ("p", "N14", "pmos_rvt", 2, "preset_b", "preset", "vdd", "vdd"),
-    ("p", "N15", "pmos_rvt", 300, "top", "preset_b", "vdd", "vdd"),
+    ("n", "N17", "nmos_rvt", 6, "preset_late", "preset_b", "vss", "vss"),
+    ("p", "N18", "pmos_rvt", 6, "preset_late", "preset_b", "vdd", "vdd"),
+    ("n", "N19", "nmos_rvt", 16, "preset_late_b", "preset_late", "vss", "vss"),
+    ("p", "N20", "pmos_rvt", 16, "preset_late_b", "preset_late", "vdd", "vdd"),
+    ("p", "N15", "pmos_rvt", 300, "top", "preset_late_b", "vdd", "vdd"),
     ("r", "R5", "{330*rscale}", "top", "vmid"),
     ("r", "R6", "{330*rscale}", "vmid", "bottom"),
-    ("n", "N16", "nmos_rvt", 215, "bottom", "preset", "vss", "vss"),
+    ("n", "N16", "nmos_rvt", 215, "bottom", "preset_late", "vss", "vss"),
 ]
 notes = [
     ("nfin 4 diode: 10 uA, 2.5 uA per mirror fin", 0),
@@ -43,6 +47,9 @@ notes = [
     ("start-up: pulls drive low while nbias is off", 14),
     ("20k: the off preset switches leak into vmid when hot", 15),
     ("preset complement", 16),
-    ("nfin 300 and 215: about 40 Ohm each, so R5 and R6 set vmid and its 0.19 kOhm source in preset; preset time constant 5.2 ns at ss", 18),
+    ("release vmid's drivers two and three stages after preset falls, once the filter's switches are open; "
+     "released together they kicked vctrl 22 mV", 19),
+    ("nfin 6 and 16: taper into the 215 and 300 fin gates", 21),
+    ("nfin 300 and 215: about 40 Ohm each, so R5 and R6 set vmid and its 0.19 kOhm source in preset; preset time constant 5.2 ns at ss", 23),
 ]
 write(Path(__file__).with_name("pll_bias.sch"), ports, devs, notes, source="cells/pll_bias_schematic.py")
