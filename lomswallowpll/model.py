@@ -1,11 +1,13 @@
 """Phase-domain model of the loop: linear analysis and an event-driven plant."""
 
+import json
 import math
 from dataclasses import dataclass, field
 
 import numpy as np
 
-from lomswallowpll.registers import PUMP_LSB_A, REFERENCE_HZ
+from lomswallowpll import registers
+from lomswallowpll.registers import DIVISORS, PUMP_LSB_A, REFERENCE_HZ
 
 # LINEAR ANALYSIS
 
@@ -84,9 +86,18 @@ def crossover_hz(loop):
     return float(frequencies[index] * (frequencies[index + 1] / frequencies[index]) ** share)
 
 
+def open_loop_phase_deg(frequency_hz, loop):
+    """Phase of G, continuous from -180 degrees at low frequency (the angle alone wraps past -180)."""
+    omega = 2 * math.pi * np.asarray(frequency_hz, dtype=float)
+    r, c1, c2 = loop.resistor_ohm, loop.c1_farad, loop.c2_farad
+    zero = np.arctan(omega * r * c1)
+    pole = np.arctan(omega * r * c1 * c2 / (c1 + c2))
+    return np.degrees(-math.pi + zero - pole - omega * loop.sample_delay_s)
+
+
 def phase_margin_deg(loop):
     crossing = crossover_hz(loop)
-    return float(180 + np.degrees(np.angle(open_loop(crossing, loop))))
+    return float(180 + open_loop_phase_deg(crossing, loop))
 
 
 # BLOCK FIGURES
@@ -96,18 +107,44 @@ def phase_margin_deg(loop):
 class RingTable:
     """Ring frequency against band and control voltage, from the ring's transistor runs.
 
-    controls: control voltages (V), increasing; frequencies[band][index] in Hz. Bands missing
-    from the table are interpolated in period against the code, as the binary bank is close to
-    linear in capacitance.
+    controls: control voltages (V), increasing; frequencies[band][index] in Hz. centre holds
+    every band's frequency at centre_control (the preset vmid, where the search runs); a band with
+    no curve of its own takes the nearest curve's shape through its centre point. Bands missing
+    from both are interpolated in period against the code, as the binary bank is close to linear
+    in capacitance.
     """
 
     controls: np.ndarray
     frequencies: dict
+    centre: dict = field(default_factory=dict)
+    centre_control: float = 0.0
+
+    def __post_init__(self):
+        self.controls = np.asarray(self.controls, dtype=float)
+        if self.controls.ndim != 1 or len(self.controls) < 2 or np.any(np.diff(self.controls) <= 0):
+            raise ValueError(f"ring table controls must rise, at least two: {self.controls}")
+        if not self.frequencies:
+            raise ValueError("ring table holds no band")
+        self.frequencies = {band: [float(value) for value in row] for band, row in self.frequencies.items()}
+        for band, row in self.frequencies.items():
+            row = np.asarray(row, dtype=float)
+            if row.shape != self.controls.shape or not np.all(np.isfinite(row)) or np.any(row <= 0):
+                raise ValueError(f"ring table row of band {band} is garbled: {row}")
+        for band, value in self.centre.items():
+            if not (math.isfinite(value) and value > 0):
+                raise ValueError(f"ring table centre of band {band} is garbled: {value}")
 
     def frequency(self, band, control):
-        control = np.clip(control, self.controls[0] - 0.1, self.controls[-1] + 0.1)
+        if isinstance(control, (float, int)):
+            control = float(min(max(control, self.controls[0] - 0.1), self.controls[-1] + 0.1))
+        else:
+            control = np.clip(control, self.controls[0] - 0.1, self.controls[-1] + 0.1)
         if band in self.frequencies:
             return self._curve(self.frequencies[band], control)
+        if band in self.centre:
+            nearest = min(self.frequencies, key=lambda code: abs(code - band))
+            row = self.frequencies[nearest]
+            return self.centre[band] * self._curve(row, control) / self._curve(row, self.centre_control)
         codes = sorted(self.frequencies)
         if not codes[0] <= band <= codes[-1]:
             raise ValueError(f"band {band} is outside the table ({codes[0]} to {codes[-1]})")
@@ -118,7 +155,50 @@ class RingTable:
                   + share / self._curve(self.frequencies[upper], control))
         return 1 / period
 
+    def _scalar_curve(self, row, control):
+        # the plant calls this a few times a substep, so it stays in plain Python
+        x = self.controls
+        last = len(x) - 1
+        index = 0
+        while index < last - 1 and control > x[index + 1]:
+            index += 1
+        return row[index] + (control - x[index]) * (row[index + 1] - row[index]) / (x[index + 1] - x[index])
+
+    def lock_control(self, band, target_hz):
+        """Control voltage at which a band runs at target_hz, or None beyond the table's reach."""
+        low, high = self.controls[0] - 0.1, self.controls[-1] + 0.1
+        error_low = float(self.frequency(band, low)) - target_hz
+        error_high = float(self.frequency(band, high)) - target_hz
+        if error_low > 0 or error_high < 0:
+            return None
+        for _ in range(60):
+            middle = (low + high) / 2
+            if float(self.frequency(band, middle)) > target_hz:
+                high = middle
+            else:
+                low = middle
+        return (low + high) / 2
+
+    def to_dict(self):
+        return {"controls": [float(value) for value in self.controls],
+                "frequencies": {str(band): [float(value) for value in row] for band, row in self.frequencies.items()},
+                "centre": {str(band): float(value) for band, value in self.centre.items()},
+                "centre_control": float(self.centre_control)}
+
+    @classmethod
+    def from_dict(cls, data):
+        try:
+            return cls(controls=np.asarray(data["controls"], dtype=float),
+                       frequencies={int(band): [float(value) for value in row]
+                                    for band, row in data["frequencies"].items()},
+                       centre={int(band): float(value) for band, value in data.get("centre", {}).items()},
+                       centre_control=float(data.get("centre_control", 0.0)))
+        except (KeyError, TypeError, AttributeError) as error:
+            raise ValueError(f"ring table is garbled: {error}") from error
+
     def _curve(self, row, control):
+        if isinstance(control, float):
+            return self._scalar_curve(row, control)
         # linear between points, and beyond the ends along the end segments
         row = np.asarray(row, dtype=float)
         x = self.controls
@@ -148,11 +228,39 @@ class Blocks:
     preset_tau_s: float = 3.5e-9  # filter preset time constant
     reference_hz: float = REFERENCE_HZ
     notes: dict = field(default_factory=dict)
+    pump_table: dict = field(default_factory=dict)  # code -> (controls, source, sink) against vctrl
+    load_latency_by_divisor: dict = field(default_factory=dict)  # N -> ring cycles, measured N only
 
-    def pump_current(self, code):
-        """Source and sink current at a code: measured, else scaled from the nearest measured code."""
+    def __post_init__(self):
+        for name in ("resistor_ohm", "c1_farad", "c2_farad", "vmid", "vdd"):
+            value = getattr(self, name)
+            if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+                raise ValueError(f"block figure {name} is garbled: {value}")
+        for name in ("static_offset_s", "load_latency_cycles", "bias_start_s", "filter_tau_s"):
+            value = getattr(self, name)
+            if not (isinstance(value, (int, float)) and math.isfinite(value)):
+                raise ValueError(f"block figure {name} is garbled: {value}")
+        for table in (self.pump_up_a, self.pump_down_a):
+            for code, value in table.items():
+                if not (math.isfinite(value) and value > 0):
+                    raise ValueError(f"pump current at code {code} is garbled: {value}")
+        for code, columns in self.pump_table.items():
+            controls, up, down = (np.asarray(column, dtype=float) for column in columns)
+            if not (len(controls) == len(up) == len(down) >= 2) or np.any(np.diff(controls) <= 0) \
+                    or np.any(up <= 0) or np.any(down <= 0):
+                raise ValueError(f"pump table of code {code} is garbled")
+
+    def pump_current(self, code, control=None):
+        """Source and sink current at a code: measured, else scaled from the nearest measured code.
+
+        control: vctrl at which to read the pump table; None reads the currents at vmid."""
         if code <= 0:
             return 0.0, 0.0
+        if control is not None and self.pump_table:
+            nearest = min(self.pump_table, key=lambda known: abs(known - code))
+            controls, up, down = self.pump_table[nearest]
+            scale = code / nearest
+            return (float(np.interp(control, controls, up)) * scale, float(np.interp(control, controls, down)) * scale)
         if code in self.pump_up_a:
             return self.pump_up_a[code], self.pump_down_a[code]
         if not self.pump_up_a:
@@ -160,12 +268,57 @@ class Blocks:
         nearest = min(self.pump_up_a, key=lambda known: abs(known - code))
         return (self.pump_up_a[nearest] * code / nearest, self.pump_down_a[nearest] * code / nearest)
 
+    def latency(self, divisor):
+        """Ring cycles from the loading reference edge to the first divider edge at N.
+
+        The latency is M + 3 counter edges, which is N plus a fixed count, so N without a
+        measurement takes the mean excess of the measured programs."""
+        table = self.load_latency_by_divisor
+        if not table:
+            return self.load_latency_cycles
+        if divisor in table:
+            return table[divisor]
+        return divisor + sum(value - known for known, value in table.items()) / len(table)
+
+    def to_json(self):
+        data = {name: getattr(self, name) for name in (
+            "resistor_ohm", "c1_farad", "c2_farad", "vmid", "vdd", "static_offset_s", "load_latency_cycles",
+            "bias_start_s", "filter_tau_s", "bypass_step", "preset_tau_s", "reference_hz", "notes")}
+        data["ring"] = self.ring.to_dict()
+        data["pump_up_a"] = {str(code): value for code, value in self.pump_up_a.items()}
+        data["pump_down_a"] = {str(code): value for code, value in self.pump_down_a.items()}
+        data["pump_table"] = {str(code): [[float(value) for value in column] for column in columns]
+                              for code, columns in self.pump_table.items()}
+        data["load_latency_by_divisor"] = {str(divisor): value for divisor, value in self.load_latency_by_divisor.items()}
+        return json.dumps(data, indent=1, sort_keys=True)
+
+    @classmethod
+    def from_json(cls, text):
+        """Block figures from to_json's text; a garbled or partial file raises ValueError."""
+        try:
+            data = json.loads(text)
+            codes = lambda table: {int(key): float(value) for key, value in table.items()}
+            return cls(
+                ring=RingTable.from_dict(data["ring"]),
+                pump_up_a=codes(data["pump_up_a"]), pump_down_a=codes(data["pump_down_a"]),
+                resistor_ohm=data["resistor_ohm"], c1_farad=data["c1_farad"], c2_farad=data["c2_farad"],
+                vmid=data["vmid"], vdd=data["vdd"], static_offset_s=data["static_offset_s"],
+                load_latency_cycles=data["load_latency_cycles"], bias_start_s=data["bias_start_s"],
+                filter_tau_s=data["filter_tau_s"], bypass_step=data["bypass_step"],
+                preset_tau_s=data["preset_tau_s"], reference_hz=data["reference_hz"], notes=data["notes"],
+                pump_table={int(code): [[float(value) for value in column] for column in columns]
+                            for code, columns in data["pump_table"].items()},
+                load_latency_by_divisor={int(divisor): float(value)
+                                         for divisor, value in data["load_latency_by_divisor"].items()})
+        except (json.JSONDecodeError, KeyError, TypeError, AttributeError) as error:
+            raise ValueError(f"block figures are garbled: {error}") from error
+
     def ring_gain(self, band, control, step=0.01):
         return float((self.ring.frequency(band, control + step) - self.ring.frequency(band, control - step))
                      / (2 * step))
 
     def loop(self, divisor, band, code, control):
-        up, down = self.pump_current(code)
+        up, down = self.pump_current(code, control)
         return LoopParameters(pump_a=(up + down) / 2, resistor_ohm=self.resistor_ohm, c1_farad=self.c1_farad,
                               c2_farad=self.c2_farad, ring_hz_per_v=self.ring_gain(band, control),
                               divisor=divisor, reference_hz=self.reference_hz)
@@ -222,6 +375,9 @@ class Plant:
             self.next_edge = (self.period + first_edge_s) * rate
         self.divider_edges = []
         self.reference_edges = []
+        if blocks.static_offset_s < 0:
+            # the detector saw the reference edge at time 0 before the plant starts
+            self._reference_event()
 
     # FREQUENCY
 
@@ -275,9 +431,8 @@ class Plant:
             control, zero, bias = self._state_after(current, step)
             rates = []
             for node in GAUSS_NODES:
-                share = (node + 1) / 2
-                rates.append(self._frequency(self.control + share * (control - self.control),
-                                             self.bias_copy + share * (bias - self.bias_copy)))
+                inside = self._state_after(current, step * (node + 1) / 2)
+                rates.append(self._frequency(inside[0], inside[2]))
             cycles = step * sum(rates) / 2
             if self.ring_phase + cycles < self.next_edge:
                 self.ring_phase += cycles
@@ -324,7 +479,7 @@ class Plant:
             released = self.preset and not preset
             self.preset = preset
         if load:
-            self.next_edge = self.ring_phase + self.blocks.load_latency_cycles
+            self.next_edge = self.ring_phase + self.blocks.latency(self.divisor)
         reference = self.time
         self.reference_edges.append(reference)
         until = reference + self.period
@@ -363,3 +518,163 @@ def _crossing_time(needed, start_rate, end_rate, step):
         return needed / start_rate
     root = start_rate ** 2 + 2 * slope * needed
     return (-start_rate + math.sqrt(max(root, 0.0))) / slope
+
+
+# CONTROLLER
+# the start-up, search and N-change sequences of the controller description, one reference
+# period a step, with the register table's constants
+
+SETTLED_S = 5e-12  # phase error the lock and relock figures hold to
+TAIL_S = 200e-9  # the error must stay inside SETTLED_S this long to count as settled
+RAMP_S = 20e-9  # supply ramp before the bias starts, as the start-up deck drives it
+
+
+def constant(name):
+    value = getattr(registers, name, None)
+    if value is None:
+        raise ValueError(f"the register table has no {name}")
+    return value
+
+
+def decision(plant, divisor, bands):
+    """One search decision: div_load at this edge, K divider edges against K reference edges.
+
+    bands: the band code, or two codes that alternate on alternate reference cycles.
+    Returns True when the ring is fast."""
+    edges = constant("SEARCH_EDGES")
+    counted = 0
+    # the flag sampled at the K-th reference edge is read two edges later, past its synchroniser
+    for cycle in range(edges + 2):
+        band = bands[cycle % len(bands)]
+        found = plant.step(band=band, divisor=divisor, preset=True, bypass=True, load=cycle == 0)
+        if cycle < edges:
+            counted += len(found)
+    return counted >= edges
+
+
+def search(plant, divisor):
+    """Binary search at vmid, then the nearer of the two boundary codes; no extra decision at 63."""
+    band = 0
+    for bit in reversed(range(6)):
+        trial = band | (1 << bit)
+        if decision(plant, divisor, (trial,)):
+            band = trial
+    if band == 63:
+        return band
+    # the ring runs near the mean of the two codes; fast means the slower code is nearer
+    return band + 1 if decision(plant, divisor, (band, band + 1)) else band
+
+
+def release(plant, divisor, band):
+    plant.step(band=band, code=registers.PUMP_CODES[divisor], divisor=divisor, preset=False, load=True,
+               bypass=False)
+
+
+def settle(plant, start_s, window_s):
+    """Run to start_s + window_s; the time from start_s after which every divider edge stays within
+    SETTLED_S of the static offset, or None when the window ends unsettled."""
+    while plant.time < start_s + window_s:
+        plant.step()
+    edges, errors = plant.phase_errors()
+    keep = edges > start_s
+    edges, errors = edges[keep], errors[keep] - plant.blocks.static_offset_s
+    outside = np.nonzero(np.abs(errors) >= SETTLED_S)[0]
+    if len(outside) == 0:
+        return float(edges[0] - start_s) if len(edges) else None
+    if outside[-1] == len(edges) - 1 or edges[-1] - edges[outside[-1] + 1] < TAIL_S:
+        return None
+    return float(edges[outside[-1] + 1] - start_s)
+
+
+def cold_start(blocks, divisor, window_s=2.5e-6):
+    """Supply ramp start to settled lock at N: bias wait, search with the bias filter bypassed, release.
+
+    Returns (seconds, band). Time 0 of the plant is the end of the supply ramp."""
+    plant = Plant(blocks, band=0, code=registers.PUMP_CODES[divisor], divisor=divisor, supply_time_s=0.0,
+                  bypass=True)
+    plant.preset = True
+    for _ in range(constant("BIAS_WAIT_CYCLES")):
+        plant.step(preset=True, bypass=True)
+    band = search(plant, divisor)
+    released = plant.time
+    release(plant, divisor, band)
+    settled = settle(plant, released, window_s)
+    if settled is None:
+        return None, band
+    return RAMP_S + released + settled, band
+
+
+def calibrate_all(blocks):
+    """Every N searched in turn, as the calibrate-all register bit runs it; returns N -> band."""
+    plant = Plant(blocks, band=0, code=registers.PUMP_CODES[DIVISORS[0]], divisor=DIVISORS[0], bypass=True)
+    plant.preset = True
+    return {divisor: search(plant, divisor) for divisor in DIVISORS}
+
+
+def relock(blocks, bands, start, target, window_s=1.2e-6, locked_cycles=8):
+    """N change from a settled lock at start to target with stored bands; seconds to settled, or None."""
+    control = blocks.ring.lock_control(bands[start], start * blocks.reference_hz)
+    plant = Plant(blocks, band=bands[start], code=registers.PUMP_CODES[start], divisor=start,
+                  control=blocks.vmid if control is None else control,
+                  first_edge_s=blocks.static_offset_s)
+    for _ in range(locked_cycles):
+        plant.step()
+    changed = plant.time
+    for _ in range(constant("PRESET_CYCLES")):
+        plant.step(band=bands[target], code=registers.PUMP_CODES[target], divisor=target, preset=True)
+    release(plant, target, bands[target])
+    return settle(plant, changed, window_s)
+
+
+# FIGURES
+
+def linear_figures(blocks, bands):
+    """Bandwidth and phase margin at each N, at the lock point of the band the search picked."""
+    figures = {}
+    for divisor in DIVISORS:
+        target = divisor * blocks.reference_hz
+        control = blocks.ring.lock_control(bands[divisor], target)
+        if control is None:
+            raise ValueError(f"N = {divisor}: band {bands[divisor]} does not reach {target / 1e9:.3f} GHz")
+        loop = blocks.loop(divisor, bands[divisor], registers.PUMP_CODES[divisor], control)
+        figures[divisor] = {"band": bands[divisor], "control_v": control, "kv_hz_per_v": loop.ring_hz_per_v,
+                            "pump_a": loop.pump_a, "bandwidth_hz": bandwidth_hz(loop),
+                            "phase_margin_deg": phase_margin_deg(loop)}
+    return figures
+
+
+def evaluate(blocks, pairs=None):
+    """The model bench's figures at one corner."""
+    bands = calibrate_all(blocks)
+    linear = linear_figures(blocks, bands)
+    figures = {
+        "bw_min_mhz": min(item["bandwidth_hz"] for item in linear.values()) / 1e6,
+        "bw_max_mhz": max(item["bandwidth_hz"] for item in linear.values()) / 1e6,
+        "pm_min_deg": min(item["phase_margin_deg"] for item in linear.values()),
+    }
+    for divisor, item in linear.items():
+        figures[f"band_n{divisor}"] = item["band"]
+        figures[f"vctrl_n{divisor}"] = item["control_v"]
+        figures[f"bw_n{divisor}_mhz"] = item["bandwidth_hz"] / 1e6
+        figures[f"pm_n{divisor}_deg"] = item["phase_margin_deg"]
+
+    colds = {}
+    for divisor in DIVISORS:
+        seconds, band = cold_start(blocks, divisor)
+        if seconds is None:
+            raise ValueError(f"cold start at N = {divisor} (band {band}) does not settle within its window")
+        colds[divisor] = seconds
+    worst = max(colds, key=colds.get)
+    figures["cold_lock_us"] = colds[worst] * 1e6
+    figures["cold_lock_worst_n"] = worst
+
+    times = {}
+    for start, target in pairs or [(a, b) for a in DIVISORS for b in DIVISORS if a != b]:
+        seconds = relock(blocks, bands, start, target)
+        if seconds is None:
+            raise ValueError(f"relock from N = {start} to {target} does not settle within its window")
+        times[(start, target)] = seconds
+    worst = max(times, key=times.get)
+    figures["relock_ns"] = times[worst] * 1e9
+    figures["relock_worst_from_n"], figures["relock_worst_to_n"] = worst
+    return figures

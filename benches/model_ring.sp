@@ -1,0 +1,173 @@
+model bench, ring table: a list of bands at control voltages about the preset vmid
+.include header.spice
+.include cells.spice
+.include params.spice
+.options method=trap
+.param vctrl=0.35 b0=0 b1=0 b2=0 b3=0 b4=0 b5=0
+* lock codes in slots code0 to code11, rising, a negative code is an empty slot; offsets from vmid in
+* offset0 to offset2; first_period sizes the first lock run
+.csparam first_code={first_code}
+.csparam last_code={last_code}
+.csparam code0={code0}
+.csparam code1={code1}
+.csparam code2={code2}
+.csparam code3={code3}
+.csparam code4={code4}
+.csparam code5={code5}
+.csparam code6={code6}
+.csparam code7={code7}
+.csparam code8={code8}
+.csparam code9={code9}
+.csparam code10={code10}
+.csparam code11={code11}
+.csparam offset0={offset0}
+.csparam offset1={offset1}
+.csparam offset2={offset2}
+.csparam first_period={first_period}
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+
+* CONTROL INPUT
+* vctrl is the input under test, so an ideal source sets it
+Vctrl vctrl 0 {vctrl}
+Cwire_vctrl vctrl vss 0.15f
+
+* STATIC INPUTS
+* band bits through two kit inverters each; preset high as through the band search
+.subckt driver in out vdd vss
+Np1 mid in vdd vdd pmos_rvt l=20n nfin=2
+Nn1 mid in vss vss nmos_rvt l=20n nfin=2
+Np2 out mid vdd vdd pmos_rvt l=20n nfin=2
+Nn2 out mid vss vss nmos_rvt l=20n nfin=2
+.ends
+Vb0 b0_source 0 {b0*vdd}
+Vb1 b1_source 0 {b1*vdd}
+Vb2 b2_source 0 {b2*vdd}
+Vb3 b3_source 0 {b3*vdd}
+Vb4 b4_source 0 {b4*vdd}
+Vb5 b5_source 0 {b5*vdd}
+Xb0 b0_source band0 vdd vss driver
+Xb1 b1_source band1 vdd vss driver
+Xb2 b2_source band2 vdd vss driver
+Xb3 b3_source band3 vdd vss driver
+Xb4 b4_source band4 vdd vss driver
+Xb5 b5_source band5 vdd vss driver
+Vpreset preset_source 0 {preset_level*vdd}
+Xpreset preset_source preset vdd vss driver
+
+* DEVICES UNDER TEST
+Xbias vdd vss preset nbias pbias vmid pll_bias
+Xvco vdd vss vctrl band0 band1 band2 band3 band4 band5 nbias pbias out pll_vco
+Xoutbuf vdd vss out clk_out pll_outbuf
+Cstub clk_out vss {30f*cscale}
+
+* WIRES BETWEEN BLOCKS
+Cwire_band0 band0 vss 0.15f
+Cwire_band1 band1 vss 0.15f
+Cwire_band2 band2 vss 0.15f
+Cwire_band3 band3 vss 0.15f
+Cwire_band4 band4 vss 0.15f
+Cwire_band5 band5 vss 0.15f
+Cwire_preset preset vss 0.15f
+Cwire_nbias nbias vss 0.15f
+Cwire_pbias pbias vss 0.15f
+Cwire_vmid vmid vss 0.15f
+Cwire_out out vss {0.15f+0.15f*wire_div}
+Cwire_clk_out clk_out vss 0.15f
+
+* OPERATING POINT
+.options rshunt=1e9
+.ic v(xvco.ring1)=0 v(xvco.ring2)={vdd} v(xvco.ring3)=0
+
+.control
+* BIAS POINT
+tran 1p 10p
+let vmid_dc = v(vmid)[0]
+let half_supply = v(vdd)[0] / 2
+echo "result vmid = $&vmid_dc"
+set half = "$&half_supply"
+set vmid = "$&vmid_dc"
+set separator = _
+set codes = ( $&code0 $&code1 $&code2 $&code3 $&code4 $&code5 $&code6 $&code7 $&code8 $&code9 $&code10 $&code11 )
+set offsets = ( $&offset0 $&offset1 $&offset2 )
+let first = first_code
+let last = last_code
+set first = "$&first"
+set last = "$&last"
+destroy all
+
+* SWEEP OF CODES AT VMID
+* each point runs about three periods, sized from the previous code's period; the first period
+* after start-up reads slow, so it is skipped
+alterparam vctrl=$vmid
+set period = 0.4e-9
+set code = $first
+while $code <= $last
+  let bit0 = $code % 2
+  let bit1 = floor($code / 2) % 2
+  let bit2 = floor($code / 4) % 2
+  let bit3 = floor($code / 8) % 2
+  let bit4 = floor($code / 16) % 2
+  let bit5 = floor($code / 32) % 2
+  alterparam b0=$&bit0
+  alterparam b1=$&bit1
+  alterparam b2=$&bit2
+  alterparam b3=$&bit3
+  alterparam b4=$&bit4
+  alterparam b5=$&bit5
+  reset
+  let stop = 60e-12 + 3.4 * $period * 1.1
+  tran 1p $&stop 0 4p
+  meas tran t_first when v(out)=$half rise=2
+  meas tran t_last when v(out)=$half rise=3
+  let period = t_last - t_first
+  let frequency = 1 / period
+  echo "result f_vmid$separator$code = $&frequency"
+  set period = "$&period"
+  let next = $code + 1
+  set code = "$&next"
+  destroy all
+end
+
+* LOCK BANDS AT OFFSETS FROM VMID
+* codes rise, so each run is sized from the previous one's period with 10% to spare
+set index = 0
+foreach offset $offsets
+  let control = $vmid + $offset
+  alterparam vctrl=$&control
+  let period = first_period
+  set period = "$&period"
+  foreach code $codes
+    if $code >= 0
+      let bit0 = $code % 2
+      let bit1 = floor($code / 2) % 2
+      let bit2 = floor($code / 4) % 2
+      let bit3 = floor($code / 8) % 2
+      let bit4 = floor($code / 16) % 2
+      let bit5 = floor($code / 32) % 2
+      alterparam b0=$&bit0
+      alterparam b1=$&bit1
+      alterparam b2=$&bit2
+      alterparam b3=$&bit3
+      alterparam b4=$&bit4
+      alterparam b5=$&bit5
+      reset
+      let stop = 60e-12 + 3.4 * $period * 1.1
+      tran 1p $&stop 0 4p
+      meas tran t_first when v(out)=$half rise=2
+      meas tran t_last when v(out)=$half rise=3
+      let period = t_last - t_first
+      let frequency = 1 / period
+      echo "result f_$index$separator$code = $&frequency"
+      echo "result control_$index = $&control"
+      set period = "$&period"
+      destroy all
+    end
+  end
+  let next = $index + 1
+  set index = "$&next"
+end
+.endc
+.end

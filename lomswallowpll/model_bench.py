@@ -1,0 +1,235 @@
+import json
+import re
+import resource
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from lomswallowpll import model, pump, spice
+from lomswallowpll.registers import DIVISORS, PUMP_CODES, REFERENCE_HZ
+
+RING_DECK = "benches/model_ring.sp"
+LOAD_DECK = "benches/model_load.sp"
+HALVES = ((0, 31), (32, 63))
+OFFSETS_V = (-0.08, 0.0, 0.08)  # lock bands about vmid
+CODE_SLOTS = 12
+LOAD_PROGRAMS = (24,)
+LOAD_CLOCK_HZ = 6e9
+LOAD_FIRST_CYCLES = 30.37
+LOAD_SPACING_CYCLES = 50
+PARALLEL = 2
+# ring control input and the vctrl wire, at tt; scaled by cscale
+RING_INPUT_F = pump.RING_INPUT
+VCTRL_WIRE_F = 0.15e-15
+FILTER_CELL = "pll_lf"
+
+
+# NETLIST VALUES
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.lower())
+    if not match:
+        raise spice.BenchError(f"not a number: {text}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def filter_values(cells, corner):
+    """R, C1 and C2 of the loop filter from the netlist, at the corner's spread."""
+    body = re.search(rf"^\.subckt {FILTER_CELL} .*?^\.ends", cells, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not body:
+        raise spice.BenchError(f"cell {FILTER_CELL} is missing from the netlist")
+    values = {}
+    for line in body.group(0).splitlines():
+        words = line.split()
+        if not words or words[0] not in ("R1", "C1", "C2"):
+            continue
+        match = re.fullmatch(r"\{([0-9.]+[a-z]*)\*(rscale|cscale)\}", words[3].lower())
+        if not match:
+            raise spice.BenchError(f"{FILTER_CELL}: unexpected value {words[3]} on {words[0]}")
+        values[words[0]] = spice_number(match.group(1)) * corner[match.group(2)]
+    if set(values) != {"R1", "C1", "C2"}:
+        raise spice.BenchError(f"{FILTER_CELL}: R1, C1 or C2 not found")
+    return values["R1"], values["C1"], values["C2"]
+
+
+# RING TABLE
+
+def ring_params(first, last, codes=(), preset=1, first_period=0.4e-9):
+    codes = list(codes) + [-1] * (CODE_SLOTS - len(codes))
+    params = {"first_code": first, "last_code": last, "preset_level": preset,
+              "first_period": f"{first_period:.4g}"}
+    params.update({f"code{index}": code for index, code in enumerate(codes)})
+    params.update({f"offset{index}": f"{offset:.4g}" for index, offset in enumerate(OFFSETS_V)})
+    return params
+
+
+def ring_run(folder, name, first, last, codes=(), preset=1, first_period=0.4e-9):
+    part = spice.prepare(Path(folder) / name, include_top=False)
+    return spice.run(RING_DECK, part, ring_params(first, last, codes, preset, first_period), timeout=900)
+
+
+def search_band(frequencies, target):
+    """Six binary decisions at vmid, then the nearer of the two boundary codes."""
+    band = 0
+    for bit in reversed(range(6)):
+        trial = band | (1 << bit)
+        if frequencies[trial] > target:
+            band = trial
+    if band in (0, 63):
+        return band
+    return min((band, band + 1), key=lambda code: abs(frequencies[code] - target))
+
+
+def ring_centre(results):
+    (vmid,) = spice.need(results, "vmid")
+    spice.need(results, *[f"f_vmid_{code}" for code in range(64)])
+    centre = {code: results[f"f_vmid_{code}"] for code in range(64)}
+    if min(centre.values()) <= 0:
+        raise spice.BenchError("a band has no positive frequency at vmid")
+    return centre, vmid
+
+
+def lock_bands(centre):
+    """Each N's search band; other bands take the nearest curve's shape through their centre point."""
+    wanted = sorted({search_band(centre, divisor * REFERENCE_HZ) for divisor in DIVISORS})
+    return [wanted[index:index + CODE_SLOTS] for index in range(0, len(wanted), CODE_SLOTS)]
+
+
+def ring_curves(groups, results):
+    offsets = OFFSETS_V
+    controls = np.asarray(spice.need(results, *[f"control_{index}" for index in range(len(offsets))]))
+    order = np.argsort(controls)
+    frequencies = {}
+    for code in (code for group in groups for code in group):
+        row = np.asarray(spice.need(results, *[f"f_{index}_{code}" for index in range(len(offsets))]))[order]
+        if min(row) <= 0 or np.any(np.diff(row) <= 0):
+            raise spice.BenchError(f"band {code}: frequency not rising with control: {row}")
+        frequencies[code] = [float(value) for value in row]
+    return controls[order], frequencies
+
+
+# DIVIDER LOAD LATENCY
+
+def load_latency(folder):
+    part = spice.prepare(Path(folder) / "load", include_top=False)
+    results = spice.run(LOAD_DECK, part, {}, timeout=900)
+    count = len(LOAD_PROGRAMS)
+    cycles = spice.need(results, *[f"latency_{index}" for index in range(count)])
+    edges = spice.need(results, *[f"load_edge_{index}" for index in range(count)])
+    period = 1 / LOAD_CLOCK_HZ
+    for index, edge in enumerate(edges):
+        if abs(edge / period - (LOAD_FIRST_CYCLES + LOAD_SPACING_CYCLES * index)) > 1:
+            raise spice.BenchError(f"reload {index} read at {edge:.4g} s, outside its own slot")
+    # M + 3 or M + 4 counter edges, the synchroniser and reload included
+    for divisor, value in zip(LOAD_PROGRAMS, cycles):
+        if not divisor + 4 <= value <= divisor + 20:
+            raise spice.BenchError(f"divider load latency at N = {divisor} out of range: {value:.2f} cycles")
+    return dict(zip(LOAD_PROGRAMS, cycles))
+
+
+# PUMP
+
+def pump_table(folder, codes, vdd):
+    """Source and sink current of each code against vctrl (pump bench's current deck)."""
+    table = {}
+    for code in codes:
+        ups, downs, _ = pump.pump_currents(folder, code)
+        controls = np.linspace(0.2, vdd - 0.2, len(ups))
+        table[code] = (controls, ups, downs)
+    return table
+
+
+def static_offset(folder, code, current, capacitance):
+    """Feedback skew that nulls the net charge a period at lock, from two lock runs (pump deck)."""
+    first = pump.lock_run(folder, code, 0, 0.0, True)
+    charge = pump.net_charge(first, capacitance, pump.OFFSET_PERIODS)
+    skew = -charge / current
+    second = pump.lock_run(folder, code, 0, skew)
+    remainder = pump.net_charge(second, capacitance)
+    return skew - remainder / current
+
+
+# MEASURE
+
+def characterise(folder, corner):
+    cells = (folder / "cells.spice").read_text()
+    for cell in ("pll_pfd", "pll_cp", "pll_lf", "pll_bias", "pll_vco", "pll_div", "pll_outbuf"):
+        if f".subckt {cell} " not in cells:
+            raise spice.BenchError(f"cell {cell} is missing from the netlist")
+    resistor, c1, c2 = filter_values(cells, corner)
+    c2 += (RING_INPUT_F + VCTRL_WIRE_F) * corner["cscale"]
+    codes = sorted(set(PUMP_CODES.values()))
+    lock_code = PUMP_CODES[max(DIVISORS)]
+
+    # every job is one ngspice run, so the pool's size bounds the runs at once
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        halves = [pool.submit(ring_run, folder, f"ring_codes_{first}_{last}", first, last)
+                  for first, last in HALVES]
+        currents = {code: pool.submit(pump.pump_currents, folder, code) for code in codes}
+        first_lock = pool.submit(pump.lock_run, folder, lock_code, 0, 0.0, True)
+        latency = pool.submit(load_latency, folder)
+        start = pool.submit(pump.bias_start, folder)
+
+        results = {}
+        for half in halves:
+            results.update(half.result())
+        centre, vmid = ring_centre(results)
+        groups = lock_bands(centre)
+        # lock curves with preset low, as the closed loop runs
+        parts = [pool.submit(ring_run, folder, f"ring_lock_{index}", 1, 0, group, 0, 1.15 / centre[group[0]])
+                 for index, group in enumerate(groups)]
+
+        # STATIC OFFSET
+        # feedback skew that nulls the net charge a period, refined once as the pump bench does
+        table = {}
+        for code, future in currents.items():
+            ups, downs, _ = future.result()
+            table[code] = (np.linspace(0.2, corner["vdd"] - 0.2, len(ups)), ups, downs)
+        controls, ups, downs = table[lock_code]
+        current = float((np.interp(vmid, controls, ups) + np.interp(vmid, controls, downs)) / 2)
+        charge = pump.net_charge(first_lock.result(), c1 + c2, pump.OFFSET_PERIODS)
+        skew = -charge / current
+        second_lock = pool.submit(pump.lock_run, folder, lock_code, 0, skew)
+
+        locks = {}
+        for part in parts:
+            locks.update(part.result())
+        offset = skew - pump.net_charge(second_lock.result(), c1 + c2) / current
+        latency = latency.result()
+        start = start.result()
+
+    controls, frequencies = ring_curves(groups, locks)
+    ring = model.RingTable(controls=controls, frequencies=frequencies, centre=centre, centre_control=vmid)
+    return model.Blocks(
+        ring=ring,
+        pump_up_a={code: float(np.interp(vmid, columns[0], columns[1])) for code, columns in table.items()},
+        pump_down_a={code: float(np.interp(vmid, columns[0], columns[2])) for code, columns in table.items()},
+        pump_table={code: [[float(value) for value in column] for column in columns]
+                    for code, columns in table.items()},
+        resistor_ohm=resistor, c1_farad=c1, c2_farad=c2, vmid=vmid, vdd=corner["vdd"],
+        static_offset_s=offset, load_latency_cycles=latency[max(DIVISORS)],
+        load_latency_by_divisor=latency, bias_start_s=start, notes={"corner": corner["name"]})
+
+
+def main():
+    corner = spice.corner()
+    folder = spice.prepare(spice.environment("SIGNOFF_DIR"), include_top=False)
+    blocks = characterise(folder, corner)
+    (folder / "blocks.json").write_text(blocks.to_json())
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spice.figure("block_cpu_minutes", (usage.ru_utime + usage.ru_stime) / 60)
+    report(blocks)
+
+
+def report(blocks):
+    results = model.evaluate(blocks)
+    for name, value in results.items():
+        spice.figure(name, value)
+
+
+if __name__ == "__main__":
+    spice.main_guard(main)

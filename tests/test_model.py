@@ -1,0 +1,162 @@
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.integrate import solve_ivp
+
+from lomswallowpll import model, model_bench, spice
+
+CASES = Path(__file__).parent / "cases"
+REFERENCE = 250e6
+
+
+def ring(gain_per_volt=0.23, vmid=0.35):
+    controls = np.array([vmid - 0.12, vmid - 0.06, vmid, vmid + 0.06, vmid + 0.12])
+    centre = {code: 7.9e9 / (1 + 0.03 * code) for code in range(64)}
+    curves = {code: [centre[code] * (1 + gain_per_volt * (control - vmid)) for control in controls]
+              for code in range(0, 64, 4)}
+    return model.RingTable(controls=controls, frequencies=curves, centre=centre, centre_control=vmid)
+
+
+def blocks(offset=0.0, **changes):
+    values = dict(ring=ring(), pump_up_a={21: 52.5e-6}, pump_down_a={21: 52.5e-6}, resistor_ohm=8e3,
+                  c1_farad=8e-12, c2_farad=181e-15, vmid=0.35, vdd=0.7, static_offset_s=offset,
+                  load_latency_cycles=36.0, load_latency_by_divisor={16: 28.0, 19: 31.0, 24: 36.0},
+                  bias_start_s=11e-9)
+    values.update(changes)
+    return model.Blocks(**values)
+
+
+# LINEAR ANALYSIS
+
+def second_order(pump, resistor, c1, gain, divisor):
+    """Crossover, phase margin and -3 dB bandwidth of the type-II loop with C2 and delay dropped."""
+    k = pump * gain / (divisor * c1)
+    tau = resistor * c1
+    crossover = math.sqrt((k ** 2 * tau ** 2 + math.sqrt(k ** 4 * tau ** 4 + 4 * k ** 2)) / 2)
+    natural = math.sqrt(k)
+    zeta = k * tau / (2 * natural)
+    spread = 1 + 2 * zeta ** 2
+    bandwidth = natural * math.sqrt(spread + math.sqrt(spread ** 2 + 1))
+    return crossover / (2 * math.pi), math.degrees(math.atan(crossover * tau)), bandwidth / (2 * math.pi)
+
+
+def test_bandwidth_and_margin_match_the_second_order_loop():
+    loop = model.LoopParameters(pump_a=50e-6, resistor_ohm=8e3, c1_farad=8e-12, c2_farad=1e-18,
+                                ring_hz_per_v=1.4e9, divisor=24, reference_hz=1e15)
+    crossover, margin, bandwidth = second_order(50e-6, 8e3, 8e-12, 1.4e9, 24)
+    assert model.crossover_hz(loop) == pytest.approx(crossover, rel=2e-3)
+    assert model.phase_margin_deg(loop) == pytest.approx(margin, abs=0.1)
+    assert model.bandwidth_hz(loop) == pytest.approx(bandwidth, rel=2e-3)
+
+
+def test_sample_delay_takes_half_a_reference_period_from_the_margin():
+    loop = model.LoopParameters(pump_a=50e-6, resistor_ohm=8e3, c1_farad=8e-12, c2_farad=1e-18,
+                                ring_hz_per_v=1.4e9, divisor=24, reference_hz=REFERENCE)
+    crossover, margin, _ = second_order(50e-6, 8e3, 8e-12, 1.4e9, 24)
+    delay = math.degrees(2 * math.pi * crossover * 0.5 / REFERENCE)
+    assert model.phase_margin_deg(loop) == pytest.approx(margin - delay, abs=0.1)
+
+
+def test_margin_stays_continuous_past_minus_180_degrees():
+    # a long delay drives the phase below -180 degrees at crossover: the margin must go negative
+    loop = model.LoopParameters(pump_a=50e-6, resistor_ohm=8e3, c1_farad=8e-12, c2_farad=1e-18,
+                                ring_hz_per_v=1.4e9, divisor=24, reference_hz=5e6)
+    assert model.phase_margin_deg(loop) < 0
+
+
+def test_doubling_the_pump_raises_the_bandwidth():
+    one = model.LoopParameters(50e-6, 8e3, 8e-12, 180e-15, 1.4e9, 24)
+    two = model.LoopParameters(100e-6, 8e3, 8e-12, 180e-15, 1.4e9, 24)
+    assert model.bandwidth_hz(two) > 1.5 * model.bandwidth_hz(one)
+
+
+# FILTER
+
+@pytest.mark.parametrize("current", [52e-6, -37e-6, 0.0])
+def test_filter_update_matches_fine_integration(current):
+    plant = model.Plant(blocks(), band=10, code=21, divisor=24, control=0.36, zero=0.33)
+    c1, c2, resistor = 8e-12, 181e-15, 8e3
+
+    def slope(_, state):
+        control, zero = state
+        through = (control - zero) / resistor
+        return [(current - through) / c2, through / c1]
+
+    duration = 2.7e-9
+    exact = plant._state_after(current, duration)
+    fine = solve_ivp(slope, (0, duration), [0.36, 0.33], method="Radau", rtol=1e-10, atol=1e-12)
+    assert exact[0] == pytest.approx(fine.y[0, -1], abs=1e-7)
+    assert exact[1] == pytest.approx(fine.y[1, -1], abs=1e-7)
+
+
+# PLANT
+
+@pytest.mark.parametrize("offset", [0.0, 3e-12, -2e-12])
+@pytest.mark.parametrize("start", [150e-12, -150e-12])
+def test_plant_locks_from_a_phase_step(offset, start):
+    setup = blocks(offset)
+    band = 10
+    control = setup.ring.lock_control(band, 24 * REFERENCE)
+    assert control is not None
+    plant = model.Plant(setup, band=band, code=21, divisor=24, control=control,
+                        first_edge_s=start)
+    for _ in range(250):
+        plant.step()
+    _, errors = plant.phase_errors()
+    assert errors[0] == pytest.approx(start, abs=2e-12)
+    # the first correction has the right sign, and the end sits at the static offset
+    assert abs(errors[3]) < abs(errors[0])
+    assert np.all(np.abs(errors[-20:] - offset) < 0.2e-12)
+
+
+def test_search_ends_on_the_nearest_band():
+    setup = blocks(load_latency_cycles=24.0, load_latency_by_divisor={})
+    plant = model.Plant(setup, band=0, code=21, divisor=24, bypass=True)
+    plant.preset = True
+    band = model.search(plant, 24)
+    target = 24 * REFERENCE
+    nearest = min(range(64), key=lambda code: abs(setup.ring.centre[code] - target))
+    assert band == nearest
+
+
+# BLOCK TABLES
+
+def test_blocks_survive_their_json():
+    setup = blocks(2e-12, pump_table={21: [[0.2, 0.35, 0.5], [50e-6, 52e-6, 49e-6], [51e-6, 52e-6, 53e-6]]})
+    again = model.Blocks.from_json(setup.to_json())
+    assert again.static_offset_s == setup.static_offset_s
+    assert again.ring.frequency(13, 0.4) == pytest.approx(setup.ring.frequency(13, 0.4))
+    assert again.pump_current(21, 0.5) == pytest.approx((49e-6, 53e-6))
+    assert again.latency(19) == 31.0
+    assert again.latency(20) == pytest.approx(20 + (12 + 12 + 12) / 3)
+
+
+@pytest.mark.parametrize("name", ["blocks_garbled.json", "blocks_missing_ring.json", "blocks_negative_gain.json",
+                                  "blocks_empty.json"])
+def test_garbled_block_tables_fail(name):
+    with pytest.raises(ValueError):
+        model.Blocks.from_json((CASES / name).read_text())
+
+
+def test_ring_table_with_a_missing_point_fails():
+    with pytest.raises(ValueError):
+        model.RingTable(controls=np.array([0.2, 0.35, 0.5]), frequencies={0: [5e9, 6e9]})
+
+
+def test_ring_results_with_a_missing_measure_fail():
+    results = {f"control_{index}": 0.2 + 0.05 * index for index in range(3)}
+    results.update({f"f_{index}_7": 5e9 + index * 1e8 for index in range(2)})
+    with pytest.raises(spice.BenchError):
+        model_bench.ring_curves([[7]], results)
+
+
+def test_filter_values_scale_with_the_corner():
+    cells = ".subckt pll_lf vdd vss vctrl vmid preset\nR1 vctrl zero {8k*rscale} m=1\n" \
+            "C1 zero vss {8p*cscale} m=1\nC2 vctrl vss {180f*cscale} m=1\n.ends\n"
+    resistor, c1, c2 = model_bench.filter_values(cells, {"rscale": 1.15, "cscale": 0.9})
+    assert (resistor, c1, c2) == pytest.approx((9.2e3, 7.2e-12, 162e-15))
+    with pytest.raises(spice.BenchError):
+        model_bench.filter_values(cells.replace("C2 vctrl", "* vctrl"), {"rscale": 1, "cscale": 1})
