@@ -9,10 +9,11 @@ C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 20 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 40 0 0 {name=p3 lab=ref}
 C {ipin.sym} -400 60 0 0 {name=p4 lab=fb}
-C {opin.sym} -400 80 0 0 {name=p5 lab=up}
-C {opin.sym} -400 100 0 0 {name=p6 lab=up_b}
-C {opin.sym} -400 120 0 0 {name=p7 lab=dn}
-C {opin.sym} -400 140 0 0 {name=p8 lab=dn_b}
+C {ipin.sym} -400 80 0 0 {name=p5 lab=preset}
+C {opin.sym} -400 100 0 0 {name=p6 lab=up}
+C {opin.sym} -400 120 0 0 {name=p7 lab=up_b}
+C {opin.sym} -400 140 0 0 {name=p8 lab=dn}
+C {opin.sym} -400 160 0 0 {name=p9 lab=dn_b}
 C {pfet.sym} 0 200 0 0 {name=Nearly1 model=pmos_rvt l=20n nfin=3}
 C {lab_pin.sym} 20 170 0 0 {name=l1 lab=vdd_early}
 C {lab_pin.sym} 20 230 0 0 {name=l2 lab=early_pre}
@@ -83,12 +84,12 @@ C {lab_pin.sym} 1020 370 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} 1020 430 0 0 {name=l54 lab=early_pre}
 C {lab_pin.sym} 980 400 0 0 {name=l55 lab=early_pre_b}
 C {lab_pin.sym} 1020 400 0 0 {name=l56 lab=vdd}
-C {nfet.sym} 1200 400 0 0 {name=Nearly8 model=nmos_rvt l=20n nfin=2}
+C {nfet.sym} 1200 400 0 0 {name=Nearly8 model=nmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 1220 370 0 0 {name=l57 lab=early}
 C {lab_pin.sym} 1220 430 0 0 {name=l58 lab=early_pass}
 C {lab_pin.sym} 1180 400 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} 1220 400 0 0 {name=l60 lab=vss}
-C {pfet.sym} 1400 400 0 0 {name=Nearly9 model=pmos_rvt l=20n nfin=2}
+C {pfet.sym} 1400 400 0 0 {name=Nearly9 model=pmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 1420 370 0 0 {name=l61 lab=early}
 C {lab_pin.sym} 1420 430 0 0 {name=l62 lab=early_pass}
 C {lab_pin.sym} 1380 400 0 0 {name=l63 lab=vss}
@@ -98,7 +99,7 @@ C {lab_pin.sym} 20 570 0 0 {name=l65 lab=up_b}
 C {lab_pin.sym} 20 630 0 0 {name=l66 lab=vss}
 C {lab_pin.sym} -20 600 0 0 {name=l67 lab=early_pass}
 C {lab_pin.sym} 20 600 0 0 {name=l68 lab=vss}
-C {pfet.sym} 200 600 0 0 {name=Nearly10p model=pmos_rvt l=20n nfin=8}
+C {pfet.sym} 200 600 0 0 {name=Nearly10p model=pmos_rvt l=20n nfin=4}
 C {lab_pin.sym} 220 570 0 0 {name=l69 lab=vdd}
 C {lab_pin.sym} 220 630 0 0 {name=l70 lab=up_b}
 C {lab_pin.sym} 180 600 0 0 {name=l71 lab=early_pass}
@@ -118,7 +119,7 @@ C {lab_pin.sym} 820 570 0 0 {name=l81 lab=up}
 C {lab_pin.sym} 820 630 0 0 {name=l82 lab=vss}
 C {lab_pin.sym} 780 600 0 0 {name=l83 lab=early_inverse}
 C {lab_pin.sym} 820 600 0 0 {name=l84 lab=vss}
-C {pfet.sym} 1000 600 0 0 {name=Nearly12p model=pmos_rvt l=20n nfin=8}
+C {pfet.sym} 1000 600 0 0 {name=Nearly12p model=pmos_rvt l=20n nfin=4}
 C {lab_pin.sym} 1020 570 0 0 {name=l85 lab=vdd}
 C {lab_pin.sym} 1020 630 0 0 {name=l86 lab=up}
 C {lab_pin.sym} 980 600 0 0 {name=l87 lab=early_inverse}
@@ -193,17 +194,17 @@ C {lab_pin.sym} 620 970 0 0 {name=l141 lab=vdd}
 C {lab_pin.sym} 620 1030 0 0 {name=l142 lab=late_pre}
 C {lab_pin.sym} 580 1000 0 0 {name=l143 lab=late_pre_b}
 C {lab_pin.sym} 620 1000 0 0 {name=l144 lab=vdd}
-C {nfet.sym} 800 1000 0 0 {name=Nlate8 model=nmos_rvt l=20n nfin=2}
+C {nfet.sym} 800 1000 0 0 {name=Nlate8 model=nmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 820 970 0 0 {name=l145 lab=late}
 C {lab_pin.sym} 820 1030 0 0 {name=l146 lab=late_pass}
 C {lab_pin.sym} 780 1000 0 0 {name=l147 lab=vdd}
 C {lab_pin.sym} 820 1000 0 0 {name=l148 lab=vss}
-C {pfet.sym} 1000 1000 0 0 {name=Nlate9 model=pmos_rvt l=20n nfin=2}
+C {pfet.sym} 1000 1000 0 0 {name=Nlate9 model=pmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 1020 970 0 0 {name=l149 lab=late}
 C {lab_pin.sym} 1020 1030 0 0 {name=l150 lab=late_pass}
 C {lab_pin.sym} 980 1000 0 0 {name=l151 lab=vss}
 C {lab_pin.sym} 1020 1000 0 0 {name=l152 lab=vdd}
-C {nfet.sym} 1200 1000 0 0 {name=Nlate10n model=nmos_rvt l=20n nfin=8}
+C {nfet.sym} 1200 1000 0 0 {name=Nlate10n model=nmos_rvt l=20n nfin=4}
 C {lab_pin.sym} 1220 970 0 0 {name=l153 lab=dn_b}
 C {lab_pin.sym} 1220 1030 0 0 {name=l154 lab=vss}
 C {lab_pin.sym} 1180 1000 0 0 {name=l155 lab=late_pass}
@@ -223,7 +224,7 @@ C {lab_pin.sym} 220 1170 0 0 {name=l165 lab=vdd}
 C {lab_pin.sym} 220 1230 0 0 {name=l166 lab=late_inverse}
 C {lab_pin.sym} 180 1200 0 0 {name=l167 lab=late}
 C {lab_pin.sym} 220 1200 0 0 {name=l168 lab=vdd}
-C {nfet.sym} 400 1200 0 0 {name=Nlate12n model=nmos_rvt l=20n nfin=8}
+C {nfet.sym} 400 1200 0 0 {name=Nlate12n model=nmos_rvt l=20n nfin=4}
 C {lab_pin.sym} 420 1170 0 0 {name=l169 lab=dn}
 C {lab_pin.sym} 420 1230 0 0 {name=l170 lab=vss}
 C {lab_pin.sym} 380 1200 0 0 {name=l171 lab=late_inverse}
@@ -273,23 +274,44 @@ C {lab_pin.sym} 620 1370 0 0 {name=l205 lab=vdd}
 C {lab_pin.sym} 620 1430 0 0 {name=l206 lab=delay2}
 C {lab_pin.sym} 580 1400 0 0 {name=l207 lab=delay1}
 C {lab_pin.sym} 620 1400 0 0 {name=l208 lab=vdd}
-C {nfet.sym} 800 1400 0 0 {name=Ndelay2n model=nmos_rvt l=20n nfin=2}
-C {lab_pin.sym} 820 1370 0 0 {name=l209 lab=reset}
-C {lab_pin.sym} 820 1430 0 0 {name=l210 lab=vss}
+C {pfet.sym} 800 1400 0 0 {name=Nreset1 model=pmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 820 1370 0 0 {name=l209 lab=vdd}
+C {lab_pin.sym} 820 1430 0 0 {name=l210 lab=reset}
 C {lab_pin.sym} 780 1400 0 0 {name=l211 lab=delay2}
-C {lab_pin.sym} 820 1400 0 0 {name=l212 lab=vss}
-C {pfet.sym} 1000 1400 0 0 {name=Ndelay2p model=pmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 820 1400 0 0 {name=l212 lab=vdd}
+C {pfet.sym} 1000 1400 0 0 {name=Nreset2 model=pmos_rvt l=20n nfin=2}
 C {lab_pin.sym} 1020 1370 0 0 {name=l213 lab=vdd}
 C {lab_pin.sym} 1020 1430 0 0 {name=l214 lab=reset}
-C {lab_pin.sym} 980 1400 0 0 {name=l215 lab=delay2}
+C {lab_pin.sym} 980 1400 0 0 {name=l215 lab=preset_b}
 C {lab_pin.sym} 1020 1400 0 0 {name=l216 lab=vdd}
+C {nfet.sym} 1200 1400 0 0 {name=Nreset3 model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 1220 1370 0 0 {name=l217 lab=reset}
+C {lab_pin.sym} 1220 1430 0 0 {name=l218 lab=reset_stack}
+C {lab_pin.sym} 1180 1400 0 0 {name=l219 lab=delay2}
+C {lab_pin.sym} 1220 1400 0 0 {name=l220 lab=vss}
+C {nfet.sym} 1400 1400 0 0 {name=Nreset4 model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 1420 1370 0 0 {name=l221 lab=reset_stack}
+C {lab_pin.sym} 1420 1430 0 0 {name=l222 lab=vss}
+C {lab_pin.sym} 1380 1400 0 0 {name=l223 lab=preset_b}
+C {lab_pin.sym} 1420 1400 0 0 {name=l224 lab=vss}
+C {nfet.sym} 0 1600 0 0 {name=Npresetn model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 20 1570 0 0 {name=l225 lab=preset_b}
+C {lab_pin.sym} 20 1630 0 0 {name=l226 lab=vss}
+C {lab_pin.sym} -20 1600 0 0 {name=l227 lab=preset}
+C {lab_pin.sym} 20 1600 0 0 {name=l228 lab=vss}
+C {pfet.sym} 200 1600 0 0 {name=Npresetp model=pmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 220 1570 0 0 {name=l229 lab=vdd}
+C {lab_pin.sym} 220 1630 0 0 {name=l230 lab=preset_b}
+C {lab_pin.sym} 180 1600 0 0 {name=l231 lab=preset}
+C {lab_pin.sym} 220 1600 0 0 {name=l232 lab=vdd}
 T {early flip-flop: TSPC, reset clears the precharge node} 40 250 0 0 0.15 0.15 {}
 T {weak keepers: hold the dynamic nodes at DC and leakage} 40 450 0 0 0.15 0.15 {}
-T {TG always on: matches one inverter delay} 1240 450 0 0 0.15 0.15 {}
-T {nfin 8: drives the pump steering gates} 40 650 0 0 0.15 0.15 {}
+T {TG always on, 1 fin: keeps up_b and dn_b from leading} 1240 450 0 0 0.15 0.15 {}
+T {drivers n-strong on up, p-strong on down: each steering pair crosses with both switches on} 40 650 0 0 0.15 0.15 {}
 T {late flip-flop: TSPC, reset clears the precharge node} 1240 650 0 0 0.15 0.15 {}
 T {weak keepers: hold the dynamic nodes at DC and leakage} 1240 850 0 0 0.15 0.15 {}
-T {TG always on: matches one inverter delay} 840 1050 0 0 0.15 0.15 {}
-T {nfin 8: drives the pump steering gates} 1240 1050 0 0 0.15 0.15 {}
+T {TG always on, 1 fin: keeps up_b and dn_b from leading} 840 1050 0 0 0.15 0.15 {}
+T {drivers n-strong on up, p-strong on down: each steering pair crosses with both switches on} 1240 1050 0 0 0.15 0.15 {}
 T {reset AND} 840 1250 0 0 0.15 0.15 {}
 T {reset delay: pulse 40 to 80 ps, no dead zone} 40 1450 0 0 0.15 0.15 {}
+T {last delay stage a NAND: preset holds both flip-flops in reset} 840 1450 0 0 0.15 0.15 {}
