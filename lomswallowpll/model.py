@@ -225,6 +225,7 @@ class Blocks:
     bias_start_s: float = 0.0  # supply ramp end to bias settled within 1%, at the ring's starve node
     filter_tau_s: float = 0.0  # time constant of the ring's bias filter once its bypass opens
     bypass_step: float = 0.0  # relative ring frequency step as the bypass opens
+    bypass_drift: float = 0.0  # further relative change over filter_tau_s after the step
     preset_tau_s: float = 3.5e-9  # filter preset time constant
     reference_hz: float = REFERENCE_HZ
     notes: dict = field(default_factory=dict)
@@ -236,7 +237,8 @@ class Blocks:
             value = getattr(self, name)
             if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
                 raise ValueError(f"block figure {name} is garbled: {value}")
-        for name in ("static_offset_s", "load_latency_cycles", "bias_start_s", "filter_tau_s"):
+        for name in ("static_offset_s", "load_latency_cycles", "bias_start_s", "filter_tau_s", "bypass_step",
+                     "bypass_drift"):
             value = getattr(self, name)
             if not (isinstance(value, (int, float)) and math.isfinite(value)):
                 raise ValueError(f"block figure {name} is garbled: {value}")
@@ -268,6 +270,11 @@ class Blocks:
         nearest = min(self.pump_up_a, key=lambda known: abs(known - code))
         return (self.pump_up_a[nearest] * code / nearest, self.pump_down_a[nearest] * code / nearest)
 
+    @property
+    def opened_scale(self):
+        """Ring frequency with the bias filter open and settled, over the bypassed frequency of the table."""
+        return 1 + self.bypass_step + self.bypass_drift
+
     def latency(self, divisor):
         """Ring cycles from the loading reference edge to the first divider edge at N.
 
@@ -283,7 +290,8 @@ class Blocks:
     def to_json(self):
         data = {name: getattr(self, name) for name in (
             "resistor_ohm", "c1_farad", "c2_farad", "vmid", "vdd", "static_offset_s", "load_latency_cycles",
-            "bias_start_s", "filter_tau_s", "bypass_step", "preset_tau_s", "reference_hz", "notes")}
+            "bias_start_s", "filter_tau_s", "bypass_step", "bypass_drift", "preset_tau_s", "reference_hz",
+            "notes")}
         data["ring"] = self.ring.to_dict()
         data["pump_up_a"] = {str(code): value for code, value in self.pump_up_a.items()}
         data["pump_down_a"] = {str(code): value for code, value in self.pump_down_a.items()}
@@ -305,6 +313,7 @@ class Blocks:
                 vmid=data["vmid"], vdd=data["vdd"], static_offset_s=data["static_offset_s"],
                 load_latency_cycles=data["load_latency_cycles"], bias_start_s=data["bias_start_s"],
                 filter_tau_s=data["filter_tau_s"], bypass_step=data["bypass_step"],
+                bypass_drift=data["bypass_drift"],
                 preset_tau_s=data["preset_tau_s"], reference_hz=data["reference_hz"], notes=data["notes"],
                 pump_table={int(code): [[float(value) for value in column] for column in columns]
                             for code, columns in data["pump_table"].items()},
@@ -314,8 +323,13 @@ class Blocks:
             raise ValueError(f"block figures are garbled: {error}") from error
 
     def ring_gain(self, band, control, step=0.01):
+        """Kv (Hz/V) in the closed loop, with the bias filter open."""
         return float((self.ring.frequency(band, control + step) - self.ring.frequency(band, control - step))
-                     / (2 * step))
+                     / (2 * step)) * self.opened_scale
+
+    def lock_control(self, band, target_hz):
+        """vctrl at which a band runs at target_hz in the closed loop, or None beyond reach."""
+        return self.ring.lock_control(band, target_hz / self.opened_scale)
 
     def loop(self, divisor, band, code, control):
         up, down = self.pump_current(code, control)
@@ -361,7 +375,7 @@ class Plant:
         self.ring_phase = 0.0
         self.bias_tau = blocks.bias_start_s / math.log(100) if blocks.bias_start_s > 0 else 0.0
         self.supply_time = -1.0 if supply_time_s is None else supply_time_s
-        self.bias_copy = self._raw_bias(0.0)
+        self.bias_copy = self._raw_bias(0.0) * (1.0 if bypass else blocks.opened_scale)
         self.random = np.random.default_rng(seed)
         self.edge_jitter_s = edge_jitter_s
         rate = self._frequency(self.control)
@@ -407,17 +421,19 @@ class Plant:
             difference = final + (self.control - self.zero - final) * math.exp(-duration / tau)
             control = (charge + c1 * difference) / (c1 + c2)
             zero = (charge - c2 * difference) / (c1 + c2)
-        if self.bypass or self.blocks.filter_tau_s <= 0:
+        if self.bypass:
             bias = self._raw_bias(self.time + duration)
+        elif self.blocks.filter_tau_s <= 0:
+            bias = self._raw_bias(self.time + duration) * self.blocks.opened_scale
         else:
-            target = self._raw_bias(self.time + duration / 2)
+            target = self._raw_bias(self.time + duration / 2) * self.blocks.opened_scale
             bias = target + (self.bias_copy - target) * math.exp(-duration / self.blocks.filter_tau_s)
         return control, zero, bias
 
     def _pump(self):
         if self.preset or self.detector == 0:
             return 0.0
-        up, down = self.blocks.pump_current(self.code)
+        up, down = self.blocks.pump_current(self.code, self.control)
         return up if self.detector > 0 else -down
 
     # RUN
@@ -471,6 +487,8 @@ class Plant:
         if divisor is not None:
             self.divisor = divisor
         if bypass is not None:
+            if self.bypass and not bypass:
+                self.bias_copy *= 1 + self.blocks.bypass_step
             self.bypass = bypass
         released = False
         if preset is not None:
@@ -570,20 +588,21 @@ def release(plant, divisor, band):
                bypass=False)
 
 
-def settle(plant, start_s, window_s):
-    """Run to start_s + window_s; the time from start_s after which every divider edge stays within
-    SETTLED_S of the static offset, or None when the window ends unsettled."""
-    while plant.time < start_s + window_s:
-        plant.step()
-    edges, errors = plant.phase_errors()
-    keep = edges > start_s
-    edges, errors = edges[keep], errors[keep] - plant.blocks.static_offset_s
-    outside = np.nonzero(np.abs(errors) >= SETTLED_S)[0]
-    if len(outside) == 0:
-        return float(edges[0] - start_s) if len(edges) else None
-    if outside[-1] == len(edges) - 1 or edges[-1] - edges[outside[-1] + 1] < TAIL_S:
-        return None
-    return float(edges[outside[-1] + 1] - start_s)
+def settle(plant, start_s, window_s, check_s=100e-9):
+    """Run until every divider edge after start_s has stayed within SETTLED_S of the static offset
+    for TAIL_S, or to start_s + window_s; the time from start_s to the first edge of that run, or None."""
+    while True:
+        for _ in range(round(check_s * plant.blocks.reference_hz)):
+            plant.step()
+        edges, errors = plant.phase_errors()
+        keep = edges > start_s
+        edges, errors = edges[keep], errors[keep] - plant.blocks.static_offset_s
+        outside = np.nonzero(np.abs(errors) >= SETTLED_S)[0]
+        first = 0 if len(outside) == 0 else outside[-1] + 1
+        if first < len(edges) and edges[-1] - edges[first] >= TAIL_S:
+            return float(edges[first] - start_s)
+        if plant.time >= start_s + window_s:
+            return None
 
 
 def cold_start(blocks, divisor, window_s=2.5e-6):
@@ -613,7 +632,7 @@ def calibrate_all(blocks):
 
 def relock(blocks, bands, start, target, window_s=1.2e-6, locked_cycles=8):
     """N change from a settled lock at start to target with stored bands; seconds to settled, or None."""
-    control = blocks.ring.lock_control(bands[start], start * blocks.reference_hz)
+    control = blocks.lock_control(bands[start], start * blocks.reference_hz)
     plant = Plant(blocks, band=bands[start], code=registers.PUMP_CODES[start], divisor=start,
                   control=blocks.vmid if control is None else control,
                   first_edge_s=blocks.static_offset_s)
@@ -633,7 +652,7 @@ def linear_figures(blocks, bands):
     figures = {}
     for divisor in DIVISORS:
         target = divisor * blocks.reference_hz
-        control = blocks.ring.lock_control(bands[divisor], target)
+        control = blocks.lock_control(bands[divisor], target)
         if control is None:
             raise ValueError(f"N = {divisor}: band {bands[divisor]} does not reach {target / 1e9:.3f} GHz")
         loop = blocks.loop(divisor, bands[divisor], registers.PUMP_CODES[divisor], control)

@@ -1,4 +1,3 @@
-import json
 import re
 import resource
 from concurrent.futures import ThreadPoolExecutor
@@ -6,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lomswallowpll import model, pump, spice
+from lomswallowpll import model, pump, spice, startup
 from lomswallowpll.registers import DIVISORS, PUMP_CODES, REFERENCE_HZ
 
 RING_DECK = "benches/model_ring.sp"
@@ -172,15 +171,16 @@ def characterise(folder, corner):
         currents = {code: pool.submit(pump.pump_currents, folder, code) for code in codes}
         first_lock = pool.submit(pump.lock_run, folder, lock_code, 0, 0.0, True)
         latency = pool.submit(load_latency, folder)
-        start = pool.submit(pump.bias_start, folder)
+        start = pool.submit(startup.bias_start, folder)
+        opening = pool.submit(startup.ring_release, folder)
 
         results = {}
         for half in halves:
             results.update(half.result())
         centre, vmid = ring_centre(results)
         groups = lock_bands(centre)
-        # lock curves with preset low, as the closed loop runs
-        parts = [pool.submit(ring_run, folder, f"ring_lock_{index}", 1, 0, group, 0, 1.15 / centre[group[0]])
+        # lock curves bypassed, as the centre row; the plant adds the bias filter's opening
+        parts = [pool.submit(ring_run, folder, f"ring_lock_{index}", 1, 0, group, 1, 1.15 / centre[group[0]])
                  for index, group in enumerate(groups)]
 
         # STATIC OFFSET
@@ -201,6 +201,7 @@ def characterise(folder, corner):
         offset = skew - pump.net_charge(second_lock.result(), c1 + c2) / current
         latency = latency.result()
         start = start.result()
+        opening = opening.result()
 
     controls, frequencies = ring_curves(groups, locks)
     ring = model.RingTable(controls=controls, frequencies=frequencies, centre=centre, centre_control=vmid)
@@ -212,7 +213,8 @@ def characterise(folder, corner):
                     for code, columns in table.items()},
         resistor_ohm=resistor, c1_farad=c1, c2_farad=c2, vmid=vmid, vdd=corner["vdd"],
         static_offset_s=offset, load_latency_cycles=latency[max(DIVISORS)],
-        load_latency_by_divisor=latency, bias_start_s=start, notes={"corner": corner["name"]})
+        load_latency_by_divisor=latency, bias_start_s=start, filter_tau_s=opening["tau"],
+        bypass_step=opening["step"], bypass_drift=opening["drift"], notes={"corner": corner["name"]})
 
 
 def main():
@@ -222,13 +224,25 @@ def main():
     (folder / "blocks.json").write_text(blocks.to_json())
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice.figure("block_cpu_minutes", (usage.ru_utime + usage.ru_stime) / 60)
-    report(blocks)
-
-
-def report(blocks):
-    results = model.evaluate(blocks)
-    for name, value in results.items():
+    spice.figure("static_offset_ps", blocks.static_offset_s * 1e12)
+    spice.figure("load_latency_cycles", blocks.latency(max(DIVISORS)))
+    spice.figure("bias_start_ns", blocks.bias_start_s * 1e9)
+    spice.figure("bypass_step_pct", blocks.bypass_step * 100)
+    spice.figure("bypass_drift_pct", blocks.bypass_drift * 100)
+    spice.figure("vmid_v", blocks.vmid)
+    try:
+        figures = model.evaluate(blocks)
+    except ValueError as error:
+        raise spice.BenchError(f"model: {error}") from error
+    for name, value in figures.items():
         spice.figure(name, value)
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    spice.figure("model_cpu_minutes", (usage.ru_utime + usage.ru_stime) / 60)
+
+    # JITTER
+    # the estimate from the ring's impulse sensitivity and the loop's noise sources joins here;
+    # until it does, the bench fails rather than print a jitter figure it has not estimated
+    raise spice.BenchError("jitter_ps: the jitter estimate is not joined to the model bench yet")
 
 
 if __name__ == "__main__":
