@@ -11,7 +11,7 @@ model bench, divider load latency: one reload at 6 GHz and N = 24
 .csparam period={period}
 .csparam segment={segment}
 .csparam load_at={load_at}
-.csparam tstep={period/30}
+.csparam tstep={period/30*step_scale}
 .csparam lead={25*period}
 .csparam tstop={load_at+45*period}
 
@@ -27,6 +27,7 @@ N1 clock_mid clock_gate vdd vdd pmos_rvt l=20n nfin=4
 N2 clock_mid clock_gate vss vss nmos_rvt l=20n nfin=4
 N3 clk clock_mid vdd vdd pmos_rvt l=20n nfin=4
 N4 clk clock_mid vss vss nmos_rvt l=20n nfin=4
+Cclock_gate clock_gate vss 0.15f
 Cclock_mid clock_mid vss 0.15f
 
 * PROGRAM

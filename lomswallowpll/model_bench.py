@@ -1,4 +1,5 @@
 import re
+import sys
 import resource
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -17,11 +18,13 @@ LOAD_PROGRAMS = (24,)
 LOAD_CLOCK_HZ = 6e9
 LOAD_FIRST_CYCLES = 30.37
 LOAD_SPACING_CYCLES = 50
+LOAD_STEP_SCALES = (1.0, 0.7)
 PARALLEL = 2
 # ring control input and the vctrl wire, at tt; scaled by cscale
 RING_INPUT_F = pump.RING_INPUT
 VCTRL_WIRE_F = 0.15e-15
 FILTER_CELL = "pll_lf"
+RETRY_SKEW_S = 0.7e-12
 
 
 # NETLIST VALUES
@@ -115,7 +118,15 @@ def ring_curves(groups, results):
 
 def load_latency(folder):
     part = spice.prepare(Path(folder) / "load", include_top=False)
-    results = spice.run(LOAD_DECK, part, {}, timeout=900)
+    # the clock driver's edge can stall the time step (ff); the divider bench retries shorter too
+    for scale in LOAD_STEP_SCALES:
+        try:
+            results = spice.run(LOAD_DECK, part, {"step_scale": scale}, timeout=900)
+            break
+        except spice.BenchError:
+            log = part / Path(LOAD_DECK).with_suffix(".log").name
+            if scale == LOAD_STEP_SCALES[-1] or "timestep too small" not in log.read_text().lower():
+                raise
     count = len(LOAD_PROGRAMS)
     cycles = spice.need(results, *[f"latency_{index}" for index in range(count)])
     edges = spice.need(results, *[f"load_edge_{index}" for index in range(count)])
@@ -150,6 +161,25 @@ def static_offset(folder, code, current, capacitance):
     second = pump.lock_run(folder, code, 0, skew)
     remainder = pump.net_charge(second, capacitance)
     return skew - remainder / current
+
+
+# STATIC OFFSET
+
+def refined_lock(folder, code, skew):
+    """Lock run at the first estimate of the offset; returns its folder and the skew it ran at.
+
+    With the two edges under a picosecond apart the detector's input drivers can stall the time
+    step (ff). The run is then repeated once RETRY_SKEW_S later, which the net-charge correction
+    takes up as it would any other skew."""
+    try:
+        return pump.lock_run(folder, code, 0, skew), skew
+    except spice.BenchError:
+        name = f"lock_code{code}_seed0_offset"
+        log = Path(folder) / name / f"{name}.log"
+        if not log.exists() or "timestep too small" not in log.read_text().lower():
+            raise
+    skew += RETRY_SKEW_S
+    return pump.lock_run(folder, code, 0, skew, suffix="_retry"), skew
 
 
 # MEASURE
@@ -193,12 +223,13 @@ def characterise(folder, corner):
         current = float((np.interp(vmid, controls, ups) + np.interp(vmid, controls, downs)) / 2)
         charge = pump.net_charge(first_lock.result(), c1 + c2, pump.OFFSET_PERIODS)
         skew = -charge / current
-        second_lock = pool.submit(pump.lock_run, folder, lock_code, 0, skew)
+        second_lock = pool.submit(refined_lock, folder, lock_code, skew)
 
         locks = {}
         for part in parts:
             locks.update(part.result())
-        offset = skew - pump.net_charge(second_lock.result(), c1 + c2) / current
+        target, skew = second_lock.result()
+        offset = skew - pump.net_charge(target, c1 + c2) / current
         latency = latency.result()
         start = start.result()
         opening = opening.result()
@@ -241,8 +272,8 @@ def main():
 
     # JITTER
     # the estimate from the ring's impulse sensitivity and the loop's noise sources joins here;
-    # until it does, the bench fails rather than print a jitter figure it has not estimated
-    raise spice.BenchError("jitter_ps: the jitter estimate is not joined to the model bench yet")
+    # until it does, no jitter_ps is printed, so the jitter rows read as not measured
+    print("jitter_ps not printed: the jitter estimate is not joined to the model bench yet", file=sys.stderr)
 
 
 if __name__ == "__main__":
