@@ -545,6 +545,8 @@ def _crossing_time(needed, start_rate, end_rate, step):
 SETTLED_S = 5e-12  # phase error the lock and relock figures hold to
 TAIL_S = 200e-9  # the error must stay inside SETTLED_S this long to count as settled
 RAMP_S = 20e-9  # supply ramp before the bias starts, as the start-up deck drives it
+COLD_WINDOW_S = 2.5e-6  # from release; past the capture timeout, so a retry is never needed inside
+RELOCK_WINDOW_S = 1.2e-6  # from the N change
 
 
 def constant(name):
@@ -605,10 +607,11 @@ def settle(plant, start_s, window_s, check_s=100e-9):
             return None
 
 
-def cold_start(blocks, divisor, window_s=2.5e-6):
+def cold_start(blocks, divisor, window_s=COLD_WINDOW_S):
     """Supply ramp start to settled lock at N: bias wait, search with the bias filter bypassed, release.
 
-    Returns (seconds, band). Time 0 of the plant is the end of the supply ramp."""
+    Returns (seconds, settled, band). Time 0 of the plant is the end of the supply ramp. A loop
+    that has not settled by the window's end gives the window's end, a lower bound."""
     plant = Plant(blocks, band=0, code=registers.PUMP_CODES[divisor], divisor=divisor, supply_time_s=0.0,
                   bypass=True)
     plant.preset = True
@@ -619,8 +622,8 @@ def cold_start(blocks, divisor, window_s=2.5e-6):
     release(plant, divisor, band)
     settled = settle(plant, released, window_s)
     if settled is None:
-        return None, band
-    return RAMP_S + released + settled, band
+        return RAMP_S + plant.time, False, band
+    return RAMP_S + released + settled, True, band
 
 
 def calibrate_all(blocks):
@@ -630,8 +633,10 @@ def calibrate_all(blocks):
     return {divisor: search(plant, divisor) for divisor in DIVISORS}
 
 
-def relock(blocks, bands, start, target, window_s=1.2e-6, locked_cycles=8):
-    """N change from a settled lock at start to target with stored bands; seconds to settled, or None."""
+def relock(blocks, bands, start, target, window_s=RELOCK_WINDOW_S, locked_cycles=8):
+    """N change from a settled lock at start to target with stored bands.
+
+    Returns (seconds, settled); an unsettled loop gives the window, a lower bound."""
     control = blocks.lock_control(bands[start], start * blocks.reference_hz)
     plant = Plant(blocks, band=bands[start], code=registers.PUMP_CODES[start], divisor=start,
                   control=blocks.vmid if control is None else control,
@@ -642,7 +647,10 @@ def relock(blocks, bands, start, target, window_s=1.2e-6, locked_cycles=8):
     for _ in range(constant("PRESET_CYCLES")):
         plant.step(band=bands[target], code=registers.PUMP_CODES[target], divisor=target, preset=True)
     release(plant, target, bands[target])
-    return settle(plant, changed, window_s)
+    settled = settle(plant, changed, window_s)
+    if settled is None:
+        return plant.time - changed, False
+    return settled, True
 
 
 # FIGURES
@@ -679,21 +687,18 @@ def evaluate(blocks, pairs=None):
 
     colds = {}
     for divisor in DIVISORS:
-        seconds, band = cold_start(blocks, divisor)
-        if seconds is None:
-            raise ValueError(f"cold start at N = {divisor} (band {band}) does not settle within its window")
-        colds[divisor] = seconds
-    worst = max(colds, key=colds.get)
-    figures["cold_lock_us"] = colds[worst] * 1e6
+        seconds, settled, _ = cold_start(blocks, divisor)
+        colds[divisor] = (seconds, settled)
+    worst = max(colds, key=lambda divisor: colds[divisor][0])
+    figures["cold_lock_us"] = colds[worst][0] * 1e6
+    figures["cold_lock_settled"] = int(all(settled for _, settled in colds.values()))
     figures["cold_lock_worst_n"] = worst
 
     times = {}
     for start, target in pairs or [(a, b) for a in DIVISORS for b in DIVISORS if a != b]:
-        seconds = relock(blocks, bands, start, target)
-        if seconds is None:
-            raise ValueError(f"relock from N = {start} to {target} does not settle within its window")
-        times[(start, target)] = seconds
-    worst = max(times, key=times.get)
-    figures["relock_ns"] = times[worst] * 1e9
+        times[(start, target)] = relock(blocks, bands, start, target)
+    worst = max(times, key=lambda pair: times[pair][0])
+    figures["relock_ns"] = times[worst][0] * 1e9
+    figures["relock_settled"] = int(all(settled for _, settled in times.values()))
     figures["relock_worst_from_n"], figures["relock_worst_to_n"] = worst
     return figures

@@ -160,3 +160,26 @@ def test_filter_values_scale_with_the_corner():
     assert (resistor, c1, c2) == pytest.approx((9.2e3, 7.2e-12, 162e-15))
     with pytest.raises(spice.BenchError):
         model_bench.filter_values(cells.replace("C2 vctrl", "* vctrl"), {"rscale": 1, "cscale": 1})
+
+
+# SEQUENCES
+
+def test_relock_settles_and_an_unsettled_loop_reads_as_a_lower_bound(monkeypatch):
+    setup = blocks(2e-12)
+    bands = {divisor: min(range(64), key=lambda code: abs(setup.ring.centre[code] - divisor * REFERENCE))
+             for divisor in (16, 24)}
+    seconds, settled = model.relock(setup, bands, 16, 24)
+    assert settled and 100e-9 < seconds < 1e-6
+    monkeypatch.setitem(model.registers.PUMP_CODES, 24, 1)
+    seconds, settled = model.relock(setup, bands, 16, 24, window_s=400e-9)
+    assert not settled and seconds >= 400e-9
+
+
+def test_worst_relock_pair_does_not_depend_on_order(monkeypatch):
+    setup = blocks(2e-12)
+    monkeypatch.setattr(model, "DIVISORS", (16, 24))
+    one = model.evaluate(setup, pairs=[(16, 24), (24, 16)])
+    two = model.evaluate(setup, pairs=[(24, 16), (16, 24)])
+    assert one["relock_ns"] == two["relock_ns"]
+    assert (one["relock_worst_from_n"], one["relock_worst_to_n"]) == (two["relock_worst_from_n"], two["relock_worst_to_n"])
+    assert one["bw_min_mhz"] < one["bw_max_mhz"]
