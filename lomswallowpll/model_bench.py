@@ -24,7 +24,6 @@ PARALLEL = 2
 RING_INPUT_F = pump.RING_INPUT
 VCTRL_WIRE_F = 0.15e-15
 FILTER_CELL = "pll_lf"
-RETRY_SKEW_S = 0.7e-12
 
 
 # NETLIST VALUES
@@ -141,47 +140,6 @@ def load_latency(folder):
     return dict(zip(LOAD_PROGRAMS, cycles))
 
 
-# PUMP
-
-def pump_table(folder, codes, vdd):
-    """Source and sink current of each code against vctrl (pump bench's current deck)."""
-    table = {}
-    for code in codes:
-        ups, downs, _ = pump.pump_currents(folder, code)
-        controls = np.linspace(0.2, vdd - 0.2, len(ups))
-        table[code] = (controls, ups, downs)
-    return table
-
-
-def static_offset(folder, code, current, capacitance):
-    """Feedback skew that nulls the net charge a period at lock, from two lock runs (pump deck)."""
-    first = pump.lock_run(folder, code, 0, 0.0, True)
-    charge = pump.net_charge(first, capacitance, pump.OFFSET_PERIODS)
-    skew = -charge / current
-    second = pump.lock_run(folder, code, 0, skew)
-    remainder = pump.net_charge(second, capacitance)
-    return skew - remainder / current
-
-
-# STATIC OFFSET
-
-def refined_lock(folder, code, skew):
-    """Lock run at the first estimate of the offset; returns its folder and the skew it ran at.
-
-    With the two edges under a picosecond apart the detector's input drivers can stall the time
-    step (ff). The run is then repeated once RETRY_SKEW_S later, which the net-charge correction
-    takes up as it would any other skew."""
-    try:
-        return pump.lock_run(folder, code, 0, skew), skew
-    except spice.BenchError:
-        name = f"lock_code{code}_seed0_offset"
-        log = Path(folder) / name / f"{name}.log"
-        if not log.exists() or "timestep too small" not in log.read_text().lower():
-            raise
-    skew += RETRY_SKEW_S
-    return pump.lock_run(folder, code, 0, skew, suffix="_retry"), skew
-
-
 # MEASURE
 
 def characterise(folder, corner):
@@ -199,7 +157,8 @@ def characterise(folder, corner):
         halves = [pool.submit(ring_run, folder, f"ring_codes_{first}_{last}", first, last)
                   for first, last in HALVES]
         currents = {code: pool.submit(pump.pump_currents, folder, code) for code in codes}
-        first_lock = pool.submit(pump.lock_run, folder, lock_code, 0, 0.0, True)
+        # the pump bench's offset search: the feedback skew that nulls the net charge a period
+        offset = pool.submit(pump.offset_search, folder, cells, lock_code, 0, (c1, c2))
         latency = pool.submit(load_latency, folder)
         start = pool.submit(startup.bias_start, folder)
         opening = pool.submit(startup.ring_release, folder)
@@ -212,24 +171,14 @@ def characterise(folder, corner):
         # lock curves bypassed, as the centre row; the plant adds the bias filter's opening
         parts = [pool.submit(ring_run, folder, f"ring_lock_{index}", 1, 0, group, 1, 1.15 / centre[group[0]])
                  for index, group in enumerate(groups)]
-
-        # STATIC OFFSET
-        # feedback skew that nulls the net charge a period, refined once as the pump bench does
-        table = {}
-        for code, future in currents.items():
-            ups, downs, _ = future.result()
-            table[code] = (np.linspace(0.2, corner["vdd"] - 0.2, len(ups)), ups, downs)
-        controls, ups, downs = table[lock_code]
-        current = float((np.interp(vmid, controls, ups) + np.interp(vmid, controls, downs)) / 2)
-        charge = pump.net_charge(first_lock.result(), c1 + c2, pump.OFFSET_PERIODS)
-        skew = -charge / current
-        second_lock = pool.submit(refined_lock, folder, lock_code, skew)
-
         locks = {}
         for part in parts:
             locks.update(part.result())
-        target, skew = second_lock.result()
-        offset = skew - pump.net_charge(target, c1 + c2) / current
+        table = {}
+        for code, future in currents.items():
+            ups, downs, _ = future.result()
+            table[code] = (np.array([0.2, corner["vdd"] / 2, corner["vdd"] - 0.2]), ups, downs)
+        offset = offset.result()[0]
         latency = latency.result()
         start = start.result()
         opening = opening.result()
