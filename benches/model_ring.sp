@@ -99,7 +99,7 @@ set last = "$&last"
 destroy all
 
 * SWEEP OF CODES AT VMID
-* the starve mirror settles about 0.6 ns after the kick, so one period is read after 0.7 ns, the
+* the starve mirror settles about 0.6 ns after the kick, so two periods are read after 0.7 ns, the
 * run sized from the previous code's period
 alterparam vctrl=$vmid
 set period = 0.4e-9
@@ -118,11 +118,11 @@ while $code <= $last
   alterparam b4=$&bit4
   alterparam b5=$&bit5
   reset
-  let stop = 0.7e-9 + 2.3 * $period * 1.1
+  let stop = 0.7e-9 + 3.3 * $period * 1.1
   tran 1p $&stop 0 4p
   meas tran t_first when v(out)=$half rise=1 td=0.7n
-  meas tran t_last when v(out)=$half rise=2 td=0.7n
-  let period = t_last - t_first
+  meas tran t_last when v(out)=$half rise=3 td=0.7n
+  let period = (t_last - t_first) / 2
   let frequency = 1 / period
   echo "result f_vmid$separator$code = $&frequency"
   set period = "$&period"
@@ -154,11 +154,11 @@ foreach offset $offsets
       alterparam b4=$&bit4
       alterparam b5=$&bit5
       reset
-      let stop = 0.7e-9 + 2.3 * $period * 1.1
+      let stop = 0.7e-9 + 3.3 * $period * 1.1
       tran 1p $&stop 0 4p
       meas tran t_first when v(out)=$half rise=1 td=0.7n
-      meas tran t_last when v(out)=$half rise=2 td=0.7n
-      let period = t_last - t_first
+      meas tran t_last when v(out)=$half rise=3 td=0.7n
+      let period = (t_last - t_first) / 2
       let frequency = 1 / period
       echo "result f_$index$separator$code = $&frequency"
       echo "result control_$index = $&control"
