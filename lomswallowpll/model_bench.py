@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from lomswallowpll import model, pump, spice, startup
-from lomswallowpll.registers import DIVISORS, PUMP_CODES, REFERENCE_HZ
+from lomswallowpll.registers import DIVISORS, PUMP_CODES, REFERENCE_HZ, SEARCH_EDGES
 
 RING_DECK = "benches/model_ring.sp"
 LOAD_DECK = "benches/model_load.sp"
@@ -94,9 +94,11 @@ def ring_centre(results):
     return centre, vmid
 
 
-def lock_bands(centre):
-    """Each N's search band; other bands take the nearest curve's shape through their centre point."""
-    wanted = sorted({search_band(centre, divisor * REFERENCE_HZ) for divisor in DIVISORS})
+def lock_bands(centre, excess):
+    """Each N's search band as the model's search ends: a decision reads fast above N x 250 MHz
+    raised by the load latency's excess over N cycles, spread across K periods."""
+    wanted = sorted({search_band(centre, divisor * REFERENCE_HZ * (1 + excess / (SEARCH_EDGES * divisor)))
+                     for divisor in DIVISORS})
     return [wanted[index:index + CODE_SLOTS] for index in range(0, len(wanted), CODE_SLOTS)]
 
 
@@ -167,7 +169,8 @@ def characterise(folder, corner):
         for half in halves:
             results.update(half.result())
         centre, vmid = ring_centre(results)
-        groups = lock_bands(centre)
+        latency = latency.result()
+        groups = lock_bands(centre, latency[max(DIVISORS)] - max(DIVISORS))
         # lock curves bypassed, as the centre row; the plant adds the bias filter's opening
         parts = [pool.submit(ring_run, folder, f"ring_lock_{index}", 1, 0, group, 1, 1.15 / centre[group[0]])
                  for index, group in enumerate(groups)]
@@ -179,7 +182,6 @@ def characterise(folder, corner):
             ups, downs, _ = future.result()
             table[code] = (np.array([0.2, corner["vdd"] / 2, corner["vdd"] - 0.2]), ups, downs)
         offset = offset.result()[0]
-        latency = latency.result()
         start = start.result()
         opening = opening.result()
 

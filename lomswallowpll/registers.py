@@ -6,9 +6,9 @@ PUMP_LSB_A = 2.5e-6
 
 # PUMP TABLE
 # one code for every corner, as the chip has one table; icp x R x Kv / N is flat in N
-# because Kv/f is, so one code serves every N. Code 20 (50 uA) centres the model's bandwidth
+# because Kv/f is, so one code serves every N. Code 18 (45 uA) centres the model's bandwidth
 # between the slow corner's lowest and the fast corner's highest over N
-PUMP_CODES = {divisor: 20 for divisor in DIVISORS}
+PUMP_CODES = {divisor: 18 for divisor in DIVISORS}
 
 
 def program(divisor):
