@@ -135,7 +135,7 @@ class RingTable:
                 raise ValueError(f"ring table centre of band {band} is garbled: {value}")
 
     def frequency(self, band, control):
-        if isinstance(control, (float, int)):
+        if isinstance(control, (float, int, np.floating)):
             control = float(min(max(control, self.controls[0] - 0.1), self.controls[-1] + 0.1))
         else:
             control = np.clip(control, self.controls[0] - 0.1, self.controls[-1] + 0.1)
@@ -156,13 +156,20 @@ class RingTable:
         return 1 / period
 
     def _scalar_curve(self, row, control):
-        # the plant calls this a few times a substep, so it stays in plain Python
+        # the plant calls this a few times a substep, so it stays in plain Python; a parabola
+        # through the three points nearest the control, as the ring bench reads its lock points,
+        # so that one point read a little off does not set the gain of a whole segment
         x = self.controls
-        last = len(x) - 1
-        index = 0
-        while index < last - 1 and control > x[index + 1]:
+        if len(x) == 2:
+            return row[0] + (control - x[0]) * (row[1] - row[0]) / (x[1] - x[0])
+        index = 1
+        while index < len(x) - 2 and control > (x[index] + x[index + 1]) / 2:
             index += 1
-        return row[index] + (control - x[index]) * (row[index + 1] - row[index]) / (x[index + 1] - x[index])
+        x0, x1, x2 = x[index - 1], x[index], x[index + 1]
+        y0, y1, y2 = row[index - 1], row[index], row[index + 1]
+        return (y0 * (control - x1) * (control - x2) / ((x0 - x1) * (x0 - x2))
+                + y1 * (control - x0) * (control - x2) / ((x1 - x0) * (x1 - x2))
+                + y2 * (control - x0) * (control - x1) / ((x2 - x0) * (x2 - x1)))
 
     def lock_control(self, band, target_hz):
         """Control voltage at which a band runs at target_hz, or None beyond the table's reach."""
@@ -199,13 +206,7 @@ class RingTable:
     def _curve(self, row, control):
         if isinstance(control, float):
             return self._scalar_curve(row, control)
-        # linear between points, and beyond the ends along the end segments
-        row = np.asarray(row, dtype=float)
-        x = self.controls
-        inside = np.interp(control, x, row)
-        below = row[0] + (control - x[0]) * (row[1] - row[0]) / (x[1] - x[0])
-        above = row[-1] + (control - x[-1]) * (row[-1] - row[-2]) / (x[-1] - x[-2])
-        return np.where(control < x[0], below, np.where(control > x[-1], above, inside))
+        return np.vectorize(lambda value: self._scalar_curve(row, float(value)))(control)
 
 
 @dataclass
