@@ -118,11 +118,14 @@ class RingTable:
     frequencies: dict
     centre: dict = field(default_factory=dict)
     centre_control: float = 0.0
+    shape: str = "linear"  # or "parabola", through the three points nearest the control
 
     def __post_init__(self):
         self.controls = np.asarray(self.controls, dtype=float)
         if self.controls.ndim != 1 or len(self.controls) < 2 or np.any(np.diff(self.controls) <= 0):
             raise ValueError(f"ring table controls must rise, at least two: {self.controls}")
+        if self.shape not in ("linear", "parabola"):
+            raise ValueError(f"ring table shape {self.shape!r} is neither linear nor parabola")
         if not self.frequencies:
             raise ValueError("ring table holds no band")
         self.frequencies = {band: [float(value) for value in row] for band, row in self.frequencies.items()}
@@ -156,12 +159,17 @@ class RingTable:
         return 1 / period
 
     def _scalar_curve(self, row, control):
-        # the plant calls this a few times a substep, so it stays in plain Python; a parabola
+        # the plant calls this a few times a substep, so it stays in plain Python; the parabola
         # through the three points nearest the control, as the ring bench reads its lock points,
-        # so that one point read a little off does not set the gain of a whole segment
+        # keeps one point read a little off from setting the gain of a whole segment
         x = self.controls
-        if len(x) == 2:
-            return row[0] + (control - x[0]) * (row[1] - row[0]) / (x[1] - x[0])
+        if self.shape == "linear" or len(x) == 2:
+            # beyond the ends along the end segments
+            last = len(x) - 1
+            index = 0
+            while index < last - 1 and control > x[index + 1]:
+                index += 1
+            return row[index] + (control - x[index]) * (row[index + 1] - row[index]) / (x[index + 1] - x[index])
         index = 1
         while index < len(x) - 2 and control > (x[index] + x[index + 1]) / 2:
             index += 1
@@ -190,7 +198,7 @@ class RingTable:
         return {"controls": [float(value) for value in self.controls],
                 "frequencies": {str(band): [float(value) for value in row] for band, row in self.frequencies.items()},
                 "centre": {str(band): float(value) for band, value in self.centre.items()},
-                "centre_control": float(self.centre_control)}
+                "centre_control": float(self.centre_control), "shape": self.shape}
 
     @classmethod
     def from_dict(cls, data):
@@ -199,7 +207,8 @@ class RingTable:
                        frequencies={int(band): [float(value) for value in row]
                                     for band, row in data["frequencies"].items()},
                        centre={int(band): float(value) for band, value in data.get("centre", {}).items()},
-                       centre_control=float(data.get("centre_control", 0.0)))
+                       centre_control=float(data.get("centre_control", 0.0)),
+                       shape=data.get("shape", "linear"))
         except (KeyError, TypeError, AttributeError) as error:
             raise ValueError(f"ring table is garbled: {error}") from error
 

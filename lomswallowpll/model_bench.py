@@ -186,7 +186,8 @@ def characterise(folder, corner):
         opening = opening.result()
 
     controls, frequencies = ring_curves(groups, locks)
-    ring = model.RingTable(controls=controls, frequencies=frequencies, centre=centre, centre_control=vmid)
+    ring = model.RingTable(controls=controls, frequencies=frequencies, centre=centre, centre_control=vmid,
+                           shape="parabola")
     return model.Blocks(
         ring=ring,
         pump_up_a={code: float(np.interp(vmid, columns[0], columns[1])) for code, columns in table.items()},

@@ -21,15 +21,15 @@ package pll_controller_pkg;
 
   function automatic logic [5:0] pump_default(input logic [3:0] index);
     case (index)
-      4'd0: pump_default = 6'd21;  // N = 16
-      4'd1: pump_default = 6'd21;  // N = 17
-      4'd2: pump_default = 6'd21;  // N = 18
-      4'd3: pump_default = 6'd21;  // N = 19
-      4'd4: pump_default = 6'd21;  // N = 20
-      4'd5: pump_default = 6'd21;  // N = 21
-      4'd6: pump_default = 6'd21;  // N = 22
-      4'd7: pump_default = 6'd21;  // N = 23
-      4'd8: pump_default = 6'd21;  // N = 24
+      4'd0: pump_default = 6'd18;  // N = 16
+      4'd1: pump_default = 6'd18;  // N = 17
+      4'd2: pump_default = 6'd18;  // N = 18
+      4'd3: pump_default = 6'd18;  // N = 19
+      4'd4: pump_default = 6'd18;  // N = 20
+      4'd5: pump_default = 6'd18;  // N = 21
+      4'd6: pump_default = 6'd18;  // N = 22
+      4'd7: pump_default = 6'd18;  // N = 23
+      4'd8: pump_default = 6'd18;  // N = 24
       default: pump_default = 6'd0;
     endcase
   endfunction

@@ -183,3 +183,11 @@ def test_worst_relock_pair_does_not_depend_on_order(monkeypatch):
     assert one["relock_ns"] == two["relock_ns"]
     assert (one["relock_worst_from_n"], one["relock_worst_to_n"]) == (two["relock_worst_from_n"], two["relock_worst_to_n"])
     assert one["bw_min_mhz"] < one["bw_max_mhz"]
+
+
+def test_parabola_reads_the_gain_through_a_point_read_low():
+    controls = np.array([0.27, 0.35, 0.43])
+    table = model.RingTable(controls=controls, frequencies={23: [4.40e9, 4.54e9, 4.82e9]}, shape="parabola")
+    gain = (table.frequency(23, 0.36) - table.frequency(23, 0.34)) / 0.02
+    assert gain == pytest.approx((4.82e9 - 4.40e9) / 0.16, rel=0.01)
+    assert table.frequency(23, 0.27) == pytest.approx(4.40e9)
