@@ -101,3 +101,12 @@ pump code 18 for every N:
 
 The bench stops at ss and ff in the start-up run, so no model figure exists there yet. The run
 takes about 8 CPU minutes at tt, over the 6-minute aim.
+
+Loop-gain fault
+---------------
+
+``fault_circuit_loop_gain`` enters the filter's C1 as 0.8 pF instead of 8 pF. With it, the model
+bench at tt gives a phase margin of 12.1 degrees and a bandwidth of 19.9 to 21.9 MHz. This is the
+patched copy's run inside ``signoff run signoff/lomswallowpll.toml --only faults -j 1``, which was
+stopped before its clean comparison run finished. At ss and ff the bench stops in the start-up
+run, with or without the fault, so the fault is caught at tt alone for now.
