@@ -2,7 +2,10 @@ bias and ring start-up: supply ramped from zero in 20 ns through a source resist
 .include header.spice
 .include cells.spice
 .include params.spice
-.options method=trap
+* trap stalls on vdd near the end of the ramp at ff unless both its charge floor and its
+* truncation tolerance are tightened; a 1 GOhm shunt, 20 pF of decoupling or gear did not
+* hold at every corner, and this costs up to 9 CPU-minutes at ff
+.options method=trap chgtol=1e-16 trtol=1
 
 * SUPPLY
 * 10 Ohm of source resistance: pad, bond wire and the regulator's output
