@@ -4,8 +4,8 @@ Controller
 The controller is synthesisable SystemVerilog in ``rtl/``. It runs on the reference clock (250 MHz)
 and sets the band, the pump code and the divider program for each N, searches the bands, and
 reports lock. A small block runs on ``div_out``, which is a second clock, asynchronous to the
-reference. Reset is asynchronous and active low, and every output is a defined level from the
-moment ``rst_n`` falls.
+reference. Reset is active low. It acts at once, asynchronously, and is released through two flops
+on ``clk``. Every output is a defined level from the moment ``rst_n`` falls.
 
 .. list-table::
    :header-rows: 1
@@ -42,13 +42,14 @@ Ports
      - Reference clock, 250 MHz
    * - ``rst_n``
      - in
-     - Asynchronous reset, active low
+     - Reset, active low, asynchronous; released inside on ``clk``
    * - ``div_out``
      - in
      - Divider output, asynchronous to ``clk``
    * - ``reg_write``, ``reg_address[5:0]``, ``reg_write_data[7:0]``
      - in
-     - Register bus, taken at the rising edge of ``clk``
+     - Register bus, taken at the rising edge of ``clk`` from the third edge after ``rst_n``
+       rises
    * - ``reg_read_data[7:0]``
      - out
      - Register at ``reg_address``, registered at the rising edge
@@ -270,6 +271,9 @@ load, and checks that the result lies at the band boundary of the settled ring.
    * - ``end_code_low``, ``end_code_high``
      - Targets reachable only at band 0 (vctrl near 0.47 V) and band 63 (near 0.24 V): released
        there, ``locked``, no ``cal_fail``; no seventh decision at band 63
+   * - ``neighbour_retry``
+     - The ring turns 1% faster than its band's lowest reach at release (N = 20): timeout, one
+       retry on the next slower band, ``locked``, no ``cal_fail``
    * - ``unreachable``
      - Target 20% past band 0 at full tuning: two neighbour retries, then ``cal_fail``, never
        ``locked`` (the case where calibration cannot succeed)
@@ -289,12 +293,17 @@ load, and checks that the result lies at the band boundary of the settled ring.
    * - ``pinned_slow``
      - The ring pinned 1% slow after lock: ``locked`` drops and a search starts
    * - ``held_lock``
-     - 3 ps of static offset and 3 ps rms of edge jitter for 3072 cycles: ``locked`` holds
+     - 3 ps of static offset and 3 ps rms of edge jitter for 66 windows: ``locked`` holds, and the
+       retry counted for the pinned ring is cleared
    * - ``refused_write``
      - N = 25, 15, 0 and 48 refused and flagged, nothing else changes; an accepted N clears the
        flag
+   * - ``disable``
+     - Enable cleared: ``preset`` high, ``locked`` low, nothing runs; set again: one search and
+       ``locked``
 
-Every case also checks that M and A never change in the period before a load. The reset test
+Every case also checks that M and A never change in the period before a load, and that each
+release carries the pump code of its N. The reset test
 holds ``rst_n`` low from time 0, samples every output bit at 1 ns and at two rising edges in
 reset and three after it, and counts the bits ever unknown.
 
@@ -306,13 +315,13 @@ reset and three after it, and counts the bits ever unknown.
      - Result
      - CPU
    * - ``signoff sim signoff/lomswallowpll.toml logic --corner tt``
-     - ``failures = 0`` of 325 checks, ``reset_unknowns = 0`` of 29 bits
-     - 48 s
+     - ``failures = 0`` of 369 checks, ``reset_unknowns = 0`` of 29 bits
+     - 57 s
    * - ``signoff run signoff/lomswallowpll.toml --only faults`` (``fault_logic``)
-     - caught: 12 failures on row logic_bench
-     - 124 s (clean and faulted runs)
+     - caught: 13 failures on row logic_bench
+     - 126 s (clean and faulted runs)
    * - ``yosys -p "read_slang rtl/*.sv; synth -top pll_controller"``
-     - 2079 generic cells, 301 of them flip-flops, no latch
+     - 2105 generic cells, 303 of them flip-flops, no latch
      - 3 s
 
 The fault ``fault_logic`` judges each lock window alone instead of the count accumulated since

@@ -16,13 +16,13 @@ from lomswallowpll.model import Blocks, Plant, RingTable
 PERIOD_PS = 4000
 EDGE_MARGIN_PS = 2  # a divider edge this close to a sampling edge makes no verdict
 KEPT_EDGES = 2000
+RESET_RELEASE_CYCLES = 2
 LOG = logging.getLogger("lomswallowpll.logic")
 
 CONTROL = 0x00
 DIVISOR = 0x01
 STATUS = 0x02
 BAND_PAGE = 0x10
-PUMP_PAGE = 0x20
 STATUS_BITS = {"locked": 0, "cal_fail": 1, "busy": 2, "refused": 3, "calibrating": 4, "searching": 5,
                "captured": 6}
 OUTPUTS = ("band", "icp", "m", "a", "preset", "div_load", "locked", "cal_fail")
@@ -170,6 +170,7 @@ class Harness:
         self.searches = []
         self.open_search = None
         self.releases = []  # (cycle, band, divisor)
+        self.release_pumps = []  # (divisor, icp)
         self.locked_rises = []
         self.locked_falls = []
         self.cal_fail_rises = []
@@ -197,6 +198,10 @@ class Harness:
         await FallingEdge(dut.clk)
         dut.div_out.value = 0
         dut.rst_n.value = 1
+        # the controller's reset synchroniser ignores the bus for two edges
+        for _ in range(RESET_RELEASE_CYCLES):
+            await RisingEdge(dut.clk)
+        await FallingEdge(dut.clk)
         self.at_falling = True
 
     async def _falling(self):
@@ -314,6 +319,7 @@ class Harness:
                 # calibrate-all ends on a release at another N
                 self._close_search(outputs["band"] if self.open_search.divisor == divisor else None)
             self.releases.append((self.cycle_count, outputs["band"], divisor))
+            self.release_pumps.append((divisor, outputs["icp"]))
         if previous:
             if outputs["locked"] and not previous["locked"]:
                 self.locked_rises.append(self.cycle_count)

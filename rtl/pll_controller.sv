@@ -33,6 +33,8 @@ module pll_controller
   } state_t;
 
   state_t                     state;
+  logic [1:0]                 reset_sync;
+  logic                       reset_n;        // asserted with rst_n, released on clk
   logic [COUNT_BITS-1:0]      gray;
   logic                       search_flag;
   logic                       search_start;
@@ -70,10 +72,20 @@ module pll_controller
   logic [6:0]                 stored_entry;
   logic [5:0]                 neighbour;
 
+  // RESET SYNCHRONISER
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      reset_sync <= 2'b00;
+    else
+      reset_sync <= {reset_sync[0], 1'b1};
+  end
+
+  assign reset_n = reset_sync[1];
+
   // BLOCKS
   pll_divider_counter #(.COUNT_BITS(COUNT_BITS)) divider_counter (
     .div_out      (div_out),
-    .rst_n        (rst_n),
+    .rst_n        (reset_n),
     .search_clear (search_load),
     .gray         (gray),
     .search_flag  (search_flag)
@@ -81,7 +93,7 @@ module pll_controller
 
   pll_band_search band_search (
     .clk         (clk),
-    .rst_n       (rst_n),
+    .rst_n       (reset_n),
     .start       (search_start),
     .abort       (search_abort),
     .search_flag (search_flag),
@@ -93,7 +105,7 @@ module pll_controller
 
   pll_lock_monitor #(.COUNT_BITS(COUNT_BITS)) lock_monitor (
     .clk      (clk),
-    .rst_n    (rst_n),
+    .rst_n    (reset_n),
     .gray     (gray),
     .track    (state == TRACK),
     .captured (captured),
@@ -106,7 +118,7 @@ module pll_controller
 
   pll_registers registers (
     .clk               (clk),
-    .rst_n             (rst_n),
+    .rst_n             (reset_n),
     .reg_write         (reg_write),
     .reg_address       (reg_address),
     .reg_write_data    (reg_write_data),
@@ -125,7 +137,7 @@ module pll_controller
   );
 
   // OUTPUTS
-  // both loads are registered and never high together
+  // both loads are registered, never high together and never change at the same edge
   assign band     = search_active ? search_band : hold_band;
   assign div_load = search_load | release_load;
   assign locked   = monitor_locked;
@@ -139,8 +151,8 @@ module pll_controller
                           : ((hold_band == 6'd63) ? hold_band : hold_band + 1'b1);
 
   // SEQUENCER
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
       state             <= IDLE;
       active            <= 4'(DEFAULT_DIVISOR - DIVISOR_LOW);
       m                 <= 3'(DEFAULT_DIVISOR / 4);
@@ -167,6 +179,10 @@ module pll_controller
         calibrate_pending <= 1'b1;
       if (divisor_request)
         divisor_pending <= 1'b1;
+      // hand band over from the search a cycle after hold_band takes its result, so that the
+      // output mux switches between equal values
+      if (search_active && !search_busy && !search_start && !search_done)
+        search_active <= 1'b0;
 
       if (!enable) begin
         state         <= IDLE;
@@ -185,22 +201,23 @@ module pll_controller
           BIAS_WAIT: begin
             if (wait_count != WAIT_BITS'(BIAS_WAIT_CYCLES - 1)) begin
               wait_count <= wait_count + 1'b1;
-            end else if (calibrate_pending || calibrate_request) begin
-              calibrate_pending <= 1'b0;
-              calibrating       <= 1'b1;
-              begin_search(4'd0);
             end else begin
-              divisor_pending <= 1'b0;
-              retries         <= '0;
-              cal_fail        <= 1'b0;
-              begin_search(divisor_index);
+              retries  <= '0;
+              cal_fail <= 1'b0;
+              if (calibrate_pending || calibrate_request) begin
+                calibrate_pending <= 1'b0;
+                calibrating       <= 1'b1;
+                begin_search(4'd0);
+              end else begin
+                divisor_pending <= 1'b0;
+                begin_search(divisor_index);
+              end
             end
           end
 
           SEARCH: begin
             if (search_done) begin
-              search_active <= 1'b0;
-              hold_band     <= search_band;
+              hold_band <= search_band;
               if (!calibrating) begin
                 release_loop();
               end else if (active != LAST_INDEX) begin
