@@ -77,8 +77,8 @@ Figures
 Results
 -------
 
-Model bench at tt on the schematic (``signoff sim signoff/lomswallowpll.toml model --corner tt``),
-pump code 18 for every N:
+Model bench on the schematic (``signoff sim signoff/lomswallowpll.toml model --corner C``), pump
+code 18 for every N. The tt run was made before the last change to the start-up deck.
 
 .. list-table::
    :header-rows: 1
@@ -86,21 +86,27 @@ pump code 18 for every N:
    * - Row
      - Specification
      - tt
+     - ss
    * - Bandwidth
      - 8 to 16 MHz
      - 10.08 to 11.69 MHz
+     - 9.53 to 10.91 MHz
    * - Phase margin
      - at least 55 degrees
      - 61.6 degrees
+     - 64.3 degrees
    * - Cold lock
      - at most 2 us (stretch 1 us)
      - 1.384 us
+     - 1.432 us
    * - Relock
      - at most 400 ns
      - 328 ns (24 to 18)
+     - 380 ns (20 to 16)
 
-The bench stops at ss and ff in the start-up run, so no model figure exists there yet. The run
-takes about 8 CPU minutes at tt, over the 6-minute aim.
+At ff the bench stops: band 35 reads 3.84 GHz at vmid - 80 mV, against about 4.6 GHz from its
+neighbours, so N = 19 has no lock point. The runs take about 8 (tt), 9 (ss) and 13 (ff) CPU
+minutes, over the 6-minute aim.
 
 Loop-gain fault
 ---------------
