@@ -101,6 +101,8 @@ destroy all
 * SWEEP OF CODES AT VMID
 * the starve mirror settles about 0.6 ns after the kick, so two periods are read after 0.7 ns, the
 * run sized from the previous code's period
+* skip the first rise after td: a rise within a step of td is read up to 90 ps early (ff, band 35);
+* the two periods are compared, so an uneven pair fails the bench
 alterparam vctrl=$vmid
 set period = 0.4e-9
 set code = $first
@@ -118,13 +120,16 @@ while $code <= $last
   alterparam b4=$&bit4
   alterparam b5=$&bit5
   reset
-  let stop = 0.7e-9 + 3.3 * $period * 1.1
+  let stop = 0.7e-9 + 4.3 * $period * 1.1
   tran 1p $&stop 0 4p
-  meas tran t_first when v(out)=$half rise=1 td=0.7n
-  meas tran t_last when v(out)=$half rise=3 td=0.7n
+  meas tran t_first when v(out)=$half rise=2 td=0.7n
+  meas tran t_middle when v(out)=$half rise=3 td=0.7n
+  meas tran t_last when v(out)=$half rise=4 td=0.7n
   let period = (t_last - t_first) / 2
   let frequency = 1 / period
+  let uneven = abs(t_last - 2 * t_middle + t_first) / period
   echo "result f_vmid$separator$code = $&frequency"
+  echo "result uneven_vmid$separator$code = $&uneven"
   set period = "$&period"
   let next = $code + 1
   set code = "$&next"
@@ -154,13 +159,16 @@ foreach offset $offsets
       alterparam b4=$&bit4
       alterparam b5=$&bit5
       reset
-      let stop = 0.7e-9 + 3.3 * $period * 1.1
+      let stop = 0.7e-9 + 4.3 * $period * 1.1
       tran 1p $&stop 0 4p
-      meas tran t_first when v(out)=$half rise=1 td=0.7n
-      meas tran t_last when v(out)=$half rise=3 td=0.7n
+      meas tran t_first when v(out)=$half rise=2 td=0.7n
+      meas tran t_middle when v(out)=$half rise=3 td=0.7n
+      meas tran t_last when v(out)=$half rise=4 td=0.7n
       let period = (t_last - t_first) / 2
       let frequency = 1 / period
+      let uneven = abs(t_last - 2 * t_middle + t_first) / period
       echo "result f_$index$separator$code = $&frequency"
+      echo "result uneven_$index$separator$code = $&uneven"
       echo "result control_$index = $&control"
       set period = "$&period"
       destroy all

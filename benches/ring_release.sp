@@ -69,14 +69,14 @@ echo "result filter_corner = $&corner_frequency"
 echo "result filter_resistance = $&low"
 
 * LONG AFTER RELEASE
-tran 1p 30n 0 4p
+tran 1p 20n 0 4p
 wrdata settled.txt v(ring) v(xring.bias_ring) v(xring.starve_p)
 destroy all
 
 * RELEASE
 alterparam release=1
 reset
-tran 1p 45n 0 4p
+tran 1p 35n 0 4p
 wrdata release.txt v(ring) v(xring.bias_ring) v(xring.starve_p)
 .endc
 .end

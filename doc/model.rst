@@ -18,7 +18,9 @@ Every run uses the corner's header and netlist. None is shared with another benc
      - Run
    * - Ring table
      - ``benches/model_ring.sp``: every band at vmid with ``preset`` high, as the search sees it,
-       then the band each N's search ends on at vmid and 80 mV either side, bypass still closed
+       then the band each N's search ends on at vmid and 80 mV either side, bypass still closed;
+       each reading is the 2nd to 4th rise of ``out`` after 0.7 ns, and the bench fails if its two
+       periods differ by more than 2%
    * - Bias filter opening
      - the start-up module's release run: step, drift and time constant as the bypass opens
    * - Pump current
@@ -33,7 +35,11 @@ Every run uses the corner's header and netlist. None is shared with another benc
      - ``benches/model_load.sp``: the divider at 6 GHz and N = 24, ring cycles from ``div_load``
        to the first reloaded ``div_out`` edge
    * - Bias start-up
-     - the start-up module's supply-ramp run, at the ring's starve node
+     - the start-up module's supply-ramp run, at the ring's starve node, stopped 110 ns after the
+       ramp; the bench fails unless the starve node holds still over its last 20 ns
+   * - Jitter at N = 24
+     - the jitter module's runs (``lomswallowpll.jitter.estimate``) in the run folder's ``jitter``
+       folder, on the band and lock control that the model's search picked and the N = 24 code
 
 Plant
 -----
@@ -71,8 +77,12 @@ Figures
   relock row is about settling, and the offset is a property of the pump held by the lock rows
   (its own limit is 3 ps). A loop that has not settled by the end of its window prints the window
   as a lower bound, with ``cold_lock_settled`` or ``relock_settled`` at 0.
-- ``jitter_ps`` is not printed until the jitter estimate joins the bench, so the jitter rows read as
-  not measured.
+- ``jitter_ps`` is random jitter at 6 GHz over 10 kHz to 100 MHz, with ``jitter_ring_ps``,
+  ``jitter_bias_ps``, ``jitter_pump_ps``, ``jitter_resistor_ps``, ``jitter_divider_ps`` and
+  ``jitter_reference_ps`` by source. It is an estimate from simulated sensitivities and device
+  noise (the transient is noiseless), through the model's loop at N = 24. The spectra go to
+  ``phase_noise.csv`` in the run folder.
+- ``cpu_minutes`` is the whole bench's CPU time, ngspice runs and the model together.
 
 Results
 -------

@@ -1,12 +1,12 @@
 import re
-import sys
 import resource
+import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from lomswallowpll import model, pump, spice, startup
+from lomswallowpll import jitter, model, pump, spice, startup
 from lomswallowpll.registers import DIVISORS, PUMP_CODES, REFERENCE_HZ, SEARCH_EDGES
 
 RING_DECK = "benches/model_ring.sp"
@@ -19,7 +19,8 @@ LOAD_CLOCK_HZ = 6e9
 LOAD_FIRST_CYCLES = 30.37
 LOAD_SPACING_CYCLES = 50
 LOAD_STEP_SCALES = (1.0, 0.7)
-PARALLEL = 2
+PARALLEL = 3
+UNEVEN = 0.02  # largest difference of the two periods read, over their mean
 # ring control input and the vctrl wire, at tt; scaled by cscale
 RING_INPUT_F = pump.RING_INPUT
 VCTRL_WIRE_F = 0.15e-15
@@ -85,9 +86,18 @@ def search_band(frequencies, target):
     return min((band, band + 1), key=lambda code: abs(frequencies[code] - target))
 
 
+def check_even(results, label):
+    """Fail on a reading whose two periods differ: a ring still starting or a bad crossing."""
+    (value,) = spice.need(results, f"uneven_{label}")
+    if not 0 <= value <= UNEVEN:
+        raise spice.BenchError(f"ring reading {label}: its two periods differ by {100 * value:.1f}%")
+
+
 def ring_centre(results):
     (vmid,) = spice.need(results, "vmid")
     spice.need(results, *[f"f_vmid_{code}" for code in range(64)])
+    for code in range(64):
+        check_even(results, f"vmid_{code}")
     centre = {code: results[f"f_vmid_{code}"] for code in range(64)}
     if min(centre.values()) <= 0:
         raise spice.BenchError("a band has no positive frequency at vmid")
@@ -109,6 +119,8 @@ def ring_curves(groups, results):
     frequencies = {}
     for code in (code for group in groups for code in group):
         row = np.asarray(spice.need(results, *[f"f_{index}_{code}" for index in range(len(offsets))]))[order]
+        for index in range(len(offsets)):
+            check_even(results, f"{index}_{code}")
         if min(row) <= 0 or np.any(np.diff(row) <= 0):
             raise spice.BenchError(f"band {code}: frequency not rising with control: {row}")
         frequencies[code] = [float(value) for value in row]
@@ -223,9 +235,23 @@ def main():
     spice.figure("model_cpu_minutes", (usage.ru_utime + usage.ru_stime) / 60)
 
     # JITTER
-    # the estimate from the ring's impulse sensitivity and the loop's noise sources joins here;
-    # until it does, no jitter_ps is printed, so the jitter rows read as not measured
-    print("jitter_ps not printed: the jitter estimate is not joined to the model bench yet", file=sys.stderr)
+    # at N = 24 with the model's band, code and lock control, so the estimate does not search again;
+    # an estimate from simulated sensitivities and device noise, as the transient is noiseless
+    divisor = max(DIVISORS)
+    band = int(figures[f"band_n{divisor}"])
+    control = figures[f"vctrl_n{divisor}"]
+    target = startup.subfolder(folder, "jitter")
+    try:
+        estimates, _ = jitter.estimate(target, corner, blocks, band, PUMP_CODES[divisor], control)
+    except jitter.JitterError as error:
+        raise spice.BenchError(f"jitter: {error}") from error
+    shutil.copyfile(target / jitter.SPECTRA_FILE, folder / jitter.SPECTRA_FILE)
+    for name, value in estimates.items():
+        spice.figure(name, value)
+    # ngspice runs and the model's own arithmetic
+    seconds = sum(usage.ru_utime + usage.ru_stime
+                  for usage in (resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)))
+    spice.figure("cpu_minutes", seconds / 60)
 
 
 if __name__ == "__main__":

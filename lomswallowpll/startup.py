@@ -17,6 +17,7 @@ AVERAGE = 2e-9
 QUIET = 20e-9  # the last stretch of the run, which must hold still
 RELEASE = 15e-9
 RELEASE_SETTLE = 5e-9  # switch edge and charge injection, left out of the after window
+SETTLED_WINDOW = 15e-9  # the end of the settled run, clear of the ring's start from rest
 RING_NODES = ("nbias", "pbias", "vmid", "vdd", "starve", "bias_ring", "ring")
 
 
@@ -138,7 +139,9 @@ def release_step(release_path, settled_path, corner_frequency, release=RELEASE):
         raise spice.BenchError(f"{release_path}: run ends too soon after release")
     before = frequency(time, columns["ring"], release - 10e-9, release)
     after = frequency(time, columns["ring"], release + RELEASE_SETTLE, time[-1])
-    final = frequency(settled_time, settled["ring"], settled_time[-1] - 20e-9, settled_time[-1])
+    if settled_time[-1] < SETTLED_WINDOW + 5e-9:
+        raise spice.BenchError(f"{settled_path}: settled run too short")
+    final = frequency(settled_time, settled["ring"], settled_time[-1] - SETTLED_WINDOW, settled_time[-1])
     return {
         "step": after / before - 1,
         "drift": final / before - after / before,

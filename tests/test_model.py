@@ -153,6 +153,20 @@ def test_ring_results_with_a_missing_measure_fail():
         model_bench.ring_curves([[7]], results)
 
 
+def test_ring_reading_with_uneven_periods_fails():
+    # ff, band 35 at vmid - 80 mV: a rise just after td read 90 ps early
+    results = {f"control_{index}": 0.29 + 0.08 * index for index in range(3)}
+    results.update({f"f_{index}_35": 4.6e9 + index * 2e8 for index in range(3)})
+    results.update({f"uneven_{index}_35": 0.001 for index in range(3)})
+    model_bench.ring_curves([[35]], results)
+    results["uneven_0_35"] = 0.4
+    with pytest.raises(spice.BenchError):
+        model_bench.ring_curves([[35]], results)
+    del results["uneven_0_35"]
+    with pytest.raises(spice.BenchError):
+        model_bench.ring_curves([[35]], results)
+
+
 def test_filter_values_scale_with_the_corner():
     cells = ".subckt pll_lf vdd vss vctrl vmid preset\nR1 vctrl zero {8k*rscale} m=1\n" \
             "C1 zero vss {8p*cscale} m=1\nC2 vctrl vss {180f*cscale} m=1\n.ends\n"
