@@ -1,4 +1,5 @@
 import math
+import resource
 import re
 import shutil
 from concurrent.futures import ThreadPoolExecutor
@@ -406,6 +407,8 @@ def measure():
     spice.figure("pfd_reset_ps", 1e12 * max(widths))
     spice.figure("pfd_reset_min_ps", 1e12 * min(widths))
     spice.figure("power_mw", 1e3 * results["power"])
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spice.figure("cpu_minutes", (usage.ru_utime + usage.ru_stime) / 60)
 
 
 if __name__ == "__main__":

@@ -1,3 +1,4 @@
+import resource
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -343,6 +344,8 @@ def measure():
     spice.figure("ceiling_ghz", loaded["f_1_0"] / 1e9)
     if pull > PULL_LIMIT:
         raise spice.BenchError(f"pll_div on out moves the end bands by {pull:.2f}%")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spice.figure("cpu_minutes", (usage.ru_utime + usage.ru_stime) / 60)
     if missing:
         raise spice.BenchError("no band reaches N = " + ", ".join(str(n) for n in missing))
 
