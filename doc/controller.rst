@@ -93,8 +93,8 @@ Normal operation
 ----------------
 
 - **Start-up.** After reset the controller holds ``preset`` high and waits ``BIAS_WAIT_CYCLES``
-  for the bias. Its value (25 cycles, 100 ns) is a placeholder until the worst corner's start-up
-  at the ring's starve node is measured. The band search for the N register follows, with
+  for the bias. Its value (25 cycles, 100 ns) covers the slowest measured start-up, 79 ns at ss
+  at the ring's starve node with the ring running (start-up run, schematic), with 21 ns to spare. The band search for the N register follows, with
   ``preset`` still high, so the ring's bias filter stays bypassed. The loop is then released at
   one reference edge: ``preset`` falls, ``div_load`` rises, and ``icp`` already holds the pump
   code for that N.
