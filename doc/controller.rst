@@ -228,7 +228,7 @@ test fails if the committed file differs from the generator's output.
      - Filter preset at an N change or retry
    * - ``BIAS_WAIT_CYCLES``
      - 25
-     - Bias wait, a placeholder until the start-up at the ring's starve node is measured
+     - Bias wait, 100 ns against a measured worst start-up of 79 ns at ss
    * - ``REBASE_CYCLES``
      - 2
      - From release to the first window
