@@ -88,7 +88,9 @@ Results
 -------
 
 Model bench on the schematic (``signoff sim signoff/lomswallowpll.toml model --corner C``), pump
-code 18 for every N. The tt run was made before the last change to the start-up deck.
+code 18 for every N. Jitter is estimated from simulated sensitivities and device noise, not
+simulated (the transient is noiseless). The tt run was made before the release run was
+shortened.
 
 .. list-table::
    :header-rows: 1
@@ -97,32 +99,77 @@ code 18 for every N. The tt run was made before the last change to the start-up 
      - Specification
      - tt
      - ss
+     - ff
    * - Bandwidth
      - 8 to 16 MHz
-     - 10.08 to 11.69 MHz
-     - 9.53 to 10.91 MHz
+     - 11.02 to 11.76 MHz
+     - 9.62 to 11.04 MHz
+     - 12.18 to 12.68 MHz
    * - Phase margin
      - at least 55 degrees
-     - 61.6 degrees
-     - 64.3 degrees
+     - 62.3 degrees
+     - 64.4 degrees
+     - 59.0 degrees
    * - Cold lock
      - at most 2 us (stretch 1 us)
-     - 1.384 us
-     - 1.432 us
+     - 1.328 us
+     - 1.436 us
+     - 1.344 us
    * - Relock
      - at most 400 ns
-     - 328 ns (24 to 18)
-     - 380 ns (20 to 16)
+     - 276 ns (18 to 17)
+     - 384 ns (20 to 16)
+     - 292 ns (22 to 16)
+   * - Jitter, estimated
+     - at most 5 ps (stretch 4 ps)
+     - 3.02 ps
+     - 3.65 ps
+     - 2.57 ps
+   * - Ring, bias
+     - 2 ps budget together
+     - 2.08, 2.04 ps
+     - 2.66, 2.31 ps
+     - 1.70, 1.81 ps
+   * - Pump, resistor
+     - 1 ps budget
+     - 0.62, 0.50 ps
+     - 0.74, 0.62 ps
+     - 0.51, 0.41 ps
+   * - Divider, reference
+     - 0.3 ps budget each
+     - 0.036, 0.118 ps
+     - 0.059, 0.108 ps
+     - 0.022, 0.124 ps
+   * - CPU time
+     - 6 minutes
+     - 13.7 minutes
+     - 11.0 minutes
+     - 14.5 minutes
 
-At ff the bench stops: band 35 reads 3.84 GHz at vmid - 80 mV, against about 4.6 GHz from its
-neighbours, so N = 19 has no lock point. The runs take about 8 (tt), 9 (ss) and 13 (ff) CPU
-minutes, over the 6-minute aim.
+The relock at ss is near its limit: the first divider edge after a reload lands 0.4 to 0.5 of a
+period from the reference. The ring and its bias together give 2.5 to 3.5 ps against the ring's
+2 ps share, so the total is over the 3 ps budget at tt and ss, though inside the specification and
+its stretch.
+
+CPU time at ff, by run: start-up 5.7 minutes, ring table 3.5, pump currents and offset 1.1, load
+latency 1.2, release 0.8, jitter 1.7. The bench is over its 6-minute aim at every corner.
+
+Ring readings at ff
+-------------------
+
+At ff, band 35 once read 3.84 GHz at vmid - 80 mV against 4.60 GHz from a longer run. The ring
+was steady from its first period (217.5 ps); the measure was wrong. ngspice read the first rise
+after ``td = 0.7n`` at 614 ps, before ``td``, because the real rise fell 1.2 ps after it, within
+the first step past ``td``. Each reading now takes the 2nd to 4th rises, and the bench fails if
+the two periods differ by more than 2%. The ff run now reads band 35 at 4.595 GHz; at ss and ff
+every reading's two periods agree within 0.3%.
 
 Loop-gain fault
 ---------------
 
-``fault_circuit_loop_gain`` enters the filter's C1 as 0.8 pF instead of 8 pF. With it, the model
-bench at tt gives a phase margin of 12.1 degrees and a bandwidth of 19.9 to 21.9 MHz. This is the
-patched copy's run inside ``signoff run signoff/lomswallowpll.toml --only faults -j 1``, which was
-stopped before its clean comparison run finished. At ss and ff the bench stops in the start-up
-run, with or without the fault, so the fault is caught at tt alone for now.
+``fault_circuit_loop_gain`` enters the filter's C1 as 0.8 pF instead of 8 pF. In a patched copy
+of the tree the model bench fails the phase margin row at tt (12.6 degrees, bandwidth 21.0 to
+21.9 MHz, 10.9 CPU minutes). At ss and ff, the model on each clean run's blocks with C1 at
+0.8 pF times ``cscale`` gives 15.3 and 9.0 degrees. The fault only enters the block runs through
+the offset search and the jitter estimate, which do not set the margin. Signoff's whole fault
+check, with its clean comparison, is not run yet.
