@@ -152,7 +152,9 @@ period from the reference. The ring and its bias together give 2.5 to 3.5 ps aga
 its stretch.
 
 CPU time at ff, by run: start-up 5.7 minutes, ring table 3.5, pump currents and offset 1.1, load
-latency 1.2, release 0.8, jitter 1.7. The bench is over its 6-minute aim at every corner.
+latency 1.2, release 0.8, jitter 1.7. The start-up run's time varies from run to run (10.9 and
+12.0 CPU minutes for the whole bench at tt and ff in the fault runs below). The bench is over its
+6-minute aim at every corner.
 
 Ring readings at ff
 -------------------
@@ -169,7 +171,7 @@ Loop-gain fault
 
 ``fault_circuit_loop_gain`` enters the filter's C1 as 0.8 pF instead of 8 pF. In a patched copy
 of the tree the model bench fails the phase margin row at tt (12.6 degrees, bandwidth 21.0 to
-21.9 MHz, 10.9 CPU minutes). At ss and ff, the model on each clean run's blocks with C1 at
-0.8 pF times ``cscale`` gives 15.3 and 9.0 degrees. The fault only enters the block runs through
-the offset search and the jitter estimate, which do not set the margin. Signoff's whole fault
-check, with its clean comparison, is not run yet.
+21.9 MHz, 10.9 CPU minutes) and at ff (9.0 degrees, 24.4 to 25.0 MHz, 12.0 CPU minutes). At ss, the model on the
+clean run's blocks with C1 at 0.8 pF times ``cscale`` gives 15.3 degrees; the fault enters the
+block runs only through the offset search and the jitter estimate, which do not set the margin.
+Signoff's whole fault check, with its clean comparison, is not run yet.
