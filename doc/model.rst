@@ -169,9 +169,9 @@ every reading's two periods agree within 0.3%.
 Loop-gain fault
 ---------------
 
-``fault_circuit_loop_gain`` enters the filter's C1 as 0.8 pF instead of 8 pF. In a patched copy
-of the tree the model bench fails the phase margin row at tt (12.6 degrees, bandwidth 21.0 to
-21.9 MHz, 10.9 CPU minutes) and at ff (9.0 degrees, 24.4 to 25.0 MHz, 12.0 CPU minutes). At ss, the model on the
-clean run's blocks with C1 at 0.8 pF times ``cscale`` gives 15.3 degrees; the fault enters the
+``fault_circuit_loop_gain`` enters the filter's C1 as 0.8 pF instead of 8 pF. In a patched copy of
+the tree the model bench fails the phase margin row at tt (12.6 degrees, bandwidth 21.0 to 21.9 MHz,
+10.9 CPU minutes) and at ff (9.0 degrees, 24.4 to 25.0 MHz, 12.0 CPU minutes). At ss, the model on
+the clean run's blocks with C1 at 0.8 pF times ``cscale`` gives 15.3 degrees; the fault enters the
 block runs only through the offset search and the jitter estimate, which do not set the margin.
 Signoff's whole fault check, with its clean comparison, is not run yet.
