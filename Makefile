@@ -3,7 +3,7 @@ PYTHON ?= python3
 WIRE_SCALED := pll_div
 RUNS := build/signoff/lomswallowpll.sim
 
-.PHONY: all cells schematics test loop tuning divider-sweep clean
+.PHONY: all cells schematics test loop tuning phase-noise divider-sweep clean
 .SECONDARY:
 
 all: cells
@@ -47,6 +47,12 @@ tuning: cells
 	signoff sim signoff/lomswallowpll.toml ring --corner tt
 	$(PYTHON) -m lomswallowpll.figures tuning $(RUNS).ring/spec/ring/tt/bands.csv doc/tuning_tt.png \
 		--title "Ring tuning curves at tt (schematic, ring bench)"
+
+# phase noise by source at ss, the worst corner, from the model bench's jitter estimate
+phase-noise: cells
+	signoff sim signoff/lomswallowpll.toml model --corner ss
+	$(PYTHON) -m lomswallowpll.jitter plot $(RUNS).model/spec/model/ss/phase_noise.csv doc/phase_noise.png \
+		--title "Phase noise by source, 6 GHz, ss (schematic, model bench; estimate)"
 
 # the divider's whole sweep costs about 90 CPU minutes a corner setting, more than CI holds
 CORNER ?= tt
