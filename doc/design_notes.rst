@@ -186,3 +186,44 @@ Model and jitter
   frozen points of the cycle, with the bias path read at four.
 - **Flicker weighting of the pump.** Weighting the pump's states by their share of the period is
   exact for white noise and an upper bound for flicker (about 8% on the pump term at tt).
+
+Second loop: detector, pump and loop run
+----------------------------------------
+
+- **Detector with up and down both high (RV-1).** The TSPC reset loop had an operating point with
+  no reset. Fix: the last reset-delay stage is a NAND with ``preset_b``, so ``preset`` holds both
+  flip-flops in reset; the pump's codes no longer follow ``preset``, and its currents flow into the
+  dump node, so the trimming loop stays at its lock state.
+- **Steering skew (RV-4).** The 2-fin pass-gate path led the two-inverter path by about 5 ps, so
+  the sink switches were both off at set and the down switch drew the sink node's missing charge
+  from vctrl (net charge about −I × 7.6 ps). Fix: a 1-fin pass gate, skewed drivers that make
+  before they break, 12-fin switches for the codes in use and half-size dummies. A scratch pump
+  deck at code 21 read 0.13 ps (tt), 1.2 ps (ss) and 0.5 ps (ff) against about 6 and 7 ps before.
+- **Offset read while the release settled.** The old bench's offset window read the filter while
+  it still settled from the release (10.7 ps at tt, 25 ps at ss, where the settled values were 6.1
+  and 6.9 ps). Fix: the bench releases only the detector and reads the net charge on both filter
+  nodes.
+- **Trimming loop railed on a mismatch seed.** Its range was 50 to 150% of the sink, and bias
+  mismatch halved the down current (60 ps of offset). Fix: no fixed half in the sink reference, a
+  40 uA tail, 0 to 200% of range.
+- **Numerical noise in the net charge.** At the default ``reltol`` the net charge wandered by about
+  25 aC (0.5 ps). Fix: ``reltol=1e-5`` in the lock runs and a bracketed search; a seed whose
+  operating point fails there is rerun at the default and counted.
+- **vctrl kicked 22 mV at release.** vmid's 215-fin n driver took ``preset`` directly while its
+  300-fin p partner took it through a 2-fin inverter, so vmid rose to 0.73 V for a moment with the
+  filter's switches still closed (pump bench, 20 to 23 mV at every corner). Fix: vmid's drivers
+  release two and three stages after ``preset`` falls, once the filter's switches are open; the
+  same pump bench reads 1.6 mV at tt.
+- **Ring table read fast in the loop bench.** The first cycles after the operating point run 0.35%
+  fast. Fix: the period is timed over rises 8 to 20.
+- **Band quantization at a vmid start.** The band chosen for 6 GHz is up to 0.9% off at vmid, so a
+  run released at vmid and 250 MHz made a slow pull-in rather than a phase step (19.5 ps at tt).
+  Fix: the run's reference is the band's vmid frequency over 24 (247.8 MHz at tt), so vmid is the
+  lock voltage and the start is a phase step alone.
+- **Loop run too short to settle.** After a 184 ps step the loop creeps back with the filter zero's
+  tail (R × C1 = 64 ns); the window still moves 6.8 ps at tt and the lock row misses (15.5 ps).
+  Settling needs about 280 ns, about 34 CPU-minutes, over 30 a corner. Open: the split form.
+- **Model ring reading at ff.** Band 35 read 3.84 GHz at vmid − 80 mV against 4.6 GHz from its
+  neighbours. Cause: the first rise fell 1.2 ps after ``td``, inside the first time step, and
+  ngspice read it before ``td``. Fix: rises 2 to 4, and the bench fails if the two periods differ by
+  more than 2%.

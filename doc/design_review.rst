@@ -4,9 +4,10 @@ Design review
 The plan was reviewed twice before design work, by reviewers who had only the specification and the
 plan. The first review (DR-1 to DR-12) worked phase-domain cases by hand; the second (SR-1 to SR-5)
 worked cases through the controller's sequences and the ports. Nothing in either was simulated by the
-reviewers. The table keeps each fault that held for the plan, its fix, and what covers it now. A cover
-that names a part not built yet is a promise, and the fault stands on the pending list until that part
-exists.
+reviewers. The first transistor loop was then reviewed once it locked (RV-1 to RV-20), by reading its
+netlists, benches and plots and by short decks at one corner at a time. Each table keeps the failing
+case, its severity, the fix, and what covers it now. A cover that names a part not built yet is a
+promise, and the fault stands on the pending list until that part exists.
 
 First review
 ------------
@@ -25,14 +26,16 @@ First review
        divider period; at tt, N = 24, band 32 (5.3 GHz) reads fast and the search ends 21% off.
      - serious
      - A counter on ``div_out`` sets a flag at its K-th edge, sampled at the K-th reference edge.
-     - Controller and logic bench (not built yet)
+     - Logic bench case ``search_errors`` (±40% at the first decisions); row cold_start at
+       every corner (model bench)
    * - DR-2
      - Lock windows bounded at rising reference edges meet a locked divider edge, so counts of 63,
        64 and 65 appear at random.
      - serious
      - Gray-coded ``div_out`` counter sampled on the reference's falling edge through two flops;
        ``div_out`` is a second, asynchronous clock in the flow.
-     - Controller, logic bench and flow (not built yet)
+     - Logic bench case ``held_lock`` (3 ps of offset, 3 ps rms of edge jitter); the flow's
+       crossing report is still to come
    * - DR-3
      - The first-cut filter and a Vgs-referenced bias spread the loop gain past what 8 to 16 MHz
        and 55 degrees allow.
@@ -40,29 +43,29 @@ First review
      - 11.5 MHz centre, C1/C2 of at least 40, pump and ring starve from one bias, pump code in
        2.5 uA steps, Kv/f at lock within 1.35:1.
      - Ring bench prints Kv/f at the band that locks each N; rows bandwidth_low, bandwidth_high
-       and phase_margin need the model (not built yet)
+       and phase_margin (model bench)
    * - DR-4
      - The binary search never measures code 0 and judges code 63 at vmid, so end codes give a
        false ``cal_fail``.
      - serious
      - Superseded by SR-3: at an end code the loop is closed and the capture timeout decides.
-     - Logic bench (not built yet)
+     - Logic bench cases ``end_code_low``, ``end_code_high`` and ``unreachable``
    * - DR-5
      - The first change to an unsearched N takes a full search, 1.2 us against 400 ns.
      - serious
      - A calibrate-all register bit searches every N once.
-     - Row relock in the model bench (not built yet)
+     - Row relock in the model bench, after calibrate-all; logic bench case ``calibrate_all``
    * - DR-6
      - A 20 ns preset holds vctrl but leaves C1 behind R, and the divider phase anywhere.
      - serious
      - Preset the R-C1 junction too, through at most 0.6 kOhm, and release with ``div_load``.
-     - Pump bench preset transient (``preset_tau_ns``); row relock (model, not built yet)
+     - Pump bench preset transient (``preset_tau_ns``); row relock (model bench)
    * - DR-7
      - A 4 to 10 ps static offset is 10 to 25% of a 40 ps start, so the model agreement row can
        fail on a perfect model.
      - serious
      - The loop run starts at least 150 ps out and the model carries the measured static offset.
-     - Row lock_start_error (loop bench); row model_agreement (model, not built yet)
+     - Row lock_start_error (loop bench); row model_agreement (loop bench against the model)
    * - DR-8
      - Doubled wires slow the TSPC prescaler by 21 to 31%, yet the row holds 7.2 GHz at ss.
      - serious
@@ -92,7 +95,8 @@ First review
      - minor
      - The ring bench reports the room on each side of vmid; the controller retries the
        neighbouring band and sets ``cal_fail`` after two retries.
-     - Ring bench (``room_low_min_pct``, ``room_high_min_pct``); logic bench (not built yet)
+     - Ring bench (``room_low_min_pct``, ``room_high_min_pct``); logic bench case
+       ``neighbour_retry``
 
 Second review
 -------------
@@ -113,7 +117,8 @@ Second review
      - serious
      - Accumulate the divider-minus-reference edge count across windows; drop ``locked`` and
        start a search when it has moved by 2 from its value at lock.
-     - Controller description; logic bench case (not built yet)
+     - Logic bench cases ``pinned_slow`` and ``slow_release``; the fault ``fault_logic`` judges
+       each window alone and is caught
    * - SR-2
      - A registered ``div_load`` lasts at least 4 ns, several prescaler cycles, so a level load
        reloads repeatedly and counting starts a period late; its release is asynchronous to the
@@ -122,38 +127,36 @@ Second review
      - ``pll_div`` retimes ``div_load`` to the prescaler clock and reloads once per rising
        edge; the fixed latency goes into the search's bias and the model.
      - Divider bench load case (transistors): the reload lands M + 3 counter edges after the
-       pulse at tt; search bias and model (not built yet)
+       pulse at tt; the model bench measures the latency at each corner and the model carries it;
+       the search bias it leaves is not corrected yet (pending ``search_load_latency``)
    * - SR-3
      - The end-code decision needs vctrl preset at the fine-range limit, which ``preset``
        cannot produce.
      - serious
      - No extra decision: at an end code the loop is closed and the capture timeout decides
        ``cal_fail``.
-     - Controller description; logic bench case (not built yet)
+     - Logic bench cases ``end_code_low`` and ``end_code_high``
    * - SR-4
      - After calibrate-all at 0.735 V and a supply drop to 0.665 V, a stored band can no longer
        reach the target and the N change ends in ``cal_fail`` without a search.
      - serious
      - A release from a stored band that times out runs a full search and stores its result
        before ``cal_fail`` can be set.
-     - Controller description; logic bench case (not built yet)
+     - Logic bench case ``stale_band``
    * - SR-5
      - The controller waits a fixed 100 ns for the bias, and no bench powers the bias up.
      - serious
      - Ramp the bias supply from zero at each corner, use the measured settling time in the
        cold start, fail if it does not start, and set the controller's wait from the worst corner.
-     - Pump bench ``bias_start_ns`` (supply ramped from zero through a source resistance);
-       its use in the cold start and the controller's wait come with the model bench (not built
-       yet)
+     - Model bench start-up run, now at the ring's starve node with the ring running (79 ns at
+       ss, the slowest); the controller waits 100 ns; row cold_start
 
 Review of the first loop
 ------------------------
 
-The first transistor loop was reviewed once it locked at tt, ss and ff, by reading its netlists,
-benches and plots and by short decks at one corner at a time. RV-15 to RV-19 came from a second
-reading of the changed plan, and RV-20 from running the project as a new user would. Divider
-findings (RV-6, RV-7, RV-10 to RV-12, RV-17) are handled with the divider's doubled wire loads,
-and their fix is still to come.
+RV-15 to RV-19 came from a second reading of the changed plan, and RV-20 from running the project
+as a new user would. The divider's findings (RV-6, RV-7, RV-10, RV-11 and RV-17) are handled with
+its doubled wire loads, and their fixes are still to come.
 
 .. list-table::
    :header-rows: 1
@@ -172,32 +175,39 @@ and their fix is still to come.
      - ``preset`` holds both detector flip-flops in reset; the pump's trimming loop keeps running
        through ``preset``; the loop run holds ``preset`` through the operating point and releases
        it before the first reference edge.
-     - RV1_COVER
+     - Loop bench ``vctrl_kick_mv`` and the first 10 ns in the lock plot; pump bench
+       ``release_kick_mv`` (22 mV before the vmid driver fix, 1.6 mV after at tt); row
+       model_agreement
    * - RV-2
      - Bias noise reaches the ring unfiltered, about 12 ps rms at 6 GHz from that path alone.
      - serious
      - Low-pass on the ring's copy of the bias, longer and wider reference devices, lighter starve.
-     - RV2_COVER
+     - Ring bench ``bias_noise_*`` against ``filter_resistor_noise_nv``; model bench's jitter
+       by source (``jitter_bias_ps``) and ``doc/phase_noise.png``; row jitter. Below 50 kHz the
+       bias path still exceeds the ring's own noise (pending ``ring_bias_noise``)
    * - RV-3
      - The pump bench measured code 44 while the loop runs codes 20 to 23, and accepted 4 ps of
        residual offset.
      - serious
      - Each N's code from the register table, offset found to 0.5 ps, match read with a lock-like
        pattern.
-     - RV3_COVER
+     - Pump bench at each N's register code: ``offset_residual_ps``, ``cp_mismatch_pct`` with
+       the lock pattern; row reference_spur
    * - RV-4
      - At ss 8.3 ps of the 9.39 ps lock error is static offset from steering switches driven
        through unequal paths and sized for 160 uA.
      - serious
      - Matched drive paths, switches sized for the codes in use, half-size dummies.
-     - RV4_COVER
+     - Pump bench ``static_offset_ps`` at each corner; loop bench ``static_offset_ps`` as our
+       own row static_offset, which misses while the loop run does not settle (pending)
    * - RV-5
      - The loop bench recomputed the pump code at each corner from that corner's ring gain, which
        the chip cannot do.
      - serious
      - One register table of pump codes for every corner; the crossover aimed inside 8 to 16 MHz
        at every corner and N.
-     - RV5_COVER
+     - Register table ``PUMP_CODES`` (code 18 for every N and corner) read by the loop, pump
+       and model benches; rows bandwidth_low, bandwidth_high and phase_margin at every corner
    * - RV-6
      - Counter clock skew dips ``div_out`` to 46% of the supply and doubles its count.
      - serious
@@ -213,13 +223,15 @@ and their fix is still to come.
        holds in 120 minutes.
      - serious
      - RV-1 shortens the loop run; each bench within its ceiling; about 200 CPU-minutes in all.
-     - RV8_COVER
+     - CPU time of each bench and of the CI run in the README; over budget, pending rows
+       ``loop_cpu`` and ``model_cpu``
    * - RV-9
      - Nothing showed the lock window had stopped drifting; the stub measure dropped edges and the
        stub ignored ``cscale``.
      - minor
      - ``lock_drift_ps`` printed and held as a row of our own; edge pick mended; stub scaled.
-     - RV9_COVER
+     - Loop bench ``lock_drift_ps`` as our own row lock_drift (pending while the run does not
+       settle); stub edge tests in ``tests/test_loop_edges.py``
    * - RV-10
      - The output buffer's last stage drives 70 fF at a fan-out of about 29.
      - minor
@@ -235,31 +247,35 @@ and their fix is still to come.
      - minor
      - Retime ``div_out``; register M and A; the controller changes M and A a reference period
        before ``div_load``.
-     - RV12_COVER
+     - Logic bench checks that M and A never change in the period before a load; the retimed
+       ``div_out`` and registered M and A in the divider are still to come
    * - RV-13
      - vmid is 12.6 mV higher during ``preset`` at tt, and the loop bench picked its band at the
        released level.
      - minor
      - vmid centred in and out of ``preset``; the band taken at the preset level.
-     - RV13_COVER
+     - Ring bench ``vmid_preset_v`` and the released vmid; ring and loop benches take the band
+       with ``preset`` high
    * - RV-14
      - No test swapped an edge, swapped the reference and feedback, or gave the lock window
        unequal errors in both orders; the stub measure and band choice had no tests.
      - minor
      - Tests added.
-     - RV14_COVER
+     - ``tests/test_loop_edges.py``, ``tests/test_figures.py``, ``tests/test_ring.py``
    * - RV-15
      - The ring's bias filter is still settling when the search starts, so the search ends
        several codes fast and sets a false ``cal_fail``.
      - serious
      - A switch across the filter's resistor, closed through the bias wait and the search, opened
        at release; start-up measured at the ring's starve node with the ring present.
-     - RV15_COVER
+     - Start-up run at the ring's starve node with the ring running (model bench); logic bench
+       case ``bias_settling``; row cold_start
    * - RV-16
      - An ordinary N change moves the accumulated count by about 3 and starts a full search.
      - serious
      - ``locked`` drops and the count re-bases at every N change and release.
-     - RV16_COVER
+     - Logic bench case ``stored_changes`` (16 to 24 and back from stored bands, no search); row
+       relock
    * - RV-17
      - The reload latency biases the search about 5% fast and misaligns the release.
      - serious
@@ -272,15 +288,17 @@ and their fix is still to come.
      - serious
      - A quiet span that a 0.3% error cannot pass; searches started by loss of lock count toward
        ``cal_fail``.
-     - RV18_COVER
+     - Logic bench cases ``slow_release`` and ``past_band_zero`` (``cal_fail`` after three
+       searches)
    * - RV-19
      - The plan's CPU ceilings add up to about 258 CPU-minutes against about 200.
      - serious
      - A ceiling for each bench from measured times; faults aimed at short benches.
-     - RV19_COVER
+     - CPU time of each bench in the README; the loop-gain fault aims at the model bench
    * - RV-20
      - ``make loop`` stopped with an error before drawing its plot on a fresh clone.
      - minor
      - The main command draws its plot and prints the rows whatever they read, then exits with
        the simulation's status.
-     - RV20_COVER
+     - ``make loop`` run once on a clean clone: it draws its plot and prints the rows, then
+       exits with the simulation's status
