@@ -3,50 +3,23 @@
 lomswallowpll is a charge-pump PLL that multiplies a 250 MHz reference by an integer N from 16 to
 24 (4.0 to 6.0 GHz) for the core clock of a many-core accelerator. It is transistor-level clocking
 IP on ASAP7 at 0.7 V ±5% from −40 to 125 C, pre-layout. The ring oscillator's range is set by a
-binary capacitor bank and its fine tuning by a light current starve. The divider is a pulse-swallow
-divider, N = 4M + A, whose 4/5 prescaler is the merged-gate design carried from SiGe current-mode
-logic into TSPC latches.
+binary capacitor bank and its fine tuning by a light current starve, whose fixed part comes through
+a 4 kHz low-pass. The divider is a pulse-swallow divider, N = 4M + A, whose 4/5 prescaler is the
+merged-gate design carried from SiGe current-mode logic into TSPC latches. A SystemVerilog
+controller searches the band for each N, sets the pump current from one register table, and
+reports lock.
 
 ```
 ref_in ─▶ PFD ─UP/DN─▶ CP ─▶ filter ─vctrl─▶ ring + bank ─┬─▶ outbuf ─▶ clock-tree stub
            ▲            ▲icp       ▲preset  ▲band          │
            │            │   bias ──┴vmid    │              ▼
            └────div_out─┴───────── divider (4/5 prescaler, M and A counters) ◀─┘
+                        controller (ref and div_out domains): band[N], icp[N], M, A, preset, div_load, locked
 ```
 
 ## Results
 
-The first loop, on the schematic, at N = 24 for the loop rows. "CI run" is `.ci/run` with
-`signoff run` in a clean clone of this project at commit 460aac8; "run directly" is the bench's own
-module with the environment that signoff gives it.
-
-| Row | Specification | Result | Run |
-|---|---|---|---|
-| Lock at tt | ≤ 10 ps over the last 20 reference cycles | 2.86 ps | Loop bench, CI run |
-| Start error | ≥ 150 ps | 184.6 ps (tt), 182.6 ps (ss), 185.5 ps (ff) | Loop bench, CI run |
-| Lock, doubled divider wires | ≤ 10 ps at tt | 2.11 ps | Loop bench, CI run |
-| Lock at ss and ff | ≤ 10 ps | 9.39 ps (ss, little margin), 3.32 ps (ff) | Loop bench, CI run |
-| Power at 6 GHz | ≤ 14 mW | 0.55 mW (the whole PLL; ring 0.24 mW) | Loop bench, CI run |
-| Coverage | 4.0 to 6.0 GHz at every corner | 2.74 to 7.95 GHz (tt), 2.15 to 6.70 (ss), 3.38 to 8.84 (ff) | Ring bench, CI run |
-| Band overlap | ≥ 3% | 11.8% (tt), 7.7% (ss), 15.1% (ff) | Ring bench, CI run |
-| Reference spur | ≤ −35 dBc, worst of N = 16, 20, 24 and 10 mismatch seeds | −44.1 dBc (tt), −37.3 dBc (ss), −49.6 dBc (ff) | Pump bench, CI run |
-| Division | No miscount, every N, 1.0 to 7.2 GHz | No miscount at tt at 1, 2, 3, 4, 5, 6 and 7.2 GHz (two periods of every N) and at the ring's ceiling, 7.94 GHz; ss, ff and doubled wires not run whole yet | Divider bench, `make divider-sweep CORNER=tt` (100 CPU minutes) |
-| Bandwidth, phase margin, cold start, relock, jitter, model agreement | see the specification | not measured: the model is not built | |
-| Stub edge (stretch) | ≤ 25 ps | 37 ps (tt), 41 ps (ss, swing 73% of the supply), 28 ps (ff) | Loop bench, CI run |
-| Duty error (stretch) | ≤ 5% | 2.1% (tt), 3.0% (ss), 0.9% (ff) | Loop bench, CI run |
-
-The loop run at tt takes 36 CPU minutes, over the 30-minute aim for one corner (loop bench, CI
-run, 4 ps steps). The corners are run whole on transistors all the same; the split form, which the
-specification allows where a corner's run exceeds 30 minutes, is the next step. The divider bench
-needs about 90 CPU minutes a corner setting, so in CI it stops at its 10-minute limit and its three
-rows stay pending; `make divider-sweep CORNER=tt` runs it whole outside CI. The CI run took
-49 minutes of `signoff run` on 8 cores.
-
-The loop starts from a preset band and vctrl with the reference 185 ps ahead of the divider, as
-`doc/lock_transient.png` shows. In the first reference period vctrl rises from 0.33 V to 0.60 V
-before the first reference edge, so the settling is not yet a clean phase-step response. The pump's
-trimming loop is not at its lock state at the start of the run; this is open and bears on the model
-agreement row, which comes with the model.
+@@RESULTS@@
 
 ## The prescaler
 
@@ -74,6 +47,35 @@ for divide-by-5, D1 = NOT Q2 AND NOT Q3, D2 = Q1 and D3 = Q2 AND MC. What we cha
   cycles, so it passes a two-flop synchroniser and an edge detector and reloads the counters once,
   a fixed latency after its rising edge.
 
+## Controller
+
+The controller (`rtl/`, one block a file) runs on the reference clock, with a small Gray-coded
+counter on `div_out`. After the bias wait it searches the band with `preset` high: seven decisions,
+six binary and one between the two boundary bands, each counting K = 32 divider edges against 32
+reference edges. It then releases the loop with `div_load`. It keeps a band and a pump code for
+every N, relocks from the stored band after an N change, and drops `locked` once the
+divider-minus-reference count, accumulated across 64-cycle windows, has moved by 2. The note
+*Controller* gives its ports, register map, constants, special cases and logic bench.
+
+## Model and jitter
+
+The phase-domain model (`lomswallowpll/model.py`) closes the loop in Python around blocks measured
+at the corner: the ring's table near each lock point, the pump current at each register code, the
+static offset, the filter from the netlist, the divider's load latency and the bias start-up at the
+ring's starve node. It runs the controller's sequences with the RTL's constants, and gives the
+bandwidth and phase margin at every N, the cold lock and the worst relock over every ordered pair
+of N. The note *Phase-domain model* has the details.
+
+Random jitter is an estimate from simulated sensitivities and device noise, because ngspice's
+transient is noiseless. The ring's phase noise comes from its impulse sensitivity function (44
+charge kicks in one transient at the N = 24 band) and `.noise` at 16 frozen points of its cycle,
+split into the ring's own devices and the bias path. The pump and detector noise comes from
+`.noise` in each steering state, weighted by its share of the period at lock, and the filter
+resistor, the divider's output stage and a −150 dBc/Hz reference are added. Each source passes
+through the loop's transfer functions and is integrated from 10 kHz to 100 MHz at 6 GHz
+(`doc/phase_noise.png`). The kit's cards carry no noise parameters, so flicker noise comes from
+BSIM-CMG's defaults.
+
 ## Blocks
 
 Leaf cells are xschem schematics in `cells/`. Each is written from a device list by its script
@@ -84,15 +86,7 @@ schematics with xschem and adds the layout estimates that the kit cannot give pr
 of wire on every net (0.15 fF × `wire_div` in the divider) and junction areas from the fin count.
 Resistors and capacitors are ideal, scaled by the corner's `rscale` and `cscale`.
 
-| Cell | Design | First figures, tt | Run |
-|---|---|---|---|
-| `pll_pfd` | Two TSPC flip-flops with weak keepers, NAND and a three-inverter reset delay | Reset pulse 64 to 74 ps (92 ps at ss, over the 80 ps target) | Pump bench, run directly; ss from a scratch deck |
-| `pll_cp` | Binary current steering, one fin a 2.5 µA step; an amplifier trims the sink so that the real up and down currents meet on the dump node | 26.3, 101.4 and 144.0 µA at codes 12, 44 and 63; up/down within 3.3% at code 44, 17.9% at code 12 | Pump bench, run directly |
-| `pll_lf` | R 8 kOhm, C1 8 pF, C2 180 fF; lvt transmission gates preset vctrl and the R–C1 junction | Preset time constant 3.44 ns (250 Ohm switches) | Pump bench, run directly |
-| `pll_vco` | Three fully starved inverters (l = 40 nm) with a 6-bit bank; starve current 60 µA from the bias plus a degenerated complementary pair on vctrl | 2.74 to 7.95 GHz over the bands; Kv 2.9 GHz/V at N = 24 (band 11); 0.24 mW | Ring bench |
-| `pll_div` | Merged-gate 4/5 TSPC prescaler, static program (M) and swallow (A) counters on the falling edge, retimed `div_load`, registered `div_out`; 301 devices | No miscount at 1 to 7.2 GHz and at the ring's ceiling (7.94 GHz); reload 30 input cycles (M + 3 counter edges) after `div_load` at M = 5; 0.018 mW at 6 GHz as the bench reads it, far under the 1.5 mW budget and not yet checked against a hand estimate | `make divider-sweep CORNER=tt` |
-| `pll_bias` | 10 µA from Vgs over a resistor of the filter's kind, start-up path, vmid from a divider with strong drivers during preset | icp × R within 1.063:1 over corners; bias settled 11.0 ns after a 20 ns supply ramp | Pump bench, run directly; corners from scratch decks |
-| `pll_outbuf` | Inverters of 2, 8 and 32 fins into the stub | Stub edge 37 ps (stretch 25 ps), duty error 2.1% | Loop bench, CI run |
+@@BLOCKS@@
 
 ## Ports of pll_top
 
@@ -105,31 +99,28 @@ Resistors and capacitors are ideal, scaled by the corner's `rscale` and `cscale`
 | `band0` … `band5` | in | Capacitor bank code; a higher code is a lower frequency |
 | `icp0` … `icp5` | in | Pump current code, 2.5 µA a step |
 | `m0` … `m2`, `a0`, `a1` | in | Divider program, N = 4M + A, M = 4 to 6, A = 0 to 3 |
-| `preset` | in | Pump off, vctrl and the R–C1 junction held at vmid |
+| `preset` | in | Detector held in reset, pump's trimming loop left running with no output current, vctrl and the R–C1 junction held at vmid, the ring's bias filter bypassed |
 | `div_load` | in | Reloads both counters once, a fixed latency after its rising edge |
-
-The controller that drives `band`, `icp`, `m`, `a`, `preset` and `div_load` is not built yet. Its
-rules, including the fixes from the second review of the plan, are in the note *Controller*. In the
-loop bench these inputs are static levels.
 
 ## Running
 
 Two commands, from the project's root, after `python3 -m pip install -r requirements.txt`:
 
-- `make loop` builds the netlists and runs the whole transistor loop at tt (N = 24), then writes
-  the lock transient to `doc/lock_transient.png`. `make tuning` does the same for the ring's tuning
-  curves (`doc/tuning_tt.png`).
+- `make loop` builds the netlists and runs the whole transistor loop at tt (N = 24), with the
+  doubled-wire variant beside it, then draws the lock transient (`doc/lock_transient.png`) and
+  prints the table of rows, whatever they read, and exits with the simulation's status. `make
+  tuning` draws the ring's tuning curves (`doc/tuning_tt.png`) and `make phase-noise` the phase
+  noise by source at ss (`doc/phase_noise.png`).
 - `make test` runs the Python tests and then `signoff run signoff/lomswallowpll.toml`. This is what
-  `.ci/run` calls, after it installs the Python packages.
+  `.ci/run` calls, after it installs the Python packages (cocotb among them) and, where the machine
+  lacks them, the EDA tools.
 
 `signoff` is the project's sign-off tool, and the project needs it installed (`signoff help`). It
-runs every bench at the corners of the specification and holds each figure to its limit. Its last
-line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
-failed is on the pending list, `signoff/pending`, which `.ci/run` prints. Each row there gives the
-reason, and every row of the specification that is not met yet, and every part not built yet, is
-listed.
+runs every bench at the corners of the specification, reruns the rows that each fault must fail,
+and holds each figure to its limit. Its last line is the verdict: only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which
+`.ci/run` prints. Each row there gives the reason, and every row of the specification that is not
+met yet, and every part not built yet, is listed.
 
-Every figure in this file comes from the schematic (nothing is drawn on this kit), from the run
-named beside it. Random jitter is not estimated yet: the noiseless transient gives no random
-jitter, and the estimate from the ring's impulse sensitivity and `.noise` of the pump and detector
-is still to be built.
+Every figure in this file comes from the schematic or from the model, as its row says (nothing is
+drawn on this kit), from the run named beside it.
