@@ -50,8 +50,9 @@ Hsense sense 0 Vhold1 1
 .include ring_frequency.spice
 
 * each analysis's operating point needs gmin stepping, about 0.5 CPU-s, which sets this deck's time
-* no rshunt, which would pull the ring's bias filter node
-.options itl1=500
+* a 100 GOhm shunt gives every frozen point a DC path; without one, gmin and source stepping
+* failed at one point of the cycle at ff, and 1 GOhm would pull the 10 MOhm bias filter node 1% low
+.options itl1=500 rshunt=1e11
 
 * POINTS
 * alter, operating point, .ac for the node capacitance and two .noise runs at each point
