@@ -86,7 +86,15 @@ schematics with xschem and adds the layout estimates that the kit cannot give pr
 of wire on every net (0.15 fF × `wire_div` in the divider) and junction areas from the fin count.
 Resistors and capacitors are ideal, scaled by the corner's `rscale` and `cscale`.
 
-@@BLOCKS@@
+| Cell | Design | Figures (schematic) | Run |
+|---|---|---|---|
+| `pll_pfd` | Two TSPC flip-flops with weak keepers, NAND and a three-stage reset delay whose last stage is a NAND with `preset_b`, so `preset` holds both flip-flops in reset | Reset pulse 64 ps (tt), 91 ps (ss), 47 ps (ff) | Pump bench, CI run |
+| `pll_cp` | Binary current steering, one fin a 2.5 µA step; 12-fin switches with half-size dummies and matched drive that makes before it breaks; an amplifier trims the sink so that the real up and down currents meet on the dump node, and keeps running through `preset` | 41.1 / 41.0 µA up / down at code 18 (tt), match within 0.5% at every corner with a lock pattern; static offset 0.26, 0.50 and −0.04 ps (tt, ss, ff) | Pump bench, CI run |
+| `pll_lf` | R 8 kOhm, C1 8 pF, C2 180 fF; lvt transmission gates preset vctrl and the R–C1 junction | Preset time constant 3.75 ns (tt), 5.46 ns (ss) | Pump bench, CI run |
+| `pll_vco` | Three starved inverters (l = 40 nm) with a 6-bit bank; the fixed starve current comes from a degenerated replica of `pbias` through a 10 MOhm, 4 pF low-pass (4 kHz), bypassed while `preset` is high; light always-on devices and a 128-fin degenerated pair on vctrl | 2.55 to 7.76 GHz over the bands (tt); Kv/f 0.50 to 0.55 /V at the N lock points over corners (1.107:1); Kv 3.03 GHz/V at N = 24; 0.41 mW | Ring bench, CI run |
+| `pll_div` | Merged-gate 4/5 TSPC prescaler, static program (M) and swallow (A) counters on the falling edge, retimed `div_load`, registered `div_out`; 301 devices | No miscount at 1 to 7.2 GHz and at the first ring's ceiling (7.94 GHz); load latency 33.7 ring cycles at N = 24 (tt) | `make divider-sweep CORNER=tt` on the first loop; model bench, CI run |
+| `pll_bias` | 10 µA from Vgs over a resistor of the filter's kind, start-up path; vmid from 20 kOhm a side, and from 330 Ohm a side behind wide switches during `preset`, released after the filter's switches open | vmid 0.2 mV apart in and out of `preset` at tt (−3.6 mV at ss); start-up at the ring's starve node 57, 78 and 42 ns (tt, ss, ff); vctrl moves 1.6 mV at release (tt) | Ring, pump and model benches, CI run |
+| `pll_outbuf` | Inverters of 2, 8 and 32 fins into the stub | See the stretch rows | Loop bench, CI run |
 
 ## Ports of pll_top
 
