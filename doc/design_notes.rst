@@ -184,6 +184,10 @@ Model and jitter
   because the pair landed on steep parts of the sensitivity. Fix: a separate run kicks at its peak.
 - **Costly ``.noise``.** Every analysis redoes its operating point with gmin stepping. Fix: 16
   frozen points of the cycle, with the bias path read at four.
+- **Frozen-cycle noise deck without an operating point at ff.** Once vmid's preset drivers gained
+  their delay stages, one of the 16 frozen points of the ring's cycle failed gmin and source
+  stepping at ff, and the model bench stopped (CI run at a057a93). Fix: a 100 GOhm shunt on every
+  node of that deck, far above the 10 MOhm filter; every point then converges, in 18 CPU-s.
 - **Flicker weighting of the pump.** Weighting the pump's states by their share of the period is
   exact for white noise and an upper bound for flicker (about 8% on the pump term at tt).
 

@@ -19,7 +19,81 @@ ref_in ─▶ PFD ─UP/DN─▶ CP ─▶ filter ─vctrl─▶ ring + bank ─
 
 ## Results
 
-@@RESULTS@@
+The second loop, on the schematic, at N = 24 for the loop rows. "CI run" is `.ci/run` in a clean
+clone of this project at commit a057a93, with an empty HOME. The model bench at ff stopped in that
+run on a noise deck's operating point (see the note *Design notes*, *Model and jitter*); its ff column is
+from `signoff sim signoff/lomswallowpll.toml model --corner ff` in a clean clone at 4f5ad8b, which
+adds a 100 GOhm shunt to that deck and changes nothing else that the model bench reads. The tt and
+ss jitter figures come from the deck without the shunt. Model rows come from the
+phase-domain model fed by that bench's block runs at the corner; every other row from transistors.
+
+| Row | Specification | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| Coverage (GHz) | 4.0 to 6.0 | 2.55 to 7.76 | 1.94 to 6.55 | 3.30 to 8.76 | Ring bench, CI run |
+| Band overlap | ≥ 3% | 12.4% | 10.6% | 14.2% | Ring bench, CI run |
+| Bandwidth (MHz, worst over N) | 8 to 16 | 11.0 to 11.8 | 9.6 to 11.0 | 12.2 to 12.7 | Model bench (model) |
+| Phase margin (worst over N) | ≥ 55° | 62.3° | 64.4° | 59.0° | Model bench (model) |
+| Cold lock, band search included | ≤ 2 µs (stretch 1 µs) | 1.33 µs | 1.44 µs | 1.34 µs | Model bench (model) |
+| Relock, worst ordered pair of N | ≤ 400 ns | 276 ns (18 → 17) | 384 ns (20 → 16) | 292 ns (22 → 16) | Model bench (model) |
+| Random jitter at 6 GHz, estimate | ≤ 5 ps (stretch 4 ps) | 3.02 ps | 3.67 ps | 2.58 ps | Model bench (model, from simulated sensitivities and device noise) |
+| Reference spur, worst of N = 16, 20, 24 and 10 seeds | ≤ −35 dBc | −63.9 dBc | −59.6 dBc | −61.5 dBc | Pump bench, CI run |
+| Power at 6 GHz | ≤ 14 mW at tt | 0.73 mW | | | Loop bench, CI run |
+| Start error of the loop run | ≥ 150 ps | 183.8 ps | 182.8 ps | 185.7 ps | Loop bench, CI run |
+| Lock error, last 20 reference cycles | ≤ 10 ps | **15.5 ps, missed** | **11.4 ps, missed** | **13.9 ps, missed** | Loop bench, CI run |
+| Lock error, doubled divider wires | ≤ 10 ps at tt | **16.6 ps, missed** | | | Loop bench, CI run |
+| Model against transistors, phase step | ≤ 20% | 10.3% | 15.0% | 6.4% | Loop bench, CI run |
+| Logic bench failures | 0 | 0 of 369 checks | | | Logic bench, CI run |
+| Outputs unknown after reset | 0 | 0 of 29 bits | | | Logic bench, CI run |
+| Division | No miscount, every N, 1.0 to 7.2 GHz | Not run in CI (pending); the first loop's sweep at tt counted every N right | | | `make divider-sweep CORNER=tt` |
+| Logic slack and routing | | Not built yet (pending) | | | |
+| Stub edge (stretch) | ≤ 25 ps | 37.6 ps | 42.5 ps | 25.8 ps | Loop bench, CI run |
+| Duty error (stretch) | ≤ 5% | 2.0% | 2.8% | 0.8% | Loop bench, CI run |
+
+Rows of our own configuration, from the same loop runs:
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Static offset, mean over the lock window | ±3 ps | **−7.7 ps** | **−7.1 ps** | **−4.8 ps** |
+| Drift over the lock window | ≤ 2 ps | **6.8 ps** | **4.3 ps** | **6.3 ps** |
+| vctrl move from release to the first reference edge (printed) | | 1.5 mV | 1.2 mV | 1.9 mV |
+
+The lock rows miss because the loop run is not long enough to settle. After a 184 ps phase step
+the loop undershoots 14% (tt) and creeps back with the tail of the filter's zero (R × C1 = 64 ns),
+so the window still drifts 4 to 7 ps and its mean carries the tail: the pump bench's offset search
+at the lock pattern gives 0.26, 0.50 and −0.04 ps of static offset at tt, ss and ff, against the
+−4.8 to −7.7 ps that the window's mean reads. Settling needs about 280 ns of loop, about
+34 CPU-minutes a run, which is over the 30 a corner that the specification allows for a whole run,
+so the fix is the specification's split form, which is not built. Each attempt is on the pending
+list. The first loop met these rows with a start kick in its transient and a pump code chosen per
+corner, which the repairs below removed.
+
+The run starts with `preset` held through the operating point and released 1 ns before the first
+reference edge, as the controller releases it. The band is chosen by a search at the preset level of
+vmid, and the reference is that band's vmid frequency over 24 (247.8, 250.3 and 250.9 MHz at tt,
+ss and ff), so that vmid is the lock voltage and the start is a phase step alone; at 250 MHz the
+band's 0.9% error at tt makes a slow pull-in instead. `doc/lock_transient.png` shows the tt run with
+the model from the same start, and vctrl over the first 10 ns.
+
+### CPU time
+
+CPU minutes of each bench in the CI run (8 cores), from the `cpu_minutes` that each bench prints:
+
+| Bench | tt | ss | ff | Ceiling a run (architecture) |
+|---|---|---|---|---|
+| Ring | 2.7 | 3.2 | 2.5 | 3 |
+| Pump | 9.6 | 8.8 | 10.6 | 8 |
+| Model | 13.0 | 11.8 | 14.3 (run at 4f5ad8b) | 6 |
+| Loop | 23.9 (22.4 with doubled wires) | 25.0 | 24.0 | 18 |
+| Logic | 0.9 | | | 1 |
+| Divider | stops at its time-out at each corner and wire load | | | 5 |
+
+The whole CI run took 43.7 minutes on 8 cores and 209 CPU-minutes (the user time of `.ci/run`),
+with `signoff run` and its two faults, against the architecture's budget of about 200 (aim 170).
+The divider bench's time-outs took about 36 of them, since CI triples each time-out; its limit is
+now one minute, which saves about 18. The loop-gain fault reruns the model bench at every corner,
+about 38 CPU-minutes. On a 2-core machine the run would need about 105 of its 120 minutes, which
+leaves little room; the model and loop benches are over their ceilings and stay on the pending list.
+
 
 ## The prescaler
 
