@@ -87,10 +87,10 @@ Figures
 Results
 -------
 
-Model bench on the schematic (``signoff sim signoff/lomswallowpll.toml model --corner C``), pump
-code 18 for every N. Jitter is estimated from simulated sensitivities and device noise, not
-simulated (the transient is noiseless). The tt run was made before the release run was
-shortened.
+Model bench on the schematic, pump code 18 for every N: tt and ss from the CI run at a057a93, ff
+from ``signoff sim signoff/lomswallowpll.toml model --corner ff`` in a clean clone at 4f5ad8b (the CI
+run's ff bench stopped in the frozen-cycle noise deck, mended there). Jitter is estimated from
+simulated sensitivities and device noise, not simulated (the transient is noiseless).
 
 .. list-table::
    :header-rows: 1
@@ -123,13 +123,13 @@ shortened.
    * - Jitter, estimated
      - at most 5 ps (stretch 4 ps)
      - 3.02 ps
-     - 3.65 ps
-     - 2.57 ps
+     - 3.67 ps
+     - 2.58 ps
    * - Ring, bias
      - 2 ps budget together
      - 2.08, 2.04 ps
-     - 2.66, 2.31 ps
-     - 1.70, 1.81 ps
+     - 2.68, 2.31 ps
+     - 1.71, 1.81 ps
    * - Pump, resistor
      - 1 ps budget
      - 0.62, 0.50 ps
@@ -142,19 +142,18 @@ shortened.
      - 0.022, 0.124 ps
    * - CPU time
      - 6 minutes
-     - 13.7 minutes
-     - 11.0 minutes
-     - 14.5 minutes
+     - 13.0 minutes
+     - 11.8 minutes
+     - 14.3 minutes
 
 The relock at ss is near its limit: the first divider edge after a reload lands 0.4 to 0.5 of a
 period from the reference. The ring and its bias together give 2.5 to 3.5 ps against the ring's
 2 ps share, so the total is over the 3 ps budget at tt and ss, though inside the specification and
 its stretch.
 
-CPU time at ff, by run: start-up 5.7 minutes, ring table 3.5, pump currents and offset 1.1, load
-latency 1.2, release 0.8, jitter 1.7. The start-up run's time varies from run to run (10.9 and
-12.0 CPU minutes for the whole bench at tt and ff in the fault runs below). The bench is over its
-6-minute aim at every corner.
+CPU time at ff, by run, in an earlier run of the bench: start-up 5.7 minutes, ring table 3.5, pump
+currents and offset 1.1, load latency 1.2, release 0.8, jitter 1.7. The start-up run's time varies
+from run to run. The bench is over its 6-minute aim at every corner.
 
 Ring readings at ff
 -------------------
@@ -174,4 +173,5 @@ the tree the model bench fails the phase margin row at tt (12.6 degrees, bandwid
 10.9 CPU minutes) and at ff (9.0 degrees, 24.4 to 25.0 MHz, 12.0 CPU minutes). At ss, the model on
 the clean run's blocks with C1 at 0.8 pF times ``cscale`` gives 15.3 degrees; the fault enters the
 block runs only through the offset search and the jitter estimate, which do not set the margin.
-Signoff's whole fault check, with its clean comparison, is not run yet.
+In the CI run at a057a93 signoff's fault check could not judge it, because the clean model bench
+had stopped at ff; that deck is mended at 4f5ad8b.
