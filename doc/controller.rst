@@ -245,7 +245,7 @@ edge it reads the controller's outputs, steps the phase-domain plant of the mode
 (``Plant.step`` with band, pump code, N from M and A, ``preset``, ``div_load``, and the bias
 bypass equal to ``preset``), and drives ``div_out`` high at each divider edge that the plant
 returns, for 45% of the last edge spacing. The plant uses tt blocks built from the first loop's
-figures until the model bench's tt tables exist (``tt_blocks``: ring 2.74 to 7.95 GHz over bands
+figures, not yet the model bench's tt tables (``tt_blocks``: ring 2.74 to 7.95 GHz over bands
 63 to 0 at vmid, Kv/f 0.45 /V at vmid, fine range about 8.5% each side, pump 2.5 uA a code, R
 8 kOhm, C1 8 pF, C2 0.19 pF, reload 30 ring cycles, static offset 3 ps, bias settled 11 ns after
 the supply, ring bias filter 160 ns).
