@@ -41,7 +41,7 @@ def bits(code, width, prefix):
 
 def ring_frequency(folder, band, vcontrol, hold, tstop=SEARCH_STOP):
     params = {"vcontrol": f"{vcontrol:.6g}", "hold": int(hold), "tstop": tstop, **bits(band, 6, "b")}
-    result = spice.run("benches/loop_ring.sp", folder, params, timeout=300,
+    result = spice.run("benches/loop_ring.sp", folder, params,
                        name=f"ring_{band}_{vcontrol:.3f}_{int(hold)}.sp")
     t1, t2 = spice.need(result, "t1", "t2")
     if not 0 < t1 < t2:
@@ -59,7 +59,7 @@ def nearest_band(measured, candidates, target):
 
 def choose_band(folder, target):
     """Binary search at the preset level of vmid, as the controller does, then the nearer of two."""
-    vmid = spice.need(spice.run("benches/loop_bias.sp", folder, {}, timeout=120), "vmid")[0]
+    vmid = spice.need(spice.run("benches/loop_bias.sp", folder, {}), "vmid")[0]
     band = 0
     measured = {}
     for bit in reversed(range(6)):
@@ -290,7 +290,7 @@ def loop_run(folder, band, code, reference_hz, tref, trelease, tstop, name):
         "fref": reference_hz, "tref": tref, "trelease": trelease, "tstop": tstop, "tmax": TIME_STEP,
         **bits(band, 6, "b"), **bits(code, 6, "i"), **bits(m, 3, "mbit"), **bits(a, 2, "abit"),
     }
-    return spice.run("benches/loop.sp", folder, params, timeout=3600, name=name)
+    return spice.run("benches/loop.sp", folder, params, name=name)
 
 
 def first_feedback_edge(folder, corner, band, code, reference_hz):

@@ -71,7 +71,7 @@ def ring_params(first, last, codes=(), preset=1, first_period=0.4e-9):
 
 def ring_run(folder, name, first, last, codes=(), preset=1, first_period=0.4e-9):
     part = spice.prepare(Path(folder) / name, include_top=False)
-    return spice.run(RING_DECK, part, ring_params(first, last, codes, preset, first_period), timeout=900)
+    return spice.run(RING_DECK, part, ring_params(first, last, codes, preset, first_period))
 
 
 def search_band(frequencies, target):
@@ -134,7 +134,7 @@ def load_latency(folder):
     # the clock driver's edge can stall the time step (ff); the divider bench retries shorter too
     for scale in LOAD_STEP_SCALES:
         try:
-            results = spice.run(LOAD_DECK, part, {"step_scale": scale}, timeout=900)
+            results = spice.run(LOAD_DECK, part, {"step_scale": scale})
             break
         except spice.BenchError:
             log = part / Path(LOAD_DECK).with_suffix(".log").name

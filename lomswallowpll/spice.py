@@ -65,8 +65,12 @@ def write_params(folder, params):
     (Path(folder) / "params.spice").write_text("\n".join(lines) + "\n")
 
 
-def run(deck, folder, params=None, timeout=1800, name=None):
-    """Run one deck in folder; return its 'result NAME = VALUE' lines as floats."""
+def run(deck, folder, params=None, timeout=None, name=None):
+    """Run one deck in folder; return its 'result NAME = VALUE' lines as floats.
+
+    No wall-clock limit by default: a loaded machine stretches wall time, and the bench's own
+    time-out in signoff bounds the whole run.
+    """
     folder = Path(folder)
     deck = Path(deck)
     if not deck.is_absolute():
