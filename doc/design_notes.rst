@@ -227,6 +227,10 @@ Second loop: detector, pump and loop run
 - **Loop run too short to settle.** After a 184 ps step the loop creeps back with the filter zero's
   tail (R × C1 = 64 ns); the window still moves 6.8 ps at tt and the lock row misses (15.5 ps).
   Settling needs about 280 ns, about 34 CPU-minutes, over 30 a corner. Open: the split form.
+- **Wall-clock limits inside the benches.** The loop bench gave its ring runs 300 s of wall time
+  and its loop run 3600 s. Beside a CI run on the same machine, a ``make loop`` run stopped at the
+  first of them, and on a 2-core machine the second could stop CI. Fix: no limit inside a bench;
+  signoff's bench time-out bounds the whole run.
 - **Model ring reading at ff.** Band 35 read 3.84 GHz at vmid − 80 mV against 4.6 GHz from its
   neighbours. Cause: the first rise fell 1.2 ps after ``td``, inside the first time step, and
   ngspice read it before ``td``. Fix: rises 2 to 4, and the bench fails if the two periods differ by
