@@ -2,7 +2,6 @@ import argparse
 import csv
 import math
 import resource
-import shutil
 import textwrap
 import sys
 from pathlib import Path
@@ -245,16 +244,6 @@ def bits(code, prefix):
     return {f"{prefix}{bit}": (code >> bit) & 1 for bit in range(6)}
 
 
-def subfolder(folder, name):
-    target = Path(folder) / name
-    target.mkdir(exist_ok=True)
-    for item in ("header.spice", ".spiceinit", "cells.spice"):
-        source = Path(folder) / item
-        if not source.exists():
-            raise spice.BenchError(f"{source}: missing; prepare the folder with spice.prepare")
-        shutil.copyfile(source, target / item)
-    return target
-
 
 def on_fractions(results, reference_hz=REFERENCE_HZ):
     """Share of the reference period in each steering state, from one pair of lock pulses."""
@@ -323,16 +312,16 @@ def divider_edge_jitter(results, vdd):
 
 def loop_sources(folder, corner, code, control, offsets_hz=GRID_HZ, prefix="jitter"):
     """Runs the detector, pump and divider decks; returns the lock-state figures they give."""
-    pulse = spice.run(PULSE_DECK, subfolder(folder, f"{prefix}_pulse"),
+    pulse = spice.run(PULSE_DECK, spice.subfolder(folder, f"{prefix}_pulse"),
                       {**bits(code, "i"), "cring": "{" + f"{RING_INPUT_FARAD:.4g}*cscale" + "}"})
     fractions = on_fractions(pulse)
-    pump_folder = subfolder(folder, f"{prefix}_pump")
+    pump_folder = spice.subfolder(folder, f"{prefix}_pump")
     pump = spice.run(PUMP_DECK, pump_folder, {**bits(code, "i"), "control": f"{control:.6g}"})
     spice.need(pump, "dump", *(f"current_{state}" for state in PUMP_STATES))
     up, down = pump["current_up"], -pump["current_down"]
     if up <= 0 or down <= 0:
         raise spice.BenchError(f"pump at code {code}: up {up} A, down {down} A at {control:.3f} V")
-    divider = spice.run(DIVIDER_DECK, subfolder(folder, f"{prefix}_divider"))
+    divider = spice.run(DIVIDER_DECK, spice.subfolder(folder, f"{prefix}_divider"))
     edge, capacitance, edge_current = divider_edge_jitter(divider, corner["vdd"])
     return {
         "fractions": fractions,
@@ -351,7 +340,7 @@ def ring_spectra(folder, corner, band, control, offsets_hz):
     except ImportError as error:
         raise spice.BenchError("the ring's phase noise (lomswallowpll.ring_noise) is not in this tree") from error
     # the ring's decks write into their folder, so they get one of their own
-    spectra = ring_noise.ring_phase_noise(subfolder(folder, "jitter_ring"), corner, band, control, offsets_hz)
+    spectra = ring_noise.ring_phase_noise(spice.subfolder(folder, "jitter_ring"), corner, band, control, offsets_hz)
     for name in RING_SOURCES:
         if name not in spectra:
             raise spice.BenchError(f"ring phase noise has no {name} source")
@@ -438,7 +427,7 @@ def bench():
     code = PUMP_CODES[DIVISOR]
     # pump current at the lock voltage from the pump deck's operating point; the deck reruns
     # inside estimate, which costs 4 CPU-s
-    pump = spice.run(PUMP_DECK, subfolder(folder, "current"), {**bits(code, "i"), "control": f"{control:.6g}"})
+    pump = spice.run(PUMP_DECK, spice.subfolder(folder, "current"), {**bits(code, "i"), "control": f"{control:.6g}"})
     up, down = spice.need(pump, "current_up", "current_down")
     blocks = model.Blocks(
         ring=table,

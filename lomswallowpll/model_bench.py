@@ -240,7 +240,7 @@ def main():
     divisor = max(DIVISORS)
     band = int(figures[f"band_n{divisor}"])
     control = figures[f"vctrl_n{divisor}"]
-    target = startup.subfolder(folder, "jitter")
+    target = spice.subfolder(folder, "jitter")
     try:
         estimates, _ = jitter.estimate(target, corner, blocks, band, PUMP_CODES[divisor], control)
     except jitter.JitterError as error:

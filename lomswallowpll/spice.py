@@ -60,6 +60,18 @@ def prepare(folder, include_top=True):
     return folder
 
 
+def subfolder(folder, name):
+    """A run folder inside folder, with its header, cells and .spiceinit."""
+    target = Path(folder) / name
+    target.mkdir(exist_ok=True)
+    for item in ("header.spice", ".spiceinit", "cells.spice"):
+        source = Path(folder) / item
+        if not source.exists():
+            raise BenchError(f"{source}: missing; prepare the run folder first")
+        shutil.copyfile(source, target / item)
+    return target
+
+
 def write_params(folder, params):
     lines = [f".param {key}={value}" for key, value in params.items()]
     (Path(folder) / "params.spice").write_text("\n".join(lines) + "\n")

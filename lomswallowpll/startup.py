@@ -1,4 +1,3 @@
-import shutil
 from pathlib import Path
 
 import numpy
@@ -20,16 +19,6 @@ RELEASE_SETTLE = 5e-9  # switch edge and charge injection, left out of the after
 SETTLED_WINDOW = 15e-9  # the end of the settled run, clear of the ring's start from rest
 RING_NODES = ("nbias", "pbias", "vmid", "vdd", "starve", "bias_ring", "ring")
 
-
-def subfolder(folder, name):
-    target = Path(folder) / name
-    target.mkdir(exist_ok=True)
-    for item in ("header.spice", ".spiceinit", "cells.spice"):
-        source = Path(folder) / item
-        if not source.exists():
-            raise spice.BenchError(f"{source}: missing; prepare the run folder first")
-        shutil.copyfile(source, target / item)
-    return target
 
 
 def read_columns(path, names, minimum=100):
@@ -118,7 +107,7 @@ def start_time(path, ramp_end=RAMP_END):
 
 def bias_start(folder):
     """Bias and ring start-up time in seconds, from a run folder prepared by spice.prepare."""
-    target = subfolder(folder, "start")
+    target = spice.subfolder(folder, "start")
     spice.run(START_DECK, target)
     return start_time(target / "start.txt")
 
@@ -153,7 +142,7 @@ def release_step(release_path, settled_path, corner_frequency, release=RELEASE):
 
 def ring_release(folder):
     """Release step of the ring's bias filter from a run folder prepared by spice.prepare."""
-    target = subfolder(folder, "release")
+    target = spice.subfolder(folder, "release")
     results = spice.run(RELEASE_DECK, target)
     (corner_frequency,) = spice.need(results, "filter_corner")
     return release_step(target / "release.txt", target / "settled.txt", corner_frequency)
@@ -165,7 +154,7 @@ def measure():
     for cell in ("pll_bias", "pll_cp", "pll_lf", "pll_vco", "pll_outbuf"):
         if f".subckt {cell} " not in cells:
             raise spice.BenchError(f"cell {cell} is missing from the netlist")
-    target = subfolder(folder, "start")
+    target = spice.subfolder(folder, "start")
     spice.run(START_DECK, target)
     times = start_times(target / "start.txt")
     for label, value in times.items():
