@@ -1,10 +1,16 @@
-"""Layout estimates added to a netlist that xschem wrote: wire loads and junction areas."""
+"""Layout estimates added to a netlist that xschem wrote: wire loads, route loads and junction areas."""
 
 import argparse
 import re
 import sys
 
-WIRE_FARAD = "0.15f"
+# LAYOUT ESTIMATE
+# every internal net: one local wire
+WIRE_FARAD = 0.15e-15
+# a net that reaches more gates than one cell holds spans several cells; each further gate adds
+# about 0.4 um of M2 route at about 0.2 fF/um, so the estimate grows with the net's fanout
+LOCAL_GATES = 4
+ROUTE_FARAD_PER_GATE = 0.08e-15
 JUNCTION_AREA_PER_FIN = 8e-16  # m2, fin pitch by contacted source or drain length
 SUPPLIES = {"vdd", "vss", "0"}
 
@@ -36,8 +42,76 @@ def _with_junctions(line):
     return f"{line} asej={area:.3g} adej={area:.3g}"
 
 
+def route_farad(gates):
+    """Route estimate of a net that reaches this many transistor gates."""
+    return max(0, gates - LOCAL_GATES) * ROUTE_FARAD_PER_GATE
+
+
+def _subcircuits(text):
+    """Each subcircuit's ports and device lines, in the order of the text."""
+    cells = {}
+    cell = None
+    for raw in text.splitlines():
+        line = raw.strip()
+        low = line.lower()
+        if low.startswith(".subckt"):
+            words = line.split()
+            cell = words[1]
+            cells[cell] = ([w for w in words[2:] if "=" not in w], [])
+        elif low.startswith(".ends"):
+            if cell is None:
+                raise NetlistError(".ends without .subckt")
+            cell = None
+        elif line and not line.startswith("*") and not line.startswith("."):
+            if cell is None:
+                raise NetlistError(f"device outside a subcircuit: {line}")
+            cells[cell][1].append(line)
+    if cell is not None:
+        raise NetlistError(f"subcircuit {cell} has no .ends")
+    return cells
+
+
+def gate_counts(text):
+    """Transistor gates on every net of every subcircuit, counted through instances."""
+    cells = _subcircuits(text)
+    counts = {}
+
+    def count(cell, stack=()):
+        if cell in counts:
+            return counts[cell]
+        if cell in stack:
+            raise NetlistError(f"subcircuit {cell} instantiates itself")
+        ports, lines = cells[cell]
+        gates = {}
+        for line in lines:
+            words = line.split()
+            kind = words[0][0].upper()
+            if kind == "N":
+                gates[words[2]] = gates.get(words[2], 0) + 1
+            elif kind == "X":
+                nets = _device_nets(line)
+                child = nets and [w for w in words[1:] if "=" not in w][-1]
+                if child in cells:
+                    child_gates = count(child, stack + (cell,))
+                    for net, port in zip(nets, cells[child][0]):
+                        gates[net] = gates.get(net, 0) + child_gates.get(port, 0)
+        counts[cell] = gates
+        return gates
+
+    for cell in cells:
+        count(cell)
+    return counts
+
+
+def _capacitor(prefix, net, ground, farad, scale):
+    name = re.sub(r"[^A-Za-z0-9_]", "_", net)
+    return f"C{prefix}_{name} {net} {ground} {{{farad * 1e15:.3g}f{scale}}}"
+
+
 def annotate(text, wire_scaled_cells=()):
-    """Add a wire load on every internal net and junction areas on every fin."""
+    """Add a wire load on every internal net, a route load on nets of wide fanout and junction
+    areas on every fin."""
+    gates = gate_counts(text)
     out = []
     cell = None
     ports = []
@@ -53,28 +127,26 @@ def annotate(text, wire_scaled_cells=()):
             out.append(line)
             continue
         if low.startswith(".ends"):
-            if cell is None:
-                raise NetlistError(".ends without .subckt")
             ground = "vss" if "vss" in ports else "0"
             scale = "*wire_div" if cell in wire_scaled_cells else ""
             for net in nets:
+                # a port's load belongs to the level above
                 if net in ports or net.lower() in SUPPLIES:
                     continue
-                out.append(f"Cwire_{re.sub(r'[^A-Za-z0-9_]', '_', net)} {net} {ground} {{{WIRE_FARAD}{scale}}}")
+                out.append(_capacitor("wire", net, ground, WIRE_FARAD, scale))
+                route = route_farad(gates[cell].get(net, 0))
+                if route > 0:
+                    out.append(_capacitor("route", net, ground, route, scale))
             out.append(".ends")
             cell = None
             continue
         if not line or line.startswith("*") or line.startswith("."):
             out.append(raw)
             continue
-        if cell is None:
-            raise NetlistError(f"device outside a subcircuit: {line}")
         for net in _device_nets(line):
             if net not in nets:
                 nets.append(net)
         out.append(_with_junctions(line) if line[0] in "Nn" else line)
-    if cell is not None:
-        raise NetlistError(f"subcircuit {cell} has no .ends")
     return "\n".join(out) + "\n"
 
 
