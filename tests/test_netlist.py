@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import pytest
 
 from lomswallowpll.netlist import NetlistError, annotate
@@ -76,3 +79,90 @@ N1 clock a vss vss nmos_rvt l=20n nfin=2
 """
     # six gates in three instances
     assert "Croute_clock clock vss {0.16f}" in annotate(text)
+
+
+# BUILT DIVIDER NETLIST
+# read from build/cells/pll_div.sp, which make cells writes; the estimate is typed in here as the
+# netlister states it, so that a slip in the netlister's constants shows too
+DIVIDER = Path(__file__).resolve().parent.parent / "build" / "cells" / "pll_div.sp"
+ROUTE_LOCAL_GATES = 4
+ROUTE_FEMTOFARAD_PER_GATE = 0.08
+SCALED = re.compile(r"^\{([0-9.]+(?:e-?\d+)?)f\*wire_div\}$")
+
+
+def divider_cells():
+    """Ports and device lines (as words) of every subcircuit in the built divider netlist."""
+    if not DIVIDER.exists():
+        pytest.fail(f"{DIVIDER} is missing; run make cells first")
+    cells = {}
+    cell = None
+    for line in DIVIDER.read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            cell = words[1]
+            cells[cell] = ([word for word in words[2:] if "=" not in word], [])
+        elif head == ".ends":
+            cell = None
+        elif cell is not None and not head.startswith("."):
+            cells[cell][1].append(words)
+    if "pll_div" not in cells:
+        pytest.fail(f"{DIVIDER} holds no pll_div subcircuit")
+    return cells
+
+
+def gates_on(cells, cell, net):
+    """Transistor gates that a net of cell reaches, through every instance below it."""
+    total = 0
+    for words in cells[cell][1]:
+        kind = words[0][0].upper()
+        if kind == "N" and words[2] == net:
+            total += 1
+        elif kind == "X":
+            nets = [word for word in words[1:] if "=" not in word]
+            child = nets[-1]
+            if child not in cells:
+                pytest.fail(f"{cell}: instance {words[0]} of {child}, which the netlist does not define")
+            total += sum(gates_on(cells, child, port)
+                         for node, port in zip(nets[:-1], cells[child][0]) if node == net)
+    return total
+
+
+def test_every_divider_capacitor_scales_with_wire_div():
+    cells = divider_cells()
+    for cell, (_, lines) in cells.items():
+        capacitors = [words for words in lines if words[0][0].upper() == "C"]
+        assert capacitors, f"{cell} carries no wire load"
+        for words in capacitors:
+            assert SCALED.match(words[3]), f"{cell}: {' '.join(words)} does not scale with wire_div"
+
+
+def test_divider_counter_clocks_carry_route_estimate():
+    cells = divider_cells()
+    _, lines = cells["pll_div"]
+    routes = {words[1]: words[3] for words in lines if words[0].lower().startswith("croute_")}
+    clocks = sorted({words[2] for words in lines if words[0][0].upper() == "N" and words[2].startswith("count_clock")}
+                    | {net for words in lines if words[0][0].upper() == "X"
+                       for net in words[1:] if net.startswith("count_clock")})
+    assert {"count_clock", "count_clock_b"} <= set(clocks), f"counter clock nets not found: {clocks}"
+    for net in clocks:
+        gates = gates_on(cells, "pll_div", net)
+        expected = max(0, gates - ROUTE_LOCAL_GATES) * ROUTE_FEMTOFARAD_PER_GATE
+        if expected == 0:
+            assert net not in routes, f"{net} reaches {gates} gates and carries a route load"
+            continue
+        assert net in routes, f"{net} reaches {gates} gates and carries no route load"
+        match = SCALED.match(routes[net])
+        assert match, f"route load on {net} is {routes[net]}, not scaled with wire_div"
+        assert float(match.group(1)) == pytest.approx(expected, abs=0.006), \
+            f"route load on {net} is {routes[net]} for {gates} gates, {expected:.3g} fF expected"
+
+
+def test_divider_counter_clocks_are_wide():
+    # the phases drive every counter flip-flop; a count near the local gates would leave the
+    # route test above with nothing to hold
+    cells = divider_cells()
+    for net in ("count_clock", "count_clock_b"):
+        assert gates_on(cells, "pll_div", net) >= 20
