@@ -43,10 +43,17 @@ loop: cells
 	cat $(RUNS).loop/spec/table.md 2>/dev/null || echo "no table of rows from the run"; \
 	exit $$status
 
+# one corner a run, each in its own folder, since a run empties its folder first; the plot is
+# drawn whatever the rows read, and any failure exits 1
 tuning: cells
-	signoff sim signoff/lomswallowpll.toml ring --corner tt
-	$(PYTHON) -m lomswallowpll.figures tuning $(RUNS).ring/spec/ring/tt/bands.csv doc/tuning_tt.png \
-		--title "Ring tuning curves at tt (schematic, ring bench)"
+	@status=0; for corner in tt ss ff; do \
+		signoff sim signoff/lomswallowpll.toml ring --corner $$corner --out $(RUNS).ring.$$corner \
+			|| { [ $$status -ne 0 ] || status=1; }; \
+	done; \
+	$(PYTHON) -m lomswallowpll.figures tuning '$(RUNS).ring.{corner}/spec/ring/{corner}/bands.csv' doc/tuning.png \
+		--title "Ring tuning curves at tt, ss and ff (ring bench, schematic)" \
+		|| { [ $$status -ne 0 ] || status=1; }; \
+	exit $$status
 
 # phase noise by source at ss, the worst corner, from the model bench's jitter estimate
 phase-noise: cells

@@ -1,13 +1,16 @@
 """Datasheet plots from the run folders of the ring and loop benches."""
 
 import argparse
+import csv
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from lomswallowpll.overlap import BandError
-from lomswallowpll.plot import tuning_curves
+from lomswallowpll.overlap import BandError, read_bands
+
+CORNERS = ("tt", "ss", "ff")
+CORNER_COLOURS = {"tt": "tab:blue", "ss": "tab:red", "ff": "tab:green"}
 
 
 def read_table(path, columns):
@@ -18,6 +21,55 @@ def read_table(path, columns):
     if data.shape[1] != columns or len(data) < 2 or not np.all(np.isfinite(data)):
         raise ValueError(f"{path}: expected {columns} numeric columns and at least two rows")
     return data
+
+
+def middle_frequencies(path, codes):
+    """f_mid of each code from the ring bench's bands.csv (Hz)."""
+    with Path(path).open(newline="") as handle:
+        records = {row.get("band"): row.get("f_mid") for row in csv.DictReader(handle)}
+    try:
+        values = [float(records[str(code)]) for code in codes]
+    except (KeyError, TypeError, ValueError) as error:
+        raise BandError(f"{path}: f_mid missing or not a number") from error
+    if not np.all(np.isfinite(values)):
+        raise BandError(f"{path}: f_mid not finite")
+    return np.array(values)
+
+
+def tuning_corners(template, corners, image, title):
+    """Each corner's bands in one plot: the span from vctrl = 0.2 V to vdd - 0.2 V, and vmid.
+
+    template names each corner's bands.csv, with {corner} in place of the corner's name.
+    """
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    if "{corner}" not in template:
+        raise ValueError(f"{template}: no {{corner}} in the path of the band tables")
+    curves = []
+    for corner in corners:
+        path = template.format(corner=corner)
+        bands = read_bands(path)
+        codes = [band.code for band in bands]
+        curves.append((corner, codes, bands, middle_frequencies(path, codes)))
+
+    figure, axes = pyplot.subplots(figsize=(6, 4), dpi=100)
+    axes.axhspan(4.0, 6.0, color="0.92", zorder=0)
+    for corner, codes, bands, middle in curves:
+        colour = CORNER_COLOURS.get(corner, "0.3")
+        axes.fill_between(codes, [band.low / 1e9 for band in bands], [band.high / 1e9 for band in bands],
+                          color=colour, alpha=0.25, linewidth=0, label=f"{corner}, vctrl 0.2 V to vdd - 0.2 V")
+        axes.plot(codes, middle / 1e9, color=colour, linewidth=1.0, label=f"{corner}, vctrl = vmid")
+    axes.set_xlabel("band code")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_title(title, fontsize=10)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(image)
+    pyplot.close(figure)
+    return Path(image)
 
 
 def lock_transient(folder, image, title):
@@ -63,13 +115,15 @@ def lock_transient(folder, image, title):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("kind", choices=["tuning", "lock"])
-    parser.add_argument("table", help="bands.csv for tuning, the run folder for lock")
+    parser.add_argument("table", help="for tuning, the path of bands.csv with {corner} in place of the "
+                                          "corner; for lock, the run folder")
     parser.add_argument("image")
     parser.add_argument("--title", required=True)
+    parser.add_argument("--corners", default=",".join(CORNERS), help="for tuning, corners with commas")
     args = parser.parse_args(argv)
     try:
         if args.kind == "tuning":
-            tuning_curves(args.table, args.image, args.title)
+            tuning_corners(args.table, args.corners.split(","), args.image, args.title)
         else:
             lock_transient(args.table, args.image, args.title)
     except (BandError, ValueError) as error:
