@@ -1,6 +1,9 @@
-CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+# pll_prescaler is a child of pll_div and is netlisted inside it
+CHILDREN := pll_prescaler
+CELLS := $(filter-out $(CHILDREN),$(basename $(notdir $(wildcard cells/*.sch))))
 PYTHON ?= python3
-WIRE_SCALED := pll_div
+# cells whose wire and route loads scale with wire_div, with the children netlisted inside them
+WIRE_SCALED_pll_div := pll_div pll_prescaler
 RUNS := build/signoff/lomswallowpll.sim
 
 .PHONY: all cells schematics test loop tuning phase-noise divider-sweep clean
@@ -17,9 +20,11 @@ build/xschem/%.spice: cells/%.sch xschem/xschemrc xschem/nfet.sym xschem/pfet.sy
 	xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory' -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no netlist for $*" >&2; rm -f $@; exit 1; }
 
+build/xschem/pll_div.spice: cells/pll_prescaler.sch cells/pll_prescaler.sym
+
 build/cells/%.sp: build/xschem/%.spice lomswallowpll/netlist.py
 	@mkdir -p build/cells
-	$(PYTHON) -m lomswallowpll.netlist $< $@ $(if $(filter $*,$(WIRE_SCALED)),--wire-scaled $*)
+	$(PYTHON) -m lomswallowpll.netlist $< $@ $(foreach cell,$(WIRE_SCALED_$*),--wire-scaled $(cell))
 
 # the leaf schematics are written from device lists by their scripts; make cells does not rerun them
 schematics:
