@@ -130,6 +130,13 @@ def gates_on(cells, cell, net):
     return total
 
 
+def test_divider_netlist_holds_the_prescaler():
+    cells = divider_cells()
+    assert "pll_prescaler" in cells, "pll_prescaler is not netlisted inside pll_div"
+    children = [words[-1] for words in cells["pll_div"][1] if words[0][0].upper() == "X"]
+    assert "pll_prescaler" in children, "pll_div has no instance of pll_prescaler"
+
+
 def test_every_divider_capacitor_scales_with_wire_div():
     cells = divider_cells()
     for cell, (_, lines) in cells.items():
@@ -139,30 +146,35 @@ def test_every_divider_capacitor_scales_with_wire_div():
             assert SCALED.match(words[3]), f"{cell}: {' '.join(words)} does not scale with wire_div"
 
 
-def test_divider_counter_clocks_carry_route_estimate():
+def clock_nets(cells):
+    """Internal nets of each divider subcircuit with clock in their name; a port's load is the parent's."""
+    found = []
+    for cell, (ports, lines) in cells.items():
+        nets = {word for words in lines if words[0][0].upper() in "NX"
+                for word in words[1:] if "=" not in word and "clock" in word}
+        found += [(cell, net) for net in sorted(nets - set(ports))]
+    return found
+
+
+def test_divider_clocks_carry_route_estimate():
     cells = divider_cells()
-    _, lines = cells["pll_div"]
-    routes = {words[1]: words[3] for words in lines if words[0].lower().startswith("croute_")}
-    clocks = sorted({words[2] for words in lines if words[0][0].upper() == "N" and words[2].startswith("count_clock")}
-                    | {net for words in lines if words[0][0].upper() == "X"
-                       for net in words[1:] if net.startswith("count_clock")})
-    assert {"count_clock", "count_clock_b"} <= set(clocks), f"counter clock nets not found: {clocks}"
-    for net in clocks:
-        gates = gates_on(cells, "pll_div", net)
+    clocks = clock_nets(cells)
+    assert ("pll_div", "count_clock") in clocks, f"counter clock not found among {clocks}"
+    for cell, net in clocks:
+        routes = {words[1]: words[3] for words in cells[cell][1] if words[0].lower().startswith("croute_")}
+        gates = gates_on(cells, cell, net)
         expected = max(0, gates - ROUTE_LOCAL_GATES) * ROUTE_FEMTOFARAD_PER_GATE
         if expected == 0:
-            assert net not in routes, f"{net} reaches {gates} gates and carries a route load"
+            assert net not in routes, f"{cell}: {net} reaches {gates} gates and carries a route load"
             continue
-        assert net in routes, f"{net} reaches {gates} gates and carries no route load"
+        assert net in routes, f"{cell}: {net} reaches {gates} gates and carries no route load"
         match = SCALED.match(routes[net])
-        assert match, f"route load on {net} is {routes[net]}, not scaled with wire_div"
+        assert match, f"{cell}: route load on {net} is {routes[net]}, not scaled with wire_div"
         assert float(match.group(1)) == pytest.approx(expected, abs=0.006), \
-            f"route load on {net} is {routes[net]} for {gates} gates, {expected:.3g} fF expected"
+            f"{cell}: route load on {net} is {routes[net]} for {gates} gates, {expected:.3g} fF expected"
 
 
-def test_divider_counter_clocks_are_wide():
-    # the phases drive every counter flip-flop; a count near the local gates would leave the
-    # route test above with nothing to hold
-    cells = divider_cells()
-    for net in ("count_clock", "count_clock_b"):
-        assert gates_on(cells, "pll_div", net) >= 20
+def test_divider_counter_clock_is_wide():
+    # the counter clock drives every counter flip-flop; a count near the local gates would leave
+    # the route test above with nothing to hold
+    assert gates_on(divider_cells(), "pll_div", "count_clock") >= 20
