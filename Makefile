@@ -2,8 +2,10 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 PYTHON ?= python3
 WIRE_SCALED := pll_div
 RUNS := build/signoff/lomswallowpll.sim
+CORNER ?= tt
+WIRE_DIV ?= 1
 
-.PHONY: all cells schematics test loop tuning phase-noise divider-sweep clean
+.PHONY: all cells schematics test loop loop-whole tuning phase-noise divider-sweep clean
 .SECONDARY:
 
 all: cells
@@ -38,7 +40,19 @@ test: cells
 loop: cells
 	@status=0; signoff sim signoff/lomswallowpll.toml loop --corner tt || status=$$?; \
 	$(PYTHON) -m lomswallowpll.figures lock $(RUNS).loop/spec/loop/tt doc/lock_transient.png \
-		--title "Lock at tt, N = 24: schematic and model (loop bench)" \
+		--title "Lock at tt, N = 24: settling run (ring and divider fitted) and ten-cycle transistor run" \
+		|| { [ $$status -ne 0 ] || status=1; }; \
+	cat $(RUNS).loop/spec/table.md 2>/dev/null || echo "no table of rows from the run"; \
+	exit $$status
+
+# the whole transistor loop, long enough to settle, at one corner and wire load: about 45 CPU
+# minutes a run, so it stays out of CI. It uses the loop bench's run folder, which it empties
+loop-whole: cells
+	@status=0; LOOP_FORM=whole signoff sim signoff/lomswallowpll.toml loop --corner $(CORNER) \
+		--at wire_div=$(WIRE_DIV) || status=$$?; \
+	folder=$$(ls -d $(RUNS).loop/spec/loop/$(CORNER)* | head -1); \
+	$(PYTHON) -m lomswallowpll.figures lock $$folder build/lock_whole_$(CORNER)_wire_div_$(WIRE_DIV).png \
+		--title "Lock at $(CORNER), N = 24, wire_div $(WIRE_DIV): whole transistor run" \
 		|| { [ $$status -ne 0 ] || status=1; }; \
 	cat $(RUNS).loop/spec/table.md 2>/dev/null || echo "no table of rows from the run"; \
 	exit $$status
@@ -55,7 +69,5 @@ phase-noise: cells
 		--title "Phase noise by source, 6 GHz, ss (schematic, model bench; estimate)"
 
 # the divider's whole sweep costs about 90 CPU minutes a corner setting, more than CI holds
-CORNER ?= tt
-WIRE_DIV ?= 1
 divider-sweep: cells
 	$(PYTHON) -m lomswallowpll.sweep $(CORNER) --wire-div $(WIRE_DIV) --jobs 8

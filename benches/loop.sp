@@ -73,11 +73,11 @@ Np y a vdd vdd pmos_rvt l=20n nfin=4
 * ring nodes apart so that the ring starts at once; the filter starts where preset holds it
 .ic v(xpll.xring.ring1)=0 v(xpll.xring.ring2)={vdd} v(xpll.xring.ring3)=0
 .tran 1p {tstop} 0 {tmax}
-.csparam window={max(tstop-80n, 0)} stop={tstop}
+.csparam window={tpower} stop={tstop}
 
 .control
 run
-wrdata edges.txt v(ref_in) v(div_out) v(xpll.vctrl) v(xpll.xfilter.zero) v(preset) v(stub_end)
+wrdata edges.txt v(ref_in) v(div_out) v(xpll.vctrl) v(xpll.xfilter.zero) v(preset) v(stub_end) v(xpll.ring)
 meas tran idd avg i(vsupply) from=$&window to=$&stop
 echo "result idd = $&idd"
 .endc

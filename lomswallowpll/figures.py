@@ -21,24 +21,39 @@ def read_table(path, columns):
 
 
 def lock_transient(folder, image, title):
-    """Phase error of transistors and model at each reference edge, and vctrl, from a loop run folder."""
+    """Phase error and model at each reference edge, vctrl, and vctrl over the first 10 ns of the
+    transistor run, from a loop run folder.
+
+    A split-form folder holds the settling run in lock.csv and the ten-cycle transistor run in
+    ten_cycles.csv; a whole-form folder holds the whole transistor run in lock.csv alone."""
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
     lock = read_table(Path(folder) / "lock.csv", 4)
     start = read_table(Path(folder) / "start.csv", 3)
+    split = (Path(folder) / "ten_cycles.csv").exists()
+    ten = read_table(Path(folder) / "ten_cycles.csv", 4) if split else None
+    label = "settling run (ring and divider fitted)" if split else "whole transistor run"
     times = lock[:, 0] * 1e9
     figure, (error_axes, control_axes, start_axes) = pyplot.subplots(
         3, 1, figsize=(7, 7.5), dpi=100, gridspec_kw={"height_ratios": [3, 2, 2]})
-    error_axes.plot(times, lock[:, 1] * 1e12, marker=".", markersize=4, linewidth=0.8, label="transistors")
-    error_axes.plot(times, lock[:, 2] * 1e12, marker="x", markersize=3, linewidth=0.8, label="model")
+    error_axes.plot(times, lock[:, 1] * 1e12, marker=".", markersize=4, linewidth=0.8, label=label)
+    error_axes.plot(times, lock[:, 2] * 1e12, marker="x", markersize=3, linewidth=0.8,
+                    label="model from the same start")
+    if split:
+        error_axes.plot(ten[:, 0] * 1e9, ten[:, 1] * 1e12, marker="o", markersize=4, linewidth=0,
+                        fillstyle="none", label="ten-cycle run (transistors)")
     error_axes.axhspan(-10, 10, color="0.9", zorder=0)
     error_axes.set_ylabel("phase error (ps)")
     error_axes.set_title(title, fontsize=10)
     error_axes.grid(True, linewidth=0.3)
     error_axes.legend(fontsize=8)
-    control_axes.plot(times, lock[:, 3] * 1e3, marker=".", markersize=3, linewidth=0.8)
+    control_axes.plot(times, lock[:, 3] * 1e3, marker=".", markersize=3, linewidth=0.8, label=label)
+    if split:
+        control_axes.plot(ten[:, 0] * 1e9, ten[:, 3] * 1e3, marker="o", markersize=4, linewidth=0,
+                          fillstyle="none", label="ten-cycle run (transistors)")
+        control_axes.legend(fontsize=7)
     control_axes.set_ylabel("vctrl at ref. edges (mV)")
     control_axes.set_xlabel("time from the first reference edge (ns)")
     control_axes.grid(True, linewidth=0.3)
@@ -51,7 +66,8 @@ def lock_transient(folder, image, title):
                            label="preset released")
     start_axes.axvline(0, color="0.5", linewidth=0.6, linestyle="--", label="first reference edge")
     start_axes.set_ylabel("vctrl (mV)")
-    start_axes.set_xlabel("time from the first reference edge (ns), first 10 ns of the run")
+    run = "ten-cycle" if split else "whole"
+    start_axes.set_xlabel(f"time from the first reference edge (ns), first 10 ns of the {run} transistor run")
     start_axes.grid(True, linewidth=0.3)
     start_axes.legend(fontsize=7)
     figure.tight_layout()

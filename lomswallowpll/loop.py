@@ -1,4 +1,5 @@
-"""Loop bench: band, ring table and pump current at N = 24, the whole transistor loop and the model."""
+"""Loop bench at N = 24: a settling run with the ring and divider fitted at the corner, ten reference
+cycles of the whole transistor loop, and the model from the start of each."""
 
 import argparse
 import os
@@ -18,11 +19,16 @@ RATIO = 24
 START_ERROR_S = 200e-12
 # preset falls this long before the first reference edge, after the divider edge before it
 RELEASE_LEAD_S = 1e-9
-SETTLE_S = 110e-9
+# the loop creeps back with the filter zero's tail (R x C1 = 64 ns at tt, 81 ns at ss) and needs
+# about 280 ns after the step, so both long runs leave more than that before the window
+SETTLING_S = 420e-9
+WHOLE_SETTLE_S = 420e-9
+TEN_CYCLES = 10
 WINDOW_CYCLES = 20
 DRIFT_CYCLES = 10
 STUB_WINDOW_S = 1e-9
 START_VIEW_S = 10e-9
+POWER_WINDOW_S = 20e-9  # last stretch of the ten-cycle run
 TABLE_STEP_V = 0.04  # ring table points each side of vmid
 # ring runs: 20 rises down to 3.1 GHz in the search (ss reaches band 32), and near 6 GHz for the table
 SEARCH_STOP = "7n"
@@ -30,7 +36,23 @@ TABLE_STOP = "4.2n"
 # 42 points a 6 GHz cycle: the ring runs 0.18% slower than with 1 ps steps, which the loop takes
 # up in vctrl, and the run costs two thirds of one at 2 ps
 TIME_STEP = "4p"
-EDGE_COLUMNS = ("ref_in", "div_out", "vctrl", "zero", "preset", "stub_end")
+# the settling run has no ring: its step is set by the detector's and pump's edges, and the
+# stand-in's div_out needs a few points on each edge, which the cap of 10 ps gives
+SETTLING_STEP = "10p"
+# stand-in fit: a 10 mV sine on vctrl at the reference frequency from 2 ns, two whole periods read
+FIT_AMPLITUDE_V = 10e-3
+FIT_MODULATION_HZ = 250e6
+FIT_START_S = 2e-9
+FIT_PERIODS = 2
+FIT_STOP = "10.2n"
+EDGE_COLUMNS = ("ref_in", "div_out", "vctrl", "zero", "preset", "stub_end", "ring")
+SETTLING_COLUMNS = ("ref_in", "div_out", "vctrl", "zero", "preset")
+FIT_COLUMNS = ("ring", "div_out", "current")
+# the run that makes each figure, printed with the figures and written beside them
+SETTLING = "settling run (detector, pump, filter and bias on transistors; ring and divider fitted)"
+TEN_CYCLE = "ten-cycle run (whole transistor loop)"
+WHOLE = "whole transistor run"
+BLOCKS = "block runs at the corner (ring, pump, filter from the netlist)"
 
 
 def bits(code, width, prefix):
@@ -282,12 +304,108 @@ def vctrl_kick(times, vctrl, first_reference):
     return float(np.max(np.abs(vctrl[inside] - vctrl[0])))
 
 
-# WHOLE LOOP
+# STAND-IN FIT
 
-def loop_run(folder, band, code, reference_hz, tref, trelease, tstop, name):
+def quadratic(controls, frequencies, centre):
+    """Gain (Hz/V) and curvature (Hz/V^2) at centre of the parabola through three table points."""
+    controls = np.asarray(controls, dtype=float) - centre
+    frequencies = np.asarray(frequencies, dtype=float)
+    if len(controls) != 3 or len(frequencies) != 3 or not np.all(np.diff(controls) > 0):
+        raise BenchError(f"the stand-in needs three rising table points, got {controls + centre}")
+    curve, gain, _ = np.polyfit(controls, frequencies, 2)
+    if gain <= 0:
+        raise BenchError(f"the ring's gain at the lock point is not positive: {gain:.4g} Hz/V")
+    return float(gain), float(curve)
+
+
+def divider_delay(ring_edges, divider_edges):
+    """Median time from the ring's last rising edge to each div_out rising edge (s), and its spread.
+
+    A delay longer than a ring period reads one period short, which shifts the settling run's
+    edges by under 0.2 ps at a 0.1% frequency change."""
+    ring_edges = np.asarray(ring_edges, dtype=float)
+    delays = []
+    for edge in np.asarray(divider_edges, dtype=float):
+        before = ring_edges[ring_edges < edge]
+        if len(before) == 0:
+            continue
+        delays.append(edge - before[-1])
+    if not delays:
+        raise BenchError("no div_out edge with a ring edge before it")
+    delays = np.asarray(delays)
+    return float(np.median(delays)), float(delays.max() - delays.min())
+
+
+def rise_times(times, values, low, high):
+    """20 to 80% time of every whole rising edge between low and high levels (s)."""
+    lower = crossings(times, values, low + 0.2 * (high - low))
+    upper = crossings(times, values, low + 0.8 * (high - low))
+    rises = []
+    for start in lower:
+        after = upper[upper > start]
+        if len(after) and not np.any((lower > start) & (lower < after[0])):
+            rises.append(after[0] - start)
+    if not rises:
+        raise BenchError("no whole rising edge of div_out")
+    return np.asarray(rises)
+
+
+def input_capacitance(times, current, amplitude, frequency, start, periods):
+    """Capacitance (F) seen by a sine source amplitude sin(2 pi f (t - start)) from its current.
+
+    current: the source's branch current, into its positive terminal, so a load capacitor draws
+    it negative while the voltage rises. Whole periods only, so a steady current and the
+    resistive part drop out."""
+    times = np.asarray(times, dtype=float)
+    current = np.asarray(current, dtype=float)
+    stop = start + periods / frequency
+    inside = (times >= start) & (times <= stop)
+    if inside.sum() < 20 * periods or times[-1] < stop:
+        raise BenchError(f"the fit record does not span {periods} modulation periods")
+    grid = np.linspace(start, stop, 200 * periods + 1)
+    samples = np.interp(grid, times, current)
+    cosine = np.cos(2 * np.pi * frequency * (grid - start))
+    quadrature = 2 * np.trapezoid(samples * cosine, grid) / (stop - start)
+    return float(-quadrature / (2 * np.pi * frequency * amplitude))
+
+
+def fit_standin(folder, corner, band, control):
+    """Divider delay, div_out rise and the ring's vctrl load at the lock band and control."""
+    m, a = program(RATIO)
+    params = {"vcontrol": f"{control:.6g}", "amplitude": FIT_AMPLITUDE_V, "fmodulation": FIT_MODULATION_HZ,
+              "tmodulation": FIT_START_S, "tstop": FIT_STOP, "tmax": TIME_STEP,
+              **bits(band, 6, "b"), **bits(m, 3, "mbit"), **bits(a, 2, "abit")}
+    spice.run("benches/loop_fit.sp", folder, params)
+    waves = read_waveforms(Path(folder) / "fit.txt", FIT_COLUMNS)
+    times = waves["time"]
+    level = corner["vdd"] / 2
+    ring = crossings(times, waves["ring"], level)
+    divider = crossings(times, waves["div_out"], level)
+    divider = divider[divider > FIT_START_S / 2]
+    if len(divider) < 2 or len(ring) < 2 * RATIO:
+        raise BenchError(f"the fit run gave {len(divider)} div_out and {len(ring)} ring edges")
+    delay, spread = divider_delay(ring, divider)
+    late = times > FIT_START_S / 2
+    rises = rise_times(times[late], waves["div_out"][late], 0.0, corner["vdd"])
+    capacitance = input_capacitance(times, waves["current"], FIT_AMPLITUDE_V, FIT_MODULATION_HZ,
+                                    FIT_START_S, FIT_PERIODS)
+    if not 0 < capacitance < 50e-15:
+        raise BenchError(f"the ring's vctrl load reads {capacitance * 1e15:.3g} fF")
+    return {"delay": delay, "delay_spread": spread, "rise": float(np.mean(rises)), "input": capacitance}
+
+
+def sharpness(rise, divided_hz):
+    """tanh(k sin) slope that gives div_out's 20 to 80% time at the divided frequency."""
+    return 2 * np.arctanh(0.6) / (2 * np.pi * divided_hz * rise)
+
+
+# RUNS
+
+def loop_run(folder, band, code, reference_hz, tref, trelease, tstop, name, tpower=0.0):
     m, a = program(RATIO)
     params = {
         "fref": reference_hz, "tref": tref, "trelease": trelease, "tstop": tstop, "tmax": TIME_STEP,
+        "tpower": tpower,
         **bits(band, 6, "b"), **bits(code, 6, "i"), **bits(m, 3, "mbit"), **bits(a, 2, "abit"),
     }
     return spice.run("benches/loop.sp", folder, params, name=name)
@@ -302,6 +420,92 @@ def first_feedback_edge(folder, corner, band, code, reference_hz):
     if len(edges) == 0:
         raise BenchError("the divider gave no edge in 7 ns")
     return float(edges[0])
+
+
+def settling_top(folder, source=None):
+    """pll_top with the ring, divider and output buffer taken out and the stand-in in their place."""
+    text = Path(source or spice.ROOT / "spice" / "pll_top.sp").read_text()
+    lines = text.splitlines()
+    removed = {"xring": 0, "xdivider": 0, "xbuffer": 0, "cwire_ring": 0}
+    kept = []
+    for line in lines:
+        word = line.split()[0].lower() if line.split() else ""
+        if word in removed:
+            removed[word] += 1
+            continue
+        kept.append("* RING AND DIVIDER STAND-IN" if line.strip() == "* RING, DIVIDER AND OUTPUT" else line)
+    if any(count != 1 for count in removed.values()):
+        raise BenchError(f"pll_top does not hold each of {sorted(removed)} once: {removed}")
+    text = "\n".join(kept) + "\n"
+    if text.count(".subckt pll_top ") != 1 or "\n.ends pll_top" not in text:
+        raise BenchError("pll_top's subcircuit lines are not where the settling run expects them")
+    text = text.replace(".subckt pll_top ", ".subckt pll_top_settling ").replace(".ends pll_top", (
+        "xstandin vdd vss vctrl div_out ring_divider\n.ends pll_top_settling"))
+    (Path(folder) / "standin.spice").write_text(text)
+
+
+def settling_run(folder, band, code, reference_hz, tref, trelease, tstop, standin):
+    m, a = program(RATIO)
+    params = {
+        "fref": reference_hz, "tref": tref, "trelease": trelease, "tstop": tstop, "tmax": SETTLING_STEP,
+        "ratio": RATIO, "tfirst": tref + START_ERROR_S, **standin,
+        **bits(band, 6, "b"), **bits(code, 6, "i"), **bits(m, 3, "mbit"), **bits(a, 2, "abit"),
+    }
+    settling_top(folder)
+    return spice.run("benches/loop_settle.sp", folder, params)
+
+
+def run_edges(folder, corner, names=EDGE_COLUMNS):
+    """Waveforms, rising reference and divider edges and the preset release of a loop run."""
+    waves = read_waveforms(Path(folder) / "edges.txt", names)
+    times = waves["time"]
+    level = corner["vdd"] / 2
+    reference = crossings(times, waves["ref_in"], level)
+    feedback = crossings(times, waves["div_out"], level)
+    release = crossings(times, waves["preset"], level, -1)
+    if len(reference) == 0 or len(release) != 1 or release[0] >= reference[0]:
+        raise BenchError("preset is not released once before the first reference edge")
+    return waves, reference, feedback
+
+
+# TEN-CYCLE CHECKS
+
+def divider_counts(ring_edges, feedback_edges):
+    """Ring rising edges in each interval between consecutive divider edges."""
+    ring_edges = np.asarray(ring_edges, dtype=float)
+    feedback_edges = np.asarray(feedback_edges, dtype=float)
+    if len(feedback_edges) < 2:
+        raise BenchError(f"{len(feedback_edges)} divider edges, too few to count between")
+    return [int(np.sum((ring_edges > start) & (ring_edges <= stop)))
+            for start, stop in zip(feedback_edges[:-1], feedback_edges[1:])]
+
+
+def count_figures(reference, feedback, ring_edges, ratio, cycles):
+    """Miscounts over the run: divider intervals that are not N ring cycles, and the difference
+    between the divider's and the reference's edge counts from the first reference edge on."""
+    reference = np.asarray(reference, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    if len(reference) != cycles:
+        raise BenchError(f"{len(reference)} reference edges in a run of {cycles}")
+    period = np.mean(np.diff(reference)) if len(reference) > 1 else 4e-9
+    first, last = reference[0] - period / 2, reference[-1] + period / 2
+    inside = feedback[(feedback > first) & (feedback <= last)]
+    counts = divider_counts(ring_edges, inside)
+    return {"divider_edges": len(inside), "reference_edges": len(reference), "counts": counts,
+            "miscounts": abs(len(inside) - len(reference)) + sum(count != ratio for count in counts)}
+
+
+def correction_right(errors, control):
+    """True when the first correction moves the error toward zero and vctrl the way that does it.
+
+    A late divider (positive error) needs a faster ring, so vctrl must rise, and the next error
+    must be smaller on the same side."""
+    errors = np.asarray(errors, dtype=float)
+    control = np.asarray(control, dtype=float)
+    if len(errors) < 2 or len(control) < 2 or errors[0] == 0:
+        raise BenchError("the correction's sign needs two edges and a start error")
+    sign = np.sign(errors[0])
+    return bool(sign * (errors[0] - errors[1]) > 0 and sign * (control[1] - control[0]) > 0)
 
 
 # MODEL
@@ -340,13 +544,37 @@ def write_table(path, header, columns):
     np.savetxt(path, np.column_stack(columns), delimiter=",", header=",".join(header), comments="")
 
 
-def main():
+def report(name, value, run, sources):
+    spice.figure(name, value)
+    sources.append((name, value, run))
+
+
+def cpu_minutes():
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(item.ru_utime + item.ru_stime for item in usage) / 60
+
+
+def parse_arguments():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--settle", type=float, default=SETTLE_S, help="seconds before the window")
-    args = parser.parse_args()
+    # signoff runs the command as the configuration gives it, so make passes the whole form through
+    # the environment
+    parser.add_argument("--form", choices=["split", "whole"], default=os.environ.get("LOOP_FORM", "split"))
+    parser.add_argument("--settle", type=float, default=None, help="seconds of loop before the window")
+    arguments = parser.parse_args()
+    if arguments.settle is None:
+        settle = os.environ.get("LOOP_SETTLE_NS")
+        default = SETTLING_S if arguments.form == "split" else WHOLE_SETTLE_S
+        arguments.settle = float(settle) * 1e-9 if settle else default
+    return arguments
+
+
+def main():
+    arguments = parse_arguments()
     corner = spice.corner()
     folder = spice.prepare(os.environ.get("SIGNOFF_DIR", "."))
     target = REFERENCE_HZ * RATIO
+    sources = []
+    spice.figure("whole_form", int(arguments.form == "whole"))
 
     # BAND, RING TABLE AND PUMP
     # the band is the search's, nearest 6 GHz; the run's reference is then the ring's frequency at
@@ -359,69 +587,141 @@ def main():
     code = PUMP_CODES[RATIO]
     up, down = pump_current(folder, code, vlock, corner["vdd"])
     resistor, c1, c2 = filter_values(Path(folder) / "cells.spice", corner)
-    spice.figure("ring_band", band)
-    spice.figure("vmid_preset_v", vmid)
-    spice.figure("band_error_pct", 100 * (frequency - target) / target)
-    spice.figure("reference_mhz", reference_hz / 1e6)
-    spice.figure("ring_gain_ghz_per_v", (table.frequencies[band][2] - table.frequencies[band][0])
-                 / (2 * TABLE_STEP_V) / 1e9)
-    spice.figure("vctrl_lock_v", vlock)
-    spice.figure("icp_code", code)
-    spice.figure("icp_up_ua", up * 1e6)
-    spice.figure("icp_down_ua", down * 1e6)
+    report("ring_band", band, BLOCKS, sources)
+    report("vmid_preset_v", vmid, BLOCKS, sources)
+    report("band_error_pct", 100 * (frequency - target) / target, BLOCKS, sources)
+    report("reference_mhz", reference_hz / 1e6, BLOCKS, sources)
+    gain, curve = quadratic(table.controls, table.frequencies[band], vlock)
+    report("ring_gain_ghz_per_v", gain / 1e9, BLOCKS, sources)
+    report("vctrl_lock_v", vlock, BLOCKS, sources)
+    report("icp_code", code, BLOCKS, sources)
+    report("icp_up_ua", up * 1e6, BLOCKS, sources)
+    report("icp_down_ua", down * 1e6, BLOCKS, sources)
+    blocks_cpu = cpu_minutes()
 
-    # TRANSISTOR LOOP
+    # TRANSISTOR LOOP FROM THE STEP
+    # ten reference cycles in the split form; long enough to settle in the whole form
     edge = first_feedback_edge(folder, corner, band, code, reference_hz)
     tref = edge - START_ERROR_S
     trelease = tref - RELEASE_LEAD_S
-    tstop = tref + args.settle + WINDOW_CYCLES / reference_hz + 0.5e-9
-    result = loop_run(folder, band, code, reference_hz, tref, trelease, tstop, name="loop.sp")
-    waves = read_waveforms(Path(folder) / "edges.txt")
+    whole = arguments.form == "whole"
+    if whole:
+        tstop = tref + arguments.settle + WINDOW_CYCLES / reference_hz + 0.5e-9
+        tpower = tstop - 80e-9
+        transistor_run = WHOLE
+    else:
+        tstop = tref + (TEN_CYCLES - 0.5) / reference_hz
+        tpower = tstop - POWER_WINDOW_S
+        transistor_run = TEN_CYCLE
+    before = cpu_minutes()
+    result = loop_run(folder, band, code, reference_hz, tref, trelease, tstop, "loop.sp", tpower)
+    transistor_cpu = cpu_minutes() - before
+    waves, reference, feedback = run_edges(folder, corner)
     times = waves["time"]
-    level = corner["vdd"] / 2
-    reference = crossings(times, waves["ref_in"], level)
-    feedback = crossings(times, waves["div_out"], level)
-    if len(reference) < WINDOW_CYCLES + 5:
-        raise BenchError(f"only {len(reference)} reference edges")
-    release = crossings(times, waves["preset"], level, -1)
-    if len(release) != 1 or release[0] >= reference[0]:
-        raise BenchError("preset is not released once before the first reference edge")
     errors = phase_errors(reference, feedback)
-    lock = lock_figures(errors)
     control = np.interp(reference, times, waves["vctrl"])
+    zero = float(np.interp(reference[0], times, waves["zero"]))
 
-    spice.figure("start_error_ps", abs(errors[0]) * 1e12)
-    spice.figure("lock_error_ps", lock["lock_error"] * 1e12)
-    spice.figure("lock_drift_ps", lock["drift"] * 1e12)
-    spice.figure("static_offset_ps", lock["static_offset"] * 1e12)
-    spice.figure("undershoot_pct", max(0.0, -100 * np.min(errors) / errors[0]))
-    spice.figure("vctrl_kick_mv", vctrl_kick(times, waves["vctrl"], reference[0]) * 1e3)
-    spice.figure("vctrl_start_v", control[0])
+    ring_edges = crossings(times, waves["ring"], corner["vdd"] / 2)
+    counted = count_figures(reference, feedback, ring_edges, RATIO, len(reference) if whole else TEN_CYCLES)
+    right = correction_right(errors, control)
+    report("start_error_ps", abs(errors[0]) * 1e12, transistor_run, sources)
+    report("divider_edges", counted["divider_edges"], transistor_run, sources)
+    report("reference_edges", counted["reference_edges"], transistor_run, sources)
+    report("miscounts", counted["miscounts"], transistor_run, sources)
+    report("wrong_correction", int(not right), transistor_run, sources)
+    report("vctrl_kick_mv", vctrl_kick(times, waves["vctrl"], reference[0]) * 1e3, transistor_run, sources)
+    report("vctrl_start_v", control[0], transistor_run, sources)
     idd = spice.need(result, "idd")[0]
-    spice.figure("power_mw", -idd * corner["vdd"] * 1e3)
+    report("power_mw", -idd * corner["vdd"] * 1e3, transistor_run, sources)
     stub = times >= times[-1] - STUB_WINDOW_S
     clock = stub_figures(times[stub], waves["stub_end"][stub])
-    spice.figure("stub_swing_pct", 100 * (clock["top"] - clock["bottom"]) / corner["vdd"])
-    spice.figure("duty_error_pct", clock["duty_error_pct"])
-    spice.figure("stub_slew_ps", clock["slew"] * 1e12)
-    spice.figure("clock_ghz", clock["frequency"] / 1e9)
-
-    # MODEL FROM THE SAME START
-    zero = float(np.interp(reference[0], times, waves["zero"]))
-    blocks = Blocks(ring=table, pump_up_a={code: up}, pump_down_a={code: down}, resistor_ohm=resistor,
-                    c1_farad=c1, c2_farad=c2, vmid=vmid, vdd=corner["vdd"],
-                    static_offset_s=lock["static_offset"], reference_hz=reference_hz)
-    model = model_errors(blocks, band, code, control[0], zero, errors[0], len(reference))
-    spice.figure("model_lock_error_ps", np.max(np.abs(model[-WINDOW_CYCLES:])) * 1e12)
-    spice.figure("step_error_pct", 100 * np.max(np.abs(model - errors)) / abs(errors[0]))
-
-    write_table(Path(folder) / "lock.csv", ("reference_edge_s", "phase_error_s", "model_error_s", "vctrl_v"),
-                [reference - reference[0], errors, model, control])
+    report("stub_swing_pct", 100 * (clock["top"] - clock["bottom"]) / corner["vdd"], transistor_run, sources)
+    report("duty_error_pct", clock["duty_error_pct"], transistor_run, sources)
+    report("stub_slew_ps", clock["slew"] * 1e12, transistor_run, sources)
+    report("clock_ghz", clock["frequency"] / 1e9, transistor_run, sources)
+    report(f"{'whole' if whole else 'ten_cycle'}_cpu_minutes", transistor_cpu, transistor_run, sources)
     start = times <= times[0] + START_VIEW_S
     write_table(Path(folder) / "start.csv", ("time_s", "vctrl_v", "preset_v"),
                 [times[start] - reference[0], waves["vctrl"][start], waves["preset"][start]])
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spice.figure("cpu_minutes", (usage.ru_utime + usage.ru_stime) / 60)
+
+    def blocks_with(offset):
+        return Blocks(ring=table, pump_up_a={code: up}, pump_down_a={code: down}, resistor_ohm=resistor,
+                      c1_farad=c1, c2_farad=c2, vmid=vmid, vdd=corner["vdd"], static_offset_s=offset,
+                      reference_hz=reference_hz)
+
+    if whole:
+        lock = lock_figures(errors)
+        report("lock_error_ps", lock["lock_error"] * 1e12, WHOLE, sources)
+        report("lock_drift_ps", lock["drift"] * 1e12, WHOLE, sources)
+        report("static_offset_ps", lock["static_offset"] * 1e12, WHOLE, sources)
+        report("undershoot_pct", max(0.0, -100 * np.min(errors) / errors[0]), WHOLE, sources)
+        model = model_errors(blocks_with(lock["static_offset"]), band, code, control[0], zero, errors[0],
+                             len(reference))
+        report("model_lock_error_ps", np.max(np.abs(model[-WINDOW_CYCLES:])) * 1e12, WHOLE, sources)
+        report("step_error_pct", 100 * np.max(np.abs(model - errors)) / abs(errors[0]), WHOLE, sources)
+        write_table(Path(folder) / "lock.csv", ("reference_edge_s", "phase_error_s", "model_error_s", "vctrl_v"),
+                    [reference - reference[0], errors, model, control])
+        finish(folder, sources, blocks_cpu, counted, right)
+        return
+
+    # SETTLING RUN
+    fit = fit_standin(folder, corner, band, vlock)
+    report("divider_delay_ps", fit["delay"] * 1e12, "stand-in fit run (ring and divider on transistors)", sources)
+    report("divider_delay_spread_ps", fit["delay_spread"] * 1e12, "stand-in fit run", sources)
+    report("div_out_rise_ps", fit["rise"] * 1e12, "stand-in fit run", sources)
+    report("ring_input_ff", fit["input"] * 1e15, "stand-in fit run", sources)
+    standin = {"flock": f"{frequency:.9g}", "vlock": f"{vlock:.6g}", "gain": f"{gain:.6g}",
+               "curve": f"{curve:.6g}", "cinput": f"{fit['input']:.4g}", "delay": f"{fit['delay']:.4g}",
+               "sharpness": f"{sharpness(fit['rise'], reference_hz):.4g}"}
+    settle_stop = tref + arguments.settle + WINDOW_CYCLES / reference_hz + 0.5e-9
+    before = cpu_minutes()
+    settling_run(folder, band, code, reference_hz, tref, trelease, settle_stop, standin)
+    report("settling_cpu_minutes", cpu_minutes() - before, SETTLING, sources)
+    settle_waves, settle_reference, settle_feedback = run_edges(folder, corner, SETTLING_COLUMNS)
+    settle_errors = phase_errors(settle_reference, settle_feedback)
+    settle_control = np.interp(settle_reference, settle_waves["time"], settle_waves["vctrl"])
+    settle_zero = float(np.interp(settle_reference[0], settle_waves["time"], settle_waves["zero"]))
+    lock = lock_figures(settle_errors)
+    report("settling_start_error_ps", abs(settle_errors[0]) * 1e12, SETTLING, sources)
+    report("lock_error_ps", lock["lock_error"] * 1e12, SETTLING, sources)
+    report("lock_drift_ps", lock["drift"] * 1e12, SETTLING, sources)
+    report("static_offset_ps", lock["static_offset"] * 1e12, SETTLING, sources)
+    report("undershoot_pct", max(0.0, -100 * np.min(settle_errors) / settle_errors[0]), SETTLING, sources)
+
+    # MODEL FROM EACH START
+    # the model carries the settling run's static offset; the ten-cycle run is the row, the
+    # settling run's comparison is printed as information
+    blocks = blocks_with(lock["static_offset"])
+    model = model_errors(blocks, band, code, control[0], zero, errors[0], len(reference))
+    report("step_error_pct", 100 * np.max(np.abs(model - errors)) / abs(errors[0]), TEN_CYCLE, sources)
+    settle_model = model_errors(blocks, band, code, settle_control[0], settle_zero, settle_errors[0],
+                                len(settle_reference))
+    report("settling_step_error_pct",
+           100 * np.max(np.abs(settle_model - settle_errors)) / abs(settle_errors[0]), SETTLING, sources)
+    report("model_lock_error_ps", np.max(np.abs(settle_model[-WINDOW_CYCLES:])) * 1e12, SETTLING, sources)
+
+    write_table(Path(folder) / "lock.csv", ("reference_edge_s", "phase_error_s", "model_error_s", "vctrl_v"),
+                [settle_reference - settle_reference[0], settle_errors, settle_model, settle_control])
+    write_table(Path(folder) / "ten_cycles.csv", ("reference_edge_s", "phase_error_s", "model_error_s", "vctrl_v"),
+                [reference - reference[0], errors, model, control])
+    finish(folder, sources, blocks_cpu, counted, right)
+
+
+def finish(folder, sources, blocks_cpu, counted, right):
+    """CPU time, the run of each figure, and a failure when the transistor run miscounted or
+    corrected the wrong way, since then no figure of the split form stands."""
+    report("blocks_cpu_minutes", blocks_cpu, BLOCKS, sources)
+    report("cpu_minutes", cpu_minutes(), "whole bench", sources)
+    with open(Path(folder) / "figures.csv", "w") as table:
+        table.write("figure,value,run\n")
+        for name, value, run in sources:
+            table.write(f"{name},{value:.6g},\"{run}\"\n")
+    for name, _, run in sources:
+        print(f"run of {name}: {run}")
+    if counted["miscounts"] or not right:
+        raise BenchError(f"the transistor run shows {counted['miscounts']} miscounts (divider intervals "
+                         f"{counted['counts']}) and a {'right' if right else 'wrong'} correction")
 
 
 if __name__ == "__main__":

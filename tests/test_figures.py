@@ -26,3 +26,14 @@ def test_lock_plot_missing_or_garbled_run_fails(tmp_path):
     assert main(["lock", str(tmp_path), str(tmp_path / "b.png"), "--title", "test"]) == 1
     (tmp_path / "lock.csv").write_text("reference_edge_s,phase_error_s,model_error_s,vctrl_v\n1,2,x,4\n1,2,3,4\n")
     assert main(["lock", str(tmp_path), str(tmp_path / "c.png"), "--title", "test"]) == 1
+
+
+def test_lock_plot_of_the_split_form_reads_the_ten_cycle_run(tmp_path):
+    write_run(tmp_path)
+    times = np.arange(10) * 4e-9
+    np.savetxt(tmp_path / "ten_cycles.csv", np.column_stack([times, 1e-10 + 0 * times, 1e-10 + 0 * times,
+                                                            0.36 + 0 * times]),
+               delimiter=",", header="a,b,c,d", comments="")
+    assert main(["lock", str(tmp_path), str(tmp_path / "split.png"), "--title", "test"]) == 0
+    (tmp_path / "ten_cycles.csv").write_text("a,b,c,d\n1,2,3\n")
+    assert main(["lock", str(tmp_path), str(tmp_path / "garbled.png"), "--title", "test"]) == 1
