@@ -35,7 +35,15 @@ vm1 m1 0 {mbit1*vdd}
 vm2 m2 0 {mbit2*vdd}
 va0 a0 0 {abit0*vdd}
 va1 a1 0 {abit1*vdd}
-vload div_load 0 0
+
+* RELOAD
+* one reference period of div_load while preset holds the loop, as the controller's reload, for a
+* divider that takes its program at the reload
+vreload load0 0 pwl(0 0 {tload} 0 {tload+15p} {vdd} {tload+tperiod} {vdd} {tload+tperiod+15p} 0)
+rreload load0 load1 200
+xload1 load1 load2 vbench 0 bench_inverter
+xload2 load2 div_load vbench 0 bench_inverter
+cload div_load 0 0.15f
 
 * PRESET
 * held through the operating point and released before the first reference edge, as the

@@ -5,6 +5,7 @@ ring and divider at the lock band, for the settling run's stand-in
 .options method=trap reltol=1e-3
 
 vsupply vdd 0 {vdd}
+vbench vbench 0 {vdd}
 * a small sine on vctrl at the reference frequency gives the ring's input load from the
 * current's quadrature part; it moves the ring by well under 0.1%
 vcontrol vctrl 0 sin({vcontrol} {amplitude} {fmodulation} {tmodulation})
@@ -19,7 +20,14 @@ vm1 m1 0 {mbit1*vdd}
 vm2 m2 0 {mbit2*vdd}
 va0 a0 0 {abit0*vdd}
 va1 a1 0 {abit1*vdd}
-vload div_load 0 0
+* RELOAD
+* one reference period of div_load while preset holds the loop, as the controller's reload, for a
+* divider that takes its program at the reload
+vreload load0 0 pwl(0 0 {tload} 0 {tload+15p} {vdd} {tload+tperiod} {vdd} {tload+tperiod+15p} 0)
+rreload load0 load1 200
+xload1 load1 load2 vbench 0 bench_inverter
+xload2 load2 div_load vbench 0 bench_inverter
+cload div_load 0 0.15f
 * preset held, as the ring table reads the ring
 vpreset preset 0 {vdd}
 
@@ -37,6 +45,11 @@ cbuffer clk_out 0 70f
 * TSPC nodes have no DC path: a 1 GOhm shunt on every node lets the operating point converge
 * and leaks under 1 nA, far below the devices' own leakage on a dynamic node
 .options rshunt=1e9
+.subckt bench_inverter a y vdd vss
+Nn y a vss vss nmos_rvt l=20n nfin=4
+Np y a vdd vdd pmos_rvt l=20n nfin=4
+.ends bench_inverter
+
 .ic v(xring.ring1)=0 v(xring.ring2)={vdd} v(xring.ring3)=0
 .tran 1p {tstop} 0 {tmax}
 

@@ -74,6 +74,6 @@ Np y a vdd vdd pmos_rvt l=20n nfin=4
 
 .control
 run
-wrdata edges.txt v(ref_in) v(div_out) v(xpll.vctrl) v(xpll.xfilter.zero) v(preset)
+wrdata settling.txt v(ref_in) v(div_out) v(xpll.vctrl) v(xpll.xfilter.zero) v(preset)
 .endc
 .end

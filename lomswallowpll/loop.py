@@ -19,10 +19,14 @@ RATIO = 24
 START_ERROR_S = 200e-12
 # preset falls this long before the first reference edge, after the divider edge before it
 RELEASE_LEAD_S = 1e-9
+# div_load rises here for one reference period, in preset; the start is placed on the last divider
+# edge of a run this long, two divider periods past the reload for a latency up to 40 ring cycles
+LOAD_S = 0.5e-9
+FIRST_EDGE_STOP_S = 13e-9
 # the loop creeps back with the filter zero's tail (R x C1 = 64 ns at tt, 81 ns at ss) and needs
 # about 280 ns after the step, so both long runs leave more than that before the window
-SETTLING_S = 420e-9
-WHOLE_SETTLE_S = 420e-9
+SETTLING_S = 280e-9
+WHOLE_SETTLE_S = 400e-9
 TEN_CYCLES = 10
 WINDOW_CYCLES = 20
 DRIFT_CYCLES = 10
@@ -36,15 +40,15 @@ TABLE_STOP = "4.2n"
 # 42 points a 6 GHz cycle: the ring runs 0.18% slower than with 1 ps steps, which the loop takes
 # up in vctrl, and the run costs two thirds of one at 2 ps
 TIME_STEP = "4p"
-# the settling run has no ring: its step is set by the detector's and pump's edges, and the
-# stand-in's div_out needs a few points on each edge, which the cap of 10 ps gives
-SETTLING_STEP = "10p"
+# the settling run has no ring, yet a cap of 10 ps stops ngspice with a time step too small at
+# the detector's reset, and 8 ps moves the edges by 3 ps against 4 ps; 6 ps stays within 0.7 ps
+# of 4 ps over the first 14 edges at tt
+SETTLING_STEP = "6p"
 # stand-in fit: a 10 mV sine on vctrl at the reference frequency from 2 ns, two whole periods read
 FIT_AMPLITUDE_V = 10e-3
-FIT_MODULATION_HZ = 250e6
 FIT_START_S = 2e-9
 FIT_PERIODS = 2
-FIT_STOP = "10.2n"
+FIT_STOP = "11n"
 EDGE_COLUMNS = ("ref_in", "div_out", "vctrl", "zero", "preset", "stub_end", "ring")
 SETTLING_COLUMNS = ("ref_in", "div_out", "vctrl", "zero", "preset")
 FIT_COLUMNS = ("ring", "div_out", "current")
@@ -53,6 +57,7 @@ SETTLING = "settling run (detector, pump, filter and bias on transistors; ring a
 TEN_CYCLE = "ten-cycle run (whole transistor loop)"
 WHOLE = "whole transistor run"
 BLOCKS = "block runs at the corner (ring, pump, filter from the netlist)"
+FIT = "stand-in fit run (ring and divider on transistors at the lock band)"
 
 
 def bits(code, width, prefix):
@@ -162,8 +167,9 @@ def subcircuit(text, name):
     return match.group(0).splitlines()
 
 
-def filter_values(netlist, corner):
-    """R, C1 and C2 of pll_lf, each capacitor on vctrl or the R-C1 junction added to its node."""
+def filter_values(netlist, corner, ring_input=RING_INPUT):
+    """R, C1 and C2 of pll_lf, each capacitor on vctrl or the R-C1 junction added to its node, and
+    the ring's control input on C2."""
     text = Path(netlist).read_text()
     nodes = {"vctrl": 0.0, "zero": 0.0}
     resistor = None
@@ -182,8 +188,8 @@ def filter_values(netlist, corner):
                         nodes[node] += element_value(words[3], corner)
     if resistor is None or nodes["zero"] <= 0 or nodes["vctrl"] <= 0:
         raise BenchError("filter R, C1 or C2 missing from the netlist")
-    # the ring's control input, from the pump bench's AC analysis, is not in the netlist
-    return resistor, nodes["zero"], nodes["vctrl"] + RING_INPUT
+    # the ring's control input is not in the netlist
+    return resistor, nodes["zero"], nodes["vctrl"] + ring_input
 
 
 # EDGES
@@ -369,11 +375,15 @@ def input_capacitance(times, current, amplitude, frequency, start, periods):
     return float(-quadrature / (2 * np.pi * frequency * amplitude))
 
 
-def fit_standin(folder, corner, band, control):
-    """Divider delay, div_out rise and the ring's vctrl load at the lock band and control."""
+def fit_standin(folder, corner, band, control, modulation_hz):
+    """Divider delay, div_out rise and the ring's vctrl load at the lock band and control.
+
+    modulation_hz: the ring's frequency over N, so that its own current, on harmonics of that,
+    drops out of the two periods read."""
     m, a = program(RATIO)
-    params = {"vcontrol": f"{control:.6g}", "amplitude": FIT_AMPLITUDE_V, "fmodulation": FIT_MODULATION_HZ,
-              "tmodulation": FIT_START_S, "tstop": FIT_STOP, "tmax": TIME_STEP,
+    params = {"vcontrol": f"{control:.6g}", "amplitude": FIT_AMPLITUDE_V, "fmodulation": modulation_hz,
+              "tmodulation": FIT_START_S, "tstop": FIT_STOP, "tmax": TIME_STEP, "tload": LOAD_S,
+              "tperiod": 1 / modulation_hz,
               **bits(band, 6, "b"), **bits(m, 3, "mbit"), **bits(a, 2, "abit")}
     spice.run("benches/loop_fit.sp", folder, params)
     waves = read_waveforms(Path(folder) / "fit.txt", FIT_COLUMNS)
@@ -381,13 +391,14 @@ def fit_standin(folder, corner, band, control):
     level = corner["vdd"] / 2
     ring = crossings(times, waves["ring"], level)
     divider = crossings(times, waves["div_out"], level)
-    divider = divider[divider > FIT_START_S / 2]
-    if len(divider) < 2 or len(ring) < 2 * RATIO:
+    # edges after the reload only
+    divider = divider[divider > LOAD_S + 1 / modulation_hz]
+    if len(divider) < 1 or len(ring) < 2 * RATIO:
         raise BenchError(f"the fit run gave {len(divider)} div_out and {len(ring)} ring edges")
     delay, spread = divider_delay(ring, divider)
     late = times > FIT_START_S / 2
     rises = rise_times(times[late], waves["div_out"][late], 0.0, corner["vdd"])
-    capacitance = input_capacitance(times, waves["current"], FIT_AMPLITUDE_V, FIT_MODULATION_HZ,
+    capacitance = input_capacitance(times, waves["current"], FIT_AMPLITUDE_V, modulation_hz,
                                     FIT_START_S, FIT_PERIODS)
     if not 0 < capacitance < 50e-15:
         raise BenchError(f"the ring's vctrl load reads {capacitance * 1e15:.3g} fF")
@@ -405,21 +416,33 @@ def loop_run(folder, band, code, reference_hz, tref, trelease, tstop, name, tpow
     m, a = program(RATIO)
     params = {
         "fref": reference_hz, "tref": tref, "trelease": trelease, "tstop": tstop, "tmax": TIME_STEP,
-        "tpower": tpower,
+        "tpower": tpower, "tload": LOAD_S, "tperiod": 1 / reference_hz,
         **bits(band, 6, "b"), **bits(code, 6, "i"), **bits(m, 3, "mbit"), **bits(a, 2, "abit"),
     }
     return spice.run("benches/loop.sp", folder, params, name=name)
 
 
 def first_feedback_edge(folder, corner, band, code, reference_hz):
-    """A short run with preset held and the reference low gives the divider's first edge."""
-    loop_run(folder, band, code, reference_hz, tref=1.0, trelease=1.0, tstop=7e-9, name="loop_first_edge.sp")
+    """A run with preset held and the reference low gives the divider edge that the loop run
+    starts from: the last one, a whole divider period after the one before it."""
+    loop_run(folder, band, code, reference_hz, tref=1.0, trelease=1.0, tstop=FIRST_EDGE_STOP_S,
+             name="loop_first_edge.sp")
     waves = read_waveforms(Path(folder) / "edges.txt")
     edges = crossings(waves["time"], waves["div_out"], corner["vdd"] / 2)
-    edges = edges[edges > 2e-9 + RELEASE_LEAD_S]
-    if len(edges) == 0:
-        raise BenchError("the divider gave no edge in 7 ns")
-    return float(edges[0])
+    return start_edge(edges, reference_hz, LOAD_S + 1 / reference_hz + RELEASE_LEAD_S)
+
+
+def start_edge(edges, reference_hz, earliest):
+    """Last divider edge, checked to come after earliest and one reference period, within 2%,
+    after the edge before it, so that the divider counts its program there."""
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) < 2 or edges[-1] <= earliest:
+        raise BenchError(f"no divider edge after {earliest * 1e9:.2f} ns with one before it: {edges}")
+    period = edges[-1] - edges[-2]
+    if abs(period * reference_hz - 1) > 0.02:
+        raise BenchError(f"the divider's last period before the start is {period * 1e9:.3f} ns, "
+                         f"not {1e9 / reference_hz:.3f} ns")
+    return float(edges[-1])
 
 
 def settling_top(folder, source=None):
@@ -455,9 +478,9 @@ def settling_run(folder, band, code, reference_hz, tref, trelease, tstop, standi
     return spice.run("benches/loop_settle.sp", folder, params)
 
 
-def run_edges(folder, corner, names=EDGE_COLUMNS):
-    """Waveforms, rising reference and divider edges and the preset release of a loop run."""
-    waves = read_waveforms(Path(folder) / "edges.txt", names)
+def run_edges(path, corner, names=EDGE_COLUMNS):
+    """Waveforms and rising reference and divider edges of a loop run, checking preset's release."""
+    waves = read_waveforms(path, names)
     times = waves["time"]
     level = corner["vdd"] / 2
     reference = crossings(times, waves["ref_in"], level)
@@ -586,7 +609,9 @@ def main():
     vlock = lock_voltage(table, band, frequency)
     code = PUMP_CODES[RATIO]
     up, down = pump_current(folder, code, vlock, corner["vdd"])
-    resistor, c1, c2 = filter_values(Path(folder) / "cells.spice", corner)
+    # the ring's vctrl load from the fit run, in the model and the stand-in alike
+    fit = fit_standin(folder, corner, band, vlock, reference_hz)
+    resistor, c1, c2 = filter_values(Path(folder) / "cells.spice", corner, fit["input"])
     report("ring_band", band, BLOCKS, sources)
     report("vmid_preset_v", vmid, BLOCKS, sources)
     report("band_error_pct", 100 * (frequency - target) / target, BLOCKS, sources)
@@ -597,6 +622,10 @@ def main():
     report("icp_code", code, BLOCKS, sources)
     report("icp_up_ua", up * 1e6, BLOCKS, sources)
     report("icp_down_ua", down * 1e6, BLOCKS, sources)
+    report("divider_delay_ps", fit["delay"] * 1e12, FIT, sources)
+    report("divider_delay_spread_ps", fit["delay_spread"] * 1e12, FIT, sources)
+    report("div_out_rise_ps", fit["rise"] * 1e12, FIT, sources)
+    report("ring_input_ff", fit["input"] * 1e15, FIT, sources)
     blocks_cpu = cpu_minutes()
 
     # TRANSISTOR LOOP FROM THE STEP
@@ -616,7 +645,7 @@ def main():
     before = cpu_minutes()
     result = loop_run(folder, band, code, reference_hz, tref, trelease, tstop, "loop.sp", tpower)
     transistor_cpu = cpu_minutes() - before
-    waves, reference, feedback = run_edges(folder, corner)
+    waves, reference, feedback = run_edges(Path(folder) / "edges.txt", corner)
     times = waves["time"]
     errors = phase_errors(reference, feedback)
     control = np.interp(reference, times, waves["vctrl"])
@@ -666,11 +695,6 @@ def main():
         return
 
     # SETTLING RUN
-    fit = fit_standin(folder, corner, band, vlock)
-    report("divider_delay_ps", fit["delay"] * 1e12, "stand-in fit run (ring and divider on transistors)", sources)
-    report("divider_delay_spread_ps", fit["delay_spread"] * 1e12, "stand-in fit run", sources)
-    report("div_out_rise_ps", fit["rise"] * 1e12, "stand-in fit run", sources)
-    report("ring_input_ff", fit["input"] * 1e15, "stand-in fit run", sources)
     standin = {"flock": f"{frequency:.9g}", "vlock": f"{vlock:.6g}", "gain": f"{gain:.6g}",
                "curve": f"{curve:.6g}", "cinput": f"{fit['input']:.4g}", "delay": f"{fit['delay']:.4g}",
                "sharpness": f"{sharpness(fit['rise'], reference_hz):.4g}"}
@@ -678,7 +702,8 @@ def main():
     before = cpu_minutes()
     settling_run(folder, band, code, reference_hz, tref, trelease, settle_stop, standin)
     report("settling_cpu_minutes", cpu_minutes() - before, SETTLING, sources)
-    settle_waves, settle_reference, settle_feedback = run_edges(folder, corner, SETTLING_COLUMNS)
+    settle_waves, settle_reference, settle_feedback = run_edges(Path(folder) / "settling.txt", corner,
+                                                                 SETTLING_COLUMNS)
     settle_errors = phase_errors(settle_reference, settle_feedback)
     settle_control = np.interp(settle_reference, settle_waves["time"], settle_waves["vctrl"])
     settle_zero = float(np.interp(settle_reference[0], settle_waves["time"], settle_waves["zero"]))

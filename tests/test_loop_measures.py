@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from lomswallowpll.loop import (correction_right, count_figures, divider_counts, divider_delay,
-                                input_capacitance, quadratic, rise_times, settling_top, sharpness)
+                                input_capacitance, quadratic, rise_times, settling_top, sharpness,
+                                start_edge)
 from lomswallowpll.spice import ROOT, BenchError
 
 RING_PERIOD = 1 / 6e9
@@ -145,3 +146,17 @@ def test_settling_top_without_a_ring_fails(tmp_path):
     source.write_text("\n".join(line for line in text.splitlines() if not line.startswith("xring")))
     with pytest.raises(BenchError):
         settling_top(tmp_path, source)
+
+
+# START EDGE
+
+def test_start_edge_is_the_last_after_a_whole_period():
+    edges = np.array([1.3e-9, 6.2e-9, 10.236e-9])
+    assert start_edge(edges, 247.8e6, 5e-9) == pytest.approx(10.236e-9)
+    # a short last period, as from a reload, or no edge late enough
+    with pytest.raises(BenchError):
+        start_edge(np.array([6.2e-9, 8.0e-9]), 247.8e6, 5e-9)
+    with pytest.raises(BenchError):
+        start_edge(edges, 247.8e6, 11e-9)
+    with pytest.raises(BenchError):
+        start_edge(edges[-1:], 247.8e6, 5e-9)
