@@ -44,11 +44,12 @@ TIME_STEP = "4p"
 # the detector's reset, and 8 ps moves the edges by 3 ps against 4 ps; 6 ps stays within 0.7 ps
 # of 4 ps over the first 14 edges at tt
 SETTLING_STEP = "6p"
-# stand-in fit: a 10 mV sine on vctrl at the reference frequency from 2 ns, two whole periods read
+# stand-in fit: a 10 mV sine on vctrl at the reference frequency, one whole period read after the
+# reload, whose own currents move the reading by 8%
 FIT_AMPLITUDE_V = 10e-3
-FIT_START_S = 2e-9
-FIT_PERIODS = 2
-FIT_STOP = "11n"
+FIT_START_S = 5e-9
+FIT_PERIODS = 1
+FIT_STOP = "9.2n"
 EDGE_COLUMNS = ("ref_in", "div_out", "vctrl", "zero", "preset", "stub_end", "ring")
 SETTLING_COLUMNS = ("ref_in", "div_out", "vctrl", "zero", "preset")
 FIT_COLUMNS = ("ring", "div_out", "current")
