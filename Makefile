@@ -51,15 +51,16 @@ loop: cells
 	exit $$status
 
 # the whole transistor loop, long enough to settle, at one corner and wire load: about 45 CPU
-# minutes a run, so it stays out of CI. It uses the loop bench's run folder, which it empties
+# minutes a run, so it stays out of CI, in its own folder
+WHOLE_RUNS := build/signoff/lomswallowpll.whole
 loop-whole: cells
-	@status=0; LOOP_FORM=whole signoff sim signoff/lomswallowpll.toml loop --corner $(CORNER) \
-		--at wire_div=$(WIRE_DIV) || status=$$?; \
-	folder=$$(ls -d $(RUNS).loop/spec/loop/$(CORNER)* | head -1); \
+	@status=0; signoff sim signoff/lomswallowpll.toml loop -D loop_form=whole --corner $(CORNER) \
+		--at wire_div=$(WIRE_DIV) --out $(WHOLE_RUNS) || status=$$?; \
+	folder=$$(ls -d $(WHOLE_RUNS)/spec/loop/$(CORNER)* | head -1); \
 	$(PYTHON) -m lomswallowpll.figures lock $$folder build/lock_whole_$(CORNER)_wire_div_$(WIRE_DIV).png \
 		--title "Lock at $(CORNER), N = 24, wire_div $(WIRE_DIV): whole transistor run" \
 		|| { [ $$status -ne 0 ] || status=1; }; \
-	cat $(RUNS).loop/spec/table.md 2>/dev/null || echo "no table of rows from the run"; \
+	cat $(WHOLE_RUNS)/spec/table.md 2>/dev/null || echo "no table of rows from the run"; \
 	exit $$status
 
 tuning: cells

@@ -580,15 +580,11 @@ def cpu_minutes():
 
 def parse_arguments():
     parser = argparse.ArgumentParser(description=__doc__)
-    # signoff runs the command as the configuration gives it, so make passes the whole form through
-    # the environment
-    parser.add_argument("--form", choices=["split", "whole"], default=os.environ.get("LOOP_FORM", "split"))
+    parser.add_argument("--form", choices=["split", "whole"], default="split")
     parser.add_argument("--settle", type=float, default=None, help="seconds of loop before the window")
     arguments = parser.parse_args()
     if arguments.settle is None:
-        settle = os.environ.get("LOOP_SETTLE_NS")
-        default = SETTLING_S if arguments.form == "split" else WHOLE_SETTLE_S
-        arguments.settle = float(settle) * 1e-9 if settle else default
+        arguments.settle = SETTLING_S if arguments.form == "split" else WHOLE_SETTLE_S
     return arguments
 
 
