@@ -21,8 +21,8 @@ def read_table(path, columns):
 
 
 def lock_transient(folder, image, title):
-    """Phase error and model at each reference edge, vctrl, and vctrl over the first 10 ns of the
-    transistor run, from a loop run folder.
+    """Phase error and model at each reference edge, vctrl, and vctrl over 10 ns around the release
+    in the transistor run, from a loop run folder.
 
     A split-form folder holds the settling run in lock.csv and the ten-cycle transistor run in
     ten_cycles.csv; a whole-form folder holds the whole transistor run in lock.csv alone."""
@@ -58,7 +58,7 @@ def lock_transient(folder, image, title):
     control_axes.set_xlabel("time from the first reference edge (ns)")
     control_axes.grid(True, linewidth=0.3)
 
-    # first 10 ns of vctrl, preset release included
+    # vctrl around the preset release
     start_axes.plot(start[:, 0] * 1e9, start[:, 1] * 1e3, linewidth=0.8, label="vctrl")
     released = start[:, 2] < start[:, 2].max() / 2
     if released.any():
@@ -67,7 +67,7 @@ def lock_transient(folder, image, title):
     start_axes.axvline(0, color="0.5", linewidth=0.6, linestyle="--", label="first reference edge")
     start_axes.set_ylabel("vctrl (mV)")
     run = "ten-cycle" if split else "whole"
-    start_axes.set_xlabel(f"time from the first reference edge (ns), first 10 ns of the {run} transistor run")
+    start_axes.set_xlabel(f"time from the first reference edge (ns), {run} transistor run")
     start_axes.grid(True, linewidth=0.3)
     start_axes.legend(fontsize=7)
     figure.tight_layout()

@@ -20,9 +20,10 @@ START_ERROR_S = 200e-12
 # preset falls this long before the first reference edge, after the divider edge before it
 RELEASE_LEAD_S = 1e-9
 # div_load rises here for one reference period, in preset; the start is placed on the last divider
-# edge of a run this long, two divider periods past the reload for a latency up to 40 ring cycles
+# edge of a run this many reference periods long, and of one period more for a divider whose reload
+# latency is well over N ring cycles
 LOAD_S = 0.5e-9
-FIRST_EDGE_STOP_S = 13e-9
+FIRST_EDGE_PERIODS = (2, 3)
 # the loop creeps back with the filter zero's tail (R x C1 = 64 ns at tt, 81 ns at ss) and needs
 # about 280 ns after the step, so both long runs leave more than that before the window
 SETTLING_S = 280e-9
@@ -31,7 +32,7 @@ TEN_CYCLES = 10
 WINDOW_CYCLES = 20
 DRIFT_CYCLES = 10
 STUB_WINDOW_S = 1e-9
-START_VIEW_S = 10e-9
+START_VIEW_S = 10e-9  # vctrl around the release
 POWER_WINDOW_S = 20e-9  # last stretch of the ten-cycle run
 TABLE_STEP_V = 0.04  # ring table points each side of vmid
 # ring runs: 20 rises down to 3.1 GHz in the search (ss reaches band 32), and near 6 GHz for the table
@@ -85,6 +86,32 @@ def nearest_band(measured, candidates, target):
     return min(sorted(candidates), key=lambda code: abs(measured[code] - target))
 
 
+def search_stop(measured, code):
+    """Run length for the ring's 20th rise at code, from the period taken as linear in the code
+    through the two measured codes nearest it, with 15% margin; the longest before two are known."""
+    if len(measured) < 2:
+        return SEARCH_STOP
+    (first, period_first), (second, period_second) = [
+        (known, 1 / measured[known]) for known in sorted(measured, key=lambda known: (abs(known - code), known))[:2]]
+    period = period_first + (period_second - period_first) * (code - first) / (second - first)
+    longest = float(SEARCH_STOP.rstrip("n")) * 1e-9
+    length = 1.15 * 21 * period + 0.3e-9
+    if period <= 0 or length >= longest:
+        return SEARCH_STOP
+    return f"{length * 1e9:.3f}n"
+
+
+def search_frequency(folder, band, vmid, measured):
+    """The ring at vmid, in a run cut to the predicted 20 rises; the whole run when that falls short."""
+    stop = search_stop(measured, band)
+    try:
+        return ring_frequency(folder, band, vmid, hold=True, tstop=stop)
+    except BenchError:
+        if stop == SEARCH_STOP:
+            raise
+        return ring_frequency(folder, band, vmid, hold=True)
+
+
 def choose_band(folder, target):
     """Binary search at the preset level of vmid, as the controller does, then the nearer of two."""
     vmid = spice.need(spice.run("benches/loop_bias.sp", folder, {}), "vmid")[0]
@@ -92,13 +119,13 @@ def choose_band(folder, target):
     measured = {}
     for bit in reversed(range(6)):
         trial = band | (1 << bit)
-        measured[trial] = ring_frequency(folder, trial, vmid, hold=True)
+        measured[trial] = search_frequency(folder, trial, vmid, measured)
         if measured[trial] > target:
             band = trial
     candidates = sorted({band, min(band + 1, 63)})
     for code in candidates:
         if code not in measured:
-            measured[code] = ring_frequency(folder, code, vmid, hold=True)
+            measured[code] = search_frequency(folder, code, vmid, measured)
     band = nearest_band(measured, candidates, target)
     return band, measured[band], vmid
 
@@ -426,11 +453,16 @@ def loop_run(folder, band, code, reference_hz, tref, trelease, tstop, name, tpow
 def first_feedback_edge(folder, corner, band, code, reference_hz):
     """A run with preset held and the reference low gives the divider edge that the loop run
     starts from: the last one, a whole divider period after the one before it."""
-    loop_run(folder, band, code, reference_hz, tref=1.0, trelease=1.0, tstop=FIRST_EDGE_STOP_S,
-             name="loop_first_edge.sp")
-    waves = read_waveforms(Path(folder) / "edges.txt")
-    edges = crossings(waves["time"], waves["div_out"], corner["vdd"] / 2)
-    return start_edge(edges, reference_hz, LOAD_S + 1 / reference_hz + RELEASE_LEAD_S)
+    for periods in FIRST_EDGE_PERIODS:
+        loop_run(folder, band, code, reference_hz, tref=1.0, trelease=1.0,
+                 tstop=LOAD_S + periods / reference_hz + 1e-9, name="loop_first_edge.sp")
+        waves = read_waveforms(Path(folder) / "edges.txt")
+        edges = crossings(waves["time"], waves["div_out"], corner["vdd"] / 2)
+        try:
+            return start_edge(edges, reference_hz, LOAD_S + 1 / reference_hz + RELEASE_LEAD_S)
+        except BenchError:
+            if periods == FIRST_EDGE_PERIODS[-1]:
+                raise
 
 
 def start_edge(edges, reference_hz, earliest):
@@ -667,7 +699,7 @@ def main():
     report("stub_slew_ps", clock["slew"] * 1e12, transistor_run, sources)
     report("clock_ghz", clock["frequency"] / 1e9, transistor_run, sources)
     report(f"{'whole' if whole else 'ten_cycle'}_cpu_minutes", transistor_cpu, transistor_run, sources)
-    start = times <= times[0] + START_VIEW_S
+    start = (times >= reference[0] - 0.4 * START_VIEW_S) & (times <= reference[0] + 0.6 * START_VIEW_S)
     write_table(Path(folder) / "start.csv", ("time_s", "vctrl_v", "preset_v"),
                 [times[start] - reference[0], waves["vctrl"][start], waves["preset"][start]])
 

@@ -160,3 +160,17 @@ def test_start_edge_is_the_last_after_a_whole_period():
         start_edge(edges, 247.8e6, 11e-9)
     with pytest.raises(BenchError):
         start_edge(edges[-1:], 247.8e6, 5e-9)
+
+
+# SEARCH RUN LENGTH
+
+def test_search_stop_from_the_two_nearest_codes():
+    from lomswallowpll.loop import SEARCH_STOP, search_stop
+    assert search_stop({}, 32) == SEARCH_STOP
+    assert search_stop({32: 4e9}, 16) == SEARCH_STOP
+    # period linear in the code: 250 ps at 32, 200 ps at 16, so 175 ps at 8
+    stop = float(search_stop({32: 4e9, 16: 5e9}, 8).rstrip("n")) * 1e-9
+    assert stop == pytest.approx(1.15 * 21 * 175e-12 + 0.3e-9, rel=1e-3)
+    # never past the longest run, in either order of the known codes
+    assert search_stop({16: 5e9, 32: 4e9}, 63) == SEARCH_STOP
+    assert search_stop({16: 5e9, 32: 4e9}, 8) == search_stop({32: 4e9, 16: 5e9}, 8)
