@@ -62,6 +62,33 @@ BLOCKS = "block runs at the corner (ring, pump, filter from the netlist)"
 FIT = "stand-in fit run (ring and divider on transistors at the lock band)"
 
 
+# ngspice finds no operating point for the ring with the retimed divider at ss, band 4 (1 GOhm
+# shunt); a 100 MOhm shunt converges and moves the ring by 0.02% at band 8, so it is tried only then
+SHUNT_LINE = ".options rshunt=1e9\n"
+RETRY_SHUNT_LINE = ".options rshunt=1e8\n"
+OPERATING_POINT_FAILURE = "operating point could not be simulated"
+RETRIES = []
+
+
+def run_deck(deck, folder, params, name=None):
+    """spice.run, and once more with a 100 MOhm shunt when ngspice found no operating point."""
+    name = name or Path(deck).name
+    try:
+        return spice.run(deck, folder, params, name=name)
+    except BenchError:
+        log = (Path(folder) / name).with_suffix(".log")
+        if not log.exists() or OPERATING_POINT_FAILURE not in log.read_text():
+            raise
+    text = (spice.ROOT / deck).read_text()
+    if text.count(SHUNT_LINE) != 1:
+        raise BenchError(f"{deck}: no single shunt line to retry the operating point with")
+    source = Path(folder) / f"source_shunt_{name}"
+    source.write_text(text.replace(SHUNT_LINE, RETRY_SHUNT_LINE))
+    RETRIES.append(name)
+    print(f"{name}: no operating point with a 1 GOhm shunt, run again with 100 MOhm")
+    return spice.run(source, folder, params, name=f"shunt_{name}")
+
+
 def bits(code, width, prefix):
     return {f"{prefix}{i}": (code >> i) & 1 for i in range(width)}
 
@@ -70,8 +97,7 @@ def bits(code, width, prefix):
 
 def ring_frequency(folder, band, vcontrol, hold, tstop=SEARCH_STOP):
     params = {"vcontrol": f"{vcontrol:.6g}", "hold": int(hold), "tstop": tstop, **bits(band, 6, "b")}
-    result = spice.run("benches/loop_ring.sp", folder, params,
-                       name=f"ring_{band}_{vcontrol:.3f}_{int(hold)}.sp")
+    result = run_deck("benches/loop_ring.sp", folder, params, name=f"ring_{band}_{vcontrol:.3f}_{int(hold)}.sp")
     t1, t2 = spice.need(result, "t1", "t2")
     if not 0 < t1 < t2:
         raise BenchError(f"ring at band {band} did not oscillate")
@@ -413,7 +439,7 @@ def fit_standin(folder, corner, band, control, modulation_hz):
               "tmodulation": FIT_START_S, "tstop": FIT_STOP, "tmax": TIME_STEP, "tload": LOAD_S,
               "tperiod": 1 / modulation_hz,
               **bits(band, 6, "b"), **bits(m, 3, "mbit"), **bits(a, 2, "abit")}
-    spice.run("benches/loop_fit.sp", folder, params)
+    run_deck("benches/loop_fit.sp", folder, params)
     waves = read_waveforms(Path(folder) / "fit.txt", FIT_COLUMNS)
     times = waves["time"]
     level = corner["vdd"] / 2
@@ -447,7 +473,7 @@ def loop_run(folder, band, code, reference_hz, tref, trelease, tstop, name, tpow
         "tpower": tpower, "tload": LOAD_S, "tperiod": 1 / reference_hz,
         **bits(band, 6, "b"), **bits(code, 6, "i"), **bits(m, 3, "mbit"), **bits(a, 2, "abit"),
     }
-    return spice.run("benches/loop.sp", folder, params, name=name)
+    return run_deck("benches/loop.sp", folder, params, name=name)
 
 
 def first_feedback_edge(folder, corner, band, code, reference_hz):
@@ -508,7 +534,7 @@ def settling_run(folder, band, code, reference_hz, tref, trelease, tstop, standi
         **bits(band, 6, "b"), **bits(code, 6, "i"), **bits(m, 3, "mbit"), **bits(a, 2, "abit"),
     }
     settling_top(folder)
-    return spice.run("benches/loop_settle.sp", folder, params)
+    return run_deck("benches/loop_settle.sp", folder, params)
 
 
 def run_edges(path, corner, names=EDGE_COLUMNS):
@@ -765,6 +791,7 @@ def main():
 def finish(folder, sources, blocks_cpu, counted, right):
     """CPU time, the run of each figure, and a failure when the transistor run miscounted or
     corrected the wrong way, since then no figure of the split form stands."""
+    report("operating_point_retries", len(RETRIES), "every run of the bench", sources)
     report("blocks_cpu_minutes", blocks_cpu, BLOCKS, sources)
     report("cpu_minutes", cpu_minutes(), "whole bench", sources)
     with open(Path(folder) / "figures.csv", "w") as table:
