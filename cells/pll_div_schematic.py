@@ -182,7 +182,7 @@ def divider():
 
     note("COUNTER CLOCK")
     note("counter clock rises when q2 falls; each counter flip-flop makes its own inverted phase, "
-         "so the skew to read is count_clock against program0_clock_b (the farthest load)")
+         "so there is no global count_clock_b: read the skew as count_clock against program0_clock_b")
     note("2 fins n against 1 p: trip point low, a dip of q2_b to 55% of the supply does not pass")
     cell.inverter("q2_b", "count_clock_early", 2, 1)
     note("4 fins p against 3 n: drives 36 gate fins of 6 flip-flops and their route")
@@ -197,7 +197,8 @@ def divider():
          "ring cycle after it passes FF3")
     cell.nand2("q1", "q2_b", "frame_enable_b")
     cell.inverter("frame_enable_b", "frame_enable", 1, 1)
-    note("load_frame takes load_sync2 only at the end of state 100, and holds otherwise")
+    note("load_frame takes load_sync2 only at the end of state 100, and holds otherwise; a div_load "
+         "pulse must span one prescaler cycle (5 ring cycles) to be seen")
     cell.aoi22("frame_enable", "load_sync2", "frame_enable_b", "load_frame", "load_frame_d_b")
     note("static: holds a level while the counters read it")
     cell.flip_flop("load_frame_b", "load_frame", "load_frame_d_b", "clock")
