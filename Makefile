@@ -5,8 +5,10 @@ PYTHON ?= python3
 # cells whose wire and route loads scale with wire_div, with the children netlisted inside them
 WIRE_SCALED_pll_div := pll_div pll_prescaler
 RUNS := build/signoff/lomswallowpll.sim
+CORNER ?= tt
+WIRE_DIV ?= 1
 
-.PHONY: all cells schematics test loop tuning phase-noise divider-sweep clean
+.PHONY: all cells schematics test loop loop-whole tuning phase-noise divider-sweep clean
 .SECONDARY:
 
 all: cells
@@ -43,9 +45,22 @@ test: cells
 loop: cells
 	@status=0; signoff sim signoff/lomswallowpll.toml loop --corner tt || status=$$?; \
 	$(PYTHON) -m lomswallowpll.figures lock $(RUNS).loop/spec/loop/tt doc/lock_transient.png \
-		--title "Lock at tt, N = 24: schematic and model (loop bench)" \
+		--title "Lock at tt, N = 24: settling run (ring and divider fitted) and ten-cycle transistor run" \
 		|| { [ $$status -ne 0 ] || status=1; }; \
 	cat $(RUNS).loop/spec/table.md 2>/dev/null || echo "no table of rows from the run"; \
+	exit $$status
+
+# the whole transistor loop, long enough to settle, at one corner and wire load: about 45 CPU
+# minutes a run, so it stays out of CI, in its own folder
+WHOLE_RUNS := build/signoff/lomswallowpll.whole
+loop-whole: cells
+	@status=0; signoff sim signoff/lomswallowpll.toml loop -D loop_form=whole --corner $(CORNER) \
+		--at wire_div=$(WIRE_DIV) --out $(WHOLE_RUNS) || status=$$?; \
+	folder=$$(ls -d $(WHOLE_RUNS)/spec/loop/$(CORNER)* | head -1); \
+	$(PYTHON) -m lomswallowpll.figures lock $$folder build/lock_whole_$(CORNER)_wire_div_$(WIRE_DIV).png \
+		--title "Lock at $(CORNER), N = 24, wire_div $(WIRE_DIV): whole transistor run" \
+		|| { [ $$status -ne 0 ] || status=1; }; \
+	cat $(WHOLE_RUNS)/spec/table.md 2>/dev/null || echo "no table of rows from the run"; \
 	exit $$status
 
 # one corner a run, each in its own folder, since a run empties its folder first; the plot is
@@ -67,7 +82,5 @@ phase-noise: cells
 		--title "Phase noise by source, 6 GHz, ss (schematic, model bench; estimate)"
 
 # the divider's whole sweep costs about 90 CPU minutes a corner setting, more than CI holds
-CORNER ?= tt
-WIRE_DIV ?= 1
 divider-sweep: cells
 	$(PYTHON) -m lomswallowpll.sweep $(CORNER) --wire-div $(WIRE_DIV) --jobs 8

@@ -35,7 +35,15 @@ vm1 m1 0 {mbit1*vdd}
 vm2 m2 0 {mbit2*vdd}
 va0 a0 0 {abit0*vdd}
 va1 a1 0 {abit1*vdd}
-vload div_load 0 0
+
+* RELOAD
+* one reference period of div_load while preset holds the loop, as the controller's reload, for a
+* divider that takes its program at the reload
+vreload load0 0 pwl(0 0 {tload} 0 {tload+15p} {vdd} {tload+tperiod} {vdd} {tload+tperiod+15p} 0)
+rreload load0 load1 200
+xload1 load1 load2 vbench 0 bench_inverter
+xload2 load2 div_load vbench 0 bench_inverter
+cload div_load 0 0.15f
 
 * PRESET
 * held through the operating point and released before the first reference edge, as the
@@ -73,11 +81,11 @@ Np y a vdd vdd pmos_rvt l=20n nfin=4
 * ring nodes apart so that the ring starts at once; the filter starts where preset holds it
 .ic v(xpll.xring.ring1)=0 v(xpll.xring.ring2)={vdd} v(xpll.xring.ring3)=0
 .tran 1p {tstop} 0 {tmax}
-.csparam window={max(tstop-80n, 0)} stop={tstop}
+.csparam window={tpower} stop={tstop}
 
 .control
 run
-wrdata edges.txt v(ref_in) v(div_out) v(xpll.vctrl) v(xpll.xfilter.zero) v(preset) v(stub_end)
+wrdata edges.txt v(ref_in) v(div_out) v(xpll.vctrl) v(xpll.xfilter.zero) v(preset) v(stub_end) v(xpll.ring)
 meas tran idd avg i(vsupply) from=$&window to=$&stop
 echo "result idd = $&idd"
 .endc

@@ -1,4 +1,5 @@
-"""Loop bench: band, ring table and pump current at N = 24, the whole transistor loop and the model."""
+"""Loop bench at N = 24: a settling run with the ring and divider fitted at the corner, ten reference
+cycles of the whole transistor loop, and the model from the start of each."""
 
 import argparse
 import os
@@ -18,11 +19,21 @@ RATIO = 24
 START_ERROR_S = 200e-12
 # preset falls this long before the first reference edge, after the divider edge before it
 RELEASE_LEAD_S = 1e-9
-SETTLE_S = 110e-9
+# div_load rises here for one reference period, in preset; the start is placed on the last divider
+# edge of a run this many reference periods long, and of one period more for a divider whose reload
+# latency is well over N ring cycles
+LOAD_S = 0.5e-9
+FIRST_EDGE_PERIODS = (2, 3)
+# the loop creeps back with the filter zero's tail (R x C1 = 64 ns at tt, 81 ns at ss) and needs
+# about 280 ns after the step, so both long runs leave more than that before the window
+SETTLING_S = 280e-9
+WHOLE_SETTLE_S = 400e-9
+TEN_CYCLES = 10
 WINDOW_CYCLES = 20
 DRIFT_CYCLES = 10
 STUB_WINDOW_S = 1e-9
-START_VIEW_S = 10e-9
+START_VIEW_S = 10e-9  # vctrl around the release
+POWER_WINDOW_S = 20e-9  # last stretch of the ten-cycle run
 TABLE_STEP_V = 0.04  # ring table points each side of vmid
 # ring runs: 20 rises down to 3.1 GHz in the search (ss reaches band 32), and near 6 GHz for the table
 SEARCH_STOP = "7n"
@@ -30,7 +41,52 @@ TABLE_STOP = "4.2n"
 # 42 points a 6 GHz cycle: the ring runs 0.18% slower than with 1 ps steps, which the loop takes
 # up in vctrl, and the run costs two thirds of one at 2 ps
 TIME_STEP = "4p"
-EDGE_COLUMNS = ("ref_in", "div_out", "vctrl", "zero", "preset", "stub_end")
+# the settling run has no ring, yet a cap of 10 ps stops ngspice with a time step too small at
+# the detector's reset, and 8 ps moves the edges by 3 ps against 4 ps; 6 ps stays within 0.7 ps
+# of 4 ps over the first 14 edges at tt
+SETTLING_STEP = "6p"
+# stand-in fit: a 10 mV sine on vctrl at the reference frequency, one whole period read after the
+# reload, whose own currents move the reading by 8%
+FIT_AMPLITUDE_V = 10e-3
+FIT_START_S = 5e-9
+FIT_PERIODS = 1
+FIT_STOP = "9.2n"
+EDGE_COLUMNS = ("ref_in", "div_out", "vctrl", "zero", "preset", "stub_end", "ring")
+SETTLING_COLUMNS = ("ref_in", "div_out", "vctrl", "zero", "preset")
+FIT_COLUMNS = ("ring", "div_out", "current")
+# the run that makes each figure, printed with the figures and written beside them
+SETTLING = "settling run (detector, pump, filter and bias on transistors; ring and divider fitted)"
+TEN_CYCLE = "ten-cycle run (whole transistor loop)"
+WHOLE = "whole transistor run"
+BLOCKS = "block runs at the corner (ring, pump, filter from the netlist)"
+FIT = "stand-in fit run (ring and divider on transistors at the lock band)"
+
+
+# ngspice finds no operating point for the ring with the retimed divider at ss, band 4 (1 GOhm
+# shunt); a 100 MOhm shunt converges and moves the ring by 0.02% at band 8, so it is tried only then
+SHUNT_LINE = ".options rshunt=1e9\n"
+RETRY_SHUNT_LINE = ".options rshunt=1e8\n"
+OPERATING_POINT_FAILURE = "operating point could not be simulated"
+RETRIES = []
+
+
+def run_deck(deck, folder, params, name=None):
+    """spice.run, and once more with a 100 MOhm shunt when ngspice found no operating point."""
+    name = name or Path(deck).name
+    try:
+        return spice.run(deck, folder, params, name=name)
+    except BenchError:
+        log = (Path(folder) / name).with_suffix(".log")
+        if not log.exists() or OPERATING_POINT_FAILURE not in log.read_text():
+            raise
+    text = (spice.ROOT / deck).read_text()
+    if text.count(SHUNT_LINE) != 1:
+        raise BenchError(f"{deck}: no single shunt line to retry the operating point with")
+    source = Path(folder) / f"source_shunt_{name}"
+    source.write_text(text.replace(SHUNT_LINE, RETRY_SHUNT_LINE))
+    RETRIES.append(name)
+    print(f"{name}: no operating point with a 1 GOhm shunt, run again with 100 MOhm")
+    return spice.run(source, folder, params, name=f"shunt_{name}")
 
 
 def bits(code, width, prefix):
@@ -41,8 +97,7 @@ def bits(code, width, prefix):
 
 def ring_frequency(folder, band, vcontrol, hold, tstop=SEARCH_STOP):
     params = {"vcontrol": f"{vcontrol:.6g}", "hold": int(hold), "tstop": tstop, **bits(band, 6, "b")}
-    result = spice.run("benches/loop_ring.sp", folder, params,
-                       name=f"ring_{band}_{vcontrol:.3f}_{int(hold)}.sp")
+    result = run_deck("benches/loop_ring.sp", folder, params, name=f"ring_{band}_{vcontrol:.3f}_{int(hold)}.sp")
     t1, t2 = spice.need(result, "t1", "t2")
     if not 0 < t1 < t2:
         raise BenchError(f"ring at band {band} did not oscillate")
@@ -57,6 +112,32 @@ def nearest_band(measured, candidates, target):
     return min(sorted(candidates), key=lambda code: abs(measured[code] - target))
 
 
+def search_stop(measured, code):
+    """Run length for the ring's 20th rise at code, from the period taken as linear in the code
+    through the two measured codes nearest it, with 15% margin; the longest before two are known."""
+    if len(measured) < 2:
+        return SEARCH_STOP
+    (first, period_first), (second, period_second) = [
+        (known, 1 / measured[known]) for known in sorted(measured, key=lambda known: (abs(known - code), known))[:2]]
+    period = period_first + (period_second - period_first) * (code - first) / (second - first)
+    longest = float(SEARCH_STOP.rstrip("n")) * 1e-9
+    length = 1.15 * 21 * period + 0.3e-9
+    if period <= 0 or length >= longest:
+        return SEARCH_STOP
+    return f"{length * 1e9:.3f}n"
+
+
+def search_frequency(folder, band, vmid, measured):
+    """The ring at vmid, in a run cut to the predicted 20 rises; the whole run when that falls short."""
+    stop = search_stop(measured, band)
+    try:
+        return ring_frequency(folder, band, vmid, hold=True, tstop=stop)
+    except BenchError:
+        if stop == SEARCH_STOP:
+            raise
+        return ring_frequency(folder, band, vmid, hold=True)
+
+
 def choose_band(folder, target):
     """Binary search at the preset level of vmid, as the controller does, then the nearer of two."""
     vmid = spice.need(spice.run("benches/loop_bias.sp", folder, {}), "vmid")[0]
@@ -64,13 +145,13 @@ def choose_band(folder, target):
     measured = {}
     for bit in reversed(range(6)):
         trial = band | (1 << bit)
-        measured[trial] = ring_frequency(folder, trial, vmid, hold=True)
+        measured[trial] = search_frequency(folder, trial, vmid, measured)
         if measured[trial] > target:
             band = trial
     candidates = sorted({band, min(band + 1, 63)})
     for code in candidates:
         if code not in measured:
-            measured[code] = ring_frequency(folder, code, vmid, hold=True)
+            measured[code] = search_frequency(folder, code, vmid, measured)
     band = nearest_band(measured, candidates, target)
     return band, measured[band], vmid
 
@@ -140,8 +221,9 @@ def subcircuit(text, name):
     return match.group(0).splitlines()
 
 
-def filter_values(netlist, corner):
-    """R, C1 and C2 of pll_lf, each capacitor on vctrl or the R-C1 junction added to its node."""
+def filter_values(netlist, corner, ring_input=RING_INPUT):
+    """R, C1 and C2 of pll_lf, each capacitor on vctrl or the R-C1 junction added to its node, and
+    the ring's control input on C2."""
     text = Path(netlist).read_text()
     nodes = {"vctrl": 0.0, "zero": 0.0}
     resistor = None
@@ -160,8 +242,8 @@ def filter_values(netlist, corner):
                         nodes[node] += element_value(words[3], corner)
     if resistor is None or nodes["zero"] <= 0 or nodes["vctrl"] <= 0:
         raise BenchError("filter R, C1 or C2 missing from the netlist")
-    # the ring's control input, from the pump bench's AC analysis, is not in the netlist
-    return resistor, nodes["zero"], nodes["vctrl"] + RING_INPUT
+    # the ring's control input is not in the netlist
+    return resistor, nodes["zero"], nodes["vctrl"] + ring_input
 
 
 # EDGES
@@ -282,26 +364,230 @@ def vctrl_kick(times, vctrl, first_reference):
     return float(np.max(np.abs(vctrl[inside] - vctrl[0])))
 
 
-# WHOLE LOOP
+# STAND-IN FIT
 
-def loop_run(folder, band, code, reference_hz, tref, trelease, tstop, name):
+def quadratic(controls, frequencies, centre):
+    """Gain (Hz/V) and curvature (Hz/V^2) at centre of the parabola through three table points."""
+    controls = np.asarray(controls, dtype=float) - centre
+    frequencies = np.asarray(frequencies, dtype=float)
+    if len(controls) != 3 or len(frequencies) != 3 or not np.all(np.diff(controls) > 0):
+        raise BenchError(f"the stand-in needs three rising table points, got {controls + centre}")
+    curve, gain, _ = np.polyfit(controls, frequencies, 2)
+    if gain <= 0:
+        raise BenchError(f"the ring's gain at the lock point is not positive: {gain:.4g} Hz/V")
+    return float(gain), float(curve)
+
+
+def divider_delay(ring_edges, divider_edges):
+    """Median time from the ring's last rising edge to each div_out rising edge (s), and its spread.
+
+    A delay longer than a ring period reads one period short, which shifts the settling run's
+    edges by under 0.2 ps at a 0.1% frequency change."""
+    ring_edges = np.asarray(ring_edges, dtype=float)
+    delays = []
+    for edge in np.asarray(divider_edges, dtype=float):
+        before = ring_edges[ring_edges < edge]
+        if len(before) == 0:
+            continue
+        delays.append(edge - before[-1])
+    if not delays:
+        raise BenchError("no div_out edge with a ring edge before it")
+    delays = np.asarray(delays)
+    return float(np.median(delays)), float(delays.max() - delays.min())
+
+
+def rise_times(times, values, low, high):
+    """20 to 80% time of every whole rising edge between low and high levels (s)."""
+    lower = crossings(times, values, low + 0.2 * (high - low))
+    upper = crossings(times, values, low + 0.8 * (high - low))
+    rises = []
+    for start in lower:
+        after = upper[upper > start]
+        if len(after) and not np.any((lower > start) & (lower < after[0])):
+            rises.append(after[0] - start)
+    if not rises:
+        raise BenchError("no whole rising edge of div_out")
+    return np.asarray(rises)
+
+
+def input_capacitance(times, current, amplitude, frequency, start, periods):
+    """Capacitance (F) seen by a sine source amplitude sin(2 pi f (t - start)) from its current.
+
+    current: the source's branch current, into its positive terminal, so a load capacitor draws
+    it negative while the voltage rises. Whole periods only, so a steady current and the
+    resistive part drop out."""
+    times = np.asarray(times, dtype=float)
+    current = np.asarray(current, dtype=float)
+    stop = start + periods / frequency
+    inside = (times >= start) & (times <= stop)
+    if inside.sum() < 20 * periods or times[-1] < stop:
+        raise BenchError(f"the fit record does not span {periods} modulation periods")
+    grid = np.linspace(start, stop, 200 * periods + 1)
+    samples = np.interp(grid, times, current)
+    cosine = np.cos(2 * np.pi * frequency * (grid - start))
+    quadrature = 2 * np.trapezoid(samples * cosine, grid) / (stop - start)
+    return float(-quadrature / (2 * np.pi * frequency * amplitude))
+
+
+def fit_standin(folder, corner, band, control, modulation_hz):
+    """Divider delay, div_out rise and the ring's vctrl load at the lock band and control.
+
+    modulation_hz: the ring's frequency over N, so that its own current, on harmonics of that,
+    drops out of the two periods read."""
+    m, a = program(RATIO)
+    params = {"vcontrol": f"{control:.6g}", "amplitude": FIT_AMPLITUDE_V, "fmodulation": modulation_hz,
+              "tmodulation": FIT_START_S, "tstop": FIT_STOP, "tmax": TIME_STEP, "tload": LOAD_S,
+              "tperiod": 1 / modulation_hz,
+              **bits(band, 6, "b"), **bits(m, 3, "mbit"), **bits(a, 2, "abit")}
+    run_deck("benches/loop_fit.sp", folder, params)
+    waves = read_waveforms(Path(folder) / "fit.txt", FIT_COLUMNS)
+    times = waves["time"]
+    level = corner["vdd"] / 2
+    ring = crossings(times, waves["ring"], level)
+    divider = crossings(times, waves["div_out"], level)
+    # edges after the reload only
+    divider = divider[divider > LOAD_S + 1 / modulation_hz]
+    if len(divider) < 1 or len(ring) < 2 * RATIO:
+        raise BenchError(f"the fit run gave {len(divider)} div_out and {len(ring)} ring edges")
+    delay, spread = divider_delay(ring, divider)
+    late = times > FIT_START_S / 2
+    rises = rise_times(times[late], waves["div_out"][late], 0.0, corner["vdd"])
+    capacitance = input_capacitance(times, waves["current"], FIT_AMPLITUDE_V, modulation_hz,
+                                    FIT_START_S, FIT_PERIODS)
+    if not 0 < capacitance < 50e-15:
+        raise BenchError(f"the ring's vctrl load reads {capacitance * 1e15:.3g} fF")
+    return {"delay": delay, "delay_spread": spread, "rise": float(np.mean(rises)), "input": capacitance}
+
+
+def sharpness(rise, divided_hz):
+    """tanh(k sin) slope that gives div_out's 20 to 80% time at the divided frequency."""
+    return 2 * np.arctanh(0.6) / (2 * np.pi * divided_hz * rise)
+
+
+# RUNS
+
+def loop_run(folder, band, code, reference_hz, tref, trelease, tstop, name, tpower=0.0):
     m, a = program(RATIO)
     params = {
         "fref": reference_hz, "tref": tref, "trelease": trelease, "tstop": tstop, "tmax": TIME_STEP,
+        "tpower": tpower, "tload": LOAD_S, "tperiod": 1 / reference_hz,
         **bits(band, 6, "b"), **bits(code, 6, "i"), **bits(m, 3, "mbit"), **bits(a, 2, "abit"),
     }
-    return spice.run("benches/loop.sp", folder, params, name=name)
+    return run_deck("benches/loop.sp", folder, params, name=name)
 
 
 def first_feedback_edge(folder, corner, band, code, reference_hz):
-    """A short run with preset held and the reference low gives the divider's first edge."""
-    loop_run(folder, band, code, reference_hz, tref=1.0, trelease=1.0, tstop=7e-9, name="loop_first_edge.sp")
-    waves = read_waveforms(Path(folder) / "edges.txt")
-    edges = crossings(waves["time"], waves["div_out"], corner["vdd"] / 2)
-    edges = edges[edges > 2e-9 + RELEASE_LEAD_S]
-    if len(edges) == 0:
-        raise BenchError("the divider gave no edge in 7 ns")
-    return float(edges[0])
+    """A run with preset held and the reference low gives the divider edge that the loop run
+    starts from: the last one, a whole divider period after the one before it."""
+    for periods in FIRST_EDGE_PERIODS:
+        loop_run(folder, band, code, reference_hz, tref=1.0, trelease=1.0,
+                 tstop=LOAD_S + periods / reference_hz + 1e-9, name="loop_first_edge.sp")
+        waves = read_waveforms(Path(folder) / "edges.txt")
+        edges = crossings(waves["time"], waves["div_out"], corner["vdd"] / 2)
+        try:
+            return start_edge(edges, reference_hz, LOAD_S + 1 / reference_hz + RELEASE_LEAD_S)
+        except BenchError:
+            if periods == FIRST_EDGE_PERIODS[-1]:
+                raise
+
+
+def start_edge(edges, reference_hz, earliest):
+    """Last divider edge, checked to come after earliest and one reference period, within 2%,
+    after the edge before it, so that the divider counts its program there."""
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) < 2 or edges[-1] <= earliest:
+        raise BenchError(f"no divider edge after {earliest * 1e9:.2f} ns with one before it: {edges}")
+    period = edges[-1] - edges[-2]
+    if abs(period * reference_hz - 1) > 0.02:
+        raise BenchError(f"the divider's last period before the start is {period * 1e9:.3f} ns, "
+                         f"not {1e9 / reference_hz:.3f} ns")
+    return float(edges[-1])
+
+
+def settling_top(folder, source=None):
+    """pll_top with the ring, divider and output buffer taken out and the stand-in in their place."""
+    text = Path(source or spice.ROOT / "spice" / "pll_top.sp").read_text()
+    lines = text.splitlines()
+    removed = {"xring": 0, "xdivider": 0, "xbuffer": 0, "cwire_ring": 0}
+    kept = []
+    for line in lines:
+        word = line.split()[0].lower() if line.split() else ""
+        if word in removed:
+            removed[word] += 1
+            continue
+        kept.append("* RING AND DIVIDER STAND-IN" if line.strip() == "* RING, DIVIDER AND OUTPUT" else line)
+    if any(count != 1 for count in removed.values()):
+        raise BenchError(f"pll_top does not hold each of {sorted(removed)} once: {removed}")
+    text = "\n".join(kept) + "\n"
+    if text.count(".subckt pll_top ") != 1 or "\n.ends pll_top" not in text:
+        raise BenchError("pll_top's subcircuit lines are not where the settling run expects them")
+    text = text.replace(".subckt pll_top ", ".subckt pll_top_settling ").replace(".ends pll_top", (
+        "xstandin vdd vss vctrl div_out ring_divider\n.ends pll_top_settling"))
+    (Path(folder) / "standin.spice").write_text(text)
+
+
+def settling_run(folder, band, code, reference_hz, tref, trelease, tstop, standin):
+    m, a = program(RATIO)
+    params = {
+        "fref": reference_hz, "tref": tref, "trelease": trelease, "tstop": tstop, "tmax": SETTLING_STEP,
+        "ratio": RATIO, "tfirst": tref + START_ERROR_S, **standin,
+        **bits(band, 6, "b"), **bits(code, 6, "i"), **bits(m, 3, "mbit"), **bits(a, 2, "abit"),
+    }
+    settling_top(folder)
+    return run_deck("benches/loop_settle.sp", folder, params)
+
+
+def run_edges(path, corner, names=EDGE_COLUMNS):
+    """Waveforms and rising reference and divider edges of a loop run, checking preset's release."""
+    waves = read_waveforms(path, names)
+    times = waves["time"]
+    level = corner["vdd"] / 2
+    reference = crossings(times, waves["ref_in"], level)
+    feedback = crossings(times, waves["div_out"], level)
+    release = crossings(times, waves["preset"], level, -1)
+    if len(reference) == 0 or len(release) != 1 or release[0] >= reference[0]:
+        raise BenchError("preset is not released once before the first reference edge")
+    return waves, reference, feedback
+
+
+# TEN-CYCLE CHECKS
+
+def divider_counts(ring_edges, feedback_edges):
+    """Ring rising edges in each interval between consecutive divider edges."""
+    ring_edges = np.asarray(ring_edges, dtype=float)
+    feedback_edges = np.asarray(feedback_edges, dtype=float)
+    if len(feedback_edges) < 2:
+        raise BenchError(f"{len(feedback_edges)} divider edges, too few to count between")
+    return [int(np.sum((ring_edges > start) & (ring_edges <= stop)))
+            for start, stop in zip(feedback_edges[:-1], feedback_edges[1:])]
+
+
+def count_figures(reference, feedback, ring_edges, ratio, cycles):
+    """Miscounts over the run: divider intervals that are not N ring cycles, and the difference
+    between the divider's and the reference's edge counts from the first reference edge on."""
+    reference = np.asarray(reference, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    if len(reference) != cycles:
+        raise BenchError(f"{len(reference)} reference edges in a run of {cycles}")
+    period = np.mean(np.diff(reference)) if len(reference) > 1 else 4e-9
+    first, last = reference[0] - period / 2, reference[-1] + period / 2
+    inside = feedback[(feedback > first) & (feedback <= last)]
+    counts = divider_counts(ring_edges, inside)
+    return {"divider_edges": len(inside), "reference_edges": len(reference), "counts": counts,
+            "miscounts": abs(len(inside) - len(reference)) + sum(count != ratio for count in counts)}
+
+
+def correction_right(errors, control):
+    """True when the first correction moves the error toward zero and vctrl the way that does it.
+
+    A late divider (positive error) needs a faster ring, so vctrl must rise, and the next error
+    must be smaller on the same side."""
+    errors = np.asarray(errors, dtype=float)
+    control = np.asarray(control, dtype=float)
+    if len(errors) < 2 or len(control) < 2 or errors[0] == 0:
+        raise BenchError("the correction's sign needs two edges and a start error")
+    sign = np.sign(errors[0])
+    return bool(sign * (errors[0] - errors[1]) > 0 and sign * (control[1] - control[0]) > 0)
 
 
 # MODEL
@@ -340,13 +626,33 @@ def write_table(path, header, columns):
     np.savetxt(path, np.column_stack(columns), delimiter=",", header=",".join(header), comments="")
 
 
-def main():
+def report(name, value, run, sources):
+    spice.figure(name, value)
+    sources.append((name, value, run))
+
+
+def cpu_minutes():
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(item.ru_utime + item.ru_stime for item in usage) / 60
+
+
+def parse_arguments():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--settle", type=float, default=SETTLE_S, help="seconds before the window")
-    args = parser.parse_args()
+    parser.add_argument("--form", choices=["split", "whole"], default="split")
+    parser.add_argument("--settle", type=float, default=None, help="seconds of loop before the window")
+    arguments = parser.parse_args()
+    if arguments.settle is None:
+        arguments.settle = SETTLING_S if arguments.form == "split" else WHOLE_SETTLE_S
+    return arguments
+
+
+def main():
+    arguments = parse_arguments()
     corner = spice.corner()
     folder = spice.prepare(os.environ.get("SIGNOFF_DIR", "."))
     target = REFERENCE_HZ * RATIO
+    sources = []
+    spice.figure("whole_form", int(arguments.form == "whole"))
 
     # BAND, RING TABLE AND PUMP
     # the band is the search's, nearest 6 GHz; the run's reference is then the ring's frequency at
@@ -358,70 +664,145 @@ def main():
     vlock = lock_voltage(table, band, frequency)
     code = PUMP_CODES[RATIO]
     up, down = pump_current(folder, code, vlock, corner["vdd"])
-    resistor, c1, c2 = filter_values(Path(folder) / "cells.spice", corner)
-    spice.figure("ring_band", band)
-    spice.figure("vmid_preset_v", vmid)
-    spice.figure("band_error_pct", 100 * (frequency - target) / target)
-    spice.figure("reference_mhz", reference_hz / 1e6)
-    spice.figure("ring_gain_ghz_per_v", (table.frequencies[band][2] - table.frequencies[band][0])
-                 / (2 * TABLE_STEP_V) / 1e9)
-    spice.figure("vctrl_lock_v", vlock)
-    spice.figure("icp_code", code)
-    spice.figure("icp_up_ua", up * 1e6)
-    spice.figure("icp_down_ua", down * 1e6)
+    # the ring's vctrl load from the fit run, in the model and the stand-in alike
+    fit = fit_standin(folder, corner, band, vlock, reference_hz)
+    resistor, c1, c2 = filter_values(Path(folder) / "cells.spice", corner, fit["input"])
+    report("ring_band", band, BLOCKS, sources)
+    report("vmid_preset_v", vmid, BLOCKS, sources)
+    report("band_error_pct", 100 * (frequency - target) / target, BLOCKS, sources)
+    report("reference_mhz", reference_hz / 1e6, BLOCKS, sources)
+    gain, curve = quadratic(table.controls, table.frequencies[band], vlock)
+    report("ring_gain_ghz_per_v", gain / 1e9, BLOCKS, sources)
+    report("vctrl_lock_v", vlock, BLOCKS, sources)
+    report("icp_code", code, BLOCKS, sources)
+    report("icp_up_ua", up * 1e6, BLOCKS, sources)
+    report("icp_down_ua", down * 1e6, BLOCKS, sources)
+    report("divider_delay_ps", fit["delay"] * 1e12, FIT, sources)
+    report("divider_delay_spread_ps", fit["delay_spread"] * 1e12, FIT, sources)
+    report("div_out_rise_ps", fit["rise"] * 1e12, FIT, sources)
+    report("ring_input_ff", fit["input"] * 1e15, FIT, sources)
+    blocks_cpu = cpu_minutes()
 
-    # TRANSISTOR LOOP
+    # TRANSISTOR LOOP FROM THE STEP
+    # ten reference cycles in the split form; long enough to settle in the whole form
     edge = first_feedback_edge(folder, corner, band, code, reference_hz)
     tref = edge - START_ERROR_S
     trelease = tref - RELEASE_LEAD_S
-    tstop = tref + args.settle + WINDOW_CYCLES / reference_hz + 0.5e-9
-    result = loop_run(folder, band, code, reference_hz, tref, trelease, tstop, name="loop.sp")
-    waves = read_waveforms(Path(folder) / "edges.txt")
+    whole = arguments.form == "whole"
+    if whole:
+        tstop = tref + arguments.settle + WINDOW_CYCLES / reference_hz + 0.5e-9
+        tpower = tstop - 80e-9
+        transistor_run = WHOLE
+    else:
+        tstop = tref + (TEN_CYCLES - 0.5) / reference_hz
+        tpower = tstop - POWER_WINDOW_S
+        transistor_run = TEN_CYCLE
+    before = cpu_minutes()
+    result = loop_run(folder, band, code, reference_hz, tref, trelease, tstop, "loop.sp", tpower)
+    transistor_cpu = cpu_minutes() - before
+    waves, reference, feedback = run_edges(Path(folder) / "edges.txt", corner)
     times = waves["time"]
-    level = corner["vdd"] / 2
-    reference = crossings(times, waves["ref_in"], level)
-    feedback = crossings(times, waves["div_out"], level)
-    if len(reference) < WINDOW_CYCLES + 5:
-        raise BenchError(f"only {len(reference)} reference edges")
-    release = crossings(times, waves["preset"], level, -1)
-    if len(release) != 1 or release[0] >= reference[0]:
-        raise BenchError("preset is not released once before the first reference edge")
     errors = phase_errors(reference, feedback)
-    lock = lock_figures(errors)
     control = np.interp(reference, times, waves["vctrl"])
+    zero = float(np.interp(reference[0], times, waves["zero"]))
 
-    spice.figure("start_error_ps", abs(errors[0]) * 1e12)
-    spice.figure("lock_error_ps", lock["lock_error"] * 1e12)
-    spice.figure("lock_drift_ps", lock["drift"] * 1e12)
-    spice.figure("static_offset_ps", lock["static_offset"] * 1e12)
-    spice.figure("undershoot_pct", max(0.0, -100 * np.min(errors) / errors[0]))
-    spice.figure("vctrl_kick_mv", vctrl_kick(times, waves["vctrl"], reference[0]) * 1e3)
-    spice.figure("vctrl_start_v", control[0])
+    ring_edges = crossings(times, waves["ring"], corner["vdd"] / 2)
+    counted = count_figures(reference, feedback, ring_edges, RATIO, len(reference) if whole else TEN_CYCLES)
+    right = correction_right(errors, control)
+    report("start_error_ps", abs(errors[0]) * 1e12, transistor_run, sources)
+    report("divider_edges", counted["divider_edges"], transistor_run, sources)
+    report("reference_edges", counted["reference_edges"], transistor_run, sources)
+    report("miscounts", counted["miscounts"], transistor_run, sources)
+    report("wrong_correction", int(not right), transistor_run, sources)
+    report("vctrl_kick_mv", vctrl_kick(times, waves["vctrl"], reference[0]) * 1e3, transistor_run, sources)
+    report("vctrl_start_v", control[0], transistor_run, sources)
     idd = spice.need(result, "idd")[0]
-    spice.figure("power_mw", -idd * corner["vdd"] * 1e3)
+    report("power_mw", -idd * corner["vdd"] * 1e3, transistor_run, sources)
     stub = times >= times[-1] - STUB_WINDOW_S
     clock = stub_figures(times[stub], waves["stub_end"][stub])
-    spice.figure("stub_swing_pct", 100 * (clock["top"] - clock["bottom"]) / corner["vdd"])
-    spice.figure("duty_error_pct", clock["duty_error_pct"])
-    spice.figure("stub_slew_ps", clock["slew"] * 1e12)
-    spice.figure("clock_ghz", clock["frequency"] / 1e9)
-
-    # MODEL FROM THE SAME START
-    zero = float(np.interp(reference[0], times, waves["zero"]))
-    blocks = Blocks(ring=table, pump_up_a={code: up}, pump_down_a={code: down}, resistor_ohm=resistor,
-                    c1_farad=c1, c2_farad=c2, vmid=vmid, vdd=corner["vdd"],
-                    static_offset_s=lock["static_offset"], reference_hz=reference_hz)
-    model = model_errors(blocks, band, code, control[0], zero, errors[0], len(reference))
-    spice.figure("model_lock_error_ps", np.max(np.abs(model[-WINDOW_CYCLES:])) * 1e12)
-    spice.figure("step_error_pct", 100 * np.max(np.abs(model - errors)) / abs(errors[0]))
-
-    write_table(Path(folder) / "lock.csv", ("reference_edge_s", "phase_error_s", "model_error_s", "vctrl_v"),
-                [reference - reference[0], errors, model, control])
-    start = times <= times[0] + START_VIEW_S
+    report("stub_swing_pct", 100 * (clock["top"] - clock["bottom"]) / corner["vdd"], transistor_run, sources)
+    report("duty_error_pct", clock["duty_error_pct"], transistor_run, sources)
+    report("stub_slew_ps", clock["slew"] * 1e12, transistor_run, sources)
+    report("clock_ghz", clock["frequency"] / 1e9, transistor_run, sources)
+    report(f"{'whole' if whole else 'ten_cycle'}_cpu_minutes", transistor_cpu, transistor_run, sources)
+    start = (times >= reference[0] - 0.4 * START_VIEW_S) & (times <= reference[0] + 0.6 * START_VIEW_S)
     write_table(Path(folder) / "start.csv", ("time_s", "vctrl_v", "preset_v"),
                 [times[start] - reference[0], waves["vctrl"][start], waves["preset"][start]])
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spice.figure("cpu_minutes", (usage.ru_utime + usage.ru_stime) / 60)
+
+    def blocks_with(offset):
+        return Blocks(ring=table, pump_up_a={code: up}, pump_down_a={code: down}, resistor_ohm=resistor,
+                      c1_farad=c1, c2_farad=c2, vmid=vmid, vdd=corner["vdd"], static_offset_s=offset,
+                      reference_hz=reference_hz)
+
+    if whole:
+        lock = lock_figures(errors)
+        report("lock_error_ps", lock["lock_error"] * 1e12, WHOLE, sources)
+        report("lock_drift_ps", lock["drift"] * 1e12, WHOLE, sources)
+        report("static_offset_ps", lock["static_offset"] * 1e12, WHOLE, sources)
+        report("undershoot_pct", max(0.0, -100 * np.min(errors) / errors[0]), WHOLE, sources)
+        model = model_errors(blocks_with(lock["static_offset"]), band, code, control[0], zero, errors[0],
+                             len(reference))
+        report("model_lock_error_ps", np.max(np.abs(model[-WINDOW_CYCLES:])) * 1e12, WHOLE, sources)
+        report("step_error_pct", 100 * np.max(np.abs(model - errors)) / abs(errors[0]), WHOLE, sources)
+        write_table(Path(folder) / "lock.csv", ("reference_edge_s", "phase_error_s", "model_error_s", "vctrl_v"),
+                    [reference - reference[0], errors, model, control])
+        finish(folder, sources, blocks_cpu, counted, right)
+        return
+
+    # SETTLING RUN
+    standin = {"flock": f"{frequency:.9g}", "vlock": f"{vlock:.6g}", "gain": f"{gain:.6g}",
+               "curve": f"{curve:.6g}", "cinput": f"{fit['input']:.4g}", "delay": f"{fit['delay']:.4g}",
+               "sharpness": f"{sharpness(fit['rise'], reference_hz):.4g}"}
+    settle_stop = tref + arguments.settle + WINDOW_CYCLES / reference_hz + 0.5e-9
+    before = cpu_minutes()
+    settling_run(folder, band, code, reference_hz, tref, trelease, settle_stop, standin)
+    report("settling_cpu_minutes", cpu_minutes() - before, SETTLING, sources)
+    settle_waves, settle_reference, settle_feedback = run_edges(Path(folder) / "settling.txt", corner,
+                                                                 SETTLING_COLUMNS)
+    settle_errors = phase_errors(settle_reference, settle_feedback)
+    settle_control = np.interp(settle_reference, settle_waves["time"], settle_waves["vctrl"])
+    settle_zero = float(np.interp(settle_reference[0], settle_waves["time"], settle_waves["zero"]))
+    lock = lock_figures(settle_errors)
+    report("settling_start_error_ps", abs(settle_errors[0]) * 1e12, SETTLING, sources)
+    report("lock_error_ps", lock["lock_error"] * 1e12, SETTLING, sources)
+    report("lock_drift_ps", lock["drift"] * 1e12, SETTLING, sources)
+    report("static_offset_ps", lock["static_offset"] * 1e12, SETTLING, sources)
+    report("undershoot_pct", max(0.0, -100 * np.min(settle_errors) / settle_errors[0]), SETTLING, sources)
+
+    # MODEL FROM EACH START
+    # the model carries the settling run's static offset; the ten-cycle run is the row, the
+    # settling run's comparison is printed as information
+    blocks = blocks_with(lock["static_offset"])
+    model = model_errors(blocks, band, code, control[0], zero, errors[0], len(reference))
+    report("step_error_pct", 100 * np.max(np.abs(model - errors)) / abs(errors[0]), TEN_CYCLE, sources)
+    settle_model = model_errors(blocks, band, code, settle_control[0], settle_zero, settle_errors[0],
+                                len(settle_reference))
+    report("settling_step_error_pct",
+           100 * np.max(np.abs(settle_model - settle_errors)) / abs(settle_errors[0]), SETTLING, sources)
+    report("model_lock_error_ps", np.max(np.abs(settle_model[-WINDOW_CYCLES:])) * 1e12, SETTLING, sources)
+
+    write_table(Path(folder) / "lock.csv", ("reference_edge_s", "phase_error_s", "model_error_s", "vctrl_v"),
+                [settle_reference - settle_reference[0], settle_errors, settle_model, settle_control])
+    write_table(Path(folder) / "ten_cycles.csv", ("reference_edge_s", "phase_error_s", "model_error_s", "vctrl_v"),
+                [reference - reference[0], errors, model, control])
+    finish(folder, sources, blocks_cpu, counted, right)
+
+
+def finish(folder, sources, blocks_cpu, counted, right):
+    """CPU time, the run of each figure, and a failure when the transistor run miscounted or
+    corrected the wrong way, since then no figure of the split form stands."""
+    report("operating_point_retries", len(RETRIES), "every run of the bench", sources)
+    report("blocks_cpu_minutes", blocks_cpu, BLOCKS, sources)
+    report("cpu_minutes", cpu_minutes(), "whole bench", sources)
+    with open(Path(folder) / "figures.csv", "w") as table:
+        table.write("figure,value,run\n")
+        for name, value, run in sources:
+            table.write(f"{name},{value:.6g},\"{run}\"\n")
+    for name, _, run in sources:
+        print(f"run of {name}: {run}")
+    if counted["miscounts"] or not right:
+        raise BenchError(f"the transistor run shows {counted['miscounts']} miscounts (divider intervals "
+                         f"{counted['counts']}) and a {'right' if right else 'wrong'} correction")
 
 
 if __name__ == "__main__":
