@@ -155,8 +155,8 @@ Review of the first loop
 ------------------------
 
 RV-15 to RV-19 came from a second reading of the changed plan, and RV-20 from running the project
-as a new user would. The divider's findings (RV-6, RV-7, RV-10, RV-11 and RV-17) are handled with
-its doubled wire loads, and their fixes are still to come.
+as a new user would. The divider's findings (RV-6, RV-7, RV-10 to RV-12 and RV-17) were handled
+together with its doubled wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -211,13 +211,22 @@ its doubled wire loads, and their fixes are still to come.
    * - RV-6
      - Counter clock skew dips ``div_out`` to 46% of the supply and doubles its count.
      - serious
-     - ``div_out`` from one register, both counter phases from one stage, fanout route estimate.
-     - Still to come, with the divider's doubled wire loads
+     - ``div_out`` from one static flip-flop on the ring clock; one counter clock stage, with a
+       local inverted phase in each counter flip-flop; a route estimate in the netlister of
+       0.08 fF for each gate past four on a net, counted through instances and scaled by
+       ``wire_div`` in the divider (about 2.6 fF on the counter clock).
+     - Divider bench ``count_clock_skew_ps`` and ``div_out_high_min_pct`` at every corner and
+       wire load; rows division and division_doubled_wires; the loop bench's ten-cycle count
+       (row loop_count), which read divider intervals of 4 and 20 ring cycles with the old
+       divider at ``wire_div`` 2; netlister tests and fault ``fault_wire_load``
    * - RV-7
      - The division rows have no evidence away from tt: the bench needs 90 CPU-minutes a corner.
      - serious
-     - The divider bench of the architecture's table, about 5 CPU-minutes a setting.
-     - Still to come; rows division, division_doubled_wires and divider_over_ring stay pending
+     - The divider bench of the architecture's table: the prescaler alone and the conventional
+       one bisected to their ceilings, every N at 7.2 GHz from initial conditions, reloads,
+       1.0 GHz at the swallow extremes, the ring at band 0.
+     - Rows division, division_doubled_wires and divider_over_ring at every corner; fault
+       ``fault_circuit_divider``
    * - RV-8
      - CI took 176 CPU-minutes before the model, logic and faults, past what a 2-core machine
        holds in 120 minutes.
@@ -235,20 +244,26 @@ its doubled wire loads, and their fixes are still to come.
    * - RV-10
      - The output buffer's last stage drives 70 fF at a fan-out of about 29.
      - minor
-     - Taper the chain.
-     - Still to come
+     - Chain of 4, 24 and 144 p / 112 n fins.
+     - Short buffer deck at each corner and the crossings (stub edge 14.1, 21.5 and 10.1 ps at
+       tt, ss and ff); loop bench rows clock_slew and clock_duty
    * - RV-11
      - ``q2_b`` dips to 54 to 58% of the supply where it should stay high.
      - minor
-     - Check with mismatch seeds; mend if an extra counter edge is possible.
-     - Still to come
+     - Checked with a mismatch seed at ss and ff; the counter clock now comes from ``q2_b``
+       through an inverter with a low trip point.
+     - ``q2_b`` holds 79 to 84% of the supply with and without mismatch, the counter clock 97%
+       or more, and every counter edge matches a ``q2`` fall (scratch decks, one seed a corner;
+       more seeds not run)
    * - RV-12
      - ``div_out`` is not retimed, its load latency varies and M and A are read unregistered.
      - minor
      - Retime ``div_out``; register M and A; the controller changes M and A a reference period
        before ``div_load``.
-     - Logic bench checks that M and A never change in the period before a load; the retimed
-       ``div_out`` and registered M and A in the divider are still to come
+     - Logic bench checks that M and A never change in the period before a load; the divider
+       latches M and A at the reload and retimes ``div_out`` on the ring clock (divider bench
+       ``delay_ps``); the divider's jitter term in the model bench's estimate counts its five
+       stages
    * - RV-13
      - vmid is 12.6 mV higher during ``preset`` at tt, and the loop bench picked its band at the
        released level.
@@ -281,7 +296,9 @@ its doubled wire loads, and their fixes are still to come.
      - serious
      - Retime ``div_load`` on the ring clock and load the counters so the first edge lands near
        a reference edge.
-     - Still to come; the model carries today's measured latency
+     - Divider bench ``load_latency_cycles`` at N = 16, 20 and 24; model bench
+       ``search_bias_pct`` and row relock at every corner; logic bench with the new latency and
+       the search count cleared until the falling edge after the load
    * - RV-18
      - Two quiet windows pass a 0.3% error, and a target 0.3% past an end band never sets
        ``cal_fail``.
