@@ -65,6 +65,13 @@ Cwire_clk_out clk_out vss 0.15f
 
 .csparam stop={stop}
 
+* BIAS START
+* guide the operating point to the bias's running state: where the divider loads out, Newton and
+* gmin stepping fail at ff 125 C 0.665 V and at ss with low passives, and source stepping finds the
+* point only from here; the levels hold within 30 mV over the corners and crossings
+.nodeset v(nbias)=0.35 v(pbias)={vdd-0.35}
+.nodeset v(xring.replica)={vdd-0.13} v(xring.bias_ring)={vdd-0.13} v(xring.replica_source)=0.16
+
 * KICK THE RING
 .ic v(xring.ring1)=0 v(xring.ring2)={vdd} v(xring.ring3)=0
 

@@ -57,6 +57,13 @@ Cwire_vmid vmid vss 0.15f
 Cwire_out out vss 0.15f
 Cwire_clk_out clk_out vss 0.15f
 
+* BIAS START
+* guide the operating point to the bias's running state: where the divider loads out, Newton and
+* gmin stepping fail at ff 125 C 0.665 V and at ss with low passives, and source stepping finds the
+* point only from here; the levels hold within 30 mV over the corners and crossings
+.nodeset v(nbias)=0.35 v(pbias)={vdd-0.35}
+.nodeset v(xvco.replica)={vdd-0.13} v(xvco.bias_ring)={vdd-0.13} v(xvco.replica_source)=0.16
+
 * OPERATING POINT
 * the same 1 GOhm shunt as the loaded sweep, which needs it for the divider's TSPC nodes
 .options rshunt=1e9
@@ -99,6 +106,9 @@ destroy all
 * the starve mirror settles about 0.6 ns after the kick (the second period reads 1.5% fast at
 * tt, band 0), so two periods are read after 0.7 ns, the run sized from the previous code's period;
 * 4 ps steps read 0.2 to 0.6% slower than 1 ps steps (tt, bands 0 to 3)
+* read from the second rising edge after td: meas places an edge that falls in the first step
+* after td by the point before td (0.690 ns for an edge at 0.7003 ns, ff band 0), so the first
+* edge is never used, and any edge read before td stops the run
 set index = 0
 foreach control $controls
   alterparam vctrl=$control
@@ -118,10 +128,16 @@ foreach control $controls
     alterparam b4=$&bit4
     alterparam b5=$&bit5
     reset
-    let stop = 0.7e-9 + 3.3 * $period * 1.1
+    let stop = 0.7e-9 + 4.3 * $period * 1.1
     tran 1p $&stop 0 4p
-    meas tran t_first when v(out)=$half rise=1 td=0.7n
-    meas tran t_last when v(out)=$half rise=3 td=0.7n
+    meas tran t_first when v(out)=$half rise=2 td=0.7n
+    meas tran t_last when v(out)=$half rise=4 td=0.7n
+    if t_first < 0.7e-9
+      echo "error: band $code, control $index: edge read at $&t_first s, before td"
+    end
+    if t_last <= t_first
+      echo "error: band $code, control $index: edges out of order"
+    end
     meas tran current avg i(Vring) from=t_first to=t_last
     let period = (t_last - t_first) / 2
     let frequency = 1 / period

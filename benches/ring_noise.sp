@@ -32,6 +32,13 @@ Cwire_nbias nbias vss 0.15f
 Cwire_pbias pbias vss 0.15f
 Cwire_vmid vmid vss 0.15f
 
+* BIAS START
+* guide the operating point to the bias's running state: where the divider loads out, Newton and
+* gmin stepping fail at ff 125 C 0.665 V and at ss with low passives, and source stepping finds the
+* point only from here; the levels hold within 30 mV over the corners and crossings
+.nodeset v(nbias)=0.35 v(pbias)={vdd-0.35}
+.nodeset v(xvco.replica)={vdd-0.13} v(xvco.bias_ring)={vdd-0.13} v(xvco.replica_source)=0.16
+
 .control
 * the sparse solver: KLU breaks .noise
 noise v(xvco.starve_p) vctrl dec 10 1e4 1e8 1

@@ -61,6 +61,13 @@ Cwire_vmid vmid vss 0.15f
 Cwire_out out vss 0.15f
 Cwire_clk_out clk_out vss 0.15f
 
+* BIAS START
+* guide the operating point to the bias's running state: where the divider loads out, Newton and
+* gmin stepping fail at ff 125 C 0.665 V and at ss with low passives, and source stepping finds the
+* point only from here; the levels hold within 30 mV over the corners and crossings
+.nodeset v(nbias)=0.35 v(pbias)={vdd-0.35}
+.nodeset v(xvco.replica)={vdd-0.13} v(xvco.bias_ring)={vdd-0.13} v(xvco.replica_source)=0.16
+
 * OPERATING POINT
 * TSPC nodes have no DC path: a 1 GOhm shunt on every node lets the operating point converge
 * and leaks under 1 nA, far below the devices' own leakage on a dynamic node
