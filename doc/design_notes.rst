@@ -139,6 +139,17 @@ Second loop: ring and bias
   9.39 GHz and N = 16 on band 63. Fix: three fins, 0.5 fF fixed load and a 10 kOhm pair.
 - **Ring read fast.** Single-band runs read the second period after the kick, 1.5% fast on this
   ring, because the starve mirror had not settled. Fix: periods are read after 0.7 ns.
+- **Single band read before td at ff.** With the tapered output buffer the ring bench's anchor
+  check read 4.21% at ff (limit 0.5%): band 0's first rise after 0.7 ns fell 0.3 ps after ``td``,
+  inside the first time step, and ngspice read it at 0.690 ns. Fix: the single-band runs read
+  rises 2 to 4 after ``td``, and an edge read before ``td`` stops the run.
+- **No operating point at the crossings.** The decks that load the ring with the divider
+  (``pump_ring.sp`` and the ring bench's loaded sweep) failed Newton, gmin and source stepping at ff
+  with 125 C and 0.665 V, and at ss with rscale 0.85 and cscale 0.90. Fix: nodesets on ``nbias``,
+  ``pbias`` and the ring's bias copy (replica, its source, the filter node) at the bias's running
+  levels, in every ring and pump ring deck; source stepping then converges, in 20 to 35 CPU-seconds
+  an operating point with the divider. Newton alone still fails there: the divider's static latches
+  come out of source stepping near mid-rail, and a nodeset for a legal divider state did not help.
 - **Ring bench over its ceiling.** It took 4.4 to 7.9 CPU-minutes a corner. Fix: each half of the
   codes runs in one transient, 2.5 to 3.0 CPU-minutes.
 - **Start-up deck stalls.** The supply-ramp deck stopped with "timestep too small" near the end of
