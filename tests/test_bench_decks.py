@@ -39,3 +39,16 @@ def test_bias_nodesets(deck, ring):
                                                         if line.startswith(".nodeset"))))
     assert {"nbias", "pbias", f"{ring}.replica", f"{ring}.bias_ring", f"{ring}.replica_source"} <= nodes
     assert re.search(rf"^X{ring[1:]} .* pll_vco$", text, re.MULTILINE | re.IGNORECASE)
+
+
+@pytest.mark.parametrize("deck, divider", [("ring_sweep.sp", "xdivider"), ("pump_ring.sp", "xdiv")])
+def test_divider_held_in_a_legal_state(deck, divider):
+    text = (BENCHES / deck).read_text()
+    held = dict(re.findall(rf"^\.ic v\({divider}\.(\w+)\)=\{{([01])\*vdd\}}$", text, re.MULTILINE))
+    assert len(held) == 44
+    # N = 24: M = 6 registered, A = 0
+    assert [held[f"program_m{bit}"] for bit in range(3)] == ["0", "1", "1"]
+    assert [held[f"program_a{bit}"] for bit in range(2)] == ["0", "0"]
+    for name, level in held.items():
+        if f"{name}_b" in held:
+            assert held[f"{name}_b"] != level, name
