@@ -145,11 +145,13 @@ Second loop: ring and bias
   rises 2 to 4 after ``td``, and an edge read before ``td`` stops the run.
 - **No operating point at the crossings.** The decks that load the ring with the divider
   (``pump_ring.sp`` and the ring bench's loaded sweep) failed Newton, gmin and source stepping at ff
-  with 125 C and 0.665 V, and at ss with rscale 0.85 and cscale 0.90. Fix: nodesets on ``nbias``,
-  ``pbias`` and the ring's bias copy (replica, its source, the filter node) at the bias's running
-  levels, in every ring and pump ring deck; source stepping then converges, in 20 to 35 CPU-seconds
-  an operating point with the divider. Newton alone still fails there: the divider's static latches
-  come out of source stepping near mid-rail, and a nodeset for a legal divider state did not help.
+  with 125 C and 0.665 V, and at ss with rscale 0.85 and cscale 0.90. Cause: at 125 C the divider's
+  TSPC and latch nodes leak to near mid-rail with the clock held, and the matrix has no good
+  starting point. Nodesets on ``nbias``, ``pbias`` and the ring's bias copy at their running levels
+  let source stepping converge in some runs (20 to 35 CPU-seconds each) but not at band 12 of the
+  pump bench or in the loaded sweep, and nodesets for a legal divider state did not help. Fix: the
+  divider held by ``.ic`` in a legal state (N = 24, prescaler in 110, count at 2) for the operating
+  point, with the bias nodesets; dynamic gmin stepping then converges in every deck tried.
 - **Ring bench over its ceiling.** It took 4.4 to 7.9 CPU-minutes a corner. Fix: each half of the
   codes runs in one transient, 2.5 to 3.0 CPU-minutes.
 - **Start-up deck stalls.** The supply-ramp deck stopped with "timestep too small" near the end of
