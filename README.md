@@ -74,6 +74,30 @@ ss and ff), so that vmid is the lock voltage and the start is a phase step alone
 band's 0.9% error at tt makes a slow pull-in instead. `doc/lock_transient.png` shows the tt run with
 the model from the same start, and vctrl over the first 10 ns.
 
+### Crossings
+
+The ring and pump benches at the crossings, each by `signoff sim signoff/lomswallowpll.toml BENCH`
+with the corner and `--at` settings below (schematic, one run each, outside CI). Every row meets
+its limit at every crossing.
+
+| Crossing | `--corner`, `--at` | Coverage (GHz) | Overlap | Spur, worst of N and seeds | Offset, nominal (worst seed) | Ring, pump CPU-minutes |
+|---|---|---|---|---|---|---|
+| ss, −40 C | ss, temp=-40 | 1.91 to 6.63 | 9.4% | −59.2 dBc | −0.11 ps (36.9 ps) | 3.2, 11.3 |
+| ff, 125 C, 0.665 V | ff, temp=125, vdd=0.665 | 3.04 to 7.86 | 11.9% | −63.5 dBc | 0.76 ps (21.4 ps) | 2.3, 7.3 |
+| ss devices, low passives | ss, rscale=0.85, cscale=0.90 | 2.47 to 7.25 | 10.5% | −56.8 dBc | 0.76 ps (−16.1 ps) | 2.7, 7.5 |
+| ff devices, high passives | ff, rscale=1.15, cscale=1.10 | 2.49 to 7.49 | 13.4% | −60.3 dBc | 0.34 ps (35.3 ps) | 3.4, 12.6 |
+
+- The offset is the pump bench's static offset at the lock pattern; the worst seed is over its ten
+  mismatch seeds (see the pending row on offset mismatch). At ss and −40 C and at ff with high
+  passives the worst seed reaches 36.9 and 35.3 ps, against 18 to 21 ps at the corners, with the
+  spur still at least 21 dB inside the specification.
+- The pump bench's lock runs fall back from `reltol=1e-5` to the default where their operating
+  point fails: 8 runs at ss and −40 C, 4 at ff with high passives, none at the other two.
+- The pump bench took 7.3 to 12.6 CPU-minutes against its ceiling of 8, and the ring bench 2.3
+  to 3.4 against 3.
+- With the divider on the ring, the operating point needs the divider held in a legal state and
+  nodesets on the bias (see *Design notes*, *Second loop: ring and bias*).
+
 ### CPU time
 
 CPU minutes of each bench in the CI run (8 cores), from the `cpu_minutes` that each bench prints:
