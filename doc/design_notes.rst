@@ -151,10 +151,10 @@ Second loop: ring and bias
   let source stepping converge in some runs (20 to 35 CPU-seconds each) but not at band 12 of the
   pump bench or in the loaded sweep, and nodesets for a legal divider state did not help. Fix: the
   divider held by ``.ic`` in a legal state (N = 24, prescaler in 110, count at 2) for the operating
-  point, with the bias nodesets; dynamic gmin stepping then converges in both decks at tt and at
-  the four crossings (ring and pump bench runs). The pump bench's lock deck, which holds no ring,
-  still falls back from ``reltol=1e-5`` to the default in 4 to 8 of about 30 runs at ss and −40 C
-  and at ff with high passives.
+  point, with the bias nodesets; both decks then converge at tt, at the four crossings and, for the
+  ring bench, at ss and ff. The pump bench's lock deck, which holds no ring, still falls back from
+  ``reltol=1e-5`` to the default in some runs: 3 of 27 at tt, 8 of 31 at ss and −40 C, 4 of 34 at
+  ff with high passives.
 - **Ring bench over its ceiling.** It took 4.4 to 7.9 CPU-minutes a corner. Fix: each half of the
   codes runs in one transient, 2.5 to 3.0 CPU-minutes.
 - **Start-up deck stalls.** The supply-ramp deck stopped with "timestep too small" near the end of

@@ -92,7 +92,8 @@ its limit at every crossing.
   passives the worst seed reaches 36.9 and 35.3 ps, against 18 to 21 ps at the corners, with the
   spur still at least 21 dB inside the specification.
 - The pump bench's lock runs fall back from `reltol=1e-5` to the default where their operating
-  point fails: 8 runs at ss and −40 C, 4 at ff with high passives, none at the other two.
+  point fails: 8 of 31 at ss and −40 C, 4 of 34 at ff with high passives, none at the other two
+  (3 of 27 at tt).
 - The pump bench took 7.3 to 12.6 CPU-minutes against its ceiling of 8, and the ring bench 2.3
   to 3.4 against 3.
 - With the divider on the ring, the operating point needs the divider held in a legal state and
