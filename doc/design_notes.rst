@@ -139,6 +139,22 @@ Second loop: ring and bias
   9.39 GHz and N = 16 on band 63. Fix: three fins, 0.5 fF fixed load and a 10 kOhm pair.
 - **Ring read fast.** Single-band runs read the second period after the kick, 1.5% fast on this
   ring, because the starve mirror had not settled. Fix: periods are read after 0.7 ns.
+- **Single band read before td at ff.** With the tapered output buffer the ring bench's anchor
+  check read 4.21% at ff (limit 0.5%): band 0's first rise after 0.7 ns fell 0.3 ps after ``td``,
+  inside the first time step, and ngspice read it at 0.690 ns. Fix: the single-band runs read
+  rises 2 to 4 after ``td``, and an edge read before ``td`` stops the run.
+- **No operating point at the crossings.** The decks that load the ring with the divider
+  (``pump_ring.sp`` and the ring bench's loaded sweep) failed Newton, gmin and source stepping at ff
+  with 125 C and 0.665 V, and at ss with rscale 0.85 and cscale 0.90. Cause: at 125 C the divider's
+  TSPC and latch nodes leak to near mid-rail with the clock held, and the matrix has no good
+  starting point. Nodesets on ``nbias``, ``pbias`` and the ring's bias copy at their running levels
+  let source stepping converge in some runs (20 to 35 CPU-seconds each) but not at band 12 of the
+  pump bench or in the loaded sweep, and nodesets for a legal divider state did not help. Fix: the
+  divider held by ``.ic`` in a legal state (N = 24, prescaler in 110, count at 2) for the operating
+  point, with the bias nodesets; both decks then converge at tt, at the four crossings and, for the
+  ring bench, at ss and ff. The pump bench's lock deck, which holds no ring, still falls back from
+  ``reltol=1e-5`` to the default in some runs: 3 of 27 at tt, 8 of 31 at ss and −40 C, 4 of 34 at
+  ff with high passives.
 - **Ring bench over its ceiling.** It took 4.4 to 7.9 CPU-minutes a corner. Fix: each half of the
   codes runs in one transient, 2.5 to 3.0 CPU-minutes.
 - **Start-up deck stalls.** The supply-ramp deck stopped with "timestep too small" near the end of
