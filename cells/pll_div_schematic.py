@@ -193,27 +193,30 @@ def divider():
          "resolved one ring cycle later")
     cell.tspc("load_sync1", ["div_load"], "clock", "load_sync1", fins=1)
     cell.tspc("load_sync2", ["load_sync1"], "clock", "load_sync2", fins=1)
-    note("frame enable: state 100, two edges before q2 falls, so the counters see the load one "
-         "ring cycle after it passes FF3")
-    cell.nand2("q1", "q2_b", "frame_enable_b")
-    cell.inverter("frame_enable_b", "frame_enable", 1, 1)
-    note("load_frame takes load_sync2 only at the end of state 100, and holds otherwise; a div_load "
-         "pulse must span one prescaler cycle (5 ring cycles) to be seen")
+    note("frame enable: states 000 and 001, so that load_frame rises two or three ring cycles before "
+         "q2 falls; from state 100 the first reload had one ring cycle and was late at ss with doubled wires")
+    cell.nor2("q1", "q2", "frame_enable")
+    cell.inverter("frame_enable", "frame_enable_b", 1, 1)
+    note("load_frame takes load_sync2 only at the end of states 000 and 001, and holds otherwise; a "
+         "div_load pulse must span one prescaler cycle (5 ring cycles) to be seen")
     cell.aoi22("frame_enable", "load_sync2", "frame_enable_b", "load_frame", "load_frame_d_b")
     note("static: holds a level while the counters read it")
     cell.flip_flop("load_frame_b", "load_frame", "load_frame_d_b", "clock")
     note("load_count: load_frame on the counter clock; the reload is the counter cycle where they differ")
     cell.flip_flop("load_count", "load_count_b", "load_frame", "count_clock")
-    note("3 fins: reload_first and its complement each drive about 16 gates, the latches included; "
-         "at 1 fin reload_first took two ring cycles to rise at ss with doubled wires and the first "
-         "reload loaded M in place of M - 1")
+    note("3 fins: reload_first and its complement drive 10 gates; at 1 fin reload_first took two "
+         "ring cycles to rise at ss with doubled wires and the first reload loaded M in place of M - 1")
     cell.nor2("load_frame_b", "load_count", "reload_first", fins=3)
     cell.inverter("reload_first", "reload_first_b", 3, 3)
 
     note("PROGRAM REGISTER")
-    note("latches open during the reload: M and A change only at a div_load reload. 1 fin")
+    note("latches open while load_sync2 is high, a prescaler cycle or more before the first reload, "
+         "so that M - 1 has settled when reload_first rises. 1 fin")
+    note("2 fins: the enable phases drive 20 gate fins of 5 latches")
+    cell.inverter("load_sync2", "program_enable_b", 2, 2)
+    cell.inverter("program_enable_b", "program_enable", 2, 2)
     for bit in ("m0", "m1", "m2", "a0", "a1"):
-        cell.latch(f"program_{bit}", f"program_{bit}_b", bit, "reload_first", "reload_first_b")
+        cell.latch(f"program_{bit}", f"program_{bit}_b", bit, "program_enable", "program_enable_b")
 
     note("PROGRAM COUNTER")
     note("down count to 1; the terminal reload loads M, the first reload M - 1 so that the first "
@@ -222,14 +225,15 @@ def divider():
     cell.oai21("program1", "program0", "program2", "program2_next_b")
     note("terminal count at 1")
     cell.nor3("program2", "program1", "program0_b", "terminal")
-    note("M - 1 at the first reload, inverting: bit i XOR (reload_first AND borrow i)")
-    cell.aoi22("program_m0", "reload_first_b", "program_m0_b", "reload_first", "program_load0_b")
-    cell.nor2("reload_first_b", "program_m0", "borrow1")
-    cell.inverter("borrow1", "borrow1_b", 1, 1)
-    cell.aoi22("program_m1", "borrow1_b", "program_m1_b", "borrow1", "program_load1_b")
-    cell.nor3("reload_first_b", "program_m0", "program_m1", "borrow2")
+    note("M - 1 from the latched program, static: bit 0 is program_m0_b")
+    cell.aoi22("program_m1", "program_m0_b", "program_m1_b", "program_m0", "program_less1")
+    cell.nor2("program_m0", "program_m1", "borrow2")
     cell.inverter("borrow2", "borrow2_b", 1, 1)
-    cell.aoi22("program_m2", "borrow2_b", "program_m2_b", "borrow2", "program_load2_b")
+    cell.aoi22("program_m2", "borrow2", "program_m2_b", "borrow2_b", "program_less2")
+    note("M or M - 1, inverting: reload_first switches only this gate and the select")
+    cell.aoi22("reload_first", "program_m0_b", "reload_first_b", "program_m0", "program_load0_b")
+    cell.aoi22("reload_first", "program_less1", "reload_first_b", "program_m1", "program_load1_b")
+    cell.aoi22("reload_first", "program_less2", "reload_first_b", "program_m2", "program_load2_b")
     note("reload at terminal count or at the first reload")
     note("2 fins: reload drives the 5 select gates")
     cell.nor2("terminal", "reload_first", "reload_b", fins=2)
@@ -249,7 +253,9 @@ def divider():
     cell.nand2("swallow1", "swallow0", "swallow1_next_b")
     note("first reload with M = 4 and A = 3 loads 2: the swallow must end within M - 2 cycles")
     cell.nand2("borrow2", "program_a1", "swallow_clamp_b")
-    cell.nand2("program_a0", "swallow_clamp_b", "swallow_load0_b")
+    cell.nand2("program_a0", "swallow_clamp_b", "swallow_first0_b")
+    cell.inverter("swallow_first0_b", "swallow_first0", 1, 1)
+    cell.aoi22("reload_first", "swallow_first0", "reload_first_b", "program_a0", "swallow_load0_b")
     note("load or count select, inverting")
     cell.aoi22("reload", "swallow_load0_b", "reload_b", "swallow0_next_b", "swallow0_d")
     cell.aoi22("reload", "program_a1_b", "reload_b", "swallow1_next_b", "swallow1_d")
