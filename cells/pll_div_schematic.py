@@ -195,8 +195,11 @@ def divider():
     cell.tspc("load_sync2", ["load_sync1"], "clock", "load_sync2", fins=1)
     note("frame enable: states 000 and 001, so that load_frame rises two or three ring cycles before "
          "q2 falls; from state 100 the first reload had one ring cycle and was late at ss with doubled wires")
-    cell.nor2("q1", "q2", "frame_enable")
-    cell.inverter("frame_enable", "frame_enable_b", 1, 1)
+    note("NAND of q2_b itself, not a NOR of q2: the q2 inverter and a series pull-up made the enable "
+         "miss state 000 of a divide-by-4 cycle at ss with doubled wires")
+    cell.inverter("q1", "q1_b", 1, 1)
+    cell.nand2("q1_b", "q2_b", "frame_enable_b")
+    cell.inverter("frame_enable_b", "frame_enable", 1, 1)
     note("load_frame takes load_sync2 only at the end of states 000 and 001, and holds otherwise; a "
          "div_load pulse must span one prescaler cycle (5 ring cycles) to be seen")
     cell.aoi22("frame_enable", "load_sync2", "frame_enable_b", "load_frame", "load_frame_d_b")
