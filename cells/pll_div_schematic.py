@@ -196,7 +196,8 @@ def divider():
     note("frame enable: states 000 and 001, so that load_frame rises two or three ring cycles before "
          "q2 falls; from state 100 the first reload had one ring cycle and was late at ss with doubled wires")
     note("NAND of q2_b itself, not a NOR of q2: the q2 inverter and a series pull-up made the enable "
-         "miss state 000 of a divide-by-4 cycle at ss with doubled wires")
+         "miss state 000 of a divide-by-4 cycle at ss with doubled wires. 1 fin, as few gates on q2_b "
+         "as before")
     cell.inverter("q1", "q1_b", 1, 1)
     cell.nand2("q1_b", "q2_b", "frame_enable_b")
     cell.inverter("frame_enable_b", "frame_enable", 1, 1)
@@ -228,12 +229,14 @@ def divider():
     cell.oai21("program1", "program0", "program2", "program2_next_b")
     note("terminal count at 1")
     cell.nor3("program2", "program1", "program0_b", "terminal")
-    note("M - 1 from the latched program, static: bit 0 is program_m0_b")
+    note("M - 1 from the latched program, static: bit 0 is program_m0_b. 1 fin, it settles while "
+         "load_sync2 waits for the frame")
     cell.aoi22("program_m1", "program_m0_b", "program_m1_b", "program_m0", "program_less1")
     cell.nor2("program_m0", "program_m1", "borrow2")
     cell.inverter("borrow2", "borrow2_b", 1, 1)
     cell.aoi22("program_m2", "borrow2", "program_m2_b", "borrow2_b", "program_less2")
-    note("M or M - 1, inverting: reload_first switches only this gate and the select")
+    note("M or M - 1, inverting: reload_first switches only this gate and the select. 1 fin, two "
+         "ring cycles from reload_first to the counter edge")
     cell.aoi22("reload_first", "program_m0_b", "reload_first_b", "program_m0", "program_load0_b")
     cell.aoi22("reload_first", "program_less1", "reload_first_b", "program_m1", "program_load1_b")
     cell.aoi22("reload_first", "program_less2", "reload_first_b", "program_m2", "program_load2_b")
