@@ -193,17 +193,14 @@ def divider():
          "resolved one ring cycle later")
     cell.tspc("load_sync1", ["div_load"], "clock", "load_sync1", fins=1)
     cell.tspc("load_sync2", ["load_sync1"], "clock", "load_sync2", fins=1)
-    note("frame enable: states 000 and 001, so that load_frame rises two or three ring cycles before "
-         "q2 falls; from state 100 the first reload had one ring cycle and was late at ss with doubled wires")
-    note("NAND of q2_b itself, not a NOR of q2: the q2 inverter and a series pull-up made the enable "
-         "miss state 000 of a divide-by-4 cycle at ss with doubled wires. 1 fin, as few gates on q2_b "
-         "as before")
-    cell.inverter("q1", "q1_b", 1, 1)
-    cell.nand2("q1_b", "q2_b", "frame_enable_b")
-    cell.inverter("frame_enable_b", "frame_enable", 1, 1)
-    note("load_frame takes load_sync2 only at the end of states 000 and 001, and holds otherwise; a "
-         "div_load pulse must span one prescaler cycle (5 ring cycles) to be seen")
-    cell.aoi22("frame_enable", "load_sync2", "frame_enable_b", "load_frame", "load_frame_d_b")
+    note("frame enable: q2 low, states 000 and 100 (and 001 for 5); load_frame rises two to four ring "
+         "cycles before q2 falls, never at that edge")
+    note("enable straight from q2_b and q2, no decode gate: a decode of state 000 lagged the state by "
+         "most of a ring cycle at ss with doubled wires and missed it in a divide-by-4 cycle. 1 fin: two "
+         "gates on q2_b, as many as the decode had")
+    note("load_frame takes load_sync2 only at an enabled edge, and holds otherwise; a div_load pulse "
+         "must span one prescaler cycle (5 ring cycles) to be seen")
+    cell.aoi22("q2_b", "load_sync2", "q2", "load_frame", "load_frame_d_b")
     note("static: holds a level while the counters read it")
     cell.flip_flop("load_frame_b", "load_frame", "load_frame_d_b", "clock")
     note("load_count: load_frame on the counter clock; the reload is the counter cycle where they differ")
