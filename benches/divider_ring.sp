@@ -1,10 +1,13 @@
-* pll_div driven by the ring at its fastest setting (band 0, vctrl at vdd)
+* pll_div driven by the ring at its fastest setting (band 0, vctrl at vdd), counters from initial conditions
 .include header.spice
 .include cells.spice
 .include params.spice
+.include divider_state.spice
 * trap's error check is blind below chgtol, and a node here holds under 1e-15 C: at the default 1e-14
 * a whole edge falls in one step and Newton stalls, so chgtol is set under the node charge
-.options method=trap chgtol=1e-16
+* integration method and tolerances, set by the bench for each attempt
+.options chgtol=1e-16
+.include integration.spice
 * TSPC nodes have no DC path: a 1 GOhm shunt on every node lets the operating point converge
 .options rshunt=1e9
 .csparam tstep={tstep}
@@ -36,22 +39,18 @@ Cdiv_out div_out vss 0.15f
 * DETECTOR INPUT STAND-IN
 N5 detector div_out vdd vdd pmos_rvt l=20n nfin=2
 N6 detector div_out vss vss nmos_rvt l=20n nfin=2
+Cdetector detector vss 0.15f
 
 * RELOAD INPUT
 Rload vss div_load {1k*rscale}
 Cload div_load vss 0.15f
 
-* PROGRAM SEQUENCER
-* the program steps once per divider period, just after div_out falls, which is two
-* counter cycles after the reload that reads it
-Aout_digital [div_out vss] [out_digital zero_digital] to_digital
-.model to_digital adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=1p fall_delay=1p)
-Afalling out_digital step_digital invert
-.model invert d_inverter(rise_delay=1p fall_delay=1p)
-Asequence [zero_digital] step_digital zero_digital [m0_digital m1_digital m2_digital a0_digital a1_digital] sequence
-.model sequence d_state(clk_delay=20p reset_delay=20p state_file="divider_sequence.txt" reset_state=0)
-Aprogram [m0_digital m1_digital m2_digital a0_digital a1_digital] [m0_source m1_source m2_source a0_source a1_source] to_analog
-.model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)
+* PROGRAM
+Vm0 m0_source 0 {m0*vdd}
+Vm1 m1_source 0 {m1*vdd}
+Vm2 m2_source 0 {m2*vdd}
+Va0 a0_source 0 {a0*vdd}
+Va1 a1_source 0 {a1*vdd}
 Rm0 m0_source m0 {1k*rscale}
 Rm1 m1_source m1 {1k*rscale}
 Rm2 m2_source m2 {1k*rscale}
@@ -67,7 +66,7 @@ Ca1 a1 vss 0.15f
 tran $&tstep $&tstop 0 $&tmax
 set wr_singlescale
 set wr_vecnames
-wrdata divider_waves.txt v(clk) v(div_out) v(m0) v(m1) v(m2) v(a0) v(a1) v(div_load) v(xdivider.count_clock) i(vdivider)
+wrdata divider_waves.txt v(clk) v(div_out) v(xdivider.count_clock) v(xdivider.count_clock_b) i(vdivider)
 let points = length(time)
 echo "result points = $&points"
 .endc

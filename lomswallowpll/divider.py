@@ -1,4 +1,5 @@
 import argparse
+import math
 import resource
 import sys
 import warnings
@@ -9,27 +10,71 @@ import numpy as np
 
 from lomswallowpll import spice
 
-FREQUENCIES_GHZ = (1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.2)
+# The division row asks for every N from 1.0 to 7.2 GHz. We run every N at 7.2 GHz and the swallow
+# extremes at 1.0 GHz, and sweep the prescaler alone across its whole range in both moduli. The
+# counters are static and see only the prescaler's output, whose period at any input between the
+# end points lies between the periods already run, so a miscount in the middle would need either a
+# prescaler failure, which the sweep would show, or a dynamic node that leaks, which the 1.0 GHz
+# runs bound. make divider-sweep runs every N at 1.0 to 7.2 GHz outside CI.
+
+# WHOLE DIVIDER
 PROGRAMS = tuple(range(16, 25))
-CEILING_PROGRAMS = (16, 24)
-PERIODS_EACH = 2
-WARM_STATES = 3  # N = 16 while the counters leave their power-up state
-WARM_PERIODS = 2
-LOAD_GHZ = 6.0
-LOAD_PROGRAM = 21
-LOAD_WIDTH = 4e-9
+TOP_GHZ = 7.2
+LOW_END_GHZ = 1.0
+LOW_END_PROGRAMS = (16, 19)  # A = 0 and A = 3
 POWER_GHZ = 6.0
-RING_FLOOR_GHZ = 6.0  # sizes the ring run; the ring's band 0 must exceed 6 GHz
+POWER_PROGRAM = 24
+SWEEP_GHZ = (1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.2)
+PERIODS_EACH = 2
+LOAD_WIDTH = 4e-9
+# the reload pulse rises this many input cycles after t = 0, with a phase that differs for each N so
+# that the nine reloads meet the clock at nine phases
+LOAD_CYCLES = 4.0
+LOAD_PHASE_STEP = 0.29
+# cycles allowed from the reload pulse to the first div_out edge before the run ends
+LOAD_ALLOWANCE = 14
+EDGE = 10e-12
 STEPS_PER_CYCLE = 50
-STEP_RETRIES = (1.0, 0.7)
-LEAD_CYCLES = 30  # the counters' power-up state can hold the first reload up to 28 cycles
+# trap at reltol 3e-3 halves a run against the default 1e-3 and moves edges under 0.3 ps at 7.2 GHz
+# (tt). At 1 GHz its step can collapse at a counter edge, where every static flip-flop switches at
+# once; a tighter truncation error (trtol 1) and then gear get past it
+INTEGRATION = ("method=trap reltol=3e-3", "method=trap reltol=3e-3 trtol=1", "method=gear")
+SETTLE_PERIODS = 0.3  # after the last counted edge
+
+# RING CEILING
+CEILING_PROGRAMS = (16, 24)
+RING_FLOOR_GHZ = 6.0  # sizes the ring run; band 0 runs faster at every corner
+RING_START = 0.3e-9  # the starve mirror settles after the ring's kick
+RING_STEP = 2e-12
+
+# PRESCALER ALONE
+MODULI = (4, 5)
+PRESCALERS = ("pll_prescaler", "prescaler_conventional")
+CEILING_BRACKET_GHZ = (6.0, 48.0)
+BISECTIONS = 7  # 1.6% between the last pass and the first failure
+PRESCALER_WARM = 1  # output periods skipped from the operating point
+PRESCALER_PERIODS = 3
+LOW_END_PERIODS = 3
+HALF_GHZ = 0.5
+PRESCALER_PORTS = ("vdd", "vss", "clock", "modulus_b", "q1", "q2", "q2_b", "q3")
+SUPPLIES = {"vdd", "vss", "0", "gnd"}
+BUFFER_DEPTH = 6
+
+# COUNTER STATE
+# the last counter cycle of a period, with the prescaler two input edges before the fall of q2:
+# q1 q2 q3 = 110 of the divide-by-4 cycle, so count_clock is low, every master latch follows its
+# input and every slave latch holds the level set here
+PRESCALER_STATE = {"q1": 1, "q2": 1, "q2_b": 0, "q3": 0}
+COUNTER_STATE = {"count0": 1, "count1": 0, "count2": 0, "swallow0": 0, "swallow1": 0,
+                 "output_reg": 0, "output_hold": 0, "load_sync1": 0, "load_sync2": 0, "load_sync3": 0}
+FIRST_EDGE_CYCLES = 2  # input edges from t = 0 to the counter edge that reloads
 
 
 class MeasureError(spice.BenchError):
     pass
 
 
-# PROGRAM SEQUENCE
+# PROGRAM
 
 def program_bits(ratio):
     """Bits (m0, m1, m2, a0, a1) of N = 4M + A."""
@@ -43,42 +88,34 @@ def ratio_of_bits(m0, m1, m2, a0, a1):
     return 4 * (m0 + 2 * m1 + 4 * m2) + a0 + 2 * a1
 
 
-def state_file(ratios):
-    """d_state table that steps through ratios, one state per divider period, holding the last."""
-    lines = ["* one state per divider period"]
-    for index, ratio in enumerate(ratios):
-        outputs = " ".join(f"{bit}s" for bit in program_bits(ratio))
-        following = min(index + 1, len(ratios) - 1)
-        lines.append(f"{index} {outputs} 0 -> {following}")
+def state_lines(vdd, instance="xdivider"):
+    """.ic lines that start pll_div in the last counter cycle of a period."""
+    lines = []
+    for net, level in PRESCALER_STATE.items():
+        lines.append(f".ic v({instance}.{net})={level * vdd:g}")
+    for flop, level in COUNTER_STATE.items():
+        # slave = NOT q; flop_b = NOT q
+        lines.append(f".ic v({instance}.{flop})={level * vdd:g} v({instance}.{flop}_b)={(1 - level) * vdd:g} "
+                     f"v({instance}.{flop}_slave)={(1 - level) * vdd:g}")
     return "\n".join(lines) + "\n"
-
-
-def schedule(programs, extra=None):
-    ratios = [programs[0]] * WARM_STATES
-    for ratio in programs:
-        ratios += [ratio] * (PERIODS_EACH + (1 if ratio == extra else 0))
-    return ratios
 
 
 # WAVEFORM MEASURES
 
-def rising_edges(time, values, threshold):
-    """Interpolated times where values rise through threshold."""
+def crossings(time, values, threshold, rising=True):
+    """Interpolated times where values cross threshold in one direction."""
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
-    below = values[:-1] < threshold
-    above = values[1:] >= threshold
-    index = np.nonzero(below & above)[0]
+    if rising:
+        index = np.nonzero((values[:-1] < threshold) & (values[1:] >= threshold))[0]
+    else:
+        index = np.nonzero((values[:-1] > threshold) & (values[1:] <= threshold))[0]
     fraction = (threshold - values[index]) / (values[index + 1] - values[index])
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def level_at(time, values, moment, vdd):
-    """Logic level of a slow program input at a moment; fails if it is mid-swing."""
-    value = float(np.interp(moment, time, values))
-    if 0.3 * vdd < value < 0.7 * vdd:
-        raise MeasureError(f"program input mid-swing ({value:.3f} V) at {moment:.4g} s")
-    return int(value > vdd / 2)
+def rising_edges(time, values, threshold):
+    return crossings(time, values, threshold, rising=True)
 
 
 def read_waves(path):
@@ -96,6 +133,8 @@ def read_waves(path):
             raise MeasureError(f"garbled waveform file {path}: {error}") from error
     if not names or data.ndim != 2 or data.shape[1] != len(names) or data.shape[0] < 10:
         raise MeasureError(f"garbled waveform file: {path}")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"garbled waveform file, time going back: {path}")
     return {name.lower(): data[:, column] for column, name in enumerate(names)}
 
 
@@ -105,167 +144,444 @@ def wave(waves, name):
     return waves[name]
 
 
-def count_periods(waves, vdd, programs, warm_periods=WARM_PERIODS, load_at=None):
-    """Input edges between div_out rising edges, checked against the program read at each edge.
+def divided_periods(time, clock, output, vdd, start=0.0):
+    """(start, end, input edges) for every output period that begins at or after start."""
+    threshold = vdd / 2
+    clock_edges = rising_edges(time, clock, threshold)
+    output_edges = rising_edges(time, output, threshold)
+    output_edges = output_edges[output_edges >= start]
+    periods = []
+    for begin, end in zip(output_edges[:-1], output_edges[1:]):
+        periods.append((begin, end, int(np.count_nonzero((clock_edges > begin) & (clock_edges <= end)))))
+    return periods, clock_edges, output_edges
 
-    Returns a dict with the periods as (start, edges, expected), the number of wrong and
-    missing periods, and for a run with a reload, the counter-clock edges from the pulse to
-    the next div_out edge and the modulus M then.
+
+def prescaler_counts(waves, vdd, modulus, period, warm=PRESCALER_WARM, needed=PRESCALER_PERIODS):
+    """Wrong and missing prescaler periods after warm output periods.
+
+    A period is right when both the input edges seen at clk and the time over the source's period
+    give the modulus, so that a driver that stops swinging can't pass for a divider that counts.
     """
     time = wave(waves, "time")
-    threshold = vdd / 2
-    clock = rising_edges(time, wave(waves, "v(clk)"), threshold)
-    divided = rising_edges(time, wave(waves, "v(div_out)"), threshold)
-    if len(clock) < 2 or len(divided) < 2:
-        raise MeasureError("no div_out or clock edges found")
-    bits = [wave(waves, f"v({name})") for name in ("m0", "m1", "m2", "a0", "a1")]
+    periods, _, _ = divided_periods(time, wave(waves, "v(clk)"), wave(waves, "v(q2)"), vdd)
+    counted = periods[warm:warm + needed]
+    wrong = sum(1 for begin, end, edges in counted
+                if edges != modulus or round((end - begin) / period) != modulus)
+    return wrong, needed - len(counted)
 
-    periods = []
-    skipped = None
-    for start, end in zip(divided[warm_periods:-1], divided[warm_periods + 1:]):
-        if load_at is not None and start < load_at <= end:
-            skipped = (start, end)
+
+def high_minimum(time, values, vdd):
+    """Lowest level of a clock while high, as a fraction of vdd.
+
+    High spans from a rise through 70% to the next fall through 30%, so that a dip to mid-supply
+    stays inside its pulse; the edges themselves are left out by taking the span between the
+    first and last samples at or above 90%.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    rises = crossings(time, values, 0.7 * vdd, rising=True)
+    falls = crossings(time, values, 0.3 * vdd, rising=False)
+    lowest = None
+    for rise in rises:
+        later = falls[falls > rise]
+        if len(later) == 0:
             continue
-        expected = ratio_of_bits(*(level_at(time, values, start, vdd) for values in bits))
-        edges = int(np.count_nonzero((clock > start) & (clock <= end)))
-        periods.append((start, edges, expected))
-
-    wrong = sum(1 for _, edges, expected in periods if edges != expected)
-    seen = {ratio: 0 for ratio in programs}
-    for _, _, expected in periods:
-        if expected in seen:
-            seen[expected] += 1
-    missing = sum(max(0, PERIODS_EACH - count) for count in seen.values())
-    result = {"periods": periods, "wrong": wrong, "missing": missing, "clock_edges": clock,
-              "divided_edges": divided}
-
-    if load_at is not None:
-        if skipped is None:
-            raise MeasureError("the reload pulse fell outside the measured periods")
-        counter_clock = rising_edges(time, wave(waves, "v(xdivider.count_clock)"), threshold)
-        following = counter_clock[counter_clock > load_at]
-        if len(following) < 5:
-            raise MeasureError("too few counter edges after the reload pulse")
-        # an edge of the old count can still come out up to the fourth counter edge
-        settle = following[3] + 0.25 * (following[4] - following[3])
-        after = divided[divided > settle]
-        if len(after) == 0:
-            raise MeasureError("no div_out edge after the reload pulse")
-        counter_edges = int(np.count_nonzero((counter_clock > load_at) & (counter_clock <= after[0])))
-        modulus = ratio_of_bits(*(level_at(time, values, load_at, vdd) for values in bits[:3]), 0, 0) // 4
-        result["load_counter_edges"] = counter_edges
-        result["load_modulus"] = modulus
-        result["load_input_edges"] = int(np.count_nonzero((clock > load_at) & (clock <= after[0])))
-    return result
+        inside = (time >= rise) & (time <= later[0]) & (values >= 0.9 * vdd)
+        index = np.nonzero(inside)[0]
+        if len(index) == 0:
+            raise MeasureError(f"clock pulse at {rise:.4g} s never reaches 90% of the supply")
+        level = float(values[index[0]:index[-1] + 1].min()) / vdd
+        lowest = level if lowest is None else min(lowest, level)
+    if lowest is None:
+        raise MeasureError("no complete high pulse")
+    return lowest
 
 
-def load_restarts(counter_edges, modulus):
-    """Two synchroniser edges, the reload edge and M counts to div_out; one more if the
-    pulse missed the first edge's setup window."""
-    return counter_edges in (modulus + 3, modulus + 4)
+def phase_skew(time, clock, clock_b, vdd):
+    """Largest time between a clock phase's edge and the opposite edge of its complement (s)."""
+    threshold = vdd / 2
+    worst = None
+    for rising in (True, False):
+        edges = crossings(time, clock, threshold, rising)
+        opposite = crossings(time, clock_b, threshold, not rising)
+        if len(edges) == 0 or len(opposite) == 0:
+            raise MeasureError("no counter clock edges")
+        for edge in edges:
+            nearest = opposite[np.argmin(np.abs(opposite - edge))]
+            skew = abs(edge - nearest)
+            worst = skew if worst is None else max(worst, skew)
+    return worst
 
 
-def average_power(waves, vdd, start):
-    time = wave(waves, "time")
-    current = wave(waves, "i(vdivider)")
-    window = time >= start
+def clock_to_output(time, clock, output, vdd, period):
+    """Largest time from the latest clock crossing to each rising output edge (s)."""
+    threshold = vdd / 2
+    clock_edges = np.sort(np.concatenate([crossings(time, clock, threshold, True),
+                                          crossings(time, clock, threshold, False)]))
+    delays = []
+    for edge in rising_edges(time, output, threshold):
+        before = clock_edges[clock_edges < edge]
+        if len(before) == 0:
+            continue
+        delays.append(edge - before[-1])
+    if not delays:
+        raise MeasureError("no div_out edge after a clock edge")
+    worst = max(delays)
+    if worst >= 0.5 * period:
+        raise MeasureError(f"clock to div_out {worst * 1e12:.0f} ps is not under half a period")
+    return worst
+
+
+def average_power(time, current, vdd, start, end):
+    time = np.asarray(time, dtype=float)
+    window = (time >= start) & (time <= end)
     if np.count_nonzero(window) < 10:
         raise MeasureError("power window is empty")
     span = time[window][-1] - time[window][0]
-    return -float(np.trapezoid(current[window], time[window])) / span * vdd
+    return -float(np.trapezoid(np.asarray(current)[window], time[window])) / span * vdd
+
+
+def whole_counts(waves, vdd, ratio, period, load_at=None):
+    """Wrong and missing periods of a whole-divider run, and the reload's latency.
+
+    Without a reload the periods counted start at the first div_out edge. With one, the first
+    div_out edge after the pulse must end a period shorter than N, which shows that the count
+    restarted, and the periods counted start there; the latency is in input cycles.
+    """
+    time = wave(waves, "time")
+    periods, _, edges = divided_periods(time, wave(waves, "v(clk)"), wave(waves, "v(div_out)"), vdd)
+    result = {"periods": [], "wrong": 0, "missing": 0, "restart_missed": 0, "edges": edges}
+    if load_at is None:
+        counted = periods[:PERIODS_EACH]
+    else:
+        after = np.nonzero(edges > load_at)[0]
+        if len(after) == 0:
+            result["missing"] = PERIODS_EACH
+            result["restart_missed"] = 1
+            return result
+        first = after[0]
+        result["latency_cycles"] = (edges[first] - load_at) / period
+        if first > 0 and periods[first - 1][2] == ratio:
+            result["restart_missed"] = 1
+        counted = periods[first:first + PERIODS_EACH]
+    result["periods"] = counted
+    result["wrong"] = sum(1 for _, _, count in counted if count != ratio)
+    result["missing"] = PERIODS_EACH - len(counted)
+    return result
+
+
+# PRESCALER HARNESS
+
+def subcircuit(text, cell):
+    """Ports and element lines of one subcircuit in a netlist."""
+    ports = None
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        low = line.lower()
+        if low.startswith(".subckt"):
+            words = line.split()
+            if len(words) > 1 and words[1].lower() == cell:
+                ports = [word for word in words[2:] if "=" not in word]
+            continue
+        if ports is None:
+            continue
+        if low.startswith(".ends"):
+            return ports, lines
+        if line.startswith("+"):
+            raise MeasureError(f"{cell}: continuation lines are not read")
+        if line and not line.startswith(("*", ".")):
+            lines.append(line)
+    raise MeasureError(f"subcircuit {cell} missing from the netlist")
+
+
+def harness(text, prescaler):
+    """pll_div's input buffer and the loads on the prescaler's ports, around one prescaler.
+
+    The buffer is the inverter chain from clk to the prescaler's clock. Every other device of pll_div
+    whose gate is on a kept net is copied as a load, its other nets renamed so that it drives
+    nothing here, and every capacitor on a kept or renamed net is copied.
+    """
+    ports, lines = subcircuit(text, "pll_div")
+    clk = ports[2]
+    instances = [line for line in lines if line.split()[0].lower() == "xprescaler"]
+    if len(instances) != 1:
+        raise MeasureError("pll_div holds no single instance xprescaler")
+    words = [word for word in instances[0].split()[1:] if "=" not in word]
+    nets, cell = words[:-1], words[-1]
+    if cell.lower() != "pll_prescaler" or len(nets) != len(PRESCALER_PORTS):
+        raise MeasureError(f"xprescaler is {cell} with {len(nets)} nets, not pll_prescaler with 8")
+    named = dict(zip(PRESCALER_PORTS, nets))
+
+    devices = []
+    capacitors = []
+    for line in lines:
+        kind = line[0].upper()
+        if kind == "N":
+            devices.append(line.split())
+        elif kind == "C":
+            capacitors.append(line.split())
+
+    # INPUT BUFFER
+    buffer_nets = [named["clock"]]
+    buffer = []
+    for _ in range(BUFFER_DEPTH):
+        drivers = [device for device in devices if device[1] == buffer_nets[-1]]
+        gates = {device[2] for device in drivers}
+        if len(drivers) != 2 or len(gates) != 1 or {device[3] for device in drivers} != {"vdd", "vss"}:
+            raise MeasureError(f"the clock buffer at {buffer_nets[-1]} is not an inverter")
+        buffer += drivers
+        (gate,) = gates
+        if gate == clk:
+            break
+        buffer_nets.append(gate)
+    else:
+        raise MeasureError(f"no inverter chain from {clk} to {named['clock']}")
+
+    # PORT LOADS
+    kept = set(nets) | set(buffer_nets) | {clk}
+
+    def rename(net):
+        return net if net in kept or net.lower() in SUPPLIES else f"load_{net}"
+
+    body = []
+    for device in buffer:
+        body.append(" ".join(device))
+    for device in devices:
+        if any(device is chosen for chosen in buffer) or device[2] not in kept:
+            continue
+        if any(net in kept and net.lower() not in SUPPLIES for net in (device[1], device[3])):
+            raise MeasureError(f"device {device[0]} of pll_div drives a prescaler net from {device[2]}")
+        body.append(" ".join([device[0], rename(device[1]), device[2], rename(device[3]), device[4]] + device[5:]))
+    loaded = {net for line in body for net in line.split()[1:5]}
+    for capacitor in capacitors:
+        if rename(capacitor[1]) in loaded | kept and capacitor[2].lower() in SUPPLIES:
+            body.append(" ".join([capacitor[0], rename(capacitor[1])] + capacitor[2:]))
+    body.append(f"Xprescaler {' '.join(nets)} {prescaler}")
+    outside = ["vdd", "vss", clk] + [named[port] for port in PRESCALER_PORTS[3:]]
+    return "\n".join([f".subckt prescaler_harness {' '.join(outside)}"] + body + [".ends"]) + "\n"
 
 
 # RUNS
 
 def run_with_retries(deck, folder, params):
-    """Run a deck; a time step that collapses is retried once with shorter steps."""
-    for attempt, scale in enumerate(STEP_RETRIES):
-        shorter = dict(params, tstep=params["tstep"] * scale, tmax=params["tmax"] * scale)
+    """Run a deck; a time step that collapses is retried with the next integration settings."""
+    for attempt, options in enumerate(INTEGRATION):
+        (folder / "integration.spice").write_text(f".options {options}\n")
         try:
-            return spice.run(deck, folder, shorter)
+            return spice.run(deck, folder, params)
         except spice.BenchError:
             log = folder / Path(deck).with_suffix(".log").name
             stalled = log.exists() and "timestep too small" in log.read_text().lower()
-            if not stalled or attempt == len(STEP_RETRIES) - 1:
+            if not stalled or attempt == len(INTEGRATION) - 1:
                 raise
-            retry = STEP_RETRIES[attempt + 1]
-            print(f"{folder.name}: step stalled, retrying at {retry * 100:.0f}% step", file=sys.stderr)
+            print(f"{folder.name}: step stalled, retrying with {INTEGRATION[attempt + 1]}", file=sys.stderr)
 
 
-def fixed_run(base, corner, ghz):
+def clock_params(ghz, cycles):
     period = 1e-9 / ghz
-    extra = LOAD_PROGRAM if ghz == LOAD_GHZ else None
-    ratios = schedule(PROGRAMS, extra)
-    cycles = LEAD_CYCLES + sum(ratios) + ratios[-1] + 10
-    load_at = 1.0  # beyond the run
-    if extra is not None:
-        before = sum(ratios[:ratios.index(LOAD_PROGRAM)])
-        load_at = (LEAD_CYCLES + before + 0.5 * LOAD_PROGRAM + 0.37) * period
-    folder = spice.prepare(base / f"divider_{ghz:g}ghz", include_top=False)
-    (folder / "divider_sequence.txt").write_text(state_file(ratios))
     step = period / STEPS_PER_CYCLE
-    params = {"period": period, "tstep": step, "tmax": step,
-              "tstop": cycles * period, "load_at": load_at, "load_width": LOAD_WIDTH}
+    return {"period": period, "edge": min(EDGE, period / 5), "tstep": step, "tmax": step,
+            "tstop": cycles * period}
+
+
+def prescaler_folder(base, name, prescaler, text):
+    folder = spice.prepare(base / name, include_top=False)
+    (folder / "prescaler_harness.spice").write_text(harness(text, prescaler))
+    (folder / "prescaler_conventional.spice").write_text(
+        (spice.ROOT / "benches" / "prescaler_conventional.sp").read_text())
+    return folder
+
+
+def prescaler_run(base, corner, text, prescaler, modulus, ghz, periods, tag):
+    """Wrong and missing periods of one prescaler in one modulus at one frequency."""
+    folder = prescaler_folder(base, f"prescaler_{prescaler}_div{modulus}_{tag}", prescaler, text)
+    cycles = (PRESCALER_WARM + periods + 1.5) * modulus
+    params = dict(clock_params(ghz, cycles), modulus_b=int(modulus == 4))
+    spice.need(run_with_retries(spice.ROOT / "benches" / "divider_prescaler.sp", folder, params), "points")
+    waves = read_waves(folder / "prescaler_waves.txt")
+    return prescaler_counts(waves, corner["vdd"], modulus, params["period"], needed=periods)
+
+
+def low_end_run(base, corner, text, modulus, ghz):
+    counts = prescaler_run(base, corner, text, "pll_prescaler", modulus, ghz, LOW_END_PERIODS, f"{ghz:g}ghz")
+    return ("low", modulus, ghz), counts
+
+
+def prescaler_ceiling(base, corner, text, prescaler, modulus):
+    """Highest input frequency that divides right, by a bisection in log frequency."""
+    def passes(ghz):
+        wrong, missing = prescaler_run(base, corner, text, prescaler, modulus, ghz, PRESCALER_PERIODS,
+                                       f"{ghz:.4g}ghz")
+        return wrong + missing == 0
+
+    low, high = CEILING_BRACKET_GHZ
+    for _ in range(BISECTIONS):
+        middle = math.sqrt(low * high)
+        if passes(middle):
+            low = middle
+        else:
+            high = middle
+    # the bracket's ends are run only when the bisection reached them
+    if high == CEILING_BRACKET_GHZ[1]:
+        raise MeasureError(f"{prescaler} /{modulus} divides right up to {low:.3g} GHz, the bracket's top")
+    if low == CEILING_BRACKET_GHZ[0] and not passes(low):
+        raise MeasureError(f"{prescaler} /{modulus} fails at {low:g} GHz, the bracket's bottom")
+    return (prescaler, modulus), low
+
+
+def whole_run(base, corner, ghz, ratio, load=True, key=None):
+    """One whole-divider run from the counter state, with a reload pulse early in the run."""
+    period = 1e-9 / ghz
+    vdd = corner["vdd"]
+    key = key or (ghz, ratio)
+    folder = spice.prepare(base / "_".join(["whole"] + [f"{part:g}" if isinstance(part, float) else str(part)
+                                                          for part in key]), include_top=False)
+    (folder / "divider_state.spice").write_text(state_lines(vdd))
+    if load:
+        phase = (PROGRAMS.index(ratio) * LOAD_PHASE_STEP) % 1.0 if ratio in PROGRAMS else 0.5
+        load_at = (LOAD_CYCLES + phase + 0.13) * period
+        cycles = LOAD_CYCLES + 1 + LOAD_ALLOWANCE + PERIODS_EACH * ratio + SETTLE_PERIODS * ratio
+    else:
+        load_at = 1.0
+        cycles = FIRST_EDGE_CYCLES + 2 + PERIODS_EACH * ratio + SETTLE_PERIODS * ratio
+    params = clock_params(ghz, cycles)
+    params.update(zip(("m0", "m1", "m2", "a0", "a1"), program_bits(ratio)))
+    params.update(load_at=load_at, load_width=LOAD_WIDTH)
     spice.need(run_with_retries(spice.ROOT / "benches" / "divider.sp", folder, params), "points")
     waves = read_waves(folder / "divider_waves.txt")
-    result = count_periods(waves, corner["vdd"], PROGRAMS, load_at=load_at if extra else None)
-    if ghz == POWER_GHZ:
-        result["power_w"] = average_power(waves, corner["vdd"], result["divided_edges"][WARM_PERIODS])
-    return ghz, result
+    result = whole_counts(waves, vdd, ratio, period, load_at if load else None)
+    time = waves["time"]
+    result["skew"] = phase_skew(time, wave(waves, "v(xdivider.count_clock)"),
+                                wave(waves, "v(xdivider.count_clock_b)"), vdd)
+    result["high"] = high_minimum(time, wave(waves, "v(div_out)"), vdd)
+    if ghz <= LOW_END_GHZ:
+        result["delay"] = clock_to_output(time, wave(waves, "v(clk)"), wave(waves, "v(div_out)"), vdd, period)
+    if key == "power":
+        if len(result["edges"]) < 2:
+            raise MeasureError("the power run has no whole output period")
+        result["power"] = average_power(time, wave(waves, "i(vdivider)"), vdd,
+                                        result["edges"][0], result["edges"][1])
+    return key, result
 
 
-def ceiling_run(base, corner):
-    netlist = Path(spice.environment("SIGNOFF_NETLIST")).read_text().lower()
-    for cell in ("pll_vco", "pll_bias"):
-        if f".subckt {cell} " not in netlist:
-            raise spice.BenchError(f"cell {cell} is missing from the netlist; the ring ceiling run needs it")
-    ratios = schedule(CEILING_PROGRAMS)
-    cycles = LEAD_CYCLES + sum(ratios) + ratios[-1] + 10
+def ring_run(base, corner, ratio):
+    """Ring, bias and divider at band 0 with vctrl at vdd, from the counter state."""
+    vdd = corner["vdd"]
+    folder = spice.prepare(base / f"ring_n{ratio}", include_top=False)
+    (folder / "divider_state.spice").write_text(state_lines(vdd))
     period = 1e-9 / RING_FLOOR_GHZ
-    folder = spice.prepare(base / "divider_ring", include_top=False)
-    (folder / "divider_sequence.txt").write_text(state_file(ratios))
-    params = {"tstep": 2e-12, "tmax": 2e-12, "tstop": 2e-9 + cycles * period}
+    cycles = FIRST_EDGE_CYCLES + 2 + PERIODS_EACH * ratio + SETTLE_PERIODS * ratio
+    params = {"tstep": RING_STEP, "tmax": RING_STEP, "tstop": RING_START + cycles * period}
+    params.update(zip(("m0", "m1", "m2", "a0", "a1"), program_bits(ratio)))
     spice.need(run_with_retries(spice.ROOT / "benches" / "divider_ring.sp", folder, params), "points")
     waves = read_waves(folder / "divider_waves.txt")
-    result = count_periods(waves, corner["vdd"], CEILING_PROGRAMS)
-    clock = result["clock_edges"]
-    settled = clock[clock >= result["divided_edges"][WARM_PERIODS]]
+    time = waves["time"]
+    clock = rising_edges(time, wave(waves, "v(clk)"), vdd / 2)
+    settled = clock[clock >= RING_START]
     if len(settled) < 20:
         raise MeasureError("too few ring edges to measure its frequency")
-    result["ring_hz"] = (len(settled) - 1) / (settled[-1] - settled[0])
-    return "ring", result
+    ring_hz = (len(settled) - 1) / (settled[-1] - settled[0])
+    result = whole_counts(waves, vdd, ratio, 1 / ring_hz)
+    result["ring_hz"] = ring_hz
+    result["skew"] = phase_skew(time, wave(waves, "v(xdivider.count_clock)"),
+                                wave(waves, "v(xdivider.count_clock_b)"), vdd)
+    result["high"] = high_minimum(time, wave(waves, "v(div_out)"), vdd)
+    return ("ring", ratio), result
+
+
+# FIGURES
+
+def check_netlist(text):
+    for cell in ("pll_div", "pll_prescaler", "pll_vco", "pll_bias"):
+        if f".subckt {cell} " not in text.lower():
+            raise spice.BenchError(f"cell {cell} is missing from the netlist")
+
+
+def bench(jobs, sweep=False):
+    corner = spice.corner()
+    base = Path(spice.environment("SIGNOFF_DIR"))
+    text = Path(spice.environment("SIGNOFF_NETLIST")).read_text()
+    check_netlist(text)
+    harness(text, "pll_prescaler")
+
+    tasks = [(prescaler_ceiling, (base, corner, text, prescaler, modulus))
+             for prescaler in PRESCALERS for modulus in MODULI]
+    for ghz in (LOW_END_GHZ, HALF_GHZ):
+        for modulus in MODULI:
+            tasks.append((low_end_run, (base, corner, text, modulus, ghz)))
+    frequencies = SWEEP_GHZ if sweep else (TOP_GHZ,)
+    for ghz in frequencies:
+        for ratio in PROGRAMS:
+            tasks.append((whole_run, (base, corner, ghz, ratio)))
+    if not sweep:
+        for ratio in LOW_END_PROGRAMS:
+            tasks.append((whole_run, (base, corner, LOW_END_GHZ, ratio)))
+    tasks.append((whole_run, (base, corner, POWER_GHZ, POWER_PROGRAM, False, "power")))
+    for ratio in CEILING_PROGRAMS:
+        tasks.append((ring_run, (base, corner, ratio)))
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(function, *args) for function, args in tasks]
+        results = dict(future.result() for future in futures)
+    return figures(results, frequencies)
+
+
+def figures(results, frequencies):
+    out = {}
+    miscounts = 0
+    latencies = []
+    for ghz in frequencies:
+        for ratio in PROGRAMS:
+            result = results[(ghz, ratio)]
+            bad = result["wrong"] + result["missing"] + result["restart_missed"]
+            miscounts += bad
+            if ghz == TOP_GHZ:
+                latencies.append(result["latency_cycles"])
+            counts = " ".join(str(count) for _, _, count in result["periods"])
+            print(f"{ghz:g} GHz N = {ratio}: periods {counts}, latency {result.get('latency_cycles', 0):.2f}"
+                  f" cycles, restart {'missed' if result['restart_missed'] else 'seen'}", file=sys.stderr)
+    low_end = 0
+    for ratio in LOW_END_PROGRAMS:
+        result = results[(LOW_END_GHZ, ratio)]
+        low_end += result["wrong"] + result["missing"] + result["restart_missed"]
+    if LOW_END_GHZ not in frequencies:
+        miscounts += low_end
+    prescaler_low = sum(sum(results[("low", modulus, LOW_END_GHZ)]) for modulus in MODULI)
+    miscounts += prescaler_low
+    out["miscounts"] = miscounts
+    out["low_end_miscounts"] = low_end + prescaler_low
+    out["low_end_half_ghz_miscounts"] = sum(sum(results[("low", modulus, HALF_GHZ)]) for modulus in MODULI)
+
+    ceiling = sum(results[("ring", ratio)]["wrong"] + results[("ring", ratio)]["missing"]
+                  for ratio in CEILING_PROGRAMS)
+    out["ceiling_miscounts"] = ceiling
+    for prescaler, label in zip(PRESCALERS, ("prescaler", "conventional")):
+        for modulus in MODULI:
+            out[f"{label}_ceiling_div{modulus}_ghz"] = results[(prescaler, modulus)]
+    merged = min(results[("pll_prescaler", modulus)] for modulus in MODULI)
+    conventional = min(results[("prescaler_conventional", modulus)] for modulus in MODULI)
+    out["ceiling_ratio"] = merged / conventional
+    out["ring_ceiling_ghz"] = min(results[("ring", ratio)]["ring_hz"] for ratio in CEILING_PROGRAMS) / 1e9
+
+    whole = [result for result in results.values() if isinstance(result, dict) and "skew" in result]
+    out["count_clock_skew_ps"] = max(result["skew"] for result in whole) * 1e12
+    out["div_out_high_min_pct"] = min(result["high"] for result in whole) * 100
+    out["load_latency_cycles"] = max(latencies)
+    out["load_latency_spread_cycles"] = max(latencies) - min(latencies)
+    out["delay_ps"] = max(results[(LOW_END_GHZ, ratio)]["delay"] for ratio in LOW_END_PROGRAMS) * 1e12
+    out["power_uw"] = results["power"]["power"] * 1e6
+    return out
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Divider bench: every N at each frequency and at the ceiling.")
-    # one run at a time under signoff, which already runs eight benches at once
-    parser.add_argument("--jobs", type=int, default=1, help="frequencies simulated at once")
+    parser = argparse.ArgumentParser(description="Divider bench: prescaler ceilings, every N at 7.2 GHz, "
+                                                 "the low end and the ring's ceiling.")
+    parser.add_argument("--jobs", type=int, default=2, help="decks simulated at once")
+    parser.add_argument("--sweep", action="store_true", help="every N at every frequency from 1.0 to 7.2 GHz")
     args = parser.parse_args()
-    corner = spice.corner()
-    base = Path(spice.environment("SIGNOFF_DIR"))
-    jobs = [("fixed", ghz) for ghz in sorted(FREQUENCIES_GHZ)] + [("ring", None)]  # costliest first
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        futures = [pool.submit(ceiling_run, base, corner) if kind == "ring" else
-                   pool.submit(fixed_run, base, corner, ghz) for kind, ghz in jobs]
-        results = dict(future.result() for future in futures)
-
-    miscounts = 0
-    for ghz in FREQUENCIES_GHZ:
-        result = results[ghz]
-        bad = result["wrong"] + result["missing"]
-        miscounts += bad
-        print(f"{ghz:g} GHz: {len(result['periods'])} periods, {result['wrong']} wrong, "
-              f"{result['missing']} missing", file=sys.stderr)
-    load = results[LOAD_GHZ]
-    if not load_restarts(load["load_counter_edges"], load["load_modulus"]):
-        miscounts += 1
-    ring = results["ring"]
-
-    spice.figure("miscounts", miscounts)
-    spice.figure("ceiling_miscounts", ring["wrong"] + ring["missing"])
-    spice.figure("ceiling_ghz", ring["ring_hz"] / 1e9)
-    spice.figure("div_power_mw", results[POWER_GHZ]["power_w"] * 1e3)
-    spice.figure("load_latency_cycles", load["load_input_edges"])
+    for name, value in bench(args.jobs, args.sweep).items():
+        spice.figure(name, value)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice.figure("cpu_minutes", (cpu.ru_utime + cpu.ru_stime) / 60)
 

@@ -1,0 +1,49 @@
+* prescaler alone in one modulus at one input frequency, inside pll_div's input buffer and port loads
+.include header.spice
+.include cells.spice
+.include prescaler_conventional.spice
+.include prescaler_harness.spice
+.include params.spice
+* trap's error check is blind below chgtol, and a node here holds under 1e-15 C: at the default 1e-14
+* a whole edge falls in one step and Newton stalls, so chgtol is set under the node charge
+* integration method and tolerances, set by the bench for each attempt
+.options chgtol=1e-16
+.include integration.spice
+* TSPC nodes have no DC path: a 1 GOhm shunt on every node lets the operating point converge
+.options rshunt=1e9
+.csparam tstep={tstep}
+.csparam tstop={tstop}
+.csparam tmax={tmax}
+
+* SUPPLIES
+Vsupply vdd 0 {vdd}
+Vground vss 0 0
+
+* CLOCK DRIVER
+* two inverters give the clock its edges and source impedance; the source drives the first gate
+* directly, since 200 ohm there stalls the time step at 1 GHz when the counters switch (tt)
+Vclock clock_gate 0 pulse(0 {vdd} {period/2} {edge} {edge} {period/2-edge} {period})
+N1 clock_mid clock_gate vdd vdd pmos_rvt l=20n nfin=4
+N2 clock_mid clock_gate vss vss nmos_rvt l=20n nfin=4
+N3 clk clock_mid vdd vdd pmos_rvt l=20n nfin=4
+N4 clk clock_mid vss vss nmos_rvt l=20n nfin=4
+Cclock_mid clock_mid vss 0.15f
+Cclk clk vss 0.15f
+
+* MODULUS
+* modulus_b low selects divide-by-5
+Vmodulus modulus_source 0 {modulus_b*vdd}
+Rmodulus modulus_source modulus_b {1k*rscale}
+
+* PRESCALER UNDER TEST
+Xharness vdd vss clk modulus_b q1 q2 q2_b q3 prescaler_harness
+
+.control
+tran $&tstep $&tstop 0 $&tmax
+set wr_singlescale
+set wr_vecnames
+wrdata prescaler_waves.txt v(clk) v(q2)
+let points = length(time)
+echo "result points = $&points"
+.endc
+.end
