@@ -31,7 +31,7 @@ N20 q2_b ff2_second vdd vdd pmos_rvt l=20n nfin=2 asej=1.6e-15 adej=1.6e-15
 N21 q2_b clock ff2_foot3 vss nmos_rvt l=20n nfin=2 asej=1.6e-15 adej=1.6e-15
 N22 ff2_foot3 ff2_second vss vss nmos_rvt l=20n nfin=2 asej=1.6e-15 adej=1.6e-15
 N23 q2 q2_b vdd vdd pmos_rvt l=20n nfin=2 asej=1.6e-15 adej=1.6e-15
-N24 q2 q2_b vss vss nmos_rvt l=20n nfin=2 asej=1.6e-15 adej=1.6e-15
+N24 q2 q2_b vss vss nmos_rvt l=20n nfin=3 asej=2.4e-15 adej=2.4e-15
 
 * FF3 INPUT
 * q2 AND MC, inverted: NAND of q2 and MC; MC is static within a prescaler cycle

@@ -26,20 +26,20 @@ POWER_GHZ = 6.0
 POWER_PROGRAM = 24
 SWEEP_GHZ = (1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.2)
 PERIODS_EACH = 2
+LOAD_PROGRAMS = (16, 20, 24)
 LOAD_WIDTH = 4e-9
-# the reload pulse rises this many input cycles after t = 0, with a phase that differs for each N so
-# that the nine reloads meet the clock at nine phases
-LOAD_CYCLES = 4.0
-LOAD_PHASE_STEP = 0.29
-# cycles allowed from the reload pulse to the first div_out edge before the run ends
-LOAD_ALLOWANCE = 14
+# the reload pulse rises this far into the first input cycle, a phase apart for each N, so that the
+# reloads meet the clock at different phases; it is held through the first div_out edge's frame
+LOAD_PHASES = {16: 0.37, 20: 0.66, 24: 0.95}
+# the first reload loads M - 1, so the first div_out edge comes about N input cycles after the pulse
+LOAD_ALLOWANCE = 8
+SETTLE_CYCLES = 2  # after the last counted edge
 EDGE = 10e-12
 STEPS_PER_CYCLE = 50
 # trap at reltol 3e-3 halves a run against the default 1e-3 and moves edges under 0.3 ps at 7.2 GHz
 # (tt). At 1 GHz its step can collapse at a counter edge, where every static flip-flop switches at
 # once; a tighter truncation error (trtol 1) and then gear get past it
 INTEGRATION = ("method=trap reltol=3e-3", "method=trap reltol=3e-3 trtol=1", "method=gear")
-SETTLE_PERIODS = 0.3  # after the last counted edge
 
 # RING CEILING
 CEILING_PROGRAMS = (16, 24)
@@ -61,13 +61,23 @@ SUPPLIES = {"vdd", "vss", "0", "gnd"}
 BUFFER_DEPTH = 6
 
 # COUNTER STATE
-# the last counter cycle of a period, with the prescaler two input edges before the fall of q2:
-# q1 q2 q3 = 110 of the divide-by-4 cycle, so count_clock is low, every master latch follows its
-# input and every slave latch holds the level set here
+# two ring edges before the counter edge that starts a period's terminal cycle: the prescaler in
+# state 110 of divide-by-4, the program count at 2, the swallow count spent, no load pending. The
+# ring clock and count_clock are low at t = 0, so every master latch follows its input and every
+# slave latch holds the level set here; the first div_out edge comes about four ring edges later
 PRESCALER_STATE = {"q1": 1, "q2": 1, "q2_b": 0, "q3": 0}
-COUNTER_STATE = {"count0": 1, "count1": 0, "count2": 0, "swallow0": 0, "swallow1": 0,
-                 "output_reg": 0, "output_hold": 0, "load_sync1": 0, "load_sync2": 0, "load_sync3": 0}
-FIRST_EDGE_CYCLES = 2  # input edges from t = 0 to the counter edge that reloads
+# flip-flop output: level, with its complement and slave (slave = NOT q)
+FLIP_FLOPS = {"program0": 0, "program1": 1, "program2": 0, "swallow0": 0, "swallow1": 0,
+              "load_count": 0, "load_frame_b": 1}
+FLIP_FLOP_COMPLEMENTS = {"load_frame_b": "load_frame"}
+# TSPC flip-flops of the load synchroniser: load_sync1 is NOT div_load
+SYNCHRONISER = {"load_sync1": 1, "load_sync2": 0}
+# the output flip-flop: div_out = output_slave, output_b between them
+OUTPUT = {"div_out": 0, "output_slave": 0, "output_b": 1}
+FIRST_EDGE_CYCLES = 4
+COUNT_CLOCK = "count_clock"
+# each counter flip-flop inverts count_clock locally; the farthest of them gives the skew
+COUNT_CLOCK_B = "program0_clock_b"
 
 
 class MeasureError(spice.BenchError):
@@ -88,16 +98,26 @@ def ratio_of_bits(m0, m1, m2, a0, a1):
     return 4 * (m0 + 2 * m1 + 4 * m2) + a0 + 2 * a1
 
 
-def state_lines(vdd, instance="xdivider"):
-    """.ic lines that start pll_div in the last counter cycle of a period."""
-    lines = []
-    for net, level in PRESCALER_STATE.items():
-        lines.append(f".ic v({instance}.{net})={level * vdd:g}")
-    for flop, level in COUNTER_STATE.items():
-        # slave = NOT q; flop_b = NOT q
-        lines.append(f".ic v({instance}.{flop})={level * vdd:g} v({instance}.{flop}_b)={(1 - level) * vdd:g} "
-                     f"v({instance}.{flop}_slave)={(1 - level) * vdd:g}")
-    return "\n".join(lines) + "\n"
+def state_levels(ratio):
+    """Logic level of every pll_div net set at t = 0 for N = ratio."""
+    levels = dict(PRESCALER_STATE)
+    for flop, level in FLIP_FLOPS.items():
+        levels[flop] = level
+        levels[FLIP_FLOP_COMPLEMENTS.get(flop, flop + "_b")] = 1 - level
+        levels[flop + "_slave"] = 1 - level
+    levels.update(SYNCHRONISER)
+    levels.update(OUTPUT)
+    # program latches, closed since the last reload: latch node = q
+    for bit, level in zip(("m0", "m1", "m2", "a0", "a1"), program_bits(ratio)):
+        levels[f"program_{bit}"] = level
+        levels[f"program_{bit}_b"] = 1 - level
+        levels[f"program_{bit}_latch"] = level
+    return levels
+
+
+def state_lines(ratio, vdd, instance="xdivider"):
+    """.ic lines that start pll_div two ring edges before a terminal cycle."""
+    return "".join(f".ic v({instance}.{net})={level * vdd:g}\n" for net, level in state_levels(ratio).items())
 
 
 # WAVEFORM MEASURES
@@ -198,18 +218,25 @@ def high_minimum(time, values, vdd):
 
 
 def phase_skew(time, clock, clock_b, vdd):
-    """Largest time between a clock phase's edge and the opposite edge of its complement (s)."""
+    """Largest time between a clock phase's edge and the opposite edge of its complement (s).
+
+    An edge pairs with the nearest opposite edge within half the clock's shortest period, so that
+    an edge at the end of the record, whose partner falls after it, is left out.
+    """
     threshold = vdd / 2
     worst = None
     for rising in (True, False):
         edges = crossings(time, clock, threshold, rising)
         opposite = crossings(time, clock_b, threshold, not rising)
-        if len(edges) == 0 or len(opposite) == 0:
+        if len(edges) < 2 or len(opposite) == 0:
             raise MeasureError("no counter clock edges")
+        reach = 0.5 * np.min(np.diff(edges))
         for edge in edges:
-            nearest = opposite[np.argmin(np.abs(opposite - edge))]
-            skew = abs(edge - nearest)
-            worst = skew if worst is None else max(worst, skew)
+            gap = np.min(np.abs(opposite - edge))
+            if gap < reach:
+                worst = gap if worst is None else max(worst, gap)
+    if worst is None:
+        raise MeasureError("no counter clock edge meets its complement")
     return worst
 
 
@@ -244,9 +271,10 @@ def average_power(time, current, vdd, start, end):
 def whole_counts(waves, vdd, ratio, period, load_at=None):
     """Wrong and missing periods of a whole-divider run, and the reload's latency.
 
-    Without a reload the periods counted start at the first div_out edge. With one, the first
-    div_out edge after the pulse must end a period shorter than N, which shows that the count
-    restarted, and the periods counted start there; the latency is in input cycles.
+    Without a reload the periods counted start at the first div_out edge. With one, the pulse
+    comes before the first div_out edge of the initial state, which the reload must hold off: a
+    first edge within FIRST_EDGE_CYCLES + 2 input cycles of t = 0 means the reload was missed. The
+    periods counted start at that first edge, and the latency is in input cycles.
     """
     time = wave(waves, "time")
     periods, _, edges = divided_periods(time, wave(waves, "v(clk)"), wave(waves, "v(div_out)"), vdd)
@@ -261,7 +289,7 @@ def whole_counts(waves, vdd, ratio, period, load_at=None):
             return result
         first = after[0]
         result["latency_cycles"] = (edges[first] - load_at) / period
-        if first > 0 and periods[first - 1][2] == ratio:
+        if first > 0 or edges[first] < (FIRST_EDGE_CYCLES + 2) * period:
             result["restart_missed"] = 1
         counted = periods[first:first + PERIODS_EACH]
     result["periods"] = counted
@@ -437,14 +465,13 @@ def whole_run(base, corner, ghz, ratio, load=True, key=None):
     key = key or (ghz, ratio)
     folder = spice.prepare(base / "_".join(["whole"] + [f"{part:g}" if isinstance(part, float) else str(part)
                                                           for part in key]), include_top=False)
-    (folder / "divider_state.spice").write_text(state_lines(vdd))
+    (folder / "divider_state.spice").write_text(state_lines(ratio, vdd))
     if load:
-        phase = (PROGRAMS.index(ratio) * LOAD_PHASE_STEP) % 1.0 if ratio in PROGRAMS else 0.5
-        load_at = (LOAD_CYCLES + phase + 0.13) * period
-        cycles = LOAD_CYCLES + 1 + LOAD_ALLOWANCE + PERIODS_EACH * ratio + SETTLE_PERIODS * ratio
+        load_at = LOAD_PHASES.get(ratio, 0.5) * period
+        cycles = 1 + ratio + LOAD_ALLOWANCE + PERIODS_EACH * ratio + SETTLE_CYCLES
     else:
         load_at = 1.0
-        cycles = FIRST_EDGE_CYCLES + 2 + PERIODS_EACH * ratio + SETTLE_PERIODS * ratio
+        cycles = FIRST_EDGE_CYCLES + 1 + PERIODS_EACH * ratio + SETTLE_CYCLES
     params = clock_params(ghz, cycles)
     params.update(zip(("m0", "m1", "m2", "a0", "a1"), program_bits(ratio)))
     params.update(load_at=load_at, load_width=LOAD_WIDTH)
@@ -452,8 +479,8 @@ def whole_run(base, corner, ghz, ratio, load=True, key=None):
     waves = read_waves(folder / "divider_waves.txt")
     result = whole_counts(waves, vdd, ratio, period, load_at if load else None)
     time = waves["time"]
-    result["skew"] = phase_skew(time, wave(waves, "v(xdivider.count_clock)"),
-                                wave(waves, "v(xdivider.count_clock_b)"), vdd)
+    result["skew"] = phase_skew(time, wave(waves, f"v(xdivider.{COUNT_CLOCK})"),
+                                wave(waves, f"v(xdivider.{COUNT_CLOCK_B})"), vdd)
     result["high"] = high_minimum(time, wave(waves, "v(div_out)"), vdd)
     if ghz <= LOW_END_GHZ:
         result["delay"] = clock_to_output(time, wave(waves, "v(clk)"), wave(waves, "v(div_out)"), vdd, period)
@@ -469,9 +496,9 @@ def ring_run(base, corner, ratio):
     """Ring, bias and divider at band 0 with vctrl at vdd, from the counter state."""
     vdd = corner["vdd"]
     folder = spice.prepare(base / f"ring_n{ratio}", include_top=False)
-    (folder / "divider_state.spice").write_text(state_lines(vdd))
+    (folder / "divider_state.spice").write_text(state_lines(ratio, vdd))
     period = 1e-9 / RING_FLOOR_GHZ
-    cycles = FIRST_EDGE_CYCLES + 2 + PERIODS_EACH * ratio + SETTLE_PERIODS * ratio
+    cycles = FIRST_EDGE_CYCLES + 1 + PERIODS_EACH * ratio + SETTLE_CYCLES
     params = {"tstep": RING_STEP, "tmax": RING_STEP, "tstop": RING_START + cycles * period}
     params.update(zip(("m0", "m1", "m2", "a0", "a1"), program_bits(ratio)))
     spice.need(run_with_retries(spice.ROOT / "benches" / "divider_ring.sp", folder, params), "points")
@@ -484,8 +511,8 @@ def ring_run(base, corner, ratio):
     ring_hz = (len(settled) - 1) / (settled[-1] - settled[0])
     result = whole_counts(waves, vdd, ratio, 1 / ring_hz)
     result["ring_hz"] = ring_hz
-    result["skew"] = phase_skew(time, wave(waves, "v(xdivider.count_clock)"),
-                                wave(waves, "v(xdivider.count_clock_b)"), vdd)
+    result["skew"] = phase_skew(time, wave(waves, f"v(xdivider.{COUNT_CLOCK})"),
+                                wave(waves, f"v(xdivider.{COUNT_CLOCK_B})"), vdd)
     result["high"] = high_minimum(time, wave(waves, "v(div_out)"), vdd)
     return ("ring", ratio), result
 
@@ -513,10 +540,10 @@ def bench(jobs, sweep=False):
     frequencies = SWEEP_GHZ if sweep else (TOP_GHZ,)
     for ghz in frequencies:
         for ratio in PROGRAMS:
-            tasks.append((whole_run, (base, corner, ghz, ratio)))
+            tasks.append((whole_run, (base, corner, ghz, ratio, ghz == TOP_GHZ and ratio in LOAD_PROGRAMS)))
     if not sweep:
         for ratio in LOW_END_PROGRAMS:
-            tasks.append((whole_run, (base, corner, LOW_END_GHZ, ratio)))
+            tasks.append((whole_run, (base, corner, LOW_END_GHZ, ratio, False)))
     tasks.append((whole_run, (base, corner, POWER_GHZ, POWER_PROGRAM, False, "power")))
     for ratio in CEILING_PROGRAMS:
         tasks.append((ring_run, (base, corner, ratio)))
@@ -536,8 +563,8 @@ def figures(results, frequencies):
             result = results[(ghz, ratio)]
             bad = result["wrong"] + result["missing"] + result["restart_missed"]
             miscounts += bad
-            if ghz == TOP_GHZ:
-                latencies.append(result["latency_cycles"])
+            if "latency_cycles" in result:
+                latencies.append((ratio, result["latency_cycles"]))
             counts = " ".join(str(count) for _, _, count in result["periods"])
             print(f"{ghz:g} GHz N = {ratio}: periods {counts}, latency {result.get('latency_cycles', 0):.2f}"
                   f" cycles, restart {'missed' if result['restart_missed'] else 'seen'}", file=sys.stderr)
@@ -567,8 +594,10 @@ def figures(results, frequencies):
     whole = [result for result in results.values() if isinstance(result, dict) and "skew" in result]
     out["count_clock_skew_ps"] = max(result["skew"] for result in whole) * 1e12
     out["div_out_high_min_pct"] = min(result["high"] for result in whole) * 100
-    out["load_latency_cycles"] = max(latencies)
-    out["load_latency_spread_cycles"] = max(latencies) - min(latencies)
+    # the latency is N plus the synchroniser and frame; its spread is that excess over the N loaded
+    excess = [latency - ratio for ratio, latency in latencies]
+    out["load_latency_cycles"] = max(latency for _, latency in latencies)
+    out["load_latency_spread_cycles"] = max(excess) - min(excess)
     out["delay_ps"] = max(results[(LOW_END_GHZ, ratio)]["delay"] for ratio in LOW_END_PROGRAMS) * 1e12
     out["power_uw"] = results["power"]["power"] * 1e6
     return out

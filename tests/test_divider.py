@@ -3,13 +3,15 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lomswallowpll.divider import (MeasureError, average_power, count_periods, level_at, load_restarts,
-                                   program_bits, ratio_of_bits, read_waves, rising_edges, schedule,
-                                   state_file)
+from lomswallowpll.divider import (COUNT_CLOCK, COUNT_CLOCK_B, FIRST_EDGE_CYCLES, MeasureError, average_power,
+                                   clock_to_output, divided_periods, harness, high_minimum, phase_skew,
+                                   prescaler_counts, program_bits, ratio_of_bits, read_waves, rising_edges,
+                                   state_levels, state_lines, subcircuit, whole_counts)
 
+ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 VDD = 0.7
-PERIOD = 1e-9 / 6
+PERIOD = 1e-9 / 7.2
 POINTS_PER_PERIOD = 20
 
 
@@ -23,9 +25,8 @@ def square(time, rises, falls):
     return VDD * level
 
 
-def divider_waves(counts, programs=None, lead=3, tail=30, high_cycles=4):
-    """Clock and div_out of a divider that counts counts, with the program set before each div_out edge"""
-    programs = list(counts if programs is None else programs)
+def divider_waves(counts, lead=4, tail=3, high_cycles=2):
+    """Clock and div_out of a divider whose output periods hold counts input edges"""
     cycles = lead + sum(counts) + tail
     time = np.arange(cycles * POINTS_PER_PERIOD) * PERIOD / POINTS_PER_PERIOD
     clock_rises = (np.arange(cycles) + 0.25) * PERIOD
@@ -34,15 +35,7 @@ def divider_waves(counts, programs=None, lead=3, tail=30, high_cycles=4):
     starts = lead + np.concatenate([[0], np.cumsum(counts)])
     out_rises = clock_rises[starts] + 0.1 * PERIOD
     divided = square(time, out_rises, out_rises + high_cycles * PERIOD)
-    waves = {"time": time, "v(clk)": clock, "v(div_out)": divided}
-    # program of period k steps in the middle of period k - 1, clear of both edges
-    steps = out_rises[:len(programs) - 1] + 0.5 * PERIOD * np.asarray(counts[:len(programs) - 1])
-    for bit_index, name in enumerate(("m0", "m1", "m2", "a0", "a1")):
-        wave = np.full_like(time, VDD * program_bits(programs[0])[bit_index])
-        for moment, ratio in zip(steps, programs[1:]):
-            wave[time > moment] = VDD * program_bits(ratio)[bit_index]
-        waves[f"v({name})"] = wave
-    return waves, out_rises
+    return {"time": time, "v(clk)": clock, "v(div_out)": divided}, out_rises
 
 
 # PROGRAM BITS
@@ -64,12 +57,36 @@ def test_program_bits_out_of_range(ratio):
         program_bits(ratio)
 
 
-def test_schedule_and_state_file():
-    ratios = schedule((16, 17), extra=17)
-    assert ratios == [16, 16, 16, 16, 16, 17, 17, 17]
-    lines = state_file([16, 21]).splitlines()
-    assert lines[1] == "0 0s 0s 1s 0s 0s 0 -> 1"
-    assert lines[2] == "1 1s 0s 1s 1s 0s 0 -> 1"
+# INITIAL STATE
+
+def test_state_holds_the_program_and_complements():
+    levels = state_levels(19)
+    # N = 19: M = 4 (m2 only), A = 3
+    assert [levels[f"program_{bit}"] for bit in ("m0", "m1", "m2", "a0", "a1")] == [0, 0, 1, 1, 1]
+    assert levels["program_a1_latch"] == 1 and levels["program_a1_b"] == 0
+    # program count 2, swallow spent, no load pending
+    assert (levels["program2"], levels["program1"], levels["program0"]) == (0, 1, 0)
+    assert levels["program1_slave"] == 0 and levels["program1_b"] == 0
+    assert levels["swallow0"] == levels["swallow1"] == 0
+    assert levels["load_frame_b"] == 1 and levels["load_frame"] == 0
+    assert levels["div_out"] == 0
+
+
+def test_state_lines_scale_with_the_supply():
+    lines = state_lines(24, 0.665).splitlines()
+    assert ".ic v(xdivider.q1)=0.665" in lines
+    assert ".ic v(xdivider.q2_b)=0" in lines
+    assert len(lines) == len(state_levels(24))
+
+
+def test_state_nets_exist_in_pll_div():
+    netlist = ROOT / "build" / "cells" / "pll_div.sp"
+    assert netlist.exists(), "run make first: build/cells/pll_div.sp is missing"
+    _, lines = subcircuit(netlist.read_text(), "pll_div")
+    nets = {net for line in lines for net in line.split()[1:5]}
+    missing = sorted(set(state_levels(20)) - nets)
+    assert not missing
+    assert COUNT_CLOCK in nets and COUNT_CLOCK_B in nets
 
 
 # EDGES
@@ -88,146 +105,203 @@ def test_rising_edges_skip_falling():
     assert rising_edges(time, values, 0.25) == pytest.approx([0.25, 3.25])
 
 
-def test_level_at_mid_swing_fails():
-    time = np.array([0.0, 1.0])
-    values = np.array([0.0, VDD])
-    assert level_at(time, values, 0.1, VDD) == 0
-    assert level_at(time, values, 0.9, VDD) == 1
-    with pytest.raises(MeasureError, match="mid-swing"):
-        level_at(time, values, 0.5, VDD)
+# WHOLE-DIVIDER COUNTS
+
+def test_two_periods_counted():
+    waves, _ = divider_waves([20, 20])
+    result = whole_counts(waves, VDD, 20, PERIOD)
+    assert [count for _, _, count in result["periods"]] == [20, 20]
+    assert result["wrong"] == result["missing"] == result["restart_missed"] == 0
 
 
-# COUNTS
+@pytest.mark.parametrize("counts, wrong", [([21, 20], 1), ([20, 19], 1), ([40, 40], 2), ([19, 21], 2)])
+def test_wrong_counts_are_caught(counts, wrong):
+    waves, _ = divider_waves(counts)
+    assert whole_counts(waves, VDD, 20, PERIOD)["wrong"] == wrong
 
-def test_counts_every_program():
-    ratios = [16] * 3 + [ratio for ratio in range(16, 25) for _ in range(2)]
-    waves, _ = divider_waves(ratios)
-    result = count_periods(waves, VDD, tuple(range(16, 25)))
+
+def test_missing_period_is_counted():
+    waves, _ = divider_waves([20])
+    result = whole_counts(waves, VDD, 20, PERIOD)
     assert result["wrong"] == 0
-    assert result["missing"] == 0
-    assert [edges for _, edges, _ in result["periods"]] == ratios[2:]
-    assert [expected for _, _, expected in result["periods"]] == ratios[2:]
-
-
-@pytest.mark.parametrize("index", [2, 6])
-def test_one_extra_edge_is_caught(index):
-    programs = [16] * 3 + [20, 20, 21, 21]
-    counts = list(programs)
-    counts[index] += 1
-    waves, _ = divider_waves(counts, programs)
-    result = count_periods(waves, VDD, (20, 21))
-    wrong = [(edges, expected) for _, edges, expected in result["periods"] if edges != expected]
-    assert wrong == [(programs[index] + 1, programs[index])]
-    assert result["wrong"] == 1
-
-
-def test_one_short_count_is_caught():
-    programs = [16] * 3 + [20, 20, 21, 21]
-    counts = list(programs)
-    counts[4] -= 1
-    waves, _ = divider_waves(counts, programs)
-    result = count_periods(waves, VDD, (20, 21))
-    assert result["wrong"] == 1
-    assert [edges for _, edges, _ in result["periods"]] == [16, 20, 19, 21, 21]
-
-
-def test_half_rate_output_is_caught():
-    # a divider that drops every other output edge counts 2N
-    waves, _ = divider_waves([16] * 3 + [40, 40], [16] * 3 + [20, 20])
-    result = count_periods(waves, VDD, (20,))
-    assert [(edges, expected) for _, edges, expected in result["periods"]] == [(16, 16), (40, 20), (40, 20)]
-    assert result["wrong"] == 2
+    assert result["missing"] == 1
 
 
 def test_falling_edges_are_not_counted():
-    # div_out high for a varying time: periods between falling edges are not N
-    ratios = [16] * 3 + [20] * 4
-    waves, out_rises = divider_waves(ratios)
-    time = waves["time"]
-    widths = np.array([4, 9, 2, 7, 3, 8, 5, 6]) * PERIOD
-    waves["v(div_out)"] = square(time, out_rises, out_rises + widths[:len(out_rises)])
-    result = count_periods(waves, VDD, (20,))
-    assert result["wrong"] == 0
+    # div_out high for 2 and then 9 cycles: periods between falling edges would read 27 and 13
+    waves, out_rises = divider_waves([20, 20])
+    widths = np.array([2, 9, 4]) * PERIOD
+    waves["v(div_out)"] = square(waves["time"], out_rises, out_rises + widths)
+    assert whole_counts(waves, VDD, 20, PERIOD)["wrong"] == 0
     inverted = dict(waves, **{"v(div_out)": VDD - waves["v(div_out)"]})
-    assert count_periods(inverted, VDD, (20,))["wrong"] > 0
+    assert whole_counts(inverted, VDD, 20, PERIOD)["wrong"] > 0
 
 
-def test_missing_program_is_counted():
-    ratios = [16] * 3 + [20, 20, 21]
-    waves, _ = divider_waves(ratios)
-    result = count_periods(waves, VDD, (20, 21, 22))
-    assert result["wrong"] == 0
-    # 21 seen once, 22 never
-    assert result["missing"] == 1 + 2
-
-
-def test_no_output_edges_fails():
-    waves, _ = divider_waves([16] * 3 + [20] * 2)
-    waves["v(div_out)"] = np.zeros_like(waves["time"])
-    with pytest.raises(MeasureError, match="no div_out"):
-        count_periods(waves, VDD, (20,))
-
-
-def test_missing_wave_fails():
-    waves, _ = divider_waves([16] * 3 + [20] * 2)
-    del waves["v(m2)"]
-    with pytest.raises(MeasureError, match=r"v\(m2\) missing"):
-        count_periods(waves, VDD, (20,))
-
-
-# RELOAD
-
-@pytest.mark.parametrize("modulus", [4, 5, 6])
-def test_load_restarts_window(modulus):
-    assert not load_restarts(modulus + 2, modulus)
-    assert load_restarts(modulus + 3, modulus)
-    assert load_restarts(modulus + 4, modulus)
-    assert not load_restarts(modulus + 5, modulus)
-    # a reload that ran a whole count of 4 more
-    assert not load_restarts(2 * modulus + 3, modulus)
-
-
-def load_waves(out_indices, load_index):
-    """N = 20 (M = 5, A = 0), counter clock every fourth input edge, div_out at the given input edges"""
-    cycles = 200
-    time = np.arange(cycles * POINTS_PER_PERIOD) * PERIOD / POINTS_PER_PERIOD
-    clock_rises = (np.arange(cycles) + 0.25) * PERIOD
-    counter_rises = clock_rises[2::4] + 0.05 * PERIOD
-    out_rises = clock_rises[out_indices] + 0.1 * PERIOD
-    waves = {"time": time,
-             "v(clk)": square(time, clock_rises, clock_rises + PERIOD / 2),
-             "v(xdivider.count_clock)": square(time, counter_rises, counter_rises + 2 * PERIOD),
-             "v(div_out)": square(time, out_rises, out_rises + 4 * PERIOD)}
-    for bit_index, name in enumerate(("m0", "m1", "m2", "a0", "a1")):
-        waves[f"v({name})"] = np.full_like(time, VDD * program_bits(20)[bit_index])
-    return waves, clock_rises[load_index] + 0.5 * PERIOD
-
-
-def test_reload_restarts_the_count():
-    # counter edges after the pulse at inputs 78, 82 ... 106: the eighth, M + 3, reloads
-    waves, load_at = load_waves([3, 23, 43, 63, 106, 126, 146, 166], 75)
-    result = count_periods(waves, VDD, (20,), load_at=load_at)
-    assert result["wrong"] == 0
-    assert [edges for _, edges, _ in result["periods"]] == [20, 20, 20, 20]
-    assert result["load_modulus"] == 5
-    assert result["load_counter_edges"] == 8
-    assert result["load_input_edges"] == 31
-    assert load_restarts(result["load_counter_edges"], result["load_modulus"])
+def test_reload_latency_and_restart():
+    # pulse at 0.37 cycles; the first edge 22.6 cycles later, then two periods of 20
+    waves, out_rises = divider_waves([20, 20], lead=23)
+    load_at = 0.37 * PERIOD
+    result = whole_counts(waves, VDD, 20, PERIOD, load_at)
+    assert result["restart_missed"] == 0
+    assert result["latency_cycles"] == pytest.approx((out_rises[0] - load_at) / PERIOD)
+    assert result["latency_cycles"] == pytest.approx(22.98, abs=0.01)
+    assert result["wrong"] == result["missing"] == 0
 
 
 def test_ignored_reload_is_caught():
-    # the old count runs on: its next edge after the pulse settles is the seventh counter edge
-    waves, load_at = load_waves([3, 23, 43, 63, 83, 103, 123, 143, 163], 75)
-    result = count_periods(waves, VDD, (20,), load_at=load_at)
-    assert result["wrong"] == 0
-    assert result["load_counter_edges"] == 7
-    assert not load_restarts(result["load_counter_edges"], result["load_modulus"])
+    # the initial state's own first edge comes at four cycles: the pulse did not hold it off
+    waves, _ = divider_waves([20, 20], lead=FIRST_EDGE_CYCLES - 1)
+    result = whole_counts(waves, VDD, 20, PERIOD, 0.37 * PERIOD)
+    assert result["restart_missed"] == 1
 
 
-def test_reload_outside_the_run_fails():
-    waves, _ = load_waves([3, 23, 43, 63, 83], 75)
-    with pytest.raises(MeasureError, match="outside the measured periods"):
-        count_periods(waves, VDD, (20,), load_at=1.0)
+def test_edge_before_the_reload_is_caught():
+    waves, _ = divider_waves([20, 20, 20], lead=2)
+    result = whole_counts(waves, VDD, 20, PERIOD, 10 * PERIOD)
+    assert result["restart_missed"] == 1
+
+
+def test_reload_with_no_edge_after():
+    waves, _ = divider_waves([20])
+    result = whole_counts(waves, VDD, 20, PERIOD, 60 * PERIOD)
+    assert result["restart_missed"] == 1
+    assert result["missing"] == 2
+
+
+def test_no_output_edges_count_as_missing():
+    waves, _ = divider_waves([20, 20])
+    waves["v(div_out)"] = np.zeros_like(waves["time"])
+    assert whole_counts(waves, VDD, 20, PERIOD)["missing"] == 2
+
+
+def test_missing_wave_fails():
+    waves, _ = divider_waves([20, 20])
+    del waves["v(clk)"]
+    with pytest.raises(MeasureError, match=r"v\(clk\) missing"):
+        whole_counts(waves, VDD, 20, PERIOD)
+
+
+# PRESCALER COUNTS
+
+def prescaler_waves(modulus, periods, period=PERIOD, swing_until=None):
+    waves, _ = divider_waves([modulus] * periods, lead=2, high_cycles=2)
+    waves["v(q2)"] = waves.pop("v(div_out)")
+    if swing_until is not None:
+        waves["v(clk)"] = np.where(waves["time"] < swing_until, waves["v(clk)"], 0.0)
+    return waves
+
+
+@pytest.mark.parametrize("modulus", [4, 5])
+def test_prescaler_counts_its_modulus(modulus):
+    waves = prescaler_waves(modulus, 5)
+    assert prescaler_counts(waves, VDD, modulus, PERIOD, warm=1, needed=3) == (0, 0)
+    other = 9 - modulus
+    assert prescaler_counts(waves, VDD, other, PERIOD, warm=1, needed=3) == (3, 0)
+
+
+def test_prescaler_short_run_is_missing():
+    waves = prescaler_waves(4, 3)
+    assert prescaler_counts(waves, VDD, 4, PERIOD, warm=1, needed=3) == (0, 1)
+
+
+def test_prescaler_driver_that_stops_is_caught():
+    # clk stops swinging after 12 cycles; the output keeps dividing a clock the bench can't see
+    waves = prescaler_waves(4, 6, swing_until=12 * PERIOD)
+    wrong, missing = prescaler_counts(waves, VDD, 4, PERIOD, warm=1, needed=4)
+    assert wrong + missing > 0
+
+
+# DIV_OUT LEVEL
+
+def pulse_with_dip(depth):
+    time = np.linspace(0, 1e-9, 2001)
+    values = square(time, [0.2e-9], [0.7e-9])
+    dip = (time > 0.4e-9) & (time < 0.45e-9)
+    values[dip] = depth * VDD
+    return time, values
+
+
+def test_clean_pulse_reads_full():
+    time, values = pulse_with_dip(1.0)
+    assert high_minimum(time, values, VDD) == pytest.approx(1.0)
+
+
+def test_dip_to_mid_supply_is_read():
+    # a dip to 46% splits the pulse at 50%, and must still read as one pulse that dips
+    time, values = pulse_with_dip(0.46)
+    assert high_minimum(time, values, VDD) == pytest.approx(0.46)
+
+
+def test_lowest_of_unequal_pulses_in_both_orders():
+    time = np.linspace(0, 2e-9, 4001)
+    first = square(time, [0.2e-9, 1.2e-9], [0.6e-9, 1.6e-9])
+    for early, late in ((0.8, 0.6), (0.6, 0.8)):
+        values = first.copy()
+        values[(time > 0.4e-9) & (time < 0.42e-9)] = early * VDD
+        values[(time > 1.4e-9) & (time < 1.42e-9)] = late * VDD
+        assert high_minimum(time, values, VDD) == pytest.approx(0.6)
+
+
+def test_pulse_that_never_reaches_the_supply_fails():
+    time = np.linspace(0, 1e-9, 1001)
+    values = 0.8 * square(time, [0.2e-9], [0.7e-9])
+    with pytest.raises(MeasureError, match="90%"):
+        high_minimum(time, values, VDD)
+
+
+def test_no_pulse_fails():
+    time = np.linspace(0, 1e-9, 1001)
+    with pytest.raises(MeasureError, match="no complete high pulse"):
+        high_minimum(time, np.zeros_like(time), VDD)
+
+
+# COUNTER CLOCK SKEW
+
+def phases(rise_skew, fall_skew):
+    time = np.linspace(0, 3e-9, 30001)
+    rises = np.array([0.5e-9, 1.5e-9, 2.5e-9])
+    clock = square(time, rises, rises + 0.5e-9)
+    # the complement falls rise_skew after each clock rise, and rises fall_skew after each fall
+    clock_b = VDD - square(time, rises + rise_skew, rises + 0.5e-9 + fall_skew)
+    return time, clock, clock_b
+
+
+def test_skew_of_a_late_complement():
+    time, clock, clock_b = phases(20e-12, 20e-12)
+    assert phase_skew(time, clock, clock_b, VDD) == pytest.approx(20e-12, abs=0.2e-12)
+
+
+@pytest.mark.parametrize("rise, fall", [(10e-12, -30e-12), (-30e-12, 10e-12)])
+def test_skew_takes_the_larger_edge_in_both_orders(rise, fall):
+    time, clock, clock_b = phases(rise, fall)
+    assert phase_skew(time, clock, clock_b, VDD) == pytest.approx(30e-12, abs=0.2e-12)
+
+
+def test_skew_without_edges_fails():
+    time, clock, _ = phases(0, 0)
+    with pytest.raises(MeasureError, match="no counter clock edges"):
+        phase_skew(time, clock, np.zeros_like(time), VDD)
+
+
+# CLOCK TO OUTPUT
+
+def test_clock_to_output_delay():
+    period = 1e-9
+    time = np.linspace(0, 10e-9, 100001)
+    rises = (np.arange(10) + 0.25) * period
+    clock = square(time, rises, rises + period / 2)
+    output = square(time, [rises[3] + 40e-12], [rises[5] + 40e-12])
+    assert clock_to_output(time, clock, output, VDD, period) == pytest.approx(40e-12, abs=0.2e-12)
+    # from a falling clock edge it reads from that edge
+    late = square(time, [rises[3] + period / 2 + 70e-12], [rises[6]])
+    assert clock_to_output(time, clock, late, VDD, period) == pytest.approx(70e-12, abs=0.2e-12)
+
+
+def test_clock_to_output_without_output_fails():
+    time = np.linspace(0, 2e-9, 2001)
+    clock = square(time, [0.5e-9], [1e-9])
+    with pytest.raises(MeasureError, match="no div_out edge"):
+        clock_to_output(time, clock, np.zeros_like(time), VDD, 1e-9)
 
 
 # POWER
@@ -235,17 +309,87 @@ def test_reload_outside_the_run_fails():
 def test_power_of_a_known_current():
     time = np.linspace(0, 10e-9, 1001)
     current = np.where(time < 4e-9, -1e-3, -2e-3)
-    waves = {"time": time, "i(vdivider)": current}
-    # the source delivers 2 mA after the start, 1 mA before it
-    assert average_power(waves, VDD, 4e-9) == pytest.approx(2e-3 * VDD, rel=1e-3)
-    assert average_power(waves, VDD, 0.0) == pytest.approx(1.6e-3 * VDD, rel=1e-2)
+    # the source delivers 2 mA after 4 ns, 1 mA before
+    assert average_power(time, current, VDD, 4e-9, 10e-9) == pytest.approx(2e-3 * VDD, rel=1e-3)
+    assert average_power(time, current, VDD, 0.0, 10e-9) == pytest.approx(1.6e-3 * VDD, rel=1e-2)
 
 
 def test_power_of_an_empty_window_fails():
     time = np.linspace(0, 10e-9, 101)
-    waves = {"time": time, "i(vdivider)": np.full_like(time, -1e-3)}
     with pytest.raises(MeasureError, match="power window"):
-        average_power(waves, VDD, 9.95e-9)
+        average_power(time, np.full_like(time, -1e-3), VDD, 9.95e-9, 10e-9)
+
+
+# PRESCALER HARNESS
+
+def test_harness_keeps_buffer_and_port_loads():
+    text = harness((CASES / "divider_harness.sp").read_text(), "prescaler_conventional")
+    lines = text.splitlines()
+    assert lines[0] == ".subckt prescaler_harness vdd vss clk modulus_b q1 q2 q2_b q3"
+    assert lines[-2] == "Xprescaler vdd vss clock modulus_b q1 q2 q2_b q3 prescaler_conventional"
+    names = [line.split()[0] for line in lines[1:-2]]
+    # buffer N1 to N4, loads on q2 (N5, N6) and on clock (N8); N7 and N9 hang on no kept net
+    assert sorted(name for name in names if name.startswith("N")) == ["N1", "N2", "N3", "N4", "N5", "N6", "N8"]
+    assert "N8 load_sync_master clock load_sync_input vss nmos_rvt l=20n nfin=1" in lines
+    assert "Croute_clock clock vss {0.64f*wire_div}" in lines
+    assert "Cwire_count_clock_a load_count_clock_a vss {0.15f*wire_div}" in lines
+    assert not any(line.startswith("Cwire_count_clock ") for line in lines)
+
+
+def test_harness_without_prescaler_fails():
+    with pytest.raises(MeasureError, match="xprescaler"):
+        harness((CASES / "divider_harness_no_prescaler.sp").read_text(), "pll_prescaler")
+
+
+def test_harness_with_a_buffer_it_cannot_read_fails():
+    with pytest.raises(MeasureError, match="not an inverter"):
+        harness((CASES / "divider_harness_stacked_buffer.sp").read_text(), "pll_prescaler")
+
+
+def test_harness_without_pll_div_fails():
+    with pytest.raises(MeasureError, match="pll_div missing"):
+        harness(".subckt pll_prescaler vdd vss clock modulus_b q1 q2 q2_b q3\n.ends\n", "pll_prescaler")
+
+
+# REFERENCE PRESCALER
+
+def flip_flop_devices(lines):
+    """(stage net, gate, model, fins) of each TSPC flip-flop device, by flip-flop, stacks left out."""
+    devices = {}
+    for line in lines:
+        words = line.split()
+        if not words[0].upper().startswith("N"):
+            continue
+        drain, gate = words[1], words[2]
+        fins = next(int(word.split("=")[1]) for word in words if word.startswith("nfin="))
+        for flop, output in (("ff1", "q1"), ("ff2", "q2_b"), ("ff3", "q3")):
+            stage = {f"{flop}_second": "second", f"{flop}_foot2": "foot2", f"{flop}_foot3": "foot3",
+                     output: "output"}.get(drain)
+            if drain == f"{flop}_first" and gate == "clock":
+                stage = "first"
+            if stage:
+                role = "clock" if gate == "clock" else "data"
+                devices.setdefault(flop, []).append((stage, role, words[5], fins))
+    return {flop: sorted(found) for flop, found in devices.items()}
+
+
+def test_conventional_flip_flops_match_pll_prescaler():
+    netlist = ROOT / "build" / "cells" / "pll_div.sp"
+    assert netlist.exists(), "run make first: build/cells/pll_div.sp is missing"
+    _, merged = subcircuit(netlist.read_text(), "pll_prescaler")
+    _, conventional = subcircuit((ROOT / "benches" / "prescaler_conventional.sp").read_text(),
+                                 "prescaler_conventional")
+    merged_devices = flip_flop_devices(merged)
+    assert set(merged_devices) == {"ff1", "ff2", "ff3"}
+    assert flip_flop_devices(conventional) == merged_devices
+    # the input devices of each first stage, and FF2's output inverter
+    def inputs(lines, flop, data):
+        return sorted((line.split()[5], line.split()[6]) for line in lines
+                      if line.split()[1] == f"{flop}_first" and line.split()[2] in data)
+    assert set(inputs(conventional, "ff1", ("ff1_input",))) <= set(inputs(merged, "ff1", ("q2", "q3")))
+    assert set(inputs(conventional, "ff3", ("ff3_input",))) <= set(inputs(merged, "ff3", ("q2_b", "modulus_b")))
+    inverter = [line.split()[5:7] for line in merged if line.split()[1] == "q2"]
+    assert [line.split()[5:7] for line in conventional if line.split()[1] == "q2"] == inverter
 
 
 # FILES
@@ -259,12 +403,12 @@ def write_waves(path, waves):
 
 
 def test_read_waves_round_trip(tmp_path):
-    waves, _ = divider_waves([16] * 3 + [20] * 2)
+    waves, _ = divider_waves([20, 20])
     path = tmp_path / "divider_waves.txt"
     write_waves(path, waves)
     read = read_waves(path)
     assert set(read) == set(waves)
-    assert count_periods(read, VDD, (20,))["wrong"] == 0
+    assert whole_counts(read, VDD, 20, PERIOD)["wrong"] == 0
 
 
 def test_read_waves_missing_file(tmp_path):
@@ -273,7 +417,15 @@ def test_read_waves_missing_file(tmp_path):
 
 
 @pytest.mark.parametrize("name", ["divider_waves_garbled.txt", "divider_waves_short_row.txt",
-                                  "divider_waves_empty.txt", "divider_waves_header_only.txt"])
+                                  "divider_waves_empty.txt", "divider_waves_header_only.txt",
+                                  "divider_waves_time_back.txt"])
 def test_read_waves_bad_file(name):
     with pytest.raises(MeasureError, match="waveform file"):
         read_waves(CASES / name)
+
+
+def test_divided_periods_start():
+    waves, out_rises = divider_waves([20, 20, 20])
+    periods, _, edges = divided_periods(waves["time"], waves["v(clk)"], waves["v(div_out)"], VDD,
+                                        start=out_rises[1])
+    assert len(periods) == 2 and edges[0] == pytest.approx(out_rises[1])
