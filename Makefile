@@ -59,8 +59,9 @@ phase-noise: cells
 	$(PYTHON) -m lomswallowpll.jitter plot $(RUNS).model/spec/model/ss/phase_noise.csv doc/phase_noise.png \
 		--title "Phase noise by source, 6 GHz, ss (schematic, model bench; estimate)"
 
-# the divider's whole sweep costs about 90 CPU minutes a corner setting, more than CI holds
+# the divider bench with every N at every input from 1.0 to 7.2 GHz, outside CI
 CORNER ?= tt
 WIRE_DIV ?= 1
+JOBS ?= 8
 divider-sweep: cells
-	$(PYTHON) -m lomswallowpll.sweep $(CORNER) --wire-div $(WIRE_DIV) --jobs 8
+	$(PYTHON) -m lomswallowpll.sweep $(CORNER) --wire-div $(WIRE_DIV) --jobs $(JOBS)

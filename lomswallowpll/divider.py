@@ -25,20 +25,23 @@ LOW_END_PROGRAMS = (16, 19)  # A = 0 and A = 3
 POWER_GHZ = 6.0
 POWER_PROGRAM = 24
 SWEEP_GHZ = (1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.2)
-PERIODS_EACH = 2
+PERIODS_EACH = 2  # at 7.2 GHz from the initial state
+PERIODS_AFTER_LOAD = 1  # after a reload's first edge, which ends one whole period already
+PERIODS_LOW_END = 1
 LOAD_PROGRAMS = (16, 20, 24)
 LOAD_WIDTH = 4e-9
 # the reload pulse rises this far into the first input cycle, a phase apart for each N, so that the
 # reloads meet the clock at different phases; it is held through the first div_out edge's frame
 LOAD_PHASES = {16: 0.37, 20: 0.66, 24: 0.95}
-# the first reload loads M - 1, so the first div_out edge comes about N input cycles after the pulse
+# the first reload loads M - 1, so the first div_out edge comes about N input cycles after the pulse,
+# or 2N where the pulse meets a terminal cycle (N = 16, tt, wire_div 2); the run leaves room for 2N
 LOAD_ALLOWANCE = 8
 SETTLE_CYCLES = 2  # after the last counted edge
 EDGE = 10e-12
 STEPS_PER_CYCLE = 50
 # trap at reltol 3e-3 halves a run against the default 1e-3 and moves edges under 0.3 ps at 7.2 GHz
-# (tt). At 1 GHz its step can collapse at a counter edge, where every static flip-flop switches at
-# once; a tighter truncation error (trtol 1) and then gear get past it
+# (tt). At 1 GHz and below its step collapses at a counter edge, where every static flip-flop
+# switches at once, so runs there start with a tighter truncation error (trtol 1); gear is last
 INTEGRATION = ("method=trap reltol=3e-3", "method=trap reltol=3e-3 trtol=1", "method=gear")
 
 # RING CEILING
@@ -268,7 +271,7 @@ def average_power(time, current, vdd, start, end):
     return -float(np.trapezoid(np.asarray(current)[window], time[window])) / span * vdd
 
 
-def whole_counts(waves, vdd, ratio, period, load_at=None):
+def whole_counts(waves, vdd, ratio, period, load_at=None, periods_each=PERIODS_EACH):
     """Wrong and missing periods of a whole-divider run, and the reload's latency.
 
     Without a reload the periods counted start at the first div_out edge. With one, the pulse
@@ -280,21 +283,21 @@ def whole_counts(waves, vdd, ratio, period, load_at=None):
     periods, _, edges = divided_periods(time, wave(waves, "v(clk)"), wave(waves, "v(div_out)"), vdd)
     result = {"periods": [], "wrong": 0, "missing": 0, "restart_missed": 0, "edges": edges}
     if load_at is None:
-        counted = periods[:PERIODS_EACH]
+        counted = periods[:periods_each]
     else:
         after = np.nonzero(edges > load_at)[0]
         if len(after) == 0:
-            result["missing"] = PERIODS_EACH
+            result["missing"] = periods_each
             result["restart_missed"] = 1
             return result
         first = after[0]
         result["latency_cycles"] = (edges[first] - load_at) / period
         if first > 0 or edges[first] < (FIRST_EDGE_CYCLES + 2) * period:
             result["restart_missed"] = 1
-        counted = periods[first:first + PERIODS_EACH]
+        counted = periods[first:first + periods_each]
     result["periods"] = counted
     result["wrong"] = sum(1 for _, _, count in counted if count != ratio)
-    result["missing"] = PERIODS_EACH - len(counted)
+    result["missing"] = periods_each - len(counted)
     return result
 
 
@@ -394,16 +397,18 @@ def harness(text, prescaler):
 
 def run_with_retries(deck, folder, params):
     """Run a deck; a time step that collapses is retried with the next integration settings."""
-    for attempt, options in enumerate(INTEGRATION):
+    period = params.get("period", 0.0)
+    settings = INTEGRATION[1:] if period >= 1e-9 / LOW_END_GHZ else INTEGRATION
+    for attempt, options in enumerate(settings):
         (folder / "integration.spice").write_text(f".options {options}\n")
         try:
             return spice.run(deck, folder, params)
         except spice.BenchError:
             log = folder / Path(deck).with_suffix(".log").name
             stalled = log.exists() and "timestep too small" in log.read_text().lower()
-            if not stalled or attempt == len(INTEGRATION) - 1:
+            if not stalled or attempt == len(settings) - 1:
                 raise
-            print(f"{folder.name}: step stalled, retrying with {INTEGRATION[attempt + 1]}", file=sys.stderr)
+            print(f"{folder.name}: step stalled, retrying with {settings[attempt + 1]}", file=sys.stderr)
 
 
 def clock_params(ghz, cycles):
@@ -463,21 +468,23 @@ def whole_run(base, corner, ghz, ratio, load=True, key=None):
     period = 1e-9 / ghz
     vdd = corner["vdd"]
     key = key or (ghz, ratio)
-    folder = spice.prepare(base / "_".join(["whole"] + [f"{part:g}" if isinstance(part, float) else str(part)
-                                                          for part in key]), include_top=False)
+    parts = [key] if isinstance(key, str) else [f"{ghz:g}ghz", f"n{ratio}"]
+    folder = spice.prepare(base / "_".join(["whole"] + parts), include_top=False)
     (folder / "divider_state.spice").write_text(state_lines(ratio, vdd))
     if load:
         load_at = LOAD_PHASES.get(ratio, 0.5) * period
-        cycles = 1 + ratio + LOAD_ALLOWANCE + PERIODS_EACH * ratio + SETTLE_CYCLES
+        periods_each = PERIODS_AFTER_LOAD
+        cycles = 1 + 2 * ratio + LOAD_ALLOWANCE + periods_each * ratio + SETTLE_CYCLES
     else:
         load_at = 1.0
-        cycles = FIRST_EDGE_CYCLES + 1 + PERIODS_EACH * ratio + SETTLE_CYCLES
+        periods_each = PERIODS_EACH if ghz == TOP_GHZ else PERIODS_LOW_END
+        cycles = FIRST_EDGE_CYCLES + 1 + periods_each * ratio + SETTLE_CYCLES
     params = clock_params(ghz, cycles)
     params.update(zip(("m0", "m1", "m2", "a0", "a1"), program_bits(ratio)))
     params.update(load_at=load_at, load_width=LOAD_WIDTH)
     spice.need(run_with_retries(spice.ROOT / "benches" / "divider.sp", folder, params), "points")
     waves = read_waves(folder / "divider_waves.txt")
-    result = whole_counts(waves, vdd, ratio, period, load_at if load else None)
+    result = whole_counts(waves, vdd, ratio, period, load_at if load else None, periods_each)
     time = waves["time"]
     result["skew"] = phase_skew(time, wave(waves, f"v(xdivider.{COUNT_CLOCK})"),
                                 wave(waves, f"v(xdivider.{COUNT_CLOCK_B})"), vdd)
@@ -498,7 +505,7 @@ def ring_run(base, corner, ratio):
     folder = spice.prepare(base / f"ring_n{ratio}", include_top=False)
     (folder / "divider_state.spice").write_text(state_lines(ratio, vdd))
     period = 1e-9 / RING_FLOOR_GHZ
-    cycles = FIRST_EDGE_CYCLES + 1 + PERIODS_EACH * ratio + SETTLE_CYCLES
+    cycles = FIRST_EDGE_CYCLES + 1 + PERIODS_LOW_END * ratio + SETTLE_CYCLES
     params = {"tstep": RING_STEP, "tmax": RING_STEP, "tstop": RING_START + cycles * period}
     params.update(zip(("m0", "m1", "m2", "a0", "a1"), program_bits(ratio)))
     spice.need(run_with_retries(spice.ROOT / "benches" / "divider_ring.sp", folder, params), "points")
@@ -509,7 +516,7 @@ def ring_run(base, corner, ratio):
     if len(settled) < 20:
         raise MeasureError("too few ring edges to measure its frequency")
     ring_hz = (len(settled) - 1) / (settled[-1] - settled[0])
-    result = whole_counts(waves, vdd, ratio, 1 / ring_hz)
+    result = whole_counts(waves, vdd, ratio, 1 / ring_hz, periods_each=PERIODS_LOW_END)
     result["ring_hz"] = ring_hz
     result["skew"] = phase_skew(time, wave(waves, f"v(xdivider.{COUNT_CLOCK})"),
                                 wave(waves, f"v(xdivider.{COUNT_CLOCK_B})"), vdd)
@@ -606,7 +613,8 @@ def figures(results, frequencies):
 def main():
     parser = argparse.ArgumentParser(description="Divider bench: prescaler ceilings, every N at 7.2 GHz, "
                                                  "the low end and the ring's ceiling.")
-    parser.add_argument("--jobs", type=int, default=2, help="decks simulated at once")
+    # one deck at a time under signoff, which runs the benches and wire loads side by side
+    parser.add_argument("--jobs", type=int, default=1, help="decks simulated at once")
     parser.add_argument("--sweep", action="store_true", help="every N at every frequency from 1.0 to 7.2 GHz")
     args = parser.parse_args()
     for name, value in bench(args.jobs, args.sweep).items():

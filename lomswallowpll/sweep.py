@@ -42,7 +42,7 @@ def main(argv=None):
                        SIGNOFF_CSCALE=str(cscale), SIGNOFF_WIRE_DIV=str(args.wire_div),
                        SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(folder / "header.spice"),
                        SIGNOFF_NETLIST=str(folder / "cells.spice"))
-    done = subprocess.run([sys.executable, "-m", "lomswallowpll.divider", "--jobs", str(args.jobs)],
+    done = subprocess.run([sys.executable, "-m", "lomswallowpll.divider", "--sweep", "--jobs", str(args.jobs)],
                           cwd=ROOT, env=environment, capture_output=True, text=True)
     (folder / "figures.txt").write_text(done.stdout + done.stderr)
     print(done.stdout + done.stderr, end="")
