@@ -573,8 +573,11 @@ def figures(results, frequencies):
             if "latency_cycles" in result:
                 latencies.append((ratio, result["latency_cycles"]))
             counts = " ".join(str(count) for _, _, count in result["periods"])
-            print(f"{ghz:g} GHz N = {ratio}: periods {counts}, latency {result.get('latency_cycles', 0):.2f}"
-                  f" cycles, restart {'missed' if result['restart_missed'] else 'seen'}", file=sys.stderr)
+            reload = ""
+            if "latency_cycles" in result:
+                reload = (f", reload after {result['latency_cycles']:.2f} cycles"
+                          f"{', restart missed' if result['restart_missed'] else ''}")
+            print(f"{ghz:g} GHz N = {ratio}: periods {counts}{reload}", file=sys.stderr)
     low_end = 0
     for ratio in LOW_END_PROGRAMS:
         result = results[(LOW_END_GHZ, ratio)]
