@@ -25,9 +25,11 @@ LOW_END_PROGRAMS = (16, 19)  # A = 0 and A = 3
 POWER_GHZ = 6.0
 POWER_PROGRAM = 24
 SWEEP_GHZ = (1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.2)
-PERIODS_EACH = 2  # at 7.2 GHz from the initial state
+# periods counted in each run. The period that holds the initial state's terminal cycle is not
+# one: that state has the swallow spent, where N = 19 (M = 4, A = 3) runs its last divide-by-5
+# in the terminal cycle, so it reads 18 (ss, wire_div 2) or 19 by the timing of the first div_out edge
+PERIODS_EACH = 1
 PERIODS_AFTER_LOAD = 1  # after a reload's first edge, which ends one whole period already
-PERIODS_LOW_END = 1
 LOAD_PROGRAMS = (16, 20, 24)
 LOAD_WIDTH = 4e-9
 # the reload pulse rises this far into the first input cycle, a phase apart for each N, so that the
@@ -274,7 +276,8 @@ def average_power(time, current, vdd, start, end):
 def whole_counts(waves, vdd, ratio, period, load_at=None, periods_each=PERIODS_EACH):
     """Wrong and missing periods of a whole-divider run, and the reload's latency.
 
-    Without a reload the periods counted start at the first div_out edge. With one, the pulse
+    Without a reload the periods counted start at the second div_out edge, after the period that
+    holds the initial state's terminal cycle. With one, the pulse
     comes before the first div_out edge of the initial state, which the reload must hold off: a
     first edge within FIRST_EDGE_CYCLES + 2 input cycles of t = 0 means the reload was missed. The
     periods counted start at that first edge, and the latency is in input cycles.
@@ -283,7 +286,7 @@ def whole_counts(waves, vdd, ratio, period, load_at=None, periods_each=PERIODS_E
     periods, _, edges = divided_periods(time, wave(waves, "v(clk)"), wave(waves, "v(div_out)"), vdd)
     result = {"periods": [], "wrong": 0, "missing": 0, "restart_missed": 0, "edges": edges}
     if load_at is None:
-        counted = periods[:periods_each]
+        counted = periods[1:1 + periods_each]
     else:
         after = np.nonzero(edges > load_at)[0]
         if len(after) == 0:
@@ -477,8 +480,8 @@ def whole_run(base, corner, ghz, ratio, load=True, key=None):
         cycles = 1 + 2 * ratio + LOAD_ALLOWANCE + periods_each * ratio + SETTLE_CYCLES
     else:
         load_at = 1.0
-        periods_each = PERIODS_EACH if ghz == TOP_GHZ else PERIODS_LOW_END
-        cycles = FIRST_EDGE_CYCLES + 1 + periods_each * ratio + SETTLE_CYCLES
+        periods_each = PERIODS_EACH
+        cycles = FIRST_EDGE_CYCLES + 1 + (1 + periods_each) * ratio + SETTLE_CYCLES
     params = clock_params(ghz, cycles)
     params.update(zip(("m0", "m1", "m2", "a0", "a1"), program_bits(ratio)))
     params.update(load_at=load_at, load_width=LOAD_WIDTH)
@@ -505,7 +508,7 @@ def ring_run(base, corner, ratio):
     folder = spice.prepare(base / f"ring_n{ratio}", include_top=False)
     (folder / "divider_state.spice").write_text(state_lines(ratio, vdd))
     period = 1e-9 / RING_FLOOR_GHZ
-    cycles = FIRST_EDGE_CYCLES + 1 + PERIODS_LOW_END * ratio + SETTLE_CYCLES
+    cycles = FIRST_EDGE_CYCLES + 1 + (1 + PERIODS_EACH) * ratio + SETTLE_CYCLES
     params = {"tstep": RING_STEP, "tmax": RING_STEP, "tstop": RING_START + cycles * period}
     params.update(zip(("m0", "m1", "m2", "a0", "a1"), program_bits(ratio)))
     spice.need(run_with_retries(spice.ROOT / "benches" / "divider_ring.sp", folder, params), "points")
@@ -516,7 +519,7 @@ def ring_run(base, corner, ratio):
     if len(settled) < 20:
         raise MeasureError("too few ring edges to measure its frequency")
     ring_hz = (len(settled) - 1) / (settled[-1] - settled[0])
-    result = whole_counts(waves, vdd, ratio, 1 / ring_hz, periods_each=PERIODS_LOW_END)
+    result = whole_counts(waves, vdd, ratio, 1 / ring_hz)
     result["ring_hz"] = ring_hz
     result["skew"] = phase_skew(time, wave(waves, f"v(xdivider.{COUNT_CLOCK})"),
                                 wave(waves, f"v(xdivider.{COUNT_CLOCK_B})"), vdd)

@@ -107,17 +107,26 @@ def test_rising_edges_skip_falling():
 
 # WHOLE-DIVIDER COUNTS
 
-def test_two_periods_counted():
-    waves, _ = divider_waves([20, 20])
-    result = whole_counts(waves, VDD, 20, PERIOD)
-    assert [count for _, _, count in result["periods"]] == [20, 20]
+def test_initial_period_is_not_judged():
+    # the period that holds the initial state's terminal cycle reads 18 and is left out
+    waves, _ = divider_waves([18, 19])
+    result = whole_counts(waves, VDD, 19, PERIOD)
+    assert [count for _, _, count in result["periods"]] == [19]
     assert result["wrong"] == result["missing"] == result["restart_missed"] == 0
 
 
-@pytest.mark.parametrize("counts, wrong", [([21, 20], 1), ([20, 19], 1), ([40, 40], 2), ([19, 21], 2)])
+@pytest.mark.parametrize("counts, wrong", [([20, 21], 1), ([20, 19], 1), ([40, 40], 1), ([20, 20], 0)])
 def test_wrong_counts_are_caught(counts, wrong):
     waves, _ = divider_waves(counts)
     assert whole_counts(waves, VDD, 20, PERIOD)["wrong"] == wrong
+
+
+@pytest.mark.parametrize("counts", [[20, 19, 21], [20, 21, 19]])
+def test_two_wrong_periods_in_both_orders(counts):
+    waves, _ = divider_waves(counts)
+    result = whole_counts(waves, VDD, 20, PERIOD, periods_each=2)
+    assert result["wrong"] == 2
+    assert sorted(count for _, _, count in result["periods"]) == [19, 21]
 
 
 def test_missing_period_is_counted():
@@ -128,8 +137,8 @@ def test_missing_period_is_counted():
 
 
 def test_falling_edges_are_not_counted():
-    # div_out high for 2 and then 9 cycles: periods between falling edges would read 27 and 13
-    waves, out_rises = divider_waves([20, 20])
+    # div_out high for 2, 9 and 4 cycles: periods between falling edges would read 27 and 15
+    waves, out_rises = divider_waves([20, 20], tail=6)
     widths = np.array([2, 9, 4]) * PERIOD
     waves["v(div_out)"] = square(waves["time"], out_rises, out_rises + widths)
     assert whole_counts(waves, VDD, 20, PERIOD)["wrong"] == 0
@@ -138,10 +147,10 @@ def test_falling_edges_are_not_counted():
 
 
 def test_reload_latency_and_restart():
-    # pulse at 0.37 cycles; the first edge 22.6 cycles later, then two periods of 20
+    # pulse at 0.37 cycles; the first edge 22.98 cycles later, then two periods of 20
     waves, out_rises = divider_waves([20, 20], lead=23)
     load_at = 0.37 * PERIOD
-    result = whole_counts(waves, VDD, 20, PERIOD, load_at)
+    result = whole_counts(waves, VDD, 20, PERIOD, load_at, periods_each=2)
     assert result["restart_missed"] == 0
     assert result["latency_cycles"] == pytest.approx((out_rises[0] - load_at) / PERIOD)
     assert result["latency_cycles"] == pytest.approx(22.98, abs=0.01)
@@ -165,13 +174,13 @@ def test_reload_with_no_edge_after():
     waves, _ = divider_waves([20])
     result = whole_counts(waves, VDD, 20, PERIOD, 60 * PERIOD)
     assert result["restart_missed"] == 1
-    assert result["missing"] == 2
+    assert result["missing"] == 1
 
 
 def test_no_output_edges_count_as_missing():
     waves, _ = divider_waves([20, 20])
     waves["v(div_out)"] = np.zeros_like(waves["time"])
-    assert whole_counts(waves, VDD, 20, PERIOD)["missing"] == 2
+    assert whole_counts(waves, VDD, 20, PERIOD)["missing"] == 1
 
 
 def test_missing_wave_fails():
