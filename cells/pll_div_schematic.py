@@ -204,8 +204,11 @@ def divider():
     cell.flip_flop("load_frame_b", "load_frame", "load_frame_d_b", "clock")
     note("load_count: load_frame on the counter clock; the reload is the counter cycle where they differ")
     cell.flip_flop("load_count", "load_count_b", "load_frame", "count_clock")
-    cell.nor2("load_frame_b", "load_count", "reload_first")
-    cell.inverter("reload_first", "reload_first_b", 1, 1)
+    note("3 fins: reload_first and its complement each drive about 16 gates, the latches included; "
+         "at 1 fin reload_first took two ring cycles to rise at ss with doubled wires and the first "
+         "reload loaded M in place of M - 1")
+    cell.nor2("load_frame_b", "load_count", "reload_first", fins=3)
+    cell.inverter("reload_first", "reload_first_b", 3, 3)
 
     note("PROGRAM REGISTER")
     note("latches open during the reload: M and A change only at a div_load reload. 1 fin")
@@ -228,8 +231,9 @@ def divider():
     cell.inverter("borrow2", "borrow2_b", 1, 1)
     cell.aoi22("program_m2", "borrow2_b", "program_m2_b", "borrow2", "program_load2_b")
     note("reload at terminal count or at the first reload")
-    cell.nor2("terminal", "reload_first", "reload_b")
-    cell.inverter("reload_b", "reload", 1, 1)
+    note("2 fins: reload drives the 5 select gates")
+    cell.nor2("terminal", "reload_first", "reload_b", fins=2)
+    cell.inverter("reload_b", "reload", 2, 2)
     note("load or count select, inverting")
     cell.aoi22("reload", "program_load0_b", "reload_b", "program0", "program0_d")
     cell.aoi22("reload", "program_load1_b", "reload_b", "program_odd", "program1_d")
