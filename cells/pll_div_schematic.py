@@ -182,7 +182,7 @@ def divider():
 
     note("COUNTER CLOCK")
     note("counter clock rises when q2 falls; each counter flip-flop makes its own inverted phase, "
-         "so the skew to read is count_clock against program0_clock_b (the farthest load)")
+         "so there is no global count_clock_b: read the skew as count_clock against program0_clock_b")
     note("2 fins n against 1 p: trip point low, a dip of q2_b to 55% of the supply does not pass")
     cell.inverter("q2_b", "count_clock_early", 2, 1)
     note("4 fins p against 3 n: drives 36 gate fins of 6 flip-flops and their route")
@@ -197,14 +197,18 @@ def divider():
          "ring cycle after it passes FF3")
     cell.nand2("q1", "q2_b", "frame_enable_b")
     cell.inverter("frame_enable_b", "frame_enable", 1, 1)
-    note("load_frame takes load_sync2 only at the end of state 100, and holds otherwise")
+    note("load_frame takes load_sync2 only at the end of state 100, and holds otherwise; a div_load "
+         "pulse must span one prescaler cycle (5 ring cycles) to be seen")
     cell.aoi22("frame_enable", "load_sync2", "frame_enable_b", "load_frame", "load_frame_d_b")
     note("static: holds a level while the counters read it")
     cell.flip_flop("load_frame_b", "load_frame", "load_frame_d_b", "clock")
     note("load_count: load_frame on the counter clock; the reload is the counter cycle where they differ")
     cell.flip_flop("load_count", "load_count_b", "load_frame", "count_clock")
-    cell.nor2("load_frame_b", "load_count", "reload_first")
-    cell.inverter("reload_first", "reload_first_b", 1, 1)
+    note("3 fins: reload_first and its complement each drive about 16 gates, the latches included; "
+         "at 1 fin reload_first took two ring cycles to rise at ss with doubled wires and the first "
+         "reload loaded M in place of M - 1")
+    cell.nor2("load_frame_b", "load_count", "reload_first", fins=3)
+    cell.inverter("reload_first", "reload_first_b", 3, 3)
 
     note("PROGRAM REGISTER")
     note("latches open during the reload: M and A change only at a div_load reload. 1 fin")
@@ -227,8 +231,9 @@ def divider():
     cell.inverter("borrow2", "borrow2_b", 1, 1)
     cell.aoi22("program_m2", "borrow2_b", "program_m2_b", "borrow2", "program_load2_b")
     note("reload at terminal count or at the first reload")
-    cell.nor2("terminal", "reload_first", "reload_b")
-    cell.inverter("reload_b", "reload", 1, 1)
+    note("2 fins: reload drives the 5 select gates")
+    cell.nor2("terminal", "reload_first", "reload_b", fins=2)
+    cell.inverter("reload_b", "reload", 2, 2)
     note("load or count select, inverting")
     cell.aoi22("reload", "program_load0_b", "reload_b", "program0", "program0_d")
     cell.aoi22("reload", "program_load1_b", "reload_b", "program_odd", "program1_d")
