@@ -2,6 +2,7 @@ import argparse
 import math
 import resource
 import sys
+import threading
 import warnings
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -25,9 +26,8 @@ LOW_END_PROGRAMS = (16, 19)  # A = 0 and A = 3
 POWER_GHZ = 6.0
 POWER_PROGRAM = 24
 SWEEP_GHZ = (1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.2)
-# periods counted in each run. The period that holds the initial state's terminal cycle is not
-# one: that state has the swallow spent, where N = 19 (M = 4, A = 3) runs its last divide-by-5
-# in the terminal cycle, so it reads 18 (ss, wire_div 2) or 19 by the timing of the first div_out edge
+# periods counted in each run, from the first div_out edge: the initial state is a state of N's own
+# sequence, so the first period is a whole one
 PERIODS_EACH = 1
 PERIODS_AFTER_LOAD = 1  # after a reload's first edge, which ends one whole period already
 LOAD_PROGRAMS = (16, 20, 24)
@@ -35,12 +35,16 @@ LOAD_WIDTH = 4e-9
 # the reload pulse rises this far into the first input cycle, a phase apart for each N, so that the
 # reloads meet the clock at different phases; it is held through the first div_out edge's frame
 LOAD_PHASES = {16: 0.37, 20: 0.66, 24: 0.95}
-# the first reload loads M - 1, so the first div_out edge comes about N input cycles after the pulse,
-# or 2N where the pulse meets a terminal cycle (N = 16, tt, wire_div 2); the run leaves room for 2N
+# the first reload loads M - 1, so the first div_out edge comes about N + 9 input cycles after the
+# pulse, or 2N + 9 where the pulse meets a terminal cycle (N = 16, tt, wire_div 2). Run for N + 9
+# first and rerun for 2N + 9 only when the counted period is cut short, so the common case pays N less
 LOAD_ALLOWANCE = 8
 SETTLE_CYCLES = 2  # after the last counted edge
 EDGE = 10e-12
-STEPS_PER_CYCLE = 50
+# 25 steps a cycle against 50 move div_out and clock edges under 0.3 ps at 7.2 GHz (ss, wire_div 2)
+STEPS_PER_CYCLE = 25
+# at 1 GHz and below nothing moves between edges; trap's error control sets the step at the edges
+LOW_END_STEPS_PER_CYCLE = 10
 # trap at reltol 3e-3 halves a run against the default 1e-3 and moves edges under 0.3 ps at 7.2 GHz
 # (tt). At 1 GHz and below its step collapses at a counter edge, where every static flip-flop
 # switches at once, so runs there start with a tighter truncation error (trtol 1); gear is last
@@ -50,13 +54,15 @@ INTEGRATION = ("method=trap reltol=3e-3", "method=trap reltol=3e-3 trtol=1", "me
 CEILING_PROGRAMS = (16, 24)
 RING_FLOOR_GHZ = 6.0  # sizes the ring run; band 0 runs faster at every corner
 RING_START = 0.3e-9  # the starve mirror settles after the ring's kick
-RING_STEP = 2e-12
+# 4 ps against 2 ps: ring 0.2% slower, div_out edges within 20 ps after 8 ns (ss, wire_div 2)
+RING_STEP = 4e-12
 
 # PRESCALER ALONE
 MODULI = (4, 5)
 PRESCALERS = ("pll_prescaler", "prescaler_conventional")
-CEILING_BRACKET_GHZ = (6.0, 48.0)
-BISECTIONS = 7  # 1.6% between the last pass and the first failure
+# every ceiling seen lies within 10 to 16 GHz
+CEILING_BRACKET_GHZ = (8.0, 24.0)
+BISECTIONS = 6  # 1.7% between the last pass and the first failure
 PRESCALER_WARM = 1  # output periods skipped from the operating point
 PRESCALER_PERIODS = 3
 LOW_END_PERIODS = 3
@@ -67,13 +73,15 @@ BUFFER_DEPTH = 6
 
 # COUNTER STATE
 # two ring edges before the counter edge that starts a period's terminal cycle: the prescaler in
-# state 110 of divide-by-4, the program count at 2, the swallow count spent, no load pending. The
+# state 110, the program count at 2, the swallow count at A - (M - 2) or 0, no load pending. The
 # ring clock and count_clock are low at t = 0, so every master latch follows its input and every
 # slave latch holds the level set here; the first div_out edge comes about four ring edges later
 PRESCALER_STATE = {"q1": 1, "q2": 1, "q2_b": 0, "q3": 0}
 # flip-flop output: level, with its complement and slave (slave = NOT q)
-FLIP_FLOPS = {"program0": 0, "program1": 1, "program2": 0, "swallow0": 0, "swallow1": 0,
-              "load_count": 0, "load_frame_b": 1}
+FLIP_FLOPS = {"program0": 0, "program1": 1, "program2": 0, "load_count": 0, "load_frame_b": 1}
+# N = 19 (M = 4, A = 3) still holds a swallow of 1 at count 2. Set it: with the swallow spent, the
+# first period read 18 at ss with doubled wires
+SWALLOW = ("swallow0", "swallow1")
 FLIP_FLOP_COMPLEMENTS = {"load_frame_b": "load_frame"}
 # TSPC flip-flops of the load synchroniser: load_sync1 is NOT div_load
 SYNCHRONISER = {"load_sync1": 1, "load_sync2": 0}
@@ -103,10 +111,17 @@ def ratio_of_bits(m0, m1, m2, a0, a1):
     return 4 * (m0 + 2 * m1 + 4 * m2) + a0 + 2 * a1
 
 
+def swallow_at_count_two(ratio):
+    modulus, swallow = divmod(ratio, 4)
+    return max(swallow - (modulus - 2), 0)
+
+
 def state_levels(ratio):
     """Logic level of every pll_div net set at t = 0 for N = ratio."""
     levels = dict(PRESCALER_STATE)
-    for flop, level in FLIP_FLOPS.items():
+    count = swallow_at_count_two(ratio)
+    flops = dict(FLIP_FLOPS, **{bit: count >> index & 1 for index, bit in enumerate(SWALLOW)})
+    for flop, level in flops.items():
         levels[flop] = level
         levels[FLIP_FLOP_COMPLEMENTS.get(flop, flop + "_b")] = 1 - level
         levels[flop + "_slave"] = 1 - level
@@ -199,8 +214,9 @@ def high_minimum(time, values, vdd):
     """Lowest level of a clock while high, as a fraction of vdd.
 
     High spans from a rise through 70% to the next fall through 30%, so that a dip to mid-supply
-    stays inside its pulse; the edges themselves are left out by taking the span between the
-    first and last samples at or above 90%.
+    stays inside its pulse. The edges are left out by taking the span from the first sample where
+    the rise stops climbing to the last before the fall, both at or above 90%: a sample still on
+    the rising edge above 90% would read the time step, not the level.
     """
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
@@ -215,7 +231,15 @@ def high_minimum(time, values, vdd):
         index = np.nonzero(inside)[0]
         if len(index) == 0:
             raise MeasureError(f"clock pulse at {rise:.4g} s never reaches 90% of the supply")
-        level = float(values[index[0]:index[-1] + 1].min()) / vdd
+        first, last = index[0], index[-1]
+        start = first
+        while start < last and values[start + 1] > values[start]:
+            start += 1
+        end = last
+        while end > first and values[end - 1] > values[end]:
+            end -= 1
+        start, end = min(start, end), max(start, end)
+        level = float(values[start:end + 1].min()) / vdd
         lowest = level if lowest is None else min(lowest, level)
     if lowest is None:
         raise MeasureError("no complete high pulse")
@@ -276,8 +300,7 @@ def average_power(time, current, vdd, start, end):
 def whole_counts(waves, vdd, ratio, period, load_at=None, periods_each=PERIODS_EACH):
     """Wrong and missing periods of a whole-divider run, and the reload's latency.
 
-    Without a reload the periods counted start at the second div_out edge, after the period that
-    holds the initial state's terminal cycle. With one, the pulse
+    Without a reload the periods counted start at the first div_out edge. With one, the pulse
     comes before the first div_out edge of the initial state, which the reload must hold off: a
     first edge within FIRST_EDGE_CYCLES + 2 input cycles of t = 0 means the reload was missed. The
     periods counted start at that first edge, and the latency is in input cycles.
@@ -286,7 +309,7 @@ def whole_counts(waves, vdd, ratio, period, load_at=None, periods_each=PERIODS_E
     periods, _, edges = divided_periods(time, wave(waves, "v(clk)"), wave(waves, "v(div_out)"), vdd)
     result = {"periods": [], "wrong": 0, "missing": 0, "restart_missed": 0, "edges": edges}
     if load_at is None:
-        counted = periods[1:1 + periods_each]
+        counted = periods[:periods_each]
     else:
         after = np.nonzero(edges > load_at)[0]
         if len(after) == 0:
@@ -416,7 +439,7 @@ def run_with_retries(deck, folder, params):
 
 def clock_params(ghz, cycles):
     period = 1e-9 / ghz
-    step = period / STEPS_PER_CYCLE
+    step = period / (LOW_END_STEPS_PER_CYCLE if ghz <= LOW_END_GHZ else STEPS_PER_CYCLE)
     return {"period": period, "edge": min(EDGE, period / 5), "tstep": step, "tmax": step,
             "tstop": cycles * period}
 
@@ -466,6 +489,14 @@ def prescaler_ceiling(base, corner, text, prescaler, modulus):
     return (prescaler, modulus), low
 
 
+def whole_cycles(ratio, load, late=False):
+    """Input cycles of a whole-divider run, through the edge that closes its counted period."""
+    if load:
+        latency = (2 if late else 1) * ratio + LOAD_ALLOWANCE + 1
+        return 1 + latency + PERIODS_AFTER_LOAD * ratio + SETTLE_CYCLES
+    return FIRST_EDGE_CYCLES + 1 + PERIODS_EACH * ratio + SETTLE_CYCLES
+
+
 def whole_run(base, corner, ghz, ratio, load=True, key=None):
     """One whole-divider run from the counter state, with a reload pulse early in the run."""
     period = 1e-9 / ghz
@@ -474,20 +505,20 @@ def whole_run(base, corner, ghz, ratio, load=True, key=None):
     parts = [key] if isinstance(key, str) else [f"{ghz:g}ghz", f"n{ratio}"]
     folder = spice.prepare(base / "_".join(["whole"] + parts), include_top=False)
     (folder / "divider_state.spice").write_text(state_lines(ratio, vdd))
-    if load:
-        load_at = LOAD_PHASES.get(ratio, 0.5) * period
-        periods_each = PERIODS_AFTER_LOAD
-        cycles = 1 + 2 * ratio + LOAD_ALLOWANCE + periods_each * ratio + SETTLE_CYCLES
-    else:
-        load_at = 1.0
-        periods_each = PERIODS_EACH
-        cycles = FIRST_EDGE_CYCLES + 1 + (1 + periods_each) * ratio + SETTLE_CYCLES
-    params = clock_params(ghz, cycles)
-    params.update(zip(("m0", "m1", "m2", "a0", "a1"), program_bits(ratio)))
-    params.update(load_at=load_at, load_width=LOAD_WIDTH)
-    spice.need(run_with_retries(spice.ROOT / "benches" / "divider.sp", folder, params), "points")
-    waves = read_waves(folder / "divider_waves.txt")
-    result = whole_counts(waves, vdd, ratio, period, load_at if load else None, periods_each)
+    load_at = LOAD_PHASES.get(ratio, 0.5) * period if load else 1.0
+    periods_each = PERIODS_AFTER_LOAD if load else PERIODS_EACH
+    for late in (False, True) if load else (False,):
+        params = clock_params(ghz, whole_cycles(ratio, load, late))
+        params.update(zip(("m0", "m1", "m2", "a0", "a1"), program_bits(ratio)))
+        params.update(load_at=load_at, load_width=LOAD_WIDTH)
+        spice.need(run_with_retries(spice.ROOT / "benches" / "divider.sp", folder, params), "points")
+        waves = read_waves(folder / "divider_waves.txt")
+        result = whole_counts(waves, vdd, ratio, period, load_at if load else None, periods_each)
+        if not result["missing"]:
+            break
+        if load and not late:
+            print(f"{folder.name}: counted period cut short, rerun with room for a reload a period late",
+                  file=sys.stderr)
     time = waves["time"]
     result["skew"] = phase_skew(time, wave(waves, f"v(xdivider.{COUNT_CLOCK})"),
                                 wave(waves, f"v(xdivider.{COUNT_CLOCK_B})"), vdd)
@@ -508,7 +539,7 @@ def ring_run(base, corner, ratio):
     folder = spice.prepare(base / f"ring_n{ratio}", include_top=False)
     (folder / "divider_state.spice").write_text(state_lines(ratio, vdd))
     period = 1e-9 / RING_FLOOR_GHZ
-    cycles = FIRST_EDGE_CYCLES + 1 + (1 + PERIODS_EACH) * ratio + SETTLE_CYCLES
+    cycles = whole_cycles(ratio, load=False)
     params = {"tstep": RING_STEP, "tmax": RING_STEP, "tstop": RING_START + cycles * period}
     params.update(zip(("m0", "m1", "m2", "a0", "a1"), program_bits(ratio)))
     spice.need(run_with_retries(spice.ROOT / "benches" / "divider_ring.sp", folder, params), "points")
@@ -528,6 +559,44 @@ def ring_run(base, corner, ratio):
 
 
 # FIGURES
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def group_of(function, args):
+    if function is prescaler_ceiling:
+        return "prescaler ceilings"
+    if function is low_end_run:
+        return "prescaler low end"
+    if function is ring_run:
+        return "ring"
+    if function is whole_run and len(args) > 5:
+        return args[5]
+    return f"whole {args[2]:g} GHz"
+
+
+class CpuLedger:
+    """CPU of the decks by group of runs; exact with one deck at a time, shared out when they overlap."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.groups = {}
+
+    def timed(self, group, function, *args):
+        before = children_cpu()
+        try:
+            return function(*args)
+        finally:
+            with self.lock:
+                self.groups[group] = self.groups.get(group, 0.0) + children_cpu() - before
+
+    def report(self, jobs):
+        note = "" if jobs == 1 else f" (decks overlap at {jobs} jobs: each group holds some of the others)"
+        for group, seconds in self.groups.items():
+            print(f"cpu {group}: {seconds / 60:.2f} minutes{note}", file=sys.stderr)
+
 
 def check_netlist(text):
     for cell in ("pll_div", "pll_prescaler", "pll_vco", "pll_bias"):
@@ -558,9 +627,11 @@ def bench(jobs, sweep=False):
     for ratio in CEILING_PROGRAMS:
         tasks.append((ring_run, (base, corner, ratio)))
 
+    ledger = CpuLedger()
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(function, *args) for function, args in tasks]
+        futures = [pool.submit(ledger.timed, group_of(function, args), function, *args) for function, args in tasks]
         results = dict(future.result() for future in futures)
+    ledger.report(jobs)
     return figures(results, frequencies)
 
 

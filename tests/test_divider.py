@@ -6,7 +6,8 @@ import pytest
 from lomswallowpll.divider import (COUNT_CLOCK, COUNT_CLOCK_B, FIRST_EDGE_CYCLES, MeasureError, average_power,
                                    clock_to_output, divided_periods, harness, high_minimum, phase_skew,
                                    prescaler_counts, program_bits, ratio_of_bits, read_waves, rising_edges,
-                                   state_levels, state_lines, subcircuit, whole_counts)
+                                   state_levels, state_lines, subcircuit, swallow_at_count_two, whole_counts,
+                                   whole_cycles)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -64,10 +65,10 @@ def test_state_holds_the_program_and_complements():
     # N = 19: M = 4 (m2 only), A = 3
     assert [levels[f"program_{bit}"] for bit in ("m0", "m1", "m2", "a0", "a1")] == [0, 0, 1, 1, 1]
     assert levels["program_a1_latch"] == 1 and levels["program_a1_b"] == 0
-    # program count 2, swallow spent, no load pending
+    # program count 2, a swallow of 1 left, no load pending
     assert (levels["program2"], levels["program1"], levels["program0"]) == (0, 1, 0)
     assert levels["program1_slave"] == 0 and levels["program1_b"] == 0
-    assert levels["swallow0"] == levels["swallow1"] == 0
+    assert (levels["swallow1"], levels["swallow0"]) == (0, 1)
     assert levels["load_frame_b"] == 1 and levels["load_frame"] == 0
     assert levels["div_out"] == 0
 
@@ -107,21 +108,38 @@ def test_rising_edges_skip_falling():
 
 # WHOLE-DIVIDER COUNTS
 
-def test_initial_period_is_not_judged():
-    # the period that holds the initial state's terminal cycle reads 18 and is left out
+def test_first_period_is_judged():
+    # the initial state is a state of N's own sequence, so its first period is a whole one
     waves, _ = divider_waves([18, 19])
     result = whole_counts(waves, VDD, 19, PERIOD)
-    assert [count for _, _, count in result["periods"]] == [19]
-    assert result["wrong"] == result["missing"] == result["restart_missed"] == 0
+    assert [count for _, _, count in result["periods"]] == [18]
+    assert result["wrong"] == 1
 
 
-@pytest.mark.parametrize("counts, wrong", [([20, 21], 1), ([20, 19], 1), ([40, 40], 1), ([20, 20], 0)])
+@pytest.mark.parametrize("ratio, count", [(16, 0), (18, 0), (19, 1), (20, 0), (23, 0), (24, 0)])
+def test_swallow_left_at_count_two(ratio, count):
+    assert swallow_at_count_two(ratio) == count
+    levels = state_levels(ratio)
+    assert levels["swallow0"] + 2 * levels["swallow1"] == count
+    assert levels["swallow0_b"] == 1 - levels["swallow0"]
+    assert levels["swallow0_slave"] == 1 - levels["swallow0"]
+
+
+@pytest.mark.parametrize("ratio", range(16, 25))
+def test_runs_reach_past_the_counted_edge(ratio):
+    # first edge by FIRST_EDGE_CYCLES + 1, the reload's first edge by N + 9 or 2N + 9 cycles
+    assert whole_cycles(ratio, load=False) >= FIRST_EDGE_CYCLES + 1 + ratio + 1
+    assert whole_cycles(ratio, load=True) >= 1 + ratio + 9 + ratio + 1
+    assert whole_cycles(ratio, load=True, late=True) >= 1 + 2 * ratio + 9 + ratio + 1
+
+
+@pytest.mark.parametrize("counts, wrong", [([21, 20], 1), ([19, 20], 1), ([40, 40], 1), ([20, 20], 0)])
 def test_wrong_counts_are_caught(counts, wrong):
     waves, _ = divider_waves(counts)
     assert whole_counts(waves, VDD, 20, PERIOD)["wrong"] == wrong
 
 
-@pytest.mark.parametrize("counts", [[20, 19, 21], [20, 21, 19]])
+@pytest.mark.parametrize("counts", [[19, 21, 20], [21, 19, 20]])
 def test_two_wrong_periods_in_both_orders(counts):
     waves, _ = divider_waves(counts)
     result = whole_counts(waves, VDD, 20, PERIOD, periods_each=2)
@@ -130,7 +148,10 @@ def test_two_wrong_periods_in_both_orders(counts):
 
 
 def test_missing_period_is_counted():
-    waves, _ = divider_waves([20])
+    # the run stops before the edge that closes the first period
+    waves, out_rises = divider_waves([20])
+    kept = waves["time"] < out_rises[1] - 0.2 * PERIOD
+    waves = {name: values[kept] for name, values in waves.items()}
     result = whole_counts(waves, VDD, 20, PERIOD)
     assert result["wrong"] == 0
     assert result["missing"] == 1
@@ -249,6 +270,20 @@ def test_lowest_of_unequal_pulses_in_both_orders():
         values[(time > 0.4e-9) & (time < 0.42e-9)] = early * VDD
         values[(time > 1.4e-9) & (time < 1.42e-9)] = late * VDD
         assert high_minimum(time, values, VDD) == pytest.approx(0.6)
+
+
+def test_samples_on_slow_edges_are_not_read_as_a_dip():
+    # 40 ps ramps sampled every 5 ps put a sample at 95% on each edge
+    time = np.arange(0, 1e-9, 5e-12)
+    values = VDD * np.clip(np.minimum((time - 0.202e-9) / 40e-12, (0.698e-9 - time) / 40e-12), 0, 1)
+    assert high_minimum(time, values, VDD) == pytest.approx(1.0)
+
+
+def test_dip_right_after_the_rise_is_read():
+    time = np.arange(0, 1e-9, 5e-12)
+    values = VDD * np.clip(np.minimum((time - 0.2e-9) / 40e-12, (0.7e-9 - time) / 40e-12), 0, 1)
+    values[(time > 0.245e-9) & (time < 0.26e-9)] = 0.8 * VDD
+    assert high_minimum(time, values, VDD) == pytest.approx(0.8)
 
 
 def test_pulse_that_never_reaches_the_supply_fails():
