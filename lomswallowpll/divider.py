@@ -43,9 +43,9 @@ SETTLE_CYCLES = 2  # after the last counted edge
 EDGE = 10e-12
 # 25 steps a cycle against 50 move div_out and clock edges under 0.3 ps at 7.2 GHz (ss, wire_div 2)
 STEPS_PER_CYCLE = 25
-# whole divider at 1 GHz: nothing moves between edges, and trap's error control sets the step at
-# them. Not the prescaler alone: at 0.5 GHz and 10 steps a cycle trap stalls there and gear reruns it
-LOW_END_STEPS_PER_CYCLE = 10
+# at 1 GHz and below: 10 steps a cycle stalls trap at tt with doubled wires, even at trtol 1, and
+# gear reruns it; 50 is the step that runs through at every corner
+LOW_END_STEPS_PER_CYCLE = 50
 # trap at reltol 3e-3 halves a run against the default 1e-3 and moves edges under 0.3 ps at 7.2 GHz
 # (tt). At 1 GHz and below its step collapses at a counter edge, where every static flip-flop
 # switches at once, so runs there start with a tighter truncation error (trtol 1); gear is last
@@ -438,9 +438,9 @@ def run_with_retries(deck, folder, params):
             print(f"{folder.name}: step stalled, retrying with {settings[attempt + 1]}", file=sys.stderr)
 
 
-def clock_params(ghz, cycles, steps=STEPS_PER_CYCLE):
+def clock_params(ghz, cycles):
     period = 1e-9 / ghz
-    step = period / steps
+    step = period / (LOW_END_STEPS_PER_CYCLE if ghz <= LOW_END_GHZ else STEPS_PER_CYCLE)
     return {"period": period, "edge": min(EDGE, period / 5), "tstep": step, "tmax": step,
             "tstop": cycles * period}
 
@@ -509,8 +509,7 @@ def whole_run(base, corner, ghz, ratio, load=True, key=None):
     load_at = LOAD_PHASES.get(ratio, 0.5) * period if load else 1.0
     periods_each = PERIODS_AFTER_LOAD if load else PERIODS_EACH
     for late in (False, True) if load else (False,):
-        steps = LOW_END_STEPS_PER_CYCLE if ghz <= LOW_END_GHZ else STEPS_PER_CYCLE
-        params = clock_params(ghz, whole_cycles(ratio, load, late), steps)
+        params = clock_params(ghz, whole_cycles(ratio, load, late))
         params.update(zip(("m0", "m1", "m2", "a0", "a1"), program_bits(ratio)))
         params.update(load_at=load_at, load_width=LOAD_WIDTH)
         spice.need(run_with_retries(spice.ROOT / "benches" / "divider.sp", folder, params), "points")
