@@ -61,9 +61,12 @@ RING_STEP = 4e-12
 # PRESCALER ALONE
 MODULI = (4, 5)
 PRESCALERS = ("pll_prescaler", "prescaler_conventional")
-# every ceiling seen lies within 10 to 16 GHz
-CEILING_BRACKET_GHZ = (8.0, 24.0)
-BISECTIONS = 6  # 1.7% between the last pass and the first failure
+# every ceiling seen lies within 10 to 17 GHz
+CEILING_BRACKET_GHZ = (8.0, 32.0)
+BISECTIONS = 6  # 2.2% between the last pass and the first failure
+# keep 50 steps a cycle near the ceiling: at 25 the conventional prescaler divided by 5 at 18.55 GHz
+# (ss), where at 50 it divides by 6
+PRESCALER_STEPS_PER_CYCLE = 50
 PRESCALER_WARM = 1  # output periods skipped from the operating point
 PRESCALER_PERIODS = 3
 LOW_END_PERIODS = 3
@@ -438,9 +441,9 @@ def run_with_retries(deck, folder, params):
             print(f"{folder.name}: step stalled, retrying with {settings[attempt + 1]}", file=sys.stderr)
 
 
-def clock_params(ghz, cycles):
+def clock_params(ghz, cycles, steps=STEPS_PER_CYCLE):
     period = 1e-9 / ghz
-    step = period / (LOW_END_STEPS_PER_CYCLE if ghz <= LOW_END_GHZ else STEPS_PER_CYCLE)
+    step = period / (LOW_END_STEPS_PER_CYCLE if ghz <= LOW_END_GHZ else steps)
     return {"period": period, "edge": min(EDGE, period / 5), "tstep": step, "tmax": step,
             "tstop": cycles * period}
 
@@ -457,7 +460,7 @@ def prescaler_run(base, corner, text, prescaler, modulus, ghz, periods, tag):
     """Wrong and missing periods of one prescaler in one modulus at one frequency."""
     folder = prescaler_folder(base, f"prescaler_{prescaler}_div{modulus}_{tag}", prescaler, text)
     cycles = (PRESCALER_WARM + periods + 1.5) * modulus
-    params = dict(clock_params(ghz, cycles), modulus_b=int(modulus == 4))
+    params = dict(clock_params(ghz, cycles, PRESCALER_STEPS_PER_CYCLE), modulus_b=int(modulus == 4))
     spice.need(run_with_retries(spice.ROOT / "benches" / "divider_prescaler.sp", folder, params), "points")
     waves = read_waves(folder / "prescaler_waves.txt")
     return prescaler_counts(waves, corner["vdd"], modulus, params["period"], needed=periods)
