@@ -62,8 +62,8 @@ RING_STEP = 4e-12
 MODULI = (4, 5)
 PRESCALERS = ("pll_prescaler", "prescaler_conventional")
 # every ceiling seen lies within 10 to 17 GHz
-CEILING_BRACKET_GHZ = (8.0, 32.0)
-BISECTIONS = 6  # 2.2% between the last pass and the first failure
+CEILING_BRACKET_GHZ = (8.0, 64.0)  # ff at -40 C divides right above 31 GHz
+BISECTIONS = 7  # 1.6% between the last pass and the first failure
 # keep 50 steps a cycle near the ceiling: at 25 the conventional prescaler divided by 5 at 18.55 GHz
 # (ss), where at 50 it divides by 6
 PRESCALER_STEPS_PER_CYCLE = 50
