@@ -142,9 +142,27 @@ for divide-by-5, D1 = NOT Q2 AND NOT Q3, D2 = Q1 and D3 = Q2 AND MC. What we cha
   nodes when hot, so they are static. Only the prescaler's dynamic nodes set the lowest input
   frequency, as for the dynamic dividers of *An Ultra-High-Speed GaAs Prescaler Using a Dynamic
   Frequency Divider* (Osafune and Ohwada, section IV).
-- **Retimed reload.** `div_load` comes from a 250 MHz controller and lasts several prescaler
-  cycles, so it passes a two-flop synchroniser and an edge detector and reloads the counters once,
-  a fixed latency after its rising edge.
+- **Retimed reload.** `div_load` comes from the 250 MHz controller, one reference period long. Two
+  TSPC flip-flops on the ring clock retime it; a static flip-flop frames it at a prescaler state
+  where q2 is low, and the counters reload once, at the next counter edge. The first reload loads
+  M − 1 with the prescaler forced to divide by 4 for that cycle, so that the first `div_out` edge
+  comes about N ring cycles after `div_load` rises, near the next reference edge. M and A are
+  latched only at a `div_load` reload. The prescaler's state is not reset, so the latency spreads
+  over one prescaler cycle.
+- **One register drives `div_out`.** A static flip-flop on the ring clock takes the terminal count
+  and q1, so clock to `div_out` is one flip-flop (49 ps at tt, 94 ps at ss with doubled wires), and
+  no gate joins two registers that switch on the same edge.
+- **One counter clock stage.** The counter clock comes from `q2_b` through an inverter with a low
+  trip point, so a dip of `q2_b` does not pass, and each counter flip-flop makes its own inverted
+  phase.
+
+The merged gates should remove the modulus-selection gates from the 4/5 loop. The divider bench
+runs a conventional 4/5 prescaler beside ours, with the same three TSPC flip-flops, devices and
+loads and the two AND gates as separate gates in the loop (kept in the bench, not in the product).
+Driven through the divider's own input buffer, both reach the same ceiling within a bisection step:
+the buffer's clock stops swinging first (at 22.7 GHz at tt it swings 0.04 to 0.62 V). So on this
+kit, with this buffer, the merge gains nothing measurable at the ceiling, and both ceilings sit two
+to three times above the ring's fastest frequency. The ratio is in the margins table below.
 
 ## Controller
 
@@ -182,7 +200,10 @@ Leaf cells are xschem schematics in `cells/`. Each is written from a device list
 a text beside the device; `pll_outbuf` is drawn by hand. The top level `spice/pll_top.sp` is
 hand-written SPICE and joins the blocks with no ideal element between them. `make` netlists the
 schematics with xschem and adds the layout estimates that the kit cannot give pre-layout: 0.15 fF
-of wire on every net (0.15 fF × `wire_div` in the divider) and junction areas from the fin count.
+of wire on every net, a route load of 0.08 fF for each transistor gate past four on a net that
+spans several cells (counted through instances; about 2.6 fF on the counter clock), both times
+`wire_div` in the divider, and junction areas from the fin count. Top-level nets carry their wire
+load only: they are bias lines, static codes and point-to-point signals.
 Resistors and capacitors are ideal, scaled by the corner's `rscale` and `cscale`.
 
 | Cell | Design | Figures (schematic) | Run |
@@ -191,9 +212,9 @@ Resistors and capacitors are ideal, scaled by the corner's `rscale` and `cscale`
 | `pll_cp` | Binary current steering, one fin a 2.5 µA step; 12-fin switches with half-size dummies and matched drive that makes before it breaks; an amplifier trims the sink so that the real up and down currents meet on the dump node, and keeps running through `preset` | 41.1 / 41.0 µA up / down at code 18 (tt), match within 0.5% at every corner with a lock pattern; static offset 0.26, 0.50 and −0.04 ps (tt, ss, ff) | Pump bench, CI run |
 | `pll_lf` | R 8 kOhm, C1 8 pF, C2 180 fF; lvt transmission gates preset vctrl and the R–C1 junction | Preset time constant 3.75 ns (tt), 5.46 ns (ss) | Pump bench, CI run |
 | `pll_vco` | Three starved inverters (l = 40 nm) with a 6-bit bank; the fixed starve current comes from a degenerated replica of `pbias` through a 10 MOhm, 4 pF low-pass (4 kHz), bypassed while `preset` is high; light always-on devices and a 128-fin degenerated pair on vctrl | 2.55 to 7.76 GHz over the bands (tt); Kv/f 0.50 to 0.55 /V at the N lock points over corners (1.107:1); Kv 3.03 GHz/V at N = 24; 0.41 mW | Ring bench, CI run |
-| `pll_div` | Merged-gate 4/5 TSPC prescaler, static program (M) and swallow (A) counters on the falling edge, retimed `div_load`, registered `div_out`; 301 devices | No miscount at 1 to 7.2 GHz and at the first ring's ceiling (7.94 GHz); load latency 33.7 ring cycles at N = 24 (tt) | `make divider-sweep CORNER=tt` on the first loop; model bench, CI run |
+| `pll_div` | Merged-gate 4/5 TSPC prescaler (child cell `pll_prescaler`), static program (M) and swallow (A) counters on the falling edge, `div_load` retimed on the ring clock, M and A latched at the reload, `div_out` from one flip-flop on the ring clock; 415 devices | See the divider's margins below | Divider bench |
 | `pll_bias` | 10 µA from Vgs over a resistor of the filter's kind, start-up path; vmid from 20 kOhm a side, and from 330 Ohm a side behind wide switches during `preset`, released after the filter's switches open | vmid 0.2 mV apart in and out of `preset` at tt (−3.6 mV at ss); start-up at the ring's starve node 57, 78 and 42 ns (tt, ss, ff); vctrl moves 1.6 mV at release (tt) | Ring, pump and model benches, CI run |
-| `pll_outbuf` | Inverters of 2, 8 and 32 fins into the stub | See the stretch rows | Loop bench, CI run |
+| `pll_outbuf` | Inverters of 4, 24 and 144 p / 112 n fins into the stub | Stub edge 14.1, 21.5 and 10.1 ps, duty error 0.75, 0.62 and 0.94%, 0.27 mW at 6 GHz (tt, ss, ff) | Short buffer deck (ring, bias, divider and buffer into the loop's stub), outside CI; loop bench |
 
 ## Ports of pll_top
 
@@ -207,17 +228,21 @@ Resistors and capacitors are ideal, scaled by the corner's `rscale` and `cscale`
 | `icp0` … `icp5` | in | Pump current code, 2.5 µA a step |
 | `m0` … `m2`, `a0`, `a1` | in | Divider program, N = 4M + A, M = 4 to 6, A = 0 to 3 |
 | `preset` | in | Detector held in reset, pump's trimming loop left running with no output current, vctrl and the R–C1 junction held at vmid, the ring's bias filter bypassed |
-| `div_load` | in | Reloads both counters once, a fixed latency after its rising edge |
+| `div_load` | in | One reference period long; retimed on the ring clock, it latches M and A and reloads both counters once, so that the first `div_out` edge comes about N ring cycles after its rising edge |
 
 ## Running
 
 Two commands, from the project's root, after `python3 -m pip install -r requirements.txt`:
 
-- `make loop` builds the netlists and runs the whole transistor loop at tt (N = 24), with the
-  doubled-wire variant beside it, then draws the lock transient (`doc/lock_transient.png`) and
-  prints the table of rows, whatever they read, and exits with the simulation's status. `make
-  tuning` draws the ring's tuning curves (`doc/tuning_tt.png`) and `make phase-noise` the phase
-  noise by source at ss (`doc/phase_noise.png`).
+- `make loop` builds the netlists and runs the loop bench at tt (N = 24), with the doubled-wire
+  variant beside it: a settling run with the ring and divider fitted at the corner and ten
+  reference cycles of the whole transistor loop. It draws the lock transient
+  (`doc/lock_transient.png`), prints the table of rows, whatever they read, and exits with the
+  simulation's status. `make loop-whole CORNER=tt WIRE_DIV=1` runs the whole transistor loop long
+  enough to settle (about 45 CPU-minutes, outside CI). `make tuning` draws the ring's tuning curves
+  at tt, ss and ff (`doc/tuning.png`), `make phase-noise` the phase noise by source at ss
+  (`doc/phase_noise.png`) and `make divider-sweep CORNER=ss WIRE_DIV=2` the divider at every N
+  from 1.0 to 7.2 GHz.
 - `make test` runs the Python tests and then `signoff run signoff/lomswallowpll.toml`. This is what
   `.ci/run` calls, after it installs the Python packages (cocotb among them) and, where the machine
   lacks them, the EDA tools.
