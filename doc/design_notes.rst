@@ -242,7 +242,8 @@ Second loop: detector, pump and loop run
   lock voltage and the start is a phase step alone.
 - **Loop run too short to settle.** After a 184 ps step the loop creeps back with the filter zero's
   tail (R × C1 = 64 ns); the window still moves 6.8 ps at tt and the lock row misses (15.5 ps).
-  Settling needs about 280 ns, about 34 CPU-minutes, over 30 a corner. Open: the split form.
+  Settling needs about 280 ns, about 34 CPU-minutes, over 30 a corner. Fix: the split form (see
+  *Divider, buffer and split loop*).
 - **Wall-clock limits inside the benches.** The loop bench gave its ring runs 300 s of wall time
   and its loop run 3600 s. Beside a CI run on the same machine, a ``make loop`` run stopped at the
   first of them, and on a 2-core machine the second could stop CI. Fix: no limit inside a bench;
@@ -251,3 +252,65 @@ Second loop: detector, pump and loop run
   neighbours. Cause: the first rise fell 1.2 ps after ``td``, inside the first time step, and
   ngspice read it before ``td``. Fix: rises 2 to 4, and the bench fails if the two periods differ by
   more than 2%.
+
+Divider, buffer and split loop
+------------------------------
+
+Figures here come from scratch decks and from ``signoff sim`` runs of single benches, schematic,
+as each item says.
+
+- **Counter clock skew doubled ``div_out`` (RV-6).** With the fanout route estimate the two
+  counter clock phases carry about 3 fF each, and the old divider's ``div_out``, a NOR of two
+  registers that switch on the same edge, dipped mid-pulse: the loop bench's ten-cycle count read
+  divider intervals of 4 and 20 ring cycles at ``wire_div`` 2. Fix: ``div_out`` from one static
+  flip-flop on the ring clock, one counter clock stage and a local inverted phase in each counter
+  flip-flop. ``div_out`` now holds 98.5% or more of the supply while high, and the skew is 25.7 ps
+  at ss with doubled wires (divider bench).
+- **First reload loaded the wrong count at ss with doubled wires.** ``reload_first`` rose one ring
+  cycle after ``load_frame``, and the program latches, the 1-fin gate computing M − 1 and the
+  counters' select did not settle before the next counter edge: the counter loaded 7 for 3 at
+  N = 16, and the first edge came 16 to 19 ring cycles late. Decoding prescaler state 000 with a
+  NOR or a NAND of q1 and q2 lagged by most of a ring cycle and missed the divide-by-4 frame. Fix:
+  ``load_frame`` taken at states where q2 is low, straight from ``q2_b`` and ``q2``; the program
+  latches open on ``load_sync2``; M − 1 computed ahead from the latched program, so that
+  ``reload_first`` switches only the last select. The first edge then lands N − 1 to N + 3 ring
+  cycles after ``div_load`` at every N (ss, doubled wires, scratch deck). Open: the first whole
+  period after a reload reads N + 1 at N = 18 and 23 there, as the forced divide-by-4 frame lets
+  the A divide-by-5 cycles reach the terminal cycle (pending ``divider_first_period``).
+- **Merged and conventional prescalers reach the same ceiling.** Both are limited by the
+  divider's input buffer, whose clock swings only 0.04 to 0.62 V at 22.7 GHz (tt) and drops one
+  edge in 15; above the ceiling the count grows by one a step. On the first divider, with a
+  lighter clock net, the merged divide-by-5 reached 33.0 GHz against 29.5 GHz, and divide-by-4
+  26.7 against 28.1. Open: pending ``ceiling_ratio``.
+- **Bench judged the period that holds the initial state.** The start state has the swallow count
+  spent, and N = 19 runs its last divide-by-5 in the terminal cycle, so that period read 18 at ss
+  with doubled wires. Fix: each run starts from its own N's counter state (swallow count
+  max(A − (M − 2), 0)) and counts the next whole period.
+- **Time step collapsed at 1 GHz.** Every static counter flip-flop switches at one edge, and trap
+  stalled there at 10 and 25 steps a cycle. Fix: 50 steps a cycle at 1 GHz and below, trtol 1
+  first and gear last.
+- **Ceiling passed at 25 steps a cycle.** The conventional prescaler divided right at 18.55 GHz
+  with 25 steps and by 6 with 50 (ss). Fix: the ceiling bisection at 50 steps a cycle, from 8 to
+  64 GHz; ff at −40 C divides right above 31 GHz, past the first bracket's top, and the bench fails
+  rather than print a bracket end as a ceiling.
+- **Last buffer stage too small (RV-10).** 56 to 64 fins gave 34.9 ps at the stub end at ss.
+  Fix: 4, 24 and 144 p / 112 n fins; 21.5 ps at ss, and the stub now swings the whole supply where
+  it reached 68% (short buffer deck).
+- **Loop run too short to settle, mended.** The split form settles 280 ns with the ring and the
+  divider as fitted stand-ins (a phase integrator on a parabola through three ring points, and a
+  divided output with the measured delay and rise), the detector, pump, filter and bias as
+  transistors, and ten reference cycles of the whole transistor loop for the count, the sign of
+  the correction and the comparison with the model.
+- **Stand-in edge rate moved the offset.** With a 20 ps ``div_out`` edge the settling run read
+  about 10 ps more negative. Fix: the stand-in uses the measured rise, 4.4 to 6.2 ps.
+- **Settling deck stopped at 10 ps steps.** The detector's reset met a singular matrix on the
+  pump's shorted dummies. Fix: 6 ps steps, which move edges by under 0.7 ps against 4 ps.
+- **Ring's load on vctrl.** With the ring running it reads 3.6 to 4.0 fF, against the 1.2 fF
+  that the pump bench and the model take. The loop bench uses its measured value; in the model the
+  difference is about 2% of C2 (180 fF), which moves the phase margin by well under a degree.
+- **Program read only at a reload.** The repaired divider latches M and A at a ``div_load``
+  reload, so a divider that never saw one counts its power-up program. Fix: the loop bench pulses
+  ``div_load`` in ``preset``, as the controller does at release.
+- **Search count cleared too late.** With the first divider edge about one reference period after
+  the load, it raced the controller's clear of the search counter. Fix: the clear ends at the
+  falling reference edge after the load (model and logic benches).
