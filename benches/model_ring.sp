@@ -4,26 +4,13 @@ model bench, ring table: a list of bands at control voltages about the preset vm
 .include params.spice
 .options method=trap
 .param vctrl=0.35 b0=0 b1=0 b2=0 b3=0 b4=0 b5=0
-* lock codes in slots code0 to code11, rising, a negative code is an empty slot; offsets from vmid in
-* offset0 to offset2; first_period sizes the first lock run
+* the sweep reads bands first_code to last_code at vmid and ends once two bands in a row read
+* below stop_below; ring_slots.spice reads listed bands at offsets from vmid
 .csparam first_code={first_code}
 .csparam last_code={last_code}
-.csparam code0={code0}
-.csparam code1={code1}
-.csparam code2={code2}
-.csparam code3={code3}
-.csparam code4={code4}
-.csparam code5={code5}
-.csparam code6={code6}
-.csparam code7={code7}
-.csparam code8={code8}
-.csparam code9={code9}
-.csparam code10={code10}
-.csparam code11={code11}
-.csparam offset0={offset0}
-.csparam offset1={offset1}
-.csparam offset2={offset2}
-.csparam first_period={first_period}
+.csparam stop_below={stop_below}
+.csparam settle={settle}
+.csparam max_step={max_step}
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -90,8 +77,6 @@ echo "result vmid = $&vmid_dc"
 set half = "$&half_supply"
 set vmid = "$&vmid_dc"
 set separator = _
-set codes = ( $&code0 $&code1 $&code2 $&code3 $&code4 $&code5 $&code6 $&code7 $&code8 $&code9 $&code10 $&code11 )
-set offsets = ( $&offset0 $&offset1 $&offset2 )
 let first = first_code
 let last = last_code
 set first = "$&first"
@@ -99,12 +84,13 @@ set last = "$&last"
 destroy all
 
 * SWEEP OF CODES AT VMID
-* the starve mirror settles about 0.6 ns after the kick, so two periods are read after 0.7 ns, the
-* run sized from the previous code's period
+* the starve mirror settles after the kick, so two periods are read after settle, the run sized
+* from the previous code's period
 * skip the first rise after td: a rise within a step of td is read up to 90 ps early (ff, band 35);
 * the two periods are compared, so an uneven pair fails the bench
 alterparam vctrl=$vmid
 set period = 0.4e-9
+set below = 0
 set code = $first
 while $code <= $last
   let bit0 = $code % 2
@@ -120,62 +106,32 @@ while $code <= $last
   alterparam b4=$&bit4
   alterparam b5=$&bit5
   reset
-  let stop = 0.7e-9 + 4.3 * $period * 1.1
-  tran 1p $&stop 0 4p
-  meas tran t_first when v(out)=$half rise=2 td=0.7n
-  meas tran t_middle when v(out)=$half rise=3 td=0.7n
-  meas tran t_last when v(out)=$half rise=4 td=0.7n
+  let stop = settle + 4.3 * $period * 1.1
+  tran 1p $&stop 0 $&max_step
+  meas tran t_first when v(out)=$half rise=2 td=$&settle
+  meas tran t_middle when v(out)=$half rise=3 td=$&settle
+  meas tran t_last when v(out)=$half rise=4 td=$&settle
   let period = (t_last - t_first) / 2
   let frequency = 1 / period
   let uneven = abs(t_last - 2 * t_middle + t_first) / period
   echo "result f_vmid$separator$code = $&frequency"
   echo "result uneven_vmid$separator$code = $&uneven"
   set period = "$&period"
+  if frequency lt stop_below
+    let count = $below + 1
+  else
+    let count = 0
+  end
+  set below = "$&count"
   let next = $code + 1
   set code = "$&next"
   destroy all
+  if $below ge 2
+    break
+  end
 end
 
-* LOCK BANDS AT OFFSETS FROM VMID
-* codes rise, so each run is sized from the previous one's period with 10% to spare
-set index = 0
-foreach offset $offsets
-  let control = $vmid + $offset
-  alterparam vctrl=$&control
-  let period = first_period
-  set period = "$&period"
-  foreach code $codes
-    if $code >= 0
-      let bit0 = $code % 2
-      let bit1 = floor($code / 2) % 2
-      let bit2 = floor($code / 4) % 2
-      let bit3 = floor($code / 8) % 2
-      let bit4 = floor($code / 16) % 2
-      let bit5 = floor($code / 32) % 2
-      alterparam b0=$&bit0
-      alterparam b1=$&bit1
-      alterparam b2=$&bit2
-      alterparam b3=$&bit3
-      alterparam b4=$&bit4
-      alterparam b5=$&bit5
-      reset
-      let stop = 0.7e-9 + 4.3 * $period * 1.1
-      tran 1p $&stop 0 4p
-      meas tran t_first when v(out)=$half rise=2 td=0.7n
-      meas tran t_middle when v(out)=$half rise=3 td=0.7n
-      meas tran t_last when v(out)=$half rise=4 td=0.7n
-      let period = (t_last - t_first) / 2
-      let frequency = 1 / period
-      let uneven = abs(t_last - 2 * t_middle + t_first) / period
-      echo "result f_$index$separator$code = $&frequency"
-      echo "result uneven_$index$separator$code = $&uneven"
-      echo "result control_$index = $&control"
-      set period = "$&period"
-      destroy all
-    end
-  end
-  let next = $index + 1
-  set index = "$&next"
-end
+* LISTED BANDS
+.include ring_slots.spice
 .endc
 .end

@@ -334,7 +334,7 @@ class Harness:
 
     def _flag(self, load_ps):
         """Whether the K-th divider edge after the load's clear came before the K-th reference edge."""
-        clear_end = load_ps + PERIOD_PS
+        clear_end = load_ps + PERIOD_PS // 2
         sample = load_ps + registers.SEARCH_EDGES * PERIOD_PS
         if any(abs(edge - clear_end) <= EDGE_MARGIN_PS for edge in self.edges):
             return None

@@ -103,15 +103,25 @@ def phase_margin_deg(loop):
 # BLOCK FIGURES
 
 
+class UnmeasuredBand(ValueError):
+    """A band that the ring table holds no reading of, where the table reads bands at vmid."""
+
+    def __init__(self, band):
+        super().__init__(f"band {band} was not read at vmid")
+        self.band = band
+
+
+
 @dataclass
 class RingTable:
     """Ring frequency against band and control voltage, from the ring's transistor runs.
 
     controls: control voltages (V), increasing; frequencies[band][index] in Hz. centre holds
-    every band's frequency at centre_control (the preset vmid, where the search runs); a band with
-    no curve of its own takes the nearest curve's shape through its centre point. Bands missing
-    from both are interpolated in period against the code, as the binary bank is close to linear
-    in capacitance.
+    the frequencies at centre_control (the preset vmid, where the search runs) of the bands read
+    there; a band with no curve of its own takes the nearest curve's shape through its centre
+    point. A band missing from both raises UnmeasuredBand when the table has a centre row, and is
+    otherwise interpolated in period against the code, as the binary bank is close to linear in
+    capacitance.
     """
 
     controls: np.ndarray
@@ -148,6 +158,8 @@ class RingTable:
             nearest = min(self.frequencies, key=lambda code: abs(code - band))
             row = self.frequencies[nearest]
             return self.centre[band] * self._curve(row, control) / self._curve(row, self.centre_control)
+        if self.centre:
+            raise UnmeasuredBand(band)
         codes = sorted(self.frequencies)
         if not codes[0] <= band <= codes[-1]:
             raise ValueError(f"band {band} is outside the table ({codes[0]} to {codes[-1]})")
@@ -350,7 +362,7 @@ class Blocks:
 
 # PLANT
 
-SUBSTEP_S = 100e-12
+SUBSTEP_S = 200e-12
 GAUSS_NODES = np.array([-1, 1]) / math.sqrt(3)
 
 

@@ -11,9 +11,14 @@ from lomswallowpll.registers import DIVISORS, PUMP_CODES, REFERENCE_HZ, SEARCH_E
 
 RING_DECK = "benches/model_ring.sp"
 LOAD_DECK = "benches/model_load.sp"
-HALVES = ((0, 31), (32, 63))
-OFFSETS_V = (-0.08, 0.0, 0.08)  # lock bands about vmid
-CODE_SLOTS = 12
+LOW, HIGH = "low", "high"
+OFFSET_V = 0.08  # lock curves at vmid and this either side
+# the starve mirror settles about 0.6 ns after the kick at the start of each reading
+SETTLE_S = 0.7e-9
+MAX_STEP_S = 4e-12
+SLOT_SPARE = 1.15  # run length over four periods of the expected one
+SWEEP_FLOOR = 0.98  # of the lowest target; the sweep ends two bands below it
+MEASURE_ROUNDS = 3
 LOAD_PROGRAMS = (24,)
 LOAD_CLOCK_HZ = 6e9
 LOAD_FIRST_CYCLES = 30.37
@@ -59,31 +64,52 @@ def filter_values(cells, corner):
 
 
 # RING TABLE
+# every band at vmid from code 0 down to the slowest target, then each search's lock band at the
+# offsets; the search's other bands below the sweep are read at vmid beside the lock curves
 
-def ring_params(first, last, codes=(), preset=1, first_period=0.4e-9):
-    codes = list(codes) + [-1] * (CODE_SLOTS - len(codes))
-    params = {"first_code": first, "last_code": last, "preset_level": preset,
-              "first_period": f"{first_period:.4g}"}
-    params.update({f"code{index}": code for index, code in enumerate(codes)})
-    params.update({f"offset{index}": f"{offset:.4g}" for index, offset in enumerate(OFFSETS_V)})
-    return params
+def slot_text(slots):
+    """Control lines that read each (code, offset from vmid, label, expected period) slot."""
+    lines = []
+    for code, offset, label, period in slots:
+        stop = SETTLE_S + 4.3 * period * SLOT_SPARE
+        lines += [f"let control = $vmid + {offset:.4g}", "alterparam vctrl=$&control"]
+        lines += [f"alterparam b{bit}={(code >> bit) & 1}" for bit in range(6)]
+        lines += ["reset", f"tran 1p {stop:.4e} 0 {MAX_STEP_S:.3g}"]
+        lines += [f"meas tran t_{name} when v(out)=$half rise={rise} td={SETTLE_S:.4g}"
+                  for name, rise in (("first", 2), ("middle", 3), ("last", 4))]
+        lines += ["let period = (t_last - t_first) / 2", "let frequency = 1 / period",
+                  "let uneven = abs(t_last - 2 * t_middle + t_first) / period",
+                  f'echo "result f_{label}_{code} = $&frequency"',
+                  f'echo "result uneven_{label}_{code} = $&uneven"',
+                  f'echo "result control_{label} = $&control"', "destroy all"]
+    return "\n".join(lines) + "\n"
 
 
-def ring_run(folder, name, first, last, codes=(), preset=1, first_period=0.4e-9):
+def ring_run(folder, name, first=1, last=0, slots=(), stop_below=0.0):
     part = spice.prepare(Path(folder) / name, include_top=False)
-    return spice.run(RING_DECK, part, ring_params(first, last, codes, preset, first_period))
+    (part / "ring_slots.spice").write_text(slot_text(slots))
+    params = {"first_code": first, "last_code": last, "stop_below": f"{stop_below:.6g}", "preset_level": 1,
+              "settle": f"{SETTLE_S:.4g}", "max_step": f"{MAX_STEP_S:.3g}"}
+    return spice.run(RING_DECK, part, params)
 
 
-def search_band(frequencies, target):
-    """Six binary decisions at vmid, then the nearer of the two boundary codes."""
+def search_path(frequencies, target):
+    """Bands one search visits at vmid and the band it ends on: six binary decisions, then the
+    nearer of the two boundary codes. A band missing from frequencies lies past the sweep's end,
+    below every target, so it reads slow."""
     band = 0
+    visited = []
     for bit in reversed(range(6)):
         trial = band | (1 << bit)
-        if frequencies[trial] > target:
+        visited.append(trial)
+        if frequencies.get(trial, 0.0) > target:
             band = trial
     if band in (0, 63):
-        return band
-    return min((band, band + 1), key=lambda code: abs(frequencies[code] - target))
+        return band, visited
+    visited.append(band + 1)
+    if band + 1 not in frequencies:
+        return band, visited
+    return min((band, band + 1), key=lambda code: abs(frequencies[code] - target)), visited
 
 
 def check_even(results, label):
@@ -93,38 +119,76 @@ def check_even(results, label):
         raise spice.BenchError(f"ring reading {label}: its two periods differ by {100 * value:.1f}%")
 
 
-def ring_centre(results):
+def ring_centre(results, stop_below):
+    """Bands at vmid from the sweep: contiguous from 0, ending at 63 or two bands below stop_below."""
     (vmid,) = spice.need(results, "vmid")
-    spice.need(results, *[f"f_vmid_{code}" for code in range(64)])
-    for code in range(64):
+    codes = sorted(int(key[len("f_vmid_"):]) for key in results if key.startswith("f_vmid_"))
+    if not codes or codes != list(range(len(codes))):
+        raise spice.BenchError(f"ring sweep read bands {codes}, not a run from band 0")
+    centre = {}
+    for code in codes:
         check_even(results, f"vmid_{code}")
-    centre = {code: results[f"f_vmid_{code}"] for code in range(64)}
+        centre[code] = results[f"f_vmid_{code}"]
     if min(centre.values()) <= 0:
         raise spice.BenchError("a band has no positive frequency at vmid")
+    last = codes[-1]
+    if last != 63 and not (last >= 1 and centre[last] < stop_below and centre[last - 1] < stop_below):
+        raise spice.BenchError(f"ring sweep stopped at band {last} above {stop_below / 1e9:.3f} GHz")
     return centre, vmid
 
 
+def thresholds(excess):
+    """Ring frequency above which a decision reads fast at each N: N x 250 MHz raised by the load
+    latency's excess over N cycles, spread across K periods."""
+    return {divisor: divisor * REFERENCE_HZ * (1 + excess / (SEARCH_EDGES * divisor)) for divisor in DIVISORS}
+
+
 def lock_bands(centre, excess):
-    """Each N's search band as the model's search ends: a decision reads fast above N x 250 MHz
-    raised by the load latency's excess over N cycles, spread across K periods."""
-    wanted = sorted({search_band(centre, divisor * REFERENCE_HZ * (1 + excess / (SEARCH_EDGES * divisor)))
-                     for divisor in DIVISORS})
-    return [wanted[index:index + CODE_SLOTS] for index in range(0, len(wanted), CODE_SLOTS)]
+    """Each N's search band as the model's search ends, and the bands past the sweep it visits."""
+    bands, unread = set(), set()
+    for target in thresholds(excess).values():
+        band, visited = search_path(centre, target)
+        bands.add(band)
+        unread.update(code for code in visited if code not in centre)
+    return sorted(bands), sorted(unread)
 
 
-def ring_curves(groups, results):
-    offsets = OFFSETS_V
-    controls = np.asarray(spice.need(results, *[f"control_{index}" for index in range(len(offsets))]))
-    order = np.argsort(controls)
+def period_guess(centre, code):
+    """A generous period for a band past the sweep: the slowest read, 3% longer a code beyond it."""
+    last = max(centre)
+    return (1 + 0.03 * max(0, code - last)) / centre[last]
+
+
+def ring_curves(bands, centre, vmid, results):
+    """Controls and each lock band's frequencies at vmid - 80 mV, vmid and vmid + 80 mV."""
+    low, high = spice.need(results, f"control_{LOW}", f"control_{HIGH}")
+    controls = np.array([low, vmid, high])
+    if np.any(np.diff(controls) <= 0):
+        raise spice.BenchError(f"ring curve controls do not rise: {controls}")
     frequencies = {}
-    for code in (code for group in groups for code in group):
-        row = np.asarray(spice.need(results, *[f"f_{index}_{code}" for index in range(len(offsets))]))[order]
-        for index in range(len(offsets)):
-            check_even(results, f"{index}_{code}")
+    for code in bands:
+        if code not in centre:
+            raise spice.BenchError(f"lock band {code} has no reading at vmid")
+        low_f, high_f = spice.need(results, f"f_{LOW}_{code}", f"f_{HIGH}_{code}")
+        check_even(results, f"{LOW}_{code}")
+        check_even(results, f"{HIGH}_{code}")
+        row = np.array([low_f, centre[code], high_f])
         if min(row) <= 0 or np.any(np.diff(row) <= 0):
             raise spice.BenchError(f"band {code}: frequency not rising with control: {row}")
         frequencies[code] = [float(value) for value in row]
-    return controls[order], frequencies
+    return controls, frequencies
+
+
+def read_bands(folder, name, centre, codes):
+    """Bands at vmid read after the sweep, added to centre."""
+    slots = [(code, 0.0, "vmid", period_guess(centre, code)) for code in codes]
+    results = ring_run(folder, name, slots=slots)
+    for code in codes:
+        check_even(results, f"vmid_{code}")
+        (value,) = spice.need(results, f"f_vmid_{code}")
+        if value <= 0:
+            raise spice.BenchError(f"band {code} has no positive frequency at vmid")
+        centre[code] = value
 
 
 # DIVIDER LOAD LATENCY
@@ -167,9 +231,9 @@ def characterise(folder, corner):
     lock_code = PUMP_CODES[max(DIVISORS)]
 
     # every job is one ngspice run, so the pool's size bounds the runs at once
+    stop_below = SWEEP_FLOOR * min(DIVISORS) * REFERENCE_HZ
     with ThreadPoolExecutor(PARALLEL) as pool:
-        halves = [pool.submit(ring_run, folder, f"ring_codes_{first}_{last}", first, last)
-                  for first, last in HALVES]
+        sweep = pool.submit(ring_run, folder, "ring_sweep", 0, 63, (), stop_below)
         currents = {code: pool.submit(pump.pump_currents, folder, code) for code in codes}
         # the pump bench's offset search: the feedback skew that nulls the net charge a period
         offset = pool.submit(pump.offset_search, folder, cells, lock_code, 0, (c1, c2))
@@ -177,18 +241,18 @@ def characterise(folder, corner):
         start = pool.submit(startup.bias_start, folder)
         opening = pool.submit(startup.ring_release, folder)
 
-        results = {}
-        for half in halves:
-            results.update(half.result())
-        centre, vmid = ring_centre(results)
+        centre, vmid = ring_centre(sweep.result(), stop_below)
         latency = latency.result()
-        groups = lock_bands(centre, latency[max(DIVISORS)] - max(DIVISORS))
+        bands, unread = lock_bands(centre, latency[max(DIVISORS)] - max(DIVISORS))
         # lock curves bypassed, as the centre row; the plant adds the bias filter's opening
-        parts = [pool.submit(ring_run, folder, f"ring_lock_{index}", 1, 0, group, 1, 1.15 / centre[group[0]])
-                 for index, group in enumerate(groups)]
+        sides = [pool.submit(ring_run, folder, f"ring_lock_{label}", 1, 0,
+                             [(code, sign * OFFSET_V, label, 1 / centre[code]) for code in bands])
+                 for sign, label in ((-1, LOW), (1, HIGH))]
+        if unread:
+            pool.submit(read_bands, folder, "ring_search", centre, unread).result()
         locks = {}
-        for part in parts:
-            locks.update(part.result())
+        for side in sides:
+            locks.update(side.result())
         table = {}
         for code, future in currents.items():
             ups, downs, _ = future.result()
@@ -197,7 +261,7 @@ def characterise(folder, corner):
         start = start.result()
         opening = opening.result()
 
-    controls, frequencies = ring_curves(groups, locks)
+    controls, frequencies = ring_curves(bands, centre, vmid, locks)
     ring = model.RingTable(controls=controls, frequencies=frequencies, centre=centre, centre_control=vmid,
                            shape="parabola")
     return model.Blocks(
@@ -225,10 +289,18 @@ def main():
     spice.figure("bypass_step_pct", blocks.bypass_step * 100)
     spice.figure("bypass_drift_pct", blocks.bypass_drift * 100)
     spice.figure("vmid_v", blocks.vmid)
-    try:
-        figures = model.evaluate(blocks)
-    except ValueError as error:
-        raise spice.BenchError(f"model: {error}") from error
+    figures = None
+    for round in range(MEASURE_ROUNDS):
+        try:
+            figures = model.evaluate(blocks)
+            break
+        except model.UnmeasuredBand as missing:
+            # a search decision close to its threshold took a path past the bands read
+            read_bands(folder, f"ring_search_{round + 1}", blocks.ring.centre, [missing.band])
+        except ValueError as error:
+            raise spice.BenchError(f"model: {error}") from error
+    if figures is None:
+        raise spice.BenchError(f"model: searches still need unread bands after {MEASURE_ROUNDS} rounds")
     for name, value in figures.items():
         spice.figure(name, value)
     usage = resource.getrusage(resource.RUSAGE_SELF)

@@ -4,7 +4,7 @@ import numpy
 
 from lomswallowpll import spice
 
-START_DECK = "benches/pump_start.sp"
+START_DECK = "benches/model_start.sp"
 RELEASE_DECK = "benches/ring_release.sp"
 
 RAMP_END = 20e-9
@@ -14,9 +14,10 @@ STARVE_SETTLE = 1e-3
 # the starve node ripples at the ring frequency, so it is averaged over this window first
 AVERAGE = 2e-9
 QUIET = 20e-9  # the last stretch of the run, which must hold still
-RELEASE = 15e-9
+RELEASE = 8e-9
+BEFORE_WINDOW = 5e-9  # the ring's reading before release, after its start from rest
 RELEASE_SETTLE = 5e-9  # switch edge and charge injection, left out of the after window
-SETTLED_WINDOW = 15e-9  # the end of the settled run, clear of the ring's start from rest
+SETTLED_WINDOW = 8e-9  # the end of the settled run, clear of the ring's start from rest
 RING_NODES = ("nbias", "pbias", "vmid", "vdd", "starve", "bias_ring", "ring")
 
 
@@ -126,7 +127,9 @@ def release_step(release_path, settled_path, corner_frequency, release=RELEASE):
         raise spice.BenchError(f"filter corner not positive: {corner_frequency}")
     if time[-1] < release + RELEASE_SETTLE + 10e-9:
         raise spice.BenchError(f"{release_path}: run ends too soon after release")
-    before = frequency(time, columns["ring"], release - 10e-9, release)
+    if release < BEFORE_WINDOW + 2e-9:
+        raise spice.BenchError(f"release at {release * 1e9:.1f} ns leaves no settled ring before it")
+    before = frequency(time, columns["ring"], release - BEFORE_WINDOW, release)
     after = frequency(time, columns["ring"], release + RELEASE_SETTLE, time[-1])
     if settled_time[-1] < SETTLED_WINDOW + 5e-9:
         raise spice.BenchError(f"{settled_path}: settled run too short")

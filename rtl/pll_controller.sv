@@ -41,6 +41,8 @@ module pll_controller
   logic                       search_abort;
   logic [5:0]                 search_band;
   logic                       search_load;
+  logic                       search_clear;   // search_load up to the next falling edge
+  logic                       load_seen;      // search_load at the falling edge
   logic                       search_busy;
   logic                       search_done;
   logic                       search_active;  // band comes from the search
@@ -82,11 +84,24 @@ module pll_controller
 
   assign reset_n = reset_sync[1];
 
+  // SEARCH CLEAR
+  // The first divider edge after a reload lands near the next reference edge, so the search
+  // count's clear must end well before it: it ends at the falling edge after the load. The two
+  // flops change on opposite edges, so the AND cannot glitch.
+  always_ff @(negedge clk or negedge reset_n) begin
+    if (!reset_n)
+      load_seen <= 1'b0;
+    else
+      load_seen <= search_load;
+  end
+
+  assign search_clear = search_load & ~load_seen;
+
   // BLOCKS
   pll_divider_counter #(.COUNT_BITS(COUNT_BITS)) divider_counter (
     .div_out      (div_out),
     .rst_n        (reset_n),
-    .search_clear (search_load),
+    .search_clear (search_clear),
     .gray         (gray),
     .search_flag  (search_flag)
   );

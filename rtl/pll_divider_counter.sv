@@ -6,7 +6,7 @@ module pll_divider_counter
 ) (
   input  logic                  div_out,
   input  logic                  rst_n,
-  input  logic                  search_clear,  // one reference period, from a register
+  input  logic                  search_clear,  // half a reference period from the load
   output logic [COUNT_BITS-1:0] gray,
   output logic                  search_flag
 );
@@ -32,9 +32,9 @@ module pll_divider_counter
   end
 
   // SEARCH FLAG
-  // The clear is released one reference period after the load. A ring more than 1.5 times
-  // fast can put its first edge inside that period; the edge is lost and the flag, set at the
-  // next one, still reads fast.
+  // The clear is released half a reference period after the load. A ring more than twice
+  // fast can put its first edge inside that half period; the edge is lost and the flag, set at
+  // the next one, still reads fast.
   assign search_reset_n = rst_n & ~search_clear;
 
   always_ff @(posedge div_out or negedge search_reset_n) begin

@@ -102,17 +102,20 @@ def test_flag_makes_no_verdict_on_a_tie(tmp_path):
     last = K * PERIOD_PS
     tied = harness_with(spaced(last - (K - 1) * 3950, 3950), tmp_path)
     assert tied._flag(0) is None
-    on_clear = harness_with([PERIOD_PS] + spaced(5000, 3900), tmp_path)
+    on_clear = harness_with([PERIOD_PS // 2] + spaced(5000, 3900), tmp_path)
     assert on_clear._flag(0) is None
 
 
 def test_flag_drops_edges_inside_the_clear(tmp_path):
-    # 2.05 edges a period from 3 ns: the first is lost, and the ring still reads fast
-    harness = harness_with(spaced(3000, 1950, 200), tmp_path)
+    # 2.05 edges a period from 1.5 ns: the first is lost, and the ring still reads fast
+    harness = harness_with(spaced(1500, 1950, 200), tmp_path)
     assert harness._flag(0) is True
     # exactly K edges after the clear, the last one late: slow even though K + 1 came in all
-    late = harness_with([2000] + spaced(5000, 3990), tmp_path)
+    late = harness_with([1000] + spaced(5000, 3990), tmp_path)
     assert late._flag(0) is False
+    # an edge just past the clear, a period before the reference, counts
+    counted = harness_with([2100] + spaced(2100 + 3990, 3990, K - 1), tmp_path)
+    assert counted._flag(0) is True
 
 
 def search_edges(blocks, divisor, bands, scale=1.0):

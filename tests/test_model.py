@@ -147,24 +147,70 @@ def test_ring_table_with_a_missing_point_fails():
 
 
 def test_ring_results_with_a_missing_measure_fail():
-    results = {f"control_{index}": 0.2 + 0.05 * index for index in range(3)}
-    results.update({f"f_{index}_7": 5e9 + index * 1e8 for index in range(2)})
+    results = {"control_low": 0.27, "control_high": 0.43, "f_low_7": 5e9, "uneven_low_7": 0.001}
     with pytest.raises(spice.BenchError):
-        model_bench.ring_curves([[7]], results)
+        model_bench.ring_curves([7], {7: 5.1e9}, 0.35, results)
 
 
 def test_ring_reading_with_uneven_periods_fails():
     # ff, band 35 at vmid - 80 mV: a rise just after td read 90 ps early
-    results = {f"control_{index}": 0.29 + 0.08 * index for index in range(3)}
-    results.update({f"f_{index}_35": 4.6e9 + index * 2e8 for index in range(3)})
-    results.update({f"uneven_{index}_35": 0.001 for index in range(3)})
-    model_bench.ring_curves([[35]], results)
-    results["uneven_0_35"] = 0.4
+    results = {"control_low": 0.29, "control_high": 0.45, "f_low_35": 4.6e9, "f_high_35": 5.0e9,
+               "uneven_low_35": 0.001, "uneven_high_35": 0.001}
+    controls, curves = model_bench.ring_curves([35], {35: 4.8e9}, 0.37, results)
+    assert list(controls) == pytest.approx([0.29, 0.37, 0.45])
+    assert curves[35] == pytest.approx([4.6e9, 4.8e9, 5.0e9])
+    results["uneven_low_35"] = 0.4
     with pytest.raises(spice.BenchError):
-        model_bench.ring_curves([[35]], results)
-    del results["uneven_0_35"]
+        model_bench.ring_curves([35], {35: 4.8e9}, 0.37, results)
+    del results["uneven_low_35"]
     with pytest.raises(spice.BenchError):
-        model_bench.ring_curves([[35]], results)
+        model_bench.ring_curves([35], {35: 4.8e9}, 0.37, results)
+
+
+def sweep_results(last, first_frequency=7.9e9, step=0.03):
+    results = {"vmid": 0.35}
+    for code in range(last + 1):
+        results[f"f_vmid_{code}"] = first_frequency / (1 + step * code)
+        results[f"uneven_vmid_{code}"] = 0.001
+    return results
+
+
+def test_sweep_ends_two_bands_below_the_floor():
+    floor = 3.92e9
+    results = sweep_results(35)
+    below = [code for code in range(36) if results[f"f_vmid_{code}"] < floor]
+    results = sweep_results(below[1])
+    centre, vmid = model_bench.ring_centre(results, floor)
+    assert sorted(centre) == list(range(below[1] + 1)) and vmid == 0.35
+    # stopped early, with a gap, or not from band 0
+    with pytest.raises(spice.BenchError):
+        model_bench.ring_centre(sweep_results(below[0]), floor)
+    gapped = sweep_results(below[1])
+    del gapped["f_vmid_5"]
+    with pytest.raises(spice.BenchError):
+        model_bench.ring_centre(gapped, floor)
+    assert sorted(model_bench.ring_centre(sweep_results(63), floor)[0]) == list(range(64))
+
+
+def test_search_path_reads_unswept_bands_as_slow():
+    centre = {code: 7.9e9 / (1 + 0.03 * code) for code in range(64)}
+    target = 4.9e9
+    full_band, full_path = model_bench.search_path(centre, target)
+    assert centre[full_band + 1] < target < centre[full_band] or centre[full_band - 1] > target > centre[full_band]
+    swept = {code: value for code, value in centre.items() if code <= 25}
+    band, path = model_bench.search_path(swept, target)
+    assert (band, path) == (full_band, full_path)
+    assert 32 in path and 32 not in swept
+    bands, unread = model_bench.lock_bands(swept, 0.0)
+    assert 32 in unread and all(code > 25 for code in unread)
+
+
+def test_ring_table_refuses_a_band_not_read():
+    table = model.RingTable(controls=np.array([0.27, 0.35, 0.43]), frequencies={7: [5.0e9, 5.1e9, 5.2e9]},
+                            centre={7: 5.1e9, 8: 5.0e9}, centre_control=0.35)
+    assert table.frequency(8, 0.35) == pytest.approx(5.0e9)
+    with pytest.raises(model.UnmeasuredBand):
+        table.frequency(9, 0.35)
 
 
 def test_filter_values_scale_with_the_corner():
