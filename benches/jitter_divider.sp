@@ -34,7 +34,7 @@ Xpfd vdd vss low div_out low up up_b dn dn_b pll_pfd
 * EDGE
 * the output inverter's input is held low, so its pull-up drives div_out as in a rising edge,
 * and div_out is held at mid-swing; the holding source's current is the edge current
-Vforce xdivider.div_out_b 0 0
+Vforce xdivider.output_b 0 0
 Vsense div_out hold 0
 Vhold hold 0 {vdd/2} ac 1
 Hsense sense 0 Vsense 1

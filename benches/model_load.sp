@@ -1,4 +1,4 @@
-model bench, divider load latency: one reload at 6 GHz and N = 24
+model bench, divider load latency: a reload at N = 16, then one at N = 24, at 6 GHz
 .include header.spice
 .include cells.spice
 .include params.spice
@@ -6,14 +6,14 @@ model bench, divider load latency: one reload at 6 GHz and N = 24
 .options method=trap chgtol=1e-16
 .options rshunt=1e9
 .param period={1/6e9}
-* the counters leave their power-up state in the first 30 cycles, then div_load rises
-.param segment={50*period} load_at={30.37*period} load_width=2n
+* each pulse lasts one reference period, as the controller's div_load; the prescaler runs within
+* the first few cycles, and the second pulse comes after the first reload's first div_out edge
+.param first_at={8.37*period} second_at={36.71*period} load_width=4n
 .csparam period={period}
-.csparam segment={segment}
-.csparam load_at={load_at}
+.csparam first_at={first_at}
+.csparam second_at={second_at}
 .csparam tstep={period/30*step_scale}
-.csparam lead={25*period}
-.csparam tstop={load_at+45*period}
+.csparam tstop={second_at+33*period}
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -31,9 +31,10 @@ Cclock_gate clock_gate vss 0.15f
 Cclock_mid clock_mid vss 0.15f
 
 * PROGRAM
-* N = 24 (M 6, A 0)
+* N = 16 (M 4, A 0) for the first reload, N = 24 (M 6, A 0) for the second; m1 changes after the
+* first reload has latched the program
 Vm0 m0_source 0 0
-Vm1 m1_source 0 {vdd}
+Vm1 m1_source 0 pwl(0 0 {26*period} 0 {26*period+20p} {vdd})
 Vm2 m2_source 0 {vdd}
 Va0 a0_source 0 0
 Va1 a1_source 0 0
@@ -49,7 +50,8 @@ Ca0 a0 vss 0.15f
 Ca1 a1 vss 0.15f
 
 * RELOAD PULSES
-Vload load_source 0 pulse(0 {vdd} {load_at} 20p 20p {load_width} {segment})
+Vload load_source 0 pwl(0 0 {first_at} 0 {first_at+20p} {vdd} {first_at+load_width} {vdd}
++ {first_at+load_width+20p} 0 {second_at} 0 {second_at+20p} {vdd})
 Rload load_source div_load {1k*rscale}
 Cload div_load vss 0.15f
 
@@ -65,21 +67,22 @@ N6 detector div_out vss vss nmos_rvt l=20n nfin=2
 .control
 tran $&tstep $&tstop 0 $&tstep
 let half = v(vdd)[0] / 2
-set separator = _
 set half = "$&half"
 * every measure is echoed with its time, so a stale value shows as a load edge out of its slot;
-* div_out keeps its old count until the reload, three counter edges after the pulse, so the
-* reloaded edge is the first one more than 20 cycles after the pulse
-let index = 0
-while index < 1
-  let from = lead + index * segment
-  meas tran load_edge when v(div_load)=$half rise=1 td=$&from
-  let from = load_edge + 20 * period
-  meas tran out_edge when v(div_out)=$half rise=1 td=$&from
-  let cycles = (out_edge - load_edge) / period
-  echo "result load_edge$separator$&index = $&load_edge"
-  echo "result latency$separator$&index = $&cycles"
-  let index = index + 1
-end
+* div_out is held low from the retimed load until the counters reload, so the first rise more
+* than six cycles after a pulse is the reloaded edge
+meas tran load_edge when v(div_load)=$half rise=1 td=0
+let from = load_edge + 6 * period
+meas tran out_edge when v(div_out)=$half rise=1 td=$&from
+let cycles = (out_edge - load_edge) / period
+echo "result load_edge_0 = $&load_edge"
+echo "result latency_0 = $&cycles"
+let from = second_at - 2 * period
+meas tran load_edge when v(div_load)=$half rise=1 td=$&from
+let from = load_edge + 6 * period
+meas tran out_edge when v(div_out)=$half rise=1 td=$&from
+let cycles = (out_edge - load_edge) / period
+echo "result load_edge_1 = $&load_edge"
+echo "result latency_1 = $&cycles"
 .endc
 .end

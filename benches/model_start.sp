@@ -50,9 +50,9 @@ Cwire_clk_out clk_out vss 0.15f
 
 .control
 * every node from zero, as at power-up
-* stop 110 ns after the ramp: the starve node settles 42 to 79 ns after it, and the last 20 ns
-* must hold still or the bench fails
-tran 20p 130n 0 10p uic
+* stop at the end of the controller's bias wait, 100 ns after the ramp: the starve node settles
+* 42 to 79 ns after it, and the last 10 ns must hold still or the bench fails
+tran 20p 120n 0 10p uic
 set wr_singlescale
 wrdata start.txt v(nbias) v(pbias) v(vmid) v(vdd) v(xring.starve_p) v(xring.bias_ring) v(ring)
 .endc

@@ -23,8 +23,8 @@ Nn2 out mid vss vss nmos_rvt l=20n nfin=4
 .ends
 
 * STATIC INPUTS
-* preset falls at 8 ns with a 20 ps edge; with release=0 it stays low, the state long after release
-Vpreset preset_source 0 pwl(0 {release*vdd} 8n {release*vdd} 8.02n 0)
+* preset falls at 10 ns with a 20 ps edge; with release=0 it stays low, the state long after release
+Vpreset preset_source 0 pwl(0 {release*vdd} 10n {release*vdd} 10.02n 0)
 Xpreset preset_source preset vdd vss driver
 Xlow vss low vdd vss driver
 Xband5 vdd band5 vdd vss driver
@@ -69,14 +69,14 @@ echo "result filter_corner = $&corner_frequency"
 echo "result filter_resistance = $&low"
 
 * LONG AFTER RELEASE
-tran 1p 12n 0 4p
+tran 1p 13n 0 4p
 wrdata settled.txt v(ring) v(xring.bias_ring) v(xring.starve_p)
 destroy all
 
 * RELEASE
 alterparam release=1
 reset
-tran 1p 23n 0 4p
+tran 1p 26n 0 4p
 wrdata release.txt v(ring) v(xring.bias_ring) v(xring.starve_p)
 .endc
 .end

@@ -83,10 +83,12 @@ Clock domains
   so a window never depends on the order of nearly coincident edges.
 - ``div_out`` also clocks the search counter, which sets a flag at its K-th edge (K = 32). The flag
   is monotonic and passes two flops on the rising edge of ``clk``.
-- The search counter is cleared asynchronously by the search's ``div_load``, a register in the
-  reference domain. Its release lies one reference period after the load, before the first divider
-  edge after the reload unless the ring is over 1.5 times fast; such a ring loses its first edge
-  and still reads fast.
+- The search counter is cleared asynchronously while the search's ``div_load`` is high and
+  ``clk`` has not yet fallen: a flop on the falling edge of ``clk`` ends the clear half a period
+  after the load. The first divider edge after a reload comes about one period after the load,
+  so the clear ends well before it unless the ring is over twice fast; such a ring loses its
+  first edge and still reads fast. The clear is the AND of two flops that change on opposite
+  edges, so it cannot glitch.
 - The flow must declare ``div_out`` as a clock asynchronous to ``clk``.
 
 Normal operation
@@ -97,17 +99,20 @@ Normal operation
   at the ring's starve node with the ring running (start-up run, schematic), with 21 ns to spare. The band search for the N register follows, with
   ``preset`` still high, so the ring's bias filter stays bypassed. The loop is then released at
   one reference edge: ``preset`` falls, ``div_load`` rises, and ``icp`` already holds the pump
-  code for that N.
+  code for that N. The detector misses that edge, since ``preset`` falls just after it, and the
+  first divider edge after the reload lands near the next reference edge, so the detector stays
+  in reset until that first divider edge with no state of its own.
 - **Band search.** Each decision loads the divider with ``div_load`` and reads the flag at the
   K-th reference edge after the load, so it takes K + 2 = 34 periods. A set flag means the ring is
   fast, so the code must go up. Six decisions find the boundary between a fast code c and a slow
   code c + 1. A seventh decision runs with the band alternating between c and c + 1 on alternate
   reference cycles, so the ring runs near the mean of the two; a set flag puts the target below
   the midpoint, and c + 1 is chosen. Seven decisions take 238 periods (0.95 us).
-- **Reload latency.** The first divider edge comes L ring cycles after the load. A decision then
+- **Reload latency.** The divider retimes ``div_load`` on the ring clock and loads M − 1 at the
+  first reload, so the first divider edge comes L ≈ N ring cycles after the load. A decision then
   reads fast only above (1 + (L/N − 1)/K) times the target, which the controller cannot correct.
-  With the divider bench's L = 30 (M = 5), that is +2.7% at N = 16 and +0.8% at N = 24. The model
-  carries it.
+  The model bench at tt reads L = 17.44 cycles at N = 16 and 25.10 at N = 24, a bias of +0.28%
+  and +0.14%. The model carries it.
 - **Lock.** Once released, the divider-minus-reference edge count is accumulated over 64-cycle
   windows from a base taken two cycles after release, past the synchroniser. The loop counts as
   captured after two windows with no change (``CAPTURE_QUIET_WINDOWS``), and ``locked`` asserts
@@ -247,8 +252,9 @@ bypass equal to ``preset``), and drives ``div_out`` high at each divider edge th
 returns, for 45% of the last edge spacing. The plant uses tt blocks built from the first loop's
 figures, not yet the model bench's tt tables (``tt_blocks``: ring 2.74 to 7.95 GHz over bands
 63 to 0 at vmid, Kv/f 0.45 /V at vmid, fine range about 8.5% each side, pump 2.5 uA a code, R
-8 kOhm, C1 8 pF, C2 0.19 pF, reload 30 ring cycles, static offset 3 ps, bias settled 11 ns after
-the supply, ring bias filter 160 ns).
+8 kOhm, C1 8 pF, C2 0.19 pF, static offset 3 ps, bias settled 11 ns after the supply, ring bias
+filter 160 ns). Its reload latency is the retimed divider's from the model bench at tt, 17.44
+and 25.10 ring cycles at N = 16 and 24.
 
 Every search in every case is checked decision by decision: the bench counts the plant's divider
 edges after each load and compares the controller's next band with what a correct search would

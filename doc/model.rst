@@ -17,12 +17,14 @@ Every run uses the corner's header and netlist. None is shared with another benc
    * - Figure
      - Run
    * - Ring table
-     - ``benches/model_ring.sp``: every band at vmid with ``preset`` high, as the search sees it,
-       then the band each N's search ends on at vmid and 80 mV either side, bypass still closed;
-       each reading is the 2nd to 4th rise of ``out`` after 0.7 ns, and the bench fails if its two
-       periods differ by more than 2%
+     - ``benches/model_ring.sp``: bands at vmid with ``preset`` high, as the search sees them,
+       from band 0 until two bands in a row read below 98% of 4 GHz, the slowest target; then
+       the band each N's search ends on at 80 mV either side of vmid, bypass still closed, and
+       any band that a search visits past the sweep's end. Each reading is the 2nd to 4th rise
+       of ``out`` after 0.7 ns, and the bench fails if its two periods differ by more than 2%
    * - Bias filter opening
-     - the start-up module's release run: step, drift and time constant as the bypass opens
+     - the start-up module's release run (``benches/ring_release.sp``): 10 ns of ring before the
+       bypass opens, then step, drift and time constant
    * - Pump current
      - the pump bench's lock-rate current deck at each code in the register table, at 0.2 V,
        vdd/2 and vdd - 0.2 V
@@ -32,14 +34,20 @@ Every run uses the corner's header and netlist. None is shared with another benc
      - R1, C1 and C2 of ``pll_lf`` read from the netlist, times ``rscale`` and ``cscale``; C2 also
        carries the ring's control input (1.2 fF) and the vctrl wire
    * - Load latency
-     - ``benches/model_load.sp``: the divider at 6 GHz and N = 24, ring cycles from ``div_load``
-       to the first reloaded ``div_out`` edge
+     - ``benches/model_load.sp``: the divider at 6 GHz, a reload at N = 16 and then one at
+       N = 24, each ``div_load`` one reference period long; ring cycles from ``div_load`` to the
+       first reloaded ``div_out`` edge
    * - Bias start-up
-     - the start-up module's supply-ramp run, at the ring's starve node, stopped 110 ns after the
-       ramp; the bench fails unless the starve node holds still over its last 20 ns
+     - the start-up module's supply-ramp run (``benches/model_start.sp``), at the ring's starve
+       node, stopped 100 ns after the ramp, where the controller's bias wait ends; the bench fails
+       unless the starve node holds still over its last 10 ns
    * - Jitter at N = 24
      - the jitter module's runs (``lomswallowpll.jitter.estimate``) in the run folder's ``jitter``
        folder, on the band and lock control that the model's search picked and the N = 24 code
+
+The ring table holds only the bands that the model's searches can reach. A band that the plant
+asks for and the table lacks raises an error, and the bench then reads it at vmid and runs the
+model again, at most three times.
 
 Plant
 -----
@@ -51,8 +59,11 @@ Plant
 - The ring's phase is the integral of its table frequency, a parabola through the three nearest
   control points, times the bias's settling. With the bypass open the frequency also carries the
   filter's opening step and drift.
-- ``div_load`` restarts the divider. Its first edge comes L ring cycles later, with L = N plus the
-  excess measured at N = 24.
+- ``div_load`` restarts the divider. Its first edge comes L ring cycles later, with L measured at
+  N = 16 and 24 and N plus their mean excess in between. The divider loads M - 1 at the first
+  reload, so L is close to N and the first edge after a release lands near the next reference
+  edge, the first one that the detector sees once ``preset`` has fallen.
+- The ring's phase is integrated in 200 ps substeps, two Gauss points each.
 
 Controller sequences
 --------------------
@@ -82,6 +93,8 @@ Figures
   ``jitter_reference_ps`` by source. It is an estimate from simulated sensitivities and device
   noise (the transient is noiseless), through the model's loop at N = 24. The spectra go to
   ``phase_noise.csv`` in the run folder.
+- ``search_bias_pct`` is the largest bias of a search decision over N, (L - N) / (K N), from the
+  load latency; ``load_latency_n16_cycles`` and ``load_latency_cycles`` are L at N = 16 and 24.
 - ``cpu_minutes`` is the whole bench's CPU time, ngspice runs and the model together.
 
 Results

@@ -26,6 +26,9 @@ PULSE_DECK = "benches/jitter_pulse.sp"
 PUMP_DECK = "benches/jitter_pump.sp"
 DIVIDER_DECK = "benches/jitter_divider.sp"
 PUMP_STATES = ("off", "up", "down", "both")
+# 20 kicks on ring1 and 6 on each other node; the doubled-kick check feeds no spectrum and is left
+# to the ring noise bench
+RING_KICKS = 20
 
 # FILTER AND RING INPUT
 RESISTOR_OHM = 8e3
@@ -34,9 +37,11 @@ C2_FARAD = 180e-15
 RING_INPUT_FARAD = 1.2e-15  # starve pair, by AC analysis
 WIRE_FARAD = 0.15e-15
 
-# clock to div_out passes about 11 gates (Review of the first loop, RV-12); each is counted
-# with the jitter of the output stage, the only one simulated, until the retiming is reworked
-DIVIDER_PATH_GATES = 11
+# div_out is retimed on the ring clock, so its edge passes five stages after the ring node: the
+# two input buffers, the output flip-flop's slave gate and its two output inverters. Each is
+# counted with the jitter of the output stage, the only one simulated; the prescaler and the
+# counters are off the path
+DIVIDER_PATH_STAGES = 5
 
 
 class JitterError(ValueError):
@@ -307,7 +312,7 @@ def divider_edge_jitter(results, vdd):
         raise spice.BenchError(f"divider edge: current {current}, capacitance {capacitance}, noise {density}")
     duration = capacitance * vdd / 2 / current
     stage = density ** 2 * duration / (2 * current ** 2)
-    return math.sqrt(DIVIDER_PATH_GATES * stage), capacitance, current
+    return math.sqrt(DIVIDER_PATH_STAGES * stage), capacitance, current
 
 
 def loop_sources(folder, corner, code, control, offsets_hz=GRID_HZ, prefix="jitter"):
@@ -340,7 +345,8 @@ def ring_spectra(folder, corner, band, control, offsets_hz):
     except ImportError as error:
         raise spice.BenchError("the ring's phase noise (lomswallowpll.ring_noise) is not in this tree") from error
     # the ring's decks write into their folder, so they get one of their own
-    spectra = ring_noise.ring_phase_noise(spice.subfolder(folder, "jitter_ring"), corner, band, control, offsets_hz)
+    spectra = ring_noise.ring_phase_noise(spice.subfolder(folder, "jitter_ring"), corner, band, control, offsets_hz,
+                                          kicks=RING_KICKS, check_linearity=False)
     for name in RING_SOURCES:
         if name not in spectra:
             raise spice.BenchError(f"ring phase noise has no {name} source")

@@ -38,9 +38,9 @@ class HarnessError(Exception):
 # then. Figures from the first loop: ring 2.74 to 7.95 GHz over bands 63 to 0 at vmid 0.35 V,
 # period linear in the code (2.3% a band near 6 GHz), Kv/f 0.45 /V at vmid falling to 0.2 /V
 # toward the rails, so that the fine range reaches 8.5% each side; pump 2.5 uA a code;
-# R 8 kOhm, C1 8 pF, C2 0.19 pF with the ring's input; reload 30 ring cycles (divider bench at
-# M = 5, about 1.5 N); static offset 3 ps; bias settled 11 ns after the supply ramp; ring bias
-# filter 160 ns.
+# R 8 kOhm, C1 8 pF, C2 0.19 pF with the ring's input; static offset 3 ps; bias settled 11 ns
+# after the supply ramp; ring bias filter 160 ns. The reload comes from the retimed divider of the
+# second loop: 17.44 and 25.10 ring cycles at N = 16 and 24 (model bench at tt).
 RING_FASTEST_HZ = 7.95e9
 RING_SLOWEST_HZ = 2.74e9
 CONTROLS_V = (0.15, 0.25, 0.35, 0.45, 0.55)
@@ -80,7 +80,8 @@ def tt_blocks(**changes):
         frequencies[code] = [centre * share for share in TUNING]
     figures = dict(ring=ScalarRingTable(np.array(CONTROLS_V), frequencies), pump_up_a={}, pump_down_a={},
                    resistor_ohm=8e3, c1_farad=8e-12, c2_farad=0.19e-12, vmid=0.35, vdd=0.7,
-                   static_offset_s=3e-12, load_latency_cycles=30.0, bias_start_s=11e-9,
+                   static_offset_s=3e-12, load_latency_cycles=25.10,
+                   load_latency_by_divisor={16: 17.44, 24: 25.10}, bias_start_s=11e-9,
                    filter_tau_s=160e-9, notes={"source": "first-loop figures at tt"})
     figures.update(changes)
     return Blocks(**figures)
@@ -92,7 +93,7 @@ def band_frequency(blocks, band, control=None, scale=1.0):
 
 def threshold_hz(blocks, divisor):
     """Ring frequency above which a decision reads fast: the reload latency delays the count."""
-    latency = blocks.load_latency_cycles / divisor
+    latency = blocks.latency(divisor) / divisor
     return divisor * registers.REFERENCE_HZ * (1 + (latency - 1) / registers.SEARCH_EDGES)
 
 

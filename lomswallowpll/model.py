@@ -300,8 +300,8 @@ class Blocks:
     def latency(self, divisor):
         """Ring cycles from the loading reference edge to the first divider edge at N.
 
-        The latency is M + 3 counter edges, which is N plus a fixed count, so N without a
-        measurement takes the mean excess of the measured programs."""
+        The first reload loads M - 1, so the latency is N plus the retiming and framing cycles, and
+        N without a measurement takes the mean excess of the measured programs."""
         table = self.load_latency_by_divisor
         if not table:
             return self.load_latency_cycles

@@ -19,10 +19,11 @@ MAX_STEP_S = 4e-12
 SLOT_SPARE = 1.15  # run length over four periods of the expected one
 SWEEP_FLOOR = 0.98  # of the lowest target; the sweep ends two bands below it
 MEASURE_ROUNDS = 3
-LOAD_PROGRAMS = (24,)
+LOAD_PROGRAMS = (16, 24)
 LOAD_CLOCK_HZ = 6e9
-LOAD_FIRST_CYCLES = 30.37
-LOAD_SPACING_CYCLES = 50
+LOAD_AT_CYCLES = (8.37, 36.71)
+# the first reload loads M - 1, so the first div_out edge comes about N cycles after div_load
+LOAD_EXCESS_CYCLES = (-4, 8)
 LOAD_STEP_SCALES = (1.0, 0.7)
 PARALLEL = 3
 UNEVEN = 0.02  # largest difference of the two periods read, over their mean
@@ -137,16 +138,30 @@ def ring_centre(results, stop_below):
     return centre, vmid
 
 
-def thresholds(excess):
+def excess(latencies, divisor):
+    """Load latency over N cycles at N: measured, else the mean excess of the measured programs."""
+    if divisor in latencies:
+        return latencies[divisor] - divisor
+    return sum(value - known for known, value in latencies.items()) / len(latencies)
+
+
+def thresholds(latencies):
     """Ring frequency above which a decision reads fast at each N: N x 250 MHz raised by the load
     latency's excess over N cycles, spread across K periods."""
-    return {divisor: divisor * REFERENCE_HZ * (1 + excess / (SEARCH_EDGES * divisor)) for divisor in DIVISORS}
+    return {divisor: divisor * REFERENCE_HZ * (1 + excess(latencies, divisor) / (SEARCH_EDGES * divisor))
+            for divisor in DIVISORS}
 
 
-def lock_bands(centre, excess):
+def search_bias(latencies):
+    """The largest search bias over N, signed, as a share of the target."""
+    biases = [excess(latencies, divisor) / (SEARCH_EDGES * divisor) for divisor in DIVISORS]
+    return max(biases, key=abs)
+
+
+def lock_bands(centre, latencies):
     """Each N's search band as the model's search ends, and the bands past the sweep it visits."""
     bands, unread = set(), set()
-    for target in thresholds(excess).values():
+    for target in thresholds(latencies).values():
         band, visited = search_path(centre, target)
         bands.add(band)
         unread.update(code for code in visited if code not in centre)
@@ -209,11 +224,11 @@ def load_latency(folder):
     edges = spice.need(results, *[f"load_edge_{index}" for index in range(count)])
     period = 1 / LOAD_CLOCK_HZ
     for index, edge in enumerate(edges):
-        if abs(edge / period - (LOAD_FIRST_CYCLES + LOAD_SPACING_CYCLES * index)) > 1:
+        if abs(edge / period - LOAD_AT_CYCLES[index]) > 1:
             raise spice.BenchError(f"reload {index} read at {edge:.4g} s, outside its own slot")
-    # M + 3 or M + 4 counter edges, the synchroniser and reload included
+    low, high = LOAD_EXCESS_CYCLES
     for divisor, value in zip(LOAD_PROGRAMS, cycles):
-        if not divisor + 4 <= value <= divisor + 20:
+        if not divisor + low <= value <= divisor + high:
             raise spice.BenchError(f"divider load latency at N = {divisor} out of range: {value:.2f} cycles")
     return dict(zip(LOAD_PROGRAMS, cycles))
 
@@ -243,7 +258,7 @@ def characterise(folder, corner):
 
         centre, vmid = ring_centre(sweep.result(), stop_below)
         latency = latency.result()
-        bands, unread = lock_bands(centre, latency[max(DIVISORS)] - max(DIVISORS))
+        bands, unread = lock_bands(centre, latency)
         # lock curves bypassed, as the centre row; the plant adds the bias filter's opening
         sides = [pool.submit(ring_run, folder, f"ring_lock_{label}", 1, 0,
                              [(code, sign * OFFSET_V, label, 1 / centre[code]) for code in bands])
@@ -285,6 +300,8 @@ def main():
     spice.figure("block_cpu_minutes", (usage.ru_utime + usage.ru_stime) / 60)
     spice.figure("static_offset_ps", blocks.static_offset_s * 1e12)
     spice.figure("load_latency_cycles", blocks.latency(max(DIVISORS)))
+    spice.figure("load_latency_n16_cycles", blocks.latency(min(DIVISORS)))
+    spice.figure("search_bias_pct", 100 * search_bias(blocks.load_latency_by_divisor))
     spice.figure("bias_start_ns", blocks.bias_start_s * 1e9)
     spice.figure("bypass_step_pct", blocks.bypass_step * 100)
     spice.figure("bypass_drift_pct", blocks.bypass_drift * 100)

@@ -646,9 +646,9 @@ def free_run(folder, corner, band, control, stop=FREE_STOP):
     return {"period": period, "swing": swing, "levels": levels, "voltages": voltages, "reference": float(settled[-1])}
 
 
-def impulse_sensitivity(folder, corner, band, control, period):
+def impulse_sensitivity(folder, corner, band, control, period, kicks=KICKS_FIRST):
     """Phase step per coulomb of each kick, at its phase in its own node's cycle."""
-    schedule, stop = kick_schedule(period)
+    schedule, stop = kick_schedule(period, first=kicks)
     time_s, ring, _ = _run_waves(folder, corner, band, control, kick_sources(schedule), stop, "ring_kicks")
     half = corner["vdd"] / 2
     rising = [crossings(time_s, node, half, True) for node in ring]
@@ -695,7 +695,7 @@ def starve_gains(folder, corner, band, control, period, gates, levels):
     return [(frequencies[2 * index] - frequencies[2 * index + 1]) / (2 * STEP_VOLTS) for index in range(len(gates))]
 
 
-def ring_phase_noise(folder, corner, band, control, frequencies_hz):
+def ring_phase_noise(folder, corner, band, control, frequencies_hz, kicks=KICKS_FIRST, check_linearity=True):
     """Free-running SSB phase noise of the ring by source, from its ISF and .noise at its cycle.
 
     folder: a run folder from spice.prepare with pll_vco, pll_bias and pll_outbuf, used by this
@@ -704,7 +704,8 @@ def ring_phase_noise(folder, corner, band, control, frequencies_hz):
     filter and pump are not in these figures. Returns L(f) in dBc/Hz for "ring" (its own devices,
     all three nodes), "bias" (pll_bias, the starve mirror and its filter, as frequency modulation)
     and "total" at frequencies_hz, with the oscillation frequency, the ISF figures, the noise used
-    and the CPU time of each run. L(f) = S_phi / 2 throughout, S_phi one-sided.
+    and the CPU time of each run. L(f) = S_phi / 2 throughout, S_phi one-sided. kicks: kicks on
+    ring1; check_linearity: run the doubled kick, whose ratio no spectrum uses.
 
     These are estimates from simulated sensitivities and device noise: the transient is noiseless,
     and flicker comes from BSIM-CMG's defaults since the kit's cards carry no noise parameters.
@@ -729,14 +730,17 @@ def ring_phase_noise(folder, corner, band, control, frequencies_hz):
     cpu["free"] = _cpu() - cpu_mark(cpu)
 
     # KICKS AND STARVE STEPS
-    isf = impulse_sensitivity(folder, corner, band, control, period)
+    isf = impulse_sensitivity(folder, corner, band, control, period, kicks)
     cpu["kicks"] = _cpu() - cpu_mark(cpu)
-    single = isf["nodes"] == 0
-    peak = int(numpy.argmax(numpy.abs(isf["sensitivity"] * single)))
-    ratio, pair_phases = linearity(folder, corner, band, control, free, isf["phases"][peak], isf["sensitivity"][peak])
-    isf["linearity"] = ratio
-    isf["linearity_phase"] = float(pair_phases[0])
-    cpu["linearity"] = _cpu() - cpu_mark(cpu)
+    isf["linearity"] = isf["linearity_phase"] = float("nan")
+    if check_linearity:
+        single = isf["nodes"] == 0
+        peak = int(numpy.argmax(numpy.abs(isf["sensitivity"] * single)))
+        ratio, pair_phases = linearity(folder, corner, band, control, free, isf["phases"][peak],
+                                       isf["sensitivity"][peak])
+        isf["linearity"] = ratio
+        isf["linearity_phase"] = float(pair_phases[0])
+        cpu["linearity"] = _cpu() - cpu_mark(cpu)
     gains = starve_gains(folder, corner, band, control, period, gates, free["levels"])
     cpu["step"] = _cpu() - cpu_mark(cpu)
 

@@ -13,8 +13,8 @@ SETTLE = 0.01  # of the final value, for nbias, pbias and vmid
 STARVE_SETTLE = 1e-3
 # the starve node ripples at the ring frequency, so it is averaged over this window first
 AVERAGE = 2e-9
-QUIET = 20e-9  # the last stretch of the run, which must hold still
-RELEASE = 8e-9
+QUIET = 10e-9  # the last stretch of the run, which must hold still
+RELEASE = 10e-9
 BEFORE_WINDOW = 5e-9  # the ring's reading before release, after its start from rest
 RELEASE_SETTLE = 5e-9  # switch edge and charge injection, left out of the after window
 SETTLED_WINDOW = 8e-9  # the end of the settled run, clear of the ring's start from rest

@@ -220,7 +220,7 @@ def test_divider_edge_known_answer():
     edge, capacitance, _ = jitter.divider_edge_jitter(results, 0.7)
     assert capacitance == pytest.approx(1e-15)
     stage = math.sqrt(1e-24 * 3.5e-12 / 2) / 100e-6
-    assert edge == pytest.approx(stage * math.sqrt(jitter.DIVIDER_PATH_GATES), rel=1e-9)
+    assert edge == pytest.approx(stage * math.sqrt(jitter.DIVIDER_PATH_STAGES), rel=1e-9)
 
 
 def test_pump_density_weighted_by_state():

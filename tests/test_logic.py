@@ -55,10 +55,14 @@ def test_tt_ring_spans_the_first_loop_range():
 
 
 def test_threshold_follows_the_reload_latency():
-    blocks = tt_blocks(load_latency_cycles=24.0)
+    blocks = tt_blocks(load_latency_by_divisor={24: 24.0})
     assert threshold_hz(blocks, 24) == pytest.approx(6e9)
-    late = tt_blocks(load_latency_cycles=36.0)
+    late = tt_blocks(load_latency_by_divisor={24: 36.0})
     assert threshold_hz(late, 24) == pytest.approx(6e9 * (1 + 0.5 / K))
+    # two cycles over N at both ends weigh more at N = 16
+    both = tt_blocks(load_latency_by_divisor={16: 18.0, 24: 26.0})
+    assert threshold_hz(both, 16) == pytest.approx(4e9 * (1 + 2 / 16 / K))
+    assert threshold_hz(both, 20) == pytest.approx(5e9 * (1 + 2 / 20 / K))
 
 
 def test_expected_bands_at_the_ends_and_inside():
@@ -126,7 +130,7 @@ def search_edges(blocks, divisor, bands, scale=1.0):
         start = decision * (K + 2) * PERIOD_PS
         loads.append((start, band))
         rate = blocks.ring.frequency(band, blocks.vmid) * scale
-        first = start + blocks.load_latency_cycles / rate * 1e12
+        first = start + blocks.latency(divisor) / rate * 1e12
         spacing = divisor / rate * 1e12
         end = start + (K + 2) * PERIOD_PS
         edges += [round(time) for time in np.arange(first, end, spacing)]

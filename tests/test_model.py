@@ -201,8 +201,16 @@ def test_search_path_reads_unswept_bands_as_slow():
     band, path = model_bench.search_path(swept, target)
     assert (band, path) == (full_band, full_path)
     assert 32 in path and 32 not in swept
-    bands, unread = model_bench.lock_bands(swept, 0.0)
+    bands, unread = model_bench.lock_bands(swept, {16: 16.0, 24: 24.0})
     assert 32 in unread and all(code > 25 for code in unread)
+
+
+def test_search_bias_takes_the_worst_n_in_both_orders():
+    # 1 cycle over at N = 16 is 1 / 512, 4 cycles at N = 24 is 4 / 768, and N = 20 takes 2.5 / 640
+    assert model_bench.search_bias({16: 17.0, 24: 28.0}) == pytest.approx(4 / 768)
+    assert model_bench.search_bias({24: 28.0, 16: 17.0}) == pytest.approx(4 / 768)
+    assert model_bench.search_bias({16: 13.0, 24: 25.0}) == pytest.approx(-3 / 512)
+    assert model_bench.excess({16: 17.0, 24: 28.0}, 20) == pytest.approx(2.5)
 
 
 def test_ring_table_refuses_a_band_not_read():

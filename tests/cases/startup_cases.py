@@ -31,7 +31,7 @@ def start_case(name, nbias_at, starve_at, stop=150e-9, nbias_final=0.324, runnin
     numpy.savetxt(HERE / name, numpy.column_stack(columns), fmt="%.6e")
 
 
-def release_case(name, before, after, stop=30e-9, release=8e-9):
+def release_case(name, before, after, stop=30e-9, release=10e-9):
     time = numpy.arange(0, stop + STEP / 4, STEP / 2)
     phase = numpy.where(time < release, before * time, before * release + after * (time - release))
     out = 0.35 + 0.35 * numpy.sin(2 * numpy.pi * phase)
