@@ -2,8 +2,10 @@ model bench, divider load latency: a reload at N = 16, then one at N = 24, at 6 
 .include header.spice
 .include cells.spice
 .include params.spice
-* trap's error check is blind below chgtol, and a divider node holds under 1e-15 C
-.options method=trap chgtol=1e-16
+* trap's error check is blind below chgtol, and a divider node holds under 1e-15 C; the method
+* comes from the bench, trap first and gear where trap stalls at a div_out edge (ff)
+.options reltol=3e-3 chgtol=1e-16
+.include load_integration.spice
 .options rshunt=1e9
 .param period={1/6e9}
 * each pulse lasts one reference period, as the controller's div_load; the prescaler runs within
@@ -12,7 +14,7 @@ model bench, divider load latency: a reload at N = 16, then one at N = 24, at 6 
 .csparam period={period}
 .csparam first_at={first_at}
 .csparam second_at={second_at}
-.csparam tstep={period/30*step_scale}
+.csparam tstep={period/30}
 .csparam tstop={second_at+33*period}
 
 * SUPPLIES
@@ -20,9 +22,9 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 
 * CLOCK DRIVER
-* 200 ohm source and two inverters give the clock real edges
-Vclock clock_source 0 pulse(0 {vdd} {period/2} 10p 10p {period/2-10p} {period})
-Rclock clock_source clock_gate {200*rscale}
+* two inverters give the clock its edges and source impedance; the source drives the first gate
+* directly: 200 Ohm there stalled the time step at its gate node (tt, longer steps; ff)
+Vclock clock_gate 0 pulse(0 {vdd} {period/2} 10p 10p {period/2-10p} {period})
 N1 clock_mid clock_gate vdd vdd pmos_rvt l=20n nfin=4
 N2 clock_mid clock_gate vss vss nmos_rvt l=20n nfin=4
 N3 clk clock_mid vdd vdd pmos_rvt l=20n nfin=4
@@ -60,9 +62,59 @@ Xdivider vdd vss clk m0 m1 m2 a0 a1 div_load div_out pll_div
 Cclk clk vss {0.15f*wire_div}
 Cdiv_out div_out vss {0.15f*wire_div}
 
+* COUNTER STATE
+* the operating point of the divider's static latches fails at ss unless guided to a legal state:
+* N = 16, the prescaler in state 110, the program count at 2, no load pending
+.nodeset v(xdivider.q1)={1*vdd}
+.nodeset v(xdivider.q2)={1*vdd}
+.nodeset v(xdivider.q2_b)={0*vdd}
+.nodeset v(xdivider.q3)={0*vdd}
+.nodeset v(xdivider.program0)={0*vdd}
+.nodeset v(xdivider.program0_b)={1*vdd}
+.nodeset v(xdivider.program0_slave)={1*vdd}
+.nodeset v(xdivider.program1)={1*vdd}
+.nodeset v(xdivider.program1_b)={0*vdd}
+.nodeset v(xdivider.program1_slave)={0*vdd}
+.nodeset v(xdivider.program2)={0*vdd}
+.nodeset v(xdivider.program2_b)={1*vdd}
+.nodeset v(xdivider.program2_slave)={1*vdd}
+.nodeset v(xdivider.swallow0)={0*vdd}
+.nodeset v(xdivider.swallow0_b)={1*vdd}
+.nodeset v(xdivider.swallow0_slave)={1*vdd}
+.nodeset v(xdivider.swallow1)={0*vdd}
+.nodeset v(xdivider.swallow1_b)={1*vdd}
+.nodeset v(xdivider.swallow1_slave)={1*vdd}
+.nodeset v(xdivider.load_count)={0*vdd}
+.nodeset v(xdivider.load_count_b)={1*vdd}
+.nodeset v(xdivider.load_count_slave)={1*vdd}
+.nodeset v(xdivider.load_frame_b)={1*vdd}
+.nodeset v(xdivider.load_frame)={0*vdd}
+.nodeset v(xdivider.load_frame_b_slave)={0*vdd}
+.nodeset v(xdivider.load_sync1)={1*vdd}
+.nodeset v(xdivider.load_sync2)={0*vdd}
+.nodeset v(div_out)={0*vdd}
+.nodeset v(xdivider.output_slave)={0*vdd}
+.nodeset v(xdivider.output_b)={1*vdd}
+.nodeset v(xdivider.program_m0)={0*vdd}
+.nodeset v(xdivider.program_m0_b)={1*vdd}
+.nodeset v(xdivider.program_m0_latch)={0*vdd}
+.nodeset v(xdivider.program_m1)={0*vdd}
+.nodeset v(xdivider.program_m1_b)={1*vdd}
+.nodeset v(xdivider.program_m1_latch)={0*vdd}
+.nodeset v(xdivider.program_m2)={1*vdd}
+.nodeset v(xdivider.program_m2_b)={0*vdd}
+.nodeset v(xdivider.program_m2_latch)={1*vdd}
+.nodeset v(xdivider.program_a0)={0*vdd}
+.nodeset v(xdivider.program_a0_b)={1*vdd}
+.nodeset v(xdivider.program_a0_latch)={0*vdd}
+.nodeset v(xdivider.program_a1)={0*vdd}
+.nodeset v(xdivider.program_a1_b)={1*vdd}
+.nodeset v(xdivider.program_a1_latch)={0*vdd}
+
 * DETECTOR INPUT STAND-IN
 N5 detector div_out vdd vdd pmos_rvt l=20n nfin=2
 N6 detector div_out vss vss nmos_rvt l=20n nfin=2
+Cdetector detector vss 0.15f
 
 .control
 tran $&tstep $&tstop 0 $&tstep
