@@ -4,8 +4,10 @@ jitter deck, divider edge: current and noise of the divider's output stage at mi
 .include params.spice
 * KLU breaks .noise, so the sparse solver is selected
 .options sparse
-* TSPC nodes have no DC path: a 1 GOhm shunt on every node lets the operating point converge
-.options rshunt=1e9
+* TSPC nodes have no DC path: a shunt on every node lets the operating point converge. 1 GOhm
+* no longer converges at ss with the retimed divider's static latches; 10 MOhm does, and moves the
+* edge jitter by 0.7% at tt
+.options rshunt=1e7
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -38,6 +40,52 @@ Vforce xdivider.output_b 0 0
 Vsense div_out hold 0
 Vhold hold 0 {vdd/2} ac 1
 Hsense sense 0 Vsense 1
+
+* COUNTER STATE
+* the operating point of the divider's static latches fails at ss unless guided to a legal state:
+* N = 24, the prescaler in state 110, the program count at 2, no load pending
+.nodeset v(xdivider.q1)={1*vdd}
+.nodeset v(xdivider.q2)={1*vdd}
+.nodeset v(xdivider.q2_b)={0*vdd}
+.nodeset v(xdivider.q3)={0*vdd}
+.nodeset v(xdivider.program0)={0*vdd}
+.nodeset v(xdivider.program0_b)={1*vdd}
+.nodeset v(xdivider.program0_slave)={1*vdd}
+.nodeset v(xdivider.program1)={1*vdd}
+.nodeset v(xdivider.program1_b)={0*vdd}
+.nodeset v(xdivider.program1_slave)={0*vdd}
+.nodeset v(xdivider.program2)={0*vdd}
+.nodeset v(xdivider.program2_b)={1*vdd}
+.nodeset v(xdivider.program2_slave)={1*vdd}
+.nodeset v(xdivider.swallow0)={0*vdd}
+.nodeset v(xdivider.swallow0_b)={1*vdd}
+.nodeset v(xdivider.swallow0_slave)={1*vdd}
+.nodeset v(xdivider.swallow1)={0*vdd}
+.nodeset v(xdivider.swallow1_b)={1*vdd}
+.nodeset v(xdivider.swallow1_slave)={1*vdd}
+.nodeset v(xdivider.load_count)={0*vdd}
+.nodeset v(xdivider.load_count_b)={1*vdd}
+.nodeset v(xdivider.load_count_slave)={1*vdd}
+.nodeset v(xdivider.load_frame_b)={1*vdd}
+.nodeset v(xdivider.load_frame)={0*vdd}
+.nodeset v(xdivider.load_frame_b_slave)={0*vdd}
+.nodeset v(xdivider.load_sync1)={1*vdd}
+.nodeset v(xdivider.load_sync2)={0*vdd}
+.nodeset v(xdivider.program_m0)={0*vdd}
+.nodeset v(xdivider.program_m0_b)={1*vdd}
+.nodeset v(xdivider.program_m0_latch)={0*vdd}
+.nodeset v(xdivider.program_m1)={1*vdd}
+.nodeset v(xdivider.program_m1_b)={0*vdd}
+.nodeset v(xdivider.program_m1_latch)={1*vdd}
+.nodeset v(xdivider.program_m2)={1*vdd}
+.nodeset v(xdivider.program_m2_b)={0*vdd}
+.nodeset v(xdivider.program_m2_latch)={1*vdd}
+.nodeset v(xdivider.program_a0)={0*vdd}
+.nodeset v(xdivider.program_a0_b)={1*vdd}
+.nodeset v(xdivider.program_a0_latch)={0*vdd}
+.nodeset v(xdivider.program_a1)={0*vdd}
+.nodeset v(xdivider.program_a1_b)={1*vdd}
+.nodeset v(xdivider.program_a1_latch)={0*vdd}
 
 * WIRES BETWEEN BLOCKS
 Cwire_high high vss 0.15f

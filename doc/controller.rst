@@ -321,13 +321,15 @@ reset and three after it, and counts the bits ever unknown.
      - Result
      - CPU
    * - ``signoff sim signoff/lomswallowpll.toml logic --corner tt``
-     - ``failures = 0`` of 369 checks, ``reset_unknowns = 0`` of 29 bits
-     - 57 s
-   * - ``signoff run signoff/lomswallowpll.toml --only faults`` (``fault_logic``)
+     - ``failures = 0`` of 369 checks, ``reset_unknowns = 0`` of 29 bits, with the retimed
+       divider's reload and the half-period search clear
+     - 45 s
+   * - ``signoff run signoff/lomswallowpll.toml --only faults`` (``fault_logic``), before the
+       retimed divider
      - caught: 13 failures on row logic_bench
      - 126 s (clean and faulted runs)
    * - ``yosys -p "read_slang rtl/*.sv; synth -top pll_controller"``
-     - 2105 generic cells, 303 of them flip-flops, no latch
+     - 2105 generic cells, 304 of them flip-flops (17 on the falling edge), no latch
      - 3 s
 
 The fault ``fault_logic`` judges each lock window alone instead of the count accumulated since

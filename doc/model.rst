@@ -100,73 +100,127 @@ Figures
 Results
 -------
 
-Model bench on the schematic, pump code 18 for every N: tt and ss from the CI run at a057a93, ff
-from ``signoff sim signoff/lomswallowpll.toml model --corner ff`` in a clean clone at 4f5ad8b (the CI
-run's ff bench stopped in the frozen-cycle noise deck, mended there). Jitter is estimated from
-simulated sensitivities and device noise, not simulated (the transient is noiseless).
+Model bench on the schematic with the retimed divider, pump code 18 for every N, from
+``signoff sim signoff/lomswallowpll.toml model --corner C`` at 2ef39ff with the load deck of
+9afe81e (tt) and at 9afe81e (ss, ff). "Before" is the same command at 0e76194 (tt), and the CI
+run at a057a93 and the clean-clone run at 4f5ad8b (ss, ff) as this note gave them; at 0e76194
+the bench stops at ff in its load deck (time step too small at the clock driver). Jitter is
+estimated from simulated sensitivities and device noise, not simulated (the transient is
+noiseless).
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Specification
-     - tt
-     - ss
-     - ff
-   * - Bandwidth
-     - 8 to 16 MHz
-     - 11.02 to 11.76 MHz
-     - 9.62 to 11.04 MHz
-     - 12.18 to 12.68 MHz
-   * - Phase margin
-     - at least 55 degrees
-     - 62.3 degrees
-     - 64.4 degrees
-     - 59.0 degrees
-   * - Cold lock
-     - at most 2 us (stretch 1 us)
-     - 1.328 us
-     - 1.436 us
-     - 1.344 us
-   * - Relock
-     - at most 400 ns
-     - 276 ns (18 to 17)
-     - 384 ns (20 to 16)
-     - 292 ns (22 to 16)
-   * - Jitter, estimated
-     - at most 5 ps (stretch 4 ps)
-     - 3.02 ps
-     - 3.67 ps
-     - 2.58 ps
-   * - Ring, bias
-     - 2 ps budget together
-     - 2.08, 2.04 ps
-     - 2.68, 2.31 ps
-     - 1.71, 1.81 ps
-   * - Pump, resistor
-     - 1 ps budget
-     - 0.62, 0.50 ps
-     - 0.74, 0.62 ps
-     - 0.51, 0.41 ps
-   * - Divider, reference
-     - 0.3 ps budget each
-     - 0.036, 0.118 ps
-     - 0.059, 0.108 ps
-     - 0.022, 0.124 ps
-   * - CPU time
-     - 6 minutes
-     - 13.0 minutes
-     - 11.8 minutes
-     - 14.3 minutes
+     - tt before, after
+     - ss before, after
+     - ff before, after
+   * - Bandwidth (MHz)
+     - 8 to 16
+     - 11.02 to 11.76, 10.92 to 11.56
+     - 9.62 to 11.04, 9.67 to 10.58
+     - 12.18 to 12.68, 12.11 to 12.43
+   * - Phase margin (degrees)
+     - at least 55
+     - 62.3, 62.3
+     - 64.4, 64.4
+     - 59.0, 59.0
+   * - Cold lock (us)
+     - at most 2 (stretch 1)
+     - 1.328, 1.280
+     - 1.436, 1.316
+     - 1.344, 1.236
+   * - Relock (ns)
+     - at most 400
+     - 276 (18 to 17), 228 (18 to 21)
+     - 384 (20 to 16), 260 (17 to 23)
+     - 292 (22 to 16), 184 (20 to 16)
+   * - Search bias, largest over N
+     - under 1% (architecture)
+     - +0.8 to +2.7%, +0.28%
+     - , -0.11%
+     - , +0.26%
+   * - Jitter, estimated (ps)
+     - at most 5 (stretch 4)
+     - 3.02, 2.98
+     - 3.67, see below
+     - 2.58, not run (below)
+   * - CPU (minutes)
+     - 6 (architecture)
+     - 11.6, 8.8
+     - 11.8, 5.7 without the jitter estimate
+     - 14.3, 9.6 without the ring noise
 
-The relock at ss is near its limit: the first divider edge after a reload lands 0.4 to 0.5 of a
-period from the reference. The ring and its bias together give 2.5 to 3.5 ps against the ring's
-2 ps share, so the total is over the 3 ps budget at tt and ss, though inside the specification and
-its stretch.
+The retimed divider's latency is 17.44 and 25.10 ring cycles at N = 16 and 24 at tt, 15.56 and
+23.22 at ss and 17.35 and 25.01 at ff: the first reload lands within a prescaler cycle of N
+either way, as the load meets the prescaler at another state. The first divider edge after a
+release now lands near the next reference edge, where it came 0.4 to 0.5 of a period late
+before, so relock is 48 to 124 ns shorter. The search bias fell below 0.3%, and the searches end
+one band slower at several N than with the old latency.
 
-CPU time at ff, by run, in an earlier run of the bench: start-up 5.7 minutes, ring table 3.5, pump
-currents and offset 1.1, load latency 1.2, release 0.8, jitter 1.7. The start-up run's time varies
-from run to run. The bench is over its 6-minute aim at every corner.
+The jitter estimate did not finish at ss or ff in these runs. At ss the divider deck's
+operating point no longer converged with the retimed divider's static latches (fixed since with
+10 MOhm shunts). At ff the ring's frozen-cycle noise deck gives NaN at its operating point on the
+new N = 24 lock point (band 18, 0.361 V), which is not mended yet.
+
+CPU time
+--------
+
+Block runs at tt, CPU seconds, in the same order of runs (one run at a time):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Before
+     - After
+     - Cut
+   * - Ring table
+     - 174
+     - 121
+     - vmid sweep from band 0 only until two bands read below 98% of 4 GHz, plus the search's
+       bands past it; lock curves at vmid ± 80 mV, the vmid point from the sweep
+   * - Start-up
+     - 233
+     - 137
+     - trap at trtol 3 instead of 1, run ends 100 ns after the ramp with a 10 ns quiet window
+   * - Load latency
+     - 56
+     - 53
+     - two reloads (N = 16 and 24) on the retimed divider, trap at reltol 3e-3
+   * - Release
+     - 37
+     - 35
+     - 13 and 26 ns runs instead of 20 and 35 ns
+   * - Pump currents, offset
+     - 54
+     - 61
+     - none
+   * - Jitter
+     - 107
+     - 76
+     - 20 kicks on ring1 instead of 32, no doubled-kick run
+   * - Model
+     - 36
+     - 17
+     - 200 ps plant substeps instead of 100 ps
+
+The after column ran beside another bench on the same machine, which adds about 10% to each run
+(the pump runs, which did not change, read 61 s against 54 s). Each cut was checked against the
+figures: the ring table's readings are the same decks at the same settings (every band read
+agrees exactly), and the model on the tt blocks of 0e76194 gives the same bands, bandwidth,
+margin, cold lock and relock with the sweep cut, the start-up run of the new deck (58.2 ns
+against 57.4 ns), the release run's step and drift (0.0149% and -0.041% against 0.0124% and
+-0.036%) and 200 ps substeps. A shorter settle (0.35 ns) moved band readings by up to 0.3%, and
+an 8 ps step by up to 1%, so neither was taken. The start-up deck at trtol 3 reads the same
+start-up as at trtol 1 to 0.1 ns (58.2 ns at tt on a 110 ns run, 78.5 and 41.9 ns at ss and ff
+on 130 ns runs); trtol 7 runs little faster, and a charge floor of 1e-15 C stalls at ff. The
+120 ns run reads 58.0, 77.7 and 41.9 ns.
+
+The bench is still over its 6 minutes: 8.8 at tt, about 7 at ss with the jitter estimate's 1.3
+minutes added, and over 9.6 at ff, where the start-up run takes about 200 s and the load deck
+falls back to gear after trap stalls at a div_out edge.
 
 Ring readings at ff
 -------------------
