@@ -144,7 +144,7 @@ noiseless).
    * - Jitter, estimated (ps)
      - at most 5 (stretch 4)
      - 3.02, 2.98
-     - 3.67, see below
+     - 3.67, 3.63 (below)
      - 2.58, not run (below)
    * - CPU (minutes)
      - 6 (architecture)
@@ -159,10 +159,12 @@ release now lands near the next reference edge, where it came 0.4 to 0.5 of a pe
 before, so relock is 48 to 124 ns shorter. The search bias fell below 0.3%, and the searches end
 one band slower at several N than with the old latency.
 
-The jitter estimate did not finish at ss or ff in these runs. At ss the divider deck's
-operating point no longer converged with the retimed divider's static latches (fixed since with
-10 MOhm shunts). At ff the ring's frozen-cycle noise deck gives NaN at its operating point on the
-new N = 24 lock point (band 18, 0.361 V), which is not mended yet.
+The jitter estimate did not finish in the bench runs at ss or ff. At ss the divider deck's
+operating point no longer converged with the retimed divider's static latches; with 10 MOhm
+shunts (12438d3) it does, and ``lomswallowpll.jitter.estimate`` on that run's ss blocks, band 1
+at 0.323 V, gives 3.63 ps (ring 2.64, bias 2.29, pump 0.76, resistor 0.62, divider 0.055,
+reference 0.109) in 1.34 CPU minutes. At ff the ring's frozen-cycle noise deck gives NaN at its
+operating point on the new N = 24 lock point (band 18, 0.361 V), which is not mended yet.
 
 CPU time
 --------
@@ -200,7 +202,8 @@ Block runs at tt, CPU seconds, in the same order of runs (one run at a time):
    * - Jitter
      - 107
      - 76
-     - 20 kicks on ring1 instead of 32, no doubled-kick run
+     - 20 kicks on ring1 instead of 32, no doubled-kick run; the divider's term over five stages
+       instead of eleven
    * - Model
      - 36
      - 17
@@ -212,7 +215,9 @@ figures: the ring table's readings are the same decks at the same settings (ever
 agrees exactly), and the model on the tt blocks of 0e76194 gives the same bands, bandwidth,
 margin, cold lock and relock with the sweep cut, the start-up run of the new deck (58.2 ns
 against 57.4 ns), the release run's step and drift (0.0149% and -0.041% against 0.0124% and
--0.036%) and 200 ps substeps. A shorter settle (0.35 ns) moved band readings by up to 0.3%, and
+-0.036%) and 200 ps substeps. On the blocks of the after runs, 32 kicks give 3.007 ps at tt and
+3.646 ps at ss against 2.985 and 3.629 ps with 20 (ring term 2.069 and 2.659 against 2.037 and
+2.636 ps). A shorter settle (0.35 ns) moved band readings by up to 0.3%, and
 an 8 ps step by up to 1%, so neither was taken. The start-up deck at trtol 3 reads the same
 start-up as at trtol 1 to 0.1 ns (58.2 ns at tt on a 110 ns run, 78.5 and 41.9 ns at ss and ff
 on 130 ns runs); trtol 7 runs little faster, and a charge floor of 1e-15 C stalls at ff. The
