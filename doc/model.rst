@@ -101,9 +101,9 @@ Results
 -------
 
 Model bench on the schematic with the retimed divider, pump code 18 for every N, from
-``signoff sim signoff/lomswallowpll.toml model --corner C`` at 2ef39ff with the load deck of
-9afe81e (tt) and at 9afe81e (ss, ff). "Before" is the same command at 0e76194 (tt), and the CI
-run at a057a93 and the clean-clone run at 4f5ad8b (ss, ff) as this note gave them; at 0e76194
+``signoff sim signoff/lomswallowpll.toml model --corner C`` at 12438d3 (tt, ss) and at 9afe81e
+(ff, whose jitter estimate stopped, below). "Before" is the same command at 0e76194 (tt), and the
+CI run at a057a93 and the clean-clone run at 4f5ad8b (ss, ff) as this note gave them; at 0e76194
 the bench stops at ff in its load deck (time step too small at the clock driver). Jitter is
 estimated from simulated sensitivities and device noise, not simulated (the transient is
 noiseless).
@@ -149,7 +149,7 @@ noiseless).
    * - CPU (minutes)
      - 6 (architecture)
      - 11.6, 8.8
-     - 11.8, 5.7 without the jitter estimate
+     - 11.8, 6.9
      - 14.3, 9.6 without the ring noise
 
 The retimed divider's latency is 17.44 and 25.10 ring cycles at N = 16 and 24 at tt, 15.56 and
@@ -159,17 +159,15 @@ release now lands near the next reference edge, where it came 0.4 to 0.5 of a pe
 before, so relock is 48 to 124 ns shorter. The search bias fell below 0.3%, and the searches end
 one band slower at several N than with the old latency.
 
-The jitter estimate did not finish in the bench runs at ss or ff. At ss the divider deck's
-operating point no longer converged with the retimed divider's static latches; with 10 MOhm
-shunts (12438d3) it does, and ``lomswallowpll.jitter.estimate`` on that run's ss blocks, band 1
-at 0.323 V, gives 3.63 ps (ring 2.64, bias 2.29, pump 0.76, resistor 0.62, divider 0.055,
-reference 0.109) in 1.34 CPU minutes. At ff the ring's frozen-cycle noise deck gives NaN at its
-operating point on the new N = 24 lock point (band 18, 0.361 V), which is not mended yet.
+At ss the jitter estimate first stopped because the divider deck's operating point no longer
+converged with the retimed divider's static latches; with 10 MOhm shunts (12438d3) it runs.
+At ff the ring's frozen-cycle noise deck gives NaN at its operating point on the new N = 24 lock
+point (band 18, 0.361 V), which is not mended yet, so ff has no jitter figure from this divider.
 
 CPU time
 --------
 
-Block runs at tt, CPU seconds, in the same order of runs (one run at a time):
+Block runs at tt, CPU seconds, one run at a time (before at 0e76194, after at 12438d3):
 
 .. list-table::
    :header-rows: 1
@@ -180,37 +178,39 @@ Block runs at tt, CPU seconds, in the same order of runs (one run at a time):
      - Cut
    * - Ring table
      - 174
-     - 121
+     - 126
      - vmid sweep from band 0 only until two bands read below 98% of 4 GHz, plus the search's
        bands past it; lock curves at vmid ± 80 mV, the vmid point from the sweep
    * - Start-up
      - 233
-     - 137
+     - 119
      - trap at trtol 3 instead of 1, run ends 100 ns after the ramp with a 10 ns quiet window
    * - Load latency
      - 56
-     - 53
+     - 62
      - two reloads (N = 16 and 24) on the retimed divider, trap at reltol 3e-3
    * - Release
      - 37
-     - 35
+     - 32
      - 13 and 26 ns runs instead of 20 and 35 ns
    * - Pump currents, offset
      - 54
-     - 61
+     - 58
      - none
    * - Jitter
      - 107
-     - 76
+     - 76 to 111 (two runs)
      - 20 kicks on ring1 instead of 32, no doubled-kick run; the divider's term over five stages
        instead of eleven
    * - Model
      - 36
-     - 17
+     - 18
      - 200 ps plant substeps instead of 100 ps
 
-The after column ran beside another bench on the same machine, which adds about 10% to each run
-(the pump runs, which did not change, read 61 s against 54 s). Each cut was checked against the
+At ss the after run takes 77, 82, 74, 28, 54, 83 and 16 s in the same order (6.9 minutes).
+The after runs ran beside other benches on the same machine, which adds 5 to 40% to a run
+(the pump runs, which did not change, read 58 s against 54 s, and the jitter's loop decks 25 to
+54 s). Each cut was checked against the
 figures: the ring table's readings are the same decks at the same settings (every band read
 agrees exactly), and the model on the tt blocks of 0e76194 gives the same bands, bandwidth,
 margin, cold lock and relock with the sweep cut, the start-up run of the new deck (58.2 ns
@@ -223,9 +223,9 @@ start-up as at trtol 1 to 0.1 ns (58.2 ns at tt on a 110 ns run, 78.5 and 41.9 n
 on 130 ns runs); trtol 7 runs little faster, and a charge floor of 1e-15 C stalls at ff. The
 120 ns run reads 58.0, 77.7 and 41.9 ns.
 
-The bench is still over its 6 minutes: 8.8 at tt, about 7 at ss with the jitter estimate's 1.3
-minutes added, and over 9.6 at ff, where the start-up run takes about 200 s and the load deck
-falls back to gear after trap stalls at a div_out edge.
+The bench is still over its 6 minutes: 8.8 at tt, 6.9 at ss and over 9.6 at ff, where the
+start-up run takes about 200 s and the load deck falls back to gear after trap stalls at a
+div_out edge.
 
 Ring readings at ff
 -------------------
