@@ -26,7 +26,7 @@ LOAD_AT_CYCLES = (8.37, 36.71)
 LOAD_EXCESS_CYCLES = (-4, 8)
 # trap at reltol 3e-3 moves the latency by 0.002 cycles against 1e-3 (tt) in two thirds of the time
 LOAD_METHODS = ("trap", "gear")
-PARALLEL = 3
+PARALLEL = 2
 UNEVEN = 0.02  # largest difference of the two periods read, over their mean
 # ring control input and the vctrl wire, at tt; scaled by cscale
 RING_INPUT_F = pump.RING_INPUT
