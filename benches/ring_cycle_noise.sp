@@ -50,9 +50,11 @@ Hsense sense 0 Vhold1 1
 .include ring_frequency.spice
 
 * each analysis's operating point needs gmin stepping, about 0.5 CPU-s, which sets this deck's time
-* a 100 GOhm shunt gives every frozen point a DC path; without one, gmin and source stepping
-* failed at one point of the cycle at ff, and 1 GOhm would pull the 10 MOhm bias filter node 1% low
-.options itl1=500 rshunt=1e11
+* a 10 GOhm shunt gives every frozen point a DC path: without one, and at 100 GOhm on the N = 24
+* lock point at ff (band 18), gmin and source stepping failed at one point of the cycle; 1 GOhm
+* would pull the 10 MOhm bias filter node 1% low, and 10 GOhm against 100 moves the noise of each
+* point by under 0.04 dB
+.options itl1=500 rshunt=1e10
 
 * POINTS
 * alter, operating point, .ac for the node capacitance and two .noise runs at each point
