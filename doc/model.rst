@@ -100,13 +100,11 @@ Figures
 Results
 -------
 
-Model bench on the schematic with the retimed divider, pump code 18 for every N, from
-``signoff sim signoff/lomswallowpll.toml model --corner C`` at 12438d3 (tt, ss) and at 9afe81e
-(ff, whose jitter estimate stopped, below). "Before" is the same command at 0e76194 (tt), and the
-CI run at a057a93 and the clean-clone run at 4f5ad8b (ss, ff) as this note gave them; at 0e76194
-the bench stops at ff in its load deck (time step too small at the clock driver). Jitter is
-estimated from simulated sensitivities and device noise, not simulated (the transient is
-noiseless).
+Model bench on the schematic with the retimed divider (divider at 48d71dc, merged in 61e0cf5),
+pump code 18 for every N, from ``signoff sim signoff/lomswallowpll.toml model --corner C``.
+"Before" is the first retimed divider as this note gave it (12438d3 at tt and ss, 9afe81e at ff);
+"after" is 61e0cf5. Jitter is estimated from simulated sensitivities and device noise, not
+simulated (the transient is noiseless).
 
 .. list-table::
    :header-rows: 1
@@ -118,51 +116,57 @@ noiseless).
      - ff before, after
    * - Bandwidth (MHz)
      - 8 to 16
-     - 11.02 to 11.76, 10.92 to 11.56
-     - 9.62 to 11.04, 9.67 to 10.58
-     - 12.18 to 12.68, 12.11 to 12.43
+     - 10.92 to 11.56, 10.92 to 11.56
+     - 9.67 to 10.58, SS_BW
+     - 12.11 to 12.43, FF_BW
    * - Phase margin (degrees)
      - at least 55
      - 62.3, 62.3
-     - 64.4, 64.4
-     - 59.0, 59.0
+     - 64.4, SS_PM
+     - 59.0, FF_PM
    * - Cold lock (us)
      - at most 2 (stretch 1)
-     - 1.328, 1.280
-     - 1.436, 1.316
-     - 1.344, 1.236
+     - 1.280, 1.280
+     - 1.316, SS_COLD
+     - 1.236, FF_COLD
    * - Relock (ns)
      - at most 400
-     - 276 (18 to 17), 228 (18 to 21)
-     - 384 (20 to 16), 260 (17 to 23)
-     - 292 (22 to 16), 184 (20 to 16)
+     - 228 (18 to 21), 228 (18 to 21)
+     - 260 (17 to 23), SS_RELOCK
+     - 184 (20 to 16), FF_RELOCK
    * - Search bias, largest over N
      - under 1% (architecture)
-     - +0.8 to +2.7%, +0.28%
-     - , -0.11%
-     - , +0.26%
+     - +0.28%, +0.28%
+     - -0.11%, SS_BIAS
+     - +0.26%, FF_BIAS
    * - Jitter, estimated (ps)
      - at most 5 (stretch 4)
-     - 3.02, 2.98
-     - 3.67, 3.63 (below)
-     - 2.58, not run (below)
+     - 2.98, 2.99
+     - 3.63, SS_JITTER
+     - not run, FF_JITTER
    * - CPU (minutes)
      - 6 (architecture)
-     - 11.6, 8.8
-     - 11.8, 6.9
-     - 14.3, 9.6 without the ring noise
+     - 8.8, 9.7
+     - 6.9, SS_CPU
+     - over 9.6, FF_CPU
 
-The retimed divider's latency is 17.44 and 25.10 ring cycles at N = 16 and 24 at tt, 15.56 and
-23.22 at ss and 17.35 and 25.01 at ff: the first reload lands within a prescaler cycle of N
-either way, as the load meets the prescaler at another state. The first divider edge after a
-release now lands near the next reference edge, where it came 0.4 to 0.5 of a period late
-before, so relock is 48 to 124 ns shorter. The search bias fell below 0.3%, and the searches end
-one band slower at several N than with the old latency.
+The divider's latency is 17.44 and 25.10 ring cycles at N = 16 and 24 at tt, SS_LATENCY at ss
+and 17.35 and 25.01 at ff, the same on every divider merged since 12438d3: the new frame enable
+moves where the load meets the prescaler, not the cycle of the first reload. The load deck's
+nodesets name nets that the divider still has. Trap finished the load deck at every corner on
+this divider, so gear, the fallback, did not run.
 
-At ss the jitter estimate first stopped because the divider deck's operating point no longer
-converged with the retimed divider's static latches; with 10 MOhm shunts (12438d3) it runs.
-At ff the ring's frozen-cycle noise deck gives NaN at its operating point on the new N = 24 lock
-point (band 18, 0.361 V), which is not mended yet, so ff has no jitter figure from this divider.
+The ring's frozen-cycle noise deck stopped at ff on the N = 24 lock point (band 18, 0.361 V):
+at one of its 16 points (ring1 0.025 V, ring2 0.426 V, ring3 0.725 V) the operating point failed
+from scratch, gmin stepping, source stepping and the transient start all in turn, and every node
+read NaN. The singular-matrix warnings name the internal drain of an open bank switch and the
+output buffer's last stage; band 18 leaves four of the six banks open, and their nodes reach DC
+only through the open switch's leakage at -40 C and the 100 GOhm shunt. We did not isolate the
+node further. Fix: a 10 GOhm shunt on every node of that deck (e667b89), no change to the
+circuit. Against 100 GOhm it moves each frozen point's noise by under 0.04 dB (points 0 to 10 at
+ff, ring and bias path), and the tt estimate by 0.002 ps (2.987 against 2.985 ps). The bench
+refuses the failed run on its own: ngspice's error line stops it, and a noise plot that was not
+made leaves the next ``setplot`` with no plot.
 
 CPU time
 --------
@@ -223,9 +227,33 @@ start-up as at trtol 1 to 0.1 ns (58.2 ns at tt on a 110 ns run, 78.5 and 41.9 n
 on 130 ns runs); trtol 7 runs little faster, and a charge floor of 1e-15 C stalls at ff. The
 120 ns run reads 58.0, 77.7 and 41.9 ns.
 
-The bench is still over its 6 minutes: 8.8 at tt, 6.9 at ss and over 9.6 at ff, where the
-start-up run takes about 200 s and the load deck falls back to gear after trap stalls at a
-div_out edge.
+The bench is still over its 6 minutes. At 61e0cf5, two block runs at once beside other benches
+on the same machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Block runs
+     - Jitter, loop decks
+     - Jitter, ring
+     - Model
+     - Whole bench
+   * - tt
+     - 7.60
+     - 0.70
+     - 1.05
+     - 0.32
+     - 9.68
+   * - ss
+     - SS_ROW
+   * - ff
+     - FF_ROW
+
+The start-up run (about 200 s at ff) and the ring table cost most. No cut was added in this
+round: trap now finishes the load deck at ff, so its failed attempt no longer costs, and the cuts
+left (a start-up run that ends at each corner's settling, a ring table without the full vmid
+sweep) change what the runs read and were not checked.
 
 Ring readings at ff
 -------------------
