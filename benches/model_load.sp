@@ -3,8 +3,9 @@ model bench, divider load latency: a reload at N = 16, then one at N = 24, at 6 
 .include cells.spice
 .include params.spice
 * trap's error check is blind below chgtol, and a divider node holds under 1e-15 C; the method
-* comes from the bench, trap first and gear where trap stalls at a div_out edge (ff)
-.options reltol=3e-3 chgtol=1e-16
+* and reltol come from the bench: trap at 3e-3, then trap at 1e-3 where that stalls at a div_out
+* edge (ff), then gear
+.options chgtol=1e-16
 .include load_integration.spice
 .options rshunt=1e9
 .param period={1/6e9}

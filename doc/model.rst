@@ -117,40 +117,40 @@ simulated (the transient is noiseless).
    * - Bandwidth (MHz)
      - 8 to 16
      - 10.92 to 11.56, 10.92 to 11.56
-     - 9.67 to 10.58, SS_BW
+     - 9.67 to 10.58, 9.67 to 10.58
      - 12.11 to 12.43, FF_BW
    * - Phase margin (degrees)
      - at least 55
      - 62.3, 62.3
-     - 64.4, SS_PM
+     - 64.4, 64.4
      - 59.0, FF_PM
    * - Cold lock (us)
      - at most 2 (stretch 1)
      - 1.280, 1.280
-     - 1.316, SS_COLD
+     - 1.316, 1.316
      - 1.236, FF_COLD
    * - Relock (ns)
      - at most 400
      - 228 (18 to 21), 228 (18 to 21)
-     - 260 (17 to 23), SS_RELOCK
+     - 260 (17 to 23), 260 (17 to 23)
      - 184 (20 to 16), FF_RELOCK
    * - Search bias, largest over N
      - under 1% (architecture)
      - +0.28%, +0.28%
-     - -0.11%, SS_BIAS
+     - -0.11%, -0.11%
      - +0.26%, FF_BIAS
    * - Jitter, estimated (ps)
      - at most 5 (stretch 4)
      - 2.98, 2.99
-     - 3.63, SS_JITTER
+     - 3.63, 3.63
      - not run, FF_JITTER
    * - CPU (minutes)
      - 6 (architecture)
      - 8.8, 9.7
-     - 6.9, SS_CPU
+     - 6.9, 8.3
      - over 9.6, FF_CPU
 
-The divider's latency is 17.44 and 25.10 ring cycles at N = 16 and 24 at tt, SS_LATENCY at ss
+The divider's latency is 17.44 and 25.10 ring cycles at N = 16 and 24 at tt, 15.56 and 23.22 at ss
 and 17.35 and 25.01 at ff, the same on every divider merged since 12438d3: the new frame enable
 moves where the load meets the prescaler, not the cycle of the first reload. The load deck's
 nodesets name nets that the divider still has. Trap finished the load deck at every corner on
@@ -246,7 +246,11 @@ on the same machine:
      - 0.32
      - 9.68
    * - ss
-     - SS_ROW
+     - 6.51
+     - 0.44
+     - 0.96
+     - 0.34
+     - 8.27
    * - ff
      - FF_ROW
 

@@ -24,8 +24,9 @@ LOAD_CLOCK_HZ = 6e9
 LOAD_AT_CYCLES = (8.37, 36.71)
 # the first reload loads M - 1, so the first div_out edge comes about N cycles after div_load
 LOAD_EXCESS_CYCLES = (-4, 8)
-# trap at reltol 3e-3 moves the latency by 0.002 cycles against 1e-3 (tt) in two thirds of the time
-LOAD_METHODS = ("trap", "gear")
+# trap at reltol 3e-3 moves the latency by 0.002 cycles against 1e-3 (tt) in two thirds of the time;
+# where it stalls at a div_out edge (ff), trap at 1e-3 runs, then gear
+LOAD_METHODS = (("trap", "3e-3"), ("trap", "1e-3"), ("gear", "3e-3"))
 PARALLEL = 2
 UNEVEN = 0.02  # largest difference of the two periods read, over their mean
 # ring control input and the vctrl wire, at tt; scaled by cscale
@@ -211,15 +212,14 @@ def read_bands(folder, name, centre, codes):
 
 def load_latency(folder):
     part = spice.prepare(Path(folder) / "load", include_top=False)
-    # trap stalls at a div_out edge at ff; gear runs there, at about 1.4 times trap's time
-    for method in LOAD_METHODS:
-        (part / "load_integration.spice").write_text(f".options method={method}\n")
+    for method, tolerance in LOAD_METHODS:
+        (part / "load_integration.spice").write_text(f".options method={method} reltol={tolerance}\n")
         try:
             results = spice.run(LOAD_DECK, part)
             break
         except spice.BenchError:
             log = part / Path(LOAD_DECK).with_suffix(".log").name
-            if method == LOAD_METHODS[-1] or "timestep too small" not in log.read_text().lower():
+            if (method, tolerance) == LOAD_METHODS[-1] or "timestep too small" not in log.read_text().lower():
                 raise
     count = len(LOAD_PROGRAMS)
     cycles = spice.need(results, *[f"latency_{index}" for index in range(count)])
