@@ -153,8 +153,14 @@ simulated (the transient is noiseless).
 The divider's latency is 17.44 and 25.10 ring cycles at N = 16 and 24 at tt, 15.56 and 23.22 at ss
 and 17.35 and 25.01 at ff, the same on every divider merged since 12438d3: the new frame enable
 moves where the load meets the prescaler, not the cycle of the first reload. The load deck's
-nodesets name nets that the divider still has. Trap finished the load deck at every corner on
-this divider, so gear, the fallback, did not run.
+nodesets name nets that the divider still has.
+
+On the divider of 48d71dc the load deck stopped at ff: trap at reltol 3e-3 stalled near 4.1 ns,
+at the first reloaded ``div_out`` edge (time step too small at the clock driver), and gear, the
+fallback, stalled there as well. Trap at reltol 1e-3 runs (102 CPU seconds alone) and reads
+17.35 and 25.01 cycles, as trap at 3e-3 read on the divider before. Fix: the bench tries trap at
+3e-3, then trap at 1e-3, then gear (c401c22). At tt and ss the first attempt ran, so their
+figures stand.
 
 The ring's frozen-cycle noise deck stopped at ff on the N = 24 lock point (band 18, 0.361 V):
 at one of its 16 points (ring1 0.025 V, ring2 0.426 V, ring3 0.725 V) the operating point failed
@@ -255,9 +261,9 @@ on the same machine:
      - FF_ROW
 
 The start-up run (about 200 s at ff) and the ring table cost most. No cut was added in this
-round: trap now finishes the load deck at ff, so its failed attempt no longer costs, and the cuts
-left (a start-up run that ends at each corner's settling, a ring table without the full vmid
-sweep) change what the runs read and were not checked.
+round. At ff the load deck now costs a stalled trap attempt and a second one at the tighter
+reltol. The cuts left (a start-up run that ends at each corner's settling, a ring table without
+the full vmid sweep) change what the runs read and were not checked.
 
 Ring readings at ff
 -------------------
