@@ -103,7 +103,8 @@ Results
 Model bench on the schematic with the retimed divider (divider at 48d71dc, merged in 61e0cf5),
 pump code 18 for every N, from ``signoff sim signoff/lomswallowpll.toml model --corner C``.
 "Before" is the first retimed divider as this note gave it (12438d3 at tt and ss, 9afe81e at ff);
-"after" is 61e0cf5. Jitter is estimated from simulated sensitivities and device noise, not
+"after" is 61e0cf5 at tt and ss and c401c22 at ff (the same divider). On the divider of
+4e18f08 (d5e061b) ff gave the same figures, with 12.5 CPU minutes and trap at 3e-3. Jitter is estimated from simulated sensitivities and device noise, not
 simulated (the transient is noiseless).
 
 .. list-table::
@@ -118,37 +119,37 @@ simulated (the transient is noiseless).
      - 8 to 16
      - 10.92 to 11.56, 10.92 to 11.56
      - 9.67 to 10.58, 9.67 to 10.58
-     - 12.11 to 12.43, FF_BW
+     - 12.11 to 12.43, 12.11 to 12.43
    * - Phase margin (degrees)
      - at least 55
      - 62.3, 62.3
      - 64.4, 64.4
-     - 59.0, FF_PM
+     - 59.0, 59.0
    * - Cold lock (us)
      - at most 2 (stretch 1)
      - 1.280, 1.280
      - 1.316, 1.316
-     - 1.236, FF_COLD
+     - 1.236, 1.236
    * - Relock (ns)
      - at most 400
      - 228 (18 to 21), 228 (18 to 21)
      - 260 (17 to 23), 260 (17 to 23)
-     - 184 (20 to 16), FF_RELOCK
+     - 184 (20 to 16), 184 (20 to 16)
    * - Search bias, largest over N
      - under 1% (architecture)
      - +0.28%, +0.28%
      - -0.11%, -0.11%
-     - +0.26%, FF_BIAS
+     - +0.26%, +0.26%
    * - Jitter, estimated (ps)
      - at most 5 (stretch 4)
      - 2.98, 2.99
      - 3.63, 3.63
-     - not run, FF_JITTER
+     - not run, 2.53
    * - CPU (minutes)
      - 6 (architecture)
      - 8.8, 9.7
      - 6.9, 8.3
-     - over 9.6, FF_CPU
+     - over 9.6, 12.7
 
 The divider's latency is 17.44 and 25.10 ring cycles at N = 16 and 24 at tt, 15.56 and 23.22 at ss
 and 17.35 and 25.01 at ff, the same on every divider merged since 12438d3: the new frame enable
@@ -258,7 +259,11 @@ on the same machine:
      - 0.34
      - 8.27
    * - ff
-     - FF_ROW
+     - 10.68
+     - 0.69
+     - 1.02
+     - 0.30
+     - 12.71
 
 The start-up run (about 200 s at ff) and the ring table cost most. No cut was added in this
 round. At ff the load deck now costs a stalled trap attempt and a second one at the tighter
