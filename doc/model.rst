@@ -171,7 +171,7 @@ output buffer's last stage; band 18 leaves four of the six banks open, and their
 only through the open switch's leakage at -40 C and the 100 GOhm shunt. We did not isolate the
 node further. Fix: a 10 GOhm shunt on every node of that deck (e667b89), no change to the
 circuit. Against 100 GOhm it moves each frozen point's noise by under 0.04 dB (points 0 to 10 at
-ff, ring and bias path), and the tt estimate by 0.002 ps (2.987 against 2.985 ps). The bench
+ff, ring and bias path), and the tt estimate reads 2.987 against 2.985 ps before, with the divider changed as well. The bench
 refuses the failed run on its own: ngspice's error line stops it, and a noise plot that was not
 made leaves the next ``setplot`` with no plot.
 
