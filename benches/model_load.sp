@@ -1,28 +1,31 @@
-model bench, divider load latency: one reload at 6 GHz and N = 24
+model bench, divider load latency: a reload at N = 16, then one at N = 24, at 6 GHz
 .include header.spice
 .include cells.spice
 .include params.spice
-* trap's error check is blind below chgtol, and a divider node holds under 1e-15 C
-.options method=trap chgtol=1e-16
+* trap's error check is blind below chgtol, and a divider node holds under 1e-15 C; the method
+* and reltol come from the bench: trap at 3e-3, then trap at 1e-3 where that stalls at a div_out
+* edge (ff), then gear
+.options chgtol=1e-16
+.include load_integration.spice
 .options rshunt=1e9
 .param period={1/6e9}
-* the counters leave their power-up state in the first 30 cycles, then div_load rises
-.param segment={50*period} load_at={30.37*period} load_width=2n
+* each pulse lasts one reference period, as the controller's div_load; the prescaler runs within
+* the first few cycles, and the second pulse comes after the first reload's first div_out edge
+.param first_at={8.37*period} second_at={36.71*period} load_width=4n
 .csparam period={period}
-.csparam segment={segment}
-.csparam load_at={load_at}
-.csparam tstep={period/30*step_scale}
-.csparam lead={25*period}
-.csparam tstop={load_at+45*period}
+.csparam first_at={first_at}
+.csparam second_at={second_at}
+.csparam tstep={period/30}
+.csparam tstop={second_at+33*period}
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
 * CLOCK DRIVER
-* 200 ohm source and two inverters give the clock real edges
-Vclock clock_source 0 pulse(0 {vdd} {period/2} 10p 10p {period/2-10p} {period})
-Rclock clock_source clock_gate {200*rscale}
+* two inverters give the clock its edges and source impedance; the source drives the first gate
+* directly: 200 Ohm there stalled the time step at its gate node (tt, longer steps; ff)
+Vclock clock_gate 0 pulse(0 {vdd} {period/2} 10p 10p {period/2-10p} {period})
 N1 clock_mid clock_gate vdd vdd pmos_rvt l=20n nfin=4
 N2 clock_mid clock_gate vss vss nmos_rvt l=20n nfin=4
 N3 clk clock_mid vdd vdd pmos_rvt l=20n nfin=4
@@ -31,9 +34,10 @@ Cclock_gate clock_gate vss 0.15f
 Cclock_mid clock_mid vss 0.15f
 
 * PROGRAM
-* N = 24 (M 6, A 0)
+* N = 16 (M 4, A 0) for the first reload, N = 24 (M 6, A 0) for the second; m1 changes after the
+* first reload has latched the program
 Vm0 m0_source 0 0
-Vm1 m1_source 0 {vdd}
+Vm1 m1_source 0 pwl(0 0 {26*period} 0 {26*period+20p} {vdd})
 Vm2 m2_source 0 {vdd}
 Va0 a0_source 0 0
 Va1 a1_source 0 0
@@ -49,7 +53,8 @@ Ca0 a0 vss 0.15f
 Ca1 a1 vss 0.15f
 
 * RELOAD PULSES
-Vload load_source 0 pulse(0 {vdd} {load_at} 20p 20p {load_width} {segment})
+Vload load_source 0 pwl(0 0 {first_at} 0 {first_at+20p} {vdd} {first_at+load_width} {vdd}
++ {first_at+load_width+20p} 0 {second_at} 0 {second_at+20p} {vdd})
 Rload load_source div_load {1k*rscale}
 Cload div_load vss 0.15f
 
@@ -58,28 +63,79 @@ Xdivider vdd vss clk m0 m1 m2 a0 a1 div_load div_out pll_div
 Cclk clk vss {0.15f*wire_div}
 Cdiv_out div_out vss {0.15f*wire_div}
 
+* COUNTER STATE
+* the operating point of the divider's static latches fails at ss unless guided to a legal state:
+* N = 16, the prescaler in state 110, the program count at 2, no load pending
+.nodeset v(xdivider.q1)={1*vdd}
+.nodeset v(xdivider.q2)={1*vdd}
+.nodeset v(xdivider.q2_b)={0*vdd}
+.nodeset v(xdivider.q3)={0*vdd}
+.nodeset v(xdivider.program0)={0*vdd}
+.nodeset v(xdivider.program0_b)={1*vdd}
+.nodeset v(xdivider.program0_slave)={1*vdd}
+.nodeset v(xdivider.program1)={1*vdd}
+.nodeset v(xdivider.program1_b)={0*vdd}
+.nodeset v(xdivider.program1_slave)={0*vdd}
+.nodeset v(xdivider.program2)={0*vdd}
+.nodeset v(xdivider.program2_b)={1*vdd}
+.nodeset v(xdivider.program2_slave)={1*vdd}
+.nodeset v(xdivider.swallow0)={0*vdd}
+.nodeset v(xdivider.swallow0_b)={1*vdd}
+.nodeset v(xdivider.swallow0_slave)={1*vdd}
+.nodeset v(xdivider.swallow1)={0*vdd}
+.nodeset v(xdivider.swallow1_b)={1*vdd}
+.nodeset v(xdivider.swallow1_slave)={1*vdd}
+.nodeset v(xdivider.load_count)={0*vdd}
+.nodeset v(xdivider.load_count_b)={1*vdd}
+.nodeset v(xdivider.load_count_slave)={1*vdd}
+.nodeset v(xdivider.load_frame_b)={1*vdd}
+.nodeset v(xdivider.load_frame)={0*vdd}
+.nodeset v(xdivider.load_frame_b_slave)={0*vdd}
+.nodeset v(xdivider.load_sync1)={1*vdd}
+.nodeset v(xdivider.load_sync2)={0*vdd}
+.nodeset v(div_out)={0*vdd}
+.nodeset v(xdivider.output_slave)={0*vdd}
+.nodeset v(xdivider.output_b)={1*vdd}
+.nodeset v(xdivider.program_m0)={0*vdd}
+.nodeset v(xdivider.program_m0_b)={1*vdd}
+.nodeset v(xdivider.program_m0_latch)={0*vdd}
+.nodeset v(xdivider.program_m1)={0*vdd}
+.nodeset v(xdivider.program_m1_b)={1*vdd}
+.nodeset v(xdivider.program_m1_latch)={0*vdd}
+.nodeset v(xdivider.program_m2)={1*vdd}
+.nodeset v(xdivider.program_m2_b)={0*vdd}
+.nodeset v(xdivider.program_m2_latch)={1*vdd}
+.nodeset v(xdivider.program_a0)={0*vdd}
+.nodeset v(xdivider.program_a0_b)={1*vdd}
+.nodeset v(xdivider.program_a0_latch)={0*vdd}
+.nodeset v(xdivider.program_a1)={0*vdd}
+.nodeset v(xdivider.program_a1_b)={1*vdd}
+.nodeset v(xdivider.program_a1_latch)={0*vdd}
+
 * DETECTOR INPUT STAND-IN
 N5 detector div_out vdd vdd pmos_rvt l=20n nfin=2
 N6 detector div_out vss vss nmos_rvt l=20n nfin=2
+Cdetector detector vss 0.15f
 
 .control
 tran $&tstep $&tstop 0 $&tstep
 let half = v(vdd)[0] / 2
-set separator = _
 set half = "$&half"
 * every measure is echoed with its time, so a stale value shows as a load edge out of its slot;
-* div_out keeps its old count until the reload, three counter edges after the pulse, so the
-* reloaded edge is the first one more than 20 cycles after the pulse
-let index = 0
-while index < 1
-  let from = lead + index * segment
-  meas tran load_edge when v(div_load)=$half rise=1 td=$&from
-  let from = load_edge + 20 * period
-  meas tran out_edge when v(div_out)=$half rise=1 td=$&from
-  let cycles = (out_edge - load_edge) / period
-  echo "result load_edge$separator$&index = $&load_edge"
-  echo "result latency$separator$&index = $&cycles"
-  let index = index + 1
-end
+* div_out is held low from the retimed load until the counters reload, so the first rise more
+* than six cycles after a pulse is the reloaded edge
+meas tran load_edge when v(div_load)=$half rise=1 td=0
+let from = load_edge + 6 * period
+meas tran out_edge when v(div_out)=$half rise=1 td=$&from
+let cycles = (out_edge - load_edge) / period
+echo "result load_edge_0 = $&load_edge"
+echo "result latency_0 = $&cycles"
+let from = second_at - 2 * period
+meas tran load_edge when v(div_load)=$half rise=1 td=$&from
+let from = load_edge + 6 * period
+meas tran out_edge when v(div_out)=$half rise=1 td=$&from
+let cycles = (out_edge - load_edge) / period
+echo "result load_edge_1 = $&load_edge"
+echo "result latency_1 = $&cycles"
 .endc
 .end

@@ -17,12 +17,14 @@ Every run uses the corner's header and netlist. None is shared with another benc
    * - Figure
      - Run
    * - Ring table
-     - ``benches/model_ring.sp``: every band at vmid with ``preset`` high, as the search sees it,
-       then the band each N's search ends on at vmid and 80 mV either side, bypass still closed;
-       each reading is the 2nd to 4th rise of ``out`` after 0.7 ns, and the bench fails if its two
-       periods differ by more than 2%
+     - ``benches/model_ring.sp``: bands at vmid with ``preset`` high, as the search sees them,
+       from band 0 until two bands in a row read below 98% of 4 GHz, the slowest target; then
+       the band each N's search ends on at 80 mV either side of vmid, bypass still closed, and
+       any band that a search visits past the sweep's end. Each reading is the 2nd to 4th rise
+       of ``out`` after 0.7 ns, and the bench fails if its two periods differ by more than 2%
    * - Bias filter opening
-     - the start-up module's release run: step, drift and time constant as the bypass opens
+     - the start-up module's release run (``benches/ring_release.sp``): 10 ns of ring before the
+       bypass opens, then step, drift and time constant
    * - Pump current
      - the pump bench's lock-rate current deck at each code in the register table, at 0.2 V,
        vdd/2 and vdd - 0.2 V
@@ -32,14 +34,20 @@ Every run uses the corner's header and netlist. None is shared with another benc
      - R1, C1 and C2 of ``pll_lf`` read from the netlist, times ``rscale`` and ``cscale``; C2 also
        carries the ring's control input (1.2 fF) and the vctrl wire
    * - Load latency
-     - ``benches/model_load.sp``: the divider at 6 GHz and N = 24, ring cycles from ``div_load``
-       to the first reloaded ``div_out`` edge
+     - ``benches/model_load.sp``: the divider at 6 GHz, a reload at N = 16 and then one at
+       N = 24, each ``div_load`` one reference period long; ring cycles from ``div_load`` to the
+       first reloaded ``div_out`` edge
    * - Bias start-up
-     - the start-up module's supply-ramp run, at the ring's starve node, stopped 110 ns after the
-       ramp; the bench fails unless the starve node holds still over its last 20 ns
+     - the start-up module's supply-ramp run (``benches/model_start.sp``), at the ring's starve
+       node, stopped 100 ns after the ramp, where the controller's bias wait ends; the bench fails
+       unless the starve node holds still over its last 10 ns
    * - Jitter at N = 24
      - the jitter module's runs (``lomswallowpll.jitter.estimate``) in the run folder's ``jitter``
        folder, on the band and lock control that the model's search picked and the N = 24 code
+
+The ring table holds only the bands that the model's searches can reach. A band that the plant
+asks for and the table lacks raises an error, and the bench then reads it at vmid and runs the
+model again, at most three times.
 
 Plant
 -----
@@ -51,8 +59,11 @@ Plant
 - The ring's phase is the integral of its table frequency, a parabola through the three nearest
   control points, times the bias's settling. With the bypass open the frequency also carries the
   filter's opening step and drift.
-- ``div_load`` restarts the divider. Its first edge comes L ring cycles later, with L = N plus the
-  excess measured at N = 24.
+- ``div_load`` restarts the divider. Its first edge comes L ring cycles later, with L measured at
+  N = 16 and 24 and N plus their mean excess in between. The divider loads M - 1 at the first
+  reload, so L is close to N and the first edge after a release lands near the next reference
+  edge, the first one that the detector sees once ``preset`` has fallen.
+- The ring's phase is integrated in 200 ps substeps, two Gauss points each.
 
 Controller sequences
 --------------------
@@ -82,78 +93,182 @@ Figures
   ``jitter_reference_ps`` by source. It is an estimate from simulated sensitivities and device
   noise (the transient is noiseless), through the model's loop at N = 24. The spectra go to
   ``phase_noise.csv`` in the run folder.
+- ``search_bias_pct`` is the largest bias of a search decision over N, (L - N) / (K N), from the
+  load latency; ``load_latency_n16_cycles`` and ``load_latency_cycles`` are L at N = 16 and 24.
 - ``cpu_minutes`` is the whole bench's CPU time, ngspice runs and the model together.
 
 Results
 -------
 
-Model bench on the schematic, pump code 18 for every N: tt and ss from the CI run at a057a93, ff
-from ``signoff sim signoff/lomswallowpll.toml model --corner ff`` in a clean clone at 4f5ad8b (the CI
-run's ff bench stopped in the frozen-cycle noise deck, mended there). Jitter is estimated from
-simulated sensitivities and device noise, not simulated (the transient is noiseless).
+Model bench on the schematic with the retimed divider (divider at 48d71dc, merged in 61e0cf5),
+pump code 18 for every N, from ``signoff sim signoff/lomswallowpll.toml model --corner C``.
+"Before" is the first retimed divider as this note gave it (12438d3 at tt and ss, 9afe81e at ff);
+"after" is 61e0cf5 at tt and ss and c401c22 at ff (the same divider). On the divider of
+4e18f08 (d5e061b) ff gave the same figures, with 12.5 CPU minutes and trap at 3e-3. Jitter is estimated from simulated sensitivities and device noise, not
+simulated (the transient is noiseless).
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Specification
-     - tt
-     - ss
-     - ff
-   * - Bandwidth
-     - 8 to 16 MHz
-     - 11.02 to 11.76 MHz
-     - 9.62 to 11.04 MHz
-     - 12.18 to 12.68 MHz
-   * - Phase margin
-     - at least 55 degrees
-     - 62.3 degrees
-     - 64.4 degrees
-     - 59.0 degrees
-   * - Cold lock
-     - at most 2 us (stretch 1 us)
-     - 1.328 us
-     - 1.436 us
-     - 1.344 us
-   * - Relock
-     - at most 400 ns
-     - 276 ns (18 to 17)
-     - 384 ns (20 to 16)
-     - 292 ns (22 to 16)
-   * - Jitter, estimated
-     - at most 5 ps (stretch 4 ps)
-     - 3.02 ps
-     - 3.67 ps
-     - 2.58 ps
-   * - Ring, bias
-     - 2 ps budget together
-     - 2.08, 2.04 ps
-     - 2.68, 2.31 ps
-     - 1.71, 1.81 ps
-   * - Pump, resistor
-     - 1 ps budget
-     - 0.62, 0.50 ps
-     - 0.74, 0.62 ps
-     - 0.51, 0.41 ps
-   * - Divider, reference
-     - 0.3 ps budget each
-     - 0.036, 0.118 ps
-     - 0.059, 0.108 ps
-     - 0.022, 0.124 ps
-   * - CPU time
-     - 6 minutes
-     - 13.0 minutes
-     - 11.8 minutes
-     - 14.3 minutes
+     - tt before, after
+     - ss before, after
+     - ff before, after
+   * - Bandwidth (MHz)
+     - 8 to 16
+     - 10.92 to 11.56, 10.92 to 11.56
+     - 9.67 to 10.58, 9.67 to 10.58
+     - 12.11 to 12.43, 12.11 to 12.43
+   * - Phase margin (degrees)
+     - at least 55
+     - 62.3, 62.3
+     - 64.4, 64.4
+     - 59.0, 59.0
+   * - Cold lock (us)
+     - at most 2 (stretch 1)
+     - 1.280, 1.280
+     - 1.316, 1.316
+     - 1.236, 1.236
+   * - Relock (ns)
+     - at most 400
+     - 228 (18 to 21), 228 (18 to 21)
+     - 260 (17 to 23), 260 (17 to 23)
+     - 184 (20 to 16), 184 (20 to 16)
+   * - Search bias, largest over N
+     - under 1% (architecture)
+     - +0.28%, +0.28%
+     - -0.11%, -0.11%
+     - +0.26%, +0.26%
+   * - Jitter, estimated (ps)
+     - at most 5 (stretch 4)
+     - 2.98, 2.99
+     - 3.63, 3.63
+     - not run, 2.53
+   * - CPU (minutes)
+     - 6 (architecture)
+     - 8.8, 9.7
+     - 6.9, 8.3
+     - over 9.6, 12.7
 
-The relock at ss is near its limit: the first divider edge after a reload lands 0.4 to 0.5 of a
-period from the reference. The ring and its bias together give 2.5 to 3.5 ps against the ring's
-2 ps share, so the total is over the 3 ps budget at tt and ss, though inside the specification and
-its stretch.
+The divider's latency is 17.44 and 25.10 ring cycles at N = 16 and 24 at tt, 15.56 and 23.22 at ss
+and 17.35 and 25.01 at ff, the same on every divider merged since 12438d3: the new frame enable
+moves where the load meets the prescaler, not the cycle of the first reload. The load deck's
+nodesets name nets that the divider still has.
 
-CPU time at ff, by run, in an earlier run of the bench: start-up 5.7 minutes, ring table 3.5, pump
-currents and offset 1.1, load latency 1.2, release 0.8, jitter 1.7. The start-up run's time varies
-from run to run. The bench is over its 6-minute aim at every corner.
+On the divider of 48d71dc the load deck stopped at ff: trap at reltol 3e-3 stalled near 4.1 ns,
+at the first reloaded ``div_out`` edge (time step too small at the clock driver), and gear, the
+fallback, stalled there as well. Trap at reltol 1e-3 runs (102 CPU seconds alone) and reads
+17.35 and 25.01 cycles, as trap at 3e-3 read on the divider before. Fix: the bench tries trap at
+3e-3, then trap at 1e-3, then gear (c401c22). At tt and ss the first attempt ran, so their
+figures stand.
+
+The ring's frozen-cycle noise deck stopped at ff on the N = 24 lock point (band 18, 0.361 V):
+at one of its 16 points (ring1 0.025 V, ring2 0.426 V, ring3 0.725 V) the operating point failed
+from scratch, gmin stepping, source stepping and the transient start all in turn, and every node
+read NaN. The singular-matrix warnings name the internal drain of an open bank switch and the
+output buffer's last stage; band 18 leaves four of the six banks open, and their nodes reach DC
+only through the open switch's leakage at -40 C and the 100 GOhm shunt. We did not isolate the
+node further. Fix: a 10 GOhm shunt on every node of that deck (e667b89), no change to the
+circuit. Against 100 GOhm it moves each frozen point's noise by under 0.04 dB (points 0 to 10 at
+ff, ring and bias path), and the tt estimate reads 2.987 against 2.985 ps before, with the divider changed as well. The bench
+refuses the failed run on its own: ngspice's error line stops it, and a noise plot that was not
+made leaves the next ``setplot`` with no plot.
+
+CPU time
+--------
+
+Block runs at tt, CPU seconds, one run at a time (before at 0e76194, after at 12438d3):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Before
+     - After
+     - Cut
+   * - Ring table
+     - 174
+     - 126
+     - vmid sweep from band 0 only until two bands read below 98% of 4 GHz, plus the search's
+       bands past it; lock curves at vmid ± 80 mV, the vmid point from the sweep
+   * - Start-up
+     - 233
+     - 119
+     - trap at trtol 3 instead of 1, run ends 100 ns after the ramp with a 10 ns quiet window
+   * - Load latency
+     - 56
+     - 62
+     - two reloads (N = 16 and 24) on the retimed divider, trap at reltol 3e-3
+   * - Release
+     - 37
+     - 32
+     - 13 and 26 ns runs instead of 20 and 35 ns
+   * - Pump currents, offset
+     - 54
+     - 58
+     - none
+   * - Jitter
+     - 107
+     - 76 to 111 (two runs)
+     - 20 kicks on ring1 instead of 32, no doubled-kick run; the divider's term over five stages
+       instead of eleven
+   * - Model
+     - 36
+     - 18
+     - 200 ps plant substeps instead of 100 ps
+
+At ss the after run takes 77, 82, 74, 28, 54, 83 and 16 s in the same order (6.9 minutes).
+The after runs ran beside other benches on the same machine, which adds 5 to 40% to a run
+(the pump runs, which did not change, read 58 s against 54 s, and the jitter's loop decks 25 to
+54 s). Each cut was checked against the
+figures: the ring table's readings are the same decks at the same settings (every band read
+agrees exactly), and the model on the tt blocks of 0e76194 gives the same bands, bandwidth,
+margin, cold lock and relock with the sweep cut, the start-up run of the new deck (58.2 ns
+against 57.4 ns), the release run's step and drift (0.0149% and -0.041% against 0.0124% and
+-0.036%) and 200 ps substeps. On the blocks of the after runs, 32 kicks give 3.007 ps at tt and
+3.646 ps at ss against 2.985 and 3.629 ps with 20 (ring term 2.069 and 2.659 against 2.037 and
+2.636 ps). A shorter settle (0.35 ns) moved band readings by up to 0.3%, and
+an 8 ps step by up to 1%, so neither was taken. The start-up deck at trtol 3 reads the same
+start-up as at trtol 1 to 0.1 ns (58.2 ns at tt on a 110 ns run, 78.5 and 41.9 ns at ss and ff
+on 130 ns runs); trtol 7 runs little faster, and a charge floor of 1e-15 C stalls at ff. The
+120 ns run reads 58.0, 77.7 and 41.9 ns.
+
+The bench is still over its 6 minutes. At 61e0cf5, two block runs at once beside other benches
+on the same machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Block runs
+     - Jitter, loop decks
+     - Jitter, ring
+     - Model
+     - Whole bench
+   * - tt
+     - 7.60
+     - 0.70
+     - 1.05
+     - 0.32
+     - 9.68
+   * - ss
+     - 6.51
+     - 0.44
+     - 0.96
+     - 0.34
+     - 8.27
+   * - ff
+     - 10.68
+     - 0.69
+     - 1.02
+     - 0.30
+     - 12.71
+
+The start-up run (about 200 s at ff) and the ring table cost most. No cut was added in this
+round. At ff the load deck now costs a stalled trap attempt and a second one at the tighter
+reltol. The cuts left (a start-up run that ends at each corner's settling, a ring table without
+the full vmid sweep) change what the runs read and were not checked.
 
 Ring readings at ff
 -------------------

@@ -55,10 +55,14 @@ def test_tt_ring_spans_the_first_loop_range():
 
 
 def test_threshold_follows_the_reload_latency():
-    blocks = tt_blocks(load_latency_cycles=24.0)
+    blocks = tt_blocks(load_latency_by_divisor={24: 24.0})
     assert threshold_hz(blocks, 24) == pytest.approx(6e9)
-    late = tt_blocks(load_latency_cycles=36.0)
+    late = tt_blocks(load_latency_by_divisor={24: 36.0})
     assert threshold_hz(late, 24) == pytest.approx(6e9 * (1 + 0.5 / K))
+    # two cycles over N at both ends weigh more at N = 16
+    both = tt_blocks(load_latency_by_divisor={16: 18.0, 24: 26.0})
+    assert threshold_hz(both, 16) == pytest.approx(4e9 * (1 + 2 / 16 / K))
+    assert threshold_hz(both, 20) == pytest.approx(5e9 * (1 + 2 / 20 / K))
 
 
 def test_expected_bands_at_the_ends_and_inside():
@@ -102,17 +106,20 @@ def test_flag_makes_no_verdict_on_a_tie(tmp_path):
     last = K * PERIOD_PS
     tied = harness_with(spaced(last - (K - 1) * 3950, 3950), tmp_path)
     assert tied._flag(0) is None
-    on_clear = harness_with([PERIOD_PS] + spaced(5000, 3900), tmp_path)
+    on_clear = harness_with([PERIOD_PS // 2] + spaced(5000, 3900), tmp_path)
     assert on_clear._flag(0) is None
 
 
 def test_flag_drops_edges_inside_the_clear(tmp_path):
-    # 2.05 edges a period from 3 ns: the first is lost, and the ring still reads fast
-    harness = harness_with(spaced(3000, 1950, 200), tmp_path)
+    # 2.05 edges a period from 1.5 ns: the first is lost, and the ring still reads fast
+    harness = harness_with(spaced(1500, 1950, 200), tmp_path)
     assert harness._flag(0) is True
     # exactly K edges after the clear, the last one late: slow even though K + 1 came in all
-    late = harness_with([2000] + spaced(5000, 3990), tmp_path)
+    late = harness_with([1000] + spaced(5000, 3990), tmp_path)
     assert late._flag(0) is False
+    # an edge just past the clear, a period before the reference, counts
+    counted = harness_with([2100] + spaced(2100 + 3990, 3990, K - 1), tmp_path)
+    assert counted._flag(0) is True
 
 
 def search_edges(blocks, divisor, bands, scale=1.0):
@@ -123,7 +130,7 @@ def search_edges(blocks, divisor, bands, scale=1.0):
         start = decision * (K + 2) * PERIOD_PS
         loads.append((start, band))
         rate = blocks.ring.frequency(band, blocks.vmid) * scale
-        first = start + blocks.load_latency_cycles / rate * 1e12
+        first = start + blocks.latency(divisor) / rate * 1e12
         spacing = divisor / rate * 1e12
         end = start + (K + 2) * PERIOD_PS
         edges += [round(time) for time in np.arange(first, end, spacing)]
