@@ -204,6 +204,12 @@ Model and jitter
   their delay stages, one of the 16 frozen points of the ring's cycle failed gmin and source
   stepping at ff, and the model bench stopped (CI run at a057a93). Fix: a 100 GOhm shunt on every
   node of that deck, far above the 10 MOhm filter; every point then converges, in 18 CPU-s.
+- **Noise deck without an operating point at ff, again.** On the N = 24 lock band at ff (band 18,
+  four bank sections switched off), one frozen point failed every operating-point fallback with the
+  100 GOhm shunt. Fix: 10 GOhm shunts; each point's noise moves by under 0.04 dB.
+- **Load deck stalled at ff on the repaired divider.** Trap at reltol 3e-3 and gear both stalled at
+  the first reloaded ``div_out`` edge. Fix: trap at 3e-3, then at 1e-3, then gear; ff pays for the
+  stalled attempt.
 - **Flicker weighting of the pump.** Weighting the pump's states by their share of the period is
   exact for white noise and an upper bound for flicker (about 8% on the pump term at tt).
 
