@@ -488,8 +488,12 @@ def prescaler_ceiling(base, corner, text, prescaler, modulus):
     # the bracket's ends are run only when the bisection reached them
     if high == CEILING_BRACKET_GHZ[1]:
         raise MeasureError(f"{prescaler} /{modulus} divides right up to {low:.3g} GHz, the bracket's top")
+    # a prescaler that divides wrong even at the bottom has no ceiling to print; its low-end runs
+    # count the wrong ratios into miscounts
     if low == CEILING_BRACKET_GHZ[0] and not passes(low):
-        raise MeasureError(f"{prescaler} /{modulus} fails at {low:g} GHz, the bracket's bottom")
+        print(f"{prescaler} /{modulus} divides wrong at {low:g} GHz, the bracket's bottom: no ceiling",
+              file=sys.stderr)
+        return (prescaler, modulus), None
     return (prescaler, modulus), low
 
 
@@ -673,10 +677,13 @@ def figures(results, frequencies):
     out["ceiling_miscounts"] = ceiling
     for prescaler, label in zip(PRESCALERS, ("prescaler", "conventional")):
         for modulus in MODULI:
-            out[f"{label}_ceiling_div{modulus}_ghz"] = results[(prescaler, modulus)]
-    merged = min(results[("pll_prescaler", modulus)] for modulus in MODULI)
-    conventional = min(results[("prescaler_conventional", modulus)] for modulus in MODULI)
-    out["ceiling_ratio"] = merged / conventional
+            if results[(prescaler, modulus)] is not None:
+                out[f"{label}_ceiling_div{modulus}_ghz"] = results[(prescaler, modulus)]
+    ceilings = [results[(prescaler, modulus)] for prescaler in PRESCALERS for modulus in MODULI]
+    if None not in ceilings:
+        merged = min(results[("pll_prescaler", modulus)] for modulus in MODULI)
+        conventional = min(results[("prescaler_conventional", modulus)] for modulus in MODULI)
+        out["ceiling_ratio"] = merged / conventional
     out["ring_ceiling_ghz"] = min(results[("ring", ratio)]["ring_hz"] for ratio in CEILING_PROGRAMS) / 1e9
 
     whole = [result for result in results.values() if isinstance(result, dict) and "skew" in result]
