@@ -184,12 +184,13 @@ bandwidth and phase margin at every N, the cold lock and the worst relock over e
 of N. The note *Phase-domain model* has the details.
 
 Random jitter is an estimate from simulated sensitivities and device noise, because ngspice's
-transient is noiseless. The ring's phase noise comes from its impulse sensitivity function (44
+transient is noiseless. The ring's phase noise comes from its impulse sensitivity function (20
 charge kicks in one transient at the N = 24 band) and `.noise` at 16 frozen points of its cycle,
 split into the ring's own devices and the bias path. The pump and detector noise comes from
 `.noise` in each steering state, weighted by its share of the period at lock, and the filter
-resistor, the divider's output stage and a −150 dBc/Hz reference are added. Each source passes
-through the loop's transfer functions and is integrated from 10 kHz to 100 MHz at 6 GHz
+resistor, the divider's five stages from the ring clock to `div_out` and a −150 dBc/Hz reference
+are added. Each source passes through the loop's transfer functions and is integrated from 10 kHz
+to 100 MHz at 6 GHz
 (`doc/phase_noise.png`). The kit's cards carry no noise parameters, so flicker noise comes from
 BSIM-CMG's defaults.
 
