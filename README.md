@@ -133,10 +133,10 @@ prints:
 | Divider, `wire_div` 2 | 10.9 | 10.1 | 15.4 | 5 |
 | Logic | about 1 | | | 1 |
 
-The whole CI run took CI_WALL minutes on 8 cores and CI_CPU CPU-minutes (the user time of
+The whole CI run took 60.0 minutes on 8 cores (with two divider crossing runs of ours beside it for 30 of them) and 278 CPU-minutes (the user time of
 `.ci/run`), with `signoff run` and its four faults, against the architecture's budget of about 200
 (aim 170). The divider bench and its fault cost about 120 of them, the model bench and the
-loop-gain fault about 60. A 2-core machine would need about CI_TWO minutes against its 120, so CI
+loop-gain fault about 60. A 2-core machine would need about 140 minutes against its 120, so CI
 does not fit the smallest machine yet; the rows ci_cpu, divider_cpu, model_cpu and loop_cpu on the
 pending list say so. At ff the divider's 7.2 GHz runs stall at trap's default and rerun at a
 tighter truncation error, which makes ff the dearest corner.
