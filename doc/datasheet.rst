@@ -405,7 +405,7 @@ Open items, from the project's pending list:
 - ``jitter_budget``: the jitter estimate is 3.67 ps at ss (model bench), inside the specification's 5 ps and 4 ps stretch but over the architecture's 3 ps budget; the ring and its bias path give 2.5 to 3.5 ps against their 2 ps share
 - ``ring_bias_noise``: below about 50 kHz the bias path's phase noise is above the ring's own (11 to 13 dB at 10 kHz), against the architecture's target of below at every offset; the 10 MOhm filter resistor and the starve mirror after the filter dominate there
 - ``offset_mismatch``: with the ten mismatch seeds the pump's static offset reaches 18 to 21 ps at the lock pattern (pump bench), against 3 ps nominal; the spur stays at least 22 dB inside the specification; the cause is not traced
-- ``ci_cpu``: CI's CPU time is over the architecture's budget of about 200 CPU-minutes (aim 170): the divider bench and its fault add about 100 and the model bench and the loop-gain fault about 50, so a 2-core machine would not fit 120 minutes; see the README's CPU table for the run
+- ``ci_cpu``: the CI run at c82f208 took 278 CPU-minutes (60 minutes on 8 cores) against the architecture's budget of about 200 (aim 170), so a 2-core machine would need about 140 of its 120 minutes; the divider bench and its fault cost about 120, the model bench and the loop-gain fault about 60, the loop bench 71; attempts: divider bench 17 to 11 CPU-minutes a setting (shorter runs, 25 steps a cycle at 7.2 GHz), model bench 12 to 8 (ring sweep, start-up and release runs cut), loop bench 24 to 17 (split form)
 - ``logic_plant_tables``: the logic bench's plant uses tt blocks built from the first loop's figures (ring 2.74 to 7.95 GHz, reload 30 cycles), not yet the model bench's tt tables of the second loop
 - ``crossings``: the crossings (ss at -40 C, ff at 125 C and 0.665 V, passives against transistors) are run outside CI for the ring and pump benches, and for the divider bench at the two temperature crossings, every row met there; the loop and model benches are not run at the crossings yet
 - ``divider_first_period``: after a div_load reload the first div_out edge lands within N - 1 to N + 3 ring cycles, but at ss with doubled wires the first whole period reads N + 1 at N = 18 and N = 23 (scratch decks at 48d71dc): the forced divide-by-4 frame at the first reload lets the A divide-by-5 cycles reach the terminal cycle; steady periods are right; the divider bench reloads at N = 16, 20 and 24 only; fix proposed: clamp A to M - 3 at the first reload
