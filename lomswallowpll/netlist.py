@@ -20,7 +20,7 @@ class NetlistError(Exception):
 
 
 def _device_nets(line):
-    """Nets of one device line, or None for a line that is not a device."""
+    """Nets of one device line; a line that is not a device raises."""
     words = line.split()
     kind = words[0][0].upper()
     if kind == "N":
@@ -90,7 +90,7 @@ def gate_counts(text):
                 gates[words[2]] = gates.get(words[2], 0) + 1
             elif kind == "X":
                 nets = _device_nets(line)
-                child = nets and [w for w in words[1:] if "=" not in w][-1]
+                child = [w for w in words[1:] if "=" not in w][-1]
                 if child in cells:
                     child_gates = count(child, stack + (cell,))
                     for net, port in zip(nets, cells[child][0]):
