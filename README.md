@@ -172,7 +172,8 @@ for divide-by-5, D1 = NOT Q2 AND NOT Q3, D2 = Q1 and D3 = Q2 AND MC. What we cha
   latched only at a `div_load` reload. The prescaler's state is not reset, so the latency spreads
   over one prescaler cycle.
 - **One register drives `div_out`.** A static flip-flop on the ring clock takes the terminal count
-  and q1, so clock to `div_out` is one flip-flop (49 ps at tt, 94 ps at ss with doubled wires), and
+  and q1, so clock to `div_out` is one flip-flop (49 ps at tt, 94 ps at ss with doubled wires; divider
+  bench, CI run, schematic), and
   no gate joins two registers that switch on the same edge.
 - **One counter clock stage.** The counter clock comes from `q2_b` through an inverter with a low
   trip point, so a dip of `q2_b` does not pass, and each counter flip-flop makes its own inverted
@@ -182,7 +183,8 @@ The merged gates should remove the modulus-selection gates from the 4/5 loop. Th
 runs a conventional 4/5 prescaler beside ours, with the same three TSPC flip-flops, devices and
 loads and the two AND gates as separate gates in the loop (kept in the bench, not in the product).
 Driven through the divider's own input buffer, both reach the same ceiling within a bisection step:
-the buffer's clock stops swinging first (at 22.7 GHz at tt it swings 0.04 to 0.62 V). So on this
+the buffer's clock stops swinging first (at 22.7 GHz at tt it swings 0.04 to 0.62 V, in a divider
+bench run at tt on the first repaired divider, 1bc98e0, schematic). So on this
 kit, with this buffer, the merge gains nothing measurable at the ceiling, and both ceilings sit two
 to three times above the ring's fastest frequency. The ratio is in the margins table below.
 
