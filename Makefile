@@ -2,8 +2,8 @@
 CHILDREN := pll_prescaler
 CELLS := $(filter-out $(CHILDREN),$(basename $(notdir $(wildcard cells/*.sch))))
 PYTHON ?= python3
-# cells whose wire and route loads scale with wire_div, with the children netlisted inside them
-WIRE_SCALED_pll_div := pll_div pll_prescaler
+# cells whose wire and route loads scale with wire_div; the netlister scales their children too
+WIRE_SCALED_pll_div := pll_div
 RUNS := build/signoff/lomswallowpll.sim
 CORNER ?= tt
 WIRE_DIV ?= 1

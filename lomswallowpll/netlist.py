@@ -38,8 +38,15 @@ def _with_junctions(line):
     fins = [w for w in words if w.startswith("nfin=")]
     if len(fins) != 1:
         raise NetlistError(f"device without nfin: {line}")
-    area = int(fins[0].split("=")[1]) * JUNCTION_AREA_PER_FIN
-    return f"{line} asej={area:.3g} adej={area:.3g}"
+    value = fins[0].split("=", 1)[1]
+    if re.fullmatch(r"\d+", value):
+        area = f"{int(value) * JUNCTION_AREA_PER_FIN:.3g}"
+    elif re.fullmatch(r"[A-Za-z_]\w*|\{[^{}]+\}", value):
+        # a symbol's size parameter: the area follows each instance's fins
+        area = f"{{{JUNCTION_AREA_PER_FIN:.3g}*{value.strip('{}')}}}"
+    else:
+        raise NetlistError(f"unreadable nfin: {line}")
+    return f"{line} asej={area} adej={area}"
 
 
 def route_farad(gates):
@@ -90,7 +97,7 @@ def gate_counts(text):
                 gates[words[2]] = gates.get(words[2], 0) + 1
             elif kind == "X":
                 nets = _device_nets(line)
-                child = [w for w in words[1:] if "=" not in w][-1]
+                child = _instance_cell(words)
                 if child in cells:
                     child_gates = count(child, stack + (cell,))
                     for net, port in zip(nets, cells[child][0]):
@@ -103,6 +110,57 @@ def gate_counts(text):
     return counts
 
 
+def _instance_cell(words):
+    """Subcircuit name of an instance line's words."""
+    nets = [w for w in words[1:] if "=" not in w]
+    if not nets:
+        raise NetlistError(f"instance without a subcircuit: {' '.join(words)}")
+    return nets[-1]
+
+
+def block_names(text):
+    """Name each child subcircuit after its block, so that two blocks' netlists can share a symbol
+    such as an inverter. The first subcircuit is the block; children named pll_* keep their names."""
+    cells = list(_subcircuits(text))
+    if not cells:
+        raise NetlistError("no subcircuit")
+    block = cells[0]
+    names = {cell: cell if cell == block or cell.startswith("pll_") else f"{block}_{cell}" for cell in cells}
+    out = []
+    for raw in text.splitlines():
+        words = raw.split()
+        if words and words[0].lower() == ".subckt":
+            words[1] = names[words[1]]
+            raw = " ".join(words)
+        elif words and words[0][0].upper() == "X":
+            child = _instance_cell(words)
+            if child in names:
+                index = max(i for i, w in enumerate(words) if w == child)
+                words[index] = names[child]
+                raw = " ".join(words)
+        out.append(raw)
+    return "\n".join(out) + "\n"
+
+
+def scaled_cells(text, roots):
+    """The listed subcircuits and every subcircuit below them."""
+    cells = _subcircuits(text)
+    found = set()
+
+    def visit(cell):
+        if cell in found or cell not in cells:
+            return
+        found.add(cell)
+        for line in cells[cell][1]:
+            words = line.split()
+            if words[0][0].upper() == "X":
+                visit(_instance_cell(words))
+
+    for root in roots:
+        visit(root)
+    return found
+
+
 def _capacitor(prefix, net, ground, farad, scale):
     name = re.sub(r"[^A-Za-z0-9_]", "_", net)
     return f"C{prefix}_{name} {net} {ground} {{{farad * 1e15:.3g}f{scale}}}"
@@ -110,7 +168,9 @@ def _capacitor(prefix, net, ground, farad, scale):
 
 def annotate(text, wire_scaled_cells=()):
     """Add a wire load on every internal net, a route load on nets of wide fanout and junction
-    areas on every fin."""
+    areas on every fin. A wire-scaled cell scales its children's loads too."""
+    text = block_names(text)
+    wire_scaled_cells = scaled_cells(text, wire_scaled_cells)
     gates = gate_counts(text)
     out = []
     cell = None

@@ -81,6 +81,47 @@ N1 clock a vss vss nmos_rvt l=20n nfin=2
     assert "Croute_clock clock vss {0.16f}" in annotate(text)
 
 
+SHARED = """.subckt top vdd vss a y
+X1 a mid vdd vss inverter nfin_n=2 nfin_p=3
+X2 mid y vdd vss pll_stage
+.ends
+.subckt inverter a y vdd vss nfin_n=1 nfin_p=1
+N1 y a vss vss nmos_rvt l=20n nfin=nfin_n
+N2 y a vdd vdd pmos_rvt l=20n nfin={nfin_p}
+.ends
+.subckt pll_stage a y vdd vss
+X1 a inner vdd vss inverter
+X2 inner y vdd vss inverter
+.ends
+"""
+
+
+def test_children_take_the_block_name():
+    text = annotate(SHARED)
+    assert ".subckt top_inverter a y vdd vss nfin_n=1 nfin_p=1" in text
+    assert "X1 a mid vdd vss top_inverter nfin_n=2 nfin_p=3" in text
+    # a child of the project's own keeps its name
+    assert ".subckt pll_stage a y vdd vss" in text
+    assert "X1 a inner vdd vss top_inverter" in text
+
+
+def test_junction_area_follows_a_size_parameter():
+    text = annotate(SHARED)
+    assert "nfin=nfin_n asej={8e-16*nfin_n} adej={8e-16*nfin_n}" in text
+    assert "nfin={nfin_p} asej={8e-16*nfin_p} adej={8e-16*nfin_p}" in text
+
+
+def test_wire_scaling_reaches_every_child():
+    text = annotate(SHARED, {"top"})
+    assert "Cwire_mid mid vss {0.15f*wire_div}" in text
+    assert "Cwire_inner inner vss {0.15f*wire_div}" in text
+
+
+def test_unreadable_fins_fail():
+    with pytest.raises(NetlistError):
+        annotate(".subckt cell a b\nN1 a b a a nmos_rvt l=20n nfin=2*k\n.ends\n")
+
+
 # BUILT DIVIDER NETLIST
 # read from build/cells/pll_div.sp, which make cells writes; the estimate is typed in here as the
 # netlister states it, so that a slip in the netlister's constants shows too
@@ -139,9 +180,13 @@ def test_divider_netlist_holds_the_prescaler():
 
 def test_every_divider_capacitor_scales_with_wire_div():
     cells = divider_cells()
-    for cell, (_, lines) in cells.items():
+    for cell, (ports, lines) in cells.items():
         capacitors = [words for words in lines if words[0][0].upper() == "C"]
-        assert capacitors, f"{cell} carries no wire load"
+        internal = {word for words in lines if words[0][0].upper() in "NX"
+                    for word in words[1:5 if words[0][0].upper() == "N" else -1] if "=" not in word}
+        internal -= set(ports) | {"vdd", "vss", "0"}
+        if internal:
+            assert capacitors, f"{cell} carries no wire load on {sorted(internal)}"
         for words in capacitors:
             assert SCALED.match(words[3]), f"{cell}: {' '.join(words)} does not scale with wire_div"
 
