@@ -1,6 +1,6 @@
-# pll_prescaler is a child of pll_div and is netlisted inside it
-CHILDREN := pll_prescaler
-CELLS := $(filter-out $(CHILDREN),$(basename $(notdir $(wildcard cells/*.sch))))
+# the seven blocks; every other schematic in cells/ is a symbol netlisted inside the blocks that use it
+CELLS := pll_pfd pll_cp pll_lf pll_vco pll_div pll_bias pll_outbuf
+SYMBOLS := $(wildcard cells/*.sym) $(filter-out $(CELLS:%=cells/%.sch),$(wildcard cells/*.sch))
 PYTHON ?= python3
 # cells whose wire and route loads scale with wire_div; the netlister scales their children too
 WIRE_SCALED_pll_div := pll_div
@@ -16,13 +16,11 @@ all: cells
 cells: $(CELLS:%=build/cells/%.sp)
 
 # xschem exits 0 without a netlist when it can't start, so each netlist is checked for its subcircuit
-build/xschem/%.spice: cells/%.sch xschem/xschemrc xschem/nfet.sym xschem/pfet.sym
+build/xschem/%.spice: cells/%.sch $(SYMBOLS) xschem/xschemrc xschem/nfet.sym xschem/pfet.sym
 	@mkdir -p build/xschem $(HOME)/.xschem
 	@rm -f $@
 	xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory' -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no netlist for $*" >&2; rm -f $@; exit 1; }
-
-build/xschem/pll_div.spice: cells/pll_prescaler.sch cells/pll_prescaler.sym
 
 build/cells/%.sp: build/xschem/%.spice lomswallowpll/netlist.py
 	@mkdir -p build/cells
