@@ -4,147 +4,225 @@ K {}
 V {}
 S {}
 E {}
-T {written by cells/pll_bias_schematic.py from its device list; edit the script, not this file} -400 -80 0 0 0.25 0.25 {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -400 20 0 0 {name=p2 lab=vss}
-C {ipin.sym} -400 40 0 0 {name=p3 lab=preset}
-C {opin.sym} -400 60 0 0 {name=p4 lab=nbias}
-C {opin.sym} -400 80 0 0 {name=p5 lab=pbias}
-C {opin.sym} -400 100 0 0 {name=p6 lab=vmid}
-C {nfet.sym} 0 200 0 0 {name=N1 model=nmos_rvt l=20n nfin=4}
-C {lab_pin.sym} 20 170 0 0 {name=l1 lab=nbias}
-C {lab_pin.sym} 20 230 0 0 {name=l2 lab=vss}
-C {lab_pin.sym} -20 200 0 0 {name=l3 lab=nbias}
-C {lab_pin.sym} 20 200 0 0 {name=l4 lab=vss}
-C {pfet.sym} 200 200 0 0 {name=N2 model=pmos_rvt l=20n nfin=4}
-C {lab_pin.sym} 220 170 0 0 {name=l5 lab=vdd}
-C {lab_pin.sym} 220 230 0 0 {name=l6 lab=pbias}
-C {lab_pin.sym} 180 200 0 0 {name=l7 lab=pbias}
-C {lab_pin.sym} 220 200 0 0 {name=l8 lab=vdd}
-C {nfet.sym} 400 200 0 0 {name=N3 model=nmos_rvt l=20n nfin=4}
-C {lab_pin.sym} 420 170 0 0 {name=l9 lab=pbias}
-C {lab_pin.sym} 420 230 0 0 {name=l10 lab=vss}
-C {lab_pin.sym} 380 200 0 0 {name=l11 lab=nbias}
-C {lab_pin.sym} 420 200 0 0 {name=l12 lab=vss}
-C {pfet.sym} 600 200 0 0 {name=N4 model=pmos_rvt l=20n nfin=4}
-C {lab_pin.sym} 620 170 0 0 {name=l13 lab=vdd}
-C {lab_pin.sym} 620 230 0 0 {name=l14 lab=sense}
-C {lab_pin.sym} 580 200 0 0 {name=l15 lab=drive}
-C {lab_pin.sym} 620 200 0 0 {name=l16 lab=vdd}
-C {pfet.sym} 800 200 0 0 {name=N5 model=pmos_rvt l=20n nfin=4}
-C {lab_pin.sym} 820 170 0 0 {name=l17 lab=vdd}
-C {lab_pin.sym} 820 230 0 0 {name=l18 lab=nbias}
-C {lab_pin.sym} 780 200 0 0 {name=l19 lab=drive}
-C {lab_pin.sym} 820 200 0 0 {name=l20 lab=vdd}
-C {res.sym} 1000 200 0 0 {name=R1 value="\{36k*rscale\}" m=1}
-C {lab_pin.sym} 1000 170 0 0 {name=l21 lab=sense}
-C {lab_pin.sym} 1000 230 0 0 {name=l22 lab=vss}
-C {nfet.sym} 1200 200 0 0 {name=N6 model=nmos_rvt l=20n nfin=8}
-C {lab_pin.sym} 1220 170 0 0 {name=l23 lab=mirror}
-C {lab_pin.sym} 1220 230 0 0 {name=l24 lab=tail}
-C {lab_pin.sym} 1180 200 0 0 {name=l25 lab=sense}
-C {lab_pin.sym} 1220 200 0 0 {name=l26 lab=vss}
-C {nfet.sym} 1400 200 0 0 {name=N7 model=nmos_rvt l=20n nfin=8}
-C {lab_pin.sym} 1420 170 0 0 {name=l27 lab=drive}
-C {lab_pin.sym} 1420 230 0 0 {name=l28 lab=tail}
-C {lab_pin.sym} 1380 200 0 0 {name=l29 lab=nbias}
-C {lab_pin.sym} 1420 200 0 0 {name=l30 lab=vss}
-C {pfet.sym} 0 400 0 0 {name=N8 model=pmos_rvt l=20n nfin=2}
-C {lab_pin.sym} 20 370 0 0 {name=l31 lab=vdd}
-C {lab_pin.sym} 20 430 0 0 {name=l32 lab=mirror}
-C {lab_pin.sym} -20 400 0 0 {name=l33 lab=mirror}
-C {lab_pin.sym} 20 400 0 0 {name=l34 lab=vdd}
-C {pfet.sym} 200 400 0 0 {name=N9 model=pmos_rvt l=20n nfin=2}
-C {lab_pin.sym} 220 370 0 0 {name=l35 lab=vdd}
-C {lab_pin.sym} 220 430 0 0 {name=l36 lab=drive}
-C {lab_pin.sym} 180 400 0 0 {name=l37 lab=mirror}
-C {lab_pin.sym} 220 400 0 0 {name=l38 lab=vdd}
-C {nfet.sym} 400 400 0 0 {name=N10 model=nmos_rvt l=20n nfin=2}
-C {lab_pin.sym} 420 370 0 0 {name=l39 lab=tail}
-C {lab_pin.sym} 420 430 0 0 {name=l40 lab=vss}
-C {lab_pin.sym} 380 400 0 0 {name=l41 lab=nbias}
-C {lab_pin.sym} 420 400 0 0 {name=l42 lab=vss}
-C {capa.sym} 600 400 0 0 {name=C1 value="\{200f*cscale\}" m=1}
-C {lab_pin.sym} 600 370 0 0 {name=l43 lab=vdd}
-C {lab_pin.sym} 600 430 0 0 {name=l44 lab=drive}
-C {res.sym} 800 400 0 0 {name=R2 value="\{400k*rscale\}" m=1}
-C {lab_pin.sym} 800 370 0 0 {name=l45 lab=vdd}
-C {lab_pin.sym} 800 430 0 0 {name=l46 lab=kick}
-C {nfet.sym} 1000 400 0 0 {name=N11 model=nmos_rvt l=20n nfin=2}
-C {lab_pin.sym} 1020 370 0 0 {name=l47 lab=kick}
-C {lab_pin.sym} 1020 430 0 0 {name=l48 lab=vss}
-C {lab_pin.sym} 980 400 0 0 {name=l49 lab=nbias}
-C {lab_pin.sym} 1020 400 0 0 {name=l50 lab=vss}
-C {nfet.sym} 1200 400 0 0 {name=N12 model=nmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 1220 370 0 0 {name=l51 lab=drive}
-C {lab_pin.sym} 1220 430 0 0 {name=l52 lab=vss}
-C {lab_pin.sym} 1180 400 0 0 {name=l53 lab=kick}
-C {lab_pin.sym} 1220 400 0 0 {name=l54 lab=vss}
-C {res.sym} 1400 400 0 0 {name=R3 value="\{20k*rscale\}" m=1}
-C {lab_pin.sym} 1400 370 0 0 {name=l55 lab=vdd}
-C {lab_pin.sym} 1400 430 0 0 {name=l56 lab=vmid}
-C {res.sym} 0 600 0 0 {name=R4 value="\{20k*rscale\}" m=1}
-C {lab_pin.sym} 0 570 0 0 {name=l57 lab=vmid}
-C {lab_pin.sym} 0 630 0 0 {name=l58 lab=vss}
-C {nfet.sym} 200 600 0 0 {name=N13 model=nmos_rvt l=20n nfin=2}
-C {lab_pin.sym} 220 570 0 0 {name=l59 lab=preset_b}
-C {lab_pin.sym} 220 630 0 0 {name=l60 lab=vss}
-C {lab_pin.sym} 180 600 0 0 {name=l61 lab=preset}
-C {lab_pin.sym} 220 600 0 0 {name=l62 lab=vss}
-C {pfet.sym} 400 600 0 0 {name=N14 model=pmos_rvt l=20n nfin=2}
-C {lab_pin.sym} 420 570 0 0 {name=l63 lab=vdd}
-C {lab_pin.sym} 420 630 0 0 {name=l64 lab=preset_b}
-C {lab_pin.sym} 380 600 0 0 {name=l65 lab=preset}
-C {lab_pin.sym} 420 600 0 0 {name=l66 lab=vdd}
-C {nfet.sym} 600 600 0 0 {name=N17 model=nmos_rvt l=20n nfin=6}
-C {lab_pin.sym} 620 570 0 0 {name=l67 lab=preset_late}
-C {lab_pin.sym} 620 630 0 0 {name=l68 lab=vss}
-C {lab_pin.sym} 580 600 0 0 {name=l69 lab=preset_b}
-C {lab_pin.sym} 620 600 0 0 {name=l70 lab=vss}
-C {pfet.sym} 800 600 0 0 {name=N18 model=pmos_rvt l=20n nfin=6}
-C {lab_pin.sym} 820 570 0 0 {name=l71 lab=vdd}
-C {lab_pin.sym} 820 630 0 0 {name=l72 lab=preset_late}
-C {lab_pin.sym} 780 600 0 0 {name=l73 lab=preset_b}
-C {lab_pin.sym} 820 600 0 0 {name=l74 lab=vdd}
-C {nfet.sym} 1000 600 0 0 {name=N19 model=nmos_rvt l=20n nfin=16}
-C {lab_pin.sym} 1020 570 0 0 {name=l75 lab=preset_late_b}
-C {lab_pin.sym} 1020 630 0 0 {name=l76 lab=vss}
-C {lab_pin.sym} 980 600 0 0 {name=l77 lab=preset_late}
-C {lab_pin.sym} 1020 600 0 0 {name=l78 lab=vss}
-C {pfet.sym} 1200 600 0 0 {name=N20 model=pmos_rvt l=20n nfin=16}
-C {lab_pin.sym} 1220 570 0 0 {name=l79 lab=vdd}
-C {lab_pin.sym} 1220 630 0 0 {name=l80 lab=preset_late_b}
-C {lab_pin.sym} 1180 600 0 0 {name=l81 lab=preset_late}
-C {lab_pin.sym} 1220 600 0 0 {name=l82 lab=vdd}
-C {pfet.sym} 1400 600 0 0 {name=N15 model=pmos_rvt l=20n nfin=300}
-C {lab_pin.sym} 1420 570 0 0 {name=l83 lab=vdd}
-C {lab_pin.sym} 1420 630 0 0 {name=l84 lab=top}
-C {lab_pin.sym} 1380 600 0 0 {name=l85 lab=preset_late_b}
-C {lab_pin.sym} 1420 600 0 0 {name=l86 lab=vdd}
-C {res.sym} 0 800 0 0 {name=R5 value="\{330*rscale\}" m=1}
-C {lab_pin.sym} 0 770 0 0 {name=l87 lab=top}
-C {lab_pin.sym} 0 830 0 0 {name=l88 lab=vmid}
-C {res.sym} 200 800 0 0 {name=R6 value="\{330*rscale\}" m=1}
-C {lab_pin.sym} 200 770 0 0 {name=l89 lab=vmid}
-C {lab_pin.sym} 200 830 0 0 {name=l90 lab=bottom}
-C {nfet.sym} 400 800 0 0 {name=N16 model=nmos_rvt l=20n nfin=215}
-C {lab_pin.sym} 420 770 0 0 {name=l91 lab=bottom}
-C {lab_pin.sym} 420 830 0 0 {name=l92 lab=vss}
-C {lab_pin.sym} 380 800 0 0 {name=l93 lab=preset_late}
-C {lab_pin.sym} 420 800 0 0 {name=l94 lab=vss}
-T {nfin 4 diode: 10 uA, 2.5 uA per mirror fin} 40 250 0 0 0.15 0.15 {}
-T {nfin 4 diode: 10 uA, 2.5 uA per mirror fin} 240 250 0 0 0.15 0.15 {}
-T {copies nbias into the pbias diode} 440 250 0 0 0.15 0.15 {}
-T {current source: sense held at the nbias Vgs} 640 250 0 0 0.15 0.15 {}
-T {same size and drain voltage as N4} 840 250 0 0 0.15 0.15 {}
-T {sets 10 uA = Vgs(N1) / R1, same kind as the filter R} 1040 250 0 0 0.15 0.15 {}
-T {nfin 8: low Vgs leaves headroom for the tail} 1240 250 0 0 0.15 0.15 {}
-T {amplifier load} 1440 250 0 0 0.15 0.15 {}
-T {tail 5 uA} 440 450 0 0 0.15 0.15 {}
-T {dominant pole of the reference loop} 640 450 0 0 0.15 0.15 {}
-T {start-up: pulls drive low while nbias is off} 1240 450 0 0 0.15 0.15 {}
-T {20k: the off preset switches leak into vmid when hot} 1440 450 0 0 0.15 0.15 {}
-T {preset complement} 40 650 0 0 0.15 0.15 {}
-T {release vmid's drivers two and three stages after preset falls, once the filter's switches are open; released together they kicked vctrl 22 mV} 640 650 0 0 0.15 0.15 {}
-T {nfin 6 and 16: taper into the 215 and 300 fin gates} 1040 650 0 0 0.15 0.15 {}
-T {nfin 300 and 215: about 40 Ohm each, so R5 and R6 set vmid and its 0.19 kOhm source in preset; preset time constant 5.2 ns at ss} 1440 650 0 0 0.15 0.15 {}
+C {iopin.sym} -300 -600 0 1 {name=p1 lab=vdd}
+C {iopin.sym} -300 -570 0 1 {name=p2 lab=vss}
+C {ipin.sym} 1360 -480 0 0 {name=p3 lab=preset}
+C {opin.sym} 1400 -60 0 0 {name=p4 lab=nbias}
+C {opin.sym} 1400 -230 0 0 {name=p5 lab=pbias}
+C {opin.sym} 2120 -180 0 0 {name=p6 lab=vmid}
+T {REFERENCE} -100 -700 0 0 0.3 0.3 {}
+T {the amplifier holds sense at the Vgs of N1, so R1 sets 10 uA; N4 and N5 carry it to sense and to the nbias diode} -100 -655 0 0 0.2 0.2 {}
+C {pfet.sym} 0 -300 0 0 {name=N4 model=pmos_rvt l=20n nfin=4}
+C {lab_pin.sym} 20 -350 0 0 {name=l1 lab=vdd}
+C {res.sym} 20 -60 0 0 {name=R1 value="\{36k*rscale\}" m=1}
+C {lab_pin.sym} 20 -10 0 0 {name=l2 lab=vss}
+C {lab_wire.sym} 150 -150 0 0 {name=l3 lab=sense}
+N 20 -350 20 -330 {lab=vdd}
+N 20 -300 40 -300 {lab=vdd}
+N 40 -300 40 -330 {lab=vdd}
+N 20 -330 40 -330 {lab=vdd}
+N -60 -300 -20 -300 {lab=drive}
+N 20 -270 20 -150 {lab=sense}
+N 20 -150 20 -90 {lab=sense}
+N 20 -30 20 -10 {lab=vss}
+N 20 -150 150 -150 {lab=sense}
+N 150 -150 280 -150 {lab=sense}
+C {pfet.sym} 300 -300 0 0 {name=N8 model=pmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 320 -350 0 0 {name=l4 lab=vdd}
+C {pfet.sym} 500 -300 0 0 {name=N9 model=pmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 520 -350 0 0 {name=l5 lab=vdd}
+C {lab_wire.sym} 400 -240 0 0 {name=l6 lab=mirror}
+C {nfet.sym} 300 -150 0 0 {name=N6 model=nmos_rvt l=20n nfin=8}
+C {lab_pin.sym} 340 -150 0 1 {name=l7 lab=vss}
+C {nfet.sym} 500 -150 0 0 {name=N7 model=nmos_rvt l=20n nfin=8}
+C {lab_pin.sym} 480 -150 0 0 {name=l8 lab=nbias}
+C {lab_pin.sym} 540 -150 0 1 {name=l9 lab=vss}
+C {lab_wire.sym} 370 -90 0 0 {name=l10 lab=tail}
+C {nfet.sym} 400 -40 0 0 {name=N10 model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 380 -40 0 0 {name=l11 lab=nbias}
+C {lab_pin.sym} 420 10 0 0 {name=l12 lab=vss}
+C {capa.sym} 800 -500 0 0 {name=C1 value="\{200f*cscale\}" m=1}
+C {lab_pin.sym} 800 -550 0 0 {name=l13 lab=vdd}
+C {lab_wire.sym} 300 -440 0 0 {name=l14 lab=drive}
+N 320 -350 320 -330 {lab=vdd}
+N 320 -300 340 -300 {lab=vdd}
+N 340 -300 340 -330 {lab=vdd}
+N 320 -330 340 -330 {lab=vdd}
+N 520 -350 520 -330 {lab=vdd}
+N 520 -300 540 -300 {lab=vdd}
+N 540 -300 540 -330 {lab=vdd}
+N 520 -330 540 -330 {lab=vdd}
+N 320 -270 320 -240 {lab=mirror}
+N 320 -240 320 -180 {lab=mirror}
+N 280 -300 280 -240 {lab=mirror}
+N 280 -240 320 -240 {lab=mirror}
+N 320 -240 400 -240 {lab=mirror}
+N 400 -240 480 -240 {lab=mirror}
+N 480 -240 480 -300 {lab=mirror}
+N 520 -270 520 -220 {lab=drive}
+N 520 -220 520 -180 {lab=drive}
+N 320 -150 340 -150 {lab=vss}
+N 520 -150 540 -150 {lab=vss}
+N 320 -120 320 -90 {lab=tail}
+N 320 -90 370 -90 {lab=tail}
+N 370 -90 420 -90 {lab=tail}
+N 520 -120 520 -90 {lab=tail}
+N 520 -90 420 -90 {lab=tail}
+N 420 -90 420 -70 {lab=tail}
+N 420 -40 440 -40 {lab=vss}
+N 440 -40 440 -10 {lab=vss}
+N 420 -10 440 -10 {lab=vss}
+N 420 -10 420 10 {lab=vss}
+N 520 -220 800 -220 {lab=drive}
+N 800 -220 800 -180 {lab=drive}
+N 800 -220 800 -440 {lab=drive}
+N 800 -440 300 -440 {lab=drive}
+N 300 -440 -60 -440 {lab=drive}
+N -60 -440 -60 -300 {lab=drive}
+N 800 -440 1020 -440 {lab=drive}
+N 1020 -440 1020 -300 {lab=drive}
+N 1020 -300 1040 -300 {lab=drive}
+N 800 -550 800 -530 {lab=vdd}
+N 800 -470 800 -440 {lab=drive}
+T {N4: current source, sense held at the nbias Vgs} -100 80 0 0 0.15 0.15 {}
+T {R1: sets 10 uA = Vgs(N1) / R1, same kind as the filter R} -100 95 0 0 0.15 0.15 {}
+T {N6, N7: nfin 8, low Vgs leaves headroom for the tail} -100 110 0 0 0.15 0.15 {}
+T {N8, N9: amplifier load} -100 125 0 0 0.15 0.15 {}
+T {N10: tail 5 uA} -100 140 0 0 0.15 0.15 {}
+T {C1: dominant pole of the reference loop} -100 155 0 0 0.15 0.15 {}
+T {START-UP} 780 40 0 0 0.3 0.3 {}
+T {N12: pulls drive low while nbias is off} 780 80 0 0 0.15 0.15 {}
+T {R2 and N11: kick stays high until nbias rises} 780 95 0 0 0.15 0.15 {}
+C {nfet.sym} 820 -150 0 1 {name=N12 model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 800 -100 0 0 {name=l15 lab=vss}
+C {res.sym} 920 -210 0 0 {name=R2 value="\{400k*rscale\}" m=1}
+C {lab_pin.sym} 920 -260 0 0 {name=l16 lab=vdd}
+C {lab_wire.sym} 880 -150 0 0 {name=l17 lab=kick}
+C {nfet.sym} 900 -90 0 0 {name=N11 model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 880 -90 0 0 {name=l18 lab=nbias}
+C {lab_pin.sym} 920 -40 0 0 {name=l19 lab=vss}
+N 800 -150 780 -150 {lab=vss}
+N 780 -150 780 -120 {lab=vss}
+N 780 -120 800 -120 {lab=vss}
+N 800 -120 800 -100 {lab=vss}
+N 920 -260 920 -240 {lab=vdd}
+N 920 -180 920 -150 {lab=kick}
+N 920 -150 920 -120 {lab=kick}
+N 840 -150 880 -150 {lab=kick}
+N 880 -150 920 -150 {lab=kick}
+N 920 -90 940 -90 {lab=vss}
+N 940 -90 940 -60 {lab=vss}
+N 920 -60 940 -60 {lab=vss}
+N 920 -60 920 -40 {lab=vss}
+T {BIAS OUTPUTS} 1040 40 0 0 0.3 0.3 {}
+T {N5: same size and drain voltage as N4} 1040 80 0 0 0.15 0.15 {}
+T {N1, N2: nfin 4 diodes, 10 uA, 2.5 uA per mirror fin} 1040 95 0 0 0.15 0.15 {}
+T {N3: copies nbias into the pbias diode} 1040 110 0 0 0.15 0.15 {}
+C {pfet.sym} 1060 -300 0 0 {name=N5 model=pmos_rvt l=20n nfin=4}
+C {lab_pin.sym} 1080 -350 0 0 {name=l20 lab=vdd}
+C {nfet.sym} 1060 -150 0 0 {name=N1 model=nmos_rvt l=20n nfin=4}
+C {lab_pin.sym} 1080 -100 0 0 {name=l21 lab=vss}
+C {nfet.sym} 1260 -150 0 0 {name=N3 model=nmos_rvt l=20n nfin=4}
+C {lab_pin.sym} 1280 -100 0 0 {name=l22 lab=vss}
+C {pfet.sym} 1260 -300 0 0 {name=N2 model=pmos_rvt l=20n nfin=4}
+C {lab_pin.sym} 1280 -350 0 0 {name=l23 lab=vdd}
+N 1080 -350 1080 -330 {lab=vdd}
+N 1080 -300 1100 -300 {lab=vdd}
+N 1100 -300 1100 -330 {lab=vdd}
+N 1080 -330 1100 -330 {lab=vdd}
+N 1080 -270 1080 -210 {lab=nbias}
+N 1080 -210 1080 -180 {lab=nbias}
+N 1040 -150 1040 -210 {lab=nbias}
+N 1040 -210 1080 -210 {lab=nbias}
+N 1080 -150 1100 -150 {lab=vss}
+N 1100 -150 1100 -120 {lab=vss}
+N 1080 -120 1100 -120 {lab=vss}
+N 1080 -120 1080 -100 {lab=vss}
+N 1080 -210 1200 -210 {lab=nbias}
+N 1200 -210 1200 -150 {lab=nbias}
+N 1200 -150 1240 -150 {lab=nbias}
+N 1200 -150 1200 -60 {lab=nbias}
+N 1200 -60 1400 -60 {lab=nbias}
+N 1280 -150 1300 -150 {lab=vss}
+N 1300 -150 1300 -120 {lab=vss}
+N 1280 -120 1300 -120 {lab=vss}
+N 1280 -120 1280 -100 {lab=vss}
+N 1280 -350 1280 -330 {lab=vdd}
+N 1280 -300 1300 -300 {lab=vdd}
+N 1300 -300 1300 -330 {lab=vdd}
+N 1280 -330 1300 -330 {lab=vdd}
+N 1280 -270 1280 -230 {lab=pbias}
+N 1280 -230 1280 -180 {lab=pbias}
+N 1240 -300 1240 -230 {lab=pbias}
+N 1240 -230 1280 -230 {lab=pbias}
+N 1280 -230 1400 -230 {lab=pbias}
+T {MIDSCALE AND PRESET} 1360 -720 0 0 0.3 0.3 {}
+T {vmid: R3 and R4 at rest; in preset N15 and N16 drive it through R5 and R6} 1360 -680 0 0 0.2 0.2 {}
+T {xcomplement: preset complement} 1360 -655 0 0 0.15 0.15 {}
+T {xlate, xlate_complement: release vmid's drivers two and three stages after preset falls, once the filter's switches are open} 1360 -640 0 0 0.15 0.15 {}
+T {released together they kicked vctrl 22 mV; nfin 6 and 16 taper into the 215 and 300 fin gates} 1360 -625 0 0 0.15 0.15 {}
+C {inverter.sym} 1460 -480 0 0 {name=xcomplement nfin_n=2 nfin_p=2}
+C {lab_pin.sym} 1460 -550 0 1 {name=l24 lab=vdd}
+C {lab_pin.sym} 1460 -440 0 0 {name=l25 lab=vss}
+C {lab_wire.sym} 1530 -480 0 0 {name=l26 lab=preset_b}
+C {inverter.sym} 1600 -480 0 0 {name=xlate nfin_n=6 nfin_p=6}
+C {lab_pin.sym} 1600 -550 0 1 {name=l27 lab=vdd}
+C {lab_pin.sym} 1600 -440 0 0 {name=l28 lab=vss}
+C {lab_wire.sym} 1670 -400 0 0 {name=l29 lab=preset_late}
+C {inverter.sym} 1740 -480 0 0 {name=xlate_complement nfin_n=16 nfin_p=16}
+C {lab_pin.sym} 1740 -550 0 1 {name=l30 lab=vdd}
+C {lab_pin.sym} 1740 -440 0 0 {name=l31 lab=vss}
+C {lab_wire.sym} 1800 -400 0 0 {name=l32 lab=preset_late_b}
+N 1360 -480 1420 -480 {lab=preset}
+N 1460 -550 1460 -510 {lab=vdd}
+N 1460 -450 1460 -440 {lab=vss}
+N 1500 -480 1530 -480 {lab=preset_b}
+N 1530 -480 1560 -480 {lab=preset_b}
+N 1600 -550 1600 -510 {lab=vdd}
+N 1600 -450 1600 -440 {lab=vss}
+N 1640 -480 1670 -480 {lab=preset_late}
+N 1670 -480 1700 -480 {lab=preset_late}
+N 1670 -480 1670 -400 {lab=preset_late}
+N 1670 -400 1670 -30 {lab=preset_late}
+N 1670 -30 1820 -30 {lab=preset_late}
+N 1740 -550 1740 -510 {lab=vdd}
+N 1740 -450 1740 -440 {lab=vss}
+N 1780 -480 1800 -480 {lab=preset_late_b}
+N 1800 -480 1800 -400 {lab=preset_late_b}
+N 1800 -400 1800 -330 {lab=preset_late_b}
+N 1800 -330 1820 -330 {lab=preset_late_b}
+C {pfet.sym} 1840 -330 0 0 {name=N15 model=pmos_rvt l=20n nfin=300}
+C {lab_pin.sym} 1860 -380 0 0 {name=l33 lab=vdd}
+C {lab_wire.sym} 1860 -285 0 0 {name=l34 lab=top}
+C {res.sym} 1860 -240 0 0 {name=R5 value="\{330*rscale\}" m=1}
+C {res.sym} 1860 -120 0 0 {name=R6 value="\{330*rscale\}" m=1}
+C {lab_wire.sym} 1860 -75 0 0 {name=l35 lab=bottom}
+C {nfet.sym} 1840 -30 0 0 {name=N16 model=nmos_rvt l=20n nfin=215}
+C {lab_pin.sym} 1860 20 0 0 {name=l36 lab=vss}
+C {res.sym} 2020 -260 0 0 {name=R3 value="\{20k*rscale\}" m=1}
+C {lab_pin.sym} 2020 -310 0 0 {name=l37 lab=vdd}
+C {res.sym} 2020 -100 0 0 {name=R4 value="\{20k*rscale\}" m=1}
+C {lab_pin.sym} 2020 -50 0 0 {name=l38 lab=vss}
+T {N15, N16: nfin 300 and 215, about 40 Ohm each, so R5 and R6 set vmid and its 0.19 kOhm source in preset} 1660 80 0 0 0.15 0.15 {}
+T {preset time constant 5.2 ns at ss} 1660 95 0 0 0.15 0.15 {}
+T {R3, R4: 20k, the off preset switches leak into vmid when hot} 1660 110 0 0 0.15 0.15 {}
+N 1860 -380 1860 -360 {lab=vdd}
+N 1860 -330 1880 -330 {lab=vdd}
+N 1880 -330 1880 -360 {lab=vdd}
+N 1860 -360 1880 -360 {lab=vdd}
+N 1860 -300 1860 -285 {lab=top}
+N 1860 -285 1860 -270 {lab=top}
+N 1860 -210 1860 -180 {lab=vmid}
+N 1860 -180 1860 -150 {lab=vmid}
+N 1860 -90 1860 -75 {lab=bottom}
+N 1860 -75 1860 -60 {lab=bottom}
+N 1860 -30 1880 -30 {lab=vss}
+N 1880 -30 1880 0 {lab=vss}
+N 1860 0 1880 0 {lab=vss}
+N 1860 0 1860 20 {lab=vss}
+N 1860 -180 2020 -180 {lab=vmid}
+N 2020 -310 2020 -290 {lab=vdd}
+N 2020 -230 2020 -180 {lab=vmid}
+N 2020 -180 2020 -130 {lab=vmid}
+N 2020 -70 2020 -50 {lab=vss}
+N 2020 -180 2120 -180 {lab=vmid}
