@@ -30,9 +30,9 @@ NOISE_BAND = 12  # near the lock bands of N = 20 to 24 at tt
 NOISE_POINTS = (1e6, 10e6, 100e6)
 FILTER_RESISTOR = 8e3
 BOLTZMANN = 1.380649e-23
-# pll_vco devices of the bias copy (replica, filter, bypass and the degenerated copy); the
-# tuning pair and the starve mirrors are the ring's own
-BIAS_COPY = ("n1", "n2", "n3", "n4", "n5", "n6", "n7", "r1", "r2", "r3")
+# pll_vco devices and instances of the bias copy (replica, filter, bypass with its preset
+# complement, and the degenerated copy); the tuning pair and the starve mirrors are the ring's own
+BIAS_COPY = ("n1", "n2", "n3", "n4", "xcomplement", "n7", "r1", "r2", "r3")
 STARVE = ("n8", "n9", "n10", "n11", "n12", "r4", "r5")
 
 
@@ -86,8 +86,9 @@ def noise_split(vectors):
     found = {"bias": 0, "starve": 0}
     for name, value in vectors.items():
         parts = name.split(".")
-        # one total a device: onoise_n.xvco.n7, without the _id, _1overf ... parts
-        if not name.startswith("onoise_") or len(parts) != 3 or "_" in parts[2]:
+        # one total a device: onoise_n.xvco.n7 or onoise_n.xvco.xcomplement.n1, without the _id,
+        # _1overf ... parts
+        if not name.startswith("onoise_") or len(parts) < 3 or "_" in parts[-1]:
             continue
         if parts[1] == "xbias" or (parts[1] == "xvco" and parts[2] in BIAS_COPY):
             path = "bias"

@@ -63,8 +63,38 @@ def subcircuits(text):
     return cells
 
 
+def flatten(cells, name):
+    """Device lines of a subcircuit with every instance of a known subcircuit expanded in place.
+
+    A device inside an instance takes the instance path in its name (xstage1.N1) and on its inner
+    nets (xstage1.header), as ngspice names them; port nets take the net of the level above."""
+    devices = []
+    for words in cells[name]["devices"]:
+        child = [word for word in words[1:] if "=" not in word][-1] if device_kind(words) == "X" else None
+        if child not in cells:
+            devices.append(words)
+            continue
+        nets = [word for word in words[1:] if "=" not in word][:-1]
+        if len(nets) != len(cells[child]["ports"]):
+            raise spice.BenchError(f"{words[0]}: {len(nets)} nets for the {len(cells[child]['ports'])} ports of {child}")
+        ports = dict(zip(cells[child]["ports"], nets))
+        for inner in flatten(cells, child):
+            # name and nets: four on a transistor, two on R and C, all but the cell on an instance
+            count = {"N": 5, "R": 3, "C": 3}.get(device_kind(inner), len([word for word in inner if "=" not in word]) - 1)
+            renamed = [f"{words[0]}.{inner[0]}"]
+            for word in inner[1:count]:
+                renamed.append(ports.get(word, word if word in SUPPLY_NETS else f"{words[0]}.{word}"))
+            devices.append(renamed + inner[count:])
+    return devices
+
+
+def device_kind(words):
+    """N, R, C or X from the device's own name, after any instance path."""
+    return words[0].split(".")[-1][0].upper()
+
+
 def device_nets(words):
-    kind = words[0][0].upper()
+    kind = device_kind(words)
     if kind == "N":
         return {"d": words[1], "g": words[2], "s": words[3], "b": words[4]}
     if kind in "RC":
@@ -83,7 +113,7 @@ def classify(cells, vco="pll_vco", bias="pll_bias"):
     """
     if vco not in cells or bias not in cells:
         raise spice.BenchError(f"netlist lacks {vco} or {bias}")
-    devices = cells[vco]["devices"]
+    devices = flatten(cells, vco)
     missing = [node for node in RING_NODES if not any(node in device_nets(words).values() for words in devices)]
     if missing:
         raise spice.BenchError(f"{vco} has no ring node {', '.join(missing)}")
@@ -95,7 +125,7 @@ def classify(cells, vco="pll_vco", bias="pll_bias"):
         while grown:
             grown = False
             for words in devices:
-                kind = words[0][0].upper()
+                kind = device_kind(words)
                 if kind == "X" or (kind == "C" and not through_capacitors) or words[0] in exclude:
                     continue
                 nets = device_nets(words)
@@ -107,12 +137,12 @@ def classify(cells, vco="pll_vco", bias="pll_bias"):
                     gate = nets.get("g")
                     if through_gates and gate and gate not in SUPPLY_NETS and not DIGITAL_PORTS.match(gate):
                         nodes.add(gate)
-        return {name for name in members if name[0].upper() != "C"}, nodes
+        return {name for name in members if device_kind([name]) != "C"}, nodes
 
     ring, ring_nodes = closure(RING_NODES, True, False)
     gates = set()
     for words in devices:
-        if words[0] in ring and words[0][0].upper() == "N":
+        if words[0] in ring and device_kind(words) == "N":
             gate = device_nets(words)["g"]
             if gate not in ring_nodes and gate not in SUPPLY_NETS and not DIGITAL_PORTS.match(gate):
                 gates.add(gate)
@@ -123,7 +153,7 @@ def classify(cells, vco="pll_vco", bias="pll_bias"):
     return {
         "ring": {f"xvco.{name}".lower() for name in ring},
         "bias": {f"xvco.{name}".lower() for name in starve}
-        | {f"xbias.{words[0]}".lower() for words in cells[bias]["devices"] if words[0][0] in "NnRr"},
+        | {f"xbias.{words[0]}".lower() for words in flatten(cells, bias) if device_kind(words) in "NR"},
         "gates": sorted(gates),
     }
 

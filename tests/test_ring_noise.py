@@ -225,6 +225,28 @@ def test_classes_of_a_ring_behind_a_filtered_bias():
     assert not {"xvco.n22", "xvco.n23", "xvco.n24", "xvco.n25"} & (classes["ring"] | classes["bias"])
 
 
+def test_classes_through_the_ring_stage_and_bank_bit_instances():
+    cells = ring_noise.subcircuits((CASES / "ring_classify_hierarchy.sp").read_text())
+    classes = ring_noise.classify(cells)
+    assert classes["gates"] == ["starve_n", "starve_p"]
+    stages = {f"xvco.xstage{stage}.{device}" for stage in (1, 2, 3)
+              for device in ("n1", "n2", "n3", "n4", "xbit0.n1")}
+    assert classes["ring"] == stages
+    # the preset complement drives the bypass, so it is reached through the bypass gate
+    mirror = {f"xvco.n{number}" for number in range(1, 10)} | {"xvco.r1", "xvco.r2"} \
+        | {"xvco.xcomplement.n1", "xvco.xcomplement.n2"}
+    bias = {"xbias.n1", "xbias.n2", "xbias.r1", "xbias.xcomplement.n1", "xbias.xcomplement.n2"}
+    assert classes["bias"] == mirror | bias
+    assert not {"xvco.xbuffer.n1", "xvco.xdriver.n1"} & (classes["ring"] | classes["bias"])
+
+
+def test_instance_with_missing_nets_fails():
+    text = (CASES / "ring_classify_hierarchy.sp").read_text().replace(
+        "xstage2 ring1 ring2 starve_p", "xstage2 ring1 ring2")
+    with pytest.raises(BenchError):
+        ring_noise.classify(ring_noise.subcircuits(text))
+
+
 def test_instances_tie_the_band_and_preset():
     cells = ring_noise.subcircuits((CASES / "ring_classify.sp").read_text())
     text = ring_noise.instances(cells, 1, ["starve_n", "starve_p"])
