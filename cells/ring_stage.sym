@@ -37,9 +37,12 @@ B 5 17.5 77.5 22.5 82.5 {name=band4 dir=in}
 B 5 37.5 77.5 42.5 82.5 {name=band5 dir=in}
 B 5 -2.5 -82.5 2.5 -77.5 {name=vdd dir=inout}
 B 5 57.5 77.5 62.5 82.5 {name=vss dir=inout}
-T {@name} -76 -56 0 0 0.15 0.15 {}
-T {starved} -76 -36 0 0 0.12 0.12 {}
-T {p} -76 -46 0 0 0.1 0.1 {}
-T {n} -76 34 0 0 0.1 0.1 {}
-T {band 0..5} -60 46 0 0 0.1 0.1 {}
-T {vss} 48 46 0 0 0.1 0.1 {}
+T {@name} -80 -78 0 0 0.15 0.15 {}
+T {starve_p} -76 -46 0 0 0.1 0.1 {}
+T {in} -76 -14 0 0 0.1 0.1 {}
+T {starve_n} -76 34 0 0 0.1 0.1 {}
+T {out} 56 -14 0 0 0.1 0.1 {}
+T {vdd} 4 -56 0 0 0.1 0.1 {}
+T {band0 to band5} -64 46 0 0 0.1 0.1 {}
+T {vss} 50 46 0 0 0.1 0.1 {}
+T {starved stage} -28 30 0 0 0.1 0.1 {}
