@@ -8,7 +8,7 @@ RUNS := build/signoff/lomswallowpll.sim
 CORNER ?= tt
 WIRE_DIV ?= 1
 
-.PHONY: all cells schematics test loop loop-whole tuning phase-noise divider-sweep clean
+.PHONY: all cells schematics test loop loop-whole tuning phase-noise divider-sweep flow clean
 .SECONDARY:
 
 all: cells
@@ -83,3 +83,7 @@ phase-noise: cells
 JOBS ?= 8
 divider-sweep: cells
 	$(PYTHON) -m lomswallowpll.sweep $(CORNER) --wire-div $(WIRE_DIV) --jobs $(JOBS)
+
+# the controller through ORFS on ASAP7 and its slow and fast timing, in the bench's own folder
+flow:
+	signoff sim signoff/lomswallowpll.toml flow

@@ -1,0 +1,49 @@
+current_design pll_controller
+
+# CLOCKS
+# ASAP7 units: ps and fF
+# reference, 250 MHz
+create_clock -name clk -period 4000 [get_ports clk]
+# divider output at its fastest: the ring's top frequency at ff (8.75 GHz) over N = 16
+create_clock -name div_out -period 1800 [get_ports div_out]
+set_clock_uncertainty 20 [all_clocks]
+
+# CROSSINGS
+set gray_first [get_pins {lock_monitor.gray_meta*/D}]
+set flag_first [get_pins {band_search.flag_meta*/D}]
+set divider_clears [get_pins {divider_counter.*/RESETN}]
+# Gray count and search flag, div_out to clk, into the first stage of each two-flop synchroniser.
+# Bound each bit to one div_out period, so that a sample reads one of two neighbouring codes;
+# OpenSTA has no bus skew check, and this bound stands in for it
+set_max_delay 1800 -ignore_clock_latency -from [get_clocks div_out] -to [concat $gray_first $flag_first]
+# edges of unrelated clocks: no hold relation
+set_false_path -hold -from [get_clocks div_out] -to [concat $gray_first $flag_first]
+# synchronised reset and search clear into the divider counters' asynchronous clears. The clear
+# ends at the falling reference edge, 2 ns before the first divider edge after a reload: a quarter
+# of a reference period keeps the release well ahead of it
+set_max_delay 1000 -ignore_clock_latency -from [get_clocks clk] -to $divider_clears
+set_false_path -hold -from [get_clocks clk] -to $divider_clears
+
+# INPUTS
+set host_inputs [get_ports {reg_write reg_address[*] reg_write_data[*]}]
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [get_ports {rst_n reg_write reg_address[*] reg_write_data[*]}]
+# register bus from the host on the reference clock: 40% of the period outside, and at least the
+# host register's clock-to-output
+set_input_delay -clock clk -max 1600 $host_inputs
+set_input_delay -clock clk -min 50 $host_inputs
+# asynchronous assertion; the release is retimed by the two-flop reset synchroniser
+set_input_delay -clock clk 0 [get_ports rst_n]
+set_false_path -from [get_ports rst_n]
+
+# OUTPUTS
+set host_outputs [get_ports {reg_read_data[*] locked cal_fail}]
+set analog_outputs [get_ports {band[*] icp[*] m[*] a[*] preset div_load}]
+# read by the host on the next reference edge: 40% of the period outside
+set_output_delay -clock clk -max 1600 $host_outputs
+set_output_delay -clock clk -min 0 $host_outputs
+set_load 2 $host_outputs
+# into the transistor blocks: half a period for the route and the divider's retiming of div_load
+set_output_delay -clock clk -max 2000 $analog_outputs
+set_output_delay -clock clk -min 0 $analog_outputs
+# route into the blocks and their first gate
+set_load 4 $analog_outputs
