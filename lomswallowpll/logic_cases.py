@@ -6,8 +6,8 @@ from cocotb.clock import Clock
 from cocotb.triggers import ReadOnly, RisingEdge, Timer
 
 from lomswallowpll import registers
-from lomswallowpll.logic_harness import (BAND_PAGE, CONTROL, DIVISOR, REACH, RESET_OUTPUTS, Harness,
-                                         Results, band_frequency, results_path, tt_blocks)
+from lomswallowpll.logic_harness import (BAND_PAGE, CONTROL, DIVISOR, RESET_OUTPUTS, Harness,
+                                         Results, band_frequency, reach, results_path, tt_blocks)
 
 REFERENCE_HZ = registers.REFERENCE_HZ
 QUIET_CYCLES = registers.QUIET_WINDOWS * registers.LOCK_WINDOW_CYCLES
@@ -38,7 +38,7 @@ def nearest_band(blocks, divisor, scale):
 
 def top_reach_scale(blocks, band, divisor, share):
     """Ring scale at which band, at the top of its tuning, reaches share of the target."""
-    return share * divisor * REFERENCE_HZ / (band_frequency(blocks, band) * REACH[1])
+    return share * divisor * REFERENCE_HZ / (band_frequency(blocks, band) * reach(blocks, band)[1])
 
 
 def retry_count(harness):
@@ -269,9 +269,9 @@ async def calibrated_changes(harness):
     harness.case = "stale_band"
     harness.plant.frequency_scale = 0.90
     stored = harness.pending_table.get(24)
-    reach = band_frequency(blocks, stored, scale=0.90) * REACH[1] / (24 * REFERENCE_HZ) - 1
-    harness.check("stored band out of reach", reach < 0, f"{100 * reach:+.2f}%")
-    figures["stale_reach_pct"] = round(100 * reach, 2)
+    reach_pct = band_frequency(blocks, stored, scale=0.90) * reach(blocks, stored)[1] / (24 * REFERENCE_HZ) - 1
+    harness.check("stored band out of reach", reach_pct < 0, f"{100 * reach_pct:+.2f}%")
+    figures["stale_reach_pct"] = round(100 * reach_pct, 2)
     searches, releases, rises = len(harness.searches), len(harness.releases), len(harness.locked_rises)
     await harness.write(DIVISOR, 24)
     locked = await harness.run(registers.CAPTURE_CYCLES + SEARCH_CYCLES + 2 * LOCK_LIMIT,
@@ -379,9 +379,10 @@ async def neighbour_retry(harness):
     released = await harness.run(registers.BIAS_WAIT_CYCLES + SEARCH_CYCLES + 4, lambda: harness.releases)
     harness.check("released", released)
     band = harness.releases[0][1] if released else 0
-    harness.plant.frequency_scale = 1.01 * 20 * REFERENCE_HZ / (band_frequency(blocks, band) * REACH[0])
-    reach = band_frequency(blocks, band + 1, scale=harness.plant.frequency_scale) * REACH[0] / (20 * REFERENCE_HZ)
-    harness.check("next band within reach", reach < 1, f"lowest reach {100 * (reach - 1):+.2f}%")
+    harness.plant.frequency_scale = 1.01 * 20 * REFERENCE_HZ / (band_frequency(blocks, band) * reach(blocks, band)[0])
+    lowest = (band_frequency(blocks, band + 1, scale=harness.plant.frequency_scale) * reach(blocks, band + 1)[0]
+              / (20 * REFERENCE_HZ))
+    harness.check("next band within reach", lowest < 1, f"lowest reach {100 * (lowest - 1):+.2f}%")
     locked = await harness.run(registers.CAPTURE_CYCLES + 2 * LOCK_LIMIT, lambda: harness.outputs["locked"])
     harness.finish_searches()
     harness.check("locked", locked, f"at cycle {harness.cycle_count}")

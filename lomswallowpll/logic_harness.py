@@ -1,4 +1,3 @@
-import bisect
 import json
 import logging
 import os
@@ -34,55 +33,112 @@ class HarnessError(Exception):
 
 
 # TT BLOCKS
-# Stands in for the model bench's tt tables until they exist, and is the one place to read them
-# then. Figures from the first loop: ring 2.74 to 7.95 GHz over bands 63 to 0 at vmid 0.35 V,
-# period linear in the code (2.3% a band near 6 GHz), Kv/f 0.45 /V at vmid falling to 0.2 /V
-# toward the rails, so that the fine range reaches 8.5% each side; pump 2.5 uA a code;
-# R 8 kOhm, C1 8 pF, C2 0.19 pF with the ring's input; static offset 3 ps; bias settled 11 ns
-# after the supply ramp; ring bias filter 160 ns. The reload comes from the retimed divider of the
-# second loop: 17.44 and 25.10 ring cycles at N = 16 and 24 (model bench at tt).
-RING_FASTEST_HZ = 7.95e9
-RING_SLOWEST_HZ = 2.74e9
-CONTROLS_V = (0.15, 0.25, 0.35, 0.45, 0.55)
-TUNING = (0.935, 0.955, 1.0, 1.045, 1.065)  # frequency over its value at vmid
-REACH = (0.915, 1.085)  # the table's ends extended 0.1 V, as RingTable clips
+# The model bench's tt tables of the second loop (its run in the CI run at c82f208), the one place
+# that reads them. Ring: frequency at vmid of each band the model bench measures, and the tuning
+# rows at vmid and 80 mV either side, read as a parabola as the model reads them; RingTable
+# extends each row 0.1 V past its ends. Bands between measured ones take the period interpolated
+# in the code, and bands past 48 the period extended from 40 to 48 (3.6 ps a code), which puts
+# band 63 at 2.78 GHz at vmid; the ring bench's coverage at tt is 2.55 to 7.76 GHz over the
+# control range. Each band takes the tuning shape of the nearest measured row.
+RING_CONTROLS_V = (0.270152, 0.350152, 0.430152)
+RING_CENTRE_HZ = {
+    0: 7.25812e9, 1: 7.09453e9, 2: 6.93250e9, 3: 6.78628e9, 4: 6.61717e9,
+    5: 6.48921e9, 6: 6.34807e9, 7: 6.21678e9, 8: 6.07211e9, 9: 5.95554e9,
+    10: 5.83125e9, 11: 5.72348e9, 12: 5.60584e9, 13: 5.50983e9, 14: 5.39951e9,
+    15: 5.30586e9, 16: 5.19491e9, 17: 5.10414e9, 18: 5.01832e9, 19: 4.93389e9,
+    20: 4.84601e9, 21: 4.76640e9, 22: 4.69129e9, 23: 4.61823e9, 24: 4.53546e9,
+    25: 4.46666e9, 26: 4.39558e9, 27: 4.33482e9, 28: 4.26477e9, 29: 4.20316e9,
+    30: 4.14118e9, 31: 4.08377e9, 32: 4.01577e9, 33: 3.95804e9, 34: 3.90528e9,
+    35: 3.85524e9, 36: 3.79924e9, 40: 3.60345e9, 48: 3.26812e9,
+}
+RING_ROWS_HZ = {
+    9: (5.68667e9, 5.95554e9, 6.21448e9),
+    11: (5.46428e9, 5.72348e9, 5.97288e9),
+    13: (5.25765e9, 5.50983e9, 5.74691e9),
+    15: (5.06370e9, 5.30586e9, 5.54178e9),
+    18: (4.78384e9, 5.01832e9, 5.23974e9),
+    21: (4.54913e9, 4.76640e9, 4.98030e9),
+    24: (4.32335e9, 4.53546e9, 4.73362e9),
+    28: (4.06723e9, 4.26477e9, 4.45365e9),
+    32: (3.82836e9, 4.01577e9, 4.19284e9),
+}
+# code 18 at vmid, and against vctrl
+PUMP_UP_A = {18: 41.1393e-6}
+PUMP_DOWN_A = {18: 40.9698e-6}
+PUMP_TABLE = {18: [[0.2, 0.35, 0.5], [40.5809e-6, 41.1428e-6, 37.6439e-6], [38.6233e-6, 40.9726e-6, 38.1472e-6]]}
+
+
+def ring_centres():
+    """Frequency at vmid of every band: measured, else from the period in the code."""
+    measured = sorted(RING_CENTRE_HZ)
+    centres = {}
+    for band in range(64):
+        if band in RING_CENTRE_HZ:
+            centres[band] = RING_CENTRE_HZ[band]
+            continue
+        lower = max(code for code in measured if code < band)
+        upper = min((code for code in measured if code > band), default=None)
+        if upper is None:
+            # past the last measured band, along the last measured segment
+            lower, upper = measured[-2], measured[-1]
+        share = (band - lower) / (upper - lower)
+        period = (1 - share) / RING_CENTRE_HZ[lower] + share / RING_CENTRE_HZ[upper]
+        centres[band] = 1 / period
+    return centres
 
 
 class ScalarRingTable(RingTable):
-    """RingTable's own interpolation in scalar arithmetic, for speed, where every band is in the table."""
+    """RingTable's parabola through three controls in scalar arithmetic, for speed, where every band
+    is in the table."""
 
     def __init__(self, controls, frequencies):
-        super().__init__(controls, frequencies)
-        self._points = [float(value) for value in self.controls]
-        self._rows = {band: [float(value) for value in row] for band, row in self.frequencies.items()}
+        super().__init__(controls, frequencies, shape="parabola")
+        if len(self.controls) != 3:
+            raise ValueError("the scalar table holds three controls a band")
+        x0, x1, x2 = (float(value) for value in self.controls)
+        self._low, self._high, self._middle = x0 - 0.1, x2 + 0.1, x1
+        self._coefficients = {}
+        for band, (y0, y1, y2) in self.frequencies.items():
+            # y1 + slope (x - x1) + curvature (x - x1)^2 through the three points
+            left, right = (y0 - y1) / (x0 - x1), (y2 - y1) / (x2 - x1)
+            curvature = (right - left) / (x2 - x0)
+            self._coefficients[band] = (y1, left - curvature * (x0 - x1), curvature)
 
     def frequency(self, band, control):
-        row = self._rows.get(band)
-        if row is None or np.ndim(control):
+        coefficients = self._coefficients.get(band)
+        if coefficients is None or np.ndim(control):
             return super().frequency(band, control)
-        points = self._points
-        control = min(max(float(control), points[0] - 0.1), points[-1] + 0.1)
-        if control <= points[0]:
-            index = 0
-        elif control >= points[-1]:
-            index = len(points) - 2
-        else:
-            index = bisect.bisect_right(points, control) - 1
-        slope = (row[index + 1] - row[index]) / (points[index + 1] - points[index])
-        return row[index] + (control - points[index]) * slope
+        offset = min(max(float(control), self._low), self._high) - self._middle
+        centre, slope, curvature = coefficients
+        return centre + offset * (slope + offset * curvature)
+
+
+def ring_table():
+    centre_index = RING_CONTROLS_V.index(0.350152)
+    rows = {}
+    for band, centre in ring_centres().items():
+        nearest = min(RING_ROWS_HZ, key=lambda code: (abs(code - band), code))
+        shape = RING_ROWS_HZ[nearest]
+        rows[band] = [centre * value / shape[centre_index] for value in shape]
+    return ScalarRingTable(np.array(RING_CONTROLS_V), rows)
+
+
+def reach(blocks, band):
+    """Lowest and highest frequency of a band over the table's reach, as shares of its vmid value."""
+    controls = blocks.ring.controls
+    centre = band_frequency(blocks, band)
+    return (band_frequency(blocks, band, controls[0] - 0.1) / centre,
+            band_frequency(blocks, band, controls[-1] + 0.1) / centre)
 
 
 def tt_blocks(**changes):
-    fastest, slowest = 1 / RING_FASTEST_HZ, 1 / RING_SLOWEST_HZ
-    frequencies = {}
-    for code in range(64):
-        centre = 1 / (fastest + code * (slowest - fastest) / 63)
-        frequencies[code] = [centre * share for share in TUNING]
-    figures = dict(ring=ScalarRingTable(np.array(CONTROLS_V), frequencies), pump_up_a={}, pump_down_a={},
-                   resistor_ohm=8e3, c1_farad=8e-12, c2_farad=0.19e-12, vmid=0.35, vdd=0.7,
-                   static_offset_s=3e-12, load_latency_cycles=25.10,
-                   load_latency_by_divisor={16: 17.44, 24: 25.10}, bias_start_s=11e-9,
-                   filter_tau_s=160e-9, notes={"source": "first-loop figures at tt"})
+    figures = dict(ring=ring_table(), pump_up_a=dict(PUMP_UP_A), pump_down_a=dict(PUMP_DOWN_A),
+                   pump_table={code: [list(column) for column in columns] for code, columns in PUMP_TABLE.items()},
+                   resistor_ohm=8e3, c1_farad=8e-12, c2_farad=0.18135e-12, vmid=0.350152, vdd=0.7,
+                   static_offset_s=0.40081e-12, load_latency_cycles=25.0959,
+                   load_latency_by_divisor={16: 17.4359, 24: 25.0959}, bias_start_s=57.4312e-9,
+                   filter_tau_s=39.968e-6, bypass_step=0.000115952, bypass_drift=-0.000374612,
+                   preset_tau_s=3.5e-9, notes={"source": "model bench at tt, second loop"})
     figures.update(changes)
     return Blocks(**figures)
 

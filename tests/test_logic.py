@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 from lomswallowpll import logic, logic_package, registers
-from lomswallowpll.logic_harness import (KEPT_EDGES, PERIOD_PS, Harness, Results, Search, expected_bands,
+from lomswallowpll.logic_harness import (KEPT_EDGES, PERIOD_PS, RING_CENTRE_HZ, RING_CONTROLS_V, RING_ROWS_HZ,
+                                         Harness, Results, Search, expected_bands, reach, ring_centres,
                                          threshold_hz, tt_blocks)
 from lomswallowpll.model import RingTable
 
@@ -37,21 +38,49 @@ def test_package_refuses_a_constant_that_does_not_fit(monkeypatch):
 
 # BLOCKS
 
-def test_scalar_ring_table_matches_the_model():
+def test_ring_table_reads_as_the_model_reads_its_centre_row():
     blocks = tt_blocks()
-    reference = RingTable(blocks.ring.controls, blocks.ring.frequencies)
-    for band in (0, 1, 31, 62, 63):
+    reference = RingTable(np.array(RING_CONTROLS_V), {band: list(row) for band, row in RING_ROWS_HZ.items()},
+                          centre=RING_CENTRE_HZ, centre_control=RING_CONTROLS_V[1], shape="parabola")
+    for band in RING_CENTRE_HZ:
         for control in np.linspace(-0.3, 1.0, 66):
             assert blocks.ring.frequency(band, control) == pytest.approx(float(reference.frequency(band, control)),
                                                                           rel=1e-12)
 
 
-def test_tt_ring_spans_the_first_loop_range():
+def test_scalar_ring_table_matches_the_model():
     blocks = tt_blocks()
-    assert blocks.ring.frequency(0, blocks.vmid) == pytest.approx(7.95e9)
-    assert blocks.ring.frequency(63, blocks.vmid) == pytest.approx(2.74e9)
+    reference = RingTable(blocks.ring.controls, blocks.ring.frequencies, shape="parabola")
+    for band in (0, 1, 31, 38, 62, 63):
+        for control in np.linspace(-0.3, 1.0, 66):
+            assert blocks.ring.frequency(band, control) == pytest.approx(float(reference.frequency(band, control)),
+                                                                          rel=1e-12)
+
+
+def test_tt_ring_spans_the_second_loop_range():
+    blocks = tt_blocks()
+    assert blocks.ring.frequency(0, blocks.vmid) == pytest.approx(7.25812e9)
+    assert blocks.ring.frequency(48, blocks.vmid) == pytest.approx(3.26812e9)
+    # past band 48 along the period of bands 40 to 48
+    assert blocks.ring.frequency(63, blocks.vmid) == pytest.approx(2.78e9, rel=0.005)
+    assert blocks.ring.frequency(0, 1.0) == pytest.approx(7.95e9, rel=0.005)
     gain = blocks.ring_gain(10, blocks.vmid) / blocks.ring.frequency(10, blocks.vmid)
-    assert gain == pytest.approx(0.45, rel=0.02)
+    assert gain == pytest.approx(0.55, rel=0.02)
+
+
+def test_unmeasured_bands_lie_between_their_neighbours_in_period():
+    centres = ring_centres()
+    assert list(centres) == list(range(64))
+    periods = [1 / centres[band] for band in range(64)]
+    assert all(later > earlier for earlier, later in zip(periods, periods[1:]))
+    assert periods[38] == pytest.approx((periods[36] + periods[40]) / 2, rel=1e-12)
+
+
+def test_reach_spans_the_tuning_rows():
+    blocks = tt_blocks()
+    low, high = reach(blocks, 20)
+    assert 0.88 < low < 0.91
+    assert 1.09 < high < 1.11
 
 
 def test_threshold_follows_the_reload_latency():
