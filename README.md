@@ -48,7 +48,8 @@ ten reference cycles of the whole transistor loop.
 | Model against transistors, phase step | ≤ 20% | 2.2% | 8.5% | 4.1% | Loop bench, ten-cycle run, CI run |
 | Logic bench failures | 0 | 0 of 369 checks | | | Logic bench, CI run |
 | Outputs unknown after reset | 0 | 0 | | | Logic bench, CI run |
-| Logic slack and routing | | Not built yet (pending) | | | |
+| Logic setup and hold slack, slow and fast corners with 5% derates (ns) | ≥ 0 | 0.617 and 0.015 | | | Flow bench, routed controller, at 1ac2ff2 (outside CI) |
+| Logic routing: DRC and antenna violations | 0 | 0 | | | Flow bench, at 1ac2ff2 (outside CI) |
 | Stub edge (stretch) | ≤ 25 ps | 14.1 ps | 21.5 ps | 10.1 ps | Loop bench, ten-cycle run, CI run |
 | Duty error (stretch) | ≤ 5% | 0.67% | 0.62% | 0.96% | Loop bench, ten-cycle run, CI run |
 
@@ -132,6 +133,7 @@ prints:
 | Divider, `wire_div` 1 | 10.9 | 10.1 | 21.1 | 5 |
 | Divider, `wire_div` 2 | 10.9 | 10.1 | 15.4 | 5 |
 | Logic | about 1 | | | 1 |
+| Flow (at 1ac2ff2, outside CI) | 29.3 | | | 10 |
 
 The whole CI run took 60.0 minutes on 8 cores (with two divider crossing runs of ours beside it for 30 of them) and 278 CPU-minutes (the user time of
 `.ci/run`), with `signoff run` and its four faults, against the architecture's budget of about 200
@@ -263,6 +265,52 @@ reference edges. It then releases the loop with `div_load`. It keeps a band and 
 every N, relocks from the stored band after an N change, and drops `locked` once the
 divider-minus-reference count, accumulated across 64-cycle windows, has moved by 2. The note
 *Controller* gives its ports, register map, constants, special cases and logic bench.
+
+## Controller flow
+
+`make flow` (the bench `flow`, `lomswallowpll/flow.py`) takes `pll_controller` through the stock
+ORFS Makefile on ASAP7 from an empty folder, with `flow/config.mk` and `flow/constraint.sdc`, and
+then times the routed design itself with OpenSTA.
+
+- Synthesis: slang front end, slow Liberty (`CORNER = WC`). ABC gets a 2 ns target and the
+  platform's adder map is off: the lock monitor's window arithmetic runs from the falling-edge
+  synchroniser to the rising edge, half a reference period, and the ripple full adders of the map
+  missed it by about 100 ps at the slow corner after global routing.
+- Floorplan: 30% core utilisation, placement density 0.40, 1 µm margin: a 34.7 µm square die.
+- Repair: `CORNERS = slow fast` (the platform's WC and BC Liberty), 20 ps setup and hold margins.
+  Repair after the tree runs in `flow/post_cts.tcl` with the SDC read again and the tree marked
+  built (`SKIP_CTS_REPAIR_TIMING = 1`).
+- Judgement: one OpenSTA session a corner, that corner's Liberty alone, RC from the routed
+  design's SPEF, the committed SDC, propagated clocks and 5% derates (late 1.05, early 0.95).
+  `violations` is the detailed router's DRC count, checked against its metrics, plus the antenna
+  violations of `check_antennas`. A missing report or figure, or an SDC pattern that matches
+  nothing, fails the bench.
+
+| Clock or port | Constraint | Reason |
+|---|---|---|
+| `clk` | 4 ns | Reference, 250 MHz |
+| `div_out` | 1.8 ns | The ring's top frequency at ff (8.75 GHz) over N = 16 |
+| Gray count and search flag into the first synchroniser stage | Max delay 1.8 ns, latency ignored; no hold check | A sample reads one of two neighbouring Gray codes; OpenSTA has no bus skew check |
+| Synchronised reset and search clear into the `div_out` counters' clears | Max delay 1.0 ns, latency ignored; no hold check | The clear ends at the falling edge, 2 ns before the first divider edge |
+| Register bus in, `reg_read_data`, `locked`, `cal_fail` | 1.6 ns outside (40%), input at least 50 ps | Host logic on the reference clock |
+| `band`, `icp`, `m`, `a`, `preset`, `div_load` | 2.0 ns outside, 4 fF | Route into the transistor blocks and the divider's retiming of `div_load` |
+| `rst_n` | False path | Asynchronous assertion, release through the two-flop reset synchroniser |
+
+The result, from `signoff sim signoff/lomswallowpll.toml flow` at 1ac2ff2 (one run, outside CI):
+
+| Figure | Slow (WC Liberty) | Fast (BC Liberty) |
+|---|---|---|
+| Worst setup slack | 0.617 ns (the lock monitor's half-period path into `captured`) | 0.843 ns |
+| Worst hold slack | 0.018 ns | 0.015 ns |
+| Slew, capacitance and fanout violations | 0 | 0 |
+| Detailed-route DRC violations | 0 | |
+| Antenna violations | 0 | |
+
+- 3,135 instances in a 34.7 µm square die; the router needed four iterations (598, 47, 7 and 0
+  violations).
+- The bench took 29.3 CPU-minutes (25 minutes of wall time on a loaded 8-core machine), against
+  the architecture's 10. Pin access and detailed routing took 20 of them, global routing 2.6
+  (almost all its own pin access), the other steps and both timing runs about 6.
 
 ## Model and jitter
 
