@@ -14,9 +14,11 @@ export VERILOG_FILES = $(PROJECT_RTL)/pll_controller_pkg.sv \
                        $(PROJECT_RTL)/pll_registers.sv \
                        $(PROJECT_RTL)/pll_controller.sv
 export SDC_FILE = $(PROJECT_FLOW)/constraint.sdc
-# The lock monitor's window arithmetic runs from the falling-edge synchroniser to the rising edge,
-# half a reference period. Give ABC that period, and leave the adders to it: the platform's
-# adder map builds ripple chains of full adders that missed it by 100 ps at the slow corner
+
+# SYNTHESIS
+# Give ABC half a reference period and leave the adders to it: the lock monitor's window
+# arithmetic runs from the falling-edge synchroniser to the rising edge, and the platform's adder
+# map built ripple chains that missed it by about 100 ps at the slow corner after global routing
 export ABC_CLOCK_PERIOD_IN_PS = 2000
 export ADDER_MAP_FILE :=
 

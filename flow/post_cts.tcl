@@ -1,6 +1,6 @@
-# Repair after the tree with propagated clocks; SDC_FILE is unset at this stage, so the
-# constraints come in under CONTROLLER_SDC
+# REPAIR AFTER THE TREE
 set ::clock_tree_built 1
+# read under a name of our own: the flow unsets SDC_FILE by this stage
 source $::env(CONTROLLER_SDC)
 estimate_parasitics -placement
 repair_timing_helper

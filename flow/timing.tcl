@@ -1,7 +1,5 @@
-# One corner of the routed controller: that corner's Liberty alone, RC from the routed design's SPEF,
-# 5% derates, the committed SDC. Figures go out as "figure NAME VALUE", times in seconds
-
 # DESIGN
+# one corner's Liberty alone, so that no clock latency mixes corners
 foreach library $::env(TIMING_LIBRARIES) {
   read_liberty $library
 }
@@ -24,6 +22,7 @@ report_checks -path_delay min -group_path_count 5 -format full_clock_expanded \
 report_check_types -max_slew -max_capacitance -max_fanout -violators > $reports/electrical.rpt
 
 # FIGURES
+# times in seconds, read by lomswallowpll/flow.py
 puts "figure setup_slack [sta::worst_slack_cmd max]"
 puts "figure hold_slack [sta::worst_slack_cmd min]"
 puts "figure setup_violations [sta::endpoint_violation_count max]"

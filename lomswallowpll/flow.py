@@ -1,5 +1,3 @@
-"""The controller through the stock ORFS flow on ASAP7, judged one corner at a time with OpenSTA."""
-
 import argparse
 import json
 import os
@@ -23,6 +21,8 @@ FIGURE = re.compile(r"^figure (\w+) (\S+)\s*$")
 # a pattern in the SDC that matches nothing must not pass as a constraint
 UNMATCHED = re.compile(r"^\[(WARNING|ERROR) STA-\d+\] (pin|port|cell|instance|net|clock|lib cell|library) '.*' not found",
                        re.IGNORECASE)
+# check_setup: unconstrained endpoints, unclocked registers, ports without delays, loops
+SETUP_WARNING = re.compile(r"^Warning: There (is|are) \d+ ")
 DRC_ENTRY = re.compile(r"^\s*violation type:", re.IGNORECASE)
 DRC_METRIC = "detailedroute__route__drc_errors"
 
@@ -98,6 +98,10 @@ def unmatched_patterns(text):
     return [line.strip() for line in text.splitlines() if UNMATCHED.search(line.strip())]
 
 
+def setup_warnings(text):
+    return [line.strip() for line in text.splitlines() if SETUP_WARNING.match(line.strip())]
+
+
 def count_drc(report):
     """Violations in the detailed router's final report."""
     report = Path(report)
@@ -147,6 +151,9 @@ def judge_corner(corner, libraries, results, folder):
     unmatched = unmatched_patterns(text)
     if unmatched:
         raise FlowError(f"the SDC names objects that are not in the routed design: {unmatched[0]}")
+    warnings = setup_warnings(text)
+    if warnings:
+        raise FlowError(f"check_setup at {corner}: {'; '.join(warnings)}")
     names = CORNER_FIGURES + (("antenna_violations",) if corner == "slow" else ())
     return read_figures(text, names)
 

@@ -50,6 +50,14 @@ def test_an_sdc_pattern_that_matches_nothing_is_caught():
     assert flow.unmatched_patterns((CASES / "flow_timing_slow.log").read_text()) == []
 
 
+def test_check_setup_warnings_are_caught():
+    text = ("Warning: There are 2 unconstrained endpoints.\n"
+            "Warning: There is 1 input port missing set_input_delay.\n"
+            "figure setup_slack 1e-10\n")
+    assert len(flow.setup_warnings(text)) == 2
+    assert flow.setup_warnings((CASES / "flow_timing_slow.log").read_text()) == []
+
+
 # ROUTING
 
 def test_drc_report_counts_each_violation():
