@@ -48,8 +48,8 @@ ten reference cycles of the whole transistor loop.
 | Model against transistors, phase step | ≤ 20% | 2.2% | 8.5% | 4.1% | Loop bench, ten-cycle run, CI run |
 | Logic bench failures | 0 | 0 of 369 checks | | | Logic bench, CI run |
 | Outputs unknown after reset | 0 | 0 | | | Logic bench, CI run |
-| Logic setup and hold slack, slow and fast corners with 5% derates (ns) | ≥ 0 | 0.617 and 0.015 | | | Flow bench, routed controller, at 1ac2ff2 (outside CI) |
-| Logic routing: DRC and antenna violations | 0 | 0 | | | Flow bench, at 1ac2ff2 (outside CI) |
+| Logic setup and hold slack, slow and fast corners with 5% derates (ns) | ≥ 0 | 0.617 and 0.015 | | | Flow bench, routed controller, at eae3410 (outside CI) |
+| Logic routing: DRC and antenna violations | 0 | 0 | | | Flow bench, at eae3410 (outside CI) |
 | Stub edge (stretch) | ≤ 25 ps | 14.1 ps | 21.5 ps | 10.1 ps | Loop bench, ten-cycle run, CI run |
 | Duty error (stretch) | ≤ 5% | 0.67% | 0.62% | 0.96% | Loop bench, ten-cycle run, CI run |
 
@@ -133,7 +133,7 @@ prints:
 | Divider, `wire_div` 1 | 10.9 | 10.1 | 21.1 | 5 |
 | Divider, `wire_div` 2 | 10.9 | 10.1 | 15.4 | 5 |
 | Logic | about 1 | | | 1 |
-| Flow (at 1ac2ff2, outside CI) | 29.3 | | | 10 |
+| Flow (at eae3410, outside CI) | 26.7 | | | 10 |
 
 The whole CI run took 60.0 minutes on 8 cores (with two divider crossing runs of ours beside it for 30 of them) and 278 CPU-minutes (the user time of
 `.ci/run`), with `signoff run` and its four faults, against the architecture's budget of about 200
@@ -296,7 +296,8 @@ then times the routed design itself with OpenSTA.
 | `band`, `icp`, `m`, `a`, `preset`, `div_load` | 2.0 ns outside, 4 fF | Route into the transistor blocks and the divider's retiming of `div_load` |
 | `rst_n` | False path | Asynchronous assertion, release through the two-flop reset synchroniser |
 
-The result, from `signoff sim signoff/lomswallowpll.toml flow` at 1ac2ff2 (one run, outside CI):
+The result, from `signoff sim signoff/lomswallowpll.toml flow` at eae3410 (outside CI; a run at
+1ac2ff2 gave the same figures):
 
 | Figure | Slow (WC Liberty) | Fast (BC Liberty) |
 |---|---|---|
@@ -308,9 +309,10 @@ The result, from `signoff sim signoff/lomswallowpll.toml flow` at 1ac2ff2 (one r
 
 - 3,135 instances in a 34.7 µm square die; the router needed four iterations (598, 47, 7 and 0
   violations).
-- The bench took 29.3 CPU-minutes (25 minutes of wall time on a loaded 8-core machine), against
-  the architecture's 10. Pin access and detailed routing took 20 of them, global routing 2.6
-  (almost all its own pin access), the other steps and both timing runs about 6.
+- The bench took 26.7 CPU-minutes (23 minutes of wall time on a loaded 8-core machine; 29.3 in the
+  run at 1ac2ff2), against the architecture's 10. Pin access and detailed routing took 17.7 of
+  them, global routing 2.6 (almost all its own pin access), the other steps and both timing runs
+  about 6.
 
 ## Model and jitter
 
