@@ -46,7 +46,7 @@ ten reference cycles of the whole transistor loop.
 | Lock error, last 20 reference cycles | ≤ 10 ps | 0.81 ps | 1.64 ps | 2.77 ps | Loop bench, settling run, CI run |
 | Lock error, doubled divider wires | ≤ 10 ps at tt | 1.53 ps | | | Loop bench, settling run, CI run |
 | Model against transistors, phase step | ≤ 20% | 2.2% | 8.5% | 4.1% | Loop bench, ten-cycle run, CI run |
-| Logic bench failures | 0 | 0 of 369 checks | | | Logic bench, CI run |
+| Logic bench failures | 0 | 0 of 369 checks | | | Logic bench, CI run; also 0 of 369 with the plant on the second loop's tables at db1bfba (outside CI) |
 | Outputs unknown after reset | 0 | 0 | | | Logic bench, CI run |
 | Logic setup and hold slack, slow and fast corners with 5% derates (ns) | ≥ 0 | 0.617 and 0.015 | | | Flow bench, routed controller, at eae3410 (outside CI) |
 | Logic routing: DRC and antenna violations | 0 | 0 | | | Flow bench, at eae3410 (outside CI) |
