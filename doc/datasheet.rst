@@ -1,21 +1,30 @@
-lomswallowpll datasheet (draft)
-===============================
+lomswallowpll datasheet
+=======================
 
-This draft is for the engineer who integrates the PLL. It will gain the register map, the
-sequences with their timing and the plots once the controller's flow is built. Every figure names
-its run; "model" figures come from the phase-domain model fed by block runs, the rest from the
-schematic (nothing is drawn on this kit).
+lomswallowpll is a charge-pump PLL that multiplies a 250 MHz reference by an integer N from 16 to
+24, for a 4.0 to 6.0 GHz core clock, on ASAP7 at 0.7 V ±5% from −40 to 125 C. It is delivered as a
+transistor-level schematic (seven analog blocks) and a synthesisable SystemVerilog controller that
+calibrates the oscillator's band for each N and reports lock. Figures are pre-layout: each names
+the run that made it and says whether it comes from the schematic (ngspice on the kit's BSIM-CMG
+models) or from the phase-domain model fed by block runs at the corner. Nothing analog is drawn on
+this kit; the divider's doubled wire loads stand in for its layout.
 
 Features
 --------
 
-- Multiplies a 250 MHz reference by N = 16 to 24 (4.0 to 6.0 GHz), ASAP7, 0.7 V ±5%, −40 to 125 C.
-- Three-stage starved ring with a 6-bit capacitor bank; calibrates its band for each N and keeps a
-  band and a pump code for every N.
-- Pulse-swallow divider, N = 4M + A, with a merged-gate 4/5 TSPC prescaler; `div_load` retimed on
-  the ring clock, so that the first divided edge lands near a reference edge.
-- Type-II, third-order charge-pump loop, bandwidth about 11 MHz, 59 to 64° of phase margin.
-- About 0.8 mW at 6 GHz (tt), output buffer for a clock-tree stub included.
+- N = 16 to 24 from a 250 MHz reference: 4.0 to 6.0 GHz in 250 MHz steps.
+- Three-stage current-starved ring with a 6-bit capacitor bank: 1.94 to 8.75 GHz over corners,
+  bands overlapping by at least 10.8%.
+- Self-calibrating: a seven-decision band search for each N (0.95 µs), cold lock in 1.24 to
+  1.31 µs, a stored band and pump code for every N, relock after an N change in 184 to 264 ns.
+- Pulse-swallow divider, N = 4M + A, with a merged-gate 4/5 prescaler carried from SiGe
+  current-mode logic into TSPC latches; it divides past the ring's fastest frequency at every
+  corner, with its wire loads doubled too.
+- Type-II, third-order loop, bandwidth 9.6 to 12.4 MHz, phase margin 59 to 64° over corners and N.
+- Random jitter about 3 ps at 6 GHz (estimate), reference spur below −59 dBc.
+- 0.68 to 1.02 mW at 6 GHz, output buffer into a 70 fF clock-tree stub included.
+- Controller through the kit's stock OpenROAD flow: two clock domains (reference and ``div_out``),
+  Gray-coded crossing.
 
 Block diagram
 -------------
@@ -26,13 +35,44 @@ Block diagram
               ▲            ▲icp       ▲preset  ▲band          │
               │            │   bias ──┴vmid    │              ▼
               └────div_out─┴───────── divider (4/5 prescaler, M and A counters) ◀─┘
-                           controller (ref and div_out domains)
-
-Ports of pll_top
-----------------
+                           controller (ref and div_out domains): band[N], icp[N], M, A,
+                           preset, div_load, locked, cal_fail
 
 .. list-table::
    :header-rows: 1
+   :widths: 16 84
+
+   * - Block
+     - Function
+   * - ``pll_pfd``
+     - Phase-frequency detector of two TSPC flip-flops with reset; a reset delay of 40 to 80 ps
+       leaves no dead zone; ``preset`` holds both in reset
+   * - ``pll_cp``
+     - Current-steering pump, 6-bit code at 2.5 µA a step, dump balance loop matching source and
+       sink
+   * - ``pll_lf``
+     - Loop filter R, C1, C2 (ideal, with the corner's spread) and the vmid preset switches
+   * - ``pll_vco``
+     - Three-stage starved ring, 6-bit capacitor bank, fixed starve from a 4 kHz low-passed bias
+       copy, tuning pair on vctrl
+   * - ``pll_div``
+     - Input buffer, 4/5 prescaler (``pll_prescaler``), M and A counters, ``div_load`` retimed on
+       the ring clock, ``div_out`` from one flip-flop on the ring clock
+   * - ``pll_bias``
+     - Bias currents (``nbias``, ``pbias``) and vmid
+   * - ``pll_outbuf``
+     - Tapered buffer (4, 24, 144/112 fins) into the clock-tree stub
+   * - controller
+     - ``rtl/``: sequencer, band search, lock monitor, ``div_out`` counter, register bus
+
+Ports
+-----
+
+Analog top (``pll_top``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 70
 
    * - Port
      - Dir
@@ -60,159 +100,153 @@ Ports of pll_top
      - Divider program, N = 4M + A, M = 4 to 6, A = 0 to 3
    * - ``preset``
      - in
-     - Detector held in reset, pump's trimming loop left running with no output current, vctrl and the R–C1 junction held at vmid, the ring's bias filter bypassed
+     - Detector held in reset, pump's trimming loop left running with no output current, vctrl
+       and the R–C1 junction held at vmid, the ring's bias filter bypassed
    * - ``div_load``
      - in
-     - One reference period long; retimed on the ring clock, it latches M and A and reloads both counters once, so that the first ``div_out`` edge comes about N ring cycles after its rising edge
+     - One reference period long; retimed on the ring clock, it latches M and A and reloads both
+       counters once, so that the first ``div_out`` edge comes about N ring cycles after its
+       rising edge
 
-
-Electrical characteristics
---------------------------
-
-From the CI run at c82f208 (``.ci/run`` in a clean clone), N = 24 for the loop rows.
+Controller (``pll_controller``); its outputs drive the analog top's inputs of the same names:
 
 .. list-table::
    :header-rows: 1
+   :widths: 30 8 62
 
-   * - Row
-     - Specification
-     - tt
-     - ss
-     - ff
-     - Run
-   * - Coverage (GHz)
-     - 4.0 to 6.0
-     - 2.55 to 7.76
-     - 1.94 to 6.56
-     - 3.30 to 8.75
-     - Ring bench, CI run
-   * - Band overlap
-     - ≥ 3%
-     - 12.5%
-     - 10.8%
-     - 14.2%
-     - Ring bench, CI run
-   * - Division, every N, 1.0 to 7.2 GHz (miscounts)
-     - 0
-     - 0
-     - 0
-     - 0
-     - Divider bench, CI run
-   * - Division, doubled divider wires
-     - 0
-     - 0
-     - 0
-     - 0
-     - Divider bench, CI run
-   * - Division at the ring's fastest frequency
-     - 0
-     - 0 (7.90 GHz)
-     - 0 (6.73 GHz)
-     - 0 (8.90 GHz)
-     - Divider bench, CI run
-   * - Bandwidth (MHz, worst over N)
-     - 8 to 16
-     - 10.86 to 11.49
-     - 9.64 to 10.56
-     - 12.13 to 12.42
-     - Model bench (model), CI run
-   * - Phase margin (worst over N)
-     - ≥ 55°
-     - 62.2°
-     - 64.4°
-     - 59.0°
-     - Model bench (model), CI run
-   * - Cold lock, band search included
-     - ≤ 2 µs (stretch 1 µs)
-     - 1.28 µs
-     - 1.31 µs
-     - 1.24 µs
-     - Model bench (model), CI run
-   * - Relock, worst ordered pair of N
-     - ≤ 400 ns
-     - 228 ns
-     - 264 ns
-     - 184 ns
-     - Model bench (model), CI run
-   * - Search bias from the divider's load latency (architecture: under 1%)
-     - 
-     - +0.28%
-     - −0.11%
-     - +0.26%
-     - Model bench, CI run
-   * - Random jitter at 6 GHz, estimate
-     - ≤ 5 ps (stretch 4 ps)
-     - 2.99 ps
-     - 3.63 ps
-     - 2.53 ps
-     - Model bench (model, from simulated sensitivities and device noise), CI run
-   * - Reference spur, worst of N = 16, 20, 24 and 10 seeds
-     - ≤ −35 dBc
-     - −64.2 dBc
-     - −59.2 dBc
-     - −59.8 dBc
-     - Pump bench, CI run
-   * - Power at 6 GHz
-     - ≤ 14 mW at tt
-     - 0.82 mW
-     - 0.68 mW
-     - 1.02 mW
-     - Loop bench, ten-cycle run, CI run
-   * - Start error of the loop run
-     - ≥ 150 ps
-     - 184.5 ps
-     - 182.9 ps
-     - 185.3 ps
-     - Loop bench, ten-cycle run, CI run
-   * - Lock error, last 20 reference cycles
-     - ≤ 10 ps
-     - 0.81 ps
-     - 1.64 ps
-     - 2.77 ps
-     - Loop bench, settling run, CI run
-   * - Lock error, doubled divider wires
-     - ≤ 10 ps at tt
-     - 1.53 ps
-     - 
-     - 
-     - Loop bench, settling run, CI run
-   * - Model against transistors, phase step
-     - ≤ 20%
-     - 2.2%
-     - 8.5%
-     - 4.1%
-     - Loop bench, ten-cycle run, CI run
-   * - Logic bench failures
-     - 0
-     - 0 of 369 checks
-     - 
-     - 
-     - Logic bench, CI run
-   * - Outputs unknown after reset
-     - 0
-     - 0
-     - 
-     - 
-     - Logic bench, CI run
-   * - Logic slack and routing
-     - 
-     - Not built yet (pending)
-     - 
-     - 
-     - 
-   * - Stub edge (stretch)
-     - ≤ 25 ps
-     - 14.1 ps
-     - 21.5 ps
-     - 10.1 ps
-     - Loop bench, ten-cycle run, CI run
-   * - Duty error (stretch)
-     - ≤ 5%
-     - 0.67%
-     - 0.62%
-     - 0.96%
-     - Loop bench, ten-cycle run, CI run
+   * - Port
+     - Dir
+     - Description
+   * - ``clk``
+     - in
+     - Reference clock, 250 MHz
+   * - ``rst_n``
+     - in
+     - Reset, active low, asynchronous; released inside on ``clk``
+   * - ``div_out``
+     - in
+     - Divider output, asynchronous to ``clk``
+   * - ``reg_write``, ``reg_address[5:0]``, ``reg_write_data[7:0]``
+     - in
+     - Register bus, taken at the rising edge of ``clk`` from the third edge after ``rst_n`` rises
+   * - ``reg_read_data[7:0]``
+     - out
+     - Register at ``reg_address``, registered at the rising edge
+   * - ``band[5:0]``, ``icp[5:0]``, ``m[2:0]``, ``a[1:0]``
+     - out
+     - Band, pump code and divider program for the active N
+   * - ``preset``, ``div_load``
+     - out
+     - Loop preset; one-period load at each search decision and each release
+   * - ``locked``, ``cal_fail``
+     - out
+     - Lock indicator; calibration failed after the retries
 
+Register map
+------------
+
+Every register is 8 bits; unused bits read 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 10 62
+
+   * - Address
+     - Name
+     - Reset
+     - Fields
+   * - 0x00
+     - CONTROL
+     - 0x01
+     - bit 0 enable; bit 1 calibrate-all (write 1 to start; reads 1 while pending or running)
+   * - 0x01
+     - DIVISOR
+     - 16
+     - bits 4:0 N, 16 to 24; any other value is refused
+   * - 0x02
+     - STATUS
+     - 0x00
+     - read only: bit 0 locked, 1 cal_fail, 2 busy (bias wait, search or preset), 3 refused,
+       4 calibrating, 5 searching, 6 captured
+   * - 0x10 to 0x18
+     - BAND for N = 16 to 24
+     - 0x20
+     - bits 5:0 band, bit 7 valid; written by each search, and by the bus
+   * - 0x20 to 0x28
+     - PUMP for N = 16 to 24
+     - from the register table
+     - bits 5:0 pump code, 2.5 µA a step; one table for every corner
+
+Sequences
+---------
+
+Times are in reference periods (4 ns) unless stated; the lock times are the model's at the
+corner (model bench, CI run named in the electrical table).
+
+**Power-up.** Supply up, then ``rst_n`` released.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Step
+     - Time
+     - Notes
+   * - Reset released through two flops on ``clk``
+     - 2 periods
+     - ``preset`` high from reset: detector cleared, filter at vmid
+   * - Bias wait
+     - 25 periods (100 ns)
+     - covers the slowest measured bias start-up, 79 ns at ss
+   * - Band search for the DIVISOR register's N
+     - 7 × 34 periods (0.95 µs)
+     - six binary decisions, a seventh between the two nearest bands
+   * - Release: ``preset`` falls, ``div_load`` rises at one reference edge
+     - 1 period
+     - ``icp`` already holds the pump code for N
+   * - Phase settled within 5 ps
+     - 1.24 to 1.31 µs after reset, search included
+     - model; the specification allows 2 µs
+   * - ``locked`` asserts
+     - 512 periods (2.05 µs) after release
+     - eight 64-cycle windows with no slip: excludes an error over 0.2%
+
+**Calibration of every N.** Writing CONTROL bit 1 searches N = 16 to 24 in turn with ``preset``
+high and ``locked`` low (about 9 µs), stores each band, then returns to the DIVISOR register's N
+from its stored band.
+
+**N change.** A write of DIVISOR:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Step
+     - Time
+     - Notes
+   * - ``locked`` drops; stored band, ``icp[N]``, M and A loaded; ``preset`` high
+     - 5 periods (20 ns)
+     - M and A change at the start of the preset, so a reload never takes a mixed code
+   * - Release with ``div_load``
+     - 1 period
+     - the first ``div_out`` edge comes about N ring cycles after the load
+   * - Phase settled within 5 ps
+     - 184 to 264 ns after the write
+     - model, worst ordered pair of N; the specification allows 400 ns
+   * - ``locked`` asserts
+     - 512 periods after release
+     -
+
+An N with no stored band is searched first (as at power-up).
+
+**Special cases.** A loop not captured 450 periods (1.8 µs) after release is retried on the
+neighbouring band; after two retries ``cal_fail`` is set and the loop stays closed on its last
+band. A move of two counts from the count at lock drops ``locked`` and starts a search. The first
+timeout after a release from a stored band runs a full search instead, since the supply or the
+temperature may have moved since calibration. A write of N outside 16 to 24 sets STATUS bit 3 and
+changes nothing else. The full rules are in the controller's note.
+
+ELECTRICAL_PLACEHOLDER
 
 Doubled divider wires
 ---------------------
