@@ -91,7 +91,7 @@ Cwire_icp5 icp5 vss 0.15f
 .nodeset v(nbias)=0.36 v(pbias)={vdd-0.36} v(xpump.ngate)=0.36
 * preset holds the detector in reset; without these a mismatch seed can fail the operating point
 * at the tight reltol
-.nodeset v(xpfd.reset)={vdd} v(xpfd.early_pre)=0 v(xpfd.late_pre)=0 v(xpfd.early_eval)={vdd} v(xpfd.late_eval)={vdd}
+.nodeset v(xpfd.reset)={vdd} v(xpfd.xearly.pre)=0 v(xpfd.xlate.pre)=0 v(xpfd.xearly.eval)={vdd} v(xpfd.xlate.eval)={vdd}
 .nodeset v(xpump.dump)={lock} v(xpump.source)={lock+0.1} v(xpump.sink)={lock-0.07} v(xpump.loop_tail)=0.13 v(xpump.loop_mirror)=0.45
 .ic v(vctrl)={lock} v(xfilter.zero)={lock}
 
