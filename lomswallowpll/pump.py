@@ -1,3 +1,4 @@
+import ast
 import math
 import resource
 import re
@@ -50,23 +51,121 @@ def bits(code, prefix):
     return {f"{prefix}{bit}": (code >> bit) & 1 for bit in range(6)}
 
 
+def _subcircuits(text):
+    """Each subcircuit's header words and element lines, by name."""
+    cells = {}
+    cell = None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            cell = words[1]
+            cells[cell] = (words, [])
+        elif words[0].lower() == ".ends":
+            cell = None
+        elif cell is not None and not words[0].startswith(("*", ".")):
+            cells[cell][1].append(line)
+    return cells
+
+
+def _value(expression, names):
+    """A size from a number, a parameter or a braced expression of them."""
+    text = expression.strip()
+    if text.startswith("{") and text.endswith("}"):
+        text = text[1:-1]
+    try:
+        tree = ast.parse(text, mode="eval")
+    except SyntaxError as error:
+        raise spice.BenchError(f"unreadable size {expression!r}") from error
+    operators = {ast.Add: lambda a, b: a + b, ast.Sub: lambda a, b: a - b,
+                 ast.Mult: lambda a, b: a * b, ast.Div: lambda a, b: a / b}
+
+    def visit(node):
+        if isinstance(node, ast.Expression):
+            return visit(node.body)
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.Name) and node.id in names:
+            return names[node.id]
+        if isinstance(node, ast.BinOp) and type(node.op) in operators:
+            return operators[type(node.op)](visit(node.left), visit(node.right))
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, ast.USub):
+            return -visit(node.operand)
+        raise spice.BenchError(f"unreadable size {expression!r}")
+
+    return visit(tree)
+
+
+def _parameters(words):
+    return dict(word.split("=", 1) for word in words if "=" in word)
+
+
 def with_mismatch(text, seed):
-    """Cells netlist with a fixed-seed threshold offset on every device of the pump's cells."""
+    """Cells netlist with a fixed-seed threshold offset on every transistor of the pump's cells.
+
+    Each instance of a child inside those cells gets its own renamed copy of the child, down
+    every level, so that no two instances share an offset. Draws run depth first in netlist order."""
     generator = numpy.random.default_rng(seed)
+    cells = _subcircuits(text)
+    names = set(cells)
+
+    def expand(cell, lines, sizes, path, copies):
+        out = []
+        for line in lines:
+            words = line.split()
+            kind = words[0][0].upper()
+            if kind == "+":
+                raise spice.BenchError(f"continuation line in {cell}: {line}")
+            if kind == "N":
+                fins = _parameters(words).get("nfin")
+                if fins is None:
+                    raise spice.BenchError(f"device without nfin in {cell}: {line}")
+                count = _value(fins, sizes)
+                if count < 1:
+                    raise spice.BenchError(f"device with {count} fins in {cell}: {line}")
+                line = f"{line} delvtrand={generator.normal(0, SIGMA_VT / math.sqrt(count)):.6g}"
+            elif kind == "X":
+                nets = [word for word in words[1:] if "=" not in word]
+                child = nets[-1] if nets else None
+                if child in cells:
+                    header, body = cells[child]
+                    child_sizes = {key: _value(value, {}) for key, value in _parameters(header[2:]).items()}
+                    child_sizes.update({key: _value(value, sizes)
+                                        for key, value in _parameters(words[1:]).items()})
+                    copy = "_".join((child, *path, words[0].lower()))
+                    if copy in names:
+                        raise spice.BenchError(f"mismatch copy {copy} already exists")
+                    names.add(copy)
+                    copy_lines = expand(child, body, child_sizes, path + (words[0].lower(),), copies)
+                    copies.append(" ".join([header[0], copy, *header[2:]]))
+                    copies.extend(copy_lines)
+                    copies.append(".ends")
+                    index = max(i for i, word in enumerate(words) if word == child)
+                    line = " ".join(words[:index] + [copy] + words[index + 1:])
+            out.append(line)
+        return out
+
     out = []
     cell = None
     for line in text.splitlines():
         words = line.split()
         if words and words[0].lower() == ".subckt":
             cell = words[1]
-        elif words and words[0].lower() == ".ends":
+        if cell in MISMATCH_CELLS and words and words[0].lower() == ".ends":
+            header, body = cells[cell]
+            copies = []
+            out.extend(expand(cell, body, {key: _value(value, {}) for key, value in _parameters(header[2:]).items()},
+                              (), copies))
+            out.append(line)
+            out.extend(copies)
             cell = None
-        elif cell in MISMATCH_CELLS and words and words[0][0] in "Nn":
-            fins = re.search(r"\bnfin=(\d+)", line)
-            if not fins:
-                raise spice.BenchError(f"device without nfin in {cell}: {line}")
-            sigma = SIGMA_VT / math.sqrt(int(fins.group(1)))
-            line = f"{line} delvtrand={generator.normal(0, sigma):.6g}"
+            continue
+        if words and words[0].lower() == ".ends":
+            cell = None
+        # the cell's elements come back at its .ends, with their draws
+        if cell in MISMATCH_CELLS and words and not words[0].startswith(("*", ".")):
+            continue
         out.append(line)
     return "\n".join(out) + "\n"
 

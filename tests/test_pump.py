@@ -1,11 +1,16 @@
+import re
 from pathlib import Path
 
 import pytest
 
-from lomswallowpll.pump import currents_from_charges, filter_capacitors, find_offset, period_charges
+import numpy
+
+from lomswallowpll.pump import (MISMATCH_CELLS, SIGMA_VT, currents_from_charges, filter_capacitors, find_offset,
+                                period_charges, with_mismatch)
 from lomswallowpll.spice import BenchError
 
 CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
 WIDTHS = (100e-12, 250e-12)
 
 
@@ -123,3 +128,148 @@ def test_offset_noisy_charge_is_bracketed():
     skew, residual, runs, _ = find_offset(wobbly)
     assert skew == pytest.approx(5e-12, abs=1e-12)
     assert abs(residual) < 0.5e-12
+
+
+# MISMATCH
+
+def subcircuits(text):
+    cells, cell = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            cell = words[1]
+            cells[cell] = []
+        elif words[0].lower() == ".ends":
+            cell = None
+        elif cell is not None:
+            cells[cell].append(words)
+    return cells
+
+
+def flat_devices(cells, cell, path=""):
+    """(instance path, device words) of every transistor below cell."""
+    devices = []
+    for words in cells[cell]:
+        if words[0][0].upper() == "N":
+            devices.append((path + words[0], words))
+        elif words[0][0].upper() == "X":
+            child = [word for word in words if "=" not in word][-1]
+            if child in cells:
+                devices += flat_devices(cells, child, f"{path}{words[0]}.")
+    return devices
+
+
+def offsets(text, cell):
+    found = {}
+    for path, words in flat_devices(subcircuits(text), cell):
+        draws = [word for word in words if word.startswith("delvtrand=")]
+        assert len(draws) == 1, f"{path}: {len(draws)} offsets"
+        found[path] = float(draws[0].split("=")[1])
+    return found
+
+
+def test_mismatch_known_draws_follow_each_instance_size():
+    text = (CASES / "pump_mismatch_hierarchy.sp").read_text()
+    found = offsets(with_mismatch(text, 7), "pll_cp")
+    # depth first: xone has nfin_p doubled; Nfoot last
+    fins = {"xfirst.xone.N1": 6, "xfirst.xone.N2": 2, "xfirst.xtwo.N1": 3, "xfirst.xtwo.N2": 2,
+            "xsecond.xone.N1": 12, "xsecond.xone.N2": 4, "xsecond.xtwo.N1": 6, "xsecond.xtwo.N2": 4,
+            "Nfoot": 8}
+    generator = numpy.random.default_rng(7)
+    expected = {path: generator.normal(0, SIGMA_VT / count ** 0.5) for path, count in fins.items()}
+    assert list(found) == list(expected)
+    assert found == pytest.approx(expected, rel=1e-5)
+
+
+def test_mismatch_two_instances_of_one_child_differ():
+    text = (CASES / "pump_mismatch_hierarchy.sp").read_text()
+    mismatched = with_mismatch(text, 1)
+    found = offsets(mismatched, "pll_cp")
+    assert found["xfirst.xone.N1"] != found["xsecond.xone.N1"]
+    assert found["xfirst.xtwo.N2"] != found["xsecond.xtwo.N2"]
+    assert len(set(found.values())) == len(found)
+    # a cell outside the list keeps its shared child and draws nothing
+    assert "delvtrand" not in "".join(" ".join(words) for words in subcircuits(mismatched)["pll_vco_inverter"])
+    assert with_mismatch(text, 1) == mismatched
+    assert with_mismatch(text, 2) != mismatched
+
+
+def test_mismatch_unreadable_size_fails():
+    text = (CASES / "pump_mismatch_hierarchy.sp").read_text().replace("nfin=nfin_n asej", "nfin=width asej")
+    with pytest.raises(BenchError, match="unreadable size"):
+        with_mismatch(text, 1)
+
+
+@pytest.mark.parametrize("cell", ["pll_pfd", "pll_cp", "pll_lf"])
+def test_mismatch_one_draw_per_transistor_of_the_built_cell(cell):
+    netlist = ROOT / "build" / "cells" / f"{cell}.sp"
+    assert netlist.exists(), f"run make first: build/cells/{cell}.sp is missing"
+    text = netlist.read_text()
+    assert cell in MISMATCH_CELLS
+    mismatched = with_mismatch(text, 3)
+    found = offsets(mismatched, cell)
+    assert len(found) == len(flat_devices(subcircuits(text), cell))
+    assert mismatched.count("delvtrand=") == len(found)
+    assert len(set(found.values())) == len(found)
+
+
+# INNER NODE NAMES
+
+DRAWN_CELLS = ("pll_pfd", "pll_cp", "pll_lf", "pll_outbuf")
+
+
+def joined_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def instances_and_nets(text):
+    """Each subcircuit's instances (lower-case name to cell) and nets."""
+    cells, cell = {}, None
+    for line in joined_lines(text):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            cell = words[1]
+            cells[cell] = ({}, {word for word in words[2:] if "=" not in word})
+        elif words[0].lower() == ".ends":
+            cell = None
+        elif cell is not None and not words[0].startswith("."):
+            nets = [word for word in words[1:] if "=" not in word]
+            if words[0][0].upper() == "X":
+                cells[cell][0][words[0].lower()] = nets[-1]
+                nets = nets[:-1]
+            elif words[0][0].upper() == "N":
+                nets = nets[:4]
+            else:
+                nets = nets[:2]
+            cells[cell][1].update(nets)
+    return cells
+
+
+@pytest.mark.parametrize("deck", sorted(path.name for path in (ROOT / "benches").glob("*.sp")))
+def test_inner_nodes_that_benches_read_exist(deck):
+    built = [ROOT / "build" / "cells" / f"{cell}.sp" for cell in DRAWN_CELLS]
+    assert all(path.exists() for path in built), "run make first: a drawn cell's netlist is missing"
+    cells = instances_and_nets("\n".join(path.read_text() for path in built)
+                               + (ROOT / "spice" / "pll_top.sp").read_text())
+    text = (ROOT / "benches" / deck).read_text()
+    top = {words[0].lower(): [word for word in words if "=" not in word][-1]
+           for words in (line.split() for line in joined_lines(text)) if words and words[0][0] in "Xx"}
+    for reference in re.findall(r"\bv\(\s*(x[\w.]+)\s*\)", text, re.IGNORECASE):
+        parts = reference.lower().split(".")
+        visited = [top.get(parts[0])]
+        for name in parts[1:-1]:
+            visited.append(cells[visited[-1]][0].get(name) if visited[-1] in cells else None)
+        if not set(visited) & set(DRAWN_CELLS):
+            continue
+        assert visited[-1] in cells, f"{deck}: v({reference}) names no instance path"
+        assert parts[-1] in cells[visited[-1]][1], f"{deck}: no net {parts[-1]} in {visited[-1]} for v({reference})"
