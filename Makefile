@@ -8,7 +8,7 @@ RUNS := build/signoff/lomswallowpll.sim
 CORNER ?= tt
 WIRE_DIV ?= 1
 
-.PHONY: all cells schematics test loop loop-whole tuning phase-noise divider-sweep clean
+.PHONY: all cells schematics test loop loop-whole tuning phase-noise spur divider-sweep clean
 .SECONDARY:
 
 all: cells
@@ -78,6 +78,12 @@ phase-noise: cells
 	signoff sim signoff/lomswallowpll.toml model --corner ss
 	$(PYTHON) -m lomswallowpll.jitter plot $(RUNS).model/spec/model/ss/phase_noise.csv doc/phase_noise.png \
 		--title "Phase noise by source, 6 GHz, ss (schematic, model bench; estimate)"
+
+# the reference spur at tt, worst of N and mismatch seeds, from the pump bench's kept lock run
+spur: cells
+	signoff sim signoff/lomswallowpll.toml pump --corner tt
+	$(PYTHON) -m lomswallowpll.figures spur $(RUNS).pump/spec/pump/tt doc/spur.png \
+		--title "Reference spur at tt, worst of N and seeds (pump bench, schematic)"
 
 # the divider bench with every N at every input from 1.0 to 7.2 GHz, outside CI
 JOBS ?= 8

@@ -1,4 +1,4 @@
-"""Datasheet plots from the run folders of the ring and loop benches."""
+"""Datasheet plots from the run folders of the ring, loop and pump benches."""
 
 import argparse
 import csv
@@ -8,9 +8,14 @@ from pathlib import Path
 import numpy as np
 
 from lomswallowpll.overlap import BandError, read_bands
+from lomswallowpll.pump import LOCK_PERIODS as SPUR_PERIODS
+from lomswallowpll.registers import PUMP_CODES, REFERENCE_HZ
+from lomswallowpll.spur import HARMONICS, SpurError, read_waveform, ripple, sideband_dbc
 
 CORNERS = ("tt", "ss", "ff")
 CORNER_COLOURS = {"tt": "tab:blue", "ss": "tab:red", "ff": "tab:green"}
+SPUR_LIMIT_DBC = -35.0  # the specification's reference spur
+SPUR_FLOOR_DBC = -140.0
 
 
 def read_table(path, columns):
@@ -128,11 +133,94 @@ def lock_transient(folder, image, title):
     return Path(image)
 
 
+def bench_figures(path):
+    """name = value lines that a bench printed, as numbers."""
+    path = Path(path)
+    if not path.exists():
+        raise ValueError(f"{path}: no such bench log")
+    values = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=":
+            try:
+                values[words[0]] = float(words[2])
+            except ValueError:
+                continue
+    return values
+
+
+def spur_spectrum(folder, image, title):
+    """The worst reference spur of a pump bench run: the control ripple over the lock run's last
+    two periods, and the sideband of each reference harmonic against the specification's limit.
+
+    The worst N and seed and the ring gain come from the figures in the run's command.log; the
+    lock run is the one the offset search kept (the last of its runs), as in the bench."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    folder = Path(folder)
+    figures = bench_figures(folder / "command.log")
+    try:
+        divisor = int(figures["spur_worst_n"])
+        seed = int(figures["spur_worst_seed"])
+        gain = figures[f"kv_n{divisor}_ghz_per_v"] * 1e9
+        level = figures["spur_dbc"]
+    except KeyError as error:
+        raise ValueError(f"{folder / 'command.log'}: figure {error} missing") from error
+    if divisor not in PUMP_CODES:
+        raise ValueError(f"{folder}: worst N {divisor} outside the register table")
+    prefix = f"lock_code{PUMP_CODES[divisor]}_seed{seed}_run"
+    runs = [path for path in folder.glob(prefix + "*") if path.name[len(prefix):].isdigit()]
+    if not runs:
+        raise ValueError(f"{folder}: no lock run {prefix}N")
+    run = max(runs, key=lambda path: int(path.name[len(prefix):]))
+    try:
+        time, value = read_waveform(run / "vctrl.txt")
+        amplitudes = ripple(time, value, REFERENCE_HZ, SPUR_PERIODS)
+    except SpurError as error:
+        raise ValueError(str(error)) from error
+    levels = [sideband_dbc(amplitudes[harmonic], harmonic, gain, REFERENCE_HZ) for harmonic in HARMONICS]
+    total = 10 * np.log10(sum(10 ** (entry / 10) for entry in levels))
+    if abs(total - level) > 0.05:
+        raise ValueError(f"{run.name}: spur {total:.2f} dBc, where the bench printed {level:.2f} dBc")
+
+    # the window the bench reads, with its end-to-end drift removed
+    start = time[-1] - SPUR_PERIODS / REFERENCE_HZ
+    window = time >= start
+    drift = np.interp(time[window], [start, time[-1]], [np.interp(start, time, value), value[-1]])
+    figure, (ripple_axes, spectrum_axes) = pyplot.subplots(2, 1, figsize=(6, 6), dpi=100)
+    ripple_axes.plot((time[window] - start) * 1e9, (value[window] - drift) * 1e3, linewidth=0.8)
+    ripple_axes.set_xlabel("time in the window (ns)")
+    ripple_axes.set_ylabel("vctrl ripple (mV)")
+    ripple_axes.set_title(title, fontsize=10)
+    ripple_axes.grid(True, linewidth=0.3)
+
+    offsets = [harmonic * REFERENCE_HZ / 1e6 for harmonic in HARMONICS]
+    spectrum_axes.stem(offsets, [max(entry, SPUR_FLOOR_DBC) for entry in levels], bottom=SPUR_FLOOR_DBC,
+                       basefmt=" ")
+    spectrum_axes.axhline(total, color="tab:blue", linewidth=0.8, linestyle="--",
+                          label=f"spur, sum of harmonics: {total:.1f} dBc")
+    spectrum_axes.axhline(SPUR_LIMIT_DBC, color="tab:red", linewidth=1.0,
+                          label=f"specification: {SPUR_LIMIT_DBC:.0f} dBc")
+    spectrum_axes.set_xlim(0, (len(HARMONICS) + 1) * REFERENCE_HZ / 1e6)
+    spectrum_axes.set_ylim(SPUR_FLOOR_DBC, 0)
+    spectrum_axes.set_xlabel("offset from the carrier (MHz)")
+    spectrum_axes.set_ylabel("sideband (dBc)")
+    spectrum_axes.set_title(f"N = {divisor}, seed {seed} (0 is nominal), Kv {gain / 1e9:.2f} GHz/V", fontsize=9)
+    spectrum_axes.grid(True, linewidth=0.3)
+    spectrum_axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(image)
+    pyplot.close(figure)
+    return Path(image)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["tuning", "lock"])
+    parser.add_argument("kind", choices=["tuning", "lock", "spur"])
     parser.add_argument("table", help="for tuning, the path of bands.csv with {corner} in place of the "
-                                          "corner; for lock, the run folder")
+                                          "corner; for lock and spur, the run folder")
     parser.add_argument("image")
     parser.add_argument("--title", required=True)
     parser.add_argument("--corners", default=",".join(CORNERS), help="for tuning, corners with commas")
@@ -140,6 +228,8 @@ def main(argv=None):
     try:
         if args.kind == "tuning":
             tuning_corners(args.table, args.corners.split(","), args.image, args.title)
+        elif args.kind == "spur":
+            spur_spectrum(args.table, args.image, args.title)
         else:
             lock_transient(args.table, args.image, args.title)
     except (BandError, ValueError) as error:

@@ -1,6 +1,7 @@
 import numpy as np
 
 from lomswallowpll.figures import main
+from lomswallowpll.spur import spur
 
 
 def write_run(folder, lock_columns=4):
@@ -37,3 +38,39 @@ def test_lock_plot_of_the_split_form_reads_the_ten_cycle_run(tmp_path):
     assert main(["lock", str(tmp_path), str(tmp_path / "split.png"), "--title", "test"]) == 0
     (tmp_path / "ten_cycles.csv").write_text("a,b,c,d\n1,2,3\n")
     assert main(["lock", str(tmp_path), str(tmp_path / "garbled.png"), "--title", "test"]) == 1
+
+
+def write_pump_run(folder, printed=None):
+    """A pump run folder whose worst spur is N = 24, seed 3, kept in its second lock run."""
+    times = np.linspace(0, 8.95e-9, 4000)
+    for run, size in ((1, 5e-3), (2, 1e-4)):
+        target = folder / f"lock_code18_seed3_run{run}"
+        target.mkdir()
+        values = 0.35 + 2e-5 * times / 1e-9 + size * np.sin(2 * np.pi * 250e6 * times) ** 3
+        np.savetxt(target / "vctrl.txt", np.column_stack([times, values]))
+    level = spur(times, values, 250e6, 5.1e9, 2)["sum_dbc"] if printed is None else printed
+    (folder / "command.log").write_text(f"kv_n24_ghz_per_v = 5.1\nspur_dbc = {level:.6g}\n"
+                                        "spur_worst_n = 24\nspur_worst_seed = 3\n")
+
+
+def test_spur_plot_is_drawn_from_the_kept_run(tmp_path):
+    write_pump_run(tmp_path)
+    image = tmp_path / "spur.png"
+    assert main(["spur", str(tmp_path), str(image), "--title", "test"]) == 0
+    assert image.stat().st_size > 1000
+
+
+def test_spur_plot_that_disagrees_with_the_bench_fails(tmp_path):
+    # the first run's ripple is fifty times larger: reading it would not give the printed spur
+    write_pump_run(tmp_path, printed=-20.0)
+    assert main(["spur", str(tmp_path), str(tmp_path / "a.png"), "--title", "test"]) == 1
+
+
+def test_spur_plot_missing_figure_or_run_fails(tmp_path):
+    assert main(["spur", str(tmp_path), str(tmp_path / "a.png"), "--title", "test"]) == 1
+    write_pump_run(tmp_path)
+    log = tmp_path / "command.log"
+    log.write_text(log.read_text().replace("spur_worst_seed = 3", "spur_worst_seed = 4"))
+    assert main(["spur", str(tmp_path), str(tmp_path / "b.png"), "--title", "test"]) == 1
+    log.write_text(log.read_text().replace("spur_worst_seed = 4\n", ""))
+    assert main(["spur", str(tmp_path), str(tmp_path / "c.png"), "--title", "test"]) == 1
