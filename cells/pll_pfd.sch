@@ -8,10 +8,10 @@ T {early flip-flop, clocked by ref} -280 -320 0 0 0.2 0.2 {}
 T {late flip-flop, clocked by fb} -280 280 0 0 0.2 0.2 {}
 T {pass gates always on, 1 fin: keep up_b and dn_b from leading} -20 -470 0 0 0.2 0.2 {}
 T {drivers n-strong on up (8 n, 4 p), p-strong on down (4 n, 8 p): each steering pair crosses with both switches on} 180 -480 0 0 0.2 0.2 {}
-T {2 fins: the inverse for the true output} 0 -170 0 0 0.15 0.15 {}
-T {2 fins: the inverse for the true output} 0 230 0 0 0.15 0.15 {}
+T {2 fins: inverts early for the up driver} 0 -170 0 0 0.15 0.15 {}
+T {2 fins: inverts late for the dn driver} 0 230 0 0 0.15 0.15 {}
 T {reset AND, 2 fins} -880 -60 0 0 0.2 0.2 {}
-T {reset delay: pulse 40 to 80 ps, no dead zone; two inverters and a NAND, 2 fins} -780 40 0 0 0.2 0.2 {}
+T {reset delay, two inverters and a NAND, 2 fins: pulse about 65 ps at tt, 47 to 91 ps over the corners; no dead zone} -780 40 0 0 0.2 0.2 {}
 T {last delay stage a NAND: preset holds both flip-flops in reset} -520 -60 0 0 0.2 0.2 {}
 T {preset complement, 2 fins} -680 160 0 0 0.2 0.2 {}
 N -960 -220 -260 -220 {lab=ref}

@@ -6,7 +6,7 @@ S {}
 E {}
 T {one bit of the pump: mirrors gated by their code, steered onto the shared source and sink} -200 -260 0 0 0.25 0.25 {}
 T {mirrors nfin_mirror fins, 2.5 uA a fin} 250 -150 0 0 0.2 0.2 {}
-T {switches twice the mirror: small drop under the mirror} 250 -60 0 0 0.2 0.2 {}
+T {switches twice the mirror: small drop in series with the mirror} 250 -60 0 0 0.2 0.2 {}
 T {code inverters 2 fins: static code} -120 80 0 0 0.2 0.2 {}
 N -200 -180 220 -180 {lab=vdd}
 N 220 -180 220 -150 {lab=vdd}
