@@ -66,7 +66,7 @@ Ca1 a1 vss 0.15f
 tran $&tstep $&tstop 0 $&tmax
 set wr_singlescale
 set wr_vecnames
-wrdata divider_waves.txt v(clk) v(div_out) v(xdivider.count_clock) v(xdivider.program0_clock_b) i(vdivider)
+wrdata divider_waves.txt v(clk) v(div_out) v(xdivider.count_clock) v(xdivider.xprogram0.clock_b) i(vdivider)
 let points = length(time)
 echo "result points = $&points"
 .endc

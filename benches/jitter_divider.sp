@@ -50,42 +50,42 @@ Hsense sense 0 Vsense 1
 .nodeset v(xdivider.q3)={0*vdd}
 .nodeset v(xdivider.program0)={0*vdd}
 .nodeset v(xdivider.program0_b)={1*vdd}
-.nodeset v(xdivider.program0_slave)={1*vdd}
+.nodeset v(xdivider.xprogram0.slave)={1*vdd}
 .nodeset v(xdivider.program1)={1*vdd}
 .nodeset v(xdivider.program1_b)={0*vdd}
-.nodeset v(xdivider.program1_slave)={0*vdd}
+.nodeset v(xdivider.xprogram1.slave)={0*vdd}
 .nodeset v(xdivider.program2)={0*vdd}
 .nodeset v(xdivider.program2_b)={1*vdd}
-.nodeset v(xdivider.program2_slave)={1*vdd}
+.nodeset v(xdivider.xprogram2.slave)={1*vdd}
 .nodeset v(xdivider.swallow0)={0*vdd}
 .nodeset v(xdivider.swallow0_b)={1*vdd}
-.nodeset v(xdivider.swallow0_slave)={1*vdd}
+.nodeset v(xdivider.xswallow0.slave)={1*vdd}
 .nodeset v(xdivider.swallow1)={0*vdd}
 .nodeset v(xdivider.swallow1_b)={1*vdd}
-.nodeset v(xdivider.swallow1_slave)={1*vdd}
+.nodeset v(xdivider.xswallow1.slave)={1*vdd}
 .nodeset v(xdivider.load_count)={0*vdd}
 .nodeset v(xdivider.load_count_b)={1*vdd}
-.nodeset v(xdivider.load_count_slave)={1*vdd}
+.nodeset v(xdivider.xload_count.slave)={1*vdd}
 .nodeset v(xdivider.load_frame_b)={1*vdd}
 .nodeset v(xdivider.load_frame)={0*vdd}
-.nodeset v(xdivider.load_frame_b_slave)={0*vdd}
+.nodeset v(xdivider.xload_frame_b.slave)={0*vdd}
 .nodeset v(xdivider.load_sync1)={1*vdd}
 .nodeset v(xdivider.load_sync2)={0*vdd}
 .nodeset v(xdivider.program_m0)={0*vdd}
 .nodeset v(xdivider.program_m0_b)={1*vdd}
-.nodeset v(xdivider.program_m0_latch)={0*vdd}
+.nodeset v(xdivider.xprogram_m0.node)={0*vdd}
 .nodeset v(xdivider.program_m1)={1*vdd}
 .nodeset v(xdivider.program_m1_b)={0*vdd}
-.nodeset v(xdivider.program_m1_latch)={1*vdd}
+.nodeset v(xdivider.xprogram_m1.node)={1*vdd}
 .nodeset v(xdivider.program_m2)={1*vdd}
 .nodeset v(xdivider.program_m2_b)={0*vdd}
-.nodeset v(xdivider.program_m2_latch)={1*vdd}
+.nodeset v(xdivider.xprogram_m2.node)={1*vdd}
 .nodeset v(xdivider.program_a0)={0*vdd}
 .nodeset v(xdivider.program_a0_b)={1*vdd}
-.nodeset v(xdivider.program_a0_latch)={0*vdd}
+.nodeset v(xdivider.xprogram_a0.node)={0*vdd}
 .nodeset v(xdivider.program_a1)={0*vdd}
 .nodeset v(xdivider.program_a1_b)={1*vdd}
-.nodeset v(xdivider.program_a1_latch)={0*vdd}
+.nodeset v(xdivider.xprogram_a1.node)={0*vdd}
 
 * WIRES BETWEEN BLOCKS
 Cwire_high high vss 0.15f

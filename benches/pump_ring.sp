@@ -82,45 +82,45 @@ Cwire_clk_out clk_out vss 0.15f
 .ic v(xdiv.q3)={0*vdd}
 .ic v(xdiv.program0)={0*vdd}
 .ic v(xdiv.program0_b)={1*vdd}
-.ic v(xdiv.program0_slave)={1*vdd}
+.ic v(xdiv.xprogram0.slave)={1*vdd}
 .ic v(xdiv.program1)={1*vdd}
 .ic v(xdiv.program1_b)={0*vdd}
-.ic v(xdiv.program1_slave)={0*vdd}
+.ic v(xdiv.xprogram1.slave)={0*vdd}
 .ic v(xdiv.program2)={0*vdd}
 .ic v(xdiv.program2_b)={1*vdd}
-.ic v(xdiv.program2_slave)={1*vdd}
+.ic v(xdiv.xprogram2.slave)={1*vdd}
 .ic v(xdiv.swallow0)={0*vdd}
 .ic v(xdiv.swallow0_b)={1*vdd}
-.ic v(xdiv.swallow0_slave)={1*vdd}
+.ic v(xdiv.xswallow0.slave)={1*vdd}
 .ic v(xdiv.swallow1)={0*vdd}
 .ic v(xdiv.swallow1_b)={1*vdd}
-.ic v(xdiv.swallow1_slave)={1*vdd}
+.ic v(xdiv.xswallow1.slave)={1*vdd}
 .ic v(xdiv.load_count)={0*vdd}
 .ic v(xdiv.load_count_b)={1*vdd}
-.ic v(xdiv.load_count_slave)={1*vdd}
+.ic v(xdiv.xload_count.slave)={1*vdd}
 .ic v(xdiv.load_frame_b)={1*vdd}
 .ic v(xdiv.load_frame)={0*vdd}
-.ic v(xdiv.load_frame_b_slave)={0*vdd}
+.ic v(xdiv.xload_frame_b.slave)={0*vdd}
 .ic v(xdiv.load_sync1)={1*vdd}
 .ic v(xdiv.load_sync2)={0*vdd}
 .ic v(div_out)={0*vdd}
-.ic v(xdiv.output_slave)={0*vdd}
+.ic v(xdiv.xoutput.slave)={0*vdd}
 .ic v(xdiv.output_b)={1*vdd}
 .ic v(xdiv.program_m0)={0*vdd}
 .ic v(xdiv.program_m0_b)={1*vdd}
-.ic v(xdiv.program_m0_latch)={0*vdd}
+.ic v(xdiv.xprogram_m0.node)={0*vdd}
 .ic v(xdiv.program_m1)={1*vdd}
 .ic v(xdiv.program_m1_b)={0*vdd}
-.ic v(xdiv.program_m1_latch)={1*vdd}
+.ic v(xdiv.xprogram_m1.node)={1*vdd}
 .ic v(xdiv.program_m2)={1*vdd}
 .ic v(xdiv.program_m2_b)={0*vdd}
-.ic v(xdiv.program_m2_latch)={1*vdd}
+.ic v(xdiv.xprogram_m2.node)={1*vdd}
 .ic v(xdiv.program_a0)={0*vdd}
 .ic v(xdiv.program_a0_b)={1*vdd}
-.ic v(xdiv.program_a0_latch)={0*vdd}
+.ic v(xdiv.xprogram_a0.node)={0*vdd}
 .ic v(xdiv.program_a1)={0*vdd}
 .ic v(xdiv.program_a1_b)={1*vdd}
-.ic v(xdiv.program_a1_latch)={0*vdd}
+.ic v(xdiv.xprogram_a1.node)={0*vdd}
 
 * KICK THE RING
 .ic v(xring.ring1)=0 v(xring.ring2)={vdd} v(xring.ring3)=0

@@ -5,33 +5,32 @@ template="name=x1"}
 V {}
 S {}
 E {}
-L 4 -40 -80 40 -80 {}
-L 4 -40 80 40 80 {}
-L 4 -40 -80 -40 80 {}
-L 4 40 -80 40 80 {}
-B 5 -62.5 -72.5 -57.5 -67.5 {name=vdd dir=inout}
-L 4 -60 -70 -40 -70 {}
-T {vdd} -35 -75 0 0 0.15 0.15 {}
-B 5 -62.5 -52.5 -57.5 -47.5 {name=vss dir=inout}
-L 4 -60 -50 -40 -50 {}
-T {vss} -35 -55 0 0 0.15 0.15 {}
-B 5 -62.5 -32.5 -57.5 -27.5 {name=clock dir=in}
-L 4 -60 -30 -40 -30 {}
-T {clock} -35 -35 0 0 0.15 0.15 {}
-B 5 -62.5 -12.5 -57.5 -7.5 {name=modulus_b dir=in}
-L 4 -60 -10 -40 -10 {}
-T {modulus_b} -35 -15 0 0 0.15 0.15 {}
-B 5 -62.5 7.5 -57.5 12.5 {name=q1 dir=out}
-L 4 -60 10 -40 10 {}
-T {q1} -35 5 0 0 0.15 0.15 {}
-B 5 -62.5 27.5 -57.5 32.5 {name=q2 dir=out}
-L 4 -60 30 -40 30 {}
-T {q2} -35 25 0 0 0.15 0.15 {}
-B 5 -62.5 47.5 -57.5 52.5 {name=q2_b dir=out}
-L 4 -60 50 -40 50 {}
-T {q2_b} -35 45 0 0 0.15 0.15 {}
-B 5 -62.5 67.5 -57.5 72.5 {name=q3 dir=out}
-L 4 -60 70 -40 70 {}
-T {q3} -35 65 0 0 0.15 0.15 {}
-T {@symname} -35 85 0 0 0.2 0.2 {}
-T {@name} -35 -100 0 0 0.2 0.2 {}
+L 4 -40 -50 40 -50 {}
+L 4 -40 50 40 50 {}
+L 4 -40 -50 -40 50 {}
+L 4 40 -50 40 50 {}
+L 4 0 -60 0 -50 {}
+L 4 0 50 0 60 {}
+L 4 -60 -20 -40 -20 {}
+L 4 -60 20 -40 20 {}
+L 4 40 -30 60 -30 {}
+L 4 40 -10 60 -10 {}
+L 4 40 10 60 10 {}
+L 4 40 30 60 30 {}
+B 5 -2.5 -62.5 2.5 -57.5 {name=vdd dir=inout}
+B 5 -2.5 57.5 2.5 62.5 {name=vss dir=inout}
+B 5 -62.5 -22.5 -57.5 -17.5 {name=clock dir=in}
+B 5 -62.5 17.5 -57.5 22.5 {name=modulus_b dir=in}
+B 5 57.5 -32.5 62.5 -27.5 {name=q1 dir=out}
+B 5 57.5 -12.5 62.5 -7.5 {name=q2 dir=out}
+B 5 57.5 7.5 62.5 12.5 {name=q2_b dir=out}
+B 5 57.5 27.5 62.5 32.5 {name=q3 dir=out}
+T {4/5} -12 -44 0 0 0.2 0.2 {}
+T {clock} -36 -26 0 0 0.12 0.12 {}
+T {modulus_b} -36 14 0 0 0.12 0.12 {}
+T {q1} 22 -36 0 0 0.12 0.12 {}
+T {q2} 22 -16 0 0 0.12 0.12 {}
+T {q2_b} 14 4 0 0 0.12 0.12 {}
+T {q3} 22 24 0 0 0.12 0.12 {}
+T {@name} -40 -72 0 0 0.15 0.15 {}
+T {@symname} -40 54 0 0 0.15 0.15 {}

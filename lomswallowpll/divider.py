@@ -1,5 +1,6 @@
 import argparse
 import math
+import re
 import resource
 import sys
 import threading
@@ -89,12 +90,12 @@ SWALLOW = ("swallow0", "swallow1")
 FLIP_FLOP_COMPLEMENTS = {"load_frame_b": "load_frame"}
 # TSPC flip-flops of the load synchroniser: load_sync1 is NOT div_load
 SYNCHRONISER = {"load_sync1": 1, "load_sync2": 0}
-# the output flip-flop: div_out = output_slave, output_b between them
-OUTPUT = {"div_out": 0, "output_slave": 0, "output_b": 1}
+# the output flip-flop: div_out = its slave node, output_b between them
+OUTPUT = {"div_out": 0, "xoutput.slave": 0, "output_b": 1}
 FIRST_EDGE_CYCLES = 4
 COUNT_CLOCK = "count_clock"
 # each counter flip-flop inverts count_clock locally; the farthest of them gives the skew
-COUNT_CLOCK_B = "program0_clock_b"
+COUNT_CLOCK_B = "xprogram0.clock_b"
 
 
 class MeasureError(spice.BenchError):
@@ -128,14 +129,14 @@ def state_levels(ratio):
     for flop, level in flops.items():
         levels[flop] = level
         levels[FLIP_FLOP_COMPLEMENTS.get(flop, flop + "_b")] = 1 - level
-        levels[flop + "_slave"] = 1 - level
+        levels[f"x{flop}.slave"] = 1 - level
     levels.update(SYNCHRONISER)
     levels.update(OUTPUT)
     # program latches, closed since the last reload: latch node = q
     for bit, level in zip(("m0", "m1", "m2", "a0", "a1"), program_bits(ratio)):
         levels[f"program_{bit}"] = level
         levels[f"program_{bit}_b"] = 1 - level
-        levels[f"program_{bit}_latch"] = level
+        levels[f"xprogram_{bit}.node"] = level
     return levels
 
 
@@ -356,14 +357,77 @@ def subcircuit(text, cell):
     raise MeasureError(f"subcircuit {cell} missing from the netlist")
 
 
+def _cells(text):
+    """Ports, default parameters and element lines of every subcircuit, by lower-case name."""
+    cells = {}
+    for raw in text.splitlines():
+        words = raw.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            ports = [word for word in words[2:] if "=" not in word]
+            defaults = dict(word.split("=", 1) for word in words[2:] if "=" in word)
+            cells[words[1].lower()] = (ports, defaults, subcircuit(text, words[1].lower())[1])
+    return cells
+
+
+def _substitute(word, values):
+    """A device word with the parameters of its instance put in."""
+    if "=" not in word:
+        return word
+    key, value = word.split("=", 1)
+    value = re.sub(r"\b[A-Za-z_]\w*\b", lambda match: values.get(match.group(0), match.group(0)), value)
+    return f"{key}={value}"
+
+
+def flatten(text, cell, keep=PRESCALERS):
+    """Ports and element lines of a cell with its symbols expanded in place.
+
+    Instances of the cells in keep stay instances. An inner net takes its hierarchical name as ngspice
+    prints it (xprogram0.slave), a device its own name joined to its instance path.
+    """
+    cells = _cells(text)
+    if cell.lower() not in cells:
+        raise MeasureError(f"subcircuit {cell} missing from the netlist")
+    flat = []
+
+    def expand(lines, nets, values, path):
+        def net(name):
+            if name in nets:
+                return nets[name]
+            return name if not path or name.lower() in SUPPLIES else ".".join(path + [name])
+
+        for line in lines:
+            words = line.split()
+            kind = words[0][0].upper()
+            positional = [word for word in words[1:] if "=" not in word]
+            parameters = [_substitute(word, values) for word in words[1:] if "=" in word]
+            child_cell = positional[-1].lower() if kind == "X" else None
+            if child_cell in cells and child_cell not in keep:
+                ports, defaults, child = cells[child_cell]
+                if len(ports) != len(positional) - 1:
+                    raise MeasureError(f"{words[0]} has {len(positional) - 1} nets for {len(ports)} ports")
+                child_values = dict(defaults, **dict(word.split("=", 1) for word in parameters))
+                expand(child, dict(zip(ports, map(net, positional[:-1]))), child_values, path + [words[0]])
+                continue
+            count = {"N": 4, "C": 2, "R": 2, "X": len(positional) - 1}.get(kind)
+            if count is None:
+                raise MeasureError(f"{cell}: element {words[0]} is not read")
+            name = "_".join([words[0]] + path)
+            flat.append(" ".join([name] + [net(word) for word in positional[:count]] + positional[count:]
+                                 + parameters))
+
+    ports, _, lines = cells[cell.lower()]
+    expand(lines, {}, {}, [])
+    return ports, flat
+
+
 def harness(text, prescaler):
     """pll_div's input buffer and the loads on the prescaler's ports, around one prescaler.
 
     The buffer is the inverter chain from clk to the prescaler's clock. Every other device of pll_div
-    whose gate is on a kept net is copied as a load, its other nets renamed so that it drives
-    nothing here, and every capacitor on a kept or renamed net is copied.
+    (symbols expanded) whose gate is on a kept net is copied as a load, its other nets renamed so that
+    it drives nothing here, and every capacitor on a kept or renamed net is copied.
     """
-    ports, lines = subcircuit(text, "pll_div")
+    ports, lines = flatten(text, "pll_div")
     clk = ports[2]
     instances = [line for line in lines if line.split()[0].lower() == "xprescaler"]
     if len(instances) != 1:
@@ -403,7 +467,7 @@ def harness(text, prescaler):
     kept = set(nets) | set(buffer_nets) | {clk}
 
     def rename(net):
-        return net if net in kept or net.lower() in SUPPLIES else f"load_{net}"
+        return net if net in kept or net.lower() in SUPPLIES else "load_" + net.replace(".", "_")
 
     body = []
     for device in buffer:

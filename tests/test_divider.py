@@ -6,8 +6,8 @@ import pytest
 from lomswallowpll.divider import (COUNT_CLOCK, COUNT_CLOCK_B, FIRST_EDGE_CYCLES, MeasureError, average_power,
                                    clock_to_output, divided_periods, harness, high_minimum, phase_skew,
                                    prescaler_counts, program_bits, ratio_of_bits, read_waves, rising_edges,
-                                   state_levels, state_lines, subcircuit, swallow_at_count_two, whole_counts,
-                                   whole_cycles)
+                                   flatten, state_levels, state_lines, subcircuit, swallow_at_count_two,
+                                   whole_counts, whole_cycles)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -64,10 +64,10 @@ def test_state_holds_the_program_and_complements():
     levels = state_levels(19)
     # N = 19: M = 4 (m2 only), A = 3
     assert [levels[f"program_{bit}"] for bit in ("m0", "m1", "m2", "a0", "a1")] == [0, 0, 1, 1, 1]
-    assert levels["program_a1_latch"] == 1 and levels["program_a1_b"] == 0
+    assert levels["xprogram_a1.node"] == 1 and levels["program_a1_b"] == 0
     # program count 2, a swallow of 1 left, no load pending
     assert (levels["program2"], levels["program1"], levels["program0"]) == (0, 1, 0)
-    assert levels["program1_slave"] == 0 and levels["program1_b"] == 0
+    assert levels["xprogram1.slave"] == 0 and levels["program1_b"] == 0
     assert (levels["swallow1"], levels["swallow0"]) == (0, 1)
     assert levels["load_frame_b"] == 1 and levels["load_frame"] == 0
     assert levels["div_out"] == 0
@@ -83,7 +83,7 @@ def test_state_lines_scale_with_the_supply():
 def test_state_nets_exist_in_pll_div():
     netlist = ROOT / "build" / "cells" / "pll_div.sp"
     assert netlist.exists(), "run make first: build/cells/pll_div.sp is missing"
-    _, lines = subcircuit(netlist.read_text(), "pll_div")
+    _, lines = flatten(netlist.read_text(), "pll_div")
     nets = {net for line in lines for net in line.split()[1:5]}
     missing = sorted(set(state_levels(20)) - nets)
     assert not missing
@@ -122,7 +122,7 @@ def test_swallow_left_at_count_two(ratio, count):
     levels = state_levels(ratio)
     assert levels["swallow0"] + 2 * levels["swallow1"] == count
     assert levels["swallow0_b"] == 1 - levels["swallow0"]
-    assert levels["swallow0_slave"] == 1 - levels["swallow0"]
+    assert levels["xswallow0.slave"] == 1 - levels["swallow0"]
 
 
 @pytest.mark.parametrize("ratio", range(16, 25))
@@ -366,6 +366,23 @@ def test_power_of_an_empty_window_fails():
 
 # PRESCALER HARNESS
 
+def test_flatten_expands_symbols_with_their_sizes():
+    ports, lines = flatten((CASES / "divider_symbols.sp").read_text(), "pll_div")
+    assert ports == ["vdd", "vss", "clk", "div_out"]
+    assert "N1_xbuffer clock clk vdd vdd pmos_rvt l=20n nfin=3 asej={8e-16*3}" in lines
+    assert "N2_xbuffer clock clk vss vss nmos_rvt l=20n nfin=2 asej={8e-16*2}" in lines
+    # a size handed down two levels, an inner net by its hierarchical name
+    assert "N1_xflop_xinner div_out xflop.node vdd vdd pmos_rvt l=20n nfin=4" in lines
+    assert "Cwire_node_xflop xflop.node vss {0.15f*wire_div}" in lines
+    assert "xprescaler vdd vss clock div_out pll_prescaler" in lines
+
+
+def test_flatten_with_a_short_instance_fails():
+    text = (CASES / "divider_symbols.sp").read_text().replace("xbuffer clk clock vdd vss", "xbuffer clk clock vdd")
+    with pytest.raises(MeasureError, match="xbuffer has 3 nets for 4 ports"):
+        flatten(text, "pll_div")
+
+
 def test_harness_keeps_buffer_and_port_loads():
     text = harness((CASES / "divider_harness.sp").read_text(), "prescaler_conventional")
     lines = text.splitlines()
@@ -420,7 +437,11 @@ def flip_flop_devices(lines):
 def test_conventional_flip_flops_match_pll_prescaler():
     netlist = ROOT / "build" / "cells" / "pll_div.sp"
     assert netlist.exists(), "run make first: build/cells/pll_div.sp is missing"
-    _, merged = subcircuit(netlist.read_text(), "pll_prescaler")
+    _, merged = flatten(netlist.read_text(), "pll_prescaler", keep=())
+    # the flip-flop symbols' inner nets under the conventional prescaler's names
+    stages = {"first": "first", "second": "second", "second_foot": "foot2", "output_foot": "foot3"}
+    names = {f"xff{index}.{inner}": f"ff{index}_{outer}" for index in (1, 2, 3) for inner, outer in stages.items()}
+    merged = [" ".join(names.get(word, word) for word in line.split()) for line in merged]
     _, conventional = subcircuit((ROOT / "benches" / "prescaler_conventional.sp").read_text(),
                                  "prescaler_conventional")
     merged_devices = flip_flop_devices(merged)

@@ -182,8 +182,9 @@ def test_every_divider_capacitor_scales_with_wire_div():
     cells = divider_cells()
     for cell, (ports, lines) in cells.items():
         capacitors = [words for words in lines if words[0][0].upper() == "C"]
+        # an instance's nets: its words without parameters, less the subcircuit name last
         internal = {word for words in lines if words[0][0].upper() in "NX"
-                    for word in words[1:5 if words[0][0].upper() == "N" else -1] if "=" not in word}
+                    for word in ([w for w in words[1:] if "=" not in w][:4 if words[0][0].upper() == "N" else -1])}
         internal -= set(ports) | {"vdd", "vss", "0"}
         if internal:
             assert capacitors, f"{cell} carries no wire load on {sorted(internal)}"

@@ -1,0 +1,31 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {type=subcircuit
+format="@name @pinlist @symname nfin_q=@nfin_q nfin_q_b=@nfin_q_b"
+template="name=x1 nfin_q=1 nfin_q_b=1"}
+V {}
+S {}
+E {}
+L 4 -30 -40 30 -40 {}
+L 4 -30 40 30 40 {}
+L 4 -30 -40 -30 40 {}
+L 4 30 -40 30 40 {}
+L 4 -30 20 -20 30 {}
+L 4 -20 30 -30 40 {}
+L 4 -40 0 -30 0 {}
+L 4 -40 30 -30 30 {}
+L 4 30 0 40 0 {}
+L 4 30 20 40 20 {}
+L 4 0 -50 0 -40 {}
+L 4 0 40 0 50 {}
+B 5 -42.5 -2.5 -37.5 2.5 {name=d dir=in}
+B 5 -42.5 27.5 -37.5 32.5 {name=clock dir=in}
+B 5 37.5 -2.5 42.5 2.5 {name=q dir=out}
+B 5 37.5 17.5 42.5 22.5 {name=q_b dir=out}
+B 5 -2.5 -52.5 2.5 -47.5 {name=vdd dir=inout}
+B 5 -2.5 47.5 2.5 52.5 {name=vss dir=inout}
+T {d} -26 -6 0 0 0.12 0.12 {}
+T {q} 20 -6 0 0 0.12 0.12 {}
+T {q_b} 12 14 0 0 0.1 0.1 {}
+T {DFF} -14 -30 0 0 0.14 0.14 {}
+T {@name} -30 -62 0 0 0.15 0.15 {}
+T {@nfin_q/@nfin_q_b} 4 -18 0 0 0.1 0.1 {}
