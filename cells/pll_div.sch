@@ -21,9 +21,12 @@ T {a dip of q2_b to 55% of the supply} 740 106 0 0 0.15 0.15 {}
 T {does not pass} 740 122 0 0 0.15 0.15 {}
 T {4 fins p against 3 n: drives 36 gate} 900 140 0 0 0.15 0.15 {}
 T {fins of 6 flip-flops and their route} 900 156 0 0 0.15 0.15 {}
-T {OUTPUT} 1200 -120 0 0 0.3 0.3 {}
-T {div_out high in states 100 and 110 of the terminal cycle, held low from load_sync2} 1200 -90 0 0 0.15 0.15 {}
-T {until the counters have reloaded; 1 fin gates} 1200 -74 0 0 0.15 0.15 {}
+T {OUTPUT} 1200 -220 0 0 0.3 0.3 {}
+T {div_out high in states 110 and 010 (011 for 5) of the terminal cycle, held low from load_sync2} 1200 -190 0 0 0.15 0.15 {}
+T {until the counters have reloaded; 1 fin gates} 1200 -174 0 0 0.15 0.15 {}
+T {sample q2, not q1: the terminal decode gets three ring cycles after q2 falls in a divide-by-4 cycle. With q1} 1200 -158 0 0 0.15 0.15 {}
+T {it had two, missed them at ss with doubled wires, and div_out rose a ring cycle late after divide-by-4} 1200 -142 0 0 0.15 0.15 {}
+T {terminal cycles only: the first period after a reload read N + 1 where A = M - 2} 1200 -126 0 0 0.15 0.15 {}
 T {static, on the ring clock: one flip-flop from clock} 1500 100 0 0 0.15 0.15 {}
 T {to div_out, and no dip at an edge where div_out} 1500 116 0 0 0.15 0.15 {}
 T {stays high. Slave inverter 2 fins, output} 1500 132 0 0 0.15 0.15 {}
@@ -112,7 +115,7 @@ C {nand3.sym} 1400 20 0 0 {name=xoutput_d nfin_n=1 nfin_p=1}
 C {lab_pin.sym} 1400 -40 3 0 {name=l24 lab=vdd}
 C {lab_pin.sym} 1400 80 1 0 {name=l25 lab=vss}
 C {lab_pin.sym} 1320 0 0 0 {name=l26 lab=terminal}
-C {lab_pin.sym} 1320 20 0 0 {name=l27 lab=q1}
+C {lab_pin.sym} 1320 20 0 0 {name=l27 lab=q2}
 C {lab_wire.sym} 1320 40 0 0 {name=l28 lab=load_pending_b}
 C {flop_static.sym} 1560 20 0 0 {name=xoutput nfin_q=2 nfin_q_b=3}
 C {lab_pin.sym} 1560 -50 3 0 {name=l29 lab=vdd}
@@ -407,7 +410,7 @@ N 1160 50 1200 50 {lab=load_count_b}
 N 1400 -20 1400 -40 {lab=vdd}
 N 1400 60 1400 80 {lab=vss}
 N 1320 0 1360 0 {lab=terminal}
-N 1320 20 1360 20 {lab=q1}
+N 1320 20 1360 20 {lab=q2}
 N 1280 40 1360 40 {lab=load_pending_b}
 N 1560 -30 1560 -50 {lab=vdd}
 N 1560 70 1560 90 {lab=vss}
