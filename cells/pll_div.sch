@@ -35,34 +35,36 @@ T {LOAD RETIMING} 40 280 0 0 0.3 0.3 {}
 T {load_frame takes load_sync2 only at an enabled edge and holds otherwise; a div_load pulse must span one prescaler cycle (5 ring cycles) to be seen} 40 310 0 0 0.15 0.15 {}
 T {1 fin: load_sync1 may go metastable,} 60 480 0 0 0.15 0.15 {}
 T {load_sync2 resolves one ring cycle later} 60 496 0 0 0.15 0.15 {}
-T {frame enable straight from q2_b and q2, no decode gate:} 400 490 0 0 0.15 0.15 {}
-T {a decode of state 000 lagged the state by most of a ring} 400 506 0 0 0.15 0.15 {}
-T {cycle at ss with doubled wires and missed it in a} 400 522 0 0 0.15 0.15 {}
-T {divide-by-4 cycle. 1 fin: two gates on q2_b, as the decode had} 400 538 0 0 0.15 0.15 {}
-T {static: holds a level} 600 360 0 0 0.15 0.15 {}
-T {while the counters read it} 600 344 0 0 0.15 0.15 {}
+T {frame enable straight from q2_b and q2,} 400 490 0 0 0.15 0.15 {}
+T {no decode gate: a decode of state 000} 400 506 0 0 0.15 0.15 {}
+T {lagged the state by most of a ring cycle} 400 522 0 0 0.15 0.15 {}
+T {at ss with doubled wires and missed it} 400 538 0 0 0.15 0.15 {}
+T {in a divide-by-4 cycle. 1 fin: two gates} 400 554 0 0 0.15 0.15 {}
+T {on q2_b, as many as the decode had} 400 570 0 0 0.15 0.15 {}
+T {static: holds a level} 660 470 0 0 0.15 0.15 {}
+T {while the counters read it} 660 486 0 0 0.15 0.15 {}
 T {load_frame on the counter clock; the reload is} 780 510 0 0 0.15 0.15 {}
 T {the counter cycle where they differ} 780 526 0 0 0.15 0.15 {}
 T {3 fins: reload_first and its complement drive 10 gates; at 1 fin reload_first} 1000 480 0 0 0.15 0.15 {}
 T {took two ring cycles to rise at ss with doubled wires and the first reload} 1000 496 0 0 0.15 0.15 {}
 T {loaded M in place of M - 1} 1000 512 0 0 0.15 0.15 {}
-T {PROGRAM REGISTER} 40 620 0 0 0.3 0.3 {}
-T {latches open while load_sync2 is high, a prescaler cycle} 40 650 0 0 0.15 0.15 {}
-T {or more before the first reload, so that M - 1 has settled} 40 666 0 0 0.15 0.15 {}
-T {when reload_first rises. 1 fin} 40 682 0 0 0.15 0.15 {}
+T {PROGRAM REGISTER} 40 590 0 0 0.3 0.3 {}
+T {latches open while load_sync2 is high, a prescaler cycle} 40 620 0 0 0.15 0.15 {}
+T {or more before the first reload, so that M - 1 has settled} 40 636 0 0 0.15 0.15 {}
+T {when reload_first rises. 1 fin} 40 652 0 0 0.15 0.15 {}
 T {2 fins: the enable phases} 340 720 0 0 0.15 0.15 {}
 T {drive 20 gate fins of 5 latches} 340 736 0 0 0.15 0.15 {}
-T {PROGRAM COUNTER} 560 620 0 0 0.3 0.3 {}
-T {down count to 1; the terminal reload loads M, the first reload M - 1, so that the first div_out edge lands about N ring cycles after div_load} 560 650 0 0 0.15 0.15 {}
-T {M - 1 from the latched program, static: bit 0 is program_m0_b.} 520 690 0 0 0.15 0.15 {}
-T {1 fin: it settles while load_sync2 waits for the frame} 520 706 0 0 0.15 0.15 {}
-T {M or M - 1, inverting: reload_first switches only this gate and the} 960 690 0 0 0.15 0.15 {}
-T {select. 1 fin: two ring cycles from reload_first to the counter edge} 960 706 0 0 0.15 0.15 {}
+T {PROGRAM COUNTER} 560 600 0 0 0.3 0.3 {}
+T {down count to 1; the terminal reload loads M, the first reload M - 1, so that the first div_out edge lands about N ring cycles after div_load} 560 626 0 0 0.15 0.15 {}
+T {M - 1 from the latched program, static: bit 0 is program_m0_b.} 520 650 0 0 0.15 0.15 {}
+T {1 fin: it settles while load_sync2 waits for the frame} 520 666 0 0 0.15 0.15 {}
+T {M or M - 1, inverting: reload_first switches only this gate and the} 960 650 0 0 0.15 0.15 {}
+T {select. 1 fin: two ring cycles from reload_first to the counter edge} 960 666 0 0 0.15 0.15 {}
 T {load or count select, inverting} 1160 1290 0 0 0.15 0.15 {}
 T {static flip-flops: a counter clock phase lasts up to 3 ns at 1 GHz,} 1300 1290 0 0 0.15 0.15 {}
 T {too long for dynamic nodes when hot. 1 fin: they run at a} 1300 1306 0 0 0.15 0.15 {}
 T {quarter of the input rate} 1300 1322 0 0 0.15 0.15 {}
-T {next count, 1 fin} 1600 690 0 0 0.15 0.15 {}
+T {next count, 1 fin} 1600 650 0 0 0.15 0.15 {}
 T {terminal count at 1} 1600 1240 0 0 0.15 0.15 {}
 T {reload at terminal count or at the first reload;} 1580 1440 0 0 0.15 0.15 {}
 T {2 fins: reload drives the 5 select gates} 1580 1456 0 0 0.15 0.15 {}
@@ -70,8 +72,8 @@ T {SWALLOW COUNTER} 560 1620 0 0 0.3 0.3 {}
 T {down count from A, holds at 0; static flip-flops and gates of 1 fin} 560 1650 0 0 0.15 0.15 {}
 T {first reload with M = 4 and A = 3 loads 2:} 560 1830 0 0 0.15 0.15 {}
 T {the swallow must end within M - 2 cycles} 560 1846 0 0 0.15 0.15 {}
-T {modulus control low once the swallow count is 0, and during} 1100 2240 0 0 0.15 0.15 {}
-T {the first reload, so that the counters reload at a known edge} 1100 2256 0 0 0.15 0.15 {}
+T {modulus control low once the swallow count is 0, and during} 1080 2300 0 0 0.15 0.15 {}
+T {the first reload, so that the counters reload at a known edge} 1080 2316 0 0 0.15 0.15 {}
 C {iopin.sym} 0 -240 0 1 {name=p1 lab=vdd}
 C {iopin.sym} 0 -200 0 1 {name=p2 lab=vss}
 C {ipin.sym} 0 0 0 0 {name=p3 lab=clk}
@@ -230,7 +232,7 @@ C {lab_pin.sym} 920 810 0 0 {name=l118 lab=program_m0}
 C {aoi22.sym} 1200 780 0 0 {name=xprogram0_select nfin_n=1 nfin_p=1}
 C {lab_pin.sym} 1200 710 3 0 {name=l119 lab=vdd}
 C {lab_pin.sym} 1200 850 1 0 {name=l120 lab=vss}
-C {lab_wire.sym} 1120 770 0 0 {name=l121 lab=program_load0_b}
+C {lab_wire.sym} 1060 780 0 0 {name=l121 lab=program_load0_b}
 C {lab_pin.sym} 1120 750 0 0 {name=l122 lab=reload}
 C {lab_pin.sym} 1120 790 0 0 {name=l123 lab=reload_b}
 C {lab_pin.sym} 1120 810 0 0 {name=l124 lab=program0}
@@ -251,7 +253,7 @@ C {lab_pin.sym} 920 1010 0 0 {name=l136 lab=program_m1}
 C {aoi22.sym} 1200 980 0 0 {name=xprogram1_select nfin_n=1 nfin_p=1}
 C {lab_pin.sym} 1200 910 3 0 {name=l137 lab=vdd}
 C {lab_pin.sym} 1200 1050 1 0 {name=l138 lab=vss}
-C {lab_wire.sym} 1120 970 0 0 {name=l139 lab=program_load1_b}
+C {lab_wire.sym} 1060 980 0 0 {name=l139 lab=program_load1_b}
 C {lab_pin.sym} 1120 950 0 0 {name=l140 lab=reload}
 C {lab_pin.sym} 1120 990 0 0 {name=l141 lab=reload_b}
 C {lab_pin.sym} 1120 1010 0 0 {name=l142 lab=program_odd}
@@ -272,7 +274,7 @@ C {lab_pin.sym} 920 1210 0 0 {name=l154 lab=program_m2}
 C {aoi22.sym} 1200 1180 0 0 {name=xprogram2_select nfin_n=1 nfin_p=1}
 C {lab_pin.sym} 1200 1110 3 0 {name=l155 lab=vdd}
 C {lab_pin.sym} 1200 1250 1 0 {name=l156 lab=vss}
-C {lab_wire.sym} 1120 1170 0 0 {name=l157 lab=program_load2_b}
+C {lab_wire.sym} 1060 1180 0 0 {name=l157 lab=program_load2_b}
 C {lab_pin.sym} 1120 1150 0 0 {name=l158 lab=reload}
 C {lab_pin.sym} 1120 1190 0 0 {name=l159 lab=reload_b}
 C {lab_pin.sym} 1120 1210 0 0 {name=l160 lab=program2_next_b}
