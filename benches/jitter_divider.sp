@@ -69,6 +69,9 @@ Hsense sense 0 Vsense 1
 .nodeset v(xdivider.load_frame_b)={1*vdd}
 .nodeset v(xdivider.load_frame)={0*vdd}
 .nodeset v(xdivider.xload_frame_b.slave)={0*vdd}
+.nodeset v(xdivider.terminal_held_b)={1*vdd}
+.nodeset v(xdivider.terminal_held)={0*vdd}
+.nodeset v(xdivider.xterminal_held_b.slave)={0*vdd}
 .nodeset v(xdivider.load_sync1)={1*vdd}
 .nodeset v(xdivider.load_sync2)={0*vdd}
 .nodeset v(xdivider.program_m0)={0*vdd}

@@ -101,6 +101,9 @@ Cwire_clk_out clk_out vss 0.15f
 .ic v(xdiv.load_frame_b)={1*vdd}
 .ic v(xdiv.load_frame)={0*vdd}
 .ic v(xdiv.xload_frame_b.slave)={0*vdd}
+.ic v(xdiv.terminal_held_b)={1*vdd}
+.ic v(xdiv.terminal_held)={0*vdd}
+.ic v(xdiv.xterminal_held_b.slave)={0*vdd}
 .ic v(xdiv.load_sync1)={1*vdd}
 .ic v(xdiv.load_sync2)={0*vdd}
 .ic v(div_out)={0*vdd}

@@ -70,6 +70,9 @@ Xdivider vdd vss out low high high low low low div_out pll_div
 .ic v(xdivider.load_frame_b)={1*vdd}
 .ic v(xdivider.load_frame)={0*vdd}
 .ic v(xdivider.xload_frame_b.slave)={0*vdd}
+.ic v(xdivider.terminal_held_b)={1*vdd}
+.ic v(xdivider.terminal_held)={0*vdd}
+.ic v(xdivider.xterminal_held_b.slave)={0*vdd}
 .ic v(xdivider.load_sync1)={1*vdd}
 .ic v(xdivider.load_sync2)={0*vdd}
 .ic v(div_out)={0*vdd}

@@ -22,11 +22,9 @@ T {does not pass} 740 122 0 0 0.15 0.15 {}
 T {4 fins p against 3 n: drives 36 gate} 900 140 0 0 0.15 0.15 {}
 T {fins of 6 flip-flops and their route} 900 156 0 0 0.15 0.15 {}
 T {OUTPUT} 1200 -220 0 0 0.3 0.3 {}
-T {div_out high in states 110 and 010 (011 for 5) of the terminal cycle, held low from load_sync2} 1200 -190 0 0 0.15 0.15 {}
+T {div_out high in states 100 and 110 of the terminal cycle, held low from load_sync2} 1200 -190 0 0 0.15 0.15 {}
 T {until the counters have reloaded; 1 fin gates} 1200 -174 0 0 0.15 0.15 {}
-T {sample q2, not q1: the terminal decode gets three ring cycles after q2 falls in a divide-by-4 cycle. With q1} 1200 -158 0 0 0.15 0.15 {}
-T {it had two, missed them at ss with doubled wires, and div_out rose a ring cycle late after divide-by-4} 1200 -142 0 0 0.15 0.15 {}
-T {terminal cycles only: the first period after a reload read N + 1 where A = M - 2} 1200 -126 0 0 0.15 0.15 {}
+T {the terminal count comes held from the counter edge (terminal_held, beside the program counter)} 1200 -158 0 0 0.15 0.15 {}
 T {static, on the ring clock: one flip-flop from clock} 1500 100 0 0 0.15 0.15 {}
 T {to div_out, and no dip at an edge where div_out} 1500 116 0 0 0.15 0.15 {}
 T {stays high. Slave inverter 2 fins, output} 1500 132 0 0 0.15 0.15 {}
@@ -74,6 +72,10 @@ T {first reload with M = 4 and A = 3 loads 2:} 560 1830 0 0 0.15 0.15 {}
 T {the swallow must end within M - 2 cycles} 560 1846 0 0 0.15 0.15 {}
 T {modulus control low once the swallow count is 0, and during} 1080 2300 0 0 0.15 0.15 {}
 T {the first reload, so that the counters reload at a known edge} 1080 2316 0 0 0.15 0.15 {}
+T {terminal held: count at 2 and no first reload, taken at the counter edge; 1 fin} 1560 1650 0 0 0.15 0.15 {}
+T {the output gate sees it a flip-flop delay after the edge, not after the three-input decode: with the decode} 1560 1666 0 0 0.15 0.15 {}
+T {it missed state 100 of divide-by-4 terminal cycles at ss with doubled wires, div_out rose a ring cycle} 1560 1682 0 0 0.15 0.15 {}
+T {late after those only, and the first period after a reload read N + 1 where A = M - 2} 1560 1698 0 0 0.15 0.15 {}
 C {iopin.sym} 0 -240 0 1 {name=p1 lab=vdd}
 C {iopin.sym} 0 -200 0 1 {name=p2 lab=vss}
 C {ipin.sym} 0 0 0 0 {name=p3 lab=clk}
@@ -116,8 +118,8 @@ C {lab_pin.sym} 1160 50 0 0 {name=l23 lab=load_count_b}
 C {nand3.sym} 1400 20 0 0 {name=xoutput_d nfin_n=1 nfin_p=1}
 C {lab_pin.sym} 1400 -40 3 0 {name=l24 lab=vdd}
 C {lab_pin.sym} 1400 80 1 0 {name=l25 lab=vss}
-C {lab_pin.sym} 1320 0 0 0 {name=l26 lab=terminal}
-C {lab_pin.sym} 1320 20 0 0 {name=l27 lab=q2}
+C {lab_pin.sym} 1320 0 0 0 {name=l26 lab=terminal_held}
+C {lab_pin.sym} 1320 20 0 0 {name=l27 lab=q1}
 C {lab_wire.sym} 1320 40 0 0 {name=l28 lab=load_pending_b}
 C {flop_static.sym} 1560 20 0 0 {name=xoutput nfin_q=2 nfin_q_b=3}
 C {lab_pin.sym} 1560 -50 3 0 {name=l29 lab=vdd}
@@ -385,6 +387,24 @@ C {lab_pin.sym} 920 2240 0 0 {name=l247 lab=swallow1}
 C {lab_pin.sym} 920 2260 0 0 {name=l248 lab=swallow0}
 C {lab_pin.sym} 920 2280 0 0 {name=l249 lab=reload_first_b}
 C {lab_pin.sym} 1080 2260 0 1 {name=l250 lab=modulus_b}
+C {nor3.sym} 1640 1560 0 0 {name=xcount_two nfin_n=1 nfin_p=1}
+C {nand2.sym} 1780 1550 0 0 {name=xterminal_next nfin_n=1 nfin_p=1}
+C {flop_static.sym} 1960 1550 0 0 {name=xterminal_held_b}
+C {lab_pin.sym} 1560 1540 0 0 {name=l301 lab=program2}
+C {lab_pin.sym} 1560 1560 0 0 {name=l302 lab=program1_b}
+C {lab_pin.sym} 1560 1580 0 0 {name=l303 lab=program0}
+C {lab_pin.sym} 1640 1500 3 0 {name=l304 lab=vdd}
+C {lab_pin.sym} 1640 1620 1 0 {name=l305 lab=vss}
+C {lab_wire.sym} 1710 1560 0 0 {name=l306 lab=count_two}
+C {lab_pin.sym} 1720 1500 3 0 {name=l307 lab=reload_first_b}
+C {lab_pin.sym} 1780 1500 3 0 {name=l308 lab=vdd}
+C {lab_pin.sym} 1780 1600 1 0 {name=l309 lab=vss}
+C {lab_wire.sym} 1870 1550 0 0 {name=l310 lab=terminal_next_b}
+C {lab_pin.sym} 1880 1580 0 0 {name=l311 lab=count_clock}
+C {lab_pin.sym} 2040 1550 0 1 {name=l312 lab=terminal_held_b}
+C {lab_pin.sym} 2040 1570 0 1 {name=l313 lab=terminal_held}
+C {lab_pin.sym} 1960 1480 3 0 {name=l314 lab=vdd}
+C {lab_pin.sym} 1960 1620 1 0 {name=l315 lab=vss}
 N 120 -30 120 -50 {lab=vdd}
 N 120 30 120 50 {lab=vss}
 N 0 0 80 0 {lab=clk}
@@ -411,8 +431,8 @@ N 1160 30 1200 30 {lab=load_sync2}
 N 1160 50 1200 50 {lab=load_count_b}
 N 1400 -20 1400 -40 {lab=vdd}
 N 1400 60 1400 80 {lab=vss}
-N 1320 0 1360 0 {lab=terminal}
-N 1320 20 1360 20 {lab=q2}
+N 1320 0 1360 0 {lab=terminal_held}
+N 1320 20 1360 20 {lab=q1}
 N 1280 40 1360 40 {lab=load_pending_b}
 N 1560 -30 1560 -50 {lab=vdd}
 N 1560 70 1560 90 {lab=vss}
@@ -669,3 +689,19 @@ N 920 2240 960 2240 {lab=swallow1}
 N 920 2260 960 2260 {lab=swallow0}
 N 920 2280 960 2280 {lab=reload_first_b}
 N 1040 2260 1080 2260 {lab=modulus_b}
+N 1560 1540 1600 1540 {lab=program2}
+N 1560 1560 1600 1560 {lab=program1_b}
+N 1560 1580 1600 1580 {lab=program0}
+N 1640 1520 1640 1500 {lab=vdd}
+N 1640 1600 1640 1620 {lab=vss}
+N 1680 1560 1740 1560 {lab=count_two}
+N 1740 1540 1720 1540 {lab=reload_first_b}
+N 1720 1540 1720 1500 {lab=reload_first_b}
+N 1780 1520 1780 1500 {lab=vdd}
+N 1780 1580 1780 1600 {lab=vss}
+N 1820 1550 1920 1550 {lab=terminal_next_b}
+N 1880 1580 1920 1580 {lab=count_clock}
+N 2000 1550 2040 1550 {lab=terminal_held_b}
+N 2000 1570 2040 1570 {lab=terminal_held}
+N 1960 1500 1960 1480 {lab=vdd}
+N 1960 1600 1960 1620 {lab=vss}

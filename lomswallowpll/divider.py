@@ -80,20 +80,20 @@ BUFFER_DEPTH = 6
 # two ring edges before the counter edge that starts a period's terminal cycle: the prescaler in
 # state 110, the program count at 2, the swallow count at A - (M - 2) or 0, no load pending. The
 # ring clock and count_clock are low at t = 0, so every master latch follows its input and every
-# slave latch holds the level set here; the first div_out edge comes about five ring edges later,
-# where the output flip-flop samples q2 high in the terminal cycle
+# slave latch holds the level set here; the first div_out edge comes about four ring edges later
 PRESCALER_STATE = {"q1": 1, "q2": 1, "q2_b": 0, "q3": 0}
 # flip-flop output: level, with its complement and slave (slave = NOT q)
-FLIP_FLOPS = {"program0": 0, "program1": 1, "program2": 0, "load_count": 0, "load_frame_b": 1}
+FLIP_FLOPS = {"program0": 0, "program1": 1, "program2": 0, "load_count": 0, "load_frame_b": 1,
+              "terminal_held_b": 1}
 # N = 19 (M = 4, A = 3) still holds a swallow of 1 at count 2. Set it: with the swallow spent, the
 # first period read 18 at ss with doubled wires
 SWALLOW = ("swallow0", "swallow1")
-FLIP_FLOP_COMPLEMENTS = {"load_frame_b": "load_frame"}
+FLIP_FLOP_COMPLEMENTS = {"load_frame_b": "load_frame", "terminal_held_b": "terminal_held"}
 # TSPC flip-flops of the load synchroniser: load_sync1 is NOT div_load
 SYNCHRONISER = {"load_sync1": 1, "load_sync2": 0}
 # the output flip-flop: div_out = its slave node, output_b between them
 OUTPUT = {"div_out": 0, "xoutput.slave": 0, "output_b": 1}
-FIRST_EDGE_CYCLES = 5
+FIRST_EDGE_CYCLES = 4
 COUNT_CLOCK = "count_clock"
 # each counter flip-flop inverts count_clock locally; the farthest of them gives the skew
 COUNT_CLOCK_B = "xprogram0.clock_b"

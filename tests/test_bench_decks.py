@@ -45,7 +45,7 @@ def test_bias_nodesets(deck, ring):
 def test_divider_held_in_a_legal_state(deck, divider):
     text = (BENCHES / deck).read_text()
     held = dict(re.findall(rf"^\.ic v\({divider}\.([\w.]+)\)=\{{([01])\*vdd\}}$", text, re.MULTILINE))
-    assert len(held) == 44
+    assert len(held) == 47
     # N = 24: M = 6 registered, A = 0
     assert [held[f"program_m{bit}"] for bit in range(3)] == ["0", "1", "1"]
     assert [held[f"program_a{bit}"] for bit in range(2)] == ["0", "0"]
