@@ -8,7 +8,7 @@ RUNS := build/signoff/lomswallowpll.sim
 CORNER ?= tt
 WIRE_DIV ?= 1
 
-.PHONY: all cells schematics test loop loop-whole tuning phase-noise spur divider-sweep flow clean
+.PHONY: all cells test loop loop-whole tuning phase-noise spur divider-sweep flow clean
 .SECONDARY:
 
 all: cells
@@ -25,10 +25,6 @@ build/xschem/%.spice: cells/%.sch $(SYMBOLS) xschem/xschemrc xschem/nfet.sym xsc
 build/cells/%.sp: build/xschem/%.spice lomswallowpll/netlist.py
 	@mkdir -p build/cells
 	$(PYTHON) -m lomswallowpll.netlist $< $@ $(foreach cell,$(WIRE_SCALED_$*),--wire-scaled $(cell))
-
-# the leaf schematics are written from device lists by their scripts; make cells does not rerun them
-schematics:
-	for script in cells/*_schematic.py; do PYTHONPATH=. $(PYTHON) $$script || exit 1; done
 
 clean:
 	rm -rf build

@@ -6,18 +6,18 @@ S {}
 E {}
 T {STARVED RING STAGE} -240 -300 0 0 0.3 0.3 {}
 T {inverter between a starve header and footer, each with an always-on device beside it; load: fixed capacitor and the band bank} -240 -260 0 0 0.15 0.15 {}
-C {iopin.sym} -240 -200 0 1 {name=p1 lab=vdd}
-C {ipin.sym} -240 -140 0 0 {name=p2 lab=starve_p}
-C {ipin.sym} -240 0 0 0 {name=p3 lab=in}
+C {iopin.sym} -240 -200 0 1 {name=p11 lab=vdd}
+C {ipin.sym} -240 -140 0 0 {name=p3 lab=starve_p}
+C {ipin.sym} -240 0 0 0 {name=p1 lab=in}
 C {ipin.sym} -240 140 0 0 {name=p4 lab=starve_n}
-C {iopin.sym} -240 200 0 1 {name=p5 lab=vss}
-C {opin.sym} 1560 0 0 0 {name=p6 lab=out}
-C {ipin.sym} -240 280 0 0 {name=p7 lab=band0}
-C {ipin.sym} -240 300 0 0 {name=p8 lab=band1}
-C {ipin.sym} -240 320 0 0 {name=p9 lab=band2}
-C {ipin.sym} -240 340 0 0 {name=p10 lab=band3}
-C {ipin.sym} -240 360 0 0 {name=p11 lab=band4}
-C {ipin.sym} -240 380 0 0 {name=p12 lab=band5}
+C {iopin.sym} -240 200 0 1 {name=p12 lab=vss}
+C {opin.sym} 1560 0 0 0 {name=p2 lab=out}
+C {ipin.sym} -240 280 0 0 {name=p5 lab=band0}
+C {ipin.sym} -240 300 0 0 {name=p6 lab=band1}
+C {ipin.sym} -240 320 0 0 {name=p7 lab=band2}
+C {ipin.sym} -240 340 0 0 {name=p8 lab=band3}
+C {ipin.sym} -240 360 0 0 {name=p9 lab=band4}
+C {ipin.sym} -240 380 0 0 {name=p10 lab=band5}
 C {pfet.sym} 0 -140 0 0 {name=N1 model=pmos_rvt l=20n nfin=48}
 T {nfin 48: starve header} -230 -175 0 0 0.15 0.15 {}
 C {pfet.sym} 240 -140 0 0 {name=N5 model=pmos_rvt l=20n nfin=3}

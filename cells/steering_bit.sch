@@ -25,13 +25,13 @@ N 220 -90 220 -70 {lab=source_leg}
 N 220 -10 400 -10 {lab=source}
 N 220 30 400 30 {lab=sink}
 N 220 90 220 110 {lab=sink_leg}
-C {iopin.sym} -200 -180 0 1 {name=p1 lab=vdd}
-C {iopin.sym} -200 200 0 1 {name=p2 lab=vss}
-C {ipin.sym} -200 20 0 0 {name=p3 lab=icp}
-C {ipin.sym} -200 -120 0 0 {name=p4 lab=pbias}
-C {ipin.sym} -200 140 0 0 {name=p5 lab=ngate}
-C {iopin.sym} 400 -10 0 0 {name=p6 lab=source}
-C {iopin.sym} 400 30 0 0 {name=p7 lab=sink}
+C {iopin.sym} -200 -180 0 1 {name=p6 lab=vdd}
+C {iopin.sym} -200 200 0 1 {name=p7 lab=vss}
+C {ipin.sym} -200 20 0 0 {name=p1 lab=icp}
+C {ipin.sym} -200 -120 0 0 {name=p2 lab=pbias}
+C {ipin.sym} -200 140 0 0 {name=p3 lab=ngate}
+C {iopin.sym} 400 -10 0 0 {name=p4 lab=source}
+C {iopin.sym} 400 30 0 0 {name=p5 lab=sink}
 C {pfet.sym} 200 -120 0 0 {name=Nsource model=pmos_rvt l=20n nfin=nfin_mirror}
 C {pfet.sym} 200 -40 0 0 {name=Nsource_switch model=pmos_rvt l=20n nfin=nfin_switch}
 C {nfet.sym} 200 60 0 0 {name=Nsink_switch model=nmos_rvt l=20n nfin=nfin_switch}

@@ -318,7 +318,14 @@ def lock_run(folder, cells, code, seed, skew, name, periods=LOCK_PERIODS, full=F
         # some seeds' operating points converge only at the default reltol; the run is
         # repeated there and counted, since its charge reads about 25 aC less precisely
         deck.write_text(text.replace(TOLERANCE_LINE, TOLERANCE_LINE.replace(" reltol=1e-5", "")))
-        results = spice.run(deck, target, params, name=f"{name}.sp")
+        try:
+            results = spice.run(deck, target, params, name=f"{name}.sp")
+        except spice.BenchError:
+            if "operating point could not be simulated" not in log.read_text():
+                raise
+            # a seed whose operating point fails at both tolerances is run with a 100 GOhm shunt
+            deck.write_text(text.replace(TOLERANCE_LINE, ".options rshunt=1e11\n"))
+            results = spice.run(deck, target, params, name=f"{name}.sp")
         results["fallback"] = 1
     spice.need(results, "vmid", "power", "release_start", "release_edge")
     return results, target
