@@ -320,3 +320,99 @@ as each item says.
 - **Search count cleared too late.** With the first divider edge about one reference period after
   the load, it raced the controller's clear of the search counter. Fix: the clear ends at the
   falling reference edge after the load (model and logic benches).
+
+Schematics, controller flow and release
+---------------------------------------
+
+Figures here come from ``signoff sim`` runs of single benches on the schematic, and from the
+controller's flow bench, as each item says.
+
+- **Leaf cells unreadable.** The blocks were written by scripts that set every device in a grid
+  joined only by net labels (301 transistors in one sheet for ``pll_div``). Fix: each block is
+  drawn in xschem from small symbols, each drawn once and sized by instance parameters:
+  ``inverter``, ``nand2``, ``nor2``, ``nand3``, ``nor3``, ``aoi22``, ``oai21``,
+  ``transmission_gate``, ``latch``, ``flop_tspc``, ``flop_merged`` (the prescaler's TSPC
+  flip-flop with its merged NOR), ``flop_static``, ``flop_reset`` (the detector's flip-flop),
+  ``steering_bit`` (one pump current bit), ``ring_stage`` and ``bank_bit``. Devices and symbols
+  are joined by wires, with supplies and bias rails by label. The scripts and the schematic writer
+  are gone; the ``.sch`` files are the sources.
+- **Two blocks sharing a symbol.** signoff joins every block's netlist into one deck, and the
+  divider's wire loads scale with ``wire_div`` where the others' do not. Fix: the netlister names
+  each child after its block (``pll_div_inverter``), scales a wire-scaled block's children too,
+  and writes junction areas from a size parameter.
+- **Crossing wires do not connect in xschem.** An output wire drawn across a drain wire left the
+  drain open in a first NAND. Fix: every junction is a wire end.
+- **Mismatch shared by every instance.** The pump bench appended one threshold offset to each
+  device line of a subcircuit, so every instance of a symbol would have drawn the same offset.
+  Fix: each child instance in a mismatch cell gets its own renamed copy, down every level, with
+  its own draws; the count of draws equals the flattened cell's transistors (146). The draws'
+  order changed, so the seeds' offsets changed (pump bench, tt: worst seed 20.2 ps before,
+  15.5 ps after; spur −64.2 and −59.3 dBc).
+- **A seed's operating point with no solution.** Under the new draws, seed 7's first lock run
+  found no operating point at either tolerance; it converges with a 100 GOhm shunt, which the
+  lock runs now try last.
+- **First period one ring cycle long (mended).** At ss with doubled wires the output flip-flop
+  sampled the three-input terminal decode (three 1-fin p-devices in series) as it crossed
+  mid-rail, 1.26 ring cycles after q2 fell: in a divide-by-4 terminal cycle ``div_out`` rose a
+  cycle late. Steady frames cancel the delay; when A = M − 2 the first frame after a reload ends
+  in a divide-by-5 cycle and the next in a divide-by-4, so N = 18 and 23 read N + 1. Clamping A
+  to M − 3, as first proposed, would by analysis move the error to N = 19. A first fix sampled
+  q2 instead of q1 (18 and 23 right), but its gate sits in the 4/5 loop and cost 2.3% of ceiling
+  with 38 ps of slack. Fix: a flip-flop on the counter clock holds "count at 2, no first reload",
+  and the output gate reads it with q1 (28 transistors; 443 in the divider). Scratch deck at ss
+  with doubled wires, 7.2 GHz: N = 18 reads 18, 18 and N = 23 reads 23, 23 (they read 19, 18 and
+  24, 23); the held terminal settles 101 ps before its sampling edge. Divider bench at ss with
+  doubled wires: no miscount, ceilings 11.07 / 10.55 GHz.
+- **Controller setup miss at the slow corner.** The flow's first run missed setup by about
+  100 ps after global routing: the lock monitor's window arithmetic runs from the falling-edge
+  Gray synchroniser to the rising edge, half a reference period, and the platform's adder map
+  built ripple chains of full adders. Fix: ABC gets a 2 ns target and the adder map is off;
+  setup slack +0.617 ns (flow bench).
+- **Routing cost.** Detailed routing on this kit costs 6 to 8 CPU-minutes an iteration, with
+  pin access, and four iterations reach zero violations (598, 47, 7, 0). 40% and then 30%
+  utilisation gave the same violations at a similar cost.
+
+Equality of the redrawn cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each redrawn block's netlist (``build/cells/NAME.sp``, wire, route and junction estimates
+included) was compared with the one built from the scripts at 98cb608. Both are read by ngspice
+with the kit's TT models and expanded flat (``listing e``, so that symbol parameters are
+evaluated); netgen's ``lvs`` then compares the flat lists: topology, fins and length of every
+transistor, and the value of every capacitor and resistor. The script for this lived outside the
+project and was run once a cell; it is not kept, since the scripts it compared against are gone.
+A changed fin count and a changed wire load, planted in copies, each read as different.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Transistors, capacitors, resistors
+     - netgen
+   * - ``pll_div`` (``wire_div`` 1 and 2)
+     - 415, 212, 0
+     - Circuits match uniquely
+   * - ``pll_vco``
+     - 52, 60, 5
+     - Circuits match uniquely
+   * - ``pll_bias``
+     - 20, 11, 6
+     - Circuits match uniquely
+   * - ``pll_pfd``
+     - 58, 25, 0
+     - Circuits match uniquely
+   * - ``pll_cp``
+     - 62, 32, 0
+     - Circuits match uniquely
+   * - ``pll_lf``
+     - 6, 4, 1
+     - Circuits match uniquely
+   * - ``pll_outbuf``
+     - 6, 2, 0
+     - Circuits match uniquely
+
+The first-period fix came after the comparison, and adds 28 transistors to ``pll_div``. Each
+bench was then rerun at tt on the redrawn cells (schematic): the ring, model and loop benches
+gave the figures of the CI run at c82f208 to the fourth digit or better; the divider bench gave
+its ceilings, skew and latency within a bisection step; the pump bench gave the same nominal
+figures, and new mismatch figures from the new order of draws.
