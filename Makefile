@@ -8,7 +8,7 @@ RUNS := build/signoff/lomswallowpll.sim
 CORNER ?= tt
 WIRE_DIV ?= 1
 
-.PHONY: all cells schematics test loop loop-whole tuning phase-noise divider-sweep clean
+.PHONY: all cells schematics test loop loop-whole tuning phase-noise relock divider-sweep clean
 .SECONDARY:
 
 all: cells
@@ -78,6 +78,12 @@ phase-noise: cells
 	signoff sim signoff/lomswallowpll.toml model --corner ss
 	$(PYTHON) -m lomswallowpll.jitter plot $(RUNS).model/spec/model/ss/phase_noise.csv doc/phase_noise.png \
 		--title "Phase noise by source, 6 GHz, ss (schematic, model bench; estimate)"
+
+# the model's worst relock after an N change at tt, from the model bench's relock trace
+relock: cells
+	signoff sim signoff/lomswallowpll.toml model --corner tt
+	$(PYTHON) -m lomswallowpll.figures relock $(RUNS).model/spec/model/tt/relock.csv doc/relock_transient.png \
+		--title "Worst relock after an N change, tt (model bench, phase-domain model)"
 
 # the divider bench with every N at every input from 1.0 to 7.2 GHz, outside CI
 JOBS ?= 8

@@ -1,4 +1,4 @@
-"""Datasheet plots from the run folders of the ring and loop benches."""
+"""Datasheet plots from the run folders of the ring, loop and model benches."""
 
 import argparse
 import csv
@@ -128,11 +128,58 @@ def lock_transient(folder, image, title):
     return Path(image)
 
 
+SETTLED_PS = 5  # the specification's relock band
+RELOCK_LIMIT_NS = 400  # the specification's relock time
+
+
+def relock_transient(table, image, title):
+    """Error from the static offset and vctrl at each divider edge through the worst relock, from
+    the model bench's relock.csv; the 5 ps band, the 400 ns limit and the settling edge marked."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    data = read_table(table, 4)
+    times, errors, controls, divisors = data[:, 0] * 1e9, data[:, 1] * 1e12, data[:, 2], data[:, 3]
+    after = times > 0
+    if not after.any() or after.all():
+        raise ValueError(f"{table}: no divider edges on both sides of the N change")
+    start, target = int(divisors[~after][-1]), int(divisors[after][0])
+    outside = np.nonzero(after & (np.abs(errors) >= SETTLED_PS))[0]
+    settled = times[outside[-1] + 1] if len(outside) and outside[-1] + 1 < len(times) else None
+
+    figure, (error_axes, control_axes) = pyplot.subplots(
+        2, 1, figsize=(7, 5.5), dpi=100, sharex=True, gridspec_kw={"height_ratios": [3, 2]})
+    error_axes.axhspan(-SETTLED_PS, SETTLED_PS, color="0.9", zorder=0, label=f"±{SETTLED_PS} ps")
+    error_axes.plot(times, errors, marker=".", markersize=3, linewidth=0.8,
+                    label=f"N = {start} to {target}")
+    for axes in (error_axes, control_axes):
+        axes.axvline(0, color="0.5", linewidth=0.6, linestyle="--")
+        axes.axvline(RELOCK_LIMIT_NS, color="tab:red", linewidth=0.8, linestyle="-")
+        axes.grid(True, linewidth=0.3)
+    if settled is not None:
+        error_axes.axvline(settled, color="tab:green", linewidth=0.8, linestyle=":",
+                           label=f"inside {SETTLED_PS} ps from {settled:.0f} ns")
+    error_axes.plot([], [], color="tab:red", linewidth=0.8, label=f"limit, {RELOCK_LIMIT_NS} ns")
+    # the first edges after the change lie far out, so the error axis is clipped
+    error_axes.set_ylim(-8 * SETTLED_PS, 8 * SETTLED_PS)
+    error_axes.set_ylabel("error from static offset (ps)")
+    error_axes.set_title(title, fontsize=10)
+    error_axes.legend(fontsize=7, loc="upper right")
+    control_axes.plot(times, controls * 1e3, marker=".", markersize=3, linewidth=0.8)
+    control_axes.set_ylabel("vctrl at divider edges (mV)")
+    control_axes.set_xlabel("time from the N change (ns)")
+    figure.tight_layout()
+    figure.savefig(image)
+    pyplot.close(figure)
+    return Path(image)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["tuning", "lock"])
+    parser.add_argument("kind", choices=["tuning", "lock", "relock"])
     parser.add_argument("table", help="for tuning, the path of bands.csv with {corner} in place of the "
-                                          "corner; for lock, the run folder")
+                                          "corner; for lock, the run folder; for relock, relock.csv")
     parser.add_argument("image")
     parser.add_argument("--title", required=True)
     parser.add_argument("--corners", default=",".join(CORNERS), help="for tuning, corners with commas")
@@ -140,8 +187,10 @@ def main(argv=None):
     try:
         if args.kind == "tuning":
             tuning_corners(args.table, args.corners.split(","), args.image, args.title)
-        else:
+        elif args.kind == "lock":
             lock_transient(args.table, args.image, args.title)
+        else:
+            relock_transient(args.table, args.image, args.title)
     except (BandError, ValueError) as error:
         print(f"figures: {error}", file=sys.stderr)
         return 1

@@ -12,7 +12,7 @@ import numpy as np
 
 from lomswallowpll import spice
 from lomswallowpll.model import Blocks, Plant, RingTable
-from lomswallowpll.pump import RING_INPUT, pump_currents
+from lomswallowpll.pump import RING_INPUT, lock_currents
 from lomswallowpll.registers import PUMP_CODES, REFERENCE_HZ, program
 from lomswallowpll.spice import BenchError
 
@@ -69,24 +69,32 @@ SHUNT_LINE = ".options rshunt=1e9\n"
 RETRY_SHUNT_LINE = ".options rshunt=1e8\n"
 OPERATING_POINT_FAILURE = "operating point could not be simulated"
 RETRIES = []
+# block runs on the 100 MOhm shunt; once one block run has needed it, the later ones take it at
+# once, since a failed operating point costs as much as the run (five of eight ring runs at ss)
+SHUNTED = []
 
 
-def run_deck(deck, folder, params, name=None):
-    """spice.run, and once more with a 100 MOhm shunt when ngspice found no operating point."""
+def run_deck(deck, folder, params, name=None, block=False):
+    """spice.run, and once more with a 100 MOhm shunt when ngspice found no operating point.
+
+    block: a block run, which goes to the shunt at once after an earlier block run needed it."""
     name = name or Path(deck).name
-    try:
-        return spice.run(deck, folder, params, name=name)
-    except BenchError:
-        log = (Path(folder) / name).with_suffix(".log")
-        if not log.exists() or OPERATING_POINT_FAILURE not in log.read_text():
-            raise
+    if not (block and SHUNTED):
+        try:
+            return spice.run(deck, folder, params, name=name)
+        except BenchError:
+            log = (Path(folder) / name).with_suffix(".log")
+            if not log.exists() or OPERATING_POINT_FAILURE not in log.read_text():
+                raise
+        RETRIES.append(name)
+        print(f"{name}: no operating point with a 1 GOhm shunt, run again with 100 MOhm")
     text = (spice.ROOT / deck).read_text()
     if text.count(SHUNT_LINE) != 1:
         raise BenchError(f"{deck}: no single shunt line to retry the operating point with")
     source = Path(folder) / f"source_shunt_{name}"
     source.write_text(text.replace(SHUNT_LINE, RETRY_SHUNT_LINE))
-    RETRIES.append(name)
-    print(f"{name}: no operating point with a 1 GOhm shunt, run again with 100 MOhm")
+    if block:
+        SHUNTED.append(name)
     return spice.run(source, folder, params, name=f"shunt_{name}")
 
 
@@ -98,7 +106,8 @@ def bits(code, width, prefix):
 
 def ring_frequency(folder, band, vcontrol, hold, tstop=SEARCH_STOP):
     params = {"vcontrol": f"{vcontrol:.6g}", "hold": int(hold), "tstop": tstop, **bits(band, 6, "b")}
-    result = run_deck("benches/loop_ring.sp", folder, params, name=f"ring_{band}_{vcontrol:.3f}_{int(hold)}.sp")
+    result = run_deck("benches/loop_ring.sp", folder, params, name=f"ring_{band}_{vcontrol:.3f}_{int(hold)}.sp",
+                      block=True)
     t1, t2 = spice.need(result, "t1", "t2")
     if not 0 < t1 < t2:
         raise BenchError(f"ring at band {band} did not oscillate")
@@ -185,15 +194,14 @@ def lock_voltage(table, band, target):
 
 # PUMP CURRENT
 
-def pump_current(folder, code, vcontrol, vdd):
+def pump_current(folder, code, vcontrol):
     """Up and down current of one code at vcontrol, pulsed as at lock (the pump bench's deck).
 
     The pump trims its sink from the real up and down currents, so a pump held in up or down
-    alone rails that loop and reads wrong.
+    alone rails that loop and reads wrong. One run at vcontrol itself, where three runs at 0.2 V,
+    vdd/2 and vdd - 0.2 V were read between before.
     """
-    ups, downs, _ = pump_currents(folder, code)
-    controls = np.linspace(0.2, vdd - 0.2, len(ups))
-    return float(np.interp(vcontrol, controls, ups)), float(np.interp(vcontrol, controls, downs))
+    return lock_currents(folder, code, f"{vcontrol:.6g}", f"current_{code}_lock")
 
 
 # FILTER FROM THE NETLIST
@@ -440,7 +448,7 @@ def fit_standin(folder, corner, band, control, modulation_hz):
               "tmodulation": FIT_START_S, "tstop": FIT_STOP, "tmax": TIME_STEP, "tload": LOAD_S,
               "tperiod": 1 / modulation_hz,
               **bits(band, 6, "b"), **bits(m, 3, "mbit"), **bits(a, 2, "abit")}
-    run_deck("benches/loop_fit.sp", folder, params)
+    run_deck("benches/loop_fit.sp", folder, params, block=True)
     waves = read_waveforms(Path(folder) / "fit.txt", FIT_COLUMNS)
     times = waves["time"]
     level = corner["vdd"] / 2
@@ -664,7 +672,7 @@ def main():
     table = ring_table(folder, band, vmid, frequency)
     vlock = lock_voltage(table, band, frequency)
     code = PUMP_CODES[RATIO]
-    up, down = pump_current(folder, code, vlock, corner["vdd"])
+    up, down = pump_current(folder, code, vlock)
     # the ring's vctrl load from the fit run, in the model and the stand-in alike
     fit = fit_standin(folder, corner, band, vlock, reference_hz)
     resistor, c1, c2 = filter_values(Path(folder) / "cells.spice", corner, fit["input"])
@@ -793,6 +801,7 @@ def finish(folder, sources, blocks_cpu, counted, right):
     """CPU time, the run of each figure, and a failure when the transistor run miscounted or
     corrected the wrong way, since then no figure of the split form stands."""
     report("operating_point_retries", len(RETRIES), "every run of the bench", sources)
+    report("shunt_block_runs", len(SHUNTED), BLOCKS, sources)
     report("blocks_cpu_minutes", blocks_cpu, BLOCKS, sources)
     report("cpu_minutes", cpu_minutes(), "whole bench", sources)
     with open(Path(folder) / "figures.csv", "w") as table:

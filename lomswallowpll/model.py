@@ -411,6 +411,7 @@ class Plant:
             self.next_edge = (self.period + first_edge_s) * rate
         self.divider_edges = []
         self.reference_edges = []
+        self.controls = []  # vctrl at each reference edge, for plots
         if blocks.static_offset_s < 0:
             # the detector saw the reference edge at time 0 before the plant starts
             self._reference_event()
@@ -522,6 +523,7 @@ class Plant:
             self.next_edge = self.ring_phase + self.blocks.latency(self.divisor)
         reference = self.time
         self.reference_edges.append(reference)
+        self.controls.append(self.control)
         until = reference + self.period
         offset = self.blocks.static_offset_s
         if offset >= 0:
@@ -655,10 +657,11 @@ def calibrate_all(blocks):
     return {divisor: search(plant, divisor) for divisor in DIVISORS}
 
 
-def relock(blocks, bands, start, target, window_s=RELOCK_WINDOW_S, locked_cycles=8):
+def relock(blocks, bands, start, target, window_s=RELOCK_WINDOW_S, locked_cycles=8, trace=None):
     """N change from a settled lock at start to target with stored bands.
 
-    Returns (seconds, settled); an unsettled loop gives the window, a lower bound."""
+    Returns (seconds, settled); an unsettled loop gives the window, a lower bound. trace: a dict
+    that gets the plant and the time of the N change."""
     control = blocks.lock_control(bands[start], start * blocks.reference_hz)
     plant = Plant(blocks, band=bands[start], code=registers.PUMP_CODES[start], divisor=start,
                   control=blocks.vmid if control is None else control,
@@ -666,6 +669,8 @@ def relock(blocks, bands, start, target, window_s=RELOCK_WINDOW_S, locked_cycles
     for _ in range(locked_cycles):
         plant.step()
     changed = plant.time
+    if trace is not None:
+        trace.update(plant=plant, changed=changed)
     for _ in range(constant("PRESET_CYCLES")):
         plant.step(band=bands[target], code=registers.PUMP_CODES[target], divisor=target, preset=True)
     release(plant, target, bands[target])

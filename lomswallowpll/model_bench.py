@@ -33,6 +33,7 @@ UNEVEN = 0.02  # largest difference of the two periods read, over their mean
 RING_INPUT_F = pump.RING_INPUT
 VCTRL_WIRE_F = 0.15e-15
 FILTER_CELL = "pll_lf"
+RELOCK_FILE = "relock.csv"
 
 
 # NETLIST VALUES
@@ -235,6 +236,26 @@ def load_latency(folder):
     return dict(zip(LOAD_PROGRAMS, cycles))
 
 
+# RELOCK TRACE
+
+def write_relock(path, blocks, figures):
+    """The worst relock pair again, each divider edge from the N change with its error from the
+    static offset, vctrl and the N in force, for the relock plot."""
+    bands = {divisor: int(figures[f"band_n{divisor}"]) for divisor in DIVISORS}
+    start, target = int(figures["relock_worst_from_n"]), int(figures["relock_worst_to_n"])
+    trace = {}
+    seconds, _ = model.relock(blocks, bands, start, target, trace=trace)
+    if abs(seconds * 1e9 - figures["relock_ns"]) > 1e-6:
+        raise spice.BenchError(f"relock trace from {start} to {target} gives {seconds * 1e9:.3f} ns, "
+                               f"not the figure's {figures['relock_ns']:.3f} ns")
+    plant, changed = trace["plant"], trace["changed"]
+    edges, errors = plant.phase_errors()
+    controls = np.interp(edges, plant.reference_edges, plant.controls)
+    divisors = np.where(edges <= changed, start, target)
+    np.savetxt(path, np.column_stack([edges - changed, errors - blocks.static_offset_s, controls, divisors]),
+               delimiter=",", header="time_s,settling_error_s,vctrl_v,divisor", comments="")
+
+
 # MEASURE
 
 def characterise(folder, corner):
@@ -322,6 +343,7 @@ def main():
         raise spice.BenchError(f"model: searches still need unread bands after {MEASURE_ROUNDS} rounds")
     for name, value in figures.items():
         spice.figure(name, value)
+    write_relock(folder / RELOCK_FILE, blocks, figures)
     usage = resource.getrusage(resource.RUSAGE_SELF)
     spice.figure("model_cpu_minutes", (usage.ru_utime + usage.ru_stime) / 60)
 

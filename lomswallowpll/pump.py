@@ -195,8 +195,10 @@ def pump_currents(folder, code):
 
 # LOCK
 
-def lock_run(folder, cells, code, seed, skew, name, periods=LOCK_PERIODS, full=False, step=0.0):
-    """One lock transient from the operating point with preset held; results and its folder."""
+def lock_run(folder, cells, code, seed, skew, name, periods=LOCK_PERIODS, full=False, step=0.0, fallback=False):
+    """One lock transient from the operating point with preset held; results and its folder.
+
+    fallback: run at the default reltol at once, for a seed whose operating point needed it before."""
     target = subfolder(folder, name, with_mismatch(cells, seed) if seed else cells)
     params = {**bits(code, "i"), "skew": f"{skew:.6g}", "step": f"{step:.6g}", "cring": CRING,
               "lock": LOCK_VOLTAGE, "periods": periods, "full": int(full)}
@@ -209,13 +211,16 @@ def lock_run(folder, cells, code, seed, skew, name, periods=LOCK_PERIODS, full=F
         text = text.replace(START_LINE, "")
     deck = target / f"source_{name}.sp"
     deck.write_text(text)
-    try:
-        results = spice.run(deck, target, params, name=f"{name}.sp")
-        results["fallback"] = 0
-    except spice.BenchError:
-        log = target / f"{name}.log"
-        if not log.exists() or "operating point could not be simulated" not in log.read_text():
-            raise
+    results = None
+    if not fallback:
+        try:
+            results = spice.run(deck, target, params, name=f"{name}.sp")
+            results["fallback"] = 0
+        except spice.BenchError:
+            log = target / f"{name}.log"
+            if not log.exists() or "operating point could not be simulated" not in log.read_text():
+                raise
+    if results is None:
         # some seeds' operating points converge only at the default reltol; the run is
         # repeated there and counted, since its charge reads about 25 aC less precisely
         deck.write_text(text.replace(TOLERANCE_LINE, TOLERANCE_LINE.replace(" reltol=1e-5", "")))
@@ -262,17 +267,22 @@ def find_offset(net_charge, start=0.0, tolerance=OFFSET_TOLERANCE, runs=OFFSET_R
 def offset_search(folder, cells, code, seed, capacitors, start=0.0, fallbacks=None):
     """find_offset on lock runs of one code and seed; returns skew, residual, runs, last run.
 
-    fallbacks: a list that gets one entry a run, 1 where the run fell back to the default reltol."""
+    fallbacks: a list that gets one entry a run, 1 where the run fell back to the default reltol.
+    The operating point is taken with preset held, before any skew acts, so it is the same in every
+    run of a search: once one run has fallen back, the rest go to the default reltol at once."""
     series, shunt = capacitors
     count = [0]
     fallbacks = [] if fallbacks is None else fallbacks
+    fallen = []
 
     def net_charge(skew, probe):
         count[0] += 1
         step = PROBE_STEP if probe else 0.0
         results, target = lock_run(folder, cells, code, seed, skew, f"lock_code{code}_seed{seed}_run{count[0]}",
-                                   step=step)
+                                   step=step, fallback=bool(fallen))
         fallbacks.append(results["fallback"])
+        if results["fallback"]:
+            fallen.append(count[0])
         first, second = period_charges(results, series, shunt, LOCK_PERIODS)
         if probe:
             return first, (second - first) / step, (results, target)

@@ -37,3 +37,30 @@ def test_lock_plot_of_the_split_form_reads_the_ten_cycle_run(tmp_path):
     assert main(["lock", str(tmp_path), str(tmp_path / "split.png"), "--title", "test"]) == 0
     (tmp_path / "ten_cycles.csv").write_text("a,b,c,d\n1,2,3\n")
     assert main(["lock", str(tmp_path), str(tmp_path / "garbled.png"), "--title", "test"]) == 1
+
+
+def write_relock(path, columns=4):
+    times = np.arange(-8, 120) * 4e-9
+    errors = np.where(times > 0, -60e-12 * np.exp(-times / 40e-9), 0.0)
+    divisors = np.where(times > 0, 21, 18)
+    data = [times, errors, 0.33 + 0 * times, divisors][:columns]
+    np.savetxt(path, np.column_stack(data), delimiter=",", header="time_s,settling_error_s,vctrl_v,divisor",
+               comments="")
+
+
+def test_relock_plot_is_drawn(tmp_path):
+    write_relock(tmp_path / "relock.csv")
+    image = tmp_path / "relock.png"
+    assert main(["relock", str(tmp_path / "relock.csv"), str(image), "--title", "test"]) == 0
+    assert image.stat().st_size > 1000
+
+
+def test_relock_plot_missing_garbled_or_one_sided_trace_fails(tmp_path):
+    assert main(["relock", str(tmp_path / "absent.csv"), str(tmp_path / "a.png"), "--title", "test"]) == 1
+    write_relock(tmp_path / "short.csv", columns=3)
+    assert main(["relock", str(tmp_path / "short.csv"), str(tmp_path / "b.png"), "--title", "test"]) == 1
+    # every edge after the change: no N to change from
+    np.savetxt(tmp_path / "after.csv", np.column_stack([np.arange(1, 5) * 4e-9, np.zeros(4), np.full(4, 0.33),
+                                                         np.full(4, 21)]),
+               delimiter=",", header="time_s,settling_error_s,vctrl_v,divisor", comments="")
+    assert main(["relock", str(tmp_path / "after.csv"), str(tmp_path / "c.png"), "--title", "test"]) == 1

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -174,3 +176,31 @@ def test_search_stop_from_the_two_nearest_codes():
     # never past the longest run, in either order of the known codes
     assert search_stop({16: 5e9, 32: 4e9}, 63) == SEARCH_STOP
     assert search_stop({16: 5e9, 32: 4e9}, 8) == search_stop({32: 4e9, 16: 5e9}, 8)
+
+
+# OPERATING POINT RETRIES
+
+def test_block_runs_take_the_shunt_at_once_after_one_needed_it(tmp_path, monkeypatch):
+    from lomswallowpll import loop
+
+    tried = []
+
+    def run(deck, folder, params=None, timeout=None, name=None):
+        wide = ".options rshunt=1e8" in Path(deck).read_text()
+        tried.append((name, wide))
+        if not wide:
+            (Path(folder) / name).with_suffix(".log").write_text("operating point could not be simulated\n")
+            raise BenchError("no operating point")
+        return {"t1": 1e-9, "t2": 3e-9}
+
+    monkeypatch.setattr(loop.spice, "run", run)
+    monkeypatch.setattr(loop, "SHUNTED", [])
+    monkeypatch.setattr(loop, "RETRIES", [])
+    loop.run_deck("benches/loop_ring.sp", tmp_path, {}, name="ring_a.sp", block=True)
+    loop.run_deck("benches/loop_ring.sp", tmp_path, {}, name="ring_b.sp", block=True)
+    # a run outside the blocks still tries the 1 GOhm shunt first
+    loop.run_deck("benches/loop.sp", tmp_path, {}, name="loop.sp")
+    assert tried == [("ring_a.sp", False), ("shunt_ring_a.sp", True), ("shunt_ring_b.sp", True),
+                     ("loop.sp", False), ("shunt_loop.sp", True)]
+    assert loop.RETRIES == ["ring_a.sp", "loop.sp"]
+    assert loop.SHUNTED == ["ring_a.sp", "ring_b.sp"]

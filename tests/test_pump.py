@@ -123,3 +123,39 @@ def test_offset_noisy_charge_is_bracketed():
     skew, residual, runs, _ = find_offset(wobbly)
     assert skew == pytest.approx(5e-12, abs=1e-12)
     assert abs(residual) < 0.5e-12
+
+
+# FALLBACK TO THE DEFAULT RELTOL
+
+def fake_lock_deck(log, offset=6e-12, current=45e-6, series=8e-12):
+    """spice.run of the lock deck: no operating point at reltol=1e-5, else a charge linear in skew."""
+    from lomswallowpll import spice
+
+    def run(deck, folder, params=None, timeout=None, name=None):
+        strict = "reltol=1e-5" in Path(deck).read_text()
+        log.append(strict)
+        if strict:
+            (Path(folder) / name).with_suffix(".log").write_text("operating point could not be simulated\n")
+            raise spice.BenchError("no operating point")
+        skew, step = float(params["skew"]), float(params["step"])
+        first = current * (skew - offset)
+        second = first + current * (skew + step - offset)
+        return {"vmid": 0.35, "power": 1e-4, "release_start": 0.35, "release_edge": 0.35,
+                "control_uv_1": 0.0, "zero_uv_1": 1e6 * first / series,
+                "control_uv_2": 0.0, "zero_uv_2": 1e6 * second / series}
+    return run
+
+
+def test_a_seed_that_fell_back_once_runs_at_the_default_reltol_after(tmp_path, monkeypatch):
+    from lomswallowpll import pump
+
+    for item in ("header.spice", ".spiceinit"):
+        (tmp_path / item).write_text("* empty\n")
+    attempts = []
+    monkeypatch.setattr(pump.spice, "run", fake_lock_deck(attempts))
+    fallbacks = []
+    skew, _, runs, _ = pump.offset_search(tmp_path, "* cells\n", 18, 0, (8e-12, 0.2e-12), fallbacks=fallbacks)
+    assert skew == pytest.approx(6e-12, abs=0.5e-12)
+    # one failed try at 1e-5, then every run straight at the default
+    assert attempts == [True] + [False] * runs
+    assert fallbacks == [1] * runs
