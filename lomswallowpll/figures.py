@@ -163,7 +163,7 @@ def relock_transient(table, image, title):
     error_axes.plot([], [], color="tab:red", linewidth=0.8, label=f"limit, {RELOCK_LIMIT_NS} ns")
     # the first edges after the change lie far out, so the error axis is clipped
     error_axes.set_ylim(-8 * SETTLED_PS, 8 * SETTLED_PS)
-    error_axes.set_ylabel("error from static offset (ps)")
+    error_axes.set_ylabel("error from static offset (ps), clipped")
     error_axes.set_title(title, fontsize=10)
     error_axes.legend(fontsize=7, loc="upper right")
     control_axes.plot(times, controls * 1e3, marker=".", markersize=3, linewidth=0.8)
