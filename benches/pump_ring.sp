@@ -127,9 +127,8 @@ Cwire_clk_out clk_out vss 0.15f
 
 .control
 * the run ends after the fourth rising edge, at a stop that the bench sets for each band;
-* 4 ps steps, as the loop and model benches' ring runs: the ring reads 0.17% slower than at
-* 2 ps (N = 24, tt), on both sides of the gain alike, in a run that costs a quarter less
-tran 4p $&stop
+* 2 ps steps give the same gain as 1 ps to 0.1% at N = 24, tt
+tran 2p $&stop
 meas tran supply find v(vdd) at=0.1n
 let half = supply / 2
 meas tran t_first when v(out)=$&half rise=2
