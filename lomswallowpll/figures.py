@@ -169,7 +169,9 @@ def relock_transient(table, image, title):
     control_axes.plot(times, controls * 1e3, marker=".", markersize=3, linewidth=0.8)
     control_axes.set_ylabel("vctrl at divider edges (mV)")
     control_axes.set_xlabel("time from the N change (ns)")
-    figure.tight_layout()
+    figure.text(0.99, 0.01, "drawn by make relock from the model bench's relock.csv", fontsize=6, ha="right",
+                va="bottom")
+    figure.tight_layout(rect=(0, 0.02, 1, 1))
     figure.savefig(image)
     pyplot.close(figure)
     return Path(image)
