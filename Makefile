@@ -8,7 +8,7 @@ RUNS := build/signoff/lomswallowpll.sim
 CORNER ?= tt
 WIRE_DIV ?= 1
 
-.PHONY: all cells test loop loop-whole tuning phase-noise spur divider-sweep flow clean
+.PHONY: all cells test loop loop-whole tuning phase-noise spur relock divider-sweep flow clean
 .SECONDARY:
 
 all: cells
@@ -80,6 +80,12 @@ spur: cells
 	signoff sim signoff/lomswallowpll.toml pump --corner tt
 	$(PYTHON) -m lomswallowpll.figures spur $(RUNS).pump/spec/pump/tt doc/spur.png \
 		--title "Reference spur at tt, worst of N and seeds (pump bench, schematic)"
+
+# the model's worst relock after an N change at tt, from the model bench's relock trace
+relock: cells
+	signoff sim signoff/lomswallowpll.toml model --corner tt
+	$(PYTHON) -m lomswallowpll.figures relock $(RUNS).model/spec/model/tt/relock.csv doc/relock_transient.png \
+		--title "Worst relock after an N change, tt (model bench, phase-domain model)"
 
 # the divider bench with every N at every input from 1.0 to 7.2 GHz, outside CI
 JOBS ?= 8
