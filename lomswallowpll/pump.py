@@ -311,12 +311,12 @@ def lock_run(folder, cells, code, seed, skew, name, periods=LOCK_PERIODS, full=F
     deck = target / f"source_{name}.sp"
     deck.write_text(text)
     results = None
+    log = target / f"{name}.log"
     if not fallback:
         try:
             results = spice.run(deck, target, params, name=f"{name}.sp")
             results["fallback"] = 0
         except spice.BenchError:
-            log = target / f"{name}.log"
             if not log.exists() or "operating point could not be simulated" not in log.read_text():
                 raise
     if results is None:
@@ -326,7 +326,7 @@ def lock_run(folder, cells, code, seed, skew, name, periods=LOCK_PERIODS, full=F
         try:
             results = spice.run(deck, target, params, name=f"{name}.sp")
         except spice.BenchError:
-            if "operating point could not be simulated" not in log.read_text():
+            if not log.exists() or "operating point could not be simulated" not in log.read_text():
                 raise
             # a seed whose operating point fails at both tolerances is run with a 100 GOhm shunt
             deck.write_text(text.replace(TOLERANCE_LINE, ".options rshunt=1e11\n"))
