@@ -96,19 +96,19 @@ N 1620 -460 1620 -640 {lab=bias_ring}
 N 1620 -640 1680 -640 {lab=bias_ring}
 T {CONTROL CURRENT} 1180 -1240 0 0 0.3 0.3 {}
 T {tuning: resistor-degenerated complementary pair on vctrl, Kv/f near 0.5 /V with the light starve} 1180 -1195 0 0 0.2 0.2 {}
-C {pfet.sym} 1300 -880 0 0 {name=N9 model=pmos_rvt l=20n nfin=128}
-C {res.sym} 1320 -960 0 0 {name=R5 value="\{10k*rscale\}" m=1}
+C {pfet.sym} 1300 -880 0 0 {name=N9 model=pmos_rvt l=20n nfin=512}
+C {res.sym} 1320 -960 0 0 {name=R5 value="\{2.5k*rscale\}" m=1}
 C {lab_pin.sym} 1320 -1010 0 0 {name=l15 lab=vdd}
 C {lab_wire.sym} 1320 -920 0 0 {name=l16 lab=source_p}
 C {lab_pin.sym} 1340 -880 0 1 {name=l17 lab=vdd}
-C {nfet.sym} 1300 -640 0 0 {name=N8 model=nmos_rvt l=20n nfin=128}
+C {nfet.sym} 1300 -640 0 0 {name=N8 model=nmos_rvt l=20n nfin=512}
 C {lab_pin.sym} 1340 -640 0 1 {name=l18 lab=vss}
-C {res.sym} 1320 -540 0 0 {name=R4 value="\{10k*rscale\}" m=1}
+C {res.sym} 1320 -540 0 0 {name=R4 value="\{2.5k*rscale\}" m=1}
 C {lab_wire.sym} 1320 -590 0 0 {name=l19 lab=source_n}
 C {lab_pin.sym} 1320 -490 0 0 {name=l20 lab=vss}
-T {N8: nfin 128, 1/gm small beside R4} 1380 -1060 0 0 0.15 0.15 {}
-T {N9: nfin 128, takes current away as vctrl falls} 1380 -1045 0 0 0.15 0.15 {}
-T {R4 and R5: 10k each, set Kv/f} 1380 -1030 0 0 0.15 0.15 {}
+T {N8: nfin 512, 1/gm small beside R4; the chain scales with the ring} 1380 -1060 0 0 0.15 0.15 {}
+T {N9: nfin 512, takes current away as vctrl falls} 1380 -1045 0 0 0.15 0.15 {}
+T {R4 and R5: 2.5k each, set Kv/f} 1380 -1030 0 0 0.15 0.15 {}
 N 1180 -760 1280 -760 {lab=vctrl}
 N 1280 -880 1280 -760 {lab=vctrl}
 N 1280 -760 1280 -640 {lab=vctrl}
@@ -122,13 +122,13 @@ N 1320 -640 1340 -640 {lab=vss}
 N 1320 -610 1320 -590 {lab=source_n}
 N 1320 -590 1320 -570 {lab=source_n}
 N 1320 -510 1320 -490 {lab=vss}
-C {nfet.sym} 1700 -640 0 0 {name=N7 model=nmos_rvt l=20n nfin=36}
+C {nfet.sym} 1700 -640 0 0 {name=N7 model=nmos_rvt l=20n nfin=144}
 C {lab_pin.sym} 1740 -640 0 1 {name=l21 lab=vss}
-C {res.sym} 1720 -540 0 0 {name=R3 value="\{1.244k*rscale\}" m=1}
+C {res.sym} 1720 -540 0 0 {name=R3 value="\{311*rscale\}" m=1}
 C {lab_wire.sym} 1720 -590 0 0 {name=l22 lab=fixed_source}
 C {lab_pin.sym} 1720 -490 0 0 {name=l23 lab=vss}
-T {N7: nfin 36, 180 uA, 1.5 times the replica} 1380 -600 0 0 0.15 0.15 {}
-T {R3: 1.867k x 24 / 36; degeneration sets the noise near 4kT/R} 1380 -585 0 0 0.15 0.15 {}
+T {N7: nfin 144, 720 uA, 6 times the replica} 1380 -600 0 0 0.15 0.15 {}
+T {R3: 1.867k x 24 / 144; degeneration sets the noise near 4kT/R} 1380 -585 0 0 0.15 0.15 {}
 N 1320 -760 1720 -760 {lab=starve_p}
 N 1720 -760 1720 -670 {lab=starve_p}
 N 1720 -640 1740 -640 {lab=vss}
@@ -136,14 +136,14 @@ N 1720 -610 1720 -590 {lab=fixed_source}
 N 1720 -590 1720 -570 {lab=fixed_source}
 N 1720 -510 1720 -490 {lab=vss}
 T {STARVE MIRROR} 1880 -1240 0 0 0.3 0.3 {}
-C {pfet.sym} 1900 -880 0 0 {name=N10 model=pmos_rvt l=20n nfin=30}
+C {pfet.sym} 1900 -880 0 0 {name=N10 model=pmos_rvt l=20n nfin=120}
 C {lab_pin.sym} 1920 -930 0 0 {name=l24 lab=vdd}
 T {N10: diode, headers mirror 1.6:1} 1880 -1060 0 0 0.15 0.15 {}
 T {N11: copy to the footer diode} 1880 -1045 0 0 0.15 0.15 {}
 T {N12: diode, footers mirror 1.6:1} 1880 -1030 0 0 0.15 0.15 {}
-C {pfet.sym} 2100 -880 0 0 {name=N11 model=pmos_rvt l=20n nfin=30}
+C {pfet.sym} 2100 -880 0 0 {name=N11 model=pmos_rvt l=20n nfin=120}
 C {lab_pin.sym} 2120 -930 0 0 {name=l25 lab=vdd}
-C {nfet.sym} 2100 -640 0 0 {name=N12 model=nmos_rvt l=20n nfin=30}
+C {nfet.sym} 2100 -640 0 0 {name=N12 model=nmos_rvt l=20n nfin=120}
 C {lab_pin.sym} 2120 -590 0 0 {name=l26 lab=vss}
 C {lab_wire.sym} 1820 -400 0 0 {name=l27 lab=starve_p}
 C {lab_wire.sym} 2220 -300 0 0 {name=l28 lab=starve_n}

@@ -18,40 +18,40 @@ C {ipin.sym} -240 320 0 0 {name=p7 lab=band2}
 C {ipin.sym} -240 340 0 0 {name=p8 lab=band3}
 C {ipin.sym} -240 360 0 0 {name=p9 lab=band4}
 C {ipin.sym} -240 380 0 0 {name=p10 lab=band5}
-C {pfet.sym} 0 -140 0 0 {name=N1 model=pmos_rvt l=20n nfin=48}
-T {nfin 48: starve header} -230 -175 0 0 0.15 0.15 {}
-C {pfet.sym} 240 -140 0 0 {name=N5 model=pmos_rvt l=20n nfin=3}
+C {pfet.sym} 0 -140 0 0 {name=N1 model=pmos_rvt l=20n nfin=192}
+T {nfin 192: starve header} -230 -175 0 0 0.15 0.15 {}
+C {pfet.sym} 240 -140 0 0 {name=N5 model=pmos_rvt l=20n nfin=12}
 C {lab_pin.sym} 200 -140 0 0 {name=l1 lab=vss}
-T {nfin 3: always on beside the header, so the starve is light} 340 -165 0 0 0.15 0.15 {}
-T {5 fins spread ff from ss too far} 340 -150 0 0 0.15 0.15 {}
+T {nfin 12: always on beside the header, so the starve is light} 340 -165 0 0 0.15 0.15 {}
+T {a quarter more spread ff from ss too far} 340 -150 0 0 0.15 0.15 {}
 C {lab_wire.sym} 140 -95 0 0 {name=l2 lab=header}
-C {pfet.sym} 0 -50 0 0 {name=N2 model=pmos_rvt l=40n nfin=64}
+C {pfet.sym} 0 -50 0 0 {name=N2 model=pmos_rvt l=40n nfin=256}
 C {lab_pin.sym} 40 -50 0 1 {name=l3 lab=vdd}
-C {nfet.sym} 0 50 0 0 {name=N3 model=nmos_rvt l=40n nfin=64}
+C {nfet.sym} 0 50 0 0 {name=N3 model=nmos_rvt l=40n nfin=256}
 C {lab_pin.sym} 40 50 0 1 {name=l4 lab=vss}
 T {inverter l=40n for flicker} -230 -110 0 0 0.15 0.15 {}
-T {nfin 64: headers and footers set the delay} -230 -95 0 0 0.15 0.15 {}
+T {nfin 256: headers and footers set the delay; four times the first sizes for noise} -230 -95 0 0 0.15 0.15 {}
 C {lab_wire.sym} 140 95 0 0 {name=l5 lab=footer}
-C {nfet.sym} 0 140 0 0 {name=N4 model=nmos_rvt l=20n nfin=48}
-T {nfin 48: starve footer} -230 155 0 0 0.15 0.15 {}
-C {nfet.sym} 240 140 0 0 {name=N6 model=nmos_rvt l=20n nfin=3}
+C {nfet.sym} 0 140 0 0 {name=N4 model=nmos_rvt l=20n nfin=192}
+T {nfin 192: starve footer} -230 155 0 0 0.15 0.15 {}
+C {nfet.sym} 240 140 0 0 {name=N6 model=nmos_rvt l=20n nfin=12}
 C {lab_pin.sym} 200 140 0 0 {name=l6 lab=vdd}
-T {nfin 3: always on beside the footer} 340 150 0 0 0.15 0.15 {}
-C {capa.sym} 480 60 0 0 {name=C1 value="\{0.5f*cscale\}" m=1}
+T {nfin 12: always on beside the footer} 340 150 0 0 0.15 0.15 {}
+C {capa.sym} 480 60 0 0 {name=C1 value="\{2f*cscale\}" m=1}
 T {fixed load: band 0 near 6.6 GHz at ss and 8.7 GHz at ff} 490 -60 0 0 0.15 0.15 {}
-T {bank: switch nfin = bit weight, C raised on low bits for the 0.15 fF floating-node load} 620 -110 0 0 0.15 0.15 {}
-T {26 fF in all puts band 63 below 3.85 GHz at ff} 620 -95 0 0 0.15 0.15 {}
-C {bank_bit.sym} 640 60 0 0 {name=xbit0 capacitance=0.457f nfin=1}
+T {bank: switch nfin = 4 x bit weight, C raised on low bits for the floating-node load} 620 -110 0 0 0.15 0.15 {}
+T {104 fF in all puts band 63 below 3.85 GHz at ff} 620 -95 0 0 0.15 0.15 {}
+C {bank_bit.sym} 640 60 0 0 {name=xbit0 capacitance=1.828f nfin=4}
 C {lab_pin.sym} 600 90 0 0 {name=l7 lab=band0}
-C {bank_bit.sym} 800 60 0 0 {name=xbit1 capacitance=0.816f nfin=2}
+C {bank_bit.sym} 800 60 0 0 {name=xbit1 capacitance=3.264f nfin=8}
 C {lab_pin.sym} 760 90 0 0 {name=l8 lab=band1}
-C {bank_bit.sym} 960 60 0 0 {name=xbit2 capacitance=1.521f nfin=4}
+C {bank_bit.sym} 960 60 0 0 {name=xbit2 capacitance=6.084f nfin=16}
 C {lab_pin.sym} 920 90 0 0 {name=l9 lab=band2}
-C {bank_bit.sym} 1120 60 0 0 {name=xbit3 capacitance=2.921f nfin=8}
+C {bank_bit.sym} 1120 60 0 0 {name=xbit3 capacitance=11.684f nfin=32}
 C {lab_pin.sym} 1080 90 0 0 {name=l10 lab=band3}
-C {bank_bit.sym} 1280 60 0 0 {name=xbit4 capacitance=5.711f nfin=16}
+C {bank_bit.sym} 1280 60 0 0 {name=xbit4 capacitance=22.844f nfin=64}
 C {lab_pin.sym} 1240 90 0 0 {name=l11 lab=band4}
-C {bank_bit.sym} 1440 60 0 0 {name=xbit5 capacitance=11.289f nfin=32}
+C {bank_bit.sym} 1440 60 0 0 {name=xbit5 capacitance=45.156f nfin=128}
 C {lab_pin.sym} 1400 90 0 0 {name=l12 lab=band5}
 N -240 -200 20 -200 {lab=vdd}
 N 20 -200 260 -200 {lab=vdd}

@@ -34,7 +34,7 @@ RING_KICKS = 20
 RESISTOR_OHM = 8e3
 C1_FARAD = 8e-12
 C2_FARAD = 180e-15
-RING_INPUT_FARAD = 1.2e-15  # starve pair, by AC analysis
+RING_INPUT_FARAD = 4.8e-15  # starve pair, four times the first pair by AC analysis
 WIRE_FARAD = 0.15e-15
 
 # div_out is retimed on the ring clock, so its edge passes five stages after the ring node: the

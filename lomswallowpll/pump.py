@@ -38,8 +38,9 @@ ANCHOR_STOPS = (1.2e-9, 2.4e-9)  # bands 0 and 63, down to 2 GHz
 CURRENT_WIDTHS = (100e-12, 250e-12)
 PARALLEL = 2
 
-# ring control input: 1.2 fF by AC analysis of its starve pair at tt, ss and ff
-RING_INPUT = 1.2e-15
+# ring control input: 4.8 fF, four times the 1.2 fF that AC analysis gave the first starve pair at tt,
+# ss and ff, since the pair scales with the ring
+RING_INPUT = 4.8e-15
 CRING = "{" + f"{RING_INPUT:.4g}*cscale" + "}"
 # vctrl at lock sits near vdd/2, where the band search leaves it
 LOCK_VOLTAGE = "{vdd/2}"
