@@ -10,6 +10,8 @@
 .include integration.spice
 * TSPC nodes have no DC path: a 1 GOhm shunt on every node lets the operating point converge
 .options rshunt=1e9
+* KLU cuts a run's CPU by about a quarter against the default solver (tt, 7.2 GHz)
+.options klu
 .csparam tstep={tstep}
 .csparam tstop={tstop}
 .csparam tmax={tmax}
@@ -21,14 +23,12 @@ Vdivider vdd_divider 0 {vdd}
 Vground vss 0 0
 
 * CLOCK DRIVER
-* two inverters give the clock its edges and source impedance; the source drives the first gate
-* directly, since 200 ohm there stalls the time step at 1 GHz when the counters switch (tt)
-Vclock clock_gate 0 pulse(0 {vdd} {period/2} {edge} {edge} {period/2-edge} {period})
-N1 clock_mid clock_gate vdd vdd pmos_rvt l=20n nfin=4
-N2 clock_mid clock_gate vss vss nmos_rvt l=20n nfin=4
-N3 clk clock_mid vdd vdd pmos_rvt l=20n nfin=4
-N4 clk clock_mid vss vss nmos_rvt l=20n nfin=4
-Cclock_mid clock_mid vss 0.15f
+* one inverter gives the clock its edges and source impedance, its gate driven by the source
+* directly: behind a second inverter, trap stalled on that inverter's output at ff unless trtol was
+* 1, which doubles the steps, and 200 ohm at the gate stalls the time step at 1 GHz (tt)
+Vclock clock_gate 0 pulse({vdd} 0 {period/2} {edge} {edge} {period/2-edge} {period})
+N1 clk clock_gate vdd vdd pmos_rvt l=20n nfin=4
+N2 clk clock_gate vss vss nmos_rvt l=20n nfin=4
 
 * DIVIDER
 Xdivider vdd_divider vss clk m0 m1 m2 a0 a1 div_load div_out pll_div

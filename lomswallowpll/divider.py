@@ -1,5 +1,4 @@
 import argparse
-import math
 import resource
 import sys
 import threading
@@ -12,11 +11,13 @@ import numpy as np
 from lomswallowpll import spice
 
 # The division row asks for every N from 1.0 to 7.2 GHz. We run every N at 7.2 GHz and the swallow
-# extremes at 1.0 GHz, and sweep the prescaler alone across its whole range in both moduli. The
-# counters are static and see only the prescaler's output, whose period at any input between the
-# end points lies between the periods already run, so a miscount in the middle would need either a
-# prescaler failure, which the sweep would show, or a dynamic node that leaks, which the 1.0 GHz
-# runs bound. make divider-sweep runs every N at 1.0 to 7.2 GHz outside CI.
+# extremes at 1.0 GHz, and the prescaler alone at 1.0 GHz in both moduli; the prescaler bench sweeps
+# it to its ceiling. The counters are static and see only the prescaler's output, whose period at
+# any input between the end points lies between the periods already run, so a miscount in the
+# middle would need either a prescaler failure, which the prescaler bench would show, or a dynamic
+# node that leaks, which the 1.0 GHz runs bound. make divider-sweep runs every N at 1.0 to 7.2 GHz
+# outside CI. The ceilings live in their own bench so that the divider fault, which reruns this
+# bench at every corner, reruns the division runs alone
 
 # WHOLE DIVIDER
 PROGRAMS = tuple(range(16, 25))
@@ -35,13 +36,14 @@ LOAD_WIDTH = 4e-9
 # the reload pulse rises this far into the first input cycle, a phase apart for each N, so that the
 # reloads meet the clock at different phases; it is held through the first div_out edge's frame
 LOAD_PHASES = {16: 0.37, 20: 0.66, 24: 0.95}
-# the first reload loads M - 1, so the first div_out edge comes about N + 9 input cycles after the
-# pulse, or 2N + 9 where the pulse meets a terminal cycle (N = 16, tt, wire_div 2). Run for N + 9
-# first and rerun for 2N + 9 only when the counted period is cut short, so the common case pays N less
-LOAD_ALLOWANCE = 8
-SETTLE_CYCLES = 2  # after the last counted edge
+# the first div_out edge after the pulse came N - 0.5 to N + 0.4 input cycles late at every corner
+# and wire load (c82f208), or about 2N where the pulse meets a terminal cycle. Run for N + 3 first
+# and rerun for 2N + 3 only when the counted period is cut short, so the common case pays N less
+LOAD_ALLOWANCE = 3
+SETTLE_CYCLES = 1  # after the last counted edge
 EDGE = 10e-12
-# 25 steps a cycle against 50 move div_out and clock edges under 0.3 ps at 7.2 GHz (ss, wire_div 2)
+# 25 steps a cycle against 50 move div_out and clock edges under 0.3 ps at 7.2 GHz (ss, wire_div 2);
+# at 20 the error control adds the steps back, and trap stalls at ff
 STEPS_PER_CYCLE = 25
 # at 1 GHz and below: 10 steps a cycle stalls trap at tt with doubled wires, even at trtol 1, and
 # gear reruns it; 50 is the step that runs through at every corner
@@ -61,16 +63,12 @@ RING_STEP = 4e-12
 # PRESCALER ALONE
 MODULI = (4, 5)
 PRESCALERS = ("pll_prescaler", "prescaler_conventional")
-# every ceiling seen lies within 10 to 17 GHz
-CEILING_BRACKET_GHZ = (8.0, 64.0)  # ff at -40 C divides right above 31 GHz
-BISECTIONS = 7  # 1.6% between the last pass and the first failure
 # keep 50 steps a cycle near the ceiling: at 25 the conventional prescaler divided by 5 at 18.55 GHz
 # (ss), where at 50 it divides by 6
 PRESCALER_STEPS_PER_CYCLE = 50
 PRESCALER_WARM = 1  # output periods skipped from the operating point
 PRESCALER_PERIODS = 3
 LOW_END_PERIODS = 3
-HALF_GHZ = 0.5
 PRESCALER_PORTS = ("vdd", "vss", "clock", "modulus_b", "q1", "q2", "q2_b", "q3")
 SUPPLIES = {"vdd", "vss", "0", "gnd"}
 BUFFER_DEPTH = 6
@@ -356,12 +354,13 @@ def subcircuit(text, cell):
     raise MeasureError(f"subcircuit {cell} missing from the netlist")
 
 
-def harness(text, prescaler):
+def harness(text, prescaler, buffered=True):
     """pll_div's input buffer and the loads on the prescaler's ports, around one prescaler.
 
-    The buffer is the inverter chain from clk to the prescaler's clock. Every other device of pll_div
-    whose gate is on a kept net is copied as a load, its other nets renamed so that it drives
-    nothing here, and every capacitor on a kept or renamed net is copied.
+    The buffer is the inverter chain from clk to the prescaler's clock; unbuffered, the harness's
+    clock port is the prescaler's clock net itself. Every other device of pll_div whose gate is on a
+    kept net is copied as a load, its other nets renamed so that it drives nothing here, and every
+    capacitor on a kept or renamed net is copied.
     """
     ports, lines = subcircuit(text, "pll_div")
     clk = ports[2]
@@ -400,6 +399,8 @@ def harness(text, prescaler):
         raise MeasureError(f"no inverter chain from {clk} to {named['clock']}")
 
     # PORT LOADS
+    if not buffered:
+        buffer, buffer_nets, clk = [], [named["clock"]], named["clock"]
     kept = set(nets) | set(buffer_nets) | {clk}
 
     def rename(net):
@@ -448,53 +449,34 @@ def clock_params(ghz, cycles, steps=STEPS_PER_CYCLE):
             "tstop": cycles * period}
 
 
-def prescaler_folder(base, name, prescaler, text):
+def prescaler_folder(base, name, prescaler, text, buffered=True):
     folder = spice.prepare(base / name, include_top=False)
-    (folder / "prescaler_harness.spice").write_text(harness(text, prescaler))
+    (folder / "prescaler_harness.spice").write_text(harness(text, prescaler, buffered))
     (folder / "prescaler_conventional.spice").write_text(
         (spice.ROOT / "benches" / "prescaler_conventional.sp").read_text())
     return folder
 
 
-def prescaler_run(base, corner, text, prescaler, modulus, ghz, periods, tag):
-    """Wrong and missing periods of one prescaler in one modulus at one frequency."""
-    folder = prescaler_folder(base, f"prescaler_{prescaler}_div{modulus}_{tag}", prescaler, text)
+def prescaler_run(base, corner, text, prescaler, modulus, ghz, periods, tag, buffered=True):
+    """Wrong and missing periods of one prescaler in one modulus at one frequency, and its waves.
+
+    Buffered, pll_div's input buffer drives the prescaler (divider_prescaler.sp); unbuffered, the
+    bench's own inverter chain drives the prescaler's clock net (prescaler.sp).
+    """
+    folder = prescaler_folder(base, f"prescaler_{prescaler}_div{modulus}_{tag}", prescaler, text, buffered)
     cycles = (PRESCALER_WARM + periods + 1.5) * modulus
     params = dict(clock_params(ghz, cycles, PRESCALER_STEPS_PER_CYCLE), modulus_b=int(modulus == 4))
-    spice.need(run_with_retries(spice.ROOT / "benches" / "divider_prescaler.sp", folder, params), "points")
+    deck = "divider_prescaler.sp" if buffered else "prescaler.sp"
+    spice.need(run_with_retries(spice.ROOT / "benches" / deck, folder, params), "points")
     waves = read_waves(folder / "prescaler_waves.txt")
-    return prescaler_counts(waves, corner["vdd"], modulus, params["period"], needed=periods)
+    counts = prescaler_counts(waves, corner["vdd"], modulus, params["period"], needed=periods)
+    return counts, waves, params["period"]
 
 
 def low_end_run(base, corner, text, modulus, ghz):
-    counts = prescaler_run(base, corner, text, "pll_prescaler", modulus, ghz, LOW_END_PERIODS, f"{ghz:g}ghz")
+    counts, _, _ = prescaler_run(base, corner, text, "pll_prescaler", modulus, ghz, LOW_END_PERIODS,
+                                 f"{ghz:g}ghz")
     return ("low", modulus, ghz), counts
-
-
-def prescaler_ceiling(base, corner, text, prescaler, modulus):
-    """Highest input frequency that divides right, by a bisection in log frequency."""
-    def passes(ghz):
-        wrong, missing = prescaler_run(base, corner, text, prescaler, modulus, ghz, PRESCALER_PERIODS,
-                                       f"{ghz:.4g}ghz")
-        return wrong + missing == 0
-
-    low, high = CEILING_BRACKET_GHZ
-    for _ in range(BISECTIONS):
-        middle = math.sqrt(low * high)
-        if passes(middle):
-            low = middle
-        else:
-            high = middle
-    # the bracket's ends are run only when the bisection reached them
-    if high == CEILING_BRACKET_GHZ[1]:
-        raise MeasureError(f"{prescaler} /{modulus} divides right up to {low:.3g} GHz, the bracket's top")
-    # a prescaler that divides wrong even at the bottom has no ceiling to print; its low-end runs
-    # count the wrong ratios into miscounts
-    if low == CEILING_BRACKET_GHZ[0] and not passes(low):
-        print(f"{prescaler} /{modulus} divides wrong at {low:g} GHz, the bracket's bottom: no ceiling",
-              file=sys.stderr)
-        return (prescaler, modulus), None
-    return (prescaler, modulus), low
 
 
 def whole_cycles(ratio, load, late=False):
@@ -574,8 +556,6 @@ def children_cpu():
 
 
 def group_of(function, args):
-    if function is prescaler_ceiling:
-        return "prescaler ceilings"
     if function is low_end_run:
         return "prescaler low end"
     if function is ring_run:
@@ -591,6 +571,7 @@ class CpuLedger:
     def __init__(self):
         self.lock = threading.Lock()
         self.groups = {}
+        self.tasks = {}
 
     def timed(self, group, function, *args):
         before = children_cpu()
@@ -599,15 +580,16 @@ class CpuLedger:
         finally:
             with self.lock:
                 self.groups[group] = self.groups.get(group, 0.0) + children_cpu() - before
+                self.tasks[group] = self.tasks.get(group, 0) + 1
 
     def report(self, jobs):
         note = "" if jobs == 1 else f" (decks overlap at {jobs} jobs: each group holds some of the others)"
         for group, seconds in self.groups.items():
-            print(f"cpu {group}: {seconds / 60:.2f} minutes{note}", file=sys.stderr)
+            print(f"cpu {group}: {seconds / 60:.2f} minutes in {self.tasks[group]} tasks{note}", file=sys.stderr)
 
 
-def check_netlist(text):
-    for cell in ("pll_div", "pll_prescaler", "pll_vco", "pll_bias"):
+def check_netlist(text, cells=("pll_div", "pll_prescaler", "pll_vco", "pll_bias")):
+    for cell in cells:
         if f".subckt {cell} " not in text.lower():
             raise spice.BenchError(f"cell {cell} is missing from the netlist")
 
@@ -619,11 +601,7 @@ def bench(jobs, sweep=False):
     check_netlist(text)
     harness(text, "pll_prescaler")
 
-    tasks = [(prescaler_ceiling, (base, corner, text, prescaler, modulus))
-             for prescaler in PRESCALERS for modulus in MODULI]
-    for ghz in (LOW_END_GHZ, HALF_GHZ):
-        for modulus in MODULI:
-            tasks.append((low_end_run, (base, corner, text, modulus, ghz)))
+    tasks = [(low_end_run, (base, corner, text, modulus, LOW_END_GHZ)) for modulus in MODULI]
     frequencies = SWEEP_GHZ if sweep else (TOP_GHZ,)
     for ghz in frequencies:
         for ratio in PROGRAMS:
@@ -670,20 +648,10 @@ def figures(results, frequencies):
     miscounts += prescaler_low
     out["miscounts"] = miscounts
     out["low_end_miscounts"] = low_end + prescaler_low
-    out["low_end_half_ghz_miscounts"] = sum(sum(results[("low", modulus, HALF_GHZ)]) for modulus in MODULI)
 
     ceiling = sum(results[("ring", ratio)]["wrong"] + results[("ring", ratio)]["missing"]
                   for ratio in CEILING_PROGRAMS)
     out["ceiling_miscounts"] = ceiling
-    for prescaler, label in zip(PRESCALERS, ("prescaler", "conventional")):
-        for modulus in MODULI:
-            if results[(prescaler, modulus)] is not None:
-                out[f"{label}_ceiling_div{modulus}_ghz"] = results[(prescaler, modulus)]
-    ceilings = [results[(prescaler, modulus)] for prescaler in PRESCALERS for modulus in MODULI]
-    if None not in ceilings:
-        merged = min(results[("pll_prescaler", modulus)] for modulus in MODULI)
-        conventional = min(results[("prescaler_conventional", modulus)] for modulus in MODULI)
-        out["ceiling_ratio"] = merged / conventional
     out["ring_ceiling_ghz"] = min(results[("ring", ratio)]["ring_hz"] for ratio in CEILING_PROGRAMS) / 1e9
 
     whole = [result for result in results.values() if isinstance(result, dict) and "skew" in result]
@@ -699,8 +667,8 @@ def figures(results, frequencies):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Divider bench: prescaler ceilings, every N at 7.2 GHz, "
-                                                 "the low end and the ring's ceiling.")
+    parser = argparse.ArgumentParser(description="Divider bench: every N at 7.2 GHz, the low end at 1.0 GHz "
+                                                 "and the ring's ceiling.")
     # one deck at a time under signoff, which runs the benches and wire loads side by side
     parser.add_argument("--jobs", type=int, default=1, help="decks simulated at once")
     parser.add_argument("--sweep", action="store_true", help="every N at every frequency from 1.0 to 7.2 GHz")

@@ -127,10 +127,11 @@ def test_swallow_left_at_count_two(ratio, count):
 
 @pytest.mark.parametrize("ratio", range(16, 25))
 def test_runs_reach_past_the_counted_edge(ratio):
-    # first edge by FIRST_EDGE_CYCLES + 1, the reload's first edge by N + 9 or 2N + 9 cycles
+    # first edge by FIRST_EDGE_CYCLES + 1, the reload's first edge by N + 3 or 2N + 3 cycles after
+    # the pulse: the pending list holds first edges up to N + 3
     assert whole_cycles(ratio, load=False) >= FIRST_EDGE_CYCLES + 1 + ratio + 1
-    assert whole_cycles(ratio, load=True) >= 1 + ratio + 9 + ratio + 1
-    assert whole_cycles(ratio, load=True, late=True) >= 1 + 2 * ratio + 9 + ratio + 1
+    assert whole_cycles(ratio, load=True) >= 1 + ratio + 3 + ratio + 1
+    assert whole_cycles(ratio, load=True, late=True) >= 1 + 2 * ratio + 3 + ratio + 1
 
 
 @pytest.mark.parametrize("counts, wrong", [([21, 20], 1), ([19, 20], 1), ([40, 40], 1), ([20, 20], 0)])
@@ -473,3 +474,14 @@ def test_divided_periods_start():
     periods, _, edges = divided_periods(waves["time"], waves["v(clk)"], waves["v(div_out)"], VDD,
                                         start=out_rises[1])
     assert len(periods) == 2 and edges[0] == pytest.approx(out_rises[1])
+
+
+def test_unbuffered_harness_exposes_the_clock_net():
+    text = harness((CASES / "divider_harness.sp").read_text(), "pll_prescaler", buffered=False)
+    lines = text.splitlines()
+    assert lines[0] == ".subckt prescaler_harness vdd vss clock modulus_b q1 q2 q2_b q3"
+    names = [line.split()[0] for line in lines[1:-2]]
+    # no buffer: loads on q2 (N5, N6) and on clock (N8) stay, with the clock's route load
+    assert sorted(name for name in names if name.startswith("N")) == ["N5", "N6", "N8"]
+    assert "Croute_clock clock vss {0.64f*wire_div}" in lines
+    assert not any(line.startswith("Cwire_clock_b ") for line in lines)
