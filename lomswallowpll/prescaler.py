@@ -74,8 +74,10 @@ def ceiling(base, corner, text, prescaler, modulus, buffered):
         print(f"{prescaler} /{modulus} ({where}) divides wrong at {low:g} GHz, the bracket's bottom: "
               f"no ceiling", file=sys.stderr)
         return (where, prescaler, modulus), None
-    print(f"{prescaler} /{modulus} ({where}): right at {low:.4g} GHz, wrong at {high:.4g} GHz, clock swing "
-          f"{swing_at[high] * 100:.0f}% there", file=sys.stderr)
+    # through pll_div's buffer clk is the buffer's input, whose swing says nothing of the prescaler's clock
+    swing = f", clock swing {swing_at[high] * 100:.0f}% there" if not buffered else ""
+    print(f"{prescaler} /{modulus} ({where}): right at {low:.4g} GHz, wrong at {high:.4g} GHz{swing}",
+          file=sys.stderr)
     return (where, prescaler, modulus), {"ghz": low, "swing": swing_at[high]}
 
 
