@@ -24,7 +24,8 @@ PROGRAMS = tuple(range(16, 25))
 TOP_GHZ = 7.2
 LOW_END_GHZ = 1.0
 LOW_END_PROGRAMS = (16, 19)  # A = 0 and A = 3
-POWER_GHZ = 6.0
+# power over the counted period of the N = 24 run at 7.2 GHz, an upper bound on the architecture's
+# 6 GHz figure: a run of its own at 6 GHz cost up to a minute with its stalled first attempt
 POWER_PROGRAM = 24
 SWEEP_GHZ = (1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.2)
 # periods counted in each run, from the first div_out edge: the initial state is a state of N's own
@@ -487,13 +488,11 @@ def whole_cycles(ratio, load, late=False):
     return FIRST_EDGE_CYCLES + 1 + PERIODS_EACH * ratio + SETTLE_CYCLES
 
 
-def whole_run(base, corner, ghz, ratio, load=True, key=None):
+def whole_run(base, corner, ghz, ratio, load=True):
     """One whole-divider run from the counter state, with a reload pulse early in the run."""
     period = 1e-9 / ghz
     vdd = corner["vdd"]
-    key = key or (ghz, ratio)
-    parts = [key] if isinstance(key, str) else [f"{ghz:g}ghz", f"n{ratio}"]
-    folder = spice.prepare(base / "_".join(["whole"] + parts), include_top=False)
+    folder = spice.prepare(base / f"whole_{ghz:g}ghz_n{ratio}", include_top=False)
     (folder / "divider_state.spice").write_text(state_lines(ratio, vdd))
     load_at = LOAD_PHASES.get(ratio, 0.5) * period if load else 1.0
     periods_each = PERIODS_AFTER_LOAD if load else PERIODS_EACH
@@ -515,12 +514,11 @@ def whole_run(base, corner, ghz, ratio, load=True, key=None):
     result["high"] = high_minimum(time, wave(waves, "v(div_out)"), vdd)
     if ghz <= LOW_END_GHZ:
         result["delay"] = clock_to_output(time, wave(waves, "v(clk)"), wave(waves, "v(div_out)"), vdd, period)
-    if key == "power":
-        if len(result["edges"]) < 2:
-            raise MeasureError("the power run has no whole output period")
-        result["power"] = average_power(time, wave(waves, "i(vdivider)"), vdd,
-                                        result["edges"][0], result["edges"][1])
-    return key, result
+    # a run with no counted period has its miscount already, and prints no power
+    if ghz == TOP_GHZ and ratio == POWER_PROGRAM and result["periods"]:
+        begin, end, _ = result["periods"][0]
+        result["power"] = average_power(time, wave(waves, "i(vdivider)"), vdd, begin, end)
+    return (ghz, ratio), result
 
 
 def ring_run(base, corner, ratio):
@@ -560,8 +558,6 @@ def group_of(function, args):
         return "prescaler low end"
     if function is ring_run:
         return "ring"
-    if function is whole_run and len(args) > 5:
-        return args[5]
     return f"whole {args[2]:g} GHz"
 
 
@@ -609,7 +605,6 @@ def bench(jobs, sweep=False):
     if not sweep:
         for ratio in LOW_END_PROGRAMS:
             tasks.append((whole_run, (base, corner, LOW_END_GHZ, ratio, False)))
-    tasks.append((whole_run, (base, corner, POWER_GHZ, POWER_PROGRAM, False, "power")))
     for ratio in CEILING_PROGRAMS:
         tasks.append((ring_run, (base, corner, ratio)))
 
@@ -662,7 +657,8 @@ def figures(results, frequencies):
     out["load_latency_cycles"] = max(latency for _, latency in latencies)
     out["load_latency_spread_cycles"] = max(excess) - min(excess)
     out["delay_ps"] = max(results[(LOW_END_GHZ, ratio)]["delay"] for ratio in LOW_END_PROGRAMS) * 1e12
-    out["power_uw"] = results["power"]["power"] * 1e6
+    if "power" in results[(TOP_GHZ, POWER_PROGRAM)]:
+        out["top_power_uw"] = results[(TOP_GHZ, POWER_PROGRAM)]["power"] * 1e6
     return out
 
 
