@@ -440,7 +440,11 @@ def run_with_retries(deck, folder, params):
             stalled = log.exists() and "timestep too small" in log.read_text().lower()
             if not stalled or attempt == len(settings) - 1:
                 raise
-            print(f"{folder.name}: step stalled, retrying with {settings[attempt + 1]}", file=sys.stderr)
+            # keep the stalled attempt's log, which names the node and time
+            kept = log.rename(log.with_suffix(f".stalled{attempt}.log"))
+            stall = next(line.strip() for line in kept.read_text().splitlines()
+                         if "timestep too small" in line.lower())
+            print(f"{folder.name}: {stall}; retrying with {settings[attempt + 1]}", file=sys.stderr)
 
 
 def clock_params(ghz, cycles, steps=STEPS_PER_CYCLE):
