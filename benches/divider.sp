@@ -41,8 +41,8 @@ N6 detector div_out vss vss nmos_rvt l=20n nfin=2
 Cdetector detector vss 0.15f
 
 * RELOAD PULSE
-* 50 ps edges: at 20 ps trap stalled on clk just after the pulse's fall (ff, N = 20), and the
-* retimed reload does not see the difference
+* 50 ps edges: at 20 ps trap stalled on clk just after the pulse's fall (ff, N = 20); the reload
+* latency read 19.16 cycles with either
 Vload load_source 0 pulse(0 {vdd} {load_at} 50p 50p {load_width} 1)
 Rload load_source div_load {1k*rscale}
 Cload div_load vss 0.15f
