@@ -39,9 +39,11 @@ Cclk clk vss 0.15f
 Cdiv_out div_out vss 0.15f
 
 * DETECTOR INPUT STAND-IN
+* 1 fF behind the stand-in, about the detector's next gate and wire: with 0.15 fF trap stalled on
+* clk at a div_out edge at ff (three of nine runs at 7.2 GHz with doubled wires)
 N5 detector div_out vdd vdd pmos_rvt l=20n nfin=2
 N6 detector div_out vss vss nmos_rvt l=20n nfin=2
-Cdetector detector vss 0.15f
+Cdetector detector vss 1f
 
 * RELOAD INPUT
 Rload vss div_load {1k*rscale}
