@@ -10,6 +10,8 @@
 .include integration.spice
 * TSPC nodes have no DC path: a 1 GOhm shunt on every node lets the operating point converge
 .options rshunt=1e9
+* KLU cuts a run's CPU by about a quarter against the default solver (tt, 7.2 GHz)
+.options klu
 .csparam tstep={tstep}
 .csparam tstop={tstop}
 .csparam tmax={tmax}
@@ -21,14 +23,12 @@ Vdivider vdd_divider 0 {vdd}
 Vground vss 0 0
 
 * CLOCK DRIVER
-* two inverters give the clock its edges and source impedance; the source drives the first gate
-* directly, since 200 ohm there stalls the time step at 1 GHz when the counters switch (tt)
-Vclock clock_gate 0 pulse(0 {vdd} {period/2} {edge} {edge} {period/2-edge} {period})
-N1 clock_mid clock_gate vdd vdd pmos_rvt l=20n nfin=4
-N2 clock_mid clock_gate vss vss nmos_rvt l=20n nfin=4
-N3 clk clock_mid vdd vdd pmos_rvt l=20n nfin=4
-N4 clk clock_mid vss vss nmos_rvt l=20n nfin=4
-Cclock_mid clock_mid vss 0.15f
+* one inverter gives the clock its edges and source impedance, its gate driven by the source
+* directly: behind a second inverter, trap stalled on that inverter's output at ff unless trtol was
+* 1, which doubles the steps, and 200 ohm at the gate stalls the time step at 1 GHz (tt)
+Vclock clock_gate 0 pulse({vdd} 0 {period/2} {edge} {edge} {period/2-edge} {period})
+N1 clk clock_gate vdd vdd pmos_rvt l=20n nfin=4
+N2 clk clock_gate vss vss nmos_rvt l=20n nfin=4
 
 * DIVIDER
 Xdivider vdd_divider vss clk m0 m1 m2 a0 a1 div_load div_out pll_div
@@ -36,12 +36,16 @@ Cclk clk vss 0.15f
 Cdiv_out div_out vss 0.15f
 
 * DETECTOR INPUT STAND-IN
+* 1 fF behind the stand-in, about the detector's next gate and wire: with 0.15 fF trap stalled on
+* clk at a div_out edge at ff (three of nine runs at 7.2 GHz with doubled wires)
 N5 detector div_out vdd vdd pmos_rvt l=20n nfin=2
 N6 detector div_out vss vss nmos_rvt l=20n nfin=2
-Cdetector detector vss 0.15f
+Cdetector detector vss 1f
 
 * RELOAD PULSE
-Vload load_source 0 pulse(0 {vdd} {load_at} 20p 20p {load_width} 1)
+* 50 ps edges: at 20 ps trap stalled on clk just after the pulse's fall (ff, N = 20); the reload
+* latency read 19.16 cycles with either
+Vload load_source 0 pulse(0 {vdd} {load_at} 50p 50p {load_width} 1)
 Rload load_source div_load {1k*rscale}
 Cload div_load vss 0.15f
 

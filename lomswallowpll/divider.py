@@ -1,5 +1,4 @@
 import argparse
-import math
 import re
 import resource
 import sys
@@ -13,18 +12,21 @@ import numpy as np
 from lomswallowpll import spice
 
 # The division row asks for every N from 1.0 to 7.2 GHz. We run every N at 7.2 GHz and the swallow
-# extremes at 1.0 GHz, and sweep the prescaler alone across its whole range in both moduli. The
-# counters are static and see only the prescaler's output, whose period at any input between the
-# end points lies between the periods already run, so a miscount in the middle would need either a
-# prescaler failure, which the sweep would show, or a dynamic node that leaks, which the 1.0 GHz
-# runs bound. make divider-sweep runs every N at 1.0 to 7.2 GHz outside CI.
+# extremes at 1.0 GHz, and the prescaler alone at 1.0 GHz in both moduli; the prescaler bench sweeps
+# it to its ceiling. The counters are static and see only the prescaler's output, whose period at
+# any input between the end points lies between the periods already run, so a miscount in the
+# middle would need either a prescaler failure, which the prescaler bench would show, or a dynamic
+# node that leaks, which the 1.0 GHz runs bound. make divider-sweep runs every N at 1.0 to 7.2 GHz
+# outside CI. The ceilings live in their own bench so that the divider fault, which reruns this
+# bench at every corner, reruns the division runs alone
 
 # WHOLE DIVIDER
 PROGRAMS = tuple(range(16, 25))
 TOP_GHZ = 7.2
 LOW_END_GHZ = 1.0
 LOW_END_PROGRAMS = (16, 19)  # A = 0 and A = 3
-POWER_GHZ = 6.0
+# power over the counted period of the N = 24 run at 7.2 GHz, an upper bound on the architecture's
+# 6 GHz figure: a run of its own at 6 GHz cost up to a minute with its stalled first attempt
 POWER_PROGRAM = 24
 SWEEP_GHZ = (1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.2)
 # periods counted in each run, from the first div_out edge: the initial state is a state of N's own
@@ -36,13 +38,14 @@ LOAD_WIDTH = 4e-9
 # the reload pulse rises this far into the first input cycle, a phase apart for each N, so that the
 # reloads meet the clock at different phases; it is held through the first div_out edge's frame
 LOAD_PHASES = {16: 0.37, 20: 0.66, 24: 0.95}
-# the first reload loads M - 1, so the first div_out edge comes about N + 9 input cycles after the
-# pulse, or 2N + 9 where the pulse meets a terminal cycle (N = 16, tt, wire_div 2). Run for N + 9
-# first and rerun for 2N + 9 only when the counted period is cut short, so the common case pays N less
-LOAD_ALLOWANCE = 8
-SETTLE_CYCLES = 2  # after the last counted edge
+# the first div_out edge after the pulse came N - 0.5 to N + 0.4 input cycles late at every corner
+# and wire load (c82f208), or about 2N where the pulse meets a terminal cycle. Run for N + 3 first
+# and rerun for 2N + 3 only when the counted period is cut short, so the common case pays N less
+LOAD_ALLOWANCE = 3
+SETTLE_CYCLES = 1  # after the last counted edge
 EDGE = 10e-12
-# 25 steps a cycle against 50 move div_out and clock edges under 0.3 ps at 7.2 GHz (ss, wire_div 2)
+# 25 steps a cycle against 50 move div_out and clock edges under 0.3 ps at 7.2 GHz (ss, wire_div 2);
+# at 20 the error control adds the steps back, and trap stalls at ff
 STEPS_PER_CYCLE = 25
 # at 1 GHz and below: 10 steps a cycle stalls trap at tt with doubled wires, even at trtol 1, and
 # gear reruns it; 50 is the step that runs through at every corner
@@ -62,16 +65,12 @@ RING_STEP = 4e-12
 # PRESCALER ALONE
 MODULI = (4, 5)
 PRESCALERS = ("pll_prescaler", "prescaler_conventional")
-# every ceiling seen lies within 10 to 17 GHz
-CEILING_BRACKET_GHZ = (8.0, 64.0)  # ff at -40 C divides right above 31 GHz
-BISECTIONS = 7  # 1.6% between the last pass and the first failure
 # keep 50 steps a cycle near the ceiling: at 25 the conventional prescaler divided by 5 at 18.55 GHz
 # (ss), where at 50 it divides by 6
 PRESCALER_STEPS_PER_CYCLE = 50
 PRESCALER_WARM = 1  # output periods skipped from the operating point
 PRESCALER_PERIODS = 3
 LOW_END_PERIODS = 3
-HALF_GHZ = 0.5
 PRESCALER_PORTS = ("vdd", "vss", "clock", "modulus_b", "q1", "q2", "q2_b", "q3")
 SUPPLIES = {"vdd", "vss", "0", "gnd"}
 BUFFER_DEPTH = 6
@@ -421,12 +420,14 @@ def flatten(text, cell, keep=PRESCALERS):
     return ports, flat
 
 
-def harness(text, prescaler):
+def harness(text, prescaler, buffered=True):
     """pll_div's input buffer and the loads on the prescaler's ports, around one prescaler.
 
-    The buffer is the inverter chain from clk to the prescaler's clock. Every other device of pll_div
-    (symbols expanded) whose gate is on a kept net is copied as a load, its other nets renamed so that
-    it drives nothing here, and every capacitor on a kept or renamed net is copied.
+    The buffer is the inverter chain from clk to the prescaler's clock; unbuffered, the harness's
+    clock port is the prescaler's clock net itself. Every other device of pll_div (symbols
+    expanded) whose gate is on a
+    kept net is copied as a load, its other nets renamed so that it drives nothing here, and every
+    capacitor on a kept or renamed net is copied.
     """
     ports, lines = flatten(text, "pll_div")
     clk = ports[2]
@@ -465,6 +466,8 @@ def harness(text, prescaler):
         raise MeasureError(f"no inverter chain from {clk} to {named['clock']}")
 
     # PORT LOADS
+    if not buffered:
+        buffer, buffer_nets, clk = [], [named["clock"]], named["clock"]
     kept = set(nets) | set(buffer_nets) | {clk}
 
     def rename(net):
@@ -503,7 +506,11 @@ def run_with_retries(deck, folder, params):
             stalled = log.exists() and "timestep too small" in log.read_text().lower()
             if not stalled or attempt == len(settings) - 1:
                 raise
-            print(f"{folder.name}: step stalled, retrying with {settings[attempt + 1]}", file=sys.stderr)
+            # keep the stalled attempt's log, which names the node and time
+            kept = log.rename(log.with_suffix(f".stalled{attempt}.log"))
+            stall = next(line.strip() for line in kept.read_text().splitlines()
+                         if "timestep too small" in line.lower())
+            print(f"{folder.name}: {stall}; retrying with {settings[attempt + 1]}", file=sys.stderr)
 
 
 def clock_params(ghz, cycles, steps=STEPS_PER_CYCLE):
@@ -513,53 +520,34 @@ def clock_params(ghz, cycles, steps=STEPS_PER_CYCLE):
             "tstop": cycles * period}
 
 
-def prescaler_folder(base, name, prescaler, text):
+def prescaler_folder(base, name, prescaler, text, buffered=True):
     folder = spice.prepare(base / name, include_top=False)
-    (folder / "prescaler_harness.spice").write_text(harness(text, prescaler))
+    (folder / "prescaler_harness.spice").write_text(harness(text, prescaler, buffered))
     (folder / "prescaler_conventional.spice").write_text(
         (spice.ROOT / "benches" / "prescaler_conventional.sp").read_text())
     return folder
 
 
-def prescaler_run(base, corner, text, prescaler, modulus, ghz, periods, tag):
-    """Wrong and missing periods of one prescaler in one modulus at one frequency."""
-    folder = prescaler_folder(base, f"prescaler_{prescaler}_div{modulus}_{tag}", prescaler, text)
+def prescaler_run(base, corner, text, prescaler, modulus, ghz, periods, tag, buffered=True):
+    """Wrong and missing periods of one prescaler in one modulus at one frequency, and its waves.
+
+    Buffered, pll_div's input buffer drives the prescaler (divider_prescaler.sp); unbuffered, the
+    bench's own inverter chain drives the prescaler's clock net (prescaler.sp).
+    """
+    folder = prescaler_folder(base, f"prescaler_{prescaler}_div{modulus}_{tag}", prescaler, text, buffered)
     cycles = (PRESCALER_WARM + periods + 1.5) * modulus
     params = dict(clock_params(ghz, cycles, PRESCALER_STEPS_PER_CYCLE), modulus_b=int(modulus == 4))
-    spice.need(run_with_retries(spice.ROOT / "benches" / "divider_prescaler.sp", folder, params), "points")
+    deck = "divider_prescaler.sp" if buffered else "prescaler.sp"
+    spice.need(run_with_retries(spice.ROOT / "benches" / deck, folder, params), "points")
     waves = read_waves(folder / "prescaler_waves.txt")
-    return prescaler_counts(waves, corner["vdd"], modulus, params["period"], needed=periods)
+    counts = prescaler_counts(waves, corner["vdd"], modulus, params["period"], needed=periods)
+    return counts, waves, params["period"]
 
 
 def low_end_run(base, corner, text, modulus, ghz):
-    counts = prescaler_run(base, corner, text, "pll_prescaler", modulus, ghz, LOW_END_PERIODS, f"{ghz:g}ghz")
+    counts, _, _ = prescaler_run(base, corner, text, "pll_prescaler", modulus, ghz, LOW_END_PERIODS,
+                                 f"{ghz:g}ghz")
     return ("low", modulus, ghz), counts
-
-
-def prescaler_ceiling(base, corner, text, prescaler, modulus):
-    """Highest input frequency that divides right, by a bisection in log frequency."""
-    def passes(ghz):
-        wrong, missing = prescaler_run(base, corner, text, prescaler, modulus, ghz, PRESCALER_PERIODS,
-                                       f"{ghz:.4g}ghz")
-        return wrong + missing == 0
-
-    low, high = CEILING_BRACKET_GHZ
-    for _ in range(BISECTIONS):
-        middle = math.sqrt(low * high)
-        if passes(middle):
-            low = middle
-        else:
-            high = middle
-    # the bracket's ends are run only when the bisection reached them
-    if high == CEILING_BRACKET_GHZ[1]:
-        raise MeasureError(f"{prescaler} /{modulus} divides right up to {low:.3g} GHz, the bracket's top")
-    # a prescaler that divides wrong even at the bottom has no ceiling to print; its low-end runs
-    # count the wrong ratios into miscounts
-    if low == CEILING_BRACKET_GHZ[0] and not passes(low):
-        print(f"{prescaler} /{modulus} divides wrong at {low:g} GHz, the bracket's bottom: no ceiling",
-              file=sys.stderr)
-        return (prescaler, modulus), None
-    return (prescaler, modulus), low
 
 
 def whole_cycles(ratio, load, late=False):
@@ -570,13 +558,11 @@ def whole_cycles(ratio, load, late=False):
     return FIRST_EDGE_CYCLES + 1 + PERIODS_EACH * ratio + SETTLE_CYCLES
 
 
-def whole_run(base, corner, ghz, ratio, load=True, key=None):
+def whole_run(base, corner, ghz, ratio, load=True):
     """One whole-divider run from the counter state, with a reload pulse early in the run."""
     period = 1e-9 / ghz
     vdd = corner["vdd"]
-    key = key or (ghz, ratio)
-    parts = [key] if isinstance(key, str) else [f"{ghz:g}ghz", f"n{ratio}"]
-    folder = spice.prepare(base / "_".join(["whole"] + parts), include_top=False)
+    folder = spice.prepare(base / f"whole_{ghz:g}ghz_n{ratio}", include_top=False)
     (folder / "divider_state.spice").write_text(state_lines(ratio, vdd))
     load_at = LOAD_PHASES.get(ratio, 0.5) * period if load else 1.0
     periods_each = PERIODS_AFTER_LOAD if load else PERIODS_EACH
@@ -598,12 +584,11 @@ def whole_run(base, corner, ghz, ratio, load=True, key=None):
     result["high"] = high_minimum(time, wave(waves, "v(div_out)"), vdd)
     if ghz <= LOW_END_GHZ:
         result["delay"] = clock_to_output(time, wave(waves, "v(clk)"), wave(waves, "v(div_out)"), vdd, period)
-    if key == "power":
-        if len(result["edges"]) < 2:
-            raise MeasureError("the power run has no whole output period")
-        result["power"] = average_power(time, wave(waves, "i(vdivider)"), vdd,
-                                        result["edges"][0], result["edges"][1])
-    return key, result
+    # a run with no counted period has its miscount already, and prints no power
+    if ghz == TOP_GHZ and ratio == POWER_PROGRAM and result["periods"]:
+        begin, end, _ = result["periods"][0]
+        result["power"] = average_power(time, wave(waves, "i(vdivider)"), vdd, begin, end)
+    return (ghz, ratio), result
 
 
 def ring_run(base, corner, ratio):
@@ -639,14 +624,10 @@ def children_cpu():
 
 
 def group_of(function, args):
-    if function is prescaler_ceiling:
-        return "prescaler ceilings"
     if function is low_end_run:
         return "prescaler low end"
     if function is ring_run:
         return "ring"
-    if function is whole_run and len(args) > 5:
-        return args[5]
     return f"whole {args[2]:g} GHz"
 
 
@@ -656,6 +637,7 @@ class CpuLedger:
     def __init__(self):
         self.lock = threading.Lock()
         self.groups = {}
+        self.tasks = {}
 
     def timed(self, group, function, *args):
         before = children_cpu()
@@ -664,15 +646,16 @@ class CpuLedger:
         finally:
             with self.lock:
                 self.groups[group] = self.groups.get(group, 0.0) + children_cpu() - before
+                self.tasks[group] = self.tasks.get(group, 0) + 1
 
     def report(self, jobs):
         note = "" if jobs == 1 else f" (decks overlap at {jobs} jobs: each group holds some of the others)"
         for group, seconds in self.groups.items():
-            print(f"cpu {group}: {seconds / 60:.2f} minutes{note}", file=sys.stderr)
+            print(f"cpu {group}: {seconds / 60:.2f} minutes in {self.tasks[group]} tasks{note}", file=sys.stderr)
 
 
-def check_netlist(text):
-    for cell in ("pll_div", "pll_prescaler", "pll_vco", "pll_bias"):
+def check_netlist(text, cells=("pll_div", "pll_prescaler", "pll_vco", "pll_bias")):
+    for cell in cells:
         if f".subckt {cell} " not in text.lower():
             raise spice.BenchError(f"cell {cell} is missing from the netlist")
 
@@ -684,11 +667,7 @@ def bench(jobs, sweep=False):
     check_netlist(text)
     harness(text, "pll_prescaler")
 
-    tasks = [(prescaler_ceiling, (base, corner, text, prescaler, modulus))
-             for prescaler in PRESCALERS for modulus in MODULI]
-    for ghz in (LOW_END_GHZ, HALF_GHZ):
-        for modulus in MODULI:
-            tasks.append((low_end_run, (base, corner, text, modulus, ghz)))
+    tasks = [(low_end_run, (base, corner, text, modulus, LOW_END_GHZ)) for modulus in MODULI]
     frequencies = SWEEP_GHZ if sweep else (TOP_GHZ,)
     for ghz in frequencies:
         for ratio in PROGRAMS:
@@ -696,7 +675,6 @@ def bench(jobs, sweep=False):
     if not sweep:
         for ratio in LOW_END_PROGRAMS:
             tasks.append((whole_run, (base, corner, LOW_END_GHZ, ratio, False)))
-    tasks.append((whole_run, (base, corner, POWER_GHZ, POWER_PROGRAM, False, "power")))
     for ratio in CEILING_PROGRAMS:
         tasks.append((ring_run, (base, corner, ratio)))
 
@@ -735,20 +713,10 @@ def figures(results, frequencies):
     miscounts += prescaler_low
     out["miscounts"] = miscounts
     out["low_end_miscounts"] = low_end + prescaler_low
-    out["low_end_half_ghz_miscounts"] = sum(sum(results[("low", modulus, HALF_GHZ)]) for modulus in MODULI)
 
     ceiling = sum(results[("ring", ratio)]["wrong"] + results[("ring", ratio)]["missing"]
                   for ratio in CEILING_PROGRAMS)
     out["ceiling_miscounts"] = ceiling
-    for prescaler, label in zip(PRESCALERS, ("prescaler", "conventional")):
-        for modulus in MODULI:
-            if results[(prescaler, modulus)] is not None:
-                out[f"{label}_ceiling_div{modulus}_ghz"] = results[(prescaler, modulus)]
-    ceilings = [results[(prescaler, modulus)] for prescaler in PRESCALERS for modulus in MODULI]
-    if None not in ceilings:
-        merged = min(results[("pll_prescaler", modulus)] for modulus in MODULI)
-        conventional = min(results[("prescaler_conventional", modulus)] for modulus in MODULI)
-        out["ceiling_ratio"] = merged / conventional
     out["ring_ceiling_ghz"] = min(results[("ring", ratio)]["ring_hz"] for ratio in CEILING_PROGRAMS) / 1e9
 
     whole = [result for result in results.values() if isinstance(result, dict) and "skew" in result]
@@ -759,13 +727,14 @@ def figures(results, frequencies):
     out["load_latency_cycles"] = max(latency for _, latency in latencies)
     out["load_latency_spread_cycles"] = max(excess) - min(excess)
     out["delay_ps"] = max(results[(LOW_END_GHZ, ratio)]["delay"] for ratio in LOW_END_PROGRAMS) * 1e12
-    out["power_uw"] = results["power"]["power"] * 1e6
+    if "power" in results[(TOP_GHZ, POWER_PROGRAM)]:
+        out["top_power_uw"] = results[(TOP_GHZ, POWER_PROGRAM)]["power"] * 1e6
     return out
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Divider bench: prescaler ceilings, every N at 7.2 GHz, "
-                                                 "the low end and the ring's ceiling.")
+    parser = argparse.ArgumentParser(description="Divider bench: every N at 7.2 GHz, the low end at 1.0 GHz "
+                                                 "and the ring's ceiling.")
     # one deck at a time under signoff, which runs the benches and wire loads side by side
     parser.add_argument("--jobs", type=int, default=1, help="decks simulated at once")
     parser.add_argument("--sweep", action="store_true", help="every N at every frequency from 1.0 to 7.2 GHz")

@@ -336,16 +336,20 @@ BSIM-CMG's defaults.
 
 ## Blocks
 
-Leaf cells are xschem schematics in `cells/`. Each is written from a device list by its script
-(`cells/NAME_schematic.py`, through `lomswallowpll/schematic.py`), with the reason for each size as
-a text beside the device; `pll_outbuf` is drawn by hand. The top level `spice/pll_top.sp` is
+Leaf cells are xschem schematics in `cells/`, drawn from small symbols that are each drawn once
+and sized by instance parameters (inverter, NAND and NOR gates, AOI and OAI gates, transmission
+gate, latch, the TSPC, merged-gate, static and reset flip-flops, the pump's steering bit, the
+ring stage and its bank bit), joined by wires, with the reason for each size beside the device.
+The `.sch` files are the sources. The top level `spice/pll_top.sp` is
 hand-written SPICE and joins the blocks with no ideal element between them. `make` netlists the
 schematics with xschem and adds the layout estimates that the kit cannot give pre-layout: 0.15 fF
 of wire on every net, a route load of 0.08 fF for each transistor gate past four on a net that
 spans several cells (counted through instances; about 2.6 fF on the counter clock), both times
-`wire_div` in the divider, and junction areas from the fin count. Top-level nets carry their wire
-load only: they are bias lines, static codes and point-to-point signals.
-Resistors and capacitors are ideal, scaled by the corner's `rscale` and `cscale`.
+`wire_div` in the divider and its symbols, and junction areas from the fin count. A symbol's
+subcircuit takes its block's name in the netlist (`pll_div_inverter`), so that blocks share
+symbols. Top-level nets carry their wire load only: they are bias lines, static codes and
+point-to-point signals. Resistors and capacitors are ideal, scaled by the corner's `rscale` and
+`cscale`.
 
 | Cell | Design | Figures (schematic) | Run |
 |---|---|---|---|
