@@ -416,3 +416,72 @@ bench was then rerun at tt on the redrawn cells (schematic): the ring, model and
 gave the figures of the CI run at c82f208 to the fourth digit or better; the divider bench gave
 its ceilings, skew and latency within a bisection step; the pump bench gave the same nominal
 figures, and new mismatch figures from the new order of draws.
+
+Pump offset under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Traced on scratch decks at tt (schematic, first cut of the pump, before the redraw): each of the
+146 devices of the detector, pump, filter and bias moved by +1 sigma alone, the first period's
+net charge read at the nominal offset and divided by the charge's slope in skew.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - ps per sigma (root sum of squares)
+   * - Detector, late side / early side
+     - 5.13 / 5.06
+   * - Balance loop (pair, tail, mirror, sink diode)
+     - 3.86
+   * - Bias (``pbias`` diode and its feed)
+     - 3.50
+   * - Sink bits / steering switches / source bits
+     - 1.50 / 1.12 / 1.08
+   * - All
+     - 9.15
+
+- **Balance loop too weak.** Its gain is about 3: the pair's current feeds a sink diode at
+  2.5 uA a fin, so the gain is (gm/I) × I_sink/2 × R at dump whatever the fins, and about a
+  quarter of any source/sink mismatch reaches vctrl. The largest single devices are the
+  detector's 1-fin eval keepers (±3 ps) and its 2-fin output inverters (±2.7 ps).
+- **Three attempts** (pump bench, tt, ten seeds, code 18; spread is the seeds' rms about the
+  nominal):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Design
+       - Nominal
+       - Worst seed
+       - Spread
+       - Spur
+     * - First cut
+       - 0.40 ps
+       - 20.17 ps
+       - 10.2 ps
+       - −64.2 dBc
+     * - 1: detector stages, keepers and pass gate at four times
+       - 2.58 ps
+       - 21.73 ps
+       - 9.2 ps
+       - −66.3 dBc
+     * - 2: 1, and the balance pair drives the sink gate (sink diode removed)
+       - 3.24 ps
+       - 8.73 ps
+       - 4.6 ps
+       - −63.6 dBc
+     * - 3: 2, pair and mirror at 32 fins, pass gate 2 and loop inverter 6 fins
+       - 1.09 ps
+       - 10.92 ps
+       - 4.6 ps
+       - −62.7 dBc
+
+  Attempt 3 at ss reads 13.8 ps worst and at ff 10.8 ps, with the detector's reset pulse down to
+  37 to 39 ps at ff, under its 40 ps floor, and the spur at −54.9 dBc. What is left after
+  attempt 2 is spread over the detector's flip-flops, the balance pair and the steering switches at
+  1 to 2 ps per sigma each, and the bias reference's level, which moves the offset more than
+  linearly (not traced further).
+- **Not carried.** None of the three reaches the architecture's 3 ps on the worst seed, and
+  attempts 2 and 3 change the pump's balance loop, which the loop, model and crossing runs have
+  not seen. The pump stays as it was; pending ``offset_mismatch`` holds the best figure (8.73 ps,
+  attempt 2, tt). The sizes of attempt 3 and the reset chain's missing stage are the next step.
