@@ -49,6 +49,12 @@ Cwire_vmid vmid vss 0.15f
 Cwire_ring ring vss 0.15f
 Cwire_clk_out clk_out vss 0.15f
 
+* BIAS START
+* guide the operating point to the bias's running state, as the ring bench does: with the ring and
+* its mirror chain at four times the fins, the open-filter op failed gmin and source stepping at ff
+.nodeset v(nbias)=0.35 v(pbias)={vdd-0.35}
+.nodeset v(xring.replica)={vdd-0.13} v(xring.bias_ring)={vdd-0.13} v(xring.replica_source)=0.16
+
 * ring nodes apart so that the ring starts at once
 .ic v(xring.ring1)=0 v(xring.ring2)={vdd} v(xring.ring3)=0
 
