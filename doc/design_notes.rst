@@ -485,3 +485,33 @@ net charge read at the nominal offset and divided by the charge's slope in skew.
   attempts 2 and 3 change the pump's balance loop, which the loop, model and crossing runs have
   not seen. The pump stays as it was; pending ``offset_mismatch`` holds the best figure (8.73 ps,
   attempt 2, tt). The sizes of attempt 3 and the reset chain's missing stage are the next step.
+
+Ring noise
+~~~~~~~~~~
+
+Model bench runs (schematic; jitter is an estimate from simulated sensitivities and device noise),
+N = 24, on the ring scaled in the old device lists and then carried onto the drawn ring; the
+carried ring was shown equal to the scaled one in netgen.
+
+- **Ring over its jitter share.** The ring and its bias path gave 2.5 to 3.5 ps against the
+  architecture's 2 ps share (3.63 ps in all at ss). The noise that sets the jitter lies from 1 to
+  30 MHz, where both the ring's and the bias path's noise are white, so current is the lever and
+  longer devices would not help. Fix: every device of the ring core and the starve mirror chain,
+  and the bank capacitors, at four times their fins and capacitance (k = 4); the replica, the
+  filter, its bypass and the buffer stay. Frequencies move by a few per cent (only the wire
+  estimates and the buffer's input stay fixed). Jitter 2.02, 1.65 and 1.39 ps at ss, tt and ff
+  (k = 2 gave 2.67 ps at ss); ring power 1.04, 1.39 and 1.91 mW in the ring bench; every ring and
+  model row stays met; the ring's vctrl load grows to about 4.8 fF, which the pump and model
+  benches now take.
+- **Release deck without an operating point at ff.** With the ring at k = 4 the open-filter
+  operating point failed gmin and source stepping. Fix: the ring bench's nodesets on the bias
+  nodes.
+- **Bias path above the ring at low offsets (open).** The filter's noise is a voltage on
+  ``bias_ring``, so it gives the same fractional starve current at any k while the ring's own
+  falls as 1/k: the excess at 10 kHz grew from +11.0 to +16.0 dB at ss (+17.0 tt, +18.9 ff).
+  Below 1 MHz the filter resistor (55%) and the off bypass (29%) dominate; from 1 to 10 MHz the
+  mirror diodes (70 to 80%) and the fixed copy. Attempts at ss: C1 at 16 pF with the bypass four
+  times fails the bias start-up (``bias_ring`` at 0.37 V after the 100 ns wait); R2 at 40 MOhm
+  gives +12.0 dB; R2 at 40 MOhm with the mirror diodes at l = 80n gives +11.0 dB, below the ring
+  from 126 kHz, with a mirror ratio that moves about 6% over corners. None is carried. At 10 kHz
+  the pump lies 29 dB above the bias path, so the excess costs no jitter.
