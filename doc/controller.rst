@@ -249,12 +249,14 @@ corner) builds the RTL in Icarus 13 and runs its cases through cocotb. At each r
 edge it reads the controller's outputs, steps the phase-domain plant of the model one period
 (``Plant.step`` with band, pump code, N from M and A, ``preset``, ``div_load``, and the bias
 bypass equal to ``preset``), and drives ``div_out`` high at each divider edge that the plant
-returns, for 45% of the last edge spacing. The plant uses tt blocks built from the first loop's
-figures, not yet the model bench's tt tables (``tt_blocks``: ring 2.74 to 7.95 GHz over bands
-63 to 0 at vmid, Kv/f 0.45 /V at vmid, fine range about 8.5% each side, pump 2.5 uA a code, R
-8 kOhm, C1 8 pF, C2 0.19 pF, static offset 3 ps, bias settled 11 ns after the supply, ring bias
-filter 160 ns). Its reload latency is the retimed divider's from the model bench at tt, 17.44
-and 25.10 ring cycles at N = 16 and 24.
+returns, for 45% of the last edge spacing. The plant uses tt blocks from the model bench's tt
+tables of the second loop (``tt_blocks``, from the CI run at c82f208): the ring read as the model
+reads it, a parabola through the measured points near each lock point, unmeasured bands
+interpolated in period and bands past 48 extended along the slope of 40 to 48; the pump at each
+code; R 8 kOhm, C1 8 pF, C2 0.181 pF; static offset 0.40 ps; bias start-up 57 ns; reload latency
+17.44 and 25.10 ring cycles at N = 16 and 24. The ring was scaled four times for noise after
+those tables were taken; its bands at tt moved by a few per cent (2.56 to 8.23 GHz against 2.55
+to 7.76 GHz), which the cases' margins cover, and the tables are not taken again.
 
 Every search in every case is checked decision by decision: the bench counts the plant's divider
 edges after each load and compares the controller's next band with what a correct search would
@@ -336,4 +338,12 @@ The fault ``fault_logic`` judges each lock window alone instead of the count acc
 lock. A drift of one edge a window then never drops ``locked``, and the bench catches it in the
 ``past_band_zero``, ``stale_band``, ``slow_release``, ``pinned_slow`` and ``held_lock`` cases.
 
-The OpenROAD flow of the controller is not run yet.
+Flow
+----
+
+The controller goes through the kit's stock OpenROAD flow (bench ``flow``, ``make flow``) with
+``flow/config.mk`` and ``flow/constraint.sdc``: ``clk`` at 4 ns and ``div_out`` at 1.8 ns (the
+ring's top frequency at ff over N = 16) as two clocks, and the Gray count and the search flag into
+the first synchroniser stage bounded to one ``div_out`` period with no hold check. The routed
+design is timed at the slow and the fast corner, each alone with 5% derates. The README's
+*Controller flow* part gives the constraints and the result.
