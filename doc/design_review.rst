@@ -34,8 +34,10 @@ First review
      - serious
      - Gray-coded ``div_out`` counter sampled on the reference's falling edge through two flops;
        ``div_out`` is a second, asynchronous clock in the flow.
-     - Logic bench case ``held_lock`` (3 ps of offset, 3 ps rms of edge jitter); the flow's
-       crossing report is still to come
+     - Logic bench case ``held_lock`` (3 ps of offset, 3 ps rms of edge jitter); the flow's SDC
+       bounds the Gray count into the first synchroniser stage to one ``div_out`` period, and the
+       flow bench times it at the slow and fast corners (rows logic_setup_slack,
+       logic_hold_slack)
    * - DR-3
      - The first-cut filter and a Vgs-referenced bias spread the loop gain past what 8 to 16 MHz
        and 55 degrees allow.
@@ -128,7 +130,8 @@ Second review
        edge; the fixed latency goes into the search's bias and the model.
      - Divider bench load case (transistors): the reload lands M + 3 counter edges after the
        pulse at tt; the model bench measures the latency at each corner and the model carries it;
-       the search bias it leaves is not corrected yet (pending ``search_load_latency``)
+       the retimed reload lands about N ring cycles after the load, and the search bias it
+       leaves is +0.28, −0.11 and +0.26% at tt, ss and ff, under the architecture's 1%
    * - SR-3
      - The end-code decision needs vctrl preset at the fine-range limit, which ``preset``
        cannot produce.
@@ -199,7 +202,8 @@ together with its doubled wire loads.
      - serious
      - Matched drive paths, switches sized for the codes in use, half-size dummies.
      - Pump bench ``static_offset_ps`` at each corner; loop bench ``static_offset_ps`` as our
-       own row static_offset, which misses while the loop run does not settle (pending)
+       own row static_offset, from the split form's settling run; the offset under mismatch stays
+       pending (``offset_mismatch``)
    * - RV-5
      - The loop bench recomputed the pump code at each corner from that corner's ring gain, which
        the chip cannot do.
@@ -222,9 +226,10 @@ together with its doubled wire loads.
    * - RV-7
      - The division rows have no evidence away from tt: the bench needs 90 CPU-minutes a corner.
      - serious
-     - The divider bench of the architecture's table: the prescaler alone and the conventional
-       one bisected to their ceilings, every N at 7.2 GHz from initial conditions, reloads,
-       1.0 GHz at the swallow extremes, the ring at band 0.
+     - The divider bench of the architecture's table: every N at 7.2 GHz from initial
+       conditions, reloads, 1.0 GHz at the swallow extremes, the ring at band 0; the prescaler
+       and the conventional one bisected to their ceilings in a bench of their own
+       (``prescaler``), so that the divider fault reruns only the division runs.
      - Rows division, division_doubled_wires and divider_over_ring at every corner; fault
        ``fault_circuit_divider``
    * - RV-8
@@ -233,14 +238,14 @@ together with its doubled wire loads.
      - serious
      - RV-1 shortens the loop run; each bench within its ceiling; about 200 CPU-minutes in all.
      - CPU time of each bench and of the CI run in the README; over budget, pending rows
-       ``loop_cpu`` and ``model_cpu``
+       ``ci_cpu``, ``loop_cpu``, ``model_cpu``, ``divider_cpu`` and ``flow_cpu``
    * - RV-9
      - Nothing showed the lock window had stopped drifting; the stub measure dropped edges and the
        stub ignored ``cscale``.
      - minor
      - ``lock_drift_ps`` printed and held as a row of our own; edge pick mended; stub scaled.
-     - Loop bench ``lock_drift_ps`` as our own row lock_drift (pending while the run does not
-       settle); stub edge tests in ``tests/test_loop_edges.py``
+     - Loop bench ``lock_drift_ps`` as our own row lock_drift, from the split form's settling
+       run; stub edge tests in ``tests/test_loop_edges.py``
    * - RV-10
      - The output buffer's last stage drives 70 fF at a fan-out of about 29.
      - minor
