@@ -181,44 +181,46 @@ for divide-by-5, D1 = NOT Q2 AND NOT Q3, D2 = Q1 and D3 = Q2 AND MC. What we cha
   trip point, so a dip of `q2_b` does not pass, and each counter flip-flop makes its own inverted
   phase.
 
-The merged gates should remove the modulus-selection gates from the 4/5 loop. The divider bench
-runs a conventional 4/5 prescaler beside ours, with the same three TSPC flip-flops, devices and
-loads and the two AND gates as separate gates in the loop (kept in the bench, not in the product).
-Driven through the divider's own input buffer, both reach the same ceiling within a bisection step:
-the buffer's clock stops swinging first (at 22.7 GHz at tt it swings 0.04 to 0.62 V, in a divider
-bench run at tt on the first repaired divider, 1bc98e0, schematic). So on this
-kit, with this buffer, the merge gains nothing measurable at the ceiling, and both ceilings sit two
-to three times above the ring's fastest frequency. The ratio is in the margins table below.
+The merged gates remove the modulus-selection gates from the 4/5 loop. The prescaler bench runs a
+conventional 4/5 prescaler beside ours, with the same three TSPC flip-flops, devices and loads
+and the two AND gates as separate gates in the loop (kept in the bench, not in the product).
+Driven alike from the bench's own inverters (4 fins into 12), strong enough that the prescaler
+limits, the merged prescaler divides by 4 about 5% faster than the conventional one at tt and ss
+and 8.5% faster at ff (`ceiling_ratio` 1.050, 1.050 and 1.085; ss with doubled wires 1.050); by 5
+the two meet within a step at tt and ff. Driven through the divider's own input buffer both
+reach the same ceiling, since the buffer's clock stops swinging first (at 22.7 GHz at tt it swings
+0.04 to 0.62 V). Figures: PRESCALER_RUN.
 
 ## Divider bench and margins
 
 The divider bench (`python3 -m lomswallowpll.divider`) runs at each corner with the divider's wire
 loads normal and doubled (`wire_div` 1 and 2). What each run shows:
 
-- **Prescaler alone, ÷4 and ÷5**, inside the divider's own input buffer and port loads: a
-  bisection from 8 to 64 GHz at 50 steps a cycle finds the highest input that divides right
-  (1.6% steps); runs at 1.0 and 0.5 GHz show that the dynamic nodes hold through the longest half
-  period. The 1.0 GHz runs count toward `miscounts`.
-- **Conventional prescaler**, kept in the bench: the same flip-flops, devices and loads, with the
-  two AND gates as separate gates, swept the same way; `ceiling_ratio` is merged over
-  conventional, the lower modulus of each.
 - **Whole divider at 7.2 GHz, every N = 16 to 24**, each from initial conditions on the counters
   a few ring edges before its terminal cycle, counting one whole period closed by the divider's own
   reloads; `div_load` reloads at N = 16, 20 and 24, each at a different clock phase, give the
-  latency from `div_load` to the first `div_out` edge, the skew of the counter clock and
-  `div_out`'s lowest level while high.
+  latency from `div_load` to the first `div_out` edge, the skew of the counter clock,
+  `div_out`'s lowest level while high and the divider's power over the N = 24 period.
 - **Whole divider at 1.0 GHz at the swallow extremes** (N = 16 with A = 0 and N = 19 with A = 3):
   the counters and the modulus switching at the low end, and the delay from the ring clock to
-  `div_out`.
+  `div_out`; the prescaler alone at 1.0 GHz in both moduli counts toward `miscounts` too.
 - **Ring, bias and divider at band 0** with vctrl at vdd, N = 16 and 24: the divider follows the
   ring's fastest frequency at the corner (`ceiling_miscounts`).
+
+The prescaler bench (`python3 -m lomswallowpll.prescaler`) bisects the prescaler alone and the
+conventional one, ÷4 and ÷5, from 8 to 64 GHz in 1.6% steps at 50 steps a cycle, once inside the
+divider's own input buffer and port loads (`ceiling_ghz`, our rows prescaler_ceiling at every
+corner and prescaler_ceiling_doubled_wires at ss) and once from the bench's own driver
+(`ceiling_ratio`), and runs 0.5 GHz to show that the dynamic nodes hold. It is a bench of its own
+so that the divider fault, which reruns the divider bench at every corner, reruns only the
+division runs.
 
 The division row asks for every N from 1.0 to 7.2 GHz. The middle frequencies are covered by
 argument: the counters are static and see only the prescaler's output, whose period at any input
 between the end points lies between the periods already run, so a miscount in the middle would
 need a prescaler failure, which the prescaler's sweep would show in both moduli, or a dynamic node
 that leaks, which the 1.0 GHz runs bound. `make divider-sweep` runs every N at 1.0 to 7.2 GHz
-outside CI; it is not run on the repaired divider yet (pending).
+outside CI: SWEEP_RESULT.
 
 Margins with the divider's wire loads normal and doubled, from the CI run at c82f208 (divider bench
 and loop bench at tt; schematic) and, for the model rows with doubled wires, `signoff sim
