@@ -389,8 +389,9 @@ Two commands, from the project's root, after `python3 -m pip install -r requirem
   enough to settle (about 45 CPU-minutes, outside CI). `make tuning` draws the ring's tuning curves
   at tt, ss and ff (`doc/tuning.png`), `make phase-noise` the phase noise by source at ss
   (`doc/phase_noise.png`), `make spur` the reference spur at tt from the pump bench's worst N and
-  seed (`doc/spur.png`) and `make divider-sweep CORNER=ss WIRE_DIV=2` the divider at every N
-  from 1.0 to 7.2 GHz.
+  seed (`doc/spur.png`), `make relock` the model's worst relock at tt
+  (`doc/relock_transient.png`), `make flow` the controller's flow, and `make divider-sweep
+  CORNER=ss WIRE_DIV=2 JOBS=2` the divider at every N from 1.0 to 7.2 GHz.
 - `make test` runs the Python tests and then `signoff run signoff/lomswallowpll.toml`. This is what
   `.ci/run` calls, after it installs the Python packages (cocotb among them) and, where the machine
   lacks them, the EDA tools.
