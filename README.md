@@ -84,40 +84,53 @@ ten-cycle run's samples.
 
 ### Crossings
 
-The ring and pump benches at the crossings, each by `signoff sim signoff/lomswallowpll.toml BENCH`
-with the corner and `--at` settings below (schematic, one run each, outside CI). Every row meets
-its limit at every crossing.
+The crossings, each by `signoff sim signoff/lomswallowpll.toml BENCH` with the corner and `--at`
+settings below (schematic, one run each, outside CI). The ring at four times its first sizes
+(this release) is run at every crossing in the ring and model benches; the pump, divider and loop
+benches were run at the crossings on the ring before its scaling (older runs, named in each
+table).
 
-| Crossing | `--corner`, `--at` | Coverage (GHz) | Overlap | Spur, worst of N and seeds | Offset, nominal (worst seed) | Ring, pump CPU-minutes |
-|---|---|---|---|---|---|---|
-| ss, −40 C | ss, temp=-40 | 1.91 to 6.63 | 9.4% | −59.2 dBc | −0.11 ps (36.9 ps) | 3.2, 11.3 |
-| ff, 125 C, 0.665 V | ff, temp=125, vdd=0.665 | 3.04 to 7.86 | 11.9% | −63.5 dBc | 0.76 ps (21.4 ps) | 2.3, 7.3 |
-| ss devices, low passives | ss, rscale=0.85, cscale=0.90 | 2.47 to 7.25 | 10.5% | −56.8 dBc | 0.76 ps (−16.1 ps) | 2.7, 7.5 |
-| ff devices, high passives | ff, rscale=1.15, cscale=1.10 | 2.49 to 7.49 | 13.4% | −60.3 dBc | 0.34 ps (35.3 ps) | 3.4, 12.6 |
+Ring and model benches at 22fc3af, the released cells:
 
-- The offset is the pump bench's static offset at the lock pattern; the worst seed is over its ten
-  mismatch seeds (see the pending row on offset mismatch). At ss and −40 C and at ff with high
-  passives the worst seed reaches 36.9 and 35.3 ps, against 18 to 21 ps at the corners, with the
-  spur still at least 21 dB inside the specification.
-- The pump bench's lock runs fall back from `reltol=1e-5` to the default where their operating
-  point fails: 8 of 31 at ss and −40 C, 4 of 34 at ff with high passives, none at the other two
-  (3 of 27 at tt).
-- The pump bench took 7.3 to 12.6 CPU-minutes against its ceiling of 8, and the ring bench 2.3
-  to 3.4 against 3.
-- With the divider on the ring, the operating point needs the divider held in a legal state and
-  nodesets on the bias (see *Design notes*, *Second loop: ring and bias*).
+| Crossing | `--corner`, `--at` | Coverage (GHz) | Overlap | Ring power | Bandwidth (MHz) | Phase margin | Relock | Jitter | CPU-minutes (ring, model) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss, −40 C | ss, temp=-40 | 1.92 to 7.09 | 8.2% | 0.99 mW | 10.03 to 10.65 | 64.5° | 308 ns | no figure: the ring's frozen-cycle noise deck found no operating point | 4.2, model failed |
+| ff, 125 C, 0.665 V | ff, temp=125, vdd=0.665 | 3.05 to 8.27 | 11.6% | 1.51 mW | 10.83 to 11.30 | 57.6° | 232 ns | 1.77 ps | 4.6, 11.5 |
+| ss devices, low passives | ss, rscale=0.85, cscale=0.90 | 2.49 to 7.72 | 9.8% | 1.21 mW | no figure: the divider load deck found no operating point (trouble at the bench's clock driver) | | | | 2.9, model failed |
+| ff devices, high passives | ff, rscale=1.15, cscale=1.10 | 2.50 to 7.89 | 12.5% | 1.50 mW | 10.51 to 11.03 | 64.8° | 292 ns | 1.61 ps | 3.5, 11.2 |
 
-The divider bench at the two temperature crossings, by `signoff sim signoff/lomswallowpll.toml
-divider` with the same settings, at c82f208 (schematic, outside CI); the divider holds
-no resistor or capacitor, so the passive crossings do not bear on it:
+Every figure that the runs gave meets its limit. Two model bench runs stopped where a deck found no
+operating point, which is a failure of the bench's run, not a measured miss; they stay on the
+pending list (`crossings`). On the ring before its scaling the model bench ran at ss −40 C and at
+low passives (jitter 3.33 and 3.28 ps, phase margin 64.6° and 56.5°, relock 300 and 264 ns), and
+stopped at ff with high passives in its start-up deck, which the scaled ring passes.
+
+Pump bench on the ring before its scaling and before the cells were drawn (older runs):
+
+| Crossing | Spur, worst of N and seeds | Offset, nominal (worst seed) | CPU-minutes |
+|---|---|---|---|
+| ss, −40 C | −59.2 dBc | −0.11 ps (36.9 ps) | 11.3 |
+| ff, 125 C, 0.665 V | −63.5 dBc | 0.76 ps (21.4 ps) | 7.3 |
+| ss devices, low passives | −56.8 dBc | 0.76 ps (−16.1 ps) | 7.5 |
+| ff devices, high passives | −60.3 dBc | 0.34 ps (35.3 ps) | 12.6 |
+
+Divider bench at c82f208, before the first-period fix, at the two temperature crossings (the
+divider holds no resistor or capacitor, so the passive crossings do not bear on it):
 
 | Crossing | Miscounts (1.0 and 0.5 GHz included), `wire_div` 1 and 2 | Prescaler ceiling, lower modulus, `wire_div` 1 and 2 | Ring's fastest | Delay | CPU-minutes |
 |---|---|---|---|---|---|
 | ss, −40 C | 0 and 0 | 16.1 and 11.3 GHz | 6.76 GHz | 60 and 83 ps | 10.2, 10.1 |
 | ff, 125 C, 0.665 V | 0 and 0 | 23.4 and 15.1 GHz | 8.09 GHz | 47 and 62 ps | 11.4, 10.4 |
 
-At ff, 125 C and 0.665 V the prescaler still divides right at 0.5 GHz, so leakage leaves the low
-end below 1.0 GHz with room. The loop and model benches are not run at the crossings (pending).
+Loop bench at 7371ae9 (the ring before its scaling; the cells are equal to the drawn ones), split
+form:
+
+| Crossing | Lock error (doubled wires) | Static offset | Step error | Power | Ten-cycle count, wrong corrections | CPU-minutes |
+|---|---|---|---|---|---|---|
+| ss, −40 C | 1.83 ps (3.07 ps) | −1.37 ps | 4.8% | 0.67 mW | 0, 0 | 21.7, 21.5 |
+| ff, 125 C, 0.665 V | 0.44 ps (1.16 ps) | −0.36 ps | 1.9% | 0.82 mW | 0, 0 | 22.5, 23.0 |
+| ss devices, low passives | 1.00 ps (1.90 ps) | −0.94 ps | 2.1% | 0.73 mW | 0, 0 | 19.6, 23.1 |
+| ff devices, high passives | LOOP_FF_HIGH | | | | | |
 
 ### CPU time
 
@@ -220,7 +233,10 @@ argument: the counters are static and see only the prescaler's output, whose per
 between the end points lies between the periods already run, so a miscount in the middle would
 need a prescaler failure, which the prescaler's sweep would show in both moduli, or a dynamic node
 that leaks, which the 1.0 GHz runs bound. `make divider-sweep` runs every N at 1.0 to 7.2 GHz
-outside CI: SWEEP_RESULT.
+outside CI. At ss with doubled wires, the slowest setting, `make divider-sweep CORNER=ss WIRE_DIV=2
+JOBS=2` at 22fc3af read every N right at 1, 2, 3, 4, 5, 6 and 7.2 GHz (63 runs, no miscount,
+`div_out` at least 93.4% of the supply while high; 32.2 CPU-minutes, schematic). It is not run at
+tt or ff.
 
 Margins with the divider's wire loads normal and doubled, from the CI run at c82f208 (divider bench
 and loop bench at tt; schematic) and, for the model rows with doubled wires, `signoff sim
