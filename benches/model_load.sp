@@ -65,7 +65,8 @@ Cdiv_out div_out vss {0.15f*wire_div}
 
 * COUNTER STATE
 * the operating point of the divider's static latches fails at ss unless guided to a legal state:
-* N = 16, the prescaler in state 110, the program count at 2, no load pending
+* N = 16, the prescaler in state 110, the program count at 2, no load pending. The held terminal
+* flip-flop is left to the operating point: its nodesets failed gmin and source stepping at ss
 .nodeset v(xdivider.q1)={1*vdd}
 .nodeset v(xdivider.q2)={1*vdd}
 .nodeset v(xdivider.q2_b)={0*vdd}
@@ -91,9 +92,6 @@ Cdiv_out div_out vss {0.15f*wire_div}
 .nodeset v(xdivider.load_frame_b)={1*vdd}
 .nodeset v(xdivider.load_frame)={0*vdd}
 .nodeset v(xdivider.xload_frame_b.slave)={0*vdd}
-.nodeset v(xdivider.terminal_held_b)={1*vdd}
-.nodeset v(xdivider.terminal_held)={0*vdd}
-.nodeset v(xdivider.xterminal_held_b.slave)={0*vdd}
 .nodeset v(xdivider.load_sync1)={1*vdd}
 .nodeset v(xdivider.load_sync2)={0*vdd}
 .nodeset v(div_out)={0*vdd}
