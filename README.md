@@ -19,13 +19,26 @@ ref_in ─▶ PFD ─UP/DN─▶ CP ─▶ filter ─vctrl─▶ ring + bank ─
 
 ## Results
 
-The second loop with the repaired divider, on the schematic, at N = 24 for the loop rows. "CI run"
-is `.ci/run` in a clean clone of this project at commit c82f208, with an empty HOME. Model rows come
-from the phase-domain model fed by the model bench's block runs at the corner; every other row from
-transistors. The loop rows come from the loop bench's split form: lock error, drift and static
-offset from its settling run, where only the ring and the divider are stand-ins fitted at the
-corner and the detector, pump, filter and bias are transistors; the other loop rows from its run of
-ten reference cycles of the whole transistor loop.
+The release: cells drawn as schematics, the ring at four times its first sizes for noise, the
+divider's first period mended, and the controller through the stock OpenROAD flow. On the
+schematic, at N = 24 for the loop rows. "CI run" is `.ci/run` in a clean clone of this project at
+commit 22fc3af, with an empty HOME, run beside a `signoff run --release` of the same commit (see
+*Release*). Model rows come from the phase-domain model fed by the model bench's block runs at the
+corner; every other row from transistors. The loop rows come from the loop bench's split form:
+lock error, drift and static offset from its settling run, where only the ring and the divider are
+stand-ins fitted at the corner and the detector, pump, filter and bias are transistors; the other
+loop rows from its run of ten reference cycles of the whole transistor loop.
+
+Two parts of the CI run gave no figures, and their rows come from single-bench runs after it
+(`signoff sim signoff/lomswallowpll.toml BENCH --corner C`, schematic):
+
+- the model bench at ss stopped: its divider load deck found no operating point once the divider
+  held its terminal count in a flip-flop. Mended at 511c4a1 (that flip-flop is left to the
+  operating point); the ss model rows are from the model bench at ss at that commit;
+- the divider bench at `wire_div` 1 and at tt with doubled wires ran past its 35-minute wall-time
+  limit on a machine carrying two whole sign-off runs at once; those rows are from the divider
+  bench at the same cells (`--at wire_div=1` at tt, ss and ff, and `--at wire_div=2` at tt), run
+  alone.
 
 | Row | Specification | tt | ss | ff | Run |
 |---|---|---|---|---|---|
