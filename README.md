@@ -42,39 +42,39 @@ Two parts of the CI run gave no figures, and their rows come from single-bench r
 
 | Row | Specification | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Coverage (GHz) | 4.0 to 6.0 | 2.55 to 7.76 | 1.94 to 6.56 | 3.30 to 8.75 | Ring bench, CI run |
-| Band overlap | ≥ 3% | 12.5% | 10.8% | 14.2% | Ring bench, CI run |
-| Division, every N, 1.0 to 7.2 GHz (miscounts) | 0 | 0 | 0 | 0 | Divider bench, CI run |
-| Division, doubled divider wires | 0 | 0 | 0 | 0 | Divider bench, CI run |
-| Division at the ring's fastest frequency | 0 | 0 (7.90 GHz) | 0 (6.73 GHz) | 0 (8.90 GHz) | Divider bench, CI run |
-| Bandwidth (MHz, worst over N) | 8 to 16 | 10.86 to 11.49 | 9.64 to 10.56 | 12.13 to 12.42 | Model bench (model), CI run |
-| Phase margin (worst over N) | ≥ 55° | 62.2° | 64.4° | 59.0° | Model bench (model), CI run |
-| Cold lock, band search included | ≤ 2 µs (stretch 1 µs) | 1.28 µs | 1.31 µs | 1.24 µs | Model bench (model), CI run |
-| Relock, worst ordered pair of N | ≤ 400 ns | 228 ns | 264 ns | 184 ns | Model bench (model), CI run |
-| Search bias from the divider's load latency (architecture: under 1%) | | +0.28% | −0.11% | +0.26% | Model bench, CI run |
-| Random jitter at 6 GHz, estimate | ≤ 5 ps (stretch 4 ps) | 2.99 ps | 3.63 ps | 2.53 ps | Model bench (model, from simulated sensitivities and device noise), CI run |
-| Reference spur, worst of N = 16, 20, 24 and 10 seeds | ≤ −35 dBc | −64.2 dBc | −59.2 dBc | −59.8 dBc | Pump bench, CI run |
-| Power at 6 GHz | ≤ 14 mW at tt | 0.82 mW | 0.68 mW | 1.02 mW | Loop bench, ten-cycle run, CI run |
-| Start error of the loop run | ≥ 150 ps | 184.5 ps | 182.9 ps | 185.3 ps | Loop bench, ten-cycle run, CI run |
-| Lock error, last 20 reference cycles | ≤ 10 ps | 0.81 ps | 1.64 ps | 2.77 ps | Loop bench, settling run, CI run |
-| Lock error, doubled divider wires | ≤ 10 ps at tt | 1.53 ps | | | Loop bench, settling run, CI run |
-| Model against transistors, phase step | ≤ 20% | 2.2% | 8.5% | 4.1% | Loop bench, ten-cycle run, CI run |
-| Logic bench failures | 0 | 0 of 369 checks | | | Logic bench, CI run; also 0 of 369 with the plant on the second loop's tables at db1bfba (outside CI) |
+| Coverage (GHz) | 4.0 to 6.0 | 2.56 to 8.23 | 1.95 to 7.00 | 3.31 to 9.21 | Ring bench, CI run |
+| Band overlap | ≥ 3% | 12.2% | 9.9% | 13.6% | Ring bench, CI run |
+| Division, every N, 1.0 to 7.2 GHz (miscounts) | 0 | 0 | 0 | 0 | Divider bench run alone at the released cells |
+| Division, doubled divider wires | 0 | 0 | 0 | 0 | Divider bench: tt run alone, ss and ff CI run |
+| Division at the ring's fastest frequency | 0 | 0 (8.37 GHz) | 0 (7.17 GHz) | 0 (9.35 GHz) | Divider bench run alone at the released cells |
+| Bandwidth (MHz, worst over N) | 8 to 16 | 11.16 to 11.58 | 9.39 to 10.29 | 12.04 to 12.46 | Model bench (model), CI run; ss at 511c4a1 |
+| Phase margin (worst over N) | ≥ 55° | 62.3° | 64.1° | 58.8° | Model bench (model), CI run; ss at 511c4a1 |
+| Cold lock, band search included | ≤ 2 µs (stretch 1 µs) | 1.28 µs | 1.34 µs | 1.24 µs | Model bench (model), CI run; ss at 511c4a1 |
+| Relock, worst ordered pair of N | ≤ 400 ns | 228 ns | 284 ns | 184 ns | Model bench (model), CI run; ss at 511c4a1 |
+| Random jitter at 6 GHz, estimate | ≤ 5 ps (stretch 4 ps) | 1.65 ps | 2.02 ps | 1.39 ps | Model bench (model, from simulated sensitivities and device noise), CI run; ss at 511c4a1 |
+| Reference spur, worst of N = 16, 20, 24 and 10 seeds | ≤ −35 dBc | −59.8 dBc | −55.6 dBc | −58.3 dBc | Pump bench, CI run |
+| Power at 6 GHz | ≤ 14 mW at tt | 1.83 mW | 1.41 mW | 2.38 mW | Loop bench, ten-cycle run, CI run |
+| Start error of the loop run | ≥ 150 ps | 184.5 ps | 182.8 ps | 185.5 ps | Loop bench, ten-cycle run, CI run |
+| Lock error, last 20 reference cycles | ≤ 10 ps | 0.75 ps | 1.59 ps | no figure (settling run stopped, pending) | Loop bench, settling run, CI run |
+| Lock error, doubled divider wires | ≤ 10 ps at tt | 1.27 ps | | | Loop bench, settling run, CI run |
+| Model against transistors, phase step | ≤ 20% | 2.5% | 8.4% | no figure (settling run stopped, pending) | Loop bench, ten-cycle run, CI run |
+| Logic bench failures | 0 | 0 | | | Logic bench, CI run |
 | Outputs unknown after reset | 0 | 0 | | | Logic bench, CI run |
-| Logic setup and hold slack, slow and fast corners with 5% derates (ns) | ≥ 0 | 0.617 and 0.015 | | | Flow bench, routed controller, at eae3410 (outside CI) |
-| Logic routing: DRC and antenna violations | 0 | 0 | | | Flow bench, at eae3410 (outside CI) |
+| Logic setup slack, slow and fast corners with 5% derates | ≥ 0 | 0.617 ns | | | Flow bench, routed controller, CI run |
+| Logic hold slack, slow and fast corners with 5% derates | ≥ 0 | 0.015 ns | | | Flow bench, routed controller, CI run |
+| Logic routing: DRC and antenna violations | 0 | 0 | | | Flow bench, CI run |
 | Stub edge (stretch) | ≤ 25 ps | 14.1 ps | 21.5 ps | 10.1 ps | Loop bench, ten-cycle run, CI run |
-| Duty error (stretch) | ≤ 5% | 0.67% | 0.62% | 0.96% | Loop bench, ten-cycle run, CI run |
+| Duty error (stretch) | ≤ 5% | 0.77% | 0.63% | 0.82% | Loop bench, ten-cycle run, CI run |
 
-Rows of our own configuration, from the same loop runs:
+Rows of our own configuration, from the same runs:
 
 | Row | Limit | tt | ss | ff | tt, doubled wires |
 |---|---|---|---|---|---|
-| Static offset, mean over the lock window (settling run) | ±3 ps | −0.78 ps | −1.26 ps | −2.38 ps | −1.50 ps |
-| Drift over the lock window (settling run) | ≤ 2 ps | 0.002 ps | 0.312 ps | 0.360 ps | 0.002 ps |
+| Static offset, mean over the lock window (settling run) | ±3 ps | −0.70 ps | −1.20 ps | no figure (settling run stopped, pending) | −1.23 ps |
+| Drift over the lock window (settling run) | ≤ 2 ps | 0.018 ps | 0.325 ps | no figure (settling run stopped, pending) | 0.017 ps |
 | Ten-cycle count: divider intervals other than N ring cycles | 0 | 0 | 0 | 0 | 0 |
 | Ten-cycle run: first correction of the wrong sign | 0 | 0 | 0 | 0 | 0 |
-| vctrl move from release to the first reference edge (printed) | | 1.5 mV | 1.2 mV | 1.9 mV | 1.5 mV |
+| Prescaler ceiling through the divider's buffer (GHz) | ≥ 10 (≥ 7.9 doubled, ss) | 20.5 | 15.1 (10.2 doubled) | 27.9 | |
 
 The whole transistor run is too long for CI: after a 184 ps phase step the loop creeps back with
 the tail of the filter's zero (R × C1 = 64 ns) and needs about 280 ns to settle, about 34
