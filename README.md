@@ -91,9 +91,8 @@ The run starts with `preset` held through the operating point, with one `div_loa
 `preset` (the divider latches M and A only at a reload), and `preset` released 1 ns before the
 first reference edge, as the controller releases it. The band is chosen by a search at the preset
 level of vmid, and the reference is that band's vmid frequency over 24, so that vmid is the lock
-voltage and the start is a phase step alone. `doc/lock_transient.png` shows the tt run from
-`make loop` on a clean clone at 445a424: the settling run, the model from the same start and the
-ten-cycle run's samples.
+voltage and the start is a phase step alone. `doc/lock_transient.png` shows the tt run of the CI run at 22fc3af: the settling run, the model
+from the same start and the ten-cycle run's samples.
 
 ### Crossings
 
@@ -280,12 +279,11 @@ takes the load latency and the ring's table, the divider's load included, at the
 
 Binding rows within 10% of their limit, left there:
 
-- **Coverage high at ss**, 6.557 GHz against 6.0 GHz (9.3% above). ss at 125 C and 0.665 V is
-  the slowest ring; more top speed needs a stronger ring or a lighter bank, which moves Kv/f and
-  the loop-gain spread that holds the bandwidth rows (1.107:1 today). The ring's ceiling with the divider is printed at every corner.
-- **Phase margin at ff**, 59.0° against 55° (above the architecture's 57° budget). The
-  loop gain is highest at ff, so its crossover sits above the filter's best point; C1/C2 = 44 and
-  the sample delay set the peak, and a lower gain at ff would pull the ss bandwidth toward 8 MHz.
+- **Phase margin at ff**, 58.8° against 55° (above the architecture's 57° budget). The loop gain
+  is highest at ff, so its crossover sits above the filter's best point; C1/C2 = 44 and the sample
+  delay set the peak, and a lower gain at ff would pull the ss bandwidth toward 8 MHz.
+
+Coverage at ss, binding before the ring was scaled (6.56 GHz), now reaches 7.00 GHz.
 
 ## Controller
 
