@@ -211,10 +211,11 @@ conventional 4/5 prescaler beside ours, with the same three TSPC flip-flops, dev
 and the two AND gates as separate gates in the loop (kept in the bench, not in the product).
 Driven alike from the bench's own inverters (4 fins into 12), strong enough that the prescaler
 limits, the merged prescaler divides by 4 about 5% faster than the conventional one at tt and ss
-and 8.5% faster at ff (`ceiling_ratio` 1.050, 1.050 and 1.085; ss with doubled wires 1.050); by 5
-the two meet within a step at tt and ff. Driven through the divider's own input buffer both
+and 8.5% faster at ff (`ceiling_ratio` 1.050, 1.050 and 1.085; ss with doubled wires 1.050: 25.8
+against 24.5 GHz at tt); by 5 the two meet within a step at tt and ff. Driven through the divider's own input buffer both
 reach the same ceiling, since the buffer's clock stops swinging first (at 22.7 GHz at tt it swings
-0.04 to 0.62 V). Figures: PRESCALER_RUN.
+0.04 to 0.62 V, in a divider bench run at tt at 1bc98e0). Ceilings and ratios: prescaler bench, CI run at
+22fc3af, schematic.
 
 ## Divider bench and margins
 
@@ -250,32 +251,27 @@ JOBS=2` at 22fc3af read every N right at 1, 2, 3, 4, 5, 6 and 7.2 GHz (63 runs, 
 `div_out` at least 93.4% of the supply while high; 32.2 CPU-minutes, schematic). It is not run at
 tt or ff.
 
-Margins with the divider's wire loads normal and doubled, from the CI run at c82f208 (divider bench
-and loop bench at tt; schematic) and, for the model rows with doubled wires, `signoff sim
-signoff/lomswallowpll.toml model --corner tt --at wire_div=2` at 445a424 (model):
+Margins with the divider's wire loads normal and doubled (schematic): divider bench at `wire_div` 1
+and at tt with doubled wires run alone on the released cells, at ss and ff with doubled wires from
+the CI run at 22fc3af; prescaler and loop benches from the CI run.
 
-| Figure | Limit | `wire_div` 1 | Margin | `wire_div` 2 | Margin |
-|---|---|---|---|---|---|
-| Prescaler ceiling at tt, lower of ÷4 and ÷5 | above the ring's 7.90 GHz | 21.6 GHz (÷5), 21.9 GHz (÷4) | 2.7 times the ring | 14.8 GHz (÷5), 14.8 GHz (÷4) | 1.9 times the ring |
-| Prescaler ceiling at ss | ≥ 10 GHz (architecture), ≥ 7.9 GHz doubled; above the ring's 6.73 GHz | 16.1 GHz (÷5), 16.6 GHz (÷4) | 61% over 10 GHz | 10.5 GHz (÷5), 11.1 GHz (÷4) | 33% over 7.9 GHz, 1.6 times the ring |
-| Prescaler ceiling at ff | above the ring's 8.90 GHz | 29.3 GHz (÷5), 29.3 GHz (÷4) | 3.3 times the ring | 20.5 GHz (÷5), 19.5 GHz (÷4) | 2.2 times the ring |
-| Ceiling ratio, merged over conventional (tt, ss, ff) | | 0.984, 1.016, 1.000 | | 1.000, 0.968, 0.952 | |
-| Division miscounts (tt, ss, ff) | 0 | 0, 0, 0 | met | 0, 0, 0 | met |
-| Counter clock skew, worst (ss) | | 17.1 ps | | 25.7 ps | |
-| `div_out` lowest level while high (ss) | | 99.4% | | 98.5% | |
-| Divider delay, ring clock to `div_out` (tt, ss, ff) | | 49, 68, 36 ps | | 66, 94, 47 ps | |
-| Divider power at 6 GHz, N = 24 (tt, ss, ff) | 0.1 mW (architecture) | 33, 29, 39 µW | 61 µW under | 49, 43, 56 µW | 44 µW under |
-| Load latency, largest of N = 16, 20, 24 (tt, ss, ff) | N ± 3 ring cycles at N = 24 (design aim) | 23.0, 23.1, 22.9 | within | 23.1, 24.3, 23.0 | within |
-| Lock error at tt | ≤ 10 ps | 0.81 ps | 9.19 ps | 1.53 ps | 8.47 ps |
-| Bandwidth at tt, worst over N (model) | 8 to 16 MHz | 10.86 to 11.49 MHz | 2.86 MHz above 8 | 10.77 to 11.42 MHz | 2.77 MHz above 8 |
-| Phase margin at tt (model) | ≥ 55° | 62.2° | 7.2° | 62.1° | 7.1° |
-| Jitter at tt, estimate (model) | ≤ 5 ps | 2.99 ps | 2.01 ps | 3.00 ps | 2.00 ps |
-| Relock at tt (model) | ≤ 400 ns | 228 ns | 172 ns | 228 ns | 172 ns |
+| Figure | Limit | `wire_div` 1 | `wire_div` 2 |
+|---|---|---|---|
+| Division miscounts (tt, ss, ff) | 0 | 0, 0, 0 | 0, 0, 0 |
+| Ring's fastest frequency with the divider (tt, ss, ff), GHz; divided right | divided right | 8.37, 7.17, 9.35 | 8.37, 7.17, 9.34 |
+| Prescaler ceiling through the divider's buffer (tt, ss, ff), GHz | ≥ 10 at ss (architecture), ≥ 7.9 doubled; above the ring | 20.5, 15.1, 27.9 | ss 10.2 |
+| Merged over conventional, bench driver (tt, ss, ff) | | 1.050, 1.050, 1.085 | ss 1.050 |
+| Counter clock skew (tt, ss, ff), ps | | 13.8, 18.2, 10.1 | 20.7, 27.5, 15.1 |
+| `div_out` lowest level while high (tt, ss, ff), % | | 97.9, 98.6, 94.4 | 98.4, 97.4, 95.6 |
+| Delay, ring clock to `div_out` (tt, ss, ff), ps | | 49, 68, 36 | 66, 94, 47 |
+| Divider power at 7.2 GHz, N = 24 (tt, ss, ff), µW | 100 (architecture, at 6 GHz) | 42, 36, 49 | 62, 53, 72 |
+| Load latency, largest of N = 16, 20, 24 (tt, ss, ff), ring cycles | about N at N = 24 | 22.97, 23.11, 22.87 | 23.09, 23.29, 22.95 |
+| Lock error at tt, ps | ≤ 10 | 0.75 | 1.27 |
+| Static offset at tt, ps | ±3 | −0.70 | −1.23 |
 
 Doubling the wires slows the prescaler by about a third, lengthens the divider's delay by a third
 to a half and raises its power by about half; division stays right everywhere, and the loop rows at
-tt barely move: the divider's delay is under half a degree of phase at the crossover, and the model
-takes the load latency and the ring's table, the divider's load included, at the same setting.
+tt barely move: the divider's delay is under half a degree of phase at the crossover.
 
 Binding rows within 10% of their limit, left there:
 
