@@ -381,8 +381,8 @@ point-to-point signals. Resistors and capacitors are ideal, scaled by the corner
 | `pll_pfd` | Two TSPC flip-flops with weak keepers, NAND and a three-stage reset delay whose last stage is a NAND with `preset_b`, so `preset` holds both flip-flops in reset | Reset pulse 64 ps (tt), 91 ps (ss), 47 ps (ff) | Pump bench, CI run |
 | `pll_cp` | Binary current steering, one fin a 2.5 µA step; 12-fin switches with half-size dummies and matched drive that makes before it breaks; an amplifier trims the sink so that the real up and down currents meet on the dump node, and keeps running through `preset` | 41.1 / 41.0 µA up / down at code 18 (tt), match within 0.5% at every corner with a lock pattern; static offset 0.26, 0.50 and −0.04 ps (tt, ss, ff) | Pump bench, CI run |
 | `pll_lf` | R 8 kOhm, C1 8 pF, C2 180 fF; lvt transmission gates preset vctrl and the R–C1 junction | Preset time constant 3.75 ns (tt), 5.46 ns (ss) | Pump bench, CI run |
-| `pll_vco` | Three starved inverters (l = 40 nm) with a 6-bit bank; the fixed starve current comes from a degenerated replica of `pbias` through a 10 MOhm, 4 pF low-pass (4 kHz), bypassed while `preset` is high; light always-on devices and a 128-fin degenerated pair on vctrl | 2.55 to 7.76 GHz over the bands (tt); Kv/f 0.50 to 0.55 /V at the N lock points over corners (1.107:1); Kv 3.03 GHz/V at N = 24; 0.41 mW | Ring bench, CI run |
-| `pll_div` | Merged-gate 4/5 TSPC prescaler (child cell `pll_prescaler`), static program (M) and swallow (A) counters on the falling edge, `div_load` retimed on the ring clock, M and A latched at the reload, `div_out` from one flip-flop on the ring clock; 415 devices | See the divider's margins below | Divider bench |
+| `pll_vco` | Three starved inverters (256 fins, l = 40 nm) with a 6-bit bank, at four times the first ring's sizes for noise; the fixed starve current comes from a degenerated replica of `pbias` through a 10 MOhm, 4 pF low-pass (4 kHz), bypassed while `preset` is high; light always-on devices and a 512-fin degenerated pair on vctrl | 2.56 to 8.23 GHz over the bands (tt); Kv 3.19 GHz/V at N = 24 (tt); ring power 1.39 mW (tt), 1.04 (ss), 1.91 (ff) | Ring bench, CI run at 22fc3af |
+| `pll_div` | Merged-gate 4/5 TSPC prescaler (child cell `pll_prescaler`), static program (M) and swallow (A) counters on the falling edge, `div_load` retimed on the ring clock, M and A latched at the reload, the terminal count held in a flip-flop on the counter clock, `div_out` from one flip-flop on the ring clock; 443 devices | See the divider's margins above | Divider and prescaler benches |
 | `pll_bias` | 10 µA from Vgs over a resistor of the filter's kind, start-up path; vmid from 20 kOhm a side, and from 330 Ohm a side behind wide switches during `preset`, released after the filter's switches open | vmid 0.2 mV apart in and out of `preset` at tt (−3.6 mV at ss); start-up at the ring's starve node 57, 78 and 42 ns (tt, ss, ff); vctrl moves 1.6 mV at release (tt) | Ring, pump and model benches, CI run |
 | `pll_outbuf` | Inverters of 4, 24 and 144 p / 112 n fins into the stub | Stub edge 14.1, 21.5 and 10.1 ps, duty error 0.75, 0.62 and 0.94%, 0.27 mW at 6 GHz (tt, ss, ff) | Short buffer deck (ring, bias, divider and buffer into the loop's stub), outside CI; loop bench |
 
