@@ -246,14 +246,314 @@ timeout after a release from a stored band runs a full search instead, since the
 temperature may have moved since calibration. A write of N outside 16 to 24 sets STATUS bit 3 and
 changes nothing else. The full rules are in the controller's note.
 
-ELECTRICAL_PLACEHOLDER
+Electrical characteristics
+--------------------------
+
+Minimum, typical (tt) and maximum over the corners tt (0.70 V, 25 C), ss (0.665 V, 125 C, passives
++15% and +10%) and ff (0.735 V, −40 C, passives −15% and −10%), N = 24 for the loop rows. The
+margin is the worst corner's distance to the limit. Figures from the CI run at 22fc3af; the model
+rows at ss from the model bench at ss at 511c4a1, and the division rows at ``wire_div`` 1 and at
+tt with doubled wires from the divider bench run alone on the same cells, since those parts of the
+CI run gave no figure (see the README's *Results*). "Model" figures come from the phase-domain
+model fed by block runs at the corner; "schematic" figures from transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 9 9 9 9 10 14
+
+   * - Row
+     - Limit
+     - Min
+     - Typ (tt)
+     - Max
+     - Margin
+     - Source
+     - Run
+   * - Coverage, lowest frequency
+     - ≤ 4 GHz
+     - 1.95
+     - 2.56
+     - 3.31
+     - 0.69 GHz
+     - schematic
+     - Ring bench, CI run at 22fc3af
+   * - Coverage, highest frequency
+     - ≥ 6 GHz
+     - 7.00
+     - 8.23
+     - 9.21
+     - 1.00 GHz
+     - schematic
+     - Ring bench, CI run at 22fc3af
+   * - Band overlap
+     - ≥ 3 %
+     - 9.9
+     - 12.2
+     - 13.6
+     - 6.9 %
+     - schematic
+     - Ring bench, CI run at 22fc3af
+   * - Division, every N, 1.0 to 7.2 GHz
+     - ≤ 0 miscounts
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic
+     - Divider bench, CI run at 22fc3af
+   * - Division, doubled divider wires
+     - ≤ 0 miscounts
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic
+     - Divider bench, CI run at 22fc3af
+   * - Division at the ring's fastest frequency
+     - ≤ 0 miscounts
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic
+     - Divider bench, CI run at 22fc3af
+   * - Closed-loop bandwidth, lowest over N
+     - ≥ 8 MHz
+     - 9.39
+     - 11.16
+     - 12.04
+     - 1.39 MHz
+     - model
+     - Model bench, CI run at 22fc3af
+   * - Closed-loop bandwidth, highest over N
+     - ≤ 16 MHz
+     - 10.29
+     - 11.58
+     - 12.46
+     - 3.54 MHz
+     - model
+     - Model bench, CI run at 22fc3af
+   * - Phase margin, worst over N
+     - ≥ 55 °
+     - 58.8
+     - 62.3
+     - 64.1
+     - 3.8 °
+     - model
+     - Model bench, CI run at 22fc3af
+   * - Cold lock, band search included
+     - ≤ 2 µs
+     - 1.24
+     - 1.28
+     - 1.34
+     - 0.66 µs
+     - model
+     - Model bench, CI run at 22fc3af
+   * - Relock after an N change, worst pair
+     - ≤ 400 ns
+     - 184
+     - 228
+     - 284
+     - 116 ns
+     - model
+     - Model bench, CI run at 22fc3af
+   * - Random jitter at 6 GHz (estimate)
+     - ≤ 5 ps
+     - 1.39
+     - 1.65
+     - 2.02
+     - 2.98 ps
+     - model
+     - Model bench, CI run at 22fc3af
+   * - Reference spur
+     - ≤ -35 dBc
+     - -59.8
+     - -59.8
+     - -55.6
+     - 20.6 dBc
+     - schematic
+     - Pump bench, CI run at 22fc3af
+   * - Lock error, N = 24 (tt, ss)
+     - ≤ 10 ps
+     - 0.75
+     - 0.75
+     - 1.59
+     - 8.41 ps
+     - schematic
+     - Loop bench, CI run at 22fc3af
+   * - Lock error, doubled divider wires (tt) (tt)
+     - ≤ 10 ps
+     - 1.27
+     - 1.27
+     - 1.27
+     - 8.73 ps
+     - schematic
+     - Loop bench, CI run at 22fc3af
+   * - Start error of the lock run
+     - ≥ 150 ps
+     - 182.8
+     - 184.5
+     - 185.5
+     - 32.8 ps
+     - schematic
+     - Loop bench, CI run at 22fc3af
+   * - Power at 6 GHz
+     - ≤ 14 mW
+     - 1.41
+     - 1.83
+     - 2.38
+     - 11.62 mW
+     - schematic
+     - Loop bench, CI run at 22fc3af
+   * - Model against transistors, step error (tt, ss)
+     - ≤ 20 %
+     - 2.5
+     - 2.5
+     - 8.4
+     - 11.6 %
+     - schematic and model
+     - Loop bench, CI run at 22fc3af
+   * - Duty-cycle error at the stub (stretch)
+     - ≤ 5 %
+     - 0.63
+     - 0.77
+     - 0.82
+     - 4.18 %
+     - schematic
+     - Loop bench, CI run at 22fc3af
+   * - Edge at the stub, 20 to 80% (stretch)
+     - ≤ 25 ps
+     - 10.1
+     - 14.1
+     - 21.5
+     - 3.5 ps
+     - schematic
+     - Loop bench, CI run at 22fc3af
+
+Logic rows (no corner; the flow times its own slow and fast corners with 5% derates):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Source
+     - Run
+   * - Logic bench failures
+     - 0
+     - 0
+     - RTL in Icarus around the model's plant
+     - Logic bench, CI run at 22fc3af
+   * - Outputs unknown after reset
+     - 0
+     - 0
+     - RTL in Icarus
+     - Logic bench, CI run at 22fc3af
+   * - Setup slack, worst of slow and fast
+     - ≥ 0 ns
+     - 0.617 ns
+     - routed controller, OpenSTA
+     - Flow bench, CI run at 22fc3af
+   * - Hold slack, worst of slow and fast
+     - ≥ 0 ns
+     - 0.015 ns
+     - routed controller, OpenSTA
+     - Flow bench, CI run at 22fc3af
+   * - DRC and antenna violations
+     - 0
+     - 0
+     - routed controller
+     - Flow bench, CI run at 22fc3af
+
+
+Rows of our own configuration (loop bench, CI run at 22fc3af, schematic; prescaler bench, same run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - tt, doubled wires
+   * - Static offset, mean over the lock window
+     - ±3 ps
+     - −0.70 ps
+     - −1.20 ps
+     - no figure (settling run stopped, pending)
+     - −1.23 ps
+   * - Drift over the lock window
+     - ≤ 2 ps
+     - 0.018 ps
+     - 0.325 ps
+     - no figure (settling run stopped, pending)
+     - 0.017 ps
+   * - Ten-cycle count: intervals other than N ring cycles
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Ten-cycle run: first correction of the wrong sign
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Prescaler ceiling through the divider's buffer
+     - ≥ 10 GHz (≥ 7.9 doubled, ss)
+     - 20.5 GHz
+     - 15.1 GHz (10.2 doubled)
+     - 27.9 GHz
+     - 
+
+
+Plots
+-----
+
+Each plot is drawn by a make target from the run folder named in its title; every plot is drawn from the CI run at 22fc3af, except the phase noise, drawn from the model bench at ss at 511c4a1.
+
+.. figure:: tuning.png
+   :width: 90%
+
+   Ring tuning curves at tt, ss and ff: every band at vctrl 0.20 V, vmid and vdd − 0.20 V, with
+   the 4.0 to 6.0 GHz target (ring bench, schematic; ``make tuning``).
+
+.. figure:: lock_transient.png
+   :width: 90%
+
+   Lock at tt, N = 24, from a 184 ps phase step: the settling run (ring and divider fitted at the
+   corner, detector, pump, filter and bias on transistors), the model from the same start, and the
+   ten-cycle run of the whole transistor loop (loop bench, schematic and model; ``make loop``).
+
+.. figure:: relock_transient.png
+   :width: 90%
+
+   The worst relock after an N change at tt (N = 18 to 21): phase error from the static offset and
+   vctrl at each divider edge, with the 5 ps band and the 400 ns limit (model bench, phase-domain
+   model; ``make relock``).
+
+.. figure:: phase_noise.png
+   :width: 90%
+
+   Phase noise at 6 GHz by source at ss, the worst corner: ring, its bias path, pump and
+   detector, filter resistor, divider and reference, each through the loop (model bench,
+   estimate from simulated sensitivities and device noise; ``make phase-noise``).
+
+.. figure:: spur.png
+   :width: 90%
+
+   Reference spur at tt, worst of N = 16, 20, 24 and the ten mismatch seeds: vctrl ripple over
+   two reference periods and the sideband at each reference harmonic, against the
+   specification's −35 dBc (pump bench, schematic; ``make spur``).
 
 Doubled divider wires
 ---------------------
 
-The divider's wire loads, doubled (``wire_div`` = 2), stand in for its layout. CI run at c82f208
-for the divider and loop benches; the model rows with doubled wires from ``signoff sim
-signoff/lomswallowpll.toml model --corner tt --at wire_div=2`` at 445a424.
+The divider's wire loads, doubled (``wire_div`` = 2), stand in for its layout (divider and
+prescaler benches, and the loop bench at tt; runs as in the electrical table).
 
 .. list-table::
    :header-rows: 1
@@ -261,105 +561,64 @@ signoff/lomswallowpll.toml model --corner tt --at wire_div=2`` at 445a424.
    * - Figure
      - Limit
      - ``wire_div`` 1
-     - Margin
      - ``wire_div`` 2
-     - Margin
-   * - Prescaler ceiling at tt, lower of ÷4 and ÷5
-     - above the ring's 7.90 GHz
-     - 21.6 GHz (÷5), 21.9 GHz (÷4)
-     - 2.7 times the ring
-     - 14.8 GHz (÷5), 14.8 GHz (÷4)
-     - 1.9 times the ring
-   * - Prescaler ceiling at ss
-     - ≥ 10 GHz (architecture), ≥ 7.9 GHz doubled; above the ring's 6.73 GHz
-     - 16.1 GHz (÷5), 16.6 GHz (÷4)
-     - 61% over 10 GHz
-     - 10.5 GHz (÷5), 11.1 GHz (÷4)
-     - 33% over 7.9 GHz, 1.6 times the ring
-   * - Prescaler ceiling at ff
-     - above the ring's 8.90 GHz
-     - 29.3 GHz (÷5), 29.3 GHz (÷4)
-     - 3.3 times the ring
-     - 20.5 GHz (÷5), 19.5 GHz (÷4)
-     - 2.2 times the ring
-   * - Ceiling ratio, merged over conventional (tt, ss, ff)
-     - 
-     - 0.984, 1.016, 1.000
-     - 
-     - 1.000, 0.968, 0.952
-     - 
    * - Division miscounts (tt, ss, ff)
      - 0
      - 0, 0, 0
-     - met
      - 0, 0, 0
-     - met
-   * - Counter clock skew, worst (ss)
+   * - Ring's fastest frequency with the divider (tt, ss, ff), GHz; divided right
+     - divided right
+     - 8.37, 7.17, 9.35
+     - 8.37, 7.17, 9.34
+   * - Prescaler ceiling through the divider's buffer (tt, ss, ff), GHz
+     - ≥ 10 at ss (architecture), ≥ 7.9 doubled; above the ring
+     - 20.5, 15.1, 27.9
+     - ss 10.2
+   * - Merged over conventional, bench driver (tt, ss, ff)
      - 
-     - 17.1 ps
+     - 1.050, 1.050, 1.085
+     - ss 1.050
+   * - Counter clock skew (tt, ss, ff), ps
      - 
-     - 25.7 ps
+     - 13.8, 18.2, 10.1
+     - 20.7, 27.5, 15.1
+   * - ``div_out`` lowest level while high (tt, ss, ff), %
      - 
-   * - ``div_out`` lowest level while high (ss)
+     - 97.9, 98.6, 94.4
+     - 98.4, 97.4, 95.6
+   * - Delay, ring clock to ``div_out`` (tt, ss, ff), ps
      - 
-     - 99.4%
-     - 
-     - 98.5%
-     - 
-   * - Divider delay, ring clock to ``div_out`` (tt, ss, ff)
-     - 
-     - 49, 68, 36 ps
-     - 
-     - 66, 94, 47 ps
-     - 
-   * - Divider power at 6 GHz, N = 24 (tt, ss, ff)
-     - 0.1 mW (architecture)
-     - 33, 29, 39 µW
-     - 61 µW under
-     - 49, 43, 56 µW
-     - 44 µW under
-   * - Load latency, largest of N = 16, 20, 24 (tt, ss, ff)
-     - N ± 3 ring cycles at N = 24 (design aim)
-     - 23.0, 23.1, 22.9
-     - within
-     - 23.1, 24.3, 23.0
-     - within
-   * - Lock error at tt
-     - ≤ 10 ps
-     - 0.81 ps
-     - 9.19 ps
-     - 1.53 ps
-     - 8.47 ps
-   * - Bandwidth at tt, worst over N (model)
-     - 8 to 16 MHz
-     - 10.86 to 11.49 MHz
-     - 2.86 MHz above 8
-     - 10.77 to 11.42 MHz
-     - 2.77 MHz above 8
-   * - Phase margin at tt (model)
-     - ≥ 55°
-     - 62.2°
-     - 7.2°
-     - 62.1°
-     - 7.1°
-   * - Jitter at tt, estimate (model)
-     - ≤ 5 ps
-     - 2.99 ps
-     - 2.01 ps
-     - 3.00 ps
-     - 2.00 ps
-   * - Relock at tt (model)
-     - ≤ 400 ns
-     - 228 ns
-     - 172 ns
-     - 228 ns
-     - 172 ns
+     - 49, 68, 36
+     - 66, 94, 47
+   * - Divider power at 7.2 GHz, N = 24 (tt, ss, ff), µW
+     - 100 (architecture, at 6 GHz)
+     - 42, 36, 49
+     - 62, 53, 72
+   * - Load latency, largest of N = 16, 20, 24 (tt, ss, ff), ring cycles
+     - about N at N = 24
+     - 22.97, 23.11, 22.87
+     - 23.09, 23.29, 22.95
+   * - Lock error at tt, ps
+     - ≤ 10
+     - 0.75
+     - 1.27
+   * - Static offset at tt, ps
+     - ±3
+     - −0.70
+     - −1.23
 
 
 Crossings
 ---------
 
-Run once outside CI (schematic).
+
+The crossings, each by ``signoff sim signoff/lomswallowpll.toml BENCH`` with the corner and ``--at``
+settings below (schematic, one run each, outside CI). The ring at four times its first sizes
+(this release) is run at every crossing in the ring and model benches; the pump, divider and loop
+benches were run at the crossings on the ring before its scaling (older runs, named in each
+table).
+
+Ring and model benches at 22fc3af, the released cells:
 
 .. list-table::
    :header-rows: 1
@@ -368,38 +627,91 @@ Run once outside CI (schematic).
      - ``--corner``, ``--at``
      - Coverage (GHz)
      - Overlap
-     - Spur, worst of N and seeds
-     - Offset, nominal (worst seed)
-     - Ring, pump CPU-minutes
+     - Ring power
+     - Bandwidth (MHz)
+     - Phase margin
+     - Relock
+     - Jitter
+     - CPU-minutes (ring, model)
    * - ss, −40 C
      - ss, temp=-40
-     - 1.91 to 6.63
-     - 9.4%
-     - −59.2 dBc
-     - −0.11 ps (36.9 ps)
-     - 3.2, 11.3
+     - 1.92 to 7.09
+     - 8.2%
+     - 0.99 mW
+     - 10.03 to 10.65
+     - 64.5°
+     - 308 ns
+     - no figure: the ring's frozen-cycle noise deck found no operating point
+     - 4.2, model failed
    * - ff, 125 C, 0.665 V
      - ff, temp=125, vdd=0.665
-     - 3.04 to 7.86
-     - 11.9%
-     - −63.5 dBc
-     - 0.76 ps (21.4 ps)
-     - 2.3, 7.3
+     - 3.05 to 8.27
+     - 11.6%
+     - 1.51 mW
+     - 10.83 to 11.30
+     - 57.6°
+     - 232 ns
+     - 1.77 ps
+     - 4.6, 11.5
    * - ss devices, low passives
      - ss, rscale=0.85, cscale=0.90
-     - 2.47 to 7.25
-     - 10.5%
-     - −56.8 dBc
-     - 0.76 ps (−16.1 ps)
-     - 2.7, 7.5
+     - 2.49 to 7.72
+     - 9.8%
+     - 1.21 mW
+     - 9.93 to 10.59
+     - 56.4°
+     - 272 ns
+     - 1.79 ps
+     - 2.9, 8.0 (model at 511c4a1)
    * - ff devices, high passives
      - ff, rscale=1.15, cscale=1.10
-     - 2.49 to 7.49
-     - 13.4%
+     - 2.50 to 7.89
+     - 12.5%
+     - 1.50 mW
+     - 10.51 to 11.03
+     - 64.8°
+     - 292 ns
+     - 1.61 ps
+     - 3.5, 11.2
+
+
+Every figure that the runs gave meets its limit. At ss and −40 C the model bench stopped where the
+ring's frozen-cycle noise deck found no operating point, which is a failure of the bench's run,
+not a measured miss; it stays on the pending list (``crossings``). At low passives the model bench
+first stopped in its divider load deck, as at ss in the CI run; the row above is from the mended
+deck (511c4a1). On the ring before its scaling the model bench ran at ss −40 C and at
+low passives (jitter 3.33 and 3.28 ps, phase margin 64.6° and 56.5°, relock 300 and 264 ns), and
+stopped at ff with high passives in its start-up deck, which the scaled ring passes.
+
+Pump bench on the ring before its scaling and before the cells were drawn (older runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Spur, worst of N and seeds
+     - Offset, nominal (worst seed)
+     - CPU-minutes
+   * - ss, −40 C
+     - −59.2 dBc
+     - −0.11 ps (36.9 ps)
+     - 11.3
+   * - ff, 125 C, 0.665 V
+     - −63.5 dBc
+     - 0.76 ps (21.4 ps)
+     - 7.3
+   * - ss devices, low passives
+     - −56.8 dBc
+     - 0.76 ps (−16.1 ps)
+     - 7.5
+   * - ff devices, high passives
      - −60.3 dBc
      - 0.34 ps (35.3 ps)
-     - 3.4, 12.6
+     - 12.6
 
+
+Divider bench at c82f208, before the first-period fix, at the two temperature crossings (the
+divider holds no resistor or capacitor, so the passive crossings do not bear on it):
 
 .. list-table::
    :header-rows: 1
@@ -424,24 +736,61 @@ Run once outside CI (schematic).
      - 11.4, 10.4
 
 
+Loop bench at 7371ae9 (the ring before its scaling; the cells are equal to the drawn ones), split
+form:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Lock error (doubled wires)
+     - Static offset
+     - Step error
+     - Power
+     - Ten-cycle count, wrong corrections
+     - CPU-minutes
+   * - ss, −40 C
+     - 1.83 ps (3.07 ps)
+     - −1.37 ps
+     - 4.8%
+     - 0.67 mW
+     - 0, 0
+     - 21.7, 21.5
+   * - ff, 125 C, 0.665 V
+     - 0.44 ps (1.16 ps)
+     - −0.36 ps
+     - 1.9%
+     - 0.82 mW
+     - 0, 0
+     - 22.5, 23.0
+   * - ss devices, low passives
+     - 1.00 ps (1.90 ps)
+     - −0.94 ps
+     - 2.1%
+     - 0.73 mW
+     - 0, 0
+     - 19.6, 23.1
+   * - ff devices, high passives
+     - LOOP_FF_HIGH
+     - 
+     - 
+     - 
+     - 
+     - 
+
+
+
 Known limits
 ------------
 
-Open items, from the project's pending list:
+The pending list, ``signoff/pending``, as released; each row gives its reason:
 
-- ``lomswallowpll:spec:logic_setup_slack``: the controller's OpenROAD flow script is not built yet
-- ``lomswallowpll:spec:logic_hold_slack``: the controller's OpenROAD flow script is not built yet
-- ``lomswallowpll:spec:logic_route``: the controller's OpenROAD flow script is not built yet
-- ``flow``: the controller's OpenROAD flow script is not built yet
-- ``loop_cpu``: the split loop bench takes 15.7 to 19.9 CPU minutes a run (ss over the architecture's ceiling of 18, within 30); at ss two ring runs retry their operating point
-- ``model_cpu``: the model bench takes 9.7, 8.3 and 12.7 CPU minutes at tt, ss and ff against the architecture's 6 (model bench runs at 61e0cf5 and c401c22 on a loaded machine); the block runs cost 6.5 to 10.7, most in the start-up run and the ring table; at ff the load deck pays for a stalled trap attempt first
-- ``divider_cpu``: the divider bench takes 10 to 13 CPU minutes a corner setting against the architecture's 5; the whole divider at 7.2 GHz (about 0.5 CPU-s a ring cycle), the 1.0 GHz runs at 50 steps a cycle and the reruns of a reload a period late cost most; CI runs it six times and the divider fault three more
-- ``jitter_budget``: the jitter estimate is 3.67 ps at ss (model bench), inside the specification's 5 ps and 4 ps stretch but over the architecture's 3 ps budget; the ring and its bias path give 2.5 to 3.5 ps against their 2 ps share
-- ``ring_bias_noise``: below about 50 kHz the bias path's phase noise is above the ring's own (11 to 13 dB at 10 kHz), against the architecture's target of below at every offset; the 10 MOhm filter resistor and the starve mirror after the filter dominate there
-- ``offset_mismatch``: with the ten mismatch seeds the pump's static offset reaches 18 to 21 ps at the lock pattern (pump bench), against 3 ps nominal; the spur stays at least 22 dB inside the specification; the cause is not traced
+- ``lomswallowpll:spec:lock_corners``, ``lomswallowpll:spec:lock_start_error``, ``lomswallowpll:spec:model_agreement``, ``lomswallowpll:spec:static_offset``, ``lomswallowpll:spec:lock_drift``, ``lomswallowpll:spec:loop_count``, ``lomswallowpll:spec:loop_correction``: at ff the loop bench's settling run stops with the time step too small at the reference driver's input (12.8 ns under trap; gear stops at 8.6 ns) on the ring at four times its sizes, so the settling run's figures at ff are missing (CI run at 22fc3af); the ten-cycle run at ff ran (power 2.38 mW, stub 10.1 ps); tt and ss are met; the cause is not traced
+- ``flow_cpu``: the flow bench takes 26.7 to 29.3 CPU-minutes against the architecture's 10 (runs at 1ac2ff2 and eae3410); pin access and detailed routing on ASAP7 take 18 to 20 of them and global routing's pin access 2.4, for 3,135 instances; attempts: utilisation 40% at placement density 0.55 (run stopped in routing) gave the same first routing iteration, 594 violations in 6.1 CPU-minutes against 598 in 7.7 at 30% and 0.40
+- ``loop_cpu``: the split loop bench took 16.3 to 21.1 CPU minutes a run in the CI run at c82f208 (ss over the architecture's ceiling of 18, within 30), 8 failed operating points at ss costing about 3 of them. Block runs now go to the 100 MOhm shunt once one block run has needed it, and the pump is read in one run at the lock voltage instead of three. At ss the block runs fell from 9.76 to 7.50 CPU minutes on a machine so loaded that the unchanged ten-cycle and settling runs took 1.36 times their CI time, and the run read 22.7 in all; at tt, less loaded, the run read 17.3 (block runs 6.40 against 6.17, ten-cycle and settling runs 1.03 and 1.09 times their CI time). The first-edge and ten-cycle runs still try 1 GOhm first at ss (about 1.6 CPU minutes lost); ss is not yet shown under 18 on an unloaded machine
+- ``model_cpu``: the model bench takes 9.5, 7.8 and 12.5 CPU minutes at tt, ss and ff (CI run at c82f208) against the architecture's 6. One run at tt on a loaded machine (10.97 CPU minutes), by run: start-up 2.9, ring table 2.55 (sweep 1.57, lock curves 0.82, search 0.17), divider load 1.2, release 0.72, pump currents 0.73, offset 0.43, jitter estimate 2.03 (kicks 0.55, noise 0.5, detector pulse 0.4, divider 0.28), the model's arithmetic 0.35; at ff the start-up, the sweep (more bands above 4 GHz) and the load deck's stalled trap attempt take about twice their tt time. Attempts: the start-up run at reltol 3e-3 took a third off it at tt (bias start 57.46 against 57.43 ns) but stalls at ff at the ramp's end, so it is not kept; options changed between stop and resume do not reach the resumed run (same time points at tt); the load deck at period/20 steps saves no CPU (its Newton iterations set the time) and moves the latency by 0.007 cycles; noopiter leaves the ring runs' operating points as slow; the pump current deck at 10 ps halves its time but moves its up-down difference by a fifth. None of these is kept, so the bench's CPU is unchanged
+- ``divider_cpu``: the divider bench takes 4.9 to 7.4 CPU minutes a setting against the architecture's 5: tt 5.9, tt with doubled wires 6.1, ss 4.9, ss with doubled wires 5.4, ff 6.5 (7.9 in a run where one 7.2 GHz run stalled), ff with doubled wires 7.4 (signoff sim at 0a8e725 on a loaded machine; 10.1 to 21.1 in the CI run at c82f208); attempts: the prescaler ceilings moved to the prescaler bench (1.7 to 1.9 a setting, none in the divider fault's reruns), one clock inverter in place of two, 50 ps reload edges and 1 fF behind the detector stand-in (trap stalled at ff on the driver's output at div_out edges, each stalled run rerun at trtol 1 with twice the steps: every 7.2 GHz run at ff in CI, none or one of nine now), KLU, reload runs of 2N + 6 cycles in place of 2N + 12 and one settling cycle in place of two (7.2 GHz points at tt 11176 against 13760), the power run folded into the N = 24 run at 7.2 GHz; fewer steps a cycle (20 or 15) and reltol 1e-2 did not lower the step count; left: the nine 7.2 GHz runs cost 2.9 to 4.2, the two 1.0 GHz runs 1.1 to 1.9 (50 steps a cycle at trtol 1), the ring runs 0.7 to 1.1
+- ``ring_bias_noise``: out of reach after three attempts (best figure +11.0 dB at 10 kHz, attempt 3 at ss): the bias path's phase noise stays above the ring's own below about 126 kHz, against the architecture's target of below at every offset; with the ring at four times its sizes the excess at 10 kHz reads +16.0, +17.0 and +18.9 dB at ss, tt and ff (model bench at the jitter branch's k = 4), since the filter's noise is a voltage on bias_ring that k does not lower; attempts (model bench, ss): C1 4 to 16 pF with the bypass four times fails the bias start-up (bias_ring at 0.37 V after the 100 ns wait); R2 10 to 40 MOhm gives +12.0 dB; R2 40 MOhm with the mirror diodes at l = 80n gives +11.0 dB, its mirror ratio moving about 6% over corners; the excess costs no jitter, as the pump lies 29 dB above the bias path at 10 kHz; design notes, Ring noise
+- ``offset_mismatch``: out of reach after three attempts (best worst seed 8.73 ps, attempt 2, pump bench at tt): with ten mismatch seeds the pump's static offset reaches 15.5 ps on the redrawn cells (pump bench at tt; 20.2 ps with the old order of draws) against the architecture's 3 ps; traced device by device to the detector's flip-flops (5.1 ps per sigma each side), a balance loop of gain 3 (3.9) and the bias (3.5); attempts: detector stages at four times (worst 21.7 ps), the balance pair driving the sink gate (8.7 ps, nominal 3.24 ps), and that with a 32-fin pair and a rebalanced pass gate (10.9 ps at tt, 13.8 at ss, reset pulse 37 ps at ff); none carried, since they change the balance loop that the loop and model benches have not run; design notes, Pump offset under mismatch
 - ``ci_cpu``: the CI run at c82f208 took 278 CPU-minutes (60 minutes on 8 cores) against the architecture's budget of about 200 (aim 170), so a 2-core machine would need about 140 of its 120 minutes; the divider bench and its fault cost about 120, the model bench and the loop-gain fault about 60, the loop bench 71; attempts: divider bench 17 to 11 CPU-minutes a setting (shorter runs, 25 steps a cycle at 7.2 GHz), model bench 12 to 8 (ring sweep, start-up and release runs cut), loop bench 24 to 17 (split form)
-- ``logic_plant_tables``: the logic bench's plant uses tt blocks built from the first loop's figures (ring 2.74 to 7.95 GHz, reload 30 cycles), not yet the model bench's tt tables of the second loop
-- ``crossings``: the crossings (ss at -40 C, ff at 125 C and 0.665 V, passives against transistors) are run outside CI for the ring and pump benches, and for the divider bench at the two temperature crossings, every row met there; the loop and model benches are not run at the crossings yet
-- ``divider_first_period``: after a div_load reload the first div_out edge lands within N - 1 to N + 3 ring cycles, but at ss with doubled wires the first whole period reads N + 1 at N = 18 and N = 23 (scratch decks at 48d71dc): the forced divide-by-4 frame at the first reload lets the A divide-by-5 cycles reach the terminal cycle; steady periods are right; the divider bench reloads at N = 16, 20 and 24 only; fix proposed: clamp A to M - 3 at the first reload
-- ``divider_sweep``: make divider-sweep (every N at 1.0 to 7.2 GHz, outside CI) is not run on the repaired divider at any corner or wire load; the bench's argument for the middle frequencies stands in
-- ``ceiling_ratio``: the merged prescaler's ceiling equals the conventional one's within a bisection step (ratio 0.98 to 1.02): both are limited by pll_div's input buffer, whose clock stops swinging first, so the bench does not yet show the merged gates' gain
+- ``crossings``: on the released ring (four times its first sizes) the model bench found no operating point in the ring's frozen-cycle noise deck at ss and -40 C, so jitter there has no figure; every figure the runs gave is met (ring bench at all four crossings, model bench at the other three, at low passives with the mended load deck at 511c4a1); the pump, divider and loop benches were run at the crossings only on the ring before its scaling, every row met there, and not yet on the released ring

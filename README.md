@@ -108,12 +108,14 @@ Ring and model benches at 22fc3af, the released cells:
 |---|---|---|---|---|---|---|---|---|---|
 | ss, −40 C | ss, temp=-40 | 1.92 to 7.09 | 8.2% | 0.99 mW | 10.03 to 10.65 | 64.5° | 308 ns | no figure: the ring's frozen-cycle noise deck found no operating point | 4.2, model failed |
 | ff, 125 C, 0.665 V | ff, temp=125, vdd=0.665 | 3.05 to 8.27 | 11.6% | 1.51 mW | 10.83 to 11.30 | 57.6° | 232 ns | 1.77 ps | 4.6, 11.5 |
-| ss devices, low passives | ss, rscale=0.85, cscale=0.90 | 2.49 to 7.72 | 9.8% | 1.21 mW | no figure: the divider load deck found no operating point (trouble at the bench's clock driver) | | | | 2.9, model failed |
+| ss devices, low passives | ss, rscale=0.85, cscale=0.90 | 2.49 to 7.72 | 9.8% | 1.21 mW | 9.93 to 10.59 | 56.4° | 272 ns | 1.79 ps | 2.9, 8.0 (model at 511c4a1) |
 | ff devices, high passives | ff, rscale=1.15, cscale=1.10 | 2.50 to 7.89 | 12.5% | 1.50 mW | 10.51 to 11.03 | 64.8° | 292 ns | 1.61 ps | 3.5, 11.2 |
 
-Every figure that the runs gave meets its limit. Two model bench runs stopped where a deck found no
-operating point, which is a failure of the bench's run, not a measured miss; they stay on the
-pending list (`crossings`). On the ring before its scaling the model bench ran at ss −40 C and at
+Every figure that the runs gave meets its limit. At ss and −40 C the model bench stopped where the
+ring's frozen-cycle noise deck found no operating point, which is a failure of the bench's run,
+not a measured miss; it stays on the pending list (`crossings`). At low passives the model bench
+first stopped in its divider load deck, as at ss in the CI run; the row above is from the mended
+deck (511c4a1). On the ring before its scaling the model bench ran at ss −40 C and at
 low passives (jitter 3.33 and 3.28 ps, phase margin 64.6° and 56.5°, relock 300 and 264 ns), and
 stopped at ff with high passives in its start-up deck, which the scaled ring passes.
 
