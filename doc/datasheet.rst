@@ -13,16 +13,17 @@ Features
 --------
 
 - N = 16 to 24 from a 250 MHz reference: 4.0 to 6.0 GHz in 250 MHz steps.
-- Three-stage current-starved ring with a 6-bit capacitor bank: 1.94 to 8.75 GHz over corners,
-  bands overlapping by at least 10.8%.
+- Three-stage current-starved ring with a 6-bit capacitor bank: 1.95 to 9.21 GHz over corners,
+  bands overlapping by at least 9.9%.
 - Self-calibrating: a seven-decision band search for each N (0.95 µs), cold lock in 1.24 to
-  1.31 µs, a stored band and pump code for every N, relock after an N change in 184 to 264 ns.
+  1.34 µs, a stored band and pump code for every N, relock after an N change in 184 to 284 ns.
 - Pulse-swallow divider, N = 4M + A, with a merged-gate 4/5 prescaler carried from SiGe
   current-mode logic into TSPC latches; it divides past the ring's fastest frequency at every
   corner, with its wire loads doubled too.
-- Type-II, third-order loop, bandwidth 9.6 to 12.4 MHz, phase margin 59 to 64° over corners and N.
-- Random jitter about 3 ps at 6 GHz (estimate), reference spur below −59 dBc.
-- 0.68 to 1.02 mW at 6 GHz, output buffer into a 70 fF clock-tree stub included.
+- Type-II, third-order loop, bandwidth 9.4 to 12.5 MHz, phase margin 58.8 to 64.1° over corners
+  and N.
+- Random jitter 1.4 to 2.0 ps at 6 GHz (estimate), reference spur below −55 dBc.
+- 1.4 to 2.4 mW at 6 GHz, output buffer into a 70 fF clock-tree stub included.
 - Controller through the kit's stock OpenROAD flow: two clock domains (reference and ``div_out``),
   Gray-coded crossing.
 
@@ -205,7 +206,7 @@ corner (model bench, CI run named in the electrical table).
      - 1 period
      - ``icp`` already holds the pump code for N
    * - Phase settled within 5 ps
-     - 1.24 to 1.31 µs after reset, search included
+     - 1.24 to 1.34 µs after reset, search included
      - model; the specification allows 2 µs
    * - ``locked`` asserts
      - 512 periods (2.05 µs) after release
@@ -231,7 +232,7 @@ from its stored band.
      - 1 period
      - the first ``div_out`` edge comes about N ring cycles after the load
    * - Phase settled within 5 ps
-     - 184 to 264 ns after the write
+     - 184 to 284 ns after the write
      - model, worst ordered pair of N; the specification allows 400 ns
    * - ``locked`` asserts
      - 512 periods after release
