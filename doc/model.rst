@@ -32,7 +32,7 @@ Every run uses the corner's header and netlist. None is shared with another benc
      - the pump bench's offset search at the N = 24 code, to 0.5 ps
    * - Filter
      - R1, C1 and C2 of ``pll_lf`` read from the netlist, times ``rscale`` and ``cscale``; C2 also
-       carries the ring's control input (1.2 fF) and the vctrl wire
+       carries the ring's control input (4.8 fF, four times the first ring's by AC analysis) and the vctrl wire
    * - Load latency
      - ``benches/model_load.sp``: the divider at 6 GHz, a reload at N = 16 and then one at
        N = 24, each ``div_load`` one reference period long; ring cycles from ``div_load`` to the
