@@ -148,28 +148,36 @@ form:
 
 ### CPU time
 
-CPU minutes of each bench in the CI run at c82f208 (8 cores), from the `cpu_minutes` that each bench
-prints:
+CPU minutes of each bench from the `cpu_minutes` that each prints, in the CI run at 22fc3af; the
+divider bench at `wire_div` 1 and at tt with doubled wires, and the model bench at ss, from the
+runs alone named under *Results*. The architecture's ceilings a run: ring 3, pump 8, model 6,
+loop 18, divider 5, flow 10.
 
-| Bench | tt | ss | ff | Ceiling a run (architecture) |
-|---|---|---|---|---|
-| Ring | 2.8 | 3.0 | 2.6 | 3 |
-| Pump | 9.4 | 7.8 | 11.7 | 8 |
-| Model | 9.5 | 7.8 | 12.5 | 6 |
-| Loop, split form | 16.6 (16.3 with doubled wires) | 21.1 | 17.4 | 18 |
-| Divider, `wire_div` 1 | 10.9 | 10.1 | 21.1 | 5 |
-| Divider, `wire_div` 2 | 10.9 | 10.1 | 15.4 | 5 |
-| Logic | about 1 | | | 1 |
-| Flow (at eae3410, outside CI) | 26.7 | | | 10 |
+| CPU-minutes | tt | ss | ff |
+|---|---|---|---|
+| Ring | 3.4 | 3.9 | 3.2 |
+| Pump | 10.2 | 8.6 | 11.2 |
+| Model | 11.7 | 7.0 | 13.2 |
+| Loop | 18.0 (17.4 doubled) | 19.0 | no figure (settling run stopped, pending) |
+| Divider | 6.1 (5.9 doubled) | 5.8 (7.2) | 6.9 (8.4) |
+| Prescaler | 2.4 | 2.4 (2.3) | 2.4 |
+| Flow | 22.8 | | |
 
-The whole CI run took 60.0 minutes on 8 cores (with two divider crossing runs of ours beside it for 30 of them) and 278 CPU-minutes (the user time of
-`.ci/run`), with `signoff run` and its four faults, against the architecture's budget of about 200
-(aim 170). The divider bench and its fault cost about 120 of them, the model bench and the
-loop-gain fault about 60. A 2-core machine would need about 140 minutes against its 120, so CI
-does not fit the smallest machine yet; the rows ci_cpu, divider_cpu, model_cpu and loop_cpu on the
-pending list say so. At ff the divider's 7.2 GHz runs stall at trap's default and rerun at a
-tighter truncation error, which makes ff the dearest corner.
+The CI run took 262 CPU-minutes (the user time of `.ci/run`, `signoff run` with its four faults
+and the tests) and 95 minutes of wall time on 8 cores, with a `signoff run --release` of the same
+commit beside it (261 CPU-minutes, 95 minutes), against the architecture's budget of about 200
+(aim 170). A 2-core machine would need over 130 of its 120 minutes, so CI does not fit the
+smallest machine (pending `ci_cpu`). The flow alone takes 27 CPU-minutes against its 10.
 
+### Release
+
+`signoff run signoff/lomswallowpll.toml --release` at 22fc3af, in a clean clone beside the CI run,
+ended **SIGNOFF FAIL**: 14 of 30 rows passed; the divider bench at tt (both wire loads) and the
+model bench at tt ran past their wall-time limits on the machine carrying both runs, the model
+bench at ss stopped in its divider load deck (mended at 511c4a1), and the loop bench's settling
+run at ff stopped (pending); with rows failing without them, the two circuit faults could catch
+nothing and failed too; lock, logic and flow rows passed. The CI run of the same commit ended the
+same way (SIGNOFF FAIL; pytest 495 passed). Only SIGNOFF PASS is signed off: this release is not.
 
 ## The prescaler
 
