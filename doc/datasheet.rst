@@ -784,7 +784,9 @@ form:
 Known limits
 ------------
 
-The pending list, ``signoff/pending``, as released; each row gives its reason:
+This release is not signed off: ``signoff run --release`` at 22fc3af ended SIGNOFF FAIL (see the
+README's *Release*). The pending list, ``signoff/pending``, as released; each row gives its
+reason:
 
 - ``lomswallowpll:spec:lock_corners``, ``lomswallowpll:spec:lock_start_error``, ``lomswallowpll:spec:model_agreement``, ``lomswallowpll:spec:static_offset``, ``lomswallowpll:spec:lock_drift``, ``lomswallowpll:spec:loop_count``, ``lomswallowpll:spec:loop_correction``: at ff the loop bench's settling run stops with the time step too small at the reference driver's input (12.8 ns under trap; gear stops at 8.6 ns) on the ring at four times its sizes, so the settling run's figures at ff are missing (CI run at 22fc3af); the ten-cycle run at ff ran (power 2.38 mW, stub 10.1 ps); tt and ss are met; the cause is not traced
 - ``flow_cpu``: the flow bench takes 26.7 to 29.3 CPU-minutes against the architecture's 10 (runs at 1ac2ff2 and eae3410); pin access and detailed routing on ASAP7 take 18 to 20 of them and global routing's pin access 2.4, for 3,135 instances; attempts: utilisation 40% at placement density 0.55 (run stopped in routing) gave the same first routing iteration, 594 violations in 6.1 CPU-minutes against 598 in 7.7 at 30% and 0.40
@@ -793,5 +795,5 @@ The pending list, ``signoff/pending``, as released; each row gives its reason:
 - ``divider_cpu``: the divider bench takes 4.9 to 7.4 CPU minutes a setting against the architecture's 5: tt 5.9, tt with doubled wires 6.1, ss 4.9, ss with doubled wires 5.4, ff 6.5 (7.9 in a run where one 7.2 GHz run stalled), ff with doubled wires 7.4 (signoff sim at 0a8e725 on a loaded machine; 10.1 to 21.1 in the CI run at c82f208); attempts: the prescaler ceilings moved to the prescaler bench (1.7 to 1.9 a setting, none in the divider fault's reruns), one clock inverter in place of two, 50 ps reload edges and 1 fF behind the detector stand-in (trap stalled at ff on the driver's output at div_out edges, each stalled run rerun at trtol 1 with twice the steps: every 7.2 GHz run at ff in CI, none or one of nine now), KLU, reload runs of 2N + 6 cycles in place of 2N + 12 and one settling cycle in place of two (7.2 GHz points at tt 11176 against 13760), the power run folded into the N = 24 run at 7.2 GHz; fewer steps a cycle (20 or 15) and reltol 1e-2 did not lower the step count; left: the nine 7.2 GHz runs cost 2.9 to 4.2, the two 1.0 GHz runs 1.1 to 1.9 (50 steps a cycle at trtol 1), the ring runs 0.7 to 1.1
 - ``ring_bias_noise``: out of reach after three attempts (best figure +11.0 dB at 10 kHz, attempt 3 at ss): the bias path's phase noise stays above the ring's own below about 126 kHz, against the architecture's target of below at every offset; with the ring at four times its sizes the excess at 10 kHz reads +16.0, +17.0 and +18.9 dB at ss, tt and ff (model bench at the jitter branch's k = 4), since the filter's noise is a voltage on bias_ring that k does not lower; attempts (model bench, ss): C1 4 to 16 pF with the bypass four times fails the bias start-up (bias_ring at 0.37 V after the 100 ns wait); R2 10 to 40 MOhm gives +12.0 dB; R2 40 MOhm with the mirror diodes at l = 80n gives +11.0 dB, its mirror ratio moving about 6% over corners; the excess costs no jitter, as the pump lies 29 dB above the bias path at 10 kHz; design notes, Ring noise
 - ``offset_mismatch``: out of reach after three attempts (best worst seed 8.73 ps, attempt 2, pump bench at tt): with ten mismatch seeds the pump's static offset reaches 15.5 ps on the redrawn cells (pump bench at tt; 20.2 ps with the old order of draws) against the architecture's 3 ps; traced device by device to the detector's flip-flops (5.1 ps per sigma each side), a balance loop of gain 3 (3.9) and the bias (3.5); attempts: detector stages at four times (worst 21.7 ps), the balance pair driving the sink gate (8.7 ps, nominal 3.24 ps), and that with a 32-fin pair and a rebalanced pass gate (10.9 ps at tt, 13.8 at ss, reset pulse 37 ps at ff); none carried, since they change the balance loop that the loop and model benches have not run; design notes, Pump offset under mismatch
-- ``ci_cpu``: the CI run at c82f208 took 278 CPU-minutes (60 minutes on 8 cores) against the architecture's budget of about 200 (aim 170), so a 2-core machine would need about 140 of its 120 minutes; the divider bench and its fault cost about 120, the model bench and the loop-gain fault about 60, the loop bench 71; attempts: divider bench 17 to 11 CPU-minutes a setting (shorter runs, 25 steps a cycle at 7.2 GHz), model bench 12 to 8 (ring sweep, start-up and release runs cut), loop bench 24 to 17 (split form)
+- ``ci_cpu``: out of reach after the recorded attempts (best figure 262 CPU-minutes, CI run at 22fc3af, against the architecture's budget of about 200, aim 170; 278 at c82f208): a 2-core machine needs over 130 of its 120 minutes; the flow (27 CPU-minutes against 10), the loop bench (17 to 23 a run), the model bench and its fault (about 12 a run) cost most; attempts: divider bench 21 to 6 CPU-minutes a setting (prescaler ceilings moved to their own bench, shorter reload runs, one clock inverter, KLU), model and pump block runs (start-up, ring table, pump reads; start-up at a looser tolerance stalls at ff and is not kept), loop bench block runs on the shunt at once and one pump read, the flow at 30% utilisation; design notes, CPU time
 - ``crossings``: on the released ring (four times its first sizes) the model bench found no operating point in the ring's frozen-cycle noise deck at ss and -40 C, so jitter there has no figure; every figure the runs gave is met (ring bench at all four crossings, model bench at the other three, at low passives with the mended load deck at 511c4a1); the pump, divider and loop benches were run at the crossings only on the ring before its scaling, every row met there, and not yet on the released ring

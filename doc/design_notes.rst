@@ -530,3 +530,25 @@ carried ring was shown equal to the scaled one in netgen.
   gives +12.0 dB; R2 at 40 MOhm with the mirror diodes at l = 80n gives +11.0 dB, below the ring
   from 126 kHz, with a mirror ratio that moves about 6% over corners. None is carried. At 10 kHz
   the pump lies 29 dB above the bias path, so the excess costs no jitter.
+
+CPU time
+~~~~~~~~
+
+CPU minutes from each bench's ``cpu_minutes``, schematic runs as named.
+
+- **Divider bench, 10 to 21 a setting (CI run at c82f208).** Fix: the prescaler ceilings moved to
+  a bench of their own, so the divider fault reruns only the division runs; one clock inverter in
+  the bench driver, 50 ps reload edges and 1 fF behind the detector stand-in (trap stalled at ff
+  on the driver at ``div_out`` edges), KLU, reload runs of 2N + 6 cycles and one settling cycle,
+  the power read in the N = 24 run at 7.2 GHz. 5.8 to 8.4 a setting after (runs alone and the CI
+  run at 22fc3af). Fewer steps a cycle and a looser reltol did not lower the step count.
+- **Model bench, 8 to 13 a corner.** Start-up 2.9, ring table 2.6, jitter estimate 2.0, load deck
+  1.2 at tt. The start-up run at reltol 3e-3 saves a third at tt but stalls at ff at the ramp's
+  end; options changed between stop and resume do not reach the resumed run; a coarser load deck
+  saves nothing; a coarser pump current deck moves the up-down difference by a fifth. None kept.
+- **Loop bench, 17 to 23 a run.** Block runs go to the 100 MOhm shunt once one has needed it, and
+  the pump is read in one run at the lock voltage: the ss block runs fell from 9.8 to 7.5.
+- **Flow, 27 a run.** Pin access and detailed routing take 18 to 20 of them on this kit; a looser
+  floorplan gave the same first routing iteration at about the same cost.
+- **The whole CI run**, 262 CPU-minutes at 22fc3af against about 200: over budget by the flow and
+  the loop bench chiefly, and the model bench with its fault; pending ``ci_cpu``.
