@@ -344,8 +344,8 @@ The result, from `signoff sim signoff/lomswallowpll.toml flow` at eae3410 (outsi
 
 - 3,135 instances in a 34.7 µm square die; the router needed four iterations (598, 47, 7 and 0
   violations).
-- The bench took 26.7 CPU-minutes (23 minutes of wall time on a loaded 8-core machine; 29.3 in the
-  run at 1ac2ff2), against the architecture's 10. Pin access and detailed routing took 17.7 of
+- The bench took 22.8 CPU-minutes in the CI run at 22fc3af (26.7 and 29.3 in single runs at
+  eae3410 and 1ac2ff2), against the architecture's 10. Pin access and detailed routing took 17.7 of
   them, global routing 2.6 (almost all its own pin access), the other steps and both timing runs
   about 6.
 
