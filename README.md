@@ -331,8 +331,8 @@ then times the routed design itself with OpenSTA.
 | `band`, `icp`, `m`, `a`, `preset`, `div_load` | 2.0 ns outside, 4 fF | Route into the transistor blocks and the divider's retiming of `div_load` |
 | `rst_n` | False path | Asynchronous assertion, release through the two-flop reset synchroniser |
 
-The result, from `signoff sim signoff/lomswallowpll.toml flow` at eae3410 (outside CI; a run at
-1ac2ff2 gave the same figures):
+The result, from the flow bench in the CI run at 22fc3af (the same figures as single runs of
+`signoff sim signoff/lomswallowpll.toml flow` at eae3410 and 1ac2ff2):
 
 | Figure | Slow (WC Liberty) | Fast (BC Liberty) |
 |---|---|---|
