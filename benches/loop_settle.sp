@@ -12,6 +12,9 @@ vbench vbench 0 {vdd}
 * REFERENCE
 vclock clock0 0 pulse(0 {vdd} {tref} 15p 15p {0.5/fref-15p} {1/fref})
 rclock clock0 clock1 200
+* 1 fF behind the source resistor: without it trap and gear stopped on this node at ff with the
+* ring at four times its sizes (CI run at 22fc3af)
+cclock1 clock1 0 1f
 xdrive1 clock1 clock2 vbench 0 bench_inverter
 xdrive2 clock2 ref_in vbench 0 bench_inverter
 cref ref_in 0 0.15f
