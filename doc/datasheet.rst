@@ -254,8 +254,8 @@ Minimum, typical (tt) and maximum over the corners tt (0.70 V, 25 C), ss (0.665 
 +15% and +10%) and ff (0.735 V, −40 C, passives −15% and −10%), N = 24 for the loop rows. The
 margin is the worst corner's distance to the limit. Figures from the CI run at 22fc3af; the model
 rows at ss from the model bench at ss at 511c4a1, and the division rows at ``wire_div`` 1 and at
-tt with doubled wires from the divider bench run alone on the same cells, since those parts of the
-CI run gave no figure (see the README's *Results*). "Model" figures come from the phase-domain
+tt with doubled wires from the divider bench run alone on the same cells, and the loop rows at ff
+from the loop bench at ff at df7679b, since those parts of the CI run gave no figure (see the README's *Results*). "Model" figures come from the phase-domain
 model fed by block runs at the corner; "schematic" figures from transistors.
 
 .. list-table::
@@ -374,12 +374,12 @@ model fed by block runs at the corner; "schematic" figures from transistors.
      - 20.6 dBc
      - schematic
      - Pump bench, CI run at 22fc3af
-   * - Lock error, N = 24 (tt, ss)
+   * - Lock error, N = 24
      - ≤ 10 ps
      - 0.75
      - 0.75
-     - 1.59
-     - 8.41 ps
+     - 2.66
+     - 7.34 ps
      - schematic
      - Loop bench, CI run at 22fc3af
    * - Lock error, doubled divider wires (tt) (tt)
@@ -406,7 +406,7 @@ model fed by block runs at the corner; "schematic" figures from transistors.
      - 11.62 mW
      - schematic
      - Loop bench, CI run at 22fc3af
-   * - Model against transistors, step error (tt, ss)
+   * - Model against transistors, step error
      - ≤ 20 %
      - 2.5
      - 2.5
@@ -483,13 +483,13 @@ Rows of our own configuration (loop bench, CI run at 22fc3af, schematic; prescal
      - ±3 ps
      - −0.70 ps
      - −1.20 ps
-     - no figure (settling run stopped, pending)
+     - −2.24 ps
      - −1.23 ps
    * - Drift over the lock window
      - ≤ 2 ps
      - 0.018 ps
      - 0.325 ps
-     - no figure (settling run stopped, pending)
+     - 0.397 ps
      - 0.017 ps
    * - Ten-cycle count: intervals other than N ring cycles
      - 0
@@ -788,7 +788,6 @@ This release is not signed off: ``signoff run --release`` at 22fc3af ended SIGNO
 README's *Release*). The pending list, ``signoff/pending``, as released; each row gives its
 reason:
 
-- ``lomswallowpll:spec:lock_corners``, ``lomswallowpll:spec:lock_start_error``, ``lomswallowpll:spec:model_agreement``, ``lomswallowpll:spec:static_offset``, ``lomswallowpll:spec:lock_drift``, ``lomswallowpll:spec:loop_count``, ``lomswallowpll:spec:loop_correction``: at ff the loop bench's settling run stops with the time step too small at the reference driver's input (12.8 ns under trap; gear stops at 8.6 ns) on the ring at four times its sizes, so the settling run's figures at ff are missing (CI run at 22fc3af); the ten-cycle run at ff ran (power 2.38 mW, stub 10.1 ps); tt and ss are met; the cause is not traced
 - ``flow_cpu``: the flow bench takes 26.7 to 29.3 CPU-minutes against the architecture's 10 (runs at 1ac2ff2 and eae3410); pin access and detailed routing on ASAP7 take 18 to 20 of them and global routing's pin access 2.4, for 3,135 instances; attempts: utilisation 40% at placement density 0.55 (run stopped in routing) gave the same first routing iteration, 594 violations in 6.1 CPU-minutes against 598 in 7.7 at 30% and 0.40
 - ``loop_cpu``: the split loop bench took 16.3 to 21.1 CPU minutes a run in the CI run at c82f208 (ss over the architecture's ceiling of 18, within 30), 8 failed operating points at ss costing about 3 of them. Block runs now go to the 100 MOhm shunt once one block run has needed it, and the pump is read in one run at the lock voltage instead of three. At ss the block runs fell from 9.76 to 7.50 CPU minutes on a machine so loaded that the unchanged ten-cycle and settling runs took 1.36 times their CI time, and the run read 22.7 in all; at tt, less loaded, the run read 17.3 (block runs 6.40 against 6.17, ten-cycle and settling runs 1.03 and 1.09 times their CI time). The first-edge and ten-cycle runs still try 1 GOhm first at ss (about 1.6 CPU minutes lost); ss is not yet shown under 18 on an unloaded machine
 - ``model_cpu``: the model bench takes 9.5, 7.8 and 12.5 CPU minutes at tt, ss and ff (CI run at c82f208) against the architecture's 6. One run at tt on a loaded machine (10.97 CPU minutes), by run: start-up 2.9, ring table 2.55 (sweep 1.57, lock curves 0.82, search 0.17), divider load 1.2, release 0.72, pump currents 0.73, offset 0.43, jitter estimate 2.03 (kicks 0.55, noise 0.5, detector pulse 0.4, divider 0.28), the model's arithmetic 0.35; at ff the start-up, the sweep (more bands above 4 GHz) and the load deck's stalled trap attempt take about twice their tt time. Attempts: the start-up run at reltol 3e-3 took a third off it at tt (bias start 57.46 against 57.43 ns) but stalls at ff at the ramp's end, so it is not kept; options changed between stop and resume do not reach the resumed run (same time points at tt); the load deck at period/20 steps saves no CPU (its Newton iterations set the time) and moves the latency by 0.007 cycles; noopiter leaves the ring runs' operating points as slow; the pump current deck at 10 ps halves its time but moves its up-down difference by a fifth. None of these is kept, so the bench's CPU is unchanged

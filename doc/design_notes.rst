@@ -379,10 +379,11 @@ controller's flow bench, as each item says.
   operating point; the deck then gives the CI run's latencies at tt and ff to the last digit and
   15.57 and 23.23 ring cycles at ss (scratch rerun of the CI deck), and the model bench at ss and at
   ss with low passives runs through (511c4a1).
-- **Settling run stalls at ff on the scaled ring (open).** In the CI run at 22fc3af the loop
+- **Settling run stalled at ff on the scaled ring (mended).** In the CI run at 22fc3af the loop
   bench's settling run at ff stopped with the time step too small at 12.8 ns, at the reference
-  driver's input; the same deck under gear stopped at 8.6 ns. The ten-cycle transistor run at ff
-  ran. Not traced; pending rows name the loop rows at ff.
+  driver's input behind its 200 Ohm source resistor; the same deck under gear stopped at 8.6 ns.
+  Fix: 1 fF on that node (df7679b); trap runs through, and so does trap at trtol 1 without it.
+  The ten-cycle transistor run at ff ran in CI.
 - **Two sign-off runs at once.** The CI run and the release run, started together on 8 cores with
   crossing runs beside them, ran the divider bench past its 35-minute wall-time limit at
   ``wire_div`` 1; alone, the same bench takes 5.8 to 6.9 CPU-minutes.

@@ -29,12 +29,15 @@ lock error, drift and static offset from its settling run, where only the ring a
 stand-ins fitted at the corner and the detector, pump, filter and bias are transistors; the other
 loop rows from its run of ten reference cycles of the whole transistor loop.
 
-Two parts of the CI run gave no figures, and their rows come from single-bench runs after it
+Three parts of the CI run gave no figures, and their rows come from single-bench runs after it
 (`signoff sim signoff/lomswallowpll.toml BENCH --corner C`, schematic):
 
 - the model bench at ss stopped: its divider load deck found no operating point once the divider
   held its terminal count in a flip-flop. Mended at 511c4a1 (that flip-flop is left to the
   operating point); the ss model rows are from the model bench at ss at that commit;
+- the loop bench's settling run at ff stopped with the time step too small at the reference
+  driver's input. Mended at df7679b (1 fF on that node); the ff loop rows are from the loop bench at
+  ff at that commit;
 - the divider bench at `wire_div` 1 and at tt with doubled wires ran past its 35-minute wall-time
   limit on a machine carrying two whole sign-off runs at once; those rows are from the divider
   bench at the same cells (`--at wire_div=1` at tt, ss and ff, and `--at wire_div=2` at tt), run
@@ -53,25 +56,25 @@ Two parts of the CI run gave no figures, and their rows come from single-bench r
 | Relock, worst ordered pair of N | ≤ 400 ns | 228 ns | 284 ns | 184 ns | Model bench (model), CI run; ss at 511c4a1 |
 | Random jitter at 6 GHz, estimate | ≤ 5 ps (stretch 4 ps) | 1.65 ps | 2.02 ps | 1.39 ps | Model bench (model, from simulated sensitivities and device noise), CI run; ss at 511c4a1 |
 | Reference spur, worst of N = 16, 20, 24 and 10 seeds | ≤ −35 dBc | −59.8 dBc | −55.6 dBc | −58.3 dBc | Pump bench, CI run |
-| Power at 6 GHz | ≤ 14 mW at tt | 1.83 mW | 1.41 mW | 2.38 mW | Loop bench, ten-cycle run, CI run |
-| Start error of the loop run | ≥ 150 ps | 184.5 ps | 182.8 ps | 185.5 ps | Loop bench, ten-cycle run, CI run |
-| Lock error, last 20 reference cycles | ≤ 10 ps | 0.75 ps | 1.59 ps | no figure (settling run stopped, pending) | Loop bench, settling run, CI run |
-| Lock error, doubled divider wires | ≤ 10 ps at tt | 1.27 ps | | | Loop bench, settling run, CI run |
-| Model against transistors, phase step | ≤ 20% | 2.5% | 8.4% | no figure (settling run stopped, pending) | Loop bench, ten-cycle run, CI run |
+| Power at 6 GHz | ≤ 14 mW at tt | 1.83 mW | 1.41 mW | 2.38 mW | Loop bench, ten-cycle run, CI run; ff at df7679b |
+| Start error of the loop run | ≥ 150 ps | 184.5 ps | 182.8 ps | 185.5 ps | Loop bench, ten-cycle run, CI run; ff at df7679b |
+| Lock error, last 20 reference cycles | ≤ 10 ps | 0.75 ps | 1.59 ps | 2.66 ps | Loop bench, settling run, CI run; ff at df7679b |
+| Lock error, doubled divider wires | ≤ 10 ps at tt | 1.27 ps | | | Loop bench, settling run, CI run; ff at df7679b |
+| Model against transistors, phase step | ≤ 20% | 2.5% | 8.4% | 4.4% | Loop bench, ten-cycle run, CI run; ff at df7679b |
 | Logic bench failures | 0 | 0 | | | Logic bench, CI run |
 | Outputs unknown after reset | 0 | 0 | | | Logic bench, CI run |
 | Logic setup slack, slow and fast corners with 5% derates | ≥ 0 | 0.617 ns | | | Flow bench, routed controller, CI run |
 | Logic hold slack, slow and fast corners with 5% derates | ≥ 0 | 0.015 ns | | | Flow bench, routed controller, CI run |
 | Logic routing: DRC and antenna violations | 0 | 0 | | | Flow bench, CI run |
-| Stub edge (stretch) | ≤ 25 ps | 14.1 ps | 21.5 ps | 10.1 ps | Loop bench, ten-cycle run, CI run |
-| Duty error (stretch) | ≤ 5% | 0.77% | 0.63% | 0.82% | Loop bench, ten-cycle run, CI run |
+| Stub edge (stretch) | ≤ 25 ps | 14.1 ps | 21.5 ps | 10.1 ps | Loop bench, ten-cycle run, CI run; ff at df7679b |
+| Duty error (stretch) | ≤ 5% | 0.77% | 0.63% | 0.82% | Loop bench, ten-cycle run, CI run; ff at df7679b |
 
 Rows of our own configuration, from the same runs:
 
 | Row | Limit | tt | ss | ff | tt, doubled wires |
 |---|---|---|---|---|---|
-| Static offset, mean over the lock window (settling run) | ±3 ps | −0.70 ps | −1.20 ps | no figure (settling run stopped, pending) | −1.23 ps |
-| Drift over the lock window (settling run) | ≤ 2 ps | 0.018 ps | 0.325 ps | no figure (settling run stopped, pending) | 0.017 ps |
+| Static offset, mean over the lock window (settling run) | ±3 ps | −0.70 ps | −1.20 ps | −2.24 ps | −1.23 ps |
+| Drift over the lock window (settling run) | ≤ 2 ps | 0.018 ps | 0.325 ps | 0.397 ps | 0.017 ps |
 | Ten-cycle count: divider intervals other than N ring cycles | 0 | 0 | 0 | 0 | 0 |
 | Ten-cycle run: first correction of the wrong sign | 0 | 0 | 0 | 0 | 0 |
 | Prescaler ceiling through the divider's buffer (GHz) | ≥ 10 (≥ 7.9 doubled, ss) | 20.5 | 15.1 (10.2 doubled) | 27.9 | |
@@ -158,7 +161,7 @@ loop 18, divider 5, flow 10.
 | Ring | 3.4 | 3.9 | 3.2 |
 | Pump | 10.2 | 8.6 | 11.2 |
 | Model | 11.7 | 7.0 | 13.2 |
-| Loop | 18.0 (17.4 doubled) | 19.0 | no figure (settling run stopped, pending) |
+| Loop | 18.0 (17.4 doubled) | 19.0 | 15.1 |
 | Divider | 6.1 (5.9 doubled) | 5.8 (7.2) | 6.9 (8.4) |
 | Prescaler | 2.4 | 2.4 (2.3) | 2.4 |
 | Flow | 22.8 | | |
@@ -175,7 +178,7 @@ smallest machine (pending `ci_cpu`). The flow alone takes 27 CPU-minutes against
 ended **SIGNOFF FAIL**: 14 of 30 rows passed; the divider bench at tt (both wire loads) and the
 model bench at tt ran past their wall-time limits on the machine carrying both runs, the model
 bench at ss stopped in its divider load deck (mended at 511c4a1), and the loop bench's settling
-run at ff stopped (pending); with rows failing without them, the two circuit faults could catch
+run at ff stopped (mended at df7679b); with rows failing without them, the two circuit faults could catch
 nothing and failed too; lock, logic and flow rows passed. The CI run of the same commit ended the
 same way (SIGNOFF FAIL; pytest 495 passed). Only SIGNOFF PASS is signed off: this release is not.
 
