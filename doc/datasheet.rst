@@ -382,7 +382,7 @@ model fed by block runs at the corner; "schematic" figures from transistors.
      - 7.34 ps
      - schematic
      - Loop bench, CI run at 22fc3af
-   * - Lock error, doubled divider wires (tt) (tt)
+   * - Lock error, doubled divider wires (tt)
      - ≤ 10 ps
      - 1.27
      - 1.27
