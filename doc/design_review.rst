@@ -231,7 +231,7 @@ together with its doubled wire loads.
        and the conventional one bisected to their ceilings in a bench of their own
        (``prescaler``), so that the divider fault reruns only the division runs.
      - Rows division, division_doubled_wires and divider_over_ring at every corner; fault
-       ``fault_circuit_divider``
+       ``fault_circuit_divider`` on row prescaler_ceiling
    * - RV-8
      - CI took 176 CPU-minutes before the model, logic and faults, past what a 2-core machine
        holds in 120 minutes.
@@ -316,7 +316,8 @@ together with its doubled wire loads.
      - The plan's CPU ceilings add up to about 258 CPU-minutes against about 200.
      - serious
      - A ceiling for each bench from measured times; faults aimed at short benches.
-     - CPU time of each bench in the README; the loop-gain fault aims at the model bench
+     - CPU time of each bench in the README; the loop-gain fault aims at the model bench and
+       the divider fault at the prescaler bench
    * - RV-20
      - ``make loop`` stopped with an error before drawing its plot on a fresh clone.
      - minor
