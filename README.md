@@ -250,9 +250,10 @@ The prescaler bench (`python3 -m lomswallowpll.prescaler`) bisects the prescaler
 conventional one, ÷4 and ÷5, from 8 to 64 GHz in 1.6% steps at 50 steps a cycle, once inside the
 divider's own input buffer and port loads (`ceiling_ghz`, our rows prescaler_ceiling at every
 corner and prescaler_ceiling_doubled_wires at ss) and once from the bench's own driver
-(`ceiling_ratio`), and runs 0.5 GHz to show that the dynamic nodes hold. It is a bench of its own
-so that the divider fault, which reruns the divider bench at every corner, reruns only the
-division runs.
+(`ceiling_ratio`), and runs 0.5 GHz to show that the dynamic nodes hold. It is a bench of its own,
+under half the divider bench's CPU, and the divider fault (FF1 reading q1 for q3) is aimed at it:
+the faulty prescaler divides by 3, wrong in ÷4 at the bracket's bottom, so it prints no ceiling
+and the row prescaler_ceiling fails.
 
 The division row asks for every N from 1.0 to 7.2 GHz. The middle frequencies are covered by
 argument: the counters are static and see only the prescaler's output, whose period at any input
