@@ -44,13 +44,14 @@ loop: cells
 	cat $(RUNS).loop/spec/table.md 2>/dev/null || echo "no table of rows from the run"; \
 	exit $$status
 
-# the whole transistor loop, long enough to settle, at one corner and wire load: about 45 CPU
+# the whole transistor loop, long enough to settle, at one corner and wire load: 56 to 62 CPU
 # minutes a run, so it stays out of CI, in its own folder
-WHOLE_RUNS := build/signoff/lomswallowpll.whole
+# one folder a corner and wire load, so that runs can go side by side
+WHOLE_RUNS = build/signoff/lomswallowpll.whole.$(CORNER).wire_div_$(WIRE_DIV)
 loop-whole: cells
-	@status=0; signoff sim signoff/lomswallowpll.toml loop -D loop_form=whole --corner $(CORNER) \
+	@status=0; signoff sim signoff/lomswallowpll.toml loop_whole --corner $(CORNER) \
 		--at wire_div=$(WIRE_DIV) --out $(WHOLE_RUNS) || status=$$?; \
-	folder=$$(ls -d $(WHOLE_RUNS)/spec/loop/$(CORNER)* | head -1); \
+	folder=$$(ls -d $(WHOLE_RUNS)/spec/loop_whole/$(CORNER)* | head -1); \
 	$(PYTHON) -m lomswallowpll.figures lock $$folder build/lock_whole_$(CORNER)_wire_div_$(WIRE_DIV).png \
 		--title "Lock at $(CORNER), N = 24, wire_div $(WIRE_DIV): whole transistor run" \
 		|| { [ $$status -ne 0 ] || status=1; }; \
