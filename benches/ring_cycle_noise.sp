@@ -50,6 +50,8 @@ Hsense sense 0 Vhold1 1
 .include ring_frequency.spice
 
 * each analysis's operating point needs gmin stepping, about 0.5 CPU-s, which sets this deck's time
+* the direct Newton step overflows to nan at every point; a point whose gmin and source stepping
+* fail as well is run again by the driver with gmin stepping first (ring_noise.frozen_noise)
 * a 10 GOhm shunt gives every frozen point a DC path: without one, and at 100 GOhm on the N = 24
 * lock point at ff (band 18), gmin and source stepping failed at one point of the cycle; 1 GOhm
 * would pull the 10 MOhm bias filter node 1% low, and 10 GOhm against 100 moves the noise of each

@@ -354,7 +354,7 @@ def ring_spectra(folder, corner, band, control, offsets_hz):
         if level.shape != np.shape(offsets_hz) or not np.all(np.isfinite(level)):
             raise spice.BenchError(f"ring phase noise, {name}: not finite on every offset")
     ring = {name: np.asarray(spectra[name], dtype=float) for name in RING_SOURCES}
-    return ring, float(spectra.get("oscillation_hz", float("nan")))
+    return ring, float(spectra.get("oscillation_hz", float("nan"))), len(spectra.get("rerun_points", []))
 
 
 def _children_cpu_s():
@@ -378,7 +378,7 @@ def estimate(folder, corner, blocks, band, code, control):
         "reference": reference_input_density(offsets),
     }
     started = _children_cpu_s()
-    ring, oscillation = ring_spectra(folder, corner, band, control, offsets)
+    ring, oscillation, rerun = ring_spectra(folder, corner, band, control, offsets)
     ring_cpu = _children_cpu_s() - started
     spectra = combine(loop, offsets, inputs, ring)
     spectra = {name: spectra[name] for name in (*SOURCES, "total")}
@@ -388,6 +388,7 @@ def estimate(folder, corner, blocks, band, code, control):
     figures["ring_free_ghz"] = oscillation / 1e9
     figures["jitter_loop_cpu_s"] = loop_cpu
     figures["jitter_ring_cpu_s"] = ring_cpu
+    figures["jitter_ring_rerun_points"] = rerun
     write_spectra(folder / SPECTRA_FILE, offsets, spectra)
     return figures, {"offset_hz": offsets, **spectra}
 

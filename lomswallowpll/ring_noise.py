@@ -33,6 +33,7 @@ NOISE_START = 1e3
 NOISE_STOP = 1e11
 NOISE_PER_DECADE = 3
 CAPACITANCE_FREQUENCY = 1e9
+POINT_MARK = "frozen point"
 
 # STARVE STEP
 STEP_VOLTS = 0.005
@@ -535,12 +536,14 @@ def device_spectra(vectors, names, members):
 
 
 def points_control(voltages, current_names, frequency_names, every=FREQUENCY_EVERY,
-                   capacitance_frequency=CAPACITANCE_FREQUENCY):
+                   capacitance_frequency=CAPACITANCE_FREQUENCY, first=0, skip_newton=False):
     """Control block of the noise deck: at each frozen point the noise into ring1, and at every
     few points the bias path's frequency noise and ring1's capacitance by .ac.
 
     Each analysis repeats the operating point with gmin stepping (about 0.5 CPU-s), so the bias
-    path, which hardly moves with the ring's phase, is read at fewer points.
+    path, which hardly moves with the ring's phase, is read at fewer points. first: the first
+    point to run, for a rerun after a failed point; skip_newton: start each operating point with
+    gmin stepping instead of a direct Newton step. Each point first echoes its marker line.
     """
     sweep = f"dec {NOISE_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g}"
 
@@ -550,9 +553,13 @@ def points_control(voltages, current_names, frequency_names, every=FREQUENCY_EVE
                                for name in names))
 
     lines = [".control", "set filetype=ascii"]
+    if skip_newton:
+        lines.append("option noopiter")
     noise_plot = 0
     for index, (ring1, ring2, ring3) in enumerate(voltages):
-        lines += [f"alter vhold1 dc = {ring1:.6f}", f"alter vhold2 dc = {ring2:.6f}",
+        if index < first:
+            continue
+        lines += [f'echo "{POINT_MARK} {index}"', f"alter vhold1 dc = {ring1:.6f}", f"alter vhold2 dc = {ring2:.6f}",
                   f"alter vhold3 dc = {ring3:.6f}"]
         outputs = [("v(sense)", "current", current_names)]
         if index % every == 0:
@@ -566,6 +573,70 @@ def points_control(voltages, current_names, frequency_names, every=FREQUENCY_EVE
                       f"write {name}_{index}.raw frequency {vectors(names)}"]
     lines += [".endc"]
     return "\n".join(lines) + "\n"
+
+
+def failed_point(log):
+    """First frozen point of a noise deck's log whose operating point failed, or None."""
+    marks = list(re.finditer(rf"^{POINT_MARK} (\d+)\s*$", log, re.MULTILINE))
+    for mark, following in zip(marks, marks[1:] + [None]):
+        # ngspice writes the failure and its node dump to stdout, which the log holds first
+        if "operating point failed" in log[mark.end():following.start() if following else len(log)]:
+            return int(mark.group(1))
+    return None
+
+
+def point_results(log, before):
+    """The 'result' lines of a noise deck's log that come before the marker of point before."""
+    mark = re.search(rf"^{POINT_MARK} {before}\s*$", log, re.MULTILINE)
+    results = {}
+    for line in log[:mark.start() if mark else len(log)].splitlines():
+        match = spice.RESULT.match(line)
+        if match:
+            results[match.group(1)] = float(match.group(2))
+    return results
+
+
+def frozen_noise(folder, control, voltages, current_names, frequency_names):
+    """Noise deck over the frozen points: its results and the points that were run again.
+
+    At every point the direct Newton step overflows to nan and gmin stepping then finds the
+    operating point; at ss and -40 C gmin stepping fails at about 3% of the cycle's points on
+    either start, and source stepping does not always rescue them. A point that fails is run
+    again with the points after it, with the other start (gmin stepping at once, or the direct
+    Newton step first); a point that fails both ways stops the bench. Each run keeps its own deck
+    and log.
+    """
+    folder = Path(folder)
+    results = {}
+    failures = set()
+    first, skip_newton = 0, False
+    while True:
+        name = Path(NOISE_DECK).name if first == 0 else f"{Path(NOISE_DECK).stem}_from_{first}.sp"
+        (folder / "ring_points.spice").write_text(
+            points_control(voltages, current_names, frequency_names, first=first, skip_newton=skip_newton))
+        log_path = (folder / name).with_suffix(".log")
+        log_path.unlink(missing_ok=True)
+        try:
+            found = spice.run(NOISE_DECK, folder, {"control": control}, name=name)
+            error = None
+        except spice.BenchError as caught:
+            found, error = {}, caught
+        log = log_path.read_text() if log_path.exists() else ""
+        failed = failed_point(log)
+        if error and failed is None:
+            raise error
+        # KLU gives wrong .noise results, so a run that used it is refused
+        if "KLU" in log or "SPARSE" not in log:
+            raise spice.BenchError(f"{name}: the noise deck did not run on the sparse solver")
+        if failed is None:
+            results.update(found)
+            return results, sorted({point for point, _ in failures})
+        if (failed, not skip_newton) in failures:
+            raise spice.BenchError(f"{name}: frozen point {failed} has no operating point with either start")
+        failures.add((failed, skip_newton))
+        # points before the failed one ran as in a clean run, so their raw files stay
+        results.update(point_results(log, failed))
+        first, skip_newton = failed, not skip_newton
 
 
 def frequency_output(gates, gains):
@@ -778,14 +849,8 @@ def ring_phase_noise(folder, corner, band, control, frequencies_hz, kicks=KICKS_
     (folder / "ring_frequency.spice").write_text(frequency_output(gates, gains))
     names = noise_names(classes["ring"] | classes["bias"])
     sampled = list(range(0, FROZEN_POINTS, FREQUENCY_EVERY))
-    (folder / "ring_points.spice").write_text(
-        points_control(free["voltages"], [names[member] for member in classes["ring"]],
-                       [names[member] for member in classes["bias"]]))
-    results = spice.run(NOISE_DECK, folder, {"control": control})
-    # KLU gives wrong .noise results, so a run that used it is refused
-    log = (folder / Path(NOISE_DECK).name).with_suffix(".log").read_text()
-    if "KLU" in log or "SPARSE" not in log:
-        raise spice.BenchError("the noise deck did not run on the sparse solver")
+    results, rerun = frozen_noise(folder, control, free["voltages"], [names[member] for member in classes["ring"]],
+                                  [names[member] for member in classes["bias"]])
     capacitance = numpy.array(spice.need(results, *[f"capacitance_{index}" for index in sampled]))
     if numpy.any(capacitance <= 0):
         raise spice.BenchError(f"ring1 capacitance not positive: {capacitance}")
@@ -798,7 +863,9 @@ def ring_phase_noise(folder, corner, band, control, frequencies_hz, kicks=KICKS_
             plots = read_raw(folder / f"frequency_{index}.raw")
             frequency_spectra.append(device_spectra(plots[-1][1], names, classes["bias"]))
     cpu["noise"] = _cpu() - cpu_mark(cpu)
-    return combine(free, isf, capacitance, current_spectra, frequency_spectra, gains, gates, offsets, cpu)
+    result = combine(free, isf, capacitance, current_spectra, frequency_spectra, gains, gates, offsets, cpu)
+    result["rerun_points"] = rerun
+    return result
 
 
 def cpu_mark(cpu):
@@ -951,6 +1018,7 @@ def measure():
         spice.figure(key, result[key])
     for gate, gain in zip(result["starve_gates"], result["starve_gains_hz_per_v"]):
         spice.figure(f"gain_{gate}_ghz_per_v", gain / 1e9)
+    spice.figure("rerun_points", len(result["rerun_points"]))
     for key, value in result["cpu_s"].items():
         spice.figure(f"cpu_{key}_s", value)
     spice.figure("cpu_s", sum(result["cpu_s"].values()))

@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy
@@ -159,6 +160,79 @@ def test_flicker_of_separate_devices_does_not_cancel():
     shared, _ = ring_noise.ring_noise_sum(sensitivity, together, 6e9, [1e6])
     assert separate[0] == pytest.approx(2 * 0.25 * 1e-22 / (2 * math.pi * 1e6) ** 2, rel=1e-6)
     assert shared[0] == pytest.approx(0, abs=1e-30)
+
+
+# FROZEN CYCLE
+
+def frozen_voltages(count=6):
+    return numpy.column_stack([numpy.linspace(0, 0.6, count)] * 3)
+
+
+def test_points_control_from_a_later_point():
+    text = ring_noise.points_control(frozen_voltages(), ["n.xvco.n1"], ["r.xvco.r1"], every=4, first=3,
+                                     skip_newton=True)
+    lines = text.splitlines()
+    assert lines[2] == "option noopiter"
+    assert [line for line in lines if line.startswith("echo \"frozen")] == \
+        ['echo "frozen point 3"', 'echo "frozen point 4"', 'echo "frozen point 5"']
+    # plots count from this run's first analysis; point 4 keeps its absolute index
+    assert "setplot noise1" in lines and "write current_3.raw" in text and "capacitance_4" in text
+    assert "capacitance_0" not in text
+    assert "noopiter" not in ring_noise.points_control(frozen_voltages(), ["n.xvco.n1"], ["r.xvco.r1"])
+
+
+def noise_log(points, failed=None):
+    lines = []
+    for index in points:
+        lines.append(f"frozen point {index}")
+        if index % 4 == 0:
+            lines.append(f"result capacitance_{index} = 4.0E-14")
+        if index == failed:
+            lines += ["NOISE operating point failed -", "Last Node Voltages"]
+        lines.append("Using SPARSE 1.3 as Direct Linear Solver")
+    return "\n".join(lines) + "\nError: The operating point could not be simulated successfully.\n"
+
+
+def test_failed_point_and_the_results_before_it():
+    log = noise_log(range(16), failed=14)
+    assert ring_noise.failed_point(log) == 14
+    assert ring_noise.point_results(log, 14) == {f"capacitance_{index}": 4e-14 for index in (0, 4, 8, 12)}
+    assert ring_noise.failed_point(noise_log(range(16))) is None
+
+
+def fake_noise_deck(monkeypatch, fails):
+    """spice.run stand-in: fails the points in fails[start] for a run with that start."""
+    runs = []
+
+    def run(deck, folder, params=None, timeout=None, name=None):
+        control = (Path(folder) / "ring_points.spice").read_text()
+        points = [int(word) for word in re.findall(r"frozen point (\d+)", control)]
+        skip = "option noopiter" in control
+        runs.append((points[0], skip))
+        failed = next((point for point in points if point in fails[skip]), None)
+        shown = [point for point in points if failed is None or point <= failed]
+        (Path(folder) / name).with_suffix(".log").write_text(noise_log(shown, failed))
+        if failed is not None:
+            raise BenchError(f"{name}: Error: Transient op failed")
+        return {f"capacitance_{point}": 4e-14 for point in points if point % 4 == 0}
+
+    monkeypatch.setattr(ring_noise.spice, "run", run)
+    return runs
+
+
+def test_failed_point_runs_again_with_the_other_start(monkeypatch, tmp_path):
+    runs = fake_noise_deck(monkeypatch, {False: {14}, True: {15}})
+    results, rerun = ring_noise.frozen_noise(tmp_path, 0.32, frozen_voltages(16), ["n.xvco.n1"], ["r.xvco.r1"])
+    assert runs == [(0, False), (14, True), (15, False)]
+    assert rerun == [14, 15]
+    assert set(results) == {f"capacitance_{index}" for index in (0, 4, 8, 12)}
+    assert (tmp_path / "ring_cycle_noise_from_14.log").exists()
+
+
+def test_point_that_fails_both_ways_stops_the_bench(monkeypatch, tmp_path):
+    fake_noise_deck(monkeypatch, {False: {14}, True: {14}})
+    with pytest.raises(BenchError, match="frozen point 14"):
+        ring_noise.frozen_noise(tmp_path, 0.32, frozen_voltages(16), ["n.xvco.n1"], ["r.xvco.r1"])
 
 
 # FILES THAT MUST FAIL
