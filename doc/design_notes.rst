@@ -387,6 +387,20 @@ controller's flow bench, as each item says.
 - **Two sign-off runs at once.** The CI run and the release run, started together on 8 cores with
   crossing runs beside them, ran the divider bench past its 35-minute wall-time limit at
   ``wire_div`` 1; alone, the same bench takes 5.8 to 6.9 CPU-minutes.
+- **Noise deck without an operating point at ss and −40 C (mended).** Frozen point 14 of 16
+  (ring1 just fallen, ring3 at 0.19 V) failed every operating-point method, and the model bench
+  stopped at that crossing. At every point the direct Newton step overflows to nan (the bank's
+  plates and the ``high`` tie jump to 6e4 and 2e18 V) and gmin stepping then finds the point; here
+  gmin stepping stalled at 9.7e-5 S and source stepping at 15.8% of the supply. The failure is
+  numerical: 1 µV more on the held node, any nodeset, or ``noopiter`` converge, and over 64 points
+  of the cycle gmin stepping failed at 2 with either start. Fix: the driver reruns a failed point,
+  and the points after it, with the other start, and prints ``jitter_ring_rerun_points``; a point
+  that fails both ways stops the bench (83e8f0b). ss reads 2.02 ps as before; ss at −40 C reads
+  1.80 ps with one point rerun (model bench, one run each).
+- **Whole transistor loop past the loop bench's time-out.** ``make loop-whole`` ran the loop bench
+  with its whole form, whose 56 to 62 CPU-minutes a run exceed the bench's 50-minute limit. Fix:
+  the whole form is a bench of its own, ``loop_whole``, with a 100-minute limit, which no row reads
+  and so CI does not run.
 
 Equality of the redrawn cells
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -553,3 +567,7 @@ CPU minutes from each bench's ``cpu_minutes``, schematic runs as named.
   floorplan gave the same first routing iteration at about the same cost.
 - **The whole CI run**, 262 CPU-minutes at 22fc3af against about 200: over budget by the flow and
   the loop bench chiefly, and the model bench with its fault; pending ``ci_cpu``.
+- **Divider fault on the divider bench.** It reran the divider bench at three corners, about 17
+  CPU-minutes. Fix: it is aimed at the prescaler bench's row prescaler_ceiling, which the faulty
+  prescaler fails at under half the cost (2.6 CPU-minutes at tt, scratch run of the patched
+  cells: it divides wrong in ÷4 at the bracket's bottom and prints no ceiling).
