@@ -5,7 +5,7 @@ settling run: detector, pump, filter and bias on transistors, ring and divider f
 .include standin.spice
 * chgtol 1e-16: the detector's nodes hold under 1 fC, so at the default 1e-14 C trap's error check
 * never acts there and their edges fall in one 6 ps step; the loop then creeps on the numerical
-* error of its charge and read -5.5 ps where it reads -2.2 ps (ff, high passives). trtol 1: with
+* error of its charge and read -5.5 ps where it reads -1.8 ps (ff, high passives). trtol 1: with
 * chgtol alone trap still stopped at the detector's reset, at ff with high passives and doubled wires
 .options method=trap reltol=1e-3 chgtol=1e-16 trtol=1
 
