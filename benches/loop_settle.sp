@@ -3,7 +3,11 @@ settling run: detector, pump, filter and bias on transistors, ring and divider f
 .include cells.spice
 .include params.spice
 .include standin.spice
-.options method=trap reltol=1e-3
+* chgtol 1e-16: the detector's nodes hold under 1 fC, so at the default 1e-14 C trap's error check
+* never acts there and their edges fall in one 6 ps step; the loop then creeps on the numerical
+* error of its charge and read -5.5 ps where it reads -1.8 ps (ff, high passives). trtol 1: with
+* chgtol alone trap still stopped at the detector's reset, at ff with high passives and doubled wires
+.options method=trap reltol=1e-3 chgtol=1e-16 trtol=1
 
 * SUPPLIES
 vsupply vdd 0 {vdd}
@@ -50,6 +54,9 @@ cpreset preset 0 0.15f
 * pll_top with the ring, divider and output buffer taken out and the stand-in put in their place
 xpll vdd 0 ref_in clk_out div_out band0 band1 band2 band3 band4 band5
 + icp0 icp1 icp2 icp3 icp4 icp5 m0 m1 m2 a0 a1 preset div_load pll_top_settling
+* 1 fF on the stand-in's output, which its source sets alone: without it trap stopped at the
+* detector's reset at ff with high passives and doubled divider wires
+cdivider div_out 0 1f
 
 * RING AND DIVIDER STAND-IN
 * excess: the ring's frequency over the lock point's, less one, from the quadratic fitted to the
