@@ -397,6 +397,30 @@ controller's flow bench, as each item says.
   and the points after it, with the other start, and prints ``jitter_ring_rerun_points``; a point
   that fails both ways stops the bench (83e8f0b). ss reads 2.02 ps as before; ss at −40 C reads
   1.80 ps with one point rerun (model bench, one run each).
+- **Settling run stopped at ff with high passives and doubled wires (mended).** At that crossing
+  the settling run stopped with the time step too small at 24.5 ns, at the detector's reset right
+  after a stand-in ``div_out`` edge (the node that the log names, vdd, is not the cause). The
+  detector's nodes hold under 1 fC, so at ngspice's default chgtol of 1e-14 C trap's error check
+  never acts on them, each edge falls in one or two 6 ps steps, and Newton sometimes fails there.
+  1 fF on the stand-in's ``div_out`` took the old deck through with its figures unchanged; with
+  chgtol 1e-16 (next item) the deck stopped again at 155 to 175 ns. Fix: trtol 1 beside chgtol
+  1e-16, the pair of the start-up deck, and the 1 fF kept (30f44d0).
+- **Static offset −5.5 ps at ff with high passives (bench, mended).** At wire_div 1 the settling
+  run read a static offset of −5.48 ps against our row's ±3 ps, still creeping; run on to 1.2 µs,
+  the same deck wandered to −1.6 ps at 760 ns and −2.3 ps at 1.1 µs. The pump's trim (dump −
+  vctrl within 21 µV), nbias and pbias (within 1 µV) held still, and the shunt's 0.4 nA on vctrl
+  is worth 0.08 ps. Cause: the same blind error check; started 14 ps out, the deck departed from a
+  1 ps-step run by up to 2.2 ps, and with chgtol 1e-16 by under 0.45 ps. Fix: chgtol 1e-16 and trtol
+  1 in the settling deck (7a2e0c1, 30f44d0); that crossing then reads −2.07 ps (bench run at
+  7a2e0c1) and the standard ff corner −1.13 ps, which read −2.24 ps. The settling run costs about
+  2 CPU-minutes more a run (4.5 to 5.2 against 3.0, on a loaded machine).
+- **Reference edge against divider edge (open, within the rows).** The bench's reference driver
+  gives a 1.7 ps edge at ff and the stand-in's ``div_out`` 4.6 ps; the bench reads both at half
+  the supply, while the detector's flip-flop triggers lower on its n-device. That skew accounts for
+  about −1 to −1.4 ps of the loop's static offset at ff: given ``div_out``'s edge, the reference
+  reads +0.04 ps in the same deck, near the pump bench's +0.34 ps, whose inputs come through
+  equal drivers. It is why the loop bench reads more negative than the pump bench at every
+  corner. Not mended; every row is met with it.
 - **Whole transistor loop past the loop bench's time-out.** ``make loop-whole`` ran the loop bench
   with its whole form, whose 56 to 62 CPU-minutes a run exceed the bench's 50-minute limit. Fix:
   the whole form is a bench of its own, ``loop_whole``, with a 100-minute limit, which no row reads
