@@ -550,6 +550,53 @@ Each plot is drawn by a make target from the run folder named in its title; ever
    two reference periods and the sideband at each reference harmonic, against the
    specification's −35 dBc (pump bench, schematic; ``make spur``).
 
+Whole transistor loop
+---------------------
+
+The electrical table's loop rows come from the split form. The whole transistor loop, 400 ns past
+release and the 20-cycle window, is the bench ``loop_whole`` (``make loop-whole CORNER=C``), run
+outside CI at 3ae7fe2 (schematic, N = 24, ``wire_div`` 1, one run a corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Whole transistor run
+     - tt
+     - ss
+     - ff
+   * - Lock error, last 20 reference cycles
+     - 0.73 ps
+     - 0.60 ps
+     - 1.24 ps
+   * - Static offset (mean over the window)
+     - +0.73 ps
+     - +0.57 ps
+     - +1.23 ps
+   * - Drift over the window
+     - 0.001 ps
+     - 0.037 ps
+     - 0.002 ps
+   * - Step error against the model
+     - 4.3%
+     - 10.5%
+     - 5.8%
+   * - Miscounts, wrong corrections
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - Power
+     - 1.82 mW
+     - 1.41 mW
+     - 2.37 mW
+   * - CPU-minutes (whole bench)
+     - 61.9
+     - 62.4
+     - 63.8
+
+Every lock row holds on the whole loop at the three corners. The bench's 1 GOhm convergence shunt
+drains the ring's bias-filter node once the bypass opens, so the whole runs follow a slowly
+drifting ring; see the README's *Results*.
+
 Doubled divider wires
 ---------------------
 
