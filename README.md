@@ -87,8 +87,31 @@ parabola through three ring points read at the corner, and the divider, by a div
 the delay and rise measured at the corner; it runs 280 ns past release plus the 20-cycle window.
 The ten-cycle run is the whole transistor loop from the same start, and shows the right count and
 a correction of the right sign; its samples are compared with the model for `step_error_pct`.
-`make loop-whole CORNER=tt` keeps the whole transistor run as a make target; it is not run yet on
-this design (the first loop's whole run at 195 ns read 15.5 ps with the window still drifting).
+The settling deck runs trap at chgtol 1e-16 and trtol 1: at ngspice's default chgtol the error
+check never acts on the detector's nodes, which hold under 1 fC, and the run read a static offset
+of −5.5 ps at ff with high passives that was the numerical error of the detector's charge (design
+notes, Schematics, controller flow and release).
+
+`make loop-whole CORNER=C` runs the whole transistor loop, 400 ns past release and the 20-cycle
+window, as the bench `loop_whole`, which no row reads and CI does not run. Its runs at 3ae7fe2's
+cells (schematic, N = 24, `wire_div` 1, one run a corner, 1 GOhm convergence shunt on every node):
+
+| Whole transistor run | tt | ss | ff |
+|---|---|---|---|
+| Lock error, last 20 reference cycles | 0.73 ps | 0.60 ps | 1.24 ps |
+| Static offset (mean over the window) | +0.73 ps | +0.57 ps | +1.23 ps |
+| Drift over the window | 0.001 ps | 0.037 ps | 0.002 ps |
+| Step error against the model | 4.3% | 10.5% | 5.8% |
+| Undershoot | 13.8% | 6.4% | 19.5% |
+| Miscounts, wrong corrections (120 or 121 divider edges) | 0, 0 | 0, 0 | 0, 0 |
+| Power | 1.82 mW | 1.41 mW | 2.37 mW |
+| CPU-minutes (transistor run, whole bench) | 53.5, 61.9 | 53.5, 62.4 | 55.9, 63.8 |
+
+Every lock row is met on the whole transistor loop at the three corners. The shunt drains the
+ring's 10 MOhm bias-filter node once the bypass opens, so vctrl creeps up by about 0.2 mV over
+the last 250 ns at ss, and the loop follows a drifting ring; the whole runs' positive offsets
+against the settling run's negative ones come partly from that and partly from the edge-rate
+skew between the reference driver and `div_out` (design notes).
 
 The run starts with `preset` held through the operating point, with one `div_load` pulse in
 `preset` (the divider latches M and A only at a reload), and `preset` released 1 ns before the
@@ -100,54 +123,56 @@ from the same start and the ten-cycle run's samples.
 ### Crossings
 
 The crossings, each by `signoff sim signoff/lomswallowpll.toml BENCH` with the corner and `--at`
-settings below (schematic, one run each, outside CI). The ring at four times its first sizes
-(this release) is run at every crossing in the ring and model benches; the pump, divider and loop
-benches were run at the crossings on the ring before its scaling (older runs, named in each
-table).
+settings below (schematic, one run each, one thread, outside CI), all on the released cells. The
+ring and model benches ran at 22fc3af; the pump, divider, prescaler and loop benches at d9baebb,
+whose cells equal those of 22fc3af (only two bench decks changed between them).
 
-Ring and model benches at 22fc3af, the released cells:
+Ring and model benches:
 
 | Crossing | `--corner`, `--at` | Coverage (GHz) | Overlap | Ring power | Bandwidth (MHz) | Phase margin | Relock | Jitter | CPU-minutes (ring, model) |
 |---|---|---|---|---|---|---|---|---|---|
-| ss, −40 C | ss, temp=-40 | 1.92 to 7.09 | 8.2% | 0.99 mW | 10.03 to 10.65 | 64.5° | 308 ns | no figure: the ring's frozen-cycle noise deck found no operating point | 4.2, model failed |
+| ss, −40 C | ss, temp=-40 | 1.92 to 7.09 | 8.2% | 0.99 mW | 10.03 to 10.65 | 64.5° | 308 ns | 1.80 ps | 4.2, 9.0 (model at 83e8f0b) |
 | ff, 125 C, 0.665 V | ff, temp=125, vdd=0.665 | 3.05 to 8.27 | 11.6% | 1.51 mW | 10.83 to 11.30 | 57.6° | 232 ns | 1.77 ps | 4.6, 11.5 |
 | ss devices, low passives | ss, rscale=0.85, cscale=0.90 | 2.49 to 7.72 | 9.8% | 1.21 mW | 9.93 to 10.59 | 56.4° | 272 ns | 1.79 ps | 2.9, 8.0 (model at 511c4a1) |
 | ff devices, high passives | ff, rscale=1.15, cscale=1.10 | 2.50 to 7.89 | 12.5% | 1.50 mW | 10.51 to 11.03 | 64.8° | 292 ns | 1.61 ps | 3.5, 11.2 |
 
-Every figure that the runs gave meets its limit. At ss and −40 C the model bench stopped where the
-ring's frozen-cycle noise deck found no operating point, which is a failure of the bench's run,
-not a measured miss; it stays on the pending list (`crossings`). At low passives the model bench
-first stopped in its divider load deck, as at ss in the CI run; the row above is from the mended
-deck (511c4a1). On the ring before its scaling the model bench ran at ss −40 C and at
-low passives (jitter 3.33 and 3.28 ps, phase margin 64.6° and 56.5°, relock 300 and 264 ns), and
-stopped at ff with high passives in its start-up deck, which the scaled ring passes.
+At ss and −40 C the model bench first stopped where one frozen point of the ring's noise deck
+found no operating point; the driver now reruns such a point with the other start (83e8f0b), and
+the row above is from that run, one point rerun. At low passives the model bench first stopped in its divider load deck, as at ss
+in the CI run at 22fc3af; the row above is from the mended deck (511c4a1).
 
-Pump bench on the ring before its scaling and before the cells were drawn (older runs):
+Pump bench (spur over N = 16, 20 and 24 and ten mismatch seeds; static offset nominal and at the
+worst seed, which the pending row `offset_mismatch` carries):
 
-| Crossing | Spur, worst of N and seeds | Offset, nominal (worst seed) | CPU-minutes |
-|---|---|---|---|
-| ss, −40 C | −59.2 dBc | −0.11 ps (36.9 ps) | 11.3 |
-| ff, 125 C, 0.665 V | −63.5 dBc | 0.76 ps (21.4 ps) | 7.3 |
-| ss devices, low passives | −56.8 dBc | 0.76 ps (−16.1 ps) | 7.5 |
-| ff devices, high passives | −60.3 dBc | 0.34 ps (35.3 ps) | 12.6 |
+| Crossing | Spur, worst of N and seeds | Offset, nominal (worst seed) | Reset pulse | CPU-minutes |
+|---|---|---|---|---|
+| ss, −40 C | −54.7 dBc | −0.11 ps (−34.9 ps) | 80 ps | 7.8 |
+| ff, 125 C, 0.665 V | −59.6 dBc | 1.22 ps (−22.8 ps) | 66 ps | 6.4 |
+| ss devices, low passives | −52.9 dBc | 0.76 ps (−23.0 ps) | 94 ps | 5.6 |
+| ff devices, high passives | −57.1 dBc | 0.34 ps (−36.7 ps) | 49 ps | 7.2 |
 
-Divider bench at c82f208, before the first-period fix, at the two temperature crossings (the
-divider holds no resistor or capacitor, so the passive crossings do not bear on it):
+Divider and prescaler benches at the two temperature crossings (the divider holds no resistor or
+capacitor, so the passive crossings do not bear on it), `wire_div` 1 and 2:
 
-| Crossing | Miscounts (1.0 and 0.5 GHz included), `wire_div` 1 and 2 | Prescaler ceiling, lower modulus, `wire_div` 1 and 2 | Ring's fastest | Delay | CPU-minutes |
-|---|---|---|---|---|---|
-| ss, −40 C | 0 and 0 | 16.1 and 11.3 GHz | 6.76 GHz | 60 and 83 ps | 10.2, 10.1 |
-| ff, 125 C, 0.665 V | 0 and 0 | 23.4 and 15.1 GHz | 8.09 GHz | 47 and 62 ps | 11.4, 10.4 |
+| Crossing | Miscounts, every N at 7.2 and 1.0 GHz | Miscounts at the ring's fastest | Ring's fastest | Prescaler ceiling through the divider's buffer | Merged over conventional | 0.5 GHz miscounts | Delay | CPU-minutes (divider, prescaler) |
+|---|---|---|---|---|---|---|---|---|
+| ss, −40 C | 0 and 0 | 0 and 0 | 7.22 GHz | 16.1 and 10.9 GHz | 1.067 and 1.050 | 0 and 0 | 60 and 83 ps | 5.5, 5.8; 2.3, 2.1 |
+| ff, 125 C, 0.665 V | 0 and 0 | 0 and 0 | 8.49 GHz | 21.9 and 15.6 GHz | 1.085 and 1.067 | 0 and 0 | 47 and 62 ps | 5.8, 6.0; 2.3, 2.1 |
 
-Loop bench at 7371ae9 (the ring before its scaling; the cells are equal to the drawn ones), split
-form:
+Loop bench, split form, `wire_div` 1 (2):
 
-| Crossing | Lock error (doubled wires) | Static offset | Step error | Power | Ten-cycle count, wrong corrections | CPU-minutes |
-|---|---|---|---|---|---|---|
-| ss, −40 C | 1.83 ps (3.07 ps) | −1.37 ps | 4.8% | 0.67 mW | 0, 0 | 21.7, 21.5 |
-| ff, 125 C, 0.665 V | 0.44 ps (1.16 ps) | −0.36 ps | 1.9% | 0.82 mW | 0, 0 | 22.5, 23.0 |
-| ss devices, low passives | 1.00 ps (1.90 ps) | −0.94 ps | 2.1% | 0.73 mW | 0, 0 | 19.6, 23.1 |
-| ff devices, high passives | LOOP_FF_HIGH | | | | | |
+| Crossing | Lock error | Static offset | Drift | Step error | Power | Ten-cycle count, wrong corrections | Stub edge, duty error | CPU-minutes |
+|---|---|---|---|---|---|---|---|---|
+| ss, −40 C | 2.28 ps (3.19 ps) | −1.83 ps (−2.75 ps) | 0.37 ps (0.36 ps) | 3.8% (3.9%) | 1.38 mW | 0, 0 (0, 0) | 17.9 ps, 0.42% | 16.2, 15.8 |
+| ff, 125 C, 0.665 V | 0.60 ps (1.22 ps) | −0.53 ps (−1.15 ps) | 0.11 ps (0.11 ps) | 1.5% (1.6%) | 1.89 mW | 0, 0 (0, 0) | 12.6 ps, 1.09% | 17.6, 17.4 |
+| ss devices, low passives | 1.09 ps (1.93 ps) | −1.03 ps (−1.87 ps) | 0.10 ps (0.10 ps) | 4.8% (4.1%) | 1.60 mW | 0, 0 (0, 0) | 17.8 ps, 0.61% | 16.4, 16.3 |
+| ff devices, high passives | 2.30 ps (2.38 ps) | −1.83 ps (−1.91 ps) | 0.38 ps (0.39 ps) | 1.2% (1.6%) | 2.00 mW | 0, 0 (0, 0) | 12.6 ps, 1.10% | 16.5, 16.6 |
+
+Every figure of the crossing runs meets its limit. At ff with high passives the loop bench first
+read a static offset of −5.48 ps against our row's ±3 ps at `wire_div` 1 and stopped in its
+settling run at `wire_div` 2; both came from the settling deck's charge tolerance, mended at
+30f44d0 (design notes), and the rows above at ss −40 C and at ff with high passives are from the
+mended deck.
 
 ### CPU time
 
@@ -423,7 +448,7 @@ Two commands, from the project's root, after `python3 -m pip install -r requirem
   reference cycles of the whole transistor loop. It draws the lock transient
   (`doc/lock_transient.png`), prints the table of rows, whatever they read, and exits with the
   simulation's status. `make loop-whole CORNER=tt WIRE_DIV=1` runs the whole transistor loop long
-  enough to settle (about 45 CPU-minutes, outside CI). `make tuning` draws the ring's tuning curves
+  enough to settle (56 to 64 CPU-minutes, outside CI). `make tuning` draws the ring's tuning curves
   at tt, ss and ff (`doc/tuning.png`), `make phase-noise` the phase noise by source at ss
   (`doc/phase_noise.png`), `make spur` the reference spur at tt from the pump bench's worst N and
   seed (`doc/spur.png`), `make relock` the model's worst relock at tt
