@@ -659,14 +659,12 @@ prescaler benches, and the loop bench at tt; runs as in the electrical table).
 Crossings
 ---------
 
-
 The crossings, each by ``signoff sim signoff/lomswallowpll.toml BENCH`` with the corner and ``--at``
-settings below (schematic, one run each, outside CI). The ring at four times its first sizes
-(this release) is run at every crossing in the ring and model benches; the pump, divider and loop
-benches were run at the crossings on the ring before its scaling (older runs, named in each
-table).
+settings below (schematic, one run each, one thread, outside CI), all on the released cells. The
+ring and model benches ran at 22fc3af; the pump, divider, prescaler and loop benches at d9baebb,
+whose cells equal those of 22fc3af (only two bench decks changed between them).
 
-Ring and model benches at 22fc3af, the released cells:
+Ring and model benches:
 
 .. list-table::
    :header-rows: 1
@@ -689,8 +687,8 @@ Ring and model benches at 22fc3af, the released cells:
      - 10.03 to 10.65
      - 64.5°
      - 308 ns
-     - no figure: the ring's frozen-cycle noise deck found no operating point
-     - 4.2, model failed
+     - 1.80 ps
+     - 4.2, 9.0 (model at 83e8f0b)
    * - ff, 125 C, 0.665 V
      - ff, temp=125, vdd=0.665
      - 3.05 to 8.27
@@ -722,16 +720,13 @@ Ring and model benches at 22fc3af, the released cells:
      - 1.61 ps
      - 3.5, 11.2
 
+At ss and −40 C the model bench first stopped where one frozen point of the ring's noise deck
+found no operating point; the driver now reruns such a point with the other start (83e8f0b), and
+the row above is from that run, one point rerun. At low passives the model bench first stopped in its divider load deck, as at ss
+in the CI run at 22fc3af; the row above is from the mended deck (511c4a1).
 
-Every figure that the runs gave meets its limit. At ss and −40 C the model bench stopped where the
-ring's frozen-cycle noise deck found no operating point, which is a failure of the bench's run,
-not a measured miss; it stays on the pending list (``crossings``). At low passives the model bench
-first stopped in its divider load deck, as at ss in the CI run; the row above is from the mended
-deck (511c4a1). On the ring before its scaling the model bench ran at ss −40 C and at
-low passives (jitter 3.33 and 3.28 ps, phase margin 64.6° and 56.5°, relock 300 and 264 ns), and
-stopped at ff with high passives in its start-up deck, which the scaled ring passes.
-
-Pump bench on the ring before its scaling and before the cells were drawn (older runs):
+Pump bench (spur over N = 16, 20 and 24 and ten mismatch seeds; static offset nominal and at the
+worst seed, which the pending row ``offset_mismatch`` carries):
 
 .. list-table::
    :header-rows: 1
@@ -739,93 +734,119 @@ Pump bench on the ring before its scaling and before the cells were drawn (older
    * - Crossing
      - Spur, worst of N and seeds
      - Offset, nominal (worst seed)
+     - Reset pulse
      - CPU-minutes
    * - ss, −40 C
-     - −59.2 dBc
-     - −0.11 ps (36.9 ps)
-     - 11.3
+     - −54.7 dBc
+     - −0.11 ps (−34.9 ps)
+     - 80 ps
+     - 7.8
    * - ff, 125 C, 0.665 V
-     - −63.5 dBc
-     - 0.76 ps (21.4 ps)
-     - 7.3
+     - −59.6 dBc
+     - 1.22 ps (−22.8 ps)
+     - 66 ps
+     - 6.4
    * - ss devices, low passives
-     - −56.8 dBc
-     - 0.76 ps (−16.1 ps)
-     - 7.5
+     - −52.9 dBc
+     - 0.76 ps (−23.0 ps)
+     - 94 ps
+     - 5.6
    * - ff devices, high passives
-     - −60.3 dBc
-     - 0.34 ps (35.3 ps)
-     - 12.6
+     - −57.1 dBc
+     - 0.34 ps (−36.7 ps)
+     - 49 ps
+     - 7.2
 
-
-Divider bench at c82f208, before the first-period fix, at the two temperature crossings (the
-divider holds no resistor or capacitor, so the passive crossings do not bear on it):
+Divider and prescaler benches at the two temperature crossings (the divider holds no resistor or
+capacitor, so the passive crossings do not bear on it), ``wire_div`` 1 and 2:
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
-     - Miscounts (1.0 and 0.5 GHz included), ``wire_div`` 1 and 2
-     - Prescaler ceiling, lower modulus, ``wire_div`` 1 and 2
+     - Miscounts, every N at 7.2 and 1.0 GHz
+     - Miscounts at the ring's fastest
      - Ring's fastest
+     - Prescaler ceiling through the divider's buffer
+     - Merged over conventional
+     - 0.5 GHz miscounts
      - Delay
-     - CPU-minutes
+     - CPU-minutes (divider, prescaler)
    * - ss, −40 C
      - 0 and 0
-     - 16.1 and 11.3 GHz
-     - 6.76 GHz
+     - 0 and 0
+     - 7.22 GHz
+     - 16.1 and 10.9 GHz
+     - 1.067 and 1.050
+     - 0 and 0
      - 60 and 83 ps
-     - 10.2, 10.1
+     - 5.5, 5.8; 2.3, 2.1
    * - ff, 125 C, 0.665 V
      - 0 and 0
-     - 23.4 and 15.1 GHz
-     - 8.09 GHz
+     - 0 and 0
+     - 8.49 GHz
+     - 21.9 and 15.6 GHz
+     - 1.085 and 1.067
+     - 0 and 0
      - 47 and 62 ps
-     - 11.4, 10.4
+     - 5.8, 6.0; 2.3, 2.1
 
-
-Loop bench at 7371ae9 (the ring before its scaling; the cells are equal to the drawn ones), split
-form:
+Loop bench, split form, ``wire_div`` 1 (2):
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
-     - Lock error (doubled wires)
+     - Lock error
      - Static offset
+     - Drift
      - Step error
      - Power
      - Ten-cycle count, wrong corrections
+     - Stub edge, duty error
      - CPU-minutes
    * - ss, −40 C
-     - 1.83 ps (3.07 ps)
-     - −1.37 ps
-     - 4.8%
-     - 0.67 mW
-     - 0, 0
-     - 21.7, 21.5
+     - 2.28 ps (3.19 ps)
+     - −1.83 ps (−2.75 ps)
+     - 0.37 ps (0.36 ps)
+     - 3.8% (3.9%)
+     - 1.38 mW
+     - 0, 0 (0, 0)
+     - 17.9 ps, 0.42%
+     - 16.2, 15.8
    * - ff, 125 C, 0.665 V
-     - 0.44 ps (1.16 ps)
-     - −0.36 ps
-     - 1.9%
-     - 0.82 mW
-     - 0, 0
-     - 22.5, 23.0
+     - 0.60 ps (1.22 ps)
+     - −0.53 ps (−1.15 ps)
+     - 0.11 ps (0.11 ps)
+     - 1.5% (1.6%)
+     - 1.89 mW
+     - 0, 0 (0, 0)
+     - 12.6 ps, 1.09%
+     - 17.6, 17.4
    * - ss devices, low passives
-     - 1.00 ps (1.90 ps)
-     - −0.94 ps
-     - 2.1%
-     - 0.73 mW
-     - 0, 0
-     - 19.6, 23.1
+     - 1.09 ps (1.93 ps)
+     - −1.03 ps (−1.87 ps)
+     - 0.10 ps (0.10 ps)
+     - 4.8% (4.1%)
+     - 1.60 mW
+     - 0, 0 (0, 0)
+     - 17.8 ps, 0.61%
+     - 16.4, 16.3
    * - ff devices, high passives
-     - LOOP_FF_HIGH
-     - 
-     - 
-     - 
-     - 
-     - 
+     - 2.30 ps (2.38 ps)
+     - −1.83 ps (−1.91 ps)
+     - 0.38 ps (0.39 ps)
+     - 1.2% (1.6%)
+     - 2.00 mW
+     - 0, 0 (0, 0)
+     - 12.6 ps, 1.10%
+     - 16.5, 16.6
 
+Every figure of the crossing runs meets its limit. At ff with high passives the loop bench first
+read a static offset of −5.48 ps against our row's ±3 ps at ``wire_div`` 1 and stopped in its
+settling run at ``wire_div`` 2; both came from the settling deck's charge tolerance, mended at
+30f44d0 (design notes), and the rows above at ss −40 C and at ff with high passives are from the
+mended deck.
 
 
 Known limits
