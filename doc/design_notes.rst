@@ -586,11 +586,16 @@ CPU minutes from each bench's ``cpu_minutes``, schematic runs as named.
   end; options changed between stop and resume do not reach the resumed run; a coarser load deck
   saves nothing; a coarser pump current deck moves the up-down difference by a fifth. None kept.
 - **Loop bench, 17 to 23 a run.** Block runs go to the 100 MOhm shunt once one has needed it, and
-  the pump is read in one run at the lock voltage: the ss block runs fell from 9.8 to 7.5.
+  the pump is read in one run at the lock voltage: the ss block runs fell from 9.8 to 7.5. The
+  settling deck's chgtol 1e-16 and trtol 1, which the ff, high-passive crossing needed, add about
+  1.5 a run (settling run 4.1 to 4.6, CI run at 9451d62).
 - **Flow, 27 a run.** Pin access and detailed routing take 18 to 20 of them on this kit; a looser
   floorplan gave the same first routing iteration at about the same cost.
-- **The whole CI run**, 262 CPU-minutes at 22fc3af against about 200: over budget by the flow and
-  the loop bench chiefly, and the model bench with its fault; pending ``ci_cpu``.
+- **The whole CI run**, 262 CPU-minutes at 22fc3af against about 200, beside a second sign-off run;
+  211 in the review's clean-clone run at d9baebb; 257 at 9451d62, alone on 8 cores, where every
+  bench read 10 to 35% above its d9baebb figure on the same cells. Over budget by the loop bench
+  (four runs), the divider bench (six) and the model bench with its fault chiefly; pending
+  ``ci_cpu`` and ``bench_cpu``.
 - **Divider fault on the divider bench.** It reran the divider bench at three corners, about 17
   CPU-minutes. Fix: it is aimed at the prescaler bench's row prescaler_ceiling, which the faulty
   prescaler fails at under half the cost (2.6 CPU-minutes at tt, scratch run of the patched

@@ -238,7 +238,7 @@ together with its doubled wire loads.
      - serious
      - RV-1 shortens the loop run; each bench within its ceiling; about 200 CPU-minutes in all.
      - CPU time of each bench and of the CI run in the README; over budget, pending rows
-       ``ci_cpu``, ``loop_cpu``, ``model_cpu``, ``divider_cpu`` and ``flow_cpu``
+       ``ci_cpu`` and ``bench_cpu``
    * - RV-9
      - Nothing showed the lock window had stopped drifting; the stub measure dropped edges and the
        stub ignored ``cscale``.

@@ -22,59 +22,48 @@ ref_in ─▶ PFD ─UP/DN─▶ CP ─▶ filter ─vctrl─▶ ring + bank ─
 The release: cells drawn as schematics, the ring at four times its first sizes for noise, the
 divider's first period mended, and the controller through the stock OpenROAD flow. On the
 schematic, at N = 24 for the loop rows. "CI run" is `.ci/run` in a clean clone of this project at
-commit 22fc3af, with an empty HOME, run beside a `signoff run --release` of the same commit (see
-*Release*). Model rows come from the phase-domain model fed by the model bench's block runs at the
-corner; every other row from transistors. The loop rows come from the loop bench's split form:
-lock error, drift and static offset from its settling run, where only the ring and the divider are
-stand-ins fitted at the corner and the detector, pump, filter and bias are transistors; the other
-loop rows from its run of ten reference cycles of the whole transistor loop.
-
-Three parts of the CI run gave no figures, and their rows come from single-bench runs after it
-(`signoff sim signoff/lomswallowpll.toml BENCH --corner C`, schematic):
-
-- the model bench at ss stopped: its divider load deck found no operating point once the divider
-  held its terminal count in a flip-flop. Mended at 511c4a1 (that flip-flop is left to the
-  operating point); the ss model rows are from the model bench at ss at that commit;
-- the loop bench's settling run at ff stopped with the time step too small at the reference
-  driver's input. Mended at df7679b (1 fF on that node); the ff loop rows are from the loop bench at
-  ff at that commit;
-- the divider bench at `wire_div` 1 and at tt with doubled wires ran past its 35-minute wall-time
-  limit on a machine carrying two whole sign-off runs at once; those rows are from the divider
-  bench at the same cells (`--at wire_div=1` at tt, ss and ff, and `--at wire_div=2` at tt), run
-  alone.
+commit 9451d62, with an empty HOME, run alone on an 8-core machine; it ended **SIGNOFF PASS**
+(30 of 30 rows, 4 of 4 faults caught) and pytest passed 499 tests. Model rows come from the
+phase-domain model fed by the model bench's block runs at the corner; every other row from
+transistors. The loop rows come from the loop bench's split form: lock error, drift and static
+offset from its settling run, where only the ring and the divider are stand-ins fitted at the
+corner and the detector, pump, filter and bias are transistors; the other loop rows from its run
+of ten reference cycles of the whole transistor loop.
 
 | Row | Specification | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | Coverage (GHz) | 4.0 to 6.0 | 2.56 to 8.23 | 1.95 to 7.00 | 3.31 to 9.21 | Ring bench, CI run |
 | Band overlap | ≥ 3% | 12.2% | 9.9% | 13.6% | Ring bench, CI run |
-| Division, every N, 1.0 to 7.2 GHz (miscounts) | 0 | 0 | 0 | 0 | Divider bench run alone at the released cells |
-| Division, doubled divider wires | 0 | 0 | 0 | 0 | Divider bench: tt run alone, ss and ff CI run |
-| Division at the ring's fastest frequency | 0 | 0 (8.37 GHz) | 0 (7.17 GHz) | 0 (9.35 GHz) | Divider bench run alone at the released cells |
-| Bandwidth (MHz, worst over N) | 8 to 16 | 11.16 to 11.58 | 9.39 to 10.29 | 12.04 to 12.46 | Model bench (model), CI run; ss at 511c4a1 |
-| Phase margin (worst over N) | ≥ 55° | 62.3° | 64.1° | 58.8° | Model bench (model), CI run; ss at 511c4a1 |
-| Cold lock, band search included | ≤ 2 µs (stretch 1 µs) | 1.28 µs | 1.34 µs | 1.24 µs | Model bench (model), CI run; ss at 511c4a1 |
-| Relock, worst ordered pair of N | ≤ 400 ns | 228 ns | 284 ns | 184 ns | Model bench (model), CI run; ss at 511c4a1 |
-| Random jitter at 6 GHz, estimate | ≤ 5 ps (stretch 4 ps) | 1.65 ps | 2.02 ps | 1.39 ps | Model bench (model, from simulated sensitivities and device noise), CI run; ss at 511c4a1 |
+| Division, every N, 1.0 to 7.2 GHz (miscounts) | 0 | 0 | 0 | 0 | Divider bench, CI run |
+| Division, doubled divider wires | 0 | 0 | 0 | 0 | Divider bench, CI run |
+| Division at the ring's fastest frequency | 0 | 0 (8.37 GHz) | 0 (7.17 GHz) | 0 (9.35 GHz) | Divider bench, CI run |
+| Bandwidth (MHz, worst over N) | 8 to 16 | 11.16 to 11.58 | 9.39 to 10.29 | 12.04 to 12.46 | Model bench (model), CI run |
+| Phase margin (worst over N) | ≥ 55° | 62.3° | 64.1° | 58.8° | Model bench (model), CI run |
+| Cold lock, band search included | ≤ 2 µs (stretch 1 µs) | 1.28 µs | 1.34 µs | 1.24 µs | Model bench (model), CI run |
+| Relock, worst ordered pair of N | ≤ 400 ns | 228 ns | 284 ns | 184 ns | Model bench (model), CI run |
+| Random jitter at 6 GHz, estimate | ≤ 5 ps (stretch 4 ps) | 1.65 ps | 2.02 ps | 1.39 ps | Model bench (model, from simulated sensitivities and device noise), CI run |
 | Reference spur, worst of N = 16, 20, 24 and 10 seeds | ≤ −35 dBc | −59.8 dBc | −55.6 dBc | −58.3 dBc | Pump bench, CI run |
-| Power at 6 GHz | ≤ 14 mW at tt | 1.83 mW | 1.41 mW | 2.38 mW | Loop bench, ten-cycle run, CI run; ff at df7679b |
-| Start error of the loop run | ≥ 150 ps | 184.5 ps | 182.8 ps | 185.5 ps | Loop bench, ten-cycle run, CI run; ff at df7679b |
-| Lock error, last 20 reference cycles | ≤ 10 ps | 0.75 ps | 1.59 ps | 2.66 ps | Loop bench, settling run, CI run; ff at df7679b |
-| Lock error, doubled divider wires | ≤ 10 ps at tt | 1.27 ps | | | Loop bench, settling run, CI run; ff at df7679b |
-| Model against transistors, phase step | ≤ 20% | 2.5% | 8.4% | 4.4% | Loop bench, ten-cycle run, CI run; ff at df7679b |
+| Power at 6 GHz | ≤ 14 mW at tt | 1.83 mW | 1.41 mW | 2.38 mW | Loop bench, ten-cycle run, CI run |
+| Start error of the loop run | ≥ 150 ps | 184.5 ps | 182.8 ps | 185.5 ps | Loop bench, ten-cycle run, CI run |
+| Lock error, last 20 reference cycles | ≤ 10 ps | 1.13 ps | 1.61 ps | 1.14 ps | Loop bench, settling run, CI run |
+| Lock error, doubled divider wires | ≤ 10 ps at tt | 1.66 ps | | | Loop bench, settling run, CI run |
+| Model against transistors, phase step | ≤ 20% | 2.4% | 8.4% | 4.8% | Loop bench, ten-cycle run, CI run |
 | Logic bench failures | 0 | 0 | | | Logic bench, CI run |
 | Outputs unknown after reset | 0 | 0 | | | Logic bench, CI run |
 | Logic setup slack, slow and fast corners with 5% derates | ≥ 0 | 0.617 ns | | | Flow bench, routed controller, CI run |
 | Logic hold slack, slow and fast corners with 5% derates | ≥ 0 | 0.015 ns | | | Flow bench, routed controller, CI run |
 | Logic routing: DRC and antenna violations | 0 | 0 | | | Flow bench, CI run |
-| Stub edge (stretch) | ≤ 25 ps | 14.1 ps | 21.5 ps | 10.1 ps | Loop bench, ten-cycle run, CI run; ff at df7679b |
-| Duty error (stretch) | ≤ 5% | 0.77% | 0.63% | 0.82% | Loop bench, ten-cycle run, CI run; ff at df7679b |
+| Stub edge (stretch) | ≤ 25 ps | 14.1 ps | 21.5 ps | 10.1 ps | Loop bench, ten-cycle run, CI run |
+| Duty error (stretch) | ≤ 5% | 0.77% | 0.63% | 0.82% | Loop bench, ten-cycle run, CI run |
+
+The stretch row for cold lock (1 µs) is missed at every corner: 1.24 to 1.34 µs.
 
 Rows of our own configuration, from the same runs:
 
 | Row | Limit | tt | ss | ff | tt, doubled wires |
 |---|---|---|---|---|---|
-| Static offset, mean over the lock window (settling run) | ±3 ps | −0.70 ps | −1.20 ps | −2.24 ps | −1.23 ps |
-| Drift over the lock window (settling run) | ≤ 2 ps | 0.018 ps | 0.325 ps | 0.397 ps | 0.017 ps |
+| Static offset, mean over the lock window (settling run) | ±3 ps | −1.06 ps | −1.16 ps | −1.13 ps | −1.61 ps |
+| Drift over the lock window (settling run) | ≤ 2 ps | 0.047 ps | 0.369 ps | 0.027 ps | 0.030 ps |
 | Ten-cycle count: divider intervals other than N ring cycles | 0 | 0 | 0 | 0 | 0 |
 | Ten-cycle run: first correction of the wrong sign | 0 | 0 | 0 | 0 | 0 |
 | Prescaler ceiling through the divider's buffer (GHz) | ≥ 10 (≥ 7.9 doubled, ss) | 20.5 | 15.1 (10.2 doubled) | 27.9 | |
@@ -117,7 +106,7 @@ The run starts with `preset` held through the operating point, with one `div_loa
 `preset` (the divider latches M and A only at a reload), and `preset` released 1 ns before the
 first reference edge, as the controller releases it. The band is chosen by a search at the preset
 level of vmid, and the reference is that band's vmid frequency over 24, so that vmid is the lock
-voltage and the start is a phase step alone. `doc/lock_transient.png` shows the tt run of the CI run at 22fc3af: the settling run, the model
+voltage and the start is a phase step alone. `doc/lock_transient.png` shows the tt run of the CI run at 9451d62: the settling run, the model
 from the same start and the ten-cycle run's samples.
 
 ### Crossings
@@ -176,26 +165,31 @@ mended deck.
 
 ### CPU time
 
-CPU minutes of each bench from the `cpu_minutes` that each prints, in the CI run at 22fc3af; the
-divider bench at `wire_div` 1 and at tt with doubled wires, and the model bench at ss, from the
-runs alone named under *Results*. The architecture's ceilings a run: ring 3, pump 8, model 6,
-loop 18, divider 5, flow 10.
+CPU minutes of each bench a run from the `cpu_minutes` that each prints, in the CI run at 9451d62
+(alone on 8 cores), against the architecture's ceiling a run:
 
-| CPU-minutes | tt | ss | ff |
-|---|---|---|---|
-| Ring | 3.4 | 3.9 | 3.2 |
-| Pump | 10.2 | 8.6 | 11.2 |
-| Model | 11.7 | 7.0 | 13.2 |
-| Loop | 18.0 (17.4 doubled) | 19.0 | 15.1 |
-| Divider | 6.1 (5.9 doubled) | 5.8 (7.2) | 6.9 (8.4) |
-| Prescaler | 2.4 | 2.4 (2.3) | 2.4 |
-| Flow | 22.8 | | |
+| CPU-minutes | tt | ss | ff | Ceiling |
+|---|---|---|---|---|
+| Ring | 3.0 | 3.3 | 2.8 | 3 |
+| Pump | 10.0 | 8.6 | 11.0 | 9 |
+| Model | 9.8 | 8.2 | 12.9 | 10 |
+| Loop | 19.0 (18.0 doubled) | 19.7 | 18.9 | 16 |
+| Divider | 7.1 (6.9 doubled) | 6.7 (6.3 doubled) | 7.7 (7.8 doubled) | 6 |
+| Prescaler | 2.4 | 2.7 (2.5 doubled) | 2.5 | 2.5 |
+| Flow | 22.5 | | | 20 |
+| Faults: loop gain (model bench) | 8.9 | 7.4 | 9.1 | |
+| Faults: divider (prescaler bench) | 2.8 | 2.8 | 2.7 | |
 
-The CI run took 262 CPU-minutes (the user time of `.ci/run`, `signoff run` with its four faults
-and the tests) and 95 minutes of wall time on 8 cores, with a `signoff run --release` of the same
-commit beside it (261 CPU-minutes, 95 minutes), against the architecture's budget of about 200
-(aim 170). A 2-core machine would need over 130 of its 120 minutes, so CI does not fit the
-smallest machine (pending `ci_cpu`). The flow alone takes 27 CPU-minutes against its 10.
+The CI run took 257 CPU-minutes (the user and system time of `.ci/run`: the build, pytest, and
+`signoff run` with its four faults) and 42 minutes of wall time. The review's clean-clone run of
+d9baebb read 211, and every bench reads 10 to 35% higher in this run on the same cells, so a
+bench's CPU moves by that much from run to run on this machine. Two changes since then move it:
+the divider fault runs the prescaler bench (8 CPU-minutes for three corners, where the divider
+bench took about 18), and the loop bench's settling run costs about 1.5 CPU-minutes more a run
+with chgtol 1e-16 and trtol 1 (4.1 to 4.6). Against the architecture's budget of about 200 (aim
+170) CI is over, and at this run's figure a 2-core machine would need about 128 of its 120
+minutes; each bench is over its ceiling at one corner or more in this run (pending `ci_cpu` and
+`bench_cpu`).
 
 ### Release
 
@@ -290,9 +284,8 @@ JOBS=2` at 22fc3af read every N right at 1, 2, 3, 4, 5, 6 and 7.2 GHz (63 runs, 
 `div_out` at least 93.4% of the supply while high; 32.2 CPU-minutes, schematic). It is not run at
 tt or ff.
 
-Margins with the divider's wire loads normal and doubled (schematic): divider bench at `wire_div` 1
-and at tt with doubled wires run alone on the released cells, at ss and ff with doubled wires from
-the CI run at 22fc3af; prescaler and loop benches from the CI run.
+Margins with the divider's wire loads normal and doubled (schematic): divider, prescaler and loop
+benches from the CI run at 9451d62.
 
 | Figure | Limit | `wire_div` 1 | `wire_div` 2 |
 |---|---|---|---|
@@ -305,8 +298,8 @@ the CI run at 22fc3af; prescaler and loop benches from the CI run.
 | Delay, ring clock to `div_out` (tt, ss, ff), ps | | 49, 68, 36 | 66, 94, 47 |
 | Divider power at 7.2 GHz, N = 24 (tt, ss, ff), µW | 100 (architecture, at 6 GHz) | 42, 36, 49 | 62, 53, 72 |
 | Load latency, largest of N = 16, 20, 24 (tt, ss, ff), ring cycles | about N at N = 24 | 22.97, 23.11, 22.87 | 23.09, 23.29, 22.95 |
-| Lock error at tt, ps | ≤ 10 | 0.75 | 1.27 |
-| Static offset at tt, ps | ±3 | −0.70 | −1.23 |
+| Lock error at tt, ps | ≤ 10 | 1.13 | 1.66 |
+| Static offset at tt, ps | ±3 | −1.06 | −1.61 |
 
 Doubling the wires slows the prescaler by about a third, lengthens the divider's delay by a third
 to a half and raises its power by about half; division stays right everywhere, and the loop rows at
