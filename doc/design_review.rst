@@ -229,7 +229,7 @@ together with its doubled wire loads.
      - The divider bench of the architecture's table: every N at 7.2 GHz from initial
        conditions, reloads, 1.0 GHz at the swallow extremes, the ring at band 0; the prescaler
        and the conventional one bisected to their ceilings in a bench of their own
-       (``prescaler``), so that the divider fault reruns only the division runs.
+       (``prescaler``), a short bench, at which the divider fault is aimed.
      - Rows division, division_doubled_wires and divider_over_ring at every corner; fault
        ``fault_circuit_divider`` on row prescaler_ceiling
    * - RV-8

@@ -17,8 +17,7 @@ from lomswallowpll import spice
 # any input between the end points lies between the periods already run, so a miscount in the
 # middle would need either a prescaler failure, which the prescaler bench would show, or a dynamic
 # node that leaks, which the 1.0 GHz runs bound. make divider-sweep runs every N at 1.0 to 7.2 GHz
-# outside CI. The ceilings live in their own bench so that the divider fault, which reruns this
-# bench at every corner, reruns the division runs alone
+# outside CI. The ceilings live in their own bench, a short one, at which the divider fault is aimed
 
 # WHOLE DIVIDER
 PROGRAMS = tuple(range(16, 25))
