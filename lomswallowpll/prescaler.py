@@ -12,10 +12,10 @@ from lomswallowpll.divider import (LOW_END_PERIODS, MODULI, PRESCALER_PERIODS, P
                                    CpuLedger, MeasureError, check_netlist, harness, prescaler_run, wave)
 
 # The prescaler's ceilings and its half-GHz low end, out of the divider bench: a short bench, at
-# which the divider fault is aimed. Two ceilings: the divider's,
-# with pll_div's input buffer driving the prescaler, and each prescaler's own, with the bench's
-# inverters driving its clock net, so that the merged and conventional prescalers meet the same
-# driver and load and their ratio shows the merged gates' gain
+# which the divider fault is aimed. Two ceilings: the divider's, with pll_div's input buffer driving
+# the prescaler, and each prescaler's own, with the bench's inverters driving its clock net, so
+# that the merged and conventional prescalers meet the same driver and load and their ratio shows
+# the merged gates' gain
 
 # BISECTION
 # every ceiling seen lies within 10 to 30 GHz
