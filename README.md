@@ -113,8 +113,9 @@ from the same start and the ten-cycle run's samples.
 
 The crossings, each by `signoff sim signoff/lomswallowpll.toml BENCH` with the corner and `--at`
 settings below (schematic, one run each, one thread, outside CI), all on the released cells. The
-ring and model benches ran at 22fc3af; the pump, divider, prescaler and loop benches at d9baebb,
-whose cells equal those of 22fc3af (only two bench decks changed between them).
+ring and model benches ran at 22fc3af (the model at ss, −40 C at 83e8f0b); the pump, divider and
+prescaler benches at d9baebb, and the loop bench at e28731d, whose cells equal those of 22fc3af
+(only bench decks changed between them).
 
 Ring and model benches:
 
@@ -153,15 +154,17 @@ Loop bench, split form, `wire_div` 1 (2):
 | Crossing | Lock error | Static offset | Drift | Step error | Power | Ten-cycle count, wrong corrections | Stub edge, duty error | CPU-minutes |
 |---|---|---|---|---|---|---|---|---|
 | ss, −40 C | 2.28 ps (3.19 ps) | −1.83 ps (−2.75 ps) | 0.37 ps (0.36 ps) | 3.8% (3.9%) | 1.38 mW | 0, 0 (0, 0) | 17.9 ps, 0.42% | 16.2, 15.8 |
-| ff, 125 C, 0.665 V | 0.60 ps (1.22 ps) | −0.53 ps (−1.15 ps) | 0.11 ps (0.11 ps) | 1.5% (1.6%) | 1.89 mW | 0, 0 (0, 0) | 12.6 ps, 1.09% | 17.6, 17.4 |
-| ss devices, low passives | 1.09 ps (1.93 ps) | −1.03 ps (−1.87 ps) | 0.10 ps (0.10 ps) | 4.8% (4.1%) | 1.60 mW | 0, 0 (0, 0) | 17.8 ps, 0.61% | 16.4, 16.3 |
+| ff, 125 C, 0.665 V | 0.73 ps (1.20 ps) | −0.67 ps (−1.13 ps) | 0.10 ps (0.10 ps) | 1.6% (1.6%) | 1.89 mW | 0, 0 (0, 0) | 12.6 ps, 1.09% | 17.3, 17.2 |
+| ss devices, low passives | 0.97 ps (1.87 ps) | −0.88 ps (−1.79 ps) | 0.12 ps (0.13 ps) | 4.7% (4.1%) | 1.60 mW | 0, 0 (0, 0) | 17.8 ps, 0.61% | 16.0, 16.0 |
 | ff devices, high passives | 2.30 ps (2.38 ps) | −1.83 ps (−1.91 ps) | 0.38 ps (0.39 ps) | 1.2% (1.6%) | 2.00 mW | 0, 0 (0, 0) | 12.6 ps, 1.10% | 16.5, 16.6 |
 
 Every figure of the crossing runs meets its limit. At ff with high passives the loop bench first
 read a static offset of −5.48 ps against our row's ±3 ps at `wire_div` 1 and stopped in its
 settling run at `wire_div` 2; both came from the settling deck's charge tolerance, mended at
-30f44d0 (design notes), and the rows above at ss −40 C and at ff with high passives are from the
-mended deck.
+30f44d0 (design notes), and every loop row above is from the mended deck. The thinnest margin is
+the static offset at ss, −40 C with doubled wires, −2.75 ps against ±3 ps; about 1 ps of every
+loop offset is the edge-rate skew between the bench's reference driver and `div_out` (design
+notes).
 
 ### CPU time
 
