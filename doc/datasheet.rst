@@ -252,10 +252,8 @@ Electrical characteristics
 
 Minimum, typical (tt) and maximum over the corners tt (0.70 V, 25 C), ss (0.665 V, 125 C, passives
 +15% and +10%) and ff (0.735 V, −40 C, passives −15% and −10%), N = 24 for the loop rows. The
-margin is the worst corner's distance to the limit. Figures from the CI run at 22fc3af; the model
-rows at ss from the model bench at ss at 511c4a1, and the division rows at ``wire_div`` 1 and at
-tt with doubled wires from the divider bench run alone on the same cells, and the loop rows at ff
-from the loop bench at ff at df7679b, since those parts of the CI run gave no figure (see the README's *Results*). "Model" figures come from the phase-domain
+margin is the worst corner's distance to the limit. Figures from the CI run at 9451d62 (a clean
+clone, run alone, SIGNOFF PASS). "Model" figures come from the phase-domain
 model fed by block runs at the corner; "schematic" figures from transistors.
 
 .. list-table::
@@ -277,7 +275,7 @@ model fed by block runs at the corner; "schematic" figures from transistors.
      - 3.31
      - 0.69 GHz
      - schematic
-     - Ring bench, CI run at 22fc3af
+     - Ring bench, CI run at 9451d62
    * - Coverage, highest frequency
      - ≥ 6 GHz
      - 7.00
@@ -285,7 +283,7 @@ model fed by block runs at the corner; "schematic" figures from transistors.
      - 9.21
      - 1.00 GHz
      - schematic
-     - Ring bench, CI run at 22fc3af
+     - Ring bench, CI run at 9451d62
    * - Band overlap
      - ≥ 3 %
      - 9.9
@@ -293,7 +291,7 @@ model fed by block runs at the corner; "schematic" figures from transistors.
      - 13.6
      - 6.9 %
      - schematic
-     - Ring bench, CI run at 22fc3af
+     - Ring bench, CI run at 9451d62
    * - Division, every N, 1.0 to 7.2 GHz
      - ≤ 0 miscounts
      - 0
@@ -301,7 +299,7 @@ model fed by block runs at the corner; "schematic" figures from transistors.
      - 0
      - 0
      - schematic
-     - Divider bench, CI run at 22fc3af
+     - Divider bench, CI run at 9451d62
    * - Division, doubled divider wires
      - ≤ 0 miscounts
      - 0
@@ -309,7 +307,7 @@ model fed by block runs at the corner; "schematic" figures from transistors.
      - 0
      - 0
      - schematic
-     - Divider bench, CI run at 22fc3af
+     - Divider bench, CI run at 9451d62
    * - Division at the ring's fastest frequency
      - ≤ 0 miscounts
      - 0
@@ -317,7 +315,7 @@ model fed by block runs at the corner; "schematic" figures from transistors.
      - 0
      - 0
      - schematic
-     - Divider bench, CI run at 22fc3af
+     - Divider bench, CI run at 9451d62
    * - Closed-loop bandwidth, lowest over N
      - ≥ 8 MHz
      - 9.39
@@ -325,7 +323,7 @@ model fed by block runs at the corner; "schematic" figures from transistors.
      - 12.04
      - 1.39 MHz
      - model
-     - Model bench, CI run at 22fc3af
+     - Model bench, CI run at 9451d62
    * - Closed-loop bandwidth, highest over N
      - ≤ 16 MHz
      - 10.29
@@ -333,7 +331,7 @@ model fed by block runs at the corner; "schematic" figures from transistors.
      - 12.46
      - 3.54 MHz
      - model
-     - Model bench, CI run at 22fc3af
+     - Model bench, CI run at 9451d62
    * - Phase margin, worst over N
      - ≥ 55 °
      - 58.8
@@ -341,7 +339,7 @@ model fed by block runs at the corner; "schematic" figures from transistors.
      - 64.1
      - 3.8 °
      - model
-     - Model bench, CI run at 22fc3af
+     - Model bench, CI run at 9451d62
    * - Cold lock, band search included
      - ≤ 2 µs
      - 1.24
@@ -349,7 +347,7 @@ model fed by block runs at the corner; "schematic" figures from transistors.
      - 1.34
      - 0.66 µs
      - model
-     - Model bench, CI run at 22fc3af
+     - Model bench, CI run at 9451d62
    * - Relock after an N change, worst pair
      - ≤ 400 ns
      - 184
@@ -357,7 +355,7 @@ model fed by block runs at the corner; "schematic" figures from transistors.
      - 284
      - 116 ns
      - model
-     - Model bench, CI run at 22fc3af
+     - Model bench, CI run at 9451d62
    * - Random jitter at 6 GHz (estimate)
      - ≤ 5 ps
      - 1.39
@@ -365,7 +363,7 @@ model fed by block runs at the corner; "schematic" figures from transistors.
      - 2.02
      - 2.98 ps
      - model
-     - Model bench, CI run at 22fc3af
+     - Model bench, CI run at 9451d62
    * - Reference spur
      - ≤ -35 dBc
      - -59.8
@@ -373,23 +371,23 @@ model fed by block runs at the corner; "schematic" figures from transistors.
      - -55.6
      - 20.6 dBc
      - schematic
-     - Pump bench, CI run at 22fc3af
+     - Pump bench, CI run at 9451d62
    * - Lock error, N = 24
      - ≤ 10 ps
-     - 0.75
-     - 0.75
-     - 2.66
-     - 7.34 ps
+     - 1.13
+     - 1.13
+     - 1.61
+     - 8.39 ps
      - schematic
-     - Loop bench, CI run at 22fc3af
+     - Loop bench, CI run at 9451d62
    * - Lock error, doubled divider wires (tt)
      - ≤ 10 ps
-     - 1.27
-     - 1.27
-     - 1.27
-     - 8.73 ps
+     - 1.66
+     - 1.66
+     - 1.66
+     - 8.34 ps
      - schematic
-     - Loop bench, CI run at 22fc3af
+     - Loop bench, CI run at 9451d62
    * - Start error of the lock run
      - ≥ 150 ps
      - 182.8
@@ -397,7 +395,7 @@ model fed by block runs at the corner; "schematic" figures from transistors.
      - 185.5
      - 32.8 ps
      - schematic
-     - Loop bench, CI run at 22fc3af
+     - Loop bench, CI run at 9451d62
    * - Power at 6 GHz
      - ≤ 14 mW
      - 1.41
@@ -405,15 +403,15 @@ model fed by block runs at the corner; "schematic" figures from transistors.
      - 2.38
      - 11.62 mW
      - schematic
-     - Loop bench, CI run at 22fc3af
+     - Loop bench, CI run at 9451d62
    * - Model against transistors, step error
      - ≤ 20 %
-     - 2.5
-     - 2.5
+     - 2.4
+     - 2.4
      - 8.4
      - 11.6 %
      - schematic and model
-     - Loop bench, CI run at 22fc3af
+     - Loop bench, CI run at 9451d62
    * - Duty-cycle error at the stub (stretch)
      - ≤ 5 %
      - 0.63
@@ -421,7 +419,7 @@ model fed by block runs at the corner; "schematic" figures from transistors.
      - 0.82
      - 4.18 %
      - schematic
-     - Loop bench, CI run at 22fc3af
+     - Loop bench, CI run at 9451d62
    * - Edge at the stub, 20 to 80% (stretch)
      - ≤ 25 ps
      - 10.1
@@ -429,7 +427,7 @@ model fed by block runs at the corner; "schematic" figures from transistors.
      - 21.5
      - 3.5 ps
      - schematic
-     - Loop bench, CI run at 22fc3af
+     - Loop bench, CI run at 9451d62
 
 Logic rows (no corner; the flow times its own slow and fast corners with 5% derates):
 
@@ -445,30 +443,30 @@ Logic rows (no corner; the flow times its own slow and fast corners with 5% dera
      - 0
      - 0
      - RTL in Icarus around the model's plant
-     - Logic bench, CI run at 22fc3af
+     - Logic bench, CI run at 9451d62
    * - Outputs unknown after reset
      - 0
      - 0
      - RTL in Icarus
-     - Logic bench, CI run at 22fc3af
+     - Logic bench, CI run at 9451d62
    * - Setup slack, worst of slow and fast
      - ≥ 0 ns
      - 0.617 ns
      - routed controller, OpenSTA
-     - Flow bench, CI run at 22fc3af
+     - Flow bench, CI run at 9451d62
    * - Hold slack, worst of slow and fast
      - ≥ 0 ns
      - 0.015 ns
      - routed controller, OpenSTA
-     - Flow bench, CI run at 22fc3af
+     - Flow bench, CI run at 9451d62
    * - DRC and antenna violations
      - 0
      - 0
      - routed controller
-     - Flow bench, CI run at 22fc3af
+     - Flow bench, CI run at 9451d62
 
 
-Rows of our own configuration (loop bench, CI run at 22fc3af, schematic; prescaler bench, same run):
+Rows of our own configuration (loop bench, CI run at 9451d62, schematic; prescaler bench, same run):
 
 .. list-table::
    :header-rows: 1
@@ -481,16 +479,16 @@ Rows of our own configuration (loop bench, CI run at 22fc3af, schematic; prescal
      - tt, doubled wires
    * - Static offset, mean over the lock window
      - ±3 ps
-     - −0.70 ps
-     - −1.20 ps
-     - −2.24 ps
-     - −1.23 ps
+     - −1.06 ps
+     - −1.16 ps
+     - −1.13 ps
+     - −1.61 ps
    * - Drift over the lock window
      - ≤ 2 ps
-     - 0.018 ps
-     - 0.325 ps
-     - 0.397 ps
-     - 0.017 ps
+     - 0.047 ps
+     - 0.369 ps
+     - 0.027 ps
+     - 0.030 ps
    * - Ten-cycle count: intervals other than N ring cycles
      - 0
      - 0
@@ -514,7 +512,7 @@ Rows of our own configuration (loop bench, CI run at 22fc3af, schematic; prescal
 Plots
 -----
 
-Each plot is drawn by a make target from the run folder named in its title; every plot is drawn from the CI run at 22fc3af, except the phase noise, drawn from the model bench at ss at 511c4a1.
+Each plot is drawn by a make target from the run folder named in its title; the lock transient from the CI run at 9451d62, the tuning curves, relock and spur from the CI run at 22fc3af (the same cells and the same figures), and the phase noise from the model bench at ss at 511c4a1.
 
 .. figure:: tuning.png
    :width: 90%
@@ -648,12 +646,12 @@ prescaler benches, and the loop bench at tt; runs as in the electrical table).
      - 23.09, 23.29, 22.95
    * - Lock error at tt, ps
      - ≤ 10
-     - 0.75
-     - 1.27
+     - 1.13
+     - 1.66
    * - Static offset at tt, ps
      - ±3
-     - −0.70
-     - −1.23
+     - −1.06
+     - −1.61
 
 
 Crossings
@@ -661,8 +659,9 @@ Crossings
 
 The crossings, each by ``signoff sim signoff/lomswallowpll.toml BENCH`` with the corner and ``--at``
 settings below (schematic, one run each, one thread, outside CI), all on the released cells. The
-ring and model benches ran at 22fc3af; the pump, divider, prescaler and loop benches at d9baebb,
-whose cells equal those of 22fc3af (only two bench decks changed between them).
+ring and model benches ran at 22fc3af (the model at ss, −40 C at 83e8f0b); the pump, divider and
+prescaler benches at d9baebb, and the loop bench at e28731d, whose cells equal those of 22fc3af
+(only bench decks changed between them).
 
 Ring and model benches:
 
@@ -815,23 +814,23 @@ Loop bench, split form, ``wire_div`` 1 (2):
      - 17.9 ps, 0.42%
      - 16.2, 15.8
    * - ff, 125 C, 0.665 V
-     - 0.60 ps (1.22 ps)
-     - −0.53 ps (−1.15 ps)
-     - 0.11 ps (0.11 ps)
-     - 1.5% (1.6%)
+     - 0.73 ps (1.20 ps)
+     - −0.67 ps (−1.13 ps)
+     - 0.10 ps (0.10 ps)
+     - 1.6% (1.6%)
      - 1.89 mW
      - 0, 0 (0, 0)
      - 12.6 ps, 1.09%
-     - 17.6, 17.4
+     - 17.3, 17.2
    * - ss devices, low passives
-     - 1.09 ps (1.93 ps)
-     - −1.03 ps (−1.87 ps)
-     - 0.10 ps (0.10 ps)
-     - 4.8% (4.1%)
+     - 0.97 ps (1.87 ps)
+     - −0.88 ps (−1.79 ps)
+     - 0.12 ps (0.13 ps)
+     - 4.7% (4.1%)
      - 1.60 mW
      - 0, 0 (0, 0)
      - 17.8 ps, 0.61%
-     - 16.4, 16.3
+     - 16.0, 16.0
    * - ff devices, high passives
      - 2.30 ps (2.38 ps)
      - −1.83 ps (−1.91 ps)
@@ -845,22 +844,21 @@ Loop bench, split form, ``wire_div`` 1 (2):
 Every figure of the crossing runs meets its limit. At ff with high passives the loop bench first
 read a static offset of −5.48 ps against our row's ±3 ps at ``wire_div`` 1 and stopped in its
 settling run at ``wire_div`` 2; both came from the settling deck's charge tolerance, mended at
-30f44d0 (design notes), and the rows above at ss −40 C and at ff with high passives are from the
-mended deck.
+30f44d0 (design notes), and every loop row above is from the mended deck. The thinnest margin is
+the static offset at ss, −40 C with doubled wires, −2.75 ps against ±3 ps; about 1 ps of every
+loop offset is the edge-rate skew between the bench's reference driver and ``div_out`` (design
+notes).
 
 
 Known limits
 ------------
 
-This release is not signed off: ``signoff run --release`` at 22fc3af ended SIGNOFF FAIL (see the
-README's *Release*). The pending list, ``signoff/pending``, as released; each row gives its
-reason:
+``signoff run --release`` at ded8c16 ended SIGNOFF PASS: every row of the specification is met at
+every corner on the schematic, and every fault is caught (see the README's *Release*). The cold
+lock stretch row (1 µs) is missed: 1.24 to 1.34 µs. The pending list, ``signoff/pending``, as
+released, holds only our own rows; each gives its reason:
 
-- ``flow_cpu``: the flow bench takes 26.7 to 29.3 CPU-minutes against the architecture's 10 (runs at 1ac2ff2 and eae3410); pin access and detailed routing on ASAP7 take 18 to 20 of them and global routing's pin access 2.4, for 3,135 instances; attempts: utilisation 40% at placement density 0.55 (run stopped in routing) gave the same first routing iteration, 594 violations in 6.1 CPU-minutes against 598 in 7.7 at 30% and 0.40
-- ``loop_cpu``: the split loop bench took 16.3 to 21.1 CPU minutes a run in the CI run at c82f208 (ss over the architecture's ceiling of 18, within 30), 8 failed operating points at ss costing about 3 of them. Block runs now go to the 100 MOhm shunt once one block run has needed it, and the pump is read in one run at the lock voltage instead of three. At ss the block runs fell from 9.76 to 7.50 CPU minutes on a machine so loaded that the unchanged ten-cycle and settling runs took 1.36 times their CI time, and the run read 22.7 in all; at tt, less loaded, the run read 17.3 (block runs 6.40 against 6.17, ten-cycle and settling runs 1.03 and 1.09 times their CI time). The first-edge and ten-cycle runs still try 1 GOhm first at ss (about 1.6 CPU minutes lost); ss is not yet shown under 18 on an unloaded machine
-- ``model_cpu``: the model bench takes 9.5, 7.8 and 12.5 CPU minutes at tt, ss and ff (CI run at c82f208) against the architecture's 6. One run at tt on a loaded machine (10.97 CPU minutes), by run: start-up 2.9, ring table 2.55 (sweep 1.57, lock curves 0.82, search 0.17), divider load 1.2, release 0.72, pump currents 0.73, offset 0.43, jitter estimate 2.03 (kicks 0.55, noise 0.5, detector pulse 0.4, divider 0.28), the model's arithmetic 0.35; at ff the start-up, the sweep (more bands above 4 GHz) and the load deck's stalled trap attempt take about twice their tt time. Attempts: the start-up run at reltol 3e-3 took a third off it at tt (bias start 57.46 against 57.43 ns) but stalls at ff at the ramp's end, so it is not kept; options changed between stop and resume do not reach the resumed run (same time points at tt); the load deck at period/20 steps saves no CPU (its Newton iterations set the time) and moves the latency by 0.007 cycles; noopiter leaves the ring runs' operating points as slow; the pump current deck at 10 ps halves its time but moves its up-down difference by a fifth. None of these is kept, so the bench's CPU is unchanged
-- ``divider_cpu``: the divider bench takes 4.9 to 7.4 CPU minutes a setting against the architecture's 5: tt 5.9, tt with doubled wires 6.1, ss 4.9, ss with doubled wires 5.4, ff 6.5 (7.9 in a run where one 7.2 GHz run stalled), ff with doubled wires 7.4 (signoff sim at 0a8e725 on a loaded machine; 10.1 to 21.1 in the CI run at c82f208); attempts: the prescaler ceilings moved to the prescaler bench (1.7 to 1.9 a setting, none in the divider fault's reruns), one clock inverter in place of two, 50 ps reload edges and 1 fF behind the detector stand-in (trap stalled at ff on the driver's output at div_out edges, each stalled run rerun at trtol 1 with twice the steps: every 7.2 GHz run at ff in CI, none or one of nine now), KLU, reload runs of 2N + 6 cycles in place of 2N + 12 and one settling cycle in place of two (7.2 GHz points at tt 11176 against 13760), the power run folded into the N = 24 run at 7.2 GHz; fewer steps a cycle (20 or 15) and reltol 1e-2 did not lower the step count; left: the nine 7.2 GHz runs cost 2.9 to 4.2, the two 1.0 GHz runs 1.1 to 1.9 (50 steps a cycle at trtol 1), the ring runs 0.7 to 1.1
+- ``bench_cpu``: benches over the architecture's ceiling a run: in the release run at ded8c16 (signoff run --release in a clean clone, other runs beside it for half its time) loop 16.5 to 17.6 against 16, flow 21.0 against 20, divider 6.1 at ff against 6, every other bench within its ceiling (pump 6.8 to 9.0, model 6.3 to 9.9, ring 2.2 to 2.6, prescaler 1.9 to 2.1); in the CI run at 9451d62, made alone, every bench read 10 to 35% higher on the same cells and each was over at one corner or more (loop 18.0 to 19.7, pump 8.6 to 11.0, model 8.2 to 12.9, divider 6.3 to 7.8, flow 22.5); the loop bench's settling run costs 1.5 CPU-minutes more with chgtol 1e-16 and trtol 1, which the ff, high-passive crossing needed; attempts on each bench: design notes, CPU time
+- ``ci_cpu``: missed after the recorded attempts: 257 CPU-minutes for .ci/run in a clean clone at 9451d62, alone, 42 minutes on 8 cores, and 217 for signoff run --release at ded8c16 (best figure 211 at d9baebb, the review's clean-clone run), against the architecture's budget of about 200, aim 170; a 2-core machine would need 108 to 128 of its 120 minutes; the loop bench (four runs, 68 to 76), the divider bench (six, 33 to 43) and the faults (30 to 35: the model bench's three runs 23 to 25, the prescaler bench's 7 to 8) cost most; attempts: divider bench 21 to 6 CPU-minutes a setting (prescaler ceilings moved to their own bench, shorter reload runs, one clock inverter, KLU), model and pump block runs (start-up, ring table, pump reads; start-up at a looser tolerance stalls at ff and is not kept), loop bench block runs on the shunt at once and one pump read, the flow at 30% utilisation, the divider fault aimed at the prescaler bench (about 10 CPU-minutes less); design notes, CPU time
 - ``ring_bias_noise``: out of reach after three attempts (best figure +11.0 dB at 10 kHz, attempt 3 at ss): the bias path's phase noise stays above the ring's own below about 126 kHz, against the architecture's target of below at every offset; with the ring at four times its sizes the excess at 10 kHz reads +16.0, +17.0 and +18.9 dB at ss, tt and ff (model bench at the jitter branch's k = 4), since the filter's noise is a voltage on bias_ring that k does not lower; attempts (model bench, ss): C1 4 to 16 pF with the bypass four times fails the bias start-up (bias_ring at 0.37 V after the 100 ns wait); R2 10 to 40 MOhm gives +12.0 dB; R2 40 MOhm with the mirror diodes at l = 80n gives +11.0 dB, its mirror ratio moving about 6% over corners; the excess costs no jitter, as the pump lies 29 dB above the bias path at 10 kHz; design notes, Ring noise
 - ``offset_mismatch``: out of reach after three attempts (best worst seed 8.73 ps, attempt 2, pump bench at tt): with ten mismatch seeds the pump's static offset reaches 15.5 ps on the redrawn cells (pump bench at tt; 20.2 ps with the old order of draws) against the architecture's 3 ps; traced device by device to the detector's flip-flops (5.1 ps per sigma each side), a balance loop of gain 3 (3.9) and the bias (3.5); attempts: detector stages at four times (worst 21.7 ps), the balance pair driving the sink gate (8.7 ps, nominal 3.24 ps), and that with a 32-fin pair and a rebalanced pass gate (10.9 ps at tt, 13.8 at ss, reset pulse 37 ps at ff); none carried, since they change the balance loop that the loop and model benches have not run; design notes, Pump offset under mismatch
-- ``ci_cpu``: out of reach after the recorded attempts (best figure 262 CPU-minutes, CI run at 22fc3af, against the architecture's budget of about 200, aim 170; 278 at c82f208): a 2-core machine needs over 130 of its 120 minutes; the flow (27 CPU-minutes against 10), the loop bench (17 to 23 a run), the model bench and its fault (about 12 a run) cost most; attempts: divider bench 21 to 6 CPU-minutes a setting (prescaler ceilings moved to their own bench, shorter reload runs, one clock inverter, KLU), model and pump block runs (start-up, ring table, pump reads; start-up at a looser tolerance stalls at ff and is not kept), loop bench block runs on the shunt at once and one pump read, the flow at 30% utilisation; design notes, CPU time
-- ``crossings``: on the released ring (four times its first sizes) the model bench found no operating point in the ring's frozen-cycle noise deck at ss and -40 C, so jitter there has no figure; every figure the runs gave is met (ring bench at all four crossings, model bench at the other three, at low passives with the mended load deck at 511c4a1); the pump, divider and loop benches were run at the crossings only on the ring before its scaling, every row met there, and not yet on the released ring

@@ -323,5 +323,5 @@ together with its doubled wire loads.
      - minor
      - The main command draws its plot and prints the rows whatever they read, then exits with
        the simulation's status.
-     - ``make loop`` run once on a clean clone: it draws its plot and prints the rows, then
-       exits with the simulation's status
+     - ``make loop`` run on a clean clone, again at ded8c16 with an empty HOME: it draws its plot
+       and prints the rows, then exits with the simulation's status (0)

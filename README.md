@@ -168,41 +168,41 @@ notes).
 
 ### CPU time
 
-CPU minutes of each bench a run from the `cpu_minutes` that each prints, in the CI run at 9451d62
-(alone on 8 cores), against the architecture's ceiling a run:
+CPU minutes of each bench a run from the `cpu_minutes` that each prints: in the CI run at 9451d62
+(alone on 8 cores), and in brackets in the release run at ded8c16 (see *Release*), against the
+architecture's ceiling a run:
 
 | CPU-minutes | tt | ss | ff | Ceiling |
 |---|---|---|---|---|
-| Ring | 3.0 | 3.3 | 2.8 | 3 |
-| Pump | 10.0 | 8.6 | 11.0 | 9 |
-| Model | 9.8 | 8.2 | 12.9 | 10 |
-| Loop | 19.0 (18.0 doubled) | 19.7 | 18.9 | 16 |
-| Divider | 7.1 (6.9 doubled) | 6.7 (6.3 doubled) | 7.7 (7.8 doubled) | 6 |
-| Prescaler | 2.4 | 2.7 (2.5 doubled) | 2.5 | 2.5 |
-| Flow | 22.5 | | | 20 |
-| Faults: loop gain (model bench) | 8.9 | 7.4 | 9.1 | |
-| Faults: divider (prescaler bench) | 2.8 | 2.8 | 2.7 | |
+| Ring | 3.0 (2.3) | 3.3 (2.6) | 2.8 (2.2) | 3 |
+| Pump | 10.0 (7.7) | 8.6 (6.8) | 11.0 (9.0) | 9 |
+| Model | 9.8 (7.6) | 8.2 (6.3) | 12.9 (9.9) | 10 |
+| Loop | 19.0 (17.2); doubled wires 18.0 (16.5) | 19.7 (17.6) | 18.9 (17.0) | 16 |
+| Divider | 7.1 (5.4); doubled 6.9 (5.5) | 6.7 (5.0); doubled 6.3 (5.0) | 7.7 (6.1); doubled 7.8 (6.0) | 6 |
+| Prescaler | 2.4 (1.9) | 2.7 (2.0); doubled 2.5 (2.1) | 2.5 (1.9) | 2.5 |
+| Flow | 22.5 (21.0) | | | 20 |
+| Fault: loop gain (model bench) | 8.9 (7.6) | 7.4 (6.4) | 9.1 (9.3) | |
+| Fault: divider (prescaler bench) | 2.8 (2.1) | 2.8 (2.2) | 2.7 (2.7) | |
 
 The CI run took 257 CPU-minutes (the user and system time of `.ci/run`: the build, pytest, and
-`signoff run` with its four faults) and 42 minutes of wall time. The review's clean-clone run of
-d9baebb read 211, and every bench reads 10 to 35% higher in this run on the same cells, so a
-bench's CPU moves by that much from run to run on this machine. Two changes since then move it:
-the divider fault runs the prescaler bench (8 CPU-minutes for three corners, where the divider
-bench took about 18), and the loop bench's settling run costs about 1.5 CPU-minutes more a run
-with chgtol 1e-16 and trtol 1 (4.1 to 4.6). Against the architecture's budget of about 200 (aim
-170) CI is over, and at this run's figure a 2-core machine would need about 128 of its 120
-minutes; each bench is over its ceiling at one corner or more in this run (pending `ci_cpu` and
-`bench_cpu`).
+`signoff run` with its four faults) and 42 minutes of wall time; the release run's `signoff run`
+took 217 and 44 minutes, with other runs beside it for about half of that time. The review's
+clean-clone run of d9baebb read 211. The same bench on the same cells moves by 10 to 35% from run
+to run on this machine. Two changes since d9baebb move it: the divider fault runs the prescaler
+bench (7 to 8 CPU-minutes for three corners, where the divider bench took about 18), and the loop
+bench's settling run costs about 1.5 CPU-minutes more a run with chgtol 1e-16 and trtol 1 (4.1 to
+4.6). Against the architecture's budget of about 200 (aim 170) CI is over, and a 2-core machine
+would need 108 to 128 of its 120 minutes; the loop bench is over its ceiling in both runs, the
+flow and the divider at ff by a hair in the release run (pending `ci_cpu` and `bench_cpu`).
 
 ### Release
 
-`signoff run signoff/lomswallowpll.toml --release` at 22fc3af, in a clean clone beside the CI run,
-ended **SIGNOFF FAIL**: 14 of 30 rows passed; the divider bench at tt (both wire loads) and the
-model bench at tt ran past their wall-time limits on the machine carrying both runs, the model
-bench at ss stopped in its divider load deck (mended at 511c4a1), and the loop bench's settling
-run at ff stopped (mended at df7679b); with rows failing without them, the two circuit faults could catch
-nothing and failed too; lock, logic and flow rows passed. The CI run of the same commit ended the
-same way (SIGNOFF FAIL; pytest 495 passed). Only SIGNOFF PASS is signed off: this release is not.
+`signoff run signoff/lomswallowpll.toml --release` at ded8c16 (the cells and benches of the CI run
+at 9451d62, with documents after it), in a clean clone, ended **SIGNOFF PASS**: 30 of 30 rows
+passed at every corner on the schematic and all four faults were caught. The stretch row for cold
+lock (1 µs) is missed and printed; the pending list holds only our own rows, the CPU rows
+`ci_cpu` and `bench_cpu` (missed after the recorded attempts) and `ring_bias_noise` and
+`offset_mismatch` (out of reach after three attempts each).
 
 ## The prescaler
 
