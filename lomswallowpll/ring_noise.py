@@ -588,12 +588,7 @@ def failed_point(log):
 def point_results(log, before):
     """The 'result' lines of a noise deck's log that come before the marker of point before."""
     mark = re.search(rf"^{POINT_MARK} {before}\s*$", log, re.MULTILINE)
-    results = {}
-    for line in log[:mark.start() if mark else len(log)].splitlines():
-        match = spice.RESULT.match(line)
-        if match:
-            results[match.group(1)] = float(match.group(2))
-    return results
+    return spice.results(log[:mark.start() if mark else len(log)], NOISE_DECK)
 
 
 def frozen_noise(folder, control, voltages, current_names, frequency_names):

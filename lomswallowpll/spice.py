@@ -105,16 +105,21 @@ def run(deck, folder, params=None, timeout=None, name=None):
     for line in text.splitlines():
         if FATAL.search(line) and "warning" not in line.lower():
             raise BenchError(f"{deck.name}: {line.strip()} (see {log})")
-    results = {}
+    return results(text, deck.name)
+
+
+def results(text, source):
+    """The 'result NAME = VALUE' lines of an ngspice log as floats."""
+    found = {}
     for line in text.splitlines():
         match = RESULT.match(line)
         if match:
             key, value = match.groups()
             try:
-                results[key] = float(value)
+                found[key] = float(value)
             except ValueError as error:
-                raise BenchError(f"{deck.name}: result {key} is not a number: {value}") from error
-    return results
+                raise BenchError(f"{source}: result {key} is not a number: {value}") from error
+    return found
 
 
 def need(results, *keys):
