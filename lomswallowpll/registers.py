@@ -38,3 +38,17 @@ REBASE_CYCLES = 2  # from release to the first window, past the synchroniser
 RETRY_CLEAR_WINDOWS = 64  # windows of lock that forgive earlier retries
 DEFAULT_DIVISOR = 16
 RESET_BAND = 32
+
+# LOCK WINDOW AND WATCHDOGS
+# provisional until the window's reading over mismatch seeds is measured at every corner
+# W, half width of the detector's lock window at tt (lock_window); lock_window_wide reads 2 W
+WINDOW_PS = 60
+# R, consecutive in-window cycles for locked: over 2 W / 12 ps for the widest W at any corner,
+# so that a 0.3% error (12 ps a cycle) crosses the window first
+LOCK_IN_CYCLES = 24
+LOCK_OUT_CYCLES = 4  # D, consecutive cycles outside 2 W that drop locked
+LOCK_CAPTURE_CYCLES = 256  # release to locked, else the capture timeout
+REFERENCE_STILL_EDGES = 4  # divider edges with no change of the reference count
+FEEDBACK_STILL_CYCLES = 8  # reference cycles with no divider edge, over the longest reload gap
+SEARCH_COARSE_DECISIONS = 3  # first decisions, which count fewer edges
+SEARCH_COARSE_EDGES = 8
