@@ -32,7 +32,12 @@ Every run uses the corner's header and netlist. None is shared with another benc
      - the pump bench's offset search at the N = 24 code, to 0.5 ps
    * - Filter
      - R1, C1 and C2 of ``pll_lf`` read from the netlist, times ``rscale`` and ``cscale``; C2 also
-       carries the ring's control input (4.8 fF, four times the first ring's by AC analysis) and the vctrl wire
+       carries the vctrl wire and the ring's control input, measured at the corner
+   * - Ring control input
+     - ``benches/ring_input.sp`` (``lomswallowpll.ring_input``): ring, bias and buffer at band 20
+       with vctrl at vdd/2 + 5 mV at 500 MHz and the bias filter open; the capacitance is the
+       quadrature part of the source's current over two periods under a Hann window, which rejects
+       the ring's own current. The offset search's lock runs load vctrl with the same reading
    * - Load latency
      - ``benches/model_load.sp``: the divider at 6 GHz, a reload at N = 16 and then one at
        N = 24, each ``div_load`` one reference period long; ring cycles from ``div_load`` to the

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lomswallowpll import model, pump, spice
+from lomswallowpll import model, pump, ring_input, spice
 from lomswallowpll.registers import PUMP_CODES, REFERENCE_HZ
 
 BAND_HZ = (1e4, 1e8)  # integration band of the specification's jitter row
@@ -30,11 +30,11 @@ PUMP_STATES = ("off", "up", "down", "both")
 # to the ring noise bench
 RING_KICKS = 20
 
-# FILTER AND RING INPUT
+# FILTER
+# the ring's control input is measured at the corner (ring_input)
 RESISTOR_OHM = 8e3
 C1_FARAD = 8e-12
 C2_FARAD = 180e-15
-RING_INPUT_FARAD = 4.8e-15  # starve pair, four times the first pair by AC analysis
 WIRE_FARAD = 0.15e-15
 
 # div_out is retimed on the ring clock, so its edge passes five stages after the ring node: the
@@ -318,7 +318,7 @@ def divider_edge_jitter(results, vdd):
 def loop_sources(folder, corner, code, control, offsets_hz=GRID_HZ, prefix="jitter"):
     """Runs the detector, pump and divider decks; returns the lock-state figures they give."""
     pulse = spice.run(PULSE_DECK, spice.subfolder(folder, f"{prefix}_pulse"),
-                      {**bits(code, "i"), "cring": "{" + f"{RING_INPUT_FARAD:.4g}*cscale" + "}"})
+                      {**bits(code, "i"), "cring": ring_input.parameter(folder)})
     fractions = on_fractions(pulse)
     pump_folder = spice.subfolder(folder, f"{prefix}_pump")
     pump = spice.run(PUMP_DECK, pump_folder, {**bits(code, "i"), "control": f"{control:.6g}"})
@@ -442,7 +442,7 @@ def bench():
         pump_down_a={code: -down},
         resistor_ohm=RESISTOR_OHM * corner["rscale"],
         c1_farad=C1_FARAD * corner["cscale"],
-        c2_farad=(C2_FARAD + RING_INPUT_FARAD) * corner["cscale"] + WIRE_FARAD,
+        c2_farad=C2_FARAD * corner["cscale"] + ring_input.at_corner(folder) + WIRE_FARAD,
         vmid=corner["vdd"] / 2,
         vdd=corner["vdd"],
     )

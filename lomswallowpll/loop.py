@@ -12,7 +12,8 @@ import numpy as np
 
 from lomswallowpll import spice
 from lomswallowpll.model import Blocks, Plant, RingTable
-from lomswallowpll.pump import RING_INPUT, lock_currents
+from lomswallowpll.pump import lock_currents
+from lomswallowpll.ring_input import NOMINAL_F as RING_INPUT, input_capacitance
 from lomswallowpll.registers import PUMP_CODES, REFERENCE_HZ, program
 from lomswallowpll.spice import BenchError
 
@@ -417,25 +418,6 @@ def rise_times(times, values, low, high):
     if not rises:
         raise BenchError("no whole rising edge of div_out")
     return np.asarray(rises)
-
-
-def input_capacitance(times, current, amplitude, frequency, start, periods):
-    """Capacitance (F) seen by a sine source amplitude sin(2 pi f (t - start)) from its current.
-
-    current: the source's branch current, into its positive terminal, so a load capacitor draws
-    it negative while the voltage rises. Whole periods only, so a steady current and the
-    resistive part drop out."""
-    times = np.asarray(times, dtype=float)
-    current = np.asarray(current, dtype=float)
-    stop = start + periods / frequency
-    inside = (times >= start) & (times <= stop)
-    if inside.sum() < 20 * periods or times[-1] < stop:
-        raise BenchError(f"the fit record does not span {periods} modulation periods")
-    grid = np.linspace(start, stop, 200 * periods + 1)
-    samples = np.interp(grid, times, current)
-    cosine = np.cos(2 * np.pi * frequency * (grid - start))
-    quadrature = 2 * np.trapezoid(samples * cosine, grid) / (stop - start)
-    return float(-quadrature / (2 * np.pi * frequency * amplitude))
 
 
 def fit_standin(folder, corner, band, control, modulation_hz):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lomswallowpll import jitter, model, pump, spice, startup
+from lomswallowpll import jitter, model, pump, ring_input, spice, startup
 from lomswallowpll.registers import DIVISORS, PUMP_CODES, REFERENCE_HZ, SEARCH_EDGES
 
 RING_DECK = "benches/model_ring.sp"
@@ -29,8 +29,7 @@ LOAD_EXCESS_CYCLES = (-4, 8)
 LOAD_METHODS = (("trap", "3e-3"), ("trap", "1e-3"), ("gear", "3e-3"))
 PARALLEL = 2
 UNEVEN = 0.02  # largest difference of the two periods read, over their mean
-# ring control input and the vctrl wire, at tt; scaled by cscale
-RING_INPUT_F = pump.RING_INPUT
+# the vctrl wire; the ring's control input is measured at the corner (ring_input)
 VCTRL_WIRE_F = 0.15e-15
 FILTER_CELL = "pll_lf"
 RELOCK_FILE = "relock.csv"
@@ -264,7 +263,8 @@ def characterise(folder, corner):
         if f".subckt {cell} " not in cells:
             raise spice.BenchError(f"cell {cell} is missing from the netlist")
     resistor, c1, c2 = filter_values(cells, corner)
-    c2 += (RING_INPUT_F + VCTRL_WIRE_F) * corner["cscale"]
+    # first, since the offset search's lock runs load vctrl with the same reading
+    c2 += ring_input.at_corner(folder) + VCTRL_WIRE_F
     codes = sorted(set(PUMP_CODES.values()))
     lock_code = PUMP_CODES[max(DIVISORS)]
 
@@ -321,6 +321,8 @@ def main():
     (folder / "blocks.json").write_text(blocks.to_json())
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice.figure("block_cpu_minutes", (usage.ru_utime + usage.ru_stime) / 60)
+    spice.figure("ring_input_ff", ring_input.at_corner(folder) * 1e15)
+    spice.figure("c2_ff", blocks.c2_farad * 1e15)
     spice.figure("static_offset_ps", blocks.static_offset_s * 1e12)
     spice.figure("load_latency_cycles", blocks.latency(max(DIVISORS)))
     spice.figure("load_latency_n16_cycles", blocks.latency(min(DIVISORS)))

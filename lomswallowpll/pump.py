@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy
 
-from lomswallowpll import spice
+from lomswallowpll import ring_input, spice
 from lomswallowpll.registers import PUMP_CODES
 from lomswallowpll.spur import SpurError, read_waveform, spur
 
@@ -38,10 +38,7 @@ ANCHOR_STOPS = (1.2e-9, 2.4e-9)  # bands 0 and 63, down to 2 GHz
 CURRENT_WIDTHS = (100e-12, 250e-12)
 PARALLEL = 2
 
-# ring control input: 4.8 fF, four times the 1.2 fF that AC analysis gave the first starve pair at tt,
-# ss and ff, since the pair scales with the ring
-RING_INPUT = 4.8e-15
-CRING = "{" + f"{RING_INPUT:.4g}*cscale" + "}"
+# the ring's control input on vctrl is measured at the corner (ring_input), once a bench run
 # vctrl at lock sits near vdd/2, where the band search leaves it
 LOCK_VOLTAGE = "{vdd/2}"
 START_LINE = ".ic v(vctrl)={lock} v(xfilter.zero)={lock}\n"
@@ -300,7 +297,8 @@ def lock_run(folder, cells, code, seed, skew, name, periods=LOCK_PERIODS, full=F
 
     fallback: run at the default reltol at once, for a seed whose operating point needed it before."""
     target = subfolder(folder, name, with_mismatch(cells, seed) if seed else cells)
-    params = {**bits(code, "i"), "skew": f"{skew:.6g}", "step": f"{step:.6g}", "cring": CRING,
+    params = {**bits(code, "i"), "skew": f"{skew:.6g}", "step": f"{step:.6g}",
+              "cring": ring_input.parameter(folder),
               "lock": LOCK_VOLTAGE, "periods": periods, "full": int(full)}
     text = (Path(spice.ROOT) / LOCK_DECK).read_text()
     for line in (START_LINE, TOLERANCE_LINE):
@@ -439,7 +437,8 @@ def measure():
             raise spice.BenchError(f"cell {cell} is missing from the netlist")
     series, c2 = filter_capacitors(cells, corner["cscale"])
     # C2, the ring's input and vctrl's wire load; the switches' own capacitance is left out
-    capacitors = (series, c2 + RING_INPUT * corner["cscale"] + 0.15e-15)
+    capacitors = (series, c2 + ring_input.at_corner(folder) + 0.15e-15)
+    spice.figure("ring_input_ff", ring_input.at_corner(folder) * 1e15)
     codes = {divisor: PUMP_CODES[divisor] for divisor in DIVISORS}
     used = sorted(set(PUMP_CODES.values()))
 
@@ -448,7 +447,8 @@ def measure():
         nominal = {code: pool.submit(offset_search, folder, cells, code, 0, capacitors, 0.0, fallbacks)
                    for code in used}
         currents = {code: pool.submit(lock_currents, folder, code) for code in used}
-        preset = pool.submit(lambda: spice.run(PRESET_DECK, subfolder(folder, "preset"), {"cring": CRING}))
+        preset = pool.submit(lambda: spice.run(PRESET_DECK, subfolder(folder, "preset"),
+                                               {"cring": ring_input.parameter(folder)}))
         release = pool.submit(lock_run, folder, cells, codes[DIVISORS[-1]], 0, 0.0, "release",
                               RELEASE_PERIODS, True)
         gains = ring_gains(folder, corner, pool)

@@ -303,6 +303,7 @@ def test_a_seed_that_fell_back_once_runs_at_the_default_reltol_after(tmp_path, m
         (tmp_path / item).write_text("* empty\n")
     attempts = []
     monkeypatch.setattr(pump.spice, "run", fake_lock_deck(attempts))
+    monkeypatch.setattr(pump.ring_input, "at_corner", lambda folder: 15.8e-15)
     fallbacks = []
     skew, _, runs, _ = pump.offset_search(tmp_path, "* cells\n", 18, 0, (8e-12, 0.2e-12), fallbacks=fallbacks)
     assert skew == pytest.approx(6e-12, abs=0.5e-12)
