@@ -6,17 +6,19 @@ from cocotb.clock import Clock
 from cocotb.triggers import ReadOnly, RisingEdge, Timer
 
 from lomswallowpll import registers
-from lomswallowpll.logic_harness import (BAND_PAGE, CONTROL, DIVISOR, RESET_OUTPUTS, Harness,
-                                         Results, band_frequency, reach, results_path, tt_blocks)
+from lomswallowpll.logic_harness import (BAND_PAGE, CONTROL, DIVISOR, RESET_OUTPUTS, Harness, Results,
+                                         band_frequency, corner_blocks, decision_edges, expected_bands, reach,
+                                         results_path)
 
 REFERENCE_HZ = registers.REFERENCE_HZ
-QUIET_CYCLES = registers.QUIET_WINDOWS * registers.LOCK_WINDOW_CYCLES
-LOCK_LIMIT = 1200  # cycles from a release to locked, with retries none
-SEARCH_CYCLES = 7 * (registers.SEARCH_EDGES + 2) + 4
+LOCK_LIMIT = registers.LOCK_CAPTURE_CYCLES + 200  # cycles from a release to locked, with retries none
+SEARCH_CYCLES = sum(decision_edges(decision) + 2 for decision in range(7)) + 4
+STOP_CYCLES = 2500  # 10 us without the reference
 ENABLE = 0x01
 CALIBRATE_ALL = 0x03
 
 RESULTS = None
+CLOCK = None
 
 
 def results():
@@ -41,9 +43,18 @@ def top_reach_scale(blocks, band, divisor, share):
     return share * divisor * REFERENCE_HZ / (band_frequency(blocks, band) * reach(blocks, band)[1])
 
 
+def stored_band(blocks, divisor):
+    """A band that a search of the settled ring ends on, to write into the table."""
+    return min(expected_bands(blocks, divisor, 1.0))
+
+
 def retry_count(harness):
     # internal: the retry count has no port or register
     return int(harness.dut.retries.value)
+
+
+def microseconds(cycles):
+    return round(cycles / REFERENCE_HZ * 1e6, 3)
 
 
 # RESET TEST
@@ -52,9 +63,12 @@ def retry_count(harness):
 async def reset_outputs(dut):
     """Every output bit is known in reset and just after it."""
     record = results()
-    cocotb.start_soon(Clock(dut.clk, 4, unit="ns").start())
+    clock = Clock(dut.clk, 4, unit="ns")
+    clock.start()
     dut.rst_n.value = 0
     dut.div_out.value = 0
+    dut.lock_window.value = 0
+    dut.lock_window_wide.value = 0
     dut.reg_write.value = 0
     dut.reg_address.value = 0
     dut.reg_write_data.value = 0
@@ -80,15 +94,16 @@ async def reset_outputs(dut):
         await RisingEdge(dut.clk)
         await ReadOnly()
         sample()
+    clock.stop()
     record.figures["reset_unknowns"] = len(unknown)
     record.figures["reset_bits"] = sum(len(getattr(dut, name).value) for name in RESET_OUTPUTS)
     record.cases["reset"] = sorted(f"{name}[{index}]" for name, index in unknown)
     record.write()
 
 
-# CASES
+# CHECKS
 
-def common_checks(harness, searches=None, releases=None, cal_fail=False):
+def common_checks(harness, searches=None, releases=None, cal_fail=False, watchdogs=()):
     if searches is not None:
         harness.check("searches", len(harness.searches) == searches, f"{len(harness.searches)}, expected {searches}")
     if releases is not None:
@@ -99,25 +114,49 @@ def common_checks(harness, searches=None, releases=None, cal_fail=False):
                   f"loads at {harness.mixed_loads}")
     wrong = [(divisor, code) for divisor, code in harness.release_pumps if code != registers.PUMP_CODES[divisor]]
     harness.check("pump code of the N at each release", harness.release_pumps and not wrong, wrong)
+    for name, rises in harness.flag_rises.items():
+        if name not in watchdogs:
+            harness.check(f"no {name}", not rises, f"set at cycles {rises}")
 
 
-async def cold_start(harness):
+async def lock_at(harness, divisor, limit=None):
+    """Write N unless it is the default, then run to locked; the cycles it took."""
+    start = harness.cycle_count
+    if divisor != registers.DEFAULT_DIVISOR:
+        await harness.write(DIVISOR, divisor)
+        await harness.run(4, lambda: not harness.outputs["locked"])
+    locked = await harness.run(limit or SEARCH_CYCLES + 2 * LOCK_LIMIT, lambda: harness.outputs["locked"])
+    harness.check(f"locked at N = {divisor}", locked, f"at cycle {harness.cycle_count}")
+    return harness.cycle_count - start
+
+
+async def holds(harness, cycles, name="locked holds"):
+    falls = len(harness.locked_falls)
+    await harness.run(cycles)
+    harness.check(name, len(harness.locked_falls) == falls and harness.outputs["locked"],
+                  harness.locked_falls[falls:])
+
+
+# CASES
+
+async def cold_start(harness, corner="tt"):
     """Power-up at the default N with the bias ramping from the supply at time 0."""
     await harness.reset()
-    await harness.begin(tt_blocks(), supply_time_s=0.0)
+    await harness.begin(corner_blocks(corner), supply_time_s=0.0)
     locked = await harness.run(SEARCH_CYCLES + 2 * LOCK_LIMIT, lambda: harness.outputs["locked"])
     harness.finish_searches()
     harness.check("locked", locked, f"at cycle {harness.cycle_count}")
     harness.check("default N", harness.releases and harness.releases[0][2] == registers.DEFAULT_DIVISOR,
                   harness.releases)
     common_checks(harness, searches=1, releases=1)
-    return {"lock_us": round(harness.cycle_count / REFERENCE_HZ * 1e6, 3)}
+    release = harness.releases[0][0] if harness.releases else 0
+    return {"lock_us": microseconds(harness.cycle_count), "release_to_locked_ns": 4 * (harness.cycle_count - release)}
 
 
 async def bias_settling(harness):
     """The search starts at N = 24 while the bias settles; preset bypasses the ring's bias filter."""
     await harness.reset()
-    await harness.begin(tt_blocks(bias_start_s=150e-9), supply_time_s=0.0)
+    await harness.begin(corner_blocks("tt", bias_start_s=150e-9), supply_time_s=0.0)
     await harness.write(DIVISOR, 24)
     locked = await harness.run(SEARCH_CYCLES + 2 * LOCK_LIMIT, lambda: harness.outputs["locked"])
     harness.finish_searches()
@@ -136,7 +175,7 @@ async def search_errors(harness):
     for divisor, share in ((16, 1.40), (24, 0.60)):
         harness.case = f"search_errors_{divisor}"
         await harness.reset()
-        blocks = tt_blocks()
+        blocks = corner_blocks("tt")
         scale = scale_for(blocks, 32, divisor, share)
         await harness.begin(blocks, frequency_scale=scale)
         if divisor != registers.DEFAULT_DIVISOR:
@@ -154,10 +193,10 @@ async def search_errors(harness):
     return figures
 
 
-async def end_code(harness, divisor, band, share):
+async def end_code(harness, corner, divisor, band, share):
     """A target reachable only at an end band, with vctrl away from vmid."""
     await harness.reset()
-    blocks = tt_blocks()
+    blocks = corner_blocks(corner)
     await harness.begin(blocks, frequency_scale=scale_for(blocks, band, divisor, share))
     if divisor != registers.DEFAULT_DIVISOR:
         await harness.write(DIVISOR, divisor)
@@ -168,21 +207,22 @@ async def end_code(harness, divisor, band, share):
     if band == 63 and harness.searches:
         harness.check("six decisions", len(harness.searches[0].loads) == 6, len(harness.searches[0].loads))
     common_checks(harness, searches=1, releases=1)
-    return {"control_v": round(harness.plant.control, 3)}
+    release = harness.releases[0][0] if harness.releases else 0
+    return {"control_v": round(harness.plant.control, 3), "release_to_locked_ns": 4 * (harness.cycle_count - release)}
 
 
 async def end_code_low(harness):
-    return await end_code(harness, 24, 0, 1 / 1.05)
+    return await end_code(harness, "ss", 24, 0, 1 / 1.05)
 
 
 async def end_code_high(harness):
-    return await end_code(harness, 16, 63, 1.05)
+    return await end_code(harness, "ss", 16, 63, 1.05)
 
 
 async def unreachable(harness):
     """A target 20% past band 0 at full tuning: two neighbour retries, then cal_fail."""
     await harness.reset()
-    blocks = tt_blocks()
+    blocks = corner_blocks("ss")
     await harness.begin(blocks, frequency_scale=top_reach_scale(blocks, 0, 24, 0.80))
     await harness.write(DIVISOR, 24)
     failed = await harness.run(SEARCH_CYCLES + 4 * LOCK_LIMIT, lambda: harness.outputs["cal_fail"])
@@ -194,13 +234,13 @@ async def unreachable(harness):
     await harness.run(4 * registers.LOCK_WINDOW_CYCLES)
     harness.check("cal_fail holds", harness.outputs["cal_fail"] and len(harness.releases) == 1 + registers.RETRIES,
                   f"{len(harness.releases)} releases")
-    return {"cal_fail_us": round(harness.cal_fail_rises[0] / REFERENCE_HZ * 1e6, 3) if harness.cal_fail_rises else None}
+    return {"cal_fail_us": microseconds(harness.cal_fail_rises[0]) if harness.cal_fail_rises else None}
 
 
 async def past_band_zero(harness):
-    """A target 0.3% past band 0: locked never asserts and the searches end in cal_fail."""
+    """A target 0.3% past band 0: locked never asserts; the capture timeouts retry band 0, then cal_fail."""
     await harness.reset()
-    blocks = tt_blocks()
+    blocks = corner_blocks("ss")
     await harness.begin(blocks, frequency_scale=top_reach_scale(blocks, 0, 24, 0.997))
     await harness.write(DIVISOR, 24)
     limit = (1 + registers.RETRIES) * (SEARCH_CYCLES + 2 * LOCK_LIMIT)
@@ -208,15 +248,16 @@ async def past_band_zero(harness):
     harness.finish_searches()
     harness.check("cal_fail set", failed, f"at cycle {harness.cycle_count}")
     harness.check("never locked", not harness.locked_rises, harness.locked_rises)
-    common_checks(harness, searches=1 + registers.RETRIES, releases=1 + registers.RETRIES, cal_fail=True)
-    return {"cal_fail_us": round(harness.cal_fail_rises[0] / REFERENCE_HZ * 1e6, 3) if harness.cal_fail_rises else None}
+    harness.check("bands tried", [release[1] for release in harness.releases] == [0, 0, 0], harness.releases)
+    common_checks(harness, searches=1, releases=1 + registers.RETRIES, cal_fail=True)
+    return {"cal_fail_us": microseconds(harness.cal_fail_rises[0]) if harness.cal_fail_rises else None}
 
 
 async def calibrated_changes(harness):
     """Calibrate-all, N changes from stored bands, then stale bands, a slow release, a pinned ring,
     a held lock and refused writes, one after another on one loop."""
     await harness.reset()
-    blocks = tt_blocks()
+    blocks = corner_blocks("tt")
     await harness.begin(blocks)
     figures = {}
     locked = await harness.run(SEARCH_CYCLES + 2 * LOCK_LIMIT, lambda: harness.outputs["locked"])
@@ -260,9 +301,10 @@ async def calibrated_changes(harness):
         new = harness.releases[releases:]
         harness.check(f"to {divisor}: one release on the stored band", len(new) == 1 and new[0][1:] == (stored, divisor),
                       f"{new}, stored {stored}")
-        if len(new) == 1:
-            relock.append(new[0][0] - start)
-    figures["preset_cycles_max"] = max(relock) if relock else None
+        if locked:
+            relock.append(harness.cycle_count - start)
+    figures["relock_ns_max"] = 4 * max(relock) if relock else None
+    figures["relock_ns_min"] = 4 * min(relock) if relock else None
 
     # STALE BAND
     # the ring slows by 10% after calibration, past the stored band's reach
@@ -274,7 +316,7 @@ async def calibrated_changes(harness):
     figures["stale_reach_pct"] = round(100 * reach_pct, 2)
     searches, releases, rises = len(harness.searches), len(harness.releases), len(harness.locked_rises)
     await harness.write(DIVISOR, 24)
-    locked = await harness.run(registers.CAPTURE_CYCLES + SEARCH_CYCLES + 2 * LOCK_LIMIT,
+    locked = await harness.run(registers.LOCK_CAPTURE_CYCLES + SEARCH_CYCLES + 2 * LOCK_LIMIT,
                                lambda: harness.outputs["locked"] and len(harness.searches) > searches)
     harness.finish_searches()
     harness.check("searched and locked", locked, f"{len(harness.searches) - searches} searches")
@@ -286,23 +328,26 @@ async def calibrated_changes(harness):
     common_checks(harness)
 
     # RELEASE 0.3% SLOW
-    # a stored band whose full tuning reaches 0.3% short of the target
+    # a stored band whose full tuning reaches 0.3% short of the target: its phase moves 12 ps a
+    # cycle, so it never stays LOCK_IN_CYCLES inside the window
     harness.case = "slow_release"
     band = nearest_band(blocks, 20, harness.plant.frequency_scale)
     await harness.write(BAND_PAGE + 4, 0x80 | band)
     harness.plant.frequency_scale = top_reach_scale(blocks, band, 20, 0.997)
     searches, rises = len(harness.searches), len(harness.locked_rises)
     await harness.write(DIVISOR, 20)
-    searched = await harness.run(2 * LOCK_LIMIT + registers.CAPTURE_CYCLES, lambda: len(harness.searches) > searches
+    searched = await harness.run(2 * LOCK_LIMIT, lambda: len(harness.searches) > searches
                                  or harness.open_search is not None)
     harness.check("locked never asserts before the search", len(harness.locked_rises) == rises,
                   harness.locked_rises[rises:])
-    harness.check("search after the drift", searched, f"at cycle {harness.cycle_count}")
+    harness.check("search after the timeout", searched, f"at cycle {harness.cycle_count}")
     locked = await harness.run(SEARCH_CYCLES + 2 * LOCK_LIMIT, lambda: harness.outputs["locked"])
     harness.finish_searches()
     harness.check("locked after the search", locked)
 
     # RING PINNED 1% SLOW
+    # locked drops on the window within a few cycles; the search waits for the count to move by
+    # LOSS_COUNT from its value at lock
     harness.case = "pinned_slow"
     harness.plant.frequency_scale = top_reach_scale(blocks, harness.outputs["band"], 20, 0.99)
     searches, falls = len(harness.searches), len(harness.locked_falls)
@@ -310,17 +355,21 @@ async def calibrated_changes(harness):
     dropped = await harness.run(2 * LOCK_LIMIT, lambda: not harness.outputs["locked"])
     harness.check("locked drops", dropped, f"after {harness.cycle_count - start} cycles")
     figures["pinned_drop_cycles"] = harness.cycle_count - start
-    searching = await harness.run(4, lambda: harness.open_search is not None)
-    harness.check("search starts", searching)
+    searching = await harness.run(2 * LOCK_LIMIT, lambda: harness.open_search is not None)
+    harness.check("search starts", searching, f"after {harness.cycle_count - start} cycles")
+    figures["pinned_search_cycles"] = harness.cycle_count - start
+    harness.check("no lock before the search", len(harness.locked_falls) == falls + 1
+                  and not harness.outputs["locked"])
     locked = await harness.run(SEARCH_CYCLES + 2 * LOCK_LIMIT, lambda: harness.outputs["locked"])
     harness.finish_searches()
     harness.check("locked again", locked)
     common_checks(harness, cal_fail=False)
 
     # HELD LOCK
-    # a few ps of offset (the blocks' 3 ps) and edge jitter must not drop locked
+    # a few ps of offset and edge jitter must not drop locked
     harness.case = "held_lock"
     harness.plant.edge_jitter_s = 3e-12
+    harness.window_noise_s = 3e-12
     falls, releases = len(harness.locked_falls), len(harness.releases)
     retries = retry_count(harness)
     await harness.run((registers.RETRY_CLEAR_WINDOWS + 2) * registers.LOCK_WINDOW_CYCLES)
@@ -373,7 +422,7 @@ async def calibrated_changes(harness):
 async def neighbour_retry(harness):
     """The ring turns 1% faster than its band's lowest reach at release: the next slower band captures."""
     await harness.reset()
-    blocks = tt_blocks()
+    blocks = corner_blocks("tt")
     await harness.begin(blocks)
     await harness.write(DIVISOR, 20)
     released = await harness.run(registers.BIAS_WAIT_CYCLES + SEARCH_CYCLES + 4, lambda: harness.releases)
@@ -383,7 +432,7 @@ async def neighbour_retry(harness):
     lowest = (band_frequency(blocks, band + 1, scale=harness.plant.frequency_scale) * reach(blocks, band + 1)[0]
               / (20 * REFERENCE_HZ))
     harness.check("next band within reach", lowest < 1, f"lowest reach {100 * (lowest - 1):+.2f}%")
-    locked = await harness.run(registers.CAPTURE_CYCLES + 2 * LOCK_LIMIT, lambda: harness.outputs["locked"])
+    locked = await harness.run(registers.LOCK_CAPTURE_CYCLES + 2 * LOCK_LIMIT, lambda: harness.outputs["locked"])
     harness.finish_searches()
     harness.check("locked", locked, f"at cycle {harness.cycle_count}")
     harness.check("retried on the slower band", [release[1] for release in harness.releases] == [band, band + 1],
@@ -392,9 +441,268 @@ async def neighbour_retry(harness):
     return {"band": band}
 
 
+# REFERENCE AND FEEDBACK LOSS
+
+async def reference_return(harness, figures, retries):
+    """After a stop: no stale locked, reference_lost in status, one search, locked, flags cleared."""
+    searches, releases, rises = len(harness.searches), len(harness.releases), len(harness.locked_rises)
+    start = harness.cycle_count
+    await harness.run(4)
+    status = await harness.status()
+    harness.check("reference_lost in status after the return", status["reference_lost"] and not status["locked"],
+                  status)
+    searching = await harness.run(8, lambda: harness.open_search is not None)
+    harness.check("search starts", searching, f"{harness.cycle_count - start} cycles after the return")
+    figures["search_after_return_cycles"] = harness.cycle_count - start
+    await harness.run(2)
+    harness.check("reference_lost released in the search", not harness.flags["reference_lost"])
+    locked = await harness.run(SEARCH_CYCLES + 2 * LOCK_LIMIT, lambda: harness.outputs["locked"])
+    harness.finish_searches()
+    harness.check("locked again", locked, f"{harness.cycle_count - start} cycles after the return")
+    harness.check("no stale locked: one search and one release first",
+                  len(harness.locked_rises) == rises + 1 and len(harness.searches) == searches + 1
+                  and len(harness.releases) == releases + 1
+                  and harness.releases[-1][0] < harness.locked_rises[-1],
+                  f"{len(harness.searches) - searches} searches, {len(harness.releases) - releases} releases")
+    figures["locked_after_return_us"] = microseconds(harness.cycle_count - start)
+    await harness.run(2)
+    status = await harness.status()
+    harness.check("reference_lost clears with the lock", not status["reference_lost"], status)
+    harness.check("not counted as a retry", retry_count(harness) == retries, f"{retry_count(harness)}, was {retries}")
+
+
+async def reference_stopped(harness):
+    """The reference stops low for 10 us after lock at N = 16, then returns."""
+    await harness.reset()
+    await harness.begin(corner_blocks("tt"))
+    await lock_at(harness, 16)
+    await holds(harness, 40)
+    retries = retry_count(harness)
+    figures = await harness.stop_reference(STOP_CYCLES, high=False)
+    harness.check("locked low within 100 ns", figures["locked_low_ns"] is not None and figures["locked_low_ns"] <= 100,
+                  figures)
+    harness.check("reference_lost set", figures["reference_lost_ns"] is not None, figures)
+    await reference_return(harness, figures, retries)
+    common_checks(harness, searches=2, releases=2, watchdogs=("reference_lost",))
+    return figures
+
+
+async def reference_stopped_slow_band(harness):
+    """The reference stops high for 10 us with N = 24 on band 63 at ss, the slowest divider, then returns."""
+    await harness.reset()
+    blocks = corner_blocks("ss")
+    await harness.begin(blocks)
+    await lock_at(harness, 16)
+    await harness.write(BAND_PAGE + 8, 0x80 | 63)
+    await harness.write(DIVISOR, 24)
+    released = await harness.run(registers.PRESET_CYCLES + 4, lambda: len(harness.releases) == 2)
+    harness.check("released on band 63", released and harness.releases[-1][1:] == (63, 24), harness.releases)
+    await harness.run(40)
+    retries = retry_count(harness)
+    figures = await harness.stop_reference(STOP_CYCLES, high=True)
+    harness.check("reference_lost set", figures["reference_lost_ns"] is not None, figures)
+    figures["slowest_divider_mhz"] = round(1e3 / figures["longest_gap_ns"], 1) if figures["longest_gap_ns"] else None
+    harness.check("divider at its slowest", figures["longest_gap_ns"] > 10, figures)
+    await reference_return(harness, figures, retries)
+    common_checks(harness, searches=2, releases=3, watchdogs=("reference_lost",))
+    return figures
+
+
+async def feedback_stopped(harness):
+    """div_out stops in a relock, before the count's loss rule holds, and comes back with the
+    search; then it stops after lock, where the count drops locked first; then for good."""
+    await harness.reset()
+    blocks = corner_blocks("ff")
+    await harness.begin(blocks)
+    await lock_at(harness, 20)
+    figures = {}
+
+    # STOPPED IN A RELOCK
+    await harness.write(BAND_PAGE + 8, 0x80 | stored_band(blocks, 24))
+    releases, retries = len(harness.releases), retry_count(harness)
+    await harness.write(DIVISOR, 24)
+    await harness.run(registers.PRESET_CYCLES + 4, lambda: len(harness.releases) > releases)
+    await harness.run(4)
+    harness.divider_muted = True
+    start = harness.cycle_count
+    seen = await harness.run(registers.FEEDBACK_STILL_CYCLES + 8, lambda: harness.flags["feedback_lost"])
+    harness.check("feedback_lost set", seen, f"{harness.cycle_count - start} cycles")
+    figures["feedback_lost_cycles"] = harness.cycle_count - start
+    searching = await harness.run(4, lambda: harness.outputs["preset"])
+    harness.check("search starts", searching)
+    harness.divider_muted = False
+    status = await harness.status()
+    harness.check("feedback_lost in status", status["feedback_lost"], status)
+    locked = await harness.run(SEARCH_CYCLES + 2 * LOCK_LIMIT, lambda: harness.outputs["locked"])
+    harness.finish_searches()
+    harness.check("locked again", locked)
+    await harness.run(2)
+    status = await harness.status()
+    harness.check("feedback_lost clears with the lock", not status["feedback_lost"], status)
+    # the search after a release from a stored band is not counted
+    harness.check("retries unchanged", retry_count(harness) == retries, f"{retry_count(harness)}, was {retries}")
+
+    # STOPPED AFTER LOCK
+    harness.case = "feedback_stopped_locked"
+    await harness.run(40)
+    retries = retry_count(harness)
+    harness.divider_muted = True
+    start = harness.cycle_count
+    dropped = await harness.run(registers.FEEDBACK_STILL_CYCLES + 8, lambda: not harness.outputs["locked"])
+    harness.check("locked drops", dropped, f"{harness.cycle_count - start} cycles")
+    figures["locked_low_cycles"] = harness.cycle_count - start
+    searching = await harness.run(4, lambda: harness.outputs["preset"])
+    harness.check("search starts", searching)
+    harness.divider_muted = False
+    locked = await harness.run(SEARCH_CYCLES + 2 * LOCK_LIMIT, lambda: harness.outputs["locked"])
+    harness.finish_searches()
+    harness.check("locked again", locked)
+    harness.check("counted as a retry", retry_count(harness) == retries + 1, f"{retry_count(harness)}, was {retries}")
+
+    # STOPPED FOR GOOD
+    # each search reads every decision slow and releases on band 0, where the watchdog fires again
+    harness.case = "feedback_dead"
+    harness.divider_muted = True
+    failed = await harness.run(4 * (SEARCH_CYCLES + 20), lambda: harness.outputs["cal_fail"])
+    harness.finish_searches()
+    harness.check("cal_fail after the retries", failed, f"at cycle {harness.cycle_count}")
+    harness.check("never locked", not harness.outputs["locked"])
+    common_checks(harness, cal_fail=True, watchdogs=("feedback_lost",))
+    return figures
+
+
+async def watchdogs_quiet(harness):
+    """Neither watchdog fires through the bias wait and the search: the reference stops for 1 us
+    and div_out for the rest of the bias wait, and the search runs with preset high."""
+    await harness.reset()
+    await harness.begin(corner_blocks("ss", bias_start_s=150e-9), supply_time_s=0.0)
+    await harness.write(DIVISOR, 24)
+    figures = await harness.stop_reference(250, high=False)
+    harness.check("reference_lost not set in the bias wait", figures["reference_lost_ns"] is None, figures)
+    # internal: div_out comes back at the edge before the search's first load
+    harness.divider_muted = True
+    start = harness.cycle_count
+    await harness.run(registers.BIAS_WAIT_CYCLES, lambda: int(harness.dut.search_start.value))
+    harness.divider_muted = False
+    figures["still_cycles"] = harness.cycle_count - start
+    harness.check("div_out still longer than the watchdog", figures["still_cycles"] > registers.FEEDBACK_STILL_CYCLES,
+                  figures["still_cycles"])
+    locked = await harness.run(SEARCH_CYCLES + 2 * LOCK_LIMIT, lambda: harness.outputs["locked"])
+    harness.finish_searches()
+    harness.check("locked", locked, f"at cycle {harness.cycle_count}")
+    status = await harness.status()
+    harness.check("no watchdog in status", not status["reference_lost"] and not status["feedback_lost"], status)
+    common_checks(harness, searches=1, releases=1)
+    return figures
+
+
+# RESET, DISABLE AND N CHANGES PART WAY
+
+async def interrupted(harness):
+    """Disable and reset in the middle of a search and of a relock, and an N change in the middle of
+    a relock, one after another on one loop."""
+    await harness.reset()
+    blocks = corner_blocks("tt")
+    await harness.begin(blocks)
+    figures = {}
+
+    # DISABLE IN A SEARCH
+    harness.case = "disable_in_search"
+    loads = await harness.run(registers.BIAS_WAIT_CYCLES + SEARCH_CYCLES,
+                              lambda: harness.open_search is not None and len(harness.open_search.loads) == 3)
+    harness.check("third decision", loads)
+    await harness.write(CONTROL, 0)
+    await harness.run(2 * registers.BIAS_WAIT_CYCLES)
+    harness.check("search stopped", harness.outputs["preset"] and len(harness.aborted) == 1
+                  and not harness.releases, f"{len(harness.aborted)} aborted, {len(harness.releases)} releases")
+    await harness.write(CONTROL, ENABLE)
+    await lock_at(harness, 16)
+    harness.check("one whole search", len(harness.searches) == 1 and len(harness.releases) == 1,
+                  f"{len(harness.searches)} searches, {len(harness.releases)} releases")
+
+    # RESET IN A SEARCH
+    harness.case = "reset_in_search"
+    await harness.write(DIVISOR, 24)
+    loads = await harness.run(SEARCH_CYCLES, lambda: harness.open_search is not None
+                              and len(harness.open_search.loads) == 5)
+    harness.check("fifth decision", loads)
+    await harness.reset_pulse()
+    await lock_at(harness, 16)
+    harness.check("searched again at the default N", len(harness.aborted) == 2 and len(harness.searches) == 2
+                  and harness.releases[-1][2] == 16, f"{len(harness.aborted)} aborted, {harness.releases}")
+    harness.check("N reads the default", await harness.read(DIVISOR) == 16)
+
+    # N CHANGE IN A RELOCK
+    harness.case = "divisor_in_relock"
+    for divisor in (20, 24):
+        await harness.write(BAND_PAGE + divisor - 16, 0x80 | stored_band(blocks, divisor))
+    searches, releases, rises = len(harness.searches), len(harness.releases), len(harness.locked_rises)
+    await harness.write(DIVISOR, 24)
+    await harness.run(registers.PRESET_CYCLES + 20)
+    harness.check("still relocking", not harness.outputs["locked"] and len(harness.releases) == releases + 1)
+    start = harness.cycle_count
+    await harness.write(DIVISOR, 20)
+    locked = await harness.run(2 * LOCK_LIMIT, lambda: harness.outputs["locked"])
+    harness.check("locked at N = 20", locked and harness.releases[-1][1:] == (stored_band(blocks, 20), 20),
+                  harness.releases[releases:])
+    harness.check("one lock, two releases, no search", len(harness.locked_rises) == rises + 1
+                  and len(harness.releases) == releases + 2 and len(harness.searches) == searches)
+    figures["relock_after_second_change_ns"] = 4 * (harness.cycle_count - start)
+
+    # DISABLE IN A RELOCK
+    harness.case = "disable_in_relock"
+    releases = len(harness.releases)
+    await harness.write(DIVISOR, 24)
+    await harness.run(registers.PRESET_CYCLES + 20)
+    harness.check("still relocking", not harness.outputs["locked"] and len(harness.releases) == releases + 1)
+    await harness.write(CONTROL, 0)
+    await harness.run(registers.BIAS_WAIT_CYCLES)
+    harness.check("preset high and locked low", harness.outputs["preset"] and not harness.outputs["locked"])
+    searches = len(harness.searches)
+    await harness.write(CONTROL, ENABLE)
+    await lock_at(harness, 24)
+    harness.check("enabled again: one search at N = 24", len(harness.searches) == searches + 1
+                  and harness.releases[-1][2] == 24, harness.releases[releases:])
+
+    # RESET IN A RELOCK
+    harness.case = "reset_in_relock"
+    releases = len(harness.releases)
+    await harness.write(DIVISOR, 20)
+    await harness.run(registers.PRESET_CYCLES + 20)
+    harness.check("still relocking", not harness.outputs["locked"] and len(harness.releases) == releases + 1)
+    searches = len(harness.searches)
+    await harness.reset_pulse()
+    await lock_at(harness, 16)
+    harness.check("reset: one search at the default N", len(harness.searches) == searches + 1
+                  and harness.releases[-1][2] == 16, harness.releases[releases:])
+    common_checks(harness)
+    return figures
+
+
+async def offset_die(harness, corner, sigmas):
+    """A die whose window reads sigmas standard deviations off, with the loop's jitter: it locks
+    after power-up and after an N change, and holds."""
+    await harness.reset()
+    blocks = corner_blocks(corner)
+    await harness.begin(blocks)
+    harness.window_offset_s = sigmas * registers.WINDOW_SIGMA_PS * 1e-12
+    harness.window_noise_s = 2e-12
+    harness.plant.edge_jitter_s = 2e-12
+    await lock_at(harness, 20)
+    await holds(harness, 500)
+    await harness.write(BAND_PAGE + 8, 0x80 | stored_band(blocks, 24))
+    relock = await lock_at(harness, 24, 2 * LOCK_LIMIT)
+    await holds(harness, 500, "locked holds after the N change")
+    common_checks(harness, searches=1, releases=2)
+    readings = [reading for cycle, reading in harness.readings if cycle > harness.locked_rises[-1]] \
+        if harness.locked_rises else []
+    return {"reading_ps": round(1e12 * sum(readings) / len(readings), 1) if readings else None,
+            "window_ps": harness.window_ps, "relock_ns": 4 * relock}
+
+
 async def run_case(dut, name, body):
     record = results()
-    harness = Harness(dut, record, name)
+    harness = Harness(dut, record, name, CLOCK)
     start = time.process_time()
     try:
         figures = await body(harness)
@@ -411,15 +719,20 @@ async def run_case(dut, name, body):
 
 @cocotb.test()
 async def controller_cases(dut):
-    cocotb.start_soon(Clock(dut.clk, 4, unit="ns").start())
+    global CLOCK
+    CLOCK = Clock(dut.clk, 4, unit="ns")
+    CLOCK.start()
     results().expected_cases = [name for name, _ in CASES]
     results().write()
     for name, body in CASES:
         await run_case(dut, name, body)
 
 
+# each case at one corner or more; the tables' corner is named in the case
 CASES = (
-    ("cold_start", cold_start),
+    ("cold_start_tt", lambda harness: cold_start(harness, "tt")),
+    ("cold_start_ss", lambda harness: cold_start(harness, "ss")),
+    ("cold_start_ff", lambda harness: cold_start(harness, "ff")),
     ("bias_settling", bias_settling),
     ("search_errors", search_errors),
     ("end_code_low", end_code_low),
@@ -428,4 +741,11 @@ CASES = (
     ("unreachable", unreachable),
     ("past_band_zero", past_band_zero),
     ("calibrated_changes", calibrated_changes),
+    ("interrupted", interrupted),
+    ("reference_stopped", reference_stopped),
+    ("reference_stopped_slow_band", reference_stopped_slow_band),
+    ("feedback_stopped", feedback_stopped),
+    ("watchdogs_quiet", watchdogs_quiet),
+    ("offset_die_tt", lambda harness: offset_die(harness, "tt", 4)),
+    ("offset_die_ff", lambda harness: offset_die(harness, "ff", -4)),
 )

@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import logging
 import os
@@ -10,10 +11,12 @@ import cocotb
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
 from lomswallowpll import registers
-from lomswallowpll.model import Blocks, Plant, RingTable
+from lomswallowpll.logic_tables import TableError, read_table, table_path
+from lomswallowpll.model import Plant, RingTable
 
 PERIOD_PS = 4000
 EDGE_MARGIN_PS = 2  # a divider edge this close to a sampling edge makes no verdict
+TIE = 0.003  # a trial band this close to its threshold may read either way
 KEPT_EDGES = 2000
 RESET_RELEASE_CYCLES = 2
 LOG = logging.getLogger("lomswallowpll.logic")
@@ -23,7 +26,7 @@ DIVISOR = 0x01
 STATUS = 0x02
 BAND_PAGE = 0x10
 STATUS_BITS = {"locked": 0, "cal_fail": 1, "busy": 2, "refused": 3, "calibrating": 4, "searching": 5,
-               "captured": 6}
+               "reference_lost": 6, "feedback_lost": 7}
 OUTPUTS = ("band", "icp", "m", "a", "preset", "div_load", "locked", "cal_fail")
 RESET_OUTPUTS = ("reg_read_data",) + OUTPUTS
 
@@ -32,59 +35,15 @@ class HarnessError(Exception):
     pass
 
 
-# TT BLOCKS
-# The model bench's tt tables of the second loop (its run in the CI run at c82f208), the one place
-# that reads them. Ring: frequency at vmid of each band the model bench measures, and the tuning
-# rows at vmid and 80 mV either side, read as a parabola as the model reads them; RingTable
-# extends each row 0.1 V past its ends. Bands between measured ones take the period interpolated
-# in the code, and bands past 48 the period extended from 40 to 48 (3.6 ps a code), which puts
-# band 63 at 2.78 GHz at vmid; the ring bench's coverage at tt is 2.55 to 7.76 GHz over the
-# control range. Each band takes the tuning shape of the nearest measured row.
-RING_CONTROLS_V = (0.270152, 0.350152, 0.430152)
-RING_CENTRE_HZ = {
-    0: 7.25812e9, 1: 7.09453e9, 2: 6.93250e9, 3: 6.78628e9, 4: 6.61717e9,
-    5: 6.48921e9, 6: 6.34807e9, 7: 6.21678e9, 8: 6.07211e9, 9: 5.95554e9,
-    10: 5.83125e9, 11: 5.72348e9, 12: 5.60584e9, 13: 5.50983e9, 14: 5.39951e9,
-    15: 5.30586e9, 16: 5.19491e9, 17: 5.10414e9, 18: 5.01832e9, 19: 4.93389e9,
-    20: 4.84601e9, 21: 4.76640e9, 22: 4.69129e9, 23: 4.61823e9, 24: 4.53546e9,
-    25: 4.46666e9, 26: 4.39558e9, 27: 4.33482e9, 28: 4.26477e9, 29: 4.20316e9,
-    30: 4.14118e9, 31: 4.08377e9, 32: 4.01577e9, 33: 3.95804e9, 34: 3.90528e9,
-    35: 3.85524e9, 36: 3.79924e9, 40: 3.60345e9, 48: 3.26812e9,
-}
-RING_ROWS_HZ = {
-    9: (5.68667e9, 5.95554e9, 6.21448e9),
-    11: (5.46428e9, 5.72348e9, 5.97288e9),
-    13: (5.25765e9, 5.50983e9, 5.74691e9),
-    15: (5.06370e9, 5.30586e9, 5.54178e9),
-    18: (4.78384e9, 5.01832e9, 5.23974e9),
-    21: (4.54913e9, 4.76640e9, 4.98030e9),
-    24: (4.32335e9, 4.53546e9, 4.73362e9),
-    28: (4.06723e9, 4.26477e9, 4.45365e9),
-    32: (3.82836e9, 4.01577e9, 4.19284e9),
-}
-# code 18 at vmid, and against vctrl
-PUMP_UP_A = {18: 41.1393e-6}
-PUMP_DOWN_A = {18: 40.9698e-6}
-PUMP_TABLE = {18: [[0.2, 0.35, 0.5], [40.5809e-6, 41.1428e-6, 37.6439e-6], [38.6233e-6, 40.9726e-6, 38.1472e-6]]}
-
-
-def ring_centres():
-    """Frequency at vmid of every band: measured, else from the period in the code."""
-    measured = sorted(RING_CENTRE_HZ)
-    centres = {}
-    for band in range(64):
-        if band in RING_CENTRE_HZ:
-            centres[band] = RING_CENTRE_HZ[band]
-            continue
-        lower = max(code for code in measured if code < band)
-        upper = min((code for code in measured if code > band), default=None)
-        if upper is None:
-            # past the last measured band, along the last measured segment
-            lower, upper = measured[-2], measured[-1]
-        share = (band - lower) / (upper - lower)
-        period = (1 - share) / RING_CENTRE_HZ[lower] + share / RING_CENTRE_HZ[upper]
-        centres[band] = 1 / period
-    return centres
+# BLOCKS
+# Tables of the released ring at tt, ss and ff, written by lomswallowpll/logic_tables.py from the
+# model bench's blocks.json of a run (each file names its run) with every band filled in: bands
+# not read at vmid take the period interpolated in the code, bands past the last read one the
+# period extended along the last two, each with the shape of the nearest measured row.
+CORNERS = ("tt", "ss", "ff")
+# W that the emulated detector reads at each corner: the widest at ss until measured
+WINDOW_BY_CORNER_PS = {"tt": registers.WINDOW_PS, "ss": registers.WINDOW_WIDEST_PS, "ff": registers.WINDOW_PS}
+_TABLES = {}
 
 
 class ScalarRingTable(RingTable):
@@ -113,14 +72,17 @@ class ScalarRingTable(RingTable):
         return centre + offset * (slope + offset * curvature)
 
 
-def ring_table():
-    centre_index = RING_CONTROLS_V.index(0.350152)
-    rows = {}
-    for band, centre in ring_centres().items():
-        nearest = min(RING_ROWS_HZ, key=lambda code: (abs(code - band), code))
-        shape = RING_ROWS_HZ[nearest]
-        rows[band] = [centre * value / shape[centre_index] for value in shape]
-    return ScalarRingTable(np.array(RING_CONTROLS_V), rows)
+def corner_blocks(corner, **changes):
+    """The blocks of a corner's table, with the ring in scalar form, changed as given."""
+    if corner not in _TABLES:
+        try:
+            blocks = read_table(table_path(corner))
+        except TableError as error:
+            raise HarnessError(str(error)) from error
+        blocks.ring = ScalarRingTable(blocks.ring.controls, blocks.ring.frequencies)
+        blocks.notes = dict(blocks.notes, corner=corner)
+        _TABLES[corner] = blocks
+    return dataclasses.replace(_TABLES[corner], **changes) if changes else _TABLES[corner]
 
 
 def reach(blocks, band):
@@ -131,39 +93,39 @@ def reach(blocks, band):
             band_frequency(blocks, band, controls[-1] + 0.1) / centre)
 
 
-def tt_blocks(**changes):
-    figures = dict(ring=ring_table(), pump_up_a=dict(PUMP_UP_A), pump_down_a=dict(PUMP_DOWN_A),
-                   pump_table={code: [list(column) for column in columns] for code, columns in PUMP_TABLE.items()},
-                   resistor_ohm=8e3, c1_farad=8e-12, c2_farad=0.18135e-12, vmid=0.350152, vdd=0.7,
-                   static_offset_s=0.40081e-12, load_latency_cycles=25.0959,
-                   load_latency_by_divisor={16: 17.4359, 24: 25.0959}, bias_start_s=57.4312e-9,
-                   filter_tau_s=39.968e-6, bypass_step=0.000115952, bypass_drift=-0.000374612,
-                   preset_tau_s=3.5e-9, notes={"source": "model bench at tt, second loop"})
-    figures.update(changes)
-    return Blocks(**figures)
-
-
 def band_frequency(blocks, band, control=None, scale=1.0):
     return float(blocks.ring.frequency(band, blocks.vmid if control is None else control)) * scale
 
 
-def threshold_hz(blocks, divisor):
-    """Ring frequency above which a decision reads fast: the reload latency delays the count."""
+def decision_edges(decision):
+    """K of a search decision, counted from 0: the first ones are coarse."""
+    return registers.SEARCH_COARSE_EDGES if decision < registers.SEARCH_COARSE_DECISIONS else registers.SEARCH_EDGES
+
+
+def threshold_hz(blocks, divisor, edges=registers.SEARCH_EDGES):
+    """Ring frequency above which a decision of K edges reads fast: the reload latency delays the count."""
     latency = blocks.latency(divisor) / divisor
-    return divisor * registers.REFERENCE_HZ * (1 + (latency - 1) / registers.SEARCH_EDGES)
+    return divisor * registers.REFERENCE_HZ * (1 + (latency - 1) / edges)
 
 
 def expected_bands(blocks, divisor, scale):
-    """Bands a settled search may end on: the boundary at the threshold and its neighbour."""
-    threshold = threshold_hz(blocks, divisor)
+    """Bands a search of the settled ring may end on: each decision against its own threshold, both
+    ways where the trial band is within 0.3% of it, and both bands of the nearest-band decision."""
     rates = [band_frequency(blocks, band, scale=scale) for band in range(64)]
-    fast = [band for band in range(64) if rates[band] >= threshold]
-    boundary = max(fast) if fast else 0
-    allowed = {boundary, min(boundary + 1, 63)}
-    # a threshold within 0.3% of a band may fall either way
-    for band in (boundary, boundary + 1):
-        if 0 <= band < 64 and abs(rates[band] / threshold - 1) < 0.003:
-            allowed |= {max(band - 1, 0), min(band + 1, 63)}
+    allowed = set()
+
+    def walk(decision, code):
+        if decision == 6:
+            allowed.update({63} if code == 63 else {code, code + 1})
+            return
+        trial = code | (32 >> decision)
+        ratio = rates[trial] / threshold_hz(blocks, divisor, decision_edges(decision))
+        if ratio > 1 - TIE:
+            walk(decision + 1, trial)
+        if ratio < 1 + TIE:
+            walk(decision + 1, code)
+
+    walk(0, 0)
     return allowed
 
 
@@ -198,6 +160,64 @@ def results_path():
 
 # HARNESS
 
+class HarnessPlant(Plant):
+    """The model's plant, keeping the detector's pairs of edges for the lock window, with a run that
+    has no reference edge.
+
+    The pairs replay the plant's tri-state rule: a pulse starts at the first edge of either input
+    and both end at the other input's edge, so each reset pairs a reference edge (as the detector
+    sees it, static offset included) with a divider edge. A plant whose detector no longer follows
+    that rule raises."""
+
+    def __init__(self, *args, **options):
+        self.pairs = []  # (reference, divider) of each reset, plant seconds
+        self._up_start = None
+        self._down_start = None
+        super().__init__(*args, **options)
+
+    def _reference_event(self):
+        before = self.detector
+        super()._reference_event()
+        if self.preset:
+            return
+        if before < 0 and self.detector == 0:
+            self.pairs.append((self.time, self._down_start))
+        elif before == 0 and self.detector > 0:
+            self._up_start = self.time
+
+    def _run(self, until):
+        state = self.detector
+        edges = super()._run(until)
+        if not self.preset:
+            for edge in edges:
+                if state > 0:
+                    self.pairs.append((self._up_start, edge))
+                    state = 0
+                elif state == 0:
+                    self._down_start = edge
+                    state = -1
+        if state != self.detector:
+            raise HarnessError("the plant's detector no longer follows the tri-state rule that the window replays")
+        return edges
+
+    def _rails(self):
+        # the pump cannot drive the filter past the supply; the model's filter has no such limit
+        self.control = min(max(self.control, 0.0), self.blocks.vdd)
+        self.zero = min(max(self.zero, 0.0), self.blocks.vdd)
+
+    def step(self, *args, **options):
+        edges = super().step(*args, **options)
+        self._rails()
+        return edges
+
+    def coast(self, duration):
+        """Run on with no reference edge."""
+        edges = self._run(self.time + duration)
+        self.divider_edges.extend(edges)
+        self._rails()
+        return edges
+
+
 class Search:
     def __init__(self, divisor, scale):
         self.divisor = divisor
@@ -205,15 +225,18 @@ class Search:
         self.loads = []  # (time ps, band)
         self.biases = []  # ring bias at each load, share of settled
         self.result = None
+        self.muted = False  # div_out muted at a load: decisions are checked, the band is not
 
 
 class Harness:
-    """Steps the plant at every reference edge and drives div_out at the plant's edges."""
+    """Steps the plant at every reference edge, drives div_out at the plant's edges and the lock
+    window from the plant's phase error."""
 
-    def __init__(self, dut, results, case):
+    def __init__(self, dut, results, case, clock=None):
         self.dut = dut
         self.results = results
         self.case = case
+        self.clock = clock
         self.plant = None
         self.blocks = None
         self.at_falling = False
@@ -225,6 +248,7 @@ class Harness:
         self.outputs = {}
         self.previous = {}
         self.searches = []
+        self.aborted = []  # searches cut short by reset or disable
         self.open_search = None
         self.releases = []  # (cycle, band, divisor)
         self.release_pumps = []  # (divisor, icp)
@@ -233,13 +257,28 @@ class Harness:
         self.cal_fail_rises = []
         self.pending_table = {}  # divisor -> expected band from a calibrate-all search
         self.mixed_loads = []  # loads in the period that M or A changed
+        # lock window: W of the corner, the die's reading offset and the reading's noise
+        self.window_ps = registers.WINDOW_PS
+        self.window_offset_s = 0.0
+        self.window_noise_s = 0.0
+        self.window_random = np.random.default_rng(7)
+        self.readings = deque(maxlen=KEPT_EDGES)  # (cycle, reading s)
+        self.divider_muted = False
+        self.flags = {"reference_lost": 0, "feedback_lost": 0}
+        self.flag_rises = {name: [] for name in self.flags}
 
     def check(self, name, passed, detail=""):
         return self.results.check(self.case, name, passed, detail)
 
     # BUS AND RESET
 
+    def _cancel_drivers(self):
+        for driver in self.drivers:
+            driver.cancel()
+        self.drivers = []
+
     async def reset(self, cycles=3):
+        """Reset before a plant exists, with the detector's window cleared."""
         dut = self.dut
         await FallingEdge(dut.clk)
         dut.rst_n.value = 0
@@ -247,9 +286,9 @@ class Harness:
         dut.reg_address.value = 0
         dut.reg_write_data.value = 0
         dut.div_out.value = 0
-        for driver in self.drivers:
-            driver.cancel()
-        self.drivers = []
+        dut.lock_window.value = 0
+        dut.lock_window_wide.value = 0
+        self._cancel_drivers()
         for _ in range(cycles):
             await RisingEdge(dut.clk)
         await FallingEdge(dut.clk)
@@ -259,6 +298,17 @@ class Harness:
         for _ in range(RESET_RELEASE_CYCLES):
             await RisingEdge(dut.clk)
         await FallingEdge(dut.clk)
+        self.at_falling = True
+
+    async def reset_pulse(self, cycles=3):
+        """Reset in the middle of a case, with the plant running on."""
+        await self._falling()
+        self.dut.rst_n.value = 0
+        self.abort_search()
+        for _ in range(cycles):
+            await self.cycle()
+        await FallingEdge(self.dut.clk)
+        self.dut.rst_n.value = 1
         self.at_falling = True
 
     async def _falling(self):
@@ -300,16 +350,22 @@ class Harness:
     def _read_outputs(self):
         return {name: self._integer(name) for name in OUTPUTS}
 
+    def _read_flags(self):
+        # internal: the watchdogs' flags have no port of their own
+        return {"reference_lost": int(self.dut.reference_lost.value),
+                "feedback_lost": int(self.dut.lock_monitor.feedback_lost.value)}
+
     async def begin(self, blocks, **plant_options):
         """Create the plant at the next reference edge from the controller's outputs there."""
         self.blocks = blocks
+        self.window_ps = WINDOW_BY_CORNER_PS[blocks.notes.get("corner", "tt")]
         self.at_falling = False
         await RisingEdge(self.dut.clk)
         await ReadOnly()
         outputs = self._read_outputs()
         self.start_ps = cocotb.utils.get_sim_time("ps")
-        self.plant = Plant(blocks, outputs["band"], outputs["icp"], 4 * outputs["m"] + outputs["a"],
-                           bypass=bool(outputs["preset"]), **plant_options)
+        self.plant = HarnessPlant(blocks, outputs["band"], outputs["icp"], 4 * outputs["m"] + outputs["a"],
+                                  bypass=bool(outputs["preset"]), **plant_options)
         self.plant.preset = bool(outputs["preset"])
         self._step(outputs)
 
@@ -325,18 +381,44 @@ class Harness:
         if now - self.start_ps != round(self.plant.time * 1e12):
             raise HarnessError(f"plant at {self.plant.time * 1e12:.0f} ps, simulation at {now - self.start_ps} ps")
         self._events(outputs, divisor, now)
+        self.plant.pairs = []
         edges = self.plant.step(band=outputs["band"], code=outputs["icp"], divisor=divisor,
                                 preset=bool(outputs["preset"]), load=bool(outputs["div_load"]),
                                 bypass=bool(outputs["preset"]))
-        times = [self.start_ps + round(edge * 1e12) for edge in edges]
-        times = [max(time, now + 1) for time in times]
-        if times:
-            self.drivers.append(cocotb.start_soon(self._drive(times)))
-            self.drivers = [driver for driver in self.drivers if not driver.done()]
-        self.edges.extend(times)
+        self._drive_edges(edges, now)
+        if outputs["preset"]:
+            # preset clears the detector's window flop
+            self._start([(now + 1, 0, 0)], self._drive_window)
+        elif not self.divider_muted:
+            self._window(self.plant.pairs, now)
         self.previous = self.outputs
         self.outputs = outputs
         self.cycle_count += 1
+
+    def _start(self, items, driver):
+        if items:
+            self.drivers.append(cocotb.start_soon(driver(items)))
+            self.drivers = [task for task in self.drivers if not task.done()]
+
+    def _drive_edges(self, edges, now):
+        if self.divider_muted:
+            return
+        times = [max(self.start_ps + round(edge * 1e12), now + 1) for edge in edges]
+        self._start(times, self._drive)
+        self.edges.extend(times)
+
+    def _window(self, pairs, now):
+        """The detector's window flops, updated at the later edge of each pair."""
+        updates = []
+        for reference, divider in pairs:
+            reading = divider - reference + self.blocks.static_offset_s + self.window_offset_s
+            if self.window_noise_s:
+                reading += self.window_random.normal(0, self.window_noise_s)
+            self.readings.append((self.cycle_count, reading))
+            width = self.window_ps * 1e-12
+            time = max(self.start_ps + round(max(reference, divider) * 1e12), now + 1)
+            updates.append((time, int(abs(reading) <= width), int(abs(reading) <= 2 * width)))
+        self._start(updates, self._drive_window)
 
     async def _drive(self, times):
         for time in times:
@@ -350,6 +432,14 @@ class Harness:
             await Timer(high, unit="ps")
             self.dut.div_out.value = 0
 
+    async def _drive_window(self, updates):
+        for time, narrow, wide in updates:
+            now = cocotb.utils.get_sim_time("ps")
+            if time > now:
+                await Timer(time - now, unit="ps")
+            self.dut.lock_window.value = narrow
+            self.dut.lock_window_wide.value = wide
+
     async def run(self, limit, until=None):
         """Up to limit cycles; True once until() holds."""
         for _ in range(limit):
@@ -358,17 +448,91 @@ class Harness:
                 return True
         return until is None
 
+    # REFERENCE STOP
+
+    async def stop_reference(self, cycles, high=False):
+        """Stop clk for cycles periods, high after a rising edge or low after a falling one, with the
+        plant running on and div_out following it; clk starts again on its grid. Returns the time
+        (ns from the last rising edge) at which locked and reference_lost were first seen low and
+        high, and the longest divider gap in the stop (ns)."""
+        dut = self.dut
+        if self.clock is None:
+            raise HarnessError("the case has no clock to stop")
+        await self.cycle()
+        last_ps = cocotb.utils.get_sim_time("ps")
+        if high:
+            await Timer(1, unit="ps")
+        else:
+            await FallingEdge(dut.clk)
+        self.clock.stop()
+        resume_ps = self.start_ps + round(self.plant.time * 1e12)
+        await Timer(resume_ps - cocotb.utils.get_sim_time("ps"), unit="ps")
+        figures = {"locked_low_ns": None, "reference_lost_ns": None}
+        previous_edge = self.edges[-1] if self.edges else None
+        longest = 0
+        for index in range(cycles):
+            now = cocotb.utils.get_sim_time("ps")
+            edges = self.plant.coast(self.plant.period)
+            self._drive_edges(edges, now)
+            for time in (self.start_ps + round(edge * 1e12) for edge in edges):
+                if previous_edge is not None:
+                    longest = max(longest, time - previous_edge)
+                previous_edge = time
+            # the last period ends half a period early, where clk starts low
+            await Timer(PERIOD_PS if index < cycles - 1 else PERIOD_PS // 2, unit="ps")
+            elapsed = (cocotb.utils.get_sim_time("ps") - last_ps) / 1e3
+            if figures["locked_low_ns"] is None and not int(dut.locked.value):
+                figures["locked_low_ns"] = elapsed
+            if figures["reference_lost_ns"] is None and int(dut.reference_lost.value):
+                figures["reference_lost_ns"] = elapsed
+        self.clock.start(start_high=False)
+        self.at_falling = False
+        figures["longest_gap_ns"] = longest / 1e3
+        return figures
+
     # EVENTS
 
     def _events(self, outputs, divisor, now):
         previous = self.outputs
+        self._track_searches(outputs, previous, divisor, now)
+        if previous:
+            if outputs["locked"] and not previous["locked"]:
+                self.locked_rises.append(self.cycle_count)
+            if previous["locked"] and not outputs["locked"]:
+                self.locked_falls.append(self.cycle_count)
+            if outputs["cal_fail"] and not previous["cal_fail"]:
+                self.cal_fail_rises.append(self.cycle_count)
+        flags = self._read_flags()
+        for name, value in flags.items():
+            if value and not self.flags[name]:
+                self.flag_rises[name].append(self.cycle_count)
+        self.flags = flags
+
+    def _track_searches(self, outputs, previous, divisor, now):
+        """Loads and releases: each search's decisions, and each release's band and pump code."""
+        search = self.open_search
+        if search is not None and not outputs["div_load"]:
+            # no load or release when one was due: reset or disable cut the search short, unless its
+            # decisions were all made (calibrate-all presets the loop at another N after the last)
+            due = search.loads[-1][0] + (decision_edges(len(search.loads) - 1) + 2) * PERIOD_PS
+            if now > due + 2 * PERIOD_PS:
+                self._close_search(None, aborted=len(search.loads) < 6)
         if outputs["div_load"] and outputs["preset"]:
-            if self.open_search is not None and self.open_search.divisor != divisor:
+            search = self.open_search
+            if search is not None and search.divisor != divisor:
                 self._close_search(None)
+            elif search is not None:
+                # a load off the decision's time starts a new search: the open one was cut short
+                expected = search.loads[-1][0] + (decision_edges(len(search.loads) - 1) + 2) * PERIOD_PS
+                if len(search.loads) >= 7:
+                    self._close_search(None)
+                elif now != expected:
+                    self._close_search(None, aborted=True)
             if self.open_search is None:
                 self.open_search = Search(divisor, self.plant.frequency_scale)
             self.open_search.loads.append((now, outputs["band"]))
             self.open_search.biases.append(self.plant.bias_copy)
+            self.open_search.muted |= self.divider_muted
         if outputs["div_load"] and previous and 4 * previous["m"] + previous["a"] != divisor:
             self.mixed_loads.append(self.cycle_count)
         if outputs["div_load"] and not outputs["preset"]:
@@ -377,47 +541,53 @@ class Harness:
                 self._close_search(outputs["band"] if self.open_search.divisor == divisor else None)
             self.releases.append((self.cycle_count, outputs["band"], divisor))
             self.release_pumps.append((divisor, outputs["icp"]))
-        if previous:
-            if outputs["locked"] and not previous["locked"]:
-                self.locked_rises.append(self.cycle_count)
-            if previous["locked"] and not outputs["locked"]:
-                self.locked_falls.append(self.cycle_count)
-            if outputs["cal_fail"] and not previous["cal_fail"]:
-                self.cal_fail_rises.append(self.cycle_count)
+
+    def abort_search(self):
+        if self.open_search is not None:
+            self._close_search(None, aborted=True)
 
     def finish_searches(self):
         if self.open_search is not None:
             self._close_search(None)
 
-    def _flag(self, load_ps):
+    def _flag(self, load_ps, edges=registers.SEARCH_EDGES):
         """Whether the K-th divider edge after the load's clear came before the K-th reference edge."""
         clear_end = load_ps + PERIOD_PS // 2
-        sample = load_ps + registers.SEARCH_EDGES * PERIOD_PS
+        sample = load_ps + edges * PERIOD_PS
         if any(abs(edge - clear_end) <= EDGE_MARGIN_PS for edge in self.edges):
             return None
         counted = sorted(edge for edge in self.edges if clear_end < edge <= sample + EDGE_MARGIN_PS)
-        if len(counted) < registers.SEARCH_EDGES:
+        if len(counted) < edges:
             return False
-        edge = counted[registers.SEARCH_EDGES - 1]
+        edge = counted[edges - 1]
         if abs(edge - sample) <= EDGE_MARGIN_PS:
             return None
         return edge < sample
 
-    def _close_search(self, result):
+    def _close_search(self, result, aborted=False):
+        """Check each decision against the divider edges that it counted. A search cut short is
+        checked up to its last decision with a successor, and kept apart from the whole ones."""
         search, self.open_search = self.open_search, None
-        self.searches.append(search)
         loads = search.loads
-        name = f"search {len(self.searches)} (N = {search.divisor})"
+        if aborted:
+            self.aborted.append(search)
+            name = f"aborted search {len(self.aborted)} (N = {search.divisor})"
+        else:
+            self.searches.append(search)
+            name = f"search {len(self.searches)} (N = {search.divisor})"
         code, trial_bit = 0, 32
         for decision in range(6):
             trial = code | trial_bit
             if decision >= len(loads):
-                self.check(f"{name}: decisions", False, f"{len(loads)} loads")
+                if not aborted:
+                    self.check(f"{name}: decisions", False, f"{len(loads)} loads")
                 return
             if not self.check(f"{name}: decision {decision + 1} band", loads[decision][1] == trial,
                               f"band {loads[decision][1]}, expected {trial}"):
                 return
-            flag = self._flag(loads[decision][0])
+            if aborted and decision + 1 >= len(loads):
+                return
+            flag = self._flag(loads[decision][0], decision_edges(decision))
             if flag is None:
                 # a tie: follow the controller
                 if decision + 1 < len(loads):
@@ -426,6 +596,11 @@ class Harness:
                     flag = decision == 5
             code = trial if flag else code
             trial_bit >>= 1
+        if aborted:
+            if len(loads) == 7:
+                self.check(f"{name}: nearest-band decision", loads[6][1] == code,
+                           f"band {loads[6][1]}, expected {code}")
+            return
         if code == 63:
             expected = 63
             self.check(f"{name}: no decision past band 63", len(loads) == 6, f"{len(loads)} loads")
@@ -433,7 +608,7 @@ class Harness:
             if not self.check(f"{name}: nearest-band decision", len(loads) == 7 and loads[6][1] == code,
                               f"{len(loads)} loads, last band {loads[-1][1]}, expected {code}"):
                 return
-            flag = self._flag(loads[6][0])
+            flag = self._flag(loads[6][0], decision_edges(6))
             if flag is None:
                 flag = result == code + 1
             expected = code + 1 if flag else code
@@ -441,6 +616,8 @@ class Harness:
             self.pending_table[search.divisor] = expected
         else:
             self.check(f"{name}: result", result == expected, f"band {result}, expected {expected}")
+        if search.muted:
+            return
         allowed = expected_bands(self.blocks, search.divisor, search.scale)
         self.check(f"{name}: nearest band", expected in allowed,
                    f"band {expected}, settled ring allows {sorted(allowed)}")

@@ -21,20 +21,19 @@ def program(divisor):
 # CONTROLLER
 # the RTL's constants; the model's copy of the controller reads the same ones
 SEARCH_EDGES = 32  # K, divider edges a search decision counts
-LOCK_WINDOW_CYCLES = 64
-LOSS_COUNT = 2  # accumulated edge difference that drops locked
+# the first decisions choose bits 5 to 3, 8 codes or more apart, where a reading biased by the
+# reload latency over 8 edges (1.1% at N = 16) moves the result by one code at most; seven
+# decisions then take 3 x 10 + 4 x 34 = 166 periods (0.66 us) against 238
+SEARCH_COARSE_DECISIONS = 3
+SEARCH_COARSE_EDGES = 8
+LOCK_WINDOW_CYCLES = 64  # window that counts lock time for RETRY_CLEAR_WINDOWS
+LOSS_COUNT = 2  # move of the edge count from its value at lock that drops locked
 RETRIES = 2  # neighbour bands tried before cal_fail
 PRESET_CYCLES = 5  # 20 ns filter preset at an N change
 # 100 ns: the ring's starve node settles within 1 mV 79 ns after the supply ramp at ss, the
 # slowest corner (start-up run of the model bench), so 21 ns of margin
 BIAS_WAIT_CYCLES = 25
-CAPTURE_CYCLES = 500  # 2 us from release to capture
-CAPTURE_WINDOWS = CAPTURE_CYCLES // LOCK_WINDOW_CYCLES  # judged at window ends, so 1.8 us
-CAPTURE_QUIET_WINDOWS = 2  # windows with no change that count as capture
-# a span this long with no change excludes any error over 1 / 512 (0.2%); a 0.3% error slips
-# an edge every 333 cycles
-QUIET_WINDOWS = 8
-REBASE_CYCLES = 2  # from release to the first window, past the synchroniser
+REBASE_CYCLES = 2  # from release to the first count, past the synchroniser
 RETRY_CLEAR_WINDOWS = 64  # windows of lock that forgive earlier retries
 DEFAULT_DIVISOR = 16
 RESET_BAND = 32
@@ -43,12 +42,22 @@ RESET_BAND = 32
 # provisional until the window's reading over mismatch seeds is measured at every corner
 # W, half width of the detector's lock window at tt (lock_window); lock_window_wide reads 2 W
 WINDOW_PS = 60
-# R, consecutive in-window cycles for locked: over 2 W / 12 ps for the widest W at any corner,
-# so that a 0.3% error (12 ps a cycle) crosses the window first
+WINDOW_WIDEST_PS = 100  # W at ss, the widest corner, until measured
+WINDOW_SIGMA_PS = 12  # spread of the window's reading at lock over mismatch seeds, until measured
+# R, consecutive in-window cycles for locked: a 0.3% error moves the phase 12 ps a cycle, so it
+# crosses 2 W in 2 x 100 / 12 = 17 cycles at the widest W and can never stay R; 24 holds up to
+# W = 144 ps (96 ns)
 LOCK_IN_CYCLES = 24
-LOCK_OUT_CYCLES = 4  # D, consecutive cycles outside 2 W that drop locked
-LOCK_CAPTURE_CYCLES = 256  # release to locked, else the capture timeout
+# D, consecutive cycles outside 2 W that drop locked: 4 ps rms of reading noise on a die 4 sigma
+# off (48 ps) is 18 sigma from 2 W, and a lost loop (over 0.3%) leaves 2 W and drops within
+# 20 + D cycles
+LOCK_OUT_CYCLES = 4
+# release to locked, else the capture timeout: the loop settles inside W in 0.1 to 0.3 us and R
+# adds 0.1 us, so 1.02 us leaves three times; a pinned ring moves the count within it from
+# 0.4% up, which gives the neighbour's side
+LOCK_CAPTURE_CYCLES = 256
 REFERENCE_STILL_EDGES = 4  # divider edges with no change of the reference count
-FEEDBACK_STILL_CYCLES = 8  # reference cycles with no divider edge, over the longest reload gap
-SEARCH_COARSE_DECISIONS = 3  # first decisions, which count fewer edges
-SEARCH_COARSE_EDGES = 8
+# reference cycles with no divider edge: over twice the longest gap while the loop is released,
+# a release reload or a period of the slowest band's floor at N = 24 (about 14 ns at ss, so 4 or
+# 5 still cycles with the synchroniser)
+FEEDBACK_STILL_CYCLES = 8

@@ -9,6 +9,7 @@ module pll_band_search
   input  logic       search_flag,  // divider domain
   output logic [5:0] band,
   output logic       load,
+  output logic       coarse,       // this decision counts SEARCH_COARSE_EDGES; set with its load
   output logic       busy,
   output logic       done          // one cycle, result on band
 );
@@ -22,6 +23,7 @@ module pll_band_search
   logic [5:0]           trial_bit;
   logic [2:0]           decision;
   logic [WAIT_BITS-1:0] wait_count;
+  logic [WAIT_BITS-1:0] wait_last;
   logic                 alternate;
   logic [5:0]           trial;
   logic [5:0]           kept;
@@ -39,15 +41,18 @@ module pll_band_search
   end
 
   // DECISIONS
-  // flag_sync at the (K+2)-th edge after a load holds the flag as sampled at the K-th edge
+  // flag_sync at the (K+2)-th edge after a load holds the flag as sampled at the K-th edge; the
+  // first SEARCH_COARSE_DECISIONS decisions count SEARCH_COARSE_EDGES, the rest SEARCH_EDGES
   assign trial    = code | trial_bit;
   assign kept     = flag_sync ? trial : code;
   assign next_bit = trial_bit >> 1;
+  assign wait_last = coarse ? WAIT_BITS'(SEARCH_COARSE_EDGES + 1) : WAIT_BITS'(SEARCH_EDGES + 1);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       band       <= 6'(RESET_BAND);
       load       <= 1'b0;
+      coarse     <= 1'b0;
       busy       <= 1'b0;
       done       <= 1'b0;
       code       <= '0;
@@ -68,19 +73,21 @@ module pll_band_search
         decision   <= '0;
         band       <= 6'b100000;
         load       <= 1'b1;
+        coarse     <= SEARCH_COARSE_DECISIONS > 0;
         wait_count <= '0;
         alternate  <= 1'b0;
       end else if (busy) begin
         // nearest-band decision: c and c + 1 on alternate reference cycles
         if (alternate)
           band <= (band == code) ? code + 1'b1 : code;
-        if (wait_count != WAIT_BITS'(SEARCH_EDGES + 1)) begin
+        if (wait_count != wait_last) begin
           wait_count <= wait_count + 1'b1;
         end else if (decision < 3'(LAST_SAR)) begin
           code       <= kept;
           trial_bit  <= next_bit;
           band       <= kept | next_bit;
           load       <= 1'b1;
+          coarse     <= 4'(decision) + 1'b1 < 4'(SEARCH_COARSE_DECISIONS);
           wait_count <= '0;
           decision   <= decision + 1'b1;
         end else if (decision == 3'(LAST_SAR)) begin
@@ -94,6 +101,7 @@ module pll_band_search
             band       <= kept;
             alternate  <= 1'b1;
             load       <= 1'b1;
+            coarse     <= 1'b0;
             wait_count <= '0;
             decision   <= decision + 1'b1;
           end

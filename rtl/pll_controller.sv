@@ -1,10 +1,12 @@
-// PLL controller: start-up, band search, lock detection and registers.
+// PLL controller: start-up, band search, lock detection, watchdogs and registers.
 module pll_controller
   import pll_controller_pkg::*;
 (
   input  logic       clk,             // reference, 250 MHz
   input  logic       rst_n,
   input  logic       div_out,         // divider output, asynchronous to clk
+  input  logic       lock_window,     // detector: last phase error inside +-W, asynchronous
+  input  logic       lock_window_wide, // detector: inside +-2W, asynchronous
   input  logic       reg_write,
   input  logic [5:0] reg_address,
   input  logic [7:0] reg_write_data,
@@ -20,6 +22,7 @@ module pll_controller
 );
 
   localparam int COUNT_BITS = 8;
+  localparam int REFERENCE_BITS = 3;
   localparam int WAIT_BITS = $clog2(BIAS_WAIT_CYCLES + PRESET_CYCLES + 1);
   localparam int RETRY_BITS = $clog2(RETRIES + 1);
   localparam logic [3:0] LAST_INDEX = 4'(DIVISOR_COUNT - 1);
@@ -43,15 +46,29 @@ module pll_controller
   logic                       search_load;
   logic                       search_clear;   // search_load up to the next falling edge
   logic                       load_seen;      // search_load at the falling edge
+  logic                       search_coarse;
   logic                       search_busy;
   logic                       search_done;
   logic                       search_active;  // band comes from the search
-  logic                       captured;
+  logic                       monitor_reset_n;
   logic                       monitor_locked;
   logic                       timeout;
   logic                       loss;
   logic                       slow;
+  logic                       moved;
+  logic                       feedback_lost;
   logic                       proven;
+  logic [REFERENCE_BITS-1:0]  reference_count;
+  logic [REFERENCE_BITS-1:0]  reference_gray;
+  logic                       reference_still;  // divider domain
+  logic                       still_meta;
+  logic                       still_sync;
+  logic                       reference_lost;   // set asynchronously, released on clk
+  logic                       reference_release;
+  logic                       lost_meta;
+  logic                       lost_sync;
+  logic                       reference_flag;   // status: held until locked again
+  logic                       feedback_flag;
   logic                       enable;
   logic [3:0]                 divisor_index;
   logic                       divisor_request;
@@ -97,13 +114,62 @@ module pll_controller
 
   assign search_clear = search_load & ~load_seen;
 
+  // REFERENCE COUNT
+  // on the falling edge, so that the divider domain samples it half a period from a locked edge
+  always_ff @(negedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      reference_count <= '0;
+      reference_gray  <= '0;
+    end else begin
+      reference_count <= reference_count + 1'b1;
+      reference_gray  <= (reference_count + 1'b1) ^ ((reference_count + 1'b1) >> 1);
+    end
+  end
+
+  // REFERENCE LOSS
+  // Set asynchronously from the divider domain, since clk has stopped. The set holds until the
+  // divider domain sees the reference again, and the release waits for that through two flops,
+  // so the set never ends while D differs from Q. The lock monitor is cleared while it is high.
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      still_meta <= 1'b0;
+      still_sync <= 1'b0;
+      lost_meta  <= 1'b0;
+      lost_sync  <= 1'b0;
+    end else begin
+      still_meta <= reference_still;
+      still_sync <= still_meta;
+      lost_meta  <= reference_lost;
+      lost_sync  <= lost_meta;
+    end
+  end
+
+  // released once the search that it starts runs
+  assign reference_release = search_busy & ~still_sync;
+
+  // one asynchronous load only: reset clears it at the next edge, and the reset clears
+  // reference_still at once
+  always_ff @(posedge clk or posedge reference_still) begin
+    if (reference_still)
+      reference_lost <= 1'b1;
+    else
+      reference_lost <= reset_n & reference_lost & ~reference_release;
+  end
+
+  assign monitor_reset_n = reset_n & ~reference_lost;
+
   // BLOCKS
-  pll_divider_counter #(.COUNT_BITS(COUNT_BITS)) divider_counter (
-    .div_out      (div_out),
-    .rst_n        (reset_n),
-    .search_clear (search_clear),
-    .gray         (gray),
-    .search_flag  (search_flag)
+  // the watchdogs are armed while the loop is released: preset is low only in TRACK
+  pll_divider_counter #(.COUNT_BITS(COUNT_BITS), .REFERENCE_BITS(REFERENCE_BITS)) divider_counter (
+    .div_out         (div_out),
+    .rst_n           (reset_n),
+    .search_clear    (search_clear),
+    .coarse          (search_coarse),
+    .reference_gray  (reference_gray),
+    .watch           (~preset),
+    .gray            (gray),
+    .search_flag     (search_flag),
+    .reference_still (reference_still)
   );
 
   pll_band_search band_search (
@@ -114,21 +180,25 @@ module pll_controller
     .search_flag (search_flag),
     .band        (search_band),
     .load        (search_load),
+    .coarse      (search_coarse),
     .busy        (search_busy),
     .done        (search_done)
   );
 
   pll_lock_monitor #(.COUNT_BITS(COUNT_BITS)) lock_monitor (
-    .clk      (clk),
-    .rst_n    (reset_n),
-    .gray     (gray),
-    .track    (state == TRACK),
-    .captured (captured),
-    .locked   (monitor_locked),
-    .timeout  (timeout),
-    .loss     (loss),
-    .slow     (slow),
-    .proven   (proven)
+    .clk              (clk),
+    .rst_n            (monitor_reset_n),
+    .gray             (gray),
+    .lock_window      (lock_window),
+    .lock_window_wide (lock_window_wide),
+    .track            (state == TRACK),
+    .locked           (monitor_locked),
+    .timeout          (timeout),
+    .loss             (loss),
+    .slow             (slow),
+    .moved            (moved),
+    .feedback_lost    (feedback_lost),
+    .proven           (proven)
   );
 
   pll_registers registers (
@@ -155,9 +225,9 @@ module pll_controller
   // both loads are registered, never high together and never change at the same edge
   assign band     = search_active ? search_band : hold_band;
   assign div_load = search_load | release_load;
-  assign locked   = monitor_locked;
+  assign locked   = monitor_locked;  // cleared at once by a reference loss
   assign store    = search_done && search_active;
-  assign status   = {1'b0, captured, search_busy, calibrating | calibrate_pending, 1'b0,
+  assign status   = {feedback_flag, reference_flag, search_busy, calibrating | calibrate_pending, 1'b0,
                      state != TRACK && state != IDLE, cal_fail, locked};
 
   assign stored_entry = band_table[divisor_index*7 +: 7];
@@ -186,6 +256,8 @@ module pll_controller
       from_stored       <= 1'b0;
       retries           <= '0;
       cal_fail          <= 1'b0;
+      reference_flag    <= 1'b0;
+      feedback_flag     <= 1'b0;
     end else begin
       search_start <= 1'b0;
       search_abort <= 1'b0;
@@ -194,6 +266,15 @@ module pll_controller
         calibrate_pending <= 1'b1;
       if (divisor_request)
         divisor_pending <= 1'b1;
+      // status of the last loss: held through the search it starts, until locked again
+      if (monitor_locked)
+        reference_flag <= 1'b0;
+      else if (lost_sync)
+        reference_flag <= 1'b1;
+      if (monitor_locked)
+        feedback_flag <= 1'b0;
+      else if (feedback_lost)
+        feedback_flag <= 1'b1;
       // hand band over from the search a cycle after hold_band takes its result, so that the
       // output mux switches between equal values
       if (search_active && !search_busy && !search_start && !search_done)
@@ -264,17 +345,21 @@ module pll_controller
             end else if (divisor_pending || divisor_request) begin
               divisor_pending <= 1'b0;
               change_divisor(divisor_index, stored_entry, 1'b0);
+            end else if (lost_sync) begin
+              // the reference stopped: the ring fell to its band's floor, so search again; not a
+              // retry, since the loop did not fail
+              begin_search(active);
             end else if (!cal_fail) begin
               if (proven)
                 retries <= '0;
-              if (timeout || loss) begin
+              if (timeout || loss || feedback_lost) begin
                 if (from_stored) begin
                   // the stored band may be stale: search before anything counts
                   from_stored <= 1'b0;
                   begin_search(active);
                 end else if (retries == RETRY_BITS'(RETRIES)) begin
                   cal_fail <= 1'b1;
-                end else if (timeout) begin
+                end else if (timeout && moved) begin
                   retries    <= retries + 1'b1;
                   hold_band  <= neighbour;
                   preset     <= 1'b1;

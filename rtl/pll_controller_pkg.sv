@@ -2,19 +2,22 @@
 package pll_controller_pkg;
 
   localparam int SEARCH_EDGES = 32;
+  localparam int SEARCH_COARSE_DECISIONS = 3;
+  localparam int SEARCH_COARSE_EDGES = 8;
   localparam int LOCK_WINDOW_CYCLES = 64;
   localparam int LOSS_COUNT = 2;
   localparam int RETRIES = 2;
   localparam int PRESET_CYCLES = 5;
   localparam int BIAS_WAIT_CYCLES = 25;
-  localparam int CAPTURE_CYCLES = 500;
-  localparam int CAPTURE_WINDOWS = 7;
-  localparam int CAPTURE_QUIET_WINDOWS = 2;
-  localparam int QUIET_WINDOWS = 8;
   localparam int REBASE_CYCLES = 2;
   localparam int RETRY_CLEAR_WINDOWS = 64;
   localparam int DEFAULT_DIVISOR = 16;
   localparam int RESET_BAND = 32;
+  localparam int LOCK_IN_CYCLES = 24;
+  localparam int LOCK_OUT_CYCLES = 4;
+  localparam int LOCK_CAPTURE_CYCLES = 256;
+  localparam int REFERENCE_STILL_EDGES = 4;
+  localparam int FEEDBACK_STILL_CYCLES = 8;
   localparam int DIVISOR_LOW = 16;
   localparam int DIVISOR_HIGH = 24;
   localparam int DIVISOR_COUNT = 9;
