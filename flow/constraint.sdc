@@ -48,11 +48,11 @@ set_input_delay -clock clk -min 50 $host_inputs
 # asynchronous assertion; the release is retimed by the two-flop reset synchroniser
 set_input_delay -clock clk 0 [get_ports rst_n]
 set_false_path -from [get_ports rst_n]
-# the detector's lock window, asynchronous: two flops on the falling edge of clk take it
+# the detector's lock window, asynchronous, into two flops on the falling edge of clk: timed as an
+# input with no delay outside, so that its route stays well inside half a period
 set window_inputs [get_ports {lock_window lock_window_wide}]
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y $window_inputs
 set_input_delay -clock clk 0 $window_inputs
-set_false_path -from $window_inputs
 
 # OUTPUTS
 set host_outputs [get_ports {reg_read_data[*] locked cal_fail}]

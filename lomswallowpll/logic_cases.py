@@ -711,6 +711,7 @@ async def run_case(dut, name, body):
         cocotb.log.error(traceback.format_exc())
         figures = {}
     figures = dict(figures or {})
+    figures["still_cycles_max"], figures["still_edges_max"] = harness.still_max
     figures["cycles"] = harness.cycle_count
     figures["cpu_s"] = round(time.process_time() - start, 2)
     record.cases[name] = figures

@@ -266,6 +266,7 @@ class Harness:
         self.divider_muted = False
         self.flags = {"reference_lost": 0, "feedback_lost": 0}
         self.flag_rises = {name: [] for name in self.flags}
+        self.still_max = (0, 0)  # reference cycles with no divider edge, divider edges with no reference edge
 
     def check(self, name, passed, detail=""):
         return self.results.check(self.case, name, passed, detail)
@@ -507,6 +508,10 @@ class Harness:
             if value and not self.flags[name]:
                 self.flag_rises[name].append(self.cycle_count)
         self.flags = flags
+        if not self.divider_muted:
+            # internal: the longest runs that each watchdog counted with both clocks running
+            stills = (int(self.dut.lock_monitor.still.value), int(self.dut.divider_counter.still_edges.value))
+            self.still_max = tuple(max(pair) for pair in zip(self.still_max, stills))
 
     def _track_searches(self, outputs, previous, divisor, now):
         """Loads and releases: each search's decisions, and each release's band and pump code."""
