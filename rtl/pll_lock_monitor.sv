@@ -132,7 +132,7 @@ module pll_lock_monitor
         proven         <= 1'b0;
       end else begin
         // FEEDBACK WATCHDOG
-        // from the release: the longest gap, a reload on the slowest band, is a few cycles
+        // from the release: the longest gap, the release's reload on the slowest band, is 4 cycles
         if (divider_count != previous_count)
           still <= '0;
         else if (still != STILL_BITS'(FEEDBACK_STILL_CYCLES))
@@ -186,9 +186,11 @@ module pll_lock_monitor
           end
 
           if (was_locked && drifted) begin
-            // from the value at lock, in one cycle or over many
-            loss   <= 1'b1;
-            locked <= 1'b0;
+            // from the value at lock, in one cycle or over many; the new value holds from here, for
+            // a loop left closed after cal_fail
+            loss      <= 1'b1;
+            locked    <= 1'b0;
+            reference <= ACCUMULATOR_BITS'(accumulated_next);
           end
 
           if (!locked)
