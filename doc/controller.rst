@@ -3,9 +3,11 @@ Controller
 
 The controller is synthesisable SystemVerilog in ``rtl/``. It runs on the reference clock (250 MHz)
 and sets the band, the pump code and the divider program for each N, searches the bands, and
-reports lock. A small block runs on ``div_out``, which is a second clock, asynchronous to the
-reference. Reset is active low. It acts at once, asynchronously, and is released through two flops
-on ``clk``. Every output is a defined level from the moment ``rst_n`` falls.
+reports lock. Lock is judged on the detector's phase window, and the divider-minus-reference edge
+count is kept for loss. A small block runs on ``div_out``, which is a second clock, asynchronous
+to the reference; two watchdogs see either clock stop. Reset is active low. It acts at once,
+asynchronously, and is released through two flops on ``clk``. Every output is a defined level
+from the moment ``rst_n`` falls.
 
 .. list-table::
    :header-rows: 1
@@ -14,13 +16,15 @@ on ``clk``. Every output is a defined level from the moment ``rst_n`` falls.
    * - Block
      - Function
    * - ``pll_controller``
-     - Top level and sequencer: start-up, release, retries, N changes, calibrate-all
+     - Top level and sequencer: start-up, release, retries, N changes, calibrate-all; the
+       reference's Gray count and the reference-loss flag
    * - ``pll_band_search``
-     - Binary search over bands 0 to 63 and the nearest-band decision
+     - Binary search over bands 0 to 63, coarse then fine, and the nearest-band decision
    * - ``pll_lock_monitor``
-     - Gray synchroniser, 64-cycle windows, accumulated edge count, capture, lock and loss
+     - Synchronisers of the divider count and the lock window, lock, loss, capture timeout and
+       the feedback watchdog
    * - ``pll_divider_counter``
-     - ``div_out`` domain: Gray-coded edge count and the search flag
+     - ``div_out`` domain: Gray-coded edge count, the search flag and the reference watchdog
    * - ``pll_registers``
      - Register bus, N, control, status, band and pump tables
    * - ``pll_controller_pkg``
@@ -46,6 +50,14 @@ Ports
    * - ``div_out``
      - in
      - Divider output, asynchronous to ``clk``
+   * - ``lock_window``
+     - in
+     - From the detector: the last cycle's phase error, up pulse against down pulse, was inside
+       ±W. A level, updated only in a cycle where both pulses fired, at the later pulse; held
+       otherwise; 0 while ``preset`` is high. Asynchronous to ``clk``
+   * - ``lock_window_wide``
+     - in
+     - As ``lock_window``, inside ±2W
    * - ``reg_write``, ``reg_address[5:0]``, ``reg_write_data[7:0]``
      - in
      - Register bus, taken at the rising edge of ``clk`` from the third edge after ``rst_n``
@@ -70,7 +82,7 @@ Ports
      - One reference period at each search decision and at each release
    * - ``locked``
      - out
-     - Lock indicator (below)
+     - Lock indicator (below); cleared at once, with no clock, when the reference stops
    * - ``cal_fail``
      - out
      - Calibration failed after the retries
@@ -80,15 +92,27 @@ Clock domains
 
 - ``div_out`` clocks an 8-bit counter and its Gray copy. The reference domain samples the Gray
   copy on the falling edge of ``clk`` through two flops, half a period from a locked divider edge,
-  so a window never depends on the order of nearly coincident edges.
-- ``div_out`` also clocks the search counter, which sets a flag at its K-th edge (K = 32). The flag
-  is monotonic and passes two flops on the rising edge of ``clk``.
+  so a cycle's count never depends on the order of nearly coincident edges.
+- ``lock_window`` and ``lock_window_wide`` pass two flops on the falling edge of ``clk``. At lock
+  they change within a few ps of the reference's rising edge, so the sample lands half a period
+  from the change.
+- ``div_out`` also clocks the search counter, which sets a flag at the decision's K-th edge. The
+  flag is monotonic and passes two flops on the rising edge of ``clk``. K comes from the reference
+  domain (``coarse``); it changes only at a load, while the counter is held in its clear, so it is
+  static whenever the counter counts.
 - The search counter is cleared asynchronously while the search's ``div_load`` is high and
   ``clk`` has not yet fallen: a flop on the falling edge of ``clk`` ends the clear half a period
   after the load. The first divider edge after a reload comes about one period after the load,
   so the clear ends well before it unless the ring is over twice fast; such a ring loses its
   first edge and still reads fast. The clear is the AND of two flops that change on opposite
   edges, so it cannot glitch.
+- Reference edges enter the ``div_out`` domain as a 3-bit Gray count advanced on the falling edge
+  of ``clk``, so that a divider edge at lock samples it half a period from a change. Two flops on
+  ``div_out`` take it, and a third holds the last sample. ``~preset`` (the watchdogs' arming)
+  crosses the same way.
+- ``reference_lost`` is a reference-domain flop with an asynchronous set from the ``div_out``
+  domain's still detector (below). It clears the lock monitor, and so ``locked``, through the
+  monitor's asynchronous reset, with no edge of the stopped clock. Its release is a ``clk`` edge.
 - The flow must declare ``div_out`` as a clock asynchronous to ``clk``.
 
 Normal operation
@@ -96,30 +120,48 @@ Normal operation
 
 - **Start-up.** After reset the controller holds ``preset`` high and waits ``BIAS_WAIT_CYCLES``
   for the bias. Its value (25 cycles, 100 ns) covers the slowest measured start-up, 79 ns at ss
-  at the ring's starve node with the ring running (start-up run, schematic), with 21 ns to spare. The band search for the N register follows, with
-  ``preset`` still high, so the ring's bias filter stays bypassed. The loop is then released at
-  one reference edge: ``preset`` falls, ``div_load`` rises, and ``icp`` already holds the pump
-  code for that N. The detector misses that edge, since ``preset`` falls just after it, and the
-  first divider edge after the reload lands near the next reference edge, so the detector stays
-  in reset until that first divider edge with no state of its own.
+  at the ring's starve node with the ring running (start-up run, schematic), with 21 ns to spare.
+  The band search for the N register follows, with ``preset`` still high, so the ring's bias
+  filter stays bypassed. The loop is then released at one reference edge: ``preset`` falls,
+  ``div_load`` rises, and ``icp`` already holds the pump code for that N. The detector misses that
+  edge, since ``preset`` falls just after it, and the first divider edge after the reload lands
+  near the next reference edge, so the detector stays in reset until that first divider edge
+  with no state of its own.
 - **Band search.** Each decision loads the divider with ``div_load`` and reads the flag at the
-  K-th reference edge after the load, so it takes K + 2 = 34 periods. A set flag means the ring is
+  K-th reference edge after the load, so it takes K + 2 periods. A set flag means the ring is
   fast, so the code must go up. Six decisions find the boundary between a fast code c and a slow
   code c + 1. A seventh decision runs with the band alternating between c and c + 1 on alternate
   reference cycles, so the ring runs near the mean of the two; a set flag puts the target below
-  the midpoint, and c + 1 is chosen. Seven decisions take 238 periods (0.95 us).
+  the midpoint, and c + 1 is chosen. The first ``SEARCH_COARSE_DECISIONS`` (3) decisions count
+  ``SEARCH_COARSE_EDGES`` (8) edges and the rest ``SEARCH_EDGES`` (32), so seven decisions take
+  3 × 10 + 4 × 34 = 166 periods (0.66 us) against 238 with K = 32 throughout.
+- **Coarse decisions.** They choose bits 5 to 3, whose trial bands lie 8 codes or more from the
+  boundary unless the target is near a trial band. The reload latency biases a decision of K edges
+  by (L/N − 1)/K (below): 1.1% at N = 16 and 0.57% at N = 24 with K = 8 (model bench at tt,
+  e7a5aa2). A target within that much of a trial band may read the other way; the fine decisions
+  then end on the trial band's neighbour, one code from the boundary that K = 32 would find.
 - **Reload latency.** The divider retimes ``div_load`` on the ring clock and loads M − 1 at the
   first reload, so the first divider edge comes L ≈ N ring cycles after the load. A decision then
   reads fast only above (1 + (L/N − 1)/K) times the target, which the controller cannot correct.
   The model bench at tt reads L = 17.44 cycles at N = 16 and 25.10 at N = 24, a bias of +0.28%
-  and +0.14%. The model carries it.
-- **Lock.** Once released, the divider-minus-reference edge count is accumulated over 64-cycle
-  windows from a base taken two cycles after release, past the synchroniser. The loop counts as
-  captured after two windows with no change (``CAPTURE_QUIET_WINDOWS``), and ``locked`` asserts
-  after eight (``QUIET_WINDOWS``, 512 cycles, 2.05 us). A span that long with no slip excludes any
-  error above 1/512 (0.2%); a 0.3% error slips an edge every 333 cycles. ``locked`` therefore comes
-  at least 2.06 us after each release. It says nothing about the phase error that the relock row
-  judges.
+  and +0.14% with K = 32. The model carries it.
+- **Lock.** From two cycles after release, past the synchroniser, the monitor adds each cycle's
+  divider edges less one to the count since release, and counts a run of consecutive cycles with
+  ``lock_window`` high and exactly one divider edge. ``locked`` asserts when the run reaches
+  ``LOCK_IN_CYCLES`` (R = 24); a cycle outside ±W or a slip of the count starts the run again.
+  Since the window is cleared by ``preset`` and updates only when both pulses fire, the run counts
+  from the first divider edge after release. A 0.3% error moves the phase by 12 ps a cycle, so it
+  crosses the 2W of the window in 2W / 12 ps cycles, 17 at the widest W expected (100 ps at ss
+  until measured): R = 24 is never reached, and holds up to W = 144 ps. The logic bench reads
+  ``locked`` 108 to 208 ns after release at the three corners, 288 and 308 ns at the end codes, and
+  0.16 to 0.26 us after each N change from a stored band (run below).
+- **Holding lock.** ``locked`` drops after ``LOCK_OUT_CYCLES`` (D = 4) consecutive cycles with
+  ``lock_window_wide`` low, or once the count has moved by ``LOSS_COUNT`` (2) from its value at
+  the first lock after release, in one cycle or over many. A window drop alone starts nothing:
+  the run starts again and ``locked`` returns after R cycles inside ±W. A count loss drops
+  ``locked`` and starts a search for the active N. Four cycles of D hold a die whose reading sits
+  four standard deviations off (48 ps against W = 60 ps) with a few ps of jitter, while a lost
+  loop, 0.3% off or more, leaves ±2W within 10 to 20 cycles and drops within D more.
 - **N change.** A write of N drops ``locked`` and loads the stored band, ``icp[N]``, M and A.
   ``preset`` is held for ``PRESET_CYCLES`` (20 ns), and the release follows with ``div_load``.
   M and A change at the start of the preset, so a reload never takes a mixed code. Each release
@@ -127,7 +169,12 @@ Normal operation
   with no stored band is searched instead.
 - **Calibrate-all.** Writing the calibrate bit searches N = 16 to 24 in turn with ``preset``
   high and ``locked`` low, stores each band, then changes to the N register's value from its
-  stored band. It takes about 9 us.
+  stored band. It takes about 6 us.
+- **Watchdogs.** Both are armed while ``preset`` is low, which is only after a release: never in
+  the bias wait, a search or a preset. The reference watchdog counts divider edges at which the
+  reference's Gray count has not changed; ``REFERENCE_STILL_EDGES`` (4) of them set
+  ``reference_lost``. The feedback watchdog counts reference cycles in which the divider count has
+  not changed; ``FEEDBACK_STILL_CYCLES`` (8) of them set ``feedback_lost``.
 
 Special cases
 -------------
@@ -136,24 +183,67 @@ Special cases
   seventh decision and releases there. A search that finds no fast code ends at code 0 after the
   nearest-band decision between 0 and 1. In both cases the capture timeout decides, since
   ``preset`` can only drive vmid.
-- **Capture timeout.** A loop not captured at the seventh window end (450 cycles, 1.8 us after
-  release) is retried on the neighbouring band, which is the faster band if the last window that
-  moved fell behind and the slower one otherwise. Each retry presets the filter for 20 ns and
-  releases again.
-- **Loss of lock.** Once captured or locked, a move of ``LOSS_COUNT`` (2) from the count at capture
-  or at lock, in one window or over many, drops ``locked`` and starts a search for the active N.
-- **Retries and cal_fail.** Neighbour retries and searches started by loss of lock share one
-  count. After ``RETRIES`` (2), the next failure sets ``cal_fail``. The loop then stays closed on
-  its last band and no more retries are made; ``locked`` still follows the count. ``cal_fail`` is
-  cleared by a write of N or by calibrate-all. The count clears after 64 windows (16 us) of lock,
+- **Capture timeout.** A loop not locked ``LOCK_CAPTURE_CYCLES`` (256, 1.02 us) after release is
+  retried on the neighbouring band: the faster band if the count since release fell behind, the
+  slower one if it ran ahead. The loop settles inside ±W in 0.1 to 0.3 us and R adds 0.1 us, so the
+  timeout leaves three times the longest lock of the logic bench. A ring pinned at the end of its
+  band slips the count once in 1/error cycles, so the count has moved by the timeout for errors
+  over 0.4%; where it has not moved, the side is unknown and a search for the active N runs
+  instead (counted as a retry). Each neighbour retry presets the filter for 20 ns and releases
+  again. In the model the ring's table is flat past its reach, so a neighbour whose lock point lies
+  within 0.3% of its band's end winds the filter past that end and takes about 400 cycles to pull
+  in; the timeout then runs a search, which locks.
+- **Loss of lock.** After the first lock since release, a move of the count by ``LOSS_COUNT``
+  drops ``locked`` and starts a search for the active N. The count's value at loss becomes the
+  new reference, so a loop left closed after ``cal_fail`` can show ``locked`` again.
+- **Retries and cal_fail.** Neighbour retries, searches after a timeout with no count, searches
+  started by loss of lock and by ``feedback_lost`` share one count. After ``RETRIES`` (2), the
+  next failure sets ``cal_fail``. The loop then stays closed on its last band and no more
+  retries are made; ``locked`` still follows the window. ``cal_fail`` is cleared by a write of N
+  or by calibrate-all. The count clears after 64 windows of 64 cycles (16 us) of unbroken lock,
   so that rare losses over a long run do not add up.
-- **Stale stored band.** The first timeout or loss after a release from a stored band starts a full
-  search, which stores its result and does not count as a retry, because the supply or temperature
-  may have moved since calibration.
+- **Stale stored band.** The first timeout, loss or feedback loss after a release from a stored
+  band starts a full search, which stores its result and does not count as a retry, because the
+  supply or temperature may have moved since calibration.
+- **Reference loss.** When the reference stops, the detector's down pulse stays on and the ring
+  falls to its band's floor; the divider keeps running. Four divider edges with no change of the
+  reference's count set ``reference_lost`` asynchronously, which clears the lock monitor and
+  ``locked`` at once: 32 ns after the last reference edge at lock at tt, 64 ns on band 63 at N = 24
+  at ss, where the divider falls to 80 MHz (logic bench, run below). The flag is sticky. When the
+  reference returns, the sequencer sees the flag through two flops and starts a search for the
+  active N; the flag is released at the first ``clk`` edge at which that search runs and the
+  ``div_out`` domain, through two more flops, has seen the reference move, so its asynchronous set
+  has ended while D still equals Q. No stale ``locked`` can return with the reference, since the
+  monitor is held cleared until the search has started. A three-bit count aliases only near
+  250 MHz / 8 = 31 MHz and below, under the slowest divider (80 MHz); four still edges with the
+  reference running need a divider over 1 GHz.
+- **Reference loss and retries.** A reference loss does not count toward the retries and does not
+  set ``cal_fail``, and its search runs even after ``cal_fail``: a stopped reference is a fault of
+  the host's clock, not of the band or the loop, and two outages of a good loop must not leave it
+  failed. A loop that then fails to lock counts its retries as usual.
+- **Reference stopped in a preset.** The reference watchdog is not armed while ``preset`` is high,
+  so a reference that stops in the bias wait, a search or an N change's preset is not seen: the
+  controller waits with its clock. A search decision in flight then counts its K divider edges
+  long before its K-th reference edge and reads fast, so the search may end on a slower band,
+  which the capture timeout's retries mend.
+- **Feedback loss.** ``div_out`` still for ``FEEDBACK_STILL_CYCLES`` reference cycles while
+  armed sets ``feedback_lost``, which drops ``locked`` and starts a search for the active N,
+  counted as a retry (a divider that stops is a fault of the loop). The longest gap that the
+  watchdog meets is the release's reload on the slowest band a release can use, band 63 at N = 24
+  at ss: L / f = 23.2 cycles at 2.17 GHz, 10.7 ns, seen as up to 4 still cycles through the
+  synchroniser (logic bench); a period of that band's floor is 12.4 ns, 3 still cycles. The
+  longest reload gap on the slowest band a search visits, band 32 at ss (3.22 GHz at vmid), is
+  one divider period and L cycles, 7.4 + 7.2 = 14.6 ns at N = 24 (model bench tables at ss,
+  e7a5aa2), 3 still cycles. Eight is twice the longest. After lock the count's loss rule sees a
+  stopped ``div_out`` first, within 4 cycles, and starts the same search; the watchdog covers the
+  time before the first lock, when that rule does not yet hold.
+- **Search or relock interrupted.** Reset returns every register to its reset value and starts
+  from the bias wait at the default N. Clearing the enable bit returns to reset's state
+  (``preset`` high, no search, ``locked`` low) with the registers kept; setting it starts again
+  from the bias wait with a search for the N register. A write of N in a relock releases the new
+  N from its stored band at once.
 - **Refused write.** A write of N outside 16 to 24 sets the refused bit in status and changes
   nothing else. The next accepted write of N clears it.
-- **Disable.** Clearing the enable bit returns to reset's state (``preset`` high, no search). Setting
-  it starts again from the bias wait.
 
 Register map
 ------------
@@ -180,7 +270,9 @@ Every register is 8 bits. Unused bits read 0.
      - STATUS
      - 0x00
      - read only: bit 0 locked, 1 cal_fail, 2 busy (bias wait, search or preset), 3 refused,
-       4 calibrating, 5 searching, 6 captured
+       4 calibrating, 5 searching, 6 reference_lost, 7 feedback_lost. Bits 6 and 7 are set by
+       their watchdogs and held through the search that they start until ``locked`` asserts
+       again
    * - 0x10 to 0x18
      - BAND for N = 16 to 24
      - 0x20
@@ -190,12 +282,17 @@ Every register is 8 bits. Unused bits read 0.
      - from the register table
      - bits 5:0 pump code, 2.5 uA a step
 
+The bus runs on the reference, so STATUS cannot be read while the reference is stopped; bit 6
+tells the host, once it returns, why ``locked`` fell.
+
 Constants
 ---------
 
-The constants live in the CONTROLLER section of ``lomswallowpll/registers.py``, where the model's
-copy of the sequence reads them too. ``rtl/pll_controller_pkg.sv`` is generated from them, and a
-test fails if the committed file differs from the generator's output.
+The constants live in the CONTROLLER and LOCK WINDOW AND WATCHDOGS sections of
+``lomswallowpll/registers.py``, where the model's copy of the controller reads them too.
+``rtl/pll_controller_pkg.sv`` is generated from them, and a test fails if the committed file
+differs from the generator's output. The window's figures are provisional until the window is
+measured over mismatch seeds at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -206,28 +303,43 @@ test fails if the committed file differs from the generator's output.
      - Meaning
    * - ``SEARCH_EDGES``
      - 32
-     - K, divider edges a decision counts
-   * - ``LOCK_WINDOW_CYCLES``
-     - 64
-     - Window of the lock count
-   * - ``CAPTURE_QUIET_WINDOWS``
-     - 2
-     - Windows with no change that count as capture
-   * - ``CAPTURE_CYCLES``, ``CAPTURE_WINDOWS``
-     - 500, 7
-     - Capture timeout, judged at window ends
-   * - ``QUIET_WINDOWS``
-     - 8
-     - Windows with no change before ``locked``
+     - K of the fine decisions and the nearest-band decision
+   * - ``SEARCH_COARSE_DECISIONS``, ``SEARCH_COARSE_EDGES``
+     - 3, 8
+     - The first decisions and their K
+   * - ``WINDOW_PS``
+     - 60
+     - W of the detector at tt (not in the RTL); ``lock_window_wide`` reads 2W
+   * - ``WINDOW_WIDEST_PS``
+     - 100
+     - W at ss, the widest corner, until measured; sets R
+   * - ``WINDOW_SIGMA_PS``
+     - 12
+     - Spread of the window's reading at lock over mismatch seeds, until measured
+   * - ``LOCK_IN_CYCLES``
+     - 24
+     - R, in-window cycles with no slip for ``locked``; over 2 × 100 / 12 = 17
+   * - ``LOCK_OUT_CYCLES``
+     - 4
+     - D, cycles outside ±2W that drop ``locked``
+   * - ``LOCK_CAPTURE_CYCLES``
+     - 256
+     - Capture timeout from release, 1.02 us
    * - ``LOSS_COUNT``
      - 2
-     - Move of the accumulated count that is loss of lock
+     - Move of the count from its value at lock that is loss of lock
+   * - ``REFERENCE_STILL_EDGES``
+     - 4
+     - Divider edges with no reference edge that set ``reference_lost``
+   * - ``FEEDBACK_STILL_CYCLES``
+     - 8
+     - Reference cycles with no divider edge that set ``feedback_lost``
    * - ``RETRIES``
      - 2
      - Retries before ``cal_fail``
-   * - ``RETRY_CLEAR_WINDOWS``
-     - 64
-     - Windows of lock that clear the retry count
+   * - ``LOCK_WINDOW_CYCLES``, ``RETRY_CLEAR_WINDOWS``
+     - 64, 64
+     - Windows of unbroken lock that clear the retry count
    * - ``PRESET_CYCLES``
      - 5
      - Filter preset at an N change or retry
@@ -236,7 +348,7 @@ test fails if the committed file differs from the generator's output.
      - Bias wait, 100 ns against a measured worst start-up of 79 ns at ss
    * - ``REBASE_CYCLES``
      - 2
-     - From release to the first window
+     - From release to the first count
    * - ``DEFAULT_DIVISOR``, ``RESET_BAND``
      - 16, 32
      - Reset values
@@ -249,71 +361,145 @@ corner) builds the RTL in Icarus 13 and runs its cases through cocotb. At each r
 edge it reads the controller's outputs, steps the phase-domain plant of the model one period
 (``Plant.step`` with band, pump code, N from M and A, ``preset``, ``div_load``, and the bias
 bypass equal to ``preset``), and drives ``div_out`` high at each divider edge that the plant
-returns, for 45% of the last edge spacing. The plant uses tt blocks from the model bench's tt
-tables of the second loop (``tt_blocks``, from the CI run at c82f208): the ring read as the model
-reads it, a parabola through the measured points near each lock point, unmeasured bands
-interpolated in period and bands past 48 extended along the slope of 40 to 48; the pump at each
-code; R 8 kOhm, C1 8 pF, C2 0.181 pF; static offset 0.40 ps; bias start-up 57 ns; reload latency
-17.44 and 25.10 ring cycles at N = 16 and 24. The ring was scaled four times for noise after
-those tables were taken; its bands at tt moved by a few per cent (2.56 to 8.23 GHz against 2.55
-to 7.76 GHz), which the cases' margins cover, and the tables are not taken again.
+returns, for 45% of the last edge spacing.
+
+- **Blocks.** Each case runs on the blocks of one corner, tt, ss or ff, from
+  ``tests/cases/logic_blocks_CORNER.json``. ``python3 -m lomswallowpll.logic_tables FOLDER
+  --corner C --run TEXT`` writes each file from a model bench run's ``blocks.json`` (the folder
+  of ``signoff sim ... model --out FOLDER``, or the folder that holds the file), with a note at
+  its top that names the run. The committed tables come from ``signoff sim
+  signoff/lomswallowpll.toml model --corner C -j 1`` at e7a5aa2 (schematic, the released ring). The
+  script fills every band: a band not read at vmid takes the period interpolated in the code, a
+  band past the last read one the period extended along the last two, each with the tuning shape
+  of the nearest measured row; so band 63 at ss is an extrapolation (2.17 GHz at vmid).
+- **Lock window.** The harness replays the plant's tri-state detector: each reset pairs a
+  reference edge with a divider edge, and the reading is their difference plus the plant's static
+  offset and the case's reading offset (and, where a case asks, a few ps of noise). At the later
+  edge of each pair it sets ``lock_window`` to |reading| ≤ W and ``lock_window_wide`` to
+  |reading| ≤ 2W; a cycle with no pair leaves them, and ``preset`` clears them. W is
+  ``WINDOW_PS`` at tt and ff and ``WINDOW_WIDEST_PS`` at ss.
+- **Stops.** A stopped reference stops ``clk`` (high or low) while the plant runs on with no
+  reference edge, and ``clk`` starts again on its grid. A stopped ``div_out`` drives no edge and no
+  window change while the plant runs on. The plant's filter has no rails, so the harness holds
+  vctrl and the R–C1 junction between 0 and vdd after each period, as the pump cannot pass them.
 
 Every search in every case is checked decision by decision: the bench counts the plant's divider
-edges after each load and compares the controller's next band with what a correct search would
-load, and checks that the result lies at the band boundary of the settled ring.
+edges after each load against the decision's K and compares the controller's next band with what
+a correct search would load, and checks that the result is a band a correct search of the settled
+ring ends on (each decision against its own threshold, both ways within 0.3% of it). A search that
+reset or disable cuts short (a load off its decision's time, or no load when one was due) is
+checked as far as it went and kept apart, so it never merges into the next search.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 76
+   :widths: 24 8 68
 
    * - Case
+     - Corner
      - What must happen
-   * - ``cold_start``
+   * - ``cold_start_tt``, ``_ss``, ``_ff``
+     - each
      - Power-up at N = 16 with the bias ramping from time 0: one search, one release, ``locked``
    * - ``bias_settling``
+     - tt
      - Power-up at N = 24 with a 150 ns bias start-up, the ring bias 4% low at the first decision:
        the right band and ``locked``
    * - ``search_errors``
+     - tt
      - First decisions with the ring 40% fast (N = 16) and 40% slow (N = 24): every decision right,
        ``locked``
    * - ``end_code_low``, ``end_code_high``
-     - Targets reachable only at band 0 (vctrl near 0.47 V) and band 63 (near 0.24 V): released
+     - ss
+     - Targets reachable only at band 0 (vctrl near 0.43 V) and band 63 (near 0.25 V): released
        there, ``locked``, no ``cal_fail``; no seventh decision at band 63
    * - ``neighbour_retry``
+     - tt
      - The ring turns 1% faster than its band's lowest reach at release (N = 20): timeout, one
        retry on the next slower band, ``locked``, no ``cal_fail``
    * - ``unreachable``
+     - ss
      - Target 20% past band 0 at full tuning: two neighbour retries, then ``cal_fail``, never
        ``locked`` (the case where calibration cannot succeed)
    * - ``past_band_zero``
-     - Target 0.3% past band 0: ``locked`` never asserts, three searches, then ``cal_fail``
+     - ss
+     - Target 0.3% past band 0: ``locked`` never asserts, two retries on band 0 after the capture
+       timeouts, then ``cal_fail``
    * - ``calibrate_all``
+     - tt
      - Every N searched in turn with ``locked`` low, each band stored
    * - ``stored_changes``
+     - tt
      - N through 24, 16, 17, ..., 23 from the stored bands: ``locked`` drops at each write, one
        release on the stored band, no search, ``locked`` again
    * - ``stale_band``
+     - tt
      - The ring 10% slower after calibration, the stored band for N = 24 out of reach: one search
        after the timeout, its band stored, ``locked``, no ``cal_fail``
    * - ``slow_release``
+     - tt
      - A stored band whose full tuning is 0.3% short: ``locked`` never asserts before the search
-       that the drift starts
+       that the timeout starts
    * - ``pinned_slow``
-     - The ring pinned 1% slow after lock: ``locked`` drops and a search starts
+     - tt
+     - The ring pinned 1% slow after lock: ``locked`` drops on the window, then the count's loss
+       starts a search, and ``locked`` returns
    * - ``held_lock``
-     - 3 ps of static offset and 3 ps rms of edge jitter for 66 windows: ``locked`` holds, and the
+     - tt
+     - 3 ps rms of edge jitter and of window reading for 66 windows: ``locked`` holds, and the
        retry counted for the pinned ring is cleared
    * - ``refused_write``
+     - tt
      - N = 25, 15, 0 and 48 refused and flagged, nothing else changes; an accepted N clears the
        flag
    * - ``disable``
+     - tt
      - Enable cleared: ``preset`` high, ``locked`` low, nothing runs; set again: one search and
        ``locked``
+   * - ``disable_in_search``, ``reset_in_search``
+     - tt
+     - Enable cleared at the third decision, reset at the fifth: the search is cut short and kept
+       apart, one whole search follows (at the default N after reset), ``locked``
+   * - ``divisor_in_relock``
+     - tt
+     - N = 20 written 20 cycles into a relock to 24: one release on the stored band for 20, no
+       search, one ``locked``
+   * - ``disable_in_relock``, ``reset_in_relock``
+     - tt
+     - Enable cleared or reset 20 cycles into a relock: ``preset`` high and ``locked`` low, then
+       one search and ``locked``
+   * - ``reference_stopped``
+     - tt
+     - The reference stops low for 10 us after lock at N = 16: ``locked`` low within 100 ns,
+       ``reference_lost`` set; on the return STATUS bit 6 reads 1, one search starts within 8
+       cycles, the flag is released in it, no ``locked`` before that search's release, ``locked``
+       again, bit 6 clears, no retry counted
+   * - ``reference_stopped_slow_band``
+     - ss
+     - As above with the reference stopped high, N = 24 released on band 63 from a written table
+       entry, the divider falling to its slowest (80 MHz): ``reference_lost`` set, and the same
+       return
+   * - ``feedback_stopped``
+     - ff
+     - ``div_out`` stops 4 cycles into a relock from a stored band: ``feedback_lost`` within 16
+       cycles, a search, STATUS bit 7, ``locked`` when it returns, bit 7 clears
+   * - ``feedback_stopped_locked``, ``feedback_dead``
+     - ff
+     - ``div_out`` stops after lock: ``locked`` drops within 16 cycles, a search counted as a
+       retry, ``locked``; then it stops for good: searches release on band 0 until ``cal_fail``,
+       never ``locked``
+   * - ``watchdogs_quiet``
+     - ss
+     - The reference stopped for 1 us in the bias wait, then ``div_out`` still for the rest of it
+       (over 8 cycles): neither watchdog fires, STATUS bits 6 and 7 read 0, one search, ``locked``
+   * - ``offset_die_tt``, ``offset_die_ff``
+     - tt, ff
+     - The window reading 4σ off (+48 ps at tt, −48 ps at ff, ``WINDOW_SIGMA_PS`` = 12) with 2 ps
+       of jitter: ``locked`` after power-up and after an N change, and held for 500 cycles each
 
-Every case also checks that M and A never change in the period before a load, and that each
-release carries the pump code of its N. The reset test
-holds ``rst_n`` low from time 0, samples every output bit at 1 ns and at two rising edges in
-reset and three after it, and counts the bits ever unknown.
+Every case also checks that M and A never change in the period before a load, that each release
+carries the pump code of its N, and that no watchdog fires outside the cases that stop a clock.
+The reset test holds ``rst_n`` low from time 0, samples every output bit at 1 ns and at two
+rising edges in reset and three after it, and counts the bits ever unknown.
 
 .. list-table::
    :header-rows: 1
@@ -322,28 +508,46 @@ reset and three after it, and counts the bits ever unknown.
    * - Run
      - Result
      - CPU
-   * - ``signoff sim signoff/lomswallowpll.toml logic --corner tt``
-     - ``failures = 0`` of 369 checks, ``reset_unknowns = 0`` of 29 bits, with the retimed
-       divider's reload and the half-period search clear
-     - 45 s
-   * - ``signoff run signoff/lomswallowpll.toml --only faults`` (``fault_logic``), before the
-       retimed divider
-     - caught: 13 failures on row logic_bench
-     - 126 s (clean and faulted runs)
-   * - ``yosys -p "read_slang rtl/*.sv; synth -top pll_controller"``
-     - 2105 generic cells, 304 of them flip-flops (17 on the falling edge), no latch
+   * - ``signoff sim signoff/lomswallowpll.toml logic --corner tt -j 1`` at 428e559, tables of
+       e7a5aa2
+     - ``failures = 0`` of 660 checks, ``reset_unknowns = 0`` of 29 bits
+     - 25.7 s (``/usr/bin/time``, the whole command)
+   * - The logic bench at 428e559 with ``tests/faults/fault_logic.patch`` applied, in a scratch
+       clone
+     - caught: 4 failures (``pinned_slow``, ``held_lock``)
+     - 26.0 s
+   * - ``yosys -m slang -p "read_slang rtl/*.sv --top pll_controller; synth -top pll_controller"``
+     - 2223 generic cells, 349 of them flip-flops (26 on the falling edge, one with an
+       asynchronous set and no reset), no latch
      - 3 s
 
-The fault ``fault_logic`` judges each lock window alone instead of the count accumulated since
-lock. A drift of one edge a window then never drops ``locked``, and the bench catches it in the
-``past_band_zero``, ``stale_band``, ``slow_release``, ``pinned_slow`` and ``held_lock`` cases.
+Figures from that run: ``locked`` 0.91, 0.88 and 0.98 us after power-up at tt, ss and ff (search
+0.66 us); 108, 140 and 208 ns from release to ``locked``; 164 to 256 ns from each write of N to
+``locked`` on stored bands at tt, against 2.08 us with the count's quiet windows; the window's
+reading at lock 48.2 and −47.8 ps on the 4σ dies; ``locked`` 0.79 to 0.82 us after the reference
+returns; at most 4 still cycles of the feedback watchdog and 1 still edge of the reference
+watchdog with both clocks running.
+
+The fault ``fault_logic`` judges each cycle's move of the count alone instead of the count since
+lock. A drift of one edge in many cycles then never drops ``locked``, nor starts a search, and the
+bench catches it in ``pinned_slow`` and ``held_lock``.
 
 Flow
 ----
 
 The controller goes through the kit's stock OpenROAD flow (bench ``flow``, ``make flow``) with
 ``flow/config.mk`` and ``flow/constraint.sdc``: ``clk`` at 4 ns and ``div_out`` at 1.8 ns (the
-ring's top frequency at ff over N = 16) as two clocks, and the Gray count and the search flag into
-the first synchroniser stage bounded to one ``div_out`` period with no hold check. The routed
-design is timed at the slow and the fast corner, each alone with 5% derates. The README's
-*Controller flow* part gives the constraints and the result.
+ring's top frequency at ff over N = 16) as two clocks. The crossings:
+
+- the divider's Gray count, the search flag and ``reference_still`` into ``clk``, and the
+  reference's Gray count and the watchdogs' arming into ``div_out``: each bit into its first
+  synchroniser stage bounded to one ``div_out`` period, with no hold check;
+- the synchronised reset and the search clear into the ``div_out`` counters' clears, and the
+  decision's K into the search flag: 1 ns, a quarter of a reference period, with no hold check;
+- every path through the asynchronous set of ``reference_lost``: false, since clk is stopped when
+  it sets and D equals Q when it ends; what it clears at once is asynchronous assertion;
+- ``lock_window`` and ``lock_window_wide``: inputs on ``clk`` with no delay outside, into flops on
+  the falling edge.
+
+The routed design is timed at the slow and the fast corner, each alone with 5% derates. The
+README's *Controller flow* part gives the constraints and the result.

@@ -21,8 +21,8 @@ def program(divisor):
 # CONTROLLER
 # the RTL's constants; the model's copy of the controller reads the same ones
 SEARCH_EDGES = 32  # K, divider edges a search decision counts
-# the first decisions choose bits 5 to 3, 8 codes or more apart, where a reading biased by the
-# reload latency over 8 edges (1.1% at N = 16) moves the result by one code at most; seven
+# the first decisions choose bits 5 to 3, where a reading biased by the reload latency over 8
+# edges (1.1% at N = 16, model bench at tt, e7a5aa2) moves the result by one code at most; seven
 # decisions then take 3 x 10 + 4 x 34 = 166 periods (0.66 us) against 238
 SEARCH_COARSE_DECISIONS = 3
 SEARCH_COARSE_EDGES = 8
@@ -44,20 +44,18 @@ RESET_BAND = 32
 WINDOW_PS = 60
 WINDOW_WIDEST_PS = 100  # W at ss, the widest corner, until measured
 WINDOW_SIGMA_PS = 12  # spread of the window's reading at lock over mismatch seeds, until measured
-# R, consecutive in-window cycles for locked: a 0.3% error moves the phase 12 ps a cycle, so it
-# crosses 2 W in 2 x 100 / 12 = 17 cycles at the widest W and can never stay R; 24 holds up to
-# W = 144 ps (96 ns)
+# R, consecutive in-window cycles with no slip for locked: a 0.3% error moves the phase 12 ps a
+# cycle, so it crosses 2 W in 2 x 100 / 12 = 17 cycles at the widest W and never stays R; 24
+# holds up to W = 144 ps, and costs 96 ns
 LOCK_IN_CYCLES = 24
-# D, consecutive cycles outside 2 W that drop locked: 4 ps rms of reading noise on a die 4 sigma
-# off (48 ps) is 18 sigma from 2 W, and a lost loop (over 0.3%) leaves 2 W and drops within
-# 20 + D cycles
+# D, consecutive cycles outside 2 W that drop locked: a die 4 sigma off reads 48 ps, over 70 ps
+# inside 2 W, while a loop 0.3% off leaves 2 W within 17 cycles
 LOCK_OUT_CYCLES = 4
-# release to locked, else the capture timeout: the loop settles inside W in 0.1 to 0.3 us and R
-# adds 0.1 us, so 1.02 us leaves three times; a pinned ring moves the count within it from
-# 0.4% up, which gives the neighbour's side
+# release to locked, else the capture timeout: locked comes 108 to 308 ns after release in the
+# logic bench (428e559, tables of e7a5aa2), so 1.02 us leaves three times; a ring pinned 0.4% or
+# more off moves the count within it, which gives the neighbour's side
 LOCK_CAPTURE_CYCLES = 256
 REFERENCE_STILL_EDGES = 4  # divider edges with no change of the reference count
-# reference cycles with no divider edge: over twice the longest gap while the loop is released,
-# a release reload or a period of the slowest band's floor at N = 24 (about 14 ns at ss, so 4 or
-# 5 still cycles with the synchroniser)
+# reference cycles with no divider edge: twice the longest gap while armed, the release's reload
+# on band 63 at N = 24 at ss (10.7 ns, 4 still cycles through the synchroniser in the logic bench)
 FEEDBACK_STILL_CYCLES = 8

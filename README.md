@@ -320,11 +320,15 @@ Coverage at ss, binding before the ring was scaled (6.56 GHz), now reaches 7.00 
 
 The controller (`rtl/`, one block a file) runs on the reference clock, with a small Gray-coded
 counter on `div_out`. After the bias wait it searches the band with `preset` high: seven decisions,
-six binary and one between the two boundary bands, each counting K = 32 divider edges against 32
-reference edges. It then releases the loop with `div_load`. It keeps a band and a pump code for
-every N, relocks from the stored band after an N change, and drops `locked` once the
-divider-minus-reference count, accumulated across 64-cycle windows, has moved by 2. The note
-*Controller* gives its ports, register map, constants, special cases and logic bench.
+six binary and one between the two boundary bands, the first three counting K = 8 divider edges
+against 8 reference edges and the rest K = 32 (0.66 µs in all). It then releases the loop with
+`div_load`. It keeps a band and a pump code for every N and relocks from the stored band after an
+N change. `locked` asserts after 24 consecutive cycles in which the detector's lock window read
+inside ±W with no slip of the divider-minus-reference count, and drops after 4 cycles outside ±2W
+or once the count has moved by 2 from its value at lock; the logic bench reads it 0.16 to 0.26 µs
+after each N change. A watchdog on `div_out` clears `locked` at once when the reference stops, and
+one on the reference starts a search when `div_out` stops. The note *Controller* gives its ports,
+register map, constants, special cases and logic bench.
 
 ## Controller flow
 
@@ -350,8 +354,10 @@ then times the routed design itself with OpenSTA.
 |---|---|---|
 | `clk` | 4 ns | Reference, 250 MHz |
 | `div_out` | 1.8 ns | The ring's top frequency at ff (8.75 GHz) over N = 16 |
-| Gray count and search flag into the first synchroniser stage | Max delay 1.8 ns, latency ignored; no hold check | A sample reads one of two neighbouring Gray codes; OpenSTA has no bus skew check |
-| Synchronised reset and search clear into the `div_out` counters' clears | Max delay 1.0 ns, latency ignored; no hold check | The clear ends at the falling edge, 2 ns before the first divider edge |
+| Gray counts and flags into the first synchroniser stage, both ways (divider count, search flag, reference watchdog's flag; reference count, watchdogs' arming) | Max delay 1.8 ns, latency ignored; no hold check | A sample reads one of two neighbouring Gray codes; OpenSTA has no bus skew check |
+| Synchronised reset and search clear into the `div_out` counters' clears, the decision's K into the search flag | Max delay 1.0 ns, latency ignored; no hold check | The clear ends at the falling edge, 2 ns before the first divider edge; K changes only inside the clear |
+| Paths through the asynchronous set of `reference_lost` | False path | It sets while `clk` is stopped, and ends while D equals Q |
+| `lock_window`, `lock_window_wide` | Input on `clk`, no delay outside | Asynchronous, into two flops on the falling edge |
 | Register bus in, `reg_read_data`, `locked`, `cal_fail` | 1.6 ns outside (40%), input at least 50 ps | Host logic on the reference clock |
 | `band`, `icp`, `m`, `a`, `preset`, `div_load` | 2.0 ns outside, 4 fF | Route into the transistor blocks and the divider's retiming of `div_load` |
 | `rst_n` | False path | Asynchronous assertion, release through the two-flop reset synchroniser |
