@@ -362,23 +362,22 @@ then times the routed design itself with OpenSTA.
 | `band`, `icp`, `m`, `a`, `preset`, `div_load` | 2.0 ns outside, 4 fF | Route into the transistor blocks and the divider's retiming of `div_load` |
 | `rst_n` | False path | Asynchronous assertion, release through the two-flop reset synchroniser |
 
-The result, from the flow bench in the CI run at 22fc3af (the same figures as single runs of
-`signoff sim signoff/lomswallowpll.toml flow` at eae3410 and 1ac2ff2):
+The result, from a single run of `signoff sim signoff/lomswallowpll.toml flow -j 1` at e76c63e,
+made alone, with the phase-window lock monitor and both watchdogs:
 
 | Figure | Slow (WC Liberty) | Fast (BC Liberty) |
 |---|---|---|
-| Worst setup slack | 0.617 ns (the lock monitor's half-period path into `captured`) | 0.843 ns |
-| Worst hold slack | 0.018 ns | 0.015 ns |
+| Worst setup slack | 0.318 ns (the lock monitor's half-period path from the falling-edge Gray synchroniser into the count's value at lock) | 0.842 ns |
+| Worst hold slack | 0.024 ns | 0.014 ns |
 | Slew, capacitance and fanout violations | 0 | 0 |
 | Detailed-route DRC violations | 0 | |
 | Antenna violations | 0 | |
 
-- 3,135 instances in a 34.7 µm square die; the router needed four iterations (598, 47, 7 and 0
+- 3,480 instances in a 36.5 µm square die; the router needed four iterations (583, 81, 43 and 0
   violations).
-- The bench took 22.8 CPU-minutes in the CI run at 22fc3af (26.7 and 29.3 in single runs at
-  eae3410 and 1ac2ff2), against the architecture's 10. Pin access and detailed routing took 17.7 of
-  them, global routing 2.6 (almost all its own pin access), the other steps and both timing runs
-  about 6.
+- The bench took 20.7 CPU-minutes in that run (12.7 minutes of wall time on two threads), against
+  the architecture's ceiling of 20; before the watchdogs it took 22.8 in the CI run at 22fc3af
+  (setup slack 0.617 ns, 3,135 instances).
 
 ## Model and jitter
 
