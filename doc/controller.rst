@@ -375,8 +375,8 @@ returns, for 45% of the last edge spacing.
 - **Lock window.** The harness replays the plant's tri-state detector: each reset pairs a
   reference edge with a divider edge, and the reading is their difference plus the plant's static
   offset and the case's reading offset (and, where a case asks, a few ps of noise). At the later
-  edge of each pair it sets ``lock_window`` to |reading| ≤ W and ``lock_window_wide`` to
-  |reading| ≤ 2W; a cycle with no pair leaves them, and ``preset`` clears them. W is
+  edge of each pair it sets ``lock_window`` to abs(reading) ≤ W and ``lock_window_wide`` to
+  abs(reading) ≤ 2W; a cycle with no pair leaves them, and ``preset`` clears them. W is
   ``WINDOW_PS`` at tt and ff and ``WINDOW_WIDEST_PS`` at ss.
 - **Stops.** A stopped reference stops ``clk`` (high or low) while the plant runs on with no
   reference edge, and ``clk`` starts again on its grid. A stopped ``div_out`` drives no edge and no
