@@ -320,11 +320,15 @@ Coverage at ss, binding before the ring was scaled (6.56 GHz), now reaches 7.00 
 
 The controller (`rtl/`, one block a file) runs on the reference clock, with a small Gray-coded
 counter on `div_out`. After the bias wait it searches the band with `preset` high: seven decisions,
-six binary and one between the two boundary bands, each counting K = 32 divider edges against 32
-reference edges. It then releases the loop with `div_load`. It keeps a band and a pump code for
-every N, relocks from the stored band after an N change, and drops `locked` once the
-divider-minus-reference count, accumulated across 64-cycle windows, has moved by 2. The note
-*Controller* gives its ports, register map, constants, special cases and logic bench.
+six binary and one between the two boundary bands, the first three counting K = 8 divider edges
+against 8 reference edges and the rest K = 32 (0.66 µs in all). It then releases the loop with
+`div_load`. It keeps a band and a pump code for every N and relocks from the stored band after an
+N change. `locked` asserts after 24 consecutive cycles in which the detector's lock window read
+inside ±W with no slip of the divider-minus-reference count, and drops after 4 cycles outside ±2W
+or once the count has moved by 2 from its value at lock; the logic bench reads it 0.16 to 0.26 µs
+after each N change. A watchdog on `div_out` clears `locked` at once when the reference stops, and
+one on the reference starts a search when `div_out` stops. The note *Controller* gives its ports,
+register map, constants, special cases and logic bench.
 
 ## Controller flow
 
@@ -350,29 +354,30 @@ then times the routed design itself with OpenSTA.
 |---|---|---|
 | `clk` | 4 ns | Reference, 250 MHz |
 | `div_out` | 1.8 ns | The ring's top frequency at ff (8.75 GHz) over N = 16 |
-| Gray count and search flag into the first synchroniser stage | Max delay 1.8 ns, latency ignored; no hold check | A sample reads one of two neighbouring Gray codes; OpenSTA has no bus skew check |
-| Synchronised reset and search clear into the `div_out` counters' clears | Max delay 1.0 ns, latency ignored; no hold check | The clear ends at the falling edge, 2 ns before the first divider edge |
+| Gray counts and flags into the first synchroniser stage, both ways (divider count, search flag, reference watchdog's flag; reference count, watchdogs' arming) | Max delay 1.8 ns, latency ignored; no hold check | A sample reads one of two neighbouring Gray codes; OpenSTA has no bus skew check |
+| Synchronised reset and search clear into the `div_out` counters' clears, the decision's K into the search flag | Max delay 1.0 ns, latency ignored; no hold check | The clear ends at the falling edge, 2 ns before the first divider edge; K changes only inside the clear |
+| Paths through the asynchronous set of `reference_lost` | False path | It sets while `clk` is stopped, and ends while D equals Q |
+| `lock_window`, `lock_window_wide` | Input on `clk`, no delay outside | Asynchronous, into two flops on the falling edge |
 | Register bus in, `reg_read_data`, `locked`, `cal_fail` | 1.6 ns outside (40%), input at least 50 ps | Host logic on the reference clock |
 | `band`, `icp`, `m`, `a`, `preset`, `div_load` | 2.0 ns outside, 4 fF | Route into the transistor blocks and the divider's retiming of `div_load` |
 | `rst_n` | False path | Asynchronous assertion, release through the two-flop reset synchroniser |
 
-The result, from the flow bench in the CI run at 22fc3af (the same figures as single runs of
-`signoff sim signoff/lomswallowpll.toml flow` at eae3410 and 1ac2ff2):
+The result, from a single run of `signoff sim signoff/lomswallowpll.toml flow -j 1` at e76c63e,
+made alone, with the phase-window lock monitor and both watchdogs:
 
 | Figure | Slow (WC Liberty) | Fast (BC Liberty) |
 |---|---|---|
-| Worst setup slack | 0.617 ns (the lock monitor's half-period path into `captured`) | 0.843 ns |
-| Worst hold slack | 0.018 ns | 0.015 ns |
+| Worst setup slack | 0.318 ns (the lock monitor's half-period path from the falling-edge Gray synchroniser into the count's value at lock) | 0.842 ns |
+| Worst hold slack | 0.024 ns | 0.014 ns |
 | Slew, capacitance and fanout violations | 0 | 0 |
 | Detailed-route DRC violations | 0 | |
 | Antenna violations | 0 | |
 
-- 3,135 instances in a 34.7 µm square die; the router needed four iterations (598, 47, 7 and 0
+- 3,480 instances in a 36.5 µm square die; the router needed four iterations (583, 81, 43 and 0
   violations).
-- The bench took 22.8 CPU-minutes in the CI run at 22fc3af (26.7 and 29.3 in single runs at
-  eae3410 and 1ac2ff2), against the architecture's 10. Pin access and detailed routing took 17.7 of
-  them, global routing 2.6 (almost all its own pin access), the other steps and both timing runs
-  about 6.
+- The bench took 20.7 CPU-minutes in that run (12.7 minutes of wall time on two threads), against
+  the architecture's ceiling of 20; before the watchdogs it took 22.8 in the CI run at 22fc3af
+  (setup slack 0.617 ns, 3,135 instances).
 
 ## Model and jitter
 
