@@ -1,4 +1,4 @@
-model bench, divider load latency: a reload at N = 16, then one at N = 24, at 6 GHz
+model bench, divider load latency: a reload at N = 24 at 6 GHz
 .include header.spice
 .include cells.spice
 .include params.spice
@@ -9,14 +9,14 @@ model bench, divider load latency: a reload at N = 16, then one at N = 24, at 6 
 .include load_integration.spice
 .options rshunt=1e9
 .param period={1/6e9}
-* each pulse lasts one reference period, as the controller's div_load; the prescaler runs within
-* the first few cycles, and the second pulse comes after the first reload's first div_out edge
-.param first_at={8.37*period} second_at={36.71*period} load_width=4n
+* the pulse lasts one reference period, as the controller's div_load, and comes once the prescaler
+* runs. The latency moves with the prescaler's state at the load, one cycle less for each cycle
+* later through one prescaler cycle, so one reload reads one state, and more would read others
+.param first_at={8.37*period} load_width=4n
 .csparam period={period}
 .csparam first_at={first_at}
-.csparam second_at={second_at}
 .csparam tstep={period/30}
-.csparam tstop={second_at+33*period}
+.csparam tstop={first_at+33*period}
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -34,10 +34,9 @@ Cclock_gate clock_gate vss 0.15f
 Cclock_mid clock_mid vss 0.15f
 
 * PROGRAM
-* N = 16 (M 4, A 0) for the first reload, N = 24 (M 6, A 0) for the second; m1 changes after the
-* first reload has latched the program
+* N = 24 (M 6, A 0), latched at the reload; the divider runs at N = 16 before it
 Vm0 m0_source 0 0
-Vm1 m1_source 0 pwl(0 0 {26*period} 0 {26*period+20p} {vdd})
+Vm1 m1_source 0 {vdd}
 Vm2 m2_source 0 {vdd}
 Va0 a0_source 0 0
 Va1 a1_source 0 0
@@ -52,9 +51,9 @@ Cm2 m2 vss 0.15f
 Ca0 a0 vss 0.15f
 Ca1 a1 vss 0.15f
 
-* RELOAD PULSES
+* RELOAD PULSE
 Vload load_source 0 pwl(0 0 {first_at} 0 {first_at+20p} {vdd} {first_at+load_width} {vdd}
-+ {first_at+load_width+20p} 0 {second_at} 0 {second_at+20p} {vdd})
++ {first_at+load_width+20p} 0)
 Rload load_source div_load {1k*rscale}
 Cload div_load vss 0.15f
 
@@ -131,12 +130,5 @@ meas tran out_edge when v(div_out)=$half rise=1 td=$&from
 let cycles = (out_edge - load_edge) / period
 echo "result load_edge_0 = $&load_edge"
 echo "result latency_0 = $&cycles"
-let from = second_at - 2 * period
-meas tran load_edge when v(div_load)=$half rise=1 td=$&from
-let from = load_edge + 6 * period
-meas tran out_edge when v(div_out)=$half rise=1 td=$&from
-let cycles = (out_edge - load_edge) / period
-echo "result load_edge_1 = $&load_edge"
-echo "result latency_1 = $&cycles"
 .endc
 .end

@@ -18,13 +18,14 @@ GRID_HZ = np.logspace(3, 9, 121)  # 20 points a decade, 1 kHz to 1 GHz
 REFERENCE_FLOOR_DBC = -150.0
 BOLTZMANN = 1.380649e-23
 RING_SOURCES = ("ring", "bias")
-LOOP_SOURCES = ("pump", "resistor", "divider", "reference")
+LOOP_SOURCES = ("pump", "detector", "resistor", "divider", "reference")
 SOURCES = RING_SOURCES + LOOP_SOURCES
 SPECTRA_FILE = "phase_noise.csv"
 
 PULSE_DECK = "benches/jitter_pulse.sp"
 PUMP_DECK = "benches/jitter_pump.sp"
 DIVIDER_DECK = "benches/jitter_divider.sp"
+DETECTOR_DECK = "benches/jitter_detector.sp"
 PUMP_STATES = ("off", "up", "down", "both")
 # 20 kicks on ring1 and 6 on each other node; the doubled-kick check feeds no spectrum and is left
 # to the ring noise bench
@@ -42,6 +43,42 @@ WIRE_FARAD = 0.15e-15
 # counted with the jitter of the output stage, the only one simulated; the prescaler and the
 # counters are off the path
 DIVIDER_PATH_STAGES = 5
+
+
+# DETECTOR STAGES
+# each edge of the detector at lock, stage by stage: name, the path it lies on, the nodes held at a
+# level (1 for vdd, 0 for vss; ref and fb are the inputs, the rest nets inside pll_pfd), the node
+# held at mid-swing and whether it drives the pump's switches. The stage's inputs sit at their levels
+# after the edge and the next stage's output at its level before, so that no gain at the next
+# stage's trip point multiplies the load. reset is set through delay2, the input of its gate.
+# up_b steers the source into vctrl, dn the sink
+DETECTOR_STAGES = (
+    ("up_eval", "up", {"ref": 1, "xearly.pre": 1, "delay2": 1, "early": 0}, "xearly.eval", False),
+    ("up_early", "up", {"ref": 1, "xearly.eval": 0, "delay2": 1, "early_inverse": 1, "up_b": 1}, "early", False),
+    ("up_drive", "up", {"ref": 1, "early": 1, "early_pass": 1, "delay2": 1}, "up_b", True),
+    ("down_eval", "down", {"fb": 1, "xlate.pre": 1, "delay2": 1, "late": 0}, "xlate.eval", False),
+    ("down_late", "down", {"fb": 1, "xlate.eval": 0, "delay2": 1, "late_inverse": 1, "dn_b": 1}, "late", False),
+    ("down_inverse", "down", {"fb": 1, "late": 1, "delay2": 1, "dn": 0}, "late_inverse", False),
+    ("down_drive", "down", {"fb": 1, "late_inverse": 0, "delay2": 1}, "dn", True),
+    ("up_reset_pre", "up", {"ref": 1, "delay2": 0, "xearly.eval": 0, "xearly.pre_b": 0}, "xearly.pre", False),
+    ("up_reset_eval", "up", {"ref": 1, "delay2": 0, "xearly.pre": 0, "early": 1}, "xearly.eval", False),
+    ("up_reset_early", "up", {"ref": 1, "delay2": 0, "xearly.eval": 1, "early_inverse": 0, "up_b": 0}, "early",
+     False),
+    ("up_reset_drive", "up", {"ref": 1, "delay2": 0, "early": 0, "early_pass": 0}, "up_b", True),
+    ("down_reset_pre", "down", {"fb": 1, "delay2": 0, "xlate.eval": 0, "xlate.pre_b": 0}, "xlate.pre", False),
+    ("down_reset_eval", "down", {"fb": 1, "delay2": 0, "xlate.pre": 0, "late": 1}, "xlate.eval", False),
+    ("down_reset_late", "down", {"fb": 1, "delay2": 0, "xlate.eval": 1, "late_inverse": 0, "dn_b": 0}, "late",
+     False),
+    ("down_reset_inverse", "down", {"fb": 1, "delay2": 0, "late": 0, "dn": 1}, "late_inverse", False),
+    ("down_reset_drive", "down", {"fb": 1, "delay2": 0, "late_inverse": 1}, "dn", True),
+    ("reset_and", "common", {"ref": 1, "fb": 1, "early": 1, "late": 1, "delay1": 0}, "both_b", False),
+    ("reset_delay1", "common", {"ref": 1, "fb": 1, "both_b": 0, "delay2": 1}, "delay1", False),
+    ("reset_delay2", "common", {"ref": 1, "fb": 1, "delay1": 1, "reset": 0}, "delay2", False),
+    ("reset_nand", "common", {"ref": 1, "fb": 1, "delay2": 0, "xearly.pre": 1, "xlate.pre": 1}, "reset", False),
+)
+DETECTOR_PORTS = ("ref", "fb", "preset", "up", "up_b", "dn", "dn_b")
+DETECTOR_FILE = "detector_stages.spice"
+DETECTOR_STAGES_FILE = "detector_stages.csv"
 
 
 class JitterError(ValueError):
@@ -300,6 +337,80 @@ def pump_current_density(folder, fractions, offsets_hz):
     return total
 
 
+def detector_stages_text(stages=DETECTOR_STAGES, first=0):
+    """One pll_pfd a stage, its holding sources, and the control lines that read each stage.
+
+    first: the index of the first stage, which names its nets and results."""
+    lines = []
+    for index, (name, path, held_levels, node, pump) in enumerate(stages, start=first):
+        nets = {port: f"{port}_{index}" for port in DETECTOR_PORTS}
+        instance = f"xd{index}"
+        lines.append(f"* {name}")
+        if pump:
+            # the switch gates load the detector's outputs
+            lines += [f"vcontrol{index} control{index} 0 {{control}}",
+                      f"xbias{index} vdd vss low nbias{index} pbias{index} vmid{index} pll_bias",
+                      f"xpump{index} vdd vss {' '.join(nets[port] for port in DETECTOR_PORTS[3:])} "
+                      f"icp0 icp1 icp2 icp3 icp4 icp5 nbias{index} pbias{index} control{index} pll_cp",
+                      f"cwire{index}_nbias nbias{index} vss 0.15f", f"cwire{index}_pbias pbias{index} vss 0.15f",
+                      f"cwire{index}_vmid vmid{index} vss 0.15f",
+                      # the bias has a second, zero-current state
+                      f".nodeset v(nbias{index})=0.36 v(pbias{index})={{vdd-0.36}}"]
+        lines.append(f"{instance} vdd vss {' '.join(nets[port] for port in DETECTOR_PORTS)} pll_pfd")
+        levels = {"ref": 0, "fb": 0, "preset": 0, **held_levels}
+        for level_node, level in levels.items():
+            net = nets[level_node] if level_node in nets else f"{instance}.{level_node}"
+            lines.append(f"vlevel{index}_{level_node.replace('.', '_')} {net} 0 {{{level}*vdd}}")
+        held = nets[node] if node in nets else f"{instance}.{node}"
+        lines += [f"vsense{index} {held} hold{index} 0", f"vhold{index} hold{index} 0 {{vdd/2}} ac 1",
+                  f"hsense{index} sense{index} 0 vsense{index} 1"]
+        for port in DETECTOR_PORTS[3:]:
+            lines.append(f"cwire{index}_{port} {nets[port]} vss 0.15f")
+    indices = range(first, first + len(stages))
+    lines += ["", ".control", "op"]
+    for index in indices:
+        lines += [f"let current = i(vsense{index})", f'echo "result edge_current_{index} = $&current"']
+    # every holding source is driven at once: the copies share only ideal supplies
+    lines += ["ac lin 1 1g 1g"]
+    for index in indices:
+        lines += [f"let susceptance = imag(i(vsense{index}))", f'echo "result susceptance_{index} = $&susceptance"']
+    for index in indices:
+        lines += [f"noise v(sense{index}) vhold{index} lin 2 1g 2g", "setplot previous",
+                  "let density = onoise_spectrum[0]", f'echo "result noise_density_{index} = $&density"']
+    lines += [".endc", ""]
+    return "\n".join(lines)
+
+
+def stage_jitter(current, susceptance, density, vdd):
+    """Edge jitter (s) of one stage: its channel noise S_i over the time the edge takes to
+    mid-swing, t = C (vdd / 2) / I, gives S_i t / (2 I^2); and the stage's C."""
+    current = abs(current)
+    capacitance = abs(susceptance) / (2 * math.pi * 1e9)
+    if current <= 0 or capacitance <= 0 or density <= 0:
+        raise spice.BenchError(f"edge: current {current}, capacitance {capacitance}, noise {density}")
+    duration = capacitance * vdd / 2 / current
+    return math.sqrt(density ** 2 * duration / (2 * current ** 2)), capacitance
+
+
+def detector_edge_jitter(results, vdd, mismatch, stages=DETECTOR_STAGES):
+    """The detector's jitter (s) on the pulse difference that the pump turns into charge, and each
+    stage's jitter by name.
+
+    Each path's stages add; the reset path shared by both pulses moves both falling edges together,
+    so it enters only through the pump's mismatch, (up - down) over their mean."""
+    variance = 0.0
+    by_stage = {}
+    for index, (name, path, _, _, _) in enumerate(stages):
+        current, susceptance, density = spice.need(results, f"edge_current_{index}", f"susceptance_{index}",
+                                                   f"noise_density_{index}")
+        if abs(current) < 1e-6:
+            raise spice.BenchError(f"detector stage {name}: {current:.3g} A at mid-swing is no edge")
+        jitter, _ = stage_jitter(current, susceptance, density, vdd)
+        by_stage[name] = jitter
+        variance += jitter ** 2 * (mismatch ** 2 if path == "common" else 1.0)
+    return math.sqrt(variance), by_stage
+
+
 def divider_edge_jitter(results, vdd):
     """Edge jitter (s) of div_out from its output stage, counted over the whole path.
 
@@ -315,11 +426,42 @@ def divider_edge_jitter(results, vdd):
     return math.sqrt(DIVIDER_PATH_STAGES * stage), capacitance, current
 
 
-def loop_sources(folder, corner, code, control, offsets_hz=GRID_HZ, prefix="jitter"):
-    """Runs the detector, pump and divider decks; returns the lock-state figures they give."""
-    pulse = spice.run(PULSE_DECK, spice.subfolder(folder, f"{prefix}_pulse"),
-                      {**bits(code, "i"), "cring": ring_input.parameter(folder)})
-    fractions = on_fractions(pulse)
+def pulse_fractions(path, reference_hz=REFERENCE_HZ):
+    """on_fractions from the last up and down pulses of a lock run's pulses.txt (time, up, time, dn)."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise spice.BenchError(f"{path}: no pulses: {error}") from error
+    if data.shape[1] < 4 or len(data) < 10 or not np.all(np.isfinite(data)):
+        raise spice.BenchError(f"{path}: garbled pulses")
+    time = data[:, 0]
+    edges = {}
+    for label, column in (("up", 1), ("down", 3)):
+        value = data[:, column]
+        half = value.max() / 2
+        above = value > half
+        rises = np.nonzero(~above[:-1] & above[1:])[0]
+        falls = np.nonzero(above[:-1] & ~above[1:])[0]
+        if len(rises) == 0:
+            raise spice.BenchError(f"{path}: no {label} pulse")
+        cross = lambda index: time[index] + (half - value[index]) * (time[index + 1] - time[index]) / (
+            value[index + 1] - value[index])
+        later = falls[falls > rises[-1]]
+        if len(later) == 0:
+            raise spice.BenchError(f"{path}: the last {label} pulse does not end")
+        edges[f"{label}_rise"], edges[f"{label}_fall"] = cross(rises[-1]), cross(later[0])
+    return on_fractions(edges, reference_hz)
+
+
+def loop_sources(folder, corner, code, control, offsets_hz=GRID_HZ, prefix="jitter", fractions=None):
+    """Runs the detector, pump and divider decks; returns the lock-state figures they give.
+
+    fractions: the steering states' shares of the period at lock, where the bench already has a
+    lock run; otherwise the pulse deck gives them."""
+    if fractions is None:
+        pulse = spice.run(PULSE_DECK, spice.subfolder(folder, f"{prefix}_pulse"),
+                          {**bits(code, "i"), "cring": ring_input.parameter(folder)})
+        fractions = on_fractions(pulse)
     pump_folder = spice.subfolder(folder, f"{prefix}_pump")
     pump = spice.run(PUMP_DECK, pump_folder, {**bits(code, "i"), "control": f"{control:.6g}"})
     spice.need(pump, "dump", *(f"current_{state}" for state in PUMP_STATES))
@@ -328,6 +470,16 @@ def loop_sources(folder, corner, code, control, offsets_hz=GRID_HZ, prefix="jitt
         raise spice.BenchError(f"pump at code {code}: up {up} A, down {down} A at {control:.3f} V")
     divider = spice.run(DIVIDER_DECK, spice.subfolder(folder, f"{prefix}_divider"))
     edge, capacitance, edge_current = divider_edge_jitter(divider, corner["vdd"])
+    detector_folder = spice.subfolder(folder, f"{prefix}_detector")
+    # one run a stage: each analysis redoes the operating point, whose gmin stepping grows with the
+    # deck, so twenty small runs take a tenth of one with every stage
+    detector = {}
+    for index, stage in enumerate(DETECTOR_STAGES):
+        (detector_folder / DETECTOR_FILE).write_text(detector_stages_text([stage], index))
+        detector.update(spice.run(DETECTOR_DECK, detector_folder, {**bits(code, "i"), "control": f"{control:.6g}"},
+                                  name=f"jitter_detector_{stage[0]}.sp"))
+    mismatch = (up - down) / ((up + down) / 2)
+    detector_edge, detector_stages = detector_edge_jitter(detector, corner["vdd"], mismatch)
     return {
         "fractions": fractions,
         "current_density": pump_current_density(pump_folder, fractions, offsets_hz),
@@ -336,6 +488,8 @@ def loop_sources(folder, corner, code, control, offsets_hz=GRID_HZ, prefix="jitt
         "divider_edge_s": edge,
         "divider_capacitance_f": capacitance,
         "divider_current_a": edge_current,
+        "detector_edge_s": detector_edge,
+        "detector_stages_s": detector_stages,
     }
 
 
@@ -362,18 +516,21 @@ def _children_cpu_s():
     return usage.ru_utime + usage.ru_stime
 
 
-def estimate(folder, corner, blocks, band, code, control):
-    """Jitter at N = 24 by source at the corner: (figures, spectra); spectra also go to a CSV."""
+def estimate(folder, corner, blocks, band, code, control, fractions=None):
+    """Jitter at N = 24 by source at the corner: (figures, spectra); spectra also go to a CSV.
+
+    fractions: the steering states' shares at lock from the bench's own lock run, if it has one."""
     folder = Path(folder)
     offsets = GRID_HZ
     loop = blocks.loop(DIVISOR, band, code, control)
     started = _children_cpu_s()
-    sources = loop_sources(folder, corner, code, control, offsets)
+    sources = loop_sources(folder, corner, code, control, offsets, fractions=fractions)
     loop_cpu = _children_cpu_s() - started
     temperature = corner["temp"] + 273.15
     inputs = {
         "pump": pump_input_density(loop, sources["current_density"]),
         "resistor": resistor_input_density(loop, offsets, temperature),
+        "detector": edge_input_density(offsets, sources["detector_edge_s"], blocks.reference_hz),
         "divider": edge_input_density(offsets, sources["divider_edge_s"], blocks.reference_hz),
         "reference": reference_input_density(offsets),
     }
@@ -385,6 +542,11 @@ def estimate(folder, corner, blocks, band, code, control):
     figures = jitter_figures(offsets, spectra, DIVISOR * blocks.reference_hz)
     figures["detector_overlap_ps"] = 1e12 * sources["fractions"]["both"] / blocks.reference_hz
     figures["divider_edge_fs"] = 1e15 * sources["divider_edge_s"]
+    figures["detector_edge_fs"] = 1e15 * sources["detector_edge_s"]
+    with (folder / DETECTOR_STAGES_FILE).open("w") as handle:
+        handle.write("stage,path,jitter_fs\n")
+        for name, path, *_ in DETECTOR_STAGES:
+            handle.write(f"{name},{path},{1e15 * sources['detector_stages_s'][name]:.4f}\n")
     figures["ring_free_ghz"] = oscillation / 1e9
     figures["jitter_loop_cpu_s"] = loop_cpu
     figures["jitter_ring_cpu_s"] = ring_cpu

@@ -562,6 +562,115 @@ def _crossing_time(needed, start_rate, end_rate, step):
     return (-start_rate + math.sqrt(max(root, 0.0))) / slope
 
 
+# LOCK WINDOW
+# the detector's window and the controller's lock rule, one reference cycle a step
+
+# lock_window leaves the detector between reference edges, so it crosses into the reference
+# domain through two flip-flops
+WINDOW_SYNC_CYCLES = 2
+
+
+@dataclass
+class LockWindow:
+    """The detector's lock window as the model reads it.
+
+    width_s: W; lock_window reads inside +-W and lock_window_wide inside +-2W. offset_s: the
+    window's reading at lock (its mean over mismatch seeds plus or minus four standard
+    deviations), added to the plant's error from its lock point."""
+
+    width_s: float
+    offset_s: float = 0.0
+
+    def __post_init__(self):
+        if not (math.isfinite(self.width_s) and self.width_s > 0 and math.isfinite(self.offset_s)):
+            raise ValueError(f"lock window {self.width_s} s, offset {self.offset_s} s is garbled")
+
+
+def corner_windows(corner):
+    """The register table's window at a corner, read four standard deviations off each way."""
+    table = constant("WINDOW_BY_CORNER")
+    if corner not in table:
+        raise ValueError(f"the register table has no lock window at corner {corner}")
+    entry = table[corner]
+    width, mean, sigma = (1e-12 * entry[name] for name in ("width_ps", "mean_ps", "sigma_ps"))
+    return [LockWindow(width, mean + 4 * sigma), LockWindow(width, mean - 4 * sigma)]
+
+
+class LockMonitor:
+    """The controller's lock rule on the detector's window.
+
+    From the first divider edge after release, each reference edge pairs with the divider edges
+    nearest it. One edge gives the window a reading (divider minus reference edge, less the static
+    offset, plus the window's offset at lock), seen one cycle later and WINDOW_SYNC_CYCLES after
+    that; none or two is a slip of the edge count. locked asserts after LOCK_IN_CYCLES readings in
+    a row inside +-W with no slip, drops after LOCK_OUT_CYCLES in a row outside +-2W or once the
+    count has moved LOSS_COUNT from its value at lock. With no locked LOCK_CAPTURE_CYCLES after
+    release, the capture has timed out."""
+
+    def __init__(self, window, static_offset_s, released_s, period_s):
+        self.window = window
+        self.static_offset = static_offset_s
+        self.released = released_s
+        self.period = period_s
+        self.pairs = {}  # reference edge, counted in periods -> divider edges nearest it
+        self.first = None  # reference edge of the first divider edge after release
+        self.run = 0
+        self.outside = 0
+        self.count = 0  # divider minus reference edges from the first divider edge
+        self.count_at_lock = 0
+        self.locked = False
+        self.locked_at = None  # latest rise of locked
+        self.dropped = 0
+        self.timed_out = False
+
+    def feed(self, reference_s, edges):
+        """One reference period from reference_s with the divider edges in it."""
+        following = reference_s + self.period
+        for edge in edges:
+            if edge <= self.released:
+                continue
+            nearest = reference_s if edge - reference_s < following - edge else following
+            key = round(nearest / self.period)
+            if self.first is None:
+                self.first = key
+            self.pairs.setdefault(key, []).append(edge)
+        # the pairs of the edge at reference_s are complete once its second half has run
+        key = round(reference_s / self.period)
+        seen = following + WINDOW_SYNC_CYCLES * self.period
+        if self.first is not None and key >= self.first:
+            self._judge(reference_s, self.pairs.pop(key, []), seen)
+        if self.locked_at is None and seen - self.released > constant("LOCK_CAPTURE_CYCLES") * self.period:
+            self.timed_out = True
+
+    def _judge(self, reference_s, found, seen):
+        self.count += len(found) - 1
+        if self.locked and abs(self.count - self.count_at_lock) >= constant("LOSS_COUNT"):
+            self._drop()
+        if len(found) != 1:
+            self.run = 0
+            return
+        reading = found[0] - reference_s - self.static_offset + self.window.offset_s
+        width = self.window.width_s
+        self.run = self.run + 1 if abs(reading) <= width else 0
+        self.outside = self.outside + 1 if abs(reading) > 2 * width else 0
+        if self.locked and self.outside >= constant("LOCK_OUT_CYCLES"):
+            self._drop()
+        elif not self.locked and self.run >= constant("LOCK_IN_CYCLES"):
+            self.locked = True
+            self.locked_at = seen
+            self.count_at_lock = self.count
+
+    def _drop(self):
+        self.locked = False
+        self.dropped += 1
+        self.run = 0
+
+    @property
+    def slow(self):
+        """The count fell behind: the ring is slow, and the neighbour to try is the faster band."""
+        return self.count < 0
+
+
 # CONTROLLER
 # the start-up, search and N-change sequences of the controller description, one reference
 # period a step, with the register table's constants
@@ -571,6 +680,7 @@ TAIL_S = 200e-9  # the error must stay inside SETTLED_S this long to count as se
 RAMP_S = 20e-9  # supply ramp before the bias starts, as the start-up deck drives it
 COLD_WINDOW_S = 2.5e-6  # from release; past the capture timeout, so a retry is never needed inside
 RELOCK_WINDOW_S = 1.2e-6  # from the N change
+CHECK_CYCLES = 25  # reference cycles between settling checks
 
 
 def constant(name):
@@ -580,12 +690,19 @@ def constant(name):
     return value
 
 
-def decision(plant, divisor, bands):
+def decision_edges(index):
+    """Divider edges that search decision index (from 0) counts: fewer in the first decisions."""
+    if index < constant("SEARCH_COARSE_DECISIONS"):
+        return constant("SEARCH_COARSE_EDGES")
+    return constant("SEARCH_EDGES")
+
+
+def decision(plant, divisor, bands, edges=None):
     """One search decision: div_load at this edge, K divider edges against K reference edges.
 
-    bands: the band code, or two codes that alternate on alternate reference cycles.
-    Returns True when the ring is fast."""
-    edges = constant("SEARCH_EDGES")
+    bands: the band code, or two codes that alternate on alternate reference cycles. edges: K,
+    SEARCH_EDGES by default. Returns True when the ring is fast."""
+    edges = constant("SEARCH_EDGES") if edges is None else edges
     counted = 0
     # the flag sampled at the K-th reference edge is read two edges later, past its synchroniser
     for cycle in range(edges + 2):
@@ -599,14 +716,14 @@ def decision(plant, divisor, bands):
 def search(plant, divisor):
     """Binary search at vmid, then the nearer of the two boundary codes; no extra decision at 63."""
     band = 0
-    for bit in reversed(range(6)):
+    for index, bit in enumerate(reversed(range(6))):
         trial = band | (1 << bit)
-        if decision(plant, divisor, (trial,)):
+        if decision(plant, divisor, (trial,), decision_edges(index)):
             band = trial
     if band == 63:
         return band
     # the ring runs near the mean of the two codes; fast means the slower code is nearer
-    return band + 1 if decision(plant, divisor, (band, band + 1)) else band
+    return band + 1 if decision(plant, divisor, (band, band + 1), decision_edges(6)) else band
 
 
 def release(plant, divisor, band):
@@ -614,70 +731,155 @@ def release(plant, divisor, band):
                bypass=False)
 
 
-def settle(plant, start_s, window_s, check_s=100e-9):
-    """Run until every divider edge after start_s has stayed within SETTLED_S of the static offset
-    for TAIL_S, or to start_s + window_s; the time from start_s to the first edge of that run, or None."""
+def settled_from(plant, start_s):
+    """Time from start_s to the first divider edge after which every edge has stayed within
+    SETTLED_S of the static offset for TAIL_S, or None."""
+    edges, errors = plant.phase_errors()
+    keep = edges > start_s
+    edges, errors = edges[keep], errors[keep] - plant.blocks.static_offset_s
+    outside = np.nonzero(np.abs(errors) >= SETTLED_S)[0]
+    first = 0 if len(outside) == 0 else outside[-1] + 1
+    if first < len(edges) and edges[-1] - edges[first] >= TAIL_S:
+        return float(edges[first] - start_s)
+    return None
+
+
+def track(plant, start_s, window_s, monitors=(), stop_on_timeout=False):
+    """Run from a release until the loop has settled and every monitor has locked or timed out, or to
+    start_s + window_s; with stop_on_timeout, also at a monitor's capture time-out. Returns the
+    settling time from start_s, or None."""
+    settled = None
+    cycle = 0
     while True:
-        for _ in range(round(check_s * plant.blocks.reference_hz)):
-            plant.step()
-        edges, errors = plant.phase_errors()
-        keep = edges > start_s
-        edges, errors = edges[keep], errors[keep] - plant.blocks.static_offset_s
-        outside = np.nonzero(np.abs(errors) >= SETTLED_S)[0]
-        first = 0 if len(outside) == 0 else outside[-1] + 1
-        if first < len(edges) and edges[-1] - edges[first] >= TAIL_S:
-            return float(edges[first] - start_s)
-        if plant.time >= start_s + window_s:
-            return None
+        reference = plant.time
+        edges = plant.step()
+        for monitor in monitors:
+            monitor.feed(reference, edges)
+        if stop_on_timeout and any(monitor.timed_out for monitor in monitors):
+            return settled
+        cycle += 1
+        if cycle % CHECK_CYCLES:
+            continue
+        if settled is None:
+            settled = settled_from(plant, start_s)
+        done = all(monitor.locked or monitor.timed_out for monitor in monitors)
+        if (settled is not None and done) or plant.time >= start_s + window_s:
+            return settled
 
 
-def cold_start(blocks, divisor, window_s=COLD_WINDOW_S):
+def capture(plant, divisor, band, window, start_s, window_s, search_first):
+    """Release on band and run the capture time-out's retries on one window: a search first where
+    the band was stored (search_first), then up to RETRIES neighbour bands. Returns the monitor
+    that ended it: locked, or timed out where cal_fail would be set."""
+    tries = 0
+    while True:
+        monitor = LockMonitor(window, plant.blocks.static_offset_s, plant.time, plant.period)
+        release(plant, divisor, band)
+        track(plant, start_s, window_s, (monitor,), stop_on_timeout=True)
+        if not monitor.timed_out:
+            return monitor
+        if search_first:
+            search_first = False
+            band = search(plant, divisor)
+            continue
+        if tries == constant("RETRIES"):
+            return monitor
+        tries += 1
+        # the ring is slow when the count fell behind, so the neighbour is the faster band
+        band = max(0, band - 1) if monitor.slow else min(63, band + 1)
+        for _ in range(constant("PRESET_CYCLES")):
+            plant.step(band=band, preset=True)
+
+
+def lock_times(monitors, start_s):
+    """Each monitor's time from start_s to its last rise of locked, or None where it is not locked."""
+    return [monitor.locked_at - start_s if monitor.locked and monitor.locked_at is not None else None
+            for monitor in monitors]
+
+
+def cold_start(blocks, divisor, window_s=COLD_WINDOW_S, windows=(), retry=None):
     """Supply ramp start to settled lock at N: bias wait, search with the bias filter bypassed, release.
 
-    Returns (seconds, settled, band). Time 0 of the plant is the end of the supply ramp. A loop
-    that has not settled by the window's end gives the window's end, a lower bound."""
-    plant = Plant(blocks, band=0, code=registers.PUMP_CODES[divisor], divisor=divisor, supply_time_s=0.0,
-                  bypass=True)
-    plant.preset = True
-    for _ in range(constant("BIAS_WAIT_CYCLES")):
-        plant.step(preset=True, bypass=True)
-    band = search(plant, divisor)
+    Returns (seconds, settled, band, locked): locked holds, for each window, the time from the
+    supply ramp's start to locked, or None. Time 0 of the plant is the end of the supply ramp. A
+    loop that has not settled by the window's end gives the window's end, a lower bound. retry:
+    a set of the windows (indices) whose capture time-out is run through its retries, each taken
+    from the set when it is; by default all, and the others give None at a time-out."""
+
+    def start():
+        plant = Plant(blocks, band=constant("RESET_BAND"), code=registers.PUMP_CODES[divisor], divisor=divisor,
+                      supply_time_s=0.0, bypass=True)
+        plant.preset = True
+        for _ in range(constant("BIAS_WAIT_CYCLES")):
+            plant.step(preset=True, bypass=True)
+        return plant, search(plant, divisor)
+
+    plant, band = start()
     released = plant.time
+    monitors = [LockMonitor(window, blocks.static_offset_s, released, plant.period) for window in windows]
     release(plant, divisor, band)
-    settled = settle(plant, released, window_s)
+    settled = track(plant, released, window_s, monitors)
+    locked = [None if time is None else RAMP_S + released + time for time in lock_times(monitors, released)]
+    for index, monitor in enumerate(monitors):
+        if monitor.timed_out and (retry is None or index in retry):
+            if retry is not None:
+                retry.discard(index)
+            # the capture time-out changes the sequence: run it again on this window alone
+            again, band_again = start()
+            ended = capture(again, divisor, band_again, windows[index], again.time, 2 * window_s, False)
+            (time,) = lock_times([ended], 0.0)
+            locked[index] = None if time is None else RAMP_S + time
     if settled is None:
-        return RAMP_S + plant.time, False, band
-    return RAMP_S + released + settled, True, band
+        return RAMP_S + plant.time, False, band, locked
+    return RAMP_S + released + settled, True, band, locked
 
 
 def calibrate_all(blocks):
     """Every N searched in turn, as the calibrate-all register bit runs it; returns N -> band."""
-    plant = Plant(blocks, band=0, code=registers.PUMP_CODES[DIVISORS[0]], divisor=DIVISORS[0], bypass=True)
+    plant = Plant(blocks, band=constant("RESET_BAND"), code=registers.PUMP_CODES[DIVISORS[0]], divisor=DIVISORS[0],
+                  bypass=True)
     plant.preset = True
     return {divisor: search(plant, divisor) for divisor in DIVISORS}
 
 
-def relock(blocks, bands, start, target, window_s=RELOCK_WINDOW_S, locked_cycles=8, trace=None):
+def relock(blocks, bands, start, target, window_s=RELOCK_WINDOW_S, locked_cycles=8, trace=None, windows=(),
+           retry=None):
     """N change from a settled lock at start to target with stored bands.
 
-    Returns (seconds, settled); an unsettled loop gives the window, a lower bound. trace: a dict
-    that gets the plant and the time of the N change."""
-    control = blocks.lock_control(bands[start], start * blocks.reference_hz)
-    plant = Plant(blocks, band=bands[start], code=registers.PUMP_CODES[start], divisor=start,
-                  control=blocks.vmid if control is None else control,
-                  first_edge_s=blocks.static_offset_s)
-    for _ in range(locked_cycles):
-        plant.step()
-    changed = plant.time
+    Returns (seconds, settled, locked): locked holds, for each window, the time from the N change
+    to locked, or None. An unsettled loop gives the window, a lower bound. trace: a dict that gets
+    the plant and the time of the N change. retry: as for cold_start."""
+
+    def change():
+        control = blocks.lock_control(bands[start], start * blocks.reference_hz)
+        plant = Plant(blocks, band=bands[start], code=registers.PUMP_CODES[start], divisor=start,
+                      control=blocks.vmid if control is None else control,
+                      first_edge_s=blocks.static_offset_s)
+        for _ in range(locked_cycles):
+            plant.step()
+        changed = plant.time
+        for _ in range(constant("PRESET_CYCLES")):
+            plant.step(band=bands[target], code=registers.PUMP_CODES[target], divisor=target, preset=True)
+        return plant, changed
+
+    plant, changed = change()
     if trace is not None:
         trace.update(plant=plant, changed=changed)
-    for _ in range(constant("PRESET_CYCLES")):
-        plant.step(band=bands[target], code=registers.PUMP_CODES[target], divisor=target, preset=True)
+    monitors = [LockMonitor(window, blocks.static_offset_s, plant.time, plant.period) for window in windows]
     release(plant, target, bands[target])
-    settled = settle(plant, changed, window_s)
+    settled = track(plant, changed, window_s, monitors)
+    locked = lock_times(monitors, changed)
+    for index, monitor in enumerate(monitors):
+        if monitor.timed_out and (retry is None or index in retry):
+            if retry is not None:
+                retry.discard(index)
+            # a release from a stored band that times out searches first
+            again, changed_again = change()
+            ended = capture(again, target, bands[target], windows[index], changed_again, 2 * window_s, True)
+            (locked[index],) = lock_times([ended], changed_again)
     if settled is None:
-        return plant.time - changed, False
-    return settled, True
+        return plant.time - changed, False, locked
+    return settled, True, locked
 
 
 # FIGURES
@@ -697,8 +899,72 @@ def linear_figures(blocks, bands):
     return figures
 
 
-def evaluate(blocks, pairs=None):
-    """The model bench's figures at one corner."""
+def search_figures(blocks, bands):
+    """The largest error of the searched bands at vmid, and the N whose band a search with every
+    decision at SEARCH_EDGES would change."""
+    error = max(abs(float(blocks.ring.frequency(bands[divisor], blocks.vmid)) / (divisor * blocks.reference_hz) - 1)
+                for divisor in DIVISORS)
+    plant = Plant(blocks, band=constant("RESET_BAND"), code=registers.PUMP_CODES[DIVISORS[0]], divisor=DIVISORS[0],
+                  bypass=True)
+    plant.preset = True
+    changes = 0
+    for divisor in DIVISORS:
+        band = 0
+        for bit in reversed(range(6)):
+            trial = band | (1 << bit)
+            if decision(plant, divisor, (trial,)):
+                band = trial
+        if band != 63 and decision(plant, divisor, (band, band + 1)):
+            band += 1
+        changes += int(band != bands[divisor])
+    return {"search_error_pct": 100 * error, "search_coarse_changes": changes}
+
+
+class Watch:
+    """The windows still watched through one kind of sequence: a window drops out once a sequence
+    has not locked on it, and keeps its retries for its first time-out."""
+
+    def __init__(self, windows):
+        self.all = list(windows)
+        self.active = list(range(len(self.all)))
+        self.unretried = set(self.active)
+        self.retry = set()
+
+    def windows(self):
+        # the retry set is indexed by position in the watched list
+        self.retry.clear()
+        self.retry.update(position for position, index in enumerate(self.active) if index in self.unretried)
+        return [self.all[index] for index in self.active]
+
+    def seen(self, locked):
+        """Results of the watched windows, spread back over all, None for the dropped ones."""
+        result = [None] * len(self.all)
+        used = set(position for position in range(len(self.active))) - self.retry
+        for position, index in enumerate(self.active):
+            result[index] = locked[position]
+            if position in used:
+                self.unretried.discard(index)
+        self.active = [index for index in self.active if result[index] is not None]
+        return result
+
+
+def _worst_lock(times, limit_s):
+    """(worst time, all locked) over {key: [time or None for each window]}; None counts as limit_s."""
+    worst, held = None, True
+    for key, values in times.items():
+        for index, value in enumerate(values):
+            if value is None:
+                held, value = False, limit_s
+            if worst is None or value > worst[0]:
+                worst = (value, key, index)
+    return worst, held
+
+
+def evaluate(blocks, pairs=None, windows=()):
+    """The model bench's figures at one corner.
+
+    windows: the lock windows that the lock rule runs on (corner_windows); the time to locked is
+    the worst over them."""
     bands = calibrate_all(blocks)
     linear = linear_figures(blocks, bands)
     figures = {
@@ -711,21 +977,43 @@ def evaluate(blocks, pairs=None):
         figures[f"vctrl_n{divisor}"] = item["control_v"]
         figures[f"bw_n{divisor}_mhz"] = item["bandwidth_hz"] / 1e6
         figures[f"pm_n{divisor}_deg"] = item["phase_margin_deg"]
+    figures.update(search_figures(blocks, bands))
 
-    colds = {}
+    # a time-out fails either row (it comes 1.02 us after release), so each window runs its retries
+    # at its first time-out of each sequence; a window that has not locked once is watched no more
+    # in that sequence, and its figure is a lower bound
+    colds, cold_locks = {}, {}
+    watch = Watch(windows)
     for divisor in DIVISORS:
-        seconds, settled, _ = cold_start(blocks, divisor)
+        seconds, settled, _, locked = cold_start(blocks, divisor, windows=watch.windows(), retry=watch.retry)
         colds[divisor] = (seconds, settled)
+        cold_locks[divisor] = watch.seen(locked)
     worst = max(colds, key=lambda divisor: colds[divisor][0])
     figures["cold_lock_us"] = colds[worst][0] * 1e6
     figures["cold_lock_settled"] = int(all(settled for _, settled in colds.values()))
     figures["cold_lock_worst_n"] = worst
 
-    times = {}
+    times, relock_locks = {}, {}
+    watch = Watch(windows)
     for start, target in pairs or [(a, b) for a in DIVISORS for b in DIVISORS if a != b]:
-        times[(start, target)] = relock(blocks, bands, start, target)
+        seconds, settled, locked = relock(blocks, bands, start, target, windows=watch.windows(), retry=watch.retry)
+        times[(start, target)] = (seconds, settled)
+        relock_locks[(start, target)] = watch.seen(locked)
     worst = max(times, key=lambda pair: times[pair][0])
     figures["relock_ns"] = times[worst][0] * 1e9
     figures["relock_settled"] = int(all(settled for _, settled in times.values()))
     figures["relock_worst_from_n"], figures["relock_worst_to_n"] = worst
+
+    if windows:
+        (value, divisor, index), held = _worst_lock(cold_locks, RAMP_S + COLD_WINDOW_S)
+        figures["locked_start_us"] = value * 1e6
+        figures["locked_start_held"] = int(held)
+        figures["locked_start_worst_n"] = divisor
+        figures["locked_start_offset_ps"] = windows[index].offset_s * 1e12
+        (value, pair, index), held = _worst_lock(relock_locks, RELOCK_WINDOW_S)
+        figures["locked_relock_ns"] = value * 1e9
+        figures["locked_relock_held"] = int(held)
+        figures["locked_relock_worst_from_n"], figures["locked_relock_worst_to_n"] = pair
+        figures["locked_relock_offset_ps"] = windows[index].offset_s * 1e12
+        figures["window_ps"] = windows[0].width_s * 1e12
     return figures

@@ -1,3 +1,4 @@
+import math
 import re
 import resource
 import shutil
@@ -18,10 +19,17 @@ SETTLE_S = 0.7e-9
 MAX_STEP_S = 4e-12
 SLOT_SPARE = 1.15  # run length over four periods of the expected one
 SWEEP_FLOOR = 0.98  # of the lowest target; the sweep ends two bands below it
+# the sweep starts near the band that meets the highest target with this to spare, placed by two
+# anchor bands read first; a search's trial bands before it are read on their own
+SWEEP_TOP = 1.03
+ANCHOR_BANDS = (16, 32)
+ANCHOR_PERIOD_S = 0.35e-9  # generous: band 32 runs near 3 GHz at ss
 MEASURE_ROUNDS = 3
-LOAD_PROGRAMS = (16, 24)
+# one reload: the latency moves with the prescaler's state at the load over one prescaler cycle, so
+# a second program read a second state, not a property of N
+LOAD_PROGRAMS = (24,)
 LOAD_CLOCK_HZ = 6e9
-LOAD_AT_CYCLES = (8.37, 36.71)
+LOAD_AT_CYCLES = (8.37,)
 # the first reload loads M - 1, so the first div_out edge comes about N cycles after div_load
 LOAD_EXCESS_CYCLES = (-4, 8)
 # trap at reltol 3e-3 moves the latency by 0.002 cycles against 1e-3 (tt) in two thirds of the time;
@@ -98,21 +106,23 @@ def ring_run(folder, name, first=1, last=0, slots=(), stop_below=0.0):
 
 def search_path(frequencies, target):
     """Bands one search visits at vmid and the band it ends on: six binary decisions, then the
-    nearer of the two boundary codes. A band missing from frequencies lies past the sweep's end,
-    below every target, so it reads slow."""
+    nearer of the two boundary codes. target: the threshold of every decision, or a list of seven,
+    one a decision. A band missing from frequencies lies past the sweep's end, below every target,
+    so it reads slow."""
+    targets = list(target) if isinstance(target, (list, tuple)) else [target] * 7
     band = 0
     visited = []
-    for bit in reversed(range(6)):
+    for index, bit in enumerate(reversed(range(6))):
         trial = band | (1 << bit)
         visited.append(trial)
-        if frequencies.get(trial, 0.0) > target:
+        if frequencies.get(trial, 0.0) > targets[index]:
             band = trial
     if band in (0, 63):
         return band, visited
     visited.append(band + 1)
     if band + 1 not in frequencies:
         return band, visited
-    return min((band, band + 1), key=lambda code: abs(frequencies[code] - target)), visited
+    return min((band, band + 1), key=lambda code: abs(frequencies[code] - targets[6])), visited
 
 
 def check_even(results, label):
@@ -122,12 +132,27 @@ def check_even(results, label):
         raise spice.BenchError(f"ring reading {label}: its two periods differ by {100 * value:.1f}%")
 
 
-def ring_centre(results, stop_below):
-    """Bands at vmid from the sweep: contiguous from 0, ending at 63 or two bands below stop_below."""
+def sweep_start(results, top):
+    """First band of the vmid sweep: two codes before the one that the anchor bands put at top.
+
+    The bank is close to linear in capacitance, so the period is close to linear in the code; the
+    bands before the start are read only where a search visits them."""
+    (fast, slow) = spice.need(results, *(f"f_vmid_{code}" for code in ANCHOR_BANDS))
+    for code in ANCHOR_BANDS:
+        check_even(results, f"vmid_{code}")
+    if not 0 < slow < fast:
+        raise spice.BenchError(f"anchor bands read {fast / 1e9:.3f} and {slow / 1e9:.3f} GHz, not falling")
+    first, last = ANCHOR_BANDS
+    code = first + (1 / top - 1 / fast) * (last - first) / (1 / slow - 1 / fast)
+    return int(min(max(0, math.floor(code) - 2), 61))
+
+
+def ring_centre(results, stop_below, first=0):
+    """Bands at vmid from the sweep: contiguous from first, ending at 63 or two bands below stop_below."""
     (vmid,) = spice.need(results, "vmid")
     codes = sorted(int(key[len("f_vmid_"):]) for key in results if key.startswith("f_vmid_"))
-    if not codes or codes != list(range(len(codes))):
-        raise spice.BenchError(f"ring sweep read bands {codes}, not a run from band 0")
+    if not codes or codes != list(range(first, first + len(codes))):
+        raise spice.BenchError(f"ring sweep read bands {codes}, not a run from band {first}")
     centre = {}
     for code in codes:
         check_even(results, f"vmid_{code}")
@@ -135,7 +160,7 @@ def ring_centre(results, stop_below):
     if min(centre.values()) <= 0:
         raise spice.BenchError("a band has no positive frequency at vmid")
     last = codes[-1]
-    if last != 63 and not (last >= 1 and centre[last] < stop_below and centre[last - 1] < stop_below):
+    if last != 63 and not (last >= first + 1 and centre[last] < stop_below and centre[last - 1] < stop_below):
         raise spice.BenchError(f"ring sweep stopped at band {last} above {stop_below / 1e9:.3f} GHz")
     return centre, vmid
 
@@ -148,30 +173,45 @@ def excess(latencies, divisor):
 
 
 def thresholds(latencies):
-    """Ring frequency above which a decision reads fast at each N: N x 250 MHz raised by the load
-    latency's excess over N cycles, spread across K periods."""
-    return {divisor: divisor * REFERENCE_HZ * (1 + excess(latencies, divisor) / (SEARCH_EDGES * divisor))
+    """Ring frequency above which each search decision reads fast at each N: N x 250 MHz raised by
+    the load latency's excess over N cycles, spread across the K periods that decision counts."""
+    return {divisor: [divisor * REFERENCE_HZ * (1 + excess(latencies, divisor) / (model.decision_edges(index)
+                                                                                 * divisor))
+                      for index in range(7)]
             for divisor in DIVISORS}
 
 
 def search_bias(latencies):
-    """The largest search bias over N, signed, as a share of the target."""
+    """The largest search bias over N of the full decisions, signed, as a share of the target."""
     biases = [excess(latencies, divisor) / (SEARCH_EDGES * divisor) for divisor in DIVISORS]
     return max(biases, key=abs)
 
 
+def coarse_bias(latencies):
+    """The same for the first decisions, which count fewer edges."""
+    edges = model.decision_edges(0)
+    return max((excess(latencies, divisor) / (edges * divisor) for divisor in DIVISORS), key=abs)
+
+
 def lock_bands(centre, latencies):
-    """Each N's search band as the model's search ends, and the bands past the sweep it visits."""
+    """Each N's search band as the model's search ends, and the bands past the sweep that it and
+    the search with every decision at SEARCH_EDGES, which the model compares, visit."""
     bands, unread = set(), set()
-    for target in thresholds(latencies).values():
-        band, visited = search_path(centre, target)
+    for divisor, targets in thresholds(latencies).items():
+        band, visited = search_path(centre, targets)
         bands.add(band)
+        full = divisor * REFERENCE_HZ * (1 + excess(latencies, divisor) / (SEARCH_EDGES * divisor))
+        visited += search_path(centre, full)[1]
         unread.update(code for code in visited if code not in centre)
     return sorted(bands), sorted(unread)
 
 
 def period_guess(centre, code):
-    """A generous period for a band past the sweep: the slowest read, 3% longer a code beyond it."""
+    """A generous period for a band off the sweep: before it, the nearest band read after it; past
+    it, the slowest read, 3% longer a code beyond it."""
+    after = [known for known in centre if known > code]
+    if after:
+        return 1 / centre[min(after)]
     last = max(centre)
     return (1 + 0.03 * max(0, code - last)) / centre[last]
 
@@ -235,6 +275,17 @@ def load_latency(folder):
     return dict(zip(LOAD_PROGRAMS, cycles))
 
 
+# FILTER PRESET
+
+def preset_tau(folder):
+    """Time constant (s) of the filter's pull to vmid in preset, from the pump bench's preset deck."""
+    results = spice.run(pump.PRESET_DECK, spice.subfolder(folder, "preset"), {"cring": ring_input.parameter(folder)})
+    (tau,) = spice.need(results, "preset_tau")
+    if not 0 < tau < 50e-9:
+        raise spice.BenchError(f"filter preset time constant reads {tau * 1e9:.3g} ns")
+    return tau
+
+
 # RELOCK TRACE
 
 def write_relock(path, blocks, figures):
@@ -243,7 +294,7 @@ def write_relock(path, blocks, figures):
     bands = {divisor: int(figures[f"band_n{divisor}"]) for divisor in DIVISORS}
     start, target = int(figures["relock_worst_from_n"]), int(figures["relock_worst_to_n"])
     trace = {}
-    seconds, _ = model.relock(blocks, bands, start, target, trace=trace)
+    seconds, _, _ = model.relock(blocks, bands, start, target, trace=trace)
     if abs(seconds * 1e9 - figures["relock_ns"]) > 1e-6:
         raise spice.BenchError(f"relock trace from {start} to {target} gives {seconds * 1e9:.3f} ns, "
                                f"not the figure's {figures['relock_ns']:.3f} ns")
@@ -270,24 +321,42 @@ def characterise(folder, corner):
 
     # every job is one ngspice run, so the pool's size bounds the runs at once
     stop_below = SWEEP_FLOOR * min(DIVISORS) * REFERENCE_HZ
+    top = SWEEP_TOP * max(DIVISORS) * REFERENCE_HZ
+
+    def sweep():
+        anchors = ring_run(folder, "ring_anchor", slots=[(code, 0.0, "vmid", ANCHOR_PERIOD_S) for code in ANCHOR_BANDS])
+        first = sweep_start(anchors, top)
+        centre, vmid = ring_centre(ring_run(folder, "ring_sweep", first, 63, (), stop_below), stop_below, first)
+        for code in ANCHOR_BANDS:
+            centre.setdefault(code, anchors[f"f_vmid_{code}"])
+        return centre, vmid
+
     with ThreadPoolExecutor(PARALLEL) as pool:
-        sweep = pool.submit(ring_run, folder, "ring_sweep", 0, 63, (), stop_below)
+        sweep = pool.submit(sweep)
         currents = {code: pool.submit(pump.pump_currents, folder, code) for code in codes}
         # the pump bench's offset search: the feedback skew that nulls the net charge a period
         offset = pool.submit(pump.offset_search, folder, cells, lock_code, 0, (c1, c2))
         latency = pool.submit(load_latency, folder)
+        preset = pool.submit(preset_tau, folder)
         start = pool.submit(startup.bias_start, folder)
         opening = pool.submit(startup.ring_release, folder)
 
-        centre, vmid = ring_centre(sweep.result(), stop_below)
+        centre, vmid = sweep.result()
         latency = latency.result()
         bands, unread = lock_bands(centre, latency)
+        # a lock band may lie before the sweep's start, so these come first; a band read may turn
+        # a search onto others
+        for round in range(MEASURE_ROUNDS):
+            if not unread:
+                break
+            pool.submit(read_bands, folder, f"ring_search_{round}", centre, unread).result()
+            bands, unread = lock_bands(centre, latency)
+        if unread:
+            raise spice.BenchError(f"the searches still visit bands {unread} that were not read")
         # lock curves bypassed, as the centre row; the plant adds the bias filter's opening
         sides = [pool.submit(ring_run, folder, f"ring_lock_{label}", 1, 0,
                              [(code, sign * OFFSET_V, label, 1 / centre[code]) for code in bands])
                  for sign, label in ((-1, LOW), (1, HIGH))]
-        if unread:
-            pool.submit(read_bands, folder, "ring_search", centre, unread).result()
         locks = {}
         for side in sides:
             locks.update(side.result())
@@ -295,7 +364,8 @@ def characterise(folder, corner):
         for code, future in currents.items():
             ups, downs, _ = future.result()
             table[code] = (np.array([0.2, corner["vdd"] / 2, corner["vdd"] - 0.2]), ups, downs)
-        offset = offset.result()[0]
+        offset, _, _, (_, lock_run) = offset.result()
+        preset = preset.result()
         start = start.result()
         opening = opening.result()
 
@@ -311,7 +381,8 @@ def characterise(folder, corner):
         resistor_ohm=resistor, c1_farad=c1, c2_farad=c2, vmid=vmid, vdd=corner["vdd"],
         static_offset_s=offset, load_latency_cycles=latency[max(DIVISORS)],
         load_latency_by_divisor=latency, bias_start_s=start, filter_tau_s=opening["tau"],
-        bypass_step=opening["step"], bypass_drift=opening["drift"], notes={"corner": corner["name"]})
+        bypass_step=opening["step"], bypass_drift=opening["drift"], preset_tau_s=preset,
+        notes={"corner": corner["name"], "lock_run": str(lock_run)})
 
 
 def main():
@@ -325,20 +396,25 @@ def main():
     spice.figure("c2_ff", blocks.c2_farad * 1e15)
     spice.figure("static_offset_ps", blocks.static_offset_s * 1e12)
     spice.figure("load_latency_cycles", blocks.latency(max(DIVISORS)))
-    spice.figure("load_latency_n16_cycles", blocks.latency(min(DIVISORS)))
     spice.figure("search_bias_pct", 100 * search_bias(blocks.load_latency_by_divisor))
+    spice.figure("search_coarse_bias_pct", 100 * coarse_bias(blocks.load_latency_by_divisor))
     spice.figure("bias_start_ns", blocks.bias_start_s * 1e9)
     spice.figure("bypass_step_pct", blocks.bypass_step * 100)
     spice.figure("bypass_drift_pct", blocks.bypass_drift * 100)
+    spice.figure("preset_tau_ns", blocks.preset_tau_s * 1e9)
     spice.figure("vmid_v", blocks.vmid)
+    try:
+        windows = model.corner_windows(corner["name"])
+    except ValueError as error:
+        raise spice.BenchError(f"model: {error}") from error
     figures = None
     for round in range(MEASURE_ROUNDS):
         try:
-            figures = model.evaluate(blocks)
+            figures = model.evaluate(blocks, windows=windows)
             break
         except model.UnmeasuredBand as missing:
             # a search decision close to its threshold took a path past the bands read
-            read_bands(folder, f"ring_search_{round + 1}", blocks.ring.centre, [missing.band])
+            read_bands(folder, f"ring_model_{round}", blocks.ring.centre, [missing.band])
         except ValueError as error:
             raise spice.BenchError(f"model: {error}") from error
     if figures is None:
@@ -357,7 +433,9 @@ def main():
     control = figures[f"vctrl_n{divisor}"]
     target = spice.subfolder(folder, "jitter")
     try:
-        estimates, _ = jitter.estimate(target, corner, blocks, band, PUMP_CODES[divisor], control)
+        # the steering states' shares at lock from the offset search's last run, at the N = 24 code
+        fractions = jitter.pulse_fractions(Path(blocks.notes["lock_run"]) / "pulses.txt")
+        estimates, _ = jitter.estimate(target, corner, blocks, band, PUMP_CODES[divisor], control, fractions)
     except jitter.JitterError as error:
         raise spice.BenchError(f"jitter: {error}") from error
     shutil.copyfile(target / jitter.SPECTRA_FILE, folder / jitter.SPECTRA_FILE)

@@ -50,5 +50,17 @@ LOCK_OUT_CYCLES = 4  # D, consecutive cycles outside 2 W that drop locked
 LOCK_CAPTURE_CYCLES = 256  # release to locked, else the capture timeout
 REFERENCE_STILL_EDGES = 4  # divider edges with no change of the reference count
 FEEDBACK_STILL_CYCLES = 8  # reference cycles with no divider edge, over the longest reload gap
-SEARCH_COARSE_DECISIONS = 3  # first decisions, which count fewer edges
-SEARCH_COARSE_EDGES = 8
+# the first four decisions count ten edges, which puts cold lock near 1 us; each search ends on
+# the band of a search with every decision at 32 edges at tt, ss and ff, with the load latency
+# moved by -3 to +1 ring cycles (model, blocks of the model bench)
+SEARCH_COARSE_DECISIONS = 4  # first decisions, which count fewer edges
+SEARCH_COARSE_EDGES = 10
+
+# W and the window's reading at lock over mismatch seeds, mean and standard deviation, at each
+# corner (ps); provisional until the window's runs replace them. The model runs the lock rule with
+# the reading four standard deviations off either way
+WINDOW_BY_CORNER = {
+    "tt": {"width_ps": 60, "mean_ps": 0, "sigma_ps": 12},
+    "ss": {"width_ps": 100, "mean_ps": 0, "sigma_ps": 12},
+    "ff": {"width_ps": 45, "mean_ps": 0, "sigma_ps": 12},
+}

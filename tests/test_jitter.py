@@ -237,3 +237,64 @@ def test_pump_density_missing_and_garbled():
         jitter.pump_current_density(CASES / "jitter_no_such_folder", fractions, np.array([1e4]))
     with pytest.raises(jitter.spice.BenchError, match="garbled"):
         jitter.pump_current_density(CASES / "jitter_pump_noise_garbled", fractions, np.array([1e4]))
+
+
+# DETECTOR
+
+def stage_results(current=50e-6, susceptance=2 * math.pi * 1e9 * 1e-15, density=2e-12):
+    results = {}
+    for index in range(len(jitter.DETECTOR_STAGES)):
+        results[f"edge_current_{index}"] = current
+        results[f"susceptance_{index}"] = susceptance
+        results[f"noise_density_{index}"] = density
+    return results
+
+
+def test_detector_stage_jitter_and_the_shared_reset_path():
+    vdd = 0.7
+    stage, capacitance = jitter.stage_jitter(-50e-6, 2 * math.pi * 1e9 * 1e-15, 2e-12, vdd)
+    duration = 1e-15 * vdd / 2 / 50e-6
+    assert capacitance == pytest.approx(1e-15)
+    assert stage == pytest.approx(math.sqrt(4e-24 * duration / (2 * 2.5e-9)))
+    paths = [stage[1] for stage in jitter.DETECTOR_STAGES]
+    separate = sum(1 for path in paths if path != "common")
+    total, by_stage = jitter.detector_edge_jitter(stage_results(), vdd, 0.0)
+    assert total == pytest.approx(stage * math.sqrt(separate))
+    # the shared reset path enters only through the pump's mismatch
+    matched, _ = jitter.detector_edge_jitter(stage_results(), vdd, 1.0)
+    assert matched == pytest.approx(stage * math.sqrt(len(paths)))
+    assert set(by_stage) == {stage[0] for stage in jitter.DETECTOR_STAGES}
+
+
+def test_detector_stage_with_no_edge_current_fails():
+    with pytest.raises(jitter.spice.BenchError, match="no edge"):
+        jitter.detector_edge_jitter(stage_results(current=1e-9), 0.7, 0.0)
+    results = stage_results()
+    del results["noise_density_3"]
+    with pytest.raises(jitter.spice.BenchError):
+        jitter.detector_edge_jitter(results, 0.7, 0.0)
+
+
+def test_detector_deck_holds_each_stage_once():
+    text = jitter.detector_stages_text(jitter.DETECTOR_STAGES[2:3], 2)
+    assert "xd2 vdd vss ref_2 fb_2 preset_2 up_2 up_b_2 dn_2 dn_b_2 pll_pfd" in text
+    assert "vsense2 up_b_2 hold2 0" in text
+    # a drive stage brings its pump, which its own outputs steer
+    assert "xpump2 vdd vss up_2 up_b_2 dn_2 dn_b_2" in text
+    assert "vlevel2_early xd2.early 0 {1*vdd}" in text and "vlevel2_fb fb_2 0 {0*vdd}" in text
+    assert text.count("noise v(sense2) vhold2") == 1 and "sense3" not in text
+
+
+def test_pulse_fractions_from_a_lock_run(tmp_path):
+    time = np.linspace(0, 8e-9, 8001)
+    up = np.where((time > 5.00e-9) & (time < 5.06e-9), 0.7, 0.0)
+    down = np.where((time > 5.01e-9) & (time < 5.065e-9), 0.7, 0.0)
+    path = tmp_path / "pulses.txt"
+    np.savetxt(path, np.column_stack([time, up, time, down]))
+    fractions = jitter.pulse_fractions(path)
+    assert fractions["both"] * 4e-9 == pytest.approx(50e-12, abs=2e-12)
+    assert fractions["up"] * 4e-9 == pytest.approx(10e-12, abs=2e-12)
+    assert sum(fractions.values()) == pytest.approx(1.0)
+    np.savetxt(path, np.column_stack([time, up, time, np.zeros_like(time)]))
+    with pytest.raises(jitter.spice.BenchError, match="no down pulse"):
+        jitter.pulse_fractions(path)

@@ -23,7 +23,7 @@ def ring(gain_per_volt=0.23, vmid=0.35):
 def blocks(offset=0.0, **changes):
     values = dict(ring=ring(), pump_up_a={21: 52.5e-6}, pump_down_a={21: 52.5e-6}, resistor_ohm=8e3,
                   c1_farad=8e-12, c2_farad=181e-15, vmid=0.35, vdd=0.7, static_offset_s=offset,
-                  load_latency_cycles=36.0, load_latency_by_divisor={16: 28.0, 19: 31.0, 24: 36.0},
+                  load_latency_cycles=25.1, load_latency_by_divisor={16: 17.4, 19: 20.3, 24: 25.1},
                   bias_start_s=11e-9)
     values.update(changes)
     return model.Blocks(**values)
@@ -130,8 +130,8 @@ def test_blocks_survive_their_json():
     assert again.static_offset_s == setup.static_offset_s
     assert again.ring.frequency(13, 0.4) == pytest.approx(setup.ring.frequency(13, 0.4))
     assert again.pump_current(21, 0.5) == pytest.approx((49e-6, 53e-6))
-    assert again.latency(19) == 31.0
-    assert again.latency(20) == pytest.approx(20 + (12 + 12 + 12) / 3)
+    assert again.latency(19) == 20.3
+    assert again.latency(20) == pytest.approx(20 + (1.4 + 1.3 + 1.1) / 3)
 
 
 @pytest.mark.parametrize("name", ["blocks_garbled.json", "blocks_missing_ring.json", "blocks_negative_gain.json",
@@ -236,10 +236,10 @@ def test_relock_settles_and_an_unsettled_loop_reads_as_a_lower_bound(monkeypatch
     setup = blocks(2e-12)
     bands = {divisor: min(range(64), key=lambda code: abs(setup.ring.centre[code] - divisor * REFERENCE))
              for divisor in (16, 24)}
-    seconds, settled = model.relock(setup, bands, 16, 24)
-    assert settled and 100e-9 < seconds < 1e-6
+    seconds, settled, locked = model.relock(setup, bands, 16, 24)
+    assert settled and 100e-9 < seconds < 1e-6 and locked == []
     monkeypatch.setitem(model.registers.PUMP_CODES, 24, 1)
-    seconds, settled = model.relock(setup, bands, 16, 24, window_s=400e-9)
+    seconds, settled, _ = model.relock(setup, bands, 16, 24, window_s=400e-9)
     assert not settled and seconds >= 400e-9
 
 
@@ -259,3 +259,114 @@ def test_parabola_reads_the_gain_through_a_point_read_low():
     gain = (table.frequency(23, 0.36) - table.frequency(23, 0.34)) / 0.02
     assert gain == pytest.approx((4.82e9 - 4.40e9) / 0.16, rel=0.01)
     assert table.frequency(23, 0.27) == pytest.approx(4.40e9)
+
+
+# LOCK RULE
+
+PERIOD = 1 / REFERENCE
+
+
+def feed_errors(monitor, errors, start=0):
+    """Reference edges from start, each with one divider edge that far from it (None: no edge)."""
+    for index, error in enumerate(errors):
+        reference = (start + index) * PERIOD
+        monitor.feed(reference, [] if error is None else [reference + error])
+
+
+def test_corner_windows_read_four_sigma_either_way():
+    windows = model.corner_windows("tt")
+    assert [window.width_s for window in windows] == pytest.approx([60e-12, 60e-12])
+    assert sorted(window.offset_s for window in windows) == pytest.approx([-48e-12, 48e-12])
+    with pytest.raises(ValueError, match="no lock window"):
+        model.corner_windows("slow")
+
+
+def test_locked_after_the_run_in_window_and_a_slip_restarts_it():
+    cycles = model.registers.LOCK_IN_CYCLES
+    monitor = model.LockMonitor(model.LockWindow(60e-12), 0.0, -0.5 * PERIOD, PERIOD)
+    feed_errors(monitor, [30e-12] * (cycles - 1) + [None] + [30e-12] * (cycles - 1))
+    assert not monitor.locked
+    feed_errors(monitor, [30e-12], start=2 * cycles)
+    assert monitor.locked
+    # seen one cycle after the pair, then through the synchroniser
+    assert monitor.locked_at == pytest.approx((2 * cycles + 1 + model.WINDOW_SYNC_CYCLES) * PERIOD)
+
+
+def test_window_offset_and_static_offset_move_the_reading():
+    cycles = model.registers.LOCK_IN_CYCLES
+    # the error from the lock point is 20 ps, and the reading at lock 48 ps: 68 ps is outside 60 ps
+    monitor = model.LockMonitor(model.LockWindow(60e-12, 48e-12), 5e-12, -0.5 * PERIOD, PERIOD)
+    feed_errors(monitor, [25e-12] * (cycles + 5))
+    assert not monitor.locked
+    monitor = model.LockMonitor(model.LockWindow(60e-12, -48e-12), 5e-12, -0.5 * PERIOD, PERIOD)
+    feed_errors(monitor, [25e-12] * (cycles + 5))
+    assert monitor.locked
+
+
+def test_locked_drops_outside_twice_the_window_and_times_out_unlocked():
+    cycles = model.registers.LOCK_IN_CYCLES
+    out = model.registers.LOCK_OUT_CYCLES
+    monitor = model.LockMonitor(model.LockWindow(60e-12), 0.0, -0.5 * PERIOD, PERIOD)
+    feed_errors(monitor, [0.0] * cycles + [100e-12] * 10 + [130e-12] * (out - 1))
+    assert monitor.locked
+    feed_errors(monitor, [130e-12], start=cycles + 10 + out - 1)
+    assert not monitor.locked and monitor.dropped == 1
+    late = model.LockMonitor(model.LockWindow(60e-12), 0.0, -0.5 * PERIOD, PERIOD)
+    feed_errors(late, [100e-12] * model.registers.LOCK_CAPTURE_CYCLES)
+    assert late.timed_out and not late.locked
+
+
+def test_edges_before_release_are_not_counted():
+    cycles = model.registers.LOCK_IN_CYCLES
+    monitor = model.LockMonitor(model.LockWindow(60e-12), 0.0, 9.5 * PERIOD, PERIOD)
+    feed_errors(monitor, [0.0] * (cycles + 9))
+    assert not monitor.locked
+    feed_errors(monitor, [0.0], start=cycles + 9)
+    assert monitor.locked
+
+
+def test_relock_reports_locked_for_each_window():
+    setup = blocks(2e-12)
+    bands = {divisor: min(range(64), key=lambda code: abs(setup.ring.centre[code] - divisor * REFERENCE))
+             for divisor in (16, 24)}
+    windows = model.corner_windows("tt")
+    seconds, settled, locked = model.relock(setup, bands, 16, 24, windows=windows)
+    assert settled and len(locked) == 2
+    assert all(value is not None and 50e-9 < value < 1e-6 for value in locked)
+
+
+def test_a_window_that_never_holds_the_loop_times_out_after_its_retries():
+    setup = blocks(0.0)
+    bands = {divisor: min(range(64), key=lambda code: abs(setup.ring.centre[code] - divisor * REFERENCE))
+             for divisor in (16, 24)}
+    _, settled, locked = model.relock(setup, bands, 16, 24, windows=[model.LockWindow(10e-12, 100e-12)])
+    assert settled and locked == [None]
+
+
+def test_coarse_decisions_count_fewer_edges(monkeypatch):
+    monkeypatch.setattr(model.registers, "SEARCH_COARSE_DECISIONS", 3)
+    monkeypatch.setattr(model.registers, "SEARCH_COARSE_EDGES", 8)
+    assert [model.decision_edges(index) for index in range(7)] == [8, 8, 8, 32, 32, 32, 32]
+    thresholds = model_bench.thresholds({16: 17.0, 24: 25.0})[24]
+    assert thresholds[0] == pytest.approx(6e9 * (1 + 1 / (8 * 24)))
+    assert thresholds[6] == pytest.approx(6e9 * (1 + 1 / (32 * 24)))
+
+
+def test_sweep_starts_two_bands_before_the_top_target():
+    centre = {code: 7.9e9 / (1 + 0.03 * code) for code in range(64)}
+    results = {f"f_vmid_{code}": centre[code] for code in model_bench.ANCHOR_BANDS}
+    results.update({f"uneven_vmid_{code}": 0.001 for code in model_bench.ANCHOR_BANDS})
+    top = 6.18e9
+    first = model_bench.sweep_start(results, top)
+    meets = min(code for code in range(64) if centre[code] < top)
+    assert first in (meets - 3, meets - 2)
+    swept = sweep_results(40)
+    swept = {key: value for key, value in swept.items()
+             if not key.startswith(("f_vmid_", "uneven_vmid_")) or int(key.rsplit("_", 1)[1]) >= first}
+    centre_read, _ = model_bench.ring_centre(swept, 3.92e9, first)
+    assert min(centre_read) == first
+    with pytest.raises(spice.BenchError, match="not a run from band 0"):
+        model_bench.ring_centre(swept, 3.92e9)
+    results["f_vmid_32"] = results["f_vmid_16"] * 1.1
+    with pytest.raises(spice.BenchError, match="not falling"):
+        model_bench.sweep_start(results, top)
