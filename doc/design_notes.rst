@@ -600,3 +600,68 @@ CPU minutes from each bench's ``cpu_minutes``, schematic runs as named.
   CPU-minutes. Fix: it is aimed at the prescaler bench's row prescaler_ceiling, which the faulty
   prescaler fails at under half the cost (2.6 CPU-minutes at tt, scratch run of the patched
   cells: it divides wrong in ÷4 at the bracket's bottom and prints no ceiling).
+
+Lock on phase and the model's inputs
+------------------------------------
+
+Model bench runs at f1fd09e (schematic; ``signoff sim signoff/lomswallowpll.toml model --corner
+C``, beside other benches on the same machine), and hand runs of its decks and of the model on its
+blocks. Jitter is an estimate from simulated sensitivities and device noise.
+
+- **The ring's control input was the first ring's.** The model, pump and jitter benches loaded
+  vctrl with 4.8 fF (four times the first starve pair), while the ring at four times its sizes
+  presents 15.86, 15.40 and 16.41 fF at tt, ss and ff. Fix: one shared reading
+  (``lomswallowpll.ring_input``, a 5 mV sine at 500 MHz with the ring running, 4 to 7 CPU-s), taken
+  once a bench run and used for C2, the offset search's and preset deck's vctrl load and the jitter
+  estimate. C2 goes from 185.0 to 196.0 fF at tt and C1/C2 to 40.8, 41.2 and 40.3 at tt, ss and ff,
+  just over the architecture's 40; the phase margin falls by 0.2° at every corner (ff 58.6°, was
+  58.8°). The loop bench's own fit reads 15.6, 15.4 and 12.9 fF: it resamples one period at 200
+  points, which aliases the ring's own current onto the reading. On one tt record the resampled
+  reading moved from 15.4 to 17.1 fF with the position of its periods and read up to 1.2 fF with no
+  sine at all, where the windowed integral on the run's own steps reads 0.000 fF with no sine and
+  15.85 to 15.86 fF at 250 MHz, 500 MHz and 1 GHz and at bands 10, 20 and 34. The loop bench keeps
+  its own reading.
+- **Preset time constant.** The model carried 3.5 ns; the pump's preset deck in the model bench
+  reads 3.75, 5.47 and 2.49 ns at tt, ss and ff, and the plant now uses it.
+- **Load latency is a property of the prescaler's state.** The divider bench reads 22.97 ring
+  cycles at N = 24 and the model bench read 25.10 (tt). The reload waits for a frame at a prescaler
+  state, so a load one ring cycle later reads one cycle less, through one prescaler cycle: the
+  model's load deck with its second reload 1, 2, 3 and 4 cycles later read 24.10, 23.10, 26.10 and
+  25.10 (hand runs, tt). The two benches load at different states (the divider bench from its
+  initial counter state at 7.2 GHz, the model's deck after a reload at N = 16 at 6 GHz), and both
+  readings lie in that 4-cycle range. The model's deck now makes one reload at N = 24 (25.44 at tt,
+  23.56 at ss, 25.35 at ff) and carries its excess at every N. At tt that reading is the top of its
+  range (24.44, 23.44 and 22.44 with the load 1, 2 and 3 cycles later); with L moved by -3 to +3
+  cycles on the tt blocks the model's figures stay met: cold lock 0.90 to 0.96 us, relock 204 to
+  256 ns, locked after power-up 0.98 to 1.04 us, after an N change 284 to 340 ns, and the coarse
+  search changes one band only at +3.
+- **Coarse first decisions.** Four decisions of 10 edges and three of 32 take the search from 238
+  to 150 periods. Each N's band is the band of a search with every decision at 32 edges at tt, ss
+  and ff, and with the latency moved by -3 to +1 cycles; one band moves by a code at +2 at ff and
+  at +3 at tt, where four decisions of 8 already move one at +1 at ff (model on the model bench's
+  blocks); three decisions of 8 would leave ss at 1.05 us. Cold lock 0.93, 0.98 and 0.88 us at tt,
+  ss and ff, within the 1 us stretch row; the searched band's largest error at vmid is 0.92, 1.58
+  and 0.80%.
+- **The provisional window at ff cannot hold the 4-sigma reading.** W is 45 ps at ff, under the
+  reading's four standard deviations (48 ps), so neither sign ever reads in the window once the
+  loop has settled and ``locked`` never asserts: rows locked_start and locked_relock fail at ff
+  (lower bounds 2.52 us and 1.2 us) and stand in pending until the window's own runs replace the
+  table. With sigma 10 ps at ff the model reads 0.99 us and 288 ns, with 11 ps 1.09 us and 388 ns.
+- **Detector noise deck.** All 20 stages in one deck took 175 CPU-s: every analysis redoes its
+  operating point with gmin stepping, since devices whose terminals all sit on held nodes leave
+  singular internal nodes. Fix: one run a stage, 17 CPU-s at tt, the same figure to 0.02%. The
+  first table read 137 to 191 fF on the flip-flops' internal nodes: the next stage, held at its
+  trip point by the node under test, multiplied the load by its gain. Fix: the next stage's output
+  held at its level before the edge (0.4 to 2.5 fF). The detector adds 0.30, 0.48 and 0.22 ps at
+  tt, ss and ff; its two evaluate stages and the reset's own pull-down of each flip-flop, fighting
+  their keepers with 11 to 38 uA, give most of it.
+- **A sweep that starts late needs no band 0.** The plant started at band 0, which the shorter
+  sweep no longer reads, so the bench read it and ran the model twice. Fix: the plant starts at the
+  reset band, 32, as the controller does.
+- **Paying for the new runs.** The ring input (3 to 5 CPU-s), the preset (6 to 7) and the detector
+  (14 to 18) are paid by one reload in the load deck instead of two (41 to 24 CPU-s at tt, 65 to 25
+  at ff, where trap at 3e-3 no longer stalls), a sweep from two bands before the top target (54 to
+  46 at tt, 93 to 61 at ff) and the steering shares from the offset search's last lock run instead
+  of the detector pulse deck (11 at tt); each deck run again alone from the bench's folders. The
+  bench took 6.1, 6.0 and 7.1 CPU-minutes at tt, ss and ff (model bench at f1fd09e, beside other
+  benches), against 9.8, 8.2 and 12.9 in the CI run at 9451d62.

@@ -2,9 +2,10 @@ Phase-domain model
 ==================
 
 The model closes the loop in Python with the blocks measured at the corner, and runs the
-controller's start-up, search and N-change sequences around it. The model bench
+controller's start-up, search, N-change and lock sequences around it. The model bench
 (``lomswallowpll.model_bench``) makes the block runs, writes them to ``blocks.json`` in its run
-folder (``Blocks.to_json``), and prints the figures of the dynamics, cold-start and relock rows.
+folder (``Blocks.to_json``), and prints the figures of the dynamics, cold-start, relock, lock and
+jitter rows.
 
 Block runs
 ----------
@@ -16,12 +17,20 @@ Every run uses the corner's header and netlist. None is shared with another benc
 
    * - Figure
      - Run
+   * - Ring control input
+     - ``benches/ring_input.sp`` (``lomswallowpll.ring_input``): ring, bias and buffer at band 20
+       with vctrl at vdd/2 + 5 mV at 500 MHz and the bias filter open; the capacitance is the
+       quadrature part of the source's current over two periods under a Hann window, integrated
+       on the run's own steps, which rejects the ring's own current. Run first: the offset
+       search's lock runs and the preset run load vctrl with the same reading
    * - Ring table
-     - ``benches/model_ring.sp``: bands at vmid with ``preset`` high, as the search sees them,
-       from band 0 until two bands in a row read below 98% of 4 GHz, the slowest target; then
-       the band each N's search ends on at 80 mV either side of vmid, bypass still closed, and
-       any band that a search visits past the sweep's end. Each reading is the 2nd to 4th rise
-       of ``out`` after 0.7 ns, and the bench fails if its two periods differ by more than 2%
+     - ``benches/model_ring.sp``: bands 16 and 32 at vmid with ``preset`` high, as the search sees
+       them; then every band at vmid from two codes before the one that these two place at
+       1.03 × 6 GHz (the period is close to linear in the code) until two bands in a row read
+       below 98% of 4 GHz, the slowest target; then any band that a search visits off the sweep
+       (with the coarse or with every decision at 32 edges), and the band each N's search ends on
+       at 80 mV either side of vmid, bypass still closed. Each reading is the 2nd to 4th rise of
+       ``out`` after 0.7 ns, and the bench fails if its two periods differ by more than 2%
    * - Bias filter opening
      - the start-up module's release run (``benches/ring_release.sp``): 10 ns of ring before the
        bypass opens, then step, drift and time constant
@@ -29,19 +38,18 @@ Every run uses the corner's header and netlist. None is shared with another benc
      - the pump bench's lock-rate current deck at each code in the register table, at 0.2 V,
        vdd/2 and vdd - 0.2 V
    * - Static offset
-     - the pump bench's offset search at the N = 24 code, to 0.5 ps
+     - the pump bench's offset search at the N = 24 code, to 0.5 ps; its last lock run also gives
+       the share of the period in each steering state for the jitter estimate
    * - Filter
      - R1, C1 and C2 of ``pll_lf`` read from the netlist, times ``rscale`` and ``cscale``; C2 also
-       carries the vctrl wire and the ring's control input, measured at the corner
-   * - Ring control input
-     - ``benches/ring_input.sp`` (``lomswallowpll.ring_input``): ring, bias and buffer at band 20
-       with vctrl at vdd/2 + 5 mV at 500 MHz and the bias filter open; the capacitance is the
-       quadrature part of the source's current over two periods under a Hann window, which rejects
-       the ring's own current. The offset search's lock runs load vctrl with the same reading
+       carries the vctrl wire and the ring's control input
+   * - Filter preset
+     - the pump bench's preset deck (``benches/pump_preset.sp``) with the ring's input on vctrl:
+       the zero node pulled from vmid + 0.2 V, time to 1/e
    * - Load latency
-     - ``benches/model_load.sp``: the divider at 6 GHz, a reload at N = 16 and then one at
-       N = 24, each ``div_load`` one reference period long; ring cycles from ``div_load`` to the
-       first reloaded ``div_out`` edge
+     - ``benches/model_load.sp``: the divider at 6 GHz, one reload at N = 24, ``div_load`` one
+       reference period long; ring cycles from ``div_load`` to the first reloaded ``div_out`` edge
+       (see *Load latency*)
    * - Bias start-up
      - the start-up module's supply-ramp run (``benches/model_start.sp``), at the ring's starve
        node, stopped 100 ns after the ramp, where the controller's bias wait ends; the bench fails
@@ -49,6 +57,15 @@ Every run uses the corner's header and netlist. None is shared with another benc
    * - Jitter at N = 24
      - the jitter module's runs (``lomswallowpll.jitter.estimate``) in the run folder's ``jitter``
        folder, on the band and lock control that the model's search picked and the N = 24 code
+   * - Detector noise
+     - ``benches/jitter_detector.sp``, one run a stage: each stage of the detector's flip-flops
+       and reset path (20 in all) in a detector of its own, the stage's inputs held at their levels
+       after the edge, the next stage's output at its level before, the stage's output at
+       mid-swing; a stage that drives the pump's switches has a pump on its outputs. The holding
+       source gives the edge current, the node's capacitance (``.ac`` at 1 GHz) and its noise
+       (``.noise`` at 1 GHz), and each stage's edge jitter is S t / (2 I²) with t = C (vdd/2) / I,
+       as for the divider. The rising edges of up_b and dn and each pulse's own reset stages add;
+       the reset stages that both pulses share enter through the pump's mismatch only
 
 The ring table holds only the bands that the model's searches can reach. A band that the plant
 asks for and the table lacks raises an error, and the bench then reads it at vmid and runs the
@@ -60,14 +77,15 @@ Plant
 - One step is one reference period. The detector is tri-state and sees the reference shifted by
   the static offset, so the loop settles with the divider that far from the reference.
 - The pump charges the filter exactly between events (R in series with C1, C2 shunt). The pump
-  current is read from the table at the control voltage.
+  current is read from the table at the control voltage. In ``preset`` the filter is pulled to
+  vmid with the measured preset time constant.
 - The ring's phase is the integral of its table frequency, a parabola through the three nearest
   control points, times the bias's settling. With the bypass open the frequency also carries the
   filter's opening step and drift.
 - ``div_load`` restarts the divider. Its first edge comes L ring cycles later, with L measured at
-  N = 16 and 24 and N plus their mean excess in between. The divider loads M - 1 at the first
-  reload, so L is close to N and the first edge after a release lands near the next reference
-  edge, the first one that the detector sees once ``preset`` has fallen.
+  N = 24 and N plus the same excess at the other N. The divider loads M - 1 at the first reload,
+  so L is close to N and the first edge after a release lands near the next reference edge, the
+  first one that the detector sees once ``preset`` has fallen.
 - The ring's phase is integrated in 200 ps substeps, two Gauss points each.
 
 Controller sequences
@@ -76,11 +94,37 @@ Controller sequences
 The sequences follow the controller note, with the register table's constants.
 
 - Cold start: the supply ramp (20 ns), ``BIAS_WAIT_CYCLES`` with ``preset`` high and the bias filter
-  bypassed, six binary decisions of K + 2 periods, the nearest-band decision with the band
-  alternating between c and c + 1, then the release with ``div_load``.
+  bypassed, six binary decisions and the nearest-band decision with the band alternating between
+  c and c + 1, then the release with ``div_load``. The first ``SEARCH_COARSE_DECISIONS`` (4)
+  decisions count ``SEARCH_COARSE_EDGES`` (10) divider edges, the rest ``SEARCH_EDGES`` (32);
+  each decision takes K + 2 periods, 150 in all (0.60 us, against 238 with every decision at 32).
 - Relock: from a settled lock at one N, the stored band and pump code of the next N, five periods
   of ``preset``, then the release with ``div_load``. Every ordered pair of N is run.
 - The bands come from a calibrate-all run of the search at the corner.
+
+Lock rule
+~~~~~~~~~
+
+The model's copy of the lock monitor (``LockMonitor``) judges each release on the detector's
+window, one reference cycle at a time:
+
+- From the first divider edge after release, each reference edge is paired with the divider
+  edges nearest it. One edge is a cycle in which both pulses fired: its reading is the divider
+  minus the reference edge, less the static offset, plus the window's reading at lock. The
+  controller sees it a cycle later and two more after, through the window's synchroniser.
+- None or two edges is a slip of the edge count; it restarts the run of in-window cycles.
+- ``locked`` asserts after ``LOCK_IN_CYCLES`` (24) readings in a row inside ±W, drops after
+  ``LOCK_OUT_CYCLES`` (4) in a row outside ±2W or once the count has moved by ``LOSS_COUNT``
+  from its value at lock.
+- With no ``locked`` ``LOCK_CAPTURE_CYCLES`` (256) after a release, the capture times out: the
+  neighbour band on the side the count says (up to ``RETRIES``), and a search first where the
+  band was stored. A time-out already fails either row, so each window runs its retries at its
+  first time-out in each sequence, and a window that has not locked once is watched no more in
+  that sequence; its figure is then the window's end, a lower bound.
+- W and the reading's mean and standard deviation come from the register table's
+  ``WINDOW_BY_CORNER`` at the corner (provisional: W 60, 100 and 45 ps at tt, ss and ff, mean 0,
+  sigma 12 ps). The model reads the window four standard deviations off, each way, on the same
+  runs, and the worse sign sets each figure.
 
 Figures
 -------
@@ -93,24 +137,33 @@ Figures
   relock row is about settling, and the offset is a property of the pump held by the lock rows
   (its own limit is 3 ps). A loop that has not settled by the end of its window prints the window
   as a lower bound, with ``cold_lock_settled`` or ``relock_settled`` at 0.
+- ``locked_start_us`` (from the supply ramp's start) and ``locked_relock_ns`` (from the N change)
+  end where ``locked`` last rose, worst over N or over every ordered pair of N and over both
+  signs of the window's offset; ``locked_start_held`` and ``locked_relock_held`` are 0 where a
+  sequence never locked, and the figure is then a lower bound. ``*_worst_n``, ``*_from_n``,
+  ``*_to_n`` and ``*_offset_ps`` name the case.
+- ``search_error_pct`` is the largest error of a searched band at vmid against its target, and
+  ``search_coarse_changes`` the N whose band a search with every decision at 32 edges would
+  change. ``search_bias_pct`` and ``search_coarse_bias_pct`` are a decision's bias over N,
+  (L - N) / (K N), at K = 32 and at the coarse K; ``load_latency_cycles`` is L at N = 24.
 - ``jitter_ps`` is random jitter at 6 GHz over 10 kHz to 100 MHz, with ``jitter_ring_ps``,
-  ``jitter_bias_ps``, ``jitter_pump_ps``, ``jitter_resistor_ps``, ``jitter_divider_ps`` and
-  ``jitter_reference_ps`` by source. It is an estimate from simulated sensitivities and device
-  noise (the transient is noiseless), through the model's loop at N = 24. The spectra go to
-  ``phase_noise.csv`` in the run folder.
-- ``search_bias_pct`` is the largest bias of a search decision over N, (L - N) / (K N), from the
-  load latency; ``load_latency_n16_cycles`` and ``load_latency_cycles`` are L at N = 16 and 24.
+  ``jitter_bias_ps``, ``jitter_pump_ps``, ``jitter_detector_ps``, ``jitter_resistor_ps``,
+  ``jitter_divider_ps`` and ``jitter_reference_ps`` by source. It is an estimate from simulated
+  sensitivities and device noise (the transient is noiseless), through the model's loop at
+  N = 24. The spectra go to ``phase_noise.csv`` in the run folder, each detector stage's edge
+  jitter to ``jitter/detector_stages.csv``.
+- ``ring_input_ff``, ``c2_ff`` and ``preset_tau_ns`` are the measured ring input, the C2 the model
+  carries and the preset time constant.
 - ``cpu_minutes`` is the whole bench's CPU time, ngspice runs and the model together.
 
 Results
 -------
 
-Model bench on the schematic with the retimed divider (divider at 48d71dc, merged in 61e0cf5),
-pump code 18 for every N, from ``signoff sim signoff/lomswallowpll.toml model --corner C``.
-"Before" is the first retimed divider as this note gave it (12438d3 at tt and ss, 9afe81e at ff);
-"after" is 61e0cf5 at tt and ss and c401c22 at ff (the same divider). On the divider of
-4e18f08 (d5e061b) ff gave the same figures, with 12.5 CPU minutes and trap at 3e-3. Jitter is estimated from simulated sensitivities and device noise, not
-simulated (the transient is noiseless).
+Model bench on the schematic, pump code 18 for every N, from ``signoff sim
+signoff/lomswallowpll.toml model --corner C -j 1`` at f1fd09e, one corner at a time beside other
+benches on the same machine. "Before" is the CI run at 9451d62, with the first ring's control
+input, a 3.5 ns preset and every search decision at 32 edges. Jitter is estimated from simulated
+sensitivities and device noise, not simulated (the transient is noiseless).
 
 .. list-table::
    :header-rows: 1
@@ -122,44 +175,84 @@ simulated (the transient is noiseless).
      - ff before, after
    * - Bandwidth (MHz)
      - 8 to 16
-     - 10.92 to 11.56, 10.92 to 11.56
-     - 9.67 to 10.58, 9.67 to 10.58
-     - 12.11 to 12.43, 12.11 to 12.43
+     - 11.16 to 11.58, 11.19 to 11.61
+     - 9.39 to 10.29, 9.42 to 10.32
+     - 12.04 to 12.46, 12.06 to 12.49
    * - Phase margin (degrees)
      - at least 55
-     - 62.3, 62.3
-     - 64.4, 64.4
-     - 59.0, 59.0
+     - 62.3, 62.1
+     - 64.1, 63.9
+     - 58.8, 58.6
    * - Cold lock (us)
      - at most 2 (stretch 1)
-     - 1.280, 1.280
-     - 1.316, 1.316
-     - 1.236, 1.236
+     - 1.28, 0.93
+     - 1.34, 0.98
+     - 1.24, 0.88
    * - Relock (ns)
      - at most 400
-     - 228 (18 to 21), 228 (18 to 21)
-     - 260 (17 to 23), 260 (17 to 23)
-     - 184 (20 to 16), 184 (20 to 16)
-   * - Search bias, largest over N
-     - under 1% (architecture)
-     - +0.28%, +0.28%
-     - -0.11%, -0.11%
-     - +0.26%, +0.26%
+     - 228, 232 (22 to 19)
+     - 284, 284 (18 to 23)
+     - 184, 184 (23 to 17)
+   * - ``locked`` after power-up (us)
+     - at most 2 (own row)
+     - 1.01 (N = 19)
+     - 1.00 (N = 23)
+     - not held: over 2.52
+   * - ``locked`` after an N change (ns)
+     - at most 400 (own row)
+     - 312 (16 to 19)
+     - 300 (16 to 23)
+     - not held: over 1200
    * - Jitter, estimated (ps)
      - at most 5 (stretch 4)
-     - 2.98, 2.99
-     - 3.63, 3.63
-     - not run, 2.53
+     - 1.65, 1.68 (detector 0.30)
+     - 2.02, 2.08 (detector 0.48)
+     - 1.39, 1.40 (detector 0.22)
+   * - Ring control input (fF), C2 in brackets
+     - C1/C2 at least 40 (architecture)
+     - 4.8 (185.0), 15.86 (196.0)
+     - 4.8 (203.4), 15.40 (213.6)
+     - 4.8 (166.5), 16.41 (178.6)
+   * - Preset time constant (ns)
+     - 
+     - 3.5, 3.75
+     - 3.5, 5.47
+     - 3.5, 2.49
+   * - Search: largest band error at vmid, bands changed by the coarse decisions
+     - relock error within 2.5% (architecture)
+     - 0.92%, 0
+     - 1.58%, 0
+     - 0.80%, 0
    * - CPU (minutes)
-     - 6 (architecture)
-     - 8.8, 9.7
-     - 6.9, 8.3
-     - over 9.6, 12.7
+     - 10 a run (architecture)
+     - 9.8, 6.1
+     - 8.2, 6.0
+     - 12.9, 7.1
 
-The divider's latency is 17.44 and 25.10 ring cycles at N = 16 and 24 at tt, 15.56 and 23.22 at ss
-and 17.35 and 25.01 at ff, the same on every divider merged since 12438d3: the new frame enable
-moves where the load meets the prescaler, not the cycle of the first reload. The load deck's
-nodesets name nets that the divider still has.
+At ff the register table's provisional window (W 45 ps) is narrower than the reading's four
+standard deviations (4 × 12 ps), so neither sign ever reads inside it once the loop has settled:
+the two ``locked`` rows fail there and stand in pending until the window's own runs replace the
+table. With sigma at 10 ps the model on the ff blocks reads 0.99 us and 288 ns, with 11 ps
+1.09 us and 388 ns.
+
+Load latency
+~~~~~~~~~~~~
+
+The reload waits for a frame at a prescaler state, so the latency depends on the prescaler's
+state when the retimed ``div_load`` arrives: one ring cycle less for each cycle later, over one
+prescaler cycle. On the load deck of 9451d62 at tt, the N = 24 reload moved 1, 2, 3 and 4 cycles
+later read 24.10, 23.10, 26.10 and 25.10 cycles against 25.10 (hand runs of the deck). The divider
+bench reads 22.97 at N = 24 (CI run at 9451d62): it loads from its own initial counter state at
+7.2 GHz, and both readings lie in the same 4-cycle range. A second reload in the model's deck read
+a second state, not a property of N, so the deck now makes one reload, at N = 24 (25.44, 23.56 and
+25.35 cycles at tt, ss and ff), and the model carries that excess over N at every N.
+
+At tt the deck's reading is the top of its range: with its load 1, 2 and 3 cycles later it reads
+24.44, 23.44 and 22.44 (hand runs). On the tt blocks, with L moved by -3 to +3 cycles, every
+model row stays met: cold lock 0.90 to 0.96 us, relock 204 to 256 ns, ``locked`` after power-up
+0.98 to 1.04 us and after an N change 284 to 340 ns. The coarse decisions end on the band of a
+search with every decision at 32 edges at every corner for L moved by -3 to +1; one band moves by
+one code at +2 at ff and at +3 at tt.
 
 On the divider of 48d71dc the load deck stopped at ff: trap at reltol 3e-3 stalled near 4.1 ns,
 at the first reloaded ``div_out`` edge (time step too small at the clock driver), and gear, the
@@ -183,97 +276,57 @@ made leaves the next ``setplot`` with no plot.
 CPU time
 --------
 
-Block runs at tt, CPU seconds, one run at a time (before at 0e76194, after at 12438d3):
+Whole bench, ``cpu_minutes`` (ngspice runs and the model together): 6.1, 6.0 and 7.1 at tt, ss
+and ff at f1fd09e, one corner at a time with other benches running on the same machine, against
+9.8, 8.2 and 12.9 in the CI run at 9451d62, and 10.0 at tt for the benches of 9451d62 run the same
+way on the same day. CPU read beside other runs moves by 10 to 35%, so the table below is the
+better measure. The model's own arithmetic takes 0.20 to 0.29 of them, the jitter estimate's ring
+runs 0.6 to 0.7.
+
+The runs that changed, CPU seconds, each deck run again alone from the bench's folders, two at a
+time (before: the decks of 9451d62):
 
 .. list-table::
    :header-rows: 1
 
    * - Run
-     - Before
-     - After
-     - Cut
-   * - Ring table
-     - 174
-     - 126
-     - vmid sweep from band 0 only until two bands read below 98% of 4 GHz, plus the search's
-       bands past it; lock curves at vmid ± 80 mV, the vmid point from the sweep
-   * - Start-up
-     - 233
-     - 119
-     - trap at trtol 3 instead of 1, run ends 100 ns after the ramp with a 10 ns quiet window
+     - tt before, after
+     - ff before, after
+     - Change
+   * - Ring table sweep at vmid
+     - 53.6, 46.0
+     - 92.7, 61.2
+     - anchor bands 16 and 32 (4.0), then the sweep from two bands before the top target (from
+       band 7 at tt, 16 at ff, 0 at ss: 31, 42 and 23 readings, against 40, 58 and 23)
    * - Load latency
-     - 56
-     - 62
-     - two reloads (N = 16 and 24) on the retimed divider, trap at reltol 3e-3
-   * - Release
-     - 37
-     - 32
-     - 13 and 26 ns runs instead of 20 and 35 ns
-   * - Pump currents, offset
-     - 54
-     - 58
-     - none
-   * - Jitter
-     - 107
-     - 76 to 111 (two runs)
-     - 20 kicks on ring1 instead of 32, no doubled-kick run; the divider's term over five stages
-       instead of eleven
+     - 41.4, 23.9
+     - 64.9, 24.5
+     - one reload at N = 24 instead of two; at ff trap at 3e-3 now runs where it stalled before
+       the 1e-3 attempt (at ss it stalls and 1e-3 runs)
+   * - Detector pulses for the jitter estimate
+     - 10.5, 0
+     - 0
+     - the steering states' shares from the offset search's last lock run, which the bench makes
+       anyway (61.4 against 61.2 ps of overlap at tt)
+   * - Ring control input
+     - new, 3.2
+     - new, 4.5
+     - 
+   * - Filter preset
+     - new, 6.1
+     - new, 7.2
+     - 
+   * - Detector noise, 20 runs
+     - new, 13.7
+     - new, 17.5
+     - one run a stage; all in one deck took 175
    * - Model
-     - 36
-     - 18
-     - 200 ps plant substeps instead of 100 ps
+     - 17, 12
+     - 18, 18
+     - two windows on the same runs; a window that has not locked once is watched no more (ff
+       took 101 before that)
 
-At ss the after run takes 77, 82, 74, 28, 54, 83 and 16 s in the same order (6.9 minutes).
-The after runs ran beside other benches on the same machine, which adds 5 to 40% to a run
-(the pump runs, which did not change, read 58 s against 54 s, and the jitter's loop decks 25 to
-54 s). Each cut was checked against the
-figures: the ring table's readings are the same decks at the same settings (every band read
-agrees exactly), and the model on the tt blocks of 0e76194 gives the same bands, bandwidth,
-margin, cold lock and relock with the sweep cut, the start-up run of the new deck (58.2 ns
-against 57.4 ns), the release run's step and drift (0.0149% and -0.041% against 0.0124% and
--0.036%) and 200 ps substeps. On the blocks of the after runs, 32 kicks give 3.007 ps at tt and
-3.646 ps at ss against 2.985 and 3.629 ps with 20 (ring term 2.069 and 2.659 against 2.037 and
-2.636 ps). A shorter settle (0.35 ns) moved band readings by up to 0.3%, and
-an 8 ps step by up to 1%, so neither was taken. The start-up deck at trtol 3 reads the same
-start-up as at trtol 1 to 0.1 ns (58.2 ns at tt on a 110 ns run, 78.5 and 41.9 ns at ss and ff
-on 130 ns runs); trtol 7 runs little faster, and a charge floor of 1e-15 C stalls at ff. The
-120 ns run reads 58.0, 77.7 and 41.9 ns.
-
-The bench is still over its 6 minutes. At 61e0cf5, two block runs at once beside other benches
-on the same machine:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Block runs
-     - Jitter, loop decks
-     - Jitter, ring
-     - Model
-     - Whole bench
-   * - tt
-     - 7.60
-     - 0.70
-     - 1.05
-     - 0.32
-     - 9.68
-   * - ss
-     - 6.51
-     - 0.44
-     - 0.96
-     - 0.34
-     - 8.27
-   * - ff
-     - 10.68
-     - 0.69
-     - 1.02
-     - 0.30
-     - 12.71
-
-The start-up run (about 200 s at ff) and the ring table cost most. No cut was added in this
-round. At ff the load deck now costs a stalled trap attempt and a second one at the tighter
-reltol. The cuts left (a start-up run that ends at each corner's settling, a ring table without
-the full vmid sweep) change what the runs read and were not checked.
+Earlier cuts and the attempts that were not kept are in the design notes (CPU time).
 
 Ring readings at ff
 -------------------
@@ -289,8 +342,9 @@ Loop-gain fault
 ---------------
 
 ``fault_circuit_loop_gain`` enters the filter's C1 as 0.8 pF instead of 8 pF. In a patched copy of
-the tree the model bench fails the phase margin row at tt (12.6 degrees, bandwidth 21.0 to 21.9 MHz,
-10.9 CPU minutes) and at ff (9.0 degrees, 24.4 to 25.0 MHz, 12.0 CPU minutes). At ss, the model on
+the tree at f1fd09e the model bench fails the phase margin row at tt (12.2 degrees, bandwidth 21.0
+to 21.5 MHz, 5.7 CPU minutes; preset time constant 0.36 ns); before, at tt 12.6 degrees and at ff
+9.0 degrees (10.9 and 12.0 CPU minutes). At ss, the model on
 the clean run's blocks with C1 at 0.8 pF times ``cscale`` gives 15.3 degrees; the fault enters the
 block runs only through the offset search and the jitter estimate, which do not set the margin.
 In the CI run at a057a93 signoff's fault check could not judge it, because the clean model bench

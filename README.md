@@ -25,10 +25,13 @@ schematic, at N = 24 for the loop rows. "CI run" is `.ci/run` in a clean clone o
 commit 9451d62, with an empty HOME, run alone on an 8-core machine; it ended **SIGNOFF PASS**
 (30 of 30 rows, 4 of 4 faults caught) and pytest passed 499 tests. Model rows come from the
 phase-domain model fed by the model bench's block runs at the corner; every other row from
-transistors. The loop rows come from the loop bench's split form: lock error, drift and static
-offset from its settling run, where only the ring and the divider are stand-ins fitted at the
-corner and the detector, pump, filter and bias are transistors; the other loop rows from its run
-of ten reference cycles of the whole transistor loop.
+transistors. The model rows are from the model bench at f1fd09e, run corner by corner beside
+other benches on the same machine, with the ring's measured control input, the measured preset
+time constant, the detector's noise and the coarse first search decisions. The loop rows come
+from the loop bench's split form: lock error, drift and static offset from its settling run,
+where only the ring and the divider are stand-ins fitted at the corner and the detector, pump,
+filter and bias are transistors; the other loop rows from its run of ten reference cycles of the
+whole transistor loop.
 
 | Row | Specification | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -37,11 +40,11 @@ of ten reference cycles of the whole transistor loop.
 | Division, every N, 1.0 to 7.2 GHz (miscounts) | 0 | 0 | 0 | 0 | Divider bench, CI run |
 | Division, doubled divider wires | 0 | 0 | 0 | 0 | Divider bench, CI run |
 | Division at the ring's fastest frequency | 0 | 0 (8.37 GHz) | 0 (7.17 GHz) | 0 (9.35 GHz) | Divider bench, CI run |
-| Bandwidth (MHz, worst over N) | 8 to 16 | 11.16 to 11.58 | 9.39 to 10.29 | 12.04 to 12.46 | Model bench (model), CI run |
-| Phase margin (worst over N) | ≥ 55° | 62.3° | 64.1° | 58.8° | Model bench (model), CI run |
-| Cold lock, band search included | ≤ 2 µs (stretch 1 µs) | 1.28 µs | 1.34 µs | 1.24 µs | Model bench (model), CI run |
-| Relock, worst ordered pair of N | ≤ 400 ns | 228 ns | 284 ns | 184 ns | Model bench (model), CI run |
-| Random jitter at 6 GHz, estimate | ≤ 5 ps (stretch 4 ps) | 1.65 ps | 2.02 ps | 1.39 ps | Model bench (model, from simulated sensitivities and device noise), CI run |
+| Bandwidth (MHz, worst over N) | 8 to 16 | 11.19 to 11.61 | 9.42 to 10.32 | 12.06 to 12.49 | Model bench (model), f1fd09e |
+| Phase margin (worst over N) | ≥ 55° | 62.1° | 63.9° | 58.6° | Model bench (model), f1fd09e |
+| Cold lock, band search included | ≤ 2 µs (stretch 1 µs) | 0.93 µs | 0.98 µs | 0.88 µs | Model bench (model), f1fd09e |
+| Relock, worst ordered pair of N | ≤ 400 ns | 232 ns | 284 ns | 184 ns | Model bench (model), f1fd09e |
+| Random jitter at 6 GHz, estimate | ≤ 5 ps (stretch 4 ps) | 1.68 ps | 2.08 ps | 1.40 ps | Model bench (model, from simulated sensitivities and device noise), f1fd09e |
 | Reference spur, worst of N = 16, 20, 24 and 10 seeds | ≤ −35 dBc | −59.8 dBc | −55.6 dBc | −58.3 dBc | Pump bench, CI run |
 | Power at 6 GHz | ≤ 14 mW at tt | 1.83 mW | 1.41 mW | 2.38 mW | Loop bench, ten-cycle run, CI run |
 | Start error of the loop run | ≥ 150 ps | 184.5 ps | 182.8 ps | 185.5 ps | Loop bench, ten-cycle run, CI run |
@@ -56,7 +59,9 @@ of ten reference cycles of the whole transistor loop.
 | Stub edge (stretch) | ≤ 25 ps | 14.1 ps | 21.5 ps | 10.1 ps | Loop bench, ten-cycle run, CI run |
 | Duty error (stretch) | ≤ 5% | 0.77% | 0.63% | 0.82% | Loop bench, ten-cycle run, CI run |
 
-The stretch row for cold lock (1 µs) is missed at every corner: 1.24 to 1.34 µs.
+The stretch row for cold lock (1 µs) is met at every corner (0.88 to 0.98 µs) with four coarse
+search decisions of 10 divider edges; in the CI run at 9451d62, with every decision at 32 edges,
+it was missed (1.24 to 1.34 µs).
 
 Rows of our own configuration, from the same runs:
 
@@ -67,6 +72,20 @@ Rows of our own configuration, from the same runs:
 | Ten-cycle count: divider intervals other than N ring cycles | 0 | 0 | 0 | 0 | 0 |
 | Ten-cycle run: first correction of the wrong sign | 0 | 0 | 0 | 0 | 0 |
 | Prescaler ceiling through the divider's buffer (GHz) | ≥ 10 (≥ 7.9 doubled, ss) | 20.5 | 15.1 (10.2 doubled) | 27.9 | |
+
+Lock rule rows, model bench at f1fd09e: `locked` on the detector's window (architecture, Lock
+detection), with the window's reading at lock four standard deviations off, the worse sign, and
+the register table's provisional window (W 60, 100 and 45 ps at tt, ss and ff, sigma 12 ps):
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| `locked` after power-up, worst N | ≤ 2 µs | 1.01 µs | 1.00 µs | not held (over 2.52 µs) |
+| `locked` after an N change, worst ordered pair | ≤ 400 ns | 312 ns | 300 ns | not held (over 1.2 µs) |
+
+At ff the provisional W (45 ps) is narrower than the reading's four standard deviations (48 ps),
+against the architecture's rule that W hold them, so `locked` never asserts there; both rows
+stand in pending until the window's measured reading replaces the table. With sigma at 10 ps at
+ff the model reads 0.99 µs and 288 ns (design notes, Lock on phase and the model's inputs).
 
 The whole transistor run is too long for CI: after a 184 ps phase step the loop creeps back with
 the tail of the filter's zero (R × C1 = 64 ns) and needs about 280 ns to settle, about 34
@@ -176,7 +195,7 @@ architecture's ceiling a run:
 |---|---|---|---|---|
 | Ring | 3.0 (2.3) | 3.3 (2.6) | 2.8 (2.2) | 3 |
 | Pump | 10.0 (7.7) | 8.6 (6.8) | 11.0 (9.0) | 9 |
-| Model | 9.8 (7.6) | 8.2 (6.3) | 12.9 (9.9) | 10 |
+| Model | 9.8 (7.6); 6.1 at f1fd09e | 8.2 (6.3); 6.0 at f1fd09e | 12.9 (9.9); 7.1 at f1fd09e | 10 |
 | Loop | 19.0 (17.2); doubled wires 18.0 (16.5) | 19.7 (17.6) | 18.9 (17.0) | 16 |
 | Divider | 7.1 (5.4); doubled 6.9 (5.5) | 6.7 (5.0); doubled 6.3 (5.0) | 7.7 (6.1); doubled 7.8 (6.0) | 6 |
 | Prescaler | 2.4 (1.9) | 2.7 (2.0); doubled 2.5 (2.1) | 2.5 (1.9) | 2.5 |
@@ -377,22 +396,38 @@ The result, from the flow bench in the CI run at 22fc3af (the same figures as si
 ## Model and jitter
 
 The phase-domain model (`lomswallowpll/model.py`) closes the loop in Python around blocks measured
-at the corner: the ring's table near each lock point, the pump current at each register code, the
-static offset, the filter from the netlist, the divider's load latency and the bias start-up at the
-ring's starve node. It runs the controller's sequences with the RTL's constants, and gives the
-bandwidth and phase margin at every N, the cold lock and the worst relock over every ordered pair
-of N. The note *Phase-domain model* has the details.
+at the corner: the ring's table near each lock point, the ring's control input, the pump current at
+each register code, the static offset, the filter from the netlist, the filter's preset time
+constant, the divider's load latency and the bias start-up at the ring's starve node. It runs the
+controller's sequences and its lock rule with the RTL's constants, and gives the bandwidth and
+phase margin at every N, the cold lock and the worst relock over every ordered pair of N, and the
+time to `locked` after power-up and after each N change. The note *Phase-domain model* has the
+details.
+
+- **Ring control input.** 15.86, 15.40 and 16.41 fF at tt, ss and ff (model bench at f1fd09e),
+  measured once a bench run by `lomswallowpll.ring_input` and carried by the model, pump and
+  jitter benches; the first ring's 4.8 fF was carried before.
+- **Load latency.** The model bench reads 25.44 ring cycles at N = 24 at tt (at f1fd09e) and the
+  divider bench 22.97 (CI run at 9451d62). Neither is wrong: the reload waits for a frame at a
+  prescaler state, so the latency depends on the prescaler's state when `div_load` arrives, one
+  cycle less for each cycle later, over one prescaler cycle of 4 ring cycles. The model's load
+  deck with its load 1, 2 and 3 cycles later reads 24.44, 23.44 and 22.44, and the second reload
+  of the older deck, 1 to 4 cycles later, read 24.10, 23.10, 26.10 and 25.10 (hand runs, tt). The
+  two benches load at different states and clock rates, and each reads one point of that range.
+  The model carries its one reading at every N; over L ± 3 cycles its rows stay met at tt (design
+  notes, Lock on phase and the model's inputs).
 
 Random jitter is an estimate from simulated sensitivities and device noise, because ngspice's
 transient is noiseless. The ring's phase noise comes from its impulse sensitivity function (20
 charge kicks in one transient at the N = 24 band) and `.noise` at 16 frozen points of its cycle,
 split into the ring's own devices and the bias path. The pump and detector noise comes from
-`.noise` in each steering state, weighted by its share of the period at lock, and the filter
-resistor, the divider's five stages from the ring clock to `div_out` and a −150 dBc/Hz reference
-are added. Each source passes through the loop's transfer functions and is integrated from 10 kHz
-to 100 MHz at 6 GHz
-(`doc/phase_noise.png`). The kit's cards carry no noise parameters, so flicker noise comes from
-BSIM-CMG's defaults.
+`.noise` in each steering state, weighted by its share of the period at lock; the detector's
+flip-flops and reset path come from `.noise` of each stage at mid-swing of its edge, as the
+divider's five stages from the ring clock to `div_out` do; the filter resistor and a −150 dBc/Hz
+reference are added. Each source passes through the loop's transfer functions and is integrated
+from 10 kHz to 100 MHz at 6 GHz (`doc/phase_noise.png`, from the model bench at ss at 511c4a1,
+before the detector's term). The kit's cards carry no noise parameters, so flicker noise comes
+from BSIM-CMG's defaults.
 
 ## Blocks
 
