@@ -42,7 +42,7 @@ class HarnessError(Exception):
 # period extended along the last two, each with the shape of the nearest measured row.
 CORNERS = ("tt", "ss", "ff")
 # W that the emulated detector reads at each corner: the widest at ss until measured
-WINDOW_BY_CORNER_PS = {"tt": registers.WINDOW_PS, "ss": registers.WINDOW_WIDEST_PS, "ff": registers.WINDOW_PS}
+WINDOW_BY_CORNER_PS = {corner: entry["width_ps"] for corner, entry in registers.WINDOW_BY_CORNER.items()}
 _TABLES = {}
 
 

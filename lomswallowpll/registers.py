@@ -21,11 +21,12 @@ def program(divisor):
 # CONTROLLER
 # the RTL's constants; the model's copy of the controller reads the same ones
 SEARCH_EDGES = 32  # K, divider edges a search decision counts
-# the first decisions choose bits 5 to 3, where a reading biased by the reload latency over 8
-# edges (1.1% at N = 16, model bench at tt, e7a5aa2) moves the result by one code at most; seven
-# decisions then take 3 x 10 + 4 x 34 = 166 periods (0.66 us) against 238
-SEARCH_COARSE_DECISIONS = 3
-SEARCH_COARSE_EDGES = 8
+# the first four decisions count ten edges, which puts cold lock near 1 us; each search ends on
+# the band of a search with every decision at 32 edges at tt, ss and ff, with the load latency
+# moved by -3 to +1 ring cycles (model, blocks of the model bench); seven decisions take
+# 4 x 12 + 3 x 34 = 150 periods (0.60 us) against 238
+SEARCH_COARSE_DECISIONS = 4
+SEARCH_COARSE_EDGES = 10
 LOCK_WINDOW_CYCLES = 64  # window that counts lock time for RETRY_CLEAR_WINDOWS
 LOSS_COUNT = 2  # move of the edge count from its value at lock that drops locked
 RETRIES = 2  # neighbour bands tried before cal_fail
@@ -39,11 +40,17 @@ DEFAULT_DIVISOR = 16
 RESET_BAND = 32
 
 # LOCK WINDOW AND WATCHDOGS
-# provisional until the window's reading over mismatch seeds is measured at every corner
-# W, half width of the detector's lock window at tt (lock_window); lock_window_wide reads 2 W
-WINDOW_PS = 60
-WINDOW_WIDEST_PS = 100  # W at ss, the widest corner, until measured
-WINDOW_SIGMA_PS = 12  # spread of the window's reading at lock over mismatch seeds, until measured
+# W and the window's reading at lock over mismatch seeds, mean and standard deviation, at each
+# corner (ps); provisional until the window's runs replace them. The model runs the lock rule with
+# the reading four standard deviations off either way; lock_window_wide reads 2 W
+WINDOW_BY_CORNER = {
+    "tt": {"width_ps": 60, "mean_ps": 0, "sigma_ps": 12},
+    "ss": {"width_ps": 100, "mean_ps": 0, "sigma_ps": 12},
+    "ff": {"width_ps": 45, "mean_ps": 0, "sigma_ps": 12},
+}
+WINDOW_PS = WINDOW_BY_CORNER["tt"]["width_ps"]
+WINDOW_WIDEST_PS = max(entry["width_ps"] for entry in WINDOW_BY_CORNER.values())
+WINDOW_SIGMA_PS = max(entry["sigma_ps"] for entry in WINDOW_BY_CORNER.values())
 # R, consecutive in-window cycles with no slip for locked: a 0.3% error moves the phase 12 ps a
 # cycle, so it crosses 2 W in 2 x 100 / 12 = 17 cycles at the widest W and never stays R; 24
 # holds up to W = 144 ps, and costs 96 ns

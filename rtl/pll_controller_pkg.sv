@@ -2,8 +2,8 @@
 package pll_controller_pkg;
 
   localparam int SEARCH_EDGES = 32;
-  localparam int SEARCH_COARSE_DECISIONS = 3;
-  localparam int SEARCH_COARSE_EDGES = 8;
+  localparam int SEARCH_COARSE_DECISIONS = 4;
+  localparam int SEARCH_COARSE_EDGES = 10;
   localparam int LOCK_WINDOW_CYCLES = 64;
   localparam int LOSS_COUNT = 2;
   localparam int RETRIES = 2;
