@@ -5,7 +5,9 @@ The plan was reviewed twice before design work, by reviewers who had only the sp
 plan. The first review (DR-1 to DR-12) worked phase-domain cases by hand; the second (SR-1 to SR-5)
 worked cases through the controller's sequences and the ports. Nothing in either was simulated by the
 reviewers. The first transistor loop was then reviewed once it locked (RV-1 to RV-20), by reading its
-netlists, benches and plots and by short decks at one corner at a time. Each table keeps the failing
+netlists, benches and plots and by short decks at one corner at a time, and the calibrated loop
+once the controller, the model and the flow had landed (RV-21 to RV-33), by reading, short decks,
+cocotb cases around the plant and the whole transistor loop run outside CI. Each table keeps the failing
 case, its severity, the fix, and what covers it now. A cover that names a part not built yet is a
 promise, and the fault stands on the pending list until that part exists.
 
@@ -325,3 +327,122 @@ together with its doubled wire loads.
        the simulation's status.
      - ``make loop`` run on a clean clone, again at ded8c16 with an empty HOME: it draws its plot
        and prints the rows, then exits with the simulation's status (0)
+
+Review of the calibrated loop
+-----------------------------
+
+RV-21 to RV-27 came from reading and running the calibrated loop, RV-33 from running the whole
+transistor loop outside CI, and RV-28 to RV-32 from reading the changed plan once more.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 26 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-21
+     - ``locked`` came ten times later than the loop locks: ten quiet 64-cycle windows of the edge
+       count, 2.08 us after an N change against 0.2 to 0.3 us of settling.
+     - serious
+     - Lock judged on phase: the detector's lock window, ``locked`` after R = 24 in-window cycles
+       with no slip of the count, dropped after D = 4 cycles outside 2W; the count kept for loss;
+       capture time-out cut to 256 cycles.
+     - Rows locked_start and locked_relock at every corner (model bench); logic bench cases
+       ``slow_release``, ``end_code_low``, ``end_code_high``
+   * - RV-22
+     - With the reference stopped after lock, ``locked`` stayed high and ``preset`` low, since
+       every lock-monitor register runs on the reference.
+     - serious
+     - Reference watchdog in the ``div_out`` domain that clears ``locked`` and the lock monitor
+       asynchronously; feedback watchdog in the reference domain; both in STATUS.
+     - Logic bench cases of the reference stopped for 10 us and its return, at lock (tt) and at N
+       = 24 on band 63 (ss), and of ``div_out`` stopped
+   * - RV-23
+     - The model, pump and jitter benches carried the first ring's 4.8 fF on ``vctrl``, against
+       about 15.7 fF.
+     - moderate
+     - The ring's control input measured at the corner by a short sine-current deck, used by the
+       model, pump and jitter benches.
+     - Rows phase_margin, model_agreement and filter_ratio (filter bench, with the measured input
+       beside C2)
+   * - RV-24
+     - The doubled-wire lock row never had the doubled-wire divider in its run.
+     - moderate
+     - Rows loop_count and loop_correction at ``wire_div`` = 2; the README says that the settling
+       run carries the doubled wires only through its fitted ``div_out`` edge.
+     - Rows loop_count_doubled_wires and loop_correction_doubled_wires (loop bench, tt)
+   * - RV-25
+     - Lock on transistors was shown at one N, and the whole transistor loop had not been run on
+       the released design.
+     - moderate
+     - N a variable of the loop bench, every run sized from the frequency; the whole form with a
+       time-out of its own.
+     - Whole transistor runs at N = 16 and 24 at tt, ss and ff, outside CI, recorded in the README
+   * - RV-26
+     - Minor: the preset time constant not passed to the model; reload latencies read differently;
+       no detector noise; no logic case of disable or reset mid-search; logic bench on the first
+       ring's tables; bypass nmos with 0.12 V of drive; a comment blaming the circuit for the
+       shunt's effect.
+     - minor
+     - Preset time constant measured by the model bench; the latency's dependence on the
+       prescaler's state stated; ``.noise`` of the detector's flip-flops and reset path; the
+       search checker mended; tables of the released ring at tt, ss and ff from a committed
+       script; the bypass nmos removed; the comment mended.
+     - Model bench figures ``preset_tau_ns`` and ``jitter_detector_ps``; logic bench cases of
+       disable and reset in a search and a relock; row jitter
+   * - RV-27
+     - CI took 211 CPU-minutes with no room for new benches.
+     - minor
+     - New runs paid for inside the total; each bench's CPU in the README's table.
+     - CPU of the CI run in the README; pending ``ci_cpu`` and ``bench_cpu`` while over
+   * - RV-28
+     - A window sized from the relock row cannot hold the offset that mismatch leaves, and one
+       threshold chatters.
+     - serious
+     - The two detector pulses compared with each other; W at least the mean plus four standard
+       deviations of the reading over ten seeds at each corner; hysteresis between W and 2W; R >
+       2W / 12 ps; the model runs with the reading four standard deviations off.
+     - Rows window_margin and window_misreads at every corner (pump bench), and once at the ss,
+       -40 C crossing; rows locked_start and locked_relock; logic bench cases of a die four
+       standard deviations off
+   * - RV-29
+     - The held output covers only N changes and releases, and closes after the ring has moved.
+     - serious
+     - Hold whenever ``locked`` is low while the bit is set; the controller waits for the
+       acknowledgement before it changes anything.
+     - Promise of the modes (post-divider, bypass, held output, power-down), not built yet:
+       pending
+   * - RV-30
+     - A one-bit reference toggle aliases, samples the locked edge and lets a stale ``locked``
+       back.
+     - serious
+     - A three-bit Gray count of reference edges on the falling edge; four still divider edges;
+       ``reference_lost`` sticky until the search has started; ``feedback_lost`` longer than the
+       longest reload gap; both armed only after the bias wait and outside ``preset``.
+     - Logic bench cases of a stopped and returning reference at the lowest divider frequency (80
+       MHz, ss), and of the watchdogs through ``preset`` and the bias wait
+   * - RV-31
+     - Both power-down rows are measured where they cannot fail.
+     - serious
+     - Current row hot, with the shunt raised and a floating-node check; wake from a band stored
+       at the same supply; the capture time-out cut for a phase lock (done, 256 cycles).
+     - Promise of the modes: power-down not built yet, pending
+   * - RV-32
+     - CI has no room for the new runs.
+     - serious
+     - Faults aimed at the shortest bench whose row they fail (the loop-gain fault now at the
+       filter bench, a few CPU-seconds a corner); the model and pump benches' block runs cut; each
+       bench's CPU recorded.
+     - CPU of the CI run in the README's table; pending ``ci_cpu`` and ``bench_cpu`` while over
+   * - RV-33
+     - The bench's convergence shunt drained the ring's 10 MOhm bias-filter node, so a long
+       transistor run tracked a drifting ring.
+     - moderate
+     - No shunt on the bias filter's node (nor the loop filter's) in the loop decks; the node's
+       drift after release printed; its real leakage at ss and 125 C stated with the static offset
+       it makes.
+     - Whole transistor runs at N = 16 and 24 recorded in the README (RV-25), with the node's
+       drift
