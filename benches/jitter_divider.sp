@@ -31,7 +31,7 @@ Xlow low_source low vdd vss driver
 * DEVICES UNDER TEST
 * the detector's feedback input is the load, with its reference input low
 Xdivider vdd vss low low high high low low low div_out pll_div
-Xpfd vdd vss low div_out low up up_b dn dn_b pll_pfd
+Xpfd vdd vss low div_out low up up_b dn dn_b lock_window lock_window_wide pll_pfd
 
 * EDGE
 * the output inverter's input is held low, so its pull-up drives div_out as in a rising edge,

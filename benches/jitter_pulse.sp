@@ -43,7 +43,7 @@ Xi5 i5 icp5 vdd vss driver
 
 * DEVICES UNDER TEST
 Xbias vdd vss preset nbias pbias vmid pll_bias
-Xpfd vdd vss ref fb preset up up_b dn dn_b pll_pfd
+Xpfd vdd vss ref fb preset up up_b dn dn_b lock_window lock_window_wide pll_pfd
 Xpump vdd vss up up_b dn dn_b icp0 icp1 icp2 icp3 icp4 icp5 nbias pbias vctrl pll_cp
 Xfilter vdd vss vctrl vmid preset pll_lf
 
@@ -57,6 +57,8 @@ Cwire_up up vss 0.15f
 Cwire_up_b up_b vss 0.15f
 Cwire_dn dn vss 0.15f
 Cwire_dn_b dn_b vss 0.15f
+Cwire_lock_window lock_window vss 0.15f
+Cwire_lock_window_wide lock_window_wide vss 0.15f
 Cwire_vctrl vctrl vss 0.15f
 Cwire_nbias nbias vss 0.15f
 Cwire_pbias pbias vss 0.15f

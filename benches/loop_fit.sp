@@ -39,7 +39,7 @@ cring ring 0 {0.15f*wire_div}
 cdivider div_out 0 {0.15f*wire_div}
 * the detector as div_out's load, held in reset
 vreference ref_in 0 0
-xpfd vdd 0 ref_in div_out preset up up_b dn dn_b pll_pfd
+xpfd vdd 0 ref_in div_out preset up up_b dn dn_b lock_window lock_window_wide pll_pfd
 cbuffer clk_out 0 70f
 
 * TSPC nodes have no DC path: a 1 GOhm shunt on every node lets the operating point converge

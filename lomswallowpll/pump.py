@@ -70,11 +70,17 @@ def _subcircuits(text):
     return cells
 
 
+SCALES = {"f": "e-15", "p": "e-12", "n": "e-9", "u": "e-6", "m": "e-3", "k": "e3", "meg": "e6", "g": "e9"}
+
+
 def _value(expression, names):
-    """A size from a number, a parameter or a braced expression of them."""
+    """A size from a number, a parameter or a braced expression of them; a number may carry a
+    SPICE scale (60n)."""
     text = expression.strip()
     if text.startswith("{") and text.endswith("}"):
         text = text[1:-1]
+    text = re.sub(r"\b(\d+(?:\.\d*)?(?:e[+-]?\d+)?)(meg|[fpnumkg])\b",
+                  lambda match: match.group(1) + SCALES[match.group(2).lower()], text, flags=re.IGNORECASE)
     try:
         tree = ast.parse(text, mode="eval")
     except SyntaxError as error:

@@ -1,12 +1,12 @@
 .subckt pll_top vdd vss ref_in clk_out div_out band0 band1 band2 band3 band4 band5
-+ icp0 icp1 icp2 icp3 icp4 icp5 m0 m1 m2 a0 a1 preset div_load
++ icp0 icp1 icp2 icp3 icp4 icp5 m0 m1 m2 a0 a1 preset div_load lock_window lock_window_wide
 
 * BIAS AND LOOP FILTER
 xbias vdd vss preset nbias pbias vmid pll_bias
 xfilter vdd vss vctrl vmid preset pll_lf
 
 * DETECTOR AND PUMP
-xpfd vdd vss ref_in div_out preset up up_b dn dn_b pll_pfd
+xpfd vdd vss ref_in div_out preset up up_b dn dn_b lock_window lock_window_wide pll_pfd
 xpump vdd vss up up_b dn dn_b icp0 icp1 icp2 icp3 icp4 icp5 nbias pbias vctrl pll_cp
 
 * RING, DIVIDER AND OUTPUT
@@ -23,6 +23,8 @@ cwire_up up vss 0.15f
 cwire_up_b up_b vss 0.15f
 cwire_dn dn vss 0.15f
 cwire_dn_b dn_b vss 0.15f
+cwire_lock_window lock_window vss 0.15f
+cwire_lock_window_wide lock_window_wide vss 0.15f
 cwire_ring ring vss {0.15f*wire_div}
 cwire_div_out div_out vss {0.15f*wire_div}
 .ends pll_top
