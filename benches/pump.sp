@@ -42,18 +42,14 @@ Vfilter_preset filter_preset_source 0 pwl(0 {full*vdd} 0.5n {full*vdd} 0.52n 0)
 Xfilter_preset filter_preset_source filter_preset vdrive vss driver
 
 * STATIC INPUTS
-Vi0 i0 0 {i0*vdd}
-Vi1 i1 0 {i1*vdd}
-Vi2 i2 0 {i2*vdd}
-Vi3 i3 0 {i3*vdd}
-Vi4 i4 0 {i4*vdd}
-Vi5 i5 0 {i5*vdd}
-Xi0 i0 icp0 vdrive vss driver
-Xi1 i1 icp1 vdrive vss driver
-Xi2 i2 icp2 vdrive vss driver
-Xi3 i3 icp3 vdrive vss driver
-Xi4 i4 icp4 vdrive vss driver
-Xi5 i5 icp5 vdrive vss driver
+* the code lines only hold levels, so sources set them: drivers there would add devices to every
+* time point of every lock run
+Vi0 icp0 0 {i0*vdd}
+Vi1 icp1 0 {i1*vdd}
+Vi2 icp2 0 {i2*vdd}
+Vi3 icp3 0 {i3*vdd}
+Vi4 icp4 0 {i4*vdd}
+Vi5 icp5 0 {i5*vdd}
 
 * DEVICES UNDER TEST
 Xbias vdd vss filter_preset nbias pbias vmid pll_bias
@@ -137,6 +133,30 @@ if full > 0
   echo "result release_high = $&release_high"
   echo "result release_low = $&release_low"
 end
+* LOCK WINDOW
+* in the last period: the pulse difference at the window's inputs (late less early), the delay
+* line from the OR to the flip-flop's input, and the slack there (the delayed OR after the clock);
+* the outputs at the end
+let window_start = 0.5e-9 + (periods - 1) * 4e-9
+let window_end = stop - 0.05e-9
+let half = v(vdd)[0] / 2
+meas tran window_early when v(xpfd.window_early_b)=$&half fall=1 from=$&window_start
+meas tran window_late when v(xpfd.window_late_b)=$&half fall=1 from=$&window_start
+meas tran window_any when v(xpfd.window_any)=$&half rise=1 from=$&window_start
+meas tran window_clock when v(xpfd.window_both)=$&half rise=1 from=$&window_start
+meas tran window_delayed when v(xpfd.window_delayed)=$&half rise=1 from=$&window_start
+meas tran window_inside find v(lock_window) at=$&window_end
+meas tran window_wide find v(lock_window_wide) at=$&window_end
+let window_pulse = 1e12 * (window_late - window_early)
+let window_line = 1e12 * (window_delayed - window_any)
+let window_slack = 1e12 * (window_delayed - window_clock)
+let window_inside = window_inside / v(vdd)[0]
+let window_wide = window_wide / v(vdd)[0]
+echo "result window_pulse_ps = $&window_pulse"
+echo "result window_line_ps = $&window_line"
+echo "result window_slack_ps = $&window_slack"
+echo "result window_inside = $&window_inside"
+echo "result window_wide = $&window_wide"
 wrdata vctrl.txt v(vctrl)
 wrdata pulses.txt v(up) v(dn) v(ref) v(fb)
 .endc

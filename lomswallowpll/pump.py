@@ -16,11 +16,15 @@ LOCK_DECK = "benches/pump.sp"
 RING_DECK = "benches/pump_ring.sp"
 CURRENT_DECK = "benches/pump_current.sp"
 PRESET_DECK = "benches/pump_preset.sp"
+WINDOW_DECK = "benches/pump_window.sp"
 
 REFERENCE = 250e6
 DIVISORS = (16, 20, 24)
 SEEDS = range(1, 11)
 MISMATCH_CELLS = ("pll_pfd", "pll_cp", "pll_lf", "pll_bias")
+# the detector's lock window draws from a second stream of each seed, so that adding it left
+# every other device's draw as it was
+SECOND_STREAM = ("pll_pfd", "xwindow_")
 SIGMA_VT = 0.030  # V for one fin
 # lock runs of two periods; the first period after the detector's release reads within
 # 0.1 ps of the later ones at tt
@@ -37,6 +41,23 @@ ANCHOR_STOPS = (1.2e-9, 2.4e-9)  # bands 0 and 63, down to 2 GHz
 # pulse widths of the current deck, as in benches/pump_current.sp
 CURRENT_WIDTHS = (100e-12, 250e-12)
 PARALLEL = 2
+# lock window: detector-alone cycles 1.2 ns apart with 0.3 ns feedback pulses, so that errors up
+# to 0.4 ns either way keep every edge in its own cycle
+WINDOW_PERIOD = 1.2e-9
+WINDOW_PULSE = 0.3e-9
+WINDOW_LIMIT = 0.4e-9
+WINDOW_TOLERANCE = 0.5e-12
+WINDOW_POINTS = 3  # errors a sign in each bisection run after the first
+# the first run's errors, in reset pulses: W came to 1.06 to 1.12 reset pulses at tt, ss, ff and
+# ss at -40 C (pump bench runs of the design notes, schematic), so the first run leaves a bracket
+# of a tenth of one
+WINDOW_FIRST = (1.0, 1.1, 1.2, 1.3)
+WINDOW_RUNS = 8
+# pulse difference at the window's inputs against the error asked for: 5 ps and 5% (the early
+# pulse rises 11 ps late at ss when the feedback leads by 277 ps)
+WINDOW_PULSE_SLIP = (5e-12, 0.05)
+WINDOW_WIDE_CHECK = 3  # lock_window_wide must read outside at 3 W
+WINDOW_SLOPE_SPAN = 0.15  # cycles within 15% of an edge give the slack's slope there
 
 # ring control input: 4.8 fF, four times the 1.2 fF that AC analysis gave the first starve pair at tt,
 # ss and ff, since the pair scales with the ring
@@ -46,6 +67,7 @@ CRING = "{" + f"{RING_INPUT:.4g}*cscale" + "}"
 LOCK_VOLTAGE = "{vdd/2}"
 START_LINE = ".ic v(vctrl)={lock} v(xfilter.zero)={lock}\n"
 TOLERANCE_LINE = ".options rshunt=1e9 reltol=1e-5\n"
+CAREFUL_LINE = ".options chgtol=1e-16\n"
 
 
 def bits(code, prefix):
@@ -112,16 +134,23 @@ def with_mismatch(text, seed):
     """Cells netlist with a fixed-seed threshold offset on every transistor of the pump's cells.
 
     Each instance of a child inside those cells gets its own renamed copy of the child, down
-    every level, so that no two instances share an offset. Draws run depth first in netlist order."""
-    generator = numpy.random.default_rng(seed)
+    every level, so that no two instances share an offset. Draws run depth first in netlist order;
+    the instances that SECOND_STREAM names draw, in the same order, from a second stream."""
+    first = numpy.random.default_rng(seed)
+    second = numpy.random.default_rng([seed, 1])
     cells = _subcircuits(text)
     names = set(cells)
 
-    def expand(cell, lines, sizes, path, copies):
+    def expand(cell, lines, sizes, path, copies, generator=None):
         out = []
         for line in lines:
             words = line.split()
             kind = words[0][0].upper()
+            if generator is None:
+                streamed = (cell, words[0].lower()[:len(SECOND_STREAM[1])]) == SECOND_STREAM
+                draws = second if streamed else first
+            else:
+                draws = generator
             if kind == "+":
                 raise spice.BenchError(f"continuation line in {cell}: {line}")
             if kind == "N":
@@ -131,7 +160,7 @@ def with_mismatch(text, seed):
                 count = _value(fins, sizes)
                 if count < 1:
                     raise spice.BenchError(f"device with {count} fins in {cell}: {line}")
-                line = f"{line} delvtrand={generator.normal(0, SIGMA_VT / math.sqrt(count)):.6g}"
+                line = f"{line} delvtrand={draws.normal(0, SIGMA_VT / math.sqrt(count)):.6g}"
             elif kind == "X":
                 nets = [word for word in words[1:] if "=" not in word]
                 child = nets[-1] if nets else None
@@ -144,7 +173,7 @@ def with_mismatch(text, seed):
                     if copy in names:
                         raise spice.BenchError(f"mismatch copy {copy} already exists")
                     names.add(copy)
-                    copy_lines = expand(child, body, child_sizes, path + (words[0].lower(),), copies)
+                    copy_lines = expand(child, body, child_sizes, path + (words[0].lower(),), copies, draws)
                     copies.append(" ".join([header[0], copy, *header[2:]]))
                     copies.extend(copy_lines)
                     copies.append(".ends")
@@ -237,13 +266,24 @@ def ring_frequency(folder, name, band, control, stop):
     return frequency
 
 
-def ring_gains(folder, corner, pool):
+def spur_divisors(codes):
+    """The N whose ring gain the spur needs. With one pump code for every N the lock runs are one,
+    the ripple is the same, and the spur grows with the ring gain alone. Kv/f is flat in N, as the
+    register table's one code assumes: the model bench's bandwidth over N, which follows Kv/f,
+    spread 4 to 10% at each corner in the CI run at 9451d62, where N = 20 would need 20% to pass
+    N = 24. So the fastest N has the largest gain and the worst spur. Otherwise every N."""
+    if len(set(codes.values())) == 1:
+        return (max(codes),)
+    return tuple(sorted(codes))
+
+
+def ring_gains(folder, corner, pool, divisors=DIVISORS):
     """Lock band and Kv (Hz/V) around vdd/2 for each N; the band from 1/f linear in the code."""
     middle = corner["vdd"] / 2
     fast, slow = pool.map(lambda job: ring_frequency(folder, f"ring_band{job[0]}", job[0], middle, job[1]),
                           ((0, ANCHOR_STOPS[0]), (63, ANCHOR_STOPS[1])))
     jobs = []
-    for divisor in DIVISORS:
+    for divisor in divisors:
         target = divisor * REFERENCE
         share = (1 / target - 1 / fast) / (1 / slow - 1 / fast)
         band = int(min(63, max(0, round(63 * share))))
@@ -253,7 +293,7 @@ def ring_gains(folder, corner, pool):
         lambda job: ring_frequency(folder, f"ring_n{job[0]}_{'low' if job[2] < 0 else 'high'}", job[1],
                                    middle + job[2] * KV_STEP, job[3]), jobs))
     gains = {}
-    for index, divisor in enumerate(DIVISORS):
+    for index, divisor in enumerate(divisors):
         low, high = frequencies[2 * index], frequencies[2 * index + 1]
         gains[divisor] = (jobs[2 * index][1], (high - low) / (2 * KV_STEP), (high + low) / 2)
     return gains
@@ -301,10 +341,26 @@ def pump_currents(folder, code):
 
 # LOCK
 
-def lock_run(folder, cells, code, seed, skew, name, periods=LOCK_PERIODS, full=False, step=0.0, fallback=False):
+def lock_run(folder, cells, code, seed, skew, name, periods=LOCK_PERIODS, full=False, step=0.0, fallback=False,
+             careful=False):
     """One lock transient from the operating point with preset held; results and its folder.
 
-    fallback: run at the default reltol at once, for a seed whose operating point needed it before."""
+    fallback: run at the default reltol at once, for a seed whose operating point needed it before.
+    careful: chgtol 1e-16, at once, for a search whose run stopped at an edge before; a run that
+    stops with the time step too small is repeated so, and counted."""
+    try:
+        results, target = _lock_attempts(folder, cells, code, seed, skew, name, periods, full, step, fallback,
+                                         careful)
+    except spice.BenchError:
+        log = Path(folder) / name / f"{name}.log"
+        if careful or not log.exists() or "timestep too small" not in log.read_text().lower():
+            raise
+        return lock_run(folder, cells, code, seed, skew, name, periods, full, step, fallback, True)
+    results["careful"] = int(careful)
+    return results, target
+
+
+def _lock_attempts(folder, cells, code, seed, skew, name, periods, full, step, fallback, careful):
     target = subfolder(folder, name, with_mismatch(cells, seed) if seed else cells)
     params = {**bits(code, "i"), "skew": f"{skew:.6g}", "step": f"{step:.6g}", "cring": CRING,
               "lock": LOCK_VOLTAGE, "periods": periods, "full": int(full)}
@@ -315,6 +371,10 @@ def lock_run(folder, cells, code, seed, skew, name, periods=LOCK_PERIODS, full=F
     if full:
         # preset holds the filter at vmid through the operating point, so no initial condition
         text = text.replace(START_LINE, "")
+    if careful:
+        # trap's error check then acts on the detector's nodes, under 1 fC, and shortens the steps
+        # at its edges: a mismatch seed with the lock window stopped at the first edge at ff
+        text = text.replace(TOLERANCE_LINE, TOLERANCE_LINE + CAREFUL_LINE)
     deck = target / f"source_{name}.sp"
     deck.write_text(text)
     results = None
@@ -377,25 +437,32 @@ def find_offset(net_charge, start=0.0, tolerance=OFFSET_TOLERANCE, runs=OFFSET_R
                            f"last residual {residual * 1e12:.2f} ps")
 
 
-def offset_search(folder, cells, code, seed, capacitors, start=0.0, fallbacks=None):
+def offset_search(folder, cells, code, seed, capacitors, start=0.0, fallbacks=None, carefuls=None):
     """find_offset on lock runs of one code and seed; returns skew, residual, runs, last run.
 
     fallbacks: a list that gets one entry a run, 1 where the run fell back to the default reltol.
     The operating point is taken with preset held, before any skew acts, so it is the same in every
-    run of a search: once one run has fallen back, the rest go to the default reltol at once."""
+    run of a search: once one run has fallen back, the rest go to the default reltol at once.
+    carefuls: the same for runs at chgtol 1e-16; once one run needed it, the rest run so, so that
+    the search compares charges read alike."""
     series, shunt = capacitors
     count = [0]
     fallbacks = [] if fallbacks is None else fallbacks
+    carefuls = [] if carefuls is None else carefuls
     fallen = []
+    careful = []
 
     def net_charge(skew, probe):
         count[0] += 1
         step = PROBE_STEP if probe else 0.0
         results, target = lock_run(folder, cells, code, seed, skew, f"lock_code{code}_seed{seed}_run{count[0]}",
-                                   step=step, fallback=bool(fallen))
+                                   step=step, fallback=bool(fallen), careful=bool(careful))
         fallbacks.append(results["fallback"])
+        carefuls.append(results["careful"])
         if results["fallback"]:
             fallen.append(count[0])
+        if results["careful"]:
+            careful.append(count[0])
         first, second = period_charges(results, series, shunt, LOCK_PERIODS)
         if probe:
             return first, (second - first) / step, (results, target)
@@ -434,6 +501,178 @@ def lock_spur(target, gain):
         raise spice.BenchError(f"{target.name}: {error}") from error
 
 
+# LOCK WINDOW
+
+def feedback_source(errors, period=WINDOW_PERIOD):
+    """The window deck's feedback.spice: reference edges at 1 ns and every period after, the
+    feedback late by each error (s) in turn, and the cycle count."""
+    if not errors:
+        raise spice.BenchError("window run without a cycle")
+    if max(abs(error) for error in errors) > WINDOW_LIMIT:
+        raise spice.BenchError(f"window error beyond {WINDOW_LIMIT * 1e12:.0f} ps: {errors}")
+    points = ["0 0"]
+    for index, error in enumerate(errors):
+        rise = 1e-9 + index * period + error
+        points += [f"{rise:.6g} 0", f"{rise + 25e-12:.6g} {{vdd}}", f"{rise + WINDOW_PULSE:.6g} {{vdd}}",
+                   f"{rise + WINDOW_PULSE + 25e-12:.6g} 0"]
+    lines = [f"Vref ref_source 0 pulse(0 {{vdd}} 1n 25p 25p {period / 2 - 25e-12:.6g} {period:.6g})",
+             "Vfb fb_source 0 pwl(" + points[0]]
+    lines += [f"+ {point}" for point in points[1:]]
+    lines[-1] += ")"
+    lines += [f".csparam cycles={len(errors)}", f".csparam period={period:.6g}"]
+    return "\n".join(lines) + "\n"
+
+
+def window_cycles(results, errors):
+    """Each cycle's reading of the window deck: the error asked for, inside and wide, and the
+    pulse difference at the window's inputs and the slack at the inside flip-flop (s)."""
+    cycles = []
+    for index, error in enumerate(errors, 1):
+        inside, wide, pulse, slack = spice.need(results, f"inside_{index}", f"wide_{index}", f"pulse_ps_{index}",
+                                                f"slack_ps_{index}")
+        for name, level in (("lock_window", inside), ("lock_window_wide", wide)):
+            if 0.1 < level < 0.9:
+                raise spice.BenchError(f"window cycle {index}: {name} at {level:.2f} of the supply")
+        if abs(pulse * 1e-12 - error) > WINDOW_PULSE_SLIP[0] + WINDOW_PULSE_SLIP[1] * abs(error):
+            raise spice.BenchError(f"window cycle {index}: pulse difference {pulse:.2f} ps for an error of "
+                                   f"{error * 1e12:.2f} ps")
+        cycles.append({"error": error, "inside": inside > 0.5, "wide": wide > 0.5, "pulse": pulse * 1e-12,
+                       "slack": slack * 1e-12})
+    return cycles
+
+
+def window_run(folder, name, errors):
+    """One window deck of the nominal detector, one error a cycle; its cycles' readings. A first
+    cycle at no error goes before them and is dropped: the first cycle after preset's release
+    reads about 3 ps less slack than the later ones at tt."""
+    target = subfolder(folder, name)
+    (target / "feedback.spice").write_text(feedback_source([0.0, *errors]))
+    return window_cycles(spice.run(WINDOW_DECK, target, {}, name=f"{name}.sp"), [0.0, *errors])[1:]
+
+
+def window_flips(run_cycles, guess, tolerance=WINDOW_TOLERANCE, points=WINDOW_POINTS, runs=WINDOW_RUNS,
+                 first=WINDOW_FIRST):
+    """Input phase error (s) at which lock_window turns outside, for each sign, by bisection.
+
+    run_cycles(errors) -> a reading a cycle ('inside'). The first run reads each sign at the
+    first multiples of guess; each further run reads points errors inside each sign's bracket,
+    or further out while nothing reads outside, until both brackets are narrower than tolerance.
+    A reading inside beyond one outside, by more than tolerance, fails. Returns {+1: W, -1: W}
+    (+1: feedback late, up leads), the runs and every cycle read."""
+    if guess <= 0:
+        raise spice.BenchError(f"window guess not positive: {guess}")
+    brackets = {1: [0.0, None], -1: [0.0, None]}
+    readings = []
+    levels = {sign: [guess * scale for scale in first] for sign in (1, -1)}
+    for count in range(1, runs + 1):
+        errors = [sign * level for sign in (1, -1) for level in levels[sign]]
+        readings += run_cycles(errors)
+        for sign in (1, -1):
+            ins = [abs(cycle["error"]) for cycle in readings if cycle["error"] * sign > 0 and cycle["inside"]]
+            outs = [abs(cycle["error"]) for cycle in readings if cycle["error"] * sign > 0 and not cycle["inside"]]
+            if ins and outs and max(ins) > min(outs) + tolerance:
+                raise spice.BenchError(f"lock_window reads inside at {sign * max(ins) * 1e12:.2f} ps but outside "
+                                       f"at {sign * min(outs) * 1e12:.2f} ps")
+            brackets[sign] = [max(ins, default=0.0), min(outs, default=None)]
+        if all(high is not None and high - low < tolerance for low, high in brackets.values()):
+            return {sign: (low + high) / 2 for sign, (low, high) in brackets.items()}, count, readings
+        for sign, (low, high) in brackets.items():
+            if high is None:
+                levels[sign] = [max(low, guess) * scale for scale in (1.5, 2.0, 2.5)]
+            elif high - low < tolerance:
+                levels[sign] = []
+            else:
+                levels[sign] = [low + (high - low) * step / (points + 1) for step in range(1, points + 1)]
+    raise spice.BenchError(f"lock_window's edge not found to {tolerance * 1e12:.2f} ps in {runs} runs: "
+                           + ", ".join(f"{sign:+d}: {low * 1e12:.2f} to "
+                                       f"{'none' if high is None else f'{high * 1e12:.2f}'} ps"
+                                       for sign, (low, high) in brackets.items()))
+
+
+def window_slope(readings, width, share=WINDOW_SLOPE_SPAN):
+    """Slack lost for each second of input error near the edge (no unit), each sign: the least
+    squares slope over the cycles read within share of the edge."""
+    slopes = {}
+    for sign, edge in width.items():
+        near = [(abs(cycle["error"]), cycle["slack"]) for cycle in readings
+                if cycle["error"] * sign > 0 and abs(abs(cycle["error"]) - edge) <= share * edge]
+        if len(near) < 2 or max(error for error, _ in near) - min(error for error, _ in near) <= 0:
+            raise spice.BenchError(f"too few window cycles near the {sign:+d} edge for its slope")
+        slope = -float(numpy.polyfit(*zip(*near), 1)[0])
+        if not 0.3 < slope < 2:
+            raise spice.BenchError(f"window slack falls {slope:.2f} s a second of error near the {sign:+d} edge")
+        slopes[sign] = slope
+    return slopes
+
+
+def window_checks(width):
+    """Errors (s) of the check run: 2 W, W / 2, W and the wide check, each sign."""
+    wide = min(WINDOW_WIDE_CHECK * width, WINDOW_LIMIT)
+    return [sign * level for level in (2 * width, width / 2, width, wide) for sign in (1, -1)]
+
+
+def window_misreads(width, cycles):
+    """Wrong readings of the check run: lock_window inside at 2 W or outside at W / 2,
+    lock_window_wide outside at W or inside at the wide check (3 W)."""
+    count = 0
+    wide = min(WINDOW_WIDE_CHECK * width, WINDOW_LIMIT)
+    for cycle in cycles:
+        level = abs(cycle["error"])
+        if math.isclose(level, 2 * width) and cycle["inside"]:
+            count += 1
+        elif math.isclose(level, width / 2) and not cycle["inside"]:
+            count += 1
+        elif math.isclose(level, width) and not cycle["wide"]:
+            count += 1
+        elif math.isclose(level, wide) and cycle["wide"]:
+            count += 1
+    return count
+
+
+def window_measure(folder, guess):
+    """The nominal detector's window: both edges (s) by bisection, the slack's slope at each and
+    the runs."""
+    count = [0]
+
+    def cycles(errors):
+        count[0] += 1
+        return window_run(folder, f"window_run{count[0]}", errors)
+
+    flips, runs, readings = window_flips(cycles, guess)
+    return flips, window_slope(readings, flips), runs
+
+
+def window_readings(locks, references, slopes):
+    """Each lock run's reading (s): its pulse difference at the window's inputs, moved by its
+    window's own shift against the nominal detector at the same pulse difference.
+
+    locks: (pulse, slack) of each lock run, the nominal first; references: the nominal detector's
+    cycle (pulse, slack) asked for at each lock run's pulse. The shift is the lock run's slack
+    less the reference's, less the same for the nominal lock run (the lock run's pump and period
+    against the deck's), over the slack's slope at that sign's edge, and moves the reading toward
+    the edge when the slack is short."""
+    if len(locks) != len(references) or len(locks) < 2:
+        raise spice.BenchError("window readings: lock runs and reference cycles do not pair")
+    shifts = []
+    for (pulse, slack), (reference_pulse, reference_slack) in zip(locks, references):
+        sign = 1 if pulse >= 0 else -1
+        # the reference cycle lands within a ps of the lock run's pulse; its slack is moved there
+        moved = reference_slack - slopes[sign] * (abs(pulse) - abs(reference_pulse))
+        shifts.append((slack - moved, sign))
+    base = shifts[0][0]
+    return [pulse - sign * (shift - base) / slopes[sign]
+            for (pulse, _), (shift, sign) in zip(locks, shifts)]
+
+
+def window_bound(readings):
+    """Mean, standard deviation (over the seeds, n - 1) and the bound |mean| + 4 sigma (s)."""
+    values = numpy.asarray(readings, dtype=float)
+    if len(values) < 2 or not numpy.all(numpy.isfinite(values)):
+        raise spice.BenchError(f"window readings unusable: {readings}")
+    mean = float(values.mean())
+    sigma = float(values.std(ddof=1))
+    return mean, sigma, abs(mean) + 4 * sigma
+
 # BENCH
 
 def measure():
@@ -451,25 +690,29 @@ def measure():
 
     with ThreadPoolExecutor(PARALLEL) as pool:
         fallbacks = []
-        nominal = {code: pool.submit(offset_search, folder, cells, code, 0, capacitors, 0.0, fallbacks)
+        carefuls = []
+        nominal = {code: pool.submit(offset_search, folder, cells, code, 0, capacitors, 0.0, fallbacks, carefuls)
                    for code in used}
         currents = {code: pool.submit(lock_currents, folder, code) for code in used}
         preset = pool.submit(lambda: spice.run(PRESET_DECK, subfolder(folder, "preset"), {"cring": CRING}))
         release = pool.submit(lock_run, folder, cells, codes[DIVISORS[-1]], 0, 0.0, "release",
                               RELEASE_PERIODS, True)
-        gains = ring_gains(folder, corner, pool)
+        gains = ring_gains(folder, corner, pool, spur_divisors(codes))
         nominal = {code: future.result() for code, future in nominal.items()}
 
         # worst N from the nominal spur, then the mismatch seeds there
-        spurs = {divisor: lock_spur(nominal[codes[divisor]][3][1], gains[divisor][1]) for divisor in DIVISORS}
-        worst_divisor = max(DIVISORS, key=lambda divisor: spurs[divisor]["sum_dbc"])
+        spurs = {divisor: lock_spur(nominal[codes[divisor]][3][1], gains[divisor][1]) for divisor in gains}
+        worst_divisor = max(gains, key=lambda divisor: spurs[divisor]["sum_dbc"])
         worst_code = codes[worst_divisor]
+        # the window's edges on the nominal detector alone, guessed from the nominal reset pulse
+        window = pool.submit(window_measure, folder, max(pulse_width(nominal[worst_code][3][1])))
         seeds = {seed: pool.submit(offset_search, folder, cells, worst_code, seed, capacitors,
-                                   nominal[worst_code][0], fallbacks) for seed in SEEDS}
+                                   nominal[worst_code][0], fallbacks, carefuls) for seed in SEEDS}
         seeds = {seed: future.result() for seed, future in seeds.items()}
         currents = {code: future.result() for code, future in currents.items()}
         preset = preset.result()
         release = release.result()
+        window = window.result()
 
     # RING GAIN
     for divisor, (band, gain, frequency) in gains.items():
@@ -512,9 +755,10 @@ def measure():
     spice.figure("offset_residual_ps", max((value[1] for value in every), key=abs) * 1e12)
     spice.figure("offset_runs", sum(value[2] for value in every))
     spice.figure("offset_fallback_runs", sum(fallbacks))
+    spice.figure("offset_careful_runs", sum(carefuls))
 
     # SPUR
-    for divisor in DIVISORS:
+    for divisor in gains:
         spice.figure(f"spur_n{divisor}_nominal_dbc", spurs[divisor]["sum_dbc"])
     seed_spurs = {seed: lock_spur(value[3][1], gains[worst_divisor][1]) for seed, value in seeds.items()}
     worst = max([(spurs[worst_divisor], 0), *((result, seed) for seed, result in seed_spurs.items())],
@@ -523,6 +767,49 @@ def measure():
     spice.figure("spur_fundamental_dbc", worst[0]["fundamental_dbc"])
     spice.figure("spur_worst_n", worst_divisor)
     spice.figure("spur_worst_seed", worst[1])
+
+    # LOCK WINDOW
+    # each lock run's pulse difference and slack against the nominal detector's at the same pulse
+    # difference, so that the window's own mismatch counts in the reading
+    flips, slopes, window_runs = window
+    width = min(flips.values())
+    kept = [nominal[worst_code][3][0], *(value[3][0] for value in seeds.values())]
+    locks = [tuple(1e-12 * value for value in spice.need(results, "window_pulse_ps", "window_slack_ps"))
+             for results in kept]
+    # one run of the nominal detector at each lock run's pulse difference, then the checks; the
+    # nominal lock run's pulse difference less its skew carries the skew to each pulse difference
+    carry = locks[0][0] - nominal[worst_code][0]
+    references = window_run(folder, "window_references",
+                            [pulse - carry for pulse, _ in locks] + window_checks(width))
+    misreads = window_misreads(width, references[len(locks):])
+    readings = window_readings(locks, [(cycle["pulse"], cycle["slack"]) for cycle in references[:len(locks)]],
+                               slopes)
+    mean, sigma, bound = window_bound(readings[1:])
+    pulses = [pulse for pulse, _ in locks[1:]]
+    spice.figure("window_ps", width * 1e12)
+    spice.figure("window_up_leads_ps", flips[1] * 1e12)
+    spice.figure("window_down_leads_ps", flips[-1] * 1e12)
+    spice.figure("window_pulse_mean_ps", numpy.mean(pulses) * 1e12)
+    spice.figure("window_pulse_sigma_ps", numpy.std(pulses, ddof=1) * 1e12)
+    spice.figure("window_shift_sigma_ps",
+                 numpy.std([reading - pulse for reading, pulse in zip(readings[1:], pulses)], ddof=1) * 1e12)
+    spice.figure("window_reading_mean_ps", mean * 1e12)
+    spice.figure("window_reading_sigma_ps", sigma * 1e12)
+    spice.figure("window_reading_worst_ps", max(readings[1:], key=abs) * 1e12)
+    spice.figure("window_bound_ps", bound * 1e12)
+    spice.figure("window_margin_ps", (width - bound) * 1e12)
+    spice.figure("window_misreads", misreads)
+    # the outputs at lock, nominal and seeds, against the readings
+    levels = [spice.need(results, "window_inside", "window_wide") for results in kept]
+    for inside, wide in levels:
+        if 0.1 < inside < 0.9 or 0.1 < wide < 0.9:
+            raise spice.BenchError(f"window outputs between levels at lock: {inside:.2f}, {wide:.2f} of the supply")
+    spice.figure("window_outside_at_lock", sum(inside < 0.5 for inside, _ in levels))
+    spice.figure("window_wide_outside_at_lock", sum(wide < 0.5 for _, wide in levels))
+    spice.figure("window_reading_disagreements",
+                 sum((inside > 0.5) != (abs(reading) < flips[1 if reading >= 0 else -1])
+                     for (inside, _), reading in zip(levels, readings)))
+    spice.figure("window_runs", window_runs + 1)
 
     # DETECTOR AND POWER
     results, target = nominal[codes[DIVISORS[-1]]][3]

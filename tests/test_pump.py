@@ -309,3 +309,230 @@ def test_a_seed_that_fell_back_once_runs_at_the_default_reltol_after(tmp_path, m
     # one failed try at 1e-5, then every run straight at the default
     assert attempts == [True] + [False] * runs
     assert fallbacks == [1] * runs
+
+
+# SIZES
+
+@pytest.mark.parametrize("text, value", [("60n", 60e-9), ("{2*nfin_p}", 6.0), ("1.5e-9", 1.5e-9), ("3meg", 3e6),
+                                         ("2", 2.0), ("{8e-16*nfin_p}", 2.4e-15)])
+def test_size_with_a_spice_scale(text, value):
+    from lomswallowpll.pump import _value
+    assert _value(text, {"nfin_p": 3}) == pytest.approx(value, rel=1e-12)
+
+
+# LOCK WINDOW
+
+WINDOW_CHECK_WIDTH = 76.60625e-12
+
+
+def window_check_errors(width=WINDOW_CHECK_WIDTH):
+    """The errors of tests/cases/pump_window_checks.log: the dropped first cycle, then the checks."""
+    return [0.0, 2 * width, -2 * width, width / 2, -width / 2, width, -width, 3 * width, -3 * width]
+
+
+def test_feedback_source_keeps_each_edge_in_its_cycle():
+    from lomswallowpll.pump import WINDOW_PERIOD, feedback_source
+    errors = [0.0, 0.4e-9, -0.4e-9, 12e-12]
+    text = feedback_source(errors)
+    times = [float(line.split()[1]) for line in text.splitlines() if line.startswith("+")]
+    assert times == sorted(times) and len(set(times)) == len(times)
+    rises = times[0::4]
+    assert rises == pytest.approx([1e-9 + index * WINDOW_PERIOD + error for index, error in enumerate(errors)])
+    assert ".csparam cycles=4" in text
+
+
+@pytest.mark.parametrize("errors", [[], [0.41e-9], [0.0, -0.5e-9]])
+def test_feedback_source_refuses_an_empty_run_or_a_far_edge(errors):
+    from lomswallowpll.pump import feedback_source
+    with pytest.raises(BenchError):
+        feedback_source(errors)
+
+
+def test_window_cycles_read_from_a_window_run():
+    from lomswallowpll.pump import window_cycles
+    from lomswallowpll.spice import results
+    cycles = window_cycles(results((CASES / "pump_window_checks.log").read_text(), "case"), window_check_errors())
+    assert [cycle["inside"] for cycle in cycles] == [True, False, False, True, True, False, True, False, False]
+    assert [cycle["wide"] for cycle in cycles] == [True] * 7 + [False] * 2
+    assert cycles[5]["pulse"] == pytest.approx(77.762e-12)
+    assert cycles[5]["slack"] == pytest.approx(-18.416e-12)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("pump_window_midlevel.log", "0.48 of the supply"),
+    ("pump_window_slipped.log", "pulse difference 91.20 ps"),
+    ("pump_window_missing.log", "slack_ps_9"),
+])
+def test_window_cycles_bad_run_fails(name, message):
+    from lomswallowpll.pump import window_cycles
+    from lomswallowpll.spice import results
+    with pytest.raises(BenchError, match=message):
+        window_cycles(results((CASES / name).read_text(), "case"), window_check_errors())
+
+
+def window_detector(up_leads, down_leads, calls, slope=0.9):
+    """run_cycles of a detector whose window turns outside beyond these edges (s)."""
+    def run(errors):
+        calls.append(list(errors))
+        cycles = []
+        for error in errors:
+            edge = up_leads if error > 0 else down_leads
+            cycles.append({"error": error, "inside": abs(error) < edge, "wide": abs(error) < 2 * edge,
+                           "pulse": error, "slack": slope * (edge - abs(error))})
+        return cycles
+    return run
+
+
+@pytest.mark.parametrize("guess", [60e-12, 20e-12, 150e-12])
+def test_window_flips_known_edges_of_both_signs(guess):
+    from lomswallowpll.pump import window_flips
+    calls = []
+    flips, runs, readings = window_flips(window_detector(66.3e-12, 67.8e-12, calls), guess)
+    assert flips[1] == pytest.approx(66.3e-12, abs=0.5e-12)
+    assert flips[-1] == pytest.approx(67.8e-12, abs=0.5e-12)
+    assert runs == len(calls) and len(readings) == sum(len(errors) for errors in calls)
+    # each run reads the signs in order, each from its smaller errors up
+    for errors in calls:
+        for sign in (1, -1):
+            levels = [abs(error) for error in errors if error * sign > 0]
+            assert levels == sorted(levels)
+
+
+def test_window_flips_inside_beyond_outside_fails():
+    from lomswallowpll.pump import window_flips
+
+    def run(errors):
+        return [{"error": error, "inside": not 50e-12 < abs(error) < 70e-12} for error in errors]
+
+    with pytest.raises(BenchError, match="reads inside at"):
+        window_flips(run, 60e-12)
+
+
+def test_window_flips_run_count_is_bounded():
+    from lomswallowpll.pump import window_flips
+    calls = []
+    with pytest.raises(BenchError, match="not found"):
+        window_flips(window_detector(66.3e-12, 67.8e-12, calls), 60e-12, runs=2)
+    assert len(calls) == 2
+
+
+def test_window_slope_near_each_edge():
+    from lomswallowpll.pump import window_flips, window_slope
+    flips, _, readings = window_flips(window_detector(66.3e-12, 67.8e-12, [], slope=0.85), 60e-12)
+    assert window_slope(readings, flips) == pytest.approx({1: 0.85, -1: 0.85})
+    with pytest.raises(BenchError, match="too few"):
+        window_slope(readings[:2], flips)
+
+
+def test_window_misreads_count_each_kind():
+    from lomswallowpll.pump import window_checks, window_misreads
+    width = 60e-12
+    good = [{"error": error, "inside": abs(error) < width, "wide": abs(error) < 2 * width}
+            for error in window_checks(width)]
+    assert window_misreads(width, good) == 0
+    bad = [dict(cycle) for cycle in good]
+    bad[0]["inside"] = True   # 2 W inside
+    bad[3]["inside"] = False  # W / 2 outside
+    bad[4]["wide"] = False    # wide outside at W
+    bad[7]["wide"] = True     # wide inside at 3 W
+    assert window_misreads(width, bad) == 4
+
+
+def test_window_readings_carry_the_window_shift_toward_its_edge():
+    from lomswallowpll.pump import window_readings
+    slopes = {1: 0.8, -1: 1.0}
+    # the nominal lock run sits 0.5 ps of slack above the deck at its pulse; seed 1's window is 2 ps
+    # of slack short at +20 ps, seed 2's 3 ps long at -30 ps, seed 3 reads the deck with 0.5 ps to carry
+    locks = [(1e-12, 40.5e-12), (20e-12, 22.5e-12), (-30e-12, 28.5e-12), (10e-12, 32.1e-12)]
+    references = [(1e-12, 40e-12), (20e-12, 24e-12), (-30e-12, 25e-12), (10.5e-12, 31.2e-12)]
+    readings = window_readings(locks, references, slopes)
+    assert readings == pytest.approx([1e-12, 20e-12 + 2e-12 / 0.8, -30e-12 + 3e-12, 10e-12], abs=1e-16)
+    with pytest.raises(BenchError, match="do not pair"):
+        window_readings(locks, references[:3], slopes)
+
+
+def test_window_bound_known_answer():
+    from lomswallowpll.pump import window_bound
+    mean, sigma, bound = window_bound([-2e-12, 4e-12, 1e-12])
+    assert mean == pytest.approx(1e-12)
+    assert sigma == pytest.approx(3e-12)
+    assert bound == pytest.approx(13e-12)
+    with pytest.raises(BenchError):
+        window_bound([1e-12])
+    with pytest.raises(BenchError):
+        window_bound([1e-12, float("nan")])
+
+
+def test_mismatch_window_draws_from_a_second_stream():
+    text = (CASES / "pump_mismatch_window.sp").read_text()
+    found = offsets(with_mismatch(text, 5), "pll_pfd")
+    found.update(offsets(with_mismatch(text, 5), "pll_cp"))
+    # without the window every other device keeps its draw, in netlist order
+    bare = text.replace("xwindow_delay1 in window vdd vss pll_pfd_delay_stage nfin=1 length=60n\n", "")
+    kept = offsets(with_mismatch(bare, 5), "pll_pfd")
+    kept.update(offsets(with_mismatch(bare, 5), "pll_cp"))
+    assert {path: found[path] for path in kept} == kept
+    first = numpy.random.default_rng(5)
+    assert kept["Nfirst"] == pytest.approx(first.normal(0, SIGMA_VT / 2 ** 0.5), rel=1e-5)
+    assert kept["Nlast"] == pytest.approx(first.normal(0, SIGMA_VT / 2), rel=1e-5)
+    second = numpy.random.default_rng([5, 1])
+    assert [found["xwindow_delay1.N1"], found["xwindow_delay1.N2"]] == pytest.approx(
+        [second.normal(0, SIGMA_VT), second.normal(0, SIGMA_VT)], rel=1e-5)
+
+
+# RING GAIN
+
+def test_spur_needs_the_fastest_n_alone_when_every_n_shares_a_code():
+    from lomswallowpll.pump import spur_divisors
+    assert spur_divisors({16: 18, 20: 18, 24: 18}) == (24,)
+    assert spur_divisors({16: 20, 20: 18, 24: 18}) == (16, 20, 24)
+
+
+def fake_stalled_deck(log, stalls):
+    """spice.run of the lock deck: the time step stalls unless chgtol is set, for the first stalls runs."""
+    from lomswallowpll import spice
+
+    def run(deck, folder, params=None, timeout=None, name=None):
+        careful = ".options chgtol=1e-16" in Path(deck).read_text()
+        log.append(careful)
+        if not careful and len(log) <= stalls:
+            (Path(folder) / name).with_suffix(".log").write_text("doAnalyses: TRAN:  Timestep too small\n")
+            raise spice.BenchError("timestep too small")
+        skew, step = float(params["skew"]), float(params["step"])
+        first = 45e-6 * (skew - 6e-12)
+        second = first + 45e-6 * (skew + step - 6e-12)
+        return {"vmid": 0.35, "power": 1e-4, "release_start": 0.35, "release_edge": 0.35,
+                "control_uv_1": 0.0, "zero_uv_1": 1e6 * first / 8e-12,
+                "control_uv_2": 0.0, "zero_uv_2": 1e6 * second / 8e-12}
+    return run
+
+
+def test_a_search_that_stalled_once_runs_at_chgtol_after(tmp_path, monkeypatch):
+    from lomswallowpll import pump
+
+    for item in ("header.spice", ".spiceinit"):
+        (tmp_path / item).write_text("* empty\n")
+    attempts = []
+    monkeypatch.setattr(pump.spice, "run", fake_stalled_deck(attempts, 1))
+    fallbacks, carefuls = [], []
+    skew, _, runs, _ = pump.offset_search(tmp_path, "* cells\n", 18, 0, (8e-12, 0.2e-12), fallbacks=fallbacks,
+                                          carefuls=carefuls)
+    assert skew == pytest.approx(6e-12, abs=0.5e-12)
+    # one stalled try, then every run at chgtol 1e-16
+    assert attempts == [False] + [True] * runs
+    assert carefuls == [1] * runs and fallbacks == [0] * runs
+
+
+def test_a_run_that_stalls_at_chgtol_too_fails(tmp_path, monkeypatch):
+    from lomswallowpll import pump
+
+    for item in ("header.spice", ".spiceinit"):
+        (tmp_path / item).write_text("* empty\n")
+
+    def run(deck, folder, params=None, timeout=None, name=None):
+        (Path(folder) / name).with_suffix(".log").write_text("doAnalyses: TRAN:  Timestep too small\n")
+        raise pump.spice.BenchError("timestep too small")
+
+    monkeypatch.setattr(pump.spice, "run", run)
+    with pytest.raises(BenchError, match="too small"):
+        pump.lock_run(tmp_path, "* cells\n", 18, 0, 0.0, "stalled")
