@@ -76,7 +76,8 @@ DETECTOR_STAGES = (
     ("reset_delay2", "common", {"ref": 1, "fb": 1, "delay1": 1, "reset": 0}, "delay2", False),
     ("reset_nand", "common", {"ref": 1, "fb": 1, "delay2": 0, "xearly.pre": 1, "xlate.pre": 1}, "reset", False),
 )
-DETECTOR_PORTS = ("ref", "fb", "preset", "up", "up_b", "dn", "dn_b")
+DETECTOR_PORTS = ("ref", "fb", "preset", "up", "up_b", "dn", "dn_b", "lock_window", "lock_window_wide")
+PUMP_PORTS = ("up", "up_b", "dn", "dn_b")
 DETECTOR_FILE = "detector_stages.spice"
 DETECTOR_STAGES_FILE = "detector_stages.csv"
 
@@ -350,7 +351,7 @@ def detector_stages_text(stages=DETECTOR_STAGES, first=0):
             # the switch gates load the detector's outputs
             lines += [f"vcontrol{index} control{index} 0 {{control}}",
                       f"xbias{index} vdd vss low nbias{index} pbias{index} vmid{index} pll_bias",
-                      f"xpump{index} vdd vss {' '.join(nets[port] for port in DETECTOR_PORTS[3:])} "
+                      f"xpump{index} vdd vss {' '.join(nets[port] for port in PUMP_PORTS)} "
                       f"icp0 icp1 icp2 icp3 icp4 icp5 nbias{index} pbias{index} control{index} pll_cp",
                       f"cwire{index}_nbias nbias{index} vss 0.15f", f"cwire{index}_pbias pbias{index} vss 0.15f",
                       f"cwire{index}_vmid vmid{index} vss 0.15f",

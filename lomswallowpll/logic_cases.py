@@ -685,7 +685,8 @@ async def offset_die(harness, corner, sigmas):
     await harness.reset()
     blocks = corner_blocks(corner)
     await harness.begin(blocks)
-    harness.window_offset_s = sigmas * registers.WINDOW_SIGMA_PS * 1e-12
+    entry = registers.WINDOW_BY_CORNER[corner]
+    harness.window_offset_s = (entry["mean_ps"] + sigmas * entry["sigma_ps"]) * 1e-12
     harness.window_noise_s = 2e-12
     harness.plant.edge_jitter_s = 2e-12
     await lock_at(harness, 20)

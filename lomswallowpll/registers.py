@@ -40,23 +40,24 @@ DEFAULT_DIVISOR = 16
 RESET_BAND = 32
 
 # LOCK WINDOW AND WATCHDOGS
-# W and the window's reading at lock over mismatch seeds, mean and standard deviation, at each
-# corner (ps); provisional until the window's runs replace them. The model runs the lock rule with
-# the reading four standard deviations off either way; lock_window_wide reads 2 W
+# W and the window's reading at lock over the pump bench's ten mismatch seeds, mean and standard
+# deviation, at each corner (ps): pump bench at 895644b, schematic; W is the narrower side. The
+# model runs the lock rule with the reading four standard deviations off either way;
+# lock_window_wide reads 2 W. At the ss, -40 C crossing: W 89.0, mean -3.71, sigma 15.01
 WINDOW_BY_CORNER = {
-    "tt": {"width_ps": 60, "mean_ps": 0, "sigma_ps": 12},
-    "ss": {"width_ps": 100, "mean_ps": 0, "sigma_ps": 12},
-    "ff": {"width_ps": 45, "mean_ps": 0, "sigma_ps": 12},
+    "tt": {"width_ps": 76.7, "mean_ps": -3.58, "sigma_ps": 11.63},
+    "ss": {"width_ps": 108.8, "mean_ps": -4.21, "sigma_ps": 16.31},
+    "ff": {"width_ps": 54.8, "mean_ps": -4.23, "sigma_ps": 9.50},
 }
 WINDOW_PS = WINDOW_BY_CORNER["tt"]["width_ps"]
 WINDOW_WIDEST_PS = max(entry["width_ps"] for entry in WINDOW_BY_CORNER.values())
 WINDOW_SIGMA_PS = max(entry["sigma_ps"] for entry in WINDOW_BY_CORNER.values())
 # R, consecutive in-window cycles with no slip for locked: a 0.3% error moves the phase 12 ps a
-# cycle, so it crosses 2 W in 2 x 100 / 12 = 17 cycles at the widest W and never stays R; 24
-# holds up to W = 144 ps, and costs 96 ns
+# cycle, so it crosses 2 W in 2 x 108.8 / 12 = 18 cycles at the widest W (ss) and never stays R;
+# 24 holds up to W = 144 ps, and costs 96 ns
 LOCK_IN_CYCLES = 24
-# D, consecutive cycles outside 2 W that drop locked: a die 4 sigma off reads 48 ps, over 70 ps
-# inside 2 W, while a loop 0.3% off leaves 2 W within 17 cycles
+# D, consecutive cycles outside 2 W that drop locked: a die 4 sigma off reads 42 to 70 ps, over
+# 60 ps inside 2 W at every corner, while a loop 0.3% off leaves 2 W within 18 cycles
 LOCK_OUT_CYCLES = 4
 # release to locked, else the capture timeout: locked comes 108 to 308 ns after release in the
 # logic bench (428e559, tables of e7a5aa2), so 1.02 us leaves three times; a ring pinned 0.4% or

@@ -277,7 +277,7 @@ def test_detector_stage_with_no_edge_current_fails():
 
 def test_detector_deck_holds_each_stage_once():
     text = jitter.detector_stages_text(jitter.DETECTOR_STAGES[2:3], 2)
-    assert "xd2 vdd vss ref_2 fb_2 preset_2 up_2 up_b_2 dn_2 dn_b_2 pll_pfd" in text
+    assert "xd2 vdd vss ref_2 fb_2 preset_2 up_2 up_b_2 dn_2 dn_b_2 lock_window_2 lock_window_wide_2 pll_pfd" in text
     assert "vsense2 up_b_2 hold2 0" in text
     # a drive stage brings its pump, which its own outputs steer
     assert "xpump2 vdd vss up_2 up_b_2 dn_2 dn_b_2" in text
