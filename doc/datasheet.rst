@@ -47,7 +47,8 @@ Block diagram
      - Function
    * - ``pll_pfd``
      - Phase-frequency detector of two TSPC flip-flops with reset; a reset delay of 40 to 80 ps
-       leaves no dead zone; ``preset`` holds both in reset
+       leaves no dead zone; ``preset`` holds both in reset. Lock window: the two pulses compared
+       with each other, inside ±W and ±2W
    * - ``pll_cp``
      - Current-steering pump, 6-bit code at 2.5 µA a step, dump balance loop matching source and
        sink
@@ -108,6 +109,15 @@ Analog top (``pll_top``):
      - One reference period long; retimed on the ring clock, it latches M and A and reloads both
        counters once, so that the first ``div_out`` edge comes about N ring cycles after its
        rising edge
+   * - ``lock_window``
+     - out
+     - 1 while the last cycle in which both detector pulses fired had a phase error inside ±W
+       (W 54.8 to 108.8 ps over corners); held through cycles with one pulse; 0 during
+       ``preset``. The controller samples it through two flip-flops on the reference's falling
+       edge
+   * - ``lock_window_wide``
+     - out
+     - The same inside ±2W
 
 Controller (``pll_controller``); its outputs drive the analog top's inputs of the same names:
 
@@ -508,6 +518,51 @@ Rows of our own configuration (loop bench, CI run at 9451d62, schematic; prescal
      - 27.9 GHz
      - 
 
+Lock window (pump bench at 895644b, schematic, one run a corner, outside CI; our own rows are the
+margin and the misreads). W is the input phase error at which ``lock_window`` turns outside on
+nominal devices, the smaller sign; the reading is each of ten mismatch seeds' phase error at lock
+as the window sees it, its own mismatch included:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+     - ss, −40 C
+   * - W, smaller sign (other sign)
+     - 
+     - 76.7 ps (78.9)
+     - 108.8 ps (111.4)
+     - 54.8 ps (57.0)
+     - 89.0 ps (91.5)
+   * - Reading at lock, mean ± standard deviation
+     - 
+     - −3.6 ± 11.6 ps
+     - −4.2 ± 16.3 ps
+     - −4.2 ± 9.5 ps
+     - −3.7 ± 15.0 ps
+   * - Margin: W less the mean and four standard deviations
+     - ≥ 0
+     - 26.6 ps
+     - 39.4 ps
+     - 12.5 ps
+     - 25.3 ps
+   * - Misreads on nominal devices
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``lock_window_wide`` edge
+     - 
+     - 157.5 ps (2.05 W)
+     - 
+     - 110.3 ps (2.01 W)
+     - 
+
 
 Plots
 -----
@@ -755,6 +810,10 @@ worst seed, which the pending row ``offset_mismatch`` carries):
      - 0.34 ps (−36.7 ps)
      - 49 ps
      - 7.2
+
+The ss, −40 C crossing of the pump bench was rerun with the lock window at 895644b (``--corner ss
+--at temp=-40``): spur −54.3 dBc, offset 0.31 ps nominal (worst seed −36.3 ps), reset pulse 84 ps,
+W 89.0 ps against a reading of −3.7 ± 15.0 ps (margin 25.3 ps), no misread, 6.10 CPU-minutes.
 
 Divider and prescaler benches at the two temperature crossings (the divider holds no resistor or
 capacitor, so the passive crossings do not bear on it), ``wire_div`` 1 and 2:

@@ -600,3 +600,178 @@ CPU minutes from each bench's ``cpu_minutes``, schematic runs as named.
   CPU-minutes. Fix: it is aimed at the prescaler bench's row prescaler_ceiling, which the faulty
   prescaler fails at under half the cost (2.6 CPU-minutes at tt, scratch run of the patched
   cells: it divides wrong in ÷4 at the bracket's bottom and prints no ceiling).
+
+Lock window
+-----------
+
+Figures here come from the pump bench (``signoff sim signoff/lomswallowpll.toml pump --corner C
+-j 1``) at 895644b, schematic, one run a corner, and from scratch decks of the detector alone (the
+bench's window deck run by hand on the cells named), as each item says.
+
+The detector's ``early`` and ``late`` nodes each drive a 1-fin inverter. A NAND of the two gives
+their OR, which rises with the earlier pulse, and a NOR their AND, which rises with the later one
+and clocks two flip-flops. The OR goes through a delay of W (four inverters at l = 60 nm) to the
+first flip-flop and through two more (l = 135 nm) to the second. At the later pulse's rise the
+delayed OR is still low when the error is under W and already high otherwise, since it stays high
+for the error plus the reset pulse: the reset pulse cancels. A cycle in which one pulse is missing
+has no AND, so both flip-flops hold, and ``preset`` clears both to 0 (outside). The flip-flops
+(``flop_clear``) are static master-slave ones with the clear as a NOR in the slave's loop and an
+inverter between master and slave. Each output settles to a rail within 1.1 ns of the later rise
+in every cycle of the window runs, near the edge too (the deck fails a level between 10 and 90% of
+the supply), and the controller samples it 2 ns after that edge through two flip-flops. 66
+devices.
+
+- **Slave held by a weak keeper (first cut).** A dynamic master and a slave held by a long 1-fin
+  inverter read inside at every error at ss (detector-alone deck at ss): the master's 1-fin
+  inverter, through the slave's pass gate, pulled the slave only to 0.27 V against the keeper.
+  Fix: the slave is held through a clocked feedback gate, off while it takes the master, and the
+  clear is a NOR in its loop, so nothing fights.
+- **A reading near the edge followed the last one.** With the clocked slave the edge moved by
+  about 2 ps with the previous cycle's reading at ss (an error of 106 ps read inside after an
+  inside cycle and outside after an outside one; detector-alone deck at ss), a static master
+  (feedback gate while the clock is high) did not change it: the slave's old level reached the
+  master's loop through the slave's pass gate when it opened. Fix: an inverter between master and
+  slave; the band fell to about 0.5 ps at ss and ff (same deck, on a line of four stages at
+  l = 80 nm).
+- **Long stages lost W when cold.** Three stages at l = 100 nm gave W of 105 ps at ss and 83 ps at
+  ss, −40 C (detector-alone deck), a fall of 21% where the reset pulse falls 14% (97.9 to 84.1 ps)
+  and the reading's spread 8% (pump bench): the long devices' delay follows temperature more than
+  the detector's short ones. Fix: four stages at l = 60 nm, which fall 18% (108.8 to 89.0 ps, pump
+  bench).
+- **W sized from the ten seeds at ff and at ss, −40 C.** Those two have the least margin (12.5 and
+  25.3 ps, below); W at ss comes out at 109 ps, since the gate delay grows about 2.0 times from ff
+  to ss while the spread of the reading grows 1.7 times.
+- **First cycle after preset's release.** It reads about 3 ps less slack at the flip-flop than
+  the later ones at tt (detector-alone deck). Fix: each window run starts with a cycle at no error
+  and drops it; the lock runs read their second period.
+- **Window deck stopped at ss, −40 C.** With steps up to 10 ps the deck stopped with the time step
+  too small at the reference driver's edge. Fix: 5 ps steps, with chgtol 1e-16 so that trap's error
+  check acts on the window's nodes (each slack within 0.9 ps of the other fixes tried: 5 ps
+  steps alone, trtol 1, gear).
+- **Delay line read at the flip-flop's input.** The line's delay read to its last node grew with
+  the pulse difference (58 ps at the nominal lock point, 66 ps at a seed 38 ps out; pump bench at
+  tt before 895644b), since the flip-flop's master gate loads that node until the clock closes it.
+  A reading corrected by that delay would have moved large readings toward zero. Fix: each lock run's slack is compared
+  with the nominal detector's slack at the same pulse difference, in one window run after the
+  seeds (below).
+- **Drawing the window in netlist order redrew the pump.** The draws run depth first through the
+  cells, so 66 more devices in ``pll_pfd`` moved every later draw of ``pll_cp``, ``pll_lf`` and
+  ``pll_bias``. The ten seeds then spread wider at tt (pulse difference 20 ps rms, reading bound
+  79 ps against W of 77 ps) and narrower at ss (15 ps rms, bound 61 ps against 109 ps), and seed 1
+  had no operating point at ff by any method the bench tries, nor with the window's nodes set
+  (pump bench at tt, ss and ff with the window drawn in netlist order, before 895644b). Fix: the
+  window's devices draw from a second stream of each seed, so the pump keeps the draws that every
+  released pump figure came from. Ten seeds estimate a spread to about ±25% (one standard
+  deviation), so the two draws differ by about two of those at tt. On the other draw the tt row
+  would have failed by 2.6 ps; W is not widened for it (open).
+- **A mismatch seed's lock run stopped at the first edge at ff.** With the window the time step
+  became too small at the reference driver's edge in one run of seed 6 (pump bench at ff); the
+  same run at chgtol 1e-16, at 4 ps steps or at trtol 1 runs through. Fix: a lock run that stops
+  so is repeated at chgtol 1e-16, and the rest of its search runs so at once
+  (``offset_careful_runs``: 3 runs at ff, none at tt, ss and ss, −40 C).
+- **CPU.** The window added about 30% to each lock run (one lock deck run four times each way,
+  8.6 against 6.6 CPU-seconds) and 35 to 40 CPU-seconds of window runs a corner, over the
+  architecture's 1 CPU-minute a corner for it. Fix: the ring gain at N = 24 alone while every N
+  shares one pump code (four ring runs fewer, 74 at tt and 78 CPU-seconds at ff), and the lock
+  deck's six code lines set by sources, not drivers (7.4 against 9.4 CPU-seconds a lock run at tt,
+  the same figures to every printed digit). The whole bench then took 5.64 CPU-minutes at tt and
+  6.80 at ff, against 6.33 and 7.45 for the bench at e7a5aa2 run just after on the same loaded
+  machine.
+- **Load on the detector.** Each tap is a 1-fin inverter, two gate fins on each of ``early`` and
+  ``late`` beside the ten there. Against the release runs at ded8c16 the reset pulse grew 2.4, 4.1
+  and 1.7 ps (66.4 to 68.8 ps at tt, 93.8 to 97.9 at ss, 48.8 to 50.5 at ff), the nominal offset
+  moved +0.39, +0.22 and +0.41 ps (0.40 to 0.80 ps at tt), the worst seed by −0.7, −1.1 and 0.0 ps
+  and the spur by +0.3, +1.0 and −1.2 dB. The loop bench was not rerun; its static offset (−1.06
+  to −1.16 ps at the corners in the CI run at 9451d62) would move by about as much toward zero.
+
+Reading
+~~~~~~~
+
+Each seed's lock run is the run that its offset search kept, 0.5 ps or less from the null. In
+its second period the bench reads the pulse difference at the window's inputs (the taps' outputs,
+late less early) and the slack at the first flip-flop (the delayed OR's rise after the clock's,
+both at half the supply). A run of the nominal detector alone then takes one cycle at each lock
+run's pulse difference. The reading is the pulse difference moved by the window's own shift: the
+lock run's slack less the nominal detector's at that pulse difference, less the same for the
+nominal lock run (the pump and the 4 ns period of the lock run against the deck's gate loads and
+1.2 ns), divided by the slack's slope at that sign's edge (0.99 and 0.96 at tt in a scratch run of
+the same decks) and taken toward the edge when the slack is short. So the taps', gates' and delay line's mismatch all count; the
+flip-flops' own setup does not (one 1-fin pass gate and inverter each). W is the input error at
+which ``lock_window`` turns outside on nominal devices, by bisection of the detector alone to
+0.5 ps, each sign, starting from 1.0 to 1.3 reset pulses; ``window_ps`` is the smaller.
+
+Pump bench at 895644b, schematic, ten seeds (+: the feedback late, up leads):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ss, −40 C
+   * - W, up leads / down leads (ps)
+     - 76.7 / 78.9
+     - 108.8 / 111.4
+     - 54.8 / 57.0
+     - 89.0 / 91.5
+   * - Reading mean, standard deviation (ps)
+     - −3.58, 11.63
+     - −4.21, 16.31
+     - −4.23, 9.50
+     - −3.71, 15.01
+   * - Bound, mean + 4 sigma (ps)
+     - 50.1
+     - 69.4
+     - 42.2
+     - 63.7
+   * - Margin, W less the bound (ps)
+     - 26.6
+     - 39.4
+     - 12.5
+     - 25.3
+   * - Misreads (2 W inside, W / 2 outside, wide outside at W, wide inside at 3 W)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Pulse difference mean, standard deviation (ps)
+     - −5.02, 11.95
+     - −6.18, 17.19
+     - −5.00, 9.76
+     - −5.65, 16.27
+   * - Window's own shift, standard deviation (ps)
+     - 3.81
+     - 5.79
+     - 2.38
+     - 5.39
+   * - Worst reading (ps)
+     - −22.3
+     - −28.2
+     - −20.7
+     - −27.7
+   * - Seeds reading outside at lock
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Reset pulse (ps)
+     - 68.8
+     - 97.9
+     - 50.5
+     - 84.1
+   * - Window runs (bisection and reference)
+     - 4
+     - 5
+     - 4
+     - 5
+   * - CPU-minutes, whole bench
+     - 5.64
+     - 5.96
+     - 6.80
+     - 6.10
+
+``lock_window_wide`` reads inside at W and outside at 3 W at every corner; it turns outside at
+157.5 ps at tt and 110.3 ps at ff, 2.05 and 2.01 W (up leading; scratch bisections with the bench's
+window deck on the cells of 895644b). The controller's R > 2 W / 12 ps
+needs R ≥ 19 for the widest W (111.4 ps at ss, down leading).

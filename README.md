@@ -68,6 +68,14 @@ Rows of our own configuration, from the same runs:
 | Ten-cycle run: first correction of the wrong sign | 0 | 0 | 0 | 0 | 0 |
 | Prescaler ceiling through the divider's buffer (GHz) | ≥ 10 (≥ 7.9 doubled, ss) | 20.5 | 15.1 (10.2 doubled) | 27.9 | |
 
+The lock window's rows came after that run; from the pump bench at 895644b (schematic, one run a
+corner, outside CI; see *Lock window*):
+
+| Row | Limit | tt | ss | ff | ss, −40 C |
+|---|---|---|---|---|---|
+| Lock window W less the reading's mean and four standard deviations over ten seeds | ≥ 0 | 26.6 ps | 39.4 ps | 12.5 ps | 25.3 ps |
+| Lock window misreads on nominal devices | 0 | 0 | 0 | 0 | 0 |
+
 The whole transistor run is too long for CI: after a 184 ps phase step the loop creeps back with
 the tail of the filter's zero (R × C1 = 64 ns) and needs about 280 ns to settle, about 34
 CPU-minutes a run, over the 30 a corner that a whole run may take. So the loop bench uses the
@@ -140,6 +148,11 @@ worst seed, which the pending row `offset_mismatch` carries):
 | ff, 125 C, 0.665 V | −59.6 dBc | 1.22 ps (−22.8 ps) | 66 ps | 6.4 |
 | ss devices, low passives | −52.9 dBc | 0.76 ps (−23.0 ps) | 94 ps | 5.6 |
 | ff devices, high passives | −57.1 dBc | 0.34 ps (−36.7 ps) | 49 ps | 7.2 |
+
+The ss, −40 C crossing of the pump bench was rerun with the lock window at 895644b (`--corner ss
+--at temp=-40`): spur −54.3 dBc, offset 0.31 ps nominal (worst seed −36.3 ps), reset pulse 84 ps,
+W 89.0 ps against a reading of −3.71 ± 15.01 ps (bound 63.7 ps, margin 25.3 ps), no misread,
+6.10 CPU-minutes.
 
 Divider and prescaler benches at the two temperature crossings (the divider holds no resistor or
 capacitor, so the passive crossings do not bear on it), `wire_div` 1 and 2:
@@ -316,6 +329,53 @@ Binding rows within 10% of their limit, left there:
 
 Coverage at ss, binding before the ring was scaled (6.56 GHz), now reaches 7.00 GHz.
 
+## Lock window
+
+`pll_pfd` reports on `lock_window` whether the last cycle's phase error, up pulse against down
+pulse, was inside ±W, and on `lock_window_wide` inside ±2W, for the controller's phase lock rule.
+Both compare the two detector pulses with each other, so that the reset pulse cancels: 1-fin taps
+on the detector's `early` and `late` nodes feed an OR, delayed by W in four inverters at
+l = 60 nm (two more at l = 135 nm for the wide tap), and an AND that clocks two static flip-flops
+at the later pulse's rise; a flip-flop reads inside while its delayed OR is still low. Only
+cycles in which both pulses fired clock them, and `preset` clears both (outside). The design
+notes (*Lock window*) give each step and failure.
+
+W has to hold the static offset that mismatch leaves at lock. The pump bench reads, at each of
+its ten seeds' lock points (the offset search's kept run), the pulse difference at the window's
+inputs and the slack at its flip-flop, and moves the pulse difference by the window's own shift
+against the nominal detector at the same pulse difference, so the taps', gates' and delay line's
+mismatch count in the reading. W is the error at which `lock_window` turns on nominal devices,
+by bisection of the detector alone to 0.5 ps, each sign. Pump bench at 895644b, schematic, one run
+a corner:
+
+| Figure | tt | ss | ff | ss, −40 C |
+|---|---|---|---|---|
+| W, smaller sign (other sign) | 76.7 ps (78.9) | 108.8 ps (111.4) | 54.8 ps (57.0) | 89.0 ps (91.5) |
+| Reading at lock, mean and standard deviation over ten seeds | −3.6 ± 11.6 ps | −4.2 ± 16.3 ps | −4.2 ± 9.5 ps | −3.7 ± 15.0 ps |
+| Bound, mean + 4 standard deviations | 50.1 ps | 69.4 ps | 42.2 ps | 63.7 ps |
+| Margin, W less the bound (our row, ≥ 0) | 26.6 ps | 39.4 ps | 12.5 ps | 25.3 ps |
+| Misreads (our row, 0): 2W inside, W/2 outside, wide outside at W, wide inside at 3W | 0 | 0 | 0 | 0 |
+| Reset pulse, with the window (release run at ded8c16 without) | 68.8 ps (66.4) | 97.9 ps (93.8) | 50.5 ps (48.8) | 84.1 ps |
+| CPU-minutes, whole bench | 5.64 | 5.96 | 6.80 | 6.10 |
+
+Ff and ss at −40 C have the least margin, and W at ss comes out at 109 ps, since the delay line
+grows about twice from ff to ss while the spread of the reading grows 1.7 times. The widest W, 111
+ps, needs R ≥ 19 in-window cycles for `locked`. The window's devices draw their mismatch from a
+second stream of each seed, so the pump keeps the draws of every released figure; drawn in netlist
+order, the other devices' draws moved and ten new seeds at tt read 20 ps rms (bound 79 ps against
+W of 77 ps), at ss 15 ps rms (bound 61 ps): ten seeds pin the spread only to about ±25%. The window
+moved the pump bench's nominal offset by +0.2 to +0.4 ps and its spur by −1.2 to +1.0 dB; the loop
+bench has not been run on it.
+
+The window adds about 30% to each lock run (66 devices; one lock deck run four times each way,
+8.6 against 6.6 CPU-seconds) and 35 to 40 CPU-seconds of runs of the detector alone, about 1.5
+CPU-minutes a corner in all. It is paid for inside the bench: the ring gain is measured at N = 24
+alone while every N shares one pump code (the spur then grows with the ring gain alone, and Kv/f
+is flat in N), four ring runs fewer (74 to 78 CPU-seconds), and the lock deck's code lines are set
+by sources, with no driver devices (7.4 against 9.4 CPU-seconds a lock run, the same figures to
+every printed digit). Against the bench at e7a5aa2, run just after on the same machine under the
+same load from other runs: 5.64 against 6.33 CPU-minutes at tt and 6.80 against 7.45 at ff.
+
 ## Controller
 
 The controller (`rtl/`, one block a file) runs on the reference clock, with a small Gray-coded
@@ -398,8 +458,8 @@ BSIM-CMG's defaults.
 
 Leaf cells are xschem schematics in `cells/`, drawn from small symbols that are each drawn once
 and sized by instance parameters (inverter, NAND and NOR gates, AOI and OAI gates, transmission
-gate, latch, the TSPC, merged-gate, static and reset flip-flops, the pump's steering bit, the
-ring stage and its bank bit), joined by wires, with the reason for each size beside the device.
+gate, latch, the TSPC, merged-gate, static, reset and clear flip-flops, the detector's delay stage,
+the pump's steering bit, the ring stage and its bank bit), joined by wires, with the reason for each size beside the device.
 The `.sch` files are the sources. The top level `spice/pll_top.sp` is
 hand-written SPICE and joins the blocks with no ideal element between them. `make` netlists the
 schematics with xschem and adds the layout estimates that the kit cannot give pre-layout: 0.15 fF
@@ -413,7 +473,7 @@ point-to-point signals. Resistors and capacitors are ideal, scaled by the corner
 
 | Cell | Design | Figures (schematic) | Run |
 |---|---|---|---|
-| `pll_pfd` | Two TSPC flip-flops with weak keepers, NAND and a three-stage reset delay whose last stage is a NAND with `preset_b`, so `preset` holds both flip-flops in reset | Reset pulse 64 ps (tt), 91 ps (ss), 47 ps (ff) | Pump bench, CI run |
+| `pll_pfd` | Two TSPC flip-flops with weak keepers, NAND and a three-stage reset delay whose last stage is a NAND with `preset_b`, so `preset` holds both flip-flops in reset; the lock window (1-fin taps, OR delayed by W, AND clocking two static flip-flops with a clear, `flop_clear`) | Reset pulse 64 ps (tt), 91 ps (ss), 47 ps (ff) before the window; with it 68.8, 97.9 and 50.5 ps, W 76.7, 108.8 and 54.8 ps | Pump bench, CI run; with the window, pump bench at 895644b |
 | `pll_cp` | Binary current steering, one fin a 2.5 µA step; 12-fin switches with half-size dummies and matched drive that makes before it breaks; an amplifier trims the sink so that the real up and down currents meet on the dump node, and keeps running through `preset` | 41.1 / 41.0 µA up / down at code 18 (tt), match within 0.5% at every corner with a lock pattern; static offset 0.26, 0.50 and −0.04 ps (tt, ss, ff) | Pump bench, CI run |
 | `pll_lf` | R 8 kOhm, C1 8 pF, C2 180 fF; lvt transmission gates preset vctrl and the R–C1 junction | Preset time constant 3.75 ns (tt), 5.46 ns (ss) | Pump bench, CI run |
 | `pll_vco` | Three starved inverters (256 fins, l = 40 nm) with a 6-bit bank, at four times the first ring's sizes for noise; the fixed starve current comes from a degenerated replica of `pbias` through a 10 MOhm, 4 pF low-pass (4 kHz), bypassed while `preset` is high; light always-on devices and a 512-fin degenerated pair on vctrl | 2.56 to 8.23 GHz over the bands (tt); Kv 3.19 GHz/V at N = 24 (tt); ring power 1.39 mW (tt), 1.04 (ss), 1.91 (ff) | Ring bench, CI run at 22fc3af |
@@ -434,6 +494,8 @@ point-to-point signals. Resistors and capacitors are ideal, scaled by the corner
 | `m0` … `m2`, `a0`, `a1` | in | Divider program, N = 4M + A, M = 4 to 6, A = 0 to 3 |
 | `preset` | in | Detector held in reset, pump's trimming loop left running with no output current, vctrl and the R–C1 junction held at vmid, the ring's bias filter bypassed |
 | `div_load` | in | One reference period long; retimed on the ring clock, it latches M and A and reloads both counters once, so that the first `div_out` edge comes about N ring cycles after its rising edge |
+| `lock_window` | out | 1 while the last cycle in which both detector pulses fired had a phase error inside ±W (W 54.8 to 108.8 ps over corners); held through cycles with one pulse, 0 during `preset` |
+| `lock_window_wide` | out | The same inside ±2W |
 
 ## Running
 
