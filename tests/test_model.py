@@ -274,9 +274,12 @@ def feed_errors(monitor, errors, start=0):
 
 
 def test_corner_windows_read_four_sigma_either_way():
+    entry = model.registers.WINDOW_BY_CORNER["tt"]
     windows = model.corner_windows("tt")
-    assert [window.width_s for window in windows] == pytest.approx([60e-12, 60e-12])
-    assert sorted(window.offset_s for window in windows) == pytest.approx([-48e-12, 48e-12])
+    width = entry["width_ps"] * 1e-12
+    assert [window.width_s for window in windows] == pytest.approx([width, width])
+    offsets = [(entry["mean_ps"] + sign * 4 * entry["sigma_ps"]) * 1e-12 for sign in (-1, 1)]
+    assert sorted(window.offset_s for window in windows) == pytest.approx(offsets)
     with pytest.raises(ValueError, match="no lock window"):
         model.corner_windows("slow")
 

@@ -514,6 +514,7 @@ def test_a_search_that_stalled_once_runs_at_chgtol_after(tmp_path, monkeypatch):
     for item in ("header.spice", ".spiceinit"):
         (tmp_path / item).write_text("* empty\n")
     attempts = []
+    monkeypatch.setattr(pump.ring_input, "at_corner", lambda folder: 15.8e-15)
     monkeypatch.setattr(pump.spice, "run", fake_stalled_deck(attempts, 1))
     fallbacks, carefuls = [], []
     skew, _, runs, _ = pump.offset_search(tmp_path, "* cells\n", 18, 0, (8e-12, 0.2e-12), fallbacks=fallbacks,
@@ -534,6 +535,7 @@ def test_a_run_that_stalls_at_chgtol_too_fails(tmp_path, monkeypatch):
         (Path(folder) / name).with_suffix(".log").write_text("doAnalyses: TRAN:  Timestep too small\n")
         raise pump.spice.BenchError("timestep too small")
 
+    monkeypatch.setattr(pump.ring_input, "at_corner", lambda folder: 15.8e-15)
     monkeypatch.setattr(pump.spice, "run", run)
     with pytest.raises(BenchError, match="too small"):
         pump.lock_run(tmp_path, "* cells\n", 18, 0, 0.0, "stalled")
