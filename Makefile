@@ -7,6 +7,8 @@ WIRE_SCALED_pll_div := pll_div
 RUNS := build/signoff/lomswallowpll.sim
 CORNER ?= tt
 WIRE_DIV ?= 1
+# N of the loop runs; CI runs 24
+DIVISOR ?= 24
 
 .PHONY: all cells test loop loop-whole tuning phase-noise spur relock divider-sweep flow clean
 .SECONDARY:
@@ -35,25 +37,28 @@ test: cells
 
 # signoff also runs the doubled-wire variant of the loop beside the typical one. The plot and the
 # rows are printed whatever the run read, so a row that fails still shows; the exit status is the
-# simulation's, or the plot's when the simulation passed
+# simulation's, or the plot's when the simulation passed. One folder a corner and N; the plot of
+# tt at N = 24 is the one in doc/
+LOOP_RUNS = build/signoff/lomswallowpll.loop.$(CORNER).divisor_$(DIVISOR)
+LOOP_PLOT = $(if $(filter tt-24,$(CORNER)-$(DIVISOR)),doc/lock_transient.png,build/lock_$(CORNER)_divisor_$(DIVISOR).png)
 loop: cells
-	@status=0; signoff sim signoff/lomswallowpll.toml loop --corner tt || status=$$?; \
-	$(PYTHON) -m lomswallowpll.figures lock $(RUNS).loop/spec/loop/tt doc/lock_transient.png \
-		--title "Lock at tt, N = 24: settling run (ring and divider fitted) and ten-cycle transistor run" \
+	@status=0; signoff sim signoff/lomswallowpll.toml loop --corner $(CORNER) -D divisor=$(DIVISOR) \
+		--out $(LOOP_RUNS) || status=$$?; \
+	$(PYTHON) -m lomswallowpll.figures lock $(LOOP_RUNS)/spec/loop/$(CORNER) $(LOOP_PLOT) \
+		--title "Lock at $(CORNER), N = $(DIVISOR): settling run (ring and divider fitted) and ten-cycle transistor run" \
 		|| { [ $$status -ne 0 ] || status=1; }; \
-	cat $(RUNS).loop/spec/table.md 2>/dev/null || echo "no table of rows from the run"; \
+	cat $(LOOP_RUNS)/spec/table.md 2>/dev/null || echo "no table of rows from the run"; \
 	exit $$status
 
-# the whole transistor loop, long enough to settle, at one corner and wire load: 56 to 62 CPU
-# minutes a run, so it stays out of CI, in its own folder
-# one folder a corner and wire load, so that runs can go side by side
-WHOLE_RUNS = build/signoff/lomswallowpll.whole.$(CORNER).wire_div_$(WIRE_DIV)
+# the whole transistor loop, long enough to settle, at one corner, wire load and N: about an hour
+# of CPU a run, so it stays out of CI, in a folder of its own, so that runs can go side by side
+WHOLE_RUNS = build/signoff/lomswallowpll.whole.$(CORNER).wire_div_$(WIRE_DIV).divisor_$(DIVISOR)
 loop-whole: cells
-	@status=0; signoff sim signoff/lomswallowpll.toml loop_whole --corner $(CORNER) \
+	@status=0; signoff sim signoff/lomswallowpll.toml loop_whole --corner $(CORNER) -D divisor=$(DIVISOR) \
 		--at wire_div=$(WIRE_DIV) --out $(WHOLE_RUNS) || status=$$?; \
 	folder=$$(ls -d $(WHOLE_RUNS)/spec/loop_whole/$(CORNER)* | head -1); \
-	$(PYTHON) -m lomswallowpll.figures lock $$folder build/lock_whole_$(CORNER)_wire_div_$(WIRE_DIV).png \
-		--title "Lock at $(CORNER), N = 24, wire_div $(WIRE_DIV): whole transistor run" \
+	$(PYTHON) -m lomswallowpll.figures lock $$folder build/lock_whole_$(CORNER)_wire_div_$(WIRE_DIV)_divisor_$(DIVISOR).png \
+		--title "Lock at $(CORNER), N = $(DIVISOR), wire_div $(WIRE_DIV): whole transistor run" \
 		|| { [ $$status -ne 0 ] || status=1; }; \
 	cat $(WHOLE_RUNS)/spec/table.md 2>/dev/null || echo "no table of rows from the run"; \
 	exit $$status

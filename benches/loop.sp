@@ -78,6 +78,17 @@ Np y a vdd vdd pmos_rvt l=20n nfin=4
 * TSPC nodes have no DC path: a 1 GOhm shunt on every node lets the operating point converge
 * and leaks under 1 nA, far below the devices' own leakage on a dynamic node
 .options rshunt=1e9
+* NO SHUNT ON THE RING'S BIAS FILTER
+* the shunt drew 1 nA from the 10 MOhm bias filter once the bypass opened, about 300 times the
+* node's own leakage (tt), and a long run tracked a drifting ring. It adds its conductance to every
+* node, the bypass device's internal source node too, so the filter's net carries two: a resistor
+* of minus half the shunt takes both off, and the bench's leakage run checks that it does. Preset's
+* bypass holds the node through the operating point
+rno_shunt_bias xpll.xring.bias_ring 0 -5e8
+* KLU and the bias nodes guided to their running state cut the operating point's gmin stepping
+.options klu
+.nodeset v(xpll.nbias)=0.35 v(xpll.pbias)={vdd-0.35}
+.nodeset v(xpll.xring.replica)={vdd-0.13} v(xpll.xring.bias_ring)={vdd-0.13} v(xpll.xring.replica_source)=0.16
 * ring nodes apart so that the ring starts at once; the filter starts where preset holds it
 .ic v(xpll.xring.ring1)=0 v(xpll.xring.ring2)={vdd} v(xpll.xring.ring3)=0
 .tran 1p {tstop} 0 {tmax}
@@ -86,6 +97,7 @@ Np y a vdd vdd pmos_rvt l=20n nfin=4
 .control
 run
 wrdata edges.txt v(ref_in) v(div_out) v(xpll.vctrl) v(xpll.xfilter.zero) v(preset) v(stub_end) v(xpll.ring)
++ v(xpll.xring.bias_ring)
 meas tran idd avg i(vsupply) from=$&window to=$&stop
 echo "result idd = $&idd"
 .endc

@@ -45,6 +45,10 @@ cbuffer clk_out 0 70f
 * TSPC nodes have no DC path: a 1 GOhm shunt on every node lets the operating point converge
 * and leaks under 1 nA, far below the devices' own leakage on a dynamic node
 .options rshunt=1e9
+* KLU and the bias nodes guided to their running state cut the operating point's gmin stepping
+.options klu
+.nodeset v(nbias)=0.35 v(pbias)={vdd-0.35}
+.nodeset v(xring.replica)={vdd-0.13} v(xring.bias_ring)={vdd-0.13} v(xring.replica_source)=0.16
 .subckt bench_inverter a y vdd vss
 Nn y a vss vss nmos_rvt l=20n nfin=4
 Np y a vdd vdd pmos_rvt l=20n nfin=4

@@ -28,17 +28,18 @@ cbuffer clk_out 0 70f
 * TSPC nodes have no DC path: a 1 GOhm shunt on every node lets the operating point converge
 * and leaks under 1 nA, far below the devices' own leakage on a dynamic node
 .options rshunt=1e9
+* KLU and the bias nodes guided to their running state: a third less CPU, the same ring to the
+* last digit (tt, band 12); without them the operating point took a third of a run in gmin stepping
+.options klu
+.nodeset v(nbias)=0.35 v(pbias)={vdd-0.35}
+.nodeset v(xring.replica)={vdd-0.13} v(xring.bias_ring)={vdd-0.13} v(xring.replica_source)=0.16
 * ring nodes apart in the operating point so that the ring starts at once
 .ic v(xring.ring1)=0 v(xring.ring2)={vdd} v(xring.ring3)=0
 * same step as the loop run; the first cycles from the operating point run about 0.35% fast
-* (tt, band 11), so twelve cycles are timed from the eighth rise on
+* (tt, band 11), so the bench times twelve cycles from the eighth rise on
 .tran 1p {tstop} 0 4p
-.csparam half={0.5*vdd}
 .control
 run
-meas tran t1 when v(ring)=$&half rise=8
-meas tran t2 when v(ring)=$&half rise=20
-echo "result t1 = $&t1"
-echo "result t2 = $&t2"
+wrdata ring.txt v(ring)
 .endc
 .end

@@ -6,8 +6,10 @@ settling run: detector, pump, filter and bias on transistors, ring and divider f
 * chgtol 1e-16: the detector's nodes hold under 1 fC, so at the default 1e-14 C trap's error check
 * never acts there and their edges fall in one 6 ps step; the loop then creeps on the numerical
 * error of its charge and read -5.5 ps where it reads -1.8 ps (ff, high passives). trtol 1: with
-* chgtol alone trap still stopped at the detector's reset, at ff with high passives and doubled wires
+* chgtol alone trap still stopped at the detector's reset, at ff with high passives and doubled wires.
+* KLU: a third less CPU, every edge within 0.07 ps (tt, doubled wires, 12 ps steps)
 .options method=trap reltol=1e-3 chgtol=1e-16 trtol=1
+.options klu
 
 * SUPPLIES
 vsupply vdd 0 {vdd}

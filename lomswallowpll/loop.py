@@ -1,5 +1,6 @@
-"""Loop bench at N = 24: a settling run with the ring and divider fitted at the corner, ten reference
-cycles of the whole transistor loop, and the model from the start of each."""
+"""Loop bench at one N (24 in CI): a settling run with the ring and divider fitted at the corner,
+ten reference cycles of the whole transistor loop, and the model from the start of each; or, in
+its whole form, the whole transistor loop long enough to settle."""
 
 import argparse
 import os
@@ -13,60 +14,82 @@ import numpy as np
 from lomswallowpll import spice
 from lomswallowpll.model import Blocks, Plant, RingTable
 from lomswallowpll.pump import RING_INPUT, lock_currents
-from lomswallowpll.registers import PUMP_CODES, REFERENCE_HZ, program
+from lomswallowpll.registers import DIVISORS, PUMP_CODES, REFERENCE_HZ, program
 from lomswallowpll.spice import BenchError
 
-RATIO = 24
+DEFAULT_RATIO = 24
 START_ERROR_S = 200e-12
 # preset falls this long before the first reference edge, after the divider edge before it
 RELEASE_LEAD_S = 1e-9
 # div_load rises here for one reference period, in preset; the start is placed on the last divider
-# edge of a run this many reference periods long, and of one period more for a divider whose reload
-# latency is well over N ring cycles
+# edge of the fit run before its sine starts, this many reference periods after the load, and of a
+# whole loop run one period longer for a divider whose reload latency is well over N ring cycles
 LOAD_S = 0.5e-9
 FIRST_EDGE_PERIODS = (2, 3)
-# the loop creeps back with the filter zero's tail (R x C1 = 64 ns at tt, 81 ns at ss) and needs
-# about 280 ns after the step, so both long runs leave more than that before the window
-SETTLING_S = 280e-9
-WHOLE_SETTLE_S = 400e-9
+# runs sized in reference cycles. The loop creeps back with the filter zero's tail (R x C1 = 64 ns
+# at tt, 81 ns at ss) and needs about 280 ns after the step, so both long runs leave more than that
+# before the window
+SETTLING_CYCLES = 70
+WHOLE_SETTLE_CYCLES = 100
 TEN_CYCLES = 10
 WINDOW_CYCLES = 20
 DRIFT_CYCLES = 10
-STUB_WINDOW_S = 1e-9
+POWER_CYCLES = 5  # last stretch of the ten-cycle run
+STUB_RING_CYCLES = 6  # stub figures over the last ring cycles of a run
 START_VIEW_S = 10e-9  # vctrl around the release
-POWER_WINDOW_S = 20e-9  # last stretch of the ten-cycle run
 TABLE_STEP_V = 0.04  # ring table points each side of vmid
-# ring runs: 20 rises down to 3.1 GHz in the search (ss reaches band 32), and near 6 GHz for the table
-SEARCH_STOP = "7n"
-TABLE_STOP = "4.2n"
+# RING RUNS
+# twelve periods timed from the eighth rise, as the first cycles from the operating point run about
+# 0.35% fast (tt, band 11); a run lasts 15% over the 21st rise at the frequency expected, and twice
+# as long while it falls short
+TIMED_FROM_RISE = 8
+TIMED_TO_RISE = 20
+RUN_MARGIN = 1.15
+RUN_LEAD_S = 0.3e-9
+RUN_TRIES = 3
+# a search trial runs for 20 rises at this share of the target: one with fewer is slower than the
+# target, which is all the search needs of it
+SEARCH_FLOOR = 0.8
 # 42 points a 6 GHz cycle: the ring runs 0.18% slower than with 1 ps steps, which the loop takes
-# up in vctrl, and the run costs two thirds of one at 2 ps
+# up in vctrl, and the run costs two thirds of one at 2 ps. The same step at every N, since the
+# divider's TSPC nodes lie below trap's charge tolerance and the step bounds their edges
 TIME_STEP = "4p"
-# the settling run has no ring, yet a cap of 10 ps stops ngspice with a time step too small at
-# the detector's reset, and 8 ps moves the edges by 3 ps against 4 ps; 6 ps stays within 0.7 ps
-# of 4 ps over the first 14 edges at tt
-SETTLING_STEP = "6p"
+# the settling run has no ring. With its charge tolerance at 1e-16 C, 12 ps steps stay within
+# 0.04 ps of 6 ps at every edge and cost a quarter less (tt, doubled wires); 20 ps stopped with the
+# time step too small at the reference driver, so a run that stops so reruns at 6 ps
+SETTLING_STEPS = ("12p", "6p")
+STEP_FAILURE = "timestep too small"
 # stand-in fit: a 10 mV sine on vctrl at the reference frequency, one whole period read after the
-# reload, whose own currents move the reading by 8%
+# start edge, whose own currents move the reading by 8%
 FIT_AMPLITUDE_V = 10e-3
-FIT_START_S = 5e-9
 FIT_PERIODS = 1
-FIT_STOP = "9.2n"
-EDGE_COLUMNS = ("ref_in", "div_out", "vctrl", "zero", "preset", "stub_end", "ring")
+FIT_TAIL_S = 0.2e-9
+# ring bias filter: its step at release is left out of the drift after it
+BIAS_STEP_S = 5e-9
+LEAKAGE_STEP_V = 1e-3
+EDGE_COLUMNS = ("ref_in", "div_out", "vctrl", "zero", "preset", "stub_end", "ring", "bias_filter")
 SETTLING_COLUMNS = ("ref_in", "div_out", "vctrl", "zero", "preset")
 FIT_COLUMNS = ("ring", "div_out", "current")
+RING_COLUMNS = ("ring",)
 # the run that makes each figure, printed with the figures and written beside them
 SETTLING = "settling run (detector, pump, filter and bias on transistors; ring and divider fitted)"
 TEN_CYCLE = "ten-cycle run (whole transistor loop)"
 WHOLE = "whole transistor run"
 BLOCKS = "block runs at the corner (ring, pump, filter from the netlist)"
 FIT = "stand-in fit run (ring and divider on transistors at the lock band)"
+LEAKAGE = "leakage runs (ring and bias at the lock band, bypass open, with no shunt and with the loop deck's)"
 
 
 # ngspice finds no operating point for the ring with the retimed divider at ss, band 4 (1 GOhm
-# shunt); a 100 MOhm shunt converges and moves the ring by 0.02% at band 8, so it is tried only then
+# shunt); a 100 MOhm shunt converges and moves the ring by 0.02% at band 8, so it is tried only then.
+# The loop deck takes the shunt off the ring's bias filter by a negative resistor, which follows it
 SHUNT_LINE = ".options rshunt=1e9\n"
 RETRY_SHUNT_LINE = ".options rshunt=1e8\n"
+RETRY_SCALE = 0.1
+UNSHUNT = re.compile(r"^(rno_shunt\w* (\S+) 0 )(-[0-9.e+-]+)$", re.MULTILINE | re.IGNORECASE)
+# the leakage run with the loop deck's shunt and its removal must read the node's offset across
+# the filter resistor within this share of the run with no shunt
+SHUNT_CHECK = 0.25
 OPERATING_POINT_FAILURE = "operating point could not be simulated"
 RETRIES = []
 # block runs on the 100 MOhm shunt; once one block run has needed it, the later ones take it at
@@ -92,7 +115,8 @@ def run_deck(deck, folder, params, name=None, block=False):
     if text.count(SHUNT_LINE) != 1:
         raise BenchError(f"{deck}: no single shunt line to retry the operating point with")
     source = Path(folder) / f"source_shunt_{name}"
-    source.write_text(text.replace(SHUNT_LINE, RETRY_SHUNT_LINE))
+    source.write_text(UNSHUNT.sub(lambda match: f"{match.group(1)}{float(match.group(3)) * RETRY_SCALE:g}",
+                                  text.replace(SHUNT_LINE, RETRY_SHUNT_LINE)))
     if block:
         SHUNTED.append(name)
     return spice.run(source, folder, params, name=f"shunt_{name}")
@@ -104,14 +128,40 @@ def bits(code, width, prefix):
 
 # RING
 
-def ring_frequency(folder, band, vcontrol, hold, tstop=SEARCH_STOP):
-    params = {"vcontrol": f"{vcontrol:.6g}", "hold": int(hold), "tstop": tstop, **bits(band, 6, "b")}
-    result = run_deck("benches/loop_ring.sp", folder, params, name=f"ring_{band}_{vcontrol:.3f}_{int(hold)}.sp",
-                      block=True)
-    t1, t2 = spice.need(result, "t1", "t2")
-    if not 0 < t1 < t2:
-        raise BenchError(f"ring at band {band} did not oscillate")
-    return 12 / (t2 - t1)
+def ring_stop(frequency):
+    """Run length (s) for the ring's 21st rise at frequency, with margin."""
+    return RUN_MARGIN * (TIMED_TO_RISE + 1) / frequency + RUN_LEAD_S
+
+
+def rise_frequency(times, ring, level):
+    """Frequency from the eighth to the 20th rise of a ring record; None with fewer rises."""
+    rises = crossings(times, ring, level)
+    if len(rises) < TIMED_TO_RISE:
+        return None
+    first, last = rises[TIMED_FROM_RISE - 1], rises[TIMED_TO_RISE - 1]
+    return (TIMED_TO_RISE - TIMED_FROM_RISE) / (last - first)
+
+
+def ring_frequency(folder, corner, band, vcontrol, hold, stop, name):
+    """The ring at band and vcontrol in a run stop seconds long; None when it falls short of 20 rises."""
+    params = {"vcontrol": f"{vcontrol:.6g}", "hold": int(hold), "tstop": f"{stop * 1e9:.4f}n",
+              **bits(band, 6, "b")}
+    run_deck("benches/loop_ring.sp", folder, params, name=name, block=True)
+    waves = read_waveforms(Path(folder) / "ring.txt", RING_COLUMNS)
+    return rise_frequency(waves["time"], waves["ring"], corner["vdd"] / 2)
+
+
+def measure_ring(folder, corner, band, vcontrol, hold, expected):
+    """The ring's frequency, from a run sized for expected (Hz) and twice as long while short."""
+    stop = ring_stop(expected)
+    base = f"ring_{band}_{vcontrol:.3f}_{int(hold)}"
+    for attempt in range(RUN_TRIES):
+        name = f"{base}.sp" if attempt == 0 else f"{base}_{attempt + 1}.sp"
+        frequency = ring_frequency(folder, corner, band, vcontrol, hold, stop, name)
+        if frequency is not None:
+            return frequency
+        stop *= 2
+    raise BenchError(f"ring at band {band} gave under {TIMED_TO_RISE} rises in {stop / 2e-9:.3g} ns")
 
 
 def nearest_band(measured, candidates, target):
@@ -122,62 +172,69 @@ def nearest_band(measured, candidates, target):
     return min(sorted(candidates), key=lambda code: abs(measured[code] - target))
 
 
-def search_stop(measured, code):
-    """Run length for the ring's 20th rise at code, from the period taken as linear in the code
-    through the two measured codes nearest it, with 15% margin; the longest before two are known."""
+def search_stop(measured, code, longest):
+    """Run length (s) for the ring's 20th rise at code, from the period taken as linear in the code
+    through the two measured codes nearest it, with 15% margin; longest before two are known."""
     if len(measured) < 2:
-        return SEARCH_STOP
+        return longest
     (first, period_first), (second, period_second) = [
         (known, 1 / measured[known]) for known in sorted(measured, key=lambda known: (abs(known - code), known))[:2]]
     period = period_first + (period_second - period_first) * (code - first) / (second - first)
-    longest = float(SEARCH_STOP.rstrip("n")) * 1e-9
-    length = 1.15 * 21 * period + 0.3e-9
-    if period <= 0 or length >= longest:
-        return SEARCH_STOP
-    return f"{length * 1e9:.3f}n"
+    if period <= 0:
+        return longest
+    return min(ring_stop(1 / period), longest)
 
 
-def search_frequency(folder, band, vmid, measured):
-    """The ring at vmid, in a run cut to the predicted 20 rises; the whole run when that falls short."""
-    stop = search_stop(measured, band)
-    try:
-        return ring_frequency(folder, band, vmid, hold=True, tstop=stop)
-    except BenchError:
-        if stop == SEARCH_STOP:
-            raise
-        return ring_frequency(folder, band, vmid, hold=True)
+def search_frequency(folder, corner, band, vmid, measured, target):
+    """The ring at vmid in a run cut to the predicted 20 rises, or to 20 rises at the search's floor
+    below the target; None for a ring slower than that floor."""
+    longest = ring_stop(SEARCH_FLOOR * target)
+    stop = search_stop(measured, band, longest)
+    name = f"ring_{band}_{vmid:.3f}_1.sp"
+    frequency = ring_frequency(folder, corner, band, vmid, True, stop, name)
+    if frequency is None and stop < longest:
+        frequency = ring_frequency(folder, corner, band, vmid, True, longest, f"ring_{band}_{vmid:.3f}_1_2.sp")
+    return frequency
 
 
-def choose_band(folder, target):
+def choose_band(folder, corner, target):
     """Binary search at the preset level of vmid, as the controller does, then the nearer of two."""
     vmid = spice.need(spice.run("benches/loop_bias.sp", folder, {}), "vmid")[0]
     band = 0
     measured = {}
+    slow = set()
     for bit in reversed(range(6)):
         trial = band | (1 << bit)
-        measured[trial] = search_frequency(folder, trial, vmid, measured)
-        if measured[trial] > target:
+        frequency = search_frequency(folder, corner, trial, vmid, measured, target)
+        if frequency is None:
+            slow.add(trial)
+            continue
+        measured[trial] = frequency
+        if frequency > target:
             band = trial
     candidates = sorted({band, min(band + 1, 63)})
     for code in candidates:
         if code not in measured:
-            measured[code] = search_frequency(folder, code, vmid, measured)
+            # a code below the floor has run once for it already
+            expected = SEARCH_FLOOR * target / (2 if code in slow else 1)
+            measured[code] = measure_ring(folder, corner, code, vmid, True, expected)
     band = nearest_band(measured, candidates, target)
     return band, measured[band], vmid
 
 
-def ring_table(folder, band, vmid, at_vmid):
+def ring_table(folder, corner, band, vmid, at_vmid):
     """Frequency of the lock band at three control voltages around vmid, with the ring's bias filter
     bypassed.
 
-    The filter (tens of microseconds) keeps the level that the bypass gave it through the whole
-    loop run after release, while an operating point with the bypass open gives its DC level,
-    2.7% slower at tt, band 11.
+    The filter (40 us at tt) keeps the level that the bypass gave it through the whole loop run
+    after release. An operating point with the bypass open gives the filter node's DC level instead,
+    which the bench's own 1 GOhm shunt behind the 10 MOhm filter resistor pulls down by about 1%
+    (the ring 2.7% slower at tt, band 11), against well under 0.1 mV from the node's own leakage.
     """
     controls = vmid + TABLE_STEP_V * np.array([-1.0, 0.0, 1.0])
     # the search has run the middle point already, with the same deck and timing
-    frequencies = [ring_frequency(folder, band, controls[0], hold=True, tstop=TABLE_STOP), at_vmid,
-                   ring_frequency(folder, band, controls[2], hold=True, tstop=TABLE_STOP)]
+    frequencies = [measure_ring(folder, corner, band, controls[0], True, at_vmid), at_vmid,
+                   measure_ring(folder, corner, band, controls[2], True, at_vmid)]
     if not np.all(np.diff(frequencies) > 0):
         raise BenchError(f"ring at band {band} does not rise with vctrl: {frequencies}")
     return RingTable(controls=controls, frequencies={band: np.array(frequencies)})
@@ -438,14 +495,20 @@ def input_capacitance(times, current, amplitude, frequency, start, periods):
     return float(-quadrature / (2 * np.pi * frequency * amplitude))
 
 
-def fit_standin(folder, corner, band, control, modulation_hz):
-    """Divider delay, div_out rise and the ring's vctrl load at the lock band and control.
+def fit_standin(folder, corner, band, control, modulation_hz, ratio):
+    """Divider delay, div_out rise and the ring's vctrl load at the lock band and control, and the
+    divider edge that the loop runs start from, or None where the fit run shows none.
 
     modulation_hz: the ring's frequency over N, so that its own current, on harmonics of that,
-    drops out of the two periods read."""
-    m, a = program(RATIO)
+    drops out of the period read. The sine starts where the loop runs' first-edge run stopped, so
+    the divider's edges before it are those of the ring at vmid with preset held, as in the loop
+    runs up to their start."""
+    m, a = program(ratio)
+    loaded = LOAD_S + 1 / modulation_hz
+    start = LOAD_S + FIRST_EDGE_PERIODS[0] / modulation_hz + RELEASE_LEAD_S
+    stop = start + FIT_PERIODS / modulation_hz + FIT_TAIL_S
     params = {"vcontrol": f"{control:.6g}", "amplitude": FIT_AMPLITUDE_V, "fmodulation": modulation_hz,
-              "tmodulation": FIT_START_S, "tstop": FIT_STOP, "tmax": TIME_STEP, "tload": LOAD_S,
+              "tmodulation": start, "tstop": stop, "tmax": TIME_STEP, "tload": LOAD_S,
               "tperiod": 1 / modulation_hz,
               **bits(band, 6, "b"), **bits(m, 3, "mbit"), **bits(a, 2, "abit")}
     run_deck("benches/loop_fit.sp", folder, params, block=True)
@@ -455,17 +518,22 @@ def fit_standin(folder, corner, band, control, modulation_hz):
     ring = crossings(times, waves["ring"], level)
     divider = crossings(times, waves["div_out"], level)
     # edges after the reload only
-    divider = divider[divider > LOAD_S + 1 / modulation_hz]
-    if len(divider) < 1 or len(ring) < 2 * RATIO:
+    divider = divider[divider > loaded]
+    if len(divider) < 1 or len(ring) < 2 * ratio:
         raise BenchError(f"the fit run gave {len(divider)} div_out and {len(ring)} ring edges")
     delay, spread = divider_delay(ring, divider)
-    late = times > FIT_START_S / 2
+    late = times > loaded
     rises = rise_times(times[late], waves["div_out"][late], 0.0, corner["vdd"])
     capacitance = input_capacitance(times, waves["current"], FIT_AMPLITUDE_V, modulation_hz,
-                                    FIT_START_S, FIT_PERIODS)
+                                    start, FIT_PERIODS)
     if not 0 < capacitance < 50e-15:
         raise BenchError(f"the ring's vctrl load reads {capacitance * 1e15:.3g} fF")
-    return {"delay": delay, "delay_spread": spread, "rise": float(np.mean(rises)), "input": capacitance}
+    try:
+        edge = start_edge(divider[divider < start], modulation_hz, loaded + RELEASE_LEAD_S)
+    except BenchError:
+        edge = None
+    return {"delay": delay, "delay_spread": spread, "rise": float(np.mean(rises)), "input": capacitance,
+            "edge": edge}
 
 
 def sharpness(rise, divided_hz):
@@ -475,8 +543,8 @@ def sharpness(rise, divided_hz):
 
 # RUNS
 
-def loop_run(folder, band, code, reference_hz, tref, trelease, tstop, name, tpower=0.0):
-    m, a = program(RATIO)
+def loop_run(folder, band, code, ratio, reference_hz, tref, trelease, tstop, name, tpower=0.0):
+    m, a = program(ratio)
     params = {
         "fref": reference_hz, "tref": tref, "trelease": trelease, "tstop": tstop, "tmax": TIME_STEP,
         "tpower": tpower, "tload": LOAD_S, "tperiod": 1 / reference_hz,
@@ -485,18 +553,18 @@ def loop_run(folder, band, code, reference_hz, tref, trelease, tstop, name, tpow
     return run_deck("benches/loop.sp", folder, params, name=name)
 
 
-def first_feedback_edge(folder, corner, band, code, reference_hz):
+def first_feedback_edge(folder, corner, band, code, ratio, reference_hz, periods_tried=FIRST_EDGE_PERIODS):
     """A run with preset held and the reference low gives the divider edge that the loop run
     starts from: the last one, a whole divider period after the one before it."""
-    for periods in FIRST_EDGE_PERIODS:
-        loop_run(folder, band, code, reference_hz, tref=1.0, trelease=1.0,
+    for periods in periods_tried:
+        loop_run(folder, band, code, ratio, reference_hz, tref=1.0, trelease=1.0,
                  tstop=LOAD_S + periods / reference_hz + 1e-9, name="loop_first_edge.sp")
         waves = read_waveforms(Path(folder) / "edges.txt")
         edges = crossings(waves["time"], waves["div_out"], corner["vdd"] / 2)
         try:
             return start_edge(edges, reference_hz, LOAD_S + 1 / reference_hz + RELEASE_LEAD_S)
         except BenchError:
-            if periods == FIRST_EDGE_PERIODS[-1]:
+            if periods == periods_tried[-1]:
                 raise
 
 
@@ -535,15 +603,25 @@ def settling_top(folder, source=None):
     (Path(folder) / "standin.spice").write_text(text)
 
 
-def settling_run(folder, band, code, reference_hz, tref, trelease, tstop, standin):
-    m, a = program(RATIO)
+def settling_run(folder, band, code, ratio, reference_hz, tref, trelease, tstop, standin):
+    """The settling run, at a shorter step where the first stops with the time step too small;
+    returns the steps tried."""
+    m, a = program(ratio)
     params = {
-        "fref": reference_hz, "tref": tref, "trelease": trelease, "tstop": tstop, "tmax": SETTLING_STEP,
-        "ratio": RATIO, "tfirst": tref + START_ERROR_S, **standin,
+        "fref": reference_hz, "tref": tref, "trelease": trelease, "tstop": tstop,
+        "ratio": ratio, "tfirst": tref + START_ERROR_S, **standin,
         **bits(band, 6, "b"), **bits(code, 6, "i"), **bits(m, 3, "mbit"), **bits(a, 2, "abit"),
     }
     settling_top(folder)
-    return run_deck("benches/loop_settle.sp", folder, params)
+    for index, step in enumerate(SETTLING_STEPS):
+        name = "loop_settle.sp" if index == 0 else f"loop_settle_{step}.sp"
+        try:
+            run_deck("benches/loop_settle.sp", folder, {**params, "tmax": step}, name=name)
+            return index + 1
+        except BenchError as error:
+            if STEP_FAILURE not in str(error).lower() or step == SETTLING_STEPS[-1]:
+                raise
+            print(f"settling run stopped at {step} steps: {error}")
 
 
 def run_edges(path, corner, names=EDGE_COLUMNS):
@@ -599,9 +677,52 @@ def correction_right(errors, control):
     return bool(sign * (errors[0] - errors[1]) > 0 and sign * (control[1] - control[0]) > 0)
 
 
+# RING BIAS FILTER
+
+def bias_unshunt(deck="benches/loop.sp", instance="xpll."):
+    """The loop deck's resistor that takes the shunt off the ring's bias filter, for a deck that
+    holds the ring at the top."""
+    found = [match for match in UNSHUNT.finditer((spice.ROOT / deck).read_text())
+             if match.group(2).lower() == f"{instance}xring.bias_ring"]
+    if len(found) != 1:
+        raise BenchError(f"{deck}: not one resistor that takes the shunt off the bias filter")
+    return found[0].group(0).replace(instance, "", 1) + "\n"
+
+
+def bias_leakage(folder, band, vcontrol):
+    """Leakage (A) out of the ring's bias filter node with its bypass open and no shunt, the ring's
+    starve current's gain to that node over its gain to vctrl (the ring's frequency follows that
+    current alone), and the node's offset across the filter resistor with no shunt and with the
+    loop deck's shunt and its removal (V), from operating points."""
+    params = {"vcontrol": f"{vcontrol:.6g}", "step": LEAKAGE_STEP_V, **bits(band, 6, "b")}
+    (Path(folder) / "shunt.spice").write_text("")
+    result = spice.run("benches/loop_leakage.sp", folder, params)
+    leakage, starve, by_control, by_bias, offset = spice.need(
+        result, "leakage", "starve_na", "starve_control_na", "starve_bias_na", "offset")
+    if by_control == starve:
+        raise BenchError("the starve current does not move with vctrl")
+    (Path(folder) / "shunt.spice").write_text(SHUNT_LINE + bias_unshunt())
+    shunted = spice.need(spice.run("benches/loop_leakage.sp", folder, params, name="loop_leakage_shunt.sp"),
+                         "offset")[0]
+    if abs(shunted - offset) > SHUNT_CHECK * abs(offset):
+        raise BenchError(f"the loop deck's shunt moves the bias filter's offset from {offset * 1e6:.3g} "
+                         f"to {shunted * 1e6:.3g} uV: its removal does not match the node's shunts")
+    return {"leakage": leakage, "gain": (by_bias - starve) / (by_control - starve), "offset": offset,
+            "shunted": shunted}
+
+
+def bias_drift(times, bias, release, window_start, stop):
+    """Step of the bias filter node over the release (V), its drift from BIAS_STEP_S after the
+    release to stop, and its drift from window_start to stop."""
+    if not times[0] < release < release + BIAS_STEP_S < window_start < stop <= times[-1]:
+        raise BenchError("the bias filter's record does not span the release and the window")
+    held, opened, first, last = np.interp([release, release + BIAS_STEP_S, window_start, stop], times, bias)
+    return {"step": float(opened - held), "drift": float(last - opened), "window": float(last - first)}
+
+
 # MODEL
 
-def model_errors(blocks, band, code, control, zero, first_error, count):
+def model_errors(blocks, band, code, control, zero, first_error, count, ratio=DEFAULT_RATIO):
     """Phase error at each of count reference edges, from the same start as the transistor run.
 
     The first divider edge is placed so that the model's first error equals the transistors',
@@ -611,7 +732,7 @@ def model_errors(blocks, band, code, control, zero, first_error, count):
         raise BenchError("the model is started with the divider edge after the reference edge")
 
     def run(first_edge, periods):
-        plant = Plant(blocks, band, code, RATIO, control=control, zero=zero, first_edge_s=first_edge)
+        plant = Plant(blocks, band, code, ratio, control=control, zero=zero, first_edge_s=first_edge)
         if blocks.static_offset_s < 0:
             # the detector sees the reference early by the offset, so its first up pulse began
             # before time 0, where the plant cannot start it
@@ -645,37 +766,41 @@ def cpu_minutes():
     return sum(item.ru_utime + item.ru_stime for item in usage) / 60
 
 
-def parse_arguments():
+def parse_arguments(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--form", choices=["split", "whole"], default="split")
-    parser.add_argument("--settle", type=float, default=None, help="seconds of loop before the window")
-    arguments = parser.parse_args()
+    parser.add_argument("--divisor", type=int, choices=DIVISORS, default=DEFAULT_RATIO, help="N of the loop")
+    parser.add_argument("--settle", type=int, default=None, help="reference cycles of loop before the window")
+    arguments = parser.parse_args(argv)
     if arguments.settle is None:
-        arguments.settle = SETTLING_S if arguments.form == "split" else WHOLE_SETTLE_S
+        arguments.settle = SETTLING_CYCLES if arguments.form == "split" else WHOLE_SETTLE_CYCLES
     return arguments
 
 
 def main():
     arguments = parse_arguments()
+    ratio = arguments.divisor
     corner = spice.corner()
     folder = spice.prepare(os.environ.get("SIGNOFF_DIR", "."))
-    target = REFERENCE_HZ * RATIO
+    target = REFERENCE_HZ * ratio
     sources = []
     spice.figure("whole_form", int(arguments.form == "whole"))
+    spice.figure("divisor", ratio)
 
     # BAND, RING TABLE AND PUMP
-    # the band is the search's, nearest 6 GHz; the run's reference is then the ring's frequency at
-    # vmid over N, so that vmid, where preset leaves the filter, is the lock voltage and the run is
-    # a phase step alone, not the band's frequency error as well
-    band, frequency, vmid = choose_band(folder, target)
-    reference_hz = frequency / RATIO
-    table = ring_table(folder, band, vmid, frequency)
+    # the band is the search's, nearest N x 250 MHz; the run's reference is then the ring's
+    # frequency at vmid over N, so that vmid, where preset leaves the filter, is the lock voltage and
+    # the run is a phase step alone, not the band's frequency error as well
+    band, frequency, vmid = choose_band(folder, corner, target)
+    reference_hz = frequency / ratio
+    table = ring_table(folder, corner, band, vmid, frequency)
     vlock = lock_voltage(table, band, frequency)
-    code = PUMP_CODES[RATIO]
+    code = PUMP_CODES[ratio]
     up, down = pump_current(folder, code, vlock)
     # the ring's vctrl load from the fit run, in the model and the stand-in alike
-    fit = fit_standin(folder, corner, band, vlock, reference_hz)
+    fit = fit_standin(folder, corner, band, vlock, reference_hz, ratio)
     resistor, c1, c2 = filter_values(Path(folder) / "cells.spice", corner, fit["input"])
+    leakage = bias_leakage(folder, band, vlock)
     report("ring_band", band, BLOCKS, sources)
     report("vmid_preset_v", vmid, BLOCKS, sources)
     report("band_error_pct", 100 * (frequency - target) / target, BLOCKS, sources)
@@ -690,24 +815,32 @@ def main():
     report("divider_delay_spread_ps", fit["delay_spread"] * 1e12, FIT, sources)
     report("div_out_rise_ps", fit["rise"] * 1e12, FIT, sources)
     report("ring_input_ff", fit["input"] * 1e15, FIT, sources)
+    report("bias_filter_leakage_pa", leakage["leakage"] * 1e12, LEAKAGE, sources)
+    report("bias_filter_gain_over_vctrl", leakage["gain"], LEAKAGE, sources)
+    report("bias_filter_offset_uv", leakage["offset"] * 1e6, LEAKAGE, sources)
+    report("bias_filter_shunted_offset_uv", leakage["shunted"] * 1e6, LEAKAGE, sources)
     blocks_cpu = cpu_minutes()
 
     # TRANSISTOR LOOP FROM THE STEP
-    # ten reference cycles in the split form; long enough to settle in the whole form
-    edge = first_feedback_edge(folder, corner, band, code, reference_hz)
+    # ten reference cycles in the split form; long enough to settle in the whole form. The start
+    # edge comes from the fit run, or from whole loop runs one period longer where it has none
+    edge = fit["edge"]
+    if edge is None:
+        edge = first_feedback_edge(folder, corner, band, code, ratio, reference_hz, FIRST_EDGE_PERIODS[1:])
+    report("first_edge_runs", int(fit["edge"] is None), "every run of the bench", sources)
     tref = edge - START_ERROR_S
     trelease = tref - RELEASE_LEAD_S
     whole = arguments.form == "whole"
     if whole:
-        tstop = tref + arguments.settle + WINDOW_CYCLES / reference_hz + 0.5e-9
-        tpower = tstop - 80e-9
+        tstop = tref + (arguments.settle + WINDOW_CYCLES) / reference_hz + 0.5e-9
+        tpower = tstop - WINDOW_CYCLES / reference_hz
         transistor_run = WHOLE
     else:
         tstop = tref + (TEN_CYCLES - 0.5) / reference_hz
-        tpower = tstop - POWER_WINDOW_S
+        tpower = tstop - POWER_CYCLES / reference_hz
         transistor_run = TEN_CYCLE
     before = cpu_minutes()
-    result = loop_run(folder, band, code, reference_hz, tref, trelease, tstop, "loop.sp", tpower)
+    result = loop_run(folder, band, code, ratio, reference_hz, tref, trelease, tstop, "loop.sp", tpower)
     transistor_cpu = cpu_minutes() - before
     waves, reference, feedback = run_edges(Path(folder) / "edges.txt", corner)
     times = waves["time"]
@@ -716,7 +849,7 @@ def main():
     zero = float(np.interp(reference[0], times, waves["zero"]))
 
     ring_edges = crossings(times, waves["ring"], corner["vdd"] / 2)
-    counted = count_figures(reference, feedback, ring_edges, RATIO, len(reference) if whole else TEN_CYCLES)
+    counted = count_figures(reference, feedback, ring_edges, ratio, len(reference) if whole else TEN_CYCLES)
     right = correction_right(errors, control)
     report("start_error_ps", abs(errors[0]) * 1e12, transistor_run, sources)
     report("divider_edges", counted["divider_edges"], transistor_run, sources)
@@ -727,12 +860,20 @@ def main():
     report("vctrl_start_v", control[0], transistor_run, sources)
     idd = spice.need(result, "idd")[0]
     report("power_mw", -idd * corner["vdd"] * 1e3, transistor_run, sources)
-    stub = times >= times[-1] - STUB_WINDOW_S
+    stub = times >= times[-1] - STUB_RING_CYCLES / frequency
     clock = stub_figures(times[stub], waves["stub_end"][stub])
     report("stub_swing_pct", 100 * (clock["top"] - clock["bottom"]) / corner["vdd"], transistor_run, sources)
     report("duty_error_pct", clock["duty_error_pct"], transistor_run, sources)
     report("stub_slew_ps", clock["slew"] * 1e12, transistor_run, sources)
     report("clock_ghz", clock["frequency"] / 1e9, transistor_run, sources)
+    # the filter node after release, with no shunt on it; the window is the ten-cycle run's power
+    # window in the split form
+    release = crossings(times, waves["preset"], corner["vdd"] / 2, -1)[0]
+    window = reference[-WINDOW_CYCLES] if whole else reference[-POWER_CYCLES]
+    drift = bias_drift(times, waves["bias_filter"], release, window, times[-1])
+    report("bias_filter_step_mv", drift["step"] * 1e3, transistor_run, sources)
+    report("bias_filter_drift_uv", drift["drift"] * 1e6, transistor_run, sources)
+    report("bias_filter_window_drift_uv", drift["window"] * 1e6, transistor_run, sources)
     report(f"{'whole' if whole else 'ten_cycle'}_cpu_minutes", transistor_cpu, transistor_run, sources)
     start = (times >= reference[0] - 0.4 * START_VIEW_S) & (times <= reference[0] + 0.6 * START_VIEW_S)
     write_table(Path(folder) / "start.csv", ("time_s", "vctrl_v", "preset_v"),
@@ -749,8 +890,11 @@ def main():
         report("lock_drift_ps", lock["drift"] * 1e12, WHOLE, sources)
         report("static_offset_ps", lock["static_offset"] * 1e12, WHOLE, sources)
         report("undershoot_pct", max(0.0, -100 * np.min(errors) / errors[0]), WHOLE, sources)
+        window_control = control[-WINDOW_CYCLES:]
+        report("vctrl_window_drift_uv", 1e6 * (np.mean(window_control[-DRIFT_CYCLES:])
+                                                - np.mean(window_control[:DRIFT_CYCLES])), WHOLE, sources)
         model = model_errors(blocks_with(lock["static_offset"]), band, code, control[0], zero, errors[0],
-                             len(reference))
+                             len(reference), ratio)
         report("model_lock_error_ps", np.max(np.abs(model[-WINDOW_CYCLES:])) * 1e12, WHOLE, sources)
         report("step_error_pct", 100 * np.max(np.abs(model - errors)) / abs(errors[0]), WHOLE, sources)
         write_table(Path(folder) / "lock.csv", ("reference_edge_s", "phase_error_s", "model_error_s", "vctrl_v"),
@@ -762,10 +906,11 @@ def main():
     standin = {"flock": f"{frequency:.9g}", "vlock": f"{vlock:.6g}", "gain": f"{gain:.6g}",
                "curve": f"{curve:.6g}", "cinput": f"{fit['input']:.4g}", "delay": f"{fit['delay']:.4g}",
                "sharpness": f"{sharpness(fit['rise'], reference_hz):.4g}"}
-    settle_stop = tref + arguments.settle + WINDOW_CYCLES / reference_hz + 0.5e-9
+    settle_stop = tref + (arguments.settle + WINDOW_CYCLES) / reference_hz + 0.5e-9
     before = cpu_minutes()
-    settling_run(folder, band, code, reference_hz, tref, trelease, settle_stop, standin)
+    tries = settling_run(folder, band, code, ratio, reference_hz, tref, trelease, settle_stop, standin)
     report("settling_cpu_minutes", cpu_minutes() - before, SETTLING, sources)
+    report("settling_step_retries", tries - 1, SETTLING, sources)
     settle_waves, settle_reference, settle_feedback = run_edges(Path(folder) / "settling.txt", corner,
                                                                  SETTLING_COLUMNS)
     settle_errors = phase_errors(settle_reference, settle_feedback)
@@ -782,10 +927,10 @@ def main():
     # the model carries the settling run's static offset; the ten-cycle run is the row, the
     # settling run's comparison is printed as information
     blocks = blocks_with(lock["static_offset"])
-    model = model_errors(blocks, band, code, control[0], zero, errors[0], len(reference))
+    model = model_errors(blocks, band, code, control[0], zero, errors[0], len(reference), ratio)
     report("step_error_pct", 100 * np.max(np.abs(model - errors)) / abs(errors[0]), TEN_CYCLE, sources)
     settle_model = model_errors(blocks, band, code, settle_control[0], settle_zero, settle_errors[0],
-                                len(settle_reference))
+                                len(settle_reference), ratio)
     report("settling_step_error_pct",
            100 * np.max(np.abs(settle_model - settle_errors)) / abs(settle_errors[0]), SETTLING, sources)
     report("model_lock_error_ps", np.max(np.abs(settle_model[-WINDOW_CYCLES:])) * 1e12, SETTLING, sources)

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -164,18 +165,66 @@ def test_start_edge_is_the_last_after_a_whole_period():
         start_edge(edges[-1:], 247.8e6, 5e-9)
 
 
-# SEARCH RUN LENGTH
+# RING RUNS
 
 def test_search_stop_from_the_two_nearest_codes():
-    from lomswallowpll.loop import SEARCH_STOP, search_stop
-    assert search_stop({}, 32) == SEARCH_STOP
-    assert search_stop({32: 4e9}, 16) == SEARCH_STOP
+    from lomswallowpll.loop import ring_stop, search_stop
+    longest = 7e-9
+    assert search_stop({}, 32, longest) == longest
+    assert search_stop({32: 4e9}, 16, longest) == longest
     # period linear in the code: 250 ps at 32, 200 ps at 16, so 175 ps at 8
-    stop = float(search_stop({32: 4e9, 16: 5e9}, 8).rstrip("n")) * 1e-9
+    stop = search_stop({32: 4e9, 16: 5e9}, 8, longest)
     assert stop == pytest.approx(1.15 * 21 * 175e-12 + 0.3e-9, rel=1e-3)
+    assert stop == pytest.approx(ring_stop(1 / 175e-12))
     # never past the longest run, in either order of the known codes
-    assert search_stop({16: 5e9, 32: 4e9}, 63) == SEARCH_STOP
-    assert search_stop({16: 5e9, 32: 4e9}, 8) == search_stop({32: 4e9, 16: 5e9}, 8)
+    assert search_stop({16: 5e9, 32: 4e9}, 63, longest) == longest
+    assert search_stop({16: 5e9, 32: 4e9}, 8, longest) == search_stop({32: 4e9, 16: 5e9}, 8, longest)
+
+
+def test_ring_runs_sized_from_the_frequency():
+    from lomswallowpll.loop import SEARCH_FLOOR, ring_stop
+    # 20 rises at 6 GHz fit the run sized for it, and a 4 GHz ring needs half as long again
+    assert ring_stop(6e9) > 21 / 6e9
+    assert ring_stop(4e9) == pytest.approx(0.3e-9 + 1.5 * (ring_stop(6e9) - 0.3e-9))
+    # the search's longest run at N = 16 holds 20 rises of a ring at its floor below 4 GHz
+    assert ring_stop(SEARCH_FLOOR * 4e9) > 21 / (SEARCH_FLOOR * 4e9)
+
+
+def test_ring_frequency_from_the_eighth_to_the_twentieth_rise():
+    from lomswallowpll.loop import rise_frequency
+    times = np.arange(0, 5e-9, 1e-12)
+    # first cycles fast, as from the operating point, then 5 GHz
+    phase = np.where(times < 1e-9, times * 5.2e9, 1e-9 * 5.2e9 + (times - 1e-9) * 5e9)
+    ring = 0.35 + 0.35 * np.sin(2 * np.pi * phase)
+    assert rise_frequency(times, ring, 0.35) == pytest.approx(5e9, rel=1e-4)
+    # a ring too slow for 20 rises in the run reads None, not a wrong frequency
+    assert rise_frequency(times, 0.35 + 0.35 * np.sin(2 * np.pi * times * 3e9), 0.35) is None
+
+
+def test_search_drops_a_trial_below_the_floor_and_measures_candidates(tmp_path, monkeypatch):
+    from lomswallowpll import loop
+
+    # a ring whose frequency falls 2% a code from 8 GHz at code 0
+    def frequency_of(band):
+        return 8e9 * 0.98 ** band
+
+    runs = []
+
+    def ring_frequency(folder, corner, band, vcontrol, hold, stop, name):
+        runs.append((band, stop, name))
+        frequency = frequency_of(band)
+        return frequency if stop >= loop.ring_stop(frequency) else None
+
+    monkeypatch.setattr(loop, "ring_frequency", ring_frequency)
+    monkeypatch.setattr(loop.spice, "run", lambda *args, **kwargs: {"vmid": 0.35})
+    target = 4e9
+    band, frequency, vmid = loop.choose_band(tmp_path, {"vdd": 0.7}, target)
+    expected = min(range(64), key=lambda code: abs(frequency_of(code) - target))
+    assert band == expected and frequency == frequency_of(band)
+    longest = loop.ring_stop(loop.SEARCH_FLOOR * target)
+    assert all(stop <= 2 * longest for _, stop, _ in runs)
+    # the first trial, code 32, is far below the floor and runs once
+    assert [run for run in runs if run[0] == 32] == [(32, longest, "ring_32_0.350_1.sp")]
 
 
 # OPERATING POINT RETRIES
@@ -204,3 +253,41 @@ def test_block_runs_take_the_shunt_at_once_after_one_needed_it(tmp_path, monkeyp
                      ("loop.sp", False), ("shunt_loop.sp", True)]
     assert loop.RETRIES == ["ring_a.sp", "loop.sp"]
     assert loop.SHUNTED == ["ring_a.sp", "ring_b.sp"]
+
+
+def test_retry_takes_the_wider_shunt_off_the_bias_filter(tmp_path, monkeypatch):
+    from lomswallowpll import loop
+
+    decks = []
+
+    def run(deck, folder, params=None, timeout=None, name=None):
+        text = Path(deck).read_text()
+        decks.append(text)
+        if ".options rshunt=1e9" in text:
+            (Path(folder) / name).with_suffix(".log").write_text("operating point could not be simulated\n")
+            raise BenchError("no operating point")
+        return {}
+
+    monkeypatch.setattr(loop.spice, "run", run)
+    monkeypatch.setattr(loop, "RETRIES", [])
+    loop.run_deck("benches/loop.sp", tmp_path, {}, name="loop.sp")
+    first, retry = decks
+    # the removal follows the shunt, a tenth of it
+    assert re.search(r"^rno_shunt_bias xpll\.xring\.bias_ring 0 -5e8$", first, re.MULTILINE)
+    assert re.search(r"^rno_shunt_bias xpll\.xring\.bias_ring 0 -5e\+07$", retry, re.MULTILINE)
+    assert ".options rshunt=1e8" in retry and "rshunt=1e9" not in retry
+    # the leakage run takes the same removal, at the ring's own level
+    assert loop.bias_unshunt() == "rno_shunt_bias xring.bias_ring 0 -5e8\n"
+
+
+def test_bias_drift_after_release():
+    from lomswallowpll.loop import bias_drift
+    times = np.linspace(0, 100e-9, 1001)
+    # a 0.1 mV step at 10 ns, then a fall of 1 uV a ns
+    bias = 0.55 + np.where(times > 10e-9, 1e-4 - 1e-6 * (times - 10e-9) / 1e-9, 0.0)
+    drift = bias_drift(times, bias, 10e-9, 60e-9, 100e-9)
+    assert drift["step"] == pytest.approx(1e-4 - 5e-6, abs=1e-8)
+    assert drift["drift"] == pytest.approx(-85e-6, abs=1e-8)
+    assert drift["window"] == pytest.approx(-40e-6, abs=1e-8)
+    with pytest.raises(BenchError):
+        bias_drift(times, bias, 10e-9, 12e-9, 100e-9)
