@@ -78,12 +78,16 @@ Np y a vdd vdd pmos_rvt l=20n nfin=4
 * TSPC nodes have no DC path: a 1 GOhm shunt on every node lets the operating point converge
 * and leaks under 1 nA, far below the devices' own leakage on a dynamic node
 .options rshunt=1e9
-* NO SHUNT ON THE RING'S BIAS FILTER
-* the shunt drew 1 nA from the 10 MOhm bias filter once the bypass opened, about 300 times the
-* node's own leakage (tt), and a long run tracked a drifting ring. It adds its conductance to every
-* node, the bypass device's internal source node too, so the filter's net carries two: a resistor
-* of minus half the shunt takes both off, and the bench's leakage run checks that it does. Preset's
-* bypass holds the node through the operating point
+* NO SHUNT ON THE FILTERS
+* the shunt drew about 1 nA from the ring's 10 MOhm bias filter once the bypass opened, over 100
+* times the node's own leakage, and a long run tracked a drifting ring; on the loop filter it drew
+* 4 nA (tt), 40 nA on the 100 MOhm retry, which the pump made up with a static offset. It adds its
+* conductance to every node, each transistor's internal source and drain nodes too, so a net
+* carries one shunt and one for each source or drain on it: a resistor of minus the shunt over that
+* count takes them off. The bench checks each count against the netlist, and the bias filter's in
+* an operating point. Preset holds these nodes through the operating point
+rno_shunt_vctrl xpll.vctrl 0 -1.11111e8
+rno_shunt_zero xpll.xfilter.zero 0 -3.33333e8
 rno_shunt_bias xpll.xring.bias_ring 0 -5e8
 * KLU and the bias nodes guided to their running state cut the operating point's gmin stepping
 .options klu

@@ -679,6 +679,73 @@ def correction_right(errors, control):
 
 # RING BIAS FILTER
 
+def shunted_nodes(netlist, net, top="pll_top"):
+    """Nodes that carry the shunt on a net of top: the net itself and, for each transistor source
+    or drain on it, the device's internal node behind its contact resistance (BSIM-CMG)."""
+    lines = []
+    for line in netlist.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    cells = {}
+    cell = None
+    for line in lines:
+        words = [word.lower() for word in line.split()]
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            cell = cells.setdefault(words[1], ([word for word in words[2:] if "=" not in word], []))
+        elif words[0] == ".ends":
+            cell = None
+        elif cell is not None and not words[0].startswith(("*", ".")):
+            cell[1].append(words)
+    if top not in cells:
+        raise BenchError(f"{top} is not in the netlist")
+    pins = 0
+
+    def visit(name, mapping, path, depth):
+        nonlocal pins
+        if depth > 20:
+            raise BenchError(f"subcircuits nest too deep at {path}")
+        ports, body = cells[name]
+        for words in body:
+            kind = words[0][0]
+            if kind == "n":
+                for terminal in (words[1], words[3]):
+                    if mapping.get(terminal, path + terminal) == net:
+                        pins += 1
+            elif kind == "x":
+                nets = [w for w in words[1:] if "=" not in w]
+                child = nets[-1]
+                if child not in cells:
+                    raise BenchError(f"subcircuit {child} is not in the netlist")
+                inner = {port: mapping.get(outer, path + outer) for port, outer in zip(cells[child][0], nets[:-1])}
+                visit(child, inner, f"{path}{words[0]}.", depth + 1)
+
+    visit(top, {}, "", 0)
+    return 1 + pins
+
+
+def check_unshunts(netlist, deck="benches/loop.sp", instance="xpll."):
+    """Each negative resistor of the loop deck against the shunts that its net carries."""
+    found = list(UNSHUNT.finditer((spice.ROOT / deck).read_text()))
+    if not found:
+        raise BenchError(f"{deck}: no resistor takes the shunt off a node")
+    counts = {}
+    for match in found:
+        node = match.group(2).lower()
+        if not node.startswith(instance):
+            raise BenchError(f"{deck}: {node} is not inside {instance.rstrip('.')}")
+        count = shunted_nodes(netlist, node[len(instance):])
+        shunt = float(SHUNT_LINE.split("=")[1])
+        if abs(float(match.group(3)) * count / shunt + 1) > 1e-3:
+            raise BenchError(f"{deck}: {node} carries {count} shunts, so its resistor should be "
+                             f"-{shunt / count:.4g}, not {match.group(3)}")
+        counts[node[len(instance):]] = count
+    return counts
+
+
 def bias_unshunt(deck="benches/loop.sp", instance="xpll."):
     """The loop deck's resistor that takes the shunt off the ring's bias filter, for a deck that
     holds the ring at the top."""
@@ -801,6 +868,8 @@ def main():
     fit = fit_standin(folder, corner, band, vlock, reference_hz, ratio)
     resistor, c1, c2 = filter_values(Path(folder) / "cells.spice", corner, fit["input"])
     leakage = bias_leakage(folder, band, vlock)
+    unshunted = check_unshunts((Path(folder) / "cells.spice").read_text())
+    print("shunts taken off: " + ", ".join(f"{net} ({count} nodes)" for net, count in unshunted.items()))
     report("ring_band", band, BLOCKS, sources)
     report("vmid_preset_v", vmid, BLOCKS, sources)
     report("band_error_pct", 100 * (frequency - target) / target, BLOCKS, sources)

@@ -291,3 +291,52 @@ def test_bias_drift_after_release():
     assert drift["window"] == pytest.approx(-40e-6, abs=1e-8)
     with pytest.raises(BenchError):
         bias_drift(times, bias, 10e-9, 12e-9, 100e-9)
+
+
+def test_settling_run_reruns_at_the_short_step_only_when_the_step_collapses(tmp_path, monkeypatch):
+    from lomswallowpll import loop
+
+    steps = []
+
+    def run_deck(deck, folder, params, name=None, block=False):
+        steps.append((params["tmax"], name))
+        if params["tmax"] == loop.SETTLING_STEPS[0] and failure:
+            raise BenchError(failure)
+        return {}
+
+    monkeypatch.setattr(loop, "run_deck", run_deck)
+    monkeypatch.setattr(loop, "settling_top", lambda folder: None)
+    arguments = (tmp_path, 10, 18, 24, 250e6, 8e-9, 7e-9, 360e-9, {})
+    failure = None
+    assert loop.settling_run(*arguments) == 1
+    failure = "loop_settle.sp: doAnalyses: TRAN:  Timestep too small; time = 1.07e-08"
+    assert loop.settling_run(*arguments) == 2
+    assert steps == [("12p", "loop_settle.sp"), ("12p", "loop_settle.sp"), ("6p", "loop_settle_6p.sp")]
+    # any other failure stops the bench
+    failure = "loop_settle.sp: singular matrix"
+    with pytest.raises(BenchError):
+        loop.settling_run(*arguments)
+
+
+def test_shunted_nodes_count_the_sources_and_drains_on_a_net():
+    from lomswallowpll.loop import check_unshunts, shunted_nodes
+    netlist = """.subckt pair a b vdd vss
+N1 a b vss vss nmos_rvt l=20n nfin=2
+N2 b a vdd vdd pmos_rvt l=20n nfin=2
+.ends
+.subckt pll_top vdd vss x y
+xone x y vdd vss pair
+xtwo y inner vdd vss pair
+N3 x
++ y x vss nmos_rvt l=20n nfin=2
+C1 inner vss 1f
+.ends pll_top
+"""
+    # x: xone.N1's drain, N3's drain and source; y: xone.N2's drain, xtwo.N1's drain
+    assert shunted_nodes(netlist, "x") == 4
+    assert shunted_nodes(netlist, "y") == 3
+    assert shunted_nodes(netlist, "inner") == 2
+    with pytest.raises(BenchError):
+        shunted_nodes(netlist, "x", top="missing")
+    with pytest.raises(BenchError):
+        check_unshunts(netlist)
