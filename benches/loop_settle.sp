@@ -79,7 +79,12 @@ Nn y a vss vss nmos_rvt l=20n nfin=4
 Np y a vdd vdd pmos_rvt l=20n nfin=4
 .ends bench_inverter
 
+* TSPC nodes have no DC path: a 1 GOhm shunt on every node lets the operating point converge. As in
+* the whole loop's deck, resistors of minus the shunt over each net's count of nodes take it off the
+* loop filter, where it drew 4 nA and moved the static offset by +0.36 ps (tt)
 .options rshunt=1e9
+rno_shunt_vctrl xpll.vctrl 0 -1.11111e8
+rno_shunt_zero xpll.xfilter.zero 0 -3.33333e8
 * the stand-in's phase starts at zero, held there through the operating point
 .ic v(xpll.xstandin.phase)=0
 .tran 1p {tstop} 0 {tmax}

@@ -613,10 +613,13 @@ def settling_run(folder, band, code, ratio, reference_hz, tref, trelease, tstop,
         **bits(band, 6, "b"), **bits(code, 6, "i"), **bits(m, 3, "mbit"), **bits(a, 2, "abit"),
     }
     settling_top(folder)
+    deck = "benches/loop_settle.sp"
+    netlist = "\n".join((Path(folder) / name).read_text() for name in ("cells.spice", "standin.spice"))
+    check_unshunts(netlist + "\n" + (spice.ROOT / deck).read_text(), deck, top="pll_top_settling")
     for index, step in enumerate(SETTLING_STEPS):
         name = "loop_settle.sp" if index == 0 else f"loop_settle_{step}.sp"
         try:
-            run_deck("benches/loop_settle.sp", folder, {**params, "tmax": step}, name=name)
+            run_deck(deck, folder, {**params, "tmax": step}, name=name)
             return index + 1
         except BenchError as error:
             if STEP_FAILURE not in str(error).lower() or step == SETTLING_STEPS[-1]:
@@ -727,8 +730,8 @@ def shunted_nodes(netlist, net, top="pll_top"):
     return 1 + pins
 
 
-def check_unshunts(netlist, deck="benches/loop.sp", instance="xpll."):
-    """Each negative resistor of the loop deck against the shunts that its net carries."""
+def check_unshunts(netlist, deck="benches/loop.sp", instance="xpll.", top="pll_top"):
+    """Each negative resistor of a loop deck against the shunts that its net carries."""
     found = list(UNSHUNT.finditer((spice.ROOT / deck).read_text()))
     if not found:
         raise BenchError(f"{deck}: no resistor takes the shunt off a node")
@@ -737,7 +740,7 @@ def check_unshunts(netlist, deck="benches/loop.sp", instance="xpll."):
         node = match.group(2).lower()
         if not node.startswith(instance):
             raise BenchError(f"{deck}: {node} is not inside {instance.rstrip('.')}")
-        count = shunted_nodes(netlist, node[len(instance):])
+        count = shunted_nodes(netlist, node[len(instance):], top)
         shunt = float(SHUNT_LINE.split("=")[1])
         if abs(float(match.group(3)) * count / shunt + 1) > 1e-3:
             raise BenchError(f"{deck}: {node} carries {count} shunts, so its resistor should be "

@@ -306,6 +306,9 @@ def test_settling_run_reruns_at_the_short_step_only_when_the_step_collapses(tmp_
 
     monkeypatch.setattr(loop, "run_deck", run_deck)
     monkeypatch.setattr(loop, "settling_top", lambda folder: None)
+    monkeypatch.setattr(loop, "check_unshunts", lambda *args, **kwargs: {})
+    for name in ("cells.spice", "standin.spice"):
+        (tmp_path / name).write_text("")
     arguments = (tmp_path, 10, 18, 24, 250e6, 8e-9, 7e-9, 360e-9, {})
     failure = None
     assert loop.settling_run(*arguments) == 1
