@@ -31,7 +31,12 @@ ehold held shifted xring.replica 0 1
 vshift shifted 0 {bias_step}
 rhold held xring.bias_ring {1/hold - 1 + 1m}
 
-* these blocks hold no TSPC node and converge with no shunt
+* these blocks hold no TSPC node and converge with no shunt. One ring node held at mid-rail gives the
+* odd ring a well-posed operating point (at ss, -40 C a 1 mV step of vctrl found none without it),
+* and the starve mirror, which sets the ring's current, does not see it. Tolerances tight enough
+* for picoamperes and microvolts
+vring xring.ring1 0 {vdd/2}
+.options reltol=1e-5 abstol=1e-15 vntol=1e-9
 .control
 op
 let leakage = -i(ehold)

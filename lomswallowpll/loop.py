@@ -88,8 +88,9 @@ RETRY_SHUNT_LINE = ".options rshunt=1e8\n"
 RETRY_SCALE = 0.1
 UNSHUNT = re.compile(r"^(rno_shunt\w* (\S+) 0 )(-[0-9.e+-]+)$", re.MULTILINE | re.IGNORECASE)
 # the leakage run with the loop deck's shunt and its removal must read the node's offset across
-# the filter resistor within this share of the run with no shunt
-SHUNT_CHECK = 0.25
+# the filter resistor within this of the run with no shunt: one shunt left on the node moves it by
+# over 5 mV, its own leakage by 10 to 60 uV
+SHUNT_CHECK_V = 0.5e-3
 OPERATING_POINT_FAILURE = "operating point could not be simulated"
 RETRIES = []
 # block runs on the 100 MOhm shunt; once one block run has needed it, the later ones take it at
@@ -774,7 +775,7 @@ def bias_leakage(folder, band, vcontrol):
     (Path(folder) / "shunt.spice").write_text(SHUNT_LINE + bias_unshunt())
     shunted = spice.need(spice.run("benches/loop_leakage.sp", folder, params, name="loop_leakage_shunt.sp"),
                          "offset")[0]
-    if abs(shunted - offset) > SHUNT_CHECK * abs(offset):
+    if abs(shunted - offset) > SHUNT_CHECK_V:
         raise BenchError(f"the loop deck's shunt moves the bias filter's offset from {offset * 1e6:.3g} "
                          f"to {shunted * 1e6:.3g} uV: its removal does not match the node's shunts")
     return {"leakage": leakage, "gain": (by_bias - starve) / (by_control - starve), "offset": offset,
