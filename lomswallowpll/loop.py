@@ -228,9 +228,11 @@ def ring_table(folder, corner, band, vmid, at_vmid):
     bypassed.
 
     The filter (40 us at tt) keeps the level that the bypass gave it through the whole loop run
-    after release. An operating point with the bypass open gives the filter node's DC level instead,
-    which the bench's own 1 GOhm shunt behind the 10 MOhm filter resistor pulls down by about 1%
-    (the ring 2.7% slower at tt, band 11), against well under 0.1 mV from the node's own leakage.
+    after release. An operating point with the bypass open would give the node's DC level instead,
+    which is the bench's, not the circuit's: the 1 GOhm shunt on the node and on the bypass's
+    internal node pulls it 11 mV below the replica through the 10 MOhm filter resistor (17 mV with
+    the former nmos bypass beside it, the ring 2.7% slower at tt, band 11), where the node's own
+    leakage gives 0.03 mV.
     """
     controls = vmid + TABLE_STEP_V * np.array([-1.0, 0.0, 1.0])
     # the search has run the middle point already, with the same deck and timing
