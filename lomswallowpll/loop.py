@@ -22,8 +22,10 @@ START_ERROR_S = 200e-12
 # preset falls this long before the first reference edge, after the divider edge before it
 RELEASE_LEAD_S = 1e-9
 # div_load rises here for one reference period, in preset; the start is placed on the last divider
-# edge of the fit run before its sine starts, this many reference periods after the load, and of a
-# whole loop run one period longer for a divider whose reload latency is well over N ring cycles
+# edge of a run this many reference periods long, and of one period more for a divider whose reload
+# latency is well over N ring cycles. The run is the loop deck itself: the fit run's divider, on
+# the same ring at the same control, can reload one ring cycle apart, and its edge gave a start
+# error of 16 ps where 183 ps was set (ss)
 LOAD_S = 0.5e-9
 FIRST_EDGE_PERIODS = (2, 3)
 # runs sized in reference cycles. The loop creeps back with the filter zero's tail (R x C1 = 64 ns
@@ -60,8 +62,9 @@ TIME_STEP = "4p"
 SETTLING_STEPS = ("12p", "6p")
 STEP_FAILURE = "timestep too small"
 # stand-in fit: a 10 mV sine on vctrl at the reference frequency, one whole period read after the
-# start edge, whose own currents move the reading by 8%
+# reload, whose own currents move the reading by 8%
 FIT_AMPLITUDE_V = 10e-3
+FIT_LEAD_S = 0.5e-9
 FIT_PERIODS = 1
 FIT_TAIL_S = 0.2e-9
 # ring bias filter: its step at release is left out of the drift after it
@@ -499,16 +502,13 @@ def input_capacitance(times, current, amplitude, frequency, start, periods):
 
 
 def fit_standin(folder, corner, band, control, modulation_hz, ratio):
-    """Divider delay, div_out rise and the ring's vctrl load at the lock band and control, and the
-    divider edge that the loop runs start from, or None where the fit run shows none.
+    """Divider delay, div_out rise and the ring's vctrl load at the lock band and control.
 
     modulation_hz: the ring's frequency over N, so that its own current, on harmonics of that,
-    drops out of the period read. The sine starts where the loop runs' first-edge run stopped, so
-    the divider's edges before it are those of the ring at vmid with preset held, as in the loop
-    runs up to their start."""
+    drops out of the period read."""
     m, a = program(ratio)
     loaded = LOAD_S + 1 / modulation_hz
-    start = LOAD_S + FIRST_EDGE_PERIODS[0] / modulation_hz + RELEASE_LEAD_S
+    start = loaded + FIT_LEAD_S
     stop = start + FIT_PERIODS / modulation_hz + FIT_TAIL_S
     params = {"vcontrol": f"{control:.6g}", "amplitude": FIT_AMPLITUDE_V, "fmodulation": modulation_hz,
               "tmodulation": start, "tstop": stop, "tmax": TIME_STEP, "tload": LOAD_S,
@@ -525,18 +525,13 @@ def fit_standin(folder, corner, band, control, modulation_hz, ratio):
     if len(divider) < 1 or len(ring) < 2 * ratio:
         raise BenchError(f"the fit run gave {len(divider)} div_out and {len(ring)} ring edges")
     delay, spread = divider_delay(ring, divider)
-    late = times > loaded
+    late = times > start / 2
     rises = rise_times(times[late], waves["div_out"][late], 0.0, corner["vdd"])
     capacitance = input_capacitance(times, waves["current"], FIT_AMPLITUDE_V, modulation_hz,
                                     start, FIT_PERIODS)
     if not 0 < capacitance < 50e-15:
         raise BenchError(f"the ring's vctrl load reads {capacitance * 1e15:.3g} fF")
-    try:
-        edge = start_edge(divider[divider < start], modulation_hz, loaded + RELEASE_LEAD_S)
-    except BenchError:
-        edge = None
-    return {"delay": delay, "delay_spread": spread, "rise": float(np.mean(rises)), "input": capacitance,
-            "edge": edge}
+    return {"delay": delay, "delay_spread": spread, "rise": float(np.mean(rises)), "input": capacitance}
 
 
 def sharpness(rise, divided_hz):
@@ -897,12 +892,8 @@ def main():
     blocks_cpu = cpu_minutes()
 
     # TRANSISTOR LOOP FROM THE STEP
-    # ten reference cycles in the split form; long enough to settle in the whole form. The start
-    # edge comes from the fit run, or from whole loop runs one period longer where it has none
-    edge = fit["edge"]
-    if edge is None:
-        edge = first_feedback_edge(folder, corner, band, code, ratio, reference_hz, FIRST_EDGE_PERIODS[1:])
-    report("first_edge_runs", int(fit["edge"] is None), "every run of the bench", sources)
+    # ten reference cycles in the split form; long enough to settle in the whole form
+    edge = first_feedback_edge(folder, corner, band, code, ratio, reference_hz)
     tref = edge - START_ERROR_S
     trelease = tref - RELEASE_LEAD_S
     whole = arguments.form == "whole"

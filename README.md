@@ -443,8 +443,9 @@ Two commands, from the project's root, after `python3 -m pip install -r requirem
   variant beside it: a settling run with the ring and divider fitted at the corner and ten
   reference cycles of the whole transistor loop. It draws the lock transient
   (`doc/lock_transient.png`), prints the table of rows, whatever they read, and exits with the
-  simulation's status. `make loop-whole CORNER=tt WIRE_DIV=1` runs the whole transistor loop long
-  enough to settle (56 to 64 CPU-minutes, outside CI). `make tuning` draws the ring's tuning curves
+  simulation's status; `make loop CORNER=ss DIVISOR=16` runs another corner and N, into a folder
+  of its own and a plot under `build/`. `make loop-whole CORNER=ss WIRE_DIV=1 DIVISOR=16` runs the
+  whole transistor loop long enough to settle (about an hour of CPU, outside CI). `make tuning` draws the ring's tuning curves
   at tt, ss and ff (`doc/tuning.png`), `make phase-noise` the phase noise by source at ss
   (`doc/phase_noise.png`), `make spur` the reference spur at tt from the pump bench's worst N and
   seed (`doc/spur.png`), `make relock` the model's worst relock at tt
