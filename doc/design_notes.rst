@@ -600,3 +600,73 @@ CPU minutes from each bench's ``cpu_minutes``, schematic runs as named.
   CPU-minutes. Fix: it is aimed at the prescaler bench's row prescaler_ceiling, which the faulty
   prescaler fails at under half the cost (2.6 CPU-minutes at tt, scratch run of the patched
   cells: it divides wrong in ÷4 at the bracket's bottom and prints no ceiling).
+
+Loop bench at any N
+-------------------
+
+Figures here come from ``signoff sim`` runs of the loop bench on the schematic, as each item names
+them, and from scratch decks cut from those runs' folders. The runs were made beside 8 to 12 other
+simulations on the 8-core machine, so their CPU reads high.
+
+- **Ring table out of interval at N = 16 (RV-25, mended).** The loop bench fixed N at 24 and sized
+  its ring runs for 6 GHz, 20 rises in a 4.2 ns table run: at N = 16 (4 GHz) the 20th rise never
+  came, ngspice's measure failed and the bench stopped (ff, band 53). Fix: N is the configuration's
+  variable ``divisor``, passed into both loop benches' commands (CI keeps 24), and every run is
+  sized from the frequency. A ring run lasts 15% over the 21st rise at the frequency expected, and
+  twice as long while it falls short; a search trial runs for 20 rises at 0.8 of the target, and
+  one with fewer is slower than the target, which is all the search needs of it. The fit, first
+  edge, ten-cycle, settling (70 reference cycles) and whole (100) runs are sized in reference
+  periods. The bench counts the rises in the waveform, so a short run reads as short, not as a
+  failed measure.
+- **Whole form past its time-out.** A whole run took 56 to 62 CPU-minutes at N = 24 against the
+  bench's 50-minute limit. Fix: ``loop_whole`` has a limit of its own, 120 minutes of wall time;
+  the N = 16 run at ss took 51.7 CPU-minutes and 52 minutes (``make loop-whole CORNER=ss
+  DIVISOR=16`` at abbfda7), where it read 0.81 ps of lock error and −0.77 ps of static offset
+  against 13.3 and +13.2 ps with the shunt on its filters.
+- **Convergence shunt on the ring's bias filter (RV-33, mended).** ``rshunt`` adds its conductance
+  to every node, the transistors' internal source and drain nodes behind their contact
+  resistance too, so a net carries one shunt and one more for each source or drain on it. The
+  bias filter's net carried three with the nmos bypass beside the pmos: with the bypass open, an
+  operating point put the node 16.7 mV below the replica at tt (11.2 mV with the pmos alone),
+  against 0.03 mV from the node's own leakage (scratch decks of ring and bias), and a long run
+  tracked a ring drifting toward that. Fix: the loop deck holds a resistor of minus the shunt over
+  the net's count of nodes; the bench counts each such net's nodes in the netlist and stops on a
+  resistor that does not match, and its leakage run checks the bias filter in an operating point
+  with the deck's shunt and resistor against one with no shunt (58.3 against 58.8 µV at ss, loop
+  bench at abbfda7). Both forms print the node's step at release and its drift after it.
+- **Convergence shunt on the loop filter (mended).** The same count puts nine shunts on vctrl (the
+  pump's output pair and dummies, the preset switches) and three on the filter's zero node:
+  4 nA at tt, which the pump made up with a static offset. Taken off in a scratch rerun of the tt
+  settling deck of f4b048e, the offset read −1.37 ps where it read −1.01 ps; on the 100 MOhm
+  fallback the shunts draw ten times as much. Fix: the settling and loop decks take the shunt off
+  both nodes as off the bias filter. The static offsets move by about −0.4 ps (loop bench at
+  abbfda7: −1.42 ps at tt, −1.55 ps at ss, −1.95 and −2.51 ps with doubled wires). The crossings
+  were not rerun; the thinnest, ss at −40 C with doubled wires, read −2.75 ps against ±3 ps with
+  the shunt.
+- **Bypass nmos with no gate drive (RV-26, mended).** The filter's bypass passes the replica at
+  0.52 to 0.58 V, so its nmos, gated at vdd, had 0.09 to 0.15 V of gate drive and passed nothing,
+  and off it leaked 8.4 pA of GIDL into the filter node at ss, over half of the node's 15.1 pA
+  (operating points with no shunt on the cells of e7a5aa2). Fix: the pmos alone. The node leaks
+  5.9 pA at ss and 4.4 pA at ff, 125 C, 0.665 V, mostly the gate current of the fixed starve
+  device (leakage deck). The ring bench at tt reads as before (coverage 2.56 to 8.23 GHz, overlap
+  12.2%); the model bench at ss reads ``bias_start_ns`` 81.3 against 77.6, ``bypass_step_pct``
+  0.003 against 0.001 and ``bypass_drift_pct`` −0.016 against −0.031, with jitter 2.02 ps as
+  before (both on the cells of f4b048e, which later commits keep, against a model bench run on the
+  cells of e7a5aa2). The bias start stays 19 ns inside the controller's 100 ns wait.
+- **Start edge from the fit run (tried, not kept).** Taking the loop runs' start edge from the fit
+  run would save the first-edge run, but the fit's divider, on the same ring at the same control,
+  reloaded one ring cycle apart from the loop's at ss: the ten-cycle run started 16 ps out where
+  183 ps was set, and the whole run at N = 16 one period of 4 GHz early. The first-edge run stays
+  on the loop deck.
+- **Loop bench over its CPU ceiling (mended).** 18.0 to 19.7 CPU-minutes a run in the CI run at
+  9451d62 against 16; 18.8 at tt with doubled wires at e7a5aa2 here (block runs 7.3, of them the
+  ring runs 6.0; first-edge run 1.3, ten-cycle run 6.2, settling run 4.1). A third of each ring
+  run went to the operating point's gmin stepping (12 of 33 s, tt, band 12); the ring bench's
+  nodesets on the bias nodes cut it to 4 s, and KLU takes another 15%, the ring the same to the
+  last digit. The settling run, with its charge tolerance at 1e-16 C, keeps every edge within
+  0.04 ps of 6 ps steps at 12 ps steps, and within 0.07 ps with KLU as well, at half the CPU
+  (scratch reruns of the tt doubled-wire settling deck); 20 ps steps stopped with the time step
+  too small at the reference driver, so a settling run that stops so reruns at 6 ps and prints
+  ``settling_step_retries``. The loop deck takes KLU and the nodesets too. After: 10.2 to 14.0 a
+  run (loop bench at abbfda7, tt, ss and both with doubled wires; block runs 3.5 to 4.5, ten-cycle
+  run 3.8 to 5.4, settling run 2.0 to 3.0).

@@ -68,24 +68,90 @@ Rows of our own configuration, from the same runs:
 | Ten-cycle run: first correction of the wrong sign | 0 | 0 | 0 | 0 | 0 |
 | Prescaler ceiling through the divider's buffer (GHz) | ≥ 10 (≥ 7.9 doubled, ss) | 20.5 | 15.1 (10.2 doubled) | 27.9 | |
 
-The whole transistor run is too long for CI: after a 184 ps phase step the loop creeps back with
-the tail of the filter's zero (R × C1 = 64 ns) and needs about 280 ns to settle, about 34
-CPU-minutes a run, over the 30 a corner that a whole run may take. So the loop bench uses the
-specification's split form. The settling run replaces only the ring, by a phase integrator on a
-parabola through three ring points read at the corner, and the divider, by a divided output with
-the delay and rise measured at the corner; it runs 280 ns past release plus the 20-cycle window.
-The ten-cycle run is the whole transistor loop from the same start, and shows the right count and
-a correction of the right sign; its samples are compared with the model for `step_error_pct`.
-The settling deck runs trap at chgtol 1e-16 and trtol 1: at ngspice's default chgtol the error
-check never acts on the detector's nodes, which hold under 1 fC, and the run read a static offset
-of −5.5 ps at ff with high passives that was the numerical error of the detector's charge (design
-notes, Schematics, controller flow and release).
+The whole transistor run is too long for CI: after a 184 ps phase step the loop creeps back with the
+tail of the filter's zero (R × C1 = 64 ns) and needs about 280 ns to settle, 35 to 40 CPU-minutes
+for that and the window (scaled from the whole runs below), over the 30 a corner that a whole run
+may take. So the loop bench uses the specification's split form. The settling run replaces only the
+ring, by a phase integrator on a parabola through three ring points read at the corner, and the
+divider, by a divided output with the delay and rise measured at the corner; it runs 70 reference
+cycles (280 ns) past release plus the 20-cycle window. The ten-cycle run is the whole transistor
+loop from the same start, and shows the right count and a correction of the right sign; its samples
+are compared with the model for `step_error_pct`. With doubled divider wires the settling run
+carries the doubled wires only through its fitted `div_out` edge (the delay and rise of the fit run,
+whose divider has them); the ten-cycle run is the one run of the doubled-wire divider on transistors
+in a closed loop, and our rows `loop_count_doubled_wires` and `loop_correction_doubled_wires` hold
+its count and its first correction there. The settling deck runs trap at chgtol 1e-16 and trtol 1:
+at ngspice's default chgtol the error check never acts on the detector's nodes, which hold under 1
+fC, and the run read a static offset of −5.5 ps at ff with high passives that was the numerical
+error of the detector's charge (design notes, Schematics, controller flow and release).
 
-`make loop-whole CORNER=C` runs the whole transistor loop, 400 ns past release and the 20-cycle
-window, as the bench `loop_whole`, which no row reads and CI does not run. Its runs at 3ae7fe2's
-cells (schematic, N = 24, `wire_div` 1, one run a corner, 1 GOhm convergence shunt on every node):
+N is the configuration's variable `divisor` (24 in CI): `-D divisor=16` on the command line, or
+`DIVISOR=16` to `make loop` and `make loop-whole`, each N and corner in a folder of its own. Every
+run is sized from the frequency: ring runs for 20 rises at the frequency expected, the fit,
+ten-cycle, settling and whole runs in reference cycles.
 
-| Whole transistor run | tt | ss | ff |
+The convergence shunt (`rshunt`, on every node for the TSPC nodes' operating point) is taken off
+the ring's bias filter and the loop filter's two nodes in the loop decks, by resistors of minus the
+shunt over each net's count of nodes: ngspice puts the shunt on the transistors' internal source
+and drain nodes too, so vctrl carries nine, the filter's zero node three and the bias filter two.
+The bench checks each count against the netlist and the bias filter's in an operating point, and
+the runs print the bias filter's step at release and its drift after it (design notes, Loop bench
+at any N). On the bias filter the shunt drew about 1 nA once the bypass opened, and on the loop
+filter 4 nA at tt, which the pump made up with about +0.36 ps of static offset; the CI run's
+offsets above carry that.
+
+Loop bench after these changes (schematic, N = 24, `signoff sim signoff/lomswallowpll.toml loop
+--corner C -j 1`, which runs the doubled-wire setting beside each corner; one run each, beside 8 to
+12 other simulations on the 8-core machine, so the CPU reads high):
+
+| Loop bench at abbfda7 | tt | ss | tt, doubled wires | ss, doubled wires |
+|---|---|---|---|---|
+| Lock error, last 20 reference cycles (settling run) | 1.48 ps | 1.98 ps | 2.02 ps | 2.95 ps |
+| Static offset (settling run) | −1.42 ps | −1.55 ps | −1.95 ps | −2.51 ps |
+| Drift over the lock window (settling run) | 0.045 ps | 0.354 ps | 0.043 ps | 0.360 ps |
+| Start error (ten-cycle run) | 184.4 ps | 182.8 ps | 184.6 ps | 182.9 ps |
+| Model against transistors, phase step (ten-cycle run) | 2.6% | 8.4% | 2.5% | 8.3% |
+| Miscounts, wrong corrections (ten-cycle run) | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| Power, stub edge, duty error (ten-cycle run) | 1.83 mW, 14.1 ps, 0.75% | 1.41 mW, 21.5 ps, 0.64% | 1.85 mW, 14.1 ps, 0.77% | 1.43 mW, 21.5 ps, 0.71% |
+| Bias filter: step at release, drift to the run's end (ten-cycle run) | +0.10 mV, +0.02 µV | +0.08 mV, −0.11 µV | +0.10 mV, +0.02 µV | +0.08 mV, +0.14 µV |
+| Bias filter leakage, bypass open, no shunt (leakage run) | 2.8 pA | 5.9 pA | | |
+| CPU-minutes (block runs, ten-cycle run, settling run; bench) | 3.5, 4.3, 2.2; 10.9 | 3.5, 4.2, 2.0; 10.6 | 4.5, 5.4, 3.0; 14.0 | 3.5, 3.8, 2.0; 10.2 |
+
+Every row holds, the doubled-wire count and correction too. Against the CI run the static
+offsets read about 0.4 ps more negative, the loop filter's shunt gone; the ss, doubled-wire run
+(not a CI setting) comes to −2.51 ps of the ±3 ps. ff was not run after these changes.
+
+`make loop-whole CORNER=C DIVISOR=N` runs the whole transistor loop, 100 reference cycles past
+release and the 20-cycle window, as the bench `loop_whole`, which no row reads and CI does not
+run. Its run at N = 16 and ss after these changes, the setting where the whole run at d9baebb read
+13.3 ps of lock error on the 100 MOhm fallback (`make loop-whole CORNER=ss DIVISOR=16` at abbfda7,
+schematic, `wire_div` 1, beside other simulations; the earlier figures in brackets):
+
+| Whole transistor run, N = 16, ss | abbfda7 |
+|---|---|
+| Lock error, last 20 reference cycles | 0.81 ps (13.26 ps) |
+| Static offset (mean over the window) | −0.77 ps (+13.21 ps) |
+| Drift over the window | 0.036 ps |
+| Start error | 182.9 ps |
+| Step error against the model | 5.3% (5.6%) |
+| Undershoot | 11.6% |
+| Miscounts, wrong corrections (121 divider edges) | 0, 0 |
+| Power, stub edge, duty error | 1.31 mW, 21.7 ps, 0.68% |
+| Bias filter: step at release; drift from 5 ns after it to the end; over the window | +0.081 mV; −2.4 µV; −1.1 µV |
+| vctrl over the window (last ten edges' mean less the first ten's) | −1.2 µV |
+| CPU-minutes (transistor run, whole bench); wall minutes | 46.2, 51.7; 52 |
+
+Every lock row holds there, and the static offset now has the split form's sign and size (−1.55 ps
+in the settling run at N = 24, ss). The bias filter's drift of a few µV is the run's integration
+error on a 0.54 V node (the node's own leakage moves it by −0.7 µV in the run, below); the
+shunt moved it by −2.05 mV over 560 ns on 100 MOhm and −0.21 mV on 1 GOhm (the design review's
+short deck). The whole runs at N = 16 and 24 at tt, ss and ff are still to be made on the final
+cells.
+
+The runs at 3ae7fe2's cells (schematic, N = 24, `wire_div` 1, one run a corner) had the 1 GOhm
+shunt on every node, the filters' too:
+
+| Whole transistor run, shunt on every node | tt | ss | ff |
 |---|---|---|---|
 | Lock error, last 20 reference cycles | 0.73 ps | 0.60 ps | 1.24 ps |
 | Static offset (mean over the window) | +0.73 ps | +0.57 ps | +1.23 ps |
@@ -96,16 +162,29 @@ cells (schematic, N = 24, `wire_div` 1, one run a corner, 1 GOhm convergence shu
 | Power | 1.82 mW | 1.41 mW | 2.37 mW |
 | CPU-minutes (transistor run, whole bench) | 53.5, 61.9 | 53.5, 62.4 | 55.9, 63.8 |
 
-Every lock row is met on the whole transistor loop at the three corners. The shunt drains the
-ring's 10 MOhm bias-filter node once the bypass opens, so vctrl creeps up by about 0.2 mV over
-the last 250 ns at ss, and the loop follows a drifting ring; the whole runs' positive offsets
-against the settling run's negative ones come partly from that and partly from the edge-rate
-skew between the reference driver and `div_out` (design notes).
+The shunt drained the ring's bias filter once the bypass opened, so vctrl crept up by about 0.2 mV
+over the last 250 ns at ss and the loop followed a drifting ring; with the shunt on the loop
+filter as well, these runs' offsets read positive where the settling run's read negative.
+
+The bias filter's own leakage, by hand from the loop bench's leakage run at ss (125 C) in the run of
+abbfda7 (`signoff sim signoff/lomswallowpll.toml loop --corner ss`, schematic, N = 24, band 3): with
+the bypass open and no shunt the node leaks 5.9 pA, mostly the gate current of the fixed starve
+device, and sits 58.8 µV below the replica across the 11.5 MOhm filter resistor. With C1 at 4.4 pF
+it starts to fall at 5.9 pA / 4.4 pF = 1.3 µV/µs and settles in R × C1 = 51 µs. The starve current
+moves 2.96 times as much for the node as for vctrl (same run), so the loop holds the ring by ramping
+vctrl at 2.96 × 1.3 = 4.0 µV/µs, and the pump supplies that ramp's charge, C1 + C2 + the ring's
+input = 9.0 pF × 4.0 V/s = 36 pA, with a static offset of 36 pA / 33.7 µA × 4.02 ns = 0.004 ps,
+fading with the 51 µs settling. A whole run of 0.5 µs sees the node move by 0.7 µV. At ff, 125 C and
+0.665 V the node leaks 4.4 pA (the bench's leakage deck in a scratch run at that crossing). The
+bench's shunt drew far more: on the node and the bypass's internal node 1.08 nA, 0.78 ps of static
+offset with 1 GOhm; with the former nmos bypass's node as well 1.6 nA, a vctrl ramp of 11 mV/µs and
+11.7 ps with the 100 MOhm fallback, where the whole run at N = 16 and ss read a 10 mV/µs ramp and
++13.2 ps (design review, RV-33); the loop filter's shunts add up to 4.7 ps more there.
 
 The run starts with `preset` held through the operating point, with one `div_load` pulse in
 `preset` (the divider latches M and A only at a reload), and `preset` released 1 ns before the
 first reference edge, as the controller releases it. The band is chosen by a search at the preset
-level of vmid, and the reference is that band's vmid frequency over 24, so that vmid is the lock
+level of vmid, and the reference is that band's vmid frequency over N, so that vmid is the lock
 voltage and the start is a phase step alone. `doc/lock_transient.png` shows the tt run of the CI run at 9451d62: the settling run, the model
 from the same start and the ten-cycle run's samples.
 
@@ -194,6 +273,13 @@ bench's settling run costs about 1.5 CPU-minutes more a run with chgtol 1e-16 an
 4.6). Against the architecture's budget of about 200 (aim 170) CI is over, and a 2-core machine
 would need 108 to 128 of its 120 minutes; the loop bench is over its ceiling in both runs, the
 flow and the divider at ff by a hair in the release run (pending `ci_cpu` and `bench_cpu`).
+
+Since abbfda7 the loop bench reads 10.2 to 14.0 CPU-minutes a run (tt, ss and both with doubled
+wires, single runs beside other simulations), within its ceiling of 16, against 18.8 for the
+same setting at e7a5aa2 on this machine: KLU and the ring bench's nodesets on the bias nodes in
+its ring, fit and loop decks (a third of each ring run was gmin stepping), ring runs sized from
+the frequency, and 12 ps steps in the settling run (design notes, Loop bench at any N). CI has not
+run it yet.
 
 ### Release
 
@@ -445,10 +531,10 @@ Two commands, from the project's root, after `python3 -m pip install -r requirem
   (`doc/lock_transient.png`), prints the table of rows, whatever they read, and exits with the
   simulation's status; `make loop CORNER=ss DIVISOR=16` runs another corner and N, into a folder
   of its own and a plot under `build/`. `make loop-whole CORNER=ss WIRE_DIV=1 DIVISOR=16` runs the
-  whole transistor loop long enough to settle (about an hour of CPU, outside CI). `make tuning` draws the ring's tuning curves
-  at tt, ss and ff (`doc/tuning.png`), `make phase-noise` the phase noise by source at ss
-  (`doc/phase_noise.png`), `make spur` the reference spur at tt from the pump bench's worst N and
-  seed (`doc/spur.png`), `make relock` the model's worst relock at tt
+  whole transistor loop long enough to settle (about 50 CPU-minutes, outside CI). `make tuning` draws
+  the ring's tuning curves at tt, ss and ff (`doc/tuning.png`), `make phase-noise` the phase noise
+  by source at ss (`doc/phase_noise.png`), `make spur` the reference spur at tt from the pump
+  bench's worst N and seed (`doc/spur.png`), `make relock` the model's worst relock at tt
   (`doc/relock_transient.png`), `make flow` the controller's flow, and `make divider-sweep
   CORNER=ss WIRE_DIV=2 JOBS=2` the divider at every N from 1.0 to 7.2 GHz.
 - `make test` runs the Python tests and then `signoff run signoff/lomswallowpll.toml`. This is what
