@@ -50,8 +50,8 @@ loop: cells
 	cat $(LOOP_RUNS)/spec/table.md 2>/dev/null || echo "no table of rows from the run"; \
 	exit $$status
 
-# the whole transistor loop, long enough to settle, at one corner, wire load and N: about an hour
-# of CPU a run, so it stays out of CI, in a folder of its own, so that runs can go side by side
+# the whole transistor loop, long enough to settle, at one corner, wire load and N: about 50 CPU
+# minutes a run, so it stays out of CI, in a folder of its own, so that runs can go side by side
 WHOLE_RUNS = build/signoff/lomswallowpll.whole.$(CORNER).wire_div_$(WIRE_DIV).divisor_$(DIVISOR)
 loop-whole: cells
 	@status=0; signoff sim signoff/lomswallowpll.toml loop_whole --corner $(CORNER) -D divisor=$(DIVISOR) \

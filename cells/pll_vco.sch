@@ -48,7 +48,7 @@ C {lab_pin.sym} 1000 -590 0 0 {name=l14 lab=vss}
 T {R2: filter corner 4 kHz; noise of R2 falls as 1/f above it} 100 -665 0 0 0.15 0.15 {}
 T {C1: with R2, the kT/C floor and the leakage across R2 meet here} 100 -650 0 0 0.15 0.15 {}
 T {N4: nfin 24, about 1.5 kOhm near 0.55 V, so C1 settles in 100 ns at ss; 8 fins took 140 ns} 100 -635 0 0 0.15 0.15 {}
-T {N4 alone: replica sits at 0.52 to 0.58 V, where an nmos gated at vdd has 0.12 V of drive;} 100 -620 0 0 0.15 0.15 {}
+T {N4 alone: replica sits at 0.52 to 0.58 V, where an nmos gated at vdd has 0.09 to 0.15 V of drive;} 100 -620 0 0 0.15 0.15 {}
 T {the nmos of the first bypass passed nothing and, off, leaked 8 pA of GIDL into bias_ring at ss} 100 -605 0 0 0.15 0.15 {}
 N -300 -880 -20 -880 {lab=pbias}
 N 20 -940 20 -910 {lab=vdd}
