@@ -6,8 +6,10 @@ settling run: detector, pump, filter and bias on transistors, ring and divider f
 * chgtol 1e-16: the detector's nodes hold under 1 fC, so at the default 1e-14 C trap's error check
 * never acts there and their edges fall in one 6 ps step; the loop then creeps on the numerical
 * error of its charge and read -5.5 ps where it reads -1.8 ps (ff, high passives). trtol 1: with
-* chgtol alone trap still stopped at the detector's reset, at ff with high passives and doubled wires
+* chgtol alone trap still stopped at the detector's reset, at ff with high passives and doubled wires.
+* KLU: a third less CPU, every edge within 0.07 ps (tt, doubled wires, 12 ps steps)
 .options method=trap reltol=1e-3 chgtol=1e-16 trtol=1
+.options klu
 
 * SUPPLIES
 vsupply vdd 0 {vdd}
@@ -77,7 +79,12 @@ Nn y a vss vss nmos_rvt l=20n nfin=4
 Np y a vdd vdd pmos_rvt l=20n nfin=4
 .ends bench_inverter
 
+* TSPC nodes have no DC path: a 1 GOhm shunt on every node lets the operating point converge. As in
+* the whole loop's deck, resistors of minus the shunt over each net's count of nodes take it off the
+* loop filter, where it drew 4 nA and moved the static offset by +0.36 ps (tt)
 .options rshunt=1e9
+rno_shunt_vctrl xpll.vctrl 0 -1.11111e8
+rno_shunt_zero xpll.xfilter.zero 0 -3.33333e8
 * the stand-in's phase starts at zero, held there through the operating point
 .ic v(xpll.xstandin.phase)=0
 .tran 1p {tstop} 0 {tmax}

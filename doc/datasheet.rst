@@ -15,8 +15,11 @@ Features
 - N = 16 to 24 from a 250 MHz reference: 4.0 to 6.0 GHz in 250 MHz steps.
 - Three-stage current-starved ring with a 6-bit capacitor bank: 1.95 to 9.21 GHz over corners,
   bands overlapping by at least 9.9%.
-- Self-calibrating: a seven-decision band search for each N (0.95 µs), cold lock in 1.24 to
-  1.34 µs, a stored band and pump code for every N, relock after an N change in 184 to 284 ns.
+- Self-calibrating: a seven-decision band search for each N (0.60 µs), cold lock in COLD_RANGE,
+  a stored band and pump code for every N, relock after an N change in RELOCK_RANGE.
+- A lock signal judged on phase: a lock window in the detector, ``locked`` LOCKED_START_RANGE
+  after power-up and LOCKED_RELOCK_RANGE after an N change; watchdogs for a lost reference and
+  a lost ``div_out``.
 - Pulse-swallow divider, N = 4M + A, with a merged-gate 4/5 prescaler carried from SiGe
   current-mode logic into TSPC latches; it divides past the ring's fastest frequency at every
   corner, with its wire loads doubled too.
@@ -149,6 +152,9 @@ Controller (``pll_controller``); its outputs drive the analog top's inputs of th
    * - ``preset``, ``div_load``
      - out
      - Loop preset; one-period load at each search decision and each release
+   * - ``lock_window``, ``lock_window_wide``
+     - in
+     - From the detector, asynchronous: the last cycle's phase error inside ±W and ±2W
    * - ``locked``, ``cal_fail``
      - out
      - Lock indicator; calibration failed after the retries
@@ -178,7 +184,7 @@ Every register is 8 bits; unused bits read 0.
      - STATUS
      - 0x00
      - read only: bit 0 locked, 1 cal_fail, 2 busy (bias wait, search or preset), 3 refused,
-       4 calibrating, 5 searching, 6 captured
+       4 calibrating, 5 searching, 6 reference_lost, 7 feedback_lost
    * - 0x10 to 0x18
      - BAND for N = 16 to 24
      - 0x20
@@ -210,17 +216,19 @@ corner (model bench, CI run named in the electrical table).
      - 25 periods (100 ns)
      - covers the slowest measured bias start-up, 79 ns at ss
    * - Band search for the DIVISOR register's N
-     - 7 × 34 periods (0.95 µs)
-     - six binary decisions, a seventh between the two nearest bands
+     - 4 × 12 + 3 × 34 periods (0.60 µs)
+     - six binary decisions, a seventh between the two nearest bands; the first four count 10
+       divider edges, the rest 32
    * - Release: ``preset`` falls, ``div_load`` rises at one reference edge
      - 1 period
      - ``icp`` already holds the pump code for N
    * - Phase settled within 5 ps
-     - 1.24 to 1.34 µs after reset, search included
-     - model; the specification allows 2 µs
+     - COLD_RANGE after reset, search included
+     - model; the specification allows 2 µs (stretch 1 µs)
    * - ``locked`` asserts
-     - 512 periods (2.05 µs) after release
-     - eight 64-cycle windows with no slip: excludes an error over 0.2%
+     - LOCKED_START_RANGE after reset
+     - model, window reading four standard deviations off; 24 in-window cycles with no slip of
+       the count, so a 0.3% error never locks
 
 **Calibration of every N.** Writing CONTROL bit 1 searches N = 16 to 24 in turn with ``preset``
 high and ``locked`` low (about 9 µs), stores each band, then returns to the DIVISOR register's N
@@ -242,17 +250,24 @@ from its stored band.
      - 1 period
      - the first ``div_out`` edge comes about N ring cycles after the load
    * - Phase settled within 5 ps
-     - 184 to 284 ns after the write
+     - RELOCK_RANGE after the write
      - model, worst ordered pair of N; the specification allows 400 ns
    * - ``locked`` asserts
-     - 512 periods after release
-     -
+     - LOCKED_RELOCK_RANGE after the write
+     - model, worst ordered pair of N, window reading four standard deviations off
 
 An N with no stored band is searched first (as at power-up).
 
-**Special cases.** A loop not captured 450 periods (1.8 µs) after release is retried on the
-neighbouring band; after two retries ``cal_fail`` is set and the loop stays closed on its last
-band. A move of two counts from the count at lock drops ``locked`` and starts a search. The first
+**Special cases.** A loop not locked 256 periods (1.02 µs) after release is retried on the
+neighbouring band (a search where the count has not moved, so its side is unknown); after two
+retries ``cal_fail`` is set and the loop stays closed on its last band. Four cycles outside ±2W
+drop ``locked``; a move of two counts from the count at lock drops it and starts a search. A
+reference that stops is seen within four ``div_out`` edges: ``reference_lost`` clears ``locked``
+at once, holds through the reference's return and the search that follows, and does not count as
+a retry. A ``div_out`` still for 8 reference periods sets ``feedback_lost``, drops ``locked`` and
+starts a search. Neither watchdog is armed in the bias wait or while ``preset`` is high, so a
+reference lost in the middle of a search is not seen; the search's last decision then reads
+fast and the capture time-out mends the band. The first
 timeout after a release from a stored band runs a full search instead, since the supply or the
 temperature may have moved since calibration. A write of N outside 16 to 24 sets STATUS bit 3 and
 changes nothing else. The full rules are in the controller's note.
