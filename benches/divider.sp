@@ -26,7 +26,9 @@ Vground vss 0 0
 * one inverter gives the clock its edges and source impedance, its gate driven by the source
 * directly: behind a second inverter, trap stalled on that inverter's output at ff unless trtol was
 * 1, which doubles the steps, and 200 ohm at the gate stalls the time step at 1 GHz (tt)
-Vclock clock_gate 0 pulse({vdd} 0 {period/2} {edge} {edge} {period/2-edge} {period})
+* the bench writes the source (clock_source): a trapezoid with breaks only at the ramps' ends, or
+* at 1 GHz a PWL with a few cycles at 7.2 GHz first
+.include clock.spice
 N1 clk clock_gate vdd vdd pmos_rvt l=20n nfin=4
 N2 clk clock_gate vss vss nmos_rvt l=20n nfin=4
 
@@ -65,6 +67,9 @@ Cm1 m1 vss 0.15f
 Cm2 m2 vss 0.15f
 Ca0 a0 vss 0.15f
 Ca1 a1 vss 0.15f
+
+* only the written vectors are kept: the same time points, and half the memory at 1 GHz
+.save v(clk) v(div_out) v(div_load) v(xdivider.count_clock) v(xdivider.xprogram0.clock_b) i(vdivider)
 
 .control
 tran $&tstep $&tstop 0 $&tmax

@@ -66,6 +66,9 @@ Cm2 m2 vss 0.15f
 Ca0 a0 vss 0.15f
 Ca1 a1 vss 0.15f
 
+* only the written vectors are kept: the same time points, and less memory
+.save v(clk) v(div_out) v(xdivider.count_clock) v(xdivider.xprogram0.clock_b) i(vdivider)
+
 .control
 tran $&tstep $&tstop 0 $&tmax
 set wr_singlescale

@@ -1,4 +1,5 @@
 import argparse
+import math
 import re
 import resource
 import sys
@@ -38,25 +39,42 @@ LOAD_WIDTH = 4e-9
 # reloads meet the clock at different phases; it is held through the first div_out edge's frame
 LOAD_PHASES = {16: 0.37, 20: 0.66, 24: 0.95}
 # the first div_out edge after the pulse came N - 0.5 to N + 0.4 input cycles late at every corner
-# and wire load (c82f208), or about 2N where the pulse meets a terminal cycle. Run for N + 3 first
-# and rerun for 2N + 3 only when the counted period is cut short, so the common case pays N less
-LOAD_ALLOWANCE = 3
+# and wire load (c82f208), N - 0.2 to N + 0.3 at tt, ss and ff at 42fcc1a, or about 2N where the
+# pulse meets a terminal cycle. Run for N + 1 first and rerun for 2N + 1 only when the counted
+# period is cut short, so the common case pays N less
+LOAD_ALLOWANCE = 1
 SETTLE_CYCLES = 1  # after the last counted edge
 EDGE = 10e-12
 # 25 steps a cycle against 50 move div_out and clock edges under 0.3 ps at 7.2 GHz (ss, wire_div 2);
 # at 20 the error control adds the steps back, and trap stalls at ff
 STEPS_PER_CYCLE = 25
 # at 1 GHz and below: 10 steps a cycle stalls trap at tt with doubled wires, even at trtol 1, and
-# gear reruns it; 50 is the step that runs through at every corner
+# gear reruns it; 50 is the step that runs through at every corner for the prescaler alone
 LOW_END_STEPS_PER_CYCLE = 50
+# the whole divider at 1 GHz: the error control sets the step near every edge at trtol 1, and 15
+# steps a cycle only lengthen the quiet half-cycles, against 50 a ninth fewer Newton iterations and
+# edges within 0.3 ps (tt, ss and ff, doubled wires); 10 stalls trap at tt with doubled wires
+WHOLE_LOW_END_STEPS_PER_CYCLE = 15
+# the cycles before the first div_out edge of a run at 1 GHz or below, which only carry the start
+# state to the terminal cycle, run at 7.2 GHz: a quarter fewer iterations, and div_out and counter
+# clock edges within 0.3 ps of the clock edge before them against a run all at 1 GHz
+WARM_GHZ = TOP_GHZ
 # trap at reltol 3e-3 halves a run against the default 1e-3 and moves edges under 0.3 ps at 7.2 GHz
 # (tt). At 1 GHz and below its step collapses at a counter edge, where every static flip-flop
 # switches at once, so runs there start with a tighter truncation error (trtol 1); gear is last
 INTEGRATION = ("method=trap reltol=3e-3", "method=trap reltol=3e-3 trtol=1", "method=gear")
+# whole-divider and ring runs: 1 mV in place of 1 uV for Newton's node test near ground, a twentieth
+# fewer iterations at 7.2 GHz and edges within 0.05 ps (ss, wire_div 2), ring 0.015% faster. The
+# prescaler runs, shared with the prescaler bench, keep the default
+NEWTON = "vntol=1e-3"
 
 # RING CEILING
 CEILING_PROGRAMS = (16, 24)
-RING_FLOOR_GHZ = 6.0  # sizes the ring run; band 0 runs faster at every corner
+# size the first ring run: band 0 ran at 7.17 GHz at its slowest (ss, wire_div 2, 42fcc1a). The
+# next is sized at the frequency that the first read, and a run cut short reruns sized at the
+# floor, which band 0 exceeds at every corner
+RING_SIZE_GHZ = 7.0
+RING_FLOOR_GHZ = 6.0
 RING_START = 0.3e-9  # the starve mirror settles after the ring's kick
 # 4 ps against 2 ps: ring 0.2% slower, div_out edges within 20 ps after 8 ns (ss, wire_div 2)
 RING_STEP = 4e-12
@@ -301,19 +319,20 @@ def average_power(time, current, vdd, start, end):
     return -float(np.trapezoid(np.asarray(current)[window], time[window])) / span * vdd
 
 
-def whole_counts(waves, vdd, ratio, period, load_at=None, periods_each=PERIODS_EACH):
+def whole_counts(waves, vdd, ratio, period, load_at=None, periods_each=PERIODS_EACH, start=0.0):
     """Wrong and missing periods of a whole-divider run, and the reload's latency.
 
-    Without a reload the periods counted start at the first div_out edge. With one, the pulse
-    comes before the first div_out edge of the initial state, which the reload must hold off: a
-    first edge within FIRST_EDGE_CYCLES + 2 input cycles of t = 0 means the reload was missed. The
-    periods counted start at that first edge, and the latency is in input cycles.
+    Without a reload the periods counted start at the first div_out edge at or after start, the end
+    of a warm start's fast cycles. With one, the pulse comes before the first div_out edge of the
+    initial state, which the reload must hold off: a first edge within FIRST_EDGE_CYCLES + 2 input
+    cycles of t = 0 means the reload was missed. The periods counted start at that first edge, and
+    the latency is in input cycles.
     """
     time = wave(waves, "time")
     periods, _, edges = divided_periods(time, wave(waves, "v(clk)"), wave(waves, "v(div_out)"), vdd)
     result = {"periods": [], "wrong": 0, "missing": 0, "restart_missed": 0, "edges": edges}
     if load_at is None:
-        counted = periods[:periods_each]
+        counted = [period_edges for period_edges in periods if period_edges[0] >= start][:periods_each]
     else:
         after = np.nonzero(edges > load_at)[0]
         if len(after) == 0:
@@ -492,12 +511,12 @@ def harness(text, prescaler, buffered=True):
 
 # RUNS
 
-def run_with_retries(deck, folder, params):
+def run_with_retries(deck, folder, params, newton=""):
     """Run a deck; a time step that collapses is retried with the next integration settings."""
     period = params.get("period", 0.0)
     settings = INTEGRATION[1:] if period >= 1e-9 / LOW_END_GHZ else INTEGRATION
     for attempt, options in enumerate(settings):
-        (folder / "integration.spice").write_text(f".options {options}\n")
+        (folder / "integration.spice").write_text(f".options {options} {newton}".rstrip() + "\n")
         try:
             return spice.run(deck, folder, params)
         except spice.BenchError:
@@ -512,11 +531,41 @@ def run_with_retries(deck, folder, params):
             print(f"{folder.name}: {stall}; retrying with {settings[attempt + 1]}", file=sys.stderr)
 
 
-def clock_params(ghz, cycles, steps=STEPS_PER_CYCLE):
+def clock_params(ghz, cycles, steps=STEPS_PER_CYCLE, low_end_steps=LOW_END_STEPS_PER_CYCLE):
     period = 1e-9 / ghz
-    step = period / (LOW_END_STEPS_PER_CYCLE if ghz <= LOW_END_GHZ else steps)
+    step = period / (low_end_steps if ghz <= LOW_END_GHZ else steps)
     return {"period": period, "edge": min(EDGE, period / 5), "tstep": step, "tmax": step,
             "tstop": cycles * period}
+
+
+def clock_source(params, warm=0):
+    """Clock driver's source, with the same trapezoid in every form.
+
+    Each cycle starts high for half a period and falls, so that clk rises in its middle. A pulse
+    source breaks the time step at both ends of both ramps, where ngspice restarts it at a tenth
+    of the last; at one frequency a B source draws the trapezoid with no breaks, and a PWL source
+    that drives nothing marks only the ramps' ends, where clk switches. With warm cycles at WARM_GHZ
+    first, the source is a PWL through every corner.
+    """
+    edge, period = params["edge"], params["period"]
+    if not warm:
+        marks = []
+        for cycle in range(math.ceil(params["tstop"] / period) + 1):
+            marks += [(cycle + 0.5) * period + edge, (cycle + 1) * period + edge]
+        phase = "time - {period/2} - {period}*floor((time - {period/2})/{period})"
+        ramp = f"(abs({phase} - {{(period/2+edge)/2}}) - {{(period/2-edge)/2}})/{{edge}}"
+        return (f"Bclock clock_gate 0 V = time < {{period/2}} ? {{vdd}} : {{vdd}}*min(1, max(0, {ramp}))\n"
+                f"Vmark mark 0 pwl(0 0 {' '.join(f'{moment:.12g} 0' for moment in marks)})\n"
+                "Rmark mark 0 1k\n")
+    fast = 1e-9 / WARM_GHZ
+    points = [(0.0, 1)]
+    start = 0.0
+    for length in [fast] * warm + [period] * math.ceil((params["tstop"] - warm * fast) / period):
+        points += [(start + length / 2, 1), (start + length / 2 + edge, 0), (start + length, 0),
+                   (start + length + edge, 1)]
+        start += length
+    corners = " ".join(f"{moment:.12g} {'{vdd}' if level else 0}" for moment, level in points)
+    return f"Vclock clock_gate 0 pwl({corners})\n"
 
 
 def prescaler_folder(base, name, prescaler, text, buffered=True):
@@ -549,12 +598,25 @@ def low_end_run(base, corner, text, modulus, ghz):
     return ("low", modulus, ghz), counts
 
 
+def first_edge_cycles(ratio):
+    """Input cycles through the clock edge that gives the first div_out edge from the counter state.
+
+    clk rises half a cycle before each cycle's end. A terminal cycle that divides by 5 (a swallow
+    left at count two, N = 19) holds the edge a cycle later.
+    """
+    return FIRST_EDGE_CYCLES + (1 if swallow_at_count_two(ratio) else 0)
+
+
 def whole_cycles(ratio, load, late=False):
-    """Input cycles of a whole-divider run, through the edge that closes its counted period."""
+    """Input cycles of a whole-divider run, through the edge that closes its counted period.
+
+    Without a reload the first div_out edge comes a clock-to-output delay after the clock edge half
+    a cycle before first_edge_cycles (3.8 to 4.2 cycles from t = 0 at 7.2 GHz, tt, ss and ff).
+    """
     if load:
         latency = (2 if late else 1) * ratio + LOAD_ALLOWANCE + 1
         return 1 + latency + PERIODS_AFTER_LOAD * ratio + SETTLE_CYCLES
-    return FIRST_EDGE_CYCLES + 1 + PERIODS_EACH * ratio + SETTLE_CYCLES
+    return first_edge_cycles(ratio) + PERIODS_EACH * ratio + SETTLE_CYCLES
 
 
 def whole_run(base, corner, ghz, ratio, load=True):
@@ -565,13 +627,22 @@ def whole_run(base, corner, ghz, ratio, load=True):
     (folder / "divider_state.spice").write_text(state_lines(ratio, vdd))
     load_at = LOAD_PHASES.get(ratio, 0.5) * period if load else 1.0
     periods_each = PERIODS_AFTER_LOAD if load else PERIODS_EACH
+    # a warm start runs the cycles before the first edge's at WARM_GHZ, and counts from after them
+    warm = first_edge_cycles(ratio) - 1 if ghz <= LOW_END_GHZ and not load else 0
+    warm_end = warm / WARM_GHZ * 1e-9
     for late in (False, True) if load else (False,):
-        params = clock_params(ghz, whole_cycles(ratio, load, late))
+        cycles = whole_cycles(ratio, load, late)
+        params = clock_params(ghz, cycles, low_end_steps=WHOLE_LOW_END_STEPS_PER_CYCLE)
+        if warm:
+            # at 1 GHz the last counted edge comes under half a cycle after its clock edge
+            # (clock_to_output fails the run otherwise), so the settling cycle is left out
+            params["tstop"] = warm_end + (cycles - warm - SETTLE_CYCLES) * period
         params.update(zip(("m0", "m1", "m2", "a0", "a1"), program_bits(ratio)))
         params.update(load_at=load_at, load_width=LOAD_WIDTH)
-        spice.need(run_with_retries(spice.ROOT / "benches" / "divider.sp", folder, params), "points")
+        (folder / "clock.spice").write_text(clock_source(params, warm))
+        spice.need(run_with_retries(spice.ROOT / "benches" / "divider.sp", folder, params, NEWTON), "points")
         waves = read_waves(folder / "divider_waves.txt")
-        result = whole_counts(waves, vdd, ratio, period, load_at if load else None, periods_each)
+        result = whole_counts(waves, vdd, ratio, period, load_at if load else None, periods_each, warm_end)
         if not result["missing"]:
             break
         if load and not late:
@@ -590,29 +661,48 @@ def whole_run(base, corner, ghz, ratio, load=True):
     return (ghz, ratio), result
 
 
-def ring_run(base, corner, ratio):
+def ring_run(base, corner, ratio, size_ghz=RING_SIZE_GHZ):
     """Ring, bias and divider at band 0 with vctrl at vdd, from the counter state."""
     vdd = corner["vdd"]
     folder = spice.prepare(base / f"ring_n{ratio}", include_top=False)
     (folder / "divider_state.spice").write_text(state_lines(ratio, vdd))
-    period = 1e-9 / RING_FLOOR_GHZ
     cycles = whole_cycles(ratio, load=False)
-    params = {"tstep": RING_STEP, "tmax": RING_STEP, "tstop": RING_START + cycles * period}
-    params.update(zip(("m0", "m1", "m2", "a0", "a1"), program_bits(ratio)))
-    spice.need(run_with_retries(spice.ROOT / "benches" / "divider_ring.sp", folder, params), "points")
-    waves = read_waves(folder / "divider_waves.txt")
-    time = waves["time"]
-    clock = rising_edges(time, wave(waves, "v(clk)"), vdd / 2)
-    settled = clock[clock >= RING_START]
-    if len(settled) < 20:
-        raise MeasureError("too few ring edges to measure its frequency")
-    ring_hz = (len(settled) - 1) / (settled[-1] - settled[0])
-    result = whole_counts(waves, vdd, ratio, 1 / ring_hz)
+    for ghz in (size_ghz, RING_FLOOR_GHZ):
+        params = {"tstep": RING_STEP, "tmax": RING_STEP, "tstop": RING_START + cycles * 1e-9 / ghz}
+        params.update(zip(("m0", "m1", "m2", "a0", "a1"), program_bits(ratio)))
+        deck = spice.ROOT / "benches" / "divider_ring.sp"
+        spice.need(run_with_retries(deck, folder, params, NEWTON), "points")
+        waves = read_waves(folder / "divider_waves.txt")
+        time = waves["time"]
+        clock = rising_edges(time, wave(waves, "v(clk)"), vdd / 2)
+        settled = clock[clock >= RING_START]
+        if len(settled) >= 20:
+            ring_hz = (len(settled) - 1) / (settled[-1] - settled[0])
+            result = whole_counts(waves, vdd, ratio, 1 / ring_hz)
+            if not result["missing"]:
+                break
+        if ghz == RING_FLOOR_GHZ:
+            if len(settled) < 20:
+                raise MeasureError("too few ring edges to measure its frequency")
+            break
+        print(f"{folder.name}: ring slower than {ghz:g} GHz, rerun sized at {RING_FLOOR_GHZ:g} GHz",
+              file=sys.stderr)
     result["ring_hz"] = ring_hz
     result["skew"] = phase_skew(time, wave(waves, f"v(xdivider.{COUNT_CLOCK})"),
                                 wave(waves, f"v(xdivider.{COUNT_CLOCK_B})"), vdd)
     result["high"] = high_minimum(time, wave(waves, "v(div_out)"), vdd)
     return ("ring", ratio), result
+
+
+def ring_runs(base, corner):
+    """Every ring run in turn, each after the first sized at the ring frequency that it read."""
+    results = []
+    size_ghz = RING_SIZE_GHZ
+    for ratio in CEILING_PROGRAMS:
+        key, result = ring_run(base, corner, ratio, size_ghz)
+        results.append((key, result))
+        size_ghz = max(size_ghz, result["ring_hz"] / 1e9)
+    return results
 
 
 # FIGURES
@@ -625,7 +715,7 @@ def children_cpu():
 def group_of(function, args):
     if function is low_end_run:
         return "prescaler low end"
-    if function is ring_run:
+    if function is ring_runs:
         return "ring"
     return f"whole {args[2]:g} GHz"
 
@@ -674,13 +764,15 @@ def bench(jobs, sweep=False):
     if not sweep:
         for ratio in LOW_END_PROGRAMS:
             tasks.append((whole_run, (base, corner, LOW_END_GHZ, ratio, False)))
-    for ratio in CEILING_PROGRAMS:
-        tasks.append((ring_run, (base, corner, ratio)))
+    tasks.append((ring_runs, (base, corner)))
 
     ledger = CpuLedger()
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(ledger.timed, group_of(function, args), function, *args) for function, args in tasks]
-        results = dict(future.result() for future in futures)
+        results = {}
+        for future in futures:
+            outcome = future.result()
+            results.update(outcome if isinstance(outcome, list) else [outcome])
     ledger.report(jobs)
     return figures(results, frequencies)
 

@@ -3,8 +3,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lomswallowpll.divider import (COUNT_CLOCK, COUNT_CLOCK_B, FIRST_EDGE_CYCLES, MeasureError, average_power,
-                                   clock_to_output, divided_periods, harness, high_minimum, phase_skew,
+from lomswallowpll.divider import (COUNT_CLOCK, COUNT_CLOCK_B, FIRST_EDGE_CYCLES, WARM_GHZ, MeasureError,
+                                   average_power, clock_params, clock_source, clock_to_output,
+                                   divided_periods, first_edge_cycles, harness, high_minimum, phase_skew,
                                    prescaler_counts, program_bits, ratio_of_bits, read_waves, rising_edges,
                                    flatten, state_levels, state_lines, subcircuit, swallow_at_count_two,
                                    whole_counts, whole_cycles)
@@ -127,11 +128,54 @@ def test_swallow_left_at_count_two(ratio, count):
 
 @pytest.mark.parametrize("ratio", range(16, 25))
 def test_runs_reach_past_the_counted_edge(ratio):
-    # first edge by FIRST_EDGE_CYCLES + 1, the reload's first edge by N + 3 or 2N + 3 cycles after
-    # the pulse: the pending list holds first edges up to N + 3
-    assert whole_cycles(ratio, load=False) >= FIRST_EDGE_CYCLES + 1 + ratio + 1
-    assert whole_cycles(ratio, load=True) >= 1 + ratio + 3 + ratio + 1
-    assert whole_cycles(ratio, load=True, late=True) >= 1 + 2 * ratio + 3 + ratio + 1
+    # first edge under a cycle after the clock edge half a cycle before first_edge_cycles, a cycle
+    # later for N = 19; the reload's first edge by N + 2 or 2N + 2 cycles after the pulse, where it
+    # came by N + 0.4
+    first = FIRST_EDGE_CYCLES + (1 if ratio == 19 else 0)
+    assert first_edge_cycles(ratio) == first
+    assert whole_cycles(ratio, load=False) >= first + 0.5 + ratio
+    assert whole_cycles(ratio, load=True) >= 1 + ratio + 2 + ratio + 1
+    assert whole_cycles(ratio, load=True, late=True) >= 1 + 2 * ratio + 2 + ratio + 1
+
+
+def test_clock_marks_the_ramp_ends():
+    # at one frequency the trapezoid has no breaks of its own, and a second source marks the end of
+    # each ramp through the end of the run
+    params = clock_params(7.2, 23)
+    lines = clock_source(params).splitlines()
+    assert lines[0].startswith("Bclock clock_gate 0 V = ")
+    assert "pwl" not in lines[0] and "pulse" not in lines[0]
+    words = lines[1].split("pwl(")[1].rstrip(")").split()
+    marks = np.array([float(word) for word in words[::2]])[1:]
+    assert set(words[1::2]) == {"0"}
+    ends = np.sort(np.concatenate([(np.arange(24) + 0.5) * PERIOD, (np.arange(24) + 1) * PERIOD])) + 10e-12
+    assert marks == pytest.approx(ends, abs=1e-16)
+    assert marks[-1] >= params["tstop"]
+
+
+def test_warm_start_clock_corners():
+    # three cycles at WARM_GHZ, then 1 GHz through the end of the run
+    params = clock_params(1.0, 20)
+    fast = 1e-9 / WARM_GHZ
+    params["tstop"] += 3 * fast - 3e-9
+    words = clock_source(params, warm=3).split("pwl(")[1].rstrip(")\n").split()
+    moments = np.array([float(word) for word in words[::2]])
+    levels = words[1::2]
+    assert np.all(np.diff(moments) > 0)
+    assert set(levels) == {"{vdd}", "0"}
+    # clk rises where the gate falls: the middle of each cycle
+    falls = moments[:-1][(np.array(levels[:-1]) == "{vdd}") & (np.array(levels[1:]) == "0")]
+    expected = np.concatenate([(np.arange(3) + 0.5) * fast, 3 * fast + (np.arange(17) + 0.5) * 1e-9])
+    assert falls[:20] == pytest.approx(expected, abs=1e-16)
+    assert moments[-1] >= params["tstop"]
+
+
+def test_warm_start_is_not_counted():
+    # an edge inside the fast cycles does not open the counted period
+    waves, out_rises = divider_waves([20, 20])
+    result = whole_counts(waves, VDD, 20, PERIOD, start=out_rises[0] + PERIOD)
+    assert result["missing"] == 0
+    assert result["periods"][0][0] == pytest.approx(out_rises[1])
 
 
 @pytest.mark.parametrize("counts, wrong", [([21, 20], 1), ([19, 20], 1), ([40, 40], 1), ([20, 20], 0)])
