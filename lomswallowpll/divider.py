@@ -39,7 +39,7 @@ LOAD_WIDTH = 4e-9
 # reloads meet the clock at different phases; it is held through the first div_out edge's frame
 LOAD_PHASES = {16: 0.37, 20: 0.66, 24: 0.95}
 # the first div_out edge after the pulse came N - 0.5 to N + 0.4 input cycles late at every corner
-# and wire load (c82f208), N - 0.2 to N + 0.3 at tt, ss and ff at 42fcc1a, or about 2N where the
+# and wire load (c82f208), N - 1.1 to N - 0.1 at tt, ss and ff at a078259, or about 2N where the
 # pulse meets a terminal cycle. Run for N + 1 first and rerun for 2N + 1 only when the counted
 # period is cut short, so the common case pays N less
 LOAD_ALLOWANCE = 1
@@ -70,7 +70,7 @@ NEWTON = "vntol=1e-3"
 
 # RING CEILING
 CEILING_PROGRAMS = (16, 24)
-# size the first ring run: band 0 ran at 7.17 GHz at its slowest (ss, wire_div 2, 42fcc1a). The
+# size the first ring run: band 0 ran at 7.17 GHz at its slowest (ss, wire_div 2, a078259). The
 # next is sized at the frequency that the first read, and a run cut short reruns sized at the
 # floor, which band 0 exceeds at every corner
 RING_SIZE_GHZ = 7.0
@@ -511,24 +511,36 @@ def harness(text, prescaler, buffered=True):
 
 # RUNS
 
-def run_with_retries(deck, folder, params, newton=""):
-    """Run a deck; a time step that collapses is retried with the next integration settings."""
+def run_with_retries(deck, folder, params, newton="", clocks=None):
+    """Run a deck; a time step that collapses is retried with the next integration settings.
+
+    clocks, for the whole-divider deck, holds the clock sources to try in turn, each through the
+    settings: the first source only at the first settings.
+    """
     period = params.get("period", 0.0)
     settings = INTEGRATION[1:] if period >= 1e-9 / LOW_END_GHZ else INTEGRATION
-    for attempt, options in enumerate(settings):
+    attempts = [(options, None) for options in settings]
+    if clocks:
+        attempts = [(settings[0], clocks[0])] + [(options, clocks[-1]) for options in settings]
+        attempts = attempts if len(clocks) > 1 else attempts[1:]
+    for attempt, (options, clock) in enumerate(attempts):
         (folder / "integration.spice").write_text(f".options {options} {newton}".rstrip() + "\n")
+        if clock is not None:
+            (folder / "clock.spice").write_text(clock)
         try:
             return spice.run(deck, folder, params)
         except spice.BenchError:
             log = folder / Path(deck).with_suffix(".log").name
             stalled = log.exists() and "timestep too small" in log.read_text().lower()
-            if not stalled or attempt == len(settings) - 1:
+            if not stalled or attempt == len(attempts) - 1:
                 raise
             # keep the stalled attempt's log, which names the node and time
             kept = log.rename(log.with_suffix(f".stalled{attempt}.log"))
             stall = next(line.strip() for line in kept.read_text().splitlines()
                          if "timestep too small" in line.lower())
-            print(f"{folder.name}: {stall}; retrying with {settings[attempt + 1]}", file=sys.stderr)
+            following, source = attempts[attempt + 1]
+            with_source = "" if source == clock else " and the next clock source"
+            print(f"{folder.name}: {stall}; retrying with {following}{with_source}", file=sys.stderr)
 
 
 def clock_params(ghz, cycles, steps=STEPS_PER_CYCLE, low_end_steps=LOW_END_STEPS_PER_CYCLE):
@@ -538,16 +550,18 @@ def clock_params(ghz, cycles, steps=STEPS_PER_CYCLE, low_end_steps=LOW_END_STEPS
             "tstop": cycles * period}
 
 
-def clock_source(params, warm=0):
+def clock_source(params, warm=0, marked=True):
     """Clock driver's source, with the same trapezoid in every form.
 
     Each cycle starts high for half a period and falls, so that clk rises in its middle. A pulse
     source breaks the time step at both ends of both ramps, where ngspice restarts it at a tenth
-    of the last; at one frequency a B source draws the trapezoid with no breaks, and a PWL source
-    that drives nothing marks only the ramps' ends, where clk switches. With warm cycles at WARM_GHZ
-    first, the source is a PWL through every corner.
+    of the last. Marked, at one frequency, a B source draws the trapezoid with no breaks, and a PWL
+    source that drives nothing marks only the ramps' ends, where clk switches. With warm cycles at
+    WARM_GHZ first, the source is a PWL through every corner.
     """
     edge, period = params["edge"], params["period"]
+    if not warm and not marked:
+        return "Vclock clock_gate 0 pulse({vdd} 0 {period/2} {edge} {edge} {period/2-edge} {period})\n"
     if not warm:
         marks = []
         for cycle in range(math.ceil(params["tstop"] / period) + 1):
@@ -639,8 +653,13 @@ def whole_run(base, corner, ghz, ratio, load=True):
             params["tstop"] = warm_end + (cycles - warm - SETTLE_CYCLES) * period
         params.update(zip(("m0", "m1", "m2", "a0", "a1"), program_bits(ratio)))
         params.update(load_at=load_at, load_width=LOAD_WIDTH)
-        (folder / "clock.spice").write_text(clock_source(params, warm))
-        spice.need(run_with_retries(spice.ROOT / "benches" / "divider.sp", folder, params, NEWTON), "points")
+        # a run that stalls with the marked clock reruns with the pulse source, as the bench ran at
+        # a078259, before the tighter settings (7.2 GHz, N = 20 at ff)
+        clocks = [clock_source(params, warm)]
+        if not warm:
+            clocks = [clock_source(params), clock_source(params, marked=False)]
+        deck = spice.ROOT / "benches" / "divider.sp"
+        spice.need(run_with_retries(deck, folder, params, NEWTON, clocks), "points")
         waves = read_waves(folder / "divider_waves.txt")
         result = whole_counts(waves, vdd, ratio, period, load_at if load else None, periods_each, warm_end)
         if not result["missing"]:
