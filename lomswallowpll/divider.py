@@ -115,6 +115,10 @@ COUNT_CLOCK = "count_clock"
 COUNT_CLOCK_B = "xprogram0.clock_b"
 
 
+# time and node of a collapsed time step in an ngspice log
+STALL = re.compile(r"timestep too small; time = (\S+?),.*?node \"?([^\"\s]+)", re.IGNORECASE)
+
+
 class MeasureError(spice.BenchError):
     pass
 
@@ -534,13 +538,15 @@ def run_with_retries(deck, folder, params, newton="", clocks=None):
             stalled = log.exists() and "timestep too small" in log.read_text().lower()
             if not stalled or attempt == len(attempts) - 1:
                 raise
-            # keep the stalled attempt's log, which names the node and time
+            # keep the stalled attempt's log, which names the node and time. Print neither in
+            # ngspice's words: signoff voids a run whose output reads as a simulator error
             kept = log.rename(log.with_suffix(f".stalled{attempt}.log"))
-            stall = next(line.strip() for line in kept.read_text().splitlines()
-                         if "timestep too small" in line.lower())
+            where = STALL.search(kept.read_text())
+            stall = f"at {float(where[1]) * 1e9:.4g} ns on {where[2]}" if where else f"(see {kept.name})"
             following, source = attempts[attempt + 1]
             with_source = "" if source == clock else " and the next clock source"
-            print(f"{folder.name}: {stall}; retrying with {following}{with_source}", file=sys.stderr)
+            print(f"{folder.name}: time step collapsed {stall}; retrying with {following}{with_source}",
+                  file=sys.stderr)
 
 
 def clock_params(ghz, cycles, steps=STEPS_PER_CYCLE, low_end_steps=LOW_END_STEPS_PER_CYCLE):

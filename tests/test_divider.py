@@ -3,6 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from lomswallowpll import divider, spice
 from lomswallowpll.divider import (COUNT_CLOCK, COUNT_CLOCK_B, FIRST_EDGE_CYCLES, WARM_GHZ, MeasureError,
                                    average_power, clock_params, clock_source, clock_to_output,
                                    divided_periods, first_edge_cycles, harness, high_minimum, phase_skew,
@@ -550,3 +551,33 @@ def test_unbuffered_harness_exposes_the_clock_net():
     assert sorted(name for name in names if name.startswith("N")) == ["N5", "N6", "N8"]
     assert "Croute_clock clock vss {0.64f*wire_div}" in lines
     assert not any(line.startswith("Cwire_clock_b ") for line in lines)
+
+
+# RETRIES
+
+def test_stalled_marked_clock_reruns_with_the_pulse(tmp_path, monkeypatch, capsys):
+    seen = []
+
+    def run(deck, folder, params):
+        seen.append(((folder / "integration.spice").read_text(), (folder / "clock.spice").read_text()))
+        if len(seen) < 3:
+            (folder / "divider.log").write_text('doAnalyses: TRAN:  Timestep too small; time = 4.44874e-10, '
+                                                'timestep = 6.9e-24: trouble with node "clk"\n')
+            raise spice.BenchError("stalled")
+        return {"points": 1.0}
+
+    monkeypatch.setattr(spice, "run", run)
+    params = clock_params(7.2, 23)
+    clocks = [clock_source(params), clock_source(params, marked=False)]
+    assert divider.run_with_retries(Path("divider.sp"), tmp_path, params, "vntol=1e-3", clocks) == {"points": 1.0}
+    options = [integration.split()[1:] for integration, _ in seen]
+    assert options == [["method=trap", "reltol=3e-3", "vntol=1e-3"]] * 2 + [
+        ["method=trap", "reltol=3e-3", "trtol=1", "vntol=1e-3"]]
+    assert [clock.split()[0] for _, clock in seen] == ["Bclock", "Vclock", "Vclock"]
+    assert sorted(path.name for path in tmp_path.glob("*.stalled*.log")) == ["divider.stalled0.log",
+                                                                           "divider.stalled1.log"]
+    # the retries are told in the bench's words, not in ngspice's
+    told = capsys.readouterr().err.splitlines()
+    assert told[0].startswith(f"{tmp_path.name}: time step collapsed at 0.4449 ns on clk; retrying with")
+    assert told[0].endswith("and the next clock source")
+    assert not any("timestep too small" in line.lower() for line in told)
