@@ -581,6 +581,66 @@ CPU minutes from each bench's ``cpu_minutes``, schematic runs as named.
   on the driver at ``div_out`` edges), KLU, reload runs of 2N + 6 cycles and one settling cycle,
   the power read in the N = 24 run at 7.2 GHz. 5.8 to 8.4 a setting after (runs alone and the CI
   run at 22fc3af). Fewer steps a cycle and a looser reltol did not lower the step count.
+- **Divider bench, 6.3 to 7.8 a setting (CI run at 9451d62), over the architecture's 6.** The
+  nine 7.2 GHz runs took about half, the two 1 GHz runs a quarter, the ring runs a sixth
+  (``signoff sim`` at a078259, tt and ss with doubled wires). CPU follows the Newton iterations, as
+  the devices' evaluation is nine tenths of a run. The counts below are ngspice's for one of the
+  bench's decks rerun on its own, ``ngspice -b`` in a copy of its run folder from ``signoff sim``
+  at a078259 (7.2 GHz N = 17, 1 GHz N = 16 or 19, ring N = 24; ss with doubled wires unless
+  named), and edges are compared with the same deck at a078259's settings. Kept:
+
+  - The clock's trapezoid from a B source, with time-step breaks only at the ramps' ends, from a
+    PWL source that drives nothing. ngspice restarts the step at a tenth after every break, and
+    the pulse source broke it at all four corners. 2965 to 2627 iterations at 7.2 GHz (3532 to
+    2919 at ff); clk edges 0.25 and 0.37 ps earlier, the same at every edge, ``div_out`` and the
+    counter clock within 0.24 ps. At ff clk moves up to 0.95 ps, towards a run at 100 steps a
+    cycle and reltol 1e-3, from which a078259's settings stand 0.9 ps there. One run in 18 at ff
+    stalled with it (N = 20, ``wire_div`` 1) and reruns with the pulse source.
+  - vntol 1 mV (default 1 uV) in the whole-divider and ring runs: 2627 to 2372 with the marks
+    (2965 to 2772 alone), edges within 0.05 ps; ring 5101 to 4497, 0.015% faster.
+  - Only the written vectors saved: the same time points, 44 to 25 MB at 1 GHz, 1 to 7% less CPU.
+  - At 1 GHz, 15 steps a cycle at trtol 1 in place of 50: 8855 to 7523 with vntol (10691 to 9036
+    at tt, N = 19), edges within 0.3 ps at every corner with doubled wires and at ff without. The
+    three or four cycles before the first ``div_out`` edge run at 7.2 GHz, and no settling cycle
+    follows the counted edge: 7523 to 6436, ``div_out`` and counter clock edges within 0.3 ps of
+    the clock edge before them.
+  - Ring runs sized at 7.0 GHz, the next at the frequency that the first read, in place of
+    6.0 GHz: 9.3 ns of runs to 7.6 at ss, 7.1 at tt, 6.7 at ff.
+  - Runs without a reload a cycle shorter except N = 19, and reload runs with room for a first
+    edge N + 2 cycles after the pulse in place of N + 4 (it came N − 1.1 to N − 0.1 cycles late):
+    294 to 283 cycles at 7.2 GHz.
+
+  The bench at a078259 and the new one side by side on a shared 8-core machine, other runs beside
+  them, 17 to 26% less: tt 4.97 to 3.68 CPU-minutes (7.2 GHz 2.69 to 2.03, 1 GHz 1.13 to 0.98,
+  ring 0.99 to 0.51), ss 4.64 to 3.85, ss with doubled wires 3.58 to 2.91, ff with doubled wires
+  4.59 to 3.66, ff 6.38 to 5.28 with the stalled run (load 12). The six settings at d2386a0, two at
+  a time there (load 9 to 12): tt 4.93 and 4.75, ss 4.08 and 3.96, ff 4.72 (the stalled run) and
+  4.28; 3.0 to 3.9 at 07c0676, less loaded. Every figure as before within 0.2 ps, 0.01 cycles or
+  0.22%; the ring's frequency reads up to 0.14% higher (ff), over a window that now ends nearer
+  the counted period, and ``div_out``'s lowest level while high moves by −1.2 to +0.4 points
+  (below). Not kept:
+
+  - The B source without marks: 2220 iterations, but clk 0.59 ps late at every fall (1.2 ps at ff),
+    and at 1 GHz it stalls at the first edge. Marks at the ramps' starts or middles: 0.6 to 1.3 ps.
+    The B source at trtol 1 to 3: more iterations, or 0.6 to 1.4 ps.
+  - 20 or 22 steps a cycle at 7.2 GHz: 8% fewer iterations with ``div_out`` 0.73 ps, or 1% fewer.
+  - At 1 GHz, trap at the default trtol stalls (tt, doubled wires), trtol 2 or 3 or gear at reltol
+    3e-3 take 27 to 29% off but move counter clock edges 1.0 to 2.2 ps, and 10 steps a cycle stall.
+  - reltol 5e-3, abstol 1e-10, and the operating point's noopiter, gminfactor, gminsteps and gmin
+    (the operating point is 160 of about 3000 iterations a run): no gain, or another path to it.
+  - Ring step 5 ps: 14% fewer iterations, the ring 0.2% slower, a coarser check.
+  - A later counter state, which would save three cycles a run without a reload: the counters'
+    clock is high there, so every flip-flop's master would need setting too. Not tried.
+
+  ``div_out``'s lowest level while high is mostly the integration's: a pause in the rise, read as
+  a dip, 95.6% at ff and 97.5% at ss with doubled wires (7.2 GHz, a078259's settings) where the
+  100-step reference rises straight to 99.6% at both; after the cut 96.0% and 97.5%, and 96.7%
+  at tt where it read 97.9%.
+- **Stall retry voided the rows.** The bench told a stalled run's retry on stderr in ngspice's
+  words, "Timestep too small", and signoff read the output as a simulator error: all three
+  division rows unmeasured (ff, ``wire_div`` 1, 07c0676 and 19c3c93), as at a078259 on any stall.
+  Fix: the bench tells the collapse in its own words, and the stalled attempt's log keeps
+  ngspice's. The prescaler bench shares the retry.
 - **Model bench, 8 to 13 a corner.** Start-up 2.9, ring table 2.6, jitter estimate 2.0, load deck
   1.2 at tt. The start-up run at reltol 3e-3 saves a third at tt but stalls at ff at the ramp's
   end; options changed between stop and resume do not reach the resumed run; a coarser load deck

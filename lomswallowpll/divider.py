@@ -56,14 +56,14 @@ LOW_END_STEPS_PER_CYCLE = 50
 # edges within 0.3 ps (tt, ss and ff, doubled wires); 10 stalls trap at tt with doubled wires
 WHOLE_LOW_END_STEPS_PER_CYCLE = 15
 # the cycles before the first div_out edge of a run at 1 GHz or below, which only carry the start
-# state to the terminal cycle, run at 7.2 GHz: a quarter fewer iterations, and div_out and counter
+# state to the terminal cycle, run at 7.2 GHz: a seventh fewer iterations, and div_out and counter
 # clock edges within 0.3 ps of the clock edge before them against a run all at 1 GHz
 WARM_GHZ = TOP_GHZ
 # trap at reltol 3e-3 halves a run against the default 1e-3 and moves edges under 0.3 ps at 7.2 GHz
 # (tt). At 1 GHz and below its step collapses at a counter edge, where every static flip-flop
 # switches at once, so runs there start with a tighter truncation error (trtol 1); gear is last
 INTEGRATION = ("method=trap reltol=3e-3", "method=trap reltol=3e-3 trtol=1", "method=gear")
-# whole-divider and ring runs: 1 mV in place of 1 uV for Newton's node test near ground, a twentieth
+# whole-divider and ring runs: 1 mV in place of 1 uV for Newton's node test near ground, a fifteenth
 # fewer iterations at 7.2 GHz and edges within 0.05 ps (ss, wire_div 2), ring 0.015% faster. The
 # prescaler runs, shared with the prescaler bench, keep the default
 NEWTON = "vntol=1e-3"
@@ -647,7 +647,8 @@ def whole_run(base, corner, ghz, ratio, load=True):
     (folder / "divider_state.spice").write_text(state_lines(ratio, vdd))
     load_at = LOAD_PHASES.get(ratio, 0.5) * period if load else 1.0
     periods_each = PERIODS_AFTER_LOAD if load else PERIODS_EACH
-    # a warm start runs the cycles before the first edge's at WARM_GHZ, and counts from after them
+    # a warm start runs every cycle before the one that holds the first div_out edge at WARM_GHZ,
+    # and counts from after them
     warm = first_edge_cycles(ratio) - 1 if ghz <= LOW_END_GHZ and not load else 0
     warm_end = warm / WARM_GHZ * 1e-9
     for late in (False, True) if load else (False,):
@@ -659,10 +660,11 @@ def whole_run(base, corner, ghz, ratio, load=True):
             params["tstop"] = warm_end + (cycles - warm - SETTLE_CYCLES) * period
         params.update(zip(("m0", "m1", "m2", "a0", "a1"), program_bits(ratio)))
         params.update(load_at=load_at, load_width=LOAD_WIDTH)
-        # a run that stalls with the marked clock reruns with the pulse source, as the bench ran at
-        # a078259, before the tighter settings (7.2 GHz, N = 20 at ff)
-        clocks = [clock_source(params, warm)]
-        if not warm:
+        # the marked clock was checked at 7.2 GHz only: below, a step can span a whole ramp. A run
+        # that stalls with it reruns with the pulse source, as the bench ran at a078259, before the
+        # tighter settings (7.2 GHz, N = 20 at ff)
+        clocks = [clock_source(params, warm, marked=False)]
+        if ghz == TOP_GHZ:
             clocks = [clock_source(params), clock_source(params, marked=False)]
         deck = spice.ROOT / "benches" / "divider.sp"
         spice.need(run_with_retries(deck, folder, params, NEWTON, clocks), "points")

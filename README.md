@@ -178,11 +178,18 @@ architecture's ceiling a run:
 | Pump | 10.0 (7.7) | 8.6 (6.8) | 11.0 (9.0) | 9 |
 | Model | 9.8 (7.6) | 8.2 (6.3) | 12.9 (9.9) | 10 |
 | Loop | 19.0 (17.2); doubled wires 18.0 (16.5) | 19.7 (17.6) | 18.9 (17.0) | 16 |
-| Divider | 7.1 (5.4); doubled 6.9 (5.5) | 6.7 (5.0); doubled 6.3 (5.0) | 7.7 (6.1); doubled 7.8 (6.0) | 6 |
+| Divider, at d2386a0 (see below) | 4.9; doubled 4.8 | 4.1; doubled 4.0 | 4.7; doubled 4.3 | 6 |
 | Prescaler | 2.4 (1.9) | 2.7 (2.0); doubled 2.5 (2.1) | 2.5 (1.9) | 2.5 |
 | Flow | 22.5 (21.0) | | | 20 |
 | Fault: loop gain (model bench) | 8.9 (7.6) | 7.4 (6.4) | 9.1 (9.3) | |
 | Fault: divider (prescaler bench) | 2.8 (2.1) | 2.8 (2.2) | 2.7 (2.7) | |
+
+The divider line is from `signoff sim` runs of the divider bench at d2386a0, the six settings two
+at a time beside other runs on a shared 8-core machine (load 9 to 12), not from the CI run; ff
+without doubled wires holds a 7.2 GHz run that stalled and reran with the pulse clock. The bench
+before read 7.1, 6.9; 6.7, 6.3; 7.7, 7.8 in the CI run (5.0 to 6.1 in the release run); side by
+side with it on the shared machine the new one takes 17 to 26% less (tt 3.68 against 4.97, ss
+3.85 against 4.64, ff 5.28 against 6.38; design notes, CPU time).
 
 The CI run took 257 CPU-minutes (the user and system time of `.ci/run`: the build, pytest, and
 `signoff run` with its four faults) and 42 minutes of wall time; the release run's `signoff run`
