@@ -83,19 +83,6 @@ corner, outside CI; see *Lock window*):
 
 LOCKRULE_PLACEHOLDER
 
-The whole transistor run is too long for CI: after a 184 ps phase step the loop creeps back with
-the tail of the filter's zero (R × C1 = 64 ns) and needs about 280 ns to settle, about 34
-CPU-minutes a run, over the 30 a corner that a whole run may take. So the loop bench uses the
-specification's split form. The settling run replaces only the ring, by a phase integrator on a
-parabola through three ring points read at the corner, and the divider, by a divided output with
-the delay and rise measured at the corner; it runs 280 ns past release plus the 20-cycle window.
-The ten-cycle run is the whole transistor loop from the same start, and shows the right count and
-a correction of the right sign; its samples are compared with the model for `step_error_pct`.
-The settling deck runs trap at chgtol 1e-16 and trtol 1: at ngspice's default chgtol the error
-check never acts on the detector's nodes, which hold under 1 fC, and the run read a static offset
-of −5.5 ps at ff with high passives that was the numerical error of the detector's charge (design
-notes, Schematics, controller flow and release).
-
 The whole transistor run is too long for CI: after a 184 ps phase step the loop creeps back with the
 tail of the filter's zero (R × C1 = 64 ns) and needs about 280 ns to settle, 35 to 40 CPU-minutes
 for that and the window (scaled from the whole runs below), over the 30 a corner that a whole run
@@ -173,8 +160,30 @@ Every lock row holds there, and the static offset now has the split form's sign 
 in the settling run at N = 24, ss). The bias filter's drift of a few µV is the run's integration
 error on a 0.54 V node (the node's own leakage moves it by −0.7 µV in the run, below); the
 shunt moved it by −2.05 mV over 560 ns on 100 MOhm and −0.21 mV on 1 GOhm (the design review's
-short deck). The whole runs at N = 16 and 24 at tt, ss and ff are still to be made on the final
-cells.
+short deck).
+
+The whole runs at N = 16 and 24 at tt, ss and ff on the released cells (`make loop-whole CORNER=C
+DIVISOR=N` at f3bce6a, whose cells are this release's and whose loop bench is 5ad6b4e's, before
+the start-edge mend of abbfda7; schematic, `wire_div` 1, the six runs side by side with other
+simulations on the 8-core machine, 103 to 106 minutes of wall time each):
+
+| Whole transistor run | tt, N = 16 | tt, N = 24 | ss, N = 16 | ss, N = 24 | ff, N = 16 | ff, N = 24 |
+|---|---|---|---|---|---|---|
+| Lock error, last 20 reference cycles | 0.36 ps | 0.32 ps | 0.44 ps | 0.25 ps | 0.93 ps | 0.90 ps |
+| Static offset (mean over the window) | −0.36 ps | −0.31 ps | −0.40 ps | −0.25 ps | −0.93 ps | −0.89 ps |
+| Drift over the window | 0.002 ps | 0.009 ps | 0.034 ps | 0.003 ps | 0.001 ps | 0.001 ps |
+| Bias filter drift after release; over the window | −2.1; −0.7 µV | −1.3; −1.5 µV | −2.3; −1.1 µV | −0.8; +1.3 µV | −3.0; +0.2 µV | −4.1; −0.9 µV |
+| Start error | 184.7 ps | 184.5 ps | 182.6 ps | 15.8 ps (failed) | 185.4 ps | 185.1 ps |
+| Miscounts, wrong corrections | 0, 0 | 0, 0 | 0, 0 | 0, 1 | 0, 0 | 0, 0 |
+| Step error against the model | 6.0% | 4.7% | 4.6% | 132.9% (no step) | 7.9% | 6.1% |
+| Operating point | 1 GOhm | 1 GOhm | 100 MOhm fallback | 100 MOhm fallback | 1 GOhm | 1 GOhm |
+| CPU-minutes, whole bench | 56.0 | 58.0 | 56.2 | 55.6 | 56.2 | 58.8 |
+
+Every lock figure is met in all six. The run at ss, N = 24 failed its start: the bench took the
+start edge from its fit run, whose divider reloaded one ring cycle apart from the loop deck's, so
+the phase step came to 15.8 ps where 183 ps was set, and its step error and first correction
+judge no step. The loop bench now takes the start edge from the loop deck itself (abbfda7); that
+run is recorded as it came and is not yet repeated on the mended bench.
 
 The runs at 3ae7fe2's cells (schematic, N = 24, `wire_div` 1, one run a corner) had the 1 GOhm
 shunt on every node, the filters' too:
