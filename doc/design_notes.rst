@@ -681,8 +681,10 @@ devices.
   ``late`` beside the ten there. Against the release runs at ded8c16 the reset pulse grew 2.4, 4.1
   and 1.7 ps (66.4 to 68.8 ps at tt, 93.8 to 97.9 at ss, 48.8 to 50.5 at ff), the nominal offset
   moved +0.39, +0.22 and +0.41 ps (0.40 to 0.80 ps at tt), the worst seed by −0.7, −1.1 and 0.0 ps
-  and the spur by +0.3, +1.0 and −1.2 dB. The loop bench was not rerun; its static offset (−1.06
-  to −1.16 ps at the corners in the CI run at 9451d62) would move by about as much toward zero.
+  and the spur by +0.3, +1.0 and −1.2 dB. The loop bench at tt (split form, ``signoff sim ...
+  loop --corner tt -j 1`` at 895644b) met every loop row: static offset −0.70 ps and −1.22 ps with
+  doubled wires (−1.06 and −1.61 ps in the CI run at 9451d62), lock error 0.76 and 1.30 ps, model
+  against transistors 2.8%, 17.3 and 19.3 CPU-minutes. It was not run at ss and ff.
 
 Reading
 ~~~~~~~

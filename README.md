@@ -364,8 +364,10 @@ ps, needs R ≥ 19 in-window cycles for `locked`. The window's devices draw thei
 second stream of each seed, so the pump keeps the draws of every released figure; drawn in netlist
 order, the other devices' draws moved and ten new seeds at tt read 20 ps rms (bound 79 ps against
 W of 77 ps), at ss 15 ps rms (bound 61 ps): ten seeds pin the spread only to about ±25%. The window
-moved the pump bench's nominal offset by +0.2 to +0.4 ps and its spur by −1.2 to +1.0 dB; the loop
-bench has not been run on it.
+moved the pump bench's nominal offset by +0.2 to +0.4 ps and its spur by −1.2 to +1.0 dB. The loop
+bench at tt at 895644b met every loop row, with a static offset of −0.70 ps (−1.22 ps with doubled
+wires) against −1.06 ps (−1.61 ps) in the CI run, lock error 0.76 ps (1.30 ps); it was not run at
+ss and ff.
 
 The window adds about 30% to each lock run (66 devices; one lock deck run four times each way,
 8.6 against 6.6 CPU-seconds) and 35 to 40 CPU-seconds of runs of the detector alone, about 1.5
