@@ -705,8 +705,10 @@ blocks. Jitter is an estimate from simulated sensitivities and device noise.
 - **The provisional window at ff cannot hold the 4-sigma reading.** W is 45 ps at ff, under the
   reading's four standard deviations (48 ps), so neither sign ever reads in the window once the
   loop has settled and ``locked`` never asserts: rows locked_start and locked_relock fail at ff
-  (lower bounds 2.52 us and 1.2 us) and stand in pending until the window's own runs replace the
-  table. With sigma 10 ps at ff the model reads 0.99 us and 288 ns, with 11 ps 1.09 us and 388 ns.
+  (lower bounds 2.52 us and 1.2 us). With sigma 10 ps at ff the model reads 0.99 us and 288 ns,
+  with 11 ps 1.09 us and 388 ns. Fix: the table from the pump bench's window runs at 895644b
+  (W 54.8 ps at ff, reading -4.23 ± 9.50 ps); the model bench at ff then reads 0.97 us and 272 ns
+  (schematic, run of the merged tree before the CI run).
 - **Detector noise deck.** All 20 stages in one deck took 175 CPU-s: every analysis redoes its
   operating point with gmin stepping, since devices whose terminals all sit on held nodes leave
   singular internal nodes. Fix: one run a stage, 17 CPU-s at tt, the same figure to 0.02%. The
@@ -959,7 +961,9 @@ simulations on the 8-core machine, so their CPU reads high.
   run would save the first-edge run, but the fit's divider, on the same ring at the same control,
   reloaded one ring cycle apart from the loop's at ss: the ten-cycle run started 16 ps out where
   183 ps was set, and the whole run at N = 16 one period of 4 GHz early. The first-edge run stays
-  on the loop deck.
+  on the loop deck. The six whole runs were started from a tree with that bench (f3bce6a), and the
+  one at ss, N = 24 started 15.8 ps out: its lock figures stand, its step error and first
+  correction judge no step.
 - **Loop bench over its CPU ceiling (mended).** 18.0 to 19.7 CPU-minutes a run in the CI run at
   9451d62 against 16; 18.8 at tt with doubled wires at e7a5aa2 here (block runs 7.3, of them the
   ring runs 6.0; first-edge run 1.3, ten-cycle run 6.2, settling run 4.1). A third of each ring
