@@ -58,7 +58,8 @@ SEARCH_FLOOR = 0.8
 TIME_STEP = "4p"
 # the settling run has no ring. With its charge tolerance at 1e-16 C, 12 ps steps stay within
 # 0.04 ps of 6 ps at every edge and cost a quarter less (tt, doubled wires); 20 ps stopped with the
-# time step too small at the reference driver, so a run that stops so reruns at 6 ps
+# time step too small at the reference driver at tt, 12 ps at ff, so a run that stops so reruns at
+# 6 ps
 SETTLING_STEPS = ("12p", "6p")
 STEP_FAILURE = "timestep too small"
 # stand-in fit: a 10 mV sine on vctrl at the reference frequency, one whole period read after the
@@ -620,9 +621,13 @@ def settling_run(folder, band, code, ratio, reference_hz, tref, trelease, tstop,
             run_deck(deck, folder, {**params, "tmax": step}, name=name)
             return index + 1
         except BenchError as error:
-            if STEP_FAILURE not in str(error).lower() or step == SETTLING_STEPS[-1]:
+            # ngspice exits 1 when the step collapses, so the log tells
+            log = (Path(folder) / name).with_suffix(".log")
+            text = f"{error}\n{log.read_text() if log.exists() else ''}".lower()
+            if STEP_FAILURE not in text or step == SETTLING_STEPS[-1]:
                 raise
-            print(f"settling run stopped at {step} steps: {error}")
+            print(f"settling run stopped at {step} steps with the time step too small; rerun at "
+                  f"{SETTLING_STEPS[index + 1]}")
 
 
 def run_edges(path, corner, names=EDGE_COLUMNS):

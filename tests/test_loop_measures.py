@@ -319,6 +319,12 @@ def test_settling_run_reruns_at_the_short_step_only_when_the_step_collapses(tmp_
     failure = "loop_settle.sp: singular matrix"
     with pytest.raises(BenchError):
         loop.settling_run(*arguments)
+    # ngspice exits 1 on a collapsed step, and only the log says why
+    steps.clear()
+    failure = "loop_settle.sp: ngspice exited 1"
+    (tmp_path / "loop_settle.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1.07145e-08\n")
+    assert loop.settling_run(*arguments) == 2
+    assert steps == [("12p", "loop_settle.sp"), ("6p", "loop_settle_6p.sp")]
 
 
 def test_shunted_nodes_count_the_sources_and_drains_on_a_net():
