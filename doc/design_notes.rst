@@ -639,10 +639,10 @@ simulations on the 8-core machine, so their CPU reads high.
   4 nA at tt, which the pump made up with a static offset. Taken off in a scratch rerun of the tt
   settling deck of f4b048e, the offset read −1.37 ps where it read −1.01 ps; on the 100 MOhm
   fallback the shunts draw ten times as much. Fix: the settling and loop decks take the shunt off
-  both nodes as off the bias filter. The static offsets move by about −0.4 ps (loop bench at
-  abbfda7: −1.42 ps at tt, −1.55 ps at ss, −1.95 and −2.51 ps with doubled wires). The crossings
-  were not rerun; the thinnest, ss at −40 C with doubled wires, read −2.75 ps against ±3 ps with
-  the shunt.
+  both nodes as off the bias filter. The static offsets move by 0.3 to 0.4 ps (loop bench: −1.42,
+  −1.55 and −1.46 ps at tt, ss and ff; −1.95, −2.51 and −1.89 ps with doubled wires). The
+  crossings were not rerun; the thinnest, ss at −40 C with doubled wires, read −2.75 ps against
+  ±3 ps with the shunt.
 - **Bypass nmos with no gate drive (RV-26, mended).** The filter's bypass passes the replica at
   0.52 to 0.58 V, so its nmos, gated at vdd, had 0.09 to 0.15 V of gate drive and passed nothing,
   and off it leaked 8.4 pA of GIDL into the filter node at ss, over half of the node's 15.1 pA
@@ -666,7 +666,9 @@ simulations on the 8-core machine, so their CPU reads high.
   last digit. The settling run, with its charge tolerance at 1e-16 C, keeps every edge within
   0.04 ps of 6 ps steps at 12 ps steps, and within 0.07 ps with KLU as well, at half the CPU
   (scratch reruns of the tt doubled-wire settling deck); 20 ps steps stopped with the time step
-  too small at the reference driver, so a settling run that stops so reruns at 6 ps and prints
-  ``settling_step_retries``. The loop deck takes KLU and the nodesets too. After: 10.2 to 14.0 a
-  run (loop bench at abbfda7, tt, ss and both with doubled wires; block runs 3.5 to 4.5, ten-cycle
-  run 3.8 to 5.4, settling run 2.0 to 3.0).
+  too small at the reference driver, and at ff 12 ps did too, at 10.7 ns, so a settling run that
+  stops so reruns at 6 ps and prints ``settling_step_retries`` (ff: 4.2 CPU-minutes with the failed
+  start). ngspice exits 1 there, so the bench reads the cause from the log. The loop deck takes
+  KLU and the nodesets too. After: 10.2 to 14.0 a run (loop bench at abbfda7 at tt and ss, at
+  49b3dc6 at ff, each with doubled wires too; block runs 3.5 to 4.5, ten-cycle run 3.8 to 5.4,
+  settling run 2.0 to 4.2).

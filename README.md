@@ -101,25 +101,29 @@ filter 4 nA at tt, which the pump made up with about +0.36 ps of static offset; 
 offsets above carry that.
 
 Loop bench after these changes (schematic, N = 24, `signoff sim signoff/lomswallowpll.toml loop
---corner C -j 1`, which runs the doubled-wire setting beside each corner; one run each, beside 8 to
-12 other simulations on the 8-core machine, so the CPU reads high):
+--corner C`, which runs the doubled-wire setting beside each corner; one run each, beside 8 to 12
+other simulations on the 8-core machine, so the CPU reads high):
 
-| Loop bench at abbfda7 | tt | ss | tt, doubled wires | ss, doubled wires |
-|---|---|---|---|---|
-| Lock error, last 20 reference cycles (settling run) | 1.48 ps | 1.98 ps | 2.02 ps | 2.95 ps |
-| Static offset (settling run) | −1.42 ps | −1.55 ps | −1.95 ps | −2.51 ps |
-| Drift over the lock window (settling run) | 0.045 ps | 0.354 ps | 0.043 ps | 0.360 ps |
-| Start error (ten-cycle run) | 184.4 ps | 182.8 ps | 184.6 ps | 182.9 ps |
-| Model against transistors, phase step (ten-cycle run) | 2.6% | 8.4% | 2.5% | 8.3% |
-| Miscounts, wrong corrections (ten-cycle run) | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
-| Power, stub edge, duty error (ten-cycle run) | 1.83 mW, 14.1 ps, 0.75% | 1.41 mW, 21.5 ps, 0.64% | 1.85 mW, 14.1 ps, 0.77% | 1.43 mW, 21.5 ps, 0.71% |
-| Bias filter: step at release, drift to the run's end (ten-cycle run) | +0.10 mV, +0.02 µV | +0.08 mV, −0.11 µV | +0.10 mV, +0.02 µV | +0.08 mV, +0.14 µV |
-| Bias filter leakage, bypass open, no shunt (leakage run) | 2.8 pA | 5.9 pA | | |
-| CPU-minutes (block runs, ten-cycle run, settling run; bench) | 3.5, 4.3, 2.2; 10.9 | 3.5, 4.2, 2.0; 10.6 | 4.5, 5.4, 3.0; 14.0 | 3.5, 3.8, 2.0; 10.2 |
+| Loop bench | tt | ss | ff | tt, doubled wires | ss, doubled wires | ff, doubled wires |
+|---|---|---|---|---|---|---|
+| Lock error, last 20 reference cycles (settling run) | 1.48 ps | 1.98 ps | 1.49 ps | 2.02 ps | 2.95 ps | 1.93 ps |
+| Static offset (settling run) | −1.42 ps | −1.55 ps | −1.46 ps | −1.95 ps | −2.51 ps | −1.89 ps |
+| Drift over the lock window (settling run) | 0.045 ps | 0.354 ps | 0.049 ps | 0.043 ps | 0.360 ps | 0.050 ps |
+| Start error (ten-cycle run) | 184.4 ps | 182.8 ps | 185.4 ps | 184.6 ps | 182.9 ps | 185.5 ps |
+| Model against transistors, phase step (ten-cycle run) | 2.6% | 8.4% | 5.1% | 2.5% | 8.3% | 5.1% |
+| Miscounts, wrong corrections (ten-cycle run) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| Power (ten-cycle run) | 1.83 mW | 1.41 mW | 2.38 mW | 1.85 mW | 1.43 mW | 2.40 mW |
+| Stub edge, duty error (ten-cycle run) | 14.1 ps, 0.75% | 21.5 ps, 0.64% | 10.1 ps, 0.85% | 14.1 ps, 0.77% | 21.5 ps, 0.71% | 10.1 ps, 0.79% |
+| Bias filter: step at release; drift to the run's end (ten-cycle run) | +0.10 mV; +0.02 µV | +0.08 mV; −0.11 µV | +0.14 mV; −1.5 µV | +0.10 mV; +0.02 µV | +0.08 mV; +0.14 µV | +0.13 mV; +1.5 µV |
+| Bias filter leakage, bypass open, no shunt (leakage run) | 2.8 pA | 5.9 pA | 1.6 pA | | | |
+| CPU-minutes: block runs, ten-cycle run, settling run; bench | 3.5, 4.3, 2.2; 10.9 | 3.5, 4.2, 2.0; 10.6 | 4.3, 4.4, 4.2; 13.9 | 4.5, 5.4, 3.0; 14.0 | 3.5, 3.8, 2.0; 10.2 | 4.1, 4.3, 3.9; 13.2 |
 
-Every row holds, the doubled-wire count and correction too. Against the CI run the static
-offsets read about 0.4 ps more negative, the loop filter's shunt gone; the ss, doubled-wire run
-(not a CI setting) comes to −2.51 ps of the ±3 ps. ff was not run after these changes.
+tt and ss ran at abbfda7, ff at 49b3dc6, which differs only in reading a settling run's collapsed
+step from its log: at ff the 12 ps settling run stopped with the time step too small at 10.7 ns,
+at the reference driver's input, and reran at 6 ps (`settling_step_retries` 1). Every row holds,
+the doubled-wire count and correction too. Against the CI run the static offsets read 0.3 to
+0.4 ps more negative, the loop filter's shunt gone; the ss, doubled-wire run (not a CI setting)
+comes to −2.51 ps of the ±3 ps. The crossings were not rerun.
 
 `make loop-whole CORNER=C DIVISOR=N` runs the whole transistor loop, 100 reference cycles past
 release and the 20-cycle window, as the bench `loop_whole`, which no row reads and CI does not
@@ -274,12 +278,12 @@ bench's settling run costs about 1.5 CPU-minutes more a run with chgtol 1e-16 an
 would need 108 to 128 of its 120 minutes; the loop bench is over its ceiling in both runs, the
 flow and the divider at ff by a hair in the release run (pending `ci_cpu` and `bench_cpu`).
 
-Since abbfda7 the loop bench reads 10.2 to 14.0 CPU-minutes a run (tt, ss and both with doubled
-wires, single runs beside other simulations), within its ceiling of 16, against 18.8 for the
-same setting at e7a5aa2 on this machine: KLU and the ring bench's nodesets on the bias nodes in
-its ring, fit and loop decks (a third of each ring run was gmin stepping), ring runs sized from
-the frequency, and 12 ps steps in the settling run (design notes, Loop bench at any N). CI has not
-run it yet.
+Since abbfda7 the loop bench reads 10.2 to 14.0 CPU-minutes a run (tt, ss, ff and each with
+doubled wires, single runs beside other simulations), within its ceiling of 16, against 18.8 for
+tt with doubled wires at e7a5aa2 on this machine: KLU and the ring bench's nodesets on the bias
+nodes in its ring, fit and loop decks (a third of each ring run was gmin stepping), ring runs
+sized from the frequency, and 12 ps steps in the settling run where they hold (6 ps at ff) (design
+notes, Loop bench at any N). CI has not run it yet.
 
 ### Release
 
