@@ -88,7 +88,7 @@ Np y a vdd vdd pmos_rvt l=20n nfin=4
 * an operating point. Preset holds these nodes through the operating point
 rno_shunt_vctrl xpll.vctrl 0 -1.11111e8
 rno_shunt_zero xpll.xfilter.zero 0 -3.33333e8
-rno_shunt_bias xpll.xring.bias_ring 0 -5e8
+rno_shunt_bias xpll.xring.bias_ring 0 -3.33333e8
 * KLU and the bias nodes guided to their running state cut the operating point's gmin stepping
 .options klu
 .nodeset v(xpll.nbias)=0.35 v(xpll.pbias)={vdd-0.35}

@@ -34,6 +34,9 @@ C {lab_wire.sym} 20 -715 0 0 {name=l4 lab=replica_source}
 C {lab_pin.sym} 20 -620 0 0 {name=l5 lab=vss}
 T {0.22 V of degeneration at 120 uA} -280 -680 0 0 0.15 0.15 {}
 C {res.sym} 240 -760 0 0 {name=R2 value="\{10meg*rscale\}" m=1}
+C {nfet.sym} 520 -760 0 0 {name=N3 model=nmos_rvt l=20n nfin=4}
+C {lab_pin.sym} 500 -760 0 0 {name=l6 lab=preset}
+C {lab_pin.sym} 560 -760 0 1 {name=l7 lab=vss}
 C {pfet.sym} 840 -760 2 1 {name=N4 model=pmos_rvt l=20n nfin=24}
 C {lab_pin.sym} 820 -760 0 0 {name=l8 lab=preset_b}
 C {lab_pin.sym} 880 -760 0 1 {name=l9 lab=vdd}
@@ -47,9 +50,9 @@ C {capa.sym} 1000 -640 0 0 {name=C1 value="\{4p*cscale\}" m=1}
 C {lab_pin.sym} 1000 -590 0 0 {name=l14 lab=vss}
 T {R2: filter corner 4 kHz; noise of R2 falls as 1/f above it} 100 -665 0 0 0.15 0.15 {}
 T {C1: with R2, the kT/C floor and the leakage across R2 meet here} 100 -650 0 0 0.15 0.15 {}
-T {N4: nfin 24, about 1.5 kOhm near 0.55 V, so C1 settles in 100 ns at ss; 8 fins took 140 ns} 100 -635 0 0 0.15 0.15 {}
-T {N4 alone: replica sits at 0.52 to 0.58 V, where an nmos gated at vdd has 0.09 to 0.15 V of drive;} 100 -620 0 0 0.15 0.15 {}
-T {the nmos of the first bypass passed nothing and, off, leaked 8 pA of GIDL into bias_ring at ss} 100 -605 0 0 0.15 0.15 {}
+T {N3: bypass, rvt so it leaks little across R2 when hot} 100 -635 0 0 0.15 0.15 {}
+T {N3 passes little: 0.09 to 0.15 V of drive at the replica's 0.52 to 0.58 V; kept, since without it the ring bench's operating point fails at ss and ff} 100 -605 0 0 0.15 0.15 {}
+T {N4: nfin 24, about 1.5 kOhm near 0.55 V, so C1 settles in 100 ns at ss; 8 fins took 140 ns} 100 -620 0 0 0.15 0.15 {}
 N -300 -880 -20 -880 {lab=pbias}
 N 20 -940 20 -910 {lab=vdd}
 N 20 -880 40 -880 {lab=vdd}
@@ -68,13 +71,16 @@ N 120 -820 240 -820 {lab=replica}
 N 240 -820 540 -820 {lab=replica}
 N 540 -820 860 -820 {lab=replica}
 N 240 -820 240 -790 {lab=replica}
+N 540 -820 540 -790 {lab=replica}
 N 860 -820 860 -790 {lab=replica}
 N 240 -730 240 -700 {lab=bias_ring}
+N 540 -730 540 -700 {lab=bias_ring}
 N 860 -730 860 -700 {lab=bias_ring}
 N 240 -700 540 -700 {lab=bias_ring}
 N 540 -700 700 -700 {lab=bias_ring}
 N 700 -700 860 -700 {lab=bias_ring}
 N 860 -700 1000 -700 {lab=bias_ring}
+N 540 -760 560 -760 {lab=vss}
 N 860 -760 880 -760 {lab=vdd}
 N -300 -980 620 -980 {lab=preset}
 N 620 -980 620 -920 {lab=preset}

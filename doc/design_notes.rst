@@ -947,16 +947,17 @@ simulations on the 8-core machine, so their CPU reads high.
   −1.55 and −1.46 ps at tt, ss and ff; −1.95, −2.51 and −1.89 ps with doubled wires). The
   crossings were not rerun; the thinnest, ss at −40 C with doubled wires, read −2.75 ps against
   ±3 ps with the shunt.
-- **Bypass nmos with no gate drive (RV-26, mended).** The filter's bypass passes the replica at
-  0.52 to 0.58 V, so its nmos, gated at vdd, had 0.09 to 0.15 V of gate drive and passed nothing,
-  and off it leaked 8.4 pA of GIDL into the filter node at ss, over half of the node's 15.1 pA
-  (operating points with no shunt on the cells of e7a5aa2). Fix: the pmos alone. The node leaks
-  5.9 pA at ss and 4.4 pA at ff, 125 C, 0.665 V, mostly the gate current of the fixed starve
-  device (leakage deck). The ring bench at tt reads as before (coverage 2.56 to 8.23 GHz, overlap
-  12.2%); the model bench at ss reads ``bias_start_ns`` 81.3 against 77.6, ``bypass_step_pct``
-  0.003 against 0.001 and ``bypass_drift_pct`` −0.016 against −0.031, with jitter 2.02 ps as
-  before (both on the cells of f4b048e, which later commits keep, against a model bench run on the
-  cells of e7a5aa2). The bias start stays 19 ns inside the controller's 100 ns wait.
+- **Bypass nmos with no gate drive (RV-26, tried, not kept).** The filter's bypass passes the
+  replica at 0.52 to 0.58 V, so its nmos, gated at vdd, has 0.09 to 0.15 V of gate drive and passes
+  little, and off it leaks 8.4 pA of GIDL into the filter node at ss, over half of the node's
+  15.1 pA (operating points with no shunt on the cells of e7a5aa2). Tried: the pmos alone. The
+  node then leaks 5.9 pA at ss and 4.4 pA at ff, 125 C, 0.665 V; the ring bench at tt and the model
+  bench at ss read as before (``bias_start_ns`` 81.3 against 77.6). In the clean-clone CI run at
+  bcc4a45 the ring bench then found no operating point at ss (its band sweep) and at ff (its noise
+  deck), where every earlier CI run had. Fix for now: the nmos is kept, with the reason beside it;
+  the loop deck takes three shunts off the bias filter's net again. The whole runs at N = 16 and 24
+  were made on the pmos-alone ring; the nmos's 8.4 pA at ss would add about 0.006 ps of static
+  offset there (the leakage hand calculation in the README). The bypass's drive stays open (RV-26).
 - **Start edge from the fit run (tried, not kept).** Taking the loop runs' start edge from the fit
   run would save the first-edge run, but the fit's divider, on the same ring at the same control,
   reloaded one ring cycle apart from the loop's at ss: the ten-cycle run started 16 ps out where

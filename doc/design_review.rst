@@ -390,7 +390,8 @@ transistor loop outside CI, and RV-28 to RV-32 from reading the changed plan onc
      - Preset time constant measured by the model bench; the latency's dependence on the
        prescaler's state stated; ``.noise`` of the detector's flip-flops and reset path; the
        search checker mended; tables of the released ring at tt, ss and ff from a committed
-       script; the bypass nmos removed; the comment mended.
+       script; the bypass nmos kept (the pmos alone failed the ring bench's operating point at ss and
+       ff); the comment mended.
      - Model bench figures ``preset_tau_ns`` and ``jitter_detector_ps``; logic bench cases of
        disable and reset in a search and a relock; row jitter
    * - RV-27

@@ -273,11 +273,11 @@ def test_retry_takes_the_wider_shunt_off_the_bias_filter(tmp_path, monkeypatch):
     loop.run_deck("benches/loop.sp", tmp_path, {}, name="loop.sp")
     first, retry = decks
     # the removal follows the shunt, a tenth of it
-    assert re.search(r"^rno_shunt_bias xpll\.xring\.bias_ring 0 -5e8$", first, re.MULTILINE)
-    assert re.search(r"^rno_shunt_bias xpll\.xring\.bias_ring 0 -5e\+07$", retry, re.MULTILINE)
+    assert re.search(r"^rno_shunt_bias xpll\.xring\.bias_ring 0 -3.33333e8$", first, re.MULTILINE)
+    assert re.search(r"^rno_shunt_bias xpll\.xring\.bias_ring 0 -3.33333e\+07$", retry, re.MULTILINE)
     assert ".options rshunt=1e8" in retry and "rshunt=1e9" not in retry
     # the leakage run takes the same removal, at the ring's own level
-    assert loop.bias_unshunt() == "rno_shunt_bias xring.bias_ring 0 -5e8\n"
+    assert loop.bias_unshunt() == "rno_shunt_bias xring.bias_ring 0 -3.33333e8\n"
 
 
 def test_bias_drift_after_release():

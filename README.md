@@ -108,7 +108,7 @@ ten-cycle, settling and whole runs in reference cycles.
 The convergence shunt (`rshunt`, on every node for the TSPC nodes' operating point) is taken off
 the ring's bias filter and the loop filter's two nodes in the loop decks, by resistors of minus the
 shunt over each net's count of nodes: ngspice puts the shunt on the transistors' internal source
-and drain nodes too, so vctrl carries nine, the filter's zero node three and the bias filter two.
+and drain nodes too, so vctrl carries nine, the filter's zero node three and the bias filter three.
 The bench checks each count against the netlist and the bias filter's in an operating point, and
 the runs print the bias filter's step at release and its drift after it (design notes, Loop bench
 at any N). On the bias filter the shunt drew about 1 nA once the bypass opened, and on the loop
