@@ -621,49 +621,75 @@ Each plot is drawn by a make target from the run folder named in its title; the 
 Whole transistor loop
 ---------------------
 
-The electrical table's loop rows come from the split form. The whole transistor loop, 400 ns past
-release and the 20-cycle window, is the bench ``loop_whole`` (``make loop-whole CORNER=C``), run
-outside CI at 3ae7fe2 (schematic, N = 24, ``wire_div`` 1, one run a corner):
+The electrical table's loop rows come from the split form. The whole transistor loop, 100
+reference cycles past release and the 20-cycle window, is the bench ``loop_whole`` (``make
+loop-whole CORNER=C DIVISOR=N``), run outside CI at f3bce6a (schematic, ``wire_div`` 1, six runs
+side by side), with no convergence shunt on the ring's bias filter or the loop filter. Its ring
+has the bypass pmos alone; the released ring keeps the nmos beside it (see Known limits).
 
 .. list-table::
    :header-rows: 1
 
    * - Whole transistor run
-     - tt
-     - ss
-     - ff
+     - tt, N = 16
+     - tt, N = 24
+     - ss, N = 16
+     - ss, N = 24
+     - ff, N = 16
+     - ff, N = 24
    * - Lock error, last 20 reference cycles
-     - 0.73 ps
-     - 0.60 ps
-     - 1.24 ps
+     - 0.36 ps
+     - 0.32 ps
+     - 0.44 ps
+     - 0.25 ps
+     - 0.93 ps
+     - 0.90 ps
    * - Static offset (mean over the window)
-     - +0.73 ps
-     - +0.57 ps
-     - +1.23 ps
+     - −0.36 ps
+     - −0.31 ps
+     - −0.40 ps
+     - −0.25 ps
+     - −0.93 ps
+     - −0.89 ps
    * - Drift over the window
-     - 0.001 ps
-     - 0.037 ps
      - 0.002 ps
-   * - Step error against the model
-     - 4.3%
-     - 10.5%
-     - 5.8%
+     - 0.009 ps
+     - 0.034 ps
+     - 0.003 ps
+     - 0.001 ps
+     - 0.001 ps
+   * - Start error
+     - 184.7 ps
+     - 184.5 ps
+     - 182.6 ps
+     - 15.8 ps (failed)
+     - 185.4 ps
+     - 185.1 ps
    * - Miscounts, wrong corrections
      - 0, 0
      - 0, 0
      - 0, 0
-   * - Power
-     - 1.82 mW
-     - 1.41 mW
-     - 2.37 mW
+     - 0, 1 (no step)
+     - 0, 0
+     - 0, 0
+   * - Step error against the model
+     - 6.0%
+     - 4.7%
+     - 4.6%
+     - no step
+     - 7.9%
+     - 6.1%
    * - CPU-minutes (whole bench)
-     - 61.9
-     - 62.4
-     - 63.8
+     - 56.0
+     - 58.0
+     - 56.2
+     - 55.6
+     - 56.2
+     - 58.8
 
-Every lock row holds on the whole loop at the three corners. The bench's 1 GOhm convergence shunt
-drains the ring's bias-filter node once the bypass opens, so the whole runs follow a slowly
-drifting ring; see the README's *Results*.
+Every lock figure is met in all six runs. At ss, N = 24 the start failed: the bench took its
+start edge from its fit run, whose divider reloaded one ring cycle apart, so the step was 15.8 ps;
+the loop bench now takes the start edge from the loop deck. See the README's *Results*.
 
 Doubled divider wires
 ---------------------

@@ -166,10 +166,12 @@ error on a 0.54 V node (the node's own leakage moves it by −0.7 µV in the run
 shunt moved it by −2.05 mV over 560 ns on 100 MOhm and −0.21 mV on 1 GOhm (the design review's
 short deck).
 
-The whole runs at N = 16 and 24 at tt, ss and ff on the released cells (`make loop-whole CORNER=C
-DIVISOR=N` at f3bce6a, whose cells are this release's and whose loop bench is 5ad6b4e's, before
-the start-edge mend of abbfda7; schematic, `wire_div` 1, the six runs side by side with other
-simulations on the 8-core machine, 103 to 106 minutes of wall time each):
+The whole runs at N = 16 and 24 at tt, ss and ff (`make loop-whole CORNER=C DIVISOR=N` at
+f3bce6a, schematic, `wire_div` 1, the six runs side by side with other simulations on the 8-core
+machine, 103 to 106 minutes of wall time each). Their cells are this release's but for the ring's
+bias-filter bypass, which had the pmos alone (the release keeps the nmos beside it, whose 8.4 pA
+of leakage at ss is worth about 0.006 ps of static offset by the hand calculation below), and
+their loop bench is 5ad6b4e's, before the start-edge mend of abbfda7:
 
 | Whole transistor run | tt, N = 16 | tt, N = 24 | ss, N = 16 | ss, N = 24 | ff, N = 16 | ff, N = 24 |
 |---|---|---|---|---|---|---|
