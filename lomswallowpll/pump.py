@@ -545,7 +545,19 @@ def window_run(folder, name, errors):
     reads about 3 ps less slack than the later ones at tt."""
     target = subfolder(folder, name)
     (target / "feedback.spice").write_text(feedback_source([0.0, *errors]))
-    return window_cycles(spice.run(WINDOW_DECK, target, {}, name=f"{name}.sp"), [0.0, *errors])[1:]
+    try:
+        results = spice.run(WINDOW_DECK, target, {}, name=f"{name}.sp")
+    except spice.BenchError:
+        # the time step collapsed at the reference driver's edge at ff in the clean-clone CI run at
+        # 6661fdf: rerun at chgtol 1e-16, as the lock runs do
+        log = target / f"{name}.log"
+        if not log.exists() or "timestep too small" not in log.read_text().lower():
+            raise
+        deck = target / f"source_{name}.sp"
+        lines = (Path(spice.ROOT) / WINDOW_DECK).read_text().splitlines(keepends=True)
+        deck.write_text(lines[0] + CAREFUL_LINE + "".join(lines[1:]))
+        results = spice.run(deck.resolve(), target, {}, name=f"careful_{name}.sp")
+    return window_cycles(results, [0.0, *errors])[1:]
 
 
 def window_flips(run_cycles, guess, tolerance=WINDOW_TOLERANCE, points=WINDOW_POINTS, runs=WINDOW_RUNS,

@@ -539,3 +539,23 @@ def test_a_run_that_stalls_at_chgtol_too_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(pump.spice, "run", run)
     with pytest.raises(BenchError, match="too small"):
         pump.lock_run(tmp_path, "* cells\n", 18, 0, 0.0, "stalled")
+
+
+def test_a_window_run_that_stalls_reruns_at_chgtol(tmp_path, monkeypatch):
+    from lomswallowpll import pump
+
+    for item in ("header.spice", ".spiceinit", "cells.spice"):
+        (tmp_path / item).write_text("* empty\n")
+    decks = []
+
+    def run(deck, folder, params=None, timeout=None, name=None):
+        decks.append(Path(deck).read_text())
+        if len(decks) == 1:
+            (Path(folder) / name).with_suffix(".log").write_text("doAnalyses: TRAN:  Timestep too small\n")
+            raise pump.spice.BenchError("ngspice exited 1")
+        return {}
+
+    monkeypatch.setattr(pump.spice, "run", run)
+    monkeypatch.setattr(pump, "window_cycles", lambda results, errors: list(errors))
+    assert pump.window_run(tmp_path, "window_references", [10e-12]) == [10e-12]
+    assert pump.CAREFUL_LINE not in decks[0] and pump.CAREFUL_LINE in decks[1]
