@@ -19,19 +19,16 @@ ref_in ─▶ PFD ─UP/DN─▶ CP ─▶ filter ─vctrl─▶ ring + bank ─
 
 ## Results
 
-The release: cells drawn as schematics, the ring at four times its first sizes for noise, the
-divider's first period mended, and the controller through the stock OpenROAD flow. On the
-schematic, at N = 24 for the loop rows. "CI run" is `.ci/run` in a clean clone of this project at
-commit 9451d62, with an empty HOME, run alone on an 8-core machine; it ended **SIGNOFF PASS**
-(30 of 30 rows, 4 of 4 faults caught) and pytest passed 499 tests. Model rows come from the
-phase-domain model fed by the model bench's block runs at the corner; every other row from
-transistors. The model rows are from the model bench at f1fd09e, run corner by corner beside
-other benches on the same machine, with the ring's measured control input, the measured preset
-time constant, the detector's noise and the coarse first search decisions. The loop rows come
-from the loop bench's split form: lock error, drift and static offset from its settling run,
-where only the ring and the divider are stand-ins fitted at the corner and the detector, pump,
-filter and bias are transistors; the other loop rows from its run of ten reference cycles of the
-whole transistor loop.
+The design as it stands: cells drawn as schematics, the ring at four times its first sizes for
+noise, the detector with its lock window, and the controller with the phase lock rule and the
+watchdogs through the stock OpenROAD flow. On the schematic, at N = 24 for the loop rows. "CI run"
+is `.ci/run` in a clean clone of this project at commit CI_COMMIT, with an empty HOME, on an
+8-core machine; CI_RESULT Model rows come from the phase-domain model fed by the model bench's
+block runs at the corner, with the ring's measured control input and preset time constant; every
+other row from transistors. The loop rows come from the loop bench's split form: lock error,
+drift and static offset from its settling run, where only the ring and the divider are stand-ins
+fitted at the corner and the detector, pump, filter and bias are transistors; the other loop rows
+from its run of ten reference cycles of the whole transistor loop.
 
 | Row | Specification | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -81,7 +78,16 @@ corner, outside CI; see *Lock window*):
 | Lock window W less the reading's mean and four standard deviations over ten seeds | ≥ 0 | 26.6 ps | 39.4 ps | 12.5 ps | 25.3 ps |
 | Lock window misreads on nominal devices | 0 | 0 | 0 | 0 | 0 |
 
-LOCKRULE_PLACEHOLDER
+`locked` is judged on phase (architecture, Lock detection): 24 consecutive cycles inside the
+detector's window W with no slip of the edge count, and it drops after 4 cycles outside 2W or a
+move of two counts from the count at lock. The model rows above run that rule with the window's
+reading at lock four standard deviations off, the worse sign, from the register table's window
+table (pump bench at 895644b, schematic: W 76.7, 108.8 and 54.8 ps, reading −3.6 ± 11.6,
+−4.2 ± 16.3 and −4.2 ± 9.5 ps at tt, ss and ff). The window's margin holds at the ss, −40 C
+crossing too: W 89.0 ps against a bound of 63.7 ps (pump bench at 895644b, `--corner ss --at
+temp=-40`, outside CI). Ten seeds pin the reading's spread only to about ±25%: on another draw of
+ten seeds the bound at tt read 79 ps against W of 77 ps (design notes, Lock window), so the
+window's margin is thinner than the row shows.
 
 The whole transistor run is too long for CI: after a 184 ps phase step the loop creeps back with the
 tail of the filter's zero (R × C1 = 64 ns) and needs about 280 ns to settle, 35 to 40 CPU-minutes
@@ -291,7 +297,11 @@ settling run at `wire_div` 2; both came from the settling deck's charge toleranc
 30f44d0 (design notes), and every loop row above is from the mended deck. The thinnest margin is
 the static offset at ss, −40 C with doubled wires, −2.75 ps against ±3 ps; about 1 ps of every
 loop offset is the edge-rate skew between the bench's reference driver and `div_out` (design
-notes).
+notes). The loop crossings were run before the convergence shunt came off the loop filter and the
+ring's bias filter; the thinnest of them, ss at −40 C with doubled wires, run again after (`signoff
+sim signoff/lomswallowpll.toml loop --corner ss --at temp=-40 --at wire_div=2` at ba7f8c4's
+parent 6661fdf, schematic, beside the CI run), reads a static offset of −2.61 ps and a lock error
+of 3.08 ps, every loop row met; the other crossings were not run again.
 
 ### CPU time
 
