@@ -325,8 +325,8 @@ together with its doubled wire loads.
      - minor
      - The main command draws its plot and prints the rows whatever they read, then exits with
        the simulation's status.
-     - ``make loop`` run on a clean clone, again at ded8c16 with an empty HOME: it draws its plot
-       and prints the rows, then exits with the simulation's status (0)
+     - ``make loop`` run on a clean clone, again at ded8c16 and at 6661fdf with an empty HOME: it
+       draws its plot and prints the rows, then exits with the simulation's status (0)
 
 Review of the calibrated loop
 -----------------------------
