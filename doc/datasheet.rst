@@ -582,7 +582,7 @@ as the window sees it, its own mismatch included:
 Plots
 -----
 
-Each plot is drawn by a make target from the run folder named in its title; the lock transient from the CI run at 9451d62, the tuning curves, relock and spur from the CI run at 22fc3af (the same cells and the same figures), and the phase noise from the model bench at ss at 511c4a1.
+Each plot is drawn by a make target from the run folder named in its title; the lock transient from ``make loop`` in a clean clone at 6661fdf (lock error 1.12 ps at tt), the tuning curves, relock and spur from the CI run at 22fc3af (the same cells and the same figures), and the phase noise from the model bench at ss at 511c4a1.
 
 .. figure:: tuning.png
    :width: 90%
