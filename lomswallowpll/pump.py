@@ -17,6 +17,8 @@ RING_DECK = "benches/pump_ring.sp"
 CURRENT_DECK = "benches/pump_current.sp"
 PRESET_DECK = "benches/pump_preset.sp"
 WINDOW_DECK = "benches/pump_window.sp"
+WINDOW_METHOD = "method=trap"
+WINDOW_FALLBACK = "method=gear"
 
 REFERENCE = 250e6
 DIVISORS = (16, 20, 24)
@@ -549,14 +551,16 @@ def window_run(folder, name, errors):
         results = spice.run(WINDOW_DECK, target, {}, name=f"{name}.sp")
     except spice.BenchError:
         # the time step collapsed at the reference driver's edge at ff in the clean-clone CI run at
-        # 6661fdf: rerun at chgtol 1e-16, as the lock runs do
+        # ba7f8c4, with chgtol 1e-16 as well: rerun with gear, which runs through (34 CPU-s)
         log = target / f"{name}.log"
         if not log.exists() or "timestep too small" not in log.read_text().lower():
             raise
+        text = (Path(spice.ROOT) / WINDOW_DECK).read_text()
+        if WINDOW_METHOD not in text:
+            raise
         deck = target / f"source_{name}.sp"
-        lines = (Path(spice.ROOT) / WINDOW_DECK).read_text().splitlines(keepends=True)
-        deck.write_text(lines[0] + CAREFUL_LINE + "".join(lines[1:]))
-        results = spice.run(deck.resolve(), target, {}, name=f"careful_{name}.sp")
+        deck.write_text(text.replace(WINDOW_METHOD, WINDOW_FALLBACK))
+        results = spice.run(deck.resolve(), target, {}, name=f"gear_{name}.sp")
     return window_cycles(results, [0.0, *errors])[1:]
 
 

@@ -541,7 +541,7 @@ def test_a_run_that_stalls_at_chgtol_too_fails(tmp_path, monkeypatch):
         pump.lock_run(tmp_path, "* cells\n", 18, 0, 0.0, "stalled")
 
 
-def test_a_window_run_that_stalls_reruns_at_chgtol(tmp_path, monkeypatch):
+def test_a_window_run_that_stalls_reruns_with_gear(tmp_path, monkeypatch):
     from lomswallowpll import pump
 
     for item in ("header.spice", ".spiceinit", "cells.spice"):
@@ -558,4 +558,4 @@ def test_a_window_run_that_stalls_reruns_at_chgtol(tmp_path, monkeypatch):
     monkeypatch.setattr(pump.spice, "run", run)
     monkeypatch.setattr(pump, "window_cycles", lambda results, errors: list(errors))
     assert pump.window_run(tmp_path, "window_references", [10e-12]) == [10e-12]
-    assert pump.CAREFUL_LINE not in decks[0] and pump.CAREFUL_LINE in decks[1]
+    assert "method=gear" not in decks[0] and "method=gear" in decks[1] and "method=trap" not in decks[1]
