@@ -22,8 +22,14 @@ ref_in ─▶ PFD ─UP/DN─▶ CP ─▶ filter ─vctrl─▶ ring + bank ─
 The design as it stands: cells drawn as schematics, the ring at four times its first sizes for
 noise, the detector with its lock window, and the controller with the phase lock rule and the
 watchdogs through the stock OpenROAD flow. On the schematic, at N = 24 for the loop rows. "CI run"
-is `.ci/run` in a clean clone of this project at commit CI_COMMIT, with an empty HOME, on an
-8-core machine; CI_RESULT Model rows come from the phase-domain model fed by the model bench's
+is `.ci/run` in a clean clone of this project at commit ba7f8c4, with an empty HOME, on an
+8-core machine, with other runs beside it. It did not end green: 35 of the 38 rows passed at
+every corner, and the three rows of the pump bench at ff (reference_spur, window_margin,
+window_misreads) got no value, since the lock window's deck at ff stopped with its time step too
+small, with chgtol 1e-16 too. We mended that at 33f9232 (a stalled window run reruns with gear);
+the pump bench at ff then meets all three rows (`signoff sim signoff/lomswallowpll.toml pump
+--corner ff` at 33f9232, schematic), and the ff column of those rows comes from that run. A
+clean-clone CI run of the mended tree has not been made yet. Model rows come from the phase-domain model fed by the model bench's
 block runs at the corner, with the ring's measured control input and preset time constant; every
 other row from transistors. The loop rows come from the loop bench's split form: lock error,
 drift and static offset from its settling run, where only the ring and the divider are stand-ins
@@ -36,25 +42,25 @@ from its run of ten reference cycles of the whole transistor loop.
 | Band overlap | ≥ 3% | 12.2% | 9.9% | 13.6% | Ring bench, CI run |
 | Division, every N, 1.0 to 7.2 GHz (miscounts) | 0 | 0 | 0 | 0 | Divider bench, CI run |
 | Division, doubled divider wires | 0 | 0 | 0 | 0 | Divider bench, CI run |
-| Division at the ring's fastest frequency | 0 | 0 (8.37 GHz) | 0 (7.17 GHz) | 0 (9.35 GHz) | Divider bench, CI run |
-| Bandwidth (MHz, worst over N) | 8 to 16 | 11.19 to 11.61 | 9.42 to 10.32 | 12.06 to 12.49 | Model bench (model), f1fd09e |
-| Phase margin (worst over N) | ≥ 55° | 62.1° | 63.9° | 58.6° | Model bench (model), f1fd09e |
-| Cold lock, band search included | ≤ 2 µs (stretch 1 µs) | 0.93 µs | 0.98 µs | 0.88 µs | Model bench (model), f1fd09e |
-| Relock, worst ordered pair of N | ≤ 400 ns | 232 ns | 284 ns | 184 ns | Model bench (model), f1fd09e |
-| Random jitter at 6 GHz, estimate | ≤ 5 ps (stretch 4 ps) | 1.68 ps | 2.08 ps | 1.40 ps | Model bench (model, from simulated sensitivities and device noise), f1fd09e |
-| Reference spur, worst of N = 16, 20, 24 and 10 seeds | ≤ −35 dBc | −59.8 dBc | −55.6 dBc | −58.3 dBc | Pump bench, CI run |
+| Division at the ring's fastest frequency | 0 | 0 | 0 | 0 | Divider bench, CI run |
+| Bandwidth (MHz, worst over N) | 8 to 16 | 11.19 to 11.61 | 9.42 to 10.32 | 12.06 to 12.49 | Model bench (model), CI run |
+| Phase margin (worst over N) | ≥ 55° | 62.1° | 63.9° | 58.6° | Model bench (model), CI run |
+| Cold lock, band search included | ≤ 2 µs (stretch 1 µs) | 0.93 µs | 0.98 µs | 0.88 µs | Model bench (model), CI run |
+| Relock, worst ordered pair of N | ≤ 400 ns | 232 ns | 284 ns | 184 ns | Model bench (model), CI run |
+| Random jitter at 6 GHz, estimate | ≤ 5 ps (stretch 4 ps) | 1.69 ps | 2.09 ps | 1.41 ps | Model bench (model, from simulated sensitivities and device noise), CI run |
+| Reference spur, worst of N = 16, 20, 24 and 10 seeds | ≤ −35 dBc | −59.7 dBc | −55.1 dBc | −59.6 dBc | Pump bench, CI run |
 | Power at 6 GHz | ≤ 14 mW at tt | 1.83 mW | 1.41 mW | 2.38 mW | Loop bench, ten-cycle run, CI run |
 | Start error of the loop run | ≥ 150 ps | 184.5 ps | 182.8 ps | 185.5 ps | Loop bench, ten-cycle run, CI run |
-| Lock error, last 20 reference cycles | ≤ 10 ps | 1.13 ps | 1.61 ps | 1.14 ps | Loop bench, settling run, CI run |
-| Lock error, doubled divider wires | ≤ 10 ps at tt | 1.66 ps | | | Loop bench, settling run, CI run |
-| Model against transistors, phase step | ≤ 20% | 2.4% | 8.4% | 4.8% | Loop bench, ten-cycle run, CI run |
-| Logic bench failures | 0 | 0 | | | Logic bench, CI run |
-| Outputs unknown after reset | 0 | 0 | | | Logic bench, CI run |
-| Logic setup slack, slow and fast corners with 5% derates | ≥ 0 | 0.617 ns | | | Flow bench, routed controller, CI run |
-| Logic hold slack, slow and fast corners with 5% derates | ≥ 0 | 0.015 ns | | | Flow bench, routed controller, CI run |
-| Logic routing: DRC and antenna violations | 0 | 0 | | | Flow bench, CI run |
+| Lock error, last 20 reference cycles | ≤ 10 ps | 1.12 ps | 1.50 ps | 1.12 ps | Loop bench, settling run, CI run |
+| Lock error, doubled divider wires | ≤ 10 ps at tt | 1.62 ps |  |  | Loop bench, settling run, CI run |
+| Model against transistors, phase step | ≤ 20% | 2.8% | 7.9% | 5.8% | Loop bench, ten-cycle run, CI run |
+| Logic bench failures | 0 | 0 |  |  | Logic bench, CI run |
+| Outputs unknown after reset | 0 | 0 |  |  | Logic bench, CI run |
+| Logic setup slack, slow and fast corners with 5% derates | ≥ 0 | 0.436 ns |  |  | Flow bench, routed controller, CI run |
+| Logic hold slack, slow and fast corners with 5% derates | ≥ 0 | 0.018 ns |  |  | Flow bench, routed controller, CI run |
+| Logic routing: DRC and antenna violations | 0 | 0 |  |  | Flow bench, CI run |
 | Stub edge (stretch) | ≤ 25 ps | 14.1 ps | 21.5 ps | 10.1 ps | Loop bench, ten-cycle run, CI run |
-| Duty error (stretch) | ≤ 5% | 0.77% | 0.63% | 0.82% | Loop bench, ten-cycle run, CI run |
+| Duty error (stretch) | ≤ 5% | 0.74% | 0.64% | 0.73% | Loop bench, ten-cycle run, CI run |
 
 The stretch row for cold lock (1 µs) is met at every corner (0.88 to 0.98 µs) with four coarse
 search decisions of 10 divider edges; in the CI run at 9451d62, with every decision at 32 edges,
@@ -64,19 +70,17 @@ Rows of our own configuration, from the same runs:
 
 | Row | Limit | tt | ss | ff | tt, doubled wires |
 |---|---|---|---|---|---|
-| Static offset, mean over the lock window (settling run) | ±3 ps | −1.06 ps | −1.16 ps | −1.13 ps | −1.61 ps |
-| Drift over the lock window (settling run) | ≤ 2 ps | 0.047 ps | 0.369 ps | 0.027 ps | 0.030 ps |
+| `locked` after power-up, worst N (model, window reading 4 sigma off) | ≤ 2 µs | 0.98 µs | 1.00 µs | 0.97 µs |  |
+| `locked` after an N change, worst ordered pair (model, 4 sigma off) | ≤ 400 ns | 284 ns | 304 ns | 272 ns |  |
+| Lock window W less the reading's mean and 4 sigma over ten seeds (pump bench) | ≥ 0 | 27.1 ps | 39.4 ps | 13.0 ps |  |
+| Lock window misreads, nominal detector (pump bench) | 0 | 0 | 0 | 0 |  |
+| Filter C1 / (C2 + ring input + wire) (filter bench) | ≥ 40 | 40.8 | 41.2 | 40.3 |  |
+| Preset switch, vmid to vctrl (filter bench) | ≤ 600 Ohm | 240 Ohm | 343 Ohm | 162 Ohm |  |
+| Static offset, mean over the lock window (settling run) | ±3 ps | −1.03 ps | −1.08 ps | −1.09 ps | −1.55 ps |
+| Drift over the lock window (settling run) | ≤ 2 ps | 0.041 ps | 0.336 ps | 0.043 ps | 0.047 ps |
 | Ten-cycle count: divider intervals other than N ring cycles | 0 | 0 | 0 | 0 | 0 |
 | Ten-cycle run: first correction of the wrong sign | 0 | 0 | 0 | 0 | 0 |
 | Prescaler ceiling through the divider's buffer (GHz) | ≥ 10 (≥ 7.9 doubled, ss) | 20.5 | 15.1 (10.2 doubled) | 27.9 | |
-
-The lock window's rows came after that run; from the pump bench at 895644b (schematic, one run a
-corner, outside CI; see *Lock window*):
-
-| Row | Limit | tt | ss | ff | ss, −40 C |
-|---|---|---|---|---|---|
-| Lock window W less the reading's mean and four standard deviations over ten seeds | ≥ 0 | 26.6 ps | 39.4 ps | 12.5 ps | 25.3 ps |
-| Lock window misreads on nominal devices | 0 | 0 | 0 | 0 | 0 |
 
 `locked` is judged on phase (architecture, Lock detection): 24 consecutive cycles inside the
 detector's window W with no slip of the edge count, and it drops after 4 cycles outside 2W or a
@@ -305,46 +309,33 @@ of 3.08 ps, every loop row met; the other crossings were not run again.
 
 ### CPU time
 
-CPU minutes of each bench a run from the `cpu_minutes` that each prints: in the CI run at 9451d62
-(alone on 8 cores), and in brackets in the release run at ded8c16 (see *Release*), against the
-architecture's ceiling a run:
+CPU minutes of each bench a run, from the `cpu_minutes` that each prints, in the CI run at ba7f8c4
+(a clean clone, beside one whole transistor run, `make loop` in another clone for its first
+half hour, one loop crossing and one pump run on the 8-core machine, so it reads high), against
+the architecture's ceiling a run:
 
-| CPU-minutes | tt | ss | ff | Ceiling |
-|---|---|---|---|---|
-| Ring | 3.0 (2.3) | 3.3 (2.6) | 2.8 (2.2) | 3 |
-| Pump | 10.0 (7.7) | 8.6 (6.8) | 11.0 (9.0) | 9 |
-| Model | 9.8 (7.6); 6.1 at f1fd09e | 8.2 (6.3); 6.0 at f1fd09e | 12.9 (9.9); 7.1 at f1fd09e | 10 |
-| Loop | 19.0 (17.2); doubled wires 18.0 (16.5) | 19.7 (17.6) | 18.9 (17.0) | 16 |
-| Divider, at d2386a0 (see below) | 4.9; doubled 4.8 | 4.1; doubled 4.0 | 4.7; doubled 4.3 | 6 |
-| Prescaler | 2.4 (1.9) | 2.7 (2.0); doubled 2.5 (2.1) | 2.5 (1.9) | 2.5 |
-| Flow | 22.5 (21.0) | | | 20 |
-| Fault: loop gain (model bench) | 8.9 (7.6) | 7.4 (6.4) | 9.1 (9.3) | |
-| Fault: divider (prescaler bench) | 2.8 (2.1) | 2.8 (2.2) | 2.7 (2.7) | |
+| CPU-minutes | tt | ss | ff | tt, doubled wires | ss, doubled wires | ff, doubled wires | Ceiling |
+|---|---|---|---|---|---|---|---|
+| Ring | 2.6 | 2.9 | 2.4 |  |  |  | 3 |
+| Filter | 0.1 | 0.1 | 0.1 |  |  |  | (new) |
+| Pump | 9.2 | 8.7 | none (stopped) |  |  |  | 9, +1 for the window |
+| Model | 8.8 | 8.6 | 10.6 |  |  |  | 10 |
+| Loop | 18.1 | 17.9 | 20.5 | 17.7 |  |  | 16 |
+| Divider | 4.6 | 4.4 | 5.5 | 4.4 | 4.2 | 5.0 | 6 |
+| Prescaler | 2.3 | 2.3 | 2.5 |  | 2.6 |  | 2.5 |
+| Logic (once) | 0.5 | | | | | | 1 |
+| Flow (once) | 26.3 | | | | | | 20 |
 
-The divider line is from `signoff sim` runs of the divider bench at d2386a0, the six settings two
-at a time beside other runs on a shared 8-core machine (load 9 to 12), not from the CI run; ff
-without doubled wires holds a 7.2 GHz run that stalled and reran with the pulse clock. The bench
-before read 7.1, 6.9; 6.7, 6.3; 7.7, 7.8 in the CI run (5.0 to 6.1 in the release run); side by
-side with it on the shared machine the new one takes 17 to 26% less (tt 3.68 against 4.97, ss
-3.85 against 4.64, ff 5.28 against 6.38; design notes, CPU time).
-
-The CI run took 257 CPU-minutes (the user and system time of `.ci/run`: the build, pytest, and
-`signoff run` with its four faults) and 42 minutes of wall time; the release run's `signoff run`
-took 217 and 44 minutes, with other runs beside it for about half of that time. The review's
-clean-clone run of d9baebb read 211. The same bench on the same cells moves by 10 to 35% from run
-to run on this machine. Two changes since d9baebb move it: the divider fault runs the prescaler
-bench (7 to 8 CPU-minutes for three corners, where the divider bench took about 18), and the loop
-bench's settling run costs about 1.5 CPU-minutes more a run with chgtol 1e-16 and trtol 1 (4.1 to
-4.6). Against the architecture's budget of about 200 (aim 170) CI is over, and a 2-core machine
-would need 108 to 128 of its 120 minutes; the loop bench is over its ceiling in both runs, the
-flow and the divider at ff by a hair in the release run (pending `ci_cpu` and `bench_cpu`).
-
-Since abbfda7 the loop bench reads 10.2 to 14.0 CPU-minutes a run (tt, ss, ff and each with
-doubled wires, single runs beside other simulations), within its ceiling of 16, against 18.8 for
-tt with doubled wires at e7a5aa2 on this machine: KLU and the ring bench's nodesets on the bias
-nodes in its ring, fit and loop decks (a third of each ring run was gmin stepping), ring runs
-sized from the frequency, and 12 ps steps in the settling run where they hold (6 ps at ff) (design
-notes, Loop bench at any N). CI has not run it yet.
+The CI run took TOTAL CPU-minutes (the user and system time of `.ci/run`: the build, pytest,
+and `signoff run` with its four faults) and WALL minutes of wall time.
+The pump bench at ff has no figure in that run, since it stopped (above); its rerun at 33f9232
+took 11.7 CPU-minutes, beside the CI run, with its window runs rerun on gear. Every bench read
+high beside the other runs: single runs of the same benches earlier in this round, themselves
+beside other simulations, read loop 10.2 to
+14.0 (abbfda7), model 6.0 to 7.1 (f1fd09e), pump 5.6 to 6.8 (895644b) and divider 3.0 to 3.9
+(07c0676). The loop-gain fault now runs the filter bench (0.1 CPU-minutes a corner) where it ran
+the model bench (7.4 to 9.1). CI stays over the architecture's budget in this run (pending
+`ci_cpu` and `bench_cpu`); a run made alone is still to be recorded.
 
 ### Release
 
