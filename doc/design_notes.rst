@@ -946,7 +946,7 @@ simulations on the 8-core machine, so their CPU reads high.
   both nodes as off the bias filter. The static offsets move by 0.3 to 0.4 ps (loop bench: −1.42,
   −1.55 and −1.46 ps at tt, ss and ff; −1.95, −2.51 and −1.89 ps with doubled wires). The
   crossings were not rerun but the thinnest, ss at −40 C with doubled wires: −2.75 ps against
-  ±3 ps with the shunt, −2.61 ps without it (loop bench at 6661fdf, beside the CI run).
+  ±3 ps with the shunt, −2.61 ps without it (loop bench at c46aea5, beside the CI run).
 - **Bypass nmos with no gate drive (RV-26, tried, not kept).** The filter's bypass passes the
   replica at 0.52 to 0.58 V, so its nmos, gated at vdd, has 0.09 to 0.15 V of gate drive and passes
   little, and off it leaks 8.4 pA of GIDL into the filter node at ss, over half of the node's

@@ -303,8 +303,8 @@ the static offset at ss, −40 C with doubled wires, −2.75 ps against ±3 ps; 
 loop offset is the edge-rate skew between the bench's reference driver and `div_out` (design
 notes). The loop crossings were run before the convergence shunt came off the loop filter and the
 ring's bias filter; the thinnest of them, ss at −40 C with doubled wires, run again after (`signoff
-sim signoff/lomswallowpll.toml loop --corner ss --at temp=-40 --at wire_div=2` at ba7f8c4's
-parent 6661fdf, schematic, beside the CI run), reads a static offset of −2.61 ps and a lock error
+sim signoff/lomswallowpll.toml loop --corner ss --at temp=-40 --at wire_div=2` at c46aea5,
+whose cells and loop bench are 6661fdf's, schematic, beside the CI run), reads a static offset of −2.61 ps and a lock error
 of 3.08 ps, every loop row met; the other crossings were not run again.
 
 ### CPU time
