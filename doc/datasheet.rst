@@ -1015,7 +1015,7 @@ The pending list, ``signoff/pending``, holds our own rows and the parts not buil
 its reason:
 
 - ``bench_cpu``: benches over the architecture's ceiling a run in the clean-clone CI run at ba7f8c4, made beside one whole transistor run, make loop, a loop crossing and a pump run on the 8-core machine, so reading high: loop 17.7 to 20.5 against 16, flow 26.3 against 20, pump 8.7 to 9.2 (11.7 at ff in a rerun at 33f9232 with its gear fallback) against 10 with the window, model 10.6 at ff against 10; ring 2.4 to 2.9, divider 4.2 to 5.5, prescaler 2.3 to 2.6, filter 0.1, logic 0.5 within theirs; attempts on each bench: design notes, CPU time, Lock on phase and the model's inputs, Lock window, Loop bench at any N
-- ``ci_cpu``: missed after the recorded attempts: the clean-clone CI run at ba7f8c4 was made beside other runs (CI_TOTAL), and 257 CPU-minutes for .ci/run at 9451d62 alone, against the architecture's budget of about 200 to 210 (aim 170); a 2-core machine needs about 120 of its 120 minutes; this round's cuts: the loop-gain fault at the filter bench (about 22 CPU-minutes less than on the model bench), the divider bench 17 to 26% less a setting, the model and pump benches' block runs (model 6 to 7 alone, pump 5.6 to 6.8 alone with the window), the loop bench's ring runs on KLU and nodesets (10 to 14 alone); the new runs: window about 1 a corner, filter 0.1, logic at three tables 0.5; design notes, CPU time
+- ``ci_cpu``: missed after the recorded attempts: the clean-clone CI run at ba7f8c4 was made beside other runs and took 214.5 CPU-minutes and 39.5 minutes of wall time, with its pump bench at ff stopped early (about 9 to 12 more in a green run), and 257 CPU-minutes for .ci/run at 9451d62 alone, against the architecture's budget of about 200 to 210 (aim 170); a 2-core machine needs about 120 of its 120 minutes; this round's cuts: the loop-gain fault at the filter bench (about 22 CPU-minutes less than on the model bench), the divider bench 17 to 26% less a setting, the model and pump benches' block runs (model 6 to 7 alone, pump 5.6 to 6.8 alone with the window), the loop bench's ring runs on KLU and nodesets (10 to 14 alone); the new runs: window about 1 a corner, filter 0.1, logic at three tables 0.5; design notes, CPU time
 - ``ring_bias_noise``: out of reach after three attempts (best figure +11.0 dB at 10 kHz, attempt 3 at ss): the bias path's phase noise stays above the ring's own below about 126 kHz, against the architecture's target of below at every offset; with the ring at four times its sizes the excess at 10 kHz reads +16.0, +17.0 and +18.9 dB at ss, tt and ff (model bench at the jitter branch's k = 4), since the filter's noise is a voltage on bias_ring that k does not lower; attempts (model bench, ss): C1 4 to 16 pF with the bypass four times fails the bias start-up (bias_ring at 0.37 V after the 100 ns wait); R2 10 to 40 MOhm gives +12.0 dB; R2 40 MOhm with the mirror diodes at l = 80n gives +11.0 dB, its mirror ratio moving about 6% over corners; the excess costs no jitter, as the pump lies 29 dB above the bias path at 10 kHz; design notes, Ring noise
 - ``offset_mismatch``: out of reach after three attempts (best worst seed 8.73 ps, attempt 2, pump bench at tt): with ten mismatch seeds the pump's static offset reaches 15.5 ps on the redrawn cells (pump bench at tt; 20.2 ps with the old order of draws) against the architecture's 3 ps; traced device by device to the detector's flip-flops (5.1 ps per sigma each side), a balance loop of gain 3 (3.9) and the bias (3.5); attempts: detector stages at four times (worst 21.7 ps), the balance pair driving the sink gate (8.7 ps, nominal 3.24 ps), and that with a 32-fin pair and a rebalanced pass gate (10.9 ps at tt, 13.8 at ss, reset pulse 37 ps at ff); none carried, since they change the balance loop that the loop and model benches have not run; design notes, Pump offset under mismatch
 - ``pll_postdiv``: not built yet: the post-divider, bypass and held output of the architecture's Modes come after the lock window; no row reads it yet

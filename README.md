@@ -326,8 +326,10 @@ the architecture's ceiling a run:
 | Logic (once) | 0.5 | | | | | | 1 |
 | Flow (once) | 26.3 | | | | | | 20 |
 
-The CI run took TOTAL CPU-minutes (the user and system time of `.ci/run`: the build, pytest,
-and `signoff run` with its four faults) and WALL minutes of wall time.
+The CI run took 214.5 CPU-minutes (the user and system time of `.ci/run`: the build, pytest,
+and `signoff run` with its four faults, all four caught in 299 s of wall time) and 39.5 minutes
+of wall time, against the architecture's budget of about 200 to 210; its pump bench at ff stopped
+early, which a green run would add back (about 9 to 12 CPU-minutes).
 The pump bench at ff has no figure in that run, since it stopped (above); its rerun at 33f9232
 took 11.7 CPU-minutes, beside the CI run, with its window runs rerun on gear. Every bench read
 high beside the other runs: single runs of the same benches earlier in this round, themselves
