@@ -729,7 +729,9 @@ has the bypass pmos alone; the released ring keeps the nmos beside it (see Known
 
 Every lock figure is met in all six runs. At ss, N = 24 the start failed: the bench took its
 start edge from its fit run, whose divider reloaded one ring cycle apart, so the step was 15.8 ps;
-the loop bench now takes the start edge from the loop deck. See the README's *Results*.
+the loop bench now takes the start edge from the loop deck, and the run again at 65758e7 started
+182.8 ps out: lock error 0.34 ps, static offset −0.30 ps, step error 10.9%, no miscounts or
+wrong corrections. See the README's *Results*.
 
 Doubled divider wires
 ---------------------

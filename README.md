@@ -198,8 +198,11 @@ their loop bench is 5ad6b4e's, before the start-edge mend of abbfda7:
 Every lock figure is met in all six. The run at ss, N = 24 failed its start: the bench took the
 start edge from its fit run, whose divider reloaded one ring cycle apart from the loop deck's, so
 the phase step came to 15.8 ps where 183 ps was set, and its step error and first correction
-judge no step. The loop bench now takes the start edge from the loop deck itself (abbfda7); that
-run is recorded as it came and is not yet repeated on the mended bench.
+judge no step. The loop bench now takes the start edge from the loop deck itself (abbfda7); the
+run again on the mended bench (`make loop-whole CORNER=ss DIVISOR=24` at 65758e7, the same
+pmos-alone ring, beside the CI run) started 182.8 ps out and read a lock error of 0.34 ps, a static
+offset of −0.30 ps, a step error of 10.9% against the model, no miscounts and no wrong correction,
+in 59.6 CPU-minutes.
 
 The runs at 3ae7fe2's cells (schematic, N = 24, `wire_div` 1, one run a corner) had the 1 GOhm
 shunt on every node, the filters' too:
