@@ -535,8 +535,7 @@ def run_with_retries(deck, folder, params, newton="", clocks=None):
             return spice.run(deck, folder, params)
         except spice.BenchError:
             log = folder / Path(deck).with_suffix(".log").name
-            stalled = log.exists() and "timestep too small" in log.read_text().lower()
-            if not stalled or attempt == len(attempts) - 1:
+            if not spice.stalled(log) or attempt == len(attempts) - 1:
                 raise
             # keep the stalled attempt's log, which names the node and time. Print neither in
             # ngspice's words: signoff voids a run whose output reads as a simulator error

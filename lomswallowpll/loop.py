@@ -62,7 +62,6 @@ TIME_STEP = "4p"
 # time step too small at the reference driver at tt, 12 ps at ff, so a run that stops so reruns at
 # 6 ps
 SETTLING_STEPS = ("12p", "6p")
-STEP_FAILURE = "timestep too small"
 # stand-in fit: a 10 mV sine on vctrl at the reference frequency, one whole period read after the
 # reload, whose own currents move the reading by 8%
 FIT_AMPLITUDE_V = 10e-3
@@ -605,8 +604,8 @@ def settling_run(folder, band, code, ratio, reference_hz, tref, trelease, tstop,
         except BenchError as error:
             # ngspice exits 1 when the step collapses, so the log tells
             log = (Path(folder) / name).with_suffix(".log")
-            text = f"{error}\n{log.read_text() if log.exists() else ''}".lower()
-            if STEP_FAILURE not in text or step == SETTLING_STEPS[-1]:
+            collapsed = spice.stalled(log) or spice.STALL_TEXT in str(error).lower()
+            if not collapsed or step == SETTLING_STEPS[-1]:
                 raise
             print(f"settling run stopped at {step} steps with the time step too small; rerun at "
                   f"{SETTLING_STEPS[index + 1]}")

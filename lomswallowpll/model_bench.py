@@ -259,7 +259,7 @@ def load_latency(folder):
             break
         except spice.BenchError:
             log = part / Path(LOAD_DECK).with_suffix(".log").name
-            if (method, tolerance) == LOAD_METHODS[-1] or "timestep too small" not in log.read_text().lower():
+            if (method, tolerance) == LOAD_METHODS[-1] or not spice.stalled(log):
                 raise
     count = len(LOAD_PROGRAMS)
     cycles = spice.need(results, *[f"latency_{index}" for index in range(count)])

@@ -351,8 +351,7 @@ def lock_run(folder, cells, code, seed, skew, name, periods=LOCK_PERIODS, full=F
         results, target = _lock_attempts(folder, cells, code, seed, skew, name, periods, full, step, fallback,
                                          careful)
     except spice.BenchError:
-        log = Path(folder) / name / f"{name}.log"
-        if careful or not log.exists() or "timestep too small" not in log.read_text().lower():
+        if careful or not spice.stalled(Path(folder) / name / f"{name}.log"):
             raise
         return lock_run(folder, cells, code, seed, skew, name, periods, full, step, fallback, True)
     results["careful"] = int(careful)
@@ -552,8 +551,7 @@ def window_run(folder, name, errors):
     except spice.BenchError:
         # the time step collapsed at the reference driver's edge at ff in the clean-clone CI run at
         # ba7f8c4, with chgtol 1e-16 as well: rerun with gear, which runs through (34 CPU-s)
-        log = target / f"{name}.log"
-        if not log.exists() or "timestep too small" not in log.read_text().lower():
+        if not spice.stalled(target / f"{name}.log"):
             raise
         text = (Path(spice.ROOT) / WINDOW_DECK).read_text()
         if WINDOW_METHOD not in text:

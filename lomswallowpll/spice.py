@@ -72,6 +72,15 @@ def subfolder(folder, name):
     return target
 
 
+STALL_TEXT = "timestep too small"
+
+
+def stalled(log):
+    """True where a run's log shows ngspice's time step collapsing."""
+    log = Path(log)
+    return log.exists() and STALL_TEXT in log.read_text().lower()
+
+
 def write_params(folder, params):
     lines = [f".param {key}={value}" for key, value in params.items()]
     (Path(folder) / "params.spice").write_text("\n".join(lines) + "\n")
