@@ -67,3 +67,17 @@ REFERENCE_STILL_EDGES = 4  # divider edges with no change of the reference count
 # reference cycles with no divider edge: twice the longest gap while armed, the release's reload
 # on band 63 at N = 24 at ss (10.7 ns, 4 still cycles through the synchroniser in the logic bench)
 FEEDBACK_STILL_CYCLES = 8
+
+# MODES
+# post[1:0] codes of the post-divider; 3 is read as 2
+POST_RATIOS = {0: 1, 1: 2, 2: 4, 3: 4}
+# reference edges from raising hold to the first change of band, pump code, M, A or preset:
+# the post-divider's enables turn off within two periods of its slowest output (1 GHz at /4,
+# 2 ns), and held crosses back through two reference flops
+HOLD_LATENCY_CYCLES = 3
+# a ring that has stopped never turns its enables off, so the controller goes on after this
+# many reference cycles without held; a stopped ring makes no edge to shorten
+HOLD_TIMEOUT_CYCLES = 8
+# reference cycles from pd low to the band load: the bias start-up from pd, for now the
+# supply-ramp wait until the start-up from pd is measured at every corner
+WAKE_WAIT_CYCLES = BIAS_WAIT_CYCLES
