@@ -2,7 +2,7 @@
 
 import json
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
@@ -230,6 +230,21 @@ class RingTable:
         return np.vectorize(lambda value: self._scalar_curve(row, float(value)))(control)
 
 
+def extended_ring(ring, fit=4):
+    """A copy of the ring table whose vmid row holds every code: a band not read takes the period
+    linear in the code through the fit nearest bands read (the bank is close to linear in
+    capacitance)."""
+    known = sorted(ring.centre)
+    centre = dict(ring.centre)
+    for code in range(64):
+        if code not in centre:
+            nearest = sorted(known, key=lambda read: abs(read - code))[:fit]
+            slope, intercept = np.polyfit(nearest, [1 / ring.centre[read] for read in nearest], 1)
+            centre[code] = 1 / (intercept + slope * code)
+    return RingTable(controls=ring.controls, frequencies=ring.frequencies, centre=centre,
+                     centre_control=ring.centre_control, shape=ring.shape)
+
+
 @dataclass
 class Blocks:
     """Block figures at one corner, as the model bench measures them."""
@@ -253,6 +268,10 @@ class Blocks:
     notes: dict = field(default_factory=dict)
     pump_table: dict = field(default_factory=dict)  # code -> (controls, source, sink) against vctrl
     load_latency_by_divisor: dict = field(default_factory=dict)  # N -> ring cycles, measured N only
+    # pd falling to bias settled, at the ring's starve node; 0: not measured, the supply ramp's
+    # start-up stands in
+    wake_start_s: float = 0.0
+    supply_ring: dict = field(default_factory=dict)  # supply (V) -> {band: Hz at that supply's vmid}
 
     def __post_init__(self):
         for name in ("resistor_ohm", "c1_farad", "c2_farad", "vmid", "vdd"):
@@ -260,7 +279,7 @@ class Blocks:
             if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
                 raise ValueError(f"block figure {name} is garbled: {value}")
         for name in ("static_offset_s", "load_latency_cycles", "bias_start_s", "filter_tau_s", "bypass_step",
-                     "bypass_drift"):
+                     "bypass_drift", "wake_start_s"):
             value = getattr(self, name)
             if not (isinstance(value, (int, float)) and math.isfinite(value)):
                 raise ValueError(f"block figure {name} is garbled: {value}")
@@ -273,6 +292,11 @@ class Blocks:
             if not (len(controls) == len(up) == len(down) >= 2) or np.any(np.diff(controls) <= 0) \
                     or np.any(up <= 0) or np.any(down <= 0):
                 raise ValueError(f"pump table of code {code} is garbled")
+        self.supply_ring = {float(supply): {int(band): float(value) for band, value in readings.items()}
+                            for supply, readings in self.supply_ring.items()}
+        for supply, readings in self.supply_ring.items():
+            if not readings or not all(math.isfinite(value) and value > 0 for value in readings.values()):
+                raise ValueError(f"ring readings at {supply} V are garbled: {readings}")
 
     def pump_current(self, code, control=None):
         """Source and sink current at a code: measured, else scaled from the nearest measured code.
@@ -313,7 +337,9 @@ class Blocks:
         data = {name: getattr(self, name) for name in (
             "resistor_ohm", "c1_farad", "c2_farad", "vmid", "vdd", "static_offset_s", "load_latency_cycles",
             "bias_start_s", "filter_tau_s", "bypass_step", "bypass_drift", "preset_tau_s", "reference_hz",
-            "notes")}
+            "notes", "wake_start_s")}
+        data["supply_ring"] = {f"{supply:g}": {str(band): value for band, value in readings.items()}
+                               for supply, readings in self.supply_ring.items()}
         data["ring"] = self.ring.to_dict()
         data["pump_up_a"] = {str(code): value for code, value in self.pump_up_a.items()}
         data["pump_down_a"] = {str(code): value for code, value in self.pump_down_a.items()}
@@ -340,9 +366,28 @@ class Blocks:
                 pump_table={int(code): [[float(value) for value in column] for column in columns]
                             for code, columns in data["pump_table"].items()},
                 load_latency_by_divisor={int(divisor): float(value)
-                                         for divisor, value in data["load_latency_by_divisor"].items()})
+                                         for divisor, value in data["load_latency_by_divisor"].items()},
+                wake_start_s=data.get("wake_start_s", 0.0), supply_ring=data.get("supply_ring", {}))
         except (json.JSONDecodeError, KeyError, TypeError, AttributeError) as error:
             raise ValueError(f"block figures are garbled: {error}") from error
+
+    @property
+    def wake_bias_s(self):
+        """Bias start-up after pd falls: measured, else the supply ramp's start-up."""
+        return self.wake_start_s if self.wake_start_s > 0 else self.bias_start_s
+
+    def supply_scale(self, supply):
+        """Ring frequency at another supply over the table's, as a function of the band: the ratio at
+        vmid of each band read there, linear in the code between them and flat beyond; None at the
+        corner's own supply."""
+        if abs(supply - self.vdd) < 1e-6:
+            return None
+        readings = self.supply_ring.get(supply)
+        if readings is None:
+            raise ValueError(f"the ring was not read at {supply:g} V")
+        codes = sorted(readings)
+        ratios = [readings[code] / float(self.ring.frequency(code, self.vmid)) for code in codes]
+        return lambda band: float(np.interp(band, codes, ratios))
 
     def ring_gain(self, band, control, step=0.01):
         """Kv (Hz/V) in the closed loop, with the bias filter open."""
@@ -378,10 +423,12 @@ class Plant:
     """
 
     def __init__(self, blocks, band, code, divisor, control=None, zero=None, first_edge_s=None,
-                 frequency_scale=1.0, supply_time_s=None, bypass=False, edge_jitter_s=0.0, seed=1):
+                 frequency_scale=1.0, supply_time_s=None, bypass=False, edge_jitter_s=0.0, seed=1,
+                 bias_start_s=None, band_scale=None):
         """first_edge_s: the first divider edge against the reference edge at time 0 (default one
         period). supply_time_s: end of the supply ramp (default long before), from which the bias
-        settles."""
+        settles within bias_start_s (default the blocks' supply-ramp start-up). band_scale: the
+        ring's frequency at another supply over the table's, a function of the band."""
         self.blocks = blocks
         self.band = band
         self.code = code
@@ -390,12 +437,14 @@ class Plant:
         self.time = 0.0
         self.control = blocks.vmid if control is None else control
         self.zero = self.control if zero is None else zero
-        self.frequency_scale = frequency_scale
+        self.band_scale = band_scale
+        self.frequency_scale = frequency_scale if band_scale is None else band_scale(band)
         self.preset = False
         self.bypass = bypass
         self.detector = 0  # +1 up, -1 down, 0 idle
         self.ring_phase = 0.0
-        self.bias_tau = blocks.bias_start_s / math.log(100) if blocks.bias_start_s > 0 else 0.0
+        start = blocks.bias_start_s if bias_start_s is None else bias_start_s
+        self.bias_tau = start / math.log(100) if start > 0 else 0.0
         self.supply_time = -1.0 if supply_time_s is None else supply_time_s
         self.bias_copy = self._raw_bias(0.0) * (1.0 if bypass else blocks.opened_scale)
         self.random = np.random.default_rng(seed)
@@ -412,6 +461,8 @@ class Plant:
         self.divider_edges = []
         self.reference_edges = []
         self.controls = []  # vctrl at each reference edge, for plots
+        self.peak = 0.0  # highest ring frequency since the last reference edge
+        self.periods = []  # (start, highest ring frequency over N x reference) of each period run
         if blocks.static_offset_s < 0:
             # the detector saw the reference edge at time 0 before the plant starts
             self._reference_event()
@@ -472,8 +523,14 @@ class Plant:
             for node in GAUSS_NODES:
                 inside = self._state_after(current, step * (node + 1) / 2)
                 rates.append(self._frequency(inside[0], inside[2]))
-            cycles = step * sum(rates) / 2
+            cycles = step * (rates[0] + rates[1]) / 2
             if self.ring_phase + cycles < self.next_edge:
+                # the held-output figures take the highest frequency, a bound on the shortest period
+                if rates[0] > self.peak or rates[1] > self.peak:
+                    self.peak = max(rates)
+                if current:
+                    # a pulse moves vctrl one way to the substep's end
+                    self.peak = max(self.peak, self._frequency(control, bias))
                 self.ring_phase += cycles
                 self.control, self.zero, self.bias_copy = control, zero, bias
                 self.time += step
@@ -484,6 +541,8 @@ class Plant:
             end_rate = self._frequency(control, bias)
             into = min(step, _crossing_time(needed, start_rate, end_rate, step))
             self.control, self.zero, self.bias_copy = self._state_after(current, into)
+            # the edge ends the pulse, so the substep's rates past it do not count
+            self.peak = max(self.peak, start_rate, self._frequency(self.control))
             self.time += into
             self.ring_phase = self.next_edge
             self.next_edge += self.divisor
@@ -505,6 +564,8 @@ class Plant:
         """
         if band is not None:
             self.band = band
+            if self.band_scale is not None:
+                self.frequency_scale = self.band_scale(band)
         if code is not None:
             self.code = code
         if divisor is not None:
@@ -539,8 +600,26 @@ class Plant:
             edges += self._run(until)
         self.time = until
         self.divider_edges.extend(edges)
+        self._close_period(reference)
         if self.edge_jitter_s:
             return [edge + self.random.normal(0, self.edge_jitter_s) for edge in edges]
+        return edges
+
+    def _close_period(self, start):
+        # the pump cannot drive the filter past the supply
+        self.control = min(max(self.control, 0.0), self.blocks.vdd)
+        self.zero = min(max(self.zero, 0.0), self.blocks.vdd)
+        self.periods.append((start, self.peak / (self.divisor * self.blocks.reference_hz)))
+        self.peak = 0.0
+
+    def coast(self, duration):
+        """Run on with no reference edge: the detector's down pulse stays on from the next divider
+        edge. Returns the divider edges."""
+        start = self.time
+        edges = self._run(start + duration)
+        self.time = start + duration
+        self.divider_edges.extend(edges)
+        self._close_period(start)
         return edges
 
     def phase_errors(self):
@@ -622,6 +701,7 @@ class LockMonitor:
         self.locked_at = None  # latest rise of locked
         self.dropped = 0
         self.timed_out = False
+        self.spans = []  # [rise, end] of locked, each end where a held output has stopped
 
     def feed(self, reference_s, edges):
         """One reference period from reference_s with the divider edges in it."""
@@ -645,7 +725,7 @@ class LockMonitor:
     def _judge(self, reference_s, found, seen):
         self.count += len(found) - 1
         if self.locked and abs(self.count - self.count_at_lock) >= constant("LOSS_COUNT"):
-            self._drop()
+            self._drop(seen)
         if len(found) != 1:
             self.run = 0
             return
@@ -654,16 +734,19 @@ class LockMonitor:
         self.run = self.run + 1 if abs(reading) <= width else 0
         self.outside = self.outside + 1 if abs(reading) > 2 * width else 0
         if self.locked and self.outside >= constant("LOCK_OUT_CYCLES"):
-            self._drop()
+            self._drop(seen)
         elif not self.locked and self.run >= constant("LOCK_IN_CYCLES"):
             self.locked = True
             self.locked_at = seen
             self.count_at_lock = self.count
+            self.spans.append([seen, math.inf])
 
-    def _drop(self):
+    def _drop(self, seen):
         self.locked = False
         self.dropped += 1
         self.run = 0
+        # a held output stops before the controller's first change, HOLD_LATENCY_CYCLES later
+        self.spans[-1][1] = seen + constant("HOLD_LATENCY_CYCLES") * self.period
 
     @property
     def slow(self):
@@ -680,6 +763,9 @@ TAIL_S = 200e-9  # the error must stay inside SETTLED_S this long to count as se
 RAMP_S = 20e-9  # supply ramp before the bias starts, as the start-up deck drives it
 COLD_WINDOW_S = 2.5e-6  # from release; past the capture timeout, so a retry is never needed inside
 RELOCK_WINDOW_S = 1.2e-6  # from the N change
+REFERENCE_LOSS_S = 200e-9  # the reference's absence in the return sequence, whole periods
+SUPPLY_ENDS_V = (0.665, 0.735)  # 0.7 V +-5%: a band stored at one end wakes at the other
+OTHER_SUPPLY_DIVISORS = (16, 20, 24)  # a printed figure, so the ends and the middle of N only
 CHECK_CYCLES = 25  # reference cycles between settling checks
 
 
@@ -744,10 +830,11 @@ def settled_from(plant, start_s):
     return None
 
 
-def track(plant, start_s, window_s, monitors=(), stop_on_timeout=False):
+def track(plant, start_s, window_s, monitors=(), stop_on_timeout=False, stop_on_all_timeouts=False):
     """Run from a release until the loop has settled and every monitor has locked or timed out, or to
-    start_s + window_s; with stop_on_timeout, also at a monitor's capture time-out. Returns the
-    settling time from start_s, or None."""
+    start_s + window_s; with stop_on_timeout, also at a monitor's capture time-out, and with
+    stop_on_all_timeouts once every monitor has timed out. Returns the settling time from start_s,
+    or None."""
     settled = None
     cycle = 0
     while True:
@@ -756,6 +843,8 @@ def track(plant, start_s, window_s, monitors=(), stop_on_timeout=False):
         for monitor in monitors:
             monitor.feed(reference, edges)
         if stop_on_timeout and any(monitor.timed_out for monitor in monitors):
+            return settled
+        if stop_on_all_timeouts and monitors and all(monitor.timed_out for monitor in monitors):
             return settled
         cycle += 1
         if cycle % CHECK_CYCLES:
@@ -797,20 +886,45 @@ def lock_times(monitors, start_s):
             for monitor in monitors]
 
 
-def cold_start(blocks, divisor, window_s=COLD_WINDOW_S, windows=(), retry=None):
+def shortfall_pct(plant, spans=None):
+    """How much shorter than the target, 1 / (N x reference), the shortest ring period is, in per
+    cent (0 if none is shorter), over the periods that start inside spans ((start, end) pairs), by
+    default all. N is the one in force in the loop, so the old lock's periods before an N change
+    are judged against the old N. The shortest period is taken as the inverse of the highest
+    frequency, a bound."""
+    worst = 0.0
+    for start, ratio in plant.periods:
+        if ratio > 1 and (spans is None or any(low <= start < high for low, high in spans)):
+            worst = max(worst, 1 - 1 / ratio)
+    return 100 * worst
+
+
+def report(output, ends, plants):
+    """Held and unheld figures of one sequence: ends holds (plant, monitor, spans before release) for
+    each window; the held output carries the ring only while that window's locked is high."""
+    if output is None:
+        return
+    output["held"] = [shortfall_pct(plant, [tuple(span) for span in spans + monitor.spans])
+                      for plant, monitor, spans in ends]
+    output["unheld"] = max(shortfall_pct(plant) for plant in plants)
+
+
+def cold_start(blocks, divisor, window_s=COLD_WINDOW_S, windows=(), retry=None, output=None):
     """Supply ramp start to settled lock at N: bias wait, search with the bias filter bypassed, release.
 
     Returns (seconds, settled, band, locked): locked holds, for each window, the time from the
     supply ramp's start to locked, or None. Time 0 of the plant is the end of the supply ramp. A
     loop that has not settled by the window's end gives the window's end, a lower bound. retry:
     a set of the windows (indices) whose capture time-out is run through its retries, each taken
-    from the set when it is; by default all, and the others give None at a time-out."""
+    from the set when it is; by default all, and the others give None at a time-out. output: a
+    dict that gets the held and unheld figures (report)."""
 
     def start():
         plant = Plant(blocks, band=constant("RESET_BAND"), code=registers.PUMP_CODES[divisor], divisor=divisor,
                       supply_time_s=0.0, bypass=True)
         plant.preset = True
-        for _ in range(constant("BIAS_WAIT_CYCLES")):
+        # the hold is up from reset and held is back within the bias wait
+        for _ in range(max(constant("BIAS_WAIT_CYCLES"), constant("HOLD_LATENCY_CYCLES"))):
             plant.step(preset=True, bypass=True)
         return plant, search(plant, divisor)
 
@@ -820,6 +934,8 @@ def cold_start(blocks, divisor, window_s=COLD_WINDOW_S, windows=(), retry=None):
     release(plant, divisor, band)
     settled = track(plant, released, window_s, monitors)
     locked = [None if time is None else RAMP_S + released + time for time in lock_times(monitors, released)]
+    ends = [(plant, monitor, []) for monitor in monitors]
+    plants = [plant]
     for index, monitor in enumerate(monitors):
         if monitor.timed_out and (retry is None or index in retry):
             if retry is not None:
@@ -829,57 +945,178 @@ def cold_start(blocks, divisor, window_s=COLD_WINDOW_S, windows=(), retry=None):
             ended = capture(again, divisor, band_again, windows[index], again.time, 2 * window_s, False)
             (time,) = lock_times([ended], 0.0)
             locked[index] = None if time is None else RAMP_S + time
+            ends[index] = (again, ended, [])
+            plants.append(again)
+    report(output, ends, plants)
     if settled is None:
         return RAMP_S + plant.time, False, band, locked
     return RAMP_S + released + settled, True, band, locked
 
 
-def calibrate_all(blocks):
-    """Every N searched in turn, as the calibrate-all register bit runs it; returns N -> band."""
+def calibrate_all(blocks, band_scale=None):
+    """Every N searched in turn, as the calibrate-all register bit runs it; returns N -> band.
+
+    band_scale: the ring at another supply (Plant)."""
     plant = Plant(blocks, band=constant("RESET_BAND"), code=registers.PUMP_CODES[DIVISORS[0]], divisor=DIVISORS[0],
-                  bypass=True)
+                  bypass=True, band_scale=band_scale)
     plant.preset = True
     return {divisor: search(plant, divisor) for divisor in DIVISORS}
 
 
+def locked_plant(blocks, band, divisor):
+    """A plant at lock at N on band, the divider edge at the static offset, as relock starts."""
+    control = blocks.lock_control(band, divisor * blocks.reference_hz)
+    return Plant(blocks, band=band, code=registers.PUMP_CODES[divisor], divisor=divisor,
+                 control=blocks.vmid if control is None else control, first_edge_s=blocks.static_offset_s)
+
+
+def hold_wait(plant, hold):
+    """The edges from raising the hold to the first change: the controller waits for held."""
+    for _ in range(constant("HOLD_LATENCY_CYCLES") if hold else 0):
+        plant.step()
+
+
 def relock(blocks, bands, start, target, window_s=RELOCK_WINDOW_S, locked_cycles=8, trace=None, windows=(),
-           retry=None):
+           retry=None, hold=True, output=None):
     """N change from a settled lock at start to target with stored bands.
 
     Returns (seconds, settled, locked): locked holds, for each window, the time from the N change
     to locked, or None. An unsettled loop gives the window, a lower bound. trace: a dict that gets
-    the plant and the time of the N change. retry: as for cold_start."""
+    the plant and the time of the N change. retry: as for cold_start. hold: the hold bit; locked
+    falls with the N change, and nothing changes for HOLD_LATENCY_CYCLES. output: as for
+    cold_start; the old lock runs on the held output until the first change."""
 
     def change():
-        control = blocks.lock_control(bands[start], start * blocks.reference_hz)
-        plant = Plant(blocks, band=bands[start], code=registers.PUMP_CODES[start], divisor=start,
-                      control=blocks.vmid if control is None else control,
-                      first_edge_s=blocks.static_offset_s)
+        plant = locked_plant(blocks, bands[start], start)
         for _ in range(locked_cycles):
             plant.step()
         changed = plant.time
+        hold_wait(plant, hold)
+        before = [(0.0, plant.time)]
         for _ in range(constant("PRESET_CYCLES")):
             plant.step(band=bands[target], code=registers.PUMP_CODES[target], divisor=target, preset=True)
-        return plant, changed
+        return plant, changed, before
 
-    plant, changed = change()
+    plant, changed, before = change()
     if trace is not None:
         trace.update(plant=plant, changed=changed)
     monitors = [LockMonitor(window, blocks.static_offset_s, plant.time, plant.period) for window in windows]
     release(plant, target, bands[target])
     settled = track(plant, changed, window_s, monitors)
     locked = lock_times(monitors, changed)
+    ends = [(plant, monitor, before) for monitor in monitors]
+    plants = [plant]
     for index, monitor in enumerate(monitors):
         if monitor.timed_out and (retry is None or index in retry):
             if retry is not None:
                 retry.discard(index)
             # a release from a stored band that times out searches first
-            again, changed_again = change()
+            again, changed_again, before_again = change()
             ended = capture(again, target, bands[target], windows[index], changed_again, 2 * window_s, True)
             (locked[index],) = lock_times([ended], changed_again)
+            ends[index] = (again, ended, before_again)
+            plants.append(again)
+    report(output, ends, plants)
     if settled is None:
         return plant.time - changed, False, locked
     return settled, True, locked
+
+
+def sequence(begin, divisor, window_s, windows, search_first, output):
+    """Release after begin() and track to lock, with the capture time-out's retries; a window that
+    times out runs the sequence again on its own. begin() returns the plant, the time the figures
+    count from, the spans before release in which a held output runs, and the band to release on.
+    Returns (locked, settled): for each window the time to locked or None, and whether the loop
+    settled."""
+    plant, start, before, band = begin()
+    monitors = [LockMonitor(window, plant.blocks.static_offset_s, plant.time, plant.period) for window in windows]
+    release(plant, divisor, band)
+    # each time-out runs the sequence again, so a run in which every window has timed out stops
+    settled = track(plant, start, window_s, monitors, stop_on_all_timeouts=True)
+    locked = lock_times(monitors, start)
+    ends = [(plant, monitor, before) for monitor in monitors]
+    plants = [plant]
+    for index, monitor in enumerate(monitors):
+        if monitor.timed_out:
+            again, start_again, before_again, band_again = begin()
+            ended = capture(again, divisor, band_again, windows[index], start_again, 2 * window_s, search_first)
+            (locked[index],) = lock_times([ended], start_again)
+            ends[index] = (again, ended, before_again)
+            plants.append(again)
+    report(output, ends, plants)
+    if output is not None:
+        output["timeouts"] = sum(monitor.timed_out for monitor in monitors)
+    return locked, settled is not None
+
+
+def lost(blocks, bands, divisor, windows=(), hold=True, locked_cycles=8, output=None):
+    """Loss of lock at a settled lock at N on its stored band, then a search for N and a release.
+
+    The loss itself is not modelled: locked falls at a reference edge with the ring, the filter and
+    the band where the lock left them, and the held output runs on them until the search starts.
+    Returns the locked times from the loss (sequence)."""
+
+    def begin():
+        plant = locked_plant(blocks, bands[divisor], divisor)
+        for _ in range(locked_cycles):
+            plant.step()
+        loss = plant.time
+        hold_wait(plant, hold)
+        before = [(0.0, plant.time)]
+        return plant, loss, before, search(plant, divisor)
+
+    return sequence(begin, divisor, COLD_WINDOW_S, windows, False, output)
+
+
+def reference_return(blocks, bands, divisor, windows=(), locked_cycles=8, loss_s=None, output=None):
+    """The reference stops at a settled lock at N for loss_s and comes back on its old grid; then a
+    search for N and a release.
+
+    While the reference is away, the controller stands still and the detector's down pulse stays
+    on from the next divider edge, so the sink pulls vctrl towards vss; reference_lost clears
+    locked after REFERENCE_STILL_EDGES divider edges, and the held output runs to one period
+    after that. The search starts HOLD_LATENCY_CYCLES reference edges after the return, hold bit
+    set or clear: the hold has been up since the loss, and held and reference_lost each cross on
+    the returned reference. Returns the locked times from the return (sequence)."""
+    loss_s = REFERENCE_LOSS_S if loss_s is None else loss_s
+
+    def begin():
+        plant = locked_plant(blocks, bands[divisor], divisor)
+        for _ in range(locked_cycles):
+            plant.step()
+        edges, stopped = 0, None
+        for _ in range(round(loss_s * blocks.reference_hz)):
+            edges += len(plant.coast(plant.period))
+            if stopped is None and edges >= constant("REFERENCE_STILL_EDGES"):
+                stopped = plant.time + plant.period
+        returned = plant.time
+        before = [(0.0, returned if stopped is None else stopped)]
+        hold_wait(plant, True)
+        return plant, returned, before, search(plant, divisor)
+
+    return sequence(begin, divisor, COLD_WINDOW_S, windows, False, output)
+
+
+def wake(blocks, bands, divisor, windows=(), band_scale=None, output=None):
+    """Power-down exit at N: pd falls at time 0 with preset high (filter at vmid) and the stored
+    band in the band register; WAKE_WAIT_CYCLES for the bias, then the stored band and pump code,
+    PRESET_CYCLES of preset and the release. Preset also bypasses the ring's bias filter. The bias
+    starts from zero after pd as after the supply ramp, within the blocks' wake start-up. A capture
+    time-out searches first. band_scale: the ring at another supply than the one that stored the
+    band (Plant). Returns the locked times from pd falling (sequence)."""
+
+    def begin():
+        plant = Plant(blocks, band=bands[divisor], code=registers.PUMP_CODES[divisor], divisor=divisor,
+                      supply_time_s=0.0, bypass=True, bias_start_s=blocks.wake_bias_s, band_scale=band_scale)
+        plant.preset = True
+        for _ in range(constant("WAKE_WAIT_CYCLES")):
+            plant.step(preset=True, bypass=True)
+        for _ in range(constant("PRESET_CYCLES")):
+            plant.step(band=bands[divisor], code=registers.PUMP_CODES[divisor], divisor=divisor, preset=True,
+                       bypass=True)
+        return plant, 0.0, [], bands[divisor]
+
+    return sequence(begin, divisor, COLD_WINDOW_S, windows, True, output)
 
 
 # FIGURES
@@ -982,10 +1219,14 @@ def evaluate(blocks, pairs=None, windows=()):
     # a time-out fails either row (it comes 1.02 us after release), so each window runs its retries
     # at its first time-out of each sequence; a window that has not locked once is watched no more
     # in that sequence, and its figure is a lower bound
+    # outputs: the held and unheld figures of each kind of sequence, each case
+    outputs = {kind: {} for kind in SEQUENCES}
     colds, cold_locks = {}, {}
     watch = Watch(windows)
     for divisor in DIVISORS:
-        seconds, settled, _, locked = cold_start(blocks, divisor, windows=watch.windows(), retry=watch.retry)
+        output = outputs["start"][divisor] = {}
+        seconds, settled, _, locked = cold_start(blocks, divisor, windows=watch.windows(), retry=watch.retry,
+                                                 output=output)
         colds[divisor] = (seconds, settled)
         cold_locks[divisor] = watch.seen(locked)
     worst = max(colds, key=lambda divisor: colds[divisor][0])
@@ -996,7 +1237,9 @@ def evaluate(blocks, pairs=None, windows=()):
     times, relock_locks = {}, {}
     watch = Watch(windows)
     for start, target in pairs or [(a, b) for a in DIVISORS for b in DIVISORS if a != b]:
-        seconds, settled, locked = relock(blocks, bands, start, target, windows=watch.windows(), retry=watch.retry)
+        output = outputs["change"][(start, target)] = {}
+        seconds, settled, locked = relock(blocks, bands, start, target, windows=watch.windows(), retry=watch.retry,
+                                          output=output)
         times[(start, target)] = (seconds, settled)
         relock_locks[(start, target)] = watch.seen(locked)
     worst = max(times, key=lambda pair: times[pair][0])
@@ -1016,4 +1259,80 @@ def evaluate(blocks, pairs=None, windows=()):
         figures["locked_relock_worst_from_n"], figures["locked_relock_worst_to_n"] = pair
         figures["locked_relock_offset_ps"] = windows[index].offset_s * 1e12
         figures["window_ps"] = windows[0].width_s * 1e12
+        figures.update(mode_figures(blocks, bands, windows, outputs))
+    return figures
+
+
+SEQUENCES = ("start", "change", "loss", "return", "wake")
+
+
+def mode_figures(blocks, bands, windows, outputs):
+    """The held output over every sequence that relocks or searches, and the wake.
+
+    outputs: the start and N-change sequences' held and unheld figures, by kind and case; this
+    adds the loss, return and wake sequences at every N. The unheld figure of each sequence is
+    read from the same run: the hold changes no sequence but the N change and the loss, and there
+    the plant holds its lock exactly through the hold's edges, so the run without the hold is the
+    same run those edges earlier."""
+    figures = {}
+    limit = COLD_WINDOW_S
+    locks = {"loss": {}, "return": {}, "wake": {}}
+    runs = {"loss": lambda divisor, output: lost(blocks, bands, divisor, windows, output=output),
+            "return": lambda divisor, output: reference_return(blocks, bands, divisor, windows, output=output),
+            "wake": lambda divisor, output: wake(blocks, bands, divisor, windows, output=output)}
+    for kind, run in runs.items():
+        for divisor in DIVISORS:
+            output = outputs[kind][divisor] = {}
+            locks[kind][divisor], _ = run(divisor, output)
+    for kind, name in (("loss", "locked_loss_ns"), ("return", "locked_return_ns")):
+        (value, divisor, _), held = _worst_lock(locks[kind], limit)
+        figures[name] = value * 1e9
+        figures[name.replace("_ns", "_held")] = int(held)
+        figures[name.replace("_ns", "_worst_n")] = divisor
+    (value, divisor, worst), held = _worst_lock(locks["wake"], limit)
+    figures["wake_ns"] = value * 1e9
+    figures["wake_held"] = int(held)
+    figures["wake_worst_n"] = divisor
+
+    held, unheld = {}, {}
+    for kind in SEQUENCES:
+        cases = outputs[kind]
+        held[kind] = max(((max(output["held"], default=0.0), case) for case, output in cases.items()),
+                         key=lambda item: item[0])
+        unheld[kind] = max(((output["unheld"], case) for case, output in cases.items()), key=lambda item: item[0])
+        figures[f"held_{kind}_pct"] = held[kind][0]
+        figures[f"unheld_{kind}_pct"] = unheld[kind][0]
+    for label, table in (("held", held), ("unheld", unheld)):
+        kind = max(table, key=lambda name: table[name][0])
+        value, case = table[kind]
+        figures[f"{label}_period_error_pct"] = value
+        figures[f"{label}_period_sequence"] = SEQUENCES.index(kind)
+        if isinstance(case, tuple):
+            figures[f"{label}_period_from_n"], figures[f"{label}_period_n"] = case
+        else:
+            figures[f"{label}_period_n"] = case
+
+    # WAKE AT THE OTHER END OF THE SUPPLY RANGE
+    # the band stored by a calibrate-all at one end, the wake at the other; only the ring moves
+    # blocks with no reading at another supply (hand-made blocks) have no such wake
+    if blocks.supply_ring:
+        cases, timeouts = {}, 0
+        # the searches there visit bands that the corner's do not, which take the period's line; on
+        # the window that set the wake row, as each time-out runs the wake again
+        blocks = replace(blocks, ring=extended_ring(blocks.ring))
+        windows = [windows[worst]]
+        for stored, woken in (SUPPLY_ENDS_V, SUPPLY_ENDS_V[::-1]):
+            stored_bands = calibrate_all(blocks, blocks.supply_scale(stored))
+            scale = blocks.supply_scale(woken)
+            for divisor in OTHER_SUPPLY_DIVISORS:
+                output = {}
+                cases[(stored, divisor)], _ = wake(blocks, stored_bands, divisor, windows, band_scale=scale,
+                                                   output=output)
+                timeouts += output["timeouts"]
+        (value, (stored, divisor), _), held = _worst_lock(cases, limit)
+        figures["wake_other_supply_ns"] = value * 1e9
+        figures["wake_other_supply_held"] = int(held)
+        figures["wake_other_supply_worst_n"] = divisor
+        figures["wake_other_supply_stored_v"] = stored
+        figures["wake_other_supply_timeouts"] = timeouts
     return figures

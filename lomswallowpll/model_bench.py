@@ -37,6 +37,7 @@ LOAD_EXCESS_CYCLES = (-4, 8)
 LOAD_METHODS = (("trap", "3e-3"), ("trap", "1e-3"), ("gear", "3e-3"))
 PARALLEL = 2
 UNEVEN = 0.02  # largest difference of the two periods read, over their mean
+SUPPLY_SPARE = 1.3  # period guess at another supply over the corner's
 # the vctrl wire; the ring's control input is measured at the corner (ring_input)
 VCTRL_WIRE_F = 0.15e-15
 FILTER_CELL = "pll_lf"
@@ -96,11 +97,14 @@ def slot_text(slots):
     return "\n".join(lines) + "\n"
 
 
-def ring_run(folder, name, first=1, last=0, slots=(), stop_below=0.0):
+def ring_run(folder, name, first=1, last=0, slots=(), stop_below=0.0, supply=None):
+    """supply: vdd of the run, overriding the corner's (params come after the header)."""
     part = spice.prepare(Path(folder) / name, include_top=False)
     (part / "ring_slots.spice").write_text(slot_text(slots))
     params = {"first_code": first, "last_code": last, "stop_below": f"{stop_below:.6g}", "preset_level": 1,
               "settle": f"{SETTLE_S:.4g}", "max_step": f"{MAX_STEP_S:.3g}"}
+    if supply is not None:
+        params["vdd"] = f"{supply:g}"
     return spice.run(RING_DECK, part, params)
 
 
@@ -248,6 +252,38 @@ def read_bands(folder, name, centre, codes):
         centre[code] = value
 
 
+# RING AT THE ENDS OF THE SUPPLY RANGE
+# the wake from a band stored at the other end of the range: the middle N's lock band read at vmid
+# at each end of the range that is not the corner's, its ratio taken for every band (at tt the
+# lowest and highest N's bands read within 0.6% of each other at each end, hand runs on the
+# blocks of the CI run at ba7f8c4); the rest of the loop stays at the corner's supply
+
+def supply_bands(centre, latencies):
+    """The band the search ends on at the middle N."""
+    divisor = DIVISORS[len(DIVISORS) // 2]
+    return [search_path(centre, thresholds(latencies)[divisor])[0]]
+
+
+def supply_readings(folder, corner, centre, latencies):
+    """{supply: {band: Hz at that supply's vmid}} at each end of the range other than the corner's."""
+    codes = supply_bands(centre, latencies)
+    readings = {}
+    for supply in model.SUPPLY_ENDS_V:
+        if abs(supply - corner["vdd"]) < 1e-6:
+            continue
+        slots = [(code, 0.0, "vmid", SUPPLY_SPARE / centre[code]) for code in codes]
+        results = ring_run(folder, f"ring_supply_{supply:g}", slots=slots, supply=supply)
+        readings[supply] = {}
+        for code in codes:
+            check_even(results, f"vmid_{code}")
+            (value,) = spice.need(results, f"f_vmid_{code}")
+            if value <= 0:
+                raise spice.BenchError(f"band {code} has no positive frequency at {supply:g} V")
+            readings[supply][code] = value
+    return readings
+
+
+
 # DIVIDER LOAD LATENCY
 
 def load_latency(folder):
@@ -353,6 +389,9 @@ def characterise(folder, corner):
             bands, unread = lock_bands(centre, latency)
         if unread:
             raise spice.BenchError(f"the searches still visit bands {unread} that were not read")
+        # the ring at the ends of the supply range; the model takes the bands that its searches
+        # visit there and the table lacks from the period's line through the nearest bands read
+        readings = pool.submit(supply_readings, folder, corner, centre, latency)
         # lock curves bypassed, as the centre row; the plant adds the bias filter's opening
         sides = [pool.submit(ring_run, folder, f"ring_lock_{label}", 1, 0,
                              [(code, sign * OFFSET_V, label, 1 / centre[code]) for code in bands])
@@ -368,6 +407,7 @@ def characterise(folder, corner):
         preset = preset.result()
         start = start.result()
         opening = opening.result()
+        readings = readings.result()
 
     controls, frequencies = ring_curves(bands, centre, vmid, locks)
     ring = model.RingTable(controls=controls, frequencies=frequencies, centre=centre, centre_control=vmid,
@@ -382,7 +422,7 @@ def characterise(folder, corner):
         static_offset_s=offset, load_latency_cycles=latency[max(DIVISORS)],
         load_latency_by_divisor=latency, bias_start_s=start, filter_tau_s=opening["tau"],
         bypass_step=opening["step"], bypass_drift=opening["drift"], preset_tau_s=preset,
-        notes={"corner": corner["name"], "lock_run": str(lock_run)})
+        supply_ring=readings, notes={"corner": corner["name"], "lock_run": str(lock_run)})
 
 
 def main():
@@ -403,6 +443,11 @@ def main():
     spice.figure("bypass_drift_pct", blocks.bypass_drift * 100)
     spice.figure("preset_tau_ns", blocks.preset_tau_s * 1e9)
     spice.figure("vmid_v", blocks.vmid)
+    for supply, readings in sorted(blocks.supply_ring.items()):
+        # the ring at that end of the range over the corner's, at the lowest and highest N's bands
+        for band, value in sorted(readings.items()):
+            spice.figure(f"supply_{round(supply * 1000)}mv_band{band}_pct",
+                         100 * (value / blocks.ring.centre[band] - 1))
     try:
         windows = model.corner_windows(corner["name"])
     except ValueError as error:

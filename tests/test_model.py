@@ -1,6 +1,7 @@
 import json
 import math
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -373,3 +374,135 @@ def test_sweep_starts_two_bands_before_the_top_target():
     results["f_vmid_32"] = results["f_vmid_16"] * 1.1
     with pytest.raises(spice.BenchError, match="not falling"):
         model_bench.sweep_start(results, top)
+
+
+# HELD OUTPUT AND WAKE
+
+def nearest_bands(setup, divisors=(16, 24)):
+    return {divisor: min(range(64), key=lambda code: abs(setup.ring.centre[code] - divisor * REFERENCE))
+            for divisor in divisors}
+
+
+def test_a_steady_lock_reads_no_period_short():
+    # a rate taken past a divider edge, where the pulse has already ended, once read 1.8% fast
+    setup = blocks(2e-12)
+    plant = model.locked_plant(setup, nearest_bands(setup)[24], 24)
+    for _ in range(30):
+        plant.step()
+    assert all(ratio == pytest.approx(1, abs=1e-4) for _, ratio in plant.periods)
+    assert model.shortfall_pct(plant) < 0.01
+
+
+def test_shortfall_counts_only_the_spans_given():
+    plant = SimpleNamespace(periods=[(0.0, 1.0), (4e-9, 1.25), (8e-9, 0.9), (12e-9, 1.01)])
+    assert model.shortfall_pct(plant) == pytest.approx(20)
+    assert model.shortfall_pct(plant, [(8e-9, math.inf)]) == pytest.approx(100 * (1 - 1 / 1.01))
+    assert model.shortfall_pct(plant, [(0.0, 4e-9), (8e-9, 12e-9)]) == 0
+
+
+def test_the_hold_delays_an_n_change_by_its_latency_and_keeps_the_unheld_figure():
+    setup = blocks(2e-12)
+    bands = nearest_bands(setup)
+    held, unheld = {}, {}
+    with_hold, settled, _ = model.relock(setup, bands, 16, 24, output=held)
+    without, settled_too, _ = model.relock(setup, bands, 16, 24, hold=False, output=unheld)
+    assert settled and settled_too
+    latency = model.registers.HOLD_LATENCY_CYCLES / REFERENCE
+    assert with_hold - without == pytest.approx(latency, abs=1e-12)
+    # the plant holds its lock through the hold's edges, so the run without it is the same run
+    assert held["unheld"] == pytest.approx(unheld["unheld"], rel=1e-6)
+    assert unheld["unheld"] > 1 and held["held"] == []
+
+
+def test_held_output_runs_only_while_locked():
+    setup = blocks(2e-12)
+    bands = nearest_bands(setup)
+    output = {}
+    _, _, locked = model.relock(setup, bands, 24, 16, windows=model.corner_windows("tt"), output=output)
+    assert all(value is not None for value in locked)
+    # the new band at the old control voltage runs fast, and none of it reaches the held output
+    assert output["unheld"] > 1 and max(output["held"]) < 0.5
+
+
+def test_locked_spans_end_the_hold_latency_after_a_drop():
+    out = model.registers.LOCK_OUT_CYCLES
+    cycles = model.registers.LOCK_IN_CYCLES
+    monitor = model.LockMonitor(model.LockWindow(60e-12), 0.0, -0.5 * PERIOD, PERIOD)
+    feed_errors(monitor, [0.0] * cycles + [130e-12] * out)
+    (rise, end), = monitor.spans
+    assert rise == monitor.locked_at
+    latency = model.registers.HOLD_LATENCY_CYCLES
+    assert end == pytest.approx((cycles + out + model.WINDOW_SYNC_CYCLES + latency) * PERIOD)
+
+
+def test_loss_and_return_search_and_lock_again():
+    setup = blocks(2e-12)
+    bands = nearest_bands(setup)
+    windows = model.corner_windows("tt")
+    for run in (model.lost, model.reference_return):
+        output = {}
+        locked, settled = run(setup, bands, 24, windows, output=output)
+        assert settled and all(value is not None and 0.6e-6 < value < 1.5e-6 for value in locked)
+        # the search's trial bands reach only an unheld output
+        assert output["unheld"] > 5 and max(output["held"]) < 0.5 and output["timeouts"] == 0
+
+
+def test_the_reference_away_leaves_the_sink_on():
+    setup = blocks(2e-12)
+    plant = model.locked_plant(setup, nearest_bands(setup)[24], 24)
+    plant.step()
+    start = plant.control
+    for _ in range(10):
+        plant.coast(plant.period)
+    assert plant.detector == -1 and plant.control < start - 0.1
+    assert plant.control >= 0
+
+
+def test_wake_locks_on_the_stored_band_and_searches_on_a_stale_one():
+    setup = blocks(2e-12)
+    bands = nearest_bands(setup)
+    windows = model.corner_windows("tt")
+    output = {}
+    locked, _ = model.wake(setup, bands, 24, windows, output=output)
+    wait = (model.registers.WAKE_WAIT_CYCLES + model.registers.PRESET_CYCLES) / REFERENCE
+    assert all(value is not None and wait < value < wait + 600e-9 for value in locked)
+    assert output["timeouts"] == 0
+    stale = {}
+    locked, _ = model.wake(setup, bands, 24, windows, band_scale=lambda band: 1.13, output=stale)
+    capture = model.registers.LOCK_CAPTURE_CYCLES / REFERENCE
+    assert stale["timeouts"] == 2 and all(value is not None and value > wait + capture for value in locked)
+
+
+def test_bias_wake_start_stands_in_from_the_supply_ramp():
+    setup = blocks(2e-12)
+    assert setup.wake_bias_s == setup.bias_start_s
+    setup = blocks(2e-12, wake_start_s=30e-9)
+    assert setup.wake_bias_s == 30e-9
+
+
+def test_supply_readings_survive_the_json_and_scale_the_ring():
+    setup = blocks(2e-12, wake_start_s=30e-9, supply_ring={0.735: {20: 1.06 * ring().centre[20]}})
+    again = model.Blocks.from_json(setup.to_json())
+    assert again.wake_start_s == 30e-9
+    assert again.supply_scale(0.735)(3) == pytest.approx(1.06)
+    assert again.supply_scale(0.7) is None
+    with pytest.raises(ValueError, match="not read"):
+        again.supply_scale(0.665)
+
+
+def test_extended_ring_fills_the_bands_not_read_along_the_period_line():
+    table = ring()
+    part = model.RingTable(controls=table.controls, frequencies={code: table.frequencies[code] for code in (8, 12)},
+                           centre={code: table.centre[code] for code in range(8, 14)},
+                           centre_control=table.centre_control)
+    with pytest.raises(model.UnmeasuredBand):
+        part.frequency(2, table.centre_control)
+    full = model.extended_ring(part)
+    for code in (0, 2, 30, 63):
+        assert full.centre[code] == pytest.approx(table.centre[code], rel=1e-9)
+
+
+def test_other_supply_wake_reads_the_middle_band():
+    centre = {code: 7.9e9 / (1 + 0.03 * code) for code in range(64)}
+    (band,) = model_bench.supply_bands(centre, {24: 24.0})
+    assert band == model_bench.search_path(centre, model_bench.thresholds({24: 24.0})[20])[0]
