@@ -2,10 +2,10 @@ Phase-domain model
 ==================
 
 The model closes the loop in Python with the blocks measured at the corner, and runs the
-controller's start-up, search, N-change and lock sequences around it. The model bench
-(``lomswallowpll.model_bench``) makes the block runs, writes them to ``blocks.json`` in its run
-folder (``Blocks.to_json``), and prints the figures of the dynamics, cold-start, relock, lock and
-jitter rows.
+controller's start-up, search, N-change, loss, wake and lock sequences around it, with the held
+output. The model bench (``lomswallowpll.model_bench``) makes the block runs, writes them to
+``blocks.json`` in its run folder (``Blocks.to_json``), and prints the figures of the dynamics,
+cold-start, relock, lock, held-output, wake and jitter rows.
 
 Block runs
 ----------
@@ -53,7 +53,15 @@ Every run uses the corner's header and netlist. None is shared with another benc
    * - Bias start-up
      - the start-up module's supply-ramp run (``benches/model_start.sp``), at the ring's starve
        node, stopped 100 ns after the ramp, where the controller's bias wait ends; the bench fails
-       unless the starve node holds still over its last 10 ns
+       unless the starve node holds still over its last 10 ns. It also stands in for the start-up
+       from ``pd`` in the wake until the blocks have a ``pd`` port (``wake_start_ns`` then reads
+       0 and ``wake_bias_stand_in`` 1)
+   * - Ring at the supply's ends
+     - ``benches/model_ring.sp`` with ``vdd`` set to 0.665 and 0.735 V (the ends of the range other
+       than the corner's own) and vmid read at that supply: the middle N's lock band (N = 20) at
+       vmid. Its ratio to the corner's reading scales every band for the wake from a band stored
+       at the other end (one ngspice run an end; at tt the N = 16 and N = 24 bands read within
+       0.6% of each other at each end)
    * - Jitter at N = 24
      - the jitter module's runs (``lomswallowpll.jitter.estimate``) in the run folder's ``jitter``
        folder, on the band and lock control that the model's search picked and the N = 24 code
@@ -101,6 +109,53 @@ The sequences follow the controller note, with the register table's constants.
 - Relock: from a settled lock at one N, the stored band and pump code of the next N, five periods
   of ``preset``, then the release with ``div_load``. Every ordered pair of N is run.
 - The bands come from a calibrate-all run of the search at the corner.
+
+Held output
+~~~~~~~~~~~
+
+The rows run with the hold bit set, its reset value. ``hold`` is up whenever ``locked`` is low,
+and the controller changes band, pump code, M, A or ``preset`` only ``HOLD_LATENCY_CYCLES`` (3)
+reference edges after ``hold`` rises, the post-divider's turn-off and the two flops of ``held``.
+
+- Cold start: ``hold`` is up from reset and ``held`` is back within the bias wait, so the sequence
+  is unchanged.
+- N change: ``locked`` falls with the N change and the loop runs on at the old N, band and control
+  for three edges before the new band, pump code, M, A and ``preset`` come. The relock figures
+  include the 12 ns.
+- Capture time-outs and their retries wait for nothing more: ``hold`` is already up.
+- ``clk_out`` carries the ring only while ``locked`` is high. Its release is on a whole cycle, so
+  the model counts every reference period from the rise of ``locked``; after a fall it counts the
+  periods up to the controller's first change, three edges later, though the post-divider stops
+  within two of its own periods.
+
+The model runs four more sequences at every N, each from a settled lock on the stored band where
+it has one:
+
+- Loss of lock: ``locked`` falls at a reference edge with the ring, the filter and the band where
+  the lock left them (the cause is not modelled). After the hold's three edges, a search for N and
+  the release. Time from the loss.
+- The reference's return: the reference stops for 200 ns and comes back on its old grid. While it
+  is away the controller stands still, and the detector's down pulse stays on from the next
+  divider edge, so the sink pulls vctrl to vss (the filter is held between the rails). The output
+  runs until ``reference_lost`` has cleared ``locked`` (four divider edges) and a period more. The
+  search starts three reference edges after the return, bit set or clear: ``held`` and
+  ``reference_lost`` each cross on the returned reference. Time from the return.
+- Wake: ``pd`` falls at time 0 with ``preset`` high (filter at vmid) and the stored band in the
+  band register. ``WAKE_WAIT_CYCLES`` (25) of preset while the bias starts from zero, settling
+  within the bias start-up as after the supply ramp; then the stored band and pump code,
+  ``PRESET_CYCLES`` of preset and the release. ``preset`` also bypasses the ring's bias filter, as
+  in the RTL. A capture time-out runs the recovery search first. Time from ``pd`` falling.
+- Wake from the other end of the supply range: the bands of a calibrate-all on the ring scaled to
+  one end (0.665 or 0.735 V), the wake on the ring scaled to the other, both ways, at N = 16, 20
+  and 24 on the window that set the wake row. Only the ring moves; pump, filter, vmid and bias stay
+  at the corner's. The searches there visit bands that the corner's table lacks; those take the
+  period's line through the four nearest bands read (within 1% against readings of bands 1, 2, 4
+  and 38 at tt, hand run).
+
+The held figure of a sequence is the largest over the windows of its periods with ``clk_out`` on;
+the unheld figure takes every period of the same run. The hold changes no other sequence than the
+N change and the loss, and there the plant holds its lock exactly through the three edges, so the
+run without the hold is the same run three edges earlier (a test checks it on the N change).
 
 Lock rule
 ~~~~~~~~~
@@ -152,6 +207,24 @@ Figures
   sensitivities and device noise (the transient is noiseless), through the model's loop at
   N = 24. The spectra go to ``phase_noise.csv`` in the run folder, each detector stage's edge
   jitter to ``jitter/detector_stages.csv``.
+- ``held_period_error_pct`` is how much shorter than 1 / (N x 250 MHz), the target at /1, the
+  shortest ring period on the held output is, in per cent (0 if none is shorter), over power-up,
+  every ordered pair of N, the loss and the return at every N and the wake at every N, both window
+  signs. N is the one in force in the loop, so the old lock's periods before an N change count
+  against the old N. The shortest period is the inverse of the highest frequency at the plant's
+  Gauss points, a substep's end while a pulse runs and each divider edge, a bound.
+  ``unheld_period_error_pct`` takes every period of the same runs (the cores' view with the hold
+  bit clear: the search's trial bands and the new band at the old control voltage).
+  ``held_*_pct`` and ``unheld_*_pct`` give each kind (start, change, loss, return, wake);
+  ``*_period_sequence`` (0 to 4 in that order) and ``*_period_n`` (and ``*_period_from_n``) name
+  the case.
+- ``wake_ns`` is from ``pd`` falling to ``locked``, worst over N and window sign, ``wake_held`` 0
+  where a wake never locked. ``wake_other_supply_ns`` is the worst wake from the other end of the
+  range, ``wake_other_supply_stored_v`` the end that stored the band and
+  ``wake_other_supply_timeouts`` the wakes whose stored band missed capture.
+  ``locked_loss_ns`` and ``locked_return_ns`` are the time to ``locked`` after a loss and after the
+  reference's return. ``supply_665mv_band20_pct`` (and 735) is the ring at that end over the
+  corner's reading.
 - ``ring_input_ff``, ``c2_ff`` and ``preset_tau_ns`` are the measured ring input, the C2 the model
   carries and the preset time constant.
 - ``cpu_minutes`` is the whole bench's CPU time, ngspice runs and the model together.

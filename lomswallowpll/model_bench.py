@@ -375,6 +375,7 @@ def characterise(folder, corner):
         latency = pool.submit(load_latency, folder)
         preset = pool.submit(preset_tau, folder)
         start = pool.submit(startup.bias_start, folder)
+        wake = pool.submit(startup.wake_start, folder)
         opening = pool.submit(startup.ring_release, folder)
 
         centre, vmid = sweep.result()
@@ -406,6 +407,7 @@ def characterise(folder, corner):
         offset, _, _, (_, lock_run) = offset.result()
         preset = preset.result()
         start = start.result()
+        wake = wake.result()
         opening = opening.result()
         readings = readings.result()
 
@@ -422,7 +424,7 @@ def characterise(folder, corner):
         static_offset_s=offset, load_latency_cycles=latency[max(DIVISORS)],
         load_latency_by_divisor=latency, bias_start_s=start, filter_tau_s=opening["tau"],
         bypass_step=opening["step"], bypass_drift=opening["drift"], preset_tau_s=preset,
-        supply_ring=readings, notes={"corner": corner["name"], "lock_run": str(lock_run)})
+        wake_start_s=wake, supply_ring=readings, notes={"corner": corner["name"], "lock_run": str(lock_run)})
 
 
 def main():
@@ -439,6 +441,9 @@ def main():
     spice.figure("search_bias_pct", 100 * search_bias(blocks.load_latency_by_divisor))
     spice.figure("search_coarse_bias_pct", 100 * coarse_bias(blocks.load_latency_by_divisor))
     spice.figure("bias_start_ns", blocks.bias_start_s * 1e9)
+    spice.figure("wake_start_ns", blocks.wake_start_s * 1e9)
+    # 1 while the supply ramp's start-up stands in for the start-up from pd in the wake
+    spice.figure("wake_bias_stand_in", int(blocks.wake_start_s <= 0))
     spice.figure("bypass_step_pct", blocks.bypass_step * 100)
     spice.figure("bypass_drift_pct", blocks.bypass_drift * 100)
     spice.figure("preset_tau_ns", blocks.preset_tau_s * 1e9)
@@ -446,7 +451,7 @@ def main():
     for supply, readings in sorted(blocks.supply_ring.items()):
         # the ring at that end of the range over the corner's, at the lowest and highest N's bands
         for band, value in sorted(readings.items()):
-            spice.figure(f"supply_{round(supply * 1000)}mv_band{band}_pct",
+            spice.figure(f"supply_{supply * 1000:.0f}mv_band{band}_pct",
                          100 * (value / blocks.ring.centre[band] - 1))
     try:
         windows = model.corner_windows(corner["name"])

@@ -5,6 +5,8 @@ import numpy
 from lomswallowpll import spice
 
 START_DECK = "benches/model_start.sp"
+WAKE_DECK = "benches/model_wake.sp"
+PD_FALL = 20e-9  # pd's fall in the wake deck
 RELEASE_DECK = "benches/ring_release.sp"
 
 RAMP_END = 20e-9
@@ -111,6 +113,13 @@ def bias_start(folder):
     target = spice.subfolder(folder, "start")
     spice.run(START_DECK, target)
     return start_time(target / "start.txt")
+
+
+def wake_start(folder):
+    """Bias and ring start-up time in seconds from pd falling, the supply up."""
+    target = spice.subfolder(folder, "wake")
+    spice.run(WAKE_DECK, target)
+    return start_time(target / "wake.txt", PD_FALL)
 
 
 # RELEASE
