@@ -28,8 +28,9 @@ every corner, and the three rows of the pump bench at ff (reference_spur, window
 window_misreads) got no value, since the lock window's deck at ff stopped with its time step too
 small, with chgtol 1e-16 too. We mended that at 33f9232 (a stalled window run reruns with gear);
 the pump bench at ff then meets all three rows (`signoff sim signoff/lomswallowpll.toml pump
---corner ff` at 33f9232, schematic), and the ff column of those rows comes from that run. A
-clean-clone CI run of the mended tree has not been made yet. Model rows come from the phase-domain model fed by the model bench's
+--corner ff` at 33f9232, schematic), and the ff column of those rows comes from that run. The
+mended tree's `.ci/run` on the submitting machine's clean clone at e0c8940 passed in 1995 s; its
+figures and CPU were not kept, so the table keeps the ba7f8c4 figures. Model rows come from the phase-domain model fed by the model bench's
 block runs at the corner, with the ring's measured control input and preset time constant; every
 other row from transistors. The loop rows come from the loop bench's split form: lock error,
 drift and static offset from its settling run, where only the ring and the divider are stand-ins
