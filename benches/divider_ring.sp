@@ -25,7 +25,7 @@ Vground vss 0 0
 * RING
 * band 0 and vctrl at vdd: the fastest frequency of the corner
 Vpreset preset 0 0
-Xbias vdd vss preset nbias pbias vmid pll_bias
+Xbias vdd vss preset nbias pbias vmid vss pll_bias
 Xring vdd vss vdd vss vss vss vss vss vss nbias pbias vdd clk pll_vco
 Cnbias nbias vss 0.15f
 Cpbias pbias vss 0.15f

@@ -57,7 +57,7 @@ Xi4 i4 icp4 vdd vss driver
 Xi5 i5 icp5 vdd vss driver
 
 * DEVICES UNDER TEST
-Xbias vdd vss low nbias pbias vmid pll_bias
+Xbias vdd vss low nbias pbias vmid low pll_bias
 Xpump vdd vss up up_b dn dn_b icp0 icp1 icp2 icp3 icp4 icp5 nbias pbias vctrl pll_cp
 
 * OUTPUT

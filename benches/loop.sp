@@ -56,7 +56,7 @@ cpreset preset 0 0.15f
 
 * DUT
 xpll vdd 0 ref_in clk_out div_out band0 band1 band2 band3 band4 band5
-+ icp0 icp1 icp2 icp3 icp4 icp5 m0 m1 m2 a0 a1 preset div_load lock_window lock_window_wide pll_top
++ icp0 icp1 icp2 icp3 icp4 icp5 m0 m1 m2 a0 a1 preset div_load lock_window lock_window_wide 0 pll_top
 
 * CLOCK-TREE STUB
 * four pi sections, 80 Ohm and 40 fF in all, ending in 30 fF

@@ -5,7 +5,7 @@ bias operating point with preset held, as during the band search
 
 vsupply vdd 0 {vdd}
 vpreset preset 0 {vdd}
-xbias vdd 0 preset nbias pbias vmid pll_bias
+xbias vdd 0 preset nbias pbias vmid 0 pll_bias
 
 .control
 op

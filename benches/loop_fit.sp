@@ -31,7 +31,7 @@ cload div_load 0 0.15f
 * preset held, as the ring table reads the ring
 vpreset preset 0 {vdd}
 
-xbias vdd 0 preset nbias pbias vmid pll_bias
+xbias vdd 0 preset nbias pbias vmid 0 pll_bias
 xring vdd 0 vctrl band0 band1 band2 band3 band4 band5 nbias pbias preset ring pll_vco
 xdivider vdd 0 ring m0 m1 m2 a0 a1 div_load div_out pll_div
 xbuffer vdd 0 ring clk_out pll_outbuf

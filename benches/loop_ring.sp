@@ -18,7 +18,7 @@ vhigh high 0 {vdd}
 * preset as the band search holds it, or released as at lock
 vpreset preset 0 {hold*vdd}
 
-xbias vdd 0 preset nbias pbias vmid pll_bias
+xbias vdd 0 preset nbias pbias vmid low pll_bias
 xring vdd 0 vctrl band0 band1 band2 band3 band4 band5 nbias pbias preset ring pll_vco
 xdivider vdd 0 ring low high high low low low div_out pll_div
 xbuffer vdd 0 ring clk_out pll_outbuf

@@ -55,7 +55,7 @@ cpreset preset 0 0.15f
 * DUT
 * pll_top with the ring, divider and output buffer taken out and the stand-in put in their place
 xpll vdd 0 ref_in clk_out div_out band0 band1 band2 band3 band4 band5
-+ icp0 icp1 icp2 icp3 icp4 icp5 m0 m1 m2 a0 a1 preset div_load lock_window lock_window_wide pll_top_settling
++ icp0 icp1 icp2 icp3 icp4 icp5 m0 m1 m2 a0 a1 preset div_load lock_window lock_window_wide 0 pll_top_settling
 * 1 fF on the stand-in's output, which its source sets alone: without it trap stopped at the
 * detector's reset at ff with high passives and doubled divider wires
 cdivider div_out 0 1f

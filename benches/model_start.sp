@@ -30,7 +30,7 @@ Xhigh vdd high vdd vss driver
 Xlow vss low vdd vss driver
 
 * DEVICES UNDER TEST
-Xbias vdd vss preset nbias pbias vmid pll_bias
+Xbias vdd vss preset nbias pbias vmid low pll_bias
 Xpump vdd vss low high low high high high high high high high nbias pbias vctrl pll_cp
 Xfilter vdd vss vctrl vmid preset pll_lf
 Xring vdd vss vctrl high high high high high high nbias pbias preset ring pll_vco

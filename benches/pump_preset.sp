@@ -24,7 +24,7 @@ Vlow low_source 0 0
 Xlow low_source low vdd vss driver
 
 * DEVICES UNDER TEST
-Xbias vdd vss preset nbias pbias vmid pll_bias
+Xbias vdd vss preset nbias pbias vmid low pll_bias
 Xpump vdd vss low high low high low low low low low low nbias pbias vctrl pll_cp
 Xfilter vdd vss vctrl vmid preset pll_lf
 Vhigh high_source 0 {vdd}

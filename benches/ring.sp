@@ -38,7 +38,7 @@ Vpreset preset_source 0 {preset*vdd}
 Rpreset preset_source preset {1k*rscale}
 
 * DEVICES UNDER TEST
-Xbias vdd vss preset nbias pbias vmid pll_bias
+Xbias vdd vss preset nbias pbias vmid vss pll_bias
 Xvco vdd_ring vss vctrl band0 band1 band2 band3 band4 band5 nbias pbias preset out pll_vco
 Xoutbuf vdd vss out clk_out pll_outbuf
 Cstub clk_out vss {30f*cscale}

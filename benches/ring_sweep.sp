@@ -34,7 +34,7 @@ Vhigh high_source 0 {vdd}
 Rhigh high_source high {1k*rscale}
 
 * DEVICES UNDER TEST
-Xbias vdd vss preset nbias pbias vmid pll_bias
+Xbias vdd vss preset nbias pbias vmid low pll_bias
 Xvco vdd_ring vss vctrl band0 band1 band2 band3 band4 band5 nbias pbias preset out pll_vco
 Xoutbuf vdd vss out clk_out pll_outbuf
 * divider programmed for N = 24 (M = 6, A = 0); it makes each point five times slower,

@@ -10,6 +10,7 @@ C {ipin.sym} 1360 -480 0 0 {name=p3 lab=preset}
 C {opin.sym} 1400 -60 0 0 {name=p4 lab=nbias}
 C {opin.sym} 1400 -230 0 0 {name=p5 lab=pbias}
 C {opin.sym} 2120 -180 0 0 {name=p6 lab=vmid}
+C {ipin.sym} -300 -540 0 0 {name=p7 lab=pd}
 T {REFERENCE} -100 -700 0 0 0.3 0.3 {}
 T {the amplifier holds sense at the Vgs of N1, so R1 sets 10 uA; N4 and N5 carry it to sense and to the nbias diode} -100 -655 0 0 0.2 0.2 {}
 C {pfet.sym} 0 -300 0 0 {name=N4 model=pmos_rvt l=20n nfin=4}
@@ -96,7 +97,7 @@ T {R2 and N11: kick stays high until nbias rises} 780 95 0 0 0.15 0.15 {}
 C {nfet.sym} 820 -150 0 1 {name=N12 model=nmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 800 -100 0 0 {name=l15 lab=vss}
 C {res.sym} 920 -210 0 0 {name=R2 value="\{400k*rscale\}" m=1}
-C {lab_pin.sym} 920 -260 0 0 {name=l16 lab=vdd}
+C {lab_pin.sym} 920 -260 0 0 {name=l16 lab=kick_supply}
 C {lab_wire.sym} 880 -150 0 0 {name=l17 lab=kick}
 C {nfet.sym} 900 -90 0 0 {name=N11 model=nmos_rvt l=20n nfin=2}
 C {lab_pin.sym} 880 -90 0 0 {name=l18 lab=nbias}
@@ -169,7 +170,9 @@ C {inverter.sym} 1600 -480 0 0 {name=xlate nfin_n=6 nfin_p=6}
 C {lab_pin.sym} 1600 -550 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 1600 -440 0 0 {name=l28 lab=vss}
 C {lab_wire.sym} 1670 -400 0 0 {name=l29 lab=preset_late}
-C {inverter.sym} 1740 -480 0 0 {name=xlate_complement nfin_n=16 nfin_p=16}
+C {nand2.sym} 1740 -480 0 0 {name=xlate_complement nfin_n=16 nfin_p=16}
+C {lab_pin.sym} 1700 -490 0 0 {name=l39 lab=preset_late}
+C {lab_pin.sym} 1700 -470 0 0 {name=l40 lab=pd_b}
 C {lab_pin.sym} 1740 -550 0 1 {name=l30 lab=vdd}
 C {lab_pin.sym} 1740 -440 0 0 {name=l31 lab=vss}
 C {lab_wire.sym} 1800 -400 0 0 {name=l32 lab=preset_late_b}
@@ -181,7 +184,6 @@ N 1530 -480 1560 -480 {lab=preset_b}
 N 1600 -550 1600 -510 {lab=vdd}
 N 1600 -450 1600 -440 {lab=vss}
 N 1640 -480 1670 -480 {lab=preset_late}
-N 1670 -480 1700 -480 {lab=preset_late}
 N 1670 -480 1670 -400 {lab=preset_late}
 N 1670 -400 1670 -30 {lab=preset_late}
 N 1670 -30 1820 -30 {lab=preset_late}
@@ -200,9 +202,9 @@ C {lab_wire.sym} 1860 -75 0 0 {name=l35 lab=bottom}
 C {nfet.sym} 1840 -30 0 0 {name=N16 model=nmos_rvt l=20n nfin=215}
 C {lab_pin.sym} 1860 20 0 0 {name=l36 lab=vss}
 C {res.sym} 2020 -260 0 0 {name=R3 value="\{20k*rscale\}" m=1}
-C {lab_pin.sym} 2020 -310 0 0 {name=l37 lab=vdd}
+C {lab_pin.sym} 2020 -310 0 0 {name=l37 lab=divider_supply}
 C {res.sym} 2020 -100 0 0 {name=R4 value="\{20k*rscale\}" m=1}
-C {lab_pin.sym} 2020 -50 0 0 {name=l38 lab=vss}
+C {lab_pin.sym} 2020 -50 0 0 {name=l38 lab=divider_return}
 T {N15, N16: nfin 300 and 215, about 40 Ohm each, so R5 and R6 set vmid and its 0.19 kOhm source in preset} 1660 80 0 0 0.15 0.15 {}
 T {preset time constant 5.2 ns at ss} 1660 95 0 0 0.15 0.15 {}
 T {R3, R4: 20k, the off preset switches leak into vmid when hot} 1660 110 0 0 0.15 0.15 {}
@@ -226,3 +228,71 @@ N 2020 -230 2020 -180 {lab=vmid}
 N 2020 -180 2020 -130 {lab=vmid}
 N 2020 -70 2020 -50 {lab=vss}
 N 2020 -180 2120 -180 {lab=vmid}
+T {POWER-DOWN} -100 260 0 0 0.3 0.3 {}
+T {pd high: reference, start-up and vmid divider off, nbias and vmid low, pbias high; no path draws current} -100 300 0 0 0.2 0.2 {}
+C {inverter.sym} 0 400 0 0 {name=xpd_complement nfin_n=1 nfin_p=1}
+C {lab_pin.sym} -40 400 0 0 {name=l90 lab=pd}
+C {lab_pin.sym} 40 400 0 1 {name=l91 lab=pd_b}
+C {lab_pin.sym} 0 370 0 0 {name=l92 lab=vdd}
+C {lab_pin.sym} 0 430 0 0 {name=l93 lab=vss}
+C {pfet.sym} 200 400 0 0 {name=N17 model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 220 370 0 1 {name=l108 lab=vdd}
+C {lab_pin.sym} 180 400 0 0 {name=l109 lab=pd_b}
+C {lab_pin.sym} 220 430 0 1 {name=l110 lab=drive}
+C {lab_pin.sym} 220 400 0 1 {name=l111 lab=vdd}
+C {pfet.sym} 400 400 0 0 {name=N18 model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 420 370 0 1 {name=l113 lab=vdd}
+C {lab_pin.sym} 380 400 0 0 {name=l114 lab=pd_b}
+C {lab_pin.sym} 420 430 0 1 {name=l115 lab=mirror}
+C {lab_pin.sym} 420 400 0 1 {name=l116 lab=vdd}
+C {nfet.sym} 600 400 0 0 {name=N19 model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 620 370 0 1 {name=l118 lab=tail}
+C {lab_pin.sym} 580 400 0 0 {name=l119 lab=pd}
+C {lab_pin.sym} 620 430 0 1 {name=l120 lab=vss}
+C {lab_pin.sym} 620 400 0 1 {name=l121 lab=vss}
+C {nfet.sym} 800 400 0 0 {name=N20 model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 820 370 0 1 {name=l123 lab=nbias}
+C {lab_pin.sym} 780 400 0 0 {name=l124 lab=pd}
+C {lab_pin.sym} 820 430 0 1 {name=l125 lab=vss}
+C {lab_pin.sym} 820 400 0 1 {name=l126 lab=vss}
+C {pfet.sym} 1000 400 0 0 {name=N21 model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 1020 370 0 1 {name=l128 lab=vdd}
+C {lab_pin.sym} 980 400 0 0 {name=l129 lab=pd_b}
+C {lab_pin.sym} 1020 430 0 1 {name=l130 lab=pbias}
+C {lab_pin.sym} 1020 400 0 1 {name=l131 lab=vdd}
+C {pfet.sym} 1200 400 0 0 {name=N22 model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 1220 370 0 1 {name=l133 lab=vdd}
+C {lab_pin.sym} 1180 400 0 0 {name=l134 lab=pd}
+C {lab_pin.sym} 1220 430 0 1 {name=l135 lab=kick_supply}
+C {lab_pin.sym} 1220 400 0 1 {name=l136 lab=vdd}
+C {nfet.sym} 1400 400 0 0 {name=N23 model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 1420 370 0 1 {name=l138 lab=kick}
+C {lab_pin.sym} 1380 400 0 0 {name=l139 lab=pd}
+C {lab_pin.sym} 1420 430 0 1 {name=l140 lab=vss}
+C {lab_pin.sym} 1420 400 0 1 {name=l141 lab=vss}
+C {pfet.sym} 1600 400 0 0 {name=N24 model=pmos_rvt l=20n nfin=16}
+C {lab_pin.sym} 1620 370 0 1 {name=l143 lab=vdd}
+C {lab_pin.sym} 1580 400 0 0 {name=l144 lab=pd}
+C {lab_pin.sym} 1620 430 0 1 {name=l145 lab=divider_supply}
+C {lab_pin.sym} 1620 400 0 1 {name=l146 lab=vdd}
+T {xpd_complement: nfin 1, drives only static gates} -100 480 0 0 0.15 0.15 {}
+T {N17: holds drive at vdd, N4 and N5 off; nfin 1, drive has C1 and no other load} -100 495 0 0 0.15 0.15 {}
+T {N18: holds the amplifier's mirror at vdd; its diode alone leaves it near 90%} -100 510 0 0 0.15 0.15 {}
+T {N19: holds tail low; N6 and N7 leak it up} -100 525 0 0 0.15 0.15 {}
+T {N20: holds nbias low, so the start-up kicks when pd falls; nfin 1 against N5's leakage} -100 540 0 0 0.15 0.15 {}
+T {N21: holds pbias at vdd; the pump and ring mirrors off} -100 555 0 0 0.15 0.15 {}
+T {N22: cuts R2's 1.7 uA; nfin 1 beside 400k} -100 570 0 0 0.15 0.15 {}
+T {N23: holds kick low, so N12 leaves drive to N17} -100 585 0 0 0.15 0.15 {}
+T {N24, N25: cut the vmid divider's 17 uA; nfin 16 and 11 have equal resistance, so vmid moves under 1 mV} -100 600 0 0 0.15 0.15 {}
+T {N26: holds vmid low when preset is low} -100 630 0 0 0.15 0.15 {}
+T {xlate_complement: NAND with pd_b, so N15 stays off and preset drives vmid low through N16 in power-down} -100 615 0 0 0.15 0.15 {}
+C {nfet.sym} 1800 400 0 0 {name=N25 model=nmos_rvt l=20n nfin=11}
+C {lab_pin.sym} 1820 370 0 1 {name=l301 lab=divider_return}
+C {lab_pin.sym} 1780 400 0 0 {name=l302 lab=pd_b}
+C {lab_pin.sym} 1820 430 0 1 {name=l303 lab=vss}
+C {lab_pin.sym} 1820 400 0 1 {name=l304 lab=vss}
+C {nfet.sym} 2000 400 0 0 {name=N26 model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 2020 370 0 1 {name=l306 lab=vmid}
+C {lab_pin.sym} 1980 400 0 0 {name=l307 lab=pd}
+C {lab_pin.sym} 2020 430 0 1 {name=l308 lab=vss}
+C {lab_pin.sym} 2020 400 0 1 {name=l309 lab=vss}

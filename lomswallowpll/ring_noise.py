@@ -162,15 +162,16 @@ def classify(cells, vco="pll_vco", bias="pll_bias"):
 def instances(cells, band, gates):
     """Instance lines of the bias and the ring, band bits on the tie nets, and starve gate probes.
 
-    Every other port goes on the net of its own name; a preset port is tied low, the bias filter's
-    normal state. The probes are voltage-controlled sources that load nothing.
+    Every other port goes on the net of its own name; preset and pd ports are tied low, the bias
+    filter's normal state with the blocks powered. The probes are voltage-controlled sources that
+    load nothing.
     """
     bits = band_bits(band)
     lines = []
     for cell, name in (("pll_bias", "xbias"), ("pll_vco", "xvco")):
         nets = []
         for port in cells[cell]["ports"]:
-            if port == "preset":
+            if port in ("preset", "pd"):
                 nets.append("low")
             elif re.fullmatch(r"band[0-5]", port):
                 nets.append("high" if bits[f"b{port[-1]}"] else "low")

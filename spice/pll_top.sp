@@ -1,8 +1,8 @@
 .subckt pll_top vdd vss ref_in clk_out div_out band0 band1 band2 band3 band4 band5
-+ icp0 icp1 icp2 icp3 icp4 icp5 m0 m1 m2 a0 a1 preset div_load lock_window lock_window_wide
++ icp0 icp1 icp2 icp3 icp4 icp5 m0 m1 m2 a0 a1 preset div_load lock_window lock_window_wide pd
 
 * BIAS AND LOOP FILTER
-xbias vdd vss preset nbias pbias vmid pll_bias
+xbias vdd vss preset nbias pbias vmid pd pll_bias
 xfilter vdd vss vctrl vmid preset pll_lf
 
 * DETECTOR AND PUMP

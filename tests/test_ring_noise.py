@@ -321,9 +321,10 @@ def test_instance_with_missing_nets_fails():
         ring_noise.classify(ring_noise.subcircuits(text))
 
 
-def test_instances_tie_the_band_and_preset():
+def test_instances_tie_the_band_preset_and_power_down():
     cells = ring_noise.subcircuits((CASES / "ring_classify.sp").read_text())
     text = ring_noise.instances(cells, 1, ["starve_n", "starve_p"])
+    assert "xbias vdd vss low nbias pbias vmid low pll_bias" in text
     assert "xvco vdd vss vctrl high nbias pbias low out pll_vco" in text
     assert "Eprobe2 gate_probe2 0 xvco.starve_p 0 1" in text
     with pytest.raises(BenchError):

@@ -31,7 +31,7 @@ N24 out buffer vdd vdd pmos_rvt l=20n nfin=2
 N25 out buffer vss vss nmos_rvt l=20n nfin=2
 Cwire_ring1 ring1 vss 0.15f
 .ends
-.subckt pll_bias vdd vss preset nbias pbias vmid
+.subckt pll_bias vdd vss preset nbias pbias vmid pd
 N1 nbias nbias vss vss nmos_rvt l=20n nfin=4
 N2 pbias pbias vdd vdd pmos_rvt l=20n nfin=4
 R1 vdd vmid 100k

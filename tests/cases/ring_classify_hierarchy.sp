@@ -36,7 +36,7 @@ Cwire_header header vss 0.15f
 C1 node plate {capacitance}
 N1 plate band vss vss nmos_rvt l=20n nfin=nfin
 .ends
-.subckt pll_bias vdd vss preset nbias pbias vmid
+.subckt pll_bias vdd vss preset nbias pbias vmid pd
 N1 nbias nbias vss vss nmos_rvt l=20n nfin=4
 N2 pbias pbias vdd vdd pmos_rvt l=20n nfin=4
 xcomplement preset preset_b vdd vss pll_bias_inverter nfin_n=2 nfin_p=2
