@@ -1,11 +1,10 @@
-bias and ring start-up from pd: the supply up, pd falling at 20 ns
+bias and ring start-up from pd: the supply up, pd falling at 10 ns
 .include header.spice
 .include cells.spice
 .include params.spice
-* as the supply-ramp run
-.options method=trap chgtol=1e-16 trtol=3
-* the ring's nodes have no DC path while its bias is off
-.options rshunt=1e9
+* no supply ramp to stall on: reltol 3e-3 and no charge floor read the starve node 0.4 ns sooner
+* than the supply-ramp run's options, in 49 CPU-s against 108 (tt, hand runs)
+.options method=trap trtol=3 reltol=3e-3
 
 * SUPPLY
 * 10 Ohm of source resistance: pad, bond wire and the regulator's output
@@ -27,8 +26,10 @@ Nn2 out mid vss vss nmos_rvt l=20n nfin=4
 Xpreset vdd preset vdd vss driver
 Xhigh vdd high vdd vss driver
 Xlow vss low vdd vss driver
-* pd high through the operating point, the powered-down state, and falling at 20 ns
-Vpd pd_source 0 pwl(0 {vdd} 20n {vdd} 20.05n 0)
+* pd high from the start and falling at 10 ns: the operating point with pd high does not converge
+* (the pump's and ring's mirrors carry no current), so every node starts from zero with the supply
+* up; the bias sits in power-down within 2 ns
+Vpd pd_source 0 pwl(0 {vdd} 10n {vdd} 10.05n 0)
 Xpd pd_source pd vdd vss driver
 
 * DEVICES UNDER TEST
@@ -54,7 +55,7 @@ Cwire_clk_out clk_out vss 0.15f
 .control
 * stop at the end of the controller's wake wait, 100 ns after pd falls; the last 10 ns must hold
 * still or the bench fails
-tran 20p 120n 0 10p
+tran 20p 110n 0 10p uic
 set wr_singlescale
 wrdata wake.txt v(nbias) v(pbias) v(vmid) v(vdd) v(xring.starve_p) v(xring.bias_ring) v(ring)
 .endc

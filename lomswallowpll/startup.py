@@ -6,7 +6,7 @@ from lomswallowpll import spice
 
 START_DECK = "benches/model_start.sp"
 WAKE_DECK = "benches/model_wake.sp"
-PD_FALL = 20e-9  # pd's fall in the wake deck
+PD_FALL = 10e-9  # pd's fall in the wake deck
 RELEASE_DECK = "benches/ring_release.sp"
 
 RAMP_END = 20e-9
