@@ -442,8 +442,6 @@ def main():
     spice.figure("search_coarse_bias_pct", 100 * coarse_bias(blocks.load_latency_by_divisor))
     spice.figure("bias_start_ns", blocks.bias_start_s * 1e9)
     spice.figure("wake_start_ns", blocks.wake_start_s * 1e9)
-    # 1 while the supply ramp's start-up stands in for the start-up from pd in the wake
-    spice.figure("wake_bias_stand_in", int(blocks.wake_start_s <= 0))
     spice.figure("bypass_step_pct", blocks.bypass_step * 100)
     spice.figure("bypass_drift_pct", blocks.bypass_drift * 100)
     spice.figure("preset_tau_ns", blocks.preset_tau_s * 1e9)
