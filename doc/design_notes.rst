@@ -979,3 +979,40 @@ simulations on the 8-core machine, so their CPU reads high.
   KLU and the nodesets too. After: 10.2 to 14.0 a run (loop bench at abbfda7 at tt and ss, at
   49b3dc6 at ff, each with doubled wires too; block runs 3.5 to 4.5, ten-cycle run 3.8 to 5.4,
   settling run 2.0 to 4.2).
+
+Held output and wake
+--------------------
+
+Model bench runs on the branch's merge of the bias's power-down (schematic; ``signoff sim
+signoff/lomswallowpll.toml model --corner C -j 1``, one corner at a time on one core), with the
+hold bit set and its three edges of latency.
+
+- **Without the hold the cores see the search.** With the hold bit clear, the shortest ring period
+  on ``clk_out`` is 20.9% short of the target at tt (N = 17, a trial band of the search after a
+  loss of lock, the reference's return and power-up alike) and 3.6% short at an N change (the new
+  band at the old control voltage; 3.6% in the wake from the stored band). With the bit set, the
+  output carries the ring only while ``locked`` is high and the shortest period is 0.066% short at
+  tt (N = 24), the pump's pulses while the loop still settles inside the window. The N-change rows
+  take the hold's 12 ns: relock 244 ns, ``locked`` after an N change 296 ns at tt.
+- **A band stored at the other end of the supply range never captures.** The ring runs 7.0% slow
+  at 0.665 V and 5.9% fast at 0.735 V against 0.70 V (tt, N = 20's band at vmid), about 13% from
+  end to end, several times the loop's reach on one band. Every wake from a band stored at the
+  other end (N = 16, 20 and 24, both ways) times out and runs the recovery search: 2.0 us at tt
+  against 384 ns from a band stored at the same supply. The architecture expects this (a printed
+  figure); a wake that must stay near 0.4 us across a supply move needs a stored band for each end
+  of the range, or a search on every wake (about 1 us).
+- **A rate read past a divider edge counted as a short period.** The model's first held figure
+  read 1.8% at tt on a steady lock: the plant evaluates a substep's rates with the pump on for the
+  whole 200 ps before it finds the divider edge that ends the pulse. Fix: the peak takes only
+  substeps that run whole, the start of the cut one, the state at the edge, and a whole substep's
+  end while a pulse runs; a steady lock now reads 0.000% (test).
+- **The operating point with pd high does not converge.** With the bias off, the pump's and the
+  ring's mirrors carry no current and the matrix is singular (the pump's dummy node first). Fix:
+  the wake deck starts every node from zero with the supply up and ``pd`` high; the bias sits in
+  power-down within 2 ns, and ``pd`` falls at 10 ns. The start-up from ``pd`` reads 60.4 ns at tt
+  against 57.7 ns from the supply ramp.
+- **The wake deck is over the CPU it was given.** The ring runs through most of the 100 ns, about
+  1 CPU-s a nanosecond at reltol 1e-3 with the supply-ramp run's charge floor (108 CPU-s, tt, hand
+  run); reltol 3e-3 without the floor takes 49 and reads 0.4 ns sooner. With the supply readings
+  (two ring runs of one band) and the model's new sequences, the bench gains about 1 CPU-minute a
+  corner against the half minute set for it.

@@ -53,9 +53,16 @@ Every run uses the corner's header and netlist. None is shared with another benc
    * - Bias start-up
      - the start-up module's supply-ramp run (``benches/model_start.sp``), at the ring's starve
        node, stopped 100 ns after the ramp, where the controller's bias wait ends; the bench fails
-       unless the starve node holds still over its last 10 ns. It also stands in for the start-up
-       from ``pd`` in the wake until the blocks have a ``pd`` port (``wake_start_ns`` then reads
-       0 and ``wake_bias_stand_in`` 1)
+       unless the starve node holds still over its last 10 ns
+   * - Bias start-up from ``pd``
+     - ``benches/model_wake.sp`` (``startup.wake_start``), a variant of the supply-ramp run: the
+       supply up from the start, ``pd`` on the bias high and falling at 10 ns, ``preset`` high,
+       read at the ring's starve node as above up to 100 ns after the fall, the end of the wake
+       wait. Every node starts from zero (the operating point with ``pd`` high does not converge,
+       the pump's and ring's mirrors carrying no current); the bias sits in power-down within 2 ns.
+       Trap at reltol 3e-3 with no charge floor: the supply-ramp run's options read the starve
+       node 0.4 ns later in 108 against 49 CPU-s (tt, hand runs). The ring, pump and divider have
+       no ``pd`` port yet, so only the bias is powered down
    * - Ring at the supply's ends
      - ``benches/model_ring.sp`` with ``vdd`` set to 0.665 and 0.735 V (the ends of the range other
        than the corner's own) and vmid read at that supply: the middle N's lock band (N = 20) at
@@ -142,7 +149,7 @@ it has one:
   ``reference_lost`` each cross on the returned reference. Time from the return.
 - Wake: ``pd`` falls at time 0 with ``preset`` high (filter at vmid) and the stored band in the
   band register. ``WAKE_WAIT_CYCLES`` (25) of preset while the bias starts from zero, settling
-  within the bias start-up as after the supply ramp; then the stored band and pump code,
+  as after the supply ramp but within the start-up from ``pd``; then the stored band and pump code,
   ``PRESET_CYCLES`` of preset and the release. ``preset`` also bypasses the ring's bias filter, as
   in the RTL. A capture time-out runs the recovery search first. Time from ``pd`` falling.
 - Wake from the other end of the supply range: the bands of a calibrate-all on the ring scaled to
@@ -221,10 +228,11 @@ Figures
 - ``wake_ns`` is from ``pd`` falling to ``locked``, worst over N and window sign, ``wake_held`` 0
   where a wake never locked. ``wake_other_supply_ns`` is the worst wake from the other end of the
   range, ``wake_other_supply_stored_v`` the end that stored the band and
-  ``wake_other_supply_timeouts`` the wakes whose stored band missed capture.
+  ``wake_other_supply_timeouts`` the wakes whose stored band missed capture. ``wake_start_ns`` is
+  the bias start-up from ``pd`` that the wake carries.
   ``locked_loss_ns`` and ``locked_return_ns`` are the time to ``locked`` after a loss and after the
-  reference's return. ``supply_665mv_band20_pct`` (and 735) is the ring at that end over the
-  corner's reading.
+  reference's return. ``supply_665mv_bandB_pct`` (and 735) is the ring's band B at that end over
+  the corner's reading.
 - ``ring_input_ff``, ``c2_ff`` and ``preset_tau_ns`` are the measured ring input, the C2 the model
   carries and the preset time constant.
 - ``cpu_minutes`` is the whole bench's CPU time, ngspice runs and the model together.
