@@ -2,9 +2,10 @@ bias and ring start-up from pd: the supply up, pd falling at 10 ns
 .include header.spice
 .include cells.spice
 .include params.spice
-* no supply ramp to stall on: reltol 3e-3 and no charge floor read the starve node 0.4 ns sooner
-* than the supply-ramp run's options, in 49 CPU-s against 108 (tt, hand runs)
-.options method=trap trtol=3 reltol=3e-3
+* trap at reltol 3e-3 and no charge floor reads the starve node 0.4 ns sooner than the supply-ramp
+* run's options, in 49 CPU-s against 108 (tt, hand runs); it stalls on vdd at ff, where the
+* supply-ramp run's options follow (startup.py)
+.include integration.spice
 
 * SUPPLY
 * 10 Ohm of source resistance: pad, bond wire and the regulator's output

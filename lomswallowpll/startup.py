@@ -5,6 +5,11 @@ import numpy
 from lomswallowpll import spice
 
 START_DECK = "benches/model_start.sp"
+# trap stalls on vdd at ff unless its charge floor and truncation tolerance are tightened; since
+# the bias's power-down, the supply-ramp run stalls at ff near 100 ns even so, and runs at trtol=1
+# (6.1 CPU-minutes against 5.0 with gear, hand runs)
+START_METHODS = (".options method=trap chgtol=1e-16 trtol=3", ".options method=trap chgtol=1e-16 trtol=1")
+WAKE_METHODS = (".options method=trap trtol=3 reltol=3e-3",) + START_METHODS
 WAKE_DECK = "benches/model_wake.sp"
 PD_FALL = 10e-9  # pd's fall in the wake deck
 RELEASE_DECK = "benches/ring_release.sp"
@@ -108,17 +113,28 @@ def start_time(path, ramp_end=RAMP_END):
     return max(start_times(path, ramp_end).values())
 
 
+def run_methods(deck, target, methods):
+    """Run deck with each integration setting in turn while the time step collapses."""
+    for options in methods:
+        (Path(target) / "integration.spice").write_text(options + "\n")
+        try:
+            return spice.run(deck, target)
+        except spice.BenchError:
+            if options == methods[-1] or not spice.stalled(Path(target) / Path(deck).with_suffix(".log").name):
+                raise
+
+
 def bias_start(folder):
     """Bias and ring start-up time in seconds, from a run folder prepared by spice.prepare."""
     target = spice.subfolder(folder, "start")
-    spice.run(START_DECK, target)
+    run_methods(START_DECK, target, START_METHODS)
     return start_time(target / "start.txt")
 
 
 def wake_start(folder):
     """Bias and ring start-up time in seconds from pd falling, the supply up."""
     target = spice.subfolder(folder, "wake")
-    spice.run(WAKE_DECK, target)
+    run_methods(WAKE_DECK, target, WAKE_METHODS)
     return start_time(target / "wake.txt", PD_FALL)
 
 
@@ -167,7 +183,7 @@ def measure():
         if f".subckt {cell} " not in cells:
             raise spice.BenchError(f"cell {cell} is missing from the netlist")
     target = spice.subfolder(folder, "start")
-    spice.run(START_DECK, target)
+    run_methods(START_DECK, target, START_METHODS)
     times = start_times(target / "start.txt")
     for label, value in times.items():
         spice.figure(f"{label}_start_ns", value * 1e9)
