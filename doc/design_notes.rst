@@ -983,22 +983,24 @@ simulations on the 8-core machine, so their CPU reads high.
 Held output and wake
 --------------------
 
-Model bench runs on the branch's merge of the bias's power-down (schematic; ``signoff sim
-signoff/lomswallowpll.toml model --corner C -j 1``, one corner at a time on one core), with the
-hold bit set and its three edges of latency.
+Model bench runs on the merge of the bias's power-down (schematic; ``signoff sim
+signoff/lomswallowpll.toml model --corner C -j 1`` at 422fbf5 for tt and ss, dd598b2 for ff, one
+corner at a time on one core), with the hold bit set and its three edges of latency.
 
 - **Without the hold the cores see the search.** With the hold bit clear, the shortest ring period
   on ``clk_out`` is 20.9% short of the target at tt (N = 17, a trial band of the search after a
-  loss of lock, the reference's return and power-up alike) and 3.6% short at an N change (the new
-  band at the old control voltage; 3.6% in the wake from the stored band). With the bit set, the
-  output carries the ring only while ``locked`` is high and the shortest period is 0.066% short at
-  tt (N = 24), the pump's pulses while the loop still settles inside the window. The N-change rows
+  loss of lock, the reference's return and power-up alike; 14.3% at ss, 21.8% at ff) and 3.6% short
+  at an N change (the new band at the old control voltage; 1.7% at ss, 4.5% at ff). With the bit
+  set, the output carries the ring only while ``locked`` is high and the shortest period is 0.066,
+  0.525 and 0.035% short at tt, ss and ff, the pump's pulses while the loop still settles inside
+  the window (widest at ss). The N-change rows
   take the hold's 12 ns: relock 244 ns, ``locked`` after an N change 296 ns at tt.
 - **A band stored at the other end of the supply range never captures.** The ring runs 7.0% slow
   at 0.665 V and 5.9% fast at 0.735 V against 0.70 V (tt, N = 20's band at vmid), about 13% from
-  end to end, several times the loop's reach on one band. Every wake from a band stored at the
-  other end (N = 16, 20 and 24, both ways) times out and runs the recovery search: 2.0 us at tt
-  against 384 ns from a band stored at the same supply. The architecture expects this (a printed
+  end to end (12.3% at ss, 12.0% at ff), several times the loop's reach on one band. Every wake
+  from a band stored at the other end (N = 16, 20 and 24, both ways) times out and runs the
+  recovery search, but one at ss: 2.0 us at every corner against 372 to 408 ns from a band stored
+  at the same supply. The architecture expects this (a printed
   figure); a wake that must stay near 0.4 us across a supply move needs a stored band for each end
   of the range, or a search on every wake (about 1 us).
 - **A rate read past a divider edge counted as a short period.** The model's first held figure
@@ -1009,8 +1011,16 @@ hold bit set and its three edges of latency.
 - **The operating point with pd high does not converge.** With the bias off, the pump's and the
   ring's mirrors carry no current and the matrix is singular (the pump's dummy node first). Fix:
   the wake deck starts every node from zero with the supply up and ``pd`` high; the bias sits in
-  power-down within 2 ns, and ``pd`` falls at 10 ns. The start-up from ``pd`` reads 60.4 ns at tt
-  against 57.7 ns from the supply ramp.
+  power-down within 2 ns, and ``pd`` falls at 10 ns. The start-up from ``pd`` reads 60.4, 81.7 and
+  44.9 ns at tt, ss and ff, against 57.7, 77.9 and 42.5 ns from the supply ramp, all inside the
+  100 ns wake wait (18 ns to spare at ss).
+- **The supply-ramp run stalls at ff since the bias's power-down.** Trap at chgtol 1e-16 and
+  trtol 3 stops with the time step too small on vdd at 99.9 ns (singular-matrix warnings at the
+  pump's dummy node before it); on the bias before the power-down it ran. Trtol 1 runs in 6.1
+  CPU-minutes and gear in 5.0 (hand runs at ff). Fix for now: both start-up decks rerun at the
+  next setting where the step collapses (the wake deck stalls at ff at reltol 3e-3 and runs with
+  the supply-ramp run's options). The bench took 18.9 CPU-minutes at ff, against the
+  architecture's 10; not mended.
 - **The wake deck is over the CPU it was given.** The ring runs through most of the 100 ns, about
   1 CPU-s a nanosecond at reltol 1e-3 with the supply-ramp run's charge floor (108 CPU-s, tt, hand
   run); reltol 3e-3 without the floor takes 49 and reads 0.4 ns sooner. With the supply readings

@@ -53,7 +53,9 @@ Every run uses the corner's header and netlist. None is shared with another benc
    * - Bias start-up
      - the start-up module's supply-ramp run (``benches/model_start.sp``), at the ring's starve
        node, stopped 100 ns after the ramp, where the controller's bias wait ends; the bench fails
-       unless the starve node holds still over its last 10 ns
+       unless the starve node holds still over its last 10 ns. Since the bias's power-down the run
+       stalls on vdd at ff near 100 ns and reruns at trtol=1 (6.1 CPU-minutes alone, hand run;
+       gear took 5.0 and was not tried at the other corners)
    * - Bias start-up from ``pd``
      - ``benches/model_wake.sp`` (``startup.wake_start``), a variant of the supply-ramp run: the
        supply up from the start, ``pd`` on the bias high and falling at 10 ns, ``preset`` high,
@@ -61,7 +63,8 @@ Every run uses the corner's header and netlist. None is shared with another benc
        wait. Every node starts from zero (the operating point with ``pd`` high does not converge,
        the pump's and ring's mirrors carrying no current); the bias sits in power-down within 2 ns.
        Trap at reltol 3e-3 with no charge floor: the supply-ramp run's options read the starve
-       node 0.4 ns later in 108 against 49 CPU-s (tt, hand runs). The ring, pump and divider have
+       node 0.4 ns later in 108 against 49 CPU-s (tt, hand runs). At ff it stalls on vdd and
+       reruns with the supply-ramp run's options, then at trtol=1. The ring, pump and divider have
        no ``pd`` port yet, so only the bias is powered down
    * - Ring at the supply's ends
      - ``benches/model_ring.sp`` with ``vdd`` set to 0.665 and 0.735 V (the ends of the range other
@@ -315,6 +318,90 @@ standard deviations (4 × 12 ps), so neither sign ever reads inside it once the 
 the two ``locked`` rows fail there and stand in pending until the window's own runs replace the
 table. With sigma at 10 ps the model on the ff blocks reads 0.99 us and 288 ns, with 11 ps
 1.09 us and 388 ns.
+
+Held output and wake
+~~~~~~~~~~~~~~~~~~~~
+
+Model bench on the schematic with the bias's power-down merged, hold bit set, from ``signoff sim
+signoff/lomswallowpll.toml model --corner C -j 1`` at 422fbf5 (tt, ss) and dd598b2 (ff, whose
+start-up deck reruns at trtol=1 where it stalls), one corner at a time on one core. The N-change
+figures before are the CI run at ba7f8c4, without the hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - Held output: shortest period's shortfall (%)
+     - at most 1 (own row)
+     - 0.066 (loss, N = 24)
+     - 0.525 (wake, N = 20)
+     - 0.035 (start, N = 19)
+   * - Unheld output, printed (%)
+     - 
+     - 20.9 (search after a loss, N = 17); N change 3.6
+     - 14.3 (N = 18); N change 1.7
+     - 21.8 (N = 16); N change 4.5
+   * - Wake from the stored band (ns)
+     - at most 500 (own row)
+     - 384 (N = 19)
+     - 408 (N = 23)
+     - 372 (N = 16)
+   * - Wake from the other end of the supply range, printed (ns)
+     - 
+     - 2008 (stored at 0.735 V, N = 16; 6 of 6 time out)
+     - 1976 (stored at 0.735 V, N = 20; 5 of 6)
+     - 1988 (stored at 0.665 V, N = 16; 6 of 6)
+   * - Ring at 0.665 and 0.735 V against the corner's (%)
+     - 
+     - -7.0, +5.9
+     - (the corner), +12.3
+     - -12.0, (the corner)
+   * - Bias start-up from ``pd``, from the supply ramp (ns)
+     - under the 100 ns wait
+     - 60.4, 57.7
+     - 81.7, 77.9
+     - 44.9, 42.5
+   * - Relock, before and with the hold (ns)
+     - at most 400
+     - 232, 244
+     - 284, 296
+     - 184, 196
+   * - ``locked`` after an N change, before and with the hold (ns)
+     - at most 400 (own row)
+     - 284, 296
+     - 304, 316
+     - 272, 284
+   * - ``locked`` after power-up (us)
+     - at most 2 (own row)
+     - 0.984
+     - 1.004
+     - 0.972
+   * - ``locked`` after a loss, after the reference's return (ns)
+     - 
+     - 876, 876
+     - 896, 896
+     - 864, 864
+   * - CPU (minutes)
+     - 10 a run (architecture)
+     - 8.65
+     - 8.84
+     - 18.9
+
+Every other row of the bench reads as before (cold lock 0.932, 0.984 and 0.884 us, bandwidth
+11.19 to 11.61, 9.42 to 10.32 and 12.06 to 12.49 MHz, margin 62.1, 63.9 and 58.6 degrees, jitter
+1.68, 2.09 and 1.41 ps at tt, ss and ff). The cold start is unchanged by the hold, which is up from reset. The held figure is
+the pump's pulses while the loop still settles inside the window after ``locked`` rises; it is
+largest at ss, whose window is the widest (108.8 ps, read 61 ps off). The bench's new runs cost
+about 1 CPU-minute a corner at tt: the wake deck 43 CPU-s (block runs 6.68 against 5.97 minutes
+in a run of the same tree without it, alone), the two supply readings about 10 and the model's
+new sequences about 7 (``model_cpu_minutes`` 0.39 against 0.27 in the CI run at ba7f8c4). At ff
+the bench took 18.9: the supply-ramp run stalled near 100 ns and reran at trtol=1, and the wake
+deck stalled at reltol 3e-3 and reran with the supply-ramp run's options (block runs 17.1
+minutes); the ff stall comes with the bias's power-down, and a cheaper cure is still to find.
 
 Load latency
 ~~~~~~~~~~~~

@@ -2,6 +2,7 @@ from pathlib import Path
 
 import pytest
 
+from lomswallowpll import spice, startup
 from lomswallowpll.spice import BenchError
 from lomswallowpll.startup import release_step, start_time, start_times
 
@@ -67,3 +68,23 @@ def test_release_bad_inputs_fail():
         release_step(CASES / "startup_garbled.txt", CASES / "release_settled.txt", CORNER)
     with pytest.raises(BenchError):
         release_step(CASES / "release_missing.txt", CASES / "release_settled.txt", CORNER)
+
+
+def test_a_stalled_start_reruns_at_the_next_setting(tmp_path, monkeypatch):
+    tried = []
+
+    def run(deck, target):
+        tried.append((Path(target) / "integration.spice").read_text())
+        (Path(target) / "model_wake.log").write_text("doAnalyses: TRAN:  Timestep too small\n")
+        if len(tried) < 2:
+            raise spice.BenchError("stalled")
+        return {}
+
+    monkeypatch.setattr(spice, "run", run)
+    assert startup.run_methods(startup.WAKE_DECK, tmp_path, startup.WAKE_METHODS) == {}
+    assert tried == [method + "\n" for method in startup.WAKE_METHODS[:2]]
+    tried.clear()
+    monkeypatch.setattr(spice, "run", lambda deck, target: (_ for _ in ()).throw(spice.BenchError("broken")))
+    (tmp_path / "model_wake.log").write_text("Error: no such vector\n")
+    with pytest.raises(spice.BenchError, match="broken"):
+        startup.run_methods(startup.WAKE_DECK, tmp_path, startup.WAKE_METHODS)
