@@ -6,7 +6,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import ReadOnly, RisingEdge, Timer
 
 from lomswallowpll import registers
-from lomswallowpll.logic_harness import (BAND_PAGE, CONTROL, DIVISOR, RESET_OUTPUTS, Harness, Results,
+from lomswallowpll.logic_harness import (BAND_PAGE, CONTROL, DIVISOR, MODE, RESET_OUTPUTS, Harness, Results,
                                          band_frequency, corner_blocks, decision_edges, expected_bands, reach,
                                          results_path)
 
@@ -69,6 +69,7 @@ async def reset_outputs(dut):
     dut.div_out.value = 0
     dut.lock_window.value = 0
     dut.lock_window_wide.value = 0
+    dut.held.value = 0
     dut.reg_write.value = 0
     dut.reg_address.value = 0
     dut.reg_write_data.value = 0
@@ -701,17 +702,300 @@ async def offset_die(harness, corner, sigmas):
             "window_ps": harness.window_ps, "relock_ns": 4 * relock}
 
 
+def mode_checks(harness):
+    """Every case: no change under the hold before held or the time-out, no ring cycle of a changed
+    or unlocked loop at clk_out with the hold bit set, no watchdog armed in power-down or the wake."""
+    harness.check("no change under the hold before held", not harness.wait_violations,
+                  harness.wait_violations[:4])
+    harness.check("no ring cycle at clk_out but the locked loop's", not harness.output_violations,
+                  harness.output_violations[:4])
+    harness.check("no watchdog armed in power-down or the wake", not harness.watch_armed, harness.watch_armed[:4])
+
+
+# MODES
+
+def first_change(harness, since):
+    """Cycle of the first change of band, pump code, M, A, preset or pd at or after since, and the
+    hold's record of it (rise, change, latency, by time-out)."""
+    entries = [entry for entry in harness.held_changes if entry[1] >= since]
+    return entries[0] if entries else None
+
+
+async def change_cycles(harness, divisor):
+    """Write N with the loop locked; cycles from the write to the first changed output."""
+    before = dict(harness.outputs)
+    await harness.write(DIVISOR, divisor)
+    written = harness.cycle_count
+    await harness.run(registers.HOLD_TIMEOUT_CYCLES + 4,
+                      lambda: any(harness.outputs[name] != before[name] for name in ("band", "m", "a", "preset")))
+    return harness.cycle_count - written
+
+
+async def held_divisor_change(harness):
+    """Hold bit set: N changes from lock and in a relock; then the bit clear, where nothing waits."""
+    await harness.reset()
+    blocks = corner_blocks("tt")
+    await harness.begin(blocks)
+    figures = {}
+    await lock_at(harness, 16)
+    harness.check("hold low at lock", not harness.outputs["hold"])
+    harness.check("hold fell with locked rising", harness.hold_falls and harness.locked_rises
+                  and harness.hold_falls[-1] == harness.locked_rises[-1], (harness.hold_falls, harness.locked_rises))
+    for divisor in (20, 24, 17):
+        await harness.write(BAND_PAGE + divisor - 16, 0x80 | stored_band(blocks, divisor))
+
+    # FROM LOCK
+    rises = len(harness.hold_rises)
+    cycles = await change_cycles(harness, 20)
+    change = harness.held_changes[-1] if harness.held_changes else None
+    harness.check("hold rises at the edge that takes the write", len(harness.hold_rises) == rises + 1
+                  and harness.hold_rises[-1] == harness.cycle_count - cycles, harness.hold_rises[rises:])
+    harness.check("change three edges after the hold, on held", change is not None
+                  and change[2] == registers.HOLD_LATENCY_CYCLES and not change[3], change)
+    figures["change_after_write_held_cycles"] = cycles
+    locked = await harness.run(2 * LOCK_LIMIT, lambda: harness.outputs["locked"])
+    harness.check("locked at N = 20", locked)
+    harness.check("hold fell with locked rising", harness.hold_falls[-1] == harness.locked_rises[-1],
+                  (harness.hold_falls[-3:], harness.locked_rises[-3:]))
+
+    # IN A RELOCK, ALREADY HELD
+    harness.case = "held_divisor_in_relock"
+    await harness.write(DIVISOR, 24)
+    await harness.run(registers.HOLD_LATENCY_CYCLES + registers.PRESET_CYCLES + 10)
+    rises = len(harness.hold_rises)
+    cycles = await change_cycles(harness, 17)
+    harness.check("held: the change at the edge after the request", cycles == 1 and len(harness.hold_rises) == rises,
+                  f"{cycles} cycles, {len(harness.hold_rises) - rises} rises")
+    locked = await harness.run(2 * LOCK_LIMIT, lambda: harness.outputs["locked"])
+    harness.check("locked at N = 17", locked and harness.releases[-1][1:] == (stored_band(blocks, 17), 17),
+                  harness.releases[-2:])
+    sources = {entry[1] for entry in harness.clock_out}
+    harness.check("the ring reached clk_out", "ring" in sources, sources)
+
+    # HOLD BIT CLEAR
+    harness.case = "unheld_divisor_change"
+    await harness.set_mode(hold=False)
+    await harness.run(2)
+    harness.check("hold low with the bit clear", not harness.outputs["hold"])
+    rises = len(harness.hold_rises)
+    cycles = await change_cycles(harness, 20)
+    harness.check("nothing waits: the change at the edge after the request", cycles == 1, cycles)
+    figures["change_after_write_unheld_cycles"] = cycles
+    locked = await harness.run(2 * LOCK_LIMIT, lambda: harness.outputs["locked"])
+    harness.check("locked at N = 20", locked)
+    harness.check("hold never rose", len(harness.hold_rises) == rises, harness.hold_rises[rises:])
+    await harness.set_mode(hold=True)
+    common_checks(harness, searches=1, releases=5)
+    return figures
+
+
+async def hold_timeout(harness):
+    """A ring that never turns the post-divider's enables off: the change comes after the time-out."""
+    await harness.reset()
+    blocks = corner_blocks("tt")
+    await harness.begin(blocks)
+    await lock_at(harness, 16)
+    await harness.write(BAND_PAGE + 4, 0x80 | stored_band(blocks, 20))
+    harness.held_stuck = True
+    cycles = await change_cycles(harness, 20)
+    change = harness.held_changes[-1] if harness.held_changes else None
+    harness.check("change after the time-out", change is not None
+                  and change[2] == registers.HOLD_TIMEOUT_CYCLES and change[3], change)
+    locked = await harness.run(2 * LOCK_LIMIT, lambda: harness.outputs["locked"])
+    harness.check("locked at N = 20", locked)
+    harness.held_stuck = False
+    common_checks(harness, searches=1, releases=2)
+    return {"change_after_write_cycles": cycles}
+
+
+async def power_down_in_search(harness):
+    """Power-down at the third decision of the first search, 2 us down, then a wake with no stored
+    band: a search."""
+    await harness.reset()
+    await harness.begin(corner_blocks("tt"))
+    figures = {}
+    loads = await harness.run(registers.BIAS_WAIT_CYCLES + SEARCH_CYCLES,
+                              lambda: harness.open_search is not None and len(harness.open_search.loads) == 3)
+    harness.check("third decision", loads)
+    band = harness.outputs["band"]
+    await harness.set_mode(power_down=True)
+    written = harness.cycle_count
+    down = await harness.run(registers.HOLD_TIMEOUT_CYCLES + 4, lambda: harness.outputs["pd"])
+    harness.check("pd after held", down and harness.outputs["preset"] and harness.outputs["hold"]
+                  and not harness.outputs["locked"], harness.outputs)
+    figures["pd_after_write_cycles"] = harness.cycle_count - written
+    harness.check("band kept until pd", all(entry[2] in (None, band) for entry in harness.clock_out[-3:]))
+    edges = len(harness.plant.divider_edges)
+    await harness.run(500)
+    harness.check("div_out stopped", len(harness.plant.divider_edges) - edges <= 2,
+                  len(harness.plant.divider_edges) - edges)
+    harness.check("search cut short", len(harness.aborted) == 1 and not harness.searches,
+                  f"{len(harness.aborted)} aborted, {len(harness.searches)} whole")
+    await harness.set_mode(power_down=False)
+    woken = harness.cycle_count
+    searching = await harness.run(registers.WAKE_WAIT_CYCLES + 8, lambda: harness.open_search is not None)
+    harness.check("search after the wake wait", searching
+                  and harness.cycle_count - woken >= registers.WAKE_WAIT_CYCLES, harness.cycle_count - woken)
+    figures["search_after_wake_cycles"] = harness.cycle_count - woken
+    locked = await harness.run(SEARCH_CYCLES + 2 * LOCK_LIMIT, lambda: harness.outputs["locked"])
+    harness.finish_searches()
+    harness.check("locked", locked)
+    common_checks(harness, searches=1, releases=1)
+    figures["wake_to_locked_us"] = microseconds(harness.cycle_count - woken)
+    return figures
+
+
+async def bypass_in_relock(harness):
+    """Bypass set in a relock: clk_out carries the reference, the relock runs as before; cleared after
+    lock: the ring again. An N change under bypass does not wait on the bypassed output."""
+    await harness.reset()
+    blocks = corner_blocks("tt")
+    await harness.begin(blocks)
+    figures = {}
+    await lock_at(harness, 16)
+    for divisor in (20, 24):
+        await harness.write(BAND_PAGE + divisor - 16, 0x80 | stored_band(blocks, divisor))
+    releases = len(harness.releases)
+    await harness.write(DIVISOR, 20)
+    await harness.run(4)
+    await harness.set_mode(bypass=True)
+    mark = len(harness.clock_out)
+    locked = await harness.run(2 * LOCK_LIMIT, lambda: harness.outputs["locked"])
+    harness.check("locked at N = 20 in bypass", locked and len(harness.releases) == releases + 1
+                  and harness.releases[-1][1:] == (stored_band(blocks, 20), 20), harness.releases[releases:])
+    harness.check("the reference at clk_out", harness.clock_out[-1][1] == "reference", harness.clock_out[-2:])
+    harness.check("no ring at clk_out in bypass", all(entry[1] != "ring" for entry in harness.clock_out[mark:]),
+                  harness.clock_out[mark:])
+    await harness.run(4)
+    harness.check("held high in bypass", harness._internal("held") == 1)
+
+    # N CHANGE UNDER BYPASS
+    cycles = await change_cycles(harness, 24)
+    change = harness.held_changes[-1] if harness.held_changes else None
+    harness.check("bypassed: no wait past the hold's latency", change is not None
+                  and change[2] == registers.HOLD_LATENCY_CYCLES, change)
+    figures["change_after_write_cycles"] = cycles
+    locked = await harness.run(2 * LOCK_LIMIT, lambda: harness.outputs["locked"])
+    harness.check("locked at N = 24", locked)
+    await harness.set_mode(bypass=False)
+    await harness.run(4)
+    harness.check("the ring at clk_out after bypass", harness.clock_out[-1][1:3] == ("ring", stored_band(blocks, 24)),
+                  harness.clock_out[-2:])
+    common_checks(harness, searches=1, releases=3)
+    return figures
+
+
+async def power_down_watchdogs(harness, corner="ss"):
+    """Lock at N = 24, power down for 4 us, wake: no watchdog armed or set in power-down or the wake,
+    and a wake from the stored band with no search."""
+    await harness.reset()
+    blocks = corner_blocks(corner)
+    await harness.begin(blocks)
+    figures = {}
+    await lock_at(harness, 24)
+    await holds(harness, 40)
+    stored = harness.releases[-1][1] if harness.releases else None
+    searches, releases = len(harness.searches), len(harness.releases)
+    await harness.set_mode(power_down=True)
+    written = harness.cycle_count
+    down = await harness.run(registers.HOLD_TIMEOUT_CYCLES + 4, lambda: harness.outputs["pd"])
+    harness.check("pd", down)
+    figures["pd_after_write_cycles"] = harness.cycle_count - written
+    await harness.run(1000)
+    status = await harness.status()
+    harness.check("no watchdog in status", not status["reference_lost"] and not status["feedback_lost"], status)
+    await harness.set_mode(power_down=False)
+    woken = harness.cycle_count
+    locked = await harness.run(registers.WAKE_WAIT_CYCLES + 2 * LOCK_LIMIT, lambda: harness.outputs["locked"])
+    harness.finish_searches()
+    harness.check("locked after the wake", locked)
+    harness.check("no search: one release on the stored band", len(harness.searches) == searches
+                  and len(harness.releases) == releases + 1 and harness.releases[-1][1:] == (stored, 24),
+                  harness.releases[releases:])
+    harness.check("released after the wake wait", harness.releases
+                  and harness.releases[-1][0] - woken >= registers.WAKE_WAIT_CYCLES + registers.PRESET_CYCLES,
+                  harness.releases[-1][0] - woken if harness.releases else None)
+    figures["wake_ns"] = 4 * (harness.cycle_count - woken)
+    figures["wake_wait_ns"] = 4 * registers.WAKE_WAIT_CYCLES
+    common_checks(harness, searches=1, releases=2)
+    return figures
+
+
+async def wake_stale(harness):
+    """The ring 10% slower after power-down, the stored band out of reach: the capture time-out, the
+    recovery search, its band stored, locked."""
+    await harness.reset()
+    blocks = corner_blocks("tt")
+    await harness.begin(blocks)
+    await lock_at(harness, 24)
+    stored = harness.releases[-1][1] if harness.releases else 0
+    await harness.set_mode(power_down=True)
+    await harness.run(100)
+    harness.plant.frequency_scale = 0.90
+    reach_pct = band_frequency(blocks, stored, scale=0.90) * reach(blocks, stored)[1] / (24 * REFERENCE_HZ) - 1
+    harness.check("stored band out of reach", reach_pct < 0, f"{100 * reach_pct:+.2f}%")
+    searches, releases, rises = len(harness.searches), len(harness.releases), len(harness.locked_rises)
+    await harness.set_mode(power_down=False)
+    woken = harness.cycle_count
+    locked = await harness.run(registers.WAKE_WAIT_CYCLES + registers.LOCK_CAPTURE_CYCLES + SEARCH_CYCLES
+                               + 2 * LOCK_LIMIT, lambda: harness.outputs["locked"])
+    harness.finish_searches()
+    harness.check("locked after the recovery search", locked and len(harness.searches) == searches + 1,
+                  f"{len(harness.searches) - searches} searches")
+    harness.check("stale release, then search", len(harness.releases) == releases + 2
+                  and harness.releases[releases][1] == stored, harness.releases[releases:])
+    harness.check("no lock from the stale band", len(harness.locked_rises) == rises + 1)
+    entry = await harness.read(BAND_PAGE + 8)
+    harness.check("band stored again", entry >> 7 and (entry & 63) == harness.releases[-1][1],
+                  f"entry {entry:#04x}, released {harness.releases[-1][1]}")
+    common_checks(harness, searches=2, releases=3)
+    return {"stale_reach_pct": round(100 * reach_pct, 2), "wake_to_locked_us": microseconds(harness.cycle_count - woken)}
+
+
+async def reference_lost_held(harness):
+    """Hold bit set: the reference stops after lock, where the hold rises at once, and in a relock,
+    where it is already high; each return searches and locks, the hold falling with locked."""
+    await harness.reset()
+    blocks = corner_blocks("tt")
+    await harness.begin(blocks)
+    await lock_at(harness, 16)
+    await holds(harness, 40)
+    figures = await harness.stop_reference(500, high=False)
+    harness.check("hold high with reference_lost", figures["hold_high_ns"] is not None
+                  and figures["reference_lost_ns"] is not None
+                  and figures["hold_high_ns"] <= figures["reference_lost_ns"], figures)
+    await reference_return(harness, figures, retry_count(harness))
+    harness.check("hold fell with locked rising", harness.hold_falls[-1] == harness.locked_rises[-1])
+
+    # IN A RELOCK
+    harness.case = "reference_lost_in_relock"
+    await harness.write(BAND_PAGE + 8, 0x80 | stored_band(blocks, 24))
+    await harness.write(DIVISOR, 24)
+    await harness.run(registers.HOLD_LATENCY_CYCLES + registers.PRESET_CYCLES + 10)
+    harness.check("relocking under the hold", harness.outputs["hold"] and not harness.outputs["locked"])
+    rises = len(harness.hold_rises)
+    stopped = await harness.stop_reference(500, high=True)
+    harness.check("reference_lost set", stopped["reference_lost_ns"] is not None, stopped)
+    await reference_return(harness, stopped, retry_count(harness))
+    harness.check("hold high throughout, then fell with locked", len(harness.hold_rises) == rises
+                  and harness.hold_falls[-1] == harness.locked_rises[-1], harness.hold_rises[rises:])
+    common_checks(harness, searches=3, releases=4, watchdogs=("reference_lost",))
+    return {"hold_high_ns": figures["hold_high_ns"], "reference_lost_ns": figures["reference_lost_ns"]}
+
+
 async def run_case(dut, name, body):
     record = results()
     harness = Harness(dut, record, name, CLOCK)
     start = time.process_time()
     try:
         figures = await body(harness)
+        mode_checks(harness)
     except Exception as error:  # a case that cannot finish counts as a failure and the next one runs
         record.check(name, "ran to the end", False, f"{type(error).__name__}: {error}")
         cocotb.log.error(traceback.format_exc())
         figures = {}
     figures = dict(figures or {})
+    figures["hold_latencies"] = sorted({entry[2] for entry in harness.held_changes})
     figures["still_cycles_max"], figures["still_edges_max"] = harness.still_max
     figures["cycles"] = harness.cycle_count
     figures["cpu_s"] = round(time.process_time() - start, 2)
@@ -750,4 +1034,11 @@ CASES = (
     ("watchdogs_quiet", watchdogs_quiet),
     ("offset_die_tt", lambda harness: offset_die(harness, "tt", 4)),
     ("offset_die_ff", lambda harness: offset_die(harness, "ff", -4)),
+    ("held_divisor_change", held_divisor_change),
+    ("hold_timeout", hold_timeout),
+    ("power_down_in_search", power_down_in_search),
+    ("bypass_in_relock", bypass_in_relock),
+    ("power_down_watchdogs", power_down_watchdogs),
+    ("wake_stale", wake_stale),
+    ("reference_lost_held", reference_lost_held),
 )

@@ -24,11 +24,25 @@ LOG = logging.getLogger("lomswallowpll.logic")
 CONTROL = 0x00
 DIVISOR = 0x01
 STATUS = 0x02
+MODE = 0x03
 BAND_PAGE = 0x10
 STATUS_BITS = {"locked": 0, "cal_fail": 1, "busy": 2, "refused": 3, "calibrating": 4, "searching": 5,
                "reference_lost": 6, "feedback_lost": 7}
-OUTPUTS = ("band", "icp", "m", "a", "preset", "div_load", "locked", "cal_fail")
+OUTPUTS = ("band", "icp", "m", "a", "preset", "div_load", "locked", "cal_fail", "post", "bypass", "hold", "pd")
 RESET_OUTPUTS = ("reg_read_data",) + OUTPUTS
+# outputs that change only under the hold, once held
+HELD_OUTPUTS = ("band", "icp", "m", "a", "preset", "pd")
+# MODE register fields
+HOLD_BIT = 0x08
+BYPASS_BIT = 0x04
+POWER_DOWN_BIT = 0x10
+MODE_RESET = HOLD_BIT
+# post-divider: output cycles of the ring from hold to its enables off
+TURN_OFF_CYCLES = 2
+STOPPED_RING_HZ = 10e6  # a ring this slow turns nothing off within the hold's time-out
+# the sequencer's states of power-down entry, power-down and wake, as encoded in the RTL
+POWERING_STATES = (6, 7, 8)
+WAKE_STATE = 8
 
 
 class HarnessError(Exception):
@@ -173,7 +187,26 @@ class HarnessPlant(Plant):
         self.pairs = []  # (reference, divider) of each reset, plant seconds
         self._up_start = None
         self._down_start = None
+        self.powered_down = False
         super().__init__(*args, **options)
+
+    def _raw_bias(self, time):
+        # pd: the bias is off and the ring and divider stop; a wake restarts the bias as a supply ramp
+        if self.powered_down:
+            return 0.0
+        return super()._raw_bias(time)
+
+    def power(self, down):
+        if down == self.powered_down:
+            return
+        self.powered_down = down
+        if down:
+            self.bias_copy = 0.0
+        else:
+            self.supply_time = self.time
+
+    def ring_hz(self):
+        return self._frequency(self.control)
 
     def _reference_event(self):
         before = self.detector
@@ -267,6 +300,26 @@ class Harness:
         self.flags = {"reference_lost": 0, "feedback_lost": 0}
         self.flag_rises = {name: [] for name in self.flags}
         self.still_max = (0, 0)  # reference cycles with no divider edge, divider edges with no reference edge
+        # MODES
+        self.mode = MODE_RESET
+        self.ring_enabled = False  # post-divider: the ring path reaches clk_out
+        self.turn_off_ps = None  # the ring path's enables turn off then
+        self.held_value = 1
+        self.held_task = None
+        self.held_stuck = False  # a stopped ring: the enables never turn off, no ring edge reaches clk_out
+        self.outputs_at_lock = None  # held outputs at the last cycle with locked high
+        self.history = deque(maxlen=registers.HOLD_TIMEOUT_CYCLES + 2)  # (hold, held, wanted) at each edge
+        self.clock_out = []  # (cycle, source, band, divisor, post ratio) at each change of what reaches clk_out
+        self.hold_rises = []
+        self.hold_falls = []
+        self.held_changes = []  # (cycle, latency from the hold's rise, by time-out)
+        self.wait_violations = []
+        self.output_violations = []
+        self.in_reset = False
+        self.wake_cycles = []  # pd falls
+        self.pd_rises = []
+        self.watch_armed = []  # cycles with a watchdog armed in power-down or the wake wait
+        self._handles = {}
 
     def check(self, name, passed, detail=""):
         return self.results.check(self.case, name, passed, detail)
@@ -289,6 +342,12 @@ class Harness:
         dut.div_out.value = 0
         dut.lock_window.value = 0
         dut.lock_window_wide.value = 0
+        dut.held.value = 1
+        self.held_value = 1
+        self.mode = MODE_RESET
+        # a new plant follows: nothing before the reset is compared with it
+        self.outputs = {}
+        self.history.clear()
         self._cancel_drivers()
         for _ in range(cycles):
             await RisingEdge(dut.clk)
@@ -305,11 +364,18 @@ class Harness:
         """Reset in the middle of a case, with the plant running on."""
         await self._falling()
         self.dut.rst_n.value = 0
+        self.in_reset = True
+        self.mode = MODE_RESET
         self.abort_search()
         for _ in range(cycles):
             await self.cycle()
         await FallingEdge(self.dut.clk)
         self.dut.rst_n.value = 1
+        # the first edges after reset carry no check of the hold: the outputs took reset values
+        for _ in range(RESET_RELEASE_CYCLES):
+            await self.cycle()
+        self.in_reset = False
+        await FallingEdge(self.dut.clk)
         self.at_falling = True
 
     async def _falling(self):
@@ -320,6 +386,8 @@ class Harness:
         self.at_falling = False
 
     async def write(self, address, value):
+        if address == MODE:
+            self.mode = value
         await self._falling()
         self.dut.reg_write.value = 1
         self.dut.reg_address.value = address
@@ -339,10 +407,13 @@ class Harness:
         value = await self.read(STATUS)
         return {name: bool(value >> bit & 1) for name, bit in STATUS_BITS.items()}
 
+    async def set_mode(self, post=0, bypass=False, hold=True, power_down=False):
+        await self.write(MODE, post | BYPASS_BIT * bypass | HOLD_BIT * hold | POWER_DOWN_BIT * power_down)
+
     # STEPPING
 
     def _integer(self, name):
-        value = getattr(self.dut, name).value
+        value = self._handle(name).value
         try:
             return int(value)
         except ValueError as error:
@@ -353,8 +424,8 @@ class Harness:
 
     def _read_flags(self):
         # internal: the watchdogs' flags have no port of their own
-        return {"reference_lost": int(self.dut.reference_lost.value),
-                "feedback_lost": int(self.dut.lock_monitor.feedback_lost.value)}
+        return {"reference_lost": self._internal("reference_lost"),
+                "feedback_lost": self._internal("lock_monitor.feedback_lost")}
 
     async def begin(self, blocks, **plant_options):
         """Create the plant at the next reference edge from the controller's outputs there."""
@@ -368,6 +439,10 @@ class Harness:
         self.plant = HarnessPlant(blocks, outputs["band"], outputs["icp"], 4 * outputs["m"] + outputs["a"],
                                   bypass=bool(outputs["preset"]), **plant_options)
         self.plant.preset = bool(outputs["preset"])
+        # the post-divider's flops start cleared: no ring path
+        self.ring_enabled = False
+        self.turn_off_ps = None
+        self.outputs_at_lock = None
         self._step(outputs)
 
     async def cycle(self):
@@ -382,6 +457,8 @@ class Harness:
         if now - self.start_ps != round(self.plant.time * 1e12):
             raise HarnessError(f"plant at {self.plant.time * 1e12:.0f} ps, simulation at {now - self.start_ps} ps")
         self._events(outputs, divisor, now)
+        self._modes(outputs, now)
+        self.plant.power(bool(outputs["pd"]))
         self.plant.pairs = []
         edges = self.plant.step(band=outputs["band"], code=outputs["icp"], divisor=divisor,
                                 preset=bool(outputs["preset"]), load=bool(outputs["div_load"]),
@@ -395,6 +472,135 @@ class Harness:
         self.previous = self.outputs
         self.outputs = outputs
         self.cycle_count += 1
+
+    # MODES
+
+    def _schedule_held(self, time, value):
+        if self.held_task is not None and not self.held_task.done():
+            self.held_task.cancel()
+        self.held_task = cocotb.start_soon(self._drive_held(time, value))
+
+    async def _drive_held(self, time, value):
+        now = cocotb.utils.get_sim_time("ps")
+        if time > now:
+            await Timer(time - now, unit="ps")
+        self.dut.held.value = value
+
+    def _handle(self, path):
+        handle = self._handles.get(path)
+        if handle is None:
+            handle = self.dut
+            for name in path.split("."):
+                handle = getattr(handle, name)
+            self._handles[path] = handle
+        return handle
+
+    def _internal(self, path):
+        return int(self._handle(path).value)
+
+    def _modes(self, outputs, now):
+        """The post-divider at this edge: its enables, held and what reaches clk_out; the hold's
+        checks against the edges before."""
+        cycle = self.cycle_count
+        previous = self.outputs
+        hold, pd, bypass = outputs["hold"], outputs["pd"], outputs["bypass"]
+        ratio = registers.POST_RATIOS[outputs["post"]]
+        held = self._internal("held")  # as the first synchroniser flop takes it at this edge
+        state = self._internal("state")
+        hold_enable = self._internal("hold_enable")
+        wanted = bool(hold_enable or state in POWERING_STATES or self._internal("power_down"))
+        if previous and not self.in_reset:
+            if hold and not previous["hold"]:
+                self.hold_rises.append(cycle)
+            if previous["hold"] and not hold:
+                self.hold_falls.append(cycle)
+            changed = [name for name in HELD_OUTPUTS if outputs[name] != previous[name]]
+            if changed and self.history and self.history[-1][3]:
+                self._check_wait(cycle, changed)
+        if self.history and cycle - 1 != self.history[-1][0]:
+            self.history.clear()
+        self.history.append((cycle, hold, held, wanted))
+
+        # POST-DIVIDER
+        if self.turn_off_ps is not None and self.turn_off_ps <= now:
+            self.ring_enabled = False
+            self.turn_off_ps = None
+        enabled_before = self.ring_enabled
+        if pd:
+            # pd clears the flops at once
+            self.ring_enabled = False
+            self.turn_off_ps = None
+            if not self.held_value:
+                self._set_held(now + 1, 1)
+        elif hold or bypass:
+            ring_hz = self.plant.ring_hz()
+            if self.ring_enabled and self.turn_off_ps is None and not self.held_stuck and ring_hz > STOPPED_RING_HZ:
+                self.turn_off_ps = now + max(1, round(TURN_OFF_CYCLES * ratio / ring_hz * 1e12))
+                self._set_held(self.turn_off_ps, 1)
+            elif not self.ring_enabled and not self.held_value:
+                self._set_held(now + 1, 1)
+        elif not self.ring_enabled or self.turn_off_ps is not None:
+            # the selected clock starts on its falling edge; held falls with hold
+            self.ring_enabled = True
+            self.turn_off_ps = None
+            self._set_held(now + 1, 0)
+        ring = (enabled_before or self.ring_enabled) and not self.held_stuck and not pd
+        source = "ring" if ring else "reference" if bypass and not pd else "none"
+        entry = (source, outputs["band"] if ring else None, 4 * outputs["m"] + outputs["a"] if ring else None,
+                 ratio if ring else None)
+        if not self.clock_out or self.clock_out[-1][1:] != entry:
+            self.clock_out.append((cycle,) + entry)
+
+        # NO UNLOCKED CYCLE AT CLK_OUT
+        state = tuple(outputs[name] for name in HELD_OUTPUTS)
+        if outputs["locked"]:
+            self.outputs_at_lock = state
+        if ring and hold_enable and not self.in_reset:
+            if state != self.outputs_at_lock or outputs["preset"]:
+                self.output_violations.append((cycle, dict(zip(HELD_OUTPUTS, state))))
+
+        # WATCHDOGS IN POWER-DOWN AND THE WAKE WAIT
+        if previous and pd and not previous["pd"]:
+            self.pd_rises.append(cycle)
+        if previous and previous["pd"] and not pd:
+            self.wake_cycles.append(cycle)
+        if pd or state == WAKE_STATE:
+            armed = self._internal("divider_counter.watch_sync") or self._internal("lock_monitor.track")
+            if armed:
+                self.watch_armed.append(cycle)
+
+    def _set_held(self, time, value):
+        self.held_value = value
+        self._schedule_held(time, value)
+
+    def _check_wait(self, cycle, changed):
+        """A change under the hold: held at the first synchroniser flop two edges before, with the
+        hold high from the edge before that; or the hold high for its time-out."""
+        samples = {entry[0]: entry for entry in self.history}
+        rise = cycle
+        while rise - 1 in samples and samples[rise - 1][1]:
+            rise -= 1
+        latency = cycle - rise
+        by_held = latency >= registers.HOLD_LATENCY_CYCLES and cycle - 2 in samples and samples[cycle - 2][2]
+        by_timeout = latency >= registers.HOLD_TIMEOUT_CYCLES
+        if not (by_held or by_timeout):
+            self.wait_violations.append((cycle, changed, latency))
+        # the first change after each rise of the hold
+        if self.hold_rises and latency < len(self.history) and not any(
+                entry[0] == self.hold_rises[-1] for entry in self.held_changes):
+            self.held_changes.append((self.hold_rises[-1], cycle, latency, not by_held))
+
+    def hold_in_stop(self, now):
+        """With the reference stopped, the hold can only rise at once from the loss; the ring runs on."""
+        if int(self.dut.hold.value) and self.ring_enabled and self.turn_off_ps is None and not self.held_stuck:
+            ring_hz = self.plant.ring_hz()
+            if ring_hz > STOPPED_RING_HZ:
+                ratio = registers.POST_RATIOS[self.outputs["post"]]
+                self.turn_off_ps = now + max(1, round(TURN_OFF_CYCLES * ratio / ring_hz * 1e12))
+                self._set_held(self.turn_off_ps, 1)
+        if self.turn_off_ps is not None and self.turn_off_ps <= now:
+            self.ring_enabled = False
+            self.turn_off_ps = None
 
     def _start(self, items, driver):
         if items:
@@ -468,7 +674,7 @@ class Harness:
         self.clock.stop()
         resume_ps = self.start_ps + round(self.plant.time * 1e12)
         await Timer(resume_ps - cocotb.utils.get_sim_time("ps"), unit="ps")
-        figures = {"locked_low_ns": None, "reference_lost_ns": None}
+        figures = {"locked_low_ns": None, "reference_lost_ns": None, "hold_high_ns": None}
         previous_edge = self.edges[-1] if self.edges else None
         longest = 0
         for index in range(cycles):
@@ -486,8 +692,14 @@ class Harness:
                 figures["locked_low_ns"] = elapsed
             if figures["reference_lost_ns"] is None and int(dut.reference_lost.value):
                 figures["reference_lost_ns"] = elapsed
+            if figures["hold_high_ns"] is None and int(dut.hold.value):
+                figures["hold_high_ns"] = elapsed
+            self.hold_in_stop(cocotb.utils.get_sim_time("ps"))
         self.clock.start(start_high=False)
         self.at_falling = False
+        if int(dut.hold.value) and self.history:
+            # the hold rose in the stop, before the first edge after it
+            self.history[-1] = (self.history[-1][0], 1) + self.history[-1][2:]
         figures["longest_gap_ns"] = longest / 1e3
         return figures
 
@@ -510,7 +722,7 @@ class Harness:
         self.flags = flags
         if not self.divider_muted:
             # internal: the longest runs that each watchdog counted with both clocks running
-            stills = (int(self.dut.lock_monitor.still.value), int(self.dut.divider_counter.still_edges.value))
+            stills = (self._internal("lock_monitor.still"), self._internal("divider_counter.still_edges"))
             self.still_max = tuple(max(pair) for pair in zip(self.still_max, stills))
 
     def _track_searches(self, outputs, previous, divisor, now):

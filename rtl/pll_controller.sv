@@ -1,4 +1,4 @@
-// PLL controller: start-up, band search, lock detection, watchdogs and registers.
+// PLL controller: start-up, band search, lock detection, watchdogs, modes and registers.
 module pll_controller
   import pll_controller_pkg::*;
 (
@@ -18,24 +18,48 @@ module pll_controller
   output logic       preset,
   output logic       div_load,
   output logic       locked,
-  output logic       cal_fail
+  output logic       cal_fail,
+  output logic [1:0] post,            // post-divider ratio code
+  output logic       bypass,          // clk_out carries the reference
+  output logic       hold,            // clk_out held low; high in reset
+  output logic       pd,              // power-down of every block
+  input  logic       held             // post-divider: no ring clock reaches clk_out, asynchronous
 );
 
   localparam int COUNT_BITS = 8;
   localparam int REFERENCE_BITS = 3;
-  localparam int WAIT_BITS = $clog2(BIAS_WAIT_CYCLES + PRESET_CYCLES + 1);
+  localparam int LONGEST_WAIT = (BIAS_WAIT_CYCLES > WAKE_WAIT_CYCLES) ? BIAS_WAIT_CYCLES : WAKE_WAIT_CYCLES;
+  localparam int WAIT_BITS = $clog2(LONGEST_WAIT + PRESET_CYCLES + 1);
+  localparam int AGE_BITS = $clog2(HOLD_TIMEOUT_CYCLES + 1);
   localparam int RETRY_BITS = $clog2(RETRIES + 1);
   localparam logic [3:0] LAST_INDEX = 4'(DIVISOR_COUNT - 1);
 
-  typedef enum logic [2:0] {
+  typedef enum logic [3:0] {
     IDLE,
     BIAS_WAIT,
     SEARCH,
     PRESET,
-    TRACK
+    TRACK,
+    HOLD,          // waiting for held before a deferred step
+    POWER_ENTRY,   // waiting for held before pd
+    POWERED_DOWN,
+    WAKE           // bias start-up after pd
   } state_t;
 
+  // steps that change band, pump code, M, A or preset, deferred until held
+  typedef enum logic [2:0] {
+    STEP_SEARCH,     // search at the active N
+    STEP_NEIGHBOUR,  // retry on the neighbour band
+    STEP_DIVISOR,    // N change from the stored band
+    STEP_CALIBRATE,  // calibrate-all from the first N
+    STEP_RELEASE,
+    STEP_NEXT,       // calibrate-all: search at the next N
+    STEP_LAST,       // calibrate-all done: N change from the fresh band
+    STEP_IDLE        // enable cleared
+  } step_t;
+
   state_t                     state;
+  step_t                      deferred;
   logic [1:0]                 reset_sync;
   logic                       reset_n;        // asserted with rst_n, released on clk
   logic [COUNT_BITS-1:0]      gray;
@@ -90,6 +114,20 @@ module pll_controller
   logic [RETRY_BITS-1:0]      retries;
   logic [6:0]                 stored_entry;
   logic [5:0]                 neighbour;
+
+  logic                       hold_enable;    // register: hold while locked is low
+  logic                       power_down;     // register
+  logic                       monitor_locked_next;
+  logic                       powering;       // power-down entry, power-down or wake
+  logic                       track_acts;     // TRACK leaves at this edge
+  logic                       leaving;
+  logic                       hold_next;
+  logic                       hold_force_n;
+  logic                       held_meta;
+  logic                       held_sync;
+  logic [AGE_BITS-1:0]        hold_age;       // edges since hold rose
+  logic                       held_ok;        // change allowed under the hold
+  logic                       go;             // change allowed
 
   // RESET SYNCHRONISER
   always_ff @(posedge clk or negedge rst_n) begin
@@ -159,7 +197,8 @@ module pll_controller
   assign monitor_reset_n = reset_n & ~reference_lost;
 
   // BLOCKS
-  // the watchdogs are armed while the loop is released: preset is low only in TRACK
+  // the watchdogs are armed while the loop is released: preset is low only in TRACK, and high
+  // in power-down and the wake wait
   pll_divider_counter #(.COUNT_BITS(COUNT_BITS), .REFERENCE_BITS(REFERENCE_BITS)) divider_counter (
     .div_out         (div_out),
     .rst_n           (reset_n),
@@ -167,6 +206,7 @@ module pll_controller
     .coarse          (search_coarse),
     .reference_gray  (reference_gray),
     .watch           (~preset),
+    .stopped         (pd),
     .gray            (gray),
     .search_flag     (search_flag),
     .reference_still (reference_still)
@@ -193,6 +233,7 @@ module pll_controller
     .lock_window_wide (lock_window_wide),
     .track            (state == TRACK),
     .locked           (monitor_locked),
+    .locked_next      (monitor_locked_next),
     .timeout          (timeout),
     .loss             (loss),
     .slow             (slow),
@@ -213,6 +254,10 @@ module pll_controller
     .store_index       (active),
     .store_band        (search_band),
     .enable            (enable),
+    .post              (post),
+    .bypass            (bypass),
+    .hold_enable       (hold_enable),
+    .power_down        (power_down),
     .divisor_index     (divisor_index),
     .divisor_request   (divisor_request),
     .calibrate_request (calibrate_request),
@@ -220,6 +265,47 @@ module pll_controller
     .band_table        (band_table),
     .pump_table        (pump_table)
   );
+
+  // HOLD
+  // Raised at the edge at which TRACK is left or locked falls, lowered at the edge at which
+  // locked rises; a flop, so that it cannot glitch into the post-divider. A reference loss sets it
+  // at once, with no clock: the set and D agree whenever the set can end.
+  assign powering   = state == POWER_ENTRY || state == POWERED_DOWN || state == WAKE;
+  assign track_acts = calibrate_pending || calibrate_request || divisor_pending || divisor_request || lost_sync
+                      || (!cal_fail && (timeout || loss || feedback_lost)
+                          && (from_stored || retries != RETRY_BITS'(RETRIES)));
+  assign leaving      = state == TRACK && (!enable || power_down || track_acts);
+  assign hold_next    = power_down || powering || (hold_enable && !(monitor_locked_next && !leaving));
+  assign hold_force_n = reset_n & ~(reference_lost & hold_enable);
+
+  always_ff @(posedge clk or negedge hold_force_n) begin
+    if (!hold_force_n)
+      hold <= 1'b1;
+    else
+      hold <= hold_next;
+  end
+
+  // HELD SYNCHRONISER
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      held_meta <= 1'b0;
+      held_sync <= 1'b0;
+      hold_age  <= '0;
+    end else begin
+      held_meta <= held;
+      held_sync <= held_meta;
+      if (!hold)
+        hold_age <= '0;
+      else if (hold_age != AGE_BITS'(HOLD_TIMEOUT_CYCLES - 1))
+        hold_age <= hold_age + 1'b1;
+    end
+  end
+
+  // held_sync counts from the second edge after hold rose, when both flops hold samples taken
+  // under it; a stopped ring never turns its enables off, hence the time-out
+  assign held_ok = hold && ((held_sync && hold_age >= AGE_BITS'(HOLD_LATENCY_CYCLES - 1))
+                            || hold_age == AGE_BITS'(HOLD_TIMEOUT_CYCLES - 1));
+  assign go      = !(hold_enable || power_down || powering) || held_ok;
 
   // OUTPUTS
   // both loads are registered, never high together and never change at the same edge
@@ -236,15 +322,20 @@ module pll_controller
                           : ((hold_band == 6'd63) ? hold_band : hold_band + 1'b1);
 
   // SEQUENCER
+  // With the hold bit set (and in power-down), every step that changes band, pump code, M, A or
+  // preset waits for go: held through two flops, or the hold's time-out. A step due in TRACK, or
+  // at the end of a search, that cannot go at once is deferred through HOLD.
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       state             <= IDLE;
+      deferred          <= STEP_IDLE;
       active            <= 4'(DEFAULT_DIVISOR - DIVISOR_LOW);
       m                 <= 3'(DEFAULT_DIVISOR / 4);
       a                 <= 2'(DEFAULT_DIVISOR % 4);
       icp               <= pump_default(4'(DEFAULT_DIVISOR - DIVISOR_LOW));
       hold_band         <= 6'(RESET_BAND);
       preset            <= 1'b1;
+      pd                <= 1'b0;
       release_load      <= 1'b0;
       wait_count        <= '0;
       search_start      <= 1'b0;
@@ -276,16 +367,37 @@ module pll_controller
       else if (feedback_lost)
         feedback_flag <= 1'b1;
       // hand band over from the search a cycle after hold_band takes its result, so that the
-      // output mux switches between equal values
-      if (search_active && !search_busy && !search_start && !search_done)
+      // output mux switches between equal values; an aborted search keeps its band until held
+      if (search_active && !search_busy && !search_start && !search_done && enable && !power_down)
         search_active <= 1'b0;
 
-      if (!enable) begin
-        state         <= IDLE;
-        preset        <= 1'b1;
-        search_abort  <= 1'b1;
-        search_active <= 1'b0;
-        calibrating   <= 1'b0;
+      if (power_down) begin
+        // POWER-DOWN ENTRY
+        // locked falls as TRACK is left; the search stops on its band; a calibrate-all resumes
+        // after the wake
+        search_abort <= 1'b1;
+        if (calibrating) begin
+          calibrating       <= 1'b0;
+          calibrate_pending <= 1'b1;
+        end
+        if (state != POWERED_DOWN) begin
+          if (held_ok) begin
+            pd            <= 1'b1;
+            preset        <= 1'b1;
+            search_active <= 1'b0;
+            state         <= POWERED_DOWN;
+          end else begin
+            state <= POWER_ENTRY;
+          end
+        end
+      end else if (!enable) begin
+        search_abort <= 1'b1;
+        if (go) begin
+          idle();
+        end else begin
+          deferred <= STEP_IDLE;
+          state    <= HOLD;
+        end
       end else begin
         case (state)
           IDLE: begin
@@ -297,7 +409,7 @@ module pll_controller
           BIAS_WAIT: begin
             if (wait_count != WAIT_BITS'(BIAS_WAIT_CYCLES - 1)) begin
               wait_count <= wait_count + 1'b1;
-            end else begin
+            end else if (go) begin
               retries  <= '0;
               cal_fail <= 1'b0;
               if (calibrate_pending || calibrate_request) begin
@@ -315,15 +427,18 @@ module pll_controller
             if (search_done) begin
               hold_band <= search_band;
               if (!calibrating) begin
-                release_loop();
+                step_or_defer(STEP_RELEASE);
               end else if (active != LAST_INDEX) begin
-                begin_search(active + 1'b1);
-              end else begin
+                step_or_defer(STEP_NEXT);
+              end else if (go) begin
                 calibrating     <= 1'b0;
                 divisor_pending <= 1'b0;
                 // the last band is stored at this edge, so it comes from the search
                 change_divisor(divisor_index, (active == divisor_index) ? {1'b1, search_band} : stored_entry,
                                1'b1);
+              end else begin
+                deferred <= STEP_LAST;
+                state    <= HOLD;
               end
             end
           end
@@ -332,23 +447,19 @@ module pll_controller
           PRESET: begin
             if (wait_count != WAIT_BITS'(PRESET_CYCLES - 1))
               wait_count <= wait_count + 1'b1;
-            else
+            else if (go)
               release_loop();
           end
 
           TRACK: begin
             if (calibrate_pending || calibrate_request) begin
-              calibrate_pending <= 1'b0;
-              calibrating       <= 1'b1;
-              cal_fail          <= 1'b0;
-              begin_search(4'd0);
+              step_or_defer(STEP_CALIBRATE);
             end else if (divisor_pending || divisor_request) begin
-              divisor_pending <= 1'b0;
-              change_divisor(divisor_index, stored_entry, 1'b0);
+              step_or_defer(STEP_DIVISOR);
             end else if (lost_sync) begin
               // the reference stopped: the ring fell to its band's floor, so search again; not a
               // retry, since the loop did not fail
-              begin_search(active);
+              step_or_defer(STEP_SEARCH);
             end else if (!cal_fail) begin
               if (proven)
                 retries <= '0;
@@ -356,20 +467,47 @@ module pll_controller
                 if (from_stored) begin
                   // the stored band may be stale: search before anything counts
                   from_stored <= 1'b0;
-                  begin_search(active);
+                  step_or_defer(STEP_SEARCH);
                 end else if (retries == RETRY_BITS'(RETRIES)) begin
                   cal_fail <= 1'b1;
                 end else if (timeout && moved) begin
-                  retries    <= retries + 1'b1;
-                  hold_band  <= neighbour;
-                  preset     <= 1'b1;
-                  wait_count <= '0;
-                  state      <= PRESET;
+                  retries <= retries + 1'b1;
+                  step_or_defer(STEP_NEIGHBOUR);
                 end else begin
                   retries <= retries + 1'b1;
-                  begin_search(active);
+                  step_or_defer(STEP_SEARCH);
                 end
               end
+            end
+          end
+
+          HOLD: begin
+            if (go)
+              take_step(deferred);
+          end
+
+          // pd cleared before the entry ended: wake as from power-down
+          POWER_ENTRY: begin
+            wait_count <= '0;
+            state      <= WAKE;
+          end
+
+          POWERED_DOWN: begin
+            pd         <= 1'b0;
+            wait_count <= '0;
+            state      <= WAKE;
+          end
+
+          // bias start-up from pd, then as an N change; the watchdogs stay unarmed, since preset
+          // is high and TRACK not reached
+          WAKE: begin
+            if (wait_count != WAIT_BITS'(WAKE_WAIT_CYCLES - 1)) begin
+              wait_count <= wait_count + 1'b1;
+            end else if (go) begin
+              if (calibrate_pending)
+                take_step(STEP_CALIBRATE);
+              else
+                take_step(STEP_DIVISOR);
             end
           end
 
@@ -415,6 +553,58 @@ module pll_controller
     preset       <= 1'b0;
     release_load <= 1'b1;
     state        <= TRACK;
+  endtask
+
+  // reset's state with the registers kept
+  task automatic idle();
+    state         <= IDLE;
+    preset        <= 1'b1;
+    pd            <= 1'b0;
+    search_active <= 1'b0;
+    calibrating   <= 1'b0;
+  endtask
+
+  task automatic take_step(input step_t step);
+    case (step)
+      STEP_SEARCH:
+        begin_search(active);
+      STEP_NEIGHBOUR: begin
+        hold_band  <= neighbour;
+        preset     <= 1'b1;
+        wait_count <= '0;
+        state      <= PRESET;
+      end
+      STEP_DIVISOR: begin
+        divisor_pending <= 1'b0;
+        change_divisor(divisor_index, stored_entry, 1'b0);
+      end
+      STEP_CALIBRATE: begin
+        calibrate_pending <= 1'b0;
+        calibrating       <= 1'b1;
+        cal_fail          <= 1'b0;
+        begin_search(4'd0);
+      end
+      STEP_RELEASE:
+        release_loop();
+      STEP_NEXT:
+        begin_search(active + 1'b1);
+      STEP_LAST: begin
+        calibrating     <= 1'b0;
+        divisor_pending <= 1'b0;
+        change_divisor(divisor_index, stored_entry, 1'b1);
+      end
+      default:
+        idle();
+    endcase
+  endtask
+
+  task automatic step_or_defer(input step_t step);
+    if (go) begin
+      take_step(step);
+    end else begin
+      deferred <= step;
+      state    <= HOLD;
+    end
   endtask
 
 endmodule

@@ -11,6 +11,7 @@ module pll_divider_counter
   input  logic                      coarse,           // reference domain; changes only inside the clear
   input  logic [REFERENCE_BITS-1:0] reference_gray,   // reference domain, falling edge
   input  logic                      watch,            // reference domain: loop released
+  input  logic                      stopped,          // reference domain: pd, the divider stopped
   output logic [COUNT_BITS-1:0]     gray,
   output logic                      search_flag,
   output logic                      reference_still   // REFERENCE_STILL_EDGES edges with no reference edge
@@ -30,6 +31,7 @@ module pll_divider_counter
   logic                      watch_meta;
   logic                      watch_sync;
   logic [STILL_BITS-1:0]     still_edges;
+  logic                      watch_reset_n;
 
   // GRAY COUNT
   assign count_next = count + 1'b1;
@@ -64,9 +66,12 @@ module pll_divider_counter
   // REFERENCE WATCHDOG
   // The reference's Gray count advances on its falling edge, half a period from a locked divider
   // edge. Three bits alias only below 250 MHz / 8; four still edges need a divider over 1 GHz to
-  // happen with the reference running.
-  always_ff @(posedge div_out or negedge rst_n) begin
-    if (!rst_n) begin
+  // happen with the reference running. Cleared by pd, since div_out stops there and would leave
+  // the arming as it was until the wake.
+  assign watch_reset_n = rst_n & ~stopped;
+
+  always_ff @(posedge div_out or negedge watch_reset_n) begin
+    if (!watch_reset_n) begin
       reference_meta  <= '0;
       reference_sync  <= '0;
       reference_last  <= '0;

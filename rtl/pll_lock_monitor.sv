@@ -12,6 +12,7 @@ module pll_lock_monitor
   input  logic                  lock_window_wide,  // detector: last error inside +-2W
   input  logic                  track,             // loop released; low re-bases everything
   output logic                  locked,
+  output logic                  locked_next,       // locked at the next edge
   output logic                  timeout,           // one cycle: no lock within LOCK_CAPTURE_CYCLES
   output logic                  loss,              // one cycle: the count moved from its value at lock
   output logic                  slow,              // with timeout: the count since release fell behind
@@ -92,7 +93,34 @@ module pll_lock_monitor
   assign drift            = accumulated_next - WIDE'(reference);
   assign drifted          = (drift >= WIDE'(LOSS_COUNT)) || (drift <= -WIDE'(LOSS_COUNT));
 
-  // LOCK, LOSS AND TIMEOUT
+  // LOCKED
+  // next value as one term, so that the hold can fall at the edge where locked rises
+  always_comb begin
+    locked_next = locked;
+    if (!track) begin
+      locked_next = 1'b0;
+    end else begin
+      if (running) begin
+        if (!locked && !slip && in_window && run == RUN_BITS'(LOCK_IN_CYCLES - 1))
+          locked_next = 1'b1;
+        if (locked && !in_wide && outside == OUT_BITS'(LOCK_OUT_CYCLES - 1))
+          locked_next = 1'b0;
+        if (was_locked && drifted)
+          locked_next = 1'b0;
+      end
+      if (still == STILL_BITS'(FEEDBACK_STILL_CYCLES - 1) && divider_count == previous_count)
+        locked_next = 1'b0;
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      locked <= 1'b0;
+    else
+      locked <= locked_next;
+  end
+
+  // LOSS AND TIMEOUT
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       previous_count <= '0;
@@ -107,7 +135,6 @@ module pll_lock_monitor
       locked_windows <= '0;
       accumulated    <= '0;
       reference      <= '0;
-      locked         <= 1'b0;
       timeout        <= 1'b0;
       loss           <= 1'b0;
       slow           <= 1'b0;
@@ -127,7 +154,6 @@ module pll_lock_monitor
         capture        <= '0;
         still          <= '0;
         locked_windows <= '0;
-        locked         <= 1'b0;
         feedback_lost  <= 1'b0;
         proven         <= 1'b0;
       end else begin
@@ -160,7 +186,6 @@ module pll_lock_monitor
 
           if (!locked) begin
             if (!slip && in_window && run == RUN_BITS'(LOCK_IN_CYCLES - 1)) begin
-              locked     <= 1'b1;
               was_locked <= 1'b1;
               outside    <= '0;
               // the first lock since release sets the value that the loss rule holds to
@@ -181,15 +206,12 @@ module pll_lock_monitor
               outside <= '0;
             else if (outside != OUT_BITS'(LOCK_OUT_CYCLES))
               outside <= outside + 1'b1;
-            if (!in_wide && outside == OUT_BITS'(LOCK_OUT_CYCLES - 1))
-              locked <= 1'b0;
           end
 
           if (was_locked && drifted) begin
             // from the value at lock, in one cycle or over many; the new value holds from here, for
             // a loop left closed after cal_fail
             loss      <= 1'b1;
-            locked    <= 1'b0;
             reference <= ACCUMULATOR_BITS'(accumulated_next);
           end
 
@@ -203,7 +225,6 @@ module pll_lock_monitor
 
         if (still == STILL_BITS'(FEEDBACK_STILL_CYCLES - 1) && divider_count == previous_count) begin
           feedback_lost <= 1'b1;
-          locked        <= 1'b0;
         end
       end
     end

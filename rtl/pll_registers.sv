@@ -1,4 +1,4 @@
-// Register block: control, N, status and the band and pump tables.
+// Register block: control, N, status, modes and the band and pump tables.
 module pll_registers
   import pll_controller_pkg::*;
 (
@@ -13,6 +13,10 @@ module pll_registers
   input  logic [3:0]                 store_index,
   input  logic [5:0]                 store_band,
   output logic                       enable,
+  output logic [1:0]                 post,               // post-divider ratio code
+  output logic                       bypass,
+  output logic                       hold_enable,        // hold the output while locked is low
+  output logic                       power_down,
   output logic [3:0]                 divisor_index,      // N - 16
   output logic                       divisor_request,    // one cycle, accepted write of N
   output logic                       calibrate_request,  // one cycle
@@ -24,6 +28,7 @@ module pll_registers
   localparam logic [5:0] CONTROL = 6'h00;
   localparam logic [5:0] DIVISOR = 6'h01;
   localparam logic [5:0] STATUS = 6'h02;
+  localparam logic [5:0] MODE = 6'h03;
   localparam logic [1:0] BAND_PAGE = 2'b01;  // 0x10 to 0x18
   localparam logic [1:0] PUMP_PAGE = 2'b10;  // 0x20 to 0x28
 
@@ -46,6 +51,10 @@ module pll_registers
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       enable            <= 1'b1;
+      post              <= 2'b00;
+      bypass            <= 1'b0;
+      hold_enable       <= 1'b1;
+      power_down        <= 1'b0;
       divisor           <= 5'(DEFAULT_DIVISOR);
       divisor_request   <= 1'b0;
       calibrate_request <= 1'b0;
@@ -63,6 +72,11 @@ module pll_registers
         if (reg_address == CONTROL) begin
           enable            <= reg_write_data[0];
           calibrate_request <= reg_write_data[1];
+        end else if (reg_address == MODE) begin
+          post        <= reg_write_data[1:0];
+          bypass      <= reg_write_data[2];
+          hold_enable <= reg_write_data[3];
+          power_down  <= reg_write_data[4];
         end else if (reg_address == DIVISOR) begin
           // a refused N changes nothing but the flag
           if (divisor_good) begin
@@ -91,6 +105,8 @@ module pll_registers
       reg_read_data <= {3'b0, divisor};
     end else if (reg_address == STATUS) begin
       reg_read_data <= {status[7:4], refused, status[2:0]};
+    end else if (reg_address == MODE) begin
+      reg_read_data <= {3'b0, power_down, hold_enable, bypass, post};
     end else if (reg_address[5:4] == BAND_PAGE && entry_valid) begin
       reg_read_data <= {bands[entry][6], 1'b0, bands[entry][5:0]};
     end else if (reg_address[5:4] == PUMP_PAGE && entry_valid) begin
