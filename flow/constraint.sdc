@@ -53,10 +53,14 @@ set_false_path -from [get_ports rst_n]
 set window_inputs [get_ports {lock_window lock_window_wide}]
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y $window_inputs
 set_input_delay -clock clk 0 $window_inputs
+# the post-divider's held, from the ring domain, into two flops on the rising edge of clk: as the
+# window, an input with no delay outside
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [get_ports held]
+set_input_delay -clock clk 0 [get_ports held]
 
 # OUTPUTS
 set host_outputs [get_ports {reg_read_data[*] locked cal_fail}]
-set analog_outputs [get_ports {band[*] icp[*] m[*] a[*] preset div_load}]
+set analog_outputs [get_ports {band[*] icp[*] m[*] a[*] preset div_load post[*] bypass hold pd}]
 # read by the host on the next reference edge: 40% of the period outside
 set_output_delay -clock clk -max 1600 $host_outputs
 set_output_delay -clock clk -min 0 $host_outputs
