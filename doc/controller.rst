@@ -9,6 +9,12 @@ to the reference; two watchdogs see either clock stop. Reset is active low. It a
 asynchronously, and is released through two flops on ``clk``. Every output is a defined level
 from the moment ``rst_n`` falls.
 
+The controller also sequences the modes. The post-divider's ratio and the bypass pass straight to
+``pll_postdiv``. With the hold bit set (its reset value), ``clk_out`` is held low whenever
+``locked`` is low, and nothing that moves the ring (band, pump code, M, A, ``preset``) changes
+until the post-divider has acknowledged the hold. Power-down stops every block behind the same
+hold and wakes from the stored band.
+
 .. list-table::
    :header-rows: 1
    :widths: 30 70
@@ -16,8 +22,9 @@ from the moment ``rst_n`` falls.
    * - Block
      - Function
    * - ``pll_controller``
-     - Top level and sequencer: start-up, release, retries, N changes, calibrate-all; the
-       reference's Gray count and the reference-loss flag
+     - Top level and sequencer: start-up, release, retries, N changes, calibrate-all, the hold
+       and its acknowledgement, power-down and wake; the reference's Gray count and the
+       reference-loss flag
    * - ``pll_band_search``
      - Binary search over bands 0 to 63, coarse then fine, and the nearest-band decision
    * - ``pll_lock_monitor``
@@ -26,7 +33,7 @@ from the moment ``rst_n`` falls.
    * - ``pll_divider_counter``
      - ``div_out`` domain: Gray-coded edge count, the search flag and the reference watchdog
    * - ``pll_registers``
-     - Register bus, N, control, status, band and pump tables
+     - Register bus, N, control, modes, status, band and pump tables
    * - ``pll_controller_pkg``
      - Constants and pump defaults, generated from the register table in
        ``lomswallowpll/registers.py`` by ``python3 -m lomswallowpll.logic_package``
@@ -86,6 +93,24 @@ Ports
    * - ``cal_fail``
      - out
      - Calibration failed after the retries
+   * - ``post[1:0]``
+     - out
+     - Post-divider ratio code from MODE: 0 ÷1, 1 ÷2, 2 and 3 ÷4
+   * - ``bypass``
+     - out
+     - ``clk_out`` carries ``ref_in``, from MODE
+   * - ``hold``
+     - out
+     - ``clk_out`` held low (below); a flop, high in reset. With the hold bit set it also rises at
+       once, with no clock, when the reference stops
+   * - ``pd``
+     - out
+     - Power-down of bias, ring, pump, divider and post-divider; rises only after ``held`` or the
+       hold's time-out, and ``preset`` is high with it
+   * - ``held``
+     - in
+     - From the post-divider: no ring-derived clock reaches ``clk_out``. High in bypass and in
+       power-down. Asynchronous to ``clk``
 
 Clock domains
 -------------
@@ -113,6 +138,16 @@ Clock domains
 - ``reference_lost`` is a reference-domain flop with an asynchronous set from the ``div_out``
   domain's still detector (below). It clears the lock monitor, and so ``locked``, through the
   monitor's asynchronous reset, with no edge of the stopped clock. Its release is a ``clk`` edge.
+- ``held`` passes two flops on the rising edge of ``clk``. A sample counts only from the second
+  edge after ``hold`` rose, when both flops hold samples taken under the hold, so a ``held`` left
+  high from an earlier hold cannot pass a change.
+- ``hold`` has an asynchronous set from ``reference_lost`` while the hold bit is set, since
+  ``clk`` has stopped when the flag rises. The set ends only at a ``clk`` edge (the flag's release
+  or a write of MODE), where D is already 1, as ``locked`` is low until the search after the
+  return.
+- ``pd`` clears the ``div_out`` domain's watchdog flops asynchronously: ``div_out`` stops in
+  power-down, and the arming would otherwise sit there as it was before power-down until the
+  divider runs again.
 - The flow must declare ``div_out`` as a clock asynchronous to ``clk``.
 
 Normal operation
@@ -170,8 +205,23 @@ Normal operation
 - **Calibrate-all.** Writing the calibrate bit searches N = 16 to 24 in turn with ``preset``
   high and ``locked`` low, stores each band, then changes to the N register's value from its
   stored band. It takes about 6 us.
+- **Held output.** With the hold bit set, ``hold`` is high whenever ``locked`` is low, and rises
+  at the edge at which the sequencer leaves TRACK for a step, one edge before ``locked`` falls.
+  Before any step that changes band, pump code, M, A or ``preset`` (a search, a decision's band,
+  an N change, a retry, a release, power-down), the sequencer waits until ``hold`` is high and its
+  synchronised ``held`` is high, which with the post-divider's turn-off (two periods of its
+  slowest output, 2 ns) and the two flops is ``HOLD_LATENCY_CYCLES`` (3) edges after ``hold``
+  rose; or until ``HOLD_TIMEOUT_CYCLES`` (8) edges have passed, since a stopped ring never turns
+  its enables off. A step due in TRACK, or at the end of a search, that cannot go at once waits
+  in a state of its own (HOLD). ``hold`` falls at the edge at which ``locked`` rises, and the
+  post-divider starts the selected clock on its own falling edge, so the first high time is
+  whole. Through a search and a preset ``hold`` stays high, so each later step goes at once.
+  With the hold bit clear nothing waits, and every sequence keeps the timing above.
+- **Post-divider and bypass.** ``post`` and ``bypass`` pass from MODE to the post-divider, which
+  makes each change glitch-free itself; they do not change the sequence. ``held`` is high in
+  bypass, so a step under the hold never waits on a bypassed output.
 - **Watchdogs.** Both are armed while ``preset`` is low, which is only after a release: never in
-  the bias wait, a search or a preset. The reference watchdog counts divider edges at which the
+  the bias wait, a search, a preset, power-down or the wake wait. The reference watchdog counts divider edges at which the
   reference's Gray count has not changed; ``REFERENCE_STILL_EDGES`` (4) of them set
   ``reference_lost``. The feedback watchdog counts reference cycles in which the divider count has
   not changed; ``FEEDBACK_STILL_CYCLES`` (8) of them set ``feedback_lost``.
@@ -244,6 +294,58 @@ Special cases
   N from its stored band at once.
 - **Refused write.** A write of N outside 16 to 24 sets the refused bit in status and changes
   nothing else. The next accepted write of N clears it.
+- **Power-down entry.** Setting the power-down bit leaves any state at once: ``hold`` rises
+  whatever the hold bit, ``locked`` falls at the next edge, a search stops on its present band
+  and a calibrate-all is kept pending for the wake. After ``held`` (or the time-out), ``pd`` and
+  ``preset`` rise together: the filter goes to vmid, the detector is cleared, and the blocks stop.
+  Under a search with the hold bit set the hold is already acknowledged, so ``pd`` rises at the
+  first edge. The watchdogs stay unarmed: ``preset`` is high and TRACK is not reached.
+- **Power-down exit.** Clearing the bit lowers ``pd`` at the next edge, and the controller waits
+  ``WAKE_WAIT_CYCLES`` (25) for the bias, the same wait as at start-up until the start-up from
+  ``pd`` is measured at every corner. It then runs an N change for the N register: the stored band
+  and ``icp[N]`` with ``preset`` for ``PRESET_CYCLES``, and the release with ``div_load``. The
+  release counts as one from a stored band, so a capture time-out runs the recovery search and
+  stores its result before any retry counts; an N with no stored band is searched. A bit cleared
+  before ``pd`` rose wakes the same way, with no ``pd``. Clearing the enable bit in power-down
+  lowers ``pd`` and returns to reset's state.
+- **Reference loss under the hold.** With the hold bit set, ``reference_lost`` sets ``hold`` at
+  once, so the ring's fall to its band's floor is held after the post-divider's turn-off. The
+  search after the return waits for ``held`` as any other step; the post-divider acknowledged in
+  the stop, so it goes at once.
+- **Hold bit set during a sequence.** The hold covers the steps after the edge at which the bit
+  is set. A search already running changes its trial band at its own decisions, so up to one
+  decision of trial band can reach ``clk_out`` before ``held``; the bit is meant to stay set.
+
+Sequences
+---------
+
+Edges are rising edges of the reference (4 ns), counted from the edge at which the sequencer
+takes the request, one edge after the register write. Read from the RTL and seen in the logic
+bench (run below).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Sequence
+     - Edges
+   * - N change from lock, hold bit set
+     - 0: ``hold`` rises; 1: ``locked`` falls; 3: stored band, ``icp[N]``, M and A, ``preset``
+       high (``held`` at the first flop at edge 1); 8: release with ``div_load``; ``hold``
+       falls at the edge at which ``locked`` rises
+   * - N change from lock, hold bit clear
+     - 0: band, ``icp[N]``, M, A and ``preset``; 1: ``locked`` falls; 5: release (as before)
+   * - N change in a relock (already held)
+     - 0: the change; 5: release
+   * - Hold not acknowledged
+     - 0: ``hold`` rises; 8: the change (``HOLD_TIMEOUT_CYCLES``)
+   * - Power-down entry from lock
+     - 0: ``hold`` rises; 1: ``locked`` falls; 3: ``pd`` and ``preset`` (8 on the time-out)
+   * - Power-down entry in a search, hold bit set
+     - 0: ``pd``; the search stops on its band
+   * - Power-down exit
+     - 0: ``pd`` falls; 25: stored band, ``icp[N]``, M and A with ``preset``; 30: release;
+       ``hold`` falls with ``locked``
 
 Register map
 ------------
@@ -269,10 +371,16 @@ Every register is 8 bits. Unused bits read 0.
    * - 0x02
      - STATUS
      - 0x00
-     - read only: bit 0 locked, 1 cal_fail, 2 busy (bias wait, search or preset), 3 refused,
+     - read only: bit 0 locked, 1 cal_fail, 2 busy (bias wait, search, preset, hold wait,
+       power-down or wake), 3 refused,
        4 calibrating, 5 searching, 6 reference_lost, 7 feedback_lost. Bits 6 and 7 are set by
        their watchdogs and held through the search that they start until ``locked`` asserts
        again
+   * - 0x03
+     - MODE
+     - 0x08
+     - bits 1:0 post-divider ratio (0 ÷1, 1 ÷2, 2 and 3 ÷4); bit 2 bypass; bit 3 hold
+       (``clk_out`` held while ``locked`` is low); bit 4 power-down
    * - 0x10 to 0x18
      - BAND for N = 16 to 24
      - 0x20
@@ -288,7 +396,7 @@ tells the host, once it returns, why ``locked`` fell.
 Constants
 ---------
 
-The constants live in the CONTROLLER and LOCK WINDOW AND WATCHDOGS sections of
+The constants live in the CONTROLLER, LOCK WINDOW AND WATCHDOGS and MODES sections of
 ``lomswallowpll/registers.py``, where the model's copy of the controller reads them too.
 ``rtl/pll_controller_pkg.sv`` is generated from them, and a test fails if the committed file
 differs from the generator's output. The window's figures are provisional until the window is
@@ -352,6 +460,15 @@ measured over mismatch seeds at every corner.
    * - ``DEFAULT_DIVISOR``, ``RESET_BAND``
      - 16, 32
      - Reset values
+   * - ``HOLD_LATENCY_CYCLES``
+     - 3
+     - Edges from ``hold`` rising to a step on ``held``: the post-divider's turn-off and two flops
+   * - ``HOLD_TIMEOUT_CYCLES``
+     - 8
+     - Edges from ``hold`` rising to a step with no ``held``
+   * - ``WAKE_WAIT_CYCLES``
+     - 25
+     - Bias wait after ``pd`` falls; the start-up wait until measured from ``pd``
 
 Verification
 ------------
@@ -382,6 +499,27 @@ returns, for 45% of the last edge spacing.
   reference edge, and ``clk`` starts again on its grid. A stopped ``div_out`` drives no edge and no
   window change while the plant runs on. The plant's filter has no rails, so the harness holds
   vctrl and the R–C1 junction between 0 and vdd after each period, as the pump cannot pass them.
+- **Post-divider.** The harness keeps the post-divider's ring path: it turns off
+  ``TURN_OFF_CYCLES`` (2) periods of the divided ring after ``hold`` or ``bypass`` rises, where
+  ``held`` rises; at once in power-down; and it turns on, with ``held`` falling, when ``hold``,
+  ``bypass`` and ``pd`` are all low. A ring under 10 MHz turns nothing off, and a case can make
+  the ring path never acknowledge, as a stopped ring. The path starts off, as its flops start
+  cleared. At each reference edge the harness records which clock reaches ``clk_out`` (the ring
+  with its band, N and ratio, the reference, or nothing).
+- **Power-down.** While ``pd`` is high the plant's bias is 0, so the ring and ``div_out`` stop;
+  when it falls the bias starts again as from a supply ramp, settling in the corner's bias
+  start-up time.
+
+Three checks run in every case, whatever its sequence:
+
+- with the hold bit set or in power-down, every change of band, pump code, M, A, ``preset`` or
+  ``pd`` comes with ``hold`` high for three edges and ``held`` high at the first synchroniser flop
+  two edges before, or with ``hold`` high for ``HOLD_TIMEOUT_CYCLES``;
+- with the hold bit set, no reference cycle in which the ring reaches ``clk_out`` runs on
+  outputs other than those of the last cycle with ``locked`` high, nor with ``preset`` high: no
+  trial band, no changed band or N, no preset loop;
+- neither watchdog is armed (the ``div_out`` domain's arming flop or the monitor's track) while
+  ``pd`` is high or in the wake wait.
 
 Every search in every case is checked decision by decision: the bench counts the plant's divider
 edges after each load against the decision's K and compares the controller's next band with what
@@ -495,9 +633,54 @@ checked as far as it went and kept apart, so it never merges into the next searc
      - tt, ff
      - The window reading 4σ off (+48 ps at tt, −48 ps at ff, ``WINDOW_SIGMA_PS`` = 12) with 2 ps
        of jitter: ``locked`` after power-up and after an N change, and held for 500 cycles each
+   * - ``held_divisor_change``
+     - tt
+     - Hold bit set, N changed from lock: ``hold`` rises at the edge that takes the write, the
+       change comes 3 edges later on ``held``, ``hold`` falls at the edge at which ``locked``
+       rises
+   * - ``held_divisor_in_relock``
+     - tt
+     - N changed again in the relock, under an acknowledged hold: the change at the next edge,
+       no new rise of ``hold``, the release on the stored band
+   * - ``unheld_divisor_change``
+     - tt
+     - Hold bit cleared: ``hold`` low, the N change at the edge after the write as before, no rise
+       of ``hold``
+   * - ``hold_timeout``
+     - tt
+     - A ring path that never acknowledges: the N change comes ``HOLD_TIMEOUT_CYCLES`` edges
+       after ``hold`` rises, then ``locked``
+   * - ``power_down_in_search``
+     - tt
+     - Power-down at the third decision of the first search: ``pd`` at the next edge with the
+       search's band kept, ``div_out`` stopped for 2 us, the search cut short; the wake finds no
+       stored band and searches after ``WAKE_WAIT_CYCLES``, ``locked``
+   * - ``bypass_in_relock``
+     - tt
+     - Bypass set in a relock from a stored band: the reference at ``clk_out``, no ring cycle
+       there, the relock as before and ``held`` high; an N change in bypass goes 3 edges after
+       ``hold``; bypass cleared after lock: the ring on the new band
+   * - ``power_down_watchdogs``
+     - ss
+     - Lock at N = 24 after a search, 4 us of power-down: neither watchdog armed or set, STATUS
+       bits 6 and 7 read 0; the wake releases on the stored band after the wake wait and preset,
+       with no search, ``locked``
+   * - ``wake_stale``
+     - tt
+     - The ring 10% slower in power-down, the stored band for N = 24 out of reach: the stale
+       release, the capture time-out, one recovery search, its band stored, ``locked``, no
+       ``cal_fail``
+   * - ``reference_lost_held``, ``reference_lost_in_relock``
+     - tt
+     - Hold bit set, the reference stopped for 2 us after lock: ``hold`` high no later than
+       ``reference_lost``, then the return as in ``reference_stopped``, ``hold`` falling with
+       ``locked``; then stopped in a relock: ``hold`` high throughout, the same return
 
 Every case also checks that M and A never change in the period before a load, that each release
 carries the pump code of its N, and that no watchdog fires outside the cases that stop a clock.
+Every case runs with the hold bit at its reset value, set, unless it says otherwise, so the three
+checks of the hold cover every earlier sequence too (searches, retries, losses, stale bands,
+interruptions, stops).
 The reset test holds ``rst_n`` low from time 0, samples every output bit at 1 ns and at two
 rising edges in reset and three after it, and counts the bits ever unknown.
 

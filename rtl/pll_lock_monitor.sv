@@ -93,8 +93,8 @@ module pll_lock_monitor
   assign drift            = accumulated_next - WIDE'(reference);
   assign drifted          = (drift >= WIDE'(LOSS_COUNT)) || (drift <= -WIDE'(LOSS_COUNT));
 
-  // LOCKED
-  // next value as one term, so that the hold can fall at the edge where locked rises
+  // LOCK, LOSS AND TIMEOUT
+  // locked's next value as one term, so that the hold can fall at the edge where locked rises
   always_comb begin
     locked_next = locked;
     if (!track) begin
@@ -120,7 +120,6 @@ module pll_lock_monitor
       locked <= locked_next;
   end
 
-  // LOSS AND TIMEOUT
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       previous_count <= '0;

@@ -388,6 +388,57 @@ def test_plant_coasts_without_the_reference_to_the_rail():
     assert 1 / (edges[-1] - edges[-2]) == pytest.approx(floor, rel=1e-3)
 
 
+def test_plant_stops_in_power_down_and_wakes_with_the_bias():
+    blocks = corner_blocks("tt")
+    band = min(expected_bands(blocks, 20, 1.0))
+    plant = HarnessPlant(blocks, band, registers.PUMP_CODES[20], 20)
+    for _ in range(20):
+        plant.step(preset=True, bypass=True)
+    plant.power(True)
+    assert plant.ring_hz() == 0.0
+    assert sum(len(plant.step(preset=True, bypass=True)) for _ in range(50)) == 0
+    plant.power(False)
+    early = plant.step(preset=True, bypass=True)
+    settle = int(blocks.bias_start_s / plant.period) + 2
+    for _ in range(settle):
+        plant.step(preset=True, bypass=True)
+    # back at the band's frequency at vmid once the bias has started
+    assert len(early) <= 1
+    assert plant.ring_hz() == pytest.approx(blocks.ring.frequency(band, blocks.vmid), rel=0.02)
+
+
+# HOLD CHECK
+
+def hold_harness(tmp_path, samples):
+    """A harness whose history holds (hold, held) at cycles 0, 1, ...; the hold bit set."""
+    harness = Harness(None, Results(tmp_path / "results.json"), "test")
+    for cycle, (hold, held) in enumerate(samples):
+        harness.history.append((cycle, hold, held, True))
+        if hold and (cycle == 0 or not samples[cycle - 1][0]):
+            harness.hold_rises.append(cycle)
+    return harness
+
+
+@pytest.mark.parametrize("samples, passed, latency", [
+    # hold rises at 2, held at the first flop at 3: the change at 5
+    ([(0, 0), (0, 0), (1, 0), (1, 1), (1, 1)], True, 3),
+    # a change one edge early
+    ([(0, 0), (0, 0), (0, 0), (1, 1), (1, 1)], False, 2),
+    # held seen only at the edge before the change
+    ([(0, 0), (0, 0), (1, 0), (1, 0), (1, 1)], False, 3),
+    # held high from before the hold, the change two edges after it
+    ([(0, 1), (0, 1), (0, 1), (1, 1), (1, 1)], False, 2),
+    # no held: the time-out
+    ([(0, 0)] + [(1, 0)] * registers.HOLD_TIMEOUT_CYCLES, True, registers.HOLD_TIMEOUT_CYCLES),
+    ([(0, 0)] + [(1, 0)] * (registers.HOLD_TIMEOUT_CYCLES - 1), False, registers.HOLD_TIMEOUT_CYCLES - 1),
+])
+def test_a_change_under_the_hold_waits_for_held_or_the_time_out(tmp_path, samples, passed, latency):
+    harness = hold_harness(tmp_path, samples)
+    harness._check_wait(len(samples), ["band"])
+    assert (not harness.wait_violations) == passed
+    assert harness.held_changes[-1][2] == latency
+
+
 # RESULTS FILE
 
 def good_record():
