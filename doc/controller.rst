@@ -221,10 +221,10 @@ Normal operation
   makes each change glitch-free itself; they do not change the sequence. ``held`` is high in
   bypass, so a step under the hold never waits on a bypassed output.
 - **Watchdogs.** Both are armed while ``preset`` is low, which is only after a release: never in
-  the bias wait, a search, a preset, power-down or the wake wait. The reference watchdog counts divider edges at which the
-  reference's Gray count has not changed; ``REFERENCE_STILL_EDGES`` (4) of them set
-  ``reference_lost``. The feedback watchdog counts reference cycles in which the divider count has
-  not changed; ``FEEDBACK_STILL_CYCLES`` (8) of them set ``feedback_lost``.
+  the bias wait, a search, a preset, power-down or the wake wait. The reference watchdog counts
+  divider edges at which the reference's Gray count has not changed; ``REFERENCE_STILL_EDGES`` (4)
+  of them set ``reference_lost``. The feedback watchdog counts reference cycles in which the
+  divider count has not changed; ``FEEDBACK_STILL_CYCLES`` (8) of them set ``feedback_lost``.
 
 Special cases
 -------------
@@ -691,17 +691,18 @@ rising edges in reset and three after it, and counts the bits ever unknown.
    * - Run
      - Result
      - CPU
-   * - ``signoff sim signoff/lomswallowpll.toml logic --corner tt -j 1`` at 428e559, tables of
-       e7a5aa2
-     - ``failures = 0`` of 660 checks, ``reset_unknowns = 0`` of 29 bits
-     - 25.7 s (``/usr/bin/time``, the whole command)
-   * - The logic bench at 428e559 with ``tests/faults/fault_logic.patch`` applied, in a scratch
-       clone
+   * - ``signoff sim signoff/lomswallowpll.toml logic -j 1`` at a494755, tables of e7a5aa2
+     - ``failures = 0`` of 942 checks, ``reset_unknowns = 0`` of 34 bits
+     - 24.7 s (the bench's ``cpu_s``), 26.2 s the whole command (``time``)
+   * - The logic bench at a494755 with ``tests/faults/fault_logic.patch`` applied, in a scratch
+       copy
      - caught: 4 failures (``pinned_slow``, ``held_lock``)
-     - 26.0 s
+     - 29.6 s
    * - ``yosys -m slang -p "read_slang rtl/*.sv --top pll_controller; synth -top pll_controller"``
-     - 2223 generic cells, 349 of them flip-flops (26 on the falling edge, one with an
-       asynchronous set and no reset), no latch
+       at a494755
+     - 2764 generic cells, 371 of them flip-flops (26 on the falling edge, ``reference_lost``
+       with an asynchronous set and no reset, ``hold`` with one asynchronous set for reset and
+       reference loss), no latch
      - 3 s
 
 Figures from that run: ``locked`` 0.91, 0.88 and 0.98 us after power-up at tt, ss and ff (search
@@ -710,6 +711,20 @@ Figures from that run: ``locked`` 0.91, 0.88 and 0.98 us after power-up at tt, s
 reading at lock 48.2 and −47.8 ps on the 4σ dies; ``locked`` 0.79 to 0.82 us after the reference
 returns; at most 4 still cycles of the feedback watchdog and 1 still edge of the reference
 watchdog with both clocks running.
+
+The same cases ran at 9880bb1, before the modes, on the same tables with 660 checks and 19.5 CPU-s
+(scratch copy, one core; this branch read 27.4 CPU-s run straight after it the same way). With the
+hold bit set the figures that do not include an N change from lock are unchanged to the ns; the
+relocks of ``stored_changes`` take 160 to 256 ns from the write (148 to 244 before), 12 ns more,
+the hold's three edges, and those of the 4σ dies 156 and 288 ns (144 and 268), where the window's
+noise draws also fall on other cycles. The modes' cases read (run above): an N change from lock 4
+edges after the write with the hold bit set and 1 with it clear; 8 edges from ``hold`` to the
+change when the hold is never acknowledged; ``pd`` 4 edges after the write from lock and 1 in a
+search; a wake from the stored band at ss 232 ns from the write to ``locked`` (100 ns of wake
+wait); a wake with no stored band 0.85 us to ``locked``, as a cold start; a stale band 1.99 us,
+through the capture time-out and the recovery search; ``hold`` high 32 ns after the reference's
+last edge at lock at tt, with ``reference_lost``, and 8 ns after it on band 63 at ss, where
+``locked`` fell on the window first.
 
 The fault ``fault_logic`` judges each cycle's move of the count alone instead of the count since
 lock. A drift of one edge in many cycles then never drops ``locked``, nor starts a search, and the
@@ -732,7 +747,13 @@ ring's top frequency at ff over N = 16) as two clocks. The crossings:
 - ``lock_window`` and ``lock_window_wide``: inputs on ``clk`` with no delay outside, into flops on
   the falling edge.
 
+- ``held``: an input on ``clk`` with no delay outside, into the first flop of its synchroniser;
+  ``post``, ``bypass``, ``hold`` and ``pd`` as the other outputs into the blocks.
+
 The routed design is timed at the slow and the fast corner, each alone with 5% derates. A run of
-``signoff sim signoff/lomswallowpll.toml flow -j 1`` at e76c63e, alone, met both: setup slack
-0.318 ns (slow), hold slack 0.014 ns (fast), no DRC or antenna violation, 3,480 instances, 20.7
+``signoff sim signoff/lomswallowpll.toml flow -j 2`` at 1c24aa6 (the RTL of a494755 but for a
+comment), beside other work on the machine, met both: setup slack 0.371 ns (slow), hold slack
+0.0097 ns (fast; 0.0189 ns slow), no DRC, antenna or electrical violation, 3,944 instances and
+440 um² at 33% utilisation, 22.97 CPU-minutes (the bench's ``cpu_minutes``; 13.6 minutes of wall
+time). Before the modes, at e76c63e alone: 0.318 ns, 0.014 ns, 3,480 instances, 20.7
 CPU-minutes. The README's *Controller flow* part gives the constraints and the result.

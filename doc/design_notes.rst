@@ -979,3 +979,44 @@ simulations on the 8-core machine, so their CPU reads high.
   KLU and the nodesets too. After: 10.2 to 14.0 a run (loop bench at abbfda7 at tt and ss, at
   49b3dc6 at ff, each with doubled wires too; block runs 3.5 to 4.5, ten-cycle run 3.8 to 5.4,
   settling run 2.0 to 4.2).
+
+Controller modes
+----------------
+
+The held output, bypass, the post-divider's ratio and power-down in the controller, and the
+logic bench's post-divider and power-down (logic bench runs on one core at 74c94e5 to a494755,
+tables of e7a5aa2). No check of the RTL failed once the bench's own faults below were mended; the
+first two items are design points found in review before the first run.
+
+- **Arming frozen through power-down.** The reference watchdog's arming crosses into the
+  ``div_out`` domain through two flops, and ``div_out`` stops in power-down: entered from lock,
+  the flops would keep the loop's arming through power-down and count the first divider edges of
+  the wake with it. Fix: ``pd`` clears those flops asynchronously, under the constraint that
+  already bounds the domain's other clears.
+- **Hold and locked at one edge.** A ``hold`` made of the hold bit and ``locked`` in gates can
+  glitch when a write of the bit or ``pd`` meets a change of ``locked`` at one edge, and an N
+  change taken at the edge at which ``locked`` rises would change the band with the output
+  running. Fix: ``hold`` is a flop whose D is the lock monitor's next ``locked``, forced high at
+  the edge at which the sequencer leaves TRACK; so it falls at the edge at which ``locked`` rises
+  and rises one edge before ``locked`` falls.
+- **The bench's wait check read held in place of the hold bit.** It checked a change only when
+  ``held`` was already high, so a change before ``held`` could not fail it; found when the
+  time-out case recorded no change at all. Fix: the check reads whether the hold is wanted, and
+  tests give it six histories, early changes and stale ``held`` among them.
+- **A fresh reset compared with the last plant.** A case that resets twice compared its new
+  plant's first outputs with the old plant's last and read a change before ``held``. Fix: reset
+  forgets the outputs and the hold's history.
+- **Hold set in a stopped reference.** The harness takes no sample while ``clk`` is stopped, so a
+  hold set by ``reference_lost`` looked as if it rose at the first edge after the return, and the
+  search three edges after it read as two edges early. Fix: the last sample before the return
+  carries the hold.
+- **Watchdog check in the power-down entry.** The check first covered the entry, where the loop is
+  still released and armed until ``pd`` rises. Fix: it covers ``pd`` high and the wake wait.
+- **Time-out case left a stuck ring path on.** The case that never acknowledges the hold let the
+  ring path run again with ``preset`` high. Fix: the path stays stuck until ``locked``.
+- **Fault patch context.** The logic fault's patch finds its place by the lock monitor's section
+  comment, which the next-``locked`` term had renamed, so the patch no longer applied. Fix: the
+  comment stays; the patched bench still fails 4 checks in ``pinned_slow`` and ``held_lock``.
+- **CPU.** One run read 46 CPU-s on a loaded machine; straight after a run of the bench before the
+  modes (19.5 CPU-s), this branch reads 27.4, and the recorded run 24.7, within the bench's
+  minute. The plant's steps take two thirds of it, as before.
