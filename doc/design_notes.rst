@@ -1019,4 +1019,4 @@ first two items are design points found in review before the first run.
   comment stays; the patched bench still fails 4 checks in ``pinned_slow`` and ``held_lock``.
 - **CPU.** One run read 46 CPU-s on a loaded machine; straight after a run of the bench before the
   modes (19.5 CPU-s), this branch reads 27.4, and the recorded run 24.7, within the bench's
-  minute. The plant's steps take two thirds of it, as before.
+  minute. The plant's steps take over half of it, as before.
