@@ -645,7 +645,8 @@ checked as far as it went and kept apart, so it never merges into the next searc
    * - ``unheld_divisor_change``
      - tt
      - Hold bit cleared: ``hold`` low, the N change at the edge after the write as before, no rise
-       of ``hold``
+       of ``hold``, and the relocking ring at ``clk_out`` (so the check of ring cycles has
+       something to find)
    * - ``hold_timeout``
      - tt
      - A ring path that never acknowledges: the N change comes ``HOLD_TIMEOUT_CYCLES`` edges
@@ -659,7 +660,8 @@ checked as far as it went and kept apart, so it never merges into the next searc
      - tt
      - Bypass set in a relock from a stored band: the reference at ``clk_out``, no ring cycle
        there, the relock as before and ``held`` high; an N change in bypass goes 3 edges after
-       ``hold``; bypass cleared after lock: the ring on the new band
+       ``hold``; bypass cleared after lock: the ring on the new band; ``post`` through 1, 2, 3
+       and 0: the ring divided by 2, 4, 4 and 1, nothing else changed
    * - ``power_down_watchdogs``
      - ss
      - Lock at N = 24 after a search, 4 us of power-down: neither watchdog armed or set, STATUS

@@ -778,12 +778,17 @@ async def held_divisor_change(harness):
     await harness.run(2)
     harness.check("hold low with the bit clear", not harness.outputs["hold"])
     rises = len(harness.hold_rises)
+    written = harness.cycle_count
     cycles = await change_cycles(harness, 20)
     harness.check("nothing waits: the change at the edge after the request", cycles == 1, cycles)
     figures["change_after_write_unheld_cycles"] = cycles
     locked = await harness.run(2 * LOCK_LIMIT, lambda: harness.outputs["locked"])
     harness.check("locked at N = 20", locked)
     harness.check("hold never rose", len(harness.hold_rises) == rises, harness.hold_rises[rises:])
+    # the unheld output carries the relock, which the held one never shows
+    relock = [entry for entry in harness.clock_out
+              if written < entry[0] < harness.locked_rises[-1] and entry[1] == "ring" and entry[3] == 20]
+    harness.check("the relocking ring at clk_out", relock, harness.clock_out[-3:])
     await harness.set_mode(hold=True)
     common_checks(harness, searches=1, releases=5)
     return figures
@@ -881,6 +886,17 @@ async def bypass_in_relock(harness):
     await harness.run(4)
     harness.check("the ring at clk_out after bypass", harness.clock_out[-1][1:3] == ("ring", stored_band(blocks, 24)),
                   harness.clock_out[-2:])
+
+    # POST-DIVIDER
+    releases = len(harness.releases)
+    for code in (1, 2, 3, 0):
+        await harness.set_mode(post=code)
+        await harness.run(2)
+        harness.check(f"post {code}: the ring divided by {registers.POST_RATIOS[code]}",
+                      harness.outputs["post"] == code
+                      and harness.clock_out[-1][1:] == ("ring", stored_band(blocks, 24), 24,
+                                                        registers.POST_RATIOS[code]), harness.clock_out[-1])
+    harness.check("post changes nothing else", harness.outputs["locked"] and len(harness.releases) == releases)
     common_checks(harness, searches=1, releases=3)
     return figures
 
