@@ -693,9 +693,10 @@ rising edges in reset and three after it, and counts the bits ever unknown.
    * - Run
      - Result
      - CPU
-   * - ``signoff sim signoff/lomswallowpll.toml logic -j 1`` at a494755, tables of e7a5aa2
-     - ``failures = 0`` of 942 checks, ``reset_unknowns = 0`` of 34 bits
-     - 24.7 s (the bench's ``cpu_s``), 26.2 s the whole command (``time``)
+   * - ``signoff sim signoff/lomswallowpll.toml logic -j 1`` at ac7ab55, tables of e7a5aa2
+     - ``failures = 0`` of 948 checks, ``reset_unknowns = 0`` of 34 bits
+     - 31.3 s (the bench's ``cpu_s``), 32.7 s the whole command (``time``), with the machine's
+       load average at 6.4 on 8 cores; 24.7 s at a494755 (942 checks) on a quieter machine
    * - The logic bench at a494755 with ``tests/faults/fault_logic.patch`` applied, in a scratch
        copy
      - caught: 4 failures (``pinned_slow``, ``held_lock``)
@@ -726,7 +727,7 @@ search; a wake from the stored band at ss 232 ns from the write to ``locked`` (1
 wait); a wake with no stored band 0.85 us to ``locked``, as a cold start; a stale band 1.99 us,
 through the capture time-out and the recovery search; ``hold`` high 32 ns after the reference's
 last edge at lock at tt, with ``reference_lost``, and 8 ns after it on band 63 at ss, where
-``locked`` fell on the window first.
+``locked`` fell on the window first. The figures of ac7ab55 and a494755 agree.
 
 The fault ``fault_logic`` judges each cycle's move of the count alone instead of the count since
 lock. A drift of one edge in many cycles then never drops ``locked``, nor starts a search, and the

@@ -1018,5 +1018,5 @@ first two items are design points found in review before the first run.
   comment, which the next-``locked`` term had renamed, so the patch no longer applied. Fix: the
   comment stays; the patched bench still fails 4 checks in ``pinned_slow`` and ``held_lock``.
 - **CPU.** One run read 46 CPU-s on a loaded machine; straight after a run of the bench before the
-  modes (19.5 CPU-s), this branch reads 27.4, and the recorded run 24.7, within the bench's
-  minute. The plant's steps take over half of it, as before.
+  modes (19.5 CPU-s), this branch reads 27.4, and the recorded runs 24.7 and 31.3 (the second at a
+  load average of 6.4 on 8 cores), within the bench's minute. The plant's steps take over half of it, as before.
