@@ -167,9 +167,9 @@ Normal operation
   fast, so the code must go up. Six decisions find the boundary between a fast code c and a slow
   code c + 1. A seventh decision runs with the band alternating between c and c + 1 on alternate
   reference cycles, so the ring runs near the mean of the two; a set flag puts the target below
-  the midpoint, and c + 1 is chosen. The first ``SEARCH_COARSE_DECISIONS`` (3) decisions count
-  ``SEARCH_COARSE_EDGES`` (8) edges and the rest ``SEARCH_EDGES`` (32), so seven decisions take
-  3 × 10 + 4 × 34 = 166 periods (0.66 us) against 238 with K = 32 throughout.
+  the midpoint, and c + 1 is chosen. The first ``SEARCH_COARSE_DECISIONS`` (4) decisions count
+  ``SEARCH_COARSE_EDGES`` (10) edges and the rest ``SEARCH_EDGES`` (32), so seven decisions take
+  4 × 12 + 3 × 34 = 150 periods (0.60 us) against 238 with K = 32 throughout.
 - **Coarse decisions.** They choose bits 5 to 3, whose trial bands lie 8 codes or more from the
   boundary unless the target is near a trial band. The reload latency biases a decision of K edges
   by (L/N − 1)/K (below): 1.1% at N = 16 and 0.57% at N = 24 with K = 8 (model bench at tt,
@@ -186,8 +186,8 @@ Normal operation
   ``LOCK_IN_CYCLES`` (R = 24); a cycle outside ±W or a slip of the count starts the run again.
   Since the window is cleared by ``preset`` and updates only when both pulses fire, the run counts
   from the first divider edge after release. A 0.3% error moves the phase by 12 ps a cycle, so it
-  crosses the 2W of the window in 2W / 12 ps cycles, 17 at the widest W expected (100 ps at ss
-  until measured): R = 24 is never reached, and holds up to W = 144 ps. The logic bench reads
+  crosses the 2W of the window in 2W / 12 ps cycles, 18 at the widest W (108.8 ps at ss, pump
+  bench at 895644b): R = 24 is never reached, and holds up to W = 144 ps. The logic bench reads
   ``locked`` 108 to 208 ns after release at the three corners, 288 and 308 ns at the end codes, and
   0.16 to 0.26 us after each N change from a stored band (run below).
 - **Holding lock.** ``locked`` drops after ``LOCK_OUT_CYCLES`` (D = 4) consecutive cycles with
@@ -195,7 +195,7 @@ Normal operation
   the first lock after release, in one cycle or over many. A window drop alone starts nothing:
   the run starts again and ``locked`` returns after R cycles inside ±W. A count loss drops
   ``locked`` and starts a search for the active N. Four cycles of D hold a die whose reading sits
-  four standard deviations off (48 ps against W = 60 ps) with a few ps of jitter, while a lost
+  four standard deviations off (42 to 70 ps against W = 55 to 109 ps) with a few ps of jitter, while a lost
   loop, 0.3% off or more, leaves ±2W within 10 to 20 cycles and drops within D more.
 - **N change.** A write of N drops ``locked`` and loads the stored band, ``icp[N]``, M and A.
   ``preset`` is held for ``PRESET_CYCLES`` (20 ns), and the release follows with ``div_load``.
@@ -413,20 +413,22 @@ measured over mismatch seeds at every corner.
      - 32
      - K of the fine decisions and the nearest-band decision
    * - ``SEARCH_COARSE_DECISIONS``, ``SEARCH_COARSE_EDGES``
-     - 3, 8
+     - 4, 10
      - The first decisions and their K
-   * - ``WINDOW_PS``
-     - 60
-     - W of the detector at tt (not in the RTL); ``lock_window_wide`` reads 2W
+   * - ``WINDOW_BY_CORNER``
+     - 76.7, 108.8, 54.8
+     - W of the detector at tt, ss and ff (pump bench at 895644b, schematic; not in the RTL), with
+       the mean and standard deviation of its reading at lock over ten mismatch seeds;
+       ``lock_window_wide`` reads 2W
    * - ``WINDOW_WIDEST_PS``
-     - 100
-     - W at ss, the widest corner, until measured; sets R
+     - 108.8
+     - W at ss, the widest corner; sets R
    * - ``WINDOW_SIGMA_PS``
-     - 12
-     - Spread of the window's reading at lock over mismatch seeds, until measured
+     - 16.31
+     - The largest spread of the reading at lock, at ss
    * - ``LOCK_IN_CYCLES``
      - 24
-     - R, in-window cycles with no slip for ``locked``; over 2 × 100 / 12 = 17
+     - R, in-window cycles with no slip for ``locked``; over 2 × 108.8 / 12 = 18
    * - ``LOCK_OUT_CYCLES``
      - 4
      - D, cycles outside ±2W that drop ``locked``
@@ -494,7 +496,7 @@ returns, for 45% of the last edge spacing.
   offset and the case's reading offset (and, where a case asks, a few ps of noise). At the later
   edge of each pair it sets ``lock_window`` to abs(reading) ≤ W and ``lock_window_wide`` to
   abs(reading) ≤ 2W; a cycle with no pair leaves them, and ``preset`` clears them. W is
-  ``WINDOW_PS`` at tt and ff and ``WINDOW_WIDEST_PS`` at ss.
+  the corner's entry of ``WINDOW_BY_CORNER``.
 - **Stops.** A stopped reference stops ``clk`` (high or low) while the plant runs on with no
   reference edge, and ``clk`` starts again on its grid. A stopped ``div_out`` drives no edge and no
   window change while the plant runs on. The plant's filter has no rails, so the harness holds
@@ -631,7 +633,7 @@ checked as far as it went and kept apart, so it never merges into the next searc
        (over 8 cycles): neither watchdog fires, STATUS bits 6 and 7 read 0, one search, ``locked``
    * - ``offset_die_tt``, ``offset_die_ff``
      - tt, ff
-     - The window reading 4σ off (+48 ps at tt, −48 ps at ff, ``WINDOW_SIGMA_PS`` = 12) with 2 ps
+     - The window reading 4σ off (the corner's mean plus or minus four of its standard deviations, ``WINDOW_BY_CORNER``) with 2 ps
        of jitter: ``locked`` after power-up and after an N change, and held for 500 cycles each
    * - ``held_divisor_change``
      - tt
