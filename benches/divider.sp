@@ -33,7 +33,7 @@ N1 clk clock_gate vdd vdd pmos_rvt l=20n nfin=4
 N2 clk clock_gate vss vss nmos_rvt l=20n nfin=4
 
 * DIVIDER
-Xdivider vdd_divider vss clk m0 m1 m2 a0 a1 div_load div_out pll_div
+Xdivider vdd_divider vss clk m0 m1 m2 a0 a1 div_load div_out vss pll_div
 Cclk clk vss 0.15f
 Cdiv_out div_out vss 0.15f
 

@@ -26,7 +26,7 @@ Vground vss 0 0
 * band 0 and vctrl at vdd: the fastest frequency of the corner
 Vpreset preset 0 0
 Xbias vdd vss preset nbias pbias vmid vss pll_bias
-Xring vdd vss vdd vss vss vss vss vss vss nbias pbias vdd clk pll_vco
+Xring vdd vss vdd vss vss vss vss vss vss nbias pbias vdd clk vss pll_vco
 Cnbias nbias vss 0.15f
 Cpbias pbias vss 0.15f
 Cvmid vmid vss 0.15f
@@ -34,7 +34,7 @@ Cvmid vmid vss 0.15f
 .ic v(xring.ring1)=0 v(xring.ring2)={vdd} v(xring.ring3)=0
 
 * DIVIDER
-Xdivider vdd_divider vss clk m0 m1 m2 a0 a1 div_load div_out pll_div
+Xdivider vdd_divider vss clk m0 m1 m2 a0 a1 div_load div_out vss pll_div
 Cclk clk vss 0.15f
 Cdiv_out div_out vss 0.15f
 

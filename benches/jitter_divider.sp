@@ -30,7 +30,7 @@ Xlow low_source low vdd vss driver
 
 * DEVICES UNDER TEST
 * the detector's feedback input is the load, with its reference input low
-Xdivider vdd vss low low high high low low low div_out pll_div
+Xdivider vdd vss low low high high low low low div_out low pll_div
 Xpfd vdd vss low div_out low up up_b dn dn_b lock_window lock_window_wide pll_pfd
 
 * EDGE

@@ -58,7 +58,7 @@ Xi5 i5 icp5 vdd vss driver
 
 * DEVICES UNDER TEST
 Xbias vdd vss low nbias pbias vmid low pll_bias
-Xpump vdd vss up up_b dn dn_b icp0 icp1 icp2 icp3 icp4 icp5 nbias pbias vctrl pll_cp
+Xpump vdd vss up up_b dn dn_b icp0 icp1 icp2 icp3 icp4 icp5 nbias pbias vctrl low pll_cp
 
 * OUTPUT
 * vctrl is held at the lock voltage; the current into the holding source is the pump's output,

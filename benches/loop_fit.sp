@@ -32,8 +32,8 @@ cload div_load 0 0.15f
 vpreset preset 0 {vdd}
 
 xbias vdd 0 preset nbias pbias vmid 0 pll_bias
-xring vdd 0 vctrl band0 band1 band2 band3 band4 band5 nbias pbias preset ring pll_vco
-xdivider vdd 0 ring m0 m1 m2 a0 a1 div_load div_out pll_div
+xring vdd 0 vctrl band0 band1 band2 band3 band4 band5 nbias pbias preset ring 0 pll_vco
+xdivider vdd 0 ring m0 m1 m2 a0 a1 div_load div_out 0 pll_div
 xbuffer vdd 0 ring clk_out pll_outbuf
 cring ring 0 {0.15f*wire_div}
 cdivider div_out 0 {0.15f*wire_div}

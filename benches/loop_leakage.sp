@@ -19,7 +19,7 @@ vband5 band5 0 {b5*vdd}
 vpreset preset 0 0
 
 xbias vdd 0 preset nbias pbias vmid 0 pll_bias
-xring vdd 0 vctrl band0 band1 band2 band3 band4 band5 nbias pbias preset ring pll_vco
+xring vdd 0 vctrl band0 band1 band2 band3 band4 band5 nbias pbias preset ring 0 pll_vco
 xbuffer vdd 0 ring clk_out pll_outbuf
 cbuffer clk_out 0 70f
 

@@ -19,8 +19,8 @@ vhigh high 0 {vdd}
 vpreset preset 0 {hold*vdd}
 
 xbias vdd 0 preset nbias pbias vmid low pll_bias
-xring vdd 0 vctrl band0 band1 band2 band3 band4 band5 nbias pbias preset ring pll_vco
-xdivider vdd 0 ring low high high low low low div_out pll_div
+xring vdd 0 vctrl band0 band1 band2 band3 band4 band5 nbias pbias preset ring low pll_vco
+xdivider vdd 0 ring low high high low low low div_out low pll_div
 xbuffer vdd 0 ring clk_out pll_outbuf
 cring ring 0 {0.15f*wire_div}
 cbuffer clk_out 0 70f

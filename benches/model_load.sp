@@ -58,7 +58,7 @@ Rload load_source div_load {1k*rscale}
 Cload div_load vss 0.15f
 
 * DIVIDER
-Xdivider vdd vss clk m0 m1 m2 a0 a1 div_load div_out pll_div
+Xdivider vdd vss clk m0 m1 m2 a0 a1 div_load div_out vss pll_div
 Cclk clk vss {0.15f*wire_div}
 Cdiv_out div_out vss {0.15f*wire_div}
 

@@ -46,7 +46,7 @@ Xpreset preset_source preset vdd vss driver
 
 * DEVICES UNDER TEST
 Xbias vdd vss preset nbias pbias vmid vss pll_bias
-Xvco vdd vss vctrl band0 band1 band2 band3 band4 band5 nbias pbias preset out pll_vco
+Xvco vdd vss vctrl band0 band1 band2 band3 band4 band5 nbias pbias preset out vss pll_vco
 Xoutbuf vdd vss out clk_out pll_outbuf
 Cstub clk_out vss {30f*cscale}
 

@@ -31,9 +31,9 @@ Xlow vss low vdd vss driver
 
 * DEVICES UNDER TEST
 Xbias vdd vss preset nbias pbias vmid low pll_bias
-Xpump vdd vss low high low high high high high high high high nbias pbias vctrl pll_cp
+Xpump vdd vss low high low high high high high high high high nbias pbias vctrl low pll_cp
 Xfilter vdd vss vctrl vmid preset pll_lf
-Xring vdd vss vctrl high high high high high high nbias pbias preset ring pll_vco
+Xring vdd vss vctrl high high high high high high nbias pbias preset ring low pll_vco
 Xbuffer vdd vss ring clk_out pll_outbuf
 Cstub clk_out vss {30f*cscale}
 

@@ -26,8 +26,8 @@ vhigh high 0 {vdd}
 * divider at N = 24 (M = 6, A = 0) on the ring's output, as in the loop
 xbias vdd 0 preset nbias pbias vmid low pll_bias
 xfilter vdd 0 vctrl vmid preset pll_lf
-xring vdd 0 vctrl band0 band1 band2 band3 band4 band5 nbias pbias preset ring pll_vco
-xdivider vdd 0 ring low high high low low low div_out pll_div
+xring vdd 0 vctrl band0 band1 band2 band3 band4 band5 nbias pbias preset ring low pll_vco
+xdivider vdd 0 ring low high high low low low div_out low pll_div
 xbuffer vdd_buffer 0 ring clk_out pll_outbuf
 
 * WIRE LOADS

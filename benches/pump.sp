@@ -54,7 +54,7 @@ Vi5 icp5 0 {i5*vdd}
 * DEVICES UNDER TEST
 Xbias vdd vss filter_preset nbias pbias vmid vss pll_bias
 Xpfd vdd vss ref fb preset up up_b dn dn_b lock_window lock_window_wide pll_pfd
-Xpump vdd vss up up_b dn dn_b icp0 icp1 icp2 icp3 icp4 icp5 nbias pbias vctrl pll_cp
+Xpump vdd vss up up_b dn dn_b icp0 icp1 icp2 icp3 icp4 icp5 nbias pbias vctrl vss pll_cp
 Xfilter vdd vss vctrl vmid filter_preset pll_lf
 
 * LOADS

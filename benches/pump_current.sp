@@ -72,7 +72,7 @@ Vsense control vctrl 0
 
 * DEVICES UNDER TEST
 Xbias vdd vss low nbias pbias vmid low pll_bias
-Xpump vdd vss up up_b dn dn_b icp0 icp1 icp2 icp3 icp4 icp5 nbias pbias vctrl pll_cp
+Xpump vdd vss up up_b dn dn_b icp0 icp1 icp2 icp3 icp4 icp5 nbias pbias vctrl low pll_cp
 
 * WIRES BETWEEN BLOCKS
 Cwire_up up vss 0.15f

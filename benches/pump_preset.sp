@@ -25,7 +25,7 @@ Xlow low_source low vdd vss driver
 
 * DEVICES UNDER TEST
 Xbias vdd vss preset nbias pbias vmid low pll_bias
-Xpump vdd vss low high low high low low low low low low nbias pbias vctrl pll_cp
+Xpump vdd vss low high low high low low low low low low nbias pbias vctrl low pll_cp
 Xfilter vdd vss vctrl vmid preset pll_lf
 Vhigh high_source 0 {vdd}
 Xhigh high_source high vdd vss driver

@@ -42,8 +42,8 @@ Xlow low_source low vdd vss driver
 * DEVICES UNDER TEST
 * divider at N = 24 and the output buffer load the ring as in the loop
 Xbias vdd vss low nbias pbias vmid low pll_bias
-Xring vdd vss vctrl band0 band1 band2 band3 band4 band5 nbias pbias high out pll_vco
-Xdiv vdd vss out low high high low low low div_out pll_div
+Xring vdd vss vctrl band0 band1 band2 band3 band4 band5 nbias pbias high out low pll_vco
+Xdiv vdd vss out low high high low low low div_out low pll_div
 Xbuffer vdd vss out clk_out pll_outbuf
 Cstub clk_out vss {30f*cscale}
 

@@ -39,7 +39,7 @@ Rpreset preset_source preset {1k*rscale}
 
 * DEVICES UNDER TEST
 Xbias vdd vss preset nbias pbias vmid vss pll_bias
-Xvco vdd_ring vss vctrl band0 band1 band2 band3 band4 band5 nbias pbias preset out pll_vco
+Xvco vdd_ring vss vctrl band0 band1 band2 band3 band4 band5 nbias pbias preset out vss pll_vco
 Xoutbuf vdd vss out clk_out pll_outbuf
 Cstub clk_out vss {30f*cscale}
 

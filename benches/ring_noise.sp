@@ -24,7 +24,7 @@ Vb5 band5 0 {b5*vdd}
 
 * DEVICES UNDER TEST
 Xbias vdd vss low nbias pbias vmid low pll_bias
-Xvco vdd vss vctrl band0 band1 band2 band3 band4 band5 nbias pbias low out pll_vco
+Xvco vdd vss vctrl band0 band1 band2 band3 band4 band5 nbias pbias low out low pll_vco
 Cout out vss 2f
 
 * WIRES BETWEEN BLOCKS

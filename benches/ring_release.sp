@@ -31,7 +31,7 @@ Xband5 vdd band5 vdd vss driver
 
 * DEVICES UNDER TEST
 Xbias vdd vss preset nbias pbias vmid low pll_bias
-Xring vdd vss vctrl low low low low low band5 nbias pbias preset ring pll_vco
+Xring vdd vss vctrl low low low low low band5 nbias pbias preset ring low pll_vco
 Xbuffer vdd vss ring clk_out pll_outbuf
 Cstub clk_out vss {30f*cscale}
 

@@ -35,12 +35,12 @@ Rhigh high_source high {1k*rscale}
 
 * DEVICES UNDER TEST
 Xbias vdd vss preset nbias pbias vmid low pll_bias
-Xvco vdd_ring vss vctrl band0 band1 band2 band3 band4 band5 nbias pbias preset out pll_vco
+Xvco vdd_ring vss vctrl band0 band1 band2 band3 band4 band5 nbias pbias preset out low pll_vco
 Xoutbuf vdd vss out clk_out pll_outbuf
 * divider programmed for N = 24 (M = 6, A = 0); it makes each point five times slower,
 * so the bench sweeps without it and checks the end bands and the ceiling with it
 .if (divider == 1)
-Xdivider vdd vss out low high high low low low div_out pll_div
+Xdivider vdd vss out low high high low low low div_out low pll_div
 * DIVIDER STATE
 * hold the divider in a legal state for the operating point: its TSPC and latch nodes float near
 * mid-rail at 125 C, where no stepping converges; N = 24 registered, prescaler in state 110,

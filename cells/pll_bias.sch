@@ -171,8 +171,10 @@ C {lab_pin.sym} 1600 -550 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 1600 -440 0 0 {name=l28 lab=vss}
 C {lab_wire.sym} 1670 -400 0 0 {name=l29 lab=preset_late}
 C {nand2.sym} 1740 -480 0 0 {name=xlate_complement nfin_n=16 nfin_p=16}
-C {lab_pin.sym} 1700 -490 0 0 {name=l39 lab=preset_late}
-C {lab_pin.sym} 1700 -470 0 0 {name=l40 lab=pd_b}
+C {lab_pin.sym} 1680 -490 0 0 {name=l39 lab=preset_late}
+N 1700 -490 1680 -490 {lab=preset_late}
+C {lab_pin.sym} 1680 -470 0 0 {name=l40 lab=pd_b}
+N 1700 -470 1680 -470 {lab=pd_b}
 C {lab_pin.sym} 1740 -550 0 1 {name=l30 lab=vdd}
 C {lab_pin.sym} 1740 -440 0 0 {name=l31 lab=vss}
 C {lab_wire.sym} 1800 -400 0 0 {name=l32 lab=preset_late_b}
@@ -231,50 +233,86 @@ N 2020 -180 2120 -180 {lab=vmid}
 T {POWER-DOWN} -100 260 0 0 0.3 0.3 {}
 T {pd high: reference, start-up and vmid divider off, nbias and vmid low, pbias high; no path draws current} -100 300 0 0 0.2 0.2 {}
 C {inverter.sym} 0 400 0 0 {name=xpd_complement nfin_n=1 nfin_p=1}
-C {lab_pin.sym} -40 400 0 0 {name=l90 lab=pd}
-C {lab_pin.sym} 40 400 0 1 {name=l91 lab=pd_b}
-C {lab_pin.sym} 0 370 0 0 {name=l92 lab=vdd}
-C {lab_pin.sym} 0 430 0 0 {name=l93 lab=vss}
+C {lab_pin.sym} -60 400 0 0 {name=l90 lab=pd}
+N -40 400 -60 400 {lab=pd}
+C {lab_pin.sym} 60 400 0 1 {name=l91 lab=pd_b}
+N 40 400 60 400 {lab=pd_b}
+C {lab_pin.sym} 20 370 0 1 {name=l92 lab=vdd}
+N 0 370 20 370 {lab=vdd}
+C {lab_pin.sym} 20 430 0 1 {name=l93 lab=vss}
+N 0 430 20 430 {lab=vss}
 C {pfet.sym} 200 400 0 0 {name=N17 model=pmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 220 370 0 1 {name=l108 lab=vdd}
-C {lab_pin.sym} 180 400 0 0 {name=l109 lab=pd_b}
-C {lab_pin.sym} 220 430 0 1 {name=l110 lab=drive}
-C {lab_pin.sym} 220 400 0 1 {name=l111 lab=vdd}
+C {lab_pin.sym} 240 370 0 1 {name=l108 lab=vdd}
+N 220 370 240 370 {lab=vdd}
+C {lab_pin.sym} 160 400 0 0 {name=l109 lab=pd_b}
+N 180 400 160 400 {lab=pd_b}
+C {lab_pin.sym} 240 430 0 1 {name=l110 lab=drive}
+N 220 430 240 430 {lab=drive}
+C {lab_pin.sym} 240 400 0 1 {name=l111 lab=vdd}
+N 220 400 240 400 {lab=vdd}
 C {pfet.sym} 400 400 0 0 {name=N18 model=pmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 420 370 0 1 {name=l113 lab=vdd}
-C {lab_pin.sym} 380 400 0 0 {name=l114 lab=pd_b}
-C {lab_pin.sym} 420 430 0 1 {name=l115 lab=mirror}
-C {lab_pin.sym} 420 400 0 1 {name=l116 lab=vdd}
+C {lab_pin.sym} 440 370 0 1 {name=l113 lab=vdd}
+N 420 370 440 370 {lab=vdd}
+C {lab_pin.sym} 360 400 0 0 {name=l114 lab=pd_b}
+N 380 400 360 400 {lab=pd_b}
+C {lab_pin.sym} 440 430 0 1 {name=l115 lab=mirror}
+N 420 430 440 430 {lab=mirror}
+C {lab_pin.sym} 440 400 0 1 {name=l116 lab=vdd}
+N 420 400 440 400 {lab=vdd}
 C {nfet.sym} 600 400 0 0 {name=N19 model=nmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 620 370 0 1 {name=l118 lab=tail}
-C {lab_pin.sym} 580 400 0 0 {name=l119 lab=pd}
-C {lab_pin.sym} 620 430 0 1 {name=l120 lab=vss}
-C {lab_pin.sym} 620 400 0 1 {name=l121 lab=vss}
+C {lab_pin.sym} 640 370 0 1 {name=l118 lab=tail}
+N 620 370 640 370 {lab=tail}
+C {lab_pin.sym} 560 400 0 0 {name=l119 lab=pd}
+N 580 400 560 400 {lab=pd}
+C {lab_pin.sym} 640 430 0 1 {name=l120 lab=vss}
+N 620 430 640 430 {lab=vss}
+C {lab_pin.sym} 640 400 0 1 {name=l121 lab=vss}
+N 620 400 640 400 {lab=vss}
 C {nfet.sym} 800 400 0 0 {name=N20 model=nmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 820 370 0 1 {name=l123 lab=nbias}
-C {lab_pin.sym} 780 400 0 0 {name=l124 lab=pd}
-C {lab_pin.sym} 820 430 0 1 {name=l125 lab=vss}
-C {lab_pin.sym} 820 400 0 1 {name=l126 lab=vss}
+C {lab_pin.sym} 840 370 0 1 {name=l123 lab=nbias}
+N 820 370 840 370 {lab=nbias}
+C {lab_pin.sym} 760 400 0 0 {name=l124 lab=pd}
+N 780 400 760 400 {lab=pd}
+C {lab_pin.sym} 840 430 0 1 {name=l125 lab=vss}
+N 820 430 840 430 {lab=vss}
+C {lab_pin.sym} 840 400 0 1 {name=l126 lab=vss}
+N 820 400 840 400 {lab=vss}
 C {pfet.sym} 1000 400 0 0 {name=N21 model=pmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 1020 370 0 1 {name=l128 lab=vdd}
-C {lab_pin.sym} 980 400 0 0 {name=l129 lab=pd_b}
-C {lab_pin.sym} 1020 430 0 1 {name=l130 lab=pbias}
-C {lab_pin.sym} 1020 400 0 1 {name=l131 lab=vdd}
+C {lab_pin.sym} 1040 370 0 1 {name=l128 lab=vdd}
+N 1020 370 1040 370 {lab=vdd}
+C {lab_pin.sym} 960 400 0 0 {name=l129 lab=pd_b}
+N 980 400 960 400 {lab=pd_b}
+C {lab_pin.sym} 1040 430 0 1 {name=l130 lab=pbias}
+N 1020 430 1040 430 {lab=pbias}
+C {lab_pin.sym} 1040 400 0 1 {name=l131 lab=vdd}
+N 1020 400 1040 400 {lab=vdd}
 C {pfet.sym} 1200 400 0 0 {name=N22 model=pmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 1220 370 0 1 {name=l133 lab=vdd}
-C {lab_pin.sym} 1180 400 0 0 {name=l134 lab=pd}
-C {lab_pin.sym} 1220 430 0 1 {name=l135 lab=kick_supply}
-C {lab_pin.sym} 1220 400 0 1 {name=l136 lab=vdd}
+C {lab_pin.sym} 1240 370 0 1 {name=l133 lab=vdd}
+N 1220 370 1240 370 {lab=vdd}
+C {lab_pin.sym} 1160 400 0 0 {name=l134 lab=pd}
+N 1180 400 1160 400 {lab=pd}
+C {lab_pin.sym} 1240 430 0 1 {name=l135 lab=kick_supply}
+N 1220 430 1240 430 {lab=kick_supply}
+C {lab_pin.sym} 1240 400 0 1 {name=l136 lab=vdd}
+N 1220 400 1240 400 {lab=vdd}
 C {nfet.sym} 1400 400 0 0 {name=N23 model=nmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 1420 370 0 1 {name=l138 lab=kick}
-C {lab_pin.sym} 1380 400 0 0 {name=l139 lab=pd}
-C {lab_pin.sym} 1420 430 0 1 {name=l140 lab=vss}
-C {lab_pin.sym} 1420 400 0 1 {name=l141 lab=vss}
+C {lab_pin.sym} 1440 370 0 1 {name=l138 lab=kick}
+N 1420 370 1440 370 {lab=kick}
+C {lab_pin.sym} 1360 400 0 0 {name=l139 lab=pd}
+N 1380 400 1360 400 {lab=pd}
+C {lab_pin.sym} 1440 430 0 1 {name=l140 lab=vss}
+N 1420 430 1440 430 {lab=vss}
+C {lab_pin.sym} 1440 400 0 1 {name=l141 lab=vss}
+N 1420 400 1440 400 {lab=vss}
 C {pfet.sym} 1600 400 0 0 {name=N24 model=pmos_rvt l=20n nfin=16}
-C {lab_pin.sym} 1620 370 0 1 {name=l143 lab=vdd}
-C {lab_pin.sym} 1580 400 0 0 {name=l144 lab=pd}
-C {lab_pin.sym} 1620 430 0 1 {name=l145 lab=divider_supply}
-C {lab_pin.sym} 1620 400 0 1 {name=l146 lab=vdd}
+C {lab_pin.sym} 1640 370 0 1 {name=l143 lab=vdd}
+N 1620 370 1640 370 {lab=vdd}
+C {lab_pin.sym} 1560 400 0 0 {name=l144 lab=pd}
+N 1580 400 1560 400 {lab=pd}
+C {lab_pin.sym} 1640 430 0 1 {name=l145 lab=divider_supply}
+N 1620 430 1640 430 {lab=divider_supply}
+C {lab_pin.sym} 1640 400 0 1 {name=l146 lab=vdd}
+N 1620 400 1640 400 {lab=vdd}
 T {xpd_complement: nfin 1, drives only static gates} -100 480 0 0 0.15 0.15 {}
 T {N17: holds drive at vdd, N4 and N5 off; nfin 1, drive has C1 and no other load} -100 495 0 0 0.15 0.15 {}
 T {N18: holds the amplifier's mirror at vdd; its diode alone leaves it near 90%} -100 510 0 0 0.15 0.15 {}
@@ -287,12 +325,20 @@ T {N24, N25: cut the vmid divider's 17 uA; nfin 16 and 11 have equal resistance,
 T {N26: holds vmid low when preset is low} -100 630 0 0 0.15 0.15 {}
 T {xlate_complement: NAND with pd_b, so N15 stays off and preset drives vmid low through N16 in power-down} -100 615 0 0 0.15 0.15 {}
 C {nfet.sym} 1800 400 0 0 {name=N25 model=nmos_rvt l=20n nfin=11}
-C {lab_pin.sym} 1820 370 0 1 {name=l301 lab=divider_return}
-C {lab_pin.sym} 1780 400 0 0 {name=l302 lab=pd_b}
-C {lab_pin.sym} 1820 430 0 1 {name=l303 lab=vss}
-C {lab_pin.sym} 1820 400 0 1 {name=l304 lab=vss}
+C {lab_pin.sym} 1840 370 0 1 {name=l301 lab=divider_return}
+N 1820 370 1840 370 {lab=divider_return}
+C {lab_pin.sym} 1760 400 0 0 {name=l302 lab=pd_b}
+N 1780 400 1760 400 {lab=pd_b}
+C {lab_pin.sym} 1840 430 0 1 {name=l303 lab=vss}
+N 1820 430 1840 430 {lab=vss}
+C {lab_pin.sym} 1840 400 0 1 {name=l304 lab=vss}
+N 1820 400 1840 400 {lab=vss}
 C {nfet.sym} 2000 400 0 0 {name=N26 model=nmos_rvt l=20n nfin=1}
-C {lab_pin.sym} 2020 370 0 1 {name=l306 lab=vmid}
-C {lab_pin.sym} 1980 400 0 0 {name=l307 lab=pd}
-C {lab_pin.sym} 2020 430 0 1 {name=l308 lab=vss}
-C {lab_pin.sym} 2020 400 0 1 {name=l309 lab=vss}
+C {lab_pin.sym} 2040 370 0 1 {name=l306 lab=vmid}
+N 2020 370 2040 370 {lab=vmid}
+C {lab_pin.sym} 1960 400 0 0 {name=l307 lab=pd}
+N 1980 400 1960 400 {lab=pd}
+C {lab_pin.sym} 2040 430 0 1 {name=l308 lab=vss}
+N 2020 430 2040 430 {lab=vss}
+C {lab_pin.sym} 2040 400 0 1 {name=l309 lab=vss}
+N 2020 400 2040 400 {lab=vss}

@@ -103,6 +103,7 @@ C {ipin.sym} 1140 0 0 0 {name=p12 lab=icp5}
 C {ipin.sym} 1820 650 0 0 {name=p13 lab=nbias}
 C {ipin.sym} -300 -120 0 0 {name=p14 lab=pbias}
 C {iopin.sym} 2300 0 0 0 {name=p15 lab=vctrl}
+C {ipin.sym} -400 -280 0 0 {name=p16 lab=pd}
 C {steering_bit.sym} 0 0 0 0 {name=xbit0 nfin_mirror=1 nfin_switch=2}
 C {lab_pin.sym} 0 -80 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 80 0 1 {name=l2 lab=vss}
@@ -170,3 +171,72 @@ C {lab_wire.sym} 1780 480 0 0 {name=l43 lab=loop_mirror}
 C {lab_wire.sym} 1920 480 0 0 {name=l44 lab=ngate}
 C {lab_wire.sym} 1850 600 0 0 {name=l45 lab=loop_tail}
 C {lab_pin.sym} 1700 720 0 1 {name=l46 lab=vss}
+T {POWER-DOWN} -160 860 0 0 0.3 0.3 {}
+T {pd high: the balance loop's mirror and tail off, ngate low, so every sink is off; with pbias at vdd every source is off; source, dump and sink held low} -160 900 0 0 0.2 0.2 {}
+C {inverter.sym} -100 1000 0 0 {name=xpd_complement nfin_n=1 nfin_p=1}
+C {lab_pin.sym} -160 1000 0 0 {name=l201 lab=pd}
+N -140 1000 -160 1000 {lab=pd}
+C {lab_pin.sym} -40 1000 0 1 {name=l202 lab=pd_b}
+N -60 1000 -40 1000 {lab=pd_b}
+C {lab_pin.sym} -80 970 0 1 {name=l203 lab=vdd}
+N -100 970 -80 970 {lab=vdd}
+C {lab_pin.sym} -80 1030 0 1 {name=l204 lab=vss}
+N -100 1030 -80 1030 {lab=vss}
+C {nfet.sym} 100 1000 0 0 {name=Npd_ngate model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 140 970 0 1 {name=l205 lab=ngate}
+N 120 970 140 970 {lab=ngate}
+C {lab_pin.sym} 60 1000 0 0 {name=l206 lab=pd}
+N 80 1000 60 1000 {lab=pd}
+C {lab_pin.sym} 140 1030 0 1 {name=l207 lab=vss}
+N 120 1030 140 1030 {lab=vss}
+C {lab_pin.sym} 140 1000 0 1 {name=l208 lab=vss}
+N 120 1000 140 1000 {lab=vss}
+C {pfet.sym} 300 1000 0 0 {name=Npd_mirror model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 340 970 0 1 {name=l209 lab=vdd}
+N 320 970 340 970 {lab=vdd}
+C {lab_pin.sym} 260 1000 0 0 {name=l210 lab=pd_b}
+N 280 1000 260 1000 {lab=pd_b}
+C {lab_pin.sym} 340 1030 0 1 {name=l211 lab=loop_mirror}
+N 320 1030 340 1030 {lab=loop_mirror}
+C {lab_pin.sym} 340 1000 0 1 {name=l212 lab=vdd}
+N 320 1000 340 1000 {lab=vdd}
+C {nfet.sym} 500 1000 0 0 {name=Npd_tail model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 540 970 0 1 {name=l213 lab=loop_tail}
+N 520 970 540 970 {lab=loop_tail}
+C {lab_pin.sym} 460 1000 0 0 {name=l214 lab=pd}
+N 480 1000 460 1000 {lab=pd}
+C {lab_pin.sym} 540 1030 0 1 {name=l215 lab=vss}
+N 520 1030 540 1030 {lab=vss}
+C {lab_pin.sym} 540 1000 0 1 {name=l216 lab=vss}
+N 520 1000 540 1000 {lab=vss}
+C {nfet.sym} 700 1000 0 0 {name=Npd_dump model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 740 970 0 1 {name=l217 lab=dump}
+N 720 970 740 970 {lab=dump}
+C {lab_pin.sym} 660 1000 0 0 {name=l218 lab=pd}
+N 680 1000 660 1000 {lab=pd}
+C {lab_pin.sym} 740 1030 0 1 {name=l219 lab=vss}
+N 720 1030 740 1030 {lab=vss}
+C {lab_pin.sym} 740 1000 0 1 {name=l220 lab=vss}
+N 720 1000 740 1000 {lab=vss}
+C {nfet.sym} 900 1000 0 0 {name=Npd_source model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 940 970 0 1 {name=l221 lab=source}
+N 920 970 940 970 {lab=source}
+C {lab_pin.sym} 860 1000 0 0 {name=l222 lab=pd}
+N 880 1000 860 1000 {lab=pd}
+C {lab_pin.sym} 940 1030 0 1 {name=l223 lab=vss}
+N 920 1030 940 1030 {lab=vss}
+C {lab_pin.sym} 940 1000 0 1 {name=l224 lab=vss}
+N 920 1000 940 1000 {lab=vss}
+C {nfet.sym} 1100 1000 0 0 {name=Npd_sink model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 1140 970 0 1 {name=l225 lab=sink}
+N 1120 970 1140 970 {lab=sink}
+C {lab_pin.sym} 1060 1000 0 0 {name=l226 lab=pd}
+N 1080 1000 1060 1000 {lab=pd}
+C {lab_pin.sym} 1140 1030 0 1 {name=l227 lab=vss}
+N 1120 1030 1140 1030 {lab=vss}
+C {lab_pin.sym} 1140 1000 0 1 {name=l228 lab=vss}
+N 1120 1000 1140 1000 {lab=vss}
+T {all nfin 1: they hold nodes whose devices are off, and add under 0.1 fF to the steering nodes} -160 1080 0 0 0.15 0.15 {}
+T {Npd_ngate: sinks off; Npd_mirror: Nloop5 off, so nothing drives ngate up} -160 1095 0 0 0.15 0.15 {}
+T {Npd_tail: the slvt pair leaks the tail up to mid-supply with Nloop3 off} -160 1110 0 0 0.15 0.15 {}
+T {Npd_source, Npd_dump, Npd_sink: the steering nodes have only off mirrors and leakage otherwise; source directly, since Nupdump passes a low level poorly} -160 1125 0 0 0.15 0.15 {}

@@ -86,6 +86,7 @@ C {ipin.sym} 0 1340 0 0 {name=p7 lab=a0}
 C {ipin.sym} 0 1500 0 0 {name=p8 lab=a1}
 C {ipin.sym} 0 400 0 0 {name=p9 lab=div_load}
 C {opin.sym} 1760 40 0 0 {name=p10 lab=div_out}
+C {ipin.sym} 0 -160 0 0 {name=p11 lab=pd}
 C {inverter.sym} 120 0 0 0 {name=xclock_b nfin_n=2 nfin_p=2}
 C {lab_pin.sym} 120 -50 3 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 120 50 1 0 {name=l2 lab=vss}
@@ -705,3 +706,51 @@ N 2000 1550 2040 1550 {lab=terminal_held_b}
 N 2000 1570 2040 1570 {lab=terminal_held}
 N 1960 1500 1960 1480 {lab=vdd}
 N 1960 1600 1960 1620 {lab=vss}
+T {POWER-DOWN} 0 2460 0 0 0.3 0.3 {}
+T {pd high: the ring's output is low, so clock stops low; every TSPC output, dynamic with the clock low, is held low} 0 2500 0 0 0.2 0.2 {}
+C {nfet.sym} 100 2600 0 0 {name=Npd_q1 model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 140 2570 0 1 {name=l901 lab=q1}
+N 120 2570 140 2570 {lab=q1}
+C {lab_pin.sym} 60 2600 0 0 {name=l902 lab=pd}
+N 80 2600 60 2600 {lab=pd}
+C {lab_pin.sym} 140 2630 0 1 {name=l903 lab=vss}
+N 120 2630 140 2630 {lab=vss}
+C {lab_pin.sym} 140 2600 0 1 {name=l904 lab=vss}
+N 120 2600 140 2600 {lab=vss}
+C {nfet.sym} 300 2600 0 0 {name=Npd_q2_b model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 340 2570 0 1 {name=l905 lab=q2_b}
+N 320 2570 340 2570 {lab=q2_b}
+C {lab_pin.sym} 260 2600 0 0 {name=l906 lab=pd}
+N 280 2600 260 2600 {lab=pd}
+C {lab_pin.sym} 340 2630 0 1 {name=l907 lab=vss}
+N 320 2630 340 2630 {lab=vss}
+C {lab_pin.sym} 340 2600 0 1 {name=l908 lab=vss}
+N 320 2600 340 2600 {lab=vss}
+C {nfet.sym} 500 2600 0 0 {name=Npd_q3 model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 540 2570 0 1 {name=l909 lab=q3}
+N 520 2570 540 2570 {lab=q3}
+C {lab_pin.sym} 460 2600 0 0 {name=l910 lab=pd}
+N 480 2600 460 2600 {lab=pd}
+C {lab_pin.sym} 540 2630 0 1 {name=l911 lab=vss}
+N 520 2630 540 2630 {lab=vss}
+C {lab_pin.sym} 540 2600 0 1 {name=l912 lab=vss}
+N 520 2600 540 2600 {lab=vss}
+C {nfet.sym} 700 2600 0 0 {name=Npd_load_sync1 model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 740 2570 0 1 {name=l913 lab=load_sync1}
+N 720 2570 740 2570 {lab=load_sync1}
+C {lab_pin.sym} 660 2600 0 0 {name=l914 lab=pd}
+N 680 2600 660 2600 {lab=pd}
+C {lab_pin.sym} 740 2630 0 1 {name=l915 lab=vss}
+N 720 2630 740 2630 {lab=vss}
+C {lab_pin.sym} 740 2600 0 1 {name=l916 lab=vss}
+N 720 2600 740 2600 {lab=vss}
+C {nfet.sym} 900 2600 0 0 {name=Npd_load_sync2 model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 940 2570 0 1 {name=l917 lab=load_sync2}
+N 920 2570 940 2570 {lab=load_sync2}
+C {lab_pin.sym} 860 2600 0 0 {name=l918 lab=pd}
+N 880 2600 860 2600 {lab=pd}
+C {lab_pin.sym} 940 2630 0 1 {name=l919 lab=vss}
+N 920 2630 940 2630 {lab=vss}
+C {lab_pin.sym} 940 2600 0 1 {name=l920 lab=vss}
+N 920 2600 940 2600 {lab=vss}
+T {Npd_q1 to Npd_load_sync2: nfin 1, the least load on the prescaler's outputs; the output stage they hold is off with the clock low} 0 2680 0 0 0.15 0.15 {}

@@ -17,6 +17,7 @@ C {ipin.sym} -300 -1040 0 0 {name=p10 lab=nbias}
 C {ipin.sym} -300 -880 0 0 {name=p11 lab=pbias}
 C {ipin.sym} -300 -980 0 0 {name=p12 lab=preset}
 C {opin.sym} 900 -90 0 0 {name=p13 lab=out}
+C {ipin.sym} -300 -1130 0 0 {name=p14 lab=pd}
 T {nbias unused} -250 -1045 0 0 0.15 0.15 {}
 T {BIAS COPY} -300 -1240 0 0 0.3 0.3 {}
 T {fixed starve current: a degenerated copy of pbias, low-passed at 4 kHz} -300 -1195 0 0 0.2 0.2 {}
@@ -259,3 +260,76 @@ N 800 -145 800 -120 {lab=vdd}
 N 680 -90 720 -90 {lab=buffer}
 N 720 -90 760 -90 {lab=buffer}
 N 840 -90 900 -90 {lab=out}
+C {lab_pin.sym} 180 -20 0 0 {name=l201 lab=pd}
+N 200 -20 180 -20 {lab=pd}
+C {lab_pin.sym} 180 20 0 0 {name=l202 lab=pd_b}
+N 200 20 180 20 {lab=pd_b}
+C {lab_pin.sym} 980 -20 0 0 {name=l203 lab=pd}
+N 1000 -20 980 -20 {lab=pd}
+C {lab_pin.sym} 980 20 0 0 {name=l204 lab=pd_b}
+N 1000 20 980 20 {lab=pd_b}
+C {lab_pin.sym} 1480 -20 0 0 {name=l205 lab=pd}
+N 1500 -20 1480 -20 {lab=pd}
+C {lab_pin.sym} 1480 20 0 0 {name=l206 lab=pd_b}
+N 1500 20 1480 20 {lab=pd_b}
+T {POWER-DOWN} -300 600 0 0 0.3 0.3 {}
+T {pd high: the stages lose their supply and every ring node is held low; the bias copy held low} -300 640 0 0 0.2 0.2 {}
+T {with preset high the filter holds vctrl low, so N9 holds starve_p at vdd and N8 is off} -300 665 0 0 0.2 0.2 {}
+C {inverter.sym} -200 760 0 0 {name=xpd_complement nfin_n=1 nfin_p=1}
+C {lab_pin.sym} -260 760 0 0 {name=l207 lab=pd}
+N -240 760 -260 760 {lab=pd}
+C {lab_pin.sym} -140 760 0 1 {name=l208 lab=pd_b}
+N -160 760 -140 760 {lab=pd_b}
+C {lab_pin.sym} -180 730 0 1 {name=l209 lab=vdd}
+N -200 730 -180 730 {lab=vdd}
+C {lab_pin.sym} -180 790 0 1 {name=l210 lab=vss}
+N -200 790 -180 790 {lab=vss}
+C {nfet.sym} 0 760 0 0 {name=N13 model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 40 730 0 1 {name=l211 lab=ring1}
+N 20 730 40 730 {lab=ring1}
+C {lab_pin.sym} -40 760 0 0 {name=l212 lab=pd}
+N -20 760 -40 760 {lab=pd}
+C {lab_pin.sym} 40 790 0 1 {name=l213 lab=vss}
+N 20 790 40 790 {lab=vss}
+C {lab_pin.sym} 40 760 0 1 {name=l214 lab=vss}
+N 20 760 40 760 {lab=vss}
+C {nfet.sym} 200 760 0 0 {name=N14 model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 240 730 0 1 {name=l215 lab=ring2}
+N 220 730 240 730 {lab=ring2}
+C {lab_pin.sym} 160 760 0 0 {name=l216 lab=pd}
+N 180 760 160 760 {lab=pd}
+C {lab_pin.sym} 240 790 0 1 {name=l217 lab=vss}
+N 220 790 240 790 {lab=vss}
+C {lab_pin.sym} 240 760 0 1 {name=l218 lab=vss}
+N 220 760 240 760 {lab=vss}
+C {nfet.sym} 400 760 0 0 {name=N15 model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 440 730 0 1 {name=l219 lab=ring3}
+N 420 730 440 730 {lab=ring3}
+C {lab_pin.sym} 360 760 0 0 {name=l220 lab=pd}
+N 380 760 360 760 {lab=pd}
+C {lab_pin.sym} 440 790 0 1 {name=l221 lab=vss}
+N 420 790 440 790 {lab=vss}
+C {lab_pin.sym} 440 760 0 1 {name=l222 lab=vss}
+N 420 760 440 760 {lab=vss}
+C {nfet.sym} 600 760 0 0 {name=N16 model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 640 730 0 1 {name=l223 lab=replica}
+N 620 730 640 730 {lab=replica}
+C {lab_pin.sym} 560 760 0 0 {name=l224 lab=pd}
+N 580 760 560 760 {lab=pd}
+C {lab_pin.sym} 640 790 0 1 {name=l225 lab=vss}
+N 620 790 640 790 {lab=vss}
+C {lab_pin.sym} 640 760 0 1 {name=l226 lab=vss}
+N 620 760 640 760 {lab=vss}
+C {nfet.sym} 800 760 0 0 {name=N17 model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 840 730 0 1 {name=l227 lab=starve_n}
+N 820 730 840 730 {lab=starve_n}
+C {lab_pin.sym} 760 760 0 0 {name=l228 lab=pd}
+N 780 760 760 760 {lab=pd}
+C {lab_pin.sym} 840 790 0 1 {name=l229 lab=vss}
+N 820 790 840 790 {lab=vss}
+C {lab_pin.sym} 840 760 0 1 {name=l230 lab=vss}
+N 820 760 840 760 {lab=vss}
+T {xpd_complement: nfin 1, drives the stages' static footer gates} -300 840 0 0 0.15 0.15 {}
+T {N13 to N15: nfin 1, the least load on the ring nodes; an unpowered stage drives nothing against them} -300 855 0 0 0.15 0.15 {}
+T {N16: holds the replica low, so bias_ring and N7 are off; its diode alone floats with pbias at vdd} -300 870 0 0 0.15 0.15 {}
+T {N17: holds starve_n low; N12's diode alone leaves it tens of mV up} -300 885 0 0 0.15 0.15 {}

@@ -5,13 +5,15 @@ V {}
 S {}
 E {}
 T {STARVED RING STAGE} -240 -300 0 0 0.3 0.3 {}
-T {inverter between a starve header and footer, each with an always-on device beside it; load: fixed capacitor and the band bank} -240 -260 0 0 0.15 0.15 {}
+T {inverter between a starve header and footer, each with a device beside it that is on unless pd; load: fixed capacitor and the band bank} -240 -260 0 0 0.15 0.15 {}
 C {iopin.sym} -240 -200 0 1 {name=p11 lab=vdd}
 C {ipin.sym} -240 -140 0 0 {name=p3 lab=starve_p}
 C {ipin.sym} -240 0 0 0 {name=p1 lab=in}
 C {ipin.sym} -240 140 0 0 {name=p4 lab=starve_n}
 C {iopin.sym} -240 200 0 1 {name=p12 lab=vss}
 C {opin.sym} 1560 0 0 0 {name=p2 lab=out}
+C {ipin.sym} -240 -60 0 0 {name=p13 lab=pd}
+C {ipin.sym} -240 60 0 0 {name=p14 lab=pd_b}
 C {ipin.sym} -240 280 0 0 {name=p5 lab=band0}
 C {ipin.sym} -240 300 0 0 {name=p6 lab=band1}
 C {ipin.sym} -240 320 0 0 {name=p7 lab=band2}
@@ -21,8 +23,8 @@ C {ipin.sym} -240 380 0 0 {name=p10 lab=band5}
 C {pfet.sym} 0 -140 0 0 {name=N1 model=pmos_rvt l=20n nfin=192}
 T {nfin 192: starve header} -230 -175 0 0 0.15 0.15 {}
 C {pfet.sym} 240 -140 0 0 {name=N5 model=pmos_rvt l=20n nfin=12}
-C {lab_pin.sym} 200 -140 0 0 {name=l1 lab=vss}
-T {nfin 12: always on beside the header, so the starve is light} 340 -165 0 0 0.15 0.15 {}
+C {lab_pin.sym} 200 -140 0 0 {name=l1 lab=pd}
+T {nfin 12: on beside the header, so the starve is light; off in power-down, so the stage has no supply} 340 -165 0 0 0.15 0.15 {}
 T {a quarter more spread ff from ss too far} 340 -150 0 0 0.15 0.15 {}
 C {lab_wire.sym} 140 -95 0 0 {name=l2 lab=header}
 C {pfet.sym} 0 -50 0 0 {name=N2 model=pmos_rvt l=40n nfin=256}
@@ -35,8 +37,8 @@ C {lab_wire.sym} 140 95 0 0 {name=l5 lab=footer}
 C {nfet.sym} 0 140 0 0 {name=N4 model=nmos_rvt l=20n nfin=192}
 T {nfin 192: starve footer} -230 155 0 0 0.15 0.15 {}
 C {nfet.sym} 240 140 0 0 {name=N6 model=nmos_rvt l=20n nfin=12}
-C {lab_pin.sym} 200 140 0 0 {name=l6 lab=vdd}
-T {nfin 12: always on beside the footer} 340 150 0 0 0.15 0.15 {}
+C {lab_pin.sym} 200 140 0 0 {name=l6 lab=pd_b}
+T {nfin 12: on beside the footer; off in power-down} 340 150 0 0 0.15 0.15 {}
 C {capa.sym} 480 60 0 0 {name=C1 value="\{2f*cscale\}" m=1}
 T {fixed load: band 0 near 6.6 GHz at ss and 8.7 GHz at ff} 490 -60 0 0 0.15 0.15 {}
 T {bank: switch nfin = 4 x bit weight, C raised on low bits for the floating-node load} 620 -110 0 0 0.15 0.15 {}

@@ -17,6 +17,8 @@ L 4 -100 0 -30 0 {}
 L 4 25 0 100 0 {}
 L 4 -100 -40 -80 -40 {}
 L 4 -100 40 -80 40 {}
+L 4 -100 -20 -80 -20 {}
+L 4 -100 20 -80 20 {}
 L 4 0 -80 0 -60 {}
 L 4 -60 60 -60 80 {}
 L 4 -40 60 -40 80 {}
@@ -37,10 +39,14 @@ B 5 17.5 77.5 22.5 82.5 {name=band4 dir=in}
 B 5 37.5 77.5 42.5 82.5 {name=band5 dir=in}
 B 5 -2.5 -82.5 2.5 -77.5 {name=vdd dir=inout}
 B 5 57.5 77.5 62.5 82.5 {name=vss dir=inout}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=pd dir=in}
+B 5 -102.5 17.5 -97.5 22.5 {name=pd_b dir=in}
 T {@name} -80 -78 0 0 0.15 0.15 {}
 T {starve_p} -76 -46 0 0 0.1 0.1 {}
 T {in} -76 -14 0 0 0.1 0.1 {}
 T {starve_n} -76 34 0 0 0.1 0.1 {}
+T {pd} -76 -26 0 0 0.1 0.1 {}
+T {pd_b} -76 14 0 0 0.1 0.1 {}
 T {out} 56 -14 0 0 0.1 0.1 {}
 T {vdd} 4 -56 0 0 0.1 0.1 {}
 T {band0 to band5} -64 46 0 0 0.1 0.1 {}

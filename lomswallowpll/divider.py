@@ -449,7 +449,8 @@ def harness(text, prescaler, buffered=True):
     clock port is the prescaler's clock net itself. Every other device of pll_div (symbols
     expanded) whose gate is on a
     kept net is copied as a load, its other nets renamed so that it drives nothing here, and every
-    capacitor on a kept or renamed net is copied.
+    capacitor on a kept or renamed net is copied. A power-down device on a kept net is copied with
+    its gate at vss, off as in normal operation.
     """
     ports, lines = flatten(text, "pll_div")
     clk = ports[2]
@@ -499,6 +500,10 @@ def harness(text, prescaler, buffered=True):
     for device in buffer:
         body.append(" ".join(device))
     for device in devices:
+        if device[2] == "pd" and "pd" in ports and any(net in kept for net in (device[1], device[3])):
+            # a power-down pull-down on a prescaler net: its drain loads the net, its gate is off
+            body.append(" ".join([device[0], rename(device[1]), "vss", rename(device[3]), device[4]] + device[5:]))
+            continue
         if any(device is chosen for chosen in buffer) or device[2] not in kept:
             continue
         if any(net in kept and net.lower() not in SUPPLIES for net in (device[1], device[3])):

@@ -352,7 +352,7 @@ def detector_stages_text(stages=DETECTOR_STAGES, first=0):
             lines += [f"vcontrol{index} control{index} 0 {{control}}",
                       f"xbias{index} vdd vss low nbias{index} pbias{index} vmid{index} low pll_bias",
                       f"xpump{index} vdd vss {' '.join(nets[port] for port in PUMP_PORTS)} "
-                      f"icp0 icp1 icp2 icp3 icp4 icp5 nbias{index} pbias{index} control{index} pll_cp",
+                      f"icp0 icp1 icp2 icp3 icp4 icp5 nbias{index} pbias{index} control{index} low pll_cp",
                       f"cwire{index}_nbias nbias{index} vss 0.15f", f"cwire{index}_pbias pbias{index} vss 0.15f",
                       f"cwire{index}_vmid vmid{index} vss 0.15f",
                       # the bias has a second, zero-current state

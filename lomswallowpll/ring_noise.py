@@ -12,7 +12,7 @@ NOISE_DECK = "benches/ring_cycle_noise.sp"
 
 RING_NODES = ("ring1", "ring2", "ring3")
 SUPPLY_NETS = {"vdd", "vss", "0"}
-DIGITAL_PORTS = re.compile(r"^(band\d|preset)$")
+DIGITAL_PORTS = re.compile(r"^(band\d|preset|pd|pd_b)$")
 
 # KICKS
 # 0.2 fC is about 2% of the node's charge swing; the doubled kick checks that this is linear

@@ -7,11 +7,11 @@ xfilter vdd vss vctrl vmid preset pll_lf
 
 * DETECTOR AND PUMP
 xpfd vdd vss ref_in div_out preset up up_b dn dn_b lock_window lock_window_wide pll_pfd
-xpump vdd vss up up_b dn dn_b icp0 icp1 icp2 icp3 icp4 icp5 nbias pbias vctrl pll_cp
+xpump vdd vss up up_b dn dn_b icp0 icp1 icp2 icp3 icp4 icp5 nbias pbias vctrl pd pll_cp
 
 * RING, DIVIDER AND OUTPUT
-xring vdd vss vctrl band0 band1 band2 band3 band4 band5 nbias pbias preset ring pll_vco
-xdivider vdd vss ring m0 m1 m2 a0 a1 div_load div_out pll_div
+xring vdd vss vctrl band0 band1 band2 band3 band4 band5 nbias pbias preset ring pd pll_vco
+xdivider vdd vss ring m0 m1 m2 a0 a1 div_load div_out pd pll_div
 xbuffer vdd vss ring clk_out pll_outbuf
 
 * WIRE LOADS
@@ -27,4 +27,5 @@ cwire_lock_window lock_window vss 0.15f
 cwire_lock_window_wide lock_window_wide vss 0.15f
 cwire_ring ring vss {0.15f*wire_div}
 cwire_div_out div_out vss {0.15f*wire_div}
+cwire_pd pd vss 0.15f
 .ends pll_top

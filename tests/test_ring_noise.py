@@ -304,8 +304,9 @@ def test_classes_through_the_ring_stage_and_bank_bit_instances():
     classes = ring_noise.classify(cells)
     assert classes["gates"] == ["starve_n", "starve_p"]
     stages = {f"xvco.xstage{stage}.{device}" for stage in (1, 2, 3)
-              for device in ("n1", "n2", "n3", "n4", "xbit0.n1")}
-    assert classes["ring"] == stages
+              for device in ("n1", "n2", "n3", "n4", "n5", "n6", "xbit0.n1")}
+    # the power-down gates are digital, not starve gates
+    assert classes["ring"] == stages | {"xvco.n10"}
     # the preset complement drives the bypass, so it is reached through the bypass gate
     mirror = {f"xvco.n{number}" for number in range(1, 10)} | {"xvco.r1", "xvco.r2"} \
         | {"xvco.xcomplement.n1", "xvco.xcomplement.n2"}
@@ -325,7 +326,7 @@ def test_instances_tie_the_band_preset_and_power_down():
     cells = ring_noise.subcircuits((CASES / "ring_classify.sp").read_text())
     text = ring_noise.instances(cells, 1, ["starve_n", "starve_p"])
     assert "xbias vdd vss low nbias pbias vmid low pll_bias" in text
-    assert "xvco vdd vss vctrl high nbias pbias low out pll_vco" in text
+    assert "xvco vdd vss vctrl high nbias pbias low out low pll_vco" in text
     assert "Eprobe2 gate_probe2 0 xvco.starve_p 0 1" in text
     with pytest.raises(BenchError):
         ring_noise.instances(cells, 64, ["starve_n"])

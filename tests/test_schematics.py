@@ -14,7 +14,7 @@ LABELS = {"lab_pin", "lab_wire", "ipin", "opin", "iopin"}
 PORTS = {"ipin", "opin", "iopin"}
 DIVIDER = {"pll_div", "pll_prescaler", "flop_tspc", "flop_merged", "flop_static", "latch",
            "transmission_gate", "aoi22", "oai21", "nand3", "nor3"}
-DIVIDER_PORTS = ["vdd", "vss", "clk", "m0", "m1", "m2", "a0", "a1", "div_load", "div_out"]
+DIVIDER_PORTS = ["vdd", "vss", "clk", "m0", "m1", "m2", "a0", "a1", "div_load", "div_out", "pd"]
 PRESCALER_PORTS = ["vdd", "vss", "clock", "modulus_b", "q1", "q2", "q2_b", "q3"]
 
 
@@ -189,6 +189,10 @@ def test_div_out_comes_from_one_flip_flop_on_the_ring_clock():
     _, lines = subcircuit_lines(divider_netlist(), "pll_div")
     outputs = {}
     for words in lines:
+        if words[0][0] in "Nn":
+            # the power-down pull-downs, the only transistors at this level
+            assert words[2] == "pd" and words[3] == "vss", f"{words[0]} is not a power-down pull-down"
+            continue
         nets = [word for word in words[1:] if "=" not in word]
         symbol = CELLS / f"{nets[-1]}.sym"
         assert symbol.exists(), f"{words[0]} is not a symbol of cells"

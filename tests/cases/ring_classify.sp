@@ -1,5 +1,5 @@
 * a starved three-stage ring behind a filtered bias copy, for the device classes of the noise estimate
-.subckt pll_vco vdd vss vctrl band0 nbias pbias preset out
+.subckt pll_vco vdd vss vctrl band0 nbias pbias preset out pd
 N1 replica pbias vdd vdd pmos_rvt l=20n nfin=4
 N2 replica replica vss vss nmos_rvt l=20n nfin=4
 R1 replica bias_ring 10meg
