@@ -10,7 +10,7 @@ WIRE_DIV ?= 1
 # N of the loop runs; CI runs 24
 DIVISOR ?= 24
 
-.PHONY: all cells test loop loop-whole tuning phase-noise spur relock divider-sweep flow clean
+.PHONY: all cells test loop loop-whole tuning phase-noise spur relock divider-sweep powerdown-crossing flow clean
 .SECONDARY:
 
 all: cells
@@ -97,6 +97,15 @@ relock: cells
 JOBS ?= 8
 divider-sweep: cells
 	$(PYTHON) -m lomswallowpll.sweep $(CORNER) --wire-div $(WIRE_DIV) --jobs $(JOBS)
+
+# power-down at the ff, 125 C, 0.665 V crossing, the other hot case beside the rows' ss; outside CI.
+# The figures are printed whatever the run read, and the exit status is the run's
+POWERDOWN_RUNS = $(RUNS).powerdown.ff_125_0665
+powerdown-crossing: cells
+	@status=0; signoff sim signoff/lomswallowpll.toml powerdown --corner ff --at temp=125 --at vdd=0.665 \
+		--out $(POWERDOWN_RUNS) || status=$$?; \
+	cat $(POWERDOWN_RUNS)/spec/powerdown/*/command.log 2>/dev/null || echo "no log from the run"; \
+	exit $$status
 
 # the controller through ORFS on ASAP7 and its slow and fast timing, in the bench's own folder
 flow:

@@ -5,9 +5,11 @@ import numpy
 from lomswallowpll import spice
 
 START_DECK = "benches/model_start.sp"
+WAKE_DECK = "benches/bias_wake.sp"
 RELEASE_DECK = "benches/ring_release.sp"
 
 RAMP_END = 20e-9
+PD_FALL = 20e-9  # in the wake deck, where the start deck's ramp ends
 SETTLE = 0.01  # of the final value, for nbias, pbias and vmid
 # 1 mV on the starve node is about 0.6% of ring frequency at Kv/f 0.5 /V, a quarter of a band step
 STARVE_SETTLE = 1e-3
@@ -111,6 +113,13 @@ def bias_start(folder):
     target = spice.subfolder(folder, "start")
     spice.run(START_DECK, target)
     return start_time(target / "start.txt")
+
+
+def bias_wake(folder):
+    """Bias and ring start-up from pd falling, in seconds, each node as in start_times."""
+    target = spice.subfolder(folder, "wake")
+    spice.run(WAKE_DECK, target)
+    return start_times(target / "wake.txt", PD_FALL)
 
 
 # RELEASE
