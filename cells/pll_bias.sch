@@ -241,7 +241,7 @@ C {lab_pin.sym} 20 370 0 1 {name=l92 lab=vdd}
 N 0 370 20 370 {lab=vdd}
 C {lab_pin.sym} 20 430 0 1 {name=l93 lab=vss}
 N 0 430 20 430 {lab=vss}
-C {pfet.sym} 200 400 0 0 {name=N17 model=pmos_rvt l=20n nfin=1}
+C {pfet.sym} 200 400 0 0 {name=Npd_drive model=pmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 240 370 0 1 {name=l108 lab=vdd}
 N 220 370 240 370 {lab=vdd}
 C {lab_pin.sym} 160 400 0 0 {name=l109 lab=pd_b}
@@ -250,7 +250,7 @@ C {lab_pin.sym} 240 430 0 1 {name=l110 lab=drive}
 N 220 430 240 430 {lab=drive}
 C {lab_pin.sym} 240 400 0 1 {name=l111 lab=vdd}
 N 220 400 240 400 {lab=vdd}
-C {pfet.sym} 400 400 0 0 {name=N18 model=pmos_rvt l=20n nfin=1}
+C {pfet.sym} 400 400 0 0 {name=Npd_mirror model=pmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 440 370 0 1 {name=l113 lab=vdd}
 N 420 370 440 370 {lab=vdd}
 C {lab_pin.sym} 360 400 0 0 {name=l114 lab=pd_b}
@@ -259,7 +259,7 @@ C {lab_pin.sym} 440 430 0 1 {name=l115 lab=mirror}
 N 420 430 440 430 {lab=mirror}
 C {lab_pin.sym} 440 400 0 1 {name=l116 lab=vdd}
 N 420 400 440 400 {lab=vdd}
-C {nfet.sym} 600 400 0 0 {name=N19 model=nmos_rvt l=20n nfin=1}
+C {nfet.sym} 600 400 0 0 {name=Npd_tail model=nmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 640 370 0 1 {name=l118 lab=tail}
 N 620 370 640 370 {lab=tail}
 C {lab_pin.sym} 560 400 0 0 {name=l119 lab=pd}
@@ -268,7 +268,7 @@ C {lab_pin.sym} 640 430 0 1 {name=l120 lab=vss}
 N 620 430 640 430 {lab=vss}
 C {lab_pin.sym} 640 400 0 1 {name=l121 lab=vss}
 N 620 400 640 400 {lab=vss}
-C {nfet.sym} 800 400 0 0 {name=N20 model=nmos_rvt l=20n nfin=1}
+C {nfet.sym} 800 400 0 0 {name=Npd_nbias model=nmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 840 370 0 1 {name=l123 lab=nbias}
 N 820 370 840 370 {lab=nbias}
 C {lab_pin.sym} 760 400 0 0 {name=l124 lab=pd}
@@ -277,7 +277,7 @@ C {lab_pin.sym} 840 430 0 1 {name=l125 lab=vss}
 N 820 430 840 430 {lab=vss}
 C {lab_pin.sym} 840 400 0 1 {name=l126 lab=vss}
 N 820 400 840 400 {lab=vss}
-C {pfet.sym} 1000 400 0 0 {name=N21 model=pmos_rvt l=20n nfin=1}
+C {pfet.sym} 1000 400 0 0 {name=Npd_pbias model=pmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 1040 370 0 1 {name=l128 lab=vdd}
 N 1020 370 1040 370 {lab=vdd}
 C {lab_pin.sym} 960 400 0 0 {name=l129 lab=pd_b}
@@ -286,7 +286,7 @@ C {lab_pin.sym} 1040 430 0 1 {name=l130 lab=pbias}
 N 1020 430 1040 430 {lab=pbias}
 C {lab_pin.sym} 1040 400 0 1 {name=l131 lab=vdd}
 N 1020 400 1040 400 {lab=vdd}
-C {pfet.sym} 1200 400 0 0 {name=N22 model=pmos_rvt l=20n nfin=1}
+C {pfet.sym} 1200 400 0 0 {name=Npd_kick_supply model=pmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 1240 370 0 1 {name=l133 lab=vdd}
 N 1220 370 1240 370 {lab=vdd}
 C {lab_pin.sym} 1160 400 0 0 {name=l134 lab=pd}
@@ -295,7 +295,7 @@ C {lab_pin.sym} 1240 430 0 1 {name=l135 lab=kick_supply}
 N 1220 430 1240 430 {lab=kick_supply}
 C {lab_pin.sym} 1240 400 0 1 {name=l136 lab=vdd}
 N 1220 400 1240 400 {lab=vdd}
-C {nfet.sym} 1400 400 0 0 {name=N23 model=nmos_rvt l=20n nfin=1}
+C {nfet.sym} 1400 400 0 0 {name=Npd_kick model=nmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 1440 370 0 1 {name=l138 lab=kick}
 N 1420 370 1440 370 {lab=kick}
 C {lab_pin.sym} 1360 400 0 0 {name=l139 lab=pd}
@@ -304,7 +304,7 @@ C {lab_pin.sym} 1440 430 0 1 {name=l140 lab=vss}
 N 1420 430 1440 430 {lab=vss}
 C {lab_pin.sym} 1440 400 0 1 {name=l141 lab=vss}
 N 1420 400 1440 400 {lab=vss}
-C {pfet.sym} 1600 400 0 0 {name=N24 model=pmos_rvt l=20n nfin=16}
+C {pfet.sym} 1600 400 0 0 {name=Npd_divider_supply model=pmos_rvt l=20n nfin=16}
 C {lab_pin.sym} 1640 370 0 1 {name=l143 lab=vdd}
 N 1620 370 1640 370 {lab=vdd}
 C {lab_pin.sym} 1560 400 0 0 {name=l144 lab=pd}
@@ -314,17 +314,17 @@ N 1620 430 1640 430 {lab=divider_supply}
 C {lab_pin.sym} 1640 400 0 1 {name=l146 lab=vdd}
 N 1620 400 1640 400 {lab=vdd}
 T {xpd_complement: nfin 1, drives only static gates} -100 480 0 0 0.15 0.15 {}
-T {N17: holds drive at vdd, N4 and N5 off; nfin 1, drive has C1 and no other load} -100 495 0 0 0.15 0.15 {}
-T {N18: holds the amplifier's mirror at vdd; its diode alone leaves it near 90%} -100 510 0 0 0.15 0.15 {}
-T {N19: holds tail low; N6 and N7 leak it up} -100 525 0 0 0.15 0.15 {}
-T {N20: holds nbias low, so the start-up kicks when pd falls; nfin 1 against N5's leakage} -100 540 0 0 0.15 0.15 {}
-T {N21: holds pbias at vdd; the pump and ring mirrors off} -100 555 0 0 0.15 0.15 {}
-T {N22: cuts R2's 1.7 uA; nfin 1 beside 400k} -100 570 0 0 0.15 0.15 {}
-T {N23: holds kick low, so N12 leaves drive to N17} -100 585 0 0 0.15 0.15 {}
-T {N24, N25: cut the vmid divider's 17 uA; nfin 16 and 11 have equal resistance, so vmid moves under 1 mV} -100 600 0 0 0.15 0.15 {}
-T {N26: holds vmid low when preset is low} -100 630 0 0 0.15 0.15 {}
+T {Npd_drive: holds drive at vdd, N4 and N5 off; nfin 1, drive has C1 and no other load} -100 495 0 0 0.15 0.15 {}
+T {Npd_mirror: holds the amplifier's mirror at vdd; its diode alone leaves it near 90%} -100 510 0 0 0.15 0.15 {}
+T {Npd_tail: holds tail low; N6 and N7 leak it up} -100 525 0 0 0.15 0.15 {}
+T {Npd_nbias: holds nbias low, so the start-up kicks when pd falls; nfin 1 against N5's leakage} -100 540 0 0 0.15 0.15 {}
+T {Npd_pbias: holds pbias at vdd; the pump and ring mirrors off} -100 555 0 0 0.15 0.15 {}
+T {Npd_kick_supply: cuts R2's 1.7 uA; nfin 1 beside 400k} -100 570 0 0 0.15 0.15 {}
+T {Npd_kick: holds kick low, so N12 leaves drive to Npd_drive} -100 585 0 0 0.15 0.15 {}
+T {Npd_divider_supply, Npd_divider_return: cut the vmid divider's 17 uA; nfin 16 and 11 have equal resistance, so vmid moves under 1 mV} -100 600 0 0 0.15 0.15 {}
+T {Npd_vmid: holds vmid low when preset is low} -100 630 0 0 0.15 0.15 {}
 T {xlate_complement: NAND with pd_b, so N15 stays off and preset drives vmid low through N16 in power-down} -100 615 0 0 0.15 0.15 {}
-C {nfet.sym} 1800 400 0 0 {name=N25 model=nmos_rvt l=20n nfin=11}
+C {nfet.sym} 1800 400 0 0 {name=Npd_divider_return model=nmos_rvt l=20n nfin=11}
 C {lab_pin.sym} 1840 370 0 1 {name=l301 lab=divider_return}
 N 1820 370 1840 370 {lab=divider_return}
 C {lab_pin.sym} 1760 400 0 0 {name=l302 lab=pd_b}
@@ -333,7 +333,7 @@ C {lab_pin.sym} 1840 430 0 1 {name=l303 lab=vss}
 N 1820 430 1840 430 {lab=vss}
 C {lab_pin.sym} 1840 400 0 1 {name=l304 lab=vss}
 N 1820 400 1840 400 {lab=vss}
-C {nfet.sym} 2000 400 0 0 {name=N26 model=nmos_rvt l=20n nfin=1}
+C {nfet.sym} 2000 400 0 0 {name=Npd_vmid model=nmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 2040 370 0 1 {name=l306 lab=vmid}
 N 2020 370 2040 370 {lab=vmid}
 C {lab_pin.sym} 1960 400 0 0 {name=l307 lab=pd}

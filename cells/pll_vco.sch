@@ -284,7 +284,7 @@ C {lab_pin.sym} -180 730 0 1 {name=l209 lab=vdd}
 N -200 730 -180 730 {lab=vdd}
 C {lab_pin.sym} -180 790 0 1 {name=l210 lab=vss}
 N -200 790 -180 790 {lab=vss}
-C {nfet.sym} 0 760 0 0 {name=N13 model=nmos_rvt l=20n nfin=1}
+C {nfet.sym} 0 760 0 0 {name=Npd_ring1 model=nmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 40 730 0 1 {name=l211 lab=ring1}
 N 20 730 40 730 {lab=ring1}
 C {lab_pin.sym} -40 760 0 0 {name=l212 lab=pd}
@@ -293,7 +293,7 @@ C {lab_pin.sym} 40 790 0 1 {name=l213 lab=vss}
 N 20 790 40 790 {lab=vss}
 C {lab_pin.sym} 40 760 0 1 {name=l214 lab=vss}
 N 20 760 40 760 {lab=vss}
-C {nfet.sym} 200 760 0 0 {name=N14 model=nmos_rvt l=20n nfin=1}
+C {nfet.sym} 200 760 0 0 {name=Npd_ring2 model=nmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 240 730 0 1 {name=l215 lab=ring2}
 N 220 730 240 730 {lab=ring2}
 C {lab_pin.sym} 160 760 0 0 {name=l216 lab=pd}
@@ -302,7 +302,7 @@ C {lab_pin.sym} 240 790 0 1 {name=l217 lab=vss}
 N 220 790 240 790 {lab=vss}
 C {lab_pin.sym} 240 760 0 1 {name=l218 lab=vss}
 N 220 760 240 760 {lab=vss}
-C {nfet.sym} 400 760 0 0 {name=N15 model=nmos_rvt l=20n nfin=1}
+C {nfet.sym} 400 760 0 0 {name=Npd_ring3 model=nmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 440 730 0 1 {name=l219 lab=ring3}
 N 420 730 440 730 {lab=ring3}
 C {lab_pin.sym} 360 760 0 0 {name=l220 lab=pd}
@@ -311,7 +311,7 @@ C {lab_pin.sym} 440 790 0 1 {name=l221 lab=vss}
 N 420 790 440 790 {lab=vss}
 C {lab_pin.sym} 440 760 0 1 {name=l222 lab=vss}
 N 420 760 440 760 {lab=vss}
-C {nfet.sym} 600 760 0 0 {name=N16 model=nmos_rvt l=20n nfin=1}
+C {nfet.sym} 600 760 0 0 {name=Npd_replica model=nmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 640 730 0 1 {name=l223 lab=replica}
 N 620 730 640 730 {lab=replica}
 C {lab_pin.sym} 560 760 0 0 {name=l224 lab=pd}
@@ -320,7 +320,7 @@ C {lab_pin.sym} 640 790 0 1 {name=l225 lab=vss}
 N 620 790 640 790 {lab=vss}
 C {lab_pin.sym} 640 760 0 1 {name=l226 lab=vss}
 N 620 760 640 760 {lab=vss}
-C {nfet.sym} 800 760 0 0 {name=N17 model=nmos_rvt l=20n nfin=1}
+C {nfet.sym} 800 760 0 0 {name=Npd_starve_n model=nmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 840 730 0 1 {name=l227 lab=starve_n}
 N 820 730 840 730 {lab=starve_n}
 C {lab_pin.sym} 760 760 0 0 {name=l228 lab=pd}
@@ -330,6 +330,6 @@ N 820 790 840 790 {lab=vss}
 C {lab_pin.sym} 840 760 0 1 {name=l230 lab=vss}
 N 820 760 840 760 {lab=vss}
 T {xpd_complement: nfin 1, drives the stages' static footer gates} -300 840 0 0 0.15 0.15 {}
-T {N13 to N15: nfin 1, the least load on the ring nodes; an unpowered stage drives nothing against them} -300 855 0 0 0.15 0.15 {}
-T {N16: holds the replica low, so bias_ring and N7 are off; its diode alone floats with pbias at vdd} -300 870 0 0 0.15 0.15 {}
-T {N17: holds starve_n low; N12's diode alone leaves it tens of mV up} -300 885 0 0 0.15 0.15 {}
+T {Npd_ring1 to Npd_ring3: nfin 1, the least load on the ring nodes; an unpowered stage drives nothing against them} -300 855 0 0 0.15 0.15 {}
+T {Npd_replica: holds the replica low, so bias_ring and N7 are off; its diode alone floats with pbias at vdd} -300 870 0 0 0.15 0.15 {}
+T {Npd_starve_n: holds starve_n low; N12's diode alone leaves it tens of mV up} -300 885 0 0 0.15 0.15 {}

@@ -979,3 +979,54 @@ simulations on the 8-core machine, so their CPU reads high.
   KLU and the nodesets too. After: 10.2 to 14.0 a run (loop bench at abbfda7 at tt and ss, at
   49b3dc6 at ff, each with doubled wires too; block runs 3.5 to 4.5, ten-cycle run 3.8 to 5.4,
   settling run 2.0 to 4.2).
+
+Power-down
+----------
+
+Figures here come from ``signoff sim`` runs of the power-down, ring, filter, divider, prescaler
+and pump benches on the schematic, and from hand runs of the bias wake deck
+(``benches/bias_wake.sp``) and of scratch decks cut from them, as each item names them.
+
+``pd`` (active high) is the last port of ``pll_bias``, ``pll_vco``, ``pll_cp`` and ``pll_div``.
+The controller holds ``preset`` high with it, so the filter follows vmid down.
+
+- Bias: the reference's drive, the amplifier's mirror and pbias pulled to vdd; nbias, the tail,
+  the start-up's kick and vmid pulled low; the start-up resistor and the vmid divider cut from the
+  supply; the preset pull-up of vmid (N15) gated off by a NAND with ``pd_b``. nbias held low means
+  the start-up kicks when ``pd`` falls.
+- Ring: the always-on header and footer devices beside the starve mirror take ``pd`` and ``pd_b``
+  on their gates, so each stage loses its supply; a 1-fin pull-down holds each ring node low (an
+  unpowered inverter drives nothing against it). The replica and starve_n are held low; vctrl low
+  holds starve_p at vdd through the control pair.
+- Pump: the balance loop's mirror to vdd and its tail low, so ngate and every sink are off; with
+  pbias at vdd every source is off; source, dump and sink held low.
+- Divider: the ring's output is low, so the divider's clock stops low; with the clock low a TSPC
+  output stage is off both ways, so the prescaler's three outputs and the reload synchroniser's
+  two are held low. The other TSPC nodes then sit at rails.
+- Every new device is 1 fin except the vmid divider's two switches; on the ring nodes and the
+  prescaler's outputs they add only their drain. The power-down devices draw their mismatch from a
+  stream of their own in the pump bench, so the other devices keep their draws.
+
+Failures met:
+
+- **vmid moved by its supply switch (mended).** A 16-fin pmos in series with R3 alone moved vmid
+  from 0.3347 to 0.3290 V at ss (operating points of the bias alone, scratch decks). Fix: a
+  matching nmos in series with R4, sized for equal resistance: with 11 fins vmid reads +0.26,
+  −0.14 and +0.54 mV from the cell before at tt, ss and ff.
+- **A latch at its balanced point in the power-down operating point (mended).** With the shunt
+  raised, the operating point at the ff, 125 C, 0.665 V crossing fell back on gmin stepping and
+  settled the divider's reload flip-flops at mid-supply: 9 mid-level nodes and 20.0 µA, against
+  4.2 µA with the reference at its other level. Nodesets did not hold it, and 500 Newton steps
+  held it for one reference level only. Fix: the deck holds the divider's static flip-flops and
+  latches at a state the divider stops in (``.ic``, from the divider bench's start for N = 24)
+  through the operating point and then releases them for 2 ns; the TSPC outputs and the
+  prescaler's nets are left free, since ``pd`` must hold them.
+- **No operating point in power-down when cold.** At ff (−40 C) the power-down bench's operating
+  point, with its 1e15 Ohm shunt, finds a singular matrix: leakage is too small to give every node
+  a path. The bench is for the hot corners its rows name (ss, and the ff, 125 C crossing). The
+  wake deck uses the usual 1 GOhm shunt, which it needs at ff for the same reason.
+- **Pump offset search on redrawn seeds (mended).** The new pump devices came before the filter's
+  and the bias's in the pump bench's one stream of mismatch draws, so every seed was a new sample;
+  at tt the search for seed 2 (about −24 ps) did not converge to 0.5 ps in 6 runs. Fix: the
+  power-down devices draw from a third stream, and the other devices keep their draws but for the
+  bias's two preset drivers behind the new NAND.

@@ -27,6 +27,9 @@ MISMATCH_CELLS = ("pll_pfd", "pll_cp", "pll_lf", "pll_bias")
 # the detector's lock window draws from a second stream of each seed, so that adding it left
 # every other device's draw as it was
 SECOND_STREAM = ("pll_pfd", "xwindow_")
+# the power-down devices of every cell draw from a third, so that adding them left the others' draws
+# as they were
+POWER_DOWN_PREFIXES = ("npd_", "xpd_")
 SIGMA_VT = 0.030  # V for one fin
 # lock runs of two periods; the first period after the detector's release reads within
 # 0.1 ps of the later ones at tt
@@ -134,9 +137,11 @@ def with_mismatch(text, seed):
 
     Each instance of a child inside those cells gets its own renamed copy of the child, down
     every level, so that no two instances share an offset. Draws run depth first in netlist order;
-    the instances that SECOND_STREAM names draw, in the same order, from a second stream."""
+    the instances that SECOND_STREAM names draw, in the same order, from a second stream, and the
+    power-down devices (POWER_DOWN_PREFIXES) from a third."""
     first = numpy.random.default_rng(seed)
     second = numpy.random.default_rng([seed, 1])
+    third = numpy.random.default_rng([seed, 2])
     cells = _subcircuits(text)
     names = set(cells)
 
@@ -148,6 +153,8 @@ def with_mismatch(text, seed):
             if generator is None:
                 streamed = (cell, words[0].lower()[:len(SECOND_STREAM[1])]) == SECOND_STREAM
                 draws = second if streamed else first
+                if words[0].lower().startswith(POWER_DOWN_PREFIXES):
+                    draws = third
             else:
                 draws = generator
             if kind == "+":
