@@ -2,10 +2,10 @@ bias and ring start-up from power-down: pd falls with the supply steady
 .include header.spice
 .include cells.spice
 .include params.spice
-* as the supply-ramp deck: trap with the charge floor and truncation tolerance tightened. The
-* 1 GOhm shunt gives the power-down operating point a DC path: at ff, -40 C leakage alone left
+* as the supply-ramp deck: trap with the charge floor and truncation tolerance tightened, and KLU.
+* The 1 GOhm shunt gives the power-down operating point a DC path: at ff, -40 C leakage alone left
 * its matrix singular
-.options method=trap chgtol=1e-16 trtol=3 rshunt=1e9
+.options method=trap chgtol=1e-16 trtol=3 klu rshunt=1e9
 
 * SUPPLY
 * 10 Ohm of source resistance: pad, bond wire and the regulator's output

@@ -5,8 +5,9 @@ bias and ring start-up: supply ramped from zero in 20 ns through a source resist
 * trap stalls on vdd near the end of the ramp at ff unless both its charge floor and its
 * truncation tolerance are tightened; a 1 GOhm shunt, 20 pF of decoupling or gear did not
 * hold at every corner. trtol=3 runs in half the time of trtol=1 and moves the start-up by
-* under 1 ns at tt and ss
-.options method=trap chgtol=1e-16 trtol=3
+* under 1 ns at tt and ss. KLU as well: with the power-down devices the run stalled on vdd at
+* 90 ns at ff without it
+.options method=trap chgtol=1e-16 trtol=3 klu
 
 * SUPPLY
 * 10 Ohm of source resistance: pad, bond wire and the regulator's output

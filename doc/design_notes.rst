@@ -1025,8 +1025,43 @@ Failures met:
   point, with its 1e15 Ohm shunt, finds a singular matrix: leakage is too small to give every node
   a path. The bench is for the hot corners its rows name (ss, and the ff, 125 C crossing). The
   wake deck uses the usual 1 GOhm shunt, which it needs at ff for the same reason.
+- **Supply-ramp start-up stalled at ff (mended).** With the power-down devices the bias and ring
+  start-up run from the supply ramp (the model bench's) stopped with its time step collapsing on
+  vdd at 89.6 ns at ff, where the cells before ran through (42.5 ns to the starve node). With KLU
+  it ran through: 42.2 ns. A rerun with KLU only after a stall cost the stalled run's 4.7
+  CPU-minutes too. Fix: both start-up decks (supply ramp and wake) run with KLU.
 - **Pump offset search on redrawn seeds (mended).** The new pump devices came before the filter's
   and the bias's in the pump bench's one stream of mismatch draws, so every seed was a new sample;
   at tt the search for seed 2 (about −24 ps) did not converge to 0.5 ps in 6 runs. Fix: the
   power-down devices draw from a third stream, and the other devices keep their draws but for the
   bias's two preset drivers behind the new NAND.
+
+
+Results (schematic). The power-down bench at 1fd952f; the start-up decks (with KLU) through
+``startup.bias_start`` and ``startup.bias_wake`` by hand on the cells of d2540e6, one run a corner; the ring, filter, divider, prescaler and pump benches at d2540e6, whose
+cells differ from 1fd952f's in device names only. "Before" is the ring bench at 9880bb1 at tt
+(rerun here) and the README's CI run at ss and ff.
+
+===================================  ============  ============  ============  ==================
+Figure                               tt            ss            ff            ff, 125 C, 0.665 V
+===================================  ============  ============  ============  ==================
+Supply current in power-down (µA)    0.076         2.21                        4.18
+Mid-level nodes in power-down        0             0                           0
+pd falling to the starve node (ns)   61.9          82.0          44.9
+Supply ramp to the starve node (ns)  57.3          77.9          42.2
+Ring coverage (GHz)                  2.56 to 8.24  1.95 to 6.99  3.32 to 9.22
+Ring coverage before (GHz)           2.56 to 8.23  1.95 to 7.00  3.31 to 9.21
+Band overlap                         12.0%         9.9%          13.6%
+Band overlap before                  12.2%         9.9%          13.6%
+===================================  ============  ============  ============  ==================
+
+- The wake from ``pd`` takes 4.5, 4.1 and 2.7 ns longer than the start from the supply ramp (tt,
+  ss, ff). The controller's bias wait (BIAS_WAIT_CYCLES, 100 ns) covers both, with 18 ns of margin
+  at ss.
+- The ring's coverage edges move by under 0.2% and its smallest overlap by 0.26 points at tt (its
+  nodes carry three more 1-fin drains); vctrl at each N's lock point moves down by 1.0 to 7.4 mV at tt, on the same bands. The filter (40.8, 240 Ohm), divider (no miscount,
+  ring's fastest 8.37 GHz, counter clock skew 13.8 and 20.8 ps), prescaler (20.5 and 14.1 GHz) and
+  pump (spur −59.8 dBc against −59.7 before, nominal offset 0.79 ps as before, window margin
+  26.7 ps against 27.1 ps) read as before at tt.
+- The power-down bench took 0.47 CPU-minutes at ss and 0.44 at the crossing; it is not run at ff
+  or tt in CI, since its rows are at ss.

@@ -6,7 +6,6 @@ from lomswallowpll import spice
 
 START_DECK = "benches/model_start.sp"
 WAKE_DECK = "benches/bias_wake.sp"
-STALL_OPTIONS = ".options method=trap chgtol=1e-16 trtol=3"
 RELEASE_DECK = "benches/ring_release.sp"
 
 RAMP_END = 20e-9
@@ -109,35 +108,17 @@ def start_time(path, ramp_end=RAMP_END):
     return max(start_times(path, ramp_end).values())
 
 
-def run_start(deck, target):
-    """Run a start-up deck; one whose time step collapses is run again with KLU.
-
-    With the power-down devices the supply-ramp run stalled on vdd at 90 ns at ff; KLU ran it
-    through, the starve node settling within 0.3 ns of the cells before (scratch runs)."""
-    try:
-        spice.run(deck, target)
-    except spice.BenchError:
-        if not spice.stalled(target / Path(deck).with_suffix(".log").name):
-            raise
-        text = (spice.ROOT / deck).read_text()
-        if STALL_OPTIONS not in text:
-            raise spice.BenchError(f"{deck}: no '{STALL_OPTIONS}' line to add KLU to")
-        retry = target / f"source_{Path(deck).stem}_klu.sp"
-        retry.write_text(text.replace(STALL_OPTIONS, STALL_OPTIONS + " klu", 1))
-        spice.run(retry, target, name=f"{Path(deck).stem}_klu.sp")
-
-
 def bias_start(folder):
     """Bias and ring start-up time in seconds, from a run folder prepared by spice.prepare."""
     target = spice.subfolder(folder, "start")
-    run_start(START_DECK, target)
+    spice.run(START_DECK, target)
     return start_time(target / "start.txt")
 
 
 def bias_wake(folder):
     """Bias and ring start-up from pd falling, in seconds, each node as in start_times."""
     target = spice.subfolder(folder, "wake")
-    run_start(WAKE_DECK, target)
+    spice.run(WAKE_DECK, target)
     return start_times(target / "wake.txt", PD_FALL)
 
 
@@ -186,7 +167,7 @@ def measure():
         if f".subckt {cell} " not in cells:
             raise spice.BenchError(f"cell {cell} is missing from the netlist")
     target = spice.subfolder(folder, "start")
-    run_start(START_DECK, target)
+    spice.run(START_DECK, target)
     times = start_times(target / "start.txt")
     for label, value in times.items():
         spice.figure(f"{label}_start_ns", value * 1e9)

@@ -2,7 +2,6 @@ from pathlib import Path
 
 import pytest
 
-from lomswallowpll import spice, startup
 from lomswallowpll.spice import BenchError
 from lomswallowpll.startup import release_step, start_time, start_times
 
@@ -68,38 +67,3 @@ def test_release_bad_inputs_fail():
         release_step(CASES / "startup_garbled.txt", CASES / "release_settled.txt", CORNER)
     with pytest.raises(BenchError):
         release_step(CASES / "release_missing.txt", CASES / "release_settled.txt", CORNER)
-
-
-# STALL RETRY
-
-def fake_runs(tmp_path, monkeypatch, stall_text):
-    decks = []
-
-    def run(deck, folder, params=None, timeout=None, name=None):
-        decks.append((Path(deck).read_text(), name))
-        if len(decks) == 1:
-            (Path(folder) / "model_start.log").write_text(stall_text)
-            raise BenchError("ngspice exited 1")
-        return {}
-
-    monkeypatch.setattr(spice, "run", run)
-    return decks
-
-
-def test_stalled_start_reruns_with_klu(tmp_path, monkeypatch):
-    decks = fake_runs(tmp_path, monkeypatch, "doAnalyses: TRAN:  Timestep too small; trouble with node vdd")
-    startup.run_start(startup.START_DECK, tmp_path)
-    assert len(decks) == 2
-    assert startup.STALL_OPTIONS + " klu" in decks[1][0] and decks[1][1] == "model_start_klu.sp"
-
-
-def test_other_failure_is_not_retried(tmp_path, monkeypatch):
-    decks = fake_runs(tmp_path, monkeypatch, "Error: unknown subckt")
-    with pytest.raises(BenchError):
-        startup.run_start(startup.START_DECK, tmp_path)
-    assert len(decks) == 1
-
-
-def test_wake_deck_takes_the_retry_options():
-    for deck in (startup.START_DECK, startup.WAKE_DECK):
-        assert startup.STALL_OPTIONS in (spice.ROOT / deck).read_text()
