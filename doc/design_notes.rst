@@ -1038,9 +1038,10 @@ Failures met:
 
 
 Results (schematic). The power-down bench at 1fd952f; the start-up decks (with KLU) through
-``startup.bias_start`` and ``startup.bias_wake`` by hand on the cells of d2540e6, one run a corner; the ring, filter, divider, prescaler and pump benches at d2540e6, whose
-cells differ from 1fd952f's in device names only. "Before" is the ring bench at 9880bb1 at tt
-(rerun here) and the README's CI run at ss and ff.
+``startup.bias_start`` and ``startup.bias_wake`` by hand on the cells of d2540e6, one run a corner;
+the ring, filter, divider, prescaler and pump benches at d2540e6, whose cells differ from 1fd952f's
+in device names only. "Before" is the ring bench at 9880bb1 at tt (rerun here) and the README's CI
+run at ss and ff.
 
 ===================================  ============  ============  ============  ==================
 Figure                               tt            ss            ff            ff, 125 C, 0.665 V
@@ -1059,9 +1060,10 @@ Band overlap before                  12.2%         9.9%          13.6%
   ss, ff). The controller's bias wait (BIAS_WAIT_CYCLES, 100 ns) covers both, with 18 ns of margin
   at ss.
 - The ring's coverage edges move by under 0.2% and its smallest overlap by 0.26 points at tt (its
-  nodes carry three more 1-fin drains); vctrl at each N's lock point moves down by 1.0 to 7.4 mV at tt, on the same bands. The filter (40.8, 240 Ohm), divider (no miscount,
-  ring's fastest 8.37 GHz, counter clock skew 13.8 and 20.8 ps), prescaler (20.5 and 14.1 GHz) and
-  pump (spur −59.8 dBc against −59.7 before, nominal offset 0.79 ps as before, window margin
-  26.7 ps against 27.1 ps) read as before at tt.
+  nodes carry three more 1-fin drains); vctrl at each N's lock point moves down by 1.0 to 7.4 mV at
+  tt, on the same bands. The filter (40.8, 240 Ohm), divider (no miscount, ring's fastest 8.37 GHz,
+  counter clock skew 13.8 and 20.8 ps), prescaler (20.5 and 14.1 GHz) and pump (spur −59.8 dBc
+  against −59.7 before, nominal offset 0.79 ps as before, window margin 26.7 ps against 27.1 ps)
+  read as before at tt.
 - The power-down bench took 0.47 CPU-minutes at ss and 0.44 at the crossing; it is not run at ff
   or tt in CI, since its rows are at ss.
