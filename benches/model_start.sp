@@ -5,8 +5,9 @@ bias and ring start-up: supply ramped from zero in 20 ns through a source resist
 * trap stalls on vdd near the end of the ramp at ff unless both its charge floor and its
 * truncation tolerance are tightened; a 1 GOhm shunt, 20 pF of decoupling or gear did not
 * hold at every corner. trtol=3 runs in half the time of trtol=1 and moves the start-up by
-* under 1 ns at tt and ss
-.options method=trap chgtol=1e-16 trtol=3
+* under 1 ns at tt and ss. KLU as well: with the power-down devices the run stalled on vdd at
+* 90 ns at ff without it
+.options method=trap chgtol=1e-16 trtol=3 klu
 
 * SUPPLY
 * 10 Ohm of source resistance: pad, bond wire and the regulator's output
@@ -31,9 +32,9 @@ Xlow vss low vdd vss driver
 
 * DEVICES UNDER TEST
 Xbias vdd vss preset nbias pbias vmid low pll_bias
-Xpump vdd vss low high low high high high high high high high nbias pbias vctrl pll_cp
+Xpump vdd vss low high low high high high high high high high nbias pbias vctrl low pll_cp
 Xfilter vdd vss vctrl vmid preset pll_lf
-Xring vdd vss vctrl high high high high high high nbias pbias preset ring pll_vco
+Xring vdd vss vctrl high high high high high high nbias pbias preset ring low pll_vco
 Xbuffer vdd vss ring clk_out pll_outbuf
 Cstub clk_out vss {30f*cscale}
 

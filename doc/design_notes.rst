@@ -1020,3 +1020,91 @@ first two items are design points found in review before the first run.
 - **CPU.** One run read 46 CPU-s on a loaded machine; straight after a run of the bench before the
   modes (19.5 CPU-s), this branch reads 27.4, and the recorded runs 24.7 and 31.3 (the second at a
   load average of 6.4 on 8 cores), within the bench's minute. The plant's steps take over half of it, as before.
+
+Power-down
+----------
+
+Figures here come from ``signoff sim`` runs of the power-down, ring, filter, divider, prescaler
+and pump benches on the schematic, and from hand runs of the bias wake deck
+(``benches/bias_wake.sp``) and of scratch decks cut from them, as each item names them.
+
+``pd`` (active high) is the last port of ``pll_bias``, ``pll_vco``, ``pll_cp`` and ``pll_div``.
+The controller holds ``preset`` high with it, so the filter follows vmid down.
+
+- Bias: the reference's drive, the amplifier's mirror and pbias pulled to vdd; nbias, the tail,
+  the start-up's kick and vmid pulled low; the start-up resistor and the vmid divider cut from the
+  supply; the preset pull-up of vmid (N15) gated off by a NAND with ``pd_b``. nbias held low means
+  the start-up kicks when ``pd`` falls.
+- Ring: the always-on header and footer devices beside the starve mirror take ``pd`` and ``pd_b``
+  on their gates, so each stage loses its supply; a 1-fin pull-down holds each ring node low (an
+  unpowered inverter drives nothing against it). The replica and starve_n are held low; vctrl low
+  holds starve_p at vdd through the control pair.
+- Pump: the balance loop's mirror to vdd and its tail low, so ngate and every sink are off; with
+  pbias at vdd every source is off; source, dump and sink held low.
+- Divider: the ring's output is low, so the divider's clock stops low; with the clock low a TSPC
+  output stage is off both ways, so the prescaler's three outputs and the reload synchroniser's
+  two are held low. The other TSPC nodes then sit at rails.
+- Every new device is 1 fin except the vmid divider's two switches; on the ring nodes and the
+  prescaler's outputs they add only their drain. The power-down devices draw their mismatch from a
+  stream of their own in the pump bench, so the other devices keep their draws.
+
+Failures met:
+
+- **vmid moved by its supply switch (mended).** A 16-fin pmos in series with R3 alone moved vmid
+  from 0.3347 to 0.3290 V at ss (operating points of the bias alone, scratch decks). Fix: a
+  matching nmos in series with R4, sized for equal resistance: with 11 fins vmid reads +0.26,
+  −0.14 and +0.54 mV from the cell before at tt, ss and ff.
+- **A latch at its balanced point in the power-down operating point (mended).** With the shunt
+  raised, the operating point at the ff, 125 C, 0.665 V crossing fell back on gmin stepping and
+  settled the divider's reload flip-flops at mid-supply: 9 mid-level nodes and 20.0 µA, against
+  4.2 µA with the reference at its other level. Nodesets did not hold it, and 500 Newton steps
+  held it for one reference level only. Fix: the deck holds the divider's static flip-flops and
+  latches at a state the divider stops in (``.ic``, from the divider bench's start for N = 24)
+  through the operating point and then releases them for 2 ns; the TSPC outputs and the
+  prescaler's nets are left free, since ``pd`` must hold them.
+- **No operating point in power-down when cold.** At ff (−40 C) the power-down bench's operating
+  point, with its 1e15 Ohm shunt, finds a singular matrix: leakage is too small to give every node
+  a path. The bench is for the hot corners its rows name (ss, and the ff, 125 C crossing). The
+  wake deck uses the usual 1 GOhm shunt, which it needs at ff for the same reason.
+- **Supply-ramp start-up stalled at ff (mended).** With the power-down devices the bias and ring
+  start-up run from the supply ramp (the model bench's) stopped with its time step collapsing on
+  vdd at 89.6 ns at ff, where the cells before ran through (42.5 ns to the starve node). With KLU
+  it ran through: 42.2 ns. A rerun with KLU only after a stall cost the stalled run's 4.7
+  CPU-minutes too. Fix: both start-up decks (supply ramp and wake) run with KLU.
+- **Pump offset search on redrawn seeds (mended).** The new pump devices came before the filter's
+  and the bias's in the pump bench's one stream of mismatch draws, so every seed was a new sample;
+  at tt the search for seed 2 (about −24 ps) did not converge to 0.5 ps in 6 runs. Fix: the
+  power-down devices draw from a third stream, and the other devices keep their draws but for the
+  bias's two preset drivers behind the new NAND.
+
+
+Results (schematic). The power-down bench at 1fd952f; the start-up decks (with KLU) through
+``startup.bias_start`` and ``startup.bias_wake`` by hand on the cells of d2540e6, one run a corner;
+the ring, filter, divider, prescaler and pump benches at d2540e6, whose cells differ from 1fd952f's
+in device names only. "Before" is the ring bench at 9880bb1 at tt (rerun here) and the README's CI
+run at ss and ff.
+
+===================================  ============  ============  ============  ==================
+Figure                               tt            ss            ff            ff, 125 C, 0.665 V
+===================================  ============  ============  ============  ==================
+Supply current in power-down (µA)    0.076         2.21                        4.18
+Mid-level nodes in power-down        0             0                           0
+pd falling to the starve node (ns)   61.9          82.0          44.9
+Supply ramp to the starve node (ns)  57.3          77.9          42.2
+Ring coverage (GHz)                  2.56 to 8.24  1.95 to 6.99  3.32 to 9.22
+Ring coverage before (GHz)           2.56 to 8.23  1.95 to 7.00  3.31 to 9.21
+Band overlap                         12.0%         9.9%          13.6%
+Band overlap before                  12.2%         9.9%          13.6%
+===================================  ============  ============  ============  ==================
+
+- The wake from ``pd`` takes 4.5, 4.1 and 2.7 ns longer than the start from the supply ramp (tt,
+  ss, ff). The controller's bias wait (BIAS_WAIT_CYCLES, 100 ns) covers both, with 18 ns of margin
+  at ss.
+- The ring's coverage edges move by under 0.2% and its smallest overlap by 0.26 points at tt (its
+  nodes carry three more 1-fin drains); vctrl at each N's lock point moves down by 1.0 to 7.4 mV at
+  tt, on the same bands. The filter (40.8, 240 Ohm), divider (no miscount, ring's fastest 8.37 GHz,
+  counter clock skew 13.8 and 20.8 ps), prescaler (20.5 and 14.1 GHz) and pump (spur −59.8 dBc
+  against −59.7 before, nominal offset 0.79 ps as before, window margin 26.7 ps against 27.1 ps)
+  read as before at tt.
+- The power-down bench took 0.47 CPU-minutes at ss and 0.44 at the crossing; it is not run at ff
+  or tt in CI, since its rows are at ss.
