@@ -9,6 +9,12 @@ to the reference; two watchdogs see either clock stop. Reset is active low. It a
 asynchronously, and is released through two flops on ``clk``. Every output is a defined level
 from the moment ``rst_n`` falls.
 
+The controller also sequences the modes. The post-divider's ratio and the bypass pass straight to
+``pll_postdiv``. With the hold bit set (its reset value), ``clk_out`` is held low whenever
+``locked`` is low, and nothing that moves the ring (band, pump code, M, A, ``preset``) changes
+until the post-divider has acknowledged the hold. Power-down stops every block behind the same
+hold and wakes from the stored band.
+
 .. list-table::
    :header-rows: 1
    :widths: 30 70
@@ -16,8 +22,9 @@ from the moment ``rst_n`` falls.
    * - Block
      - Function
    * - ``pll_controller``
-     - Top level and sequencer: start-up, release, retries, N changes, calibrate-all; the
-       reference's Gray count and the reference-loss flag
+     - Top level and sequencer: start-up, release, retries, N changes, calibrate-all, the hold
+       and its acknowledgement, power-down and wake; the reference's Gray count and the
+       reference-loss flag
    * - ``pll_band_search``
      - Binary search over bands 0 to 63, coarse then fine, and the nearest-band decision
    * - ``pll_lock_monitor``
@@ -26,7 +33,7 @@ from the moment ``rst_n`` falls.
    * - ``pll_divider_counter``
      - ``div_out`` domain: Gray-coded edge count, the search flag and the reference watchdog
    * - ``pll_registers``
-     - Register bus, N, control, status, band and pump tables
+     - Register bus, N, control, modes, status, band and pump tables
    * - ``pll_controller_pkg``
      - Constants and pump defaults, generated from the register table in
        ``lomswallowpll/registers.py`` by ``python3 -m lomswallowpll.logic_package``
@@ -86,6 +93,24 @@ Ports
    * - ``cal_fail``
      - out
      - Calibration failed after the retries
+   * - ``post[1:0]``
+     - out
+     - Post-divider ratio code from MODE: 0 ÷1, 1 ÷2, 2 and 3 ÷4
+   * - ``bypass``
+     - out
+     - ``clk_out`` carries ``ref_in``, from MODE
+   * - ``hold``
+     - out
+     - ``clk_out`` held low (below); a flop, high in reset. With the hold bit set it also rises at
+       once, with no clock, when the reference stops
+   * - ``pd``
+     - out
+     - Power-down of bias, ring, pump, divider and post-divider; rises only after ``held`` or the
+       hold's time-out, and ``preset`` is high with it
+   * - ``held``
+     - in
+     - From the post-divider: no ring-derived clock reaches ``clk_out``. High in bypass and in
+       power-down. Asynchronous to ``clk``
 
 Clock domains
 -------------
@@ -113,6 +138,16 @@ Clock domains
 - ``reference_lost`` is a reference-domain flop with an asynchronous set from the ``div_out``
   domain's still detector (below). It clears the lock monitor, and so ``locked``, through the
   monitor's asynchronous reset, with no edge of the stopped clock. Its release is a ``clk`` edge.
+- ``held`` passes two flops on the rising edge of ``clk``. A sample counts only from the second
+  edge after ``hold`` rose, when both flops hold samples taken under the hold, so a ``held`` left
+  high from an earlier hold cannot pass a change.
+- ``hold`` has an asynchronous set from ``reference_lost`` while the hold bit is set, since
+  ``clk`` has stopped when the flag rises. The set ends only at a ``clk`` edge (the flag's release
+  or a write of MODE), where D is already 1, as ``locked`` is low until the search after the
+  return.
+- ``pd`` clears the ``div_out`` domain's watchdog flops asynchronously: ``div_out`` stops in
+  power-down, and the arming would otherwise sit there as it was before power-down until the
+  divider runs again.
 - The flow must declare ``div_out`` as a clock asynchronous to ``clk``.
 
 Normal operation
@@ -132,9 +167,9 @@ Normal operation
   fast, so the code must go up. Six decisions find the boundary between a fast code c and a slow
   code c + 1. A seventh decision runs with the band alternating between c and c + 1 on alternate
   reference cycles, so the ring runs near the mean of the two; a set flag puts the target below
-  the midpoint, and c + 1 is chosen. The first ``SEARCH_COARSE_DECISIONS`` (3) decisions count
-  ``SEARCH_COARSE_EDGES`` (8) edges and the rest ``SEARCH_EDGES`` (32), so seven decisions take
-  3 × 10 + 4 × 34 = 166 periods (0.66 us) against 238 with K = 32 throughout.
+  the midpoint, and c + 1 is chosen. The first ``SEARCH_COARSE_DECISIONS`` (4) decisions count
+  ``SEARCH_COARSE_EDGES`` (10) edges and the rest ``SEARCH_EDGES`` (32), so seven decisions take
+  4 × 12 + 3 × 34 = 150 periods (0.60 us) against 238 with K = 32 throughout.
 - **Coarse decisions.** They choose bits 5 to 3, whose trial bands lie 8 codes or more from the
   boundary unless the target is near a trial band. The reload latency biases a decision of K edges
   by (L/N − 1)/K (below): 1.1% at N = 16 and 0.57% at N = 24 with K = 8 (model bench at tt,
@@ -151,8 +186,8 @@ Normal operation
   ``LOCK_IN_CYCLES`` (R = 24); a cycle outside ±W or a slip of the count starts the run again.
   Since the window is cleared by ``preset`` and updates only when both pulses fire, the run counts
   from the first divider edge after release. A 0.3% error moves the phase by 12 ps a cycle, so it
-  crosses the 2W of the window in 2W / 12 ps cycles, 17 at the widest W expected (100 ps at ss
-  until measured): R = 24 is never reached, and holds up to W = 144 ps. The logic bench reads
+  crosses the 2W of the window in 2W / 12 ps cycles, 18 at the widest W (108.8 ps at ss, pump
+  bench at 895644b): R = 24 is never reached, and holds up to W = 144 ps. The logic bench reads
   ``locked`` 108 to 208 ns after release at the three corners, 288 and 308 ns at the end codes, and
   0.16 to 0.26 us after each N change from a stored band (run below).
 - **Holding lock.** ``locked`` drops after ``LOCK_OUT_CYCLES`` (D = 4) consecutive cycles with
@@ -160,7 +195,7 @@ Normal operation
   the first lock after release, in one cycle or over many. A window drop alone starts nothing:
   the run starts again and ``locked`` returns after R cycles inside ±W. A count loss drops
   ``locked`` and starts a search for the active N. Four cycles of D hold a die whose reading sits
-  four standard deviations off (48 ps against W = 60 ps) with a few ps of jitter, while a lost
+  four standard deviations off (42 to 70 ps against W = 55 to 109 ps) with a few ps of jitter, while a lost
   loop, 0.3% off or more, leaves ±2W within 10 to 20 cycles and drops within D more.
 - **N change.** A write of N drops ``locked`` and loads the stored band, ``icp[N]``, M and A.
   ``preset`` is held for ``PRESET_CYCLES`` (20 ns), and the release follows with ``div_load``.
@@ -170,11 +205,26 @@ Normal operation
 - **Calibrate-all.** Writing the calibrate bit searches N = 16 to 24 in turn with ``preset``
   high and ``locked`` low, stores each band, then changes to the N register's value from its
   stored band. It takes about 6 us.
+- **Held output.** With the hold bit set, ``hold`` is high whenever ``locked`` is low, and rises
+  at the edge at which the sequencer leaves TRACK for a step, one edge before ``locked`` falls.
+  Before any step that changes band, pump code, M, A or ``preset`` (a search, a decision's band,
+  an N change, a retry, a release, power-down), the sequencer waits until ``hold`` is high and its
+  synchronised ``held`` is high, which with the post-divider's turn-off (two periods of its
+  slowest output, 2 ns) and the two flops is ``HOLD_LATENCY_CYCLES`` (3) edges after ``hold``
+  rose; or until ``HOLD_TIMEOUT_CYCLES`` (8) edges have passed, since a stopped ring never turns
+  its enables off. A step due in TRACK, or at the end of a search, that cannot go at once waits
+  in a state of its own (HOLD). ``hold`` falls at the edge at which ``locked`` rises, and the
+  post-divider starts the selected clock on its own falling edge, so the first high time is
+  whole. Through a search and a preset ``hold`` stays high, so each later step goes at once.
+  With the hold bit clear nothing waits, and every sequence keeps the timing above.
+- **Post-divider and bypass.** ``post`` and ``bypass`` pass from MODE to the post-divider, which
+  makes each change glitch-free itself; they do not change the sequence. ``held`` is high in
+  bypass, so a step under the hold never waits on a bypassed output.
 - **Watchdogs.** Both are armed while ``preset`` is low, which is only after a release: never in
-  the bias wait, a search or a preset. The reference watchdog counts divider edges at which the
-  reference's Gray count has not changed; ``REFERENCE_STILL_EDGES`` (4) of them set
-  ``reference_lost``. The feedback watchdog counts reference cycles in which the divider count has
-  not changed; ``FEEDBACK_STILL_CYCLES`` (8) of them set ``feedback_lost``.
+  the bias wait, a search, a preset, power-down or the wake wait. The reference watchdog counts
+  divider edges at which the reference's Gray count has not changed; ``REFERENCE_STILL_EDGES`` (4)
+  of them set ``reference_lost``. The feedback watchdog counts reference cycles in which the
+  divider count has not changed; ``FEEDBACK_STILL_CYCLES`` (8) of them set ``feedback_lost``.
 
 Special cases
 -------------
@@ -244,6 +294,58 @@ Special cases
   N from its stored band at once.
 - **Refused write.** A write of N outside 16 to 24 sets the refused bit in status and changes
   nothing else. The next accepted write of N clears it.
+- **Power-down entry.** Setting the power-down bit leaves any state at once: ``hold`` rises
+  whatever the hold bit, ``locked`` falls at the next edge, a search stops on its present band
+  and a calibrate-all is kept pending for the wake. After ``held`` (or the time-out), ``pd`` and
+  ``preset`` rise together: the filter goes to vmid, the detector is cleared, and the blocks stop.
+  Under a search with the hold bit set the hold is already acknowledged, so ``pd`` rises at the
+  first edge. The watchdogs stay unarmed: ``preset`` is high and TRACK is not reached.
+- **Power-down exit.** Clearing the bit lowers ``pd`` at the next edge, and the controller waits
+  ``WAKE_WAIT_CYCLES`` (25) for the bias, the same wait as at start-up until the start-up from
+  ``pd`` is measured at every corner. It then runs an N change for the N register: the stored band
+  and ``icp[N]`` with ``preset`` for ``PRESET_CYCLES``, and the release with ``div_load``. The
+  release counts as one from a stored band, so a capture time-out runs the recovery search and
+  stores its result before any retry counts; an N with no stored band is searched. A bit cleared
+  before ``pd`` rose wakes the same way, with no ``pd``. Clearing the enable bit in power-down
+  lowers ``pd`` and returns to reset's state.
+- **Reference loss under the hold.** With the hold bit set, ``reference_lost`` sets ``hold`` at
+  once, so the ring's fall to its band's floor is held after the post-divider's turn-off. The
+  search after the return waits for ``held`` as any other step; the post-divider acknowledged in
+  the stop, so it goes at once.
+- **Hold bit set during a sequence.** The hold covers the steps after the edge at which the bit
+  is set. A search already running changes its trial band at its own decisions, so up to one
+  decision of trial band can reach ``clk_out`` before ``held``; the bit is meant to stay set.
+
+Sequences
+---------
+
+Edges are rising edges of the reference (4 ns), counted from the edge at which the sequencer
+takes the request, one edge after the register write. Read from the RTL and seen in the logic
+bench (run below).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Sequence
+     - Edges
+   * - N change from lock, hold bit set
+     - 0: ``hold`` rises; 1: ``locked`` falls; 3: stored band, ``icp[N]``, M and A, ``preset``
+       high (``held`` at the first flop at edge 1); 8: release with ``div_load``; ``hold``
+       falls at the edge at which ``locked`` rises
+   * - N change from lock, hold bit clear
+     - 0: band, ``icp[N]``, M, A and ``preset``; 1: ``locked`` falls; 5: release (as before)
+   * - N change in a relock (already held)
+     - 0: the change; 5: release
+   * - Hold not acknowledged
+     - 0: ``hold`` rises; 8: the change (``HOLD_TIMEOUT_CYCLES``)
+   * - Power-down entry from lock
+     - 0: ``hold`` rises; 1: ``locked`` falls; 3: ``pd`` and ``preset`` (8 on the time-out)
+   * - Power-down entry in a search, hold bit set
+     - 0: ``pd``; the search stops on its band
+   * - Power-down exit
+     - 0: ``pd`` falls; 25: stored band, ``icp[N]``, M and A with ``preset``; 30: release;
+       ``hold`` falls with ``locked``
 
 Register map
 ------------
@@ -269,10 +371,16 @@ Every register is 8 bits. Unused bits read 0.
    * - 0x02
      - STATUS
      - 0x00
-     - read only: bit 0 locked, 1 cal_fail, 2 busy (bias wait, search or preset), 3 refused,
+     - read only: bit 0 locked, 1 cal_fail, 2 busy (bias wait, search, preset, hold wait,
+       power-down or wake), 3 refused,
        4 calibrating, 5 searching, 6 reference_lost, 7 feedback_lost. Bits 6 and 7 are set by
        their watchdogs and held through the search that they start until ``locked`` asserts
        again
+   * - 0x03
+     - MODE
+     - 0x08
+     - bits 1:0 post-divider ratio (0 ÷1, 1 ÷2, 2 and 3 ÷4); bit 2 bypass; bit 3 hold
+       (``clk_out`` held while ``locked`` is low); bit 4 power-down
    * - 0x10 to 0x18
      - BAND for N = 16 to 24
      - 0x20
@@ -288,7 +396,7 @@ tells the host, once it returns, why ``locked`` fell.
 Constants
 ---------
 
-The constants live in the CONTROLLER and LOCK WINDOW AND WATCHDOGS sections of
+The constants live in the CONTROLLER, LOCK WINDOW AND WATCHDOGS and MODES sections of
 ``lomswallowpll/registers.py``, where the model's copy of the controller reads them too.
 ``rtl/pll_controller_pkg.sv`` is generated from them, and a test fails if the committed file
 differs from the generator's output. The window's figures are provisional until the window is
@@ -305,20 +413,22 @@ measured over mismatch seeds at every corner.
      - 32
      - K of the fine decisions and the nearest-band decision
    * - ``SEARCH_COARSE_DECISIONS``, ``SEARCH_COARSE_EDGES``
-     - 3, 8
+     - 4, 10
      - The first decisions and their K
-   * - ``WINDOW_PS``
-     - 60
-     - W of the detector at tt (not in the RTL); ``lock_window_wide`` reads 2W
+   * - ``WINDOW_BY_CORNER``
+     - 76.7, 108.8, 54.8
+     - W of the detector at tt, ss and ff (pump bench at 895644b, schematic; not in the RTL), with
+       the mean and standard deviation of its reading at lock over ten mismatch seeds;
+       ``lock_window_wide`` reads 2W
    * - ``WINDOW_WIDEST_PS``
-     - 100
-     - W at ss, the widest corner, until measured; sets R
+     - 108.8
+     - W at ss, the widest corner; sets R
    * - ``WINDOW_SIGMA_PS``
-     - 12
-     - Spread of the window's reading at lock over mismatch seeds, until measured
+     - 16.31
+     - The largest spread of the reading at lock, at ss
    * - ``LOCK_IN_CYCLES``
      - 24
-     - R, in-window cycles with no slip for ``locked``; over 2 × 100 / 12 = 17
+     - R, in-window cycles with no slip for ``locked``; over 2 × 108.8 / 12 = 18
    * - ``LOCK_OUT_CYCLES``
      - 4
      - D, cycles outside ±2W that drop ``locked``
@@ -352,6 +462,15 @@ measured over mismatch seeds at every corner.
    * - ``DEFAULT_DIVISOR``, ``RESET_BAND``
      - 16, 32
      - Reset values
+   * - ``HOLD_LATENCY_CYCLES``
+     - 3
+     - Edges from ``hold`` rising to a step on ``held``: the post-divider's turn-off and two flops
+   * - ``HOLD_TIMEOUT_CYCLES``
+     - 8
+     - Edges from ``hold`` rising to a step with no ``held``
+   * - ``WAKE_WAIT_CYCLES``
+     - 25
+     - Bias wait after ``pd`` falls; the start-up wait until measured from ``pd``
 
 Verification
 ------------
@@ -377,11 +496,32 @@ returns, for 45% of the last edge spacing.
   offset and the case's reading offset (and, where a case asks, a few ps of noise). At the later
   edge of each pair it sets ``lock_window`` to abs(reading) ≤ W and ``lock_window_wide`` to
   abs(reading) ≤ 2W; a cycle with no pair leaves them, and ``preset`` clears them. W is
-  ``WINDOW_PS`` at tt and ff and ``WINDOW_WIDEST_PS`` at ss.
+  the corner's entry of ``WINDOW_BY_CORNER``.
 - **Stops.** A stopped reference stops ``clk`` (high or low) while the plant runs on with no
   reference edge, and ``clk`` starts again on its grid. A stopped ``div_out`` drives no edge and no
   window change while the plant runs on. The plant's filter has no rails, so the harness holds
   vctrl and the R–C1 junction between 0 and vdd after each period, as the pump cannot pass them.
+- **Post-divider.** The harness keeps the post-divider's ring path: it turns off
+  ``TURN_OFF_CYCLES`` (2) periods of the divided ring after ``hold`` or ``bypass`` rises, where
+  ``held`` rises; at once in power-down; and it turns on, with ``held`` falling, when ``hold``,
+  ``bypass`` and ``pd`` are all low. A ring under 10 MHz turns nothing off, and a case can make
+  the ring path never acknowledge, as a stopped ring. The path starts off, as its flops start
+  cleared. At each reference edge the harness records which clock reaches ``clk_out`` (the ring
+  with its band, N and ratio, the reference, or nothing).
+- **Power-down.** While ``pd`` is high the plant's bias is 0, so the ring and ``div_out`` stop;
+  when it falls the bias starts again as from a supply ramp, settling in the corner's bias
+  start-up time.
+
+Three checks run in every case, whatever its sequence:
+
+- with the hold bit set or in power-down, every change of band, pump code, M, A, ``preset`` or
+  ``pd`` comes with ``hold`` high for three edges and ``held`` high at the first synchroniser flop
+  two edges before, or with ``hold`` high for ``HOLD_TIMEOUT_CYCLES``;
+- with the hold bit set, no reference cycle in which the ring reaches ``clk_out`` runs on
+  outputs other than those of the last cycle with ``locked`` high, nor with ``preset`` high: no
+  trial band, no changed band or N, no preset loop;
+- neither watchdog is armed (the ``div_out`` domain's arming flop or the monitor's track) while
+  ``pd`` is high or in the wake wait.
 
 Every search in every case is checked decision by decision: the bench counts the plant's divider
 edges after each load against the decision's K and compares the controller's next band with what
@@ -493,11 +633,58 @@ checked as far as it went and kept apart, so it never merges into the next searc
        (over 8 cycles): neither watchdog fires, STATUS bits 6 and 7 read 0, one search, ``locked``
    * - ``offset_die_tt``, ``offset_die_ff``
      - tt, ff
-     - The window reading 4σ off (+48 ps at tt, −48 ps at ff, ``WINDOW_SIGMA_PS`` = 12) with 2 ps
+     - The window reading 4σ off (the corner's mean plus or minus four of its standard deviations, ``WINDOW_BY_CORNER``) with 2 ps
        of jitter: ``locked`` after power-up and after an N change, and held for 500 cycles each
+   * - ``held_divisor_change``
+     - tt
+     - Hold bit set, N changed from lock: ``hold`` rises at the edge that takes the write, the
+       change comes 3 edges later on ``held``, ``hold`` falls at the edge at which ``locked``
+       rises
+   * - ``held_divisor_in_relock``
+     - tt
+     - N changed again in the relock, under an acknowledged hold: the change at the next edge,
+       no new rise of ``hold``, the release on the stored band
+   * - ``unheld_divisor_change``
+     - tt
+     - Hold bit cleared: ``hold`` low, the N change at the edge after the write as before, no rise
+       of ``hold``, and the relocking ring at ``clk_out`` (so the check of ring cycles has
+       something to find)
+   * - ``hold_timeout``
+     - tt
+     - A ring path that never acknowledges: the N change comes ``HOLD_TIMEOUT_CYCLES`` edges
+       after ``hold`` rises, then ``locked``
+   * - ``power_down_in_search``
+     - tt
+     - Power-down at the third decision of the first search: ``pd`` at the next edge with the
+       search's band kept, ``div_out`` stopped for 2 us, the search cut short; the wake finds no
+       stored band and searches after ``WAKE_WAIT_CYCLES``, ``locked``
+   * - ``bypass_in_relock``
+     - tt
+     - Bypass set in a relock from a stored band: the reference at ``clk_out``, no ring cycle
+       there, the relock as before and ``held`` high; an N change in bypass goes 3 edges after
+       ``hold``; bypass cleared after lock: the ring on the new band; ``post`` through 1, 2, 3
+       and 0: the ring divided by 2, 4, 4 and 1, nothing else changed
+   * - ``power_down_watchdogs``
+     - ss
+     - Lock at N = 24 after a search, 4 us of power-down: neither watchdog armed or set, STATUS
+       bits 6 and 7 read 0; the wake releases on the stored band after the wake wait and preset,
+       with no search, ``locked``
+   * - ``wake_stale``
+     - tt
+     - The ring 10% slower in power-down, the stored band for N = 24 out of reach: the stale
+       release, the capture time-out, one recovery search, its band stored, ``locked``, no
+       ``cal_fail``
+   * - ``reference_lost_held``, ``reference_lost_in_relock``
+     - tt
+     - Hold bit set, the reference stopped for 2 us after lock: ``hold`` high no later than
+       ``reference_lost``, then the return as in ``reference_stopped``, ``hold`` falling with
+       ``locked``; then stopped in a relock: ``hold`` high throughout, the same return
 
 Every case also checks that M and A never change in the period before a load, that each release
 carries the pump code of its N, and that no watchdog fires outside the cases that stop a clock.
+Every case runs with the hold bit at its reset value, set, unless it says otherwise, so the three
+checks of the hold cover every earlier sequence too (searches, retries, losses, stale bands,
+interruptions, stops).
 The reset test holds ``rst_n`` low from time 0, samples every output bit at 1 ns and at two
 rising edges in reset and three after it, and counts the bits ever unknown.
 
@@ -508,17 +695,19 @@ rising edges in reset and three after it, and counts the bits ever unknown.
    * - Run
      - Result
      - CPU
-   * - ``signoff sim signoff/lomswallowpll.toml logic --corner tt -j 1`` at 428e559, tables of
-       e7a5aa2
-     - ``failures = 0`` of 660 checks, ``reset_unknowns = 0`` of 29 bits
-     - 25.7 s (``/usr/bin/time``, the whole command)
-   * - The logic bench at 428e559 with ``tests/faults/fault_logic.patch`` applied, in a scratch
-       clone
+   * - ``signoff sim signoff/lomswallowpll.toml logic -j 1`` at ac7ab55, tables of e7a5aa2
+     - ``failures = 0`` of 948 checks, ``reset_unknowns = 0`` of 34 bits
+     - 31.3 s (the bench's ``cpu_s``), 32.7 s the whole command (``time``), with the machine's
+       load average at 6.4 on 8 cores; 24.7 s at a494755 (942 checks) on a quieter machine
+   * - The logic bench at a494755 with ``tests/faults/fault_logic.patch`` applied, in a scratch
+       copy
      - caught: 4 failures (``pinned_slow``, ``held_lock``)
-     - 26.0 s
+     - 29.6 s
    * - ``yosys -m slang -p "read_slang rtl/*.sv --top pll_controller; synth -top pll_controller"``
-     - 2223 generic cells, 349 of them flip-flops (26 on the falling edge, one with an
-       asynchronous set and no reset), no latch
+       at a494755
+     - 2764 generic cells, 371 of them flip-flops (26 on the falling edge, ``reference_lost``
+       with an asynchronous set and no reset, ``hold`` with one asynchronous set for reset and
+       reference loss), no latch
      - 3 s
 
 Figures from that run: ``locked`` 0.91, 0.88 and 0.98 us after power-up at tt, ss and ff (search
@@ -527,6 +716,20 @@ Figures from that run: ``locked`` 0.91, 0.88 and 0.98 us after power-up at tt, s
 reading at lock 48.2 and −47.8 ps on the 4σ dies; ``locked`` 0.79 to 0.82 us after the reference
 returns; at most 4 still cycles of the feedback watchdog and 1 still edge of the reference
 watchdog with both clocks running.
+
+The same cases ran at 9880bb1, before the modes, on the same tables with 660 checks and 19.5 CPU-s
+(scratch copy, one core; this branch read 27.4 CPU-s run straight after it the same way). With the
+hold bit set the figures that do not include an N change from lock are unchanged to the ns; the
+relocks of ``stored_changes`` take 160 to 256 ns from the write (148 to 244 before), 12 ns more,
+the hold's three edges, and those of the 4σ dies 156 and 288 ns (144 and 268), where the window's
+noise draws also fall on other cycles. The modes' cases read (run above): an N change from lock 4
+edges after the write with the hold bit set and 1 with it clear; 8 edges from ``hold`` to the
+change when the hold is never acknowledged; ``pd`` 4 edges after the write from lock and 1 in a
+search; a wake from the stored band at ss 232 ns from the write to ``locked`` (100 ns of wake
+wait); a wake with no stored band 0.85 us to ``locked``, as a cold start; a stale band 1.99 us,
+through the capture time-out and the recovery search; ``hold`` high 32 ns after the reference's
+last edge at lock at tt, with ``reference_lost``, and 8 ns after it on band 63 at ss, where
+``locked`` fell on the window first. The figures of ac7ab55 and a494755 agree.
 
 The fault ``fault_logic`` judges each cycle's move of the count alone instead of the count since
 lock. A drift of one edge in many cycles then never drops ``locked``, nor starts a search, and the
@@ -549,7 +752,13 @@ ring's top frequency at ff over N = 16) as two clocks. The crossings:
 - ``lock_window`` and ``lock_window_wide``: inputs on ``clk`` with no delay outside, into flops on
   the falling edge.
 
+- ``held``: an input on ``clk`` with no delay outside, into the first flop of its synchroniser;
+  ``post``, ``bypass``, ``hold`` and ``pd`` as the other outputs into the blocks.
+
 The routed design is timed at the slow and the fast corner, each alone with 5% derates. A run of
-``signoff sim signoff/lomswallowpll.toml flow -j 1`` at e76c63e, alone, met both: setup slack
-0.318 ns (slow), hold slack 0.014 ns (fast), no DRC or antenna violation, 3,480 instances, 20.7
+``signoff sim signoff/lomswallowpll.toml flow -j 2`` at 1c24aa6 (the RTL of a494755 but for a
+comment), beside other work on the machine, met both: setup slack 0.371 ns (slow), hold slack
+0.0097 ns (fast; 0.0189 ns slow), no DRC, antenna or electrical violation, 3,944 instances and
+440 um² at 33% utilisation, 22.97 CPU-minutes (the bench's ``cpu_minutes``; 13.6 minutes of wall
+time). Before the modes, at e76c63e alone: 0.318 ns, 0.014 ns, 3,480 instances, 20.7
 CPU-minutes. The README's *Controller flow* part gives the constraints and the result.

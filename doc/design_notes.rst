@@ -1026,3 +1026,132 @@ corner at a time on one core), with the hold bit set and its three edges of late
   run); reltol 3e-3 without the floor takes 49 and reads 0.4 ns sooner. With the supply readings
   (two ring runs of one band) and the model's new sequences, the bench gains about 1 CPU-minute a
   corner against the half minute set for it.
+
+Controller modes
+----------------
+
+The held output, bypass, the post-divider's ratio and power-down in the controller, and the
+logic bench's post-divider and power-down (logic bench runs on one core at 74c94e5 to a494755,
+tables of e7a5aa2). No check of the RTL failed once the bench's own faults below were mended; the
+first two items are design points found in review before the first run.
+
+- **Arming frozen through power-down.** The reference watchdog's arming crosses into the
+  ``div_out`` domain through two flops, and ``div_out`` stops in power-down: entered from lock,
+  the flops would keep the loop's arming through power-down and count the first divider edges of
+  the wake with it. Fix: ``pd`` clears those flops asynchronously, under the constraint that
+  already bounds the domain's other clears.
+- **Hold and locked at one edge.** A ``hold`` made of the hold bit and ``locked`` in gates can
+  glitch when a write of the bit or ``pd`` meets a change of ``locked`` at one edge, and an N
+  change taken at the edge at which ``locked`` rises would change the band with the output
+  running. Fix: ``hold`` is a flop whose D is the lock monitor's next ``locked``, forced high at
+  the edge at which the sequencer leaves TRACK; so it falls at the edge at which ``locked`` rises
+  and rises one edge before ``locked`` falls.
+- **The bench's wait check read held in place of the hold bit.** It checked a change only when
+  ``held`` was already high, so a change before ``held`` could not fail it; found when the
+  time-out case recorded no change at all. Fix: the check reads whether the hold is wanted, and
+  tests give it six histories, early changes and stale ``held`` among them.
+- **A fresh reset compared with the last plant.** A case that resets twice compared its new
+  plant's first outputs with the old plant's last and read a change before ``held``. Fix: reset
+  forgets the outputs and the hold's history.
+- **Hold set in a stopped reference.** The harness takes no sample while ``clk`` is stopped, so a
+  hold set by ``reference_lost`` looked as if it rose at the first edge after the return, and the
+  search three edges after it read as two edges early. Fix: the last sample before the return
+  carries the hold.
+- **Watchdog check in the power-down entry.** The check first covered the entry, where the loop is
+  still released and armed until ``pd`` rises. Fix: it covers ``pd`` high and the wake wait.
+- **Time-out case left a stuck ring path on.** The case that never acknowledges the hold let the
+  ring path run again with ``preset`` high. Fix: the path stays stuck until ``locked``.
+- **Fault patch context.** The logic fault's patch finds its place by the lock monitor's section
+  comment, which the next-``locked`` term had renamed, so the patch no longer applied. Fix: the
+  comment stays; the patched bench still fails 4 checks in ``pinned_slow`` and ``held_lock``.
+- **CPU.** One run read 46 CPU-s on a loaded machine; straight after a run of the bench before the
+  modes (19.5 CPU-s), this branch reads 27.4, and the recorded runs 24.7 and 31.3 (the second at a
+  load average of 6.4 on 8 cores), within the bench's minute. The plant's steps take over half of it, as before.
+
+Power-down
+----------
+
+Figures here come from ``signoff sim`` runs of the power-down, ring, filter, divider, prescaler
+and pump benches on the schematic, and from hand runs of the bias wake deck
+(``benches/bias_wake.sp``) and of scratch decks cut from them, as each item names them.
+
+``pd`` (active high) is the last port of ``pll_bias``, ``pll_vco``, ``pll_cp`` and ``pll_div``.
+The controller holds ``preset`` high with it, so the filter follows vmid down.
+
+- Bias: the reference's drive, the amplifier's mirror and pbias pulled to vdd; nbias, the tail,
+  the start-up's kick and vmid pulled low; the start-up resistor and the vmid divider cut from the
+  supply; the preset pull-up of vmid (N15) gated off by a NAND with ``pd_b``. nbias held low means
+  the start-up kicks when ``pd`` falls.
+- Ring: the always-on header and footer devices beside the starve mirror take ``pd`` and ``pd_b``
+  on their gates, so each stage loses its supply; a 1-fin pull-down holds each ring node low (an
+  unpowered inverter drives nothing against it). The replica and starve_n are held low; vctrl low
+  holds starve_p at vdd through the control pair.
+- Pump: the balance loop's mirror to vdd and its tail low, so ngate and every sink are off; with
+  pbias at vdd every source is off; source, dump and sink held low.
+- Divider: the ring's output is low, so the divider's clock stops low; with the clock low a TSPC
+  output stage is off both ways, so the prescaler's three outputs and the reload synchroniser's
+  two are held low. The other TSPC nodes then sit at rails.
+- Every new device is 1 fin except the vmid divider's two switches; on the ring nodes and the
+  prescaler's outputs they add only their drain. The power-down devices draw their mismatch from a
+  stream of their own in the pump bench, so the other devices keep their draws.
+
+Failures met:
+
+- **vmid moved by its supply switch (mended).** A 16-fin pmos in series with R3 alone moved vmid
+  from 0.3347 to 0.3290 V at ss (operating points of the bias alone, scratch decks). Fix: a
+  matching nmos in series with R4, sized for equal resistance: with 11 fins vmid reads +0.26,
+  −0.14 and +0.54 mV from the cell before at tt, ss and ff.
+- **A latch at its balanced point in the power-down operating point (mended).** With the shunt
+  raised, the operating point at the ff, 125 C, 0.665 V crossing fell back on gmin stepping and
+  settled the divider's reload flip-flops at mid-supply: 9 mid-level nodes and 20.0 µA, against
+  4.2 µA with the reference at its other level. Nodesets did not hold it, and 500 Newton steps
+  held it for one reference level only. Fix: the deck holds the divider's static flip-flops and
+  latches at a state the divider stops in (``.ic``, from the divider bench's start for N = 24)
+  through the operating point and then releases them for 2 ns; the TSPC outputs and the
+  prescaler's nets are left free, since ``pd`` must hold them.
+- **No operating point in power-down when cold.** At ff (−40 C) the power-down bench's operating
+  point, with its 1e15 Ohm shunt, finds a singular matrix: leakage is too small to give every node
+  a path. The bench is for the hot corners its rows name (ss, and the ff, 125 C crossing). The
+  wake deck uses the usual 1 GOhm shunt, which it needs at ff for the same reason.
+- **Supply-ramp start-up stalled at ff (mended).** With the power-down devices the bias and ring
+  start-up run from the supply ramp (the model bench's) stopped with its time step collapsing on
+  vdd at 89.6 ns at ff, where the cells before ran through (42.5 ns to the starve node). With KLU
+  it ran through: 42.2 ns. A rerun with KLU only after a stall cost the stalled run's 4.7
+  CPU-minutes too. Fix: both start-up decks (supply ramp and wake) run with KLU.
+- **Pump offset search on redrawn seeds (mended).** The new pump devices came before the filter's
+  and the bias's in the pump bench's one stream of mismatch draws, so every seed was a new sample;
+  at tt the search for seed 2 (about −24 ps) did not converge to 0.5 ps in 6 runs. Fix: the
+  power-down devices draw from a third stream, and the other devices keep their draws but for the
+  bias's two preset drivers behind the new NAND.
+
+
+Results (schematic). The power-down bench at 1fd952f; the start-up decks (with KLU) through
+``startup.bias_start`` and ``startup.bias_wake`` by hand on the cells of d2540e6, one run a corner;
+the ring, filter, divider, prescaler and pump benches at d2540e6, whose cells differ from 1fd952f's
+in device names only. "Before" is the ring bench at 9880bb1 at tt (rerun here) and the README's CI
+run at ss and ff.
+
+===================================  ============  ============  ============  ==================
+Figure                               tt            ss            ff            ff, 125 C, 0.665 V
+===================================  ============  ============  ============  ==================
+Supply current in power-down (µA)    0.076         2.21                        4.18
+Mid-level nodes in power-down        0             0                           0
+pd falling to the starve node (ns)   61.9          82.0          44.9
+Supply ramp to the starve node (ns)  57.3          77.9          42.2
+Ring coverage (GHz)                  2.56 to 8.24  1.95 to 6.99  3.32 to 9.22
+Ring coverage before (GHz)           2.56 to 8.23  1.95 to 7.00  3.31 to 9.21
+Band overlap                         12.0%         9.9%          13.6%
+Band overlap before                  12.2%         9.9%          13.6%
+===================================  ============  ============  ============  ==================
+
+- The wake from ``pd`` takes 4.5, 4.1 and 2.7 ns longer than the start from the supply ramp (tt,
+  ss, ff). The controller's bias wait (BIAS_WAIT_CYCLES, 100 ns) covers both, with 18 ns of margin
+  at ss.
+- The ring's coverage edges move by under 0.2% and its smallest overlap by 0.26 points at tt (its
+  nodes carry three more 1-fin drains); vctrl at each N's lock point moves down by 1.0 to 7.4 mV at
+  tt, on the same bands. The filter (40.8, 240 Ohm), divider (no miscount, ring's fastest 8.37 GHz,
+  counter clock skew 13.8 and 20.8 ps), prescaler (20.5 and 14.1 GHz) and pump (spur −59.8 dBc
+  against −59.7 before, nominal offset 0.79 ps as before, window margin 26.7 ps against 27.1 ps)
+  read as before at tt.
+- The power-down bench took 0.47 CPU-minutes at ss and 0.44 at the crossing; it is not run at ff
+  or tt in CI, since its rows are at ss.

@@ -375,7 +375,7 @@ def characterise(folder, corner):
         latency = pool.submit(load_latency, folder)
         preset = pool.submit(preset_tau, folder)
         start = pool.submit(startup.bias_start, folder)
-        wake = pool.submit(startup.wake_start, folder)
+        wake = pool.submit(startup.bias_wake, folder)
         opening = pool.submit(startup.ring_release, folder)
 
         centre, vmid = sweep.result()
@@ -407,7 +407,7 @@ def characterise(folder, corner):
         offset, _, _, (_, lock_run) = offset.result()
         preset = preset.result()
         start = start.result()
-        wake = wake.result()
+        wake = max(wake.result().values())
         opening = opening.result()
         readings = readings.result()
 

@@ -5,16 +5,11 @@ import numpy
 from lomswallowpll import spice
 
 START_DECK = "benches/model_start.sp"
-# trap stalls on vdd at ff unless its charge floor and truncation tolerance are tightened; since
-# the bias's power-down, the supply-ramp run stalls at ff near 100 ns even so, and runs at trtol=1
-# (6.1 CPU-minutes against 5.0 with gear, hand runs)
-START_METHODS = (".options method=trap chgtol=1e-16 trtol=3", ".options method=trap chgtol=1e-16 trtol=1")
-WAKE_METHODS = (".options method=trap trtol=3 reltol=3e-3",) + START_METHODS
-WAKE_DECK = "benches/model_wake.sp"
-PD_FALL = 10e-9  # pd's fall in the wake deck
+WAKE_DECK = "benches/bias_wake.sp"
 RELEASE_DECK = "benches/ring_release.sp"
 
 RAMP_END = 20e-9
+PD_FALL = 20e-9  # in the wake deck, where the start deck's ramp ends
 SETTLE = 0.01  # of the final value, for nbias, pbias and vmid
 # 1 mV on the starve node is about 0.6% of ring frequency at Kv/f 0.5 /V, a quarter of a band step
 STARVE_SETTLE = 1e-3
@@ -113,29 +108,18 @@ def start_time(path, ramp_end=RAMP_END):
     return max(start_times(path, ramp_end).values())
 
 
-def run_methods(deck, target, methods):
-    """Run deck with each integration setting in turn while the time step collapses."""
-    for options in methods:
-        (Path(target) / "integration.spice").write_text(options + "\n")
-        try:
-            return spice.run(deck, target)
-        except spice.BenchError:
-            if options == methods[-1] or not spice.stalled(Path(target) / Path(deck).with_suffix(".log").name):
-                raise
-
-
 def bias_start(folder):
     """Bias and ring start-up time in seconds, from a run folder prepared by spice.prepare."""
     target = spice.subfolder(folder, "start")
-    run_methods(START_DECK, target, START_METHODS)
+    spice.run(START_DECK, target)
     return start_time(target / "start.txt")
 
 
-def wake_start(folder):
-    """Bias and ring start-up time in seconds from pd falling, the supply up."""
+def bias_wake(folder):
+    """Bias and ring start-up from pd falling, in seconds, each node as in start_times."""
     target = spice.subfolder(folder, "wake")
-    run_methods(WAKE_DECK, target, WAKE_METHODS)
-    return start_time(target / "wake.txt", PD_FALL)
+    spice.run(WAKE_DECK, target)
+    return start_times(target / "wake.txt", PD_FALL)
 
 
 # RELEASE
@@ -183,7 +167,7 @@ def measure():
         if f".subckt {cell} " not in cells:
             raise spice.BenchError(f"cell {cell} is missing from the netlist")
     target = spice.subfolder(folder, "start")
-    run_methods(START_DECK, target, START_METHODS)
+    spice.run(START_DECK, target)
     times = start_times(target / "start.txt")
     for label, value in times.items():
         spice.figure(f"{label}_start_ns", value * 1e9)

@@ -1,11 +1,11 @@
-bias and ring start-up from pd: the supply up, pd falling at 10 ns
+bias and ring start-up from power-down: pd falls with the supply steady
 .include header.spice
 .include cells.spice
 .include params.spice
-* trap at reltol 3e-3 and no charge floor reads the starve node 0.4 ns sooner than the supply-ramp
-* run's options, in 49 CPU-s against 108 (tt, hand runs); it stalls on vdd at ff, where the
-* supply-ramp run's options follow (startup.py)
-.include integration.spice
+* as the supply-ramp deck: trap with the charge floor and truncation tolerance tightened, and KLU.
+* The 1 GOhm shunt gives the power-down operating point a DC path: at ff, -40 C leakage alone left
+* its matrix singular
+.options method=trap chgtol=1e-16 trtol=3 klu rshunt=1e9
 
 * SUPPLY
 * 10 Ohm of source resistance: pad, bond wire and the regulator's output
@@ -23,21 +23,22 @@ Nn2 out mid vss vss nmos_rvt l=20n nfin=4
 
 * STATIC INPUTS
 * preset high and the steering idle, as the controller holds them through power-down and the
-* wake wait; band 63, as in the supply-ramp run
+* wake wait; band 63, the slowest, as in the supply-ramp deck
 Xpreset vdd preset vdd vss driver
 Xhigh vdd high vdd vss driver
 Xlow vss low vdd vss driver
-* pd high from the start and falling at 10 ns: the operating point with pd high does not converge
-* (the pump's and ring's mirrors carry no current), so every node starts from zero with the supply
-* up; the bias sits in power-down within 2 ns
-Vpd pd_source 0 pwl(0 {vdd} 10n {vdd} 10.05n 0)
+
+* POWER-DOWN
+* high through the operating point, falling at 20 ns as the controller clears it, where the
+* supply-ramp deck's ramp ends, so that both are read from the same time
+Vpd pd_source 0 pwl(0 {vdd} 20n {vdd} 20.015n 0)
 Xpd pd_source pd vdd vss driver
 
 * DEVICES UNDER TEST
 Xbias vdd vss preset nbias pbias vmid pd pll_bias
-Xpump vdd vss low high low high high high high high high high nbias pbias vctrl pll_cp
+Xpump vdd vss low high low high high high high high high high nbias pbias vctrl pd pll_cp
 Xfilter vdd vss vctrl vmid preset pll_lf
-Xring vdd vss vctrl high high high high high high nbias pbias preset ring pll_vco
+Xring vdd vss vctrl high high high high high high nbias pbias preset ring pd pll_vco
 Xbuffer vdd vss ring clk_out pll_outbuf
 Cstub clk_out vss {30f*cscale}
 
@@ -54,9 +55,8 @@ Cwire_ring ring vss 0.15f
 Cwire_clk_out clk_out vss 0.15f
 
 .control
-* stop at the end of the controller's wake wait, 100 ns after pd falls; the last 10 ns must hold
-* still or the bench fails
-tran 20p 110n 0 10p uic
+* from the power-down operating point; 100 ns after pd falls, as the supply-ramp run's window
+tran 20p 120n 0 10p
 set wr_singlescale
 wrdata wake.txt v(nbias) v(pbias) v(vmid) v(vdd) v(xring.starve_p) v(xring.bias_ring) v(ring)
 .endc
