@@ -1008,24 +1008,22 @@ corner at a time on one core), with the hold bit set and its three edges of late
   whole 200 ps before it finds the divider edge that ends the pulse. Fix: the peak takes only
   substeps that run whole, the start of the cut one, the state at the edge, and a whole substep's
   end while a pulse runs; a steady lock now reads 0.000% (test).
-- **The operating point with pd high does not converge.** With the bias off, the pump's and the
-  ring's mirrors carry no current and the matrix is singular (the pump's dummy node first). Fix:
-  the wake deck starts every node from zero with the supply up and ``pd`` high; the bias sits in
-  power-down within 2 ns, and ``pd`` falls at 10 ns. The start-up from ``pd`` reads 60.4, 81.7 and
-  44.9 ns at tt, ss and ff, against 57.7, 77.9 and 42.5 ns from the supply ramp, all inside the
-  100 ns wake wait (18 ns to spare at ss).
-- **The supply-ramp run stalls at ff since the bias's power-down.** Trap at chgtol 1e-16 and
-  trtol 3 stops with the time step too small on vdd at 99.9 ns (singular-matrix warnings at the
-  pump's dummy node before it); on the bias before the power-down it ran. Trtol 1 runs in 6.1
-  CPU-minutes and gear in 5.0 (hand runs at ff). Fix for now: both start-up decks rerun at the
-  next setting where the step collapses (the wake deck stalls at ff at reltol 3e-3 and runs with
-  the supply-ramp run's options). The bench took 18.9 CPU-minutes at ff, against the
-  architecture's 10; not mended.
-- **The wake deck is over the CPU it was given.** The ring runs through most of the 100 ns, about
-  1 CPU-s a nanosecond at reltol 1e-3 with the supply-ramp run's charge floor (108 CPU-s, tt, hand
-  run); reltol 3e-3 without the floor takes 49 and reads 0.4 ns sooner. With the supply readings
-  (two ring runs of one band) and the model's new sequences, the bench gains about 1 CPU-minute a
-  corner against the half minute set for it.
+- **The operating point with pd high did not converge** with only the bias powered down (the
+  pump's and ring's mirrors carry no current; singular matrix at the pump's dummy node). The deck
+  of these runs started every node from zero with ``pd`` high and let it fall at 10 ns: the
+  start-up from ``pd`` read 60.4, 81.7 and 44.9 ns at tt, ss and ff, against 57.7, 77.9 and
+  42.5 ns from the supply ramp, all inside the 100 ns wake wait (18 ns to spare at ss). The model
+  bench now takes the shared wake run, with ``pd`` on every block and a 1 GOhm shunt.
+- **The supply-ramp run stalled at ff on the bias's power-down.** Trap at chgtol 1e-16 and trtol 3
+  stopped with the time step too small on vdd at 99.9 ns; trtol 1 ran in 6.1 CPU-minutes and gear
+  in 5.0 (hand runs). The ff run above reran at trtol 1 and took 18.9 CPU-minutes, against the
+  architecture's 10. Mended with KLU in both start-up decks (power-down, below); the merged
+  bench is run again at tt only.
+- **The new runs are over the CPU given to them.** The ring runs through most of the wake run's
+  100 ns, about 1 CPU-s a nanosecond at reltol 1e-3 with the charge floor (108 CPU-s, tt, hand
+  run; 49 at reltol 3e-3 without the floor, 0.4 ns sooner). With the supply readings (two ring
+  runs of one band) and the model's new sequences, the bench gained about 1 CPU-minute a corner
+  at tt against the half minute set for it.
 
 Controller modes
 ----------------

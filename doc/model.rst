@@ -53,19 +53,12 @@ Every run uses the corner's header and netlist. None is shared with another benc
    * - Bias start-up
      - the start-up module's supply-ramp run (``benches/model_start.sp``), at the ring's starve
        node, stopped 100 ns after the ramp, where the controller's bias wait ends; the bench fails
-       unless the starve node holds still over its last 10 ns. Since the bias's power-down the run
-       stalls on vdd at ff near 100 ns and reruns at trtol=1 (6.1 CPU-minutes alone, hand run;
-       gear took 5.0 and was not tried at the other corners)
+       unless the starve node holds still over its last 10 ns
    * - Bias start-up from ``pd``
-     - ``benches/model_wake.sp`` (``startup.wake_start``), a variant of the supply-ramp run: the
-       supply up from the start, ``pd`` on the bias high and falling at 10 ns, ``preset`` high,
-       read at the ring's starve node as above up to 100 ns after the fall, the end of the wake
-       wait. Every node starts from zero (the operating point with ``pd`` high does not converge,
-       the pump's and ring's mirrors carrying no current); the bias sits in power-down within 2 ns.
-       Trap at reltol 3e-3 with no charge floor: the supply-ramp run's options read the starve
-       node 0.4 ns later in 108 against 49 CPU-s (tt, hand runs). At ff it stalls on vdd and
-       reruns with the supply-ramp run's options, then at trtol=1. The ring, pump and divider have
-       no ``pd`` port yet, so only the bias is powered down
+     - the start-up module's wake run (``benches/bias_wake.sp``, ``startup.bias_wake``): the
+       supply steady, ``pd`` on every block high through the operating point and falling at
+       20 ns, read at the ring's starve node as above; the slowest node sets the start-up that the
+       wake carries (``wake_start_ns``)
    * - Ring at the supply's ends
      - ``benches/model_ring.sp`` with ``vdd`` set to 0.665 and 0.735 V (the ends of the range other
        than the corner's own) and vmid read at that supply: the middle N's lock band (N = 20) at
@@ -322,10 +315,12 @@ table. With sigma at 10 ps the model on the ff blocks reads 0.99 us and 288 ns, 
 Held output and wake
 ~~~~~~~~~~~~~~~~~~~~
 
-Model bench on the schematic with the bias's power-down merged, hold bit set, from ``signoff sim
-signoff/lomswallowpll.toml model --corner C -j 1`` at 422fbf5 (tt, ss) and dd598b2 (ff, whose
-start-up deck reruns at trtol=1 where it stalls), one corner at a time on one core. The N-change
-figures before are the CI run at ba7f8c4, without the hold.
+Model bench on the schematic with the bias's power-down merged (the ring, pump and divider not
+yet), hold bit set, from ``signoff sim signoff/lomswallowpll.toml model --corner C -j 1`` at
+422fbf5 (tt, ss) and dd598b2 (ff, whose supply-ramp run reran at trtol=1 where it stalled), one
+corner at a time on one core. Those runs read the start-up from ``pd`` with a deck of their own,
+since replaced by the shared wake run (power-down on every block, KLU). The N-change figures
+before are the CI run at ba7f8c4, without the hold.
 
 .. list-table::
    :header-rows: 1
@@ -396,12 +391,13 @@ Every other row of the bench reads as before (cold lock 0.932, 0.984 and 0.884 u
 1.68, 2.09 and 1.41 ps at tt, ss and ff). The cold start is unchanged by the hold, which is up from reset. The held figure is
 the pump's pulses while the loop still settles inside the window after ``locked`` rises; it is
 largest at ss, whose window is the widest (108.8 ps, read 61 ps off). The bench's new runs cost
-about 1 CPU-minute a corner at tt: the wake deck 43 CPU-s (block runs 6.68 against 5.97 minutes
+about 1 CPU-minute a corner at tt: that wake deck 43 CPU-s (block runs 6.68 against 5.97 minutes
 in a run of the same tree without it, alone), the two supply readings about 10 and the model's
 new sequences about 7 (``model_cpu_minutes`` 0.39 against 0.27 in the CI run at ba7f8c4). At ff
 the bench took 18.9: the supply-ramp run stalled near 100 ns and reran at trtol=1, and the wake
 deck stalled at reltol 3e-3 and reran with the supply-ramp run's options (block runs 17.1
-minutes); the ff stall comes with the bias's power-down, and a cheaper cure is still to find.
+minutes); the ff stall came with the bias's power-down, and both start-up decks now run with KLU
+instead (design notes, power-down).
 
 Load latency
 ~~~~~~~~~~~~
