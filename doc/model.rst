@@ -399,6 +399,15 @@ deck stalled at reltol 3e-3 and reran with the supply-ramp run's options (block 
 minutes); the ff stall came with the bias's power-down, and both start-up decks now run with KLU
 instead (design notes, power-down).
 
+On the merge with power-down on every block and the shared wake run, at 0a80c91 (tt only, same
+command): every row met; held output 0.070% (N = 17), unheld 21.0%, wake 388 ns, from the other
+end of the range 1984 ns (stored at 0.665 V, 6 of 6 time out), ring -6.9% and +6.0% at the ends,
+start-up from ``pd`` 61.9 ns against 57.3 ns from the ramp, relock 244 ns, ``locked`` after an N
+change 300 ns and after power-up 0.988 us, cold lock 0.932 us, bandwidth 11.10 to 11.51 MHz,
+margin 62.0 degrees, jitter 1.69 ps. The bench took 11.5 CPU-minutes (block runs 9.3), over the
+architecture's 10: the two start-up runs with KLU and the wake run's operating point and 120 ns
+cost more than the runs above. ss and ff were not run on the merge.
+
 Load latency
 ~~~~~~~~~~~~
 
