@@ -1,5 +1,5 @@
-# the seven blocks; every other schematic in cells/ is a symbol netlisted inside the blocks that use it
-CELLS := pll_pfd pll_cp pll_lf pll_vco pll_div pll_bias pll_outbuf
+# the eight blocks; every other schematic in cells/ is a symbol netlisted inside the blocks that use it
+CELLS := pll_pfd pll_cp pll_lf pll_vco pll_div pll_bias pll_outbuf pll_postdiv
 SYMBOLS := $(wildcard cells/*.sym) $(filter-out $(CELLS:%=cells/%.sch),$(wildcard cells/*.sch))
 PYTHON ?= python3
 # cells whose wire and route loads scale with wire_div; the netlister scales their children too

@@ -35,6 +35,12 @@ vm1 m1 0 {mbit1*vdd}
 vm2 m2 0 {mbit2*vdd}
 va0 a0 0 {abit0*vdd}
 va1 a1 0 {abit1*vdd}
+* modes off: /1, no bypass, no hold, no power-down
+vpost0 post0 0 0
+vpost1 post1 0 0
+vbypass bypass 0 0
+vhold hold 0 0
+vpd pd 0 0
 
 * RELOAD
 * one reference period of div_load while preset holds the loop, as the controller's reload, for a
@@ -56,7 +62,8 @@ cpreset preset 0 0.15f
 
 * DUT
 xpll vdd 0 ref_in clk_out div_out band0 band1 band2 band3 band4 band5
-+ icp0 icp1 icp2 icp3 icp4 icp5 m0 m1 m2 a0 a1 preset div_load lock_window lock_window_wide pll_top
++ icp0 icp1 icp2 icp3 icp4 icp5 m0 m1 m2 a0 a1 preset div_load lock_window lock_window_wide
++ post0 post1 bypass hold pd held pll_top
 
 * CLOCK-TREE STUB
 * four pi sections, 80 Ohm and 40 fF in all, ending in 30 fF

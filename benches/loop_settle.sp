@@ -44,6 +44,12 @@ vm2 m2 0 {mbit2*vdd}
 va0 a0 0 {abit0*vdd}
 va1 a1 0 {abit1*vdd}
 vload div_load 0 0
+* modes off
+vpost0 post0 0 0
+vpost1 post1 0 0
+vbypass bypass 0 0
+vhold hold 0 0
+vpd pd 0 0
 
 * PRESET
 vrelease hold0 0 pwl(0 {vdd} {trelease} {vdd} {trelease+15p} 0)
@@ -53,9 +59,12 @@ xhold2 hold2 preset vbench 0 bench_inverter
 cpreset preset 0 0.15f
 
 * DUT
-* pll_top with the ring, divider and output buffer taken out and the stand-in put in their place
+* pll_top with the ring, divider, post-divider and output buffer taken out and the stand-in put in their place
 xpll vdd 0 ref_in clk_out div_out band0 band1 band2 band3 band4 band5
-+ icp0 icp1 icp2 icp3 icp4 icp5 m0 m1 m2 a0 a1 preset div_load lock_window lock_window_wide pll_top_settling
++ icp0 icp1 icp2 icp3 icp4 icp5 m0 m1 m2 a0 a1 preset div_load lock_window lock_window_wide
++ post0 post1 bypass hold pd held pll_top_settling
+* the stand-in has no post-divider, so nothing drives held
+rheld held 0 1g
 * 1 fF on the stand-in's output, which its source sets alone: without it trap stopped at the
 * detector's reset at ff with high passives and doubled divider wires
 cdivider div_out 0 1f

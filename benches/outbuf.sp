@@ -1,4 +1,4 @@
-output buffer into the clock-tree stub, ring at one band with vctrl at vmid
+post-divider at /1 and output buffer into the clock-tree stub, ring at one band with vctrl at vmid
 .include header.spice
 .include cells.spice
 .include params.spice
@@ -23,12 +23,14 @@ vlow low 0 0
 vhigh high 0 {vdd}
 
 * DEVICES UNDER TEST
-* divider at N = 24 (M = 6, A = 0) on the ring's output, as in the loop
+* divider at N = 24 (M = 6, A = 0) and the post-divider on the ring's output, as in the loop
 xbias vdd 0 preset nbias pbias vmid pll_bias
 xfilter vdd 0 vctrl vmid preset pll_lf
 xring vdd 0 vctrl band0 band1 band2 band3 band4 band5 nbias pbias preset ring pll_vco
 xdivider vdd 0 ring low high high low low low div_out pll_div
-xbuffer vdd_buffer 0 ring clk_out pll_outbuf
+* post-divider at /1 with every mode off, as in pll_top
+xpostdiv vdd 0 ring low low low low low low low post_out held pll_postdiv
+xbuffer vdd_buffer 0 post_out clk_out pll_outbuf
 
 * WIRE LOADS
 * as in pll_top
@@ -38,6 +40,7 @@ cwire_vmid vmid 0 0.15f
 cwire_vctrl vctrl 0 0.15f
 cwire_ring ring 0 {0.15f*wire_div}
 cwire_div_out div_out 0 {0.15f*wire_div}
+cwire_post_out post_out 0 0.15f
 
 * CLOCK-TREE STUB
 * four pi sections, 80 Ohm and 40 fF in all, ending in 30 fF, as in the loop bench

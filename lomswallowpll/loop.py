@@ -562,17 +562,18 @@ def start_edge(edges, reference_hz, earliest):
 
 
 def settling_top(folder, source=None):
-    """pll_top with the ring, divider and output buffer taken out and the stand-in in their place."""
+    """pll_top with the ring, divider, post-divider and output buffer taken out and the stand-in in
+    their place."""
     text = Path(source or spice.ROOT / "spice" / "pll_top.sp").read_text()
     lines = text.splitlines()
-    removed = {"xring": 0, "xdivider": 0, "xbuffer": 0, "cwire_ring": 0}
+    removed = {"xring": 0, "xdivider": 0, "xpostdiv": 0, "xbuffer": 0, "cwire_ring": 0, "cwire_post_out": 0}
     kept = []
     for line in lines:
         word = line.split()[0].lower() if line.split() else ""
         if word in removed:
             removed[word] += 1
             continue
-        kept.append("* RING AND DIVIDER STAND-IN" if line.strip() == "* RING, DIVIDER AND OUTPUT" else line)
+        kept.append("* RING AND DIVIDER STAND-IN" if line.strip() == "* RING, DIVIDER, POST-DIVIDER AND OUTPUT" else line)
     if any(count != 1 for count in removed.values()):
         raise BenchError(f"pll_top does not hold each of {sorted(removed)} once: {removed}")
     text = "\n".join(kept) + "\n"

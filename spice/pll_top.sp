@@ -1,5 +1,6 @@
 .subckt pll_top vdd vss ref_in clk_out div_out band0 band1 band2 band3 band4 band5
 + icp0 icp1 icp2 icp3 icp4 icp5 m0 m1 m2 a0 a1 preset div_load lock_window lock_window_wide
++ post0 post1 bypass hold pd held
 
 * BIAS AND LOOP FILTER
 xbias vdd vss preset nbias pbias vmid pll_bias
@@ -9,10 +10,11 @@ xfilter vdd vss vctrl vmid preset pll_lf
 xpfd vdd vss ref_in div_out preset up up_b dn dn_b lock_window lock_window_wide pll_pfd
 xpump vdd vss up up_b dn dn_b icp0 icp1 icp2 icp3 icp4 icp5 nbias pbias vctrl pll_cp
 
-* RING, DIVIDER AND OUTPUT
+* RING, DIVIDER, POST-DIVIDER AND OUTPUT
 xring vdd vss vctrl band0 band1 band2 band3 band4 band5 nbias pbias preset ring pll_vco
 xdivider vdd vss ring m0 m1 m2 a0 a1 div_load div_out pll_div
-xbuffer vdd vss ring clk_out pll_outbuf
+xpostdiv vdd vss ring ref_in post0 post1 bypass hold pd post_out held pll_postdiv
+xbuffer vdd vss post_out clk_out pll_outbuf
 
 * WIRE LOADS
 cwire_nbias nbias vss 0.15f
@@ -27,4 +29,5 @@ cwire_lock_window lock_window vss 0.15f
 cwire_lock_window_wide lock_window_wide vss 0.15f
 cwire_ring ring vss {0.15f*wire_div}
 cwire_div_out div_out vss {0.15f*wire_div}
+cwire_post_out post_out vss 0.15f
 .ends pll_top
