@@ -8,7 +8,7 @@ T {post-divider and bypass: one enable a source, each set on its own clock's fal
 T {static flip-flops throughout (state held while a clock stops); pd clears every enable flip-flop but the bypass enable, which drops on ref_in's next falling edge} -1500 -1290 0 0 0.2 0.2 {}
 T {SELECTION: decode of post, bypass, hold and pd; static, 1 fin} -1100 -1320 0 0 0.2 0.2 {}
 T {CLOCKS} -500 -1320 0 0 0.2 0.2 {}
-T {ring: 2 fins into ring_b, with the gate's 2 fins as light as the buffer's first stage was; ring_b and ring_d 2 fins: 16 and 8 gate fins at 9.35 GHz (ff)} -500 -1295 0 0 0.15 0.15 {}
+T {ring: 2 fins into ring_b; ring_b and ring_d 2 fins: 16 and 8 gate fins at 9.35 GHz (ff)} -500 -1295 0 0 0.15 0.15 {}
 T {each enable's flip-flops take the clock's complement, so an enable moves a gate delay and a clock-to-q after its clock falls at the output gate} -500 -1275 0 0 0.15 0.15 {}
 T {toggles: static flip-flops, whose q and q_b are inverters, so that /2 keeps its duty; stopped by gating their clocks (1-fin NOR q rose 30 ps late: /2 at 43% duty)} -500 -1130 0 0 0.15 0.15 {}
 T {clock gates 2 fins into the flip-flop's clock inverter and gates; q 2 fins, q_b 1 fin (its own d)} -500 -1110 0 0 0.15 0.15 {}
@@ -20,7 +20,7 @@ T {the /1 pair runs at the ring's fastest, 9.35 GHz at ff: clock-to-q under the 
 T {bypass: waits for held (every ring source idle); pd clears its first flip-flop only, so that its enable drops on ref_in's falling edge} 100 -410 0 0 0.15 0.15 {}
 T {held: no ring source busy; 2 fins for the route to the controller} 100 -60 0 0 0.15 0.15 {}
 T {OUTPUT: out = OR of clock AND enable} 1000 -1320 0 0 0.2 0.2 {}
-T {gates 2 fins: the ring sees 4 gate fins here; out 4 fins into the buffer's 4-fin first stage} 1000 -1295 0 0 0.15 0.15 {}
+T {gates 3 p, 2 n fins and out 4 fins: the path adds -0.3 ps to the ring's high time at 8.4 GHz (tt), where 2 and 2 added 5.5 ps; the ring sees 5 gate fins here and 4 in ring_b, about the buffer's first stage before} 1000 -1295 0 0 0.15 0.15 {}
 N -1500 -1200 -1460 -1200 {lab=vdd}
 N -1500 -1160 -1460 -1160 {lab=vss}
 N -1500 -1120 -1460 -1120 {lab=ring}
@@ -693,7 +693,7 @@ C {lab_pin.sym} 190 20 0 0 {name=l290 lab=busy4}
 C {lab_pin.sym} 310 0 0 1 {name=l291 lab=held}
 C {lab_pin.sym} 250 -50 0 1 {name=l292 lab=vdd}
 C {lab_pin.sym} 250 50 0 1 {name=l293 lab=vss}
-C {aoi22.sym} 1000 -1200 0 0 {name=xgate_ring nfin_n=2 nfin_p=2}
+C {aoi22.sym} 1000 -1200 0 0 {name=xgate_ring nfin_n=2 nfin_p=3}
 C {lab_pin.sym} 940 -1230 0 0 {name=l294 lab=ring}
 C {lab_pin.sym} 940 -1210 0 0 {name=l295 lab=enable1}
 C {lab_pin.sym} 940 -1190 0 0 {name=l296 lab=half}
@@ -701,7 +701,7 @@ C {lab_pin.sym} 940 -1170 0 0 {name=l297 lab=enable2}
 C {lab_pin.sym} 1060 -1200 0 1 {name=l298 lab=gated_ring}
 C {lab_pin.sym} 1000 -1260 0 1 {name=l299 lab=vdd}
 C {lab_pin.sym} 1000 -1140 0 1 {name=l300 lab=vss}
-C {aoi22.sym} 1000 -1050 0 0 {name=xgate_other nfin_n=2 nfin_p=2}
+C {aoi22.sym} 1000 -1050 0 0 {name=xgate_other nfin_n=2 nfin_p=3}
 C {lab_pin.sym} 940 -1080 0 0 {name=l301 lab=quarter}
 C {lab_pin.sym} 940 -1060 0 0 {name=l302 lab=enable4}
 C {lab_pin.sym} 940 -1040 0 0 {name=l303 lab=ref_d}
@@ -709,7 +709,7 @@ C {lab_pin.sym} 940 -1020 0 0 {name=l304 lab=enable_ref}
 C {lab_pin.sym} 1060 -1050 0 1 {name=l305 lab=gated_other}
 C {lab_pin.sym} 1000 -1110 0 1 {name=l306 lab=vdd}
 C {lab_pin.sym} 1000 -990 0 1 {name=l307 lab=vss}
-C {nand2.sym} 1200 -1125 0 0 {name=xout nfin_n=4 nfin_p=4}
+C {nand2.sym} 1200 -1125 0 0 {name=xout nfin_n=6 nfin_p=4}
 C {lab_pin.sym} 1140 -1135 0 0 {name=l308 lab=gated_ring}
 C {lab_pin.sym} 1140 -1115 0 0 {name=l309 lab=gated_other}
 C {lab_pin.sym} 1260 -1125 0 1 {name=l310 lab=out}
