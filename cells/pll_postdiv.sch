@@ -709,7 +709,7 @@ C {lab_pin.sym} 940 -1020 0 0 {name=l304 lab=enable_ref}
 C {lab_pin.sym} 1060 -1050 0 1 {name=l305 lab=gated_other}
 C {lab_pin.sym} 1000 -1110 0 1 {name=l306 lab=vdd}
 C {lab_pin.sym} 1000 -990 0 1 {name=l307 lab=vss}
-C {nand2.sym} 1200 -1125 0 0 {name=xout nfin_n=6 nfin_p=4}
+C {nand2.sym} 1200 -1125 0 0 {name=xout nfin_n=4 nfin_p=4}
 C {lab_pin.sym} 1140 -1135 0 0 {name=l308 lab=gated_ring}
 C {lab_pin.sym} 1140 -1115 0 0 {name=l309 lab=gated_other}
 C {lab_pin.sym} 1260 -1125 0 1 {name=l310 lab=out}
