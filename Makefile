@@ -10,7 +10,7 @@ WIRE_DIV ?= 1
 # N of the loop runs; CI runs 24
 DIVISOR ?= 24
 
-.PHONY: all cells test loop loop-whole tuning phase-noise spur relock divider-sweep flow clean
+.PHONY: all cells test loop loop-whole tuning phase-noise spur relock divider-sweep postdiv-sweep hold-run flow clean
 .SECONDARY:
 
 all: cells
@@ -97,6 +97,16 @@ relock: cells
 JOBS ?= 8
 divider-sweep: cells
 	$(PYTHON) -m lomswallowpll.sweep $(CORNER) --wire-div $(WIRE_DIV) --jobs $(JOBS)
+
+# the post-divider's changes swept over phases of both clocks at 4.0 GHz and the ring's fastest
+# frequency, outside CI, in a folder a corner
+postdiv-sweep: cells
+	signoff sim signoff/lomswallowpll.toml postdiv_sweep --corner $(CORNER) -j 1 --out $(RUNS).postdiv_sweep.$(CORNER)
+
+# the held output on transistors (ring, bias, post-divider and buffer) through a band step and a
+# search's trial bands, unheld and held; tt's bands
+hold-run: cells
+	signoff sim signoff/lomswallowpll.toml hold_run --corner tt -j 1 --out $(RUNS).hold_run
 
 # the controller through ORFS on ASAP7 and its slow and fast timing, in the bench's own folder
 flow:

@@ -89,6 +89,9 @@ Nn y a vss vss nmos_rvt l=20n nfin=16
 Np y a vdd vdd pmos_rvt l=20n nfin=16
 .ends bench_driver
 
+* a node behind an off pass gate has no DC path: at ff (-40 C) the operating point was singular at
+* a stopped toggle's slave node until a 1 GOhm shunt on every node gave it one
+.options rshunt=1e9
 .tran 1p {tstop} 0 {tmax}
 
 .control

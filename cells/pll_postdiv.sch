@@ -8,7 +8,8 @@ T {post-divider and bypass: one enable a source, each set on its own clock's fal
 T {static flip-flops throughout (state held while a clock stops); pd clears every enable flip-flop but the bypass enable, which drops on ref_in's next falling edge} -1500 -1290 0 0 0.2 0.2 {}
 T {SELECTION: decode of post, bypass, hold and pd; static, 1 fin} -1100 -1320 0 0 0.2 0.2 {}
 T {CLOCKS} -500 -1320 0 0 0.2 0.2 {}
-T {ring: 2 fins into ring_b; ring_b and ring_d 2 fins: 16 and 8 gate fins at 9.35 GHz (ff)} -500 -1295 0 0 0.15 0.15 {}
+T {ring: 2 fins into ring_b; ring_b to ring_f 2 fins, 4 to 12 gate fins each at 9.35 GHz (ff)} -500 -1295 0 0 0.15 0.15 {}
+T {the /1 flip-flops on ring_e, three inverters past the ring's fall: an enable that fell with the gate's rise sped it and cut the last /1 high time by 2 ps (ff, 9.4 GHz); 51 ps from the ring's fall to the enable at ss, under its 69 ps low time} -500 -1255 0 0 0.15 0.15 {}
 T {each enable's flip-flops take the clock's complement, so an enable moves a gate delay and a clock-to-q after its clock falls at the output gate} -500 -1275 0 0 0.15 0.15 {}
 T {toggles: static flip-flops, whose q and q_b are inverters, so that /2 keeps its duty; stopped by gating their clocks (1-fin NOR q rose 30 ps late: /2 at 43% duty)} -500 -1130 0 0 0.15 0.15 {}
 T {clock gates 2 fins into the flip-flop's clock inverter and gates; q 2 fins, q_b 1 fin (its own d)} -500 -1110 0 0 0.15 0.15 {}
@@ -19,8 +20,10 @@ T {ENABLES: request = wanted and every other source idle (both its flip-flops lo
 T {the /1 pair runs at the ring's fastest, 9.35 GHz at ff: clock-to-q under the 53 ps low time} 100 -1295 0 0 0.15 0.15 {}
 T {bypass: waits for held (every ring source idle); pd clears its first flip-flop only, so that its enable drops on ref_in's falling edge} 100 -410 0 0 0.15 0.15 {}
 T {held: no ring source busy; 2 fins for the route to the controller} 100 -60 0 0 0.15 0.15 {}
-T {OUTPUT: out = OR of clock AND enable} 1000 -1320 0 0 0.2 0.2 {}
-T {gates 3 p, 2 n fins and out 4 fins: the path adds -0.3 ps to the ring's high time at 8.4 GHz (tt), where 2 and 2 added 5.5 ps; the ring sees 5 gate fins here and 4 in ring_b, about the buffer's first stage before} 1000 -1295 0 0 0.15 0.15 {}
+T {OUTPUT: out = OR of clock AND enable, a NAND a source} 1000 -1320 0 0 0.2 0.2 {}
+T {a NAND a source, where an AOI took two: a clock beside a running one in the AOI's stack moved the /1 edges by 3 ps and cut the last /1 high time to 0.96 of the half-period (ff, 9.4 GHz)} 1000 -1295 0 0 0.15 0.15 {}
+T {the /1 gate 2 fins and out 4 fins: the path takes 1.5 ps off the ring's high time at 8.4 GHz (tt), where 3 n and 2 p fins added 1.2 ps; the ring sees 4 gate fins here and 4 in ring_b, as it saw in the buffer's first stage} 1000 -1275 0 0 0.15 0.15 {}
+T {the slower sources 2 fins, joined by a NAND3 and an inverter off the /1 path} 1000 -1130 0 0 0.15 0.15 {}
 N -1500 -1200 -1460 -1200 {lab=vdd}
 N -1500 -1160 -1460 -1160 {lab=vss}
 N -1500 -1120 -1460 -1120 {lab=ring}
@@ -84,6 +87,14 @@ N -390 -1200 -410 -1200 {lab=ring_b}
 N -310 -1200 -290 -1200 {lab=ring_d}
 N -350 -1230 -350 -1240 {lab=vdd}
 N -350 -1170 -350 -1160 {lab=vss}
+N -240 -1200 -260 -1200 {lab=ring_d}
+N -160 -1200 -140 -1200 {lab=ring_e}
+N -200 -1230 -200 -1240 {lab=vdd}
+N -200 -1170 -200 -1160 {lab=vss}
+N -90 -1200 -110 -1200 {lab=ring_e}
+N -10 -1200 10 -1200 {lab=ring_f}
+N -50 -1230 -50 -1240 {lab=vdd}
+N -50 -1170 -50 -1160 {lab=vss}
 N -700 -1060 -720 -1060 {lab=ring_b}
 N -700 -1040 -720 -1040 {lab=stop_half}
 N -620 -1050 -600 -1050 {lab=half_clock}
@@ -174,8 +185,8 @@ N 290 -1200 310 -1200 {lab=request_b1}
 N 250 -1230 250 -1240 {lab=vdd}
 N 250 -1170 250 -1160 {lab=vss}
 N 380 -1230 360 -1230 {lab=request_b1}
-N 380 -1210 360 -1210 {lab=ring_b}
-N 380 -1190 360 -1190 {lab=ring_d}
+N 380 -1210 360 -1210 {lab=ring_e}
+N 380 -1190 360 -1190 {lab=ring_f}
 N 380 -1170 360 -1170 {lab=pd}
 N 460 -1230 480 -1230 {lab=sync1}
 N 420 -1250 420 -1260 {lab=vdd}
@@ -185,8 +196,8 @@ N 610 -1230 630 -1230 {lab=sync_b1}
 N 570 -1260 570 -1270 {lab=vdd}
 N 570 -1200 570 -1190 {lab=vss}
 N 700 -1230 680 -1230 {lab=sync_b1}
-N 700 -1210 680 -1210 {lab=ring_b}
-N 700 -1190 680 -1190 {lab=ring_d}
+N 700 -1210 680 -1210 {lab=ring_e}
+N 700 -1190 680 -1190 {lab=ring_f}
 N 700 -1170 680 -1170 {lab=pd}
 N 780 -1230 800 -1230 {lab=enable1}
 N 740 -1250 740 -1260 {lab=vdd}
@@ -314,25 +325,41 @@ N 210 20 190 20 {lab=busy4}
 N 290 0 310 0 {lab=held}
 N 250 -40 250 -50 {lab=vdd}
 N 250 40 250 50 {lab=vss}
-N 960 -1230 940 -1230 {lab=ring}
-N 960 -1210 940 -1210 {lab=enable1}
-N 960 -1190 940 -1190 {lab=half}
-N 960 -1170 940 -1170 {lab=enable2}
+N 960 -1210 940 -1210 {lab=ring}
+N 960 -1190 940 -1190 {lab=enable1}
 N 1040 -1200 1060 -1200 {lab=gated_ring}
-N 1000 -1250 1000 -1260 {lab=vdd}
-N 1000 -1150 1000 -1140 {lab=vss}
-N 960 -1080 940 -1080 {lab=quarter}
-N 960 -1060 940 -1060 {lab=enable4}
-N 960 -1040 940 -1040 {lab=ref_d}
-N 960 -1020 940 -1020 {lab=enable_ref}
-N 1040 -1050 1060 -1050 {lab=gated_other}
-N 1000 -1100 1000 -1110 {lab=vdd}
-N 1000 -1000 1000 -990 {lab=vss}
-N 1160 -1135 1140 -1135 {lab=gated_ring}
-N 1160 -1115 1140 -1115 {lab=gated_other}
-N 1240 -1125 1260 -1125 {lab=out}
-N 1200 -1155 1200 -1165 {lab=vdd}
-N 1200 -1095 1200 -1085 {lab=vss}
+N 1000 -1230 1000 -1240 {lab=vdd}
+N 1000 -1170 1000 -1160 {lab=vss}
+N 960 -1070 940 -1070 {lab=half}
+N 960 -1050 940 -1050 {lab=enable2}
+N 1040 -1060 1060 -1060 {lab=gated_half}
+N 1000 -1090 1000 -1100 {lab=vdd}
+N 1000 -1030 1000 -1020 {lab=vss}
+N 960 -970 940 -970 {lab=quarter}
+N 960 -950 940 -950 {lab=enable4}
+N 1040 -960 1060 -960 {lab=gated_quarter}
+N 1000 -990 1000 -1000 {lab=vdd}
+N 1000 -930 1000 -920 {lab=vss}
+N 960 -870 940 -870 {lab=ref_d}
+N 960 -850 940 -850 {lab=enable_ref}
+N 1040 -860 1060 -860 {lab=gated_ref}
+N 1000 -890 1000 -900 {lab=vdd}
+N 1000 -830 1000 -820 {lab=vss}
+N 1160 -980 1140 -980 {lab=gated_half}
+N 1160 -960 1140 -960 {lab=gated_quarter}
+N 1160 -940 1140 -940 {lab=gated_ref}
+N 1240 -960 1260 -960 {lab=gated_slow_b}
+N 1200 -1000 1200 -1010 {lab=vdd}
+N 1200 -920 1200 -910 {lab=vss}
+N 1310 -960 1290 -960 {lab=gated_slow_b}
+N 1390 -960 1410 -960 {lab=gated_slow}
+N 1350 -990 1350 -1000 {lab=vdd}
+N 1350 -930 1350 -920 {lab=vss}
+N 1310 -1210 1290 -1210 {lab=gated_ring}
+N 1310 -1190 1290 -1190 {lab=gated_slow}
+N 1390 -1200 1410 -1200 {lab=out}
+N 1350 -1230 1350 -1240 {lab=vdd}
+N 1350 -1170 1350 -1160 {lab=vss}
 C {iopin.sym} -1500 -1200 0 1 {name=p1 lab=vdd}
 C {lab_pin.sym} -1460 -1200 0 1 {name=l1 lab=vdd}
 C {iopin.sym} -1500 -1160 0 1 {name=p2 lab=vss}
@@ -418,300 +445,330 @@ C {lab_pin.sym} -410 -1200 0 0 {name=l60 lab=ring_b}
 C {lab_pin.sym} -290 -1200 0 1 {name=l61 lab=ring_d}
 C {lab_pin.sym} -350 -1240 0 1 {name=l62 lab=vdd}
 C {lab_pin.sym} -350 -1160 0 1 {name=l63 lab=vss}
+C {inverter.sym} -200 -1200 0 0 {name=xring_e nfin_n=2 nfin_p=2}
+C {lab_pin.sym} -260 -1200 0 0 {name=l64 lab=ring_d}
+C {lab_pin.sym} -140 -1200 0 1 {name=l65 lab=ring_e}
+C {lab_pin.sym} -200 -1240 0 1 {name=l66 lab=vdd}
+C {lab_pin.sym} -200 -1160 0 1 {name=l67 lab=vss}
+C {inverter.sym} -50 -1200 0 0 {name=xring_f nfin_n=2 nfin_p=2}
+C {lab_pin.sym} -110 -1200 0 0 {name=l68 lab=ring_e}
+C {lab_pin.sym} 10 -1200 0 1 {name=l69 lab=ring_f}
+C {lab_pin.sym} -50 -1240 0 1 {name=l70 lab=vdd}
+C {lab_pin.sym} -50 -1160 0 1 {name=l71 lab=vss}
 C {nor2.sym} -660 -1050 0 0 {name=xhalf_clock nfin_n=2 nfin_p=2}
-C {lab_pin.sym} -720 -1060 0 0 {name=l64 lab=ring_b}
-C {lab_pin.sym} -720 -1040 0 0 {name=l65 lab=stop_half}
-C {lab_pin.sym} -600 -1050 0 1 {name=l66 lab=half_clock}
-C {lab_pin.sym} -660 -1090 0 1 {name=l67 lab=vdd}
-C {lab_pin.sym} -660 -1010 0 1 {name=l68 lab=vss}
+C {lab_pin.sym} -720 -1060 0 0 {name=l72 lab=ring_b}
+C {lab_pin.sym} -720 -1040 0 0 {name=l73 lab=stop_half}
+C {lab_pin.sym} -600 -1050 0 1 {name=l74 lab=half_clock}
+C {lab_pin.sym} -660 -1090 0 1 {name=l75 lab=vdd}
+C {lab_pin.sym} -660 -1010 0 1 {name=l76 lab=vss}
 C {flop_static.sym} -500 -1050 0 0 {name=xhalf nfin_q=2 nfin_q_b=1}
-C {lab_pin.sym} -560 -1050 0 0 {name=l69 lab=half_q_b}
-C {lab_pin.sym} -560 -1020 0 0 {name=l70 lab=half_clock}
-C {lab_pin.sym} -440 -1050 0 1 {name=l71 lab=half_q}
-C {lab_pin.sym} -440 -1030 0 1 {name=l72 lab=half_q_b}
-C {lab_pin.sym} -500 -1110 0 1 {name=l73 lab=vdd}
-C {lab_pin.sym} -500 -990 0 1 {name=l74 lab=vss}
+C {lab_pin.sym} -560 -1050 0 0 {name=l77 lab=half_q_b}
+C {lab_pin.sym} -560 -1020 0 0 {name=l78 lab=half_clock}
+C {lab_pin.sym} -440 -1050 0 1 {name=l79 lab=half_q}
+C {lab_pin.sym} -440 -1030 0 1 {name=l80 lab=half_q_b}
+C {lab_pin.sym} -500 -1110 0 1 {name=l81 lab=vdd}
+C {lab_pin.sym} -500 -990 0 1 {name=l82 lab=vss}
 C {inverter.sym} -500 -880 0 0 {name=xhalf_b nfin_n=2 nfin_p=2}
-C {lab_pin.sym} -560 -880 0 0 {name=l75 lab=half_q}
-C {lab_pin.sym} -440 -880 0 1 {name=l76 lab=half_b}
-C {lab_pin.sym} -500 -920 0 1 {name=l77 lab=vdd}
-C {lab_pin.sym} -500 -840 0 1 {name=l78 lab=vss}
+C {lab_pin.sym} -560 -880 0 0 {name=l83 lab=half_q}
+C {lab_pin.sym} -440 -880 0 1 {name=l84 lab=half_b}
+C {lab_pin.sym} -500 -920 0 1 {name=l85 lab=vdd}
+C {lab_pin.sym} -500 -840 0 1 {name=l86 lab=vss}
 C {inverter.sym} -350 -880 0 0 {name=xhalf nfin_n=2 nfin_p=2}
-C {lab_pin.sym} -410 -880 0 0 {name=l79 lab=half_b}
-C {lab_pin.sym} -290 -880 0 1 {name=l80 lab=half}
-C {lab_pin.sym} -350 -920 0 1 {name=l81 lab=vdd}
-C {lab_pin.sym} -350 -840 0 1 {name=l82 lab=vss}
+C {lab_pin.sym} -410 -880 0 0 {name=l87 lab=half_b}
+C {lab_pin.sym} -290 -880 0 1 {name=l88 lab=half}
+C {lab_pin.sym} -350 -920 0 1 {name=l89 lab=vdd}
+C {lab_pin.sym} -350 -840 0 1 {name=l90 lab=vss}
 C {inverter.sym} -200 -880 0 0 {name=xhalf_c nfin_n=2 nfin_p=2}
-C {lab_pin.sym} -260 -880 0 0 {name=l83 lab=half}
-C {lab_pin.sym} -140 -880 0 1 {name=l84 lab=half_c}
-C {lab_pin.sym} -200 -920 0 1 {name=l85 lab=vdd}
-C {lab_pin.sym} -200 -840 0 1 {name=l86 lab=vss}
+C {lab_pin.sym} -260 -880 0 0 {name=l91 lab=half}
+C {lab_pin.sym} -140 -880 0 1 {name=l92 lab=half_c}
+C {lab_pin.sym} -200 -920 0 1 {name=l93 lab=vdd}
+C {lab_pin.sym} -200 -840 0 1 {name=l94 lab=vss}
 C {nor2.sym} -660 -730 0 0 {name=xquarter_clock nfin_n=2 nfin_p=2}
-C {lab_pin.sym} -720 -740 0 0 {name=l87 lab=half_b}
-C {lab_pin.sym} -720 -720 0 0 {name=l88 lab=stop_quarter}
-C {lab_pin.sym} -600 -730 0 1 {name=l89 lab=quarter_clock}
-C {lab_pin.sym} -660 -770 0 1 {name=l90 lab=vdd}
-C {lab_pin.sym} -660 -690 0 1 {name=l91 lab=vss}
+C {lab_pin.sym} -720 -740 0 0 {name=l95 lab=half_b}
+C {lab_pin.sym} -720 -720 0 0 {name=l96 lab=stop_quarter}
+C {lab_pin.sym} -600 -730 0 1 {name=l97 lab=quarter_clock}
+C {lab_pin.sym} -660 -770 0 1 {name=l98 lab=vdd}
+C {lab_pin.sym} -660 -690 0 1 {name=l99 lab=vss}
 C {flop_static.sym} -500 -730 0 0 {name=xquarter nfin_q=2 nfin_q_b=1}
-C {lab_pin.sym} -560 -730 0 0 {name=l92 lab=quarter_q_b}
-C {lab_pin.sym} -560 -700 0 0 {name=l93 lab=quarter_clock}
-C {lab_pin.sym} -440 -730 0 1 {name=l94 lab=quarter_q}
-C {lab_pin.sym} -440 -710 0 1 {name=l95 lab=quarter_q_b}
-C {lab_pin.sym} -500 -790 0 1 {name=l96 lab=vdd}
-C {lab_pin.sym} -500 -670 0 1 {name=l97 lab=vss}
+C {lab_pin.sym} -560 -730 0 0 {name=l100 lab=quarter_q_b}
+C {lab_pin.sym} -560 -700 0 0 {name=l101 lab=quarter_clock}
+C {lab_pin.sym} -440 -730 0 1 {name=l102 lab=quarter_q}
+C {lab_pin.sym} -440 -710 0 1 {name=l103 lab=quarter_q_b}
+C {lab_pin.sym} -500 -790 0 1 {name=l104 lab=vdd}
+C {lab_pin.sym} -500 -670 0 1 {name=l105 lab=vss}
 C {inverter.sym} -500 -560 0 0 {name=xquarter_b nfin_n=2 nfin_p=2}
-C {lab_pin.sym} -560 -560 0 0 {name=l98 lab=quarter_q}
-C {lab_pin.sym} -440 -560 0 1 {name=l99 lab=quarter_b}
-C {lab_pin.sym} -500 -600 0 1 {name=l100 lab=vdd}
-C {lab_pin.sym} -500 -520 0 1 {name=l101 lab=vss}
+C {lab_pin.sym} -560 -560 0 0 {name=l106 lab=quarter_q}
+C {lab_pin.sym} -440 -560 0 1 {name=l107 lab=quarter_b}
+C {lab_pin.sym} -500 -600 0 1 {name=l108 lab=vdd}
+C {lab_pin.sym} -500 -520 0 1 {name=l109 lab=vss}
 C {inverter.sym} -350 -560 0 0 {name=xquarter nfin_n=2 nfin_p=2}
-C {lab_pin.sym} -410 -560 0 0 {name=l102 lab=quarter_b}
-C {lab_pin.sym} -290 -560 0 1 {name=l103 lab=quarter}
-C {lab_pin.sym} -350 -600 0 1 {name=l104 lab=vdd}
-C {lab_pin.sym} -350 -520 0 1 {name=l105 lab=vss}
+C {lab_pin.sym} -410 -560 0 0 {name=l110 lab=quarter_b}
+C {lab_pin.sym} -290 -560 0 1 {name=l111 lab=quarter}
+C {lab_pin.sym} -350 -600 0 1 {name=l112 lab=vdd}
+C {lab_pin.sym} -350 -520 0 1 {name=l113 lab=vss}
 C {inverter.sym} -200 -560 0 0 {name=xquarter_c nfin_n=2 nfin_p=2}
-C {lab_pin.sym} -260 -560 0 0 {name=l106 lab=quarter}
-C {lab_pin.sym} -140 -560 0 1 {name=l107 lab=quarter_c}
-C {lab_pin.sym} -200 -600 0 1 {name=l108 lab=vdd}
-C {lab_pin.sym} -200 -520 0 1 {name=l109 lab=vss}
+C {lab_pin.sym} -260 -560 0 0 {name=l114 lab=quarter}
+C {lab_pin.sym} -140 -560 0 1 {name=l115 lab=quarter_c}
+C {lab_pin.sym} -200 -600 0 1 {name=l116 lab=vdd}
+C {lab_pin.sym} -200 -520 0 1 {name=l117 lab=vss}
 C {inverter.sym} -500 -440 0 0 {name=xref_b nfin_n=1 nfin_p=1}
-C {lab_pin.sym} -560 -440 0 0 {name=l110 lab=ref_in}
-C {lab_pin.sym} -440 -440 0 1 {name=l111 lab=ref_b}
-C {lab_pin.sym} -500 -480 0 1 {name=l112 lab=vdd}
-C {lab_pin.sym} -500 -400 0 1 {name=l113 lab=vss}
+C {lab_pin.sym} -560 -440 0 0 {name=l118 lab=ref_in}
+C {lab_pin.sym} -440 -440 0 1 {name=l119 lab=ref_b}
+C {lab_pin.sym} -500 -480 0 1 {name=l120 lab=vdd}
+C {lab_pin.sym} -500 -400 0 1 {name=l121 lab=vss}
 C {inverter.sym} -350 -440 0 0 {name=xref_d nfin_n=2 nfin_p=2}
-C {lab_pin.sym} -410 -440 0 0 {name=l114 lab=ref_b}
-C {lab_pin.sym} -290 -440 0 1 {name=l115 lab=ref_d}
-C {lab_pin.sym} -350 -480 0 1 {name=l116 lab=vdd}
-C {lab_pin.sym} -350 -400 0 1 {name=l117 lab=vss}
+C {lab_pin.sym} -410 -440 0 0 {name=l122 lab=ref_b}
+C {lab_pin.sym} -290 -440 0 1 {name=l123 lab=ref_d}
+C {lab_pin.sym} -350 -480 0 1 {name=l124 lab=vdd}
+C {lab_pin.sym} -350 -400 0 1 {name=l125 lab=vss}
 C {inverter.sym} -200 -440 0 0 {name=xref_c nfin_n=2 nfin_p=2}
-C {lab_pin.sym} -260 -440 0 0 {name=l118 lab=ref_d}
-C {lab_pin.sym} -140 -440 0 1 {name=l119 lab=ref_c}
-C {lab_pin.sym} -200 -480 0 1 {name=l120 lab=vdd}
-C {lab_pin.sym} -200 -400 0 1 {name=l121 lab=vss}
+C {lab_pin.sym} -260 -440 0 0 {name=l126 lab=ref_d}
+C {lab_pin.sym} -140 -440 0 1 {name=l127 lab=ref_c}
+C {lab_pin.sym} -200 -480 0 1 {name=l128 lab=vdd}
+C {lab_pin.sym} -200 -400 0 1 {name=l129 lab=vss}
 C {nor2.sym} -500 -320 0 0 {name=xquiet nfin_n=1 nfin_p=1}
-C {lab_pin.sym} -560 -330 0 0 {name=l122 lab=want2}
-C {lab_pin.sym} -560 -310 0 0 {name=l123 lab=want4}
-C {lab_pin.sym} -440 -320 0 1 {name=l124 lab=quiet}
-C {lab_pin.sym} -500 -360 0 1 {name=l125 lab=vdd}
-C {lab_pin.sym} -500 -280 0 1 {name=l126 lab=vss}
+C {lab_pin.sym} -560 -330 0 0 {name=l130 lab=want2}
+C {lab_pin.sym} -560 -310 0 0 {name=l131 lab=want4}
+C {lab_pin.sym} -440 -320 0 1 {name=l132 lab=quiet}
+C {lab_pin.sym} -500 -360 0 1 {name=l133 lab=vdd}
+C {lab_pin.sym} -500 -280 0 1 {name=l134 lab=vss}
 C {nand3.sym} -350 -320 0 0 {name=xstop_half_b nfin_n=1 nfin_p=1}
-C {lab_pin.sym} -410 -340 0 0 {name=l127 lab=quiet}
-C {lab_pin.sym} -410 -320 0 0 {name=l128 lab=idle2}
-C {lab_pin.sym} -410 -300 0 0 {name=l129 lab=idle4}
-C {lab_pin.sym} -290 -320 0 1 {name=l130 lab=stop_half_b}
-C {lab_pin.sym} -350 -370 0 1 {name=l131 lab=vdd}
-C {lab_pin.sym} -350 -270 0 1 {name=l132 lab=vss}
+C {lab_pin.sym} -410 -340 0 0 {name=l135 lab=quiet}
+C {lab_pin.sym} -410 -320 0 0 {name=l136 lab=idle2}
+C {lab_pin.sym} -410 -300 0 0 {name=l137 lab=idle4}
+C {lab_pin.sym} -290 -320 0 1 {name=l138 lab=stop_half_b}
+C {lab_pin.sym} -350 -370 0 1 {name=l139 lab=vdd}
+C {lab_pin.sym} -350 -270 0 1 {name=l140 lab=vss}
 C {inverter.sym} -200 -320 0 0 {name=xstop_half nfin_n=1 nfin_p=1}
-C {lab_pin.sym} -260 -320 0 0 {name=l133 lab=stop_half_b}
-C {lab_pin.sym} -140 -320 0 1 {name=l134 lab=stop_half}
-C {lab_pin.sym} -200 -360 0 1 {name=l135 lab=vdd}
-C {lab_pin.sym} -200 -280 0 1 {name=l136 lab=vss}
+C {lab_pin.sym} -260 -320 0 0 {name=l141 lab=stop_half_b}
+C {lab_pin.sym} -140 -320 0 1 {name=l142 lab=stop_half}
+C {lab_pin.sym} -200 -360 0 1 {name=l143 lab=vdd}
+C {lab_pin.sym} -200 -280 0 1 {name=l144 lab=vss}
 C {nor2.sym} -500 -200 0 0 {name=xstop_quarter nfin_n=1 nfin_p=1}
-C {lab_pin.sym} -560 -210 0 0 {name=l137 lab=want4}
-C {lab_pin.sym} -560 -190 0 0 {name=l138 lab=busy4}
-C {lab_pin.sym} -440 -200 0 1 {name=l139 lab=stop_quarter}
-C {lab_pin.sym} -500 -240 0 1 {name=l140 lab=vdd}
-C {lab_pin.sym} -500 -160 0 1 {name=l141 lab=vss}
+C {lab_pin.sym} -560 -210 0 0 {name=l145 lab=want4}
+C {lab_pin.sym} -560 -190 0 0 {name=l146 lab=busy4}
+C {lab_pin.sym} -440 -200 0 1 {name=l147 lab=stop_quarter}
+C {lab_pin.sym} -500 -240 0 1 {name=l148 lab=vdd}
+C {lab_pin.sym} -500 -160 0 1 {name=l149 lab=vss}
 C {nor3.sym} 100 -1200 0 0 {name=xothers1 nfin_n=1 nfin_p=1}
-C {lab_pin.sym} 40 -1220 0 0 {name=l142 lab=busy2}
-C {lab_pin.sym} 40 -1200 0 0 {name=l143 lab=busy4}
-C {lab_pin.sym} 40 -1180 0 0 {name=l144 lab=busy_ref}
-C {lab_pin.sym} 160 -1200 0 1 {name=l145 lab=others1}
-C {lab_pin.sym} 100 -1250 0 1 {name=l146 lab=vdd}
-C {lab_pin.sym} 100 -1150 0 1 {name=l147 lab=vss}
+C {lab_pin.sym} 40 -1220 0 0 {name=l150 lab=busy2}
+C {lab_pin.sym} 40 -1200 0 0 {name=l151 lab=busy4}
+C {lab_pin.sym} 40 -1180 0 0 {name=l152 lab=busy_ref}
+C {lab_pin.sym} 160 -1200 0 1 {name=l153 lab=others1}
+C {lab_pin.sym} 100 -1250 0 1 {name=l154 lab=vdd}
+C {lab_pin.sym} 100 -1150 0 1 {name=l155 lab=vss}
 C {nand2.sym} 250 -1200 0 0 {name=xrequest1 nfin_n=1 nfin_p=1}
-C {lab_pin.sym} 190 -1210 0 0 {name=l148 lab=want1}
-C {lab_pin.sym} 190 -1190 0 0 {name=l149 lab=others1}
-C {lab_pin.sym} 310 -1200 0 1 {name=l150 lab=request_b1}
-C {lab_pin.sym} 250 -1240 0 1 {name=l151 lab=vdd}
-C {lab_pin.sym} 250 -1160 0 1 {name=l152 lab=vss}
+C {lab_pin.sym} 190 -1210 0 0 {name=l156 lab=want1}
+C {lab_pin.sym} 190 -1190 0 0 {name=l157 lab=others1}
+C {lab_pin.sym} 310 -1200 0 1 {name=l158 lab=request_b1}
+C {lab_pin.sym} 250 -1240 0 1 {name=l159 lab=vdd}
+C {lab_pin.sym} 250 -1160 0 1 {name=l160 lab=vss}
 C {flop_clear.sym} 420 -1200 0 0 {name=xsync1}
-C {lab_pin.sym} 360 -1230 0 0 {name=l153 lab=request_b1}
-C {lab_pin.sym} 360 -1210 0 0 {name=l154 lab=ring_b}
-C {lab_pin.sym} 360 -1190 0 0 {name=l155 lab=ring_d}
-C {lab_pin.sym} 360 -1170 0 0 {name=l156 lab=pd}
-C {lab_pin.sym} 480 -1230 0 1 {name=l157 lab=sync1}
-C {lab_pin.sym} 420 -1260 0 1 {name=l158 lab=vdd}
-C {lab_pin.sym} 420 -1140 0 1 {name=l159 lab=vss}
+C {lab_pin.sym} 360 -1230 0 0 {name=l161 lab=request_b1}
+C {lab_pin.sym} 360 -1210 0 0 {name=l162 lab=ring_e}
+C {lab_pin.sym} 360 -1190 0 0 {name=l163 lab=ring_f}
+C {lab_pin.sym} 360 -1170 0 0 {name=l164 lab=pd}
+C {lab_pin.sym} 480 -1230 0 1 {name=l165 lab=sync1}
+C {lab_pin.sym} 420 -1260 0 1 {name=l166 lab=vdd}
+C {lab_pin.sym} 420 -1140 0 1 {name=l167 lab=vss}
 C {inverter.sym} 570 -1230 0 0 {name=xsync_b1 nfin_n=1 nfin_p=1}
-C {lab_pin.sym} 510 -1230 0 0 {name=l160 lab=sync1}
-C {lab_pin.sym} 630 -1230 0 1 {name=l161 lab=sync_b1}
-C {lab_pin.sym} 570 -1270 0 1 {name=l162 lab=vdd}
-C {lab_pin.sym} 570 -1190 0 1 {name=l163 lab=vss}
+C {lab_pin.sym} 510 -1230 0 0 {name=l168 lab=sync1}
+C {lab_pin.sym} 630 -1230 0 1 {name=l169 lab=sync_b1}
+C {lab_pin.sym} 570 -1270 0 1 {name=l170 lab=vdd}
+C {lab_pin.sym} 570 -1190 0 1 {name=l171 lab=vss}
 C {flop_clear.sym} 740 -1200 0 0 {name=xenable1}
-C {lab_pin.sym} 680 -1230 0 0 {name=l164 lab=sync_b1}
-C {lab_pin.sym} 680 -1210 0 0 {name=l165 lab=ring_b}
-C {lab_pin.sym} 680 -1190 0 0 {name=l166 lab=ring_d}
-C {lab_pin.sym} 680 -1170 0 0 {name=l167 lab=pd}
-C {lab_pin.sym} 800 -1230 0 1 {name=l168 lab=enable1}
-C {lab_pin.sym} 740 -1260 0 1 {name=l169 lab=vdd}
-C {lab_pin.sym} 740 -1140 0 1 {name=l170 lab=vss}
+C {lab_pin.sym} 680 -1230 0 0 {name=l172 lab=sync_b1}
+C {lab_pin.sym} 680 -1210 0 0 {name=l173 lab=ring_e}
+C {lab_pin.sym} 680 -1190 0 0 {name=l174 lab=ring_f}
+C {lab_pin.sym} 680 -1170 0 0 {name=l175 lab=pd}
+C {lab_pin.sym} 800 -1230 0 1 {name=l176 lab=enable1}
+C {lab_pin.sym} 740 -1260 0 1 {name=l177 lab=vdd}
+C {lab_pin.sym} 740 -1140 0 1 {name=l178 lab=vss}
 C {nor2.sym} 420 -1060 0 0 {name=xidle1 nfin_n=1 nfin_p=1}
-C {lab_pin.sym} 360 -1070 0 0 {name=l171 lab=sync1}
-C {lab_pin.sym} 360 -1050 0 0 {name=l172 lab=enable1}
-C {lab_pin.sym} 480 -1060 0 1 {name=l173 lab=idle1}
-C {lab_pin.sym} 420 -1100 0 1 {name=l174 lab=vdd}
-C {lab_pin.sym} 420 -1020 0 1 {name=l175 lab=vss}
+C {lab_pin.sym} 360 -1070 0 0 {name=l179 lab=sync1}
+C {lab_pin.sym} 360 -1050 0 0 {name=l180 lab=enable1}
+C {lab_pin.sym} 480 -1060 0 1 {name=l181 lab=idle1}
+C {lab_pin.sym} 420 -1100 0 1 {name=l182 lab=vdd}
+C {lab_pin.sym} 420 -1020 0 1 {name=l183 lab=vss}
 C {inverter.sym} 570 -1060 0 0 {name=xbusy1 nfin_n=1 nfin_p=1}
-C {lab_pin.sym} 510 -1060 0 0 {name=l176 lab=idle1}
-C {lab_pin.sym} 630 -1060 0 1 {name=l177 lab=busy1}
-C {lab_pin.sym} 570 -1100 0 1 {name=l178 lab=vdd}
-C {lab_pin.sym} 570 -1020 0 1 {name=l179 lab=vss}
+C {lab_pin.sym} 510 -1060 0 0 {name=l184 lab=idle1}
+C {lab_pin.sym} 630 -1060 0 1 {name=l185 lab=busy1}
+C {lab_pin.sym} 570 -1100 0 1 {name=l186 lab=vdd}
+C {lab_pin.sym} 570 -1020 0 1 {name=l187 lab=vss}
 C {nor3.sym} 100 -900 0 0 {name=xothers2 nfin_n=1 nfin_p=1}
-C {lab_pin.sym} 40 -920 0 0 {name=l180 lab=busy1}
-C {lab_pin.sym} 40 -900 0 0 {name=l181 lab=busy4}
-C {lab_pin.sym} 40 -880 0 0 {name=l182 lab=busy_ref}
-C {lab_pin.sym} 160 -900 0 1 {name=l183 lab=others2}
-C {lab_pin.sym} 100 -950 0 1 {name=l184 lab=vdd}
-C {lab_pin.sym} 100 -850 0 1 {name=l185 lab=vss}
+C {lab_pin.sym} 40 -920 0 0 {name=l188 lab=busy1}
+C {lab_pin.sym} 40 -900 0 0 {name=l189 lab=busy4}
+C {lab_pin.sym} 40 -880 0 0 {name=l190 lab=busy_ref}
+C {lab_pin.sym} 160 -900 0 1 {name=l191 lab=others2}
+C {lab_pin.sym} 100 -950 0 1 {name=l192 lab=vdd}
+C {lab_pin.sym} 100 -850 0 1 {name=l193 lab=vss}
 C {nand2.sym} 250 -900 0 0 {name=xrequest2 nfin_n=1 nfin_p=1}
-C {lab_pin.sym} 190 -910 0 0 {name=l186 lab=want2}
-C {lab_pin.sym} 190 -890 0 0 {name=l187 lab=others2}
-C {lab_pin.sym} 310 -900 0 1 {name=l188 lab=request_b2}
-C {lab_pin.sym} 250 -940 0 1 {name=l189 lab=vdd}
-C {lab_pin.sym} 250 -860 0 1 {name=l190 lab=vss}
+C {lab_pin.sym} 190 -910 0 0 {name=l194 lab=want2}
+C {lab_pin.sym} 190 -890 0 0 {name=l195 lab=others2}
+C {lab_pin.sym} 310 -900 0 1 {name=l196 lab=request_b2}
+C {lab_pin.sym} 250 -940 0 1 {name=l197 lab=vdd}
+C {lab_pin.sym} 250 -860 0 1 {name=l198 lab=vss}
 C {flop_clear.sym} 420 -900 0 0 {name=xsync2}
-C {lab_pin.sym} 360 -930 0 0 {name=l191 lab=request_b2}
-C {lab_pin.sym} 360 -910 0 0 {name=l192 lab=half_c}
-C {lab_pin.sym} 360 -890 0 0 {name=l193 lab=half}
-C {lab_pin.sym} 360 -870 0 0 {name=l194 lab=pd}
-C {lab_pin.sym} 480 -930 0 1 {name=l195 lab=sync2}
-C {lab_pin.sym} 420 -960 0 1 {name=l196 lab=vdd}
-C {lab_pin.sym} 420 -840 0 1 {name=l197 lab=vss}
+C {lab_pin.sym} 360 -930 0 0 {name=l199 lab=request_b2}
+C {lab_pin.sym} 360 -910 0 0 {name=l200 lab=half_c}
+C {lab_pin.sym} 360 -890 0 0 {name=l201 lab=half}
+C {lab_pin.sym} 360 -870 0 0 {name=l202 lab=pd}
+C {lab_pin.sym} 480 -930 0 1 {name=l203 lab=sync2}
+C {lab_pin.sym} 420 -960 0 1 {name=l204 lab=vdd}
+C {lab_pin.sym} 420 -840 0 1 {name=l205 lab=vss}
 C {inverter.sym} 570 -930 0 0 {name=xsync_b2 nfin_n=1 nfin_p=1}
-C {lab_pin.sym} 510 -930 0 0 {name=l198 lab=sync2}
-C {lab_pin.sym} 630 -930 0 1 {name=l199 lab=sync_b2}
-C {lab_pin.sym} 570 -970 0 1 {name=l200 lab=vdd}
-C {lab_pin.sym} 570 -890 0 1 {name=l201 lab=vss}
+C {lab_pin.sym} 510 -930 0 0 {name=l206 lab=sync2}
+C {lab_pin.sym} 630 -930 0 1 {name=l207 lab=sync_b2}
+C {lab_pin.sym} 570 -970 0 1 {name=l208 lab=vdd}
+C {lab_pin.sym} 570 -890 0 1 {name=l209 lab=vss}
 C {flop_clear.sym} 740 -900 0 0 {name=xenable2}
-C {lab_pin.sym} 680 -930 0 0 {name=l202 lab=sync_b2}
-C {lab_pin.sym} 680 -910 0 0 {name=l203 lab=half_c}
-C {lab_pin.sym} 680 -890 0 0 {name=l204 lab=half}
-C {lab_pin.sym} 680 -870 0 0 {name=l205 lab=pd}
-C {lab_pin.sym} 800 -930 0 1 {name=l206 lab=enable2}
-C {lab_pin.sym} 740 -960 0 1 {name=l207 lab=vdd}
-C {lab_pin.sym} 740 -840 0 1 {name=l208 lab=vss}
+C {lab_pin.sym} 680 -930 0 0 {name=l210 lab=sync_b2}
+C {lab_pin.sym} 680 -910 0 0 {name=l211 lab=half_c}
+C {lab_pin.sym} 680 -890 0 0 {name=l212 lab=half}
+C {lab_pin.sym} 680 -870 0 0 {name=l213 lab=pd}
+C {lab_pin.sym} 800 -930 0 1 {name=l214 lab=enable2}
+C {lab_pin.sym} 740 -960 0 1 {name=l215 lab=vdd}
+C {lab_pin.sym} 740 -840 0 1 {name=l216 lab=vss}
 C {nor2.sym} 420 -760 0 0 {name=xidle2 nfin_n=1 nfin_p=1}
-C {lab_pin.sym} 360 -770 0 0 {name=l209 lab=sync2}
-C {lab_pin.sym} 360 -750 0 0 {name=l210 lab=enable2}
-C {lab_pin.sym} 480 -760 0 1 {name=l211 lab=idle2}
-C {lab_pin.sym} 420 -800 0 1 {name=l212 lab=vdd}
-C {lab_pin.sym} 420 -720 0 1 {name=l213 lab=vss}
+C {lab_pin.sym} 360 -770 0 0 {name=l217 lab=sync2}
+C {lab_pin.sym} 360 -750 0 0 {name=l218 lab=enable2}
+C {lab_pin.sym} 480 -760 0 1 {name=l219 lab=idle2}
+C {lab_pin.sym} 420 -800 0 1 {name=l220 lab=vdd}
+C {lab_pin.sym} 420 -720 0 1 {name=l221 lab=vss}
 C {inverter.sym} 570 -760 0 0 {name=xbusy2 nfin_n=1 nfin_p=1}
-C {lab_pin.sym} 510 -760 0 0 {name=l214 lab=idle2}
-C {lab_pin.sym} 630 -760 0 1 {name=l215 lab=busy2}
-C {lab_pin.sym} 570 -800 0 1 {name=l216 lab=vdd}
-C {lab_pin.sym} 570 -720 0 1 {name=l217 lab=vss}
+C {lab_pin.sym} 510 -760 0 0 {name=l222 lab=idle2}
+C {lab_pin.sym} 630 -760 0 1 {name=l223 lab=busy2}
+C {lab_pin.sym} 570 -800 0 1 {name=l224 lab=vdd}
+C {lab_pin.sym} 570 -720 0 1 {name=l225 lab=vss}
 C {nor3.sym} 100 -600 0 0 {name=xothers4 nfin_n=1 nfin_p=1}
-C {lab_pin.sym} 40 -620 0 0 {name=l218 lab=busy1}
-C {lab_pin.sym} 40 -600 0 0 {name=l219 lab=busy2}
-C {lab_pin.sym} 40 -580 0 0 {name=l220 lab=busy_ref}
-C {lab_pin.sym} 160 -600 0 1 {name=l221 lab=others4}
-C {lab_pin.sym} 100 -650 0 1 {name=l222 lab=vdd}
-C {lab_pin.sym} 100 -550 0 1 {name=l223 lab=vss}
+C {lab_pin.sym} 40 -620 0 0 {name=l226 lab=busy1}
+C {lab_pin.sym} 40 -600 0 0 {name=l227 lab=busy2}
+C {lab_pin.sym} 40 -580 0 0 {name=l228 lab=busy_ref}
+C {lab_pin.sym} 160 -600 0 1 {name=l229 lab=others4}
+C {lab_pin.sym} 100 -650 0 1 {name=l230 lab=vdd}
+C {lab_pin.sym} 100 -550 0 1 {name=l231 lab=vss}
 C {nand2.sym} 250 -600 0 0 {name=xrequest4 nfin_n=1 nfin_p=1}
-C {lab_pin.sym} 190 -610 0 0 {name=l224 lab=want4}
-C {lab_pin.sym} 190 -590 0 0 {name=l225 lab=others4}
-C {lab_pin.sym} 310 -600 0 1 {name=l226 lab=request_b4}
-C {lab_pin.sym} 250 -640 0 1 {name=l227 lab=vdd}
-C {lab_pin.sym} 250 -560 0 1 {name=l228 lab=vss}
+C {lab_pin.sym} 190 -610 0 0 {name=l232 lab=want4}
+C {lab_pin.sym} 190 -590 0 0 {name=l233 lab=others4}
+C {lab_pin.sym} 310 -600 0 1 {name=l234 lab=request_b4}
+C {lab_pin.sym} 250 -640 0 1 {name=l235 lab=vdd}
+C {lab_pin.sym} 250 -560 0 1 {name=l236 lab=vss}
 C {flop_clear.sym} 420 -600 0 0 {name=xsync4}
-C {lab_pin.sym} 360 -630 0 0 {name=l229 lab=request_b4}
-C {lab_pin.sym} 360 -610 0 0 {name=l230 lab=quarter_c}
-C {lab_pin.sym} 360 -590 0 0 {name=l231 lab=quarter}
-C {lab_pin.sym} 360 -570 0 0 {name=l232 lab=pd}
-C {lab_pin.sym} 480 -630 0 1 {name=l233 lab=sync4}
-C {lab_pin.sym} 420 -660 0 1 {name=l234 lab=vdd}
-C {lab_pin.sym} 420 -540 0 1 {name=l235 lab=vss}
+C {lab_pin.sym} 360 -630 0 0 {name=l237 lab=request_b4}
+C {lab_pin.sym} 360 -610 0 0 {name=l238 lab=quarter_c}
+C {lab_pin.sym} 360 -590 0 0 {name=l239 lab=quarter}
+C {lab_pin.sym} 360 -570 0 0 {name=l240 lab=pd}
+C {lab_pin.sym} 480 -630 0 1 {name=l241 lab=sync4}
+C {lab_pin.sym} 420 -660 0 1 {name=l242 lab=vdd}
+C {lab_pin.sym} 420 -540 0 1 {name=l243 lab=vss}
 C {inverter.sym} 570 -630 0 0 {name=xsync_b4 nfin_n=1 nfin_p=1}
-C {lab_pin.sym} 510 -630 0 0 {name=l236 lab=sync4}
-C {lab_pin.sym} 630 -630 0 1 {name=l237 lab=sync_b4}
-C {lab_pin.sym} 570 -670 0 1 {name=l238 lab=vdd}
-C {lab_pin.sym} 570 -590 0 1 {name=l239 lab=vss}
+C {lab_pin.sym} 510 -630 0 0 {name=l244 lab=sync4}
+C {lab_pin.sym} 630 -630 0 1 {name=l245 lab=sync_b4}
+C {lab_pin.sym} 570 -670 0 1 {name=l246 lab=vdd}
+C {lab_pin.sym} 570 -590 0 1 {name=l247 lab=vss}
 C {flop_clear.sym} 740 -600 0 0 {name=xenable4}
-C {lab_pin.sym} 680 -630 0 0 {name=l240 lab=sync_b4}
-C {lab_pin.sym} 680 -610 0 0 {name=l241 lab=quarter_c}
-C {lab_pin.sym} 680 -590 0 0 {name=l242 lab=quarter}
-C {lab_pin.sym} 680 -570 0 0 {name=l243 lab=pd}
-C {lab_pin.sym} 800 -630 0 1 {name=l244 lab=enable4}
-C {lab_pin.sym} 740 -660 0 1 {name=l245 lab=vdd}
-C {lab_pin.sym} 740 -540 0 1 {name=l246 lab=vss}
+C {lab_pin.sym} 680 -630 0 0 {name=l248 lab=sync_b4}
+C {lab_pin.sym} 680 -610 0 0 {name=l249 lab=quarter_c}
+C {lab_pin.sym} 680 -590 0 0 {name=l250 lab=quarter}
+C {lab_pin.sym} 680 -570 0 0 {name=l251 lab=pd}
+C {lab_pin.sym} 800 -630 0 1 {name=l252 lab=enable4}
+C {lab_pin.sym} 740 -660 0 1 {name=l253 lab=vdd}
+C {lab_pin.sym} 740 -540 0 1 {name=l254 lab=vss}
 C {nor2.sym} 420 -460 0 0 {name=xidle4 nfin_n=1 nfin_p=1}
-C {lab_pin.sym} 360 -470 0 0 {name=l247 lab=sync4}
-C {lab_pin.sym} 360 -450 0 0 {name=l248 lab=enable4}
-C {lab_pin.sym} 480 -460 0 1 {name=l249 lab=idle4}
-C {lab_pin.sym} 420 -500 0 1 {name=l250 lab=vdd}
-C {lab_pin.sym} 420 -420 0 1 {name=l251 lab=vss}
+C {lab_pin.sym} 360 -470 0 0 {name=l255 lab=sync4}
+C {lab_pin.sym} 360 -450 0 0 {name=l256 lab=enable4}
+C {lab_pin.sym} 480 -460 0 1 {name=l257 lab=idle4}
+C {lab_pin.sym} 420 -500 0 1 {name=l258 lab=vdd}
+C {lab_pin.sym} 420 -420 0 1 {name=l259 lab=vss}
 C {inverter.sym} 570 -460 0 0 {name=xbusy4 nfin_n=1 nfin_p=1}
-C {lab_pin.sym} 510 -460 0 0 {name=l252 lab=idle4}
-C {lab_pin.sym} 630 -460 0 1 {name=l253 lab=busy4}
-C {lab_pin.sym} 570 -500 0 1 {name=l254 lab=vdd}
-C {lab_pin.sym} 570 -420 0 1 {name=l255 lab=vss}
+C {lab_pin.sym} 510 -460 0 0 {name=l260 lab=idle4}
+C {lab_pin.sym} 630 -460 0 1 {name=l261 lab=busy4}
+C {lab_pin.sym} 570 -500 0 1 {name=l262 lab=vdd}
+C {lab_pin.sym} 570 -420 0 1 {name=l263 lab=vss}
 C {nand2.sym} 250 -300 0 0 {name=xrequest_ref nfin_n=1 nfin_p=1}
-C {lab_pin.sym} 190 -310 0 0 {name=l256 lab=want_ref}
-C {lab_pin.sym} 190 -290 0 0 {name=l257 lab=held}
-C {lab_pin.sym} 310 -300 0 1 {name=l258 lab=request_b_ref}
-C {lab_pin.sym} 250 -340 0 1 {name=l259 lab=vdd}
-C {lab_pin.sym} 250 -260 0 1 {name=l260 lab=vss}
+C {lab_pin.sym} 190 -310 0 0 {name=l264 lab=want_ref}
+C {lab_pin.sym} 190 -290 0 0 {name=l265 lab=held}
+C {lab_pin.sym} 310 -300 0 1 {name=l266 lab=request_b_ref}
+C {lab_pin.sym} 250 -340 0 1 {name=l267 lab=vdd}
+C {lab_pin.sym} 250 -260 0 1 {name=l268 lab=vss}
 C {flop_clear.sym} 420 -300 0 0 {name=xsync_ref}
-C {lab_pin.sym} 360 -330 0 0 {name=l261 lab=request_b_ref}
-C {lab_pin.sym} 360 -310 0 0 {name=l262 lab=ref_c}
-C {lab_pin.sym} 360 -290 0 0 {name=l263 lab=ref_d}
-C {lab_pin.sym} 360 -270 0 0 {name=l264 lab=pd}
-C {lab_pin.sym} 480 -330 0 1 {name=l265 lab=sync_ref}
-C {lab_pin.sym} 420 -360 0 1 {name=l266 lab=vdd}
-C {lab_pin.sym} 420 -240 0 1 {name=l267 lab=vss}
+C {lab_pin.sym} 360 -330 0 0 {name=l269 lab=request_b_ref}
+C {lab_pin.sym} 360 -310 0 0 {name=l270 lab=ref_c}
+C {lab_pin.sym} 360 -290 0 0 {name=l271 lab=ref_d}
+C {lab_pin.sym} 360 -270 0 0 {name=l272 lab=pd}
+C {lab_pin.sym} 480 -330 0 1 {name=l273 lab=sync_ref}
+C {lab_pin.sym} 420 -360 0 1 {name=l274 lab=vdd}
+C {lab_pin.sym} 420 -240 0 1 {name=l275 lab=vss}
 C {inverter.sym} 570 -330 0 0 {name=xsync_b_ref nfin_n=1 nfin_p=1}
-C {lab_pin.sym} 510 -330 0 0 {name=l268 lab=sync_ref}
-C {lab_pin.sym} 630 -330 0 1 {name=l269 lab=sync_b_ref}
-C {lab_pin.sym} 570 -370 0 1 {name=l270 lab=vdd}
-C {lab_pin.sym} 570 -290 0 1 {name=l271 lab=vss}
+C {lab_pin.sym} 510 -330 0 0 {name=l276 lab=sync_ref}
+C {lab_pin.sym} 630 -330 0 1 {name=l277 lab=sync_b_ref}
+C {lab_pin.sym} 570 -370 0 1 {name=l278 lab=vdd}
+C {lab_pin.sym} 570 -290 0 1 {name=l279 lab=vss}
 C {flop_clear.sym} 740 -300 0 0 {name=xenable_ref}
-C {lab_pin.sym} 680 -330 0 0 {name=l272 lab=sync_b_ref}
-C {lab_pin.sym} 680 -310 0 0 {name=l273 lab=ref_c}
-C {lab_pin.sym} 680 -290 0 0 {name=l274 lab=ref_d}
-C {lab_pin.sym} 680 -270 0 0 {name=l275 lab=vss}
-C {lab_pin.sym} 800 -330 0 1 {name=l276 lab=enable_ref}
-C {lab_pin.sym} 740 -360 0 1 {name=l277 lab=vdd}
-C {lab_pin.sym} 740 -240 0 1 {name=l278 lab=vss}
+C {lab_pin.sym} 680 -330 0 0 {name=l280 lab=sync_b_ref}
+C {lab_pin.sym} 680 -310 0 0 {name=l281 lab=ref_c}
+C {lab_pin.sym} 680 -290 0 0 {name=l282 lab=ref_d}
+C {lab_pin.sym} 680 -270 0 0 {name=l283 lab=vss}
+C {lab_pin.sym} 800 -330 0 1 {name=l284 lab=enable_ref}
+C {lab_pin.sym} 740 -360 0 1 {name=l285 lab=vdd}
+C {lab_pin.sym} 740 -240 0 1 {name=l286 lab=vss}
 C {nor2.sym} 420 -160 0 0 {name=xidle_ref nfin_n=1 nfin_p=1}
-C {lab_pin.sym} 360 -170 0 0 {name=l279 lab=sync_ref}
-C {lab_pin.sym} 360 -150 0 0 {name=l280 lab=enable_ref}
-C {lab_pin.sym} 480 -160 0 1 {name=l281 lab=idle_ref}
-C {lab_pin.sym} 420 -200 0 1 {name=l282 lab=vdd}
-C {lab_pin.sym} 420 -120 0 1 {name=l283 lab=vss}
+C {lab_pin.sym} 360 -170 0 0 {name=l287 lab=sync_ref}
+C {lab_pin.sym} 360 -150 0 0 {name=l288 lab=enable_ref}
+C {lab_pin.sym} 480 -160 0 1 {name=l289 lab=idle_ref}
+C {lab_pin.sym} 420 -200 0 1 {name=l290 lab=vdd}
+C {lab_pin.sym} 420 -120 0 1 {name=l291 lab=vss}
 C {inverter.sym} 570 -160 0 0 {name=xbusy_ref nfin_n=1 nfin_p=1}
-C {lab_pin.sym} 510 -160 0 0 {name=l284 lab=idle_ref}
-C {lab_pin.sym} 630 -160 0 1 {name=l285 lab=busy_ref}
-C {lab_pin.sym} 570 -200 0 1 {name=l286 lab=vdd}
-C {lab_pin.sym} 570 -120 0 1 {name=l287 lab=vss}
+C {lab_pin.sym} 510 -160 0 0 {name=l292 lab=idle_ref}
+C {lab_pin.sym} 630 -160 0 1 {name=l293 lab=busy_ref}
+C {lab_pin.sym} 570 -200 0 1 {name=l294 lab=vdd}
+C {lab_pin.sym} 570 -120 0 1 {name=l295 lab=vss}
 C {nor3.sym} 250 0 0 0 {name=xheld nfin_n=2 nfin_p=2}
-C {lab_pin.sym} 190 -20 0 0 {name=l288 lab=busy1}
-C {lab_pin.sym} 190 0 0 0 {name=l289 lab=busy2}
-C {lab_pin.sym} 190 20 0 0 {name=l290 lab=busy4}
-C {lab_pin.sym} 310 0 0 1 {name=l291 lab=held}
-C {lab_pin.sym} 250 -50 0 1 {name=l292 lab=vdd}
-C {lab_pin.sym} 250 50 0 1 {name=l293 lab=vss}
-C {aoi22.sym} 1000 -1200 0 0 {name=xgate_ring nfin_n=2 nfin_p=3}
-C {lab_pin.sym} 940 -1230 0 0 {name=l294 lab=ring}
-C {lab_pin.sym} 940 -1210 0 0 {name=l295 lab=enable1}
-C {lab_pin.sym} 940 -1190 0 0 {name=l296 lab=half}
-C {lab_pin.sym} 940 -1170 0 0 {name=l297 lab=enable2}
-C {lab_pin.sym} 1060 -1200 0 1 {name=l298 lab=gated_ring}
-C {lab_pin.sym} 1000 -1260 0 1 {name=l299 lab=vdd}
-C {lab_pin.sym} 1000 -1140 0 1 {name=l300 lab=vss}
-C {aoi22.sym} 1000 -1050 0 0 {name=xgate_other nfin_n=2 nfin_p=3}
-C {lab_pin.sym} 940 -1080 0 0 {name=l301 lab=quarter}
-C {lab_pin.sym} 940 -1060 0 0 {name=l302 lab=enable4}
-C {lab_pin.sym} 940 -1040 0 0 {name=l303 lab=ref_d}
-C {lab_pin.sym} 940 -1020 0 0 {name=l304 lab=enable_ref}
-C {lab_pin.sym} 1060 -1050 0 1 {name=l305 lab=gated_other}
-C {lab_pin.sym} 1000 -1110 0 1 {name=l306 lab=vdd}
-C {lab_pin.sym} 1000 -990 0 1 {name=l307 lab=vss}
-C {nand2.sym} 1200 -1125 0 0 {name=xout nfin_n=4 nfin_p=4}
-C {lab_pin.sym} 1140 -1135 0 0 {name=l308 lab=gated_ring}
-C {lab_pin.sym} 1140 -1115 0 0 {name=l309 lab=gated_other}
-C {lab_pin.sym} 1260 -1125 0 1 {name=l310 lab=out}
-C {lab_pin.sym} 1200 -1165 0 1 {name=l311 lab=vdd}
-C {lab_pin.sym} 1200 -1085 0 1 {name=l312 lab=vss}
+C {lab_pin.sym} 190 -20 0 0 {name=l296 lab=busy1}
+C {lab_pin.sym} 190 0 0 0 {name=l297 lab=busy2}
+C {lab_pin.sym} 190 20 0 0 {name=l298 lab=busy4}
+C {lab_pin.sym} 310 0 0 1 {name=l299 lab=held}
+C {lab_pin.sym} 250 -50 0 1 {name=l300 lab=vdd}
+C {lab_pin.sym} 250 50 0 1 {name=l301 lab=vss}
+C {nand2.sym} 1000 -1200 0 0 {name=xgate_ring nfin_n=2 nfin_p=2}
+C {lab_pin.sym} 940 -1210 0 0 {name=l302 lab=ring}
+C {lab_pin.sym} 940 -1190 0 0 {name=l303 lab=enable1}
+C {lab_pin.sym} 1060 -1200 0 1 {name=l304 lab=gated_ring}
+C {lab_pin.sym} 1000 -1240 0 1 {name=l305 lab=vdd}
+C {lab_pin.sym} 1000 -1160 0 1 {name=l306 lab=vss}
+C {nand2.sym} 1000 -1060 0 0 {name=xgate_half nfin_n=2 nfin_p=2}
+C {lab_pin.sym} 940 -1070 0 0 {name=l307 lab=half}
+C {lab_pin.sym} 940 -1050 0 0 {name=l308 lab=enable2}
+C {lab_pin.sym} 1060 -1060 0 1 {name=l309 lab=gated_half}
+C {lab_pin.sym} 1000 -1100 0 1 {name=l310 lab=vdd}
+C {lab_pin.sym} 1000 -1020 0 1 {name=l311 lab=vss}
+C {nand2.sym} 1000 -960 0 0 {name=xgate_quarter nfin_n=2 nfin_p=2}
+C {lab_pin.sym} 940 -970 0 0 {name=l312 lab=quarter}
+C {lab_pin.sym} 940 -950 0 0 {name=l313 lab=enable4}
+C {lab_pin.sym} 1060 -960 0 1 {name=l314 lab=gated_quarter}
+C {lab_pin.sym} 1000 -1000 0 1 {name=l315 lab=vdd}
+C {lab_pin.sym} 1000 -920 0 1 {name=l316 lab=vss}
+C {nand2.sym} 1000 -860 0 0 {name=xgate_ref nfin_n=2 nfin_p=2}
+C {lab_pin.sym} 940 -870 0 0 {name=l317 lab=ref_d}
+C {lab_pin.sym} 940 -850 0 0 {name=l318 lab=enable_ref}
+C {lab_pin.sym} 1060 -860 0 1 {name=l319 lab=gated_ref}
+C {lab_pin.sym} 1000 -900 0 1 {name=l320 lab=vdd}
+C {lab_pin.sym} 1000 -820 0 1 {name=l321 lab=vss}
+C {nand3.sym} 1200 -960 0 0 {name=xgate_slow_b nfin_n=2 nfin_p=2}
+C {lab_pin.sym} 1140 -980 0 0 {name=l322 lab=gated_half}
+C {lab_pin.sym} 1140 -960 0 0 {name=l323 lab=gated_quarter}
+C {lab_pin.sym} 1140 -940 0 0 {name=l324 lab=gated_ref}
+C {lab_pin.sym} 1260 -960 0 1 {name=l325 lab=gated_slow_b}
+C {lab_pin.sym} 1200 -1010 0 1 {name=l326 lab=vdd}
+C {lab_pin.sym} 1200 -910 0 1 {name=l327 lab=vss}
+C {inverter.sym} 1350 -960 0 0 {name=xgate_slow nfin_n=2 nfin_p=2}
+C {lab_pin.sym} 1290 -960 0 0 {name=l328 lab=gated_slow_b}
+C {lab_pin.sym} 1410 -960 0 1 {name=l329 lab=gated_slow}
+C {lab_pin.sym} 1350 -1000 0 1 {name=l330 lab=vdd}
+C {lab_pin.sym} 1350 -920 0 1 {name=l331 lab=vss}
+C {nand2.sym} 1350 -1200 0 0 {name=xout nfin_n=4 nfin_p=4}
+C {lab_pin.sym} 1290 -1210 0 0 {name=l332 lab=gated_ring}
+C {lab_pin.sym} 1290 -1190 0 0 {name=l333 lab=gated_slow}
+C {lab_pin.sym} 1410 -1200 0 1 {name=l334 lab=out}
+C {lab_pin.sym} 1350 -1240 0 1 {name=l335 lab=vdd}
+C {lab_pin.sym} 1350 -1160 0 1 {name=l336 lab=vss}
