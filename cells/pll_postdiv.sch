@@ -23,7 +23,7 @@ T {held: no ring source busy; 2 fins for the route to the controller} 100 -60 0 
 T {OUTPUT: out = OR of clock AND enable, a NAND a source} 1000 -1320 0 0 0.2 0.2 {}
 T {a NAND a source, where an AOI took two: a clock beside a running one in the AOI's stack moved the /1 edges by 3 ps and cut the last /1 high time to 0.96 of the half-period (ff, 9.4 GHz)} 1000 -1295 0 0 0.15 0.15 {}
 T {the /1 gate 2 fins and out 4 fins: the path takes 1.5 ps off the ring's high time at 8.4 GHz (tt), where 3 n and 2 p fins added 1.2 ps; the ring sees 4 gate fins here and 4 in ring_b, as it saw in the buffer's first stage} 1000 -1275 0 0 0.15 0.15 {}
-T {the slower sources 2 fins, joined by a NAND3 and an inverter off the /1 path} 1000 -1130 0 0 0.15 0.15 {}
+T {the slower sources 2 fins, joined by a NAND3 and an inverter off the /1 path; the NAND3 6 n fins for its three-high stack: /2 read a 3.4% duty error at the stub with 2, 0.5% with 6 (tt, 4.2 GHz)} 1000 -1130 0 0 0.15 0.15 {}
 N -1500 -1200 -1460 -1200 {lab=vdd}
 N -1500 -1160 -1460 -1160 {lab=vss}
 N -1500 -1120 -1460 -1120 {lab=ring}
@@ -754,7 +754,7 @@ C {lab_pin.sym} 940 -850 0 0 {name=l318 lab=enable_ref}
 C {lab_pin.sym} 1060 -860 0 1 {name=l319 lab=gated_ref}
 C {lab_pin.sym} 1000 -900 0 1 {name=l320 lab=vdd}
 C {lab_pin.sym} 1000 -820 0 1 {name=l321 lab=vss}
-C {nand3.sym} 1200 -960 0 0 {name=xgate_slow_b nfin_n=2 nfin_p=2}
+C {nand3.sym} 1200 -960 0 0 {name=xgate_slow_b nfin_n=6 nfin_p=2}
 C {lab_pin.sym} 1140 -980 0 0 {name=l322 lab=gated_half}
 C {lab_pin.sym} 1140 -960 0 0 {name=l323 lab=gated_quarter}
 C {lab_pin.sym} 1140 -940 0 0 {name=l324 lab=gated_ref}

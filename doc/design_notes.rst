@@ -979,3 +979,52 @@ simulations on the 8-core machine, so their CPU reads high.
   KLU and the nodesets too. After: 10.2 to 14.0 a run (loop bench at abbfda7 at tt and ss, at
   49b3dc6 at ff, each with doubled wires too; block runs 3.5 to 4.5, ten-cycle run 3.8 to 5.4,
   settling run 2.0 to 4.2).
+
+Post-divider
+------------
+
+``pll_postdiv`` gives one enable to each source (the ring, its /2 and /4 toggles, ``ref_in``). An
+enable is set through two static flip-flops on its own clock's falling edge, only while the source
+is wanted and every other source is idle (both of its flip-flops low), and out is the OR of each
+clock AND its enable. Figures here come from the post-divider bench (``signoff sim
+signoff/lomswallowpll.toml postdiv --corner C -j 1``) and from scratch reruns of its deck, on the
+schematic, as each item says.
+
+- **/2 at 43% duty from a NOR output.** The first toggles were ``flop_clear`` flip-flops, whose q
+  is a 1-fin NOR with its clear: q rose through two series pmos about 30 ps later than it fell, so
+  /2 read 103.6 ps high and 134.5 ps low at 8.4 GHz (tt, bench deck by hand). Fix: the toggles are
+  ``flop_static`` flip-flops, whose q and q_b are inverters, stopped by gating their clocks with a
+  NOR; their state is free, since an enable waits two whole cycles of its clock. /2 now reads
+  within 2 ps of 50% at the stub.
+- **AOI output gates: the /1 edges moved with the other clocks.** Two AOI22 gates and a NAND2
+  joined the four sources, the ring and /2 in one AOI. Sized 2 and 2 fins they added 5.5 ps to the
+  ring's high time at 8.4 GHz (stub duty error 6.6%, tt); resized, they left it, but at ff the
+  last /1 high time before a /1 to /2 change read 50.4 ps against 52.7 ps: once /2 ran beside the
+  ring in the AOI's pull-up stack, its pmos added to the ring's and moved the /1 edges by about 3
+  ps. Fix: a NAND2 a source, the three slower ones joined by a NAND3 and an inverter off the /1
+  path, and the /1 path NAND2 at 2 fins a side, which takes 1.5 ps off the ring's high time at
+  8.4 GHz (tt; 3 n and 2 p fins added 1.2 ps). The ring sees 4 gate fins there and 4 in the
+  inverter that clocks the flip-flops, as it saw in the buffer's first stage.
+- **A change's last pulse read short from the time step (bench).** At ff (9.4 GHz) the last /1
+  high time before the change read 52.49 ps against steady ones of 53.09 to 53.15 ps, 0.989 of the
+  shorter half-period, in the bench's run of 50 points a ring cycle; rerun at 0.5 ps steps, every
+  high time read 52.78 ps, the last one too. The /1 enable's flip-flops had been moved to three
+  inverters past the ring's fall first, which changed nothing. Fix: the bench counts a pulse
+  within 1 ps of its clock's shortest steady pulse as whole (a runt is tens of ps short), and
+  prints each change's ratio before that allowance as well.
+- **/2 duty error 3.4% through the NAND3.** The slower sources' NAND3 at 2 fins falls through
+  three series nmos, so /2 read 126.7 ps high and 111.4 ps low at the output at 4.2 GHz, a 3.4%
+  duty error at the stub (4.1% at ss). Fix: its nmos at 6 fins; 0.5% at tt (bench deck by hand).
+- **Pulse source at the ring node: 6.5 CPU-minutes a run.** An ideal pulse at 8.4 GHz puts four
+  corners a ring cycle into the run, and ngspice takes a short step at each: 2250 points a
+  nanosecond, 6.5 CPU-minutes for 31 ns. Fix: a sine squared by two inverters, 50 points a ring
+  cycle, and a reference at 1 GHz in the bench, so that the bypass's two-flop waits fit; a run of
+  13 ns takes about 1.1 CPU-minutes a corner.
+- **Operating point singular at ff.** At ff (−40 C) the bench's operating point stopped on a
+  stopped toggle's slave node, which sits behind off pass gates. Fix: the 1 GOhm shunt of the
+  other decks; the loop decks already carry it.
+- **Bypass enable from the operating point.** ``pd`` clears every flip-flop but the bypass enable,
+  which drops on ``ref_in``'s falling edge, so that ``pd`` while bypassed cuts no pulse. In the
+  bench the operating point left that enable set, and ``ref_in`` reached the output until its
+  second falling edge. Fix: the bench's reference falls first just after ``pd`` does, and the /1
+  window opens after its second fall.
