@@ -255,7 +255,9 @@ def hold_schedule():
         changes.append((moment, band))
         moment += BAND_S
     release = next_edge(moment + SETTLE_S - BAND_S)
-    return {"changes": changes, "unheld": (unheld, restart), "hold": hold, "held_step": held_step,
+    search = (changes[2][0], restart)
+    return {"changes": changes, "unheld": (unheld, restart), "unheld_search": search,
+            "restart_settled": restart + 1e-9, "hold": hold, "held_step": held_step,
             "release": release, "stop": release + SETTLE_S, "final": changes[-1][0]}
 
 
@@ -283,8 +285,10 @@ def hold_figures(waves, corner, schedule):
     stub_rises = crossings(times, waves["stub_end"], level, 1)
     periods = np.diff(stub_rises)
     ends = stub_rises[1:]
-    begin, end = schedule["unheld"]
-    unheld = periods[(ends > begin) & (stub_rises[:-1] < end)]
+    # the unheld search, against the band that it ends on; the unheld step before it is to N = 24's
+    # own band
+    begin, end = schedule["unheld_search"]
+    unheld = periods[(stub_rises[:-1] >= begin) & (ends <= end)]
     held = periods[(ends > schedule["hold"]) & (stub_rises[:-1] >= schedule["hold"] - 1e-9)]
     target = periods[ends > schedule["release"] + 1e-9]
     if len(unheld) == 0 or len(held) == 0 or len(target) == 0:
@@ -298,10 +302,13 @@ def hold_figures(waves, corner, schedule):
     if not steady_before or not steady_after or not around:
         raise BenchError("no whole output pulse around the hold")
     quiet = [b for b, e, kind in found if kind == 1 and schedule["held_step"] - 1e-9 < b < schedule["release"]]
+    goal = float(np.mean(target))
     return {
         "unheld_shortest_period_ps": float(unheld.min() * 1e12),
         "held_shortest_period_ps": float(held.min() * 1e12),
-        "target_period_ps": float(np.mean(target) * 1e12),
+        "target_period_ps": goal * 1e12,
+        "unheld_short_pct": float(100 * (1 - unheld.min() / goal)),
+        "held_short_pct": float(100 * (1 - held.min() / goal)),
         "held_before_change": held_in_time,
         "held_pulse_ratio": min(around) / (min(min(steady_before), min(steady_after)) - WIDTH_RESOLUTION_S),
         "held_output_rises": len(quiet),
@@ -310,8 +317,6 @@ def hold_figures(waves, corner, schedule):
 
 def hold_run(folder, corner):
     schedule = hold_schedule()
-    schedule["restart_settled"] = schedule["changes"][[m for m, _ in schedule["changes"]].index(
-        max(m for m, b in schedule["changes"] if m < schedule["hold"]))][0] + 1e-9
     (Path(folder) / "bands.spice").write_text(band_sources(schedule["changes"]))
     params = {"fref": HOLD_REFERENCE_HZ, "tref": HOLD_REFERENCE_EDGE_S, "thold": schedule["hold"],
               "tunhold": schedule["release"], "tstop": f"{schedule['stop']:.6g}",

@@ -153,3 +153,39 @@ def test_band_sources_step_each_bit_at_its_changes():
     assert lines[0] == "vband0 band0 0 pwl(0 {0*vdd} 2e-09 {0*vdd} 2.02e-09 {1*vdd})"
     assert lines[1] == "vband1 band1 0 pwl(0 {1*vdd})"
     assert "1e-09 {1*vdd} 1.02e-09 {0*vdd}" in lines[5]
+
+
+def held_run(schedule, periods, leak_during_hold=False):
+    """Waveforms of a ring whose period follows its band, passed to the output but while held."""
+    times = np.arange(0, schedule["stop"], 1e-12)
+    moments = np.array([moment for moment, _ in schedule["changes"]])
+    bands = [band for _, band in schedule["changes"]]
+    period = np.array([periods[bands[np.searchsorted(moments, t, side="right") - 1]] for t in times])
+    phase = np.cumsum(1e-12 / period)
+    ring = (np.mod(phase, 1) < 0.5).astype(float)
+    holding = (times >= schedule["hold"]) & (times < schedule["release"])
+    # the enable drops and returns on the ring's falling edge: the output keeps whole cycles
+    cycle = np.floor(phase)
+    first, last = cycle[np.argmax(holding)], cycle[np.argmax(times >= schedule["release"])]
+    gated = (cycle >= first + 1) & (cycle <= last + 1)
+    out = ring.copy() if leak_during_hold else np.where(gated, 0.0, ring)
+    held = np.where(gated, 1.0, 0.0)
+    volts = CORNER["vdd"]
+    return {"time": times, "ring": ring * volts, "ref_in": np.zeros_like(times), "post_out": out * volts,
+            "stub_end": (1 - out) * volts, "held": held * volts, "hold": holding * volts,
+            "band0": np.zeros_like(times)}
+
+
+def test_hold_figures_read_the_search_unheld_and_nothing_held():
+    schedule = postdiv.hold_schedule()
+    periods = {34: 250e-12, 10: 166e-12, 32: 242e-12, 16: 186e-12, 24: 215e-12, 28: 230e-12,
+               30: 238e-12, 29: 234e-12}
+    found = postdiv.hold_figures(held_run(schedule, periods), CORNER, schedule)
+    assert found["target_period_ps"] == pytest.approx(234, abs=1)
+    assert found["unheld_shortest_period_ps"] < 190
+    assert found["held_shortest_period_ps"] == pytest.approx(234, abs=1.5)
+    assert found["held_output_rises"] == 0
+    assert found["held_before_change"] == 1
+    leaking = postdiv.hold_figures(held_run(schedule, periods, leak_during_hold=True), CORNER, schedule)
+    assert leaking["held_output_rises"] > 0
+    assert leaking["held_shortest_period_ps"] < 190

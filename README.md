@@ -637,6 +637,7 @@ point-to-point signals. Resistors and capacitors are ideal, scaled by the corner
 | `pll_div` | Merged-gate 4/5 TSPC prescaler (child cell `pll_prescaler`), static program (M) and swallow (A) counters on the falling edge, `div_load` retimed on the ring clock, M and A latched at the reload, the terminal count held in a flip-flop on the counter clock, `div_out` from one flip-flop on the ring clock; 443 devices | See the divider's margins above | Divider and prescaler benches |
 | `pll_bias` | 10 µA from Vgs over a resistor of the filter's kind, start-up path; vmid from 20 kOhm a side, and from 330 Ohm a side behind wide switches during `preset`, released after the filter's switches open | vmid 0.2 mV apart in and out of `preset` at tt (−3.6 mV at ss); start-up at the ring's starve node 57, 78 and 42 ns (tt, ss, ff); vctrl moves 1.6 mV at release (tt) | Ring, pump and model benches, CI run |
 | `pll_outbuf` | Inverters of 4, 24 and 144 p / 112 n fins into the stub | Stub edge 14.1, 21.5 and 10.1 ps, duty error 0.75, 0.62 and 0.94%, 0.27 mW at 6 GHz (tt, ss, ff) | Short buffer deck (ring, bias, divider and buffer into the loop's stub), outside CI; loop bench |
+| `pll_postdiv` | /1, /2 and /4 of the ring and `ref_in` (bypass), one enable a source set on its own clock's falling edge through two static flip-flops once every other source is idle, out = OR of clock AND enable (a NAND a source); /2 and /4 toggles stopped by gating their clocks; `hold` and `pd` leave out low, `held` is high while no ring source is enabled; 2 + 2 gate fins on the ring, 380 transistors | Each ratio counted right and changes whole at 8.4, 7.2 and 9.4 GHz (tt, ss, ff); duty error at the stub 0.74, 1.03 and 0.76% | Post-divider bench at 1a66c3d |
 
 ## Ports of pll_top
 
@@ -653,6 +654,11 @@ point-to-point signals. Resistors and capacitors are ideal, scaled by the corner
 | `div_load` | in | One reference period long; retimed on the ring clock, it latches M and A and reloads both counters once, so that the first `div_out` edge comes about N ring cycles after its rising edge |
 | `lock_window` | out | 1 while the last cycle in which both detector pulses fired had a phase error inside ±W (W 54.8 to 108.8 ps over corners); held through cycles with one pulse, 0 during `preset` |
 | `lock_window_wide` | out | The same inside ±2W |
+| `post0`, `post1` | in | Post-divider ratio: 0 = /1, 1 = /2, 2 and 3 = /4 |
+| `bypass` | in | `clk_out` carries `ref_in` |
+| `hold` | in | `clk_out` held low, entered and left on whole cycles |
+| `pd` | in | Power-down: `clk_out` low, the post-divider's enables cleared |
+| `held` | out | No ring clock reaches `clk_out` (high in bypass too); asynchronous to the reference |
 
 ## Running
 
@@ -669,7 +675,9 @@ Two commands, from the project's root, after `python3 -m pip install -r requirem
   by source at ss (`doc/phase_noise.png`), `make spur` the reference spur at tt from the pump
   bench's worst N and seed (`doc/spur.png`), `make relock` the model's worst relock at tt
   (`doc/relock_transient.png`), `make flow` the controller's flow, and `make divider-sweep
-  CORNER=ss WIRE_DIV=2 JOBS=2` the divider at every N from 1.0 to 7.2 GHz.
+  CORNER=ss WIRE_DIV=2 JOBS=2` the divider at every N from 1.0 to 7.2 GHz, `make postdiv-sweep
+  CORNER=ss` the post-divider's changes over phases at 4.0 GHz and the ring's fastest, and `make
+  hold-run` the held output on transistors through a band step and a search.
 - `make test` runs the Python tests and then `signoff run signoff/lomswallowpll.toml`. This is what
   `.ci/run` calls, after it installs the Python packages (cocotb among them) and, where the machine
   lacks them, the EDA tools.
