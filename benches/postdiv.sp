@@ -18,6 +18,9 @@ vbench vbench 0 {vdd}
 * divider's input is left off the node
 vring ring0 0 sin({vdd/2} {vdd/2} {fring} {tring})
 rring ring0 ring1 200
+* 1 fF behind the source resistor, as in the settling deck: without it trap and gear stopped on
+* this node at ff, 4.0 GHz
+cring1 ring1 0 1f
 xring1 ring1 ring2 vbench 0 bench_inverter
 xring2 ring2 ring vbench 0 bench_driver
 cwire_ring ring 0 {0.15f*wire_div}
@@ -28,6 +31,7 @@ cwire_ring ring 0 {0.15f*wire_div}
 * starts high and falls first at tref, so that the bypass enable, which pd leaves alone, clears early
 vclock clock0 0 pulse({vdd} 0 {tref} 15p 15p {0.5/fref-15p} {1/fref})
 rclock clock0 clock1 200
+cclock1 clock1 0 1f
 xdrive1 clock1 clock2 vbench 0 bench_inverter
 xdrive2 clock2 ref_in vbench 0 bench_inverter
 cref ref_in 0 0.15f

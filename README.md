@@ -611,6 +611,66 @@ from 10 kHz to 100 MHz at 6 GHz (`doc/phase_noise.png`, from the model bench at 
 before the detector's term). The kit's cards carry no noise parameters, so flicker noise comes
 from BSIM-CMG's defaults.
 
+## Post-divider
+
+`pll_postdiv` sits between the ring and the output buffer (architecture, Modes). Each source (the
+ring, its /2 and /4 toggles and `ref_in`) has an enable, set by two static flip-flops on that
+source's falling edge only while the source is wanted and every other source is idle, so that a
+change ends the old clock on a whole cycle, leaves the output low for at least the new clock's low
+time and starts the new one on a whole cycle. Out is the OR of each clock AND its enable, a NAND a
+source, the three slower ones joined off the /1 path. The toggles run only while their ratio is
+wanted or enabled. `hold` and `pd` take every ring source away, `held` reports that none is
+enabled, and `pd` clears every flip-flop but the bypass enable, which drops on `ref_in`'s
+falling edge so that `pd` cuts no bypassed pulse. The ring node sees 2 + 2 gate fins in the /1 gate
+and 2 + 2 in the inverter that clocks the flip-flops, about the buffer's first stage that it drove
+before. The cell adds 380 transistors to `pll_top`.
+
+The post-divider bench drives the ring node with a sine squared by a 16-fin driver at or above the
+ring's fastest frequency at the corner (8.37, 7.17 and 9.35 GHz, the divider bench's band-0 run
+with the divider on the ring, CI run at 9451d62; the bench runs 8.4, 7.2 and 9.4 GHz), and
+`ref_in` at 1 GHz, four times the chip's, so that the bypass's two-flop waits fit the run. One run
+a corner: `pd` released to /1, a post change to /2, one to /4, and bypass, each counted in a
+window of its own, with the duty at the end of the loop bench's stub. A pulse within 1 ps of its
+clock's shortest steady pulse counts as whole: at 50 points a ring cycle the widths move by up to
+0.6 ps with the step sequence (design notes, Post-divider). `signoff sim
+signoff/lomswallowpll.toml postdiv --corner C -j 1` at 1a66c3d (schematic, one run at a time,
+beside other sessions' runs):
+
+| Post-divider bench | tt | ss | ff |
+|---|---|---|---|
+| Ring (GHz) | 8.4 | 7.2 | 9.4 |
+| Miscounts, /1, /2, /4 and bypass | 0 | 0 | 0 |
+| Pulse ratio | 1.0038 | 1.0031 | 1.0041 |
+| Each change's ratio before the 1 ps allowance (/1 to /2, /2 to /4, bypass) | 1.0044, 0.9993, 0.9996 | 1.0000, 1.0001, 0.9995 | 0.9887, 0.9966, 0.9993 |
+| Duty error at the stub, worst of the four | 0.74% | 1.03% | 0.76% |
+| CPU-minutes | 1.16 | 0.95 | 1.13 |
+
+The loop bench at tt with the post-divider at /1 (`signoff sim signoff/lomswallowpll.toml loop
+--corner tt -j 1` at 1a66c3d, schematic, N = 24, with its doubled-wire setting): every loop row
+met. Stub duty error 1.34% (0.75% before, with the buffer on the ring), stub edge 14.1 ps, power
+1.84 mW, lock error 1.09 ps, static offset −1.03 ps, step error 2.7%, no miscount and no wrong
+correction; doubled wires 1.34%, 14.1 ps, lock error 1.63 ps. It took 20.1 CPU-minutes (ten-cycle
+run 9.2, settling run 3.8, block runs 5.2) and 17.2 with doubled wires (ten-cycle run 7.6), 37.4
+for the command, beside other sessions' simulations: the ten-cycle run, the whole transistor loop,
+costs about 1.7 times its 4.3 to 5.4 before, and the loop run is over its ceiling of 16.
+
+`make postdiv-sweep CORNER=C` runs the bench's sequence sixteen times: at 4.0 GHz and at the
+ring's fastest, eight runs each, moving the post changes by a quarter ring cycle, the bypass change
+by half a ring cycle and the reference by an eighth of its period from run to run, so that the
+runs cover both phases of /2 at the /2 to /4 change, every quarter of /4 at the bypass change and
+the reference's whole period. At a035b0e (the cells of 1a66c3d; schematic):
+
+| Sweep, 16 runs | ss | ff |
+|---|---|---|
+| Miscounts | 0 | SWEEP_FF_MISS |
+| Pulse ratio, worst (worst change before the allowance) | 1.0021 (0.9972) | SWEEP_FF_RATIO |
+| Duty error at the stub, worst | 1.03% | SWEEP_FF_DUTY |
+| CPU-minutes | 19.7 | SWEEP_FF_CPU |
+
+It was not run at tt.
+
+HOLD_RUN_TEXT
+
 ## Blocks
 
 Leaf cells are xschem schematics in `cells/`, drawn from small symbols that are each drawn once
