@@ -994,8 +994,8 @@ schematic, as each item says.
   is a 1-fin NOR with its clear: q rose through two series pmos about 30 ps later than it fell, so
   /2 read 103.6 ps high and 134.5 ps low at 8.4 GHz (tt, bench deck by hand). Fix: the toggles are
   ``flop_static`` flip-flops, whose q and q_b are inverters, stopped by gating their clocks with a
-  NOR; their state is free, since an enable waits two whole cycles of its clock. /2 now reads
-  within 2 ps of 50% at the stub.
+  NOR; their state is free, since an enable waits two whole cycles of its clock. The rest of /2's
+  duty error came from the output gates (below).
 - **AOI output gates: the /1 edges moved with the other clocks.** Two AOI22 gates and a NAND2
   joined the four sources, the ring and /2 in one AOI. Sized 2 and 2 fins they added 5.5 ps to the
   ring's high time at 8.4 GHz (stub duty error 6.6%, tt); resized, they left it, but at ff the
@@ -1028,3 +1028,14 @@ schematic, as each item says.
   bench the operating point left that enable set, and ``ref_in`` reached the output until its
   second falling edge. Fix: the bench's reference falls first just after ``pd`` does, and the /1
   window opens after its second fall.
+- **Sweep stopped at ff, 4.0 GHz.** The sweep's first run at ff stopped with the time step too small
+  on the node between the ring source's resistor and its first inverter, with trap and with gear
+  (``make postdiv-sweep CORNER=ff`` at a035b0e). Fix: 1 fF behind each source resistor, as the
+  settling deck has behind its reference's.
+- **Loop run over its ceiling (open).** The post-divider's 380 transistors sit in the whole
+  transistor loop: the loop bench's ten-cycle run took 9.2 CPU-minutes at tt and 7.6 with doubled
+  wires, against 4.3 and 5.4 before, and the bench 20.1 and 17.2 against the ceiling of 16 (loop
+  bench at 1a66c3d, beside other sessions' runs). Most of them are the ten static flip-flops of the
+  enables and toggles, idle at /1 but evaluated at every step. Not mended: lighter flip-flops for
+  the idle sources (a clearable TSPC cell, which would need keepers where a clock stops) are the
+  next step.

@@ -669,7 +669,28 @@ the reference's whole period. At a035b0e (the cells of 1a66c3d; schematic):
 
 It was not run at tt.
 
-HOLD_RUN_TEXT
+`make hold-run` runs the ring, bias, post-divider and buffer on transistors into the stub at tt,
+with vctrl held at vmid and no divider on the ring, through the same sequence twice: an N change
+from 16 to 24 (band 34 to 10) and a search toward N = 17 (trial bands 32, 16, 24, 28 and 30,
+ending on 29), first unheld and then held as the contract's controller holds: `hold` rises on a
+reference edge, the band steps three reference edges later, and `hold` falls on a reference edge
+after the search. Each band runs 2.5 ns where the controller's trials run 128 ns; the ring takes a
+band within a cycle or two. Bands from the model bench's tt ring table at vmid (e7a5aa2). At
+a035b0e (schematic, 4.7 CPU-minutes):
+
+| Held-output run, tt | Unheld | Held |
+|---|---|---|
+| Shortest period at the stub over the search | 174.1 ps (25.7% short) | 234.1 ps (0.15% short) |
+| Shortest period in trial band 16, band 24 | 185.7 ps, 215.0 ps | no output |
+| Output rises between the band step and the release | | 0 |
+
+The target is the final band's period after the release, 234.5 ps (4.26 GHz); the held run's
+shortest, 234.1 ps, is band 29's own cycle spread (234.3 ps unheld). The unheld 174.1 ps is the
+first period across the step from band 10 into the first trial. `held` rose 0.42 ns after
+`hold`, before the first of the three reference edges, and the output's shortest pulse around the
+hold is 1.010 of the steady clocks' shorter half-period (1 ps allowance). In the first 7 ns the
+bypass enable, set by the operating point and not cleared by `pd` (tied low in this deck), kept
+the ring off the output until `ref_in`'s second fall; the unheld search starts at 8 ns.
 
 ## Blocks
 
