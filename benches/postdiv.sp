@@ -16,11 +16,9 @@ vbench vbench 0 {vdd}
 * a sine at or above the ring's fastest frequency at the corner, squared by a driver as strong as
 * a ring stage's output; a pulse's corners cost a short step each, four a ring cycle. The
 * divider's input is left off the node
-vring ring0 0 sin({vdd/2} {vdd/2} {fring} {tring})
-rring ring0 ring1 200
-* 1 fF behind the source resistor, as in the settling deck: without it trap and gear stopped on
-* this node at ff, 4.0 GHz
-cring1 ring1 0 1f
+* straight onto the first inverter's gate: behind a resistor that node stopped trap and gear at ff,
+* 4.0 GHz, with 1 fF on it too
+vring ring1 0 sin({vdd/2} {vdd/2} {fring} {tring})
 xring1 ring1 ring2 vbench 0 bench_inverter
 xring2 ring2 ring vbench 0 bench_driver
 cwire_ring ring 0 {0.15f*wire_div}
