@@ -21,7 +21,9 @@ RING_FASTEST_HZ = {"tt": 8.4e9, "ss": 7.2e9, "ff": 9.4e9}
 # flip-flops are static and its gate the same at any rate
 REFERENCE_HZ = 1e9
 STEPS_PER_CYCLE = 50
-INTEGRATION = ("method=trap reltol=1e-3", "method=gear reltol=1e-3")
+# at ff, 4.0 GHz trap and gear stopped with the time step too small at the ring source's first
+# inverter, and trap with trtol 1 ran through, as in the divider bench
+INTEGRATION = ("method=trap reltol=1e-3", "method=trap reltol=1e-3 trtol=1", "method=gear reltol=1e-3")
 # TIMELINE
 # pd clears the ring enables; the bypass enable, which pd leaves alone, drops on ref_in's falling
 # edges, the first just after pd falls
@@ -91,7 +93,7 @@ def run(folder, ring_hz, plan, name="postdiv.sp"):
     folder = Path(folder)
     for index, options in enumerate(INTEGRATION):
         (folder / "integration.spice").write_text(f".options {options}\n")
-        deck_name = name if index == 0 else name.replace(".sp", "_gear.sp")
+        deck_name = name if index == 0 else name.replace(".sp", f"_retry{index}.sp")
         try:
             spice.run(DECK, folder, deck_params(plan, ring_hz), name=deck_name)
             return read_waveforms(folder / "postdiv.txt", COLUMNS)
