@@ -633,17 +633,20 @@ a corner: `pd` released to /1, a post change to /2, one to /4, and bypass, each 
 window of its own, with the duty at the end of the loop bench's stub. A pulse within 1 ps of its
 clock's shortest steady pulse counts as whole: at 50 points a ring cycle the widths move by up to
 0.6 ps with the step sequence (design notes, Post-divider). `signoff sim
-signoff/lomswallowpll.toml postdiv --corner C -j 1` at 1a66c3d (schematic, one run at a time,
-beside other sessions' runs):
+signoff/lomswallowpll.toml postdiv --corner C -j 1` at fc9d496, whose cells are 1a66c3d's
+(schematic, one run at a time, beside other sessions' runs):
 
 | Post-divider bench | tt | ss | ff |
 |---|---|---|---|
 | Ring (GHz) | 8.4 | 7.2 | 9.4 |
 | Miscounts, /1, /2, /4 and bypass | 0 | 0 | 0 |
-| Pulse ratio | 1.0038 | 1.0031 | 1.0041 |
-| Each change's ratio before the 1 ps allowance (/1 to /2, /2 to /4, bypass) | 1.0044, 0.9993, 0.9996 | 1.0000, 1.0001, 0.9995 | 0.9887, 0.9966, 0.9993 |
+| Pulse ratio | 1.0038 | 1.0032 | 1.0045 |
+| Each change's ratio before the 1 ps allowance (/1 to /2, /2 to /4, bypass) | 1.0043, 0.9993, 0.9995 | 1.0000, 1.0000, 0.9995 | 0.9887, 0.9969, 0.9997 |
 | Duty error at the stub, worst of the four | 0.74% | 1.03% | 0.76% |
-| CPU-minutes | 1.16 | 0.95 | 1.13 |
+| CPU-minutes | 1.96 | 1.59 | 1.90 |
+
+The same rows read 0.95 to 1.16 CPU-minutes at 1a66c3d, whose deck had a resistor between the
+sine and its first inverter; the rise was not separated from the machine's load.
 
 The loop bench at tt with the post-divider at /1 (`signoff sim signoff/lomswallowpll.toml loop
 --corner tt -j 1` at 1a66c3d, schematic, N = 24, with its doubled-wire setting): every loop row
@@ -718,7 +721,7 @@ point-to-point signals. Resistors and capacitors are ideal, scaled by the corner
 | `pll_div` | Merged-gate 4/5 TSPC prescaler (child cell `pll_prescaler`), static program (M) and swallow (A) counters on the falling edge, `div_load` retimed on the ring clock, M and A latched at the reload, the terminal count held in a flip-flop on the counter clock, `div_out` from one flip-flop on the ring clock; 443 devices | See the divider's margins above | Divider and prescaler benches |
 | `pll_bias` | 10 µA from Vgs over a resistor of the filter's kind, start-up path; vmid from 20 kOhm a side, and from 330 Ohm a side behind wide switches during `preset`, released after the filter's switches open | vmid 0.2 mV apart in and out of `preset` at tt (−3.6 mV at ss); start-up at the ring's starve node 57, 78 and 42 ns (tt, ss, ff); vctrl moves 1.6 mV at release (tt) | Ring, pump and model benches, CI run |
 | `pll_outbuf` | Inverters of 4, 24 and 144 p / 112 n fins into the stub | Stub edge 14.1, 21.5 and 10.1 ps, duty error 0.75, 0.62 and 0.94%, 0.27 mW at 6 GHz (tt, ss, ff) | Short buffer deck (ring, bias, divider and buffer into the loop's stub), outside CI; loop bench |
-| `pll_postdiv` | /1, /2 and /4 of the ring and `ref_in` (bypass), one enable a source set on its own clock's falling edge through two static flip-flops once every other source is idle, out = OR of clock AND enable (a NAND a source); /2 and /4 toggles stopped by gating their clocks; `hold` and `pd` leave out low, `held` is high while no ring source is enabled; 2 + 2 gate fins on the ring, 380 transistors | Each ratio counted right and changes whole at 8.4, 7.2 and 9.4 GHz (tt, ss, ff); duty error at the stub 0.74, 1.03 and 0.76% | Post-divider bench at 1a66c3d |
+| `pll_postdiv` | /1, /2 and /4 of the ring and `ref_in` (bypass), one enable a source set on its own clock's falling edge through two static flip-flops once every other source is idle, out = OR of clock AND enable (a NAND a source); /2 and /4 toggles stopped by gating their clocks; `hold` and `pd` leave out low, `held` is high while no ring source is enabled; 2 + 2 gate fins on the ring, 380 transistors | Each ratio counted right and changes whole at 8.4, 7.2 and 9.4 GHz (tt, ss, ff); duty error at the stub 0.74, 1.03 and 0.76% | Post-divider bench at fc9d496 (cells of 1a66c3d) |
 
 ## Ports of pll_top
 
