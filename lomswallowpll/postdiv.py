@@ -79,23 +79,23 @@ def timeline(ring_hz, reference_hz=REFERENCE_HZ, post_phase=POST_PHASE, bypass_p
     }
 
 
-def deck_params(plan, ring_hz, reference_hz=REFERENCE_HZ):
+def deck_params(plan, ring_hz, reference_hz=REFERENCE_HZ, step_hz=None):
     return {
         "fring": f"{ring_hz:.6g}", "tring": 0, "fref": f"{reference_hz:.6g}",
         "tref": f"{plan['reference_fall']:.6g}", "tpd": f"{plan['pd']:.6g}", "tpost0": f"{plan['post0']:.6g}",
         "tpost1": f"{plan['post1']:.6g}", "tbypass": f"{plan['bypass']:.6g}", "tstop": f"{plan['stop']:.6g}",
-        "tmax": f"{1 / (STEPS_PER_CYCLE * ring_hz):.4g}",
+        "tmax": f"{1 / (STEPS_PER_CYCLE * max(ring_hz, step_hz or ring_hz)):.4g}",
     }
 
 
-def run(folder, ring_hz, plan, name="postdiv.sp"):
+def run(folder, ring_hz, plan, name="postdiv.sp", step_hz=None):
     """One run, with gear where trap's step collapses; returns the waveforms."""
     folder = Path(folder)
     for index, options in enumerate(INTEGRATION):
         (folder / "integration.spice").write_text(f".options {options}\n")
         deck_name = name if index == 0 else name.replace(".sp", f"_retry{index}.sp")
         try:
-            spice.run(DECK, folder, deck_params(plan, ring_hz), name=deck_name)
+            spice.run(DECK, folder, deck_params(plan, ring_hz, step_hz=step_hz), name=deck_name)
             return read_waveforms(folder / "postdiv.txt", COLUMNS)
         except BenchError as error:
             log = (folder / deck_name).with_suffix(".log")
@@ -187,16 +187,23 @@ SWEEP_RUNS = 8
 SWEEP_LOW_HZ = 4.0e9
 
 
-def sweep(folder, corner):
-    """Every sweep run at 4.0 GHz and at the ring's fastest; returns the worst figures."""
+# every run at the fastest frequency's step: at ff, 4.0 GHz runs at 50 points a cycle stopped with
+# the time step too small at the ring source's first inverter with trap, trap at trtol 1 and gear
+SWEEP_FREQUENCIES = ("low", "high", "both")
+
+
+def sweep(folder, corner, frequencies="both"):
+    """Every sweep run at 4.0 GHz, at the ring's fastest or both; returns the worst figures."""
     worst = {"miscounts": 0, "pulse_ratio": np.inf, "duty_error_pct": 0.0}
     runs = 0
-    for ring_hz in (SWEEP_LOW_HZ, RING_FASTEST_HZ[corner["name"]]):
+    fastest = RING_FASTEST_HZ[corner["name"]]
+    chosen = {"low": (SWEEP_LOW_HZ,), "high": (fastest,), "both": (SWEEP_LOW_HZ, fastest)}[frequencies]
+    for ring_hz in chosen:
         for index in range(SWEEP_RUNS):
             plan = timeline(ring_hz, post_phase=0.25 * index, bypass_phase=0.5 * index,
                             reference_fall=REFERENCE_FALL_S + index / (SWEEP_RUNS * REFERENCE_HZ))
             target = spice.subfolder(folder, f"sweep_{ring_hz / 1e9:.1f}_{index}")
-            found = measure(run(target, ring_hz, plan), corner, plan)
+            found = measure(run(target, ring_hz, plan, step_hz=fastest), corner, plan)
             print(f"ring {ring_hz / 1e9:.2f} GHz, run {index}: miscounts {found['miscounts']}, pulse ratio "
                   f"{found['pulse_ratio']:.4f} (changes {', '.join(f'{r:.4f}' for r in found['raw_ratios'])} "
                   f"before the width resolution), duty error {found['duty_error_pct']:.2f}%", flush=True)
@@ -331,6 +338,8 @@ def hold_run(folder, corner):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--sweep", action="store_true", help="every phase set at 4.0 GHz and the fastest")
+    parser.add_argument("--sweep-frequencies", choices=SWEEP_FREQUENCIES, default="both",
+                        help="the sweep at 4.0 GHz, at the ring's fastest or both")
     parser.add_argument("--hold", action="store_true", help="the held output on transistors")
     args = parser.parse_args()
     corner = spice.corner()
@@ -345,7 +354,7 @@ def main():
             spice.figure(name, value)
     elif args.sweep:
         folder = spice.prepare(spice.environment("SIGNOFF_DIR"), include_top=False)
-        worst = sweep(folder, corner)
+        worst = sweep(folder, corner, args.sweep_frequencies)
         spice.figure("sweep_runs", worst["runs"])
         spice.figure("miscounts", worst["miscounts"])
         spice.figure("pulse_ratio", worst["pulse_ratio"])
