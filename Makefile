@@ -99,9 +99,11 @@ divider-sweep: cells
 	$(PYTHON) -m lomswallowpll.sweep $(CORNER) --wire-div $(WIRE_DIV) --jobs $(JOBS)
 
 # the post-divider's changes swept over phases of both clocks at 4.0 GHz and the ring's fastest
-# frequency, outside CI, in a folder a corner
+# frequency, outside CI, in a folder a corner; SWEEP_FREQUENCIES=low or high runs one of the two
+SWEEP_FREQUENCIES ?= both
 postdiv-sweep: cells
-	signoff sim signoff/lomswallowpll.toml postdiv_sweep --corner $(CORNER) -j 1 --out $(RUNS).postdiv_sweep.$(CORNER)
+	signoff sim signoff/lomswallowpll.toml postdiv_sweep --corner $(CORNER) -D sweep_frequencies=$(SWEEP_FREQUENCIES) \
+		-j 1 --out $(RUNS).postdiv_sweep.$(CORNER).$(SWEEP_FREQUENCIES)
 
 # the held output on transistors (ring, bias, post-divider and buffer) through a band step and a
 # search's trial bands, unheld and held; tt's bands
