@@ -1032,8 +1032,9 @@ schematic, as each item says.
   on the node between the ring source's resistor and its first inverter, with trap and with gear
   (``make postdiv-sweep CORNER=ff`` at a035b0e); with 1 fF behind the resistor it stopped there
   again, and with the sine straight onto the inverter's gate it stopped at the inverter's output.
-  Fix: a run that stops so reruns with trap at trtol 1, which ran through (a scratch rerun of the
-  stopped run), then with gear, as the divider bench does.
+  A rerun with trap at trtol 1 went 1.4 ns further and stopped there too (the bench now tries it
+  before gear, as the divider bench does). Fix: every sweep run takes the step of the corner's
+  fastest frequency, 2.1 ps at ff, which ran through in a scratch rerun of the first 10 ns.
 - **Loop run over its ceiling (open).** The post-divider's 380 transistors sit in the whole
   transistor loop: the loop bench's ten-cycle run took 9.2 CPU-minutes at tt and 7.6 with doubled
   wires, against 4.3 and 5.4 before, and the bench 20.1 and 17.2 against the ceiling of 16 (loop
