@@ -661,14 +661,19 @@ costs about 1.7 times its 4.3 to 5.4 before, and the loop run is over its ceilin
 ring's fastest, eight runs each, moving the post changes by a quarter ring cycle, the bypass change
 by half a ring cycle and the reference by an eighth of its period from run to run, so that the
 runs cover both phases of /2 at the /2 to /4 change, every quarter of /4 at the bypass change and
-the reference's whole period. At a035b0e (the cells of 1a66c3d; schematic):
+the reference's whole period. ss at a035b0e (`make postdiv-sweep CORNER=ss`, with a resistor
+before the sine then and 50 points a cycle at each frequency); ff at ed217b5, each frequency a run
+of its own (`signoff sim signoff/lomswallowpll.toml postdiv_sweep --corner ff -D
+sweep_frequencies=low` and `=high`, side by side), every run at the 9.4 GHz step, since the
+4.0 GHz runs at 50 points a cycle stopped at ff (design notes). Both on the cells of 1a66c3d,
+schematic:
 
 | Sweep, 16 runs | ss | ff |
 |---|---|---|
-| Miscounts | 0 | SWEEP_FF_MISS |
-| Pulse ratio, worst (worst change before the allowance) | 1.0021 (0.9972) | SWEEP_FF_RATIO |
-| Duty error at the stub, worst | 1.03% | SWEEP_FF_DUTY |
-| CPU-minutes | 19.7 | SWEEP_FF_CPU |
+| Miscounts | 0 | 0 |
+| Pulse ratio, worst (worst change before the allowance) | 1.0021 (0.9972) | 1.0020 (0.9887) |
+| Duty error at the stub, worst | 1.03% | 0.78% |
+| CPU-minutes | 19.7 | 17.4 (4.0 GHz) + 11.2 (9.4 GHz) |
 
 It was not run at tt.
 
