@@ -1,5 +1,5 @@
-# the seven blocks; every other schematic in cells/ is a symbol netlisted inside the blocks that use it
-CELLS := pll_pfd pll_cp pll_lf pll_vco pll_div pll_bias pll_outbuf
+# the eight blocks; every other schematic in cells/ is a symbol netlisted inside the blocks that use it
+CELLS := pll_pfd pll_cp pll_lf pll_vco pll_div pll_bias pll_outbuf pll_postdiv
 SYMBOLS := $(wildcard cells/*.sym) $(filter-out $(CELLS:%=cells/%.sch),$(wildcard cells/*.sch))
 PYTHON ?= python3
 # cells whose wire and route loads scale with wire_div; the netlister scales their children too
@@ -10,7 +10,7 @@ WIRE_DIV ?= 1
 # N of the loop runs; CI runs 24
 DIVISOR ?= 24
 
-.PHONY: all cells test loop loop-whole tuning phase-noise spur relock divider-sweep powerdown-crossing flow clean
+.PHONY: all cells test loop loop-whole tuning phase-noise spur relock divider-sweep powerdown-crossing postdiv-sweep hold-run flow clean
 .SECONDARY:
 
 all: cells
@@ -106,6 +106,18 @@ powerdown-crossing: cells
 		--out $(POWERDOWN_RUNS) || status=$$?; \
 	cat $(POWERDOWN_RUNS)/spec/powerdown/*/command.log 2>/dev/null || echo "no log from the run"; \
 	exit $$status
+
+# the post-divider's changes swept over phases of both clocks at 4.0 GHz and the ring's fastest
+# frequency, outside CI, in a folder a corner; SWEEP_FREQUENCIES=low or high runs one of the two
+SWEEP_FREQUENCIES ?= both
+postdiv-sweep: cells
+	signoff sim signoff/lomswallowpll.toml postdiv_sweep --corner $(CORNER) -D sweep_frequencies=$(SWEEP_FREQUENCIES) \
+		-j 1 --out $(RUNS).postdiv_sweep.$(CORNER).$(SWEEP_FREQUENCIES)
+
+# the held output on transistors (ring, bias, post-divider and buffer) through a band step and a
+# search's trial bands, unheld and held; tt's bands
+hold-run: cells
+	signoff sim signoff/lomswallowpll.toml hold_run --corner tt -j 1 --out $(RUNS).hold_run
 
 # the controller through ORFS on ASAP7 and its slow and fast timing, in the bench's own folder
 flow:

@@ -1129,7 +1129,7 @@ the ring, filter, divider, prescaler and pump benches at d2540e6, whose cells di
 in device names only. "Before" is the ring bench at 9880bb1 at tt (rerun here) and the README's CI
 run at ss and ff.
 
-===================================  ============  ============  ============  ==================
+===================================  ============  ============  ============  ===========
 Figure                               tt            ss            ff            ff, 125 C, 0.665 V
 ===================================  ============  ============  ============  ==================
 Supply current in power-down (µA)    0.076         2.21                        4.18
@@ -1153,3 +1153,66 @@ Band overlap before                  12.2%         9.9%          13.6%
   read as before at tt.
 - The power-down bench took 0.47 CPU-minutes at ss and 0.44 at the crossing; it is not run at ff
   or tt in CI, since its rows are at ss.
+=======
+Post-divider
+------------
+
+``pll_postdiv`` gives one enable to each source (the ring, its /2 and /4 toggles, ``ref_in``). An
+enable is set through two static flip-flops on its own clock's falling edge, only while the source
+is wanted and every other source is idle (both of its flip-flops low), and out is the OR of each
+clock AND its enable. Figures here come from the post-divider bench (``signoff sim
+signoff/lomswallowpll.toml postdiv --corner C -j 1``) and from scratch reruns of its deck, on the
+schematic, as each item says.
+
+- **/2 at 43% duty from a NOR output.** The first toggles were ``flop_clear`` flip-flops, whose q
+  is a 1-fin NOR with its clear: q rose through two series pmos about 30 ps later than it fell, so
+  /2 read 103.6 ps high and 134.5 ps low at 8.4 GHz (tt, bench deck by hand). Fix: the toggles are
+  ``flop_static`` flip-flops, whose q and q_b are inverters, stopped by gating their clocks with a
+  NOR; their state is free, since an enable waits two whole cycles of its clock. The rest of /2's
+  duty error came from the output gates (below).
+- **AOI output gates: the /1 edges moved with the other clocks.** Two AOI22 gates and a NAND2
+  joined the four sources, the ring and /2 in one AOI. Sized 2 and 2 fins they added 5.5 ps to the
+  ring's high time at 8.4 GHz (stub duty error 6.6%, tt); resized, they left it, but at ff the
+  last /1 high time before a /1 to /2 change read 50.4 ps against 52.7 ps: once /2 ran beside the
+  ring in the AOI's pull-up stack, its pmos added to the ring's and moved the /1 edges by about 3
+  ps. Fix: a NAND2 a source, the three slower ones joined by a NAND3 and an inverter off the /1
+  path, and the /1 path NAND2 at 2 fins a side, which takes 1.5 ps off the ring's high time at
+  8.4 GHz (tt; 3 n and 2 p fins added 1.2 ps). The ring sees 4 gate fins there and 4 in the
+  inverter that clocks the flip-flops, as it saw in the buffer's first stage.
+- **A change's last pulse read short from the time step (bench).** At ff (9.4 GHz) the last /1
+  high time before the change read 52.49 ps against steady ones of 53.09 to 53.15 ps, 0.989 of the
+  shorter half-period, in the bench's run of 50 points a ring cycle; rerun at 0.5 ps steps, every
+  high time read 52.78 ps, the last one too. The /1 enable's flip-flops had been moved to three
+  inverters past the ring's fall first, which changed nothing. Fix: the bench counts a pulse
+  within 1 ps of its clock's shortest steady pulse as whole (a runt is tens of ps short), and
+  prints each change's ratio before that allowance as well.
+- **/2 duty error 3.4% through the NAND3.** The slower sources' NAND3 at 2 fins falls through
+  three series nmos, so /2 read 126.7 ps high and 111.4 ps low at the output at 4.2 GHz, a 3.4%
+  duty error at the stub (4.1% at ss). Fix: its nmos at 6 fins; 0.5% at tt (bench deck by hand).
+- **Pulse source at the ring node: 6.5 CPU-minutes a run.** An ideal pulse at 8.4 GHz puts four
+  corners a ring cycle into the run, and ngspice takes a short step at each: 2250 points a
+  nanosecond, 6.5 CPU-minutes for 31 ns. Fix: a sine squared by two inverters, 50 points a ring
+  cycle, and a reference at 1 GHz in the bench, so that the bypass's two-flop waits fit; a run of
+  13 ns takes about 1.1 CPU-minutes a corner.
+- **Operating point singular at ff.** At ff (−40 C) the bench's operating point stopped on a
+  stopped toggle's slave node, which sits behind off pass gates. Fix: the 1 GOhm shunt of the
+  other decks; the loop decks already carry it.
+- **Bypass enable from the operating point.** ``pd`` clears every flip-flop but the bypass enable,
+  which drops on ``ref_in``'s falling edge, so that ``pd`` while bypassed cuts no pulse. In the
+  bench the operating point left that enable set, and ``ref_in`` reached the output until its
+  second falling edge. Fix: the bench's reference falls first just after ``pd`` does, and the /1
+  window opens after its second fall.
+- **Sweep stopped at ff, 4.0 GHz.** The sweep's first run at ff stopped with the time step too small
+  on the node between the ring source's resistor and its first inverter, with trap and with gear
+  (``make postdiv-sweep CORNER=ff`` at a035b0e); with 1 fF behind the resistor it stopped there
+  again, and with the sine straight onto the inverter's gate it stopped at the inverter's output.
+  A rerun with trap at trtol 1 went 1.4 ns further and stopped there too (the bench now tries it
+  before gear, as the divider bench does). Fix: every sweep run takes the step of the corner's
+  fastest frequency, 2.1 ps at ff, which ran through in a scratch rerun of the first 10 ns.
+- **Loop run over its ceiling (open).** The post-divider's 380 transistors sit in the whole
+  transistor loop: the loop bench's ten-cycle run took 9.2 CPU-minutes at tt and 7.6 with doubled
+  wires, against 4.3 and 5.4 before, and the bench 20.1 and 17.2 against the ceiling of 16 (loop
+  bench at 1a66c3d, beside other sessions' runs). Most of them are the ten static flip-flops of the
+  enables and toggles, idle at /1 but evaluated at every step. Not mended: lighter flip-flops for
+  the idle sources (a clearable TSPC cell, which would need keepers where a clock stops) are the
+  next step.

@@ -612,6 +612,95 @@ from 10 kHz to 100 MHz at 6 GHz (`doc/phase_noise.png`, from the model bench at 
 before the detector's term). The kit's cards carry no noise parameters, so flicker noise comes
 from BSIM-CMG's defaults.
 
+## Post-divider
+
+`pll_postdiv` sits between the ring and the output buffer (architecture, Modes). Each source (the
+ring, its /2 and /4 toggles and `ref_in`) has an enable, set by two static flip-flops on that
+source's falling edge only while the source is wanted and every other source is idle, so that a
+change ends the old clock on a whole cycle, leaves the output low for at least the new clock's low
+time and starts the new one on a whole cycle. Out is the OR of each clock AND its enable, a NAND a
+source, the three slower ones joined off the /1 path. The toggles run only while their ratio is
+wanted or enabled. `hold` and `pd` take every ring source away, `held` reports that none is
+enabled, and `pd` clears every flip-flop but the bypass enable, which drops on `ref_in`'s
+falling edge so that `pd` cuts no bypassed pulse. The ring node sees 2 + 2 gate fins in the /1 gate
+and 2 + 2 in the inverter that clocks the flip-flops, about the buffer's first stage that it drove
+before. The cell adds 380 transistors to `pll_top`.
+
+The post-divider bench drives the ring node with a sine squared by a 16-fin driver at or above the
+ring's fastest frequency at the corner (8.37, 7.17 and 9.35 GHz, the divider bench's band-0 run
+with the divider on the ring, CI run at 9451d62; the bench runs 8.4, 7.2 and 9.4 GHz), and
+`ref_in` at 1 GHz, four times the chip's, so that the bypass's two-flop waits fit the run. One run
+a corner: `pd` released to /1, a post change to /2, one to /4, and bypass, each counted in a
+window of its own, with the duty at the end of the loop bench's stub. A pulse within 1 ps of its
+clock's shortest steady pulse counts as whole: at 50 points a ring cycle the widths move by up to
+0.6 ps with the step sequence (design notes, Post-divider). `signoff sim
+signoff/lomswallowpll.toml postdiv --corner C -j 1` at fc9d496, whose cells are 1a66c3d's
+(schematic, one run at a time, beside other sessions' runs):
+
+| Post-divider bench | tt | ss | ff |
+|---|---|---|---|
+| Ring (GHz) | 8.4 | 7.2 | 9.4 |
+| Miscounts, /1, /2, /4 and bypass | 0 | 0 | 0 |
+| Pulse ratio | 1.0038 | 1.0032 | 1.0045 |
+| Each change's ratio before the 1 ps allowance (/1 to /2, /2 to /4, bypass) | 1.0043, 0.9993, 0.9995 | 1.0000, 1.0000, 0.9995 | 0.9887, 0.9969, 0.9997 |
+| Duty error at the stub, worst of the four | 0.74% | 1.03% | 0.76% |
+| CPU-minutes | 1.96 | 1.59 | 1.90 |
+
+The same rows read 0.95 to 1.16 CPU-minutes at 1a66c3d, whose deck had a resistor between the
+sine and its first inverter; the rise was not separated from the machine's load.
+
+The loop bench at tt with the post-divider at /1 (`signoff sim signoff/lomswallowpll.toml loop
+--corner tt -j 1` at 1a66c3d, schematic, N = 24, with its doubled-wire setting): every loop row
+met. Stub duty error 1.34% (0.75% before, with the buffer on the ring), stub edge 14.1 ps, power
+1.84 mW, lock error 1.09 ps, static offset −1.03 ps, step error 2.7%, no miscount and no wrong
+correction; doubled wires 1.34%, 14.1 ps, lock error 1.63 ps. It took 20.1 CPU-minutes (ten-cycle
+run 9.2, settling run 3.8, block runs 5.2) and 17.2 with doubled wires (ten-cycle run 7.6), 37.4
+for the command, beside other sessions' simulations: the ten-cycle run, the whole transistor loop,
+costs about 1.7 times its 4.3 to 5.4 before, and the loop run is over its ceiling of 16.
+
+`make postdiv-sweep CORNER=C` runs the bench's sequence sixteen times: at 4.0 GHz and at the
+ring's fastest, eight runs each, moving the post changes by a quarter ring cycle, the bypass change
+by half a ring cycle and the reference by an eighth of its period from run to run, so that the
+runs cover both phases of /2 at the /2 to /4 change, every quarter of /4 at the bypass change and
+the reference's whole period. ss at a035b0e (`make postdiv-sweep CORNER=ss`, with a resistor
+before the sine then and 50 points a cycle at each frequency); ff at ed217b5, each frequency a run
+of its own (`signoff sim signoff/lomswallowpll.toml postdiv_sweep --corner ff -D
+sweep_frequencies=low` and `=high`, side by side), every run at the 9.4 GHz step, since the
+4.0 GHz runs at 50 points a cycle stopped at ff (design notes). Both on the cells of 1a66c3d,
+schematic:
+
+| Sweep, 16 runs | ss | ff |
+|---|---|---|
+| Miscounts | 0 | 0 |
+| Pulse ratio, worst (worst change before the allowance) | 1.0021 (0.9972) | 1.0020 (0.9887) |
+| Duty error at the stub, worst | 1.03% | 0.78% |
+| CPU-minutes | 19.7 | 17.4 (4.0 GHz) + 11.2 (9.4 GHz) |
+
+It was not run at tt.
+
+`make hold-run` runs the ring, bias, post-divider and buffer on transistors into the stub at tt,
+with vctrl held at vmid and no divider on the ring, through the same sequence twice: an N change
+from 16 to 24 (band 34 to 10) and a search toward N = 17 (trial bands 32, 16, 24, 28 and 30,
+ending on 29), first unheld and then held as the contract's controller holds: `hold` rises on a
+reference edge, the band steps three reference edges later, and `hold` falls on a reference edge
+after the search. Each band runs 2.5 ns where the controller's trials run 128 ns; the ring takes a
+band within a cycle or two. Bands from the model bench's tt ring table at vmid (e7a5aa2). At
+a035b0e (schematic, 4.7 CPU-minutes):
+
+| Held-output run, tt | Unheld | Held |
+|---|---|---|
+| Shortest period at the stub over the search | 174.1 ps (25.7% short) | 234.1 ps (0.15% short) |
+| Shortest period in trial band 16, band 24 | 185.7 ps, 215.0 ps | no output |
+| Output rises between the band step and the release | | 0 |
+
+The target is the final band's period after the release, 234.5 ps (4.26 GHz); the held run's
+shortest, 234.1 ps, is band 29's own cycle spread (234.3 ps unheld). The unheld 174.1 ps is the
+first period across the step from band 10 into the first trial. `held` rose 0.42 ns after
+`hold`, before the first of the three reference edges, and the output's shortest pulse around the
+hold is 1.010 of the steady clocks' shorter half-period (1 ps allowance). In the first 7 ns the
+bypass enable, set by the operating point and not cleared by `pd` (tied low in this deck), kept
+the ring off the output until `ref_in`'s second fall; the unheld search starts at 8 ns.
+
 ## Blocks
 
 Leaf cells are xschem schematics in `cells/`, drawn from small symbols that are each drawn once
@@ -638,6 +727,7 @@ point-to-point signals. Resistors and capacitors are ideal, scaled by the corner
 | `pll_div` | Merged-gate 4/5 TSPC prescaler (child cell `pll_prescaler`), static program (M) and swallow (A) counters on the falling edge, `div_load` retimed on the ring clock, M and A latched at the reload, the terminal count held in a flip-flop on the counter clock, `div_out` from one flip-flop on the ring clock; 443 devices | See the divider's margins above | Divider and prescaler benches |
 | `pll_bias` | 10 µA from Vgs over a resistor of the filter's kind, start-up path; vmid from 20 kOhm a side, and from 330 Ohm a side behind wide switches during `preset`, released after the filter's switches open | vmid 0.2 mV apart in and out of `preset` at tt (−3.6 mV at ss); start-up at the ring's starve node 57, 78 and 42 ns (tt, ss, ff); vctrl moves 1.6 mV at release (tt) | Ring, pump and model benches, CI run |
 | `pll_outbuf` | Inverters of 4, 24 and 144 p / 112 n fins into the stub | Stub edge 14.1, 21.5 and 10.1 ps, duty error 0.75, 0.62 and 0.94%, 0.27 mW at 6 GHz (tt, ss, ff) | Short buffer deck (ring, bias, divider and buffer into the loop's stub), outside CI; loop bench |
+| `pll_postdiv` | /1, /2 and /4 of the ring and `ref_in` (bypass), one enable a source set on its own clock's falling edge through two static flip-flops once every other source is idle, out = OR of clock AND enable (a NAND a source); /2 and /4 toggles stopped by gating their clocks; `hold` and `pd` leave out low, `held` is high while no ring source is enabled; 2 + 2 gate fins on the ring, 380 transistors | Each ratio counted right and changes whole at 8.4, 7.2 and 9.4 GHz (tt, ss, ff); duty error at the stub 0.74, 1.03 and 0.76% | Post-divider bench at fc9d496 (cells of 1a66c3d) |
 
 ## Ports of pll_top
 
@@ -654,6 +744,11 @@ point-to-point signals. Resistors and capacitors are ideal, scaled by the corner
 | `div_load` | in | One reference period long; retimed on the ring clock, it latches M and A and reloads both counters once, so that the first `div_out` edge comes about N ring cycles after its rising edge |
 | `lock_window` | out | 1 while the last cycle in which both detector pulses fired had a phase error inside ±W (W 54.8 to 108.8 ps over corners); held through cycles with one pulse, 0 during `preset` |
 | `lock_window_wide` | out | The same inside ±2W |
+| `post0`, `post1` | in | Post-divider ratio: 0 = /1, 1 = /2, 2 and 3 = /4 |
+| `bypass` | in | `clk_out` carries `ref_in` |
+| `hold` | in | `clk_out` held low, entered and left on whole cycles |
+| `pd` | in | Power-down: `clk_out` low, the post-divider's enables cleared |
+| `held` | out | No ring clock reaches `clk_out` (high in bypass too); asynchronous to the reference |
 
 ## Running
 
@@ -670,7 +765,9 @@ Two commands, from the project's root, after `python3 -m pip install -r requirem
   by source at ss (`doc/phase_noise.png`), `make spur` the reference spur at tt from the pump
   bench's worst N and seed (`doc/spur.png`), `make relock` the model's worst relock at tt
   (`doc/relock_transient.png`), `make flow` the controller's flow, and `make divider-sweep
-  CORNER=ss WIRE_DIV=2 JOBS=2` the divider at every N from 1.0 to 7.2 GHz.
+  CORNER=ss WIRE_DIV=2 JOBS=2` the divider at every N from 1.0 to 7.2 GHz, `make postdiv-sweep
+  CORNER=ss` the post-divider's changes over phases at 4.0 GHz and the ring's fastest, and `make
+  hold-run` the held output on transistors through a band step and a search.
 - `make test` runs the Python tests and then `signoff run signoff/lomswallowpll.toml`. This is what
   `.ci/run` calls, after it installs the Python packages (cocotb among them) and, where the machine
   lacks them, the EDA tools.
