@@ -301,8 +301,8 @@ Special cases
   Under a search with the hold bit set the hold is already acknowledged, so ``pd`` rises at the
   first edge. The watchdogs stay unarmed: ``preset`` is high and TRACK is not reached.
 - **Power-down exit.** Clearing the bit lowers ``pd`` at the next edge, and the controller waits
-  ``WAKE_WAIT_CYCLES`` (25) for the bias, the same wait as at start-up until the start-up from
-  ``pd`` is measured at every corner. It then runs an N change for the N register: the stored band
+  ``WAKE_WAIT_CYCLES`` (25, 100 ns) for the bias, whose start-up from ``pd`` takes 44.9 to 82.0 ns
+  over corners (bias wake deck, schematic). It then runs an N change for the N register: the stored band
   and ``icp[N]`` with ``preset`` for ``PRESET_CYCLES``, and the release with ``div_load``. The
   release counts as one from a stored band, so a capture time-out runs the recovery search and
   stores its result before any retry counts; an N with no stored band is searched. A bit cleared

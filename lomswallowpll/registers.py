@@ -78,6 +78,7 @@ HOLD_LATENCY_CYCLES = 3
 # a ring that has stopped never turns its enables off, so the controller goes on after this
 # many reference cycles without held; a stopped ring makes no edge to shorten
 HOLD_TIMEOUT_CYCLES = 8
-# reference cycles from pd low to the band load: the bias start-up from pd, for now the
-# supply-ramp wait until the start-up from pd is measured at every corner
-WAKE_WAIT_CYCLES = BIAS_WAIT_CYCLES
+# reference cycles from pd low to the band load, 100 ns: the starve node settles 61.9, 82.0 and
+# 44.9 ns after pd falls at tt, ss and ff (bias wake deck on the cells of d2540e6, schematic), so
+# 18 ns of margin at ss
+WAKE_WAIT_CYCLES = 25
