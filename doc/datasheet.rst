@@ -3,7 +3,7 @@ lomswallowpll datasheet
 
 lomswallowpll is a charge-pump PLL that multiplies a 250 MHz reference by an integer N from 16 to
 24, for a 4.0 to 6.0 GHz core clock, on ASAP7 at 0.7 V ±5% from −40 to 125 C. It is delivered as a
-transistor-level schematic (seven analog blocks) and a synthesisable SystemVerilog controller that
+transistor-level schematic (eight analog blocks) and a synthesisable SystemVerilog controller that
 calibrates the oscillator's band for each N and reports lock. Figures are pre-layout: each names
 the run that made it and says whether it comes from the schematic (ngspice on the kit's BSIM-CMG
 models) or from the phase-domain model fed by block runs at the corner. Nothing analog is drawn on
@@ -27,6 +27,9 @@ Features
   and N.
 - Random jitter 1.4 to 2.1 ps at 6 GHz (estimate), reference spur below −55 dBc.
 - 1.4 to 2.4 mW at 6 GHz, output buffer into a 70 fF clock-tree stub included.
+- Modes of a core clock: a glitch-free post-divider (÷1, ÷2, ÷4: 1.0 to 6.0 GHz), bypass to
+  ``ref_in``, an output held low whenever ``locked`` is low (the reset value), and power-down
+  with a wake from the stored band.
 - Controller through the kit's stock OpenROAD flow: two clock domains (reference and ``div_out``),
   Gray-coded crossing.
 
@@ -35,12 +38,12 @@ Block diagram
 
 ::
 
-   ref_in ─▶ PFD ─UP/DN─▶ CP ─▶ filter ─vctrl─▶ ring + bank ─┬─▶ outbuf ─▶ clock-tree stub
-              ▲            ▲icp       ▲preset  ▲band          │
-              │            │   bias ──┴vmid    │              ▼
+   ref_in ─▶ PFD ─UP/DN─▶ CP ─▶ filter ─vctrl─▶ ring + bank ─┬─▶ postdiv ─▶ outbuf ─▶ clock-tree stub
+              ▲            ▲icp       ▲preset  ▲band          │    ▲ ref_in, post, bypass, hold, pd
+              │            │   bias ──┴vmid    │              ▼    └▶ held
               └────div_out─┴───────── divider (4/5 prescaler, M and A counters) ◀─┘
                            controller (ref and div_out domains): band[N], icp[N], M, A,
-                           preset, div_load, locked, cal_fail
+                           preset, div_load, post, bypass, hold, pd, locked, cal_fail
 
 .. list-table::
    :header-rows: 1
@@ -65,6 +68,10 @@ Block diagram
        the ring clock, ``div_out`` from one flip-flop on the ring clock
    * - ``pll_bias``
      - Bias currents (``nbias``, ``pbias``) and vmid
+   * - ``pll_postdiv``
+     - ÷1, ÷2 and ÷4 of the ring and bypass to ``ref_in``, one enable a source set on that
+       source's falling edge through two flip-flops once every other source is idle; ``hold`` and
+       ``pd`` take the ring away, ``held`` reports it
    * - ``pll_outbuf``
      - Tapered buffer (4, 24, 144/112 fins) into the clock-tree stub
    * - controller
@@ -121,6 +128,22 @@ Analog top (``pll_top``):
    * - ``lock_window_wide``
      - out
      - The same inside ±2W
+   * - ``post0``, ``post1``
+     - in
+     - Post-divider ratio: 0 ÷1, 1 ÷2, 2 and 3 ÷4
+   * - ``bypass``
+     - in
+     - ``clk_out`` carries ``ref_in``
+   * - ``hold``
+     - in
+     - ``clk_out`` held low (bypass excepted); the ring clock returns on a whole cycle when it falls
+   * - ``pd``
+     - in
+     - Power-down: bias, ring, pump and divider off, every node at a rail, ``clk_out`` low; the
+       controller holds ``preset`` high with it
+   * - ``held``
+     - out
+     - 1 while no ring clock reaches ``clk_out`` (also in bypass); asynchronous
 
 Controller (``pll_controller``); its outputs drive the analog top's inputs of the same names:
 
@@ -155,6 +178,12 @@ Controller (``pll_controller``); its outputs drive the analog top's inputs of th
    * - ``lock_window``, ``lock_window_wide``
      - in
      - From the detector, asynchronous: the last cycle's phase error inside ±W and ±2W
+   * - ``post[1:0]``, ``bypass``, ``hold``, ``pd``
+     - out
+     - Modes to the post-divider and the blocks, from the MODE register and the sequencer
+   * - ``held``
+     - in
+     - From the post-divider, asynchronous; two flip-flops on ``clk``
    * - ``locked``, ``cal_fail``
      - out
      - Lock indicator; calibration failed after the retries
@@ -183,8 +212,14 @@ Every register is 8 bits; unused bits read 0.
    * - 0x02
      - STATUS
      - 0x00
-     - read only: bit 0 locked, 1 cal_fail, 2 busy (bias wait, search or preset), 3 refused,
-       4 calibrating, 5 searching, 6 reference_lost, 7 feedback_lost
+     - read only: bit 0 locked, 1 cal_fail, 2 busy (bias wait, search, preset, hold wait,
+       power-down or wake), 3 refused, 4 calibrating, 5 searching, 6 reference_lost,
+       7 feedback_lost
+   * - 0x03
+     - MODE
+     - 0x08
+     - bits 1:0 post-divider ratio (0 ÷1, 1 ÷2, 2 and 3 ÷4); bit 2 bypass; bit 3 hold
+       (``clk_out`` held low while ``locked`` is low); bit 4 power-down
    * - 0x10 to 0x18
      - BAND for N = 16 to 24
      - 0x20
@@ -271,6 +306,110 @@ fast and the capture time-out mends the band. The first
 timeout after a release from a stored band runs a full search instead, since the supply or the
 temperature may have moved since calibration. A write of N outside 16 to 24 sets STATUS bit 3 and
 changes nothing else. The full rules are in the controller's note.
+
+Modes
+-----
+
+The MODE register sets each mode; the controller sequences the ones that touch the loop. Every
+change that reaches ``clk_out`` is glitch-free: no high or low time shorter than the shorter
+half-period of the old and new clocks, up to the ring's fastest frequency at the corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 24 22 28
+
+   * - Mode
+     - MODE
+     - ``clk_out``
+     - Loop, ``div_out``, ``locked``
+     - Timing
+   * - Normal
+     - 0x08
+     - ring ÷1 while ``locked`` is high, low otherwise
+     - running
+     - as in Sequences
+   * - Post-divider
+     - bits 1:0
+     - ring ÷2 or ÷4 (1.0 to 3.0 GHz)
+     - unchanged
+     - the old clock ends on a whole cycle, the new one starts on its falling edge after two
+       of its periods
+   * - Bypass
+     - bit 2
+     - ``ref_in``
+     - unchanged; a held step goes at once, since ``held`` is high
+     - two ``ref_in`` falling edges after the ring clock ends
+   * - Held output
+     - bit 3, reset 1
+     - low whenever ``locked`` is low; returns on a whole cycle
+     - every change of band, pump code, M, A or ``preset`` waits for ``held``
+     - ``held`` seen 3 reference edges after ``hold`` rises (8 on the time-out)
+   * - Power-down
+     - bit 4
+     - low
+     - bias, ring, pump and divider off; ``div_out`` stopped; ``locked`` low; watchdogs unarmed
+     - entry 3 edges after the request; wake 25 periods of bias wait, then a relock from the
+       stored band
+
+**Held output.** With the hold bit set (its reset value), ``hold`` rises at the edge that takes a
+request, or at once when the reference is lost, and the controller changes nothing until the
+post-divider's ``held`` has come back through two flip-flops: no cycle of a trial band, or of a new
+band at the old control voltage, reaches the stub. ``hold`` falls at the edge at which ``locked``
+rises, and the ring clock returns on its own falling edge, so its first high time is whole. With
+the bit clear nothing waits and the cores see the search's trial bands (a period up to 21.8% short
+in the model, 25.7% on transistors in the held-output run below).
+
+**N change, hold bit set.**
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Step
+     - Time
+     - Notes
+   * - ``hold`` rises at the edge that takes the write; ``locked`` falls one edge later
+     - edge 0, 1
+     - ``clk_out`` low within two periods of the running clock
+   * - Stored band, ``icp[N]``, M and A loaded; ``preset`` high
+     - edge 3, for 5 periods
+     - after ``held``, seen through two flip-flops
+   * - Release with ``div_load``
+     - edge 8
+     - as without the hold
+   * - ``locked`` asserts, ``hold`` falls
+     - 284 to 316 ns after the write
+     - model, worst ordered pair of N; 12 ns more than with the bit clear
+
+**Power-down.** Setting MODE bit 4 raises ``hold`` whatever the hold bit; after ``held`` (3
+edges, or 8 on the time-out) ``pd`` and ``preset`` rise together, the filter goes to vmid, which
+the bias then pulls low, and the blocks stop with every node at a rail. A search in progress stops
+on its band, and a pending calibrate-all runs after the wake.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Step
+     - Time
+     - Notes
+   * - MODE bit 4 cleared: ``pd`` falls
+     - edge 0
+     - watchdogs stay unarmed
+   * - Bias wait
+     - 25 periods (100 ns)
+     - the bias's start-up from ``pd`` takes 44.9 to 82.0 ns over corners (bias wake deck,
+       schematic)
+   * - Stored band, ``icp[N]``, M and A with ``preset``; release with ``div_load``
+     - edge 25, edge 30
+     - as an N change; no search while the stored band captures
+   * - ``locked`` asserts, ``hold`` falls
+     - 372 to 408 ns after ``pd`` falls
+     - model, band stored at the same supply (row wake)
+
+A band stored at the other end of the supply range (0.665 against 0.735 V) lies 12 to 13% of
+frequency away, past the fine range, so the capture time-out runs the recovery search: about
+2.0 µs in the model. An N with no stored band is searched.
 
 Electrical characteristics
 --------------------------

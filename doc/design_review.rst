@@ -412,10 +412,14 @@ transistor loop outside CI, and RV-28 to RV-32 from reading the changed plan onc
    * - RV-29
      - The held output covers only N changes and releases, and closes after the ring has moved.
      - serious
-     - Hold whenever ``locked`` is low while the bit is set; the controller waits for the
-       acknowledgement before it changes anything.
-     - Promise of the modes (post-divider, bypass, held output, power-down), not built yet:
-       pending
+     - ``pll_postdiv`` with one enable a source; ``hold`` whenever ``locked`` is low while the
+       bit is set (reset value 1), and at once on reference loss; the controller waits for
+       ``held`` through two flip-flops (or 8 edges) before it changes band, pump code, M, A or
+       ``preset``.
+     - Row held_period_error at every corner (model bench, every N change, release, search after
+       loss and reference return); logic bench checks in every case (no change under the hold
+       before ``held``, no unlocked cycle at ``clk_out``); ``make hold-run`` on transistors
+       through a band step and a search's trial bands, recorded in the README
    * - RV-30
      - A one-bit reference toggle aliases, samples the locked edge and lets a stale ``locked``
        back.
@@ -428,15 +432,21 @@ transistor loop outside CI, and RV-28 to RV-32 from reading the changed plan onc
    * - RV-31
      - Both power-down rows are measured where they cannot fail.
      - serious
-     - Current row hot, with the shunt raised and a floating-node check; wake from a band stored
-       at the same supply; the capture time-out cut for a phase lock (done, 256 cycles).
-     - Promise of the modes: power-down not built yet, pending
+     - ``pd`` on bias, ring, pump and divider with every node driven to a rail; current row at
+       ss (125 C) with the deck's shunt raised to 1e15 Ohm and a count of mid-level nodes; wake
+       from a band stored at the same supply, with the bias start-up from ``pd`` measured at the
+       corner; the capture time-out cut for a phase lock (256 cycles).
+     - Rows powerdown_current and powerdown_midlevel (power-down bench, ss) and ``make
+       powerdown-crossing`` (ff, 125 C, 0.665 V, recorded); row wake at every corner and the
+       other-supply wake printed (model bench); logic bench cases of power-down in a search, the
+       watchdogs through power-down, and the wakes
    * - RV-32
      - CI has no room for the new runs.
      - serious
      - Faults aimed at the shortest bench whose row they fail (the loop-gain fault now at the
-       filter bench, a few CPU-seconds a corner); the model and pump benches' block runs cut; each
-       bench's CPU recorded.
+       filter bench, a few CPU-seconds a corner); the model and pump benches' block runs cut; the
+       post-divider bench one change of each kind at one phase a corner, the sweeps and the
+       held-output run make targets; each bench's CPU recorded.
      - CPU of the CI run in the README's table; pending ``ci_cpu`` and ``bench_cpu`` while over
    * - RV-33
      - The bench's convergence shunt drained the ring's 10 MOhm bias-filter node, so a long

@@ -701,6 +701,38 @@ hold is 1.010 of the steady clocks' shorter half-period (1 ps allowance). In the
 bypass enable, set by the operating point and not cleared by `pd` (tied low in this deck), kept
 the ring off the output until `ref_in`'s second fall; the unheld search starts at 8 ns.
 
+## Power-down
+
+`pd` (active high) is the last port of `pll_bias`, `pll_vco`, `pll_cp` and `pll_div`, and the
+post-divider clears its ring enables on it. The controller raises `pd` only after `held`, and holds
+`preset` high with it, so the filter follows vmid down.
+
+- Bias: reference, start-up and vmid divider cut off; nbias and vmid low, pbias high. nbias held
+  low means the start-up kicks when `pd` falls.
+- Ring: each stage loses its supply and a 1-fin pull-down holds each ring node low; the replica
+  and the starve node low.
+- Pump: every mirror off; source, dump and sink held low.
+- Divider: its clock stops low with the ring; the five TSPC outputs held low, so every other node
+  sits at a rail.
+
+The power-down bench takes the operating point of `pll_top` with `pd` and `preset` high and
+`ref_in` at each level, its shunt raised from 1 GOhm to 1e15 Ohm (with gmin 1e-15) so that a node
+held only by leakage shows, and counts the nodes between 10% and 90% of the supply. Taking out the
+replica's pull-down reads 82 mV on it and on the ring's bias-filter node, which the count then
+finds. The divider's static flip-flops are held at a state the divider stops in through the
+operating point and then released for 2 ns, since one settled at its balanced point at the
+crossing (design notes, Power-down). Schematic:
+
+| Power-down bench | Supply current | Mid-level nodes | CPU-minutes | Run |
+|---|---|---|---|---|
+| ss (125 C), rows | 2.41 µA (≤ 20) | 0 | 1.36 | `signoff sim signoff/lomswallowpll.toml powerdown --corner ss` at the post-divider's merge, beside two other runs |
+| ff, 125 C, 0.665 V | 4.18 µA | 0 | 0.44 | `make powerdown-crossing` at 1fd952f, before the post-divider |
+
+The bias's start-up from `pd` falling to the ring's starve node settling (bias wake deck, cells of
+d2540e6, schematic) takes 61.9, 82.0 and 44.9 ns at tt, ss and ff, against 57.3, 77.9 and
+42.2 ns from the supply ramp; the controller's wake wait of 100 ns leaves 18 ns at ss. The model
+bench runs the same deck at its corner for the wake row.
+
 ## Blocks
 
 Leaf cells are xschem schematics in `cells/`, drawn from small symbols that are each drawn once
@@ -747,7 +779,7 @@ point-to-point signals. Resistors and capacitors are ideal, scaled by the corner
 | `post0`, `post1` | in | Post-divider ratio: 0 = /1, 1 = /2, 2 and 3 = /4 |
 | `bypass` | in | `clk_out` carries `ref_in` |
 | `hold` | in | `clk_out` held low, entered and left on whole cycles |
-| `pd` | in | Power-down: `clk_out` low, the post-divider's enables cleared |
+| `pd` | in | Power-down: bias, ring, pump and divider off with every node at a rail, `clk_out` low, the post-divider's ring enables cleared; the controller holds `preset` high with it |
 | `held` | out | No ring clock reaches `clk_out` (high in bypass too); asynchronous to the reference |
 
 ## Running
