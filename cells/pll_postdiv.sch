@@ -473,7 +473,7 @@ C {lab_pin.sym} -560 -880 0 0 {name=l83 lab=half_q}
 C {lab_pin.sym} -440 -880 0 1 {name=l84 lab=half_b}
 C {lab_pin.sym} -500 -920 0 1 {name=l85 lab=vdd}
 C {lab_pin.sym} -500 -840 0 1 {name=l86 lab=vss}
-C {inverter.sym} -350 -880 0 0 {name=xhalf nfin_n=2 nfin_p=2}
+C {inverter.sym} -350 -880 0 0 {name=xhalf_out nfin_n=2 nfin_p=2}
 C {lab_pin.sym} -410 -880 0 0 {name=l87 lab=half_b}
 C {lab_pin.sym} -290 -880 0 1 {name=l88 lab=half}
 C {lab_pin.sym} -350 -920 0 1 {name=l89 lab=vdd}
@@ -501,7 +501,7 @@ C {lab_pin.sym} -560 -560 0 0 {name=l106 lab=quarter_q}
 C {lab_pin.sym} -440 -560 0 1 {name=l107 lab=quarter_b}
 C {lab_pin.sym} -500 -600 0 1 {name=l108 lab=vdd}
 C {lab_pin.sym} -500 -520 0 1 {name=l109 lab=vss}
-C {inverter.sym} -350 -560 0 0 {name=xquarter nfin_n=2 nfin_p=2}
+C {inverter.sym} -350 -560 0 0 {name=xquarter_out nfin_n=2 nfin_p=2}
 C {lab_pin.sym} -410 -560 0 0 {name=l110 lab=quarter_b}
 C {lab_pin.sym} -290 -560 0 1 {name=l111 lab=quarter}
 C {lab_pin.sym} -350 -600 0 1 {name=l112 lab=vdd}

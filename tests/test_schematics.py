@@ -121,6 +121,14 @@ def test_schematic_is_a_source(schematic):
         assert phrase not in text
 
 
+@pytest.mark.parametrize("schematic", SCHEMATICS, ids=[path.stem for path in SCHEMATICS])
+def test_instance_names_are_unique(schematic):
+    # a repeated name netlists two instances that spice may merge without a word
+    names = [attribute(attributes, "name") for *_, attributes in components(schematic)]
+    repeated = sorted({name for name in names if name and names.count(name) > 1})
+    assert not repeated, f"{schematic.name}: {repeated}"
+
+
 DRAWN = [path for path in SCHEMATICS if device_pins(path)]
 
 
