@@ -113,7 +113,9 @@ def band_frequency(blocks, band, control=None, scale=1.0):
 
 def decision_edges(decision):
     """K of a search decision, counted from 0: the first ones are coarse."""
-    return registers.SEARCH_COARSE_EDGES if decision < registers.SEARCH_COARSE_DECISIONS else registers.SEARCH_EDGES
+    if decision < registers.SEARCH_COARSE_DECISIONS:
+        return registers.SEARCH_COARSE_EDGES
+    return registers.SEARCH_NEAREST_EDGES if decision == 6 else registers.SEARCH_EDGES
 
 
 def threshold_hz(blocks, divisor, edges=registers.SEARCH_EDGES):

@@ -780,6 +780,8 @@ def decision_edges(index):
     """Divider edges that search decision index (from 0) counts: fewer in the first decisions."""
     if index < constant("SEARCH_COARSE_DECISIONS"):
         return constant("SEARCH_COARSE_EDGES")
+    if index == 6:
+        return constant("SEARCH_NEAREST_EDGES")
     return constant("SEARCH_EDGES")
 
 

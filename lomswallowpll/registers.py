@@ -21,12 +21,18 @@ def program(divisor):
 # CONTROLLER
 # the RTL's constants; the model's copy of the controller reads the same ones
 SEARCH_EDGES = 32  # K, divider edges a search decision counts
-# the first four decisions count ten edges, which puts cold lock near 1 us; each search ends on
-# the band of a search with every decision at 32 edges at tt, ss and ff, with the load latency
-# moved by -3 to +1 ring cycles (model, blocks of the model bench); seven decisions take
-# 4 x 12 + 3 x 34 = 150 periods (0.60 us) against 238
+# the first four decisions count ten edges, which puts cold lock near 1 us; with the nearest-band
+# decision at 32 each search ended on the band of a search with every decision at 32 edges at tt,
+# ss and ff, with the load latency moved by -3 to +1 ring cycles (model, blocks of the model bench)
 SEARCH_COARSE_DECISIONS = 4
 SEARCH_COARSE_EDGES = 10
+# the nearest-band decision counts 16: at 32 the worst cold lock at ss read 1.004 us (N = 23, a
+# target midway between bands 4 and 5; model bench on the cells with power-down); at 16 its bias
+# doubles to about 0.6%, one N a corner ends on the other of its two nearest bands (model bench
+# figure search_coarse_changes), and the search's worst frequency error stays 1.56, 1.14 and 1.20%
+# at ss, tt and ff against 2.5% (blocks of the model bench at tt, ss and ff, offline); the search
+# takes 4 x 12 + 2 x 34 + 18 = 134 periods (0.54 us) against 238
+SEARCH_NEAREST_EDGES = 16
 LOCK_WINDOW_CYCLES = 64  # window that counts lock time for RETRY_CLEAR_WINDOWS
 LOSS_COUNT = 2  # move of the edge count from its value at lock that drops locked
 RETRIES = 2  # neighbour bands tried before cal_fail

@@ -10,6 +10,7 @@ module pll_band_search
   output logic [5:0] band,
   output logic       load,
   output logic       coarse,       // this decision counts SEARCH_COARSE_EDGES; set with its load
+  output logic       nearest,      // this decision counts SEARCH_NEAREST_EDGES; set with its load
   output logic       busy,
   output logic       done          // one cycle, result on band
 );
@@ -42,17 +43,20 @@ module pll_band_search
 
   // DECISIONS
   // flag_sync at the (K+2)-th edge after a load holds the flag as sampled at the K-th edge; the
-  // first SEARCH_COARSE_DECISIONS decisions count SEARCH_COARSE_EDGES, the rest SEARCH_EDGES
+  // first SEARCH_COARSE_DECISIONS decisions count SEARCH_COARSE_EDGES, the nearest-band decision
+  // SEARCH_NEAREST_EDGES, the rest SEARCH_EDGES
   assign trial    = code | trial_bit;
   assign kept     = flag_sync ? trial : code;
   assign next_bit = trial_bit >> 1;
-  assign wait_last = coarse ? WAIT_BITS'(SEARCH_COARSE_EDGES + 1) : WAIT_BITS'(SEARCH_EDGES + 1);
+  assign wait_last = coarse  ? WAIT_BITS'(SEARCH_COARSE_EDGES + 1) :
+                     nearest ? WAIT_BITS'(SEARCH_NEAREST_EDGES + 1) : WAIT_BITS'(SEARCH_EDGES + 1);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       band       <= 6'(RESET_BAND);
       load       <= 1'b0;
       coarse     <= 1'b0;
+      nearest    <= 1'b0;
       busy       <= 1'b0;
       done       <= 1'b0;
       code       <= '0;
@@ -74,6 +78,7 @@ module pll_band_search
         band       <= 6'b100000;
         load       <= 1'b1;
         coarse     <= SEARCH_COARSE_DECISIONS > 0;
+        nearest    <= 1'b0;
         wait_count <= '0;
         alternate  <= 1'b0;
       end else if (busy) begin
@@ -102,6 +107,7 @@ module pll_band_search
             alternate  <= 1'b1;
             load       <= 1'b1;
             coarse     <= 1'b0;
+            nearest    <= 1'b1;
             wait_count <= '0;
             decision   <= decision + 1'b1;
           end
@@ -109,6 +115,7 @@ module pll_band_search
           // a set flag puts the target below the midpoint, nearer c + 1
           band      <= flag_sync ? code + 1'b1 : code;
           alternate <= 1'b0;
+          nearest   <= 1'b0;
           busy      <= 1'b0;
           done      <= 1'b1;
         end

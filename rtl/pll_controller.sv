@@ -71,6 +71,7 @@ module pll_controller
   logic                       search_clear;   // search_load up to the next falling edge
   logic                       load_seen;      // search_load at the falling edge
   logic                       search_coarse;
+  logic                       search_nearest;
   logic                       search_busy;
   logic                       search_done;
   logic                       search_active;  // band comes from the search
@@ -204,6 +205,7 @@ module pll_controller
     .rst_n           (reset_n),
     .search_clear    (search_clear),
     .coarse          (search_coarse),
+    .nearest         (search_nearest),
     .reference_gray  (reference_gray),
     .watch           (~preset),
     .stopped         (pd),
@@ -221,6 +223,7 @@ module pll_controller
     .band        (search_band),
     .load        (search_load),
     .coarse      (search_coarse),
+    .nearest     (search_nearest),
     .busy        (search_busy),
     .done        (search_done)
   );

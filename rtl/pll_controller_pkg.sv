@@ -4,6 +4,7 @@ package pll_controller_pkg;
   localparam int SEARCH_EDGES = 32;
   localparam int SEARCH_COARSE_DECISIONS = 4;
   localparam int SEARCH_COARSE_EDGES = 10;
+  localparam int SEARCH_NEAREST_EDGES = 16;
   localparam int LOCK_WINDOW_CYCLES = 64;
   localparam int LOSS_COUNT = 2;
   localparam int RETRIES = 2;

@@ -9,6 +9,7 @@ module pll_divider_counter
   input  logic                      rst_n,
   input  logic                      search_clear,     // half a reference period from the load
   input  logic                      coarse,           // reference domain; changes only inside the clear
+  input  logic                      nearest,          // reference domain; changes only inside the clear
   input  logic [REFERENCE_BITS-1:0] reference_gray,   // reference domain, falling edge
   input  logic                      watch,            // reference domain: loop released
   input  logic                      stopped,          // reference domain: pd, the divider stopped
@@ -51,7 +52,8 @@ module pll_divider_counter
   // fast can put its first edge inside that half period; the edge is lost and the flag, set at
   // the next one, still reads fast. coarse changes at the load, while the clear holds the count.
   assign search_reset_n = rst_n & ~search_clear;
-  assign search_last    = coarse ? SEARCH_BITS'(SEARCH_COARSE_EDGES - 1) : SEARCH_BITS'(SEARCH_EDGES - 1);
+  assign search_last    = coarse  ? SEARCH_BITS'(SEARCH_COARSE_EDGES - 1) :
+                          nearest ? SEARCH_BITS'(SEARCH_NEAREST_EDGES - 1) : SEARCH_BITS'(SEARCH_EDGES - 1);
 
   always_ff @(posedge div_out or negedge search_reset_n) begin
     if (!search_reset_n) begin

@@ -150,7 +150,7 @@ def test_reach_spans_the_tuning_rows():
 def test_decisions_count_coarse_then_fine():
     counts = [decision_edges(decision) for decision in range(7)]
     coarse = registers.SEARCH_COARSE_DECISIONS
-    assert counts == [registers.SEARCH_COARSE_EDGES] * coarse + [K] * (7 - coarse)
+    assert counts == [registers.SEARCH_COARSE_EDGES] * coarse + [K] * (6 - coarse) + [registers.SEARCH_NEAREST_EDGES]
 
 
 def test_threshold_follows_the_reload_latency():

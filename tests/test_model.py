@@ -350,10 +350,12 @@ def test_a_window_that_never_holds_the_loop_times_out_after_its_retries():
 def test_coarse_decisions_count_fewer_edges(monkeypatch):
     monkeypatch.setattr(model.registers, "SEARCH_COARSE_DECISIONS", 3)
     monkeypatch.setattr(model.registers, "SEARCH_COARSE_EDGES", 8)
-    assert [model.decision_edges(index) for index in range(7)] == [8, 8, 8, 32, 32, 32, 32]
+    monkeypatch.setattr(model.registers, "SEARCH_NEAREST_EDGES", 16)
+    assert [model.decision_edges(index) for index in range(7)] == [8, 8, 8, 32, 32, 32, 16]
     thresholds = model_bench.thresholds({16: 17.0, 24: 25.0})[24]
     assert thresholds[0] == pytest.approx(6e9 * (1 + 1 / (8 * 24)))
-    assert thresholds[6] == pytest.approx(6e9 * (1 + 1 / (32 * 24)))
+    assert thresholds[5] == pytest.approx(6e9 * (1 + 1 / (32 * 24)))
+    assert thresholds[6] == pytest.approx(6e9 * (1 + 1 / (16 * 24)))
 
 
 def test_sweep_starts_two_bands_before_the_top_target():
