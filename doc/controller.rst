@@ -168,8 +168,9 @@ Normal operation
   code c + 1. A seventh decision runs with the band alternating between c and c + 1 on alternate
   reference cycles, so the ring runs near the mean of the two; a set flag puts the target below
   the midpoint, and c + 1 is chosen. The first ``SEARCH_COARSE_DECISIONS`` (4) decisions count
-  ``SEARCH_COARSE_EDGES`` (10) edges and the rest ``SEARCH_EDGES`` (32), so seven decisions take
-  4 × 12 + 3 × 34 = 150 periods (0.60 us) against 238 with K = 32 throughout.
+  ``SEARCH_COARSE_EDGES`` (10) edges, the next two ``SEARCH_EDGES`` (32) and the nearest-band
+  decision ``SEARCH_NEAREST_EDGES`` (16), so seven decisions take 4 × 12 + 2 × 34 + 18 = 134
+  periods (0.54 us) against 238 with K = 32 throughout.
 - **Coarse decisions.** They choose bits 5 to 3, whose trial bands lie 8 codes or more from the
   boundary unless the target is near a trial band. The reload latency biases a decision of K edges
   by (L/N − 1)/K (below): 1.1% at N = 16 and 0.57% at N = 24 with K = 8 (model bench at tt,

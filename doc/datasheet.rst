@@ -15,7 +15,7 @@ Features
 - N = 16 to 24 from a 250 MHz reference: 4.0 to 6.0 GHz in 250 MHz steps.
 - Three-stage current-starved ring with a 6-bit capacitor bank: 1.95 to 9.21 GHz over corners,
   bands overlapping by at least 9.9%.
-- Self-calibrating: a seven-decision band search for each N (0.60 µs), cold lock in 0.88 to 0.98 µs,
+- Self-calibrating: a seven-decision band search for each N (0.54 µs), cold lock in 0.88 to 0.98 µs,
   a stored band and pump code for every N, relock after an N change in 184 to 284 ns.
 - A lock signal judged on phase: a lock window in the detector, ``locked`` 0.97 to 1.00 µs
   after power-up and 272 to 304 ns after an N change; watchdogs for a lost reference and
@@ -251,9 +251,9 @@ corner (model bench, CI run named in the electrical table).
      - 25 periods (100 ns)
      - covers the slowest measured bias start-up, 79 ns at ss
    * - Band search for the DIVISOR register's N
-     - 4 × 12 + 3 × 34 periods (0.60 µs)
+     - 4 × 12 + 2 × 34 + 18 periods (0.54 µs)
      - six binary decisions, a seventh between the two nearest bands; the first four count 10
-       divider edges, the rest 32
+       divider edges, the next two 32 and the seventh 16
    * - Release: ``preset`` falls, ``div_load`` rises at one reference edge
      - 1 period
      - ``icp`` already holds the pump code for N

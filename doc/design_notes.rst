@@ -1216,3 +1216,18 @@ schematic, as each item says.
   enables and toggles, idle at /1 but evaluated at every step. Not mended: lighter flip-flops for
   the idle sources (a clearable TSPC cell, which would need keepers where a clock stops) are the
   next step.
+
+Nearest-band decision
+---------------------
+
+- **Cold lock over the stretch row at ss (mended).** With power-down on the ring, pump and
+  divider, the model bench at ss (after the post-divider's merge, schematic) read cold lock
+  1.004 us against the 1 us stretch row: N = 23 searched band 4, its target midway between bands
+  4 and 5 (vctrl 0.303 V at lock against vmid 0.331 V), and settled 284 ns after release, the
+  other N 108 to 252 ns. The earlier 0.98 us had no N that far from vmid. Cause: a target midway
+  between two bands is the worst case of a nearest-band search, and 20 + 100 + 600 + 284 ns left no
+  room. Fix: the nearest-band decision counts 16 edges, 64 ns less. On the model bench's blocks
+  of that run (ss) and of the merged tree (tt, ff), offline: cold lock 0.944, 0.868 and 0.820 us,
+  relock 320, 244 and 196 ns, the search's worst error at vmid 1.56, 1.14 and 1.20% (0.97 and
+  0.79% at tt and ff before); one band a corner moves to the other of its two nearest. The logic
+  bench with the 16-edge decision: 0 failures of 948 checks.

@@ -107,8 +107,9 @@ The sequences follow the controller note, with the register table's constants.
 - Cold start: the supply ramp (20 ns), ``BIAS_WAIT_CYCLES`` with ``preset`` high and the bias filter
   bypassed, six binary decisions and the nearest-band decision with the band alternating between
   c and c + 1, then the release with ``div_load``. The first ``SEARCH_COARSE_DECISIONS`` (4)
-  decisions count ``SEARCH_COARSE_EDGES`` (10) divider edges, the rest ``SEARCH_EDGES`` (32);
-  each decision takes K + 2 periods, 150 in all (0.60 us, against 238 with every decision at 32).
+  decisions count ``SEARCH_COARSE_EDGES`` (10) divider edges, the next two ``SEARCH_EDGES`` (32)
+  and the nearest-band decision ``SEARCH_NEAREST_EDGES`` (16); each decision takes K + 2 periods,
+  134 in all (0.54 us, against 238 with every decision at 32).
 - Relock: from a settled lock at one N, the stored band and pump code of the next N, five periods
   of ``preset``, then the release with ``div_load``. Every ordered pair of N is run.
 - The bands come from a calibrate-all run of the search at the corner.
