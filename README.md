@@ -7,14 +7,17 @@ binary capacitor bank and its fine tuning by a light current starve, whose fixed
 a 4 kHz low-pass. The divider is a pulse-swallow divider, N = 4M + A, whose 4/5 prescaler is the
 merged-gate design carried from SiGe current-mode logic into TSPC latches. A SystemVerilog
 controller searches the band for each N, sets the pump current from one register table, and
-reports lock.
+reports lock. A glitch-free post-divider gives ÷1, ÷2 and ÷4 of the ring (1.0 to 6.0 GHz) or
+bypasses it to the reference, and holds the output low while the loop is not locked; power-down
+turns every block off and wakes from the stored band.
 
 ```
-ref_in ─▶ PFD ─UP/DN─▶ CP ─▶ filter ─vctrl─▶ ring + bank ─┬─▶ outbuf ─▶ clock-tree stub
-           ▲            ▲icp       ▲preset  ▲band          │
-           │            │   bias ──┴vmid    │              ▼
+ref_in ─▶ PFD ─UP/DN─▶ CP ─▶ filter ─vctrl─▶ ring + bank ─┬─▶ postdiv ─▶ outbuf ─▶ clock-tree stub
+           ▲            ▲icp       ▲preset  ▲band          │    ▲ ref_in, post, bypass, hold, pd
+           │            │   bias ──┴vmid    │              ▼    └▶ held
            └────div_out─┴───────── divider (4/5 prescaler, M and A counters) ◀─┘
-                        controller (ref and div_out domains): band[N], icp[N], M, A, preset, div_load, locked
+                        controller (ref and div_out domains): band[N], icp[N], M, A, preset, div_load,
+                        post, bypass, hold, pd, locked
 ```
 
 ## Results
@@ -517,15 +520,19 @@ same load from other runs: 5.64 against 6.33 CPU-minutes at tt and 6.80 against 
 
 The controller (`rtl/`, one block a file) runs on the reference clock, with a small Gray-coded
 counter on `div_out`. After the bias wait it searches the band with `preset` high: seven decisions,
-six binary and one between the two boundary bands, the first three counting K = 8 divider edges
-against 8 reference edges and the rest K = 32 (0.66 µs in all). It then releases the loop with
+six binary and one between the two boundary bands, the first four counting K = 10 divider edges
+against 10 reference edges, the next two K = 32 and the last K = 16 (0.54 µs in all). It then releases the loop with
 `div_load`. It keeps a band and a pump code for every N and relocks from the stored band after an
 N change. `locked` asserts after 24 consecutive cycles in which the detector's lock window read
 inside ±W with no slip of the divider-minus-reference count, and drops after 4 cycles outside ±2W
 or once the count has moved by 2 from its value at lock; the logic bench reads it 0.16 to 0.26 µs
 after each N change. A watchdog on `div_out` clears `locked` at once when the reference stops, and
-one on the reference starts a search when `div_out` stops. The note *Controller* gives its ports,
-register map, constants, special cases and logic bench.
+one on the reference starts a search when `div_out` stops. A MODE register sets the post-divider's
+ratio, bypass, the hold bit (reset value 1: `clk_out` held low whenever `locked` is low) and
+power-down; before it changes band, pump code, M, A or `preset` under the hold, the controller
+waits for the post-divider's `held` through two flip-flops (3 reference edges, or 8 on a
+time-out). The note *Controller* gives its ports, register map, constants, sequences, special
+cases and logic bench.
 
 ## Controller flow
 
