@@ -965,11 +965,15 @@ def calibrate_all(blocks, band_scale=None):
     return {divisor: search(plant, divisor) for divisor in DIVISORS}
 
 
-def locked_plant(blocks, band, divisor):
-    """A plant at lock at N on band, the divider edge at the static offset, as relock starts."""
+def locked_plant(blocks, band, divisor, cycles=0):
+    """A plant at lock at N on band, the divider edge at the static offset, as relock starts, run
+    for cycles reference periods."""
     control = blocks.lock_control(band, divisor * blocks.reference_hz)
-    return Plant(blocks, band=band, code=registers.PUMP_CODES[divisor], divisor=divisor,
-                 control=blocks.vmid if control is None else control, first_edge_s=blocks.static_offset_s)
+    plant = Plant(blocks, band=band, code=registers.PUMP_CODES[divisor], divisor=divisor,
+                  control=blocks.vmid if control is None else control, first_edge_s=blocks.static_offset_s)
+    for _ in range(cycles):
+        plant.step()
+    return plant
 
 
 def hold_wait(plant, hold):
@@ -989,9 +993,7 @@ def relock(blocks, bands, start, target, window_s=RELOCK_WINDOW_S, locked_cycles
     cold_start; the old lock runs on the held output until the first change."""
 
     def change():
-        plant = locked_plant(blocks, bands[start], start)
-        for _ in range(locked_cycles):
-            plant.step()
+        plant = locked_plant(blocks, bands[start], start, locked_cycles)
         changed = plant.time
         hold_wait(plant, hold)
         before = [(0.0, plant.time)]
@@ -1059,9 +1061,7 @@ def lost(blocks, bands, divisor, windows=(), hold=True, locked_cycles=8, output=
     Returns the locked times from the loss (sequence)."""
 
     def begin():
-        plant = locked_plant(blocks, bands[divisor], divisor)
-        for _ in range(locked_cycles):
-            plant.step()
+        plant = locked_plant(blocks, bands[divisor], divisor, locked_cycles)
         loss = plant.time
         hold_wait(plant, hold)
         before = [(0.0, plant.time)]
@@ -1083,9 +1083,7 @@ def reference_return(blocks, bands, divisor, windows=(), locked_cycles=8, loss_s
     loss_s = REFERENCE_LOSS_S if loss_s is None else loss_s
 
     def begin():
-        plant = locked_plant(blocks, bands[divisor], divisor)
-        for _ in range(locked_cycles):
-            plant.step()
+        plant = locked_plant(blocks, bands[divisor], divisor, locked_cycles)
         edges, stopped = 0, None
         for _ in range(round(loss_s * blocks.reference_hz)):
             edges += len(plant.coast(plant.period))

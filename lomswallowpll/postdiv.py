@@ -247,23 +247,22 @@ def hold_schedule():
         count = np.ceil((moment - HOLD_REFERENCE_EDGE_S) / reference)
         return HOLD_REFERENCE_EDGE_S + count * reference + CLOCK_TO_Q_S
 
+    def step_and_search(moment):
+        """The band step at moment, then the trial bands; returns the edge after the last."""
+        changes.append((moment, STEP_BAND))
+        moment += SETTLE_S
+        for band in SEARCH_TRIALS + (FINAL_BAND,):
+            changes.append((moment, band))
+            moment += BAND_S
+        return next_edge(moment + SETTLE_S - BAND_S)
+
     changes = [(0.0, START_BAND)]
     unheld = next_edge(SETTLE_S)
-    changes.append((unheld, STEP_BAND))
-    moment = unheld + SETTLE_S
-    for band in SEARCH_TRIALS + (FINAL_BAND,):
-        changes.append((moment, band))
-        moment += BAND_S
-    restart = next_edge(moment + SETTLE_S - BAND_S)
+    restart = step_and_search(unheld)
     changes.append((restart, START_BAND))
     hold = next_edge(restart + SETTLE_S)
     held_step = hold + HOLD_LATENCY_CYCLES * reference
-    changes.append((held_step, STEP_BAND))
-    moment = held_step + SETTLE_S
-    for band in SEARCH_TRIALS + (FINAL_BAND,):
-        changes.append((moment, band))
-        moment += BAND_S
-    release = next_edge(moment + SETTLE_S - BAND_S)
+    release = step_and_search(held_step)
     search = (changes[2][0], restart)
     return {"changes": changes, "unheld": (unheld, restart), "unheld_search": search,
             "restart_settled": restart + 1e-9, "hold": hold, "held_step": held_step,
