@@ -13,20 +13,20 @@ Features
 --------
 
 - N = 16 to 24 from a 250 MHz reference: 4.0 to 6.0 GHz in 250 MHz steps.
-- Three-stage current-starved ring with a 6-bit capacitor bank: 1.95 to 9.21 GHz over corners,
+- Three-stage current-starved ring with a 6-bit capacitor bank: 1.95 to 9.22 GHz over corners,
   bands overlapping by at least 9.9%.
-- Self-calibrating: a seven-decision band search for each N (0.54 µs), cold lock in 0.88 to 0.98 µs,
-  a stored band and pump code for every N, relock after an N change in 184 to 284 ns.
-- A lock signal judged on phase: a lock window in the detector, ``locked`` 0.97 to 1.00 µs
-  after power-up and 272 to 304 ns after an N change; watchdogs for a lost reference and
+- Self-calibrating: a seven-decision band search for each N (0.54 µs), cold lock in 0.82 to 0.94 µs,
+  a stored band and pump code for every N, relock after an N change in 196 to 320 ns.
+- A lock signal judged on phase: a lock window in the detector, ``locked`` 0.91 to 0.96 µs
+  after power-up and 284 to 332 ns after an N change (output held until then); watchdogs for a lost reference and
   a lost ``div_out``.
 - Pulse-swallow divider, N = 4M + A, with a merged-gate 4/5 prescaler carried from SiGe
   current-mode logic into TSPC latches; it divides past the ring's fastest frequency at every
   corner, with its wire loads doubled too.
-- Type-II, third-order loop, bandwidth 9.4 to 12.5 MHz, phase margin 58.6 to 63.9° over corners
+- Type-II, third-order loop, bandwidth 9.7 to 12.5 MHz, phase margin 58.7 to 64.1° over corners
   and N.
-- Random jitter 1.4 to 2.1 ps at 6 GHz (estimate), reference spur below −55 dBc.
-- 1.4 to 2.4 mW at 6 GHz, output buffer into a 70 fF clock-tree stub included.
+- Random jitter 1.4 to 2.1 ps at 6 GHz (estimate), reference spur below −54 dBc.
+- 1.4 to 2.4 mW at 6 GHz (post-divider at ÷1), output buffer into a 70 fF clock-tree stub included.
 - Modes of a core clock: a glitch-free post-divider (÷1, ÷2, ÷4: 1.0 to 6.0 GHz), bypass to
   ``ref_in``, an output held low whenever ``locked`` is low (the reset value), and power-down
   with a wake from the stored band.
@@ -258,10 +258,10 @@ corner (model bench, CI run named in the electrical table).
      - 1 period
      - ``icp`` already holds the pump code for N
    * - Phase settled within 5 ps
-     - 0.88 to 0.98 µs after reset, search included
+     - 0.82 to 0.94 µs after reset, search included
      - model; the specification allows 2 µs (stretch 1 µs)
    * - ``locked`` asserts
-     - 0.97 to 1.00 µs after reset
+     - 0.91 to 0.96 µs after reset
      - model, window reading four standard deviations off; 24 in-window cycles with no slip of
        the count, so a 0.3% error never locks
 
@@ -279,16 +279,16 @@ from its stored band.
      - Time
      - Notes
    * - ``locked`` drops; stored band, ``icp[N]``, M and A loaded; ``preset`` high
-     - 5 periods (20 ns)
+     - 5 periods (20 ns), 3 periods after the write with the hold bit set (below)
      - M and A change at the start of the preset, so a reload never takes a mixed code
    * - Release with ``div_load``
      - 1 period
      - the first ``div_out`` edge comes about N ring cycles after the load
    * - Phase settled within 5 ps
-     - 184 to 284 ns after the write
+     - 196 to 320 ns after the write, hold bit set
      - model, worst ordered pair of N; the specification allows 400 ns
    * - ``locked`` asserts
-     - 272 to 304 ns after the write
+     - 284 to 332 ns after the write, hold bit set
      - model, worst ordered pair of N, window reading four standard deviations off
 
 An N with no stored band is searched first (as at power-up).
@@ -356,8 +356,8 @@ request, or at once when the reference is lost, and the controller changes nothi
 post-divider's ``held`` has come back through two flip-flops: no cycle of a trial band, or of a new
 band at the old control voltage, reaches the stub. ``hold`` falls at the edge at which ``locked``
 rises, and the ring clock returns on its own falling edge, so its first high time is whole. With
-the bit clear nothing waits and the cores see the search's trial bands (a period up to 21.8% short
-in the model, 25.7% on transistors in the held-output run below).
+the bit clear nothing waits and the cores see the search's trial bands (a period up to 21.9% short
+in the model, CI run at 1a309b4; 25.7% on transistors in the README's held-output run).
 
 **N change, hold bit set.**
 
@@ -378,7 +378,7 @@ in the model, 25.7% on transistors in the held-output run below).
      - edge 8
      - as without the hold
    * - ``locked`` asserts, ``hold`` falls
-     - 284 to 316 ns after the write
+     - 284 to 332 ns after the write
      - model, worst ordered pair of N; 12 ns more than with the bit clear
 
 **Power-down.** Setting MODE bit 4 raises ``hold`` whatever the hold bit; after ``held`` (3
@@ -404,7 +404,7 @@ on its band, and a pending calibrate-all runs after the wake.
      - edge 25, edge 30
      - as an N change; no search while the stored band captures
    * - ``locked`` asserts, ``hold`` falls
-     - 372 to 408 ns after ``pd`` falls
+     - 372 to 420 ns after ``pd`` falls
      - model, band stored at the same supply (row wake)
 
 A band stored at the other end of the supply range (0.665 against 0.735 V) lies 12 to 13% of
@@ -416,8 +416,8 @@ Electrical characteristics
 
 Minimum, typical (tt) and maximum over the corners tt (0.70 V, 25 C), ss (0.665 V, 125 C, passives
 +15% and +10%) and ff (0.735 V, −40 C, passives −15% and −10%), N = 24 for the loop rows. The
-margin is the worst corner's distance to the limit. Figures from the CI run at ba7f8c4 (a clean
-clone, SIGNOFF PASS). "Model" figures come from the phase-domain
+margin is the worst corner's distance to the limit. Figures from the CI run at 1a309b4 (a clean
+clone, alone, SIGNOFF PASS). "Model" figures come from the phase-domain
 model fed by block runs at the corner; "schematic" figures from transistors.
 
 .. list-table::
@@ -436,26 +436,26 @@ model fed by block runs at the corner; "schematic" figures from transistors.
      - ≤ 4 GHz
      - 1.95
      - 2.56
-     - 3.31
-     - 0.69 GHz
+     - 3.32
+     - 0.68 GHz
      - schematic
-     - Ring bench, CI run at ba7f8c4
+     - Ring bench, CI run at 1a309b4
    * - Coverage, highest frequency
      - ≥ 6 GHz
-     - 7.00
-     - 8.23
-     - 9.21
-     - 1.00 GHz
+     - 6.99
+     - 8.24
+     - 9.22
+     - 0.99 GHz
      - schematic
-     - Ring bench, CI run at ba7f8c4
+     - Ring bench, CI run at 1a309b4
    * - Band overlap
      - ≥ 3 %
      - 9.9
-     - 12.2
+     - 12.0
      - 13.6
      - 6.9 %
      - schematic
-     - Ring bench, CI run at ba7f8c4
+     - Ring bench, CI run at 1a309b4
    * - Division, every N, 1.0 to 7.2 GHz
      - ≤ 0 miscounts
      - 0
@@ -463,7 +463,7 @@ model fed by block runs at the corner; "schematic" figures from transistors.
      - 0
      - 0
      - schematic
-     - Divider bench, CI run at ba7f8c4
+     - Divider bench, CI run at 1a309b4
    * - Division, doubled divider wires
      - ≤ 0 miscounts
      - 0
@@ -471,7 +471,7 @@ model fed by block runs at the corner; "schematic" figures from transistors.
      - 0
      - 0
      - schematic
-     - Divider bench, CI run at ba7f8c4
+     - Divider bench, CI run at 1a309b4
    * - Division at the ring's fastest frequency
      - ≤ 0 miscounts
      - 0
@@ -479,135 +479,135 @@ model fed by block runs at the corner; "schematic" figures from transistors.
      - 0
      - 0
      - schematic
-     - Divider bench, CI run at ba7f8c4
+     - Divider bench, CI run at 1a309b4
    * - Closed-loop bandwidth, lowest over N
      - ≥ 8 MHz
-     - 9.42
-     - 11.19
-     - 12.06
-     - 1.42 MHz
+     - 9.67
+     - 11.10
+     - 12.16
+     - 1.67 MHz
      - model
-     - Model bench, CI run at ba7f8c4
+     - Model bench, CI run at 1a309b4
    * - Closed-loop bandwidth, highest over N
      - ≤ 16 MHz
-     - 10.32
-     - 11.61
-     - 12.49
-     - 3.51 MHz
+     - 10.71
+     - 11.56
+     - 12.50
+     - 3.50 MHz
      - model
-     - Model bench, CI run at ba7f8c4
+     - Model bench, CI run at 1a309b4
    * - Phase margin, worst over N
      - ≥ 55 °
-     - 58.6
-     - 62.1
-     - 63.9
-     - 3.6 °
+     - 58.7
+     - 62.0
+     - 64.1
+     - 3.7 °
      - model
-     - Model bench, CI run at ba7f8c4
+     - Model bench, CI run at 1a309b4
    * - Cold lock, band search included
      - ≤ 2 µs (stretch 1 µs)
-     - 0.88
-     - 0.93
-     - 0.98
-     - 1.02 µs
+     - 0.82
+     - 0.87
+     - 0.94
+     - 1.06 µs
      - model
-     - Model bench, CI run at ba7f8c4
+     - Model bench, CI run at 1a309b4
    * - Relock after an N change, worst pair
      - ≤ 400 ns
-     - 184
-     - 232
-     - 284
-     - 116 ns
+     - 196
+     - 244
+     - 320
+     - 80 ns
      - model
-     - Model bench, CI run at ba7f8c4
+     - Model bench, CI run at 1a309b4
    * - ``locked`` after power-up, worst N (own row)
      - ≤ 2 µs
-     - 0.97
-     - 0.98
-     - 1.00
-     - 1.00 µs
+     - 0.91
+     - 0.92
+     - 0.96
+     - 1.04 µs
      - model
-     - Model bench, CI run at ba7f8c4
+     - Model bench, CI run at 1a309b4
    * - ``locked`` after an N change, worst pair (own row)
      - ≤ 400 ns
-     - 272
      - 284
-     - 304
-     - 96 ns
+     - 300
+     - 332
+     - 68 ns
      - model
-     - Model bench, CI run at ba7f8c4
+     - Model bench, CI run at 1a309b4
    * - Random jitter at 6 GHz (estimate)
      - ≤ 5 ps (stretch 4 ps)
      - 1.41
      - 1.69
-     - 2.09
-     - 2.91 ps
+     - 2.08
+     - 2.92 ps
      - model
-     - Model bench, CI run at ba7f8c4
+     - Model bench, CI run at 1a309b4
    * - Reference spur
      - ≤ -35 dBc
-     - -59.7
-     - -59.7
-     - -55.1
-     - 20.1 dBc
+     - -59.8
+     - -59.8
+     - -54.9
+     - 19.9 dBc
      - schematic
-     - Pump bench, CI run at ba7f8c4
+     - Pump bench, CI run at 1a309b4
    * - Lock error, N = 24
      - ≤ 10 ps
-     - 1.12
-     - 1.12
-     - 1.50
-     - 8.50 ps
+     - 0.93
+     - 0.93
+     - 1.49
+     - 8.51 ps
      - schematic
-     - Loop bench, CI run at ba7f8c4
+     - Loop bench, CI run at 1a309b4
    * - Lock error, doubled divider wires (tt)
      - ≤ 10 ps
-     - 1.62
-     - 1.62
-     - 1.62
-     - 8.38 ps
+     - 1.70
+     - 1.70
+     - 1.70
+     - 8.30 ps
      - schematic
-     - Loop bench, CI run at ba7f8c4
+     - Loop bench, CI run at 1a309b4
    * - Start error of the lock run
      - ≥ 150 ps
-     - 182.8
-     - 184.5
-     - 185.5
-     - 32.8 ps
+     - 182.6
+     - 184.2
+     - 185.0
+     - 32.6 ps
      - schematic
-     - Loop bench, CI run at ba7f8c4
+     - Loop bench, CI run at 1a309b4
    * - Power at 6 GHz
      - ≤ 14 mW
-     - 1.41
-     - 1.83
-     - 2.38
-     - 11.62 mW
+     - 1.43
+     - 1.84
+     - 2.40
+     - 11.60 mW
      - schematic
-     - Loop bench, CI run at ba7f8c4
+     - Loop bench, CI run at 1a309b4
    * - Model against transistors, step error
      - ≤ 20 %
-     - 2.8
-     - 2.8
-     - 7.9
-     - 12.1 %
+     - 2.1
+     - 2.1
+     - 7.6
+     - 12.4 %
      - schematic and model
-     - Loop bench, CI run at ba7f8c4
+     - Loop bench, CI run at 1a309b4
    * - Duty-cycle error at the stub (stretch)
      - ≤ 5 %
-     - 0.64
-     - 0.74
-     - 0.74
-     - 4.26 %
+     - 1.23
+     - 1.35
+     - 1.52
+     - 3.48 %
      - schematic
-     - Loop bench, CI run at ba7f8c4
+     - Loop bench, CI run at 1a309b4
    * - Edge at the stub, 20 to 80% (stretch)
      - ≤ 25 ps
      - 10.1
      - 14.1
-     - 21.5
-     - 3.5 ps
+     - 21.6
+     - 3.4 ps
      - schematic
-     - Loop bench, CI run at ba7f8c4
+     - Loop bench, CI run at 1a309b4
 
 Logic rows (no corner; the flow times its own slow and fast corners with 5% derates):
 
@@ -623,30 +623,30 @@ Logic rows (no corner; the flow times its own slow and fast corners with 5% dera
      - 0
      - 0
      - RTL in Icarus around the model's plant
-     - Logic bench, CI run at ba7f8c4
+     - Logic bench, CI run at 1a309b4
    * - Outputs unknown after reset
      - 0
      - 0
      - RTL in Icarus
-     - Logic bench, CI run at ba7f8c4
+     - Logic bench, CI run at 1a309b4
    * - Setup slack, worst of slow and fast
      - ≥ 0 ns
-     - 0.436 ns
+     - 0.380 ns
      - routed controller, OpenSTA
-     - Flow bench, CI run at ba7f8c4
+     - Flow bench, CI run at 1a309b4
    * - Hold slack, worst of slow and fast
      - ≥ 0 ns
-     - 0.018 ns
+     - 0.016 ns
      - routed controller, OpenSTA
-     - Flow bench, CI run at ba7f8c4
+     - Flow bench, CI run at 1a309b4
    * - DRC and antenna violations
      - 0
      - 0
      - routed controller
-     - Flow bench, CI run at ba7f8c4
+     - Flow bench, CI run at 1a309b4
 
 
-Rows of our own configuration (loop, pump, filter, model and prescaler benches, CI run at ba7f8c4, schematic):
+Rows of our own configuration (model, loop, pump, post-divider, filter, power-down and prescaler benches, CI run at 1a309b4, schematic; model rows from the phase-domain model):
 
 .. list-table::
    :header-rows: 1
@@ -657,18 +657,42 @@ Rows of our own configuration (loop, pump, filter, model and prescaler benches, 
      - ss
      - ff
      - tt, doubled wires
+   * - Time to ``locked`` after power-up, worst N
+     - ≤ 2 µs
+     - 0.924 µs
+     - 0.956 µs
+     - 0.908 µs
+     - 
+   * - Time to ``locked`` after an N change, worst pair
+     - ≤ 400 ns
+     - 300 ns
+     - 332 ns
+     - 284 ns
+     - 
+   * - Held output: shortest period at ``clk_out`` short of the target, every sequence
+     - ≤ 1 %
+     - 0.070 %
+     - 0.068 %
+     - 0.045 %
+     - 
+   * - Wake from ``pd`` to ``locked``, band stored at the same supply
+     - ≤ 500 ns
+     - 388 ns
+     - 420 ns
+     - 372 ns
+     - 
    * - Static offset, mean over the lock window
      - ±3 ps
-     - −1.03 ps
+     - −0.84 ps
      - −1.08 ps
-     - −1.09 ps
-     - −1.55 ps
+     - −1.10 ps
+     - −1.62 ps
    * - Drift over the lock window
      - ≤ 2 ps
-     - 0.041 ps
+     - 0.058 ps
      - 0.336 ps
-     - 0.043 ps
      - 0.047 ps
+     - 0.048 ps
    * - Ten-cycle count: intervals other than N ring cycles
      - 0
      - 0
@@ -683,8 +707,8 @@ Rows of our own configuration (loop, pump, filter, model and prescaler benches, 
      - 0
    * - Lock window W less the reading's mean and four standard deviations
      - ≥ 0 ps
-     - 27.1 ps
-     - 39.4 ps
+     - 26.7 ps
+     - 38.8 ps
      - 13.0 ps
      - 
    * - Lock window misreads, nominal detector
@@ -692,6 +716,24 @@ Rows of our own configuration (loop, pump, filter, model and prescaler benches, 
      - 0
      - 0
      - 0
+     - 
+   * - Post-divider: miscounted edges, ÷1, ÷2, ÷4 and bypass at the ring's fastest
+     - 0
+     - 0
+     - 0
+     - 0
+     - 
+   * - Post-divider: shortest pulse over the shorter half-period, a post and a bypass change
+     - ≥ 1
+     - 1.0038
+     - 1.0032
+     - 1.0045
+     - 
+   * - Post-divider: duty error at the stub, worst ratio
+     - ≤ 5 %
+     - 0.74 %
+     - 1.03 %
+     - 0.76 %
      - 
    * - Filter C1 over C2 with the ring's input and the vctrl wire
      - ≥ 40
@@ -705,11 +747,23 @@ Rows of our own configuration (loop, pump, filter, model and prescaler benches, 
      - 343 Ohm
      - 162 Ohm
      - 
+   * - Power-down supply current (ss at 125 C only)
+     - ≤ 20 µA
+     - (ss only)
+     - 2.41 µA
+     - 
+     - 
+   * - Power-down nodes between 10% and 90% of the supply (ss only)
+     - 0
+     - 
+     - 0
+     - 
+     - 
    * - Prescaler ceiling through the divider's buffer
      - ≥ 10 GHz (≥ 7.9 doubled, ss)
      - 20.5 GHz
      - 15.1 GHz (10.2 doubled)
-     - 27.9 GHz
+     - 27.5 GHz
      - 
 
 Lock window (pump bench at 895644b, schematic, one run a corner, outside CI; our own rows are the
@@ -1138,11 +1192,9 @@ of 3.08 ps, every loop row met; the other crossings were not run again.
 Known limits
 ------------
 
-The clean-clone CI run at ba7f8c4 did not end green: the pump bench's three rows at ff got no
-value, since the lock window's deck stopped with its time step too small there. The bench now
-reruns a stalled window run with gear (33f9232), and the pump bench at ff alone then meets all
-three rows; no clean-clone CI run of the mended tree has been made. Every other row passed at every
-corner in that run, the stretch rows for cold lock and jitter too.
+The clean-clone CI run at 1a309b4 passed (SIGNOFF PASS), alone on the 8-core machine, in 258.3
+CPU-minutes: over the architecture's budget of about 200, so a 2-core machine would need about 130
+of its 120 minutes (pending ``ci_cpu``).
 
 - The lock window's margin stands on ten mismatch seeds, which pin the reading's spread only to
   about ±25%; on another draw of ten seeds the bound at tt read 79 ps against W of 77 ps.
@@ -1150,16 +1202,19 @@ corner in that run, the stretch rows for cold lock and jitter too.
   search is not seen; the search's decision in flight reads fast and the capture time-out mends
   the band after the reference returns.
 - The whole transistor runs were made with the ring's bypass pmos alone and, at ss with N = 24,
-  with a start that failed (see Whole transistor loop).
+  with a start that failed (see Whole transistor loop), before the post-divider and power-down.
+- A hold bit set while a search runs covers only the steps after it: up to one decision's trial
+  band can reach ``clk_out`` before ``held``.
+- A band stored at the other end of the supply range does not capture on a wake: the recovery
+  search makes that wake about 2.0 µs (model).
+- The model bench at the ss, −40 C crossing stopped in its ring release deck (no operating point)
+  on the cells with power-down; that crossing's model figures are from before power-down.
 
 The pending list, ``signoff/pending``, holds our own rows and the parts not built yet; each gives
 its reason:
 
-- ``bench_cpu``: benches over the architecture's ceiling a run in the clean-clone CI run at ba7f8c4, made beside one whole transistor run, make loop, a loop crossing and a pump run on the 8-core machine, so reading high: loop 17.7 to 20.5 against 16, flow 26.3 against 20, pump 8.7 to 9.2 (11.7 at ff in a rerun at 33f9232 with its gear fallback) against 10 with the window, model 10.6 at ff against 10; ring 2.4 to 2.9, divider 4.2 to 5.5, prescaler 2.3 to 2.6, filter 0.1, logic 0.5 within theirs; attempts on each bench: design notes, CPU time, Lock on phase and the model's inputs, Lock window, Loop bench at any N
-- ``ci_cpu``: missed after the recorded attempts: the clean-clone CI run at ba7f8c4 was made beside other runs and took 214.5 CPU-minutes and 39.5 minutes of wall time, with its pump bench at ff stopped early (about 9 to 12 more in a green run), and 257 CPU-minutes for .ci/run at 9451d62 alone, against the architecture's budget of about 200 to 210 (aim 170); a 2-core machine needs about 120 of its 120 minutes; this round's cuts: the loop-gain fault at the filter bench (about 22 CPU-minutes less than on the model bench), the divider bench 17 to 26% less a setting, the model and pump benches' block runs (model 6 to 7 alone, pump 5.6 to 6.8 alone with the window), the loop bench's ring runs on KLU and nodesets (10 to 14 alone); the new runs: window about 1 a corner, filter 0.1, logic at three tables 0.5; design notes, CPU time
+- ``bench_cpu``: benches over the architecture's ceiling a run in the clean-clone CI run at 1a309b4, made alone: loop 22.1 to 27.0 against 16 (its ten-cycle run 8.8 to 10.2, about twice what it took before the post-divider joined pll_top), model 10.5 to 15.9 against 10 (the wake deck from pd and the supply-ramp deck on the power-down cells), flow 29.2 against 20, ring 3.3 to 3.9 against 3, pump 10.8 at ff against 10, prescaler 2.6 to 2.9 against 2.5; divider 4.3 to 6.1 (6.1 at ff), post-divider 1.6 to 1.9, power-down 1.3, filter 0.1, logic 0.6 within theirs or new; attempts on each bench: design notes, CPU time, Lock on phase and the model's inputs, Lock window, Loop bench at any N; next cuts in the README's CPU time
+- ``ci_cpu``: missed after the recorded attempts: the clean-clone CI run at 1a309b4, alone on the 8-core machine, took 258.3 CPU-minutes and 45.9 minutes of wall time (SIGNOFF PASS), against the architecture's budget of about 200 to 210 and the 214.5 that the lock window's round left; a 2-core machine would need about 130 of its 120 minutes; the modes added about 44 (loop ten-cycle runs about 20 with the post-divider, model about 10 with the wake deck, post-divider and power-down benches 6.5, flow 3); the earlier cuts: the loop-gain fault at the filter bench, the divider bench 17 to 26% less a setting, the model and pump benches' block runs, the loop bench's ring runs on KLU and nodesets; next cuts: the post-divider's /1 synchroniser clocked only while a change is pending, one start-up deck for the supply ramp and the wake; design notes, CPU time
 - ``ring_bias_noise``: out of reach after three attempts (best figure +11.0 dB at 10 kHz, attempt 3 at ss): the bias path's phase noise stays above the ring's own below about 126 kHz, against the architecture's target of below at every offset; with the ring at four times its sizes the excess at 10 kHz reads +16.0, +17.0 and +18.9 dB at ss, tt and ff (model bench at the jitter branch's k = 4), since the filter's noise is a voltage on bias_ring that k does not lower; attempts (model bench, ss): C1 4 to 16 pF with the bypass four times fails the bias start-up (bias_ring at 0.37 V after the 100 ns wait); R2 10 to 40 MOhm gives +12.0 dB; R2 40 MOhm with the mirror diodes at l = 80n gives +11.0 dB, its mirror ratio moving about 6% over corners; the excess costs no jitter, as the pump lies 29 dB above the bias path at 10 kHz; design notes, Ring noise
 - ``offset_mismatch``: out of reach after three attempts (best worst seed 8.73 ps, attempt 2, pump bench at tt): with ten mismatch seeds the pump's static offset reaches 15.5 ps on the redrawn cells (pump bench at tt; 20.2 ps with the old order of draws) against the architecture's 3 ps; traced device by device to the detector's flip-flops (5.1 ps per sigma each side), a balance loop of gain 3 (3.9) and the bias (3.5); attempts: detector stages at four times (worst 21.7 ps), the balance pair driving the sink gate (8.7 ps, nominal 3.24 ps), and that with a 32-fin pair and a rebalanced pass gate (10.9 ps at tt, 13.8 at ss, reset pulse 37 ps at ff); none carried, since they change the balance loop that the loop and model benches have not run; design notes, Pump offset under mismatch
-- ``pll_postdiv``: not built yet: the post-divider, bypass and held output of the architecture's Modes come after the lock window; no row reads it yet
-- ``RV-29``: not built yet: the held output over every sequence that relocks or searches needs pll_postdiv and the hold handshake in the controller
-- ``RV-31``: not built yet: the power-down current and wake rows need the pd input on every block; the capture time-out is already cut for a phase lock (256 cycles)
 - ``RV-26``: open in part: the ring's bias-filter bypass nmos has 0.09 to 0.15 V of gate drive; the pmos alone (tried) failed the ring bench's operating point at ss and ff in the clean-clone CI run at bcc4a45, so the nmos is kept; the review's other minor items are done (design notes, Loop bench at any N)

@@ -575,6 +575,14 @@ CPU time
 
 CPU minutes from each bench's ``cpu_minutes``, schematic runs as named.
 
+- **CI at 258.3 CPU-minutes with the modes (CI run at 1a309b4, alone; open).** Against 214.5 the
+  round before (beside other runs). The loop bench rose to 22.1 to 27.0 a run: its ten-cycle run,
+  the whole transistor loop, took 8.8 to 10.2 against 4.3 to 5.4, with the post-divider's ÷1
+  path (four clock inverters, two static flip-flops and two NANDs) switching at the ring's rate.
+  The model bench rose to 10.5 to 15.9 with the wake deck from ``pd`` and the supply-ramp deck on
+  the power-down cells (3 to 5 minutes of wall time each at ff). Not yet tried: a one-latch clock
+  gate on the ÷1 synchroniser, so that it is clocked only while a change is pending, and one
+  deck for the supply ramp and the wake.
 - **Divider bench, 10 to 21 a setting (CI run at c82f208).** Fix: the prescaler ceilings moved to
   a bench of their own, so the divider fault reruns only the division runs; one clock inverter in
   the bench driver, 50 ps reload edges and 1 fF behind the detector stand-in (trap stalled at ff

@@ -23,17 +23,15 @@ ref_in ─▶ PFD ─UP/DN─▶ CP ─▶ filter ─vctrl─▶ ring + bank ─
 ## Results
 
 The design as it stands: cells drawn as schematics, the ring at four times its first sizes for
-noise, the detector with its lock window, and the controller with the phase lock rule and the
-watchdogs through the stock OpenROAD flow. On the schematic, at N = 24 for the loop rows. "CI run"
-is `.ci/run` in a clean clone of this project at commit ba7f8c4, with an empty HOME, on an
-8-core machine, with other runs beside it. It did not end green: 35 of the 38 rows passed at
-every corner, and the three rows of the pump bench at ff (reference_spur, window_margin,
-window_misreads) got no value, since the lock window's deck at ff stopped with its time step too
-small, with chgtol 1e-16 too. We mended that at 33f9232 (a stalled window run reruns with gear);
-the pump bench at ff then meets all three rows (`signoff sim signoff/lomswallowpll.toml pump
---corner ff` at 33f9232, schematic), and the ff column of those rows comes from that run. The
-mended tree's `.ci/run` on the submitting machine's clean clone at e0c8940 passed in 1995 s; its
-figures and CPU were not kept, so the table keeps the ba7f8c4 figures. Model rows come from the phase-domain model fed by the model bench's
+noise, the detector with its lock window, the post-divider with bypass and the held output,
+power-down on every block, and the controller with the phase lock rule, the watchdogs and the
+modes through the stock OpenROAD flow. On the schematic, at N = 24 for the loop rows. "CI run" is
+`.ci/run` in a clean clone of this project at commit 1a309b4, with an empty HOME, alone on an
+8-core machine: SIGNOFF PASS, every row met at every corner and all four faults caught (293 s).
+Later commits change documents and refactor two pieces of bench code: the model's sequences,
+whose figures on the ss blocks of that run read the same before and after (offline), and the
+schedule of the held-output run (`make hold-run`, outside CI), whose tests pass.
+Model rows come from the phase-domain model fed by the model bench's
 block runs at the corner, with the ring's measured control input and preset time constant; every
 other row from transistors. The loop rows come from the loop bench's split form: lock error,
 drift and static offset from its settling run, where only the ring and the divider are stand-ins
@@ -42,49 +40,58 @@ from its run of ten reference cycles of the whole transistor loop.
 
 | Row | Specification | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Coverage (GHz) | 4.0 to 6.0 | 2.56 to 8.23 | 1.95 to 7.00 | 3.31 to 9.21 | Ring bench, CI run |
-| Band overlap | ≥ 3% | 12.2% | 9.9% | 13.6% | Ring bench, CI run |
+| Coverage (GHz) | 4.0 to 6.0 | 2.56 to 8.24 | 1.95 to 6.99 | 3.32 to 9.22 | Ring bench, CI run |
+| Band overlap | ≥ 3% | 12.0% | 9.9% | 13.6% | Ring bench, CI run |
 | Division, every N, 1.0 to 7.2 GHz (miscounts) | 0 | 0 | 0 | 0 | Divider bench, CI run |
 | Division, doubled divider wires | 0 | 0 | 0 | 0 | Divider bench, CI run |
 | Division at the ring's fastest frequency | 0 | 0 | 0 | 0 | Divider bench, CI run |
-| Bandwidth (MHz, worst over N) | 8 to 16 | 11.19 to 11.61 | 9.42 to 10.32 | 12.06 to 12.49 | Model bench (model), CI run |
-| Phase margin (worst over N) | ≥ 55° | 62.1° | 63.9° | 58.6° | Model bench (model), CI run |
-| Cold lock, band search included | ≤ 2 µs (stretch 1 µs) | 0.93 µs | 0.98 µs | 0.88 µs | Model bench (model), CI run |
-| Relock, worst ordered pair of N | ≤ 400 ns | 232 ns | 284 ns | 184 ns | Model bench (model), CI run |
-| Random jitter at 6 GHz, estimate | ≤ 5 ps (stretch 4 ps) | 1.69 ps | 2.09 ps | 1.41 ps | Model bench (model, from simulated sensitivities and device noise), CI run |
-| Reference spur, worst of N = 16, 20, 24 and 10 seeds | ≤ −35 dBc | −59.7 dBc | −55.1 dBc | −59.6 dBc | Pump bench, CI run |
-| Power at 6 GHz | ≤ 14 mW at tt | 1.83 mW | 1.41 mW | 2.38 mW | Loop bench, ten-cycle run, CI run |
-| Start error of the loop run | ≥ 150 ps | 184.5 ps | 182.8 ps | 185.5 ps | Loop bench, ten-cycle run, CI run |
-| Lock error, last 20 reference cycles | ≤ 10 ps | 1.12 ps | 1.50 ps | 1.12 ps | Loop bench, settling run, CI run |
-| Lock error, doubled divider wires | ≤ 10 ps at tt | 1.62 ps |  |  | Loop bench, settling run, CI run |
-| Model against transistors, phase step | ≤ 20% | 2.8% | 7.9% | 5.8% | Loop bench, ten-cycle run, CI run |
+| Bandwidth (MHz, worst over N) | 8 to 16 | 11.10 to 11.56 | 9.67 to 10.71 | 12.16 to 12.50 | Model bench (model), CI run |
+| Phase margin (worst over N) | ≥ 55° | 62.0° | 64.1° | 58.7° | Model bench (model), CI run |
+| Cold lock, band search included | ≤ 2 µs (stretch 1 µs) | 0.87 µs | 0.94 µs | 0.82 µs | Model bench (model), CI run |
+| Relock, worst ordered pair of N | ≤ 400 ns | 244 ns | 320 ns | 196 ns | Model bench (model), CI run |
+| Random jitter at 6 GHz, estimate | ≤ 5 ps (stretch 4 ps) | 1.69 ps | 2.08 ps | 1.41 ps | Model bench (model, from simulated sensitivities and device noise), CI run |
+| Reference spur, worst of N = 16, 20, 24 and 10 seeds | ≤ −35 dBc | −59.8 dBc | −54.9 dBc | −59.7 dBc | Pump bench, CI run |
+| Power at 6 GHz | ≤ 14 mW at tt | 1.84 mW | 1.43 mW | 2.40 mW | Loop bench, ten-cycle run, CI run |
+| Start error of the loop run | ≥ 150 ps | 184.2 ps | 182.6 ps | 185.0 ps | Loop bench, ten-cycle run, CI run |
+| Lock error, last 20 reference cycles | ≤ 10 ps | 0.93 ps | 1.49 ps | 1.13 ps | Loop bench, settling run, CI run |
+| Lock error, doubled divider wires | ≤ 10 ps at tt | 1.70 ps |  |  | Loop bench, settling run, CI run |
+| Model against transistors, phase step | ≤ 20% | 2.1% | 7.6% | 5.1% | Loop bench, ten-cycle run, CI run |
 | Logic bench failures | 0 | 0 |  |  | Logic bench, CI run |
 | Outputs unknown after reset | 0 | 0 |  |  | Logic bench, CI run |
-| Logic setup slack, slow and fast corners with 5% derates | ≥ 0 | 0.436 ns |  |  | Flow bench, routed controller, CI run |
-| Logic hold slack, slow and fast corners with 5% derates | ≥ 0 | 0.018 ns |  |  | Flow bench, routed controller, CI run |
+| Logic setup slack, slow and fast corners with 5% derates | ≥ 0 | 0.380 ns |  |  | Flow bench, routed controller, CI run |
+| Logic hold slack, slow and fast corners with 5% derates | ≥ 0 | 0.016 ns |  |  | Flow bench, routed controller, CI run |
 | Logic routing: DRC and antenna violations | 0 | 0 |  |  | Flow bench, CI run |
-| Stub edge (stretch) | ≤ 25 ps | 14.1 ps | 21.5 ps | 10.1 ps | Loop bench, ten-cycle run, CI run |
-| Duty error (stretch) | ≤ 5% | 0.74% | 0.64% | 0.73% | Loop bench, ten-cycle run, CI run |
+| Stub edge (stretch) | ≤ 25 ps | 14.1 ps | 21.6 ps | 10.1 ps | Loop bench, ten-cycle run, CI run |
+| Duty error (stretch) | ≤ 5% | 1.35% | 1.23% | 1.52% | Loop bench, ten-cycle run, CI run |
 
-The stretch row for cold lock (1 µs) is met at every corner (0.88 to 0.98 µs) with four coarse
-search decisions of 10 divider edges; in the CI run at 9451d62, with every decision at 32 edges,
-it was missed (1.24 to 1.34 µs).
+The stretch row for cold lock (1 µs) is met at every corner (0.82 to 0.94 µs) with four coarse
+search decisions of 10 divider edges and a nearest-band decision of 16; in the CI run at 9451d62,
+with every decision at 32 edges, it was missed (1.24 to 1.34 µs), and with the nearest-band
+decision at 32 the model bench at ss read 1.004 µs on the cells with power-down (design notes,
+Nearest-band decision).
 
 Rows of our own configuration, from the same runs:
 
 | Row | Limit | tt | ss | ff | tt, doubled wires |
 |---|---|---|---|---|---|
-| `locked` after power-up, worst N (model, window reading 4 sigma off) | ≤ 2 µs | 0.98 µs | 1.00 µs | 0.97 µs |  |
-| `locked` after an N change, worst ordered pair (model, 4 sigma off) | ≤ 400 ns | 284 ns | 304 ns | 272 ns |  |
-| Lock window W less the reading's mean and 4 sigma over ten seeds (pump bench) | ≥ 0 | 27.1 ps | 39.4 ps | 13.0 ps |  |
+| `locked` after power-up, worst N (model, window reading 4 sigma off) | ≤ 2 µs | 0.92 µs | 0.96 µs | 0.91 µs |  |
+| `locked` after an N change, worst ordered pair (model, 4 sigma off) | ≤ 400 ns | 300 ns | 332 ns | 284 ns |  |
+| Held output: shortest period at clk_out short of the target, every sequence (model) | ≤ 1% | 0.070% | 0.068% | 0.045% |  |
+| Wake from pd to `locked`, band stored at the same supply (model) | ≤ 500 ns | 388 ns | 420 ns | 372 ns |  |
+| Post-divider: miscounted edges, /1, /2, /4 and bypass at the ring's fastest (postdiv bench) | 0 | 0 | 0 | 0 |  |
+| Post-divider: shortest pulse over the shorter half-period, one post and one bypass change (postdiv bench) | ≥ 1 | 1.0038 | 1.0032 | 1.0045 |  |
+| Post-divider: duty error at the stub, worst ratio (postdiv bench) | ≤ 5% | 0.74% | 1.03% | 0.76% |  |
+| Power-down supply current, ss at 125 C only (power-down bench) | ≤ 20 µA | (ss only) | 2.41 µA | (ss only) |  |
+| Power-down nodes between 10% and 90% of the supply, ss only (power-down bench) | 0 | (ss only) | 0 | (ss only) |  |
+| Lock window W less the reading's mean and 4 sigma over ten seeds (pump bench) | ≥ 0 | 26.7 ps | 38.8 ps | 13.0 ps |  |
 | Lock window misreads, nominal detector (pump bench) | 0 | 0 | 0 | 0 |  |
 | Filter C1 / (C2 + ring input + wire) (filter bench) | ≥ 40 | 40.8 | 41.2 | 40.3 |  |
 | Preset switch, vmid to vctrl (filter bench) | ≤ 600 Ohm | 240 Ohm | 343 Ohm | 162 Ohm |  |
-| Static offset, mean over the lock window (settling run) | ±3 ps | −1.03 ps | −1.08 ps | −1.09 ps | −1.55 ps |
-| Drift over the lock window (settling run) | ≤ 2 ps | 0.041 ps | 0.336 ps | 0.043 ps | 0.047 ps |
+| Static offset, mean over the lock window (settling run) | ±3 ps | −0.84 ps | −1.08 ps | −1.10 ps | −1.62 ps |
+| Drift over the lock window (settling run) | ≤ 2 ps | 0.058 ps | 0.336 ps | 0.047 ps | 0.048 ps |
 | Ten-cycle count: divider intervals other than N ring cycles | 0 | 0 | 0 | 0 | 0 |
 | Ten-cycle run: first correction of the wrong sign | 0 | 0 | 0 | 0 | 0 |
-| Prescaler ceiling through the divider's buffer (GHz) | ≥ 10 (≥ 7.9 doubled, ss) | 20.5 | 15.1 (10.2 doubled) | 27.9 | |
+| Prescaler ceiling through the divider's buffer (GHz) | ≥ 10 (≥ 7.9 doubled, ss) | 20.5 | 15.1 (10.2 doubled) | 27.5 | |
 
 `locked` is judged on phase (architecture, Lock detection): 24 consecutive cycles inside the
 detector's window W with no slip of the edge count, and it drops after 4 cycles outside 2W or a
@@ -316,35 +323,45 @@ of 3.08 ps, every loop row met; the other crossings were not run again.
 
 ### CPU time
 
-CPU minutes of each bench a run, from the `cpu_minutes` that each prints, in the CI run at ba7f8c4
-(a clean clone, beside one whole transistor run, `make loop` in another clone for its first
-half hour, one loop crossing and one pump run on the 8-core machine, so it reads high), against
-the architecture's ceiling a run:
+CPU minutes of each bench a run, from the `cpu_minutes` that each prints, in the CI run at 1a309b4
+(a clean clone, alone on the 8-core machine), against the architecture's ceiling a run:
 
 | CPU-minutes | tt | ss | ff | tt, doubled wires | ss, doubled wires | ff, doubled wires | Ceiling |
 |---|---|---|---|---|---|---|---|
-| Ring | 2.6 | 2.9 | 2.4 |  |  |  | 3 |
+| Ring | 3.5 | 3.9 | 3.3 |  |  |  | 3 |
 | Filter | 0.1 | 0.1 | 0.1 |  |  |  | (new) |
-| Pump | 9.2 | 8.7 | none (stopped) |  |  |  | 9, +1 for the window |
-| Model | 8.8 | 8.6 | 10.6 |  |  |  | 10 |
-| Loop | 18.1 | 17.9 | 20.5 | 17.7 |  |  | 16 |
-| Divider | 4.6 | 4.4 | 5.5 | 4.4 | 4.2 | 5.0 | 6 |
-| Prescaler | 2.3 | 2.3 | 2.5 |  | 2.6 |  | 2.5 |
-| Logic (once) | 0.5 | | | | | | 1 |
-| Flow (once) | 26.3 | | | | | | 20 |
+| Pump | 8.9 | 7.9 | 10.8 |  |  |  | 9, +1 for the window |
+| Model | 12.4 | 10.5 | 15.9 |  |  |  | 10 |
+| Loop | 22.1 | 23.8 | 27.0 | 22.4 |  |  | 16 |
+| Divider | 4.5 | 4.3 | 6.1 | 4.5 | 4.3 | 4.9 | 6 |
+| Prescaler | 2.6 | 2.5 | 2.9 |  | 2.6 |  | 2.5 |
+| Post-divider | 1.7 | 1.6 | 1.9 |  |  |  | 2 |
+| Power-down |  | 1.3 |  |  |  |  | (new) |
+| Logic (once) | 0.6 | | | | | | 1 |
+| Flow (once) | 29.2 | | | | | | 20 |
 
-The CI run took 214.5 CPU-minutes (the user and system time of `.ci/run`: the build, pytest,
-and `signoff run` with its four faults, all four caught in 299 s of wall time) and 39.5 minutes
-of wall time, against the architecture's budget of about 200 to 210; its pump bench at ff stopped
-early, which a green run would add back (about 9 to 12 CPU-minutes).
-The pump bench at ff has no figure in that run, since it stopped (above); its rerun at 33f9232
-took 11.7 CPU-minutes, beside the CI run, with its window runs rerun on gear. Every bench read
-high beside the other runs: single runs of the same benches earlier in this round, themselves
-beside other simulations, read loop 10.2 to
-14.0 (abbfda7), model 6.0 to 7.1 (f1fd09e), pump 5.6 to 6.8 (895644b) and divider 3.0 to 3.9
-(07c0676). The loop-gain fault now runs the filter bench (0.1 CPU-minutes a corner) where it ran
-the model bench (7.4 to 9.1). CI stays over the architecture's budget in this run (pending
-`ci_cpu` and `bench_cpu`); a run made alone is still to be recorded.
+The CI run took 258.3 CPU-minutes (the user and system time of `.ci/run`: the build, pytest, and
+`signoff run` with its four faults, caught in 293 s of wall time) and 45.9 minutes of wall time,
+against the architecture's budget of about 200 to 210 and the 214.5 that the lock window's round
+left (beside other runs); the benches above come to 248.3. A 2-core machine would need about 130
+minutes, over its 120: pending `ci_cpu` and `bench_cpu`. Where the modes added, against the ba7f8c4 run
+(made beside other runs, so its figures read high):
+
+- Loop, 22.1 to 27.0 a run against 17.7 to 20.5: the ten-cycle run of the whole transistor loop
+  takes 8.8 to 10.2 CPU-minutes, against 4.3 to 5.4 before the post-divider (loop bench at tt on
+  the post-divider's branch, against the CI run at 9451d62). At ÷1 the post-divider switches its
+  clock inverters, two static flip-flops and the output NANDs at the ring's rate; by count of
+  devices (not measured apart) that is about as many as the ring, the divider's input and the
+  buffer switch.
+- Model, 10.5 to 15.9 against 8.6 to 10.6: the wake deck from `pd` (bias and ring through 100 ns,
+  179 to 305 s of wall time a corner by the run's file times) and the supply-ramp deck (144 to
+  321 s, the most at ff) on the cells with power-down.
+- Post-divider 1.6 to 1.9 a corner and power-down 1.3 at ss, both new; the flow 29.2 against
+  26.3 with the modes' registers (3,944 instances against 3,480).
+
+The next cuts: clock the post-divider's ÷1 synchroniser only while a change is pending (an
+integrated clock gate of one latch, in place of two flip-flops at the ring's rate), and one
+start-up deck in the model bench that runs the supply ramp and then the wake from `pd`.
 
 ### Release
 
