@@ -155,7 +155,19 @@ def release_step(release_path, settled_path, corner_frequency, release=RELEASE):
 def ring_release(folder):
     """Release step of the ring's bias filter from a run folder prepared by spice.prepare."""
     target = spice.subfolder(folder, "release")
-    results = spice.run(RELEASE_DECK, target)
+    try:
+        results = spice.run(RELEASE_DECK, target)
+    except spice.BenchError:
+        # rerun on KLU where the operating point's step collapses: the default solver found none at
+        # the ss, -40 C crossing on the cells with power-down, KLU did
+        if not spice.stalled(target / Path(RELEASE_DECK).name.replace(".sp", ".log")):
+            raise
+        deck = (spice.ROOT / RELEASE_DECK).read_text()
+        if ".options method=trap\n" not in deck:
+            raise
+        variant = Path(folder) / "ring_release_klu.sp"
+        variant.write_text(deck.replace(".options method=trap\n", ".options method=trap klu\n", 1))
+        results = spice.run(variant, target)
     (corner_frequency,) = spice.need(results, "filter_corner")
     return release_step(target / "release.txt", target / "settled.txt", corner_frequency)
 

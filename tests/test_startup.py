@@ -67,3 +67,41 @@ def test_release_bad_inputs_fail():
         release_step(CASES / "startup_garbled.txt", CASES / "release_settled.txt", CORNER)
     with pytest.raises(BenchError):
         release_step(CASES / "release_missing.txt", CASES / "release_settled.txt", CORNER)
+
+
+# RELEASE RERUN
+
+def prepared(folder):
+    for item in ("header.spice", ".spiceinit", "cells.spice"):
+        (folder / item).write_text("* empty\n")
+    return folder
+
+
+def stalling_run(calls, stall):
+    def run(deck, target, params=None, timeout=None, name=None):
+        calls.append(Path(deck))
+        if len(calls) == 1:
+            (Path(target) / "ring_release.log").write_text(
+                "Error: Transient op failed, timestep too small\n" if stall else "Error: something else\n")
+            raise BenchError("ring_release.sp: Error")
+        return {"filter_corner": CORNER}
+    return run
+
+
+def test_release_reruns_a_stalled_run_on_klu(tmp_path, monkeypatch):
+    from lomswallowpll import startup
+    calls = []
+    monkeypatch.setattr(startup.spice, "run", stalling_run(calls, stall=True))
+    monkeypatch.setattr(startup, "release_step", lambda *arguments: {"corner": arguments[2]})
+    assert startup.ring_release(prepared(tmp_path)) == {"corner": CORNER}
+    assert calls[1].name == "ring_release_klu.sp"
+    assert ".options method=trap klu\n" in calls[1].read_text()
+
+
+def test_release_other_failures_are_not_rerun(tmp_path, monkeypatch):
+    from lomswallowpll import startup
+    calls = []
+    monkeypatch.setattr(startup.spice, "run", stalling_run(calls, stall=False))
+    with pytest.raises(BenchError):
+        startup.ring_release(prepared(tmp_path))
+    assert len(calls) == 1
