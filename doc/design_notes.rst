@@ -1103,6 +1103,13 @@ The controller holds ``preset`` high with it, so the filter follows vmid down.
 
 Failures met:
 
+- **A mid-level node in the post-divider at the hot crossing (mended in the bench).** With the
+  post-divider in ``pll_top``, ``make powerdown-crossing`` (ff, 125 C, 0.665 V) read one node at
+  0.59 V, inside the output NAND3's stack, and 9.05 µA. Cause: the operating point with ``ref_in``
+  high set the bypass enable, which ``pd`` does not clear (it drops on ``ref_in``'s next fall);
+  with bypass low the chip reaches power-down with that pair low. Fix: the deck holds the bypass
+  pair low through the operating point, as it holds the divider's static state. Then 0 nodes and
+  5.84 µA at the crossing, 0 nodes and 2.42 µA at ss (power-down bench).
 - **vmid moved by its supply switch (mended).** A 16-fin pmos in series with R3 alone moved vmid
   from 0.3347 to 0.3290 V at ss (operating points of the bias alone, scratch decks). Fix: a
   matching nmos in series with R4, sized for equal resistance: with 11 fins vmid reads +0.26,

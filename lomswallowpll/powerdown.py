@@ -19,6 +19,7 @@ OUTPUTS = {"clk_out", "div_out", "lock_window", "lock_window_wide", "held"}
 SUPPLIES = {"vdd", "vss"}
 # the divider's nets that TSPC stages drive, and the prescaler's inverter
 DYNAMIC_NETS = {"q1", "q2", "q2_b", "q3", "load_sync1", "load_sync2"}
+POSTDIV_STATE = ("sync_ref", "enable_ref")
 
 
 class PowerdownError(spice.BenchError):
@@ -71,6 +72,10 @@ def top_text(ports, reference, divider_ports=("div_out",)):
     lines += [f".ic v(xpll.xdivider.{net})={{{level}*vdd}}"
               for net, level in sorted(state_levels(DIVISOR).items())
               if net not in divider_ports and net not in DYNAMIC_NETS]
+    # the post-divider's bypass pair, which pd does not clear: with bypass low it is low after the
+    # first reference fall in power-down; left free, the operating point with ref_in high set it
+    # and opened the output NAND3's stack to a mid-level node (ff, 125 C, 0.665 V)
+    lines += [f".ic v(xpll.xpostdiv.{net})=0" for net in POSTDIV_STATE]
     return "\n".join(lines) + "\n"
 
 

@@ -745,12 +745,13 @@ held only by leakage shows, and counts the nodes between 10% and 90% of the supp
 replica's pull-down reads 82 mV on it and on the ring's bias-filter node, which the count then
 finds. The divider's static flip-flops are held at a state the divider stops in through the
 operating point and then released for 2 ns, since one settled at its balanced point at the
-crossing (design notes, Power-down). Schematic:
+crossing, and the post-divider's bypass pair, which `pd` does not clear, is held low as the
+chip leaves it (design notes, Power-down). Schematic:
 
 | Power-down bench | Supply current | Mid-level nodes | CPU-minutes | Run |
 |---|---|---|---|---|
 | ss (125 C), rows | 2.41 µA (≤ 20) | 0 | 1.36 | `signoff sim signoff/lomswallowpll.toml powerdown --corner ss` at the post-divider's merge, beside two other runs |
-| ff, 125 C, 0.665 V | 4.18 µA | 0 | 0.44 | `make powerdown-crossing` at 1fd952f, before the post-divider |
+| ff, 125 C, 0.665 V | 5.84 µA | 0 | 1.02 | `make powerdown-crossing` after the post-divider, with its bypass pair held low through the operating point (4.18 µA before the post-divider, at 1fd952f) |
 
 The bias's start-up from `pd` falling to the ring's starve node settling (bias wake deck, cells of
 d2540e6, schematic) takes 61.9, 82.0 and 44.9 ns at tt, ss and ff, against 57.3, 77.9 and
