@@ -416,6 +416,9 @@ measured over mismatch seeds at every corner.
    * - ``SEARCH_COARSE_DECISIONS``, ``SEARCH_COARSE_EDGES``
      - 4, 10
      - The first decisions and their K
+   * - ``SEARCH_NEAREST_EDGES``
+     - 16
+     - K of the nearest-band decision; at 32 the worst cold lock at ss read 1.004 us
    * - ``WINDOW_BY_CORNER``
      - 76.7, 108.8, 54.8
      - W of the detector at tt, ss and ff (pump bench at 895644b, schematic; not in the RTL), with

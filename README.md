@@ -28,9 +28,12 @@ power-down on every block, and the controller with the phase lock rule, the watc
 modes through the stock OpenROAD flow. On the schematic, at N = 24 for the loop rows. "CI run" is
 `.ci/run` in a clean clone of this project at commit 1a309b4, with an empty HOME, alone on an
 8-core machine: SIGNOFF PASS, every row met at every corner and all four faults caught (293 s).
-Later commits change documents and refactor two pieces of bench code: the model's sequences,
-whose figures on the ss blocks of that run read the same before and after (offline), and the
-schedule of the held-output run (`make hold-run`, outside CI), whose tests pass.
+Later commits change documents and three pieces of bench code: the model's sequences, refactored,
+whose figures on the ss blocks of that run read the same before and after (offline); the
+schedule of the held-output run (`make hold-run`, outside CI), refactored, whose tests pass; the
+power-down deck, which now holds the post-divider's bypass pair low through its operating point
+(rows at ss rerun: 2.42 µA, 0 mid-level nodes); and the ring release deck of the model bench, which
+reruns on KLU where its step collapses (tests; no stall at tt, ss or ff in that run).
 Model rows come from the phase-domain model fed by the model bench's
 block runs at the corner, with the ring's measured control input and preset time constant; every
 other row from transistors. The loop rows come from the loop bench's split form: lock error,
