@@ -712,7 +712,10 @@ ending on 29), first unheld and then held as the contract's controller holds: `h
 reference edge, the band steps three reference edges later, and `hold` falls on a reference edge
 after the search. Each band runs 2.5 ns where the controller's trials run 128 ns; the ring takes a
 band within a cycle or two. Bands from the model bench's tt ring table at vmid (e7a5aa2). At
-a035b0e (schematic, 4.7 CPU-minutes):
+a035b0e (schematic, 4.7 CPU-minutes); run again on the merged tree with power-down (`make
+hold-run` after the CI run at 1a309b4, 6.3 CPU-minutes): unheld 174.2 ps (25.6% short), held
+234.16 ps against 234.26 (0.04% short), no output rise between the band step and the release,
+`held` before the change, shortest pulse 1.009 of the shorter half-period:
 
 | Held-output run, tt | Unheld | Held |
 |---|---|---|
