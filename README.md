@@ -275,6 +275,16 @@ Ring and model benches:
 | ss devices, low passives | ss, rscale=0.85, cscale=0.90 | 2.49 to 7.72 | 9.8% | 1.21 mW | 9.93 to 10.59 | 56.4° | 272 ns | 1.79 ps | 2.9, 8.0 (model at 511c4a1) |
 | ff devices, high passives | ff, rscale=1.15, cscale=1.10 | 2.50 to 7.89 | 12.5% | 1.50 mW | 10.51 to 11.03 | 64.8° | 292 ns | 1.61 ps | 3.5, 11.2 |
 
+On the cells with power-down, the post-divider and the 16-edge nearest-band decision, the model
+bench at ss, −40 C (`signoff sim signoff/lomswallowpll.toml model --corner ss --at temp=-40`,
+schematic, after the CI run at 1a309b4) first stopped in its ring release deck, whose operating
+point found no start; the deck now reruns on KLU where its step collapses, and then reads:
+bandwidth 10.14 to 10.69 MHz, phase margin 64.4°, cold lock 0.948 µs, relock 324 ns, `locked`
+0.96 µs after power-up and 336 ns after an N change, held-output error 0.18%, wake 424 ns (1952
+ns from a band stored at the other supply end, every wake there through the recovery search),
+jitter 1.84 ps, bias start-up 68.5 ns from the supply ramp and 69.1 ns from `pd`; 14.4
+CPU-minutes, beside two other runs. The other crossings were not run again on these cells.
+
 At ss and −40 C the model bench first stopped where one frozen point of the ring's noise deck
 found no operating point; the driver now reruns such a point with the other start (83e8f0b), and
 the row above is from that run, one point rerun. At low passives the model bench first stopped in its divider load deck, as at ss
