@@ -1207,8 +1207,8 @@ of its 120 minutes (pending ``ci_cpu``).
   band can reach ``clk_out`` before ``held``.
 - A band stored at the other end of the supply range does not capture on a wake: the recovery
   search makes that wake about 2.0 µs (model).
-- The model bench at the ss, −40 C crossing stopped in its ring release deck (no operating point)
-  on the cells with power-down; that crossing's model figures are from before power-down.
+- The crossings other than the model bench at ss, −40 C and power-down at ff, 125 C, 0.665 V were
+  not run again on the cells with the modes.
 
 The pending list, ``signoff/pending``, holds our own rows and the parts not built yet; each gives
 its reason:
