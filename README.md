@@ -255,7 +255,7 @@ The run starts with `preset` held through the operating point, with one `div_loa
 `preset` (the divider latches M and A only at a reload), and `preset` released 1 ns before the
 first reference edge, as the controller releases it. The band is chosen by a search at the preset
 level of vmid, and the reference is that band's vmid frequency over N, so that vmid is the lock
-voltage and the start is a phase step alone. `doc/lock_transient.png` shows the tt run of `make loop` in a clean clone at 6661fdf with an empty HOME (exit status 0): the settling run, the model
+voltage and the start is a phase step alone. `doc/lock_transient.png` shows the tt run of `make loop` in a clean clone at 9652738 with an empty HOME (exit status 0, every loop row met, post-divider at ÷1): the settling run, the model
 from the same start and the ten-cycle run's samples.
 
 ### Crossings
