@@ -353,6 +353,12 @@ CPU minutes of each bench a run, from the `cpu_minutes` that each prints, in the
 | Logic (once) | 0.6 | | | | | | 1 |
 | Flow (once) | 29.2 | | | | | | 20 |
 
+A second clean-clone CI run at 16783a2 (the tree after the documents, the power-down deck's
+bypass state and the release deck's KLU rerun; alone, empty HOME) also ended SIGNOFF PASS, in
+292.3 CPU-minutes and 52.3 minutes of wall time, every bench 10 to 35% above the first with the
+same code (divider 5.5 to 7.9, model 13.8 to 17.5, loop 25.0 to 28.5): the machine's speed moved
+between the two runs, which were made alone an hour apart. The table holds the first.
+
 The CI run took 258.3 CPU-minutes (the user and system time of `.ci/run`: the build, pytest, and
 `signoff run` with its four faults, caught in 293 s of wall time) and 45.9 minutes of wall time,
 against the architecture's budget of about 200 to 210 and the 214.5 that the lock window's round
