@@ -66,7 +66,7 @@ xpll vdd 0 ref_in clk_out div_out band0 band1 band2 band3 band4 band5
 + post0 post1 bypass hold pd held pll_top
 
 * CLOCK-TREE STUB
-* four pi sections, 80 Ohm and 40 fF in all, ending in 30 fF
+* four pi sections, 80 Ohm and 70 fF in all, ending in 35 fF
 rstub1 clk_out stub1 {20*rscale}
 rstub2 stub1 stub2 {20*rscale}
 rstub3 stub2 stub3 {20*rscale}

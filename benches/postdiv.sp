@@ -69,7 +69,7 @@ cwire_bypass bypass 0 0.15f
 cwire_pd pd 0 0.15f
 
 * CLOCK-TREE STUB
-* four pi sections, 80 Ohm and 40 fF in all, ending in 30 fF, as in the loop bench
+* four pi sections, 80 Ohm and 70 fF in all, ending in 35 fF, as in the loop bench
 rstub1 clk_out stub1 {20*rscale}
 rstub2 stub1 stub2 {20*rscale}
 rstub3 stub2 stub3 {20*rscale}

@@ -12,7 +12,7 @@ vsupply vdd 0 {vdd}
 vground vss 0 0
 
 * CLOCK-TREE STUB
-* four pi sections, 80 Ohm and 40 fF in all, ending in 30 fF, as in the loop bench
+* four pi sections, 80 Ohm and 70 fF in all, ending in 35 fF, as in the loop bench
 rstub1 clk_out stub1 {20*rscale}
 rstub2 stub1 stub2 {20*rscale}
 rstub3 stub2 stub3 {20*rscale}

@@ -9,7 +9,7 @@ T {static flip-flops throughout (state held while a clock stops); pd clears ever
 T {SELECTION: decode of post, bypass, hold and pd; static, 1 fin} -1100 -1320 0 0 0.2 0.2 {}
 T {CLOCKS} -500 -1320 0 0 0.2 0.2 {}
 T {ring: 2 fins into ring_b; ring_b to ring_f 2 fins, 4 to 12 gate fins each at 9.35 GHz (ff)} -500 -1295 0 0 0.15 0.15 {}
-T {the /1 flip-flops on ring_e, three inverters past the ring's fall: an enable that fell with the gate's rise sped it and cut the last /1 high time by 2 ps (ff, 9.4 GHz); 51 ps from the ring's fall to the enable at ss, under its 69 ps low time} -500 -1255 0 0 0.15 0.15 {}
+T {the /1 flip-flops on ring_e, three inverters past the ring's fall: an enable that fell with the gate's rise sped it and cut the last /1 high time by 2 ps (ff, 9.4 GHz); 51 ps from the ring's fall to the enable at ss on the post-divider bench's driver, under its 69 ps low time; behind the ring's own stages the enable can come after the next rise, so the first /1 high time after a release can be short at ss} -500 -1255 0 0 0.15 0.15 {}
 T {each enable's flip-flops take the clock's complement, so an enable moves a gate delay and a clock-to-q after its clock falls at the output gate} -500 -1275 0 0 0.15 0.15 {}
 T {toggles: static flip-flops, whose q and q_b are inverters, so that /2 keeps its duty; stopped by gating their clocks (1-fin NOR q rose 30 ps late: /2 at 43% duty)} -500 -1130 0 0 0.15 0.15 {}
 T {clock gates 2 fins into the flip-flop's clock inverter and gates; q 2 fins, q_b 1 fin (its own d)} -500 -1110 0 0 0.15 0.15 {}

@@ -215,11 +215,13 @@ Normal operation
   rose; or until ``HOLD_TIMEOUT_CYCLES`` (8) edges have passed, since a stopped ring never turns
   its enables off. A step due in TRACK, or at the end of a search, that cannot go at once waits
   in a state of its own (HOLD). ``hold`` falls at the edge at which ``locked`` rises, and the
-  post-divider starts the selected clock on its own falling edge, so the first high time is
-  whole. Through a search and a preset ``hold`` stays high, so each later step goes at once.
+  post-divider starts the selected clock on its own falling edge; its first high time can be
+  short at the slow corner. Through a search and a preset ``hold`` stays high, so each later step
+  goes at once.
   With the hold bit clear nothing waits, and every sequence keeps the timing above.
 - **Post-divider and bypass.** ``post`` and ``bypass`` pass from MODE to the post-divider, which
-  makes each change glitch-free itself; they do not change the sequence. ``held`` is high in
+  makes each change itself (the datasheet's Modes says which are glitch-free); they do not change
+  the sequence. ``held`` is high in
   bypass, so a step under the hold never waits on a bypassed output.
 - **Watchdogs.** Both are armed while ``preset`` is low, which is only after a release: never in
   the bias wait, a search, a preset, power-down or the wake wait. The reference watchdog counts

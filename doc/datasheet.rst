@@ -27,7 +27,7 @@ Features
   and N.
 - Random jitter 1.4 to 2.1 ps at 6 GHz (estimate), reference spur below −54 dBc.
 - 1.4 to 2.4 mW at 6 GHz (post-divider at ÷1), output buffer into a 70 fF clock-tree stub included.
-- Modes of a core clock: a glitch-free post-divider (÷1, ÷2, ÷4: 1.0 to 6.0 GHz), bypass to
+- Modes of a core clock: a post-divider (÷1, ÷2, ÷4: 1.0 to 6.0 GHz), bypass to
   ``ref_in``, an output held low whenever ``locked`` is low (the reset value), and power-down
   with a wake from the stored band.
 - Controller through the kit's stock OpenROAD flow: two clock domains (reference and ``div_out``),
@@ -136,7 +136,8 @@ Analog top (``pll_top``):
      - ``clk_out`` carries ``ref_in``
    * - ``hold``
      - in
-     - ``clk_out`` held low (bypass excepted); the ring clock returns on a whole cycle when it falls
+     - ``clk_out`` held low (bypass excepted); when it falls the ring clock returns, and its first
+       high time can be short at the slow corner
    * - ``pd``
      - in
      - Power-down: bias, ring, pump and divider off, every node at a rail, ``clk_out`` low; the
@@ -310,9 +311,12 @@ changes nothing else. The full rules are in the controller's note.
 Modes
 -----
 
-The MODE register sets each mode; the controller sequences the ones that touch the loop. Every
-change that reaches ``clk_out`` is glitch-free: no high or low time shorter than the shorter
-half-period of the old and new clocks, up to the ring's fastest frequency at the corner.
+The MODE register sets each mode; the controller sequences the ones that touch the loop. A post
+or bypass change that reaches ``clk_out`` is glitch-free: no high or low time shorter than the
+shorter half-period of the old and new clocks, up to the ring's fastest frequency at the corner.
+The first high pulse after ``hold`` falls can be short at the slow corner. The post-divider bench
+and its sweep judge ÷1 to ÷2, ÷2 to ÷4 and ÷4 to bypass with the ring node on a bench driver; no
+run has judged a change into ÷1, which sets the same enable as the release of ``hold``.
 
 .. list-table::
    :header-rows: 1
@@ -341,7 +345,7 @@ half-period of the old and new clocks, up to the ring's fastest frequency at the
      - two ``ref_in`` falling edges after the ring clock ends
    * - Held output
      - bit 3, reset 1
-     - low whenever ``locked`` is low; returns on a whole cycle
+     - low whenever ``locked`` is low; its first high time can be short at the slow corner
      - every change of band, pump code, M, A or ``preset`` waits for ``held``
      - ``held`` seen 3 reference edges after ``hold`` rises (8 on the time-out)
    * - Power-down
@@ -355,9 +359,10 @@ half-period of the old and new clocks, up to the ring's fastest frequency at the
 request, or at once when the reference is lost, and the controller changes nothing until the
 post-divider's ``held`` has come back through two flip-flops: no cycle of a trial band, or of a new
 band at the old control voltage, reaches the stub. ``hold`` falls at the edge at which ``locked``
-rises, and the ring clock returns on its own falling edge, so its first high time is whole. With
-the bit clear nothing waits and the cores see the search's trial bands (a period up to 21.9% short
-in the model, CI run at 1a309b4; 25.7% on transistors in the README's held-output run).
+rises, and the ring clock returns on its own falling edge; its first high time can be short at
+the slow corner. With the bit clear nothing waits and the cores see the search's trial bands (a
+period up to 21.9% short in the model, CI run at 1a309b4; 25.7% on transistors in the README's
+held-output run).
 
 **N change, hold bit set.**
 
@@ -681,7 +686,9 @@ Rows of our own configuration (model, loop, pump, post-divider, filter, power-do
      - 420 ns
      - 372 ns
      - 
-   * - Static offset, mean over the lock window
+   * - Static offset, mean over the lock window, read at half the supply with a reference edge
+       from two kit inverters; the detector triggers below half the supply, so a slower
+       reference edge reads as a later divider edge
      - ±3 ps
      - −0.84 ps
      - −1.08 ps

@@ -6,7 +6,7 @@ plan. The first review (DR-1 to DR-12) worked phase-domain cases by hand; the se
 worked cases through the controller's sequences and the ports. Nothing in either was simulated by the
 reviewers. The first transistor loop was then reviewed once it locked (RV-1 to RV-20), by reading its
 netlists, benches and plots and by short decks at one corner at a time, and the calibrated loop
-once the controller, the model and the flow had landed (RV-21 to RV-33), by reading, short decks,
+once the controller, the model and the flow had landed (RV-21 to RV-34), by reading, short decks,
 cocotb cases around the plant and the whole transistor loop run outside CI. Each table keeps the failing
 case, its severity, the fix, and what covers it now. A cover that names a part not built yet is a
 promise, and the fault stands on the pending list until that part exists.
@@ -331,8 +331,9 @@ together with its doubled wire loads.
 Review of the calibrated loop
 -----------------------------
 
-RV-21 to RV-27 came from reading and running the calibrated loop, RV-33 from running the whole
-transistor loop outside CI, and RV-28 to RV-32 from reading the changed plan once more.
+RV-21 to RV-27 came from reading and running the calibrated loop, RV-33 and RV-34 from running the
+whole transistor loop and its output path outside CI, and RV-28 to RV-32 from reading the changed
+plan once more.
 
 .. list-table::
    :header-rows: 1
@@ -457,3 +458,10 @@ transistor loop outside CI, and RV-28 to RV-32 from reading the changed plan onc
        it makes.
      - Whole transistor runs at N = 16 and 24 recorded in the README (RV-25), with the node's
        drift
+   * - RV-34
+     - Documents claimed a whole first high time after ``hold`` falls, and a static offset for any
+       reference edge.
+     - minor
+     - Words narrowed: the first pulse can be short at ss; the offset assumes a sharp reference
+       edge.
+     - Datasheet and README

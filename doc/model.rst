@@ -127,10 +127,11 @@ reference edges after ``hold`` rises, the post-divider's turn-off and the two fl
   for three edges before the new band, pump code, M, A and ``preset`` come. The relock figures
   include the 12 ns.
 - Capture time-outs and their retries wait for nothing more: ``hold`` is already up.
-- ``clk_out`` carries the ring only while ``locked`` is high. Its release is on a whole cycle, so
-  the model counts every reference period from the rise of ``locked``; after a fall it counts the
-  periods up to the controller's first change, three edges later, though the post-divider stops
-  within two of its own periods.
+- ``clk_out`` carries the ring only while ``locked`` is high. The model counts every reference
+  period from the rise of ``locked``, taking the release as whole; on transistors the first high
+  time after it can be short at the slow corner, which the model leaves out. After a fall it counts
+  the periods up to the controller's first change, three edges later, though the post-divider
+  stops within two of its own periods.
 
 The model runs four more sequences at every N, each from a settled lock on the stored band where
 it has one:

@@ -7,7 +7,7 @@ binary capacitor bank and its fine tuning by a light current starve, whose fixed
 a 4 kHz low-pass. The divider is a pulse-swallow divider, N = 4M + A, whose 4/5 prescaler is the
 merged-gate design carried from SiGe current-mode logic into TSPC latches. A SystemVerilog
 controller searches the band for each N, sets the pump current from one register table, and
-reports lock. A glitch-free post-divider gives ÷1, ÷2 and ÷4 of the ring (1.0 to 6.0 GHz) or
+reports lock. A post-divider gives ÷1, ÷2 and ÷4 of the ring (1.0 to 6.0 GHz) or
 bypasses it to the reference, and holds the output low while the loop is not locked; power-down
 turns every block off and wakes from the stored band.
 
@@ -90,7 +90,7 @@ Rows of our own configuration, from the same runs:
 | Lock window misreads, nominal detector (pump bench) | 0 | 0 | 0 | 0 |  |
 | Filter C1 / (C2 + ring input + wire) (filter bench) | ≥ 40 | 40.8 | 41.2 | 40.3 |  |
 | Preset switch, vmid to vctrl (filter bench) | ≤ 600 Ohm | 240 Ohm | 343 Ohm | 162 Ohm |  |
-| Static offset, mean over the lock window (settling run) | ±3 ps | −0.84 ps | −1.08 ps | −1.10 ps | −1.62 ps |
+| Static offset, mean over the lock window (settling run), read at half the supply with a reference edge from two kit inverters; the detector triggers below half the supply, so a slower reference edge reads as a later divider edge | ±3 ps | −0.84 ps | −1.08 ps | −1.10 ps | −1.62 ps |
 | Drift over the lock window (settling run) | ≤ 2 ps | 0.058 ps | 0.336 ps | 0.047 ps | 0.048 ps |
 | Ten-cycle count: divider intervals other than N ring cycles | 0 | 0 | 0 | 0 | 0 |
 | Ten-cycle run: first correction of the wrong sign | 0 | 0 | 0 | 0 | 0 |
@@ -661,20 +661,25 @@ from BSIM-CMG's defaults.
 ring, its /2 and /4 toggles and `ref_in`) has an enable, set by two static flip-flops on that
 source's falling edge only while the source is wanted and every other source is idle, so that a
 change ends the old clock on a whole cycle, leaves the output low for at least the new clock's low
-time and starts the new one on a whole cycle. Out is the OR of each clock AND its enable, a NAND a
-source, the three slower ones joined off the /1 path. The toggles run only while their ratio is
-wanted or enabled. `hold` and `pd` take every ring source away, `held` reports that none is
-enabled, and `pd` clears every flip-flop but the bypass enable, which drops on `ref_in`'s
-falling edge so that `pd` cuts no bypassed pulse. The ring node sees 2 + 2 gate fins in the /1 gate
-and 2 + 2 in the inverter that clocks the flip-flops, about the buffer's first stage that it drove
-before. The cell adds 380 transistors to `pll_top`.
+time and starts the new one on its falling edge. The first high pulse after `hold` falls can be
+short at the slow corner: the /1 enable's flip-flops are clocked three inverters past the ring's
+fall, and the enable can come after the ring's next rising edge. Out is the OR of each clock AND
+its enable, a NAND a source, the three slower ones joined off the /1 path. The toggles run only
+while their ratio is wanted or enabled. `hold` and `pd` take every ring source away, `held`
+reports that none is enabled, and `pd` clears every flip-flop but the bypass enable, which drops on
+`ref_in`'s falling edge so that `pd` cuts no bypassed pulse. The ring node sees 2 + 2 gate fins in
+the /1 gate and 2 + 2 in the inverter that clocks the flip-flops, about the buffer's first stage
+that it drove before. The cell adds 380 transistors to `pll_top`.
 
 The post-divider bench drives the ring node with a sine squared by a 16-fin driver at or above the
 ring's fastest frequency at the corner (8.37, 7.17 and 9.35 GHz, the divider bench's band-0 run
 with the divider on the ring, CI run at 9451d62; the bench runs 8.4, 7.2 and 9.4 GHz), and
 `ref_in` at 1 GHz, four times the chip's, so that the bypass's two-flop waits fit the run. One run
 a corner: `pd` released to /1, a post change to /2, one to /4, and bypass, each counted in a
-window of its own, with the duty at the end of the loop bench's stub. A pulse within 1 ps of its
+window of its own, with the duty at the end of the loop bench's stub. The pulse ratio judges the
+changes /1 to /2, /2 to /4 and /4 to bypass, in this bench and its sweep; no run judges the first
+pulse after the release from `pd`, or a change into /1, which sets the same enable as the release
+of `hold`. A pulse within 1 ps of its
 clock's shortest steady pulse counts as whole: at 50 points a ring cycle the widths move by up to
 0.6 ps with the step sequence (design notes, Post-divider). `signoff sim
 signoff/lomswallowpll.toml postdiv --corner C -j 1` at fc9d496, whose cells are 1a66c3d's
@@ -825,7 +830,7 @@ point-to-point signals. Resistors and capacitors are ideal, scaled by the corner
 | `lock_window_wide` | out | The same inside ±2W |
 | `post0`, `post1` | in | Post-divider ratio: 0 = /1, 1 = /2, 2 and 3 = /4 |
 | `bypass` | in | `clk_out` carries `ref_in` |
-| `hold` | in | `clk_out` held low, entered and left on whole cycles |
+| `hold` | in | `clk_out` held low; its first high time after `hold` falls can be short at the slow corner |
 | `pd` | in | Power-down: bias, ring, pump and divider off with every node at a rail, `clk_out` low, the post-divider's ring enables cleared; the controller holds `preset` high with it |
 | `held` | out | No ring clock reaches `clk_out` (high in bypass too); asynchronous to the reference |
 
