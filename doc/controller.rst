@@ -221,8 +221,8 @@ Normal operation
   With the hold bit clear nothing waits, and every sequence keeps the timing above.
 - **Post-divider and bypass.** ``post`` and ``bypass`` pass from MODE to the post-divider, which
   makes each change itself (the datasheet's Modes says which are glitch-free); they do not change
-  the sequence. ``held`` is high in
-  bypass, so a step under the hold never waits on a bypassed output.
+  the sequence. ``held`` is high in bypass, so a step under the hold never waits on a bypassed
+  output.
 - **Watchdogs.** Both are armed while ``preset`` is low, which is only after a release: never in
   the bias wait, a search, a preset, power-down or the wake wait. The reference watchdog counts
   divider edges at which the reference's Gray count has not changed; ``REFERENCE_STILL_EDGES`` (4)

@@ -311,12 +311,12 @@ changes nothing else. The full rules are in the controller's note.
 Modes
 -----
 
-The MODE register sets each mode; the controller sequences the ones that touch the loop. A post
-or bypass change that reaches ``clk_out`` is glitch-free: no high or low time shorter than the
+The MODE register sets each mode; the controller sequences the ones that touch the loop. The post
+and bypass changes that the post-divider bench and its sweep judge, ÷1 to ÷2, ÷2 to ÷4 and ÷4 to
+bypass with the ring node on a bench driver, are glitch-free: no high or low time shorter than the
 shorter half-period of the old and new clocks, up to the ring's fastest frequency at the corner.
-The first high pulse after ``hold`` falls can be short at the slow corner. The post-divider bench
-and its sweep judge ÷1 to ÷2, ÷2 to ÷4 and ÷4 to bypass with the ring node on a bench driver; no
-run has judged a change into ÷1, which sets the same enable as the release of ``hold``.
+The first high pulse after ``hold`` falls can be short at the slow corner. No run has judged a
+change into ÷1, which sets the same enable as the release of ``hold``.
 
 .. list-table::
    :header-rows: 1

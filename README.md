@@ -679,11 +679,10 @@ a corner: `pd` released to /1, a post change to /2, one to /4, and bypass, each 
 window of its own, with the duty at the end of the loop bench's stub. The pulse ratio judges the
 changes /1 to /2, /2 to /4 and /4 to bypass, in this bench and its sweep; no run judges the first
 pulse after the release from `pd`, or a change into /1, which sets the same enable as the release
-of `hold`. A pulse within 1 ps of its
-clock's shortest steady pulse counts as whole: at 50 points a ring cycle the widths move by up to
-0.6 ps with the step sequence (design notes, Post-divider). `signoff sim
-signoff/lomswallowpll.toml postdiv --corner C -j 1` at fc9d496, whose cells are 1a66c3d's
-(schematic, one run at a time, beside other sessions' runs):
+of `hold`. A pulse within 1 ps of its clock's shortest steady pulse counts as whole: at 50 points
+a ring cycle the widths move by up to 0.6 ps with the step sequence (design notes, Post-divider).
+`signoff sim signoff/lomswallowpll.toml postdiv --corner C -j 1` at fc9d496, whose cells are
+1a66c3d's (schematic, one run at a time, beside other sessions' runs):
 
 | Post-divider bench | tt | ss | ff |
 |---|---|---|---|
