@@ -1199,9 +1199,11 @@ of 3.08 ps, every loop row met; the other crossings were not run again.
 Known limits
 ------------
 
-The clean-clone CI runs at 1a309b4 and 16783a2 passed (SIGNOFF PASS), alone on the 8-core
-machine, in 258.3 and 292.3 CPU-minutes: over the architecture's budget of about 200, so a 2-core machine would need about 130
-of its 120 minutes (pending ``ci_cpu``).
+The clean-clone CI runs passed (SIGNOFF PASS), alone on the 8-core machine, in 258.3 and 292.3
+CPU-minutes at 1a309b4 and 16783a2 and in 132.4 and 125.8 at 0dac085 and a732f7d, with the same
+bench code: the machine's speed moves the run by about a factor of two. The later runs are within
+the architecture's budget of about 200; at the slow end a 2-core machine would need about 130 to
+146 of its 120 minutes (pending ``ci_cpu``).
 
 - The lock window's margin stands on ten mismatch seeds, which pin the reading's spread only to
   about ±25%; on another draw of ten seeds the bound at tt read 79 ps against W of 77 ps.
@@ -1220,8 +1222,8 @@ of its 120 minutes (pending ``ci_cpu``).
 The pending list, ``signoff/pending``, holds our own rows and the parts not built yet; each gives
 its reason:
 
-- ``bench_cpu``: benches over the architecture's ceiling a run in the clean-clone CI run at 1a309b4, made alone: loop 22.1 to 27.0 against 16 (its ten-cycle run 8.8 to 10.2, about twice what it took before the post-divider joined pll_top), model 10.5 to 15.9 against 10 (the wake deck from pd and the supply-ramp deck on the power-down cells), flow 29.2 against 20, ring 3.3 to 3.9 against 3, pump 10.8 at ff against 10, prescaler 2.6 to 2.9 against 2.5; divider 4.3 to 6.1 (6.1 at ff), post-divider 1.6 to 1.9, power-down 1.3, filter 0.1, logic 0.6 within theirs or new; attempts on each bench: design notes, CPU time, Lock on phase and the model's inputs, Lock window, Loop bench at any N; next cuts in the README's CPU time
-- ``ci_cpu``: missed after the recorded attempts: the clean-clone CI run at 1a309b4, alone on the 8-core machine, took 258.3 CPU-minutes and 45.9 minutes of wall time (SIGNOFF PASS), and the one at 16783a2 292.3 and 52.3 (SIGNOFF PASS, every bench 10 to 35% slower with the same code), against the architecture's budget of about 200 to 210 and the 214.5 that the lock window's round left; a 2-core machine would need about 130 of its 120 minutes; the modes added about 44 (loop ten-cycle runs about 20 with the post-divider, model about 10 with the wake deck, post-divider and power-down benches 6.5, flow 3); the earlier cuts: the loop-gain fault at the filter bench, the divider bench 17 to 26% less a setting, the model and pump benches' block runs, the loop bench's ring runs on KLU and nodesets; next cuts: the post-divider's /1 synchroniser clocked only while a change is pending, one start-up deck for the supply ramp and the wake; design notes, CPU time
+- ``bench_cpu``: each bench within the architecture's ceiling a run in the clean-clone CI run at a732f7d, made alone (loop 11.0 to 12.8 against 16, model 5.7 to 8.2 against 10, flow 12.0 against 20, ring 1.4 to 1.7 against 3, pump 4.2 to 5.6 against 9 to 10, prescaler 1.2 to 1.3 against 2.5, divider 2.0 to 2.9 against 6), but over it with the same bench code in the one at 1a309b4, also made alone: loop 22.1 to 27.0 (its ten-cycle run 8.8 to 10.2, about twice what it took before the post-divider joined pll_top), model 10.5 to 15.9 (the wake deck from pd and the supply-ramp deck on the power-down cells), flow 29.2, ring 3.3 to 3.9, pump 10.8 at ff, prescaler 2.6 to 2.9; the machine's speed moves every bench by about a factor of two, and the row stays open until the benches fit at the slow end; attempts on each bench: design notes, CPU time, Lock on phase and the model's inputs, Lock window, Loop bench at any N; next cuts in the README's CPU time
+- ``ci_cpu``: met in the latest clean-clone CI runs, missed at the slow end, with the same bench code: alone on the 8-core machine, the runs at 0dac085 and a732f7d took 132.4 and 125.8 CPU-minutes and 23.9 and 22.7 minutes of wall time (SIGNOFF PASS), within the architecture's budget of about 200 to 210, and those at 1a309b4 and 16783a2 took 258.3 and 292.3 CPU-minutes and 45.9 and 52.3 minutes (SIGNOFF PASS), where a 2-core machine would need about 130 to 146 of its 120 minutes; open until a run at the slow end fits; the modes added about 44 at 1a309b4 (loop ten-cycle runs about 20 with the post-divider, model about 10 with the wake deck, post-divider and power-down benches 6.5, flow 3); the earlier cuts: the loop-gain fault at the filter bench, the divider bench 17 to 26% less a setting, the model and pump benches' block runs, the loop bench's ring runs on KLU and nodesets; next cuts: the post-divider's /1 synchroniser clocked only while a change is pending, one start-up deck for the supply ramp and the wake; design notes, CPU time
 - ``ring_bias_noise``: out of reach after three attempts (best figure +11.0 dB at 10 kHz, attempt 3 at ss): the bias path's phase noise stays above the ring's own below about 126 kHz, against the architecture's target of below at every offset; with the ring at four times its sizes the excess at 10 kHz reads +16.0, +17.0 and +18.9 dB at ss, tt and ff (model bench at the jitter branch's k = 4), since the filter's noise is a voltage on bias_ring that k does not lower; attempts (model bench, ss): C1 4 to 16 pF with the bypass four times fails the bias start-up (bias_ring at 0.37 V after the 100 ns wait); R2 10 to 40 MOhm gives +12.0 dB; R2 40 MOhm with the mirror diodes at l = 80n gives +11.0 dB, its mirror ratio moving about 6% over corners; the excess costs no jitter, as the pump lies 29 dB above the bias path at 10 kHz; design notes, Ring noise
 - ``offset_mismatch``: out of reach after three attempts (best worst seed 8.73 ps, attempt 2, pump bench at tt): with ten mismatch seeds the pump's static offset reaches 15.5 ps on the redrawn cells (pump bench at tt; 20.2 ps with the old order of draws) against the architecture's 3 ps; traced device by device to the detector's flip-flops (5.1 ps per sigma each side), a balance loop of gain 3 (3.9) and the bias (3.5); attempts: detector stages at four times (worst 21.7 ps), the balance pair driving the sink gate (8.7 ps, nominal 3.24 ps), and that with a 32-fin pair and a rebalanced pass gate (10.9 ps at tt, 13.8 at ss, reset pulse 37 ps at ff); none carried, since they change the balance loop that the loop and model benches have not run; design notes, Pump offset under mismatch
 - ``RV-26``: open in part: the ring's bias-filter bypass nmos has 0.09 to 0.15 V of gate drive; the pmos alone (tried) failed the ring bench's operating point at ss and ff in the clean-clone CI run at bcc4a45, so the nmos is kept; the review's other minor items are done (design notes, Loop bench at any N)

@@ -583,6 +583,10 @@ CPU minutes from each bench's ``cpu_minutes``, schematic runs as named.
   the power-down cells (3 to 5 minutes of wall time each at ff). Not yet tried: a one-latch clock
   gate on the ÷1 synchroniser, so that it is clocked only while a change is pending, and one
   deck for the supply ramp and the wake.
+- **The same code at half the CPU (CI runs at 0dac085 and a732f7d, alone).** 132.4 and 125.8
+  CPU-minutes against 258.3 and 292.3 at 1a309b4 and 16783a2, with no bench code changed; every
+  bench read about half, within its ceiling. The machine's speed, not the design: ``ci_cpu`` and
+  ``bench_cpu`` stay open at the slow end.
 - **Divider bench, 10 to 21 a setting (CI run at c82f208).** Fix: the prescaler ceilings moved to
   a bench of their own, so the divider fault reruns only the division runs; one clock inverter in
   the bench driver, 50 ps reload edges and 1 fF behind the detector stand-in (trap stalled at ff

@@ -359,6 +359,16 @@ bypass state and the release deck's KLU rerun; alone, empty HOME) also ended SIG
 same code (divider 5.5 to 7.9, model 13.8 to 17.5, loop 25.0 to 28.5): the machine's speed moved
 between the two runs, which were made alone an hour apart. The table holds the first.
 
+Two more clean-clone CI runs, at 0dac085 and a732f7d (documents and comments only since 16783a2;
+alone, empty HOME), ended SIGNOFF PASS in 132.4 and 125.8 CPU-minutes (the user and system time of
+`.ci/run`) and 23.9 and 22.7 minutes of wall time, within the architecture's budget. Every bench
+read about half its figure in the table, within its ceiling; at a732f7d: ring 1.4 to 1.7, filter
+0.1, pump 4.2 to 5.6, model 5.7 to 8.2, loop 11.0 to 12.8 (ten-cycle run 4.5 to 4.8), divider 2.0
+to 2.9, prescaler 1.2 to 1.3, post-divider 0.7 to 0.8, power-down 0.6, logic 0.3, flow 12.0
+(0dac085's per-bench figures were not kept). The machine's speed moves the whole run by about a
+factor of two; the table holds the slow end, where the budget is missed, and `ci_cpu` and
+`bench_cpu` stay open until the run fits there.
+
 The CI run took 258.3 CPU-minutes (the user and system time of `.ci/run`: the build, pytest, and
 `signoff run` with its four faults, caught in 293 s of wall time) and 45.9 minutes of wall time,
 against the architecture's budget of about 200 to 210 and the 214.5 that the lock window's round
